@@ -1,0 +1,280 @@
+#!/usr/bin/env python3
+import argparse
+import math
+import os
+import resource
+import subprocess
+import sys
+import tempfile
+from pathlib import Path
+
+import numpy as np
+
+ROOT = Path(__file__).resolve().parent.parent
+OSDI = ROOT / "build" / "va" / "wale_vco_behav.osdi"
+
+REFERENCE_HZ = 50e6
+LOCK_WINDOW = 1e-9              # widest up or dn pulse still counted clean
+LOCK_CYCLES = 32
+MEASURED_CYCLES = 25
+FREQUENCY_WINDOW = 1e-3
+
+
+# DECK
+
+DECK = """\
+WALE behavioural closed loop ({title})
+.param vdd={vdd}
+
+* REFERENCE
+* Corners at mid-edge make the threshold crossing a breakpoint, so the
+* adc_bridge sees it within a picosecond rather than a whole step late.
+Vref ref_source 0 pwl(0 0 50p {{vdd/2}} 100p {{vdd}} {ref_half} {{vdd}} {ref_half_mid} {{vdd/2}} {ref_half_end} 0 {ref_period} 0) r=0 td={ref_delay}
+Rref ref_source ref 50
+Cref ref 0 10f                                  $ reference buffer input, estimate
+Aref [ref] [ref_digital] ref_bridge
+.model ref_bridge adc_bridge(in_low={{vdd/2}} in_high={{vdd/2}} rise_delay=10p fall_delay=10p)
+
+* PFD
+Aup_flop high ref_digital low reset up up_bar flop
+Adn_flop high fb low reset dn dn_bar flop
+Areset [up dn] reset reset_gate
+Ahigh high tie_high
+Alow low tie_low
+.model flop d_dff(clk_delay=10p set_delay=10p reset_delay=10p rise_delay=10p fall_delay=10p)
+.model reset_gate d_and(rise_delay={reset_gate_delay} fall_delay=10p)
+.model tie_high d_pullup
+.model tie_low d_pulldown
+
+* LOCK WINDOW
+Aeither [up dn] either either_gate
+Awindow either either_late window_delay
+Awide [either either_late] wide wide_gate
+.model either_gate d_or(rise_delay=10p fall_delay=10p)
+.model window_delay d_buffer(rise_delay={lock_window} fall_delay={lock_window})
+.model wide_gate d_and(rise_delay=10p fall_delay=10p)
+
+* CHARGE PUMP
+Aswitch [up dn wide] [up_level dn_level wide_level] switch_bridge
+.model switch_bridge dac_bridge(out_low=0 out_high=1 t_rise=10p t_fall=10p)
+Bpump 0 vctrl I = {icp_up}*v(up_level) - {icp_down}*v(dn_level)
+
+* LOOP FILTER
+C2 vctrl 0 {c2}
+R1 vctrl zero {r1}
+C1 zero 0 {c1}
+.ic v(vctrl)={vctrl_preset} v(zero)={vctrl_preset}
+
+* OSCILLATOR
+Nvco vctrl vco vco_model
+.model vco_model wale_vco_behav f0={f0} kvco_rel={kvco_rel} vmid={vmid}
+Avco [vco] [vco_digital] vco_bridge
+.model vco_bridge adc_bridge(in_low=0 in_high=0 rise_delay=10p fall_delay=10p)
+
+* DIVIDER
+Vratio ratio_level 0 pwl(0 0 {step_time} 0 {step_end} 1)
+Aratio [ratio_level] [ratio_select] ratio_bridge
+.model ratio_bridge adc_bridge(in_low=0.5 in_high=0.5 rise_delay=10p fall_delay=10p)
+Adivider [ratio_select] vco_digital low [fb] divider
+.model divider d_state(clk_delay={divider_delay} reset_delay=10p state_file="divider.states" reset_state={divider_start})
+
+.options method=trap
+.control
+set num_threads=1
+pre_osdi {osdi}
+tran 10p {stop} 0 {max_step}
+set wr_singlescale
+set wr_vecnames
+option numdgt=12
+wrdata waveforms.txt v(vco) v(vctrl) v(up_level) v(dn_level) v(wide_level) v(ref)
+quit
+.endc
+.end
+"""
+
+
+def state_table(first_ratio, second_ratio):
+    # Count up and wrap to 0 at the ratio less one, so a ratio change lands at
+    # terminal count. fb rises on the wrap and stays high for four oscillator
+    # cycles, which holds for every ratio from 5 to 16.
+    lines = ["* divide by {} (select low) or {} (select high)".format(first_ratio, second_ratio)]
+    for state in range(16):
+        output = "1s" if state < 4 else "0s"
+        low = 0 if state >= first_ratio - 1 else state + 1
+        high = 0 if state >= second_ratio - 1 else state + 1
+        lines.append("{} {} 0 -> {}".format(state, output, low))
+        lines.append("1 -> {}".format(high))
+    return "\n".join(lines) + "\n"
+
+
+# MEASUREMENT
+
+def crossings(time, value, level, rising=True):
+    above = value > level
+    if rising:
+        index = np.nonzero(~above[:-1] & above[1:])[0]
+    else:
+        index = np.nonzero(above[:-1] & ~above[1:])[0]
+    t0, t1 = time[index], time[index + 1]
+    v0, v1 = value[index], value[index + 1]
+    return t0 + (level - v0) * (t1 - t0) / (v1 - v0)
+
+
+def lock_time(ref_edges, wide_starts, first_cycle=0):
+    # A reference cycle runs from its edge to the next one. Lock is declared at
+    # the edge that closes the 32nd clean cycle after the last wide pulse.
+    wide_cycles = np.searchsorted(ref_edges, wide_starts - LOCK_WINDOW + 0.25 / REFERENCE_HZ) - 1
+    last_wide = max([first_cycle - 1] + [int(c) for c in wide_cycles])
+    closing = last_wide + LOCK_CYCLES + 1
+    if closing >= ref_edges.size:
+        return math.nan
+    return ref_edges[closing]
+
+
+def window_frequency(vco_edges, window_edges):
+    phase = np.interp(window_edges, vco_edges, np.arange(vco_edges.size))
+    return np.diff(phase) / np.diff(window_edges)
+
+
+def time_average(time, value, start):
+    keep = time >= start
+    return np.trapezoid(value[keep], time[keep]) / (time[keep][-1] - time[keep][0])
+
+
+# RUN
+
+def simulate(folder, title, settings, step):
+    ratio = settings.ratio
+    second = settings.step_ratio if step else ratio
+    f0 = settings.f0
+
+    # First edges and the ratio write on a falling reference edge
+    preset = f0 * (1 + settings.kvco_rel * (settings.vctrl_preset - settings.vmid))
+    vco_edge = 0.25 / preset + 10e-12
+    first_fb = vco_edge + (ratio - 1 - settings.divider_start) / preset + settings.divider_delay
+    ref_delay = first_fb + settings.phase_error - 50e-12
+    fall_after = ref_delay + 0.5 / REFERENCE_HZ
+    step_time = fall_after + round((settings.step_at - fall_after) * REFERENCE_HZ) / REFERENCE_HZ
+
+    stop = settings.step_stop if step else settings.stop
+    values = dict(
+        title=title,
+        vdd=settings.vdd,
+        ref_delay=ref_delay,
+        ref_half=0.5 / REFERENCE_HZ,
+        ref_half_mid=0.5 / REFERENCE_HZ + 50e-12,
+        ref_half_end=0.5 / REFERENCE_HZ + 100e-12,
+        ref_period=1 / REFERENCE_HZ,
+        reset_gate_delay=settings.reset_delay - 20e-12,
+        icp_up=settings.icp_up,
+        icp_down=settings.icp_down,
+        c1=settings.c1,
+        c2=settings.c2,
+        r1=settings.r1,
+        lock_window=LOCK_WINDOW,
+        vctrl_preset=settings.vctrl_preset,
+        f0=f0,
+        kvco_rel=settings.kvco_rel,
+        vmid=settings.vmid,
+        step_time=step_time if step else stop,
+        step_end=(step_time if step else stop) + 10e-12,
+        divider_delay=settings.divider_delay,
+        divider_start=settings.divider_start,
+        osdi=OSDI,
+        stop=stop,
+        max_step=1 / (settings.steps * ratio * REFERENCE_HZ),
+    )
+    values = {key: "{:.9g}".format(value) if isinstance(value, float) else value for key, value in values.items()}
+    folder.mkdir(parents=True, exist_ok=True)
+    (folder / "divider.states").write_text(state_table(ratio, second))
+    (folder / "deck.sp").write_text(DECK.format(**values))
+    with open(folder / "run.log", "w") as log:
+        result = subprocess.run(["ngspice", "-b", "deck.sp"], cwd=folder, stdout=log, stderr=subprocess.STDOUT)
+    if result.returncode != 0 or not (folder / "waveforms.txt").exists():
+        sys.exit("ngspice failed in {}, see run.log".format(folder))
+    data = np.loadtxt(folder / "waveforms.txt", skiprows=1)
+    return step_time, data
+
+
+def main():
+    parser = argparse.ArgumentParser()
+    parser.add_argument("--f0", type=float, default=800e6)
+    parser.add_argument("--kvco-rel", type=float, default=0.6)
+    parser.add_argument("--vmid", type=float, default=0.9)
+    parser.add_argument("--vctrl-preset", type=float, default=0.9)
+    parser.add_argument("--icp-up", type=float, default=42e-6)
+    parser.add_argument("--icp-down", type=float, default=42e-6)
+    parser.add_argument("--r1", type=float, default=12e3)
+    parser.add_argument("--c1", type=float, default=40e-12)
+    parser.add_argument("--c2", type=float, default=0.8e-12)
+    parser.add_argument("--reset-delay", type=float, default=150e-12)
+    parser.add_argument("--divider-delay", type=float, default=10e-12)
+    parser.add_argument("--divider-start", type=int, default=8)
+    parser.add_argument("--ratio", type=int, default=16)
+    parser.add_argument("--step-ratio", type=int, default=15)
+    parser.add_argument("--phase-error", type=float, default=2e-9)
+    parser.add_argument("--stop", type=float, default=2e-6)
+    parser.add_argument("--step-at", type=float, default=1e-6)
+    parser.add_argument("--step-stop", type=float, default=3e-6)
+    parser.add_argument("--steps", type=int, default=50, help="time steps an oscillator cycle")
+    parser.add_argument("--vdd", type=float, default=float(os.environ.get("SIGNOFF_VDD", "1.8")))
+    settings = parser.parse_args()
+
+    # The model is rebuilt here too, so that the bench never runs a stale .osdi.
+    subprocess.run(["make", "--no-print-directory", "-C", str(ROOT), "-f", "model/va/va.mk", "va"],
+                   check=True, stdout=sys.stderr)
+
+    base = Path(os.environ.get("SIGNOFF_DIR") or tempfile.mkdtemp(prefix="loop_behav."))
+    print("run folder: {}".format(base), file=sys.stderr)
+
+    # SETTLING RUN
+    _, data = simulate(base / "settle", "settling from a phase error", settings, step=False)
+    time, vco, vctrl, up, dn, wide, ref = data.T
+    ref_edges = crossings(time, ref, settings.vdd / 2)
+    vco_edges = crossings(time, vco, 0.0)
+    start_error = crossings(time, up, 0.5)[0] - crossings(time, dn, 0.5)[0]
+
+    locked = lock_time(ref_edges, crossings(time, wide, 0.5))
+    window_start = ref_edges[-MEASURED_CYCLES - 1]
+    measured = vco_edges[vco_edges >= window_start]
+    periods = np.diff(measured)
+    settled = time_average(time, vctrl, window_start)
+    frequency = (measured.size - 1) / (measured[-1] - measured[0])
+
+    print("start_error_ns = {:.4f}".format(start_error * 1e9))
+    print("lock_time_us = {:.4f}".format(locked * 1e6))
+    print("period_pp_ps = {:.3f}".format((periods.max() - periods.min()) * 1e12))
+    print("vctrl_settled = {:.5f}".format(settled))
+    print("frequency_mhz = {:.4f}".format(frequency * 1e-6))
+
+    # RATIO STEP RUN
+    step_time, data = simulate(base / "step", "ratio step", settings, step=True)
+    time, vco, vctrl, up, dn, wide, ref = data.T
+    ref_edges = crossings(time, ref, settings.vdd / 2)
+    vco_edges = crossings(time, vco, 0.0)
+    target = settings.step_ratio * REFERENCE_HZ
+    after = ref_edges[ref_edges >= step_time]
+    windows = window_frequency(vco_edges, after)
+    outside = np.nonzero(np.abs(windows / target - 1) > FREQUENCY_WINDOW)[0]
+    if outside.size == 0:
+        settle = after[0] - step_time
+    elif outside[-1] + 1 < windows.size:
+        settle = after[outside[-1] + 1] - step_time
+    else:
+        settle = math.nan
+    step_cycle = int(np.searchsorted(ref_edges, step_time))
+    relocked = lock_time(ref_edges, crossings(time, wide, 0.5), step_cycle)
+
+    print("step_settle_us = {:.4f}".format(settle * 1e6))
+    print("step_lock_time_us = {:.4f}".format((relocked - step_time) * 1e6))
+    print("step_vctrl_settled = {:.5f}".format(time_average(time, vctrl, ref_edges[-MEASURED_CYCLES - 1])))
+
+    cpu = resource.getrusage(resource.RUSAGE_CHILDREN)
+    print("cpu_s = {:.1f}".format(cpu.ru_utime + cpu.ru_stime))
+
+    if not (math.isfinite(locked) and math.isfinite(settle)):
+        sys.exit(1)
+
+
+if __name__ == "__main__":
+    main()

@@ -1,0 +1,59 @@
+#!/usr/bin/env python3
+# Makes the datasheet's PNG plots from a bench's run folder.
+# usage: make_plots.py lock|tuning RUN_FOLDER OUTPUT.png
+
+import pathlib
+import sys
+
+import matplotlib
+
+matplotlib.use("Agg")
+import matplotlib.pyplot as plt  # noqa: E402
+import numpy as np  # noqa: E402
+
+
+def run_title(folder, what):
+    corner = pathlib.Path(folder).name
+    return "%s, %s corner, schematic (bench %s)" % (what, corner, pathlib.Path(folder).parent.name)
+
+
+def lock_plot(folder, output):
+    path = pathlib.Path(folder) / "loop.dat"
+    with open(path) as handle:
+        names = handle.readline().split()
+    data = np.loadtxt(path, skiprows=1)
+    waves = {name: data[:, k] for k, name in enumerate(names)}
+    t_us = waves["time"] * 1e6
+
+    figure, (top, bottom) = plt.subplots(2, 1, figsize=(6.4, 4.2), sharex=True)
+    top.plot(t_us, waves["v(xtop.vctrl)"], lw=0.6, label="vctrl")
+    top.plot(t_us, waves["v(xtop.xlpf.c1top)"], lw=1.0, label="C1")
+    top.set_ylabel("V")
+    top.legend(loc="best", fontsize=8)
+    bottom.plot(t_us, waves["v(lock)"], lw=1.0, color="k")
+    bottom.set_ylabel("lock (V)")
+    bottom.set_xlabel("time (us)")
+    top.set_title(run_title(folder, "Lock transient"), fontsize=9)
+    figure.tight_layout()
+    figure.savefig(output, dpi=90)
+
+
+def tuning_plot(folder, output):
+    table = np.loadtxt(pathlib.Path(folder) / "tuning.csv", delimiter=",", skiprows=1)
+    figure, axis = plt.subplots(figsize=(6.4, 4.2))
+    for band in np.unique(table[:, 0]):
+        rows = table[table[:, 0] == band]
+        axis.plot(rows[:, 1], rows[:, 2], lw=0.8, color=plt.cm.viridis(band / 15))
+    for ratio in range(8, 17):
+        axis.axhline(50 * ratio, lw=0.4, color="0.6", ls=":")
+    axis.axvspan(0.4, 1.4, color="0.93", zorder=0)
+    axis.set_xlabel("vctrl (V)")
+    axis.set_ylabel("frequency (MHz)")
+    axis.set_title(run_title(folder, "Tuning curves, bands 0 to 15"), fontsize=9)
+    figure.tight_layout()
+    figure.savefig(output, dpi=90)
+
+
+if __name__ == "__main__":
+    kind, folder, output = sys.argv[1:4]
+    {"lock": lock_plot, "tuning": tuning_plot}[kind](folder, output)

@@ -1,0 +1,310 @@
+import numpy as np
+
+SPUR_FLOOR_DBC = -200.0
+MIN_SPUR_EDGES = 8  # edges in the spur window, for a four-term fit
+
+
+class MeasurementError(ValueError):
+    pass
+
+
+class LockNotReached(MeasurementError):
+    pass
+
+
+class NotSettled(MeasurementError):
+    pass
+
+
+# INPUT CHECKS
+
+def _vector(values, name, min_length=1):
+    if values is None:
+        raise MeasurementError(f"{name} is missing")
+    if np.iscomplexobj(values):
+        raise MeasurementError(f"{name} is complex")
+    try:
+        array = np.asarray(values, dtype=float)
+    except (TypeError, ValueError) as error:
+        raise MeasurementError(f"{name} is not numeric ({error})") from None
+    if array.ndim != 1:
+        raise MeasurementError(f"{name} must be one-dimensional, not shape {array.shape}")
+    if array.size < min_length:
+        raise MeasurementError(f"{name} has {array.size} points, at least {min_length} needed")
+    if not np.all(np.isfinite(array)):
+        bad = int(np.flatnonzero(~np.isfinite(array))[0])
+        raise MeasurementError(f"{name} holds NaN or infinite values, first at index {bad}")
+    return array
+
+
+def _increasing(values, name, min_length=1):
+    array = _vector(values, name, min_length)
+    steps = np.diff(array)
+    if np.any(steps <= 0):
+        bad = int(np.flatnonzero(steps <= 0)[0])
+        raise MeasurementError(
+            f"{name} is not strictly increasing at index {bad + 1} "
+            f"({array[bad]:.6g} then {array[bad + 1]:.6g})")
+    return array
+
+
+def _same_length(first, first_name, second, second_name):
+    if first.size != second.size:
+        raise MeasurementError(
+            f"{first_name} has {first.size} points but {second_name} has {second.size}")
+
+
+def _scalar(value, name):
+    if value is None:
+        raise MeasurementError(f"{name} is missing")
+    if np.ndim(value) != 0 or np.iscomplexobj(value) or isinstance(value, (str, bytes)):
+        raise MeasurementError(f"{name} must be a real number, not {value!r}")
+    try:
+        number = float(value)
+    except (TypeError, ValueError):
+        raise MeasurementError(f"{name} must be a real number, not {value!r}") from None
+    if not np.isfinite(number):
+        raise MeasurementError(f"{name} is {number}")
+    return number
+
+
+def _positive(value, name):
+    number = _scalar(value, name)
+    if number <= 0:
+        raise MeasurementError(f"{name} must be positive, not {number:.6g}")
+    return number
+
+
+def _count(value, name):
+    if isinstance(value, (bool, np.bool_)) or not isinstance(value, (int, np.integer)):
+        raise MeasurementError(f"{name} must be an integer, not {value!r}")
+    if value < 1:
+        raise MeasurementError(f"{name} must be at least 1, not {value}")
+    return int(value)
+
+
+# EDGES AND PERIODS
+
+def crossings(t, v, level, edge="rise"):
+    """Times at which v crosses level, interpolated linearly between samples."""
+    t = _increasing(t, "t", 2)
+    v = _vector(v, "v", 2)
+    _same_length(t, "t", v, "v")
+    level = _scalar(level, "level")
+
+    # A sample exactly at level counts as high, so rises and falls alternate
+    high = v >= level
+    if edge == "rise":
+        index = np.flatnonzero(~high[:-1] & high[1:])
+    elif edge == "fall":
+        index = np.flatnonzero(high[:-1] & ~high[1:])
+    else:
+        raise MeasurementError(f'edge must be "rise" or "fall", not {edge!r}')
+
+    fraction = (level - v[index]) / (v[index + 1] - v[index])
+    return t[index] + fraction * (t[index + 1] - t[index])
+
+
+def periods(edges):
+    return np.diff(_increasing(edges, "edges", 2))
+
+
+def period_pp_ps(edges):
+    """Peak-to-peak of the periods between edges, in ps."""
+    edges = _increasing(edges, "edges", 3)
+    return float(np.ptp(np.diff(edges)) * 1e12)
+
+
+def tie(edges):
+    """Time-interval error in s, after removing the least-squares line of edge time against index."""
+    edges = _increasing(edges, "edges", 3)
+    index = np.arange(edges.size) - (edges.size - 1) / 2
+    centred = edges - edges.mean()
+    slope = index @ centred / (index @ index)
+    return centred - slope * index
+
+
+# SPUR
+
+def spur_dbc(edges, f_spur):
+    """Phase-modulation sideband at f_spur relative to the carrier, in dBc."""
+    edges = _increasing(edges, "edges", 3)
+    f_spur = _positive(f_spur, "f_spur")
+
+    # WINDOW OF WHOLE SPUR PERIODS
+    span_cycles = (edges[-1] - edges[0]) * f_spur
+    spur_cycles = int(np.floor(span_cycles + 1e-6))
+    if spur_cycles < 2:
+        raise MeasurementError(
+            f"edges cover {span_cycles:.3g} periods of {f_spur:.6g} Hz, at least 2 needed")
+    window_end = edges[0] + spur_cycles / f_spur
+    stop = int(np.argmin(np.abs(edges - window_end)))
+    window = edges[:stop]
+    if window.size < MIN_SPUR_EDGES:
+        raise MeasurementError(
+            f"{window.size} edges in the spur window, at least {MIN_SPUR_EDGES} needed")
+    f_out = (window.size - 1) / (window[-1] - window[0])
+    if f_spur >= f_out / 2:
+        raise MeasurementError(
+            f"f_spur {f_spur:.6g} Hz is not below half the edge rate {f_out:.6g} Hz")
+
+    # SINE AND COSINE FIT
+    # Harmonics of f_spur below 0.45 of the edge rate are fitted along with it.
+    # The line is not orthogonal to a harmonic, so without them a harmonic leaks
+    # into the fundamental at about 35 dB below its own level.
+    error = tie(window)
+    scale = np.max(np.abs(error))
+    if scale == 0:
+        return SPUR_FLOOR_DBC
+    phase = 2 * np.pi * f_spur * (window - error)
+    index = np.arange(window.size) - (window.size - 1) / 2
+    columns = [np.ones(window.size), index / window.size]
+    harmonics = max(1, int(np.ceil(0.45 * f_out / f_spur)) - 1)
+    for harmonic in range(1, harmonics + 1):
+        columns += [np.cos(harmonic * phase), np.sin(harmonic * phase)]
+    solution = np.linalg.lstsq(np.column_stack(columns), error / scale, rcond=None)[0]
+    amplitude = np.hypot(solution[2], solution[3]) * scale
+
+    beta = 2 * np.pi * f_out * amplitude
+    if beta == 0:
+        return SPUR_FLOOR_DBC
+    return float(max(20 * np.log10(beta / 2), SPUR_FLOOR_DBC))
+
+
+# LOCK AND SETTLING
+
+def lock_time_us(t, lock, vdd):
+    """Time in us of the last rise of lock through vdd/2, after which it stays high."""
+    t = _increasing(t, "t", 2)
+    lock = _vector(lock, "lock", 2)
+    _same_length(t, "t", lock, "lock")
+    threshold = _positive(vdd, "vdd") / 2
+
+    if lock[-1] < threshold:
+        raise LockNotReached(
+            f"lock is {lock[-1]:.3g} V at the end of the record ({t[-1] * 1e6:.4g} us), "
+            f"below {threshold:.3g} V")
+    rises = crossings(t, lock, threshold, "rise")
+    if rises.size == 0:
+        raise MeasurementError("lock is high from the first sample, so acquisition is not in the record")
+    return float(rises[-1] * 1e6)
+
+
+def settle_time_us(t_edges, periods, target_period, tol, t_start):
+    """Time in us after t_start from which every period is within tol (relative) of target_period.
+
+    Each period is tagged by the time of the edge that ends it.
+    """
+    times = _increasing(t_edges, "t_edges", 1)
+    periods = _vector(periods, "periods", 1)
+    _same_length(times, "t_edges", periods, "periods")
+    if np.any(periods <= 0):
+        raise MeasurementError("periods must be positive")
+    target_period = _positive(target_period, "target_period")
+    tol = _positive(tol, "tol")
+    t_start = _scalar(t_start, "t_start")
+
+    after = times >= t_start
+    if not np.any(after):
+        raise MeasurementError(f"no period ends after t_start ({t_start * 1e6:.4g} us)")
+    times, periods = times[after], periods[after]
+
+    outside = np.abs(periods / target_period - 1) > tol
+    if outside[-1]:
+        raise NotSettled(
+            f"last period {periods[-1] * 1e12:.1f} ps is outside {tol:.3g} of "
+            f"{target_period * 1e12:.1f} ps")
+    if not np.any(outside):
+        return 0.0
+    last = np.flatnonzero(outside)[-1]
+    return float((times[last] - t_start) * 1e6)
+
+
+# POWER
+
+def power_mw(t, i, v, t0, t1):
+    """Mean power in mW delivered by a voltage source over [t0, t1].
+
+    i is the current ngspice reports through the source, negative when it delivers power.
+    """
+    t = _increasing(t, "t", 2)
+    i = _vector(i, "i", 2)
+    _same_length(t, "t", i, "i")
+    if np.ndim(v) == 0:
+        v = np.full(t.size, _scalar(v, "v"))
+    else:
+        v = _vector(v, "v", 2)
+        _same_length(t, "t", v, "v")
+    t0 = _scalar(t0, "t0")
+    t1 = _scalar(t1, "t1")
+    if not t0 < t1:
+        raise MeasurementError(f"t0 ({t0:.6g} s) must be before t1 ({t1:.6g} s)")
+    if t0 < t[0] or t1 > t[-1]:
+        raise MeasurementError(
+            f"window {t0:.6g} to {t1:.6g} s is outside the record {t[0]:.6g} to {t[-1]:.6g} s")
+
+    inside = (t > t0) & (t < t1)
+    grid = np.concatenate([[t0], t[inside], [t1]])
+    power = np.interp(grid, t, -i * v)
+    energy = np.sum((power[1:] + power[:-1]) * np.diff(grid)) / 2
+    return float(energy / (t1 - t0) * 1e3)
+
+
+# LOOP CHECKS
+
+def count_errors(ref_edges, osc_edges, n):
+    """Reference cycles whose count of oscillator rising edges differs from n."""
+    ref = _increasing(ref_edges, "ref_edges", 2)
+    osc = _increasing(osc_edges, "osc_edges", 2)
+    n = _count(n, "n")
+
+    # Windows shifted by half an oscillator period, so that an edge aligned with
+    # a reference edge is never split by jitter between two cycles.
+    period = (osc[-1] - osc[0]) / (osc.size - 1)
+    starts = ref[:-1] + period / 2
+    ends = ref[1:] + period / 2
+    if osc[0] > starts[0] + period:
+        raise MeasurementError(
+            f"oscillator edges start at {osc[0] * 1e9:.4g} ns, after the first reference cycle begins")
+    if osc[-1] < ends[-1] - period:
+        raise MeasurementError(
+            f"oscillator edges end at {osc[-1] * 1e9:.4g} ns, before the last reference cycle ends")
+
+    counts = np.searchsorted(osc, ends) - np.searchsorted(osc, starts)
+    return int(np.count_nonzero(counts != n))
+
+
+def phase_errors(ref_edges, fb_edges):
+    """Nearest feedback edge minus each reference edge, in s (positive when feedback is late)."""
+    ref = _increasing(ref_edges, "ref_edges", 1)
+    fb = _increasing(fb_edges, "fb_edges", 2)
+
+    half_period = (fb[-1] - fb[0]) / (fb.size - 1) / 2
+    if ref[0] < fb[0] - half_period or ref[-1] > fb[-1] + half_period:
+        raise MeasurementError(
+            f"reference edges {ref[0] * 1e9:.4g} to {ref[-1] * 1e9:.4g} ns reach beyond "
+            f"the feedback edges {fb[0] * 1e9:.4g} to {fb[-1] * 1e9:.4g} ns")
+
+    after = np.searchsorted(fb, ref)
+    later = fb[np.minimum(after, fb.size - 1)]
+    earlier = fb[np.maximum(after - 1, 0)]
+    nearest = np.where(later - ref <= ref - earlier, later, earlier)
+    return nearest - ref
+
+
+def sign_errors(phase_err, charge, min_error):
+    """Cycles with |phase_err| > min_error whose charge does not reduce the error.
+
+    Late feedback (positive error) needs positive charge, which raises vctrl.
+    Zero charge on such a cycle counts as an error.
+    """
+    error = _vector(phase_err, "phase_err", 1)
+    charge = _vector(charge, "charge", 1)
+    _same_length(error, "phase_err", charge, "charge")
+    min_error = _scalar(min_error, "min_error")
+    if min_error < 0:
+        raise MeasurementError(f"min_error must not be negative, not {min_error:.6g}")
+
+    checked = np.abs(error) > min_error
+    wrong = np.sign(charge) != np.sign(error)
+    return int(np.count_nonzero(checked & wrong))

@@ -1,0 +1,18 @@
+# Closed-loop transistor run time
+
+## Seen
+
+The plan estimated 25 minutes a corner for the whole transistor deck, settling 1 us at 50 steps a cycle and measuring 25 reference cycles at 200 steps a cycle. A shortened run of the `loop` deck at tt (0.25 us at 50 steps a cycle, then three cycles at 200) ran at about 3.4 s of CPU a nanosecond in the coarse part and 13.5 s a nanosecond in the fine part, after about 90 s of netlist expansion. The full run is therefore about 57 minutes of settling and 110 minutes of measurement, close to three hours a corner.
+
+## Cause
+
+- The deck holds about 1,550 MOSFETs (the picker 462, the two delay lines 420, the divider 221, the ring 146), and each Newton iteration costs about 11 ms in the kit's BSIM4 models.
+- The XSPICE bridges of the co-simulated lock detector make ngspice lower trtol to 1, which doubled the rejected time points in a 12 ns comparison (277 against 15).
+- A breakpoint source for the fine window cut the step to about 1.4 ps, because ngspice restarts from a tenth of the gap after every breakpoint.
+
+## Fix
+
+- `.options xtrtol=7` keeps trtol at 7 with the bridges present, and KLU with vntol of 0.1 mV and abstol of 0.1 nA saved about 20% more.
+- The fine window takes its step from the truncation error of a detached RC driven by a sine, which holds about 6 ps without breakpoints.
+- CI runs the specification's two-run fallback: a settling run with the ring and divider behavioural, fitted at that corner, and ten reference cycles of the whole transistor deck started in lock. `make loop-full` runs the whole deck for the record.
+- Still open: a leaner picker, divider and delay line would cut the whole run roughly in proportion to their device count.
