@@ -56,10 +56,13 @@ SETTLING_PHASE_ERROR = 2e-9
 SETTLING_TIME = 2.5e-6
 FULL_SETTLE = 1.0e-6
 FULL_CYCLES = 25
+FULL_FINE_LEAD = 5                 # cycles at the fine step ahead of the measured ones
 IN_LOCK_PHASE_ERROR = 0.2e-9
-IN_LOCK_COARSE_CYCLES = 8
-IN_LOCK_FINE_CYCLES = 2
+IN_LOCK_CYCLES = 10
+IN_LOCK_MEASURED = 4
+IN_LOCK_STEPS = 100
 OPEN_LOOP_TIME = 16e-9
+RELEASE = 5e-9
 
 
 class BenchError(RuntimeError):
@@ -130,7 +133,7 @@ def read_waves(path):
 
 # TRANSISTOR DECK
 
-def top_deck(env, band, vpreset, fosc, path, clkbuf, phase_error, stop, fine_from=None, hold=False):
+def top_deck(env, band, vpreset, fosc, path, clkbuf, ref_delay, stop, steps=50, fine_from=None, hold=False):
     """The whole of wale_top on transistors, with the lock detector co-simulated."""
     codes = {}
     codes.update(bits(RATIO, 5, "n"))
@@ -143,15 +146,8 @@ def top_deck(env, band, vpreset, fosc, path, clkbuf, phase_error, stop, fine_fro
     codes["clk_en"] = 1
     codes["hold"] = int(hold)
 
-    # wale_div gives its first fb_clk edge on the 16th ph0 edge after rst_n
-    # rises, so the reference is placed phase_error ahead of that edge.
-    release = 5e-9
-    first_fb = release + RATIO / fosc
-    ref_delay = first_fb - phase_error
-    while ref_delay < 2e-9:
-        ref_delay += T_REF
-
-    step_coarse = 1 / fosc / 50
+    release = RELEASE
+    step_coarse = 1 / fosc / steps
     step_fine = 1 / fosc / 200
     vdd = env["vdd"]
     fine = ""
@@ -223,7 +219,6 @@ wrdata {path.with_suffix('.dat')} v(ref_clk) v(fb_clk) v(xtop.ph0) v(clk_tile) v
 .end
 """
     path.write_text(deck)
-    return {"ref_delay": ref_delay}
 
 
 # SETTLING DECK
@@ -232,16 +227,25 @@ def settling_deck(env, fit, path, phase_error, stop):
     """Transistor reference path, PFD, pump and filter around the behavioural ring and divider."""
     vdd = env["vdd"]
     fosc = RATIO * F_REF
-    release = 5e-9
-    first_fb = release + RATIO / fosc + fit["divider_delay"]
-    ref_delay = first_fb - phase_error
-    while ref_delay < 2e-9:
-        ref_delay += T_REF
+    release = RELEASE
+
+    # The behavioural ring rises at (k + 1/4) / f0, and the divider's first edge
+    # comes on the 16th ring edge after reset, plus its delay and half its
+    # bridge edge. The reference is placed so that ref_clk leads by phase_error.
+    first_ring = (np.ceil((release + 70e-12) * fit["f0"] - 0.25) + 0.25) / fit["f0"]
+    first_fb = first_ring + (RATIO - 1) / fit["f0"] + fit["divider_delay"] + 30e-12
+    ref_delay = first_fb - phase_error - fit["refbuf_delay"]
     states = path.parent / "divider.states"
-    lines = ["* divide by %d, fb_clk high for the first eight counts" % RATIO]
-    for state in range(RATIO):
-        lines.append("%d %s 0 -> %d" % (state, "1s" if state < RATIO // 2 else "0s", (state + 1) % RATIO))
-        lines.append("1 -> 0")
+    # States 0 to 15 divide by 16 with fb_clk high for the first eight. Reset
+    # enters a first pass (16 to 31) with fb_clk low, so the first rising edge
+    # comes on the 16th ring edge after rst_n rises, as in wale_div, and the
+    # PFD sees no feedback edge at the start.
+    lines = ["* divide by %d" % RATIO]
+    for state in range(2 * RATIO):
+        high = state < RATIO // 2
+        following = (state + 1) % RATIO if state < RATIO else (state + 1 if state < 2 * RATIO - 1 else 0)
+        lines.append("%d %s 0 -> %d" % (state, "1s" if high else "0s", following))
+        lines.append("1 -> %d" % following)
     states.write_text("\n".join(lines) + "\n")
     step = 1 / fosc / 50
 
@@ -281,7 +285,7 @@ ainv d_rst_n d_reset reset_inverter
 .model reset_inverter d_inverter(rise_delay=1p fall_delay=1p)
 azero d_zero tie_low
 .model tie_low d_pulldown
-.model divider d_state(clk_delay={fit['divider_delay']:.6e} reset_delay=1p state_file="{states}" reset_state=0)
+.model divider d_state(clk_delay={fit['divider_delay']:.6e} reset_delay=1p state_file="{states}" reset_state={RATIO})
 afb [d_fb] [fb_clk] bridge_fb
 .model bridge_fb dac_bridge(out_low=0 out_high={vdd} t_rise=60p t_fall=60p)
 
@@ -325,20 +329,23 @@ def lock_time(waves, vdd):
         return float("inf")
 
 
-def open_loop(env, waves):
-    """Ring frequency in the top and the divider's delay from ph0."""
+def open_loop(env, waves, ref_delay):
+    """Ring frequency in the top, the divider's delay from ph0, its first edge, the receiver delay."""
     vdd = env["vdd"]
     osc = edges(waves, "v(xtop.ph0)", vdd)
     fb = edges(waves, "v(fb_clk)", vdd)
+    ref = edges(waves, "v(ref_clk)", vdd)
     late = osc[osc > osc[-1] - 8e-9]
     if len(late) < 4 or len(fb) < 1:
         raise BenchError("open-loop run shows no steady ring or no fb_clk edge")
     frequency = (len(late) - 1) / (late[-1] - late[0])
     before = osc[osc < fb[0]]
-    return frequency, float(fb[0] - before[-1])
+    return {"frequency": frequency, "divider_delay": float(fb[0] - before[-1]), "first_fb": float(fb[0]),
+            "refbuf_delay": float(ref[0] - ref_delay)}
 
 
-def in_lock_figures(env, waves, fine_from, cycles):
+def in_lock_figures(env, waves, measured_from, cycles):
+    """Count and sign over every reference cycle, the rest over the measured ones."""
     vdd = env["vdd"]
     t = waves["time"]
     ref = edges(waves, "v(ref_clk)", vdd)
@@ -346,11 +353,11 @@ def in_lock_figures(env, waves, fine_from, cycles):
     osc = edges(waves, "v(xtop.ph0)", vdd)
     out = edges(waves, "v(clk_tile)", vdd)
 
-    window = ref[ref >= fine_from][: cycles + 1]
+    window = ref[ref >= measured_from][: cycles + 1]
     if len(window) < cycles + 1:
         raise BenchError("only %d reference edges in the measured window" % len(window))
     t0, t1 = window[0], window[-1]
-    window_out = out[(out >= t0) & (out <= t1 + 1e-12)]
+    window_out = out[(out >= t0 - 1e-12) & (out <= t1 + 1e-12)]
 
     result = {}
     result["spur_dbc"] = measure.spur_dbc(window_out, F_REF)
@@ -358,17 +365,16 @@ def in_lock_figures(env, waves, fine_from, cycles):
     result["period_ns"] = float(np.mean(measure.periods(window_out)) * 1e9)
     result["power_mw"] = (measure.power_mw(t, waves["i(vdda)"], vdd, t0, t1)
                           + measure.power_mw(t, waves["i(vtile)"], env["vtile"], t0, t1))
-
-    counted = ref[(ref > ref[0]) & (ref <= t1 + 1e-12)]
-    result["count_errors"] = measure.count_errors(counted, osc, RATIO)
+    result["count_errors"] = measure.count_errors(ref[ref <= t1 + 1e-12], osc, RATIO)
 
     # Charge into the filter over each reference cycle, from both capacitors
     errors = measure.phase_errors(ref, fb)
     vctrl = np.interp(ref, t, waves["v(xtop.vctrl)"])
     vc1 = np.interp(ref, t, waves["v(xtop.xlpf.c1top)"])
     charge = np.diff(C1 * vc1 + C2 * vctrl)
-    offset = float(np.median(errors[ref >= fine_from]))
+    offset = float(np.median(errors[ref >= measured_from]))
     result["sign_errors"] = measure.sign_errors(errors[:-1] - offset, charge, SIGN_MIN_ERROR)
+    result["cycles_checked"] = len(errors) - 1
     result["static_offset_ps"] = offset * 1e12
     result["first_error_ns"] = float(errors[0] * 1e9)
     return result
@@ -409,36 +415,52 @@ def main(argv):
         return 0
     clkbuf = kit_cell("sky130_fd_sc_hd__clkbuf_16", work / "clkbuf_16.spice")
 
+    # OPEN LOOP IN THE TOP
+    deck = work / "open_loop.sp"
+    open_ref = 25e-9
+    top_deck(env, band, vpreset, fosc, deck, clkbuf, open_ref, OPEN_LOOP_TIME + RELEASE + RATIO / fosc, hold=True)
+    run_ngspice(deck, work / "open_loop.log")
+    opened = open_loop(env, read_waves(deck.with_suffix(".dat")), open_ref)
+    fit = fit_vco(table, band, vpreset, opened["frequency"])
+    fit["divider_delay"] = opened["divider_delay"]
+    fit["refbuf_delay"] = opened["refbuf_delay"]
+    print("ring_top_mhz = %.2f" % (opened["frequency"] / 1e6))
+    print("divider_delay_ps = %.1f" % (opened["divider_delay"] * 1e12))
+    print("refbuf_delay_ps = %.1f" % (opened["refbuf_delay"] * 1e12))
+    print("vctrl_preset = %.4f" % fit["vmid"])
+    print("kvco_rel_per_v = %.4f" % fit["kvco_rel"])
+
+    # The open-loop run starts the ring and divider exactly as the closed ones,
+    # so its first fb_clk edge places the reference for a given phase error.
+    def reference_for(phase_error):
+        return opened["first_fb"] - phase_error - opened["refbuf_delay"]
+
     if options.full:
         deck = work / "full.sp"
-        stop = FULL_SETTLE + FULL_CYCLES * T_REF + 2e-9
-        top_deck(env, band, vpreset, fosc, deck, clkbuf, SETTLING_PHASE_ERROR, stop, fine_from=FULL_SETTLE)
+        ref_delay = reference_for(SETTLING_PHASE_ERROR)
+        measured_from = ref_delay + round(FULL_SETTLE / T_REF) * T_REF - 1e-9
+        stop = measured_from + FULL_CYCLES * T_REF + 2e-9
+        top_deck(env, band, fit["vmid"], fosc, deck, clkbuf, ref_delay, stop,
+                 fine_from=measured_from - FULL_FINE_LEAD * T_REF)
         run_ngspice(deck, work / "full.log")
         waves = read_waves(deck.with_suffix(".dat"))
-        result = in_lock_figures(env, waves, FULL_SETTLE, FULL_CYCLES)
+        result = in_lock_figures(env, waves, measured_from, FULL_CYCLES)
         result["lock_time_us"] = lock_time(waves, vdd)
         report(result, work)
         return 0
 
-    # OPEN LOOP IN THE TOP
-    deck = work / "open_loop.sp"
-    top_deck(env, band, vpreset, fosc, deck, clkbuf, 0.0, OPEN_LOOP_TIME + 5e-9 + RATIO / fosc, hold=True)
-    run_ngspice(deck, work / "open_loop.log")
-    frequency_top, divider_delay = open_loop(env, read_waves(deck.with_suffix(".dat")))
-    fit = fit_vco(table, band, vpreset, frequency_top)
-    fit["divider_delay"] = divider_delay
-    print("ring_top_mhz = %.2f" % (frequency_top / 1e6))
-    print("divider_delay_ps = %.1f" % (divider_delay * 1e12))
-    print("vctrl_preset = %.4f" % fit["vmid"])
-    print("kvco_rel_per_v = %.4f" % fit["kvco_rel"])
-
     # SETTLING RUN AND TEN CYCLES IN LOCK, SIDE BY SIDE
+    # The in-lock run keeps one step from start to end, because a change of
+    # step inside a run moves the simulated ring frequency (by about 0.35%
+    # from 50 to 200 steps a cycle) and the loop then re-settles through the
+    # measured cycles.
     settling = work / "settling.sp"
     settling_deck(env, fit, settling, SETTLING_PHASE_ERROR, SETTLING_TIME)
     in_lock = work / "in_lock.sp"
-    fine_from = 5e-9 + RATIO / fosc + IN_LOCK_COARSE_CYCLES * T_REF
-    stop = fine_from + IN_LOCK_FINE_CYCLES * T_REF + 2e-9
-    top_deck(env, band, fit["vmid"], fosc, in_lock, clkbuf, IN_LOCK_PHASE_ERROR, stop, fine_from=fine_from)
+    ref_delay = reference_for(IN_LOCK_PHASE_ERROR)
+    measured_from = ref_delay + (IN_LOCK_CYCLES - IN_LOCK_MEASURED) * T_REF - 1e-9
+    stop = ref_delay + IN_LOCK_CYCLES * T_REF + 1.5e-9
+    top_deck(env, band, fit["vmid"], fosc, in_lock, clkbuf, ref_delay, stop, steps=IN_LOCK_STEPS)
     runs = []
     for deck in (settling, in_lock):
         log = open(deck.with_suffix(".log"), "w")
@@ -451,7 +473,7 @@ def main(argv):
         if process.returncode != 0 or re.search(r"^(Error|ERROR)|simulation aborted|Timestep too small", text, re.M):
             raise BenchError("ngspice failed on %s" % deck)
 
-    result = in_lock_figures(env, read_waves(in_lock.with_suffix(".dat")), fine_from, IN_LOCK_FINE_CYCLES)
+    result = in_lock_figures(env, read_waves(in_lock.with_suffix(".dat")), measured_from, IN_LOCK_MEASURED)
     settled = read_waves(settling.with_suffix(".dat"))
     result["lock_time_us"] = lock_time(settled, vdd)
     result["settling_vctrl"] = float(settled["v(vctrl)"][-1])

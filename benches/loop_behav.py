@@ -11,6 +11,10 @@ from pathlib import Path
 import numpy as np
 
 ROOT = Path(__file__).resolve().parent.parent
+sys.path.insert(0, str(ROOT))
+
+from model import measure  # noqa: E402
+
 OSDI = ROOT / "build" / "va" / "wale_vco_behav.osdi"
 
 REFERENCE_HZ = 50e6
@@ -107,18 +111,11 @@ def state_table(first_ratio, second_ratio):
     return "\n".join(lines) + "\n"
 
 
+class BenchError(RuntimeError):
+    pass
+
+
 # MEASUREMENT
-
-def crossings(time, value, level, rising=True):
-    above = value > level
-    if rising:
-        index = np.nonzero(~above[:-1] & above[1:])[0]
-    else:
-        index = np.nonzero(above[:-1] & ~above[1:])[0]
-    t0, t1 = time[index], time[index + 1]
-    v0, v1 = value[index], value[index + 1]
-    return t0 + (level - v0) * (t1 - t0) / (v1 - v0)
-
 
 def lock_time(ref_edges, wide_starts, first_cycle=0):
     # A reference cycle runs from its edge to the next one. Lock is declared at
@@ -131,9 +128,16 @@ def lock_time(ref_edges, wide_starts, first_cycle=0):
     return ref_edges[closing]
 
 
-def window_frequency(vco_edges, window_edges):
+def window_periods(vco_edges, window_edges):
     phase = np.interp(window_edges, vco_edges, np.arange(vco_edges.size))
-    return np.diff(phase) / np.diff(window_edges)
+    return np.diff(window_edges) / np.diff(phase)
+
+
+def measured_start(ref_edges):
+    if ref_edges.size <= MEASURED_CYCLES:
+        raise BenchError("{} reference edges in the record, at least {} needed".format(
+            ref_edges.size, MEASURED_CYCLES + 1))
+    return ref_edges[-MEASURED_CYCLES - 1]
 
 
 def time_average(time, value, start):
@@ -191,8 +195,16 @@ def simulate(folder, title, settings, step):
     with open(folder / "run.log", "w") as log:
         result = subprocess.run(["ngspice", "-b", "deck.sp"], cwd=folder, stdout=log, stderr=subprocess.STDOUT)
     if result.returncode != 0 or not (folder / "waveforms.txt").exists():
-        sys.exit("ngspice failed in {}, see run.log".format(folder))
-    data = np.loadtxt(folder / "waveforms.txt", skiprows=1)
+        raise BenchError("ngspice failed in {}, see run.log".format(folder))
+    try:
+        data = np.loadtxt(folder / "waveforms.txt", skiprows=1, ndmin=2)
+    except ValueError as error:
+        raise BenchError("garbled waveforms.txt in {} ({})".format(folder, error)) from None
+
+    # ngspice can abandon a transient on a too-small time step and still exit 0
+    # and write what it has, so the record must reach the stop time.
+    if data.shape[1] != 7 or data[-1, 0] < stop * (1 - 1e-6):
+        raise BenchError("transient in {} stopped early, see run.log".format(folder))
     return step_time, data
 
 
@@ -230,51 +242,55 @@ def main():
     # SETTLING RUN
     _, data = simulate(base / "settle", "settling from a phase error", settings, step=False)
     time, vco, vctrl, up, dn, wide, ref = data.T
-    ref_edges = crossings(time, ref, settings.vdd / 2)
-    vco_edges = crossings(time, vco, 0.0)
-    start_error = crossings(time, up, 0.5)[0] - crossings(time, dn, 0.5)[0]
+    ref_edges = measure.crossings(time, ref, settings.vdd / 2)
+    vco_edges = measure.crossings(time, vco, 0.0)
 
-    locked = lock_time(ref_edges, crossings(time, wide, 0.5))
-    window_start = ref_edges[-MEASURED_CYCLES - 1]
+    # Reported as reference lateness, the sign of --phase-error
+    up_edges = measure.crossings(time, up, 0.5)
+    dn_edges = measure.crossings(time, dn, 0.5)
+    start_error = -measure.phase_errors(up_edges[:1], dn_edges)[0]
+
+    locked = lock_time(ref_edges, measure.crossings(time, wide, 0.5))
+    window_start = measured_start(ref_edges)
     measured = vco_edges[vco_edges >= window_start]
-    periods = np.diff(measured)
     settled = time_average(time, vctrl, window_start)
-    frequency = (measured.size - 1) / (measured[-1] - measured[0])
+    frequency = 1 / np.mean(measure.periods(measured))
 
     print("start_error_ns = {:.4f}".format(start_error * 1e9))
     print("lock_time_us = {:.4f}".format(locked * 1e6))
-    print("period_pp_ps = {:.3f}".format((periods.max() - periods.min()) * 1e12))
+    print("period_pp_ps = {:.3f}".format(measure.period_pp_ps(measured)))
     print("vctrl_settled = {:.5f}".format(settled))
     print("frequency_mhz = {:.4f}".format(frequency * 1e-6))
 
     # RATIO STEP RUN
     step_time, data = simulate(base / "step", "ratio step", settings, step=True)
     time, vco, vctrl, up, dn, wide, ref = data.T
-    ref_edges = crossings(time, ref, settings.vdd / 2)
-    vco_edges = crossings(time, vco, 0.0)
-    target = settings.step_ratio * REFERENCE_HZ
-    after = ref_edges[ref_edges >= step_time]
-    windows = window_frequency(vco_edges, after)
-    outside = np.nonzero(np.abs(windows / target - 1) > FREQUENCY_WINDOW)[0]
-    if outside.size == 0:
-        settle = after[0] - step_time
-    elif outside[-1] + 1 < windows.size:
-        settle = after[outside[-1] + 1] - step_time
-    else:
-        settle = math.nan
-    step_cycle = int(np.searchsorted(ref_edges, step_time))
-    relocked = lock_time(ref_edges, crossings(time, wide, 0.5), step_cycle)
+    ref_edges = measure.crossings(time, ref, settings.vdd / 2)
+    vco_edges = measure.crossings(time, vco, 0.0)
 
-    print("step_settle_us = {:.4f}".format(settle * 1e6))
+    # Each reference cycle after the write gives one mean oscillator period,
+    # tagged by the reference edge that closes it.
+    after = ref_edges[ref_edges >= step_time]
+    target_period = 1 / (settings.step_ratio * REFERENCE_HZ)
+    settle = measure.settle_time_us(after[1:], window_periods(vco_edges, after), target_period,
+                                    FREQUENCY_WINDOW, step_time)
+    step_cycle = int(np.searchsorted(ref_edges, step_time))
+    relocked = lock_time(ref_edges, measure.crossings(time, wide, 0.5), step_cycle)
+
+    print("step_settle_us = {:.4f}".format(settle))
     print("step_lock_time_us = {:.4f}".format((relocked - step_time) * 1e6))
-    print("step_vctrl_settled = {:.5f}".format(time_average(time, vctrl, ref_edges[-MEASURED_CYCLES - 1])))
+    print("step_vctrl_settled = {:.5f}".format(time_average(time, vctrl, measured_start(ref_edges))))
 
     cpu = resource.getrusage(resource.RUSAGE_CHILDREN)
     print("cpu_s = {:.1f}".format(cpu.ru_utime + cpu.ru_stime))
 
-    if not (math.isfinite(locked) and math.isfinite(settle)):
-        sys.exit(1)
+    if not (math.isfinite(locked) and math.isfinite(relocked)):
+        raise BenchError("no lock within the record")
 
 
 if __name__ == "__main__":
-    main()
+    try:
+        main()
+    except (BenchError, measure.MeasurementError, subprocess.CalledProcessError) as error:
+        print("loop_behav failed: {}".format(error), file=sys.stderr)
+        sys.exit(1)

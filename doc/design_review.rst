@@ -109,3 +109,68 @@ First review
        the fifth.
      - The first synchronizer flop is clocked on the falling edge of ph0.
      - Not built yet: droop bench, row stretch_latency.
+
+Second review
+-------------
+
+A second reading of the plan found five cases around ratio writes and
+calibration. Each holds for the plan as written. None of the logic it concerns
+is built yet, so each stands in ``signoff/pending`` with the rule below, to be
+carried into the logic and its bench.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 10 34 26 24
+
+   * - ID
+     - Severity
+     - Failing case
+     - Fix
+     - Test or run
+   * - R2-1
+     - major
+     - Codes stored at calibration with vtile at 1.71 V are loaded after
+       vtile has risen to 1.80 V, so both lines run about 5% fast until the
+       DLL catches up after about 30 us. The 2.5% setting then trips near
+       7.5%, or stretches with no droop when the change is the other way.
+       Codes stored with thr at 0 give the same error after a later thr write.
+     - On a ratio write, the new ratio's stored codes are corrected by the
+       live-minus-stored offset of the ratio being left, scaled to the new
+       period.
+     - Not built yet: logic bench case with vtile and thr changed after
+       calibration.
+   * - R2-2
+     - major
+     - One trim, taken at N = 16, serves every ratio, but N = 8 adds 1.25 ns
+       of untrimmed stages. A 25 ps difference between the lines is about
+       0.8 points of supply, against a 0.3 point share, so the 2.5% setting
+       can trip at 1% or 4%.
+     - Trim at every ratio during calibration and store nine trim codes. The
+       detector bench uses the trim the logic would hold at that ratio.
+     - Not built yet: detector bench with the stored trim of each ratio.
+   * - R2-3
+     - major
+     - After an 8 to 16 write the clock doubles almost at once and the tile
+       load step droops vtile, while stretch requests stay ignored for 0.64
+       to 2 us until lock returns.
+     - Keep stretch requests enabled through re-acquisition and mask only the
+       cycles in which the line codes change.
+     - Not built yet: droop case 100 ns after an 8 to 16 write.
+   * - R2-4
+     - major
+     - A second write before lock returns is no longer 10 ns from a feedback
+       edge. A 8 to 16 change can land on terminal count and load 24 or 0,
+       and the loop kicks clk_tile near 950 MHz.
+     - Pass n to wale_div as a held word with an update flag synchronized to
+       fb_clk, and load it only when stable. The first-cut wale_div latches n
+       only between its load and count 24, which is not yet that handshake.
+     - Not built yet: back-to-back writes at swept feedback phases.
+   * - R2-5
+     - minor
+     - The band search locks at each of nine ratios, so lock rises and falls
+       nine times and the clock gate opens before calibration ends. A healthy
+       16 to 8 write gives more than four wide pulses and sets lol.
+     - Gate lock and clk_en with calibration complete, clear lock on a ratio
+       write, and let wide pulses set lol only from lock or after a re-lock
+       time-out.
+     - Not built yet: logic bench cases for calibration and a 16 to 8 write.

@@ -18,7 +18,12 @@ def run_title(folder, what):
 
 
 def lock_plot(folder, output):
-    path = pathlib.Path(folder) / "loop.dat"
+    # The settling run of the two-run fallback, or the whole transistor deck
+    folder = pathlib.Path(folder)
+    path = folder / "settling.dat"
+    prefix, what = "", "Lock transient, settling run (behavioural ring and divider)"
+    if not path.exists():
+        path, prefix, what = folder / "full.dat", "xtop.", "Lock transient, whole transistor deck"
     with open(path) as handle:
         names = handle.readline().split()
     data = np.loadtxt(path, skiprows=1)
@@ -26,14 +31,14 @@ def lock_plot(folder, output):
     t_us = waves["time"] * 1e6
 
     figure, (top, bottom) = plt.subplots(2, 1, figsize=(6.4, 4.2), sharex=True)
-    top.plot(t_us, waves["v(xtop.vctrl)"], lw=0.6, label="vctrl")
-    top.plot(t_us, waves["v(xtop.xlpf.c1top)"], lw=1.0, label="C1")
+    top.plot(t_us, waves["v(%svctrl)" % prefix], lw=0.6, label="vctrl")
+    top.plot(t_us, waves["v(%sxlpf.c1top)" % prefix], lw=1.0, label="C1")
     top.set_ylabel("V")
     top.legend(loc="best", fontsize=8)
     bottom.plot(t_us, waves["v(lock)"], lw=1.0, color="k")
     bottom.set_ylabel("lock (V)")
     bottom.set_xlabel("time (us)")
-    top.set_title(run_title(folder, "Lock transient"), fontsize=9)
+    top.set_title(run_title(folder, what), fontsize=9)
     figure.tight_layout()
     figure.savefig(output, dpi=90)
 
