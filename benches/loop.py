@@ -47,9 +47,10 @@ C2 = 0.8e-12
 STEP_SINE_SCALE = 0.15
 
 # A cycle's phase error is judged against the settled static offset, and only
-# when it is clearly away from it, because pump mismatch parks the loop a few
+# when it is clearly away from it, because pump mismatch parks the loop some
 # picoseconds off zero where the net charge is zero.
 SIGN_MIN_ERROR = 20e-12
+OFFSET_CYCLES = 10
 
 # RUNS
 SETTLING_PHASE_ERROR = 2e-9
@@ -344,8 +345,12 @@ def open_loop(env, waves, ref_delay):
             "refbuf_delay": float(ref[0] - ref_delay)}
 
 
-def in_lock_figures(env, waves, measured_from, cycles):
-    """Count and sign over every reference cycle, the rest over the measured ones."""
+def in_lock_figures(env, waves, measured_from, cycles, offset):
+    """Count and sign over every reference cycle, the rest over the measured ones.
+
+    offset is the settled phase error that pump and PFD mismatch leave, taken
+    from a settled run, and a cycle's correction is judged against it.
+    """
     vdd = env["vdd"]
     t = waves["time"]
     ref = edges(waves, "v(ref_clk)", vdd)
@@ -372,12 +377,19 @@ def in_lock_figures(env, waves, measured_from, cycles):
     vctrl = np.interp(ref, t, waves["v(xtop.vctrl)"])
     vc1 = np.interp(ref, t, waves["v(xtop.xlpf.c1top)"])
     charge = np.diff(C1 * vc1 + C2 * vctrl)
-    offset = float(np.median(errors[ref >= measured_from]))
     result["sign_errors"] = measure.sign_errors(errors[:-1] - offset, charge, SIGN_MIN_ERROR)
     result["cycles_checked"] = len(errors) - 1
-    result["static_offset_ps"] = offset * 1e12
+    result["end_error_ps"] = float(errors[-1] * 1e12)
     result["first_error_ns"] = float(errors[0] * 1e9)
     return result
+
+
+def settled_offset(waves, vdd):
+    """Mean phase error over the last reference cycles of a settled run."""
+    errors = measure.phase_errors(edges(waves, "v(ref_clk)", vdd), edges(waves, "v(fb_clk)", vdd))
+    if len(errors) < OFFSET_CYCLES:
+        raise BenchError("only %d reference cycles for the static offset" % len(errors))
+    return float(np.mean(errors[-OFFSET_CYCLES:]))
 
 
 def fit_vco(table, band, vpreset, frequency_top):
@@ -418,7 +430,10 @@ def main(argv):
     # OPEN LOOP IN THE TOP
     deck = work / "open_loop.sp"
     open_ref = 25e-9
-    top_deck(env, band, vpreset, fosc, deck, clkbuf, open_ref, OPEN_LOOP_TIME + RELEASE + RATIO / fosc, hold=True)
+    # Run at the in-lock run's step, because the simulated ring frequency moves
+    # with the step (about 0.4% from 50 to 100 steps a cycle).
+    top_deck(env, band, vpreset, fosc, deck, clkbuf, open_ref, OPEN_LOOP_TIME + RELEASE + RATIO / fosc,
+             steps=IN_LOCK_STEPS, hold=True)
     run_ngspice(deck, work / "open_loop.log")
     opened = open_loop(env, read_waves(deck.with_suffix(".dat")), open_ref)
     fit = fit_vco(table, band, vpreset, opened["frequency"])
@@ -444,7 +459,7 @@ def main(argv):
                  fine_from=measured_from - FULL_FINE_LEAD * T_REF)
         run_ngspice(deck, work / "full.log")
         waves = read_waves(deck.with_suffix(".dat"))
-        result = in_lock_figures(env, waves, measured_from, FULL_CYCLES)
+        result = in_lock_figures(env, waves, measured_from, FULL_CYCLES, settled_offset(waves, vdd))
         result["lock_time_us"] = lock_time(waves, vdd)
         report(result, work)
         return 0
@@ -473,8 +488,10 @@ def main(argv):
         if process.returncode != 0 or re.search(r"^(Error|ERROR)|simulation aborted|Timestep too small", text, re.M):
             raise BenchError("ngspice failed on %s" % deck)
 
-    result = in_lock_figures(env, read_waves(in_lock.with_suffix(".dat")), measured_from, IN_LOCK_MEASURED)
     settled = read_waves(settling.with_suffix(".dat"))
+    offset = settled_offset(settled, vdd)
+    result = in_lock_figures(env, read_waves(in_lock.with_suffix(".dat")), measured_from, IN_LOCK_MEASURED, offset)
+    result["static_offset_ps"] = offset * 1e12
     result["lock_time_us"] = lock_time(settled, vdd)
     result["settling_vctrl"] = float(settled["v(vctrl)"][-1])
     report(result, work)

@@ -1,4 +1,3 @@
-* Tile clock driver from the picker output.
 .subckt wale_outbuf clk_pick clk_tile vdda vssa
 
 * FIRST STAGE

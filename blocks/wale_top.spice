@@ -1,5 +1,3 @@
-* WALE analog top
-* Leaf cells come from their own files, which the benches include ahead of this one.
 .subckt wale_top ref clk_tile ref_clk fb_clk wide late_ref late_det stretch
 + n0 n1 n2 n3 n4 band0 band1 band2 band3 icp0 icp1 icp2 hold preset vpreset0 vpreset1
 + rst_n stretch_en clk_en len0 len1 len2 fine0 fine1 fine2 fine3 fine4 thr0 thr1 thr2
