@@ -30,8 +30,8 @@ F_REF = 50e6
 T_REF = 1 / F_REF
 RATIO = 16
 
-# 800 MHz sits in band 1 to 4 at every corner, so the faster half will do here.
-SEARCH_BANDS = list(range(8))
+# 800 MHz sits in band 1 to 4 at every corner, so the fastest six will do here.
+SEARCH_BANDS = list(range(6))
 CONTROL_POINTS = [0.6, 0.9, 1.2]
 
 COSIM_LIBRARY = ROOT / "build" / "cosim" / "wale_lock_cosim.so"
@@ -62,7 +62,8 @@ IN_LOCK_PHASE_ERROR = 0.2e-9
 IN_LOCK_CYCLES = 10
 IN_LOCK_MEASURED = 4
 IN_LOCK_STEPS = 100
-OPEN_LOOP_TIME = 16e-9
+OPEN_LOOP_TIME = 40e-9
+OPEN_LOOP_WINDOW = 10e-9
 RELEASE = 5e-9
 
 
@@ -106,7 +107,8 @@ def pin_list(codes):
                                                  "stretch_en", "clk_en"]
              + ["len%d" % k for k in range(3)] + ["fine%d" % k for k in range(5)]
              + ["thr%d" % k for k in range(3)] + ["trim%d" % k for k in range(4)])
-    return " ".join("rst_n" if pin == "rst_n" else ("vdda" if codes.get(pin, 0) else "0") for pin in order)
+    driven = ("rst_n", "hold")
+    return " ".join(pin if pin in driven else ("vdda" if codes.get(pin, 0) else "0") for pin in order)
 
 
 def child_cpu_seconds():
@@ -145,9 +147,9 @@ def top_deck(env, band, vpreset, fosc, path, clkbuf, ref_delay, stop, steps=50, 
     codes.update(bits(2, 3, "thr"))
     codes.update(bits(8, 4, "trim"))
     codes["clk_en"] = 1
-    codes["hold"] = int(hold)
 
     release = RELEASE
+    hold_source = "%g" % env["vdd"] if hold else "pwl(0 %g %.6e %g %.6e 0)" % (env["vdd"], release, env["vdd"], release + 100e-12)
     step_coarse = 1 / fosc / steps
     step_fine = 1 / fosc / 200
     vdd = env["vdd"]
@@ -181,6 +183,11 @@ rref refsource ref 50
 * RESET RELEASE
 vrst rst_n 0 pwl(0 0 {release:.6e} 0 {release + 100e-12:.6e} {vdd})
 
+* PUMP HOLD
+* The operating point can leave the PFD with up asserted, so the pump is held
+* until the divider is released, as the start-up sequencer will do.
+vhold hold 0 {hold_source}
+
 * DEVICE
 xtop ref clk_tile ref_clk fb_clk wide late_ref late_det stretch {pin_list(codes)} vdda 0 vtile wale_top
 
@@ -210,12 +217,12 @@ adac [d_lock] [lock] bridge_out
 
 .control
 set num_threads=1
-save v(ref_clk) v(fb_clk) v(xtop.ph0) v(clk_tile) v(xtop.vctrl) v(xtop.xlpf.c1top) v(lock) v(wide) i(vdda) i(vtile)
+save v(ref_clk) v(fb_clk) v(xtop.ph0) v(clk_tile) v(xtop.vctrl) v(xtop.xlpf.c1top) v(lock) v(wide) v(xtop.up) v(xtop.dn) i(vdda) i(vtile)
 run
 set wr_singlescale
 set wr_vecnames
 option numdgt=12
-wrdata {path.with_suffix('.dat')} v(ref_clk) v(fb_clk) v(xtop.ph0) v(clk_tile) v(xtop.vctrl) v(xtop.xlpf.c1top) v(lock) v(wide) i(vdda) i(vtile)
+wrdata {path.with_suffix(".dat")} v(ref_clk) v(fb_clk) v(xtop.ph0) v(clk_tile) v(xtop.vctrl) v(xtop.xlpf.c1top) v(lock) v(wide) v(xtop.up) v(xtop.dn) i(vdda) i(vtile)
 .endc
 .end
 """
@@ -268,7 +275,8 @@ vrst rst_n 0 pwl(0 0 {release:.6e} 0 {release + 100e-12:.6e} {vdd})
 xbias ib_cp ib_vco vdda 0 wale_bias
 xrefbuf ref ref_clk vdda 0 wale_refbuf
 xpfd ref_clk fb_clk up upb dn dnb wide vdda 0 wale_pfd
-xcp up upb dn dnb ib_cp vctrl 0 0 vdda 0 vdda 0 wale_cp
+xcp up upb dn dnb ib_cp vctrl 0 0 vdda hold vdda 0 wale_cp
+vhold hold 0 pwl(0 {vdd} {release:.6e} {vdd} {release + 100e-12:.6e} 0)
 xlpf vctrl 0 0 0 vdda 0 wale_lpf
 xmvi ib_vco ib_vco vdda vdda sky130_fd_pr__pfet_01v8 w=8 l=0.3 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ V-to-I diode of wale_vco
 cvctrl vctrl 0 15f
@@ -336,16 +344,30 @@ def open_loop(env, waves, ref_delay):
     osc = edges(waves, "v(xtop.ph0)", vdd)
     fb = edges(waves, "v(fb_clk)", vdd)
     ref = edges(waves, "v(ref_clk)", vdd)
-    late = osc[osc > osc[-1] - 8e-9]
-    if len(late) < 4 or len(fb) < 1:
-        raise BenchError("open-loop run shows no steady ring or no fb_clk edge")
-    frequency = (len(late) - 1) / (late[-1] - late[0])
+    if len(osc) < 40 or len(fb) < 1 or len(ref) < 1:
+        raise BenchError("open-loop run shows no steady ring, no fb_clk or no ref_clk edge")
+
+    # The ring still speeds up by a few tenths of a percent after its start
+    # (a settling time constant near 15 ns in the bias and V-to-I), so the
+    # frequency of the last three windows is carried to its limit as a
+    # geometric series of their steps.
+    ends = osc[-1] - OPEN_LOOP_WINDOW * np.arange(3, -1, -1)
+    counts = np.interp(ends, osc, np.arange(len(osc)))
+    windows = np.diff(counts) / OPEN_LOOP_WINDOW
+    first, second = np.diff(windows)
+    # The ratio of successive steps is capped at 0.7 because window noise
+    # makes a near-equal pair extrapolate far past the settled value.
+    frequency = windows[-1]
+    if first * second > 0 and abs(second) < abs(first):
+        ratio = min(second / first, 0.7)
+        frequency += second * ratio / (1 - ratio)
     before = osc[osc < fb[0]]
-    return {"frequency": frequency, "divider_delay": float(fb[0] - before[-1]), "first_fb": float(fb[0]),
+    return {"frequency": float(frequency), "frequency_last": float(windows[-1]),
+            "divider_delay": float(fb[0] - before[-1]), "first_fb": float(fb[0]),
             "refbuf_delay": float(ref[0] - ref_delay)}
 
 
-def in_lock_figures(env, waves, measured_from, cycles, offset):
+def in_lock_figures(env, waves, measured_from, cycles, offset, divider_delay):
     """Count and sign over every reference cycle, the rest over the measured ones.
 
     offset is the settled phase error that pump and PFD mismatch leave, taken
@@ -370,7 +392,10 @@ def in_lock_figures(env, waves, measured_from, cycles, offset):
     result["period_ns"] = float(np.mean(measure.periods(window_out)) * 1e9)
     result["power_mw"] = (measure.power_mw(t, waves["i(vdda)"], vdd, t0, t1)
                           + measure.power_mw(t, waves["i(vtile)"], env["vtile"], t0, t1))
-    result["count_errors"] = measure.count_errors(ref[ref <= t1 + 1e-12], osc, RATIO)
+    # The ph0 edge that makes fb_clk leads ref_clk by the divider's delay in
+    # lock, so the count windows move with it and that edge stays mid-window.
+    counted = ref[ref <= t1 + 1e-12] - divider_delay
+    result["count_errors"] = measure.count_errors(counted, osc, RATIO)
 
     # Charge into the filter over each reference cycle, from both capacitors
     errors = measure.phase_errors(ref, fb)
@@ -440,6 +465,7 @@ def main(argv):
     fit["divider_delay"] = opened["divider_delay"]
     fit["refbuf_delay"] = opened["refbuf_delay"]
     print("ring_top_mhz = %.2f" % (opened["frequency"] / 1e6))
+    print("ring_top_last_window_mhz = %.2f" % (opened["frequency_last"] / 1e6))
     print("divider_delay_ps = %.1f" % (opened["divider_delay"] * 1e12))
     print("refbuf_delay_ps = %.1f" % (opened["refbuf_delay"] * 1e12))
     print("vctrl_preset = %.4f" % fit["vmid"])
@@ -459,7 +485,8 @@ def main(argv):
                  fine_from=measured_from - FULL_FINE_LEAD * T_REF)
         run_ngspice(deck, work / "full.log")
         waves = read_waves(deck.with_suffix(".dat"))
-        result = in_lock_figures(env, waves, measured_from, FULL_CYCLES, settled_offset(waves, vdd))
+        result = in_lock_figures(env, waves, measured_from, FULL_CYCLES, settled_offset(waves, vdd),
+                                 opened["divider_delay"])
         result["lock_time_us"] = lock_time(waves, vdd)
         report(result, work)
         return 0
@@ -490,7 +517,8 @@ def main(argv):
 
     settled = read_waves(settling.with_suffix(".dat"))
     offset = settled_offset(settled, vdd)
-    result = in_lock_figures(env, read_waves(in_lock.with_suffix(".dat")), measured_from, IN_LOCK_MEASURED, offset)
+    result = in_lock_figures(env, read_waves(in_lock.with_suffix(".dat")), measured_from, IN_LOCK_MEASURED, offset,
+                             opened["divider_delay"])
     result["static_offset_ps"] = offset * 1e12
     result["lock_time_us"] = lock_time(settled, vdd)
     result["settling_vctrl"] = float(settled["v(vctrl)"][-1])

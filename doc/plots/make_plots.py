@@ -21,9 +21,9 @@ def lock_plot(folder, output):
     # The settling run of the two-run fallback, or the whole transistor deck
     folder = pathlib.Path(folder)
     path = folder / "settling.dat"
-    prefix, what = "", "Lock transient, settling run (behavioural ring and divider)"
+    prefix, what = "", "Settling run, behavioural ring and divider"
     if not path.exists():
-        path, prefix, what = folder / "full.dat", "xtop.", "Lock transient, whole transistor deck"
+        path, prefix, what = folder / "full.dat", "xtop.", "Whole transistor deck"
     with open(path) as handle:
         names = handle.readline().split()
     data = np.loadtxt(path, skiprows=1)
