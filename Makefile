@@ -1,7 +1,7 @@
 PYTHON ?= python3
 CORNER ?= tt
 
-.PHONY: all deps build loop loop-full vco test signoff clean
+.PHONY: all deps build loop loop-full vco block test signoff clean
 all: loop
 
 include rtl/cosim.mk
@@ -35,6 +35,10 @@ loop-full: deps build
 vco: deps
 	signoff sim signoff/wale.toml vco --corner $(CORNER)
 	$(PYTHON) doc/plots/make_plots.py tuning build/signoff/wale.sim.vco/spec/vco/$(CORNER) doc/plots/tuning_$(CORNER).png
+
+# One block's own deck, for example make block BENCH=pfd CORNER=ss_1v71_125c
+block: deps build
+	signoff sim signoff/wale.toml $(BENCH) --corner $(CORNER)
 
 # TESTS
 test: deps build

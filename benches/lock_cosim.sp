@@ -1,8 +1,8 @@
 Lock detector co-simulated through d_cosim
 
-* The library path is relative, so ngspice must be started in the project
-* root after make cosim. Lock should rise with the reference edge at 1.16 us
-* and fall with the one at 1.56 us, less than 0.1 ns late in both cases.
+* Run by signoff, which puts the project root in for $ROOT, after make cosim.
+* Lock should rise with the reference edge at 1.16 us and fall with the one at
+* 1.56 us, less than 0.1 ns late in both cases.
 
 * REFERENCE AND RESET
 Vref ref_source 0 PULSE(0 {vdd} 0 100p 100p 9.9n 20n)
@@ -29,7 +29,7 @@ Abridge_out [lock_d] [lock] bridge_out
 
 .model bridge_in adc_bridge (in_low={vdd/2} in_high={vdd/2} rise_delay=10p fall_delay=10p)
 .model bridge_out dac_bridge (out_low=0 out_high={vdd} out_undef={vdd/2} t_rise=10p t_fall=10p)
-.model detector d_cosim (simulation="build/cosim/wale_lock_cosim.so" delay=10p)
+.model detector d_cosim (simulation="$ROOT/build/cosim/wale_lock_cosim.so" delay=10p)
 
 .csparam half_vdd={vdd/2}
 .options method=trap
