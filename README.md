@@ -16,12 +16,36 @@ Every analog block is a hand-written SPICE subcircuit on the kit's devices in `b
 
 ## Results
 
-RESULTS_TABLE
+Figures from `signoff run signoff/wale.toml` in a clean clone (the run that closed this first cut). Every block is its schematic with junction areas and estimated wire loads, and no layout is drawn yet. Rows not listed here have no bench yet and stand in `signoff/pending`.
+
+| Row | Limit | tt | ss_1v71_125c | ff_1v89_m40c | Run |
+| --- | --- | --- | --- | --- | --- |
+| band_margin | at least 3% | 23.3% | 13.4% | 32.1% | vco bench, schematic |
+| lock_typical, lock_every_corner | at most 2 us | 0.743 us | 0.743 us | 0.742 us | loop bench, settling run: schematic PFD, pump, filter and bias around a behavioural ring and divider fitted at the corner |
+| reference_spur | at most -32 dBc | -59.5 dBc | -61.9 dBc | -49.2 dBc | loop bench, in-lock run, last four reference cycles, schematic |
+| period_deviation | at most 20 ps | 2.16 ps | 2.07 ps | 2.94 ps | loop bench, in-lock run, last four reference cycles, schematic |
+| power | at most 16 mW | 4.52 mW | | | loop bench, in-lock run, vdda and vtile, schematic |
+| lock_count | 0 cycles | 0 | 0 | 0 | loop bench, in-lock run, ten cycles, schematic |
+| lock_sign | 0 cycles | 0 | 0 | 0 | loop bench, in-lock run, ten cycles, schematic |
+
+The same vco runs give the extraction reserve of the plan. The top of band 0 at 1.4 V is 1049 MHz at ss_1v71_125c (target 1.03 GHz), and the bottom of band 15 at 0.4 V is 268 MHz at ff_1v89_m40c (target 388 MHz or lower). The relative gain at 800 MHz is 0.593 per volt at tt, 0.379 at ss and 0.797 at ff, a spread the pump code will have to take up.
+
+CPU time of the loop bench in that run, VCO runs, open-loop run and both closed-loop runs together (one ngspice thread a run, the settling and in-lock runs side by side):
+
+| Corner | CPU minutes |
+| --- | --- |
+| tt | 24.7 |
+| ss_1v71_125c | 23.6 |
+| ff_1v89_m40c | 27.3 |
+
+The whole transistor deck of the plan (1 us from a 2 ns error at 50 steps a cycle, then 25 reference cycles at 200) is not run in CI, because it takes close to three hours a corner. FULL_RUN_RESULT
 
 The closed loop runs as the specification's two-run fallback, because the whole transistor deck takes far longer than 30 minutes a corner (see `doc/notes/loop-run-time.md`):
 
 - the settling run has the transistor reference buffer, PFD, charge pump, filter and bias around a Verilog-A ring and an XSPICE divider, fitted at that corner to the vco bench and to the divider delay of the open-loop transistor run, with the lock detector co-simulated; it gives the lock time;
-- ten reference cycles of the whole transistor deck (every leaf block, the lock detector co-simulated, clk_tile into a kit clkbuf_16 and 100 fF) start in lock with a 0.2 ns phase error; the last two run at 200 steps a cycle and give the spur, period deviation and power, and all ten give the count and sign checks.
+- ten reference cycles of the whole transistor deck (every leaf block, the lock detector co-simulated, clk_tile into a kit clkbuf_16 and 100 fF) start in lock with a 0.2 ns phase error at 100 steps a cycle throughout; all ten give the count and sign checks, and the last four give the spur, period deviation and power.
+
+An open-loop run of the whole deck ahead of them measures the ring's frequency in the top, the divider's delay and the receiver's delay at that corner, which place the preset and the reference edge. `doc/notes/loop-run-time.md` and `doc/notes/loop-in-lock-start.md` say why it is done this way.
 
 ## Sign-off
 
@@ -36,7 +60,7 @@ On a fresh machine with the tools of the chip image (ngspice, Verilator, OpenVAF
 | `make loop` | installs the Python packages, builds the lock detector and the Verilog-A ring, runs the closed loop at tt and draws `doc/plots/lock_transient_tt.png` |
 | `make test` | installs and builds the same, then runs the pytest suite (measurements and lock detector) |
 
-Other targets: `make vco` (tuning curves at a corner, `CORNER=ss_1v71_125c`), `make loop-full` (the whole transistor deck from a 2 ns error, close to three hours), `make signoff` (every row at every corner). CI runs `.ci/run`, which installs, builds, runs `make test` and `signoff run` on each configuration, and prints `signoff/pending`.
+Other targets: `make vco` (tuning curves at a corner, `CORNER=ss_1v71_125c`), `make block BENCH=pfd_deck` (one block's own testbench: bias_deck, cp_deck, pfd_deck, div_deck, picker_deck, dline_deck or lock_deck), `make loop-full` (the whole transistor deck from a 2 ns error, close to three hours), `make signoff` (every row at every corner). CI runs `.ci/run`, which installs, builds, runs `make test` and `signoff run` on each configuration, and prints `signoff/pending`.
 
 ## Tree
 

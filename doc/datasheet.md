@@ -38,11 +38,27 @@ The control inputs are driven by the logic at vdda levels. In the benches of thi
 | Kvco | 0.593 per volt relative in band 2 at 800 MHz | schematic, vco bench, tt |
 | PFD reset pulse | 285 to 293 ps | schematic, benches/pfd.sp, tt |
 | Lock window | 1.02 ns of pulse width | schematic, deck outside the project, tt (see the PFD notes) |
-| Divider delay from ph0 | LOOP_DIVIDER_DELAY ps | schematic, loop bench open-loop run, tt |
+| Divider delay from ph0 | 418 ps | schematic, loop bench open-loop run, tt |
 
 ## Results
 
-RESULTS_TABLE
+The figures come from `signoff run` in a clean clone, on the schematic with estimated wire loads. The closed loop is the specification's two-run fallback (see the README).
+
+| Figure | Limit | tt | ss_1v71_125c | ff_1v89_m40c | Run |
+| --- | --- | --- | --- | --- | --- |
+| Band margin, every ratio | at least 3% | 23.3% | 13.4% | 32.1% | vco bench |
+| Top of band 0 at 1.4 V | | 1205 MHz | 1049 MHz | 1431 MHz | vco bench |
+| Bottom of band 15 at 0.4 V | | 239 MHz | 233 MHz | 268 MHz | vco bench |
+| Kvco at 800 MHz, relative | | 0.593 /V | 0.379 /V | 0.797 /V | vco bench |
+| Ring and phase buffers at 800 MHz | | 2.04 mW | 1.88 mW | 2.28 mW | vco bench |
+| Lock time from a 2 ns error | at most 2 us | 0.743 us | 0.743 us | 0.742 us | loop bench, settling run (behavioural ring and divider) |
+| Reference spur at 800 MHz | at most -32 dBc | -59.5 dBc | -61.9 dBc | -49.2 dBc | loop bench, in-lock run |
+| Period deviation, peak to peak | at most 20 ps | 2.16 ps | 2.07 ps | 2.94 ps | loop bench, in-lock run |
+| Power at 800 MHz, vdda and vtile | at most 16 mW | 4.52 mW | 4.21 mW | 5.02 mW | loop bench, in-lock run |
+| Static phase offset | | 31 ps | 40 ps | 23 ps | loop bench, settling run |
+| Divider delay from ph0 | | 418 ps | 547 ps | 320 ps | loop bench, open-loop run |
+
+Power is a row at tt only. Random jitter, the stretch and detector rows, ratio settling and bandwidth have no bench yet.
 
 ## Blocks
 
