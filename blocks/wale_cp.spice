@@ -1,65 +1,65 @@
 .subckt wale_cp up upb dn dnb ib vctrl icp0 icp1 icp2 hold vdda vssa
 
 * CODE AND HOLD INVERTERS
-XMINV0P icp0b icp0 vdda vdda sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
-XMINV0N icp0b icp0 vssa vssa sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XMINV1P icp1b icp1 vdda vdda sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
-XMINV1N icp1b icp1 vssa vssa sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XMINVHP holdb hold vdda vdda sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
-XMINVHN holdb hold vssa vssa sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XMINV0P icp0b icp0 vdda vdda sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ 2x the nfet, static code input
+XMINV0N icp0b icp0 vssa vssa sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum, static code input
+XMINV1P icp1b icp1 vdda vdda sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ 2x the nfet, static code input
+XMINV1N icp1b icp1 vssa vssa sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum, static code input
+XMINVHP holdb hold vdda vdda sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ 2x the nfet, static hold input
+XMINVHN holdb hold vssa vssa sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum, static hold input
 
 * REFERENCE DIODE
 * Every leg, the diode included, has the same two series switches per unit, so the switch drops match and the unit ratios hold.
-XMDH diodehold vssa vdda vdda sky130_fd_pr__pfet_01v8 w=1.25 l=0.15 m=7 ad=0.3625 as=0.3625 pd=3.08 ps=3.08
-XMDC diodecode vssa diodehold vdda sky130_fd_pr__pfet_01v8 w=1.25 l=0.15 m=7 ad=0.3625 as=0.3625 pd=3.08 ps=3.08
+XMDH diodehold vssa vdda vdda sky130_fd_pr__pfet_01v8 w=1.25 l=0.15 m=7 ad=0.3625 as=0.3625 pd=3.08 ps=3.08 $ unit switch, always on to match legs
+XMDC diodecode vssa diodehold vdda sky130_fd_pr__pfet_01v8 w=1.25 l=0.15 m=7 ad=0.3625 as=0.3625 pd=3.08 ps=3.08 $ unit switch, always on to match legs
 XMD ib ib diodecode vdda sky130_fd_pr__pfet_01v8 w=1.25 l=1 m=7 ad=0.3625 as=0.3625 pd=3.08 ps=3.08 $ 7 units take the 10 uA from wale_bias
-XMEH extrahold vssa vdda vdda sky130_fd_pr__pfet_01v8 w=1.25 l=0.15 m=4 ad=0.3625 as=0.3625 pd=3.08 ps=3.08
-XMEC extracode icp2 extrahold vdda sky130_fd_pr__pfet_01v8 w=1.25 l=0.15 m=4 ad=0.3625 as=0.3625 pd=3.08 ps=3.08
+XMEH extrahold vssa vdda vdda sky130_fd_pr__pfet_01v8 w=1.25 l=0.15 m=4 ad=0.3625 as=0.3625 pd=3.08 ps=3.08 $ unit switch, always on to match legs
+XMEC extracode icp2 extrahold vdda sky130_fd_pr__pfet_01v8 w=1.25 l=0.15 m=4 ad=0.3625 as=0.3625 pd=3.08 ps=3.08 $ unit switch, off while icp2 is high
 XME ib ib extracode vdda sky130_fd_pr__pfet_01v8 w=1.25 l=1 m=4 ad=0.3625 as=0.3625 pd=3.08 ps=3.08 $ 4 units, icp2 removes them to scale every leg by 11/7
 
 * UP SOURCE LEGS
-XMUHB upholdb hold vdda vdda sky130_fd_pr__pfet_01v8 w=1.25 l=0.15 m=30 ad=0.3625 as=0.3625 pd=3.08 ps=3.08
-XMUCB upcodeb vssa upholdb vdda sky130_fd_pr__pfet_01v8 w=1.25 l=0.15 m=30 ad=0.3625 as=0.3625 pd=3.08 ps=3.08
+XMUHB upholdb hold vdda vdda sky130_fd_pr__pfet_01v8 w=1.25 l=0.15 m=30 ad=0.3625 as=0.3625 pd=3.08 ps=3.08 $ unit switch, hold turns the leg off
+XMUCB upcodeb vssa upholdb vdda sky130_fd_pr__pfet_01v8 w=1.25 l=0.15 m=30 ad=0.3625 as=0.3625 pd=3.08 ps=3.08 $ unit switch, always on to match legs
 XMUB upsource ib upcodeb vdda sky130_fd_pr__pfet_01v8 w=1.25 l=1 m=30 ad=0.3625 as=0.3625 pd=3.08 ps=3.08 $ 30 units, about 41 uA at code 4
-XMUH0 uphold0 hold vdda vdda sky130_fd_pr__pfet_01v8 w=1.25 l=0.15 m=4 ad=0.3625 as=0.3625 pd=3.08 ps=3.08
-XMUC0 upcode0 icp0b uphold0 vdda sky130_fd_pr__pfet_01v8 w=1.25 l=0.15 m=4 ad=0.3625 as=0.3625 pd=3.08 ps=3.08
+XMUH0 uphold0 hold vdda vdda sky130_fd_pr__pfet_01v8 w=1.25 l=0.15 m=4 ad=0.3625 as=0.3625 pd=3.08 ps=3.08 $ unit switch, hold turns the leg off
+XMUC0 upcode0 icp0b uphold0 vdda sky130_fd_pr__pfet_01v8 w=1.25 l=0.15 m=4 ad=0.3625 as=0.3625 pd=3.08 ps=3.08 $ unit switch, on while icp0 is high
 XMU0 upsource ib upcode0 vdda sky130_fd_pr__pfet_01v8 w=1.25 l=1 m=4 ad=0.3625 as=0.3625 pd=3.08 ps=3.08 $ 4 units for icp0
-XMUH1 uphold1 hold vdda vdda sky130_fd_pr__pfet_01v8 w=1.25 l=0.15 m=8 ad=0.3625 as=0.3625 pd=3.08 ps=3.08
-XMUC1 upcode1 icp1b uphold1 vdda sky130_fd_pr__pfet_01v8 w=1.25 l=0.15 m=8 ad=0.3625 as=0.3625 pd=3.08 ps=3.08
+XMUH1 uphold1 hold vdda vdda sky130_fd_pr__pfet_01v8 w=1.25 l=0.15 m=8 ad=0.3625 as=0.3625 pd=3.08 ps=3.08 $ unit switch, hold turns the leg off
+XMUC1 upcode1 icp1b uphold1 vdda sky130_fd_pr__pfet_01v8 w=1.25 l=0.15 m=8 ad=0.3625 as=0.3625 pd=3.08 ps=3.08 $ unit switch, on while icp1 is high
 XMU1 upsource ib upcode1 vdda sky130_fd_pr__pfet_01v8 w=1.25 l=1 m=8 ad=0.3625 as=0.3625 pd=3.08 ps=3.08 $ 8 units for icp1
 
 * UP STEERING
 XMUON vctrl upb upsource vdda sky130_fd_pr__pfet_01v8 w=1 l=0.15 m=5 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ 5 units against 1 in the replica
-XMUOFF dump up upsource vdda sky130_fd_pr__pfet_01v8 w=1 l=0.15 m=5 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMUOFF dump up upsource vdda sky130_fd_pr__pfet_01v8 w=1 l=0.15 m=5 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ as the on switch, steady source node
 
 * DOWN STEERING
 XMDON vctrl dn downsink vssa sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 m=5 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ 5 units against 1 in the replica
-XMDOFF dump dnb downsink vssa sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 m=5 ad=0.145 as=0.145 pd=1.58 ps=1.58
+XMDOFF dump dnb downsink vssa sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 m=5 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ as the on switch, steady source node
 
 * DOWN SINK LEGS
 XMNB downsink downgate downcodeb vssa sky130_fd_pr__nfet_01v8 w=0.5 l=1 m=30 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ 30 units, about 41 uA at code 4
-XMNCB downcodeb vdda downholdb vssa sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 m=30 ad=0.145 as=0.145 pd=1.58 ps=1.58
-XMNHB downholdb holdb vssa vssa sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 m=30 ad=0.145 as=0.145 pd=1.58 ps=1.58
+XMNCB downcodeb vdda downholdb vssa sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 m=30 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ unit switch, always on to match legs
+XMNHB downholdb holdb vssa vssa sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 m=30 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ unit switch, hold turns the leg off
 XMN0 downsink downgate downcode0 vssa sky130_fd_pr__nfet_01v8 w=0.5 l=1 m=4 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ 4 units for icp0
-XMNC0 downcode0 icp0 downhold0 vssa sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 m=4 ad=0.145 as=0.145 pd=1.58 ps=1.58
-XMNH0 downhold0 holdb vssa vssa sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 m=4 ad=0.145 as=0.145 pd=1.58 ps=1.58
+XMNC0 downcode0 icp0 downhold0 vssa sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 m=4 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ unit switch, on while icp0 is high
+XMNH0 downhold0 holdb vssa vssa sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 m=4 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ unit switch, hold turns the leg off
 XMN1 downsink downgate downcode1 vssa sky130_fd_pr__nfet_01v8 w=0.5 l=1 m=8 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ 8 units for icp1
-XMNC1 downcode1 icp1 downhold1 vssa sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 m=8 ad=0.145 as=0.145 pd=1.58 ps=1.58
-XMNH1 downhold1 holdb vssa vssa sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 m=8 ad=0.145 as=0.145 pd=1.58 ps=1.58
+XMNC1 downcode1 icp1 downhold1 vssa sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 m=8 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ unit switch, on while icp1 is high
+XMNH1 downhold1 holdb vssa vssa sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 m=8 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ unit switch, hold turns the leg off
 
 * REPLICA BRANCH
-XMRUH replicauphold vssa vdda vdda sky130_fd_pr__pfet_01v8 w=1.25 l=0.15 m=6 ad=0.3625 as=0.3625 pd=3.08 ps=3.08
-XMRUC replicaupcode vssa replicauphold vdda sky130_fd_pr__pfet_01v8 w=1.25 l=0.15 m=6 ad=0.3625 as=0.3625 pd=3.08 ps=3.08
+XMRUH replicauphold vssa vdda vdda sky130_fd_pr__pfet_01v8 w=1.25 l=0.15 m=6 ad=0.3625 as=0.3625 pd=3.08 ps=3.08 $ unit switch, always on to match legs
+XMRUC replicaupcode vssa replicauphold vdda sky130_fd_pr__pfet_01v8 w=1.25 l=0.15 m=6 ad=0.3625 as=0.3625 pd=3.08 ps=3.08 $ unit switch, always on to match legs
 XMRU replicasource ib replicaupcode vdda sky130_fd_pr__pfet_01v8 w=1.25 l=1 m=6 ad=0.3625 as=0.3625 pd=3.08 ps=3.08 $ 6 units, a fifth of the base leg
 XMRUS replica vssa replicasource vdda sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ always on
 XMRDS replica vdda replicasink vssa sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ always on
-XMRD replicasink downgate replicadowncode vssa sky130_fd_pr__nfet_01v8 w=0.5 l=1 m=6 ad=0.145 as=0.145 pd=1.58 ps=1.58
-XMRDC replicadowncode vdda replicadownhold vssa sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 m=6 ad=0.145 as=0.145 pd=1.58 ps=1.58
-XMRDH replicadownhold vdda vssa vssa sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 m=6 ad=0.145 as=0.145 pd=1.58 ps=1.58
+XMRD replicasink downgate replicadowncode vssa sky130_fd_pr__nfet_01v8 w=0.5 l=1 m=6 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ 6 units, a fifth of the base leg
+XMRDC replicadowncode vdda replicadownhold vssa sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 m=6 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ unit switch, always on to match legs
+XMRDH replicadownhold vdda vssa vssa sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 m=6 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ unit switch, always on to match legs
 
 * AMPLIFIER TAIL BIAS
 XMTB tailbias ib vdda vdda sky130_fd_pr__pfet_01v8 w=1.25 l=1 m=3 ad=0.3625 as=0.3625 pd=3.08 ps=3.08 $ 3 units, about 4 uA
-XMTD tailbias tailbias vssa vssa sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMTD tailbias tailbias vssa vssa sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ diode for the nfet tails, long L
 
 * REPLICA AMPLIFIER INPUT FILTER
 * The amplifier sees vctrl through a 100 ns RC. Without it the amplifier follows the C2 ripple of every pump pulse and modulates the down current.
@@ -69,36 +69,36 @@ XCF vctrlslow vssa sky130_fd_pr__cap_mim_m3_1 w=10 l=10 $ 0.2 pF
 
 * REPLICA AMPLIFIER
 * The NMOS half is mirrored to the output, so the output can sit near 0.75 V while the inputs are at 1.4 V.
-XMANT ampntail tailbias vssa vssa sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMANT ampntail tailbias vssa vssa sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ 1:1 with the tail diode
 XMAN1 ampnplus replica ampntail vssa sky130_fd_pr__nfet_01v8_lvt w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ low threshold for inputs down to 0.65 V
-XMAN2 ampnminus vctrlslow ampntail vssa sky130_fd_pr__nfet_01v8_lvt w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
-XMANL1 ampnplus ampnplus vdda vdda sky130_fd_pr__pfet_01v8_lvt w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XMANL2 ampnminus ampnminus vdda vdda sky130_fd_pr__pfet_01v8_lvt w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XMANO1 downgate ampnplus vdda vdda sky130_fd_pr__pfet_01v8_lvt w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XMANO2 ampnfold ampnminus vdda vdda sky130_fd_pr__pfet_01v8_lvt w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XMANF1 ampnfold ampnfold vssa vssa sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XMANF2 downgate ampnfold vssa vssa sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XMAPT ampptail ib vdda vdda sky130_fd_pr__pfet_01v8 w=1.25 l=1 m=3 ad=0.3625 as=0.3625 pd=3.08 ps=3.08
+XMAN2 ampnminus vctrlslow ampntail vssa sky130_fd_pr__nfet_01v8_lvt w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ matched to the other input
+XMANL1 ampnplus ampnplus vdda vdda sky130_fd_pr__pfet_01v8_lvt w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ diode load, long L for matching
+XMANL2 ampnminus ampnminus vdda vdda sky130_fd_pr__pfet_01v8_lvt w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ diode load, long L for matching
+XMANO1 downgate ampnplus vdda vdda sky130_fd_pr__pfet_01v8_lvt w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ 1:1 mirror of the diode load
+XMANO2 ampnfold ampnminus vdda vdda sky130_fd_pr__pfet_01v8_lvt w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ 1:1 mirror of the diode load
+XMANF1 ampnfold ampnfold vssa vssa sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ diode of the fold mirror, long L
+XMANF2 downgate ampnfold vssa vssa sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ 1:1 mirror to the output
+XMAPT ampptail ib vdda vdda sky130_fd_pr__pfet_01v8 w=1.25 l=1 m=3 ad=0.3625 as=0.3625 pd=3.08 ps=3.08 $ 3 units, about 4 uA
 XMAP1 amppmirror replica ampptail vdda sky130_fd_pr__pfet_01v8_lvt w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ low threshold for inputs up to 1.0 V
-XMAP2 downgate vctrlslow ampptail vdda sky130_fd_pr__pfet_01v8_lvt w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
-XMAPL1 amppmirror amppmirror vssa vssa sky130_fd_pr__nfet_01v8_lvt w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XMAPL2 downgate amppmirror vssa vssa sky130_fd_pr__nfet_01v8_lvt w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMAP2 downgate vctrlslow ampptail vdda sky130_fd_pr__pfet_01v8_lvt w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ matched to the other input
+XMAPL1 amppmirror amppmirror vssa vssa sky130_fd_pr__nfet_01v8_lvt w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ mirror load, long L for matching
+XMAPL2 downgate amppmirror vssa vssa sky130_fd_pr__nfet_01v8_lvt w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ 1:1 mirror of the load diode
 
 * MILLER COMPENSATION
 XCC downgate compensation sky130_fd_pr__cap_mim_m3_1 w=20 l=20 $ 0.8 pF across the replica sink
 XRZ compensation replica vssa sky130_fd_pr__res_xhigh_po w=1 l=5 $ about 10 kohm pushes the zero out
 
 * DUMP BUFFER
-XMBNT bufntail tailbias vssa vssa sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XMBN1 bufnmirror vctrl bufntail vssa sky130_fd_pr__nfet_01v8_lvt w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
-XMBN2 dump dump bufntail vssa sky130_fd_pr__nfet_01v8_lvt w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
-XMBNL1 bufnmirror bufnmirror vdda vdda sky130_fd_pr__pfet_01v8_lvt w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XMBNL2 dump bufnmirror vdda vdda sky130_fd_pr__pfet_01v8_lvt w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XMBPT bufptail ib vdda vdda sky130_fd_pr__pfet_01v8 w=1.25 l=1 m=3 ad=0.3625 as=0.3625 pd=3.08 ps=3.08
-XMBP1 bufpmirror vctrl bufptail vdda sky130_fd_pr__pfet_01v8_lvt w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
-XMBP2 dump dump bufptail vdda sky130_fd_pr__pfet_01v8_lvt w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
-XMBPL1 bufpmirror bufpmirror vssa vssa sky130_fd_pr__nfet_01v8_lvt w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XMBPL2 dump bufpmirror vssa vssa sky130_fd_pr__nfet_01v8_lvt w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMBNT bufntail tailbias vssa vssa sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ 1:1 with the tail diode
+XMBN1 bufnmirror vctrl bufntail vssa sky130_fd_pr__nfet_01v8_lvt w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ same pair as the replica amplifier
+XMBN2 dump dump bufntail vssa sky130_fd_pr__nfet_01v8_lvt w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ matched, tied back for unity gain
+XMBNL1 bufnmirror bufnmirror vdda vdda sky130_fd_pr__pfet_01v8_lvt w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ mirror load, long L for matching
+XMBNL2 dump bufnmirror vdda vdda sky130_fd_pr__pfet_01v8_lvt w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ 1:1 mirror of the load diode
+XMBPT bufptail ib vdda vdda sky130_fd_pr__pfet_01v8 w=1.25 l=1 m=3 ad=0.3625 as=0.3625 pd=3.08 ps=3.08 $ 3 units, about 4 uA
+XMBP1 bufpmirror vctrl bufptail vdda sky130_fd_pr__pfet_01v8_lvt w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ same pair as the replica amplifier
+XMBP2 dump dump bufptail vdda sky130_fd_pr__pfet_01v8_lvt w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ matched, tied back for unity gain
+XMBPL1 bufpmirror bufpmirror vssa vssa sky130_fd_pr__nfet_01v8_lvt w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ mirror load, long L for matching
+XMBPL2 dump bufpmirror vssa vssa sky130_fd_pr__nfet_01v8_lvt w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ 1:1 mirror of the load diode
 XCD dump vssa sky130_fd_pr__cap_mim_m3_1 w=22 l=22 $ 1 pF carries the dump node through a 1 ns one-sided pulse
 
 * ESTIMATED WIRE LOADS

@@ -6,7 +6,7 @@ XM2 mid ref vdda vdda sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58
 
 * OUTPUT STAGE
 XM3 ref_clk mid vssa vssa sky130_fd_pr__nfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ 30 fF logic plus PFD inputs
-XM4 ref_clk mid vdda vdda sky130_fd_pr__pfet_01v8 w=6 l=0.15 ad=1.74 as=1.74 pd=12.58 ps=12.58
+XM4 ref_clk mid vdda vdda sky130_fd_pr__pfet_01v8 w=6 l=0.15 ad=1.74 as=1.74 pd=12.58 ps=12.58 $ 2x the nfet for even edges
 
 * ESTIMATED WIRE LOADS
 * estimates, no layout yet
