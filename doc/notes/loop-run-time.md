@@ -16,3 +16,4 @@ The plan estimated 25 minutes a corner for the whole transistor deck, settling 1
 - The fine window takes its step from the truncation error of a detached RC driven by a sine, which holds about 6 ps without breakpoints.
 - CI runs the specification's two-run fallback: a settling run with the ring and divider behavioural, fitted at that corner, and ten reference cycles of the whole transistor deck started in lock. `make loop-full` runs the whole deck for the record.
 - Still open: a leaner picker, divider and delay line would cut the whole run roughly in proportion to their device count.
+- The one run of the whole deck at tt locked at 0.743 us and held, but its 25 measured cycles came right after the change to 200 steps a cycle, which moves the simulated ring by about 0.5%, and the loop was still pulling in through them (5 count errors). Five cycles of lead at the fine step are not enough; the whole deck needs one step from start to end, as the in-lock run has.
