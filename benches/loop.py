@@ -134,6 +134,19 @@ def read_waves(path):
     return {name: data[:, k] for k, name in enumerate(names)}
 
 
+def lock_detector(vdd):
+    """The RTL lock detector in Verilator through d_cosim, with its bridges."""
+    return f"""* LOCK DETECTOR
+* The first node of the input vector is the wrapper's top bit (wide, rst_n, ref_clk).
+aadc [wide rst_n ref_clk] [d_wide d_lock_rst_n d_ref] bridge_in
+.model bridge_in adc_bridge(in_low={vdd / 2} in_high={vdd / 2} rise_delay=10p fall_delay=10p)
+acosim [d_wide d_lock_rst_n d_ref] [d_lock] lock_detector
+.model lock_detector d_cosim(simulation="{COSIM_LIBRARY}" delay=10p)
+adac [d_lock] [lock] bridge_out
+.model bridge_out dac_bridge(out_low=0 out_high={vdd} out_undef={vdd / 2} t_rise=10p t_fall=10p)
+"""
+
+
 # TRANSISTOR DECK
 
 def top_deck(env, band, vpreset, fosc, path, clkbuf, ref_delay, stop, steps=50, fine_from=None, hold=False):
@@ -196,15 +209,7 @@ xload clk_tile 0 0 vbuf vbuf tile_clock sky130_fd_sc_hd__clkbuf_16
 cwire clk_tile 0 100f
 ctree tile_clock 0 50f
 
-* LOCK DETECTOR
-* The first node of the input vector is the wrapper's top bit (wide, rst_n, ref_clk).
-aadc [wide rst_n ref_clk] [d_wide d_rst_n d_ref] bridge_in
-.model bridge_in adc_bridge(in_low={vdd / 2} in_high={vdd / 2} rise_delay=10p fall_delay=10p)
-acosim [d_wide d_rst_n d_ref] [d_lock] lock_detector
-.model lock_detector d_cosim(simulation="{COSIM_LIBRARY}" delay=10p)
-adac [d_lock] [lock] bridge_out
-.model bridge_out dac_bridge(out_low=0 out_high={vdd} out_undef={vdd / 2} t_rise=10p t_fall=10p)
-{fine}
+{lock_detector(vdd)}{fine}
 .ic v(xtop.vctrl)={vpreset:.4f} v(xtop.xlpf.c1top)={vpreset:.4f}
 * The ring starts from a split pair of taps near its trip point, as in the vco
 * bench, because a start far from it leaves uneven phase steps for many cycles.
@@ -298,14 +303,7 @@ azero d_zero tie_low
 afb [d_fb] [fb_clk] bridge_fb
 .model bridge_fb dac_bridge(out_low=0 out_high={vdd} t_rise=60p t_fall=60p)
 
-* LOCK DETECTOR
-aadc [wide rst_n ref_clk] [d_wide d_rst_n_lock d_ref] bridge_in
-.model bridge_in adc_bridge(in_low={vdd / 2} in_high={vdd / 2} rise_delay=10p fall_delay=10p)
-acosim [d_wide d_rst_n_lock d_ref] [d_lock] lock_detector
-.model lock_detector d_cosim(simulation="{COSIM_LIBRARY}" delay=10p)
-adac [d_lock] [lock] bridge_out
-.model bridge_out dac_bridge(out_low=0 out_high={vdd} out_undef={vdd / 2} t_rise=10p t_fall=10p)
-
+{lock_detector(vdd)}
 .ic v(vctrl)={fit['vmid']:.4f} v(xlpf.c1top)={fit['vmid']:.4f}
 .options method=trap klu xtrtol=7 vntol=1e-4 abstol=1e-10
 .tran {step:.6e} {stop:.6e} 0 {step:.6e}
