@@ -47,6 +47,8 @@ The closed loop runs as the specification's two-run fallback, because the whole 
 
 An open-loop run of the whole deck ahead of them measures the ring's frequency in the top, the divider's delay and the receiver's delay at that corner, which place the preset and the reference edge. `doc/notes/loop-run-time.md` and `doc/notes/loop-in-lock-start.md` say why it is done this way.
 
+The plots in `doc/plots/` (tuning curves and lock transient at tt) are made by `doc/plots/make_plots.py` from the run folders of `make vco` and `make loop`, and each title names its run.
+
 ## Sign-off
 
 The project needs the `signoff` command, which is installed on the machine and judges every row of `signoff/wale.toml` against `signoff/wale.limits.toml`. Only a run whose last line reads SIGNOFF PASS is signed off. A run that ends in SIGNOFF OPEN has failures that are all listed in `signoff/pending`, which CI prints.
