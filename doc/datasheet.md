@@ -37,7 +37,7 @@ The control inputs are driven by the logic at vdda levels. In the benches of thi
 | R, C1, C2 | 12 kohm, 40 pF, 0.8 pF (kit xhigh_po and MIM) | schematic |
 | Kvco | 0.593 per volt relative in band 2 at 800 MHz | schematic, vco bench, tt |
 | PFD reset pulse | 285 to 293 ps | schematic, benches/pfd.sp, tt |
-| Lock window | 1.02 ns of pulse width | schematic, deck outside the project, tt (see the PFD notes) |
+| Lock window | wide set at ±0.8 ns of phase error (1.10 ns up pulse), clear at ±0.1 ns | schematic, benches/pfd.sp, tt |
 | Divider delay from ph0 | 418 ps | schematic, loop bench open-loop run, tt |
 
 ## Results

@@ -10,4 +10,4 @@ The chain after the NOR had an even number of inverters, so the window flop was 
 
 ## Fix
 
-The chain now has five inversions (four long-channel stages and one buffer), so the flop clocks on the first edge of the cycle. The long stages were set to L = 0.62 um, which puts the threshold at a 1.02 ns pulse at tt. Delay grows roughly with the square of L, so small changes to L move the threshold a lot.
+The chain now has five inversions (four long-channel stages and one buffer), so the flop clocks on the first edge of the cycle. The long stages were set to L = 0.62 um, which put the threshold at a 1.02 ns pulse at tt in a bisection over phase error whose deck was not kept in the project. benches/pfd.sp shows wide set at ±0.8 ns and clear at ±0.1 ns. Delay grows roughly with the square of L, so small changes to L move the threshold a lot.
