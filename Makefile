@@ -13,10 +13,8 @@ deps:
 build: cosim va
 
 # CLOSED LOOP
-# signoff sim exits 1 while a row of the bench (model_agreement) has no figure
-# yet, so the plot is drawn either way. It fails by itself without a run.
 loop: deps build
-	-signoff sim signoff/wale.toml loop --corner $(CORNER)
+	signoff sim signoff/wale.toml loop --corner $(CORNER)
 	$(PYTHON) doc/plots/make_plots.py lock build/signoff/wale.sim.loop/spec/loop/$(CORNER) doc/plots/lock_transient_$(CORNER).png
 
 # The whole transistor deck from a 2 ns error. It takes close to three hours a
