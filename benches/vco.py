@@ -9,6 +9,10 @@ import sys
 
 import numpy as np
 
+sys.path.insert(0, str(pathlib.Path(__file__).resolve().parents[1]))
+
+from model.measure import band_margin, choose_band, frequency_in  # noqa: E402
+
 REF_MHZ = 50.0
 RATIOS = range(8, 17)
 BANDS = range(16)
@@ -134,13 +138,6 @@ def rising_edges(time, wave, level):
     return time[index] + fraction * (time[index + 1] - time[index])
 
 
-def frequency_in(edges, start, stop):
-    inside = edges[(edges >= start) & (edges <= stop)]
-    if len(inside) < 2:
-        return np.nan
-    return (len(inside) - 1) / (inside[-1] - inside[0])
-
-
 def tuning(bands, vctrls, workdir, header, netlist):
     workdir = pathlib.Path(workdir)
     workdir.mkdir(parents=True, exist_ok=True)
@@ -177,32 +174,6 @@ def tuning(bands, vctrls, workdir, header, netlist):
             start, end = spans[position]
             table[row, column] = frequency_in(edges, start * 1e-9, end * 1e-9) / 1e6
     return table
-
-
-def choose_band(freq_mhz, table, vctrls):
-    vctrls = np.asarray(vctrls, dtype=float)
-    best = None
-    for band, curve in enumerate(np.asarray(table)):
-        order = np.argsort(curve)
-        if not np.all(np.isfinite(curve)) or not curve[order[0]] <= freq_mhz <= curve[order[-1]]:
-            continue
-        settled = float(np.interp(freq_mhz, curve[order], vctrls[order]))
-        if best is None or abs(settled - CONTROL_MID) < abs(best[1] - CONTROL_MID):
-            best = (band, settled)
-    if best is None:
-        raise BenchError("no band reaches %.1f MHz" % freq_mhz)
-    return best
-
-
-def band_margin(table, vctrls):
-    low = [np.interp(CONTROL_LOW, vctrls, curve) for curve in table]
-    high = [np.interp(CONTROL_HIGH, vctrls, curve) for curve in table]
-    worst = np.inf
-    for ratio in RATIOS:
-        freq = ratio * REF_MHZ
-        best = max(min((freq - f_low) / freq, (f_high - freq) / freq) for f_low, f_high in zip(low, high))
-        worst = min(worst, best)
-    return 100 * worst
 
 
 def ring_power(band, vctrl, workdir, header, netlist):
@@ -268,10 +239,10 @@ def main():
 
     # FIGURES
     points = np.asarray(CONTROL_POINTS)
-    print("band_margin_pct = %.3f" % band_margin(table, points))
+    print("band_margin_pct = %.3f" % band_margin(table, points, RATIOS, REF_MHZ, CONTROL_LOW, CONTROL_HIGH))
     print("band0_top_mhz = %.2f" % np.interp(CONTROL_HIGH, points, table[0]))
     print("band15_bottom_mhz = %.2f" % np.interp(CONTROL_LOW, points, table[15]))
-    band, settled = choose_band(POWER_TARGET_MHZ, table, points)
+    band, settled = choose_band(POWER_TARGET_MHZ, table, points, CONTROL_MID)
     curve = table[band]
     slope = (np.interp(CONTROL_MID + KVCO_SPAN, points, curve) - np.interp(CONTROL_MID - KVCO_SPAN, points, curve)) / (2 * KVCO_SPAN)
     print("band_800_mhz = %d" % band)

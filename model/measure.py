@@ -2,6 +2,9 @@ import numpy as np
 
 SPUR_FLOOR_DBC = -200.0
 MIN_SPUR_EDGES = 8  # edges in the spur window, for a four-term fit
+SPAN_SLACK = 0.01   # share of a spur period by which a record may fall short
+RECORD_SLACK = 1e-9  # relative shortfall of a record's end still taken as its stop time
+MAX_SETTLE_RATIO = 0.7
 
 
 class MeasurementError(ValueError):
@@ -132,14 +135,17 @@ def spur_dbc(edges, f_spur):
     f_spur = _positive(f_spur, "f_spur")
 
     # WINDOW OF WHOLE SPUR PERIODS
+    # A record of exactly whole periods keeps its last edge. The span may fall a
+    # hundredth of a period short, because the loop's frequency error leaves a
+    # record of k reference periods some picoseconds short of them.
     span_cycles = (edges[-1] - edges[0]) * f_spur
-    spur_cycles = int(np.floor(span_cycles + 1e-6))
+    spur_cycles = int(np.floor(span_cycles + SPAN_SLACK))
     if spur_cycles < 2:
         raise MeasurementError(
             f"edges cover {span_cycles:.3g} periods of {f_spur:.6g} Hz, at least 2 needed")
     window_end = edges[0] + spur_cycles / f_spur
     stop = int(np.argmin(np.abs(edges - window_end)))
-    window = edges[:stop]
+    window = edges[:stop + 1]
     if window.size < MIN_SPUR_EDGES:
         raise MeasurementError(
             f"{window.size} edges in the spur window, at least {MIN_SPUR_EDGES} needed")
@@ -252,17 +258,24 @@ def power_mw(t, i, v, t0, t1):
 
 # LOOP CHECKS
 
-def count_errors(ref_edges, osc_edges, n):
-    """Reference cycles whose count of oscillator rising edges differs from n."""
+def count_errors(ref_edges, osc_edges, n, lead=0.0):
+    """Reference cycles whose count of oscillator rising edges differs from n.
+
+    lead is how far the oscillator edge that makes the feedback edge leads the
+    reference edge in lock (the divider's delay), and the windows move with it.
+    """
     ref = _increasing(ref_edges, "ref_edges", 2)
     osc = _increasing(osc_edges, "osc_edges", 2)
     n = _count(n, "n")
+    lead = _scalar(lead, "lead")
 
     # Windows shifted by half an oscillator period, so that an edge aligned with
     # a reference edge is never split by jitter between two cycles.
     period = (osc[-1] - osc[0]) / (osc.size - 1)
-    starts = ref[:-1] + period / 2
-    ends = ref[1:] + period / 2
+    if abs(lead) >= period * n / 2:
+        raise MeasurementError(f"lead {lead * 1e9:.4g} ns is not within half a reference period")
+    starts = ref[:-1] - lead + period / 2
+    ends = ref[1:] - lead + period / 2
     if osc[0] > starts[0] + period:
         raise MeasurementError(
             f"oscillator edges start at {osc[0] * 1e9:.4g} ns, after the first reference cycle begins")
@@ -292,6 +305,18 @@ def phase_errors(ref_edges, fb_edges):
     return nearest - ref
 
 
+def sign_check(phase_err, charge, min_error):
+    """Wrong-way cycles, and the cycles judged with feedback late and early.
+
+    Returns (errors, late, early). A cycle is judged when |phase_err| > min_error,
+    and late feedback (positive error) needs positive charge.
+    """
+    error = _vector(phase_err, "phase_err", 1)
+    late = int(np.count_nonzero(error > _scalar(min_error, "min_error")))
+    early = int(np.count_nonzero(error < -_scalar(min_error, "min_error")))
+    return sign_errors(phase_err, charge, min_error), late, early
+
+
 def sign_errors(phase_err, charge, min_error):
     """Cycles with |phase_err| > min_error whose charge does not reduce the error.
 
@@ -308,3 +333,152 @@ def sign_errors(phase_err, charge, min_error):
     checked = np.abs(error) > min_error
     wrong = np.sign(charge) != np.sign(error)
     return int(np.count_nonzero(checked & wrong))
+
+
+def settled_offset(phase_err, tolerance):
+    """Mean phase error of a run that stays within tolerance of it, in s."""
+    error = _vector(phase_err, "phase_err", 2)
+    tolerance = _positive(tolerance, "tolerance")
+    offset = float(np.mean(error))
+    spread = float(np.max(np.abs(error - offset)))
+    if spread > tolerance:
+        raise NotSettled(
+            f"phase error strays {spread * 1e12:.1f} ps from its mean {offset * 1e12:.1f} ps, "
+            f"more than {tolerance * 1e12:.1f} ps")
+    return offset
+
+
+def step_error_pct(measured, predicted, step):
+    """Largest difference between two per-cycle phase errors, in percent of the step."""
+    measured = _vector(measured, "measured", 1)
+    predicted = _vector(predicted, "predicted", 1)
+    _same_length(measured, "measured", predicted, "predicted")
+    step = _scalar(step, "step")
+    if step == 0:
+        raise MeasurementError("step must not be zero")
+    return float(np.max(np.abs(measured - predicted)) / abs(step) * 100)
+
+
+# SETTLING WITH LOCK
+
+def record_complete(t, t_stop):
+    """Fails when a record ends before its stop time."""
+    t = _increasing(t, "t", 2)
+    t_stop = _positive(t_stop, "t_stop")
+    if t[-1] < t_stop * (1 - RECORD_SLACK):
+        raise MeasurementError(
+            f"record ends at {t[-1] * 1e6:.6g} us, before its stop time {t_stop * 1e6:.6g} us")
+
+
+def settled_lock_time_us(t, lock, vdd, ref_edges, phase_err, tolerance, final_cycles, t_stop):
+    """Time in us after which lock stays high and the phase error stays near its final value.
+
+    phase_err[k] belongs to ref_edges[k]. The final value is the mean of the
+    last final_cycles errors, each of which must lie within tolerance of it.
+    Returns the time and the final value in s.
+    """
+    record_complete(t, t_stop)
+    locked = lock_time_us(t, lock, vdd) * 1e-6
+    ref = _increasing(ref_edges, "ref_edges", 1)
+    error = _vector(phase_err, "phase_err", 1)
+    _same_length(ref, "ref_edges", error, "phase_err")
+    tolerance = _positive(tolerance, "tolerance")
+    final_cycles = _count(final_cycles, "final_cycles")
+    if error.size < final_cycles:
+        raise MeasurementError(f"{error.size} phase errors, at least {final_cycles} needed")
+
+    final = float(np.mean(error[-final_cycles:]))
+    outside = np.abs(error - final) > tolerance
+    if np.any(outside[-final_cycles:]):
+        raise NotSettled(
+            f"phase error still moves by more than {tolerance * 1e12:.1f} ps over the last "
+            f"{final_cycles} reference cycles")
+    settled = ref[np.flatnonzero(outside)[-1] + 1] if np.any(outside) else ref[0]
+    return float(max(locked, settled) * 1e6), final
+
+
+# OSCILLATOR FREQUENCY
+
+def frequency_in(edges, start, stop):
+    """Mean frequency of the edges inside [start, stop], NaN with fewer than two."""
+    edges = _vector(edges, "edges", 0)
+    inside = edges[(edges >= start) & (edges <= stop)]
+    if inside.size < 2:
+        return np.nan
+    return (inside.size - 1) / (inside[-1] - inside[0])
+
+
+def settled_frequency(edges, window):
+    """Frequency of a clock still settling, carried to its limit from the last three windows.
+
+    Returns the extrapolated frequency and that of the last window, in Hz.
+    """
+    edges = _increasing(edges, "edges", 2)
+    window = _positive(window, "window")
+    ends = edges[-1] - window * np.arange(3, -1, -1)
+    if ends[0] < edges[0]:
+        raise MeasurementError(
+            f"edges span {(edges[-1] - edges[0]) * 1e9:.4g} ns, less than three windows of "
+            f"{window * 1e9:.4g} ns")
+    counts = np.interp(ends, edges, np.arange(edges.size))
+    rates = np.diff(counts) / window
+    first, second = np.diff(rates)
+
+    # Window steps shrinking in a geometric series are summed to their limit.
+    # The ratio is capped because window noise makes a near-equal pair
+    # extrapolate far past the settled value.
+    frequency = rates[-1]
+    if first * second > 0 and abs(second) < abs(first):
+        ratio = min(second / first, MAX_SETTLE_RATIO)
+        frequency += second * ratio / (1 - ratio)
+    return float(frequency), float(rates[-1])
+
+
+# BANDS
+
+def choose_band(freq, table, vctrls, mid):
+    """Band whose control voltage for freq lies nearest mid, and that voltage.
+
+    table[band] holds the band's frequencies at vctrls. A band with a missing
+    point is passed over.
+    """
+    freq = _positive(freq, "freq")
+    vctrls = _vector(vctrls, "vctrls", 2)
+    table = np.asarray(table, dtype=float)
+    if table.ndim != 2 or table.shape[1] != vctrls.size:
+        raise MeasurementError(f"table of shape {table.shape} does not match {vctrls.size} control points")
+    mid = _scalar(mid, "mid")
+    best = None
+    for band, curve in enumerate(table):
+        order = np.argsort(curve)
+        if not np.all(np.isfinite(curve)) or not curve[order[0]] <= freq <= curve[order[-1]]:
+            continue
+        settled = float(np.interp(freq, curve[order], vctrls[order]))
+        if best is None or abs(settled - mid) < abs(best[1] - mid):
+            best = (band, settled)
+    if best is None:
+        raise MeasurementError(f"no band reaches {freq:.6g}")
+    return best
+
+
+def band_margin(table, vctrls, ratios, ref, low, high):
+    """Worst over the ratios of the best band's margin to its edges, in percent.
+
+    A band's edges are its frequencies at the control voltages low and high.
+    """
+    vctrls = _increasing(vctrls, "vctrls", 2)
+    table = np.asarray(table, dtype=float)
+    if table.ndim != 2 or table.shape[1] != vctrls.size or not np.all(np.isfinite(table)):
+        raise MeasurementError("tuning table is garbled or has a missing point")
+    ratios = list(ratios)
+    if not ratios:
+        raise MeasurementError("no ratios")
+    ref = _positive(ref, "ref")
+    bottoms = [np.interp(_scalar(low, "low"), vctrls, curve) for curve in table]
+    tops = [np.interp(_scalar(high, "high"), vctrls, curve) for curve in table]
+    worst = np.inf
+    for ratio in ratios:
+        freq = ratio * ref
+        best = max(min((freq - bottom) / freq, (top - freq) / freq) for bottom, top in zip(bottoms, tops))
+        worst = min(worst, best)
+    return float(100 * worst)

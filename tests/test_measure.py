@@ -7,16 +7,25 @@ from model.measure import (
     LockNotReached,
     MeasurementError,
     NotSettled,
+    band_margin,
+    choose_band,
     count_errors,
     crossings,
+    frequency_in,
     lock_time_us,
     period_pp_ps,
     periods,
     phase_errors,
     power_mw,
+    record_complete,
     settle_time_us,
+    settled_frequency,
+    settled_lock_time_us,
+    settled_offset,
+    sign_check,
     sign_errors,
     spur_dbc,
+    step_error_pct,
     tie,
 )
 
@@ -235,6 +244,77 @@ def test_spur_rejects_garbled_input():
     for bad in [0.0, -F_REF, np.nan, None, F_OUT]:
         with pytest.raises(MeasurementError):
             spur_dbc(edges, bad)
+
+
+def modulated_edges(cycles, amplitude, phase=0.0, f_out=F_OUT):
+    """Rising edges over exactly cycles reference periods, late by amplitude*sin(2*pi*F_REF*t + phase)."""
+    ideal = np.arange(int(round(cycles * f_out / F_REF)) + 1) / f_out
+    return 2.1e-6 + ideal + amplitude * np.sin(2 * np.pi * F_REF * ideal + phase)
+
+
+@pytest.mark.parametrize("cycles", [4, 8])
+@pytest.mark.parametrize("phase", [0.0, 1.1])
+def test_spur_exact_whole_cycles(cycles, phase):
+    edges = modulated_edges(cycles, 3e-12, phase)
+    assert edges.size == 16 * cycles + 1
+    assert spur_dbc(edges, F_REF) == pytest.approx(expected_spur_dbc(F_OUT, 3e-12), abs=0.05)
+
+
+@pytest.mark.parametrize("cycles", [4, 8])
+def test_spur_record_slightly_short_keeps_every_cycle(cycles):
+    # A record 2 ps short of whole periods must not lose its last reference period
+    edges = modulated_edges(cycles, 3e-12)
+    edges[-1] -= 2e-12
+    assert spur_dbc(edges, F_REF) == pytest.approx(expected_spur_dbc(F_OUT, 3e-12), abs=0.3)
+
+
+@pytest.mark.parametrize("cycles", [4, 8])
+def test_spur_uses_the_last_edge(cycles):
+    # Only the last edge is displaced, so a fit without it would read a clean clock
+    edges = modulated_edges(cycles, 0.0)
+    edges[-1] += 5e-12
+    assert spur_dbc(edges, F_REF) > -80
+    edges[-1] -= 10e-12
+    assert spur_dbc(edges, F_REF) > -80
+
+
+@pytest.mark.parametrize("cycles", [4, 8])
+def test_period_pp_sees_first_and_last_period(cycles):
+    edges = np.arange(16 * cycles + 1) / F_OUT
+    early = edges.copy()
+    early[0] -= 7e-12
+    late = edges.copy()
+    late[-1] += 11e-12
+    assert period_pp_ps(early) == pytest.approx(7.0, abs=1e-6)
+    assert period_pp_ps(late) == pytest.approx(11.0, abs=1e-6)
+
+
+def square_clock(edges_late, f_out, t):
+    """Clock between 0 and 1.8 V with 20 ps edges, its rising edges moved by edges_late(t)."""
+    phase = (t - edges_late(t)) * f_out
+    fraction = phase - np.floor(phase)
+    ramp = 20e-12 * f_out
+    rising = np.clip(fraction / ramp, 0, 1)
+    falling = np.clip((fraction - 0.5) / ramp, 0, 1)
+    return 1.8 * (rising - falling)
+
+
+@pytest.mark.parametrize("cycles", [4, 8])
+def test_spur_agrees_with_clock_spectrum(cycles):
+    # The sideband of the sampled clock waveform, over a window of whole
+    # periods of both frequencies, against the edge fit on the same clock.
+    amplitude = 4e-12
+    samples = cycles * 20000
+    t = np.arange(samples + 200) * (1 / F_REF / 20000)
+    wave = square_clock(lambda time: amplitude * np.sin(2 * np.pi * F_REF * time), F_OUT, t)
+    spectrum = np.abs(np.fft.rfft(wave[:samples] - wave[:samples].mean()))
+    carrier = int(round(F_OUT * cycles / F_REF))
+    upper, lower = spectrum[carrier + cycles], spectrum[carrier - cycles]
+    from_spectrum = 20 * np.log10((upper + lower) / 2 / spectrum[carrier])
+    edges = crossings(t, wave, 0.9, "rise")
+    assert edges.size == 16 * cycles + 1
+    assert from_spectrum == pytest.approx(expected_spur_dbc(F_OUT, amplitude), abs=0.2)
+    assert spur_dbc(edges, F_REF) == pytest.approx(from_spectrum, abs=0.5)
 
 
 # LOCK TIME
@@ -550,3 +630,290 @@ def test_ngspice_supply_current_sign(ngspice_waveforms):
     t, _, _, current = ngspice_waveforms
     assert power_mw(t, current, 1.8, 0.0, 45e-9) == pytest.approx(3.6, rel=1e-6)
     assert power_mw(t, current, 1.8, 25e-9, 45e-9) == pytest.approx(5.4, rel=1e-6)
+
+
+# SETTLED LOCK TIME
+
+def settling_record(errors, lock_rise, t_stop):
+    ref = 0.1e-6 + np.arange(len(errors)) / F_REF
+    t, lock = lock_record([lock_rise], t_stop)
+    return np.append(t, t_stop), np.append(lock, lock[-1]), ref, np.asarray(errors)
+
+
+def ringing(cycles, start, decay_cycles, final=30e-12, period_cycles=8):
+    k = np.arange(cycles)
+    return final + start * np.exp(-k / decay_cycles) * np.cos(2 * np.pi * k / period_cycles)
+
+
+def test_settled_lock_time_waits_for_the_phase_error():
+    errors = ringing(120, 2e-9, 10)
+    t, lock, ref, errors = settling_record(errors, 0.8e-6, 2.6e-6)
+    outside = np.flatnonzero(np.abs(errors - 30e-12) > 50e-12)[-1]
+    time, final = settled_lock_time_us(t, lock, 1.8, ref, errors, 50e-12, 10, 2.6e-6)
+    assert time == pytest.approx(ref[outside + 1] * 1e6, rel=1e-9)
+    assert time > 0.8
+    assert final == pytest.approx(30e-12, abs=0.5e-12)
+
+
+def test_settled_lock_time_waits_for_lock():
+    errors = ringing(120, 2e-9, 3)
+    t, lock, ref, errors = settling_record(errors, 1.9e-6, 2.6e-6)
+    time, _ = settled_lock_time_us(t, lock, 1.8, ref, errors, 50e-12, 10, 2.6e-6)
+    assert time == pytest.approx(1.9, abs=1e-4)
+
+
+def test_settled_lock_time_ringing_loop_fails():
+    # Still ringing by 80 ps at the end of the record, with lock high
+    errors = 80e-12 * np.cos(np.pi * np.arange(120) / 4)
+    t, lock, ref, errors = settling_record(errors, 0.8e-6, 2.6e-6)
+    with pytest.raises(NotSettled):
+        settled_lock_time_us(t, lock, 1.8, ref, errors, 50e-12, 10, 2.6e-6)
+
+
+def test_settled_lock_time_truncated_record_fails():
+    errors = ringing(60, 2e-9, 3)
+    t, lock, ref, errors = settling_record(errors, 0.8e-6, 1.4e-6)
+    with pytest.raises(MeasurementError):
+        settled_lock_time_us(t, lock, 1.8, ref, errors, 50e-12, 10, 2.6e-6)
+    with pytest.raises(MeasurementError):
+        record_complete(t, 2.6e-6)
+    record_complete(t, 1.4e-6)
+
+
+def test_settled_lock_time_rejects_garbled_input():
+    errors = ringing(120, 2e-9, 10)
+    t, lock, ref, errors = settling_record(errors, 0.8e-6, 2.6e-6)
+    for bad in garbled_vectors(errors) + [errors[:-1]]:
+        with pytest.raises(MeasurementError):
+            settled_lock_time_us(t, lock, 1.8, ref, bad, 50e-12, 10, 2.6e-6)
+    for bad in [0.0, -50e-12, None]:
+        with pytest.raises(MeasurementError):
+            settled_lock_time_us(t, lock, 1.8, ref, errors, bad, 10, 2.6e-6)
+    with pytest.raises(MeasurementError):
+        settled_lock_time_us(t, lock, 1.8, ref[:5], errors[:5], 50e-12, 10, 2.6e-6)
+
+
+# SIGN CHECK ON SYNTHETIC EDGES
+
+def pump_loop(start_error, step, step_cycle, cycles, up_current, down_current, gain=0.35):
+    """Reference and feedback edges of a first-order loop, with the charge of each cycle.
+
+    The pump acts on the phase error of a cycle with its up or down source, and
+    the next feedback edge moves by gain times that error over the up current.
+    """
+    ref = 0.2e-6 + np.arange(cycles + 1) / F_REF
+    ref[step_cycle:] += step
+    fb = np.empty(cycles + 1)
+    error = start_error
+    charge = np.empty(cycles)
+    for k in range(cycles + 1):
+        fb[k] = ref[k] + error
+        if k == cycles:
+            break
+        charge[k] = (up_current if error > 0 else -down_current) * abs(error)
+        error -= gain * charge[k] / 42e-6
+        if k + 1 == step_cycle:
+            error -= step
+    return ref, fb, charge
+
+
+def test_sign_check_healthy_pump_judges_both_signs():
+    ref, fb, charge = pump_loop(-200e-12, -400e-12, 6, 12, 42e-6, 42e-6)
+    errors = phase_errors(ref, fb)
+    assert np.all(errors[:6] < -20e-12) and np.all(errors[6:12] > 20e-12)
+    assert sign_check(errors[:-1], charge, 20e-12) == (0, 6, 6)
+
+
+def test_sign_check_dead_down_source():
+    ref, fb, charge = pump_loop(-200e-12, -400e-12, 6, 12, 42e-6, 0.0)
+    errors = phase_errors(ref, fb)
+    wrong, late, early = sign_check(errors[:-1], charge, 20e-12)
+    assert (late, early) == (6, 6)
+    assert wrong == 6
+
+
+def test_sign_check_dead_up_source():
+    ref, fb, charge = pump_loop(-200e-12, -400e-12, 6, 12, 0.0, 42e-6)
+    wrong, late, early = sign_check(phase_errors(ref, fb)[:-1], charge, 20e-12)
+    assert wrong >= 5 and late >= 5
+
+
+def test_sign_check_swapped_pump():
+    ref, fb, charge = pump_loop(-200e-12, -400e-12, 6, 12, 42e-6, 42e-6)
+    assert sign_check(phase_errors(ref, fb)[:-1], -charge, 20e-12)[0] == 12
+
+
+def test_sign_check_counts_judged_cycles_only():
+    error = np.array([30e-12, -30e-12, 10e-12, -10e-12, 25e-12])
+    charge = np.array([1e-15, -1e-15, -1e-15, 1e-15, 1e-15])
+    assert sign_check(error, charge, 20e-12) == (0, 2, 1)
+    assert sign_check(-error, charge, 20e-12) == (3, 1, 2)
+
+
+def test_settled_offset():
+    errors = 12e-12 + 30e-12 * np.array([1, -1, 0.5, -0.5, 0.2, -0.2, 0, 0])
+    assert settled_offset(errors, 50e-12) == pytest.approx(12e-12, abs=1e-18)
+    with pytest.raises(NotSettled):
+        settled_offset(errors * 3, 50e-12)
+    with pytest.raises(NotSettled):
+        settled_offset(-errors * 3, 50e-12)
+    for bad in garbled_vectors(errors) + [errors[:1]]:
+        with pytest.raises(MeasurementError):
+            settled_offset(bad, 50e-12)
+
+
+def test_step_error_pct():
+    measured = np.array([-200, -150, 300, 220, 160]) * 1e-12
+    predicted = np.array([-200, -140, 340, 230, 150]) * 1e-12
+    assert step_error_pct(measured, predicted, -400e-12) == pytest.approx(10.0, abs=1e-9)
+    assert step_error_pct(predicted, measured, 400e-12) == pytest.approx(10.0, abs=1e-9)
+    with pytest.raises(MeasurementError):
+        step_error_pct(measured, predicted[:-1], 400e-12)
+    with pytest.raises(MeasurementError):
+        step_error_pct(measured, predicted, 0.0)
+
+
+# IN-LOCK COUNT WINDOWS
+
+def ring_with_lead(lead, wobble, cycles=12, n=16):
+    """Ring edges whose every n-th edge leads the reference by lead, moved by wobble in turn."""
+    ref = 1e-6 + np.arange(cycles + 1) / F_REF
+    osc = 1e-6 - lead + np.arange(cycles * n + 2) / (n * F_REF)
+    osc += wobble * (-1.0) ** (np.arange(osc.size) // n)
+    return ref, osc
+
+
+def test_count_windows_follow_the_divider_delay():
+    # The edge after the one that makes fb sits 0.83 ns after the reference
+    # edge and swings by 0.25 ns, across a window fixed on the reference.
+    ref, osc = ring_with_lead(0.418e-9, 0.25e-9)
+    assert count_errors(ref, osc, 16, lead=0.418e-9) == 0
+    assert count_errors(ref, osc, 16) > 0
+
+
+def test_count_windows_lead_in_either_direction():
+    ref, osc = ring_with_lead(-0.418e-9, 0.25e-9)
+    assert count_errors(ref, osc, 16, lead=-0.418e-9) == 0
+    assert count_errors(ref, osc, 16, lead=0.418e-9) > 0
+
+
+def test_count_windows_reject_a_lead_past_half_a_cycle():
+    ref, osc = ring_with_lead(0.418e-9, 0.0)
+    for bad in [10e-9, -10e-9, np.nan, None]:
+        with pytest.raises(MeasurementError):
+            count_errors(ref, osc, 16, lead=bad)
+
+
+# OPEN-LOOP FREQUENCY
+
+def settling_clock(f_final, f_step, tau, t_stop):
+    """Edges of a clock whose frequency is f_final - f_step*exp(-t/tau)."""
+    t = np.linspace(0, t_stop, 400001)
+    phase = f_final * t + f_step * tau * (np.exp(-t / tau) - 1)
+    return np.interp(np.arange(1, int(phase[-1]) + 1), phase, t)
+
+
+@pytest.mark.parametrize("f_step", [6e6, -6e6])
+def test_settled_frequency_reaches_the_limit(f_step):
+    edges = settling_clock(800e6, f_step, 15e-9, 55e-9)
+    frequency, last = settled_frequency(edges, 10e-9)
+    assert frequency == pytest.approx(800e6, abs=0.05e6)
+    assert abs(last - 800e6) > 0.1e6
+    assert np.sign(800e6 - last) == np.sign(f_step)
+
+
+def test_settled_frequency_caps_the_ratio():
+    # Windows of 10 ns on a 60 ns time constant step by 0.846 a window, so the
+    # sum stops at the cap of 0.7.
+    edges = settling_clock(800e6, 6e6, 60e-9, 55e-9)
+    frequency, last = settled_frequency(edges, 10e-9)
+    ends = edges[-1] - 10e-9 * np.arange(3, -1, -1)
+    counts = np.interp(ends, edges, np.arange(edges.size))
+    rates = np.diff(counts) / 10e-9
+    assert frequency == pytest.approx(rates[-1] + (rates[2] - rates[1]) * 0.7 / 0.3, rel=1e-12)
+    assert frequency < 800e6 - 0.3e6
+
+
+def test_settled_frequency_steady_clock_is_not_moved():
+    edges = np.arange(60) / 800e6
+    edges[-1] += 1e-13
+    frequency, last = settled_frequency(edges, 10e-9)
+    assert frequency == pytest.approx(800e6, rel=1e-4)
+
+
+def test_settled_frequency_rejects_short_or_garbled_edges():
+    with pytest.raises(MeasurementError):
+        settled_frequency(np.arange(20) / 800e6, 10e-9)
+    edges = np.arange(60) / 800e6
+    for bad in garbled_vectors(edges) + broken_times(edges):
+        with pytest.raises(MeasurementError):
+            settled_frequency(bad, 10e-9)
+    with pytest.raises(MeasurementError):
+        settled_frequency(edges, 0.0)
+
+
+def test_frequency_in_window():
+    edges = np.arange(100) / 800e6
+    assert frequency_in(edges, 10e-9, 50e-9) == pytest.approx(800e6, rel=1e-12)
+    assert np.isnan(frequency_in(edges, 10.1e-9, 11.2e-9))
+    assert np.isnan(frequency_in(edges, 200e-9, 300e-9))
+
+
+def test_frequency_in_counts_edges_not_span():
+    edges = np.array([0.0, 1e-9, 2e-9, 3e-9, 10e-9])
+    assert frequency_in(edges, 0.0, 3e-9) == pytest.approx(1e9, rel=1e-12)
+    assert frequency_in(edges, 0.0, 10e-9) == pytest.approx(0.4e9, rel=1e-12)
+
+
+# BANDS
+
+CONTROL = [0.4, 0.9, 1.4]
+
+
+def test_choose_band_nearest_mid_in_either_order():
+    # 800 MHz sits at 0.6 V in one band and 1.05 V in the other
+    near_top = [700.0, 950.0, 1200.0]
+    near_mid = [500.0, 750.0, 1000.0]
+    assert choose_band(800.0, [near_top, near_mid], CONTROL, 0.9) == (1, pytest.approx(1.0))
+    assert choose_band(800.0, [near_mid, near_top], CONTROL, 0.9) == (0, pytest.approx(1.0))
+    assert choose_band(800.0, [[700.0, 800.0, 900.0], near_mid], CONTROL, 0.9) == (0, pytest.approx(0.9))
+
+
+def test_choose_band_skips_missing_and_out_of_range():
+    assert choose_band(800.0, [[700.0, np.nan, 900.0], [500.0, 750.0, 1000.0]], CONTROL, 0.9)[0] == 1
+    with pytest.raises(MeasurementError):
+        choose_band(1300.0, [[700.0, 950.0, 1200.0], [500.0, 750.0, 1000.0]], CONTROL, 0.9)
+    with pytest.raises(MeasurementError):
+        choose_band(800.0, [[700.0, 950.0]], CONTROL, 0.9)
+
+
+def test_band_margin_best_band_worst_ratio():
+    # Ratios 8 and 16 at 50 MHz. Band A covers 380 to 640 MHz, band B 600 to 880.
+    # 400 MHz: A gives 5%. 800 MHz: B gives min(25, 10) = 10%. Worst is 5%.
+    low_band = [380.0, 510.0, 640.0]
+    high_band = [600.0, 740.0, 880.0]
+    for table in ([low_band, high_band], [high_band, low_band]):
+        assert band_margin(table, CONTROL, [8, 16], 50.0, 0.4, 1.4) == pytest.approx(5.0)
+        assert band_margin(table, CONTROL, [16, 8], 50.0, 0.4, 1.4) == pytest.approx(5.0)
+        assert band_margin(table, CONTROL, [16], 50.0, 0.4, 1.4) == pytest.approx(10.0)
+
+
+def test_band_margin_uncovered_ratio_is_negative():
+    table = [[420.0, 500.0, 600.0]]
+    assert band_margin(table, CONTROL, [8], 50.0, 0.4, 1.4) == pytest.approx(-5.0)
+    assert band_margin(table, CONTROL, [8, 10], 50.0, 0.4, 1.4) == pytest.approx(-5.0)
+
+
+def test_band_margin_interpolates_the_control_ends():
+    table = [[300.0, 500.0, 700.0, 900.0]]
+    assert band_margin(table, [0.2, 0.6, 1.0, 1.6], [12], 50.0, 0.4, 1.4) == pytest.approx(
+        100 * min(600 - 400, (700 + 200 * 4 / 6) - 600) / 600)
+
+
+def test_band_margin_rejects_garbled_table():
+    with pytest.raises(MeasurementError):
+        band_margin([[380.0, np.nan, 640.0]], CONTROL, [8], 50.0, 0.4, 1.4)
+    with pytest.raises(MeasurementError):
+        band_margin([[380.0, 640.0]], CONTROL, [8], 50.0, 0.4, 1.4)
+    with pytest.raises(MeasurementError):
+        band_margin([[380.0, 510.0, 640.0]], CONTROL, [], 50.0, 0.4, 1.4)
