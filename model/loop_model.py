@@ -1,0 +1,693 @@
+import dataclasses
+import json
+import math
+import pathlib
+
+import numpy as np
+from scipy import interpolate, optimize
+
+SETTLE_TOLERANCE = 1e-3
+SEGMENT_LIMIT_S = 0.5e-9          # longest stretch of pump or preset current on one sample of vctrl
+LADDER_MID_CODE = 5
+KVCO_SPAN_V = 0.1
+KVCO_CYCLES = 1024
+BAND_CYCLES = 128
+GAIN_TOLERANCE = 0.08
+
+
+class ModelError(ValueError):
+    pass
+
+
+class NotSettled(ModelError):
+    pass
+
+
+# PARAMETERS
+
+@dataclasses.dataclass
+class Params:
+    fref: float
+    vdd: float
+    band_curves: dict             # band -> (vctrl in V, ring frequency in Hz)
+    icp_vctrl: list               # vctrl points of the pump tables
+    icp_up: list                  # [code][point] in A
+    icp_dn: list                  # [code][point] in A
+    r: float
+    c1: float
+    c2: float
+    pfd_reset_s: float
+    wide_window_s: float
+    div_delay_s: float
+    preset_taps: list             # ladder voltage for each vpreset code
+    preset_r_tap: float           # ladder source resistance at the tap
+    preset_r_switch: float        # each preset switch
+    leak_a: float = 0.0           # out of vctrl
+    vtile_nominal: float = 1.8
+    line: dict = None             # delay-line fit, see line_delay
+    source: str = ""              # run that measured these
+
+    def to_json(self, path=None):
+        data = dataclasses.asdict(self)
+        data["band_curves"] = {str(band): [list(map(float, v)), list(map(float, f))]
+                               for band, (v, f) in self.band_curves.items()}
+        text = json.dumps(data, indent=1)
+        if path is not None:
+            pathlib.Path(path).write_text(text)
+        return text
+
+    @classmethod
+    def from_json(cls, text_or_path):
+        text = text_or_path
+        if isinstance(text_or_path, pathlib.Path) or (isinstance(text_or_path, str)
+                                                      and not text_or_path.lstrip().startswith("{")):
+            try:
+                text = pathlib.Path(text_or_path).read_text()
+            except OSError as error:
+                raise ModelError("parameter file %s can't be read (%s)" % (text_or_path, error)) from None
+        try:
+            data = json.loads(text)
+        except json.JSONDecodeError as error:
+            raise ModelError("parameter file is not JSON (%s)" % error) from None
+        if not isinstance(data, dict):
+            raise ModelError("parameter file holds no object")
+        names = {field.name for field in dataclasses.fields(cls)}
+        unknown = sorted(set(data) - names)
+        if unknown:
+            raise ModelError("unknown parameters: %s" % ", ".join(unknown))
+        try:
+            data["band_curves"] = {int(band): (list(pair[0]), list(pair[1]))
+                                   for band, pair in data["band_curves"].items()}
+            params = cls(**data)
+        except (KeyError, TypeError, ValueError, IndexError, AttributeError) as error:
+            raise ModelError("garbled parameter file (%s: %s)" % (type(error).__name__, error)) from None
+        params.check()
+        return params
+
+    def check(self):
+        for name in ("fref", "vdd", "r", "c1", "c2", "pfd_reset_s", "wide_window_s", "preset_r_tap",
+                     "preset_r_switch", "vtile_nominal"):
+            _positive(getattr(self, name), name)
+        _finite(self.div_delay_s, "div_delay_s")
+        _finite(self.leak_a, "leak_a")
+        if not self.band_curves:
+            raise ModelError("no band curves")
+        for band, (vctrl, freq) in self.band_curves.items():
+            vctrl = _array(vctrl, "band %s vctrl" % band, 2)
+            freq = _array(freq, "band %s frequency" % band, len(vctrl))
+            if len(vctrl) != len(freq) or np.any(np.diff(vctrl) <= 0) or np.any(freq <= 0):
+                raise ModelError("band %s curve must have increasing vctrl and positive frequencies" % band)
+        points = _array(self.icp_vctrl, "icp_vctrl", 1)
+        if np.any(np.diff(points) <= 0):
+            raise ModelError("icp_vctrl must increase")
+        for name in ("icp_up", "icp_dn"):
+            table = getattr(self, name)
+            if len(table) < 1:
+                raise ModelError("%s is empty" % name)
+            for code, row in enumerate(table):
+                row = _array(row, "%s[%d]" % (name, code), len(points))
+                if len(row) != len(points) or np.any(row < 0):
+                    raise ModelError("%s[%d] must hold %d currents of at least 0" % (name, code, len(points)))
+        if len(self.icp_up) != len(self.icp_dn):
+            raise ModelError("icp_up and icp_dn hold different numbers of codes")
+        _array(self.preset_taps, "preset_taps", 1)
+        if self.line is not None:
+            check_line(self.line)
+
+
+def _finite(value, name):
+    if isinstance(value, bool) or not isinstance(value, (int, float)) or not math.isfinite(value):
+        raise ModelError("%s must be a finite number, not %r" % (name, value))
+    return float(value)
+
+
+def _positive(value, name):
+    if _finite(value, name) <= 0:
+        raise ModelError("%s must be positive, not %r" % (name, value))
+    return float(value)
+
+
+def _array(values, name, length):
+    try:
+        array = np.asarray(values, dtype=float)
+    except (TypeError, ValueError):
+        raise ModelError("%s is not a list of numbers" % name) from None
+    if array.ndim != 1 or array.size < length or not np.all(np.isfinite(array)):
+        raise ModelError("%s must hold at least %d finite numbers" % (name, length))
+    return array
+
+
+# DELAY LINE
+
+LINE_KEYS = ("tap_s", "fine_gain", "thr_share", "trim_codes", "trim_share", "vtile", "supply_factor",
+             "reference_trim")
+
+
+def check_line(line):
+    missing = [key for key in LINE_KEYS if key not in line]
+    if missing:
+        raise ModelError("line fit lacks %s" % ", ".join(missing))
+    taps = _array(line["tap_s"], "line tap_s", 1)
+    if np.any(taps <= 0):
+        raise ModelError("line tap delays must be positive")
+    _array(line["fine_gain"], "line fine_gain", len(taps))
+    _array(line["thr_share"], "line thr_share", 1)
+    codes = _array(line["trim_codes"], "line trim_codes", 1)
+    _array(line["trim_share"], "line trim_share", len(codes))
+    supply = _array(line["vtile"], "line vtile", 1)
+    _array(line["supply_factor"], "line supply_factor", len(supply))
+    if np.any(np.diff(codes) <= 0) or np.any(np.diff(supply) <= 0):
+        raise ModelError("line trim codes and vtile points must increase")
+
+
+def line_delay(params, length, fine, thr, trim, vtile):
+    """Delay of one wale_dline from launch to output."""
+    line = params.line
+    if line is None:
+        raise ModelError("the parameters carry no delay-line fit")
+    if not 0 <= length < len(line["tap_s"]) or not 0 <= thr < len(line["thr_share"]):
+        raise ModelError("line code out of range (len %d, thr %d)" % (length, thr))
+    tap = line["tap_s"][length]
+    fine_factor = 1 + line["fine_gain"][length] * fine
+    thr_factor = 1 + line["thr_share"][thr]
+    trim_factor = 1 + float(np.interp(trim, line["trim_codes"], line["trim_share"]))
+    supply_factor = float(np.interp(vtile, line["vtile"], line["supply_factor"]))
+    return tap * fine_factor * thr_factor * trim_factor * supply_factor
+
+
+def sense_late(delay, period):
+    """A sense amplifier on the line (ph0 divided by two) reads late between one and two periods."""
+    return period < delay < 2 * period
+
+
+# RING
+
+class Ring:
+    """Band curves as shape-preserving cubics, straight beyond the measured points."""
+
+    def __init__(self, params):
+        self.curves = {}
+        for band, (vctrl, freq) in params.band_curves.items():
+            vctrl = np.asarray(vctrl, dtype=float)
+            freq = np.asarray(freq, dtype=float)
+            curve = interpolate.PchipInterpolator(vctrl, freq, extrapolate=False)
+            slope = curve.derivative()
+            ends = (vctrl[0], vctrl[-1], freq[0], freq[-1], float(slope(vctrl[0])), float(slope(vctrl[-1])))
+            self.curves[int(band)] = (curve, slope, ends)
+
+    def bands(self):
+        return sorted(self.curves)
+
+    def frequency(self, band, vctrl):
+        return self.frequency_and_gain(band, vctrl)[0]
+
+    def frequency_and_gain(self, band, vctrl):
+        try:
+            curve, slope, (low, high, f_low, f_high, k_low, k_high) = self.curves[band]
+        except KeyError:
+            raise ModelError("band %d has no measured curve" % band) from None
+        if vctrl < low:
+            f, k = f_low + k_low * (vctrl - low), k_low
+        elif vctrl > high:
+            f, k = f_high + k_high * (vctrl - high), k_high
+        else:
+            f, k = float(curve(vctrl)), float(slope(vctrl))
+        return max(f, 1e6), k
+
+
+# FILTER
+
+class FilterSegment:
+    """Exact response of R + C1 in parallel with C2 to a constant current, with or without preset.
+
+    Each node follows p + q t + sum of w exp(lambda t).
+    """
+
+    def __init__(self, params, v1, v2, current, preset_tap=None):
+        c1, c2, r = params.c1, params.c2, params.r
+        if preset_tap is None:
+            total = c1 + c2
+            tau = r * c1 * c2 / total
+            mean = (c1 * v1 + c2 * v2) / total
+            d_end = current * tau / c2
+            d_start = v2 - v1
+            self.p = (mean - c2 / total * d_end, mean + c1 / total * d_end)
+            self.q = (current / total, current / total)
+            self.rates = (-1 / tau,)
+            self.w = ((-c2 / total * (d_start - d_end),), (c1 / total * (d_start - d_end),))
+        else:
+            g_switch = 1 / params.preset_r_switch
+            g_tap = 1 / params.preset_r_tap
+            alpha = g_tap / (g_tap + 2 * g_switch)
+            beta = g_switch / (g_tap + 2 * g_switch)
+            g = 1 / r
+            a = np.array([[(-g - g_switch + g_switch * beta) / c1, (g + g_switch * beta) / c1],
+                          [(g + g_switch * beta) / c2, (-g - g_switch + g_switch * beta) / c2]])
+            b = np.array([g_switch * alpha * preset_tap / c1,
+                          (current + g_switch * alpha * preset_tap) / c2])
+            final = -np.linalg.solve(a, b)
+            rates, vectors = np.linalg.eig(a)
+            weights = np.linalg.solve(vectors, np.array([v1, v2]) - final)
+            self.p = (float(final[0]), float(final[1]))
+            self.q = (0.0, 0.0)
+            self.rates = tuple(float(np.real(x)) for x in rates)
+            self.w = tuple(tuple(float(np.real(vectors[node, k] * weights[k])) for k in range(2))
+                           for node in range(2))
+
+    def state(self, t):
+        e = [math.exp(rate * t) for rate in self.rates]
+        return tuple(self.p[node] + self.q[node] * t + sum(w * x for w, x in zip(self.w[node], e))
+                     for node in range(2))
+
+    def integral_v2(self, t):
+        return (self.p[1] * t + self.q[1] * t * t / 2
+                + sum(w * math.expm1(rate * t) / rate for w, rate in zip(self.w[1], self.rates)))
+
+
+# LOOP
+
+@dataclasses.dataclass
+class Cycle:
+    fb_edges: list                # fb_clk rising edges, s after the reference edge that starts the period
+    count: int
+    wide: bool
+    late_ref: bool                # None when the parameters carry no line fit
+    late_det: bool
+    phase_error_s: float          # nearest fb edge minus this reference edge
+    vctrl: float                  # at the end of the period
+    v_c1: float
+    freq_hz: float                # ring frequency averaged over the period
+    time_s: float                 # reference edge that starts the period
+    charge_c: float               # net pump charge into the filter
+
+
+class Loop:
+    """Event-driven loop from edge to edge, one reference period a step."""
+
+    def __init__(self, params, n, band, icp, vctrl0, v_c1=None, fb_offset_s=0.0, vtile=None):
+        params.check()
+        self.params = params
+        self.ring = Ring(params)
+        self.n, self.band, self.icp = int(n), int(band), int(icp)
+        self._check_codes(self.n, self.band, self.icp)
+        self.v1 = float(vctrl0 if v_c1 is None else v_c1)
+        self.v2 = float(vctrl0)
+        self.vtile = params.vtile_nominal if vtile is None else vtile
+        self.time = 0.0
+        self.hold = False
+        self.preset = False
+        self.vpreset = LADDER_MID_CODE
+        self.divider_running = True
+        self.pending = None
+        self.up = self.dn = False
+        self.up_rise = self.dn_rise = None
+        self.reset_at = None
+        self.wide_checks = []
+        self.fb_arrivals = []
+        self.fb_history = []
+
+        # The first fb edge comes at fb_offset_s, from a ring edge one divider
+        # delay earlier. An early first edge leaves dn already asserted.
+        first_ring_edge = fb_offset_s - params.div_delay_s
+        self.phase = -first_ring_edge * self.ring.frequency(self.band, self.v2)
+        self.last_fb_phase = 0.0
+        self.next_fb_phase = float(self.n)
+        if fb_offset_s < 0:
+            self.fb_history.append(fb_offset_s)
+            self.dn, self.dn_rise = True, fb_offset_s
+            self.wide_checks.append(max(fb_offset_s + params.wide_window_s, 0.0))
+        else:
+            self.fb_arrivals.append(fb_offset_s)
+
+    def _check_codes(self, n, band, icp):
+        if not 1 <= n <= 64:
+            raise ModelError("ratio %d out of range" % n)
+        if band not in self.ring.curves:
+            raise ModelError("band %d has no measured curve" % band)
+        if not 0 <= icp < len(self.params.icp_up):
+            raise ModelError("current code %d out of range" % icp)
+
+    # PUMP
+
+    def _pump_current(self, v2):
+        params = self.params
+        current = -params.leak_a
+        if self.hold:
+            return current
+        if self.up:
+            current += float(np.interp(v2, params.icp_vctrl, params.icp_up[self.icp]))
+        if self.dn:
+            current -= float(np.interp(v2, params.icp_vctrl, params.icp_dn[self.icp]))
+        # The sources run out of headroom at the rails.
+        if v2 >= params.vdd and current > 0 or v2 <= 0 and current < 0:
+            current = 0.0
+        return current
+
+    def _preset_tap(self):
+        if not self.preset:
+            return None
+        taps = self.params.preset_taps
+        return taps[min(self.vpreset, len(taps) - 1)]
+
+    # PFD
+
+    def _ref_edge(self, t):
+        if not self.up:
+            self.up, self.up_rise = True, t
+            self.wide_checks.append(t + self.params.wide_window_s)
+        if self.dn and self.reset_at is None:
+            self.reset_at = t + self.params.pfd_reset_s
+
+    def _fb_edge(self, t):
+        if not self.dn:
+            self.dn, self.dn_rise = True, t
+            self.wide_checks.append(t + self.params.wide_window_s)
+        if self.up and self.reset_at is None:
+            self.reset_at = t + self.params.pfd_reset_s
+
+    def _reset(self):
+        self.up = self.dn = False
+        self.up_rise = self.dn_rise = None
+        self.reset_at = None
+
+    # STEP
+
+    def step(self, codes, vtile=None, ref_present=True, period_s=None):
+        params = self.params
+        period = 1 / params.fref if period_s is None else float(period_s)
+        if vtile is not None:
+            self.vtile = vtile
+        start = self.time
+        end = start + period
+        fb_edges = []
+        wide = False
+        charge = 0.0
+        phase_start = self.phase
+        earlier = [x for x in self.fb_history if x < start][-1:]
+
+        # CODES
+        self.hold = bool(codes.get("hold", 0))
+        self.preset = bool(codes.get("preset", 0))
+        self.vpreset = int(codes.get("vpreset", self.vpreset))
+        wanted = (int(codes.get("n", self.n)), int(codes.get("band", self.band)), int(codes.get("icp", self.icp)))
+        self._check_codes(*wanted)
+        if wanted != (self.n, self.band, self.icp):
+            self.pending = (wanted, start + float(codes.get("fb_change_after_s", 0.0)))
+        else:
+            self.pending = None
+        running = bool(codes.get("div_rst_n", 1))
+        if running and not self.divider_running:
+            self.next_fb_phase = math.floor(self.phase) + self.n
+            self.last_fb_phase = None
+        self.divider_running = running
+        if not running:
+            self.fb_arrivals = []
+
+        if ref_present:
+            self._ref_edge(start)
+
+        # EVENTS
+        t = start
+        while True:
+            limit = min([end] + [x for x in (self.reset_at,) if x is not None]
+                        + self.fb_arrivals[:1] + [x for x in self.wide_checks if x > t])
+            current = self._pump_current(self.v2)
+            tap = self._preset_tap()
+            if current != 0 or tap is not None:
+                limit = min(limit, t + SEGMENT_LIMIT_S)
+            segment = FilterSegment(params, self.v1, self.v2, current, tap)
+            span = limit - t
+
+            # Ring phase, linear in vctrl about the segment's mean voltage
+            v_end = segment.state(span)[1]
+            v_mid = (self.v2 + v_end) / 2
+            f_mid, gain = self.ring.frequency_and_gain(self.band, v_mid)
+
+            def phase_at(x):
+                return self.phase + (f_mid - gain * v_mid) * x + gain * segment.integral_v2(x)
+
+            event_ring = False
+            if self.divider_running and phase_at(span) >= self.next_fb_phase:
+                span = optimize.brentq(lambda x: phase_at(x) - self.next_fb_phase, 0.0, span, xtol=1e-16, rtol=1e-15)
+                event_ring = True
+            self.phase = self.next_fb_phase if event_ring else phase_at(span)
+            self.v1, self.v2 = segment.state(span)
+            charge += current * span
+            t += span
+
+            if event_ring:
+                self.fb_arrivals.append(t + params.div_delay_s)
+                self.last_fb_phase = self.next_fb_phase
+                self.next_fb_phase += self.n
+                continue
+
+            # Events due at t
+            for check in [x for x in self.wide_checks if x <= t]:
+                self.wide_checks.remove(check)
+                if (self.up and self.up_rise is not None and self.up_rise + params.wide_window_s <= check + 1e-18) or \
+                   (self.dn and self.dn_rise is not None and self.dn_rise + params.wide_window_s <= check + 1e-18):
+                    wide = True
+            if self.reset_at is not None and self.reset_at <= t:
+                self._reset()
+            while self.fb_arrivals and self.fb_arrivals[0] <= t:
+                arrival = self.fb_arrivals.pop(0)
+                if arrival >= end:
+                    self.fb_arrivals.insert(0, arrival)
+                    break
+                fb_edges.append(arrival - start)
+                self.fb_history = (self.fb_history + [arrival])[-2:]
+                self._fb_edge(arrival)
+                if self.pending is not None and arrival >= self.pending[1]:
+                    (n, band, icp), _ = self.pending
+                    self.n, self.band, self.icp = n, band, icp
+                    if self.last_fb_phase is not None:
+                        self.next_fb_phase = self.last_fb_phase + n
+                    self.pending = None
+            if t >= end:
+                break
+
+        for rise in (self.up_rise if self.up else None, self.dn_rise if self.dn else None):
+            if rise is not None and end - rise > params.wide_window_s:
+                wide = True
+        self.time = end
+        freq = (self.phase - phase_start) / period
+
+        # SENSE AMPLIFIERS
+        late_ref = late_det = None
+        if params.line is not None:
+            ring_period = 1 / self.ring.frequency(self.band, self.v2)
+            length = int(codes.get("len", 0))
+            fine = int(codes.get("fine", 0))
+            thr = int(codes.get("thr", 0))
+            trim = int(codes.get("trim", 0))
+            late_ref = sense_late(line_delay(params, length, fine, thr, params.line["reference_trim"], self.vtile),
+                                  ring_period)
+            late_det = sense_late(line_delay(params, length, fine, 0, trim, self.vtile), ring_period)
+
+        return Cycle(fb_edges=fb_edges, count=len(fb_edges), wide=wide, late_ref=late_ref, late_det=late_det,
+                     phase_error_s=_nearest(start, earlier + [start + x for x in fb_edges]), vctrl=self.v2, v_c1=self.v1, freq_hz=freq,
+                     time_s=start, charge_c=charge)
+
+
+
+def _nearest(start, edges):
+    if not edges:
+        return math.nan
+    return min(edges, key=lambda x: abs(x - start)) - start
+
+
+# DESIGN VALUES
+
+def plan_params():
+    """The loop's design values, for tests and for benches that run before any block is measured."""
+    fref = 50e6
+    vctrl = [0.4, 0.65, 0.9, 1.15, 1.4]
+    curves = {band: (vctrl, [1.0e9 * 0.93 ** band * (1 + 0.6 * (v - 0.9)) for v in vctrl]) for band in range(16)}
+    icp = [[42e-6 * 1.12 ** (code - 3.5)] for code in range(8)]
+    taps = [min(0.4 + 0.1 * code, 1.4) for code in range(16)]
+    line = {
+        "tap_s": [0.75e-9 * 1.23 ** k for k in range(9)],
+        "fine_gain": [0.0018] * 9,
+        "thr_share": [0.0125 * k for k in range(8)],
+        "trim_codes": [0, 31],
+        "trim_share": [0.0, 0.093],
+        "vtile": [1.6, 1.8, 2.0],
+        "supply_factor": [1.111, 1.0, 0.889],
+        "reference_trim": 16,
+    }
+    return Params(fref=fref, vdd=1.8, band_curves=curves, icp_vctrl=[0.9], icp_up=icp,
+                  icp_dn=[list(row) for row in icp], r=12e3, c1=40e-12, c2=0.8e-12, pfd_reset_s=150e-12,
+                  wide_window_s=1e-9, div_delay_s=300e-12, preset_taps=taps, preset_r_tap=20e3,
+                  preset_r_switch=2e3, line=line, source="design values of the plan")
+
+
+# CALIBRATION
+
+def nominal_icp(code):
+    """Pump current that the sequencer assumes for a code, the design value at mid."""
+    return 42e-6 * 1.12 ** (code - 3.5)
+
+
+GAIN_TARGET = nominal_icp(3.5) * 0.6       # Icp Kvco / N in A/(V s) per reference hertz, times fref
+
+
+def fb_count(ring, params, band, n, vctrl, cycles):
+    return math.floor(cycles * ring.frequency(band, vctrl) / (n * params.fref))
+
+
+def search_band(params, n, ring=None):
+    """Binary search of the band code on counts at the mid tap, slower bands having larger codes."""
+    ring = ring or Ring(params)
+    mid = params.preset_taps[LADDER_MID_CODE]
+    bands = ring.bands()
+    code = 0
+    for bit in (8, 4, 2, 1):
+        trial = code | bit
+        if trial in ring.curves and fb_count(ring, params, trial, n, mid, BAND_CYCLES) >= BAND_CYCLES:
+            code = trial
+    if code not in ring.curves:
+        raise ModelError("band search for N = %d ended on band %d, which has no measured curve" % (n, code))
+    slower = code + 1
+    if slower in ring.curves:
+        here = fb_count(ring, params, code, n, mid, BAND_CYCLES)
+        there = fb_count(ring, params, slower, n, mid, BAND_CYCLES)
+        if abs(there - BAND_CYCLES) < abs(here - BAND_CYCLES):
+            code = slower
+    if not ring.frequency(code, params.preset_taps[0]) <= n * params.fref <= ring.frequency(code, params.preset_taps[10]):
+        raise ModelError("no band reaches %.0f MHz" % (n * params.fref / 1e6))
+    return code
+
+
+def choose_icp(params, n, band, ring=None):
+    """Current code from the gain counted over 1024 cycles at mid plus and minus 0.1 V."""
+    ring = ring or Ring(params)
+    low = params.preset_taps[LADDER_MID_CODE - 1]
+    high = params.preset_taps[LADDER_MID_CODE + 1]
+    counts = [fb_count(ring, params, band, n, v, KVCO_CYCLES) for v in (low, high)]
+    kvco = (counts[1] - counts[0]) * n * params.fref / KVCO_CYCLES / (2 * KVCO_SPAN_V)
+    codes = range(len(params.icp_up))
+    errors = [abs(nominal_icp(code) * kvco / n / (GAIN_TARGET * params.fref) - 1) for code in codes]
+    return int(np.argmin(errors)), kvco
+
+
+def calibrate(params, n, ring=None):
+    ring = ring or Ring(params)
+    band = search_band(params, n, ring)
+    icp, _ = choose_icp(params, n, band, ring)
+    return band, icp
+
+
+# SETTLED STATE AND STEPS
+
+SETTLE_CYCLES = 150
+
+
+def lock_voltage(params, n, band, ring=None):
+    ring = ring or Ring(params)
+    target = n * params.fref
+    low, high = 0.0, params.vdd
+    if not ring.frequency(band, low) < target < ring.frequency(band, high):
+        raise ModelError("band %d does not reach %.0f MHz" % (band, target / 1e6))
+    return optimize.brentq(lambda v: ring.frequency(band, v) - target, low, high, xtol=1e-9)
+
+
+def static_offset(params, icp, vctrl):
+    up = float(np.interp(vctrl, params.icp_vctrl, params.icp_up[icp]))
+    dn = float(np.interp(vctrl, params.icp_vctrl, params.icp_dn[icp]))
+    leak = params.leak_a / params.fref
+    if dn + leak / params.pfd_reset_s >= up:
+        return (params.pfd_reset_s * (dn - up) + leak) / up
+    return (params.pfd_reset_s * (dn - up) + leak) / dn
+
+
+def settled_state(params, n, icp, band=None):
+    """Filter voltages and phase error at a reference edge once the loop has settled."""
+    ring = Ring(params)
+    band = search_band(params, n, ring) if band is None else band
+    vctrl = lock_voltage(params, n, band, ring)
+    offset = static_offset(params, icp, vctrl)
+    loop = Loop(params, n, band, icp, vctrl, fb_offset_s=offset)
+    codes = dict(n=n, band=band, icp=icp)
+    errors = [loop.step(codes).phase_error_s for _ in range(SETTLE_CYCLES)]
+    return {"vctrl": loop.v2, "v_c1": loop.v1, "v_c2": loop.v2, "band": band, "icp": icp,
+            "phase_error_s": float(errors[-1])}
+
+
+def _locked(params, n, icp, band=None, offset=0.0):
+    state = settled_state(params, n, icp, band)
+    loop = Loop(params, n, state["band"], icp, state["v_c2"], v_c1=state["v_c1"],
+                fb_offset_s=state["phase_error_s"] + offset)
+    return loop, state
+
+
+def phase_step(params, n, icp, start_error_s, step_s, step_cycle, cycles, band=None):
+    """Phase error (fb minus ref) of each reference cycle from a settled loop started start_error_s late.
+
+    Reference edges from step_cycle on come step_s later.
+    """
+    state = settled_state(params, n, icp, band)
+    loop = Loop(params, n, state["band"], icp, state["v_c2"], v_c1=state["v_c1"], fb_offset_s=start_error_s)
+    codes = dict(n=n, band=state["band"], icp=icp)
+    period = 1 / params.fref
+    errors = []
+    for cycle in range(cycles):
+        length = period + step_s if cycle == step_cycle - 1 else period
+        errors.append(loop.step(codes, period_s=length).phase_error_s)
+    return np.array(errors)
+
+
+def closed_loop(params, n, icp, band=None, cycles=300, step_s=1e-12):
+    """-3 dB bandwidth and peaking of fb timing against reference timing, from small reference steps."""
+    state = settled_state(params, n, icp, band)
+    responses = []
+    for shift in (0.0, step_s, -step_s):
+        loop = Loop(params, n, state["band"], icp, state["v_c2"], v_c1=state["v_c1"],
+                    fb_offset_s=state["phase_error_s"])
+        codes = dict(n=n, band=state["band"], icp=icp)
+        period = 1 / params.fref
+        errors = [loop.step(codes, period_s=period + (shift if k == 0 else 0.0)).phase_error_s
+                  for k in range(cycles)]
+        responses.append(np.array(errors[1:]) + shift)
+    step = (responses[1] - responses[2]) / (2 * step_s)
+    if abs(step[-1] - 1) > 1e-3:
+        raise NotSettled("the step response of N = %d ends at %.4f of the step" % (n, step[-1]))
+    impulse = np.diff(np.r_[0.0, step])
+    freq = np.geomspace(1e4, params.fref / 2, 2000)
+    z = np.exp(-2j * np.pi * np.outer(freq / params.fref, np.arange(len(impulse))))
+    gain = 20 * np.log10(np.abs(z @ impulse))
+    below = np.flatnonzero(gain < -3.0103)
+    if below.size == 0:
+        raise ModelError("closed loop of N = %d never falls 3 dB" % n)
+    k = below[0]
+    if k == 0:
+        raise ModelError("closed loop of N = %d is below -3 dB at %.0f Hz" % (n, freq[0]))
+    fraction = (gain[k - 1] + 3.0103) / (gain[k - 1] - gain[k])
+    bandwidth = float(np.exp(np.log(freq[k - 1]) + fraction * np.log(freq[k] / freq[k - 1])))
+    return bandwidth, float(max(gain.max(), 0.0))
+
+
+def settle_after_write(params, n_from, n_to, latency_s=None, tolerance=SETTLE_TOLERANCE, stop_s=6e-6,
+                       quiet_s=2e-6, calibration=None):
+    """Time from a ratio write until the ring frequency, averaged over each reference period, stays within tolerance."""
+    calibration = calibration or {}
+    ring = Ring(params)
+    band_from, icp_from = calibration.get(n_from) or calibrate(params, n_from, ring)
+    band_to, icp_to = calibration.get(n_to) or calibrate(params, n_to, ring)
+    loop, state = _locked(params, n_from, icp_from, band_from)
+    period = 1 / params.fref
+    latency = 2 * period if latency_s is None else latency_s
+    codes = dict(n=n_to, band=band_to, icp=icp_to, fb_change_after_s=latency)
+    target = n_to * params.fref
+    last_outside = 0.0
+    elapsed = 0.0
+    while elapsed < stop_s:
+        cycle = loop.step(codes)
+        codes.pop("fb_change_after_s", None)
+        if loop.pending is not None:
+            codes["fb_change_after_s"] = 0.0
+        elapsed += period
+        if abs(cycle.freq_hz / target - 1) > tolerance:
+            last_outside = elapsed
+        elif elapsed - last_outside >= quiet_s:
+            return last_outside
+    raise NotSettled("write %d to %d not settled within %.1f us" % (n_from, n_to, stop_s * 1e6))

@@ -1,0 +1,171 @@
+import dataclasses
+import json
+import math
+
+import numpy as np
+import pytest
+from scipy import linalg
+
+from model import loop_model as lm
+
+CASES = __import__("pathlib").Path(__file__).resolve().parent / "cases"
+
+
+def locked_loop(params=None, n=16, icp=4, offset=0.0):
+    params = params or lm.plan_params()
+    state = lm.settled_state(params, n, icp)
+    loop = lm.Loop(params, n, state["band"], icp, state["v_c2"], v_c1=state["v_c1"],
+                   fb_offset_s=state["phase_error_s"] + offset)
+    return loop, state
+
+
+def codes_for(state, n=16, icp=4, **more):
+    codes = dict(n=n, band=state["band"], icp=icp, hold=0, preset=0, vpreset=5, len=3, fine=128, thr=2, trim=16)
+    codes.update(more)
+    return codes
+
+
+# FILTER
+
+def test_filter_constant_current_by_hand():
+    # 10 uA into vctrl of 12 kohm + 40 pF with 0.8 pF shunt, both at 0 V.
+    # By hand: vctrl = I t / C + I R (C1/C)^2 (1 - exp(-t/tau)) with C = 40.8 pF and
+    # tau = R C1 C2 / C = 9.4118 ns, so it starts at I/C2 = 12.5 mV/ns, reaches
+    # 11.871 mV at 1 ns and 139.85 mV at 100 ns, where C1 has 22.203 mV.
+    params = lm.plan_params()
+    segment = lm.FilterSegment(params, 0.0, 0.0, 10e-6)
+    v1, v2 = segment.state(100e-9)
+    assert v2 == pytest.approx(0.139847, rel=1e-4)
+    assert v1 == pytest.approx(0.022203, rel=1e-4)
+    assert segment.state(1e-9)[1] == pytest.approx(0.011871, rel=1e-4)
+    assert segment.state(1e-12)[1] == pytest.approx(12.5e-6, rel=2e-3)
+    assert segment.integral_v2(100e-9) == pytest.approx(
+        10e-6 * (100e-9) ** 2 / 2 / 40.8e-12 + 0.115340 * (100e-9 - 9.4118e-9 * (1 - math.exp(-100 / 9.4118))),
+        rel=1e-4)
+
+
+def test_filter_matches_matrix_exponential_with_preset():
+    params = lm.plan_params()
+    c1, c2, r = params.c1, params.c2, params.r
+    gs, gt = 1 / params.preset_r_switch, 1 / params.preset_r_tap
+    tap = 0.9
+    # Star node of the tap carries no capacitance, so it is eliminated by hand here.
+    vt = lambda v1, v2: (gt * tap + gs * (v1 + v2)) / (gt + 2 * gs)
+    a = np.zeros((3, 3))
+    for column, (v1, v2) in enumerate([(1, 0), (0, 1)]):
+        t_node = vt(v1, v2) - gt * tap / (gt + 2 * gs)
+        a[0, column] = ((v2 - v1) / r + gs * (t_node - v1)) / c1
+        a[1, column] = ((v1 - v2) / r + gs * (t_node - v2)) / c2
+    a[0, 2] = gs * gt * tap / (gt + 2 * gs) / c1
+    a[1, 2] = (5e-6 + gs * gt * tap / (gt + 2 * gs)) / c2
+    start = np.array([0.4, 0.5, 1.0])
+    for t in (0.3e-9, 7e-9, 400e-9):
+        expected = linalg.expm(a * t) @ start
+        got = lm.FilterSegment(params, 0.4, 0.5, 5e-6, preset_tap=tap).state(t)
+        assert got == pytest.approx(expected[:2], abs=1e-9)
+
+
+# LOOP STEP
+
+def test_step_reports_edges_count_and_sense():
+    loop, state = locked_loop()
+    cycle = loop.step(codes_for(state))
+    assert cycle.count == 1
+    assert abs(cycle.phase_error_s) < 30e-12
+    assert not cycle.wide
+    assert cycle.freq_hz == pytest.approx(800e6, rel=1e-3)
+    assert loop.time == pytest.approx(20e-9)
+
+    # ring period 1.25 ns: a line near 1.3 ns reads late, one near 1.0 ns early, one past 2.5 ns early
+    params = loop.params
+    assert lm.sense_late(1.3e-9, 1.25e-9) and not lm.sense_late(1.0e-9, 1.25e-9)
+    assert not lm.sense_late(2.6e-9, 1.25e-9)
+    short = loop.step(codes_for(state, len=1, fine=0))
+    assert lm.line_delay(params, 1, 0, 2, 16, params.vtile_nominal) < 1.25e-9
+    assert short.late_ref is False and short.late_det is False
+    late = loop.step(codes_for(state, len=3, fine=60))
+    assert 1.25e-9 < lm.line_delay(params, 3, 60, 0, 16, params.vtile_nominal) < 2.5e-9
+    assert late.late_ref is True and late.late_det is True
+
+
+def test_late_feedback_pumps_up_and_early_pumps_down():
+    for offset, sign in ((+400e-12, +1), (-400e-12, -1)):
+        loop, state = locked_loop(offset=offset)
+        cycle = loop.step(codes_for(state))
+        assert np.sign(cycle.charge_c) == sign
+        assert np.sign(cycle.vctrl - state["v_c2"]) == sign
+        assert cycle.phase_error_s == pytest.approx(state["phase_error_s"] + offset, abs=1e-15)
+
+
+def test_wide_flag_follows_the_window():
+    for offset, expected in ((0.6e-9, False), (1.4e-9, True), (-1.4e-9, True), (-0.6e-9, False)):
+        loop, state = locked_loop(offset=offset)
+        assert loop.step(codes_for(state)).wide is expected, offset
+
+
+def test_ratio_change_waits_for_the_fb_edge_after_the_offset():
+    loop, state = locked_loop(offset=0.3e-9)
+    first = loop.step(codes_for(state, n=15, fb_change_after_s=5e-9))
+    assert loop.n == 16 and first.count == 1
+    second = loop.step(codes_for(state, n=15))
+    assert loop.n == 15
+    # Fifteen ring cycles come 1.25 ns early, less what the late start has sped up the ring.
+    assert second.count == 2
+    assert second.fb_edges[1] - second.fb_edges[0] == pytest.approx(18.75e-9, abs=0.15e-9)
+
+
+def test_hold_keeps_vctrl_and_missing_reference_pulls_it_down():
+    loop, state = locked_loop(offset=3e-9)
+    held = loop.step(codes_for(state, hold=1))
+    assert held.vctrl == pytest.approx(state["v_c2"], abs=1e-6)
+    loop, state = locked_loop()
+    for _ in range(3):
+        cycle = loop.step(codes_for(state), ref_present=False)
+    assert cycle.wide and cycle.vctrl < state["v_c2"] - 0.05
+
+
+def test_preset_pulls_vctrl_to_the_tap():
+    params = lm.plan_params()
+    loop = lm.Loop(params, 16, 3, 4, 0.2, fb_offset_s=0.0)
+    for _ in range(400):
+        cycle = loop.step(dict(n=16, band=3, icp=4, hold=1, preset=1, vpreset=7))
+    assert cycle.vctrl == pytest.approx(1.1, abs=2e-3)
+    assert cycle.v_c1 == pytest.approx(1.1, abs=2e-3)
+
+
+# PARAMETER FILES
+
+def test_parameters_round_trip(tmp_path):
+    params = lm.plan_params()
+    path = tmp_path / "params.json"
+    params.to_json(path)
+    again = lm.Params.from_json(path)
+    assert again == dataclasses.replace(params, band_curves={b: (list(v), list(f))
+                                                             for b, (v, f) in params.band_curves.items()})
+
+
+def test_missing_parameter_file_fails(tmp_path):
+    with pytest.raises(lm.ModelError):
+        lm.Params.from_json(tmp_path / "absent.json")
+
+
+def test_garbled_parameter_file_fails():
+    with pytest.raises(lm.ModelError):
+        lm.Params.from_json(CASES / "loop_params_truncated.json")
+
+
+@pytest.mark.parametrize("change", [
+    lambda data: data.pop("c2"),
+    lambda data: data.update(r=-12e3),
+    lambda data: data.update(r="12k"),
+    lambda data: data["band_curves"].update({"3": [[0.9], [8e8]]}),
+    lambda data: data["icp_up"].pop(),
+    lambda data: data["icp_dn"][2].append(float("nan")),
+    lambda data: data.update(line={"tap_s": [1e-9]}),
+    lambda data: data.update(spare=1),
+])
+def test_missing_or_wrong_parameter_fails(change):
+    data = json.loads(lm.plan_params().to_json())
+    change(data)
+    with pytest.raises(lm.ModelError):
+        lm.Params.from_json(json.dumps(data))
