@@ -36,11 +36,9 @@ XMVCOFILTER ibvcofilter ibvcofilter vddc vddc sky130_fd_pr__pfet_01v8 w=8 l=1 ad
 vicp2filter icp2filter 0 {vdd}
 xcpfilter upfilter upbfilter dnfilter dnbfilter ibcpfilter pumpout 0 0 icp2filter holdfilter vddfilter 0 wale_cp
 vpumpout pumpout vctrl 0
-xlpf vctrl preset presetlow presethigh vddfilter 0 wale_lpf
-* preset to the 1.0 V tap through the first 2 ns
+xlpf vctrl preset 0 vddfilter vddfilter 0 vddfilter 0 wale_lpf
+* preset to the 1.0 V tap (code 6) through the first 2 ns
 vpreset preset 0 pwl(0 {vdd} 2n {vdd} 2.1n 0)
-vpresetlow presetlow 0 0
-vpresethigh presethigh 0 {vdd}
 XMLOAD 0 vctrl 0 0 sky130_fd_pr__nfet_01v8 w=10 l=0.5 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ V-to-I input gate
 
 * LOOP-FILTER PUMP DRIVES
@@ -117,21 +115,6 @@ end
 alter vicp0forced dc = 0
 alter vicp1forced dc = 0
 alter vicp2forced dc = 1.8
-
-* PRESET TAPS
-foreach code 0 1 2 3
-  let high = floor($code / 2)
-  let low = $code - 2 * high
-  let level0 = 1.8 * low
-  let level1 = 1.8 * high
-  alter vpresetlow dc = $&level0
-  alter vpresethigh dc = $&level1
-  op
-  let tap_v = v(vctrl)
-  echo "lpf_preset_v_code$code = $&tap_v"
-end
-alter vpresetlow dc = 0
-alter vpresethigh dc = 1.8
 
 * TRANSIENT
 run
