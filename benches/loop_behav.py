@@ -2,6 +2,7 @@
 import argparse
 import math
 import os
+import re
 import resource
 import subprocess
 import sys
@@ -15,86 +16,36 @@ sys.path.insert(0, str(ROOT))
 
 from model import measure  # noqa: E402
 
-OSDI = ROOT / "build" / "va" / "wale_vco_behav.osdi"
-
 REFERENCE_HZ = 50e6
 LOCK_WINDOW = 1e-9              # widest up or dn pulse still counted clean
 LOCK_CYCLES = 32
 MEASURED_CYCLES = 25
 FREQUENCY_WINDOW = 1e-3
+DECK = ROOT / "benches" / "behav_loop.sp"
 
 
 # DECK
 
-DECK = """\
-WALE behavioural closed loop ({title})
-.param vdd={vdd}
+def fill_deck(values, folder):
+    """Copy the plain deck into folder with its .param values filled in."""
+    filled = set()
 
-* REFERENCE
-* Corners at mid-edge make the threshold crossing a breakpoint, so the
-* adc_bridge sees it within a picosecond rather than a whole step late.
-Vref ref_source 0 pwl(0 0 50p {{vdd/2}} 100p {{vdd}} {ref_half} {{vdd}} {ref_half_mid} {{vdd/2}} {ref_half_end} 0 {ref_period} 0) r=0 td={ref_delay}
-Rref ref_source ref 50
-Cref ref 0 10f                                  $ reference buffer input, estimate
-Aref [ref] [ref_digital] ref_bridge
-.model ref_bridge adc_bridge(in_low={{vdd/2}} in_high={{vdd/2}} rise_delay=10p fall_delay=10p)
+    def value(match):
+        name = match.group(1)
+        if name not in values:
+            return match.group(0)
+        filled.add(name)
+        return "{}={:.9g}".format(name, values[name])
 
-* PFD
-Aup_flop high ref_digital low reset up up_bar flop
-Adn_flop high fb low reset dn dn_bar flop
-Areset [up dn] reset reset_gate
-Ahigh high tie_high
-Alow low tie_low
-.model flop d_dff(clk_delay=10p set_delay=10p reset_delay=10p rise_delay=10p fall_delay=10p)
-.model reset_gate d_and(rise_delay={reset_gate_delay} fall_delay=10p)
-.model tie_high d_pullup
-.model tie_low d_pulldown
-
-* LOCK WINDOW
-Aeither [up dn] either either_gate
-Awindow either either_late window_delay
-Awide [either either_late] wide wide_gate
-.model either_gate d_or(rise_delay=10p fall_delay=10p)
-.model window_delay d_buffer(rise_delay={lock_window} fall_delay={lock_window})
-.model wide_gate d_and(rise_delay=10p fall_delay=10p)
-
-* CHARGE PUMP
-Aswitch [up dn wide] [up_level dn_level wide_level] switch_bridge
-.model switch_bridge dac_bridge(out_low=0 out_high=1 t_rise=10p t_fall=10p)
-Bpump 0 vctrl I = {icp_up}*v(up_level) - {icp_down}*v(dn_level)
-
-* LOOP FILTER
-C2 vctrl 0 {c2}
-R1 vctrl zero {r1}
-C1 zero 0 {c1}
-.ic v(vctrl)={vctrl_preset} v(zero)={vctrl_preset}
-
-* OSCILLATOR
-Nvco vctrl vco vco_model
-.model vco_model wale_vco_behav f0={f0} kvco_rel={kvco_rel} vmid={vmid}
-Avco [vco] [vco_digital] vco_bridge
-.model vco_bridge adc_bridge(in_low=0 in_high=0 rise_delay=10p fall_delay=10p)
-
-* DIVIDER
-Vratio ratio_level 0 pwl(0 0 {step_time} 0 {step_end} 1)
-Aratio [ratio_level] [ratio_select] ratio_bridge
-.model ratio_bridge adc_bridge(in_low=0.5 in_high=0.5 rise_delay=10p fall_delay=10p)
-Adivider [ratio_select] vco_digital low [fb] divider
-.model divider d_state(clk_delay={divider_delay} reset_delay=10p state_file="divider.states" reset_state={divider_start})
-
-.options method=trap
-.control
-set num_threads=1
-pre_osdi {osdi}
-tran 10p {stop} 0 {max_step}
-set wr_singlescale
-set wr_vecnames
-option numdgt=12
-wrdata waveforms.txt v(vco) v(vctrl) v(up_level) v(dn_level) v(wide_level) v(ref)
-quit
-.endc
-.end
-"""
+    lines = []
+    for line in DECK.read_text().splitlines():
+        if line.lower().startswith(".param"):
+            line = re.sub(r"(\w+)=(\S+)", value, line)
+        lines.append(line.replace("$ROOT", str(ROOT)))
+    unknown = sorted(set(values) - filled)
+    if unknown:
+        raise BenchError("{} has no .param for {}".format(DECK.name, ", ".join(unknown)))
+    (folder / "deck.sp").write_text("\n".join(lines) + "\n")
 
 
 def state_table(first_ratio, second_ratio):
@@ -147,7 +98,7 @@ def time_average(time, value, start):
 
 # RUN
 
-def simulate(folder, title, settings, step):
+def simulate(folder, settings, step):
     ratio = settings.ratio
     second = settings.step_ratio if step else ratio
     f0 = settings.f0
@@ -162,13 +113,8 @@ def simulate(folder, title, settings, step):
 
     stop = settings.step_stop if step else settings.stop
     values = dict(
-        title=title,
         vdd=settings.vdd,
         ref_delay=ref_delay,
-        ref_half=0.5 / REFERENCE_HZ,
-        ref_half_mid=0.5 / REFERENCE_HZ + 50e-12,
-        ref_half_end=0.5 / REFERENCE_HZ + 100e-12,
-        ref_period=1 / REFERENCE_HZ,
         reset_gate_delay=settings.reset_delay - 20e-12,
         icp_up=settings.icp_up,
         icp_down=settings.icp_down,
@@ -181,17 +127,14 @@ def simulate(folder, title, settings, step):
         kvco_rel=settings.kvco_rel,
         vmid=settings.vmid,
         step_time=step_time if step else stop,
-        step_end=(step_time if step else stop) + 10e-12,
         divider_delay=settings.divider_delay,
         divider_start=settings.divider_start,
-        osdi=OSDI,
         stop=stop,
         max_step=1 / (settings.steps * ratio * REFERENCE_HZ),
     )
-    values = {key: "{:.9g}".format(value) if isinstance(value, float) else value for key, value in values.items()}
     folder.mkdir(parents=True, exist_ok=True)
     (folder / "divider.states").write_text(state_table(ratio, second))
-    (folder / "deck.sp").write_text(DECK.format(**values))
+    fill_deck(values, folder)
     with open(folder / "run.log", "w") as log:
         result = subprocess.run(["ngspice", "-b", "deck.sp"], cwd=folder, stdout=log, stderr=subprocess.STDOUT)
     if result.returncode != 0 or not (folder / "waveforms.txt").exists():
@@ -240,7 +183,7 @@ def main():
     print("run folder: {}".format(base), file=sys.stderr)
 
     # SETTLING RUN
-    _, data = simulate(base / "settle", "settling from a phase error", settings, step=False)
+    _, data = simulate(base / "settle", settings, step=False)
     time, vco, vctrl, up, dn, wide, ref = data.T
     ref_edges = measure.crossings(time, ref, settings.vdd / 2)
     vco_edges = measure.crossings(time, vco, 0.0)
@@ -263,7 +206,7 @@ def main():
     print("frequency_mhz = {:.4f}".format(frequency * 1e-6))
 
     # RATIO STEP RUN
-    step_time, data = simulate(base / "step", "ratio step", settings, step=True)
+    step_time, data = simulate(base / "step", settings, step=True)
     time, vco, vctrl, up, dn, wide, ref = data.T
     ref_edges = measure.crossings(time, ref, settings.vdd / 2)
     vco_edges = measure.crossings(time, vco, 0.0)

@@ -1,5 +1,5 @@
 .subckt wale_top ref clk_tile ref_clk fb_clk wide late_ref late_det stretch
-+ n0 n1 n2 n3 n4 band0 band1 band2 band3 icp0 icp1 icp2 hold preset vpreset0 vpreset1
++ n0 n1 n2 n3 n4 band0 band1 band2 band3 icp0 icp1 icp2 hold preset vpreset0 vpreset1 vpreset2 vpreset3
 + rst_n stretch_en clk_en len0 len1 len2 fine0 fine1 fine2 fine3 fine4 thr0 thr1 thr2
 + trim0 trim1 trim2 trim3 vdda vssa vtile
 
@@ -12,7 +12,7 @@ xpfd ref_clk fb_clk up upb dn dnb wide vdda vssa wale_pfd
 
 * CHARGE PUMP AND FILTER
 xcp up upb dn dnb ib_cp vctrl icp0 icp1 icp2 hold vdda vssa wale_cp
-xlpf vctrl preset vpreset0 vpreset1 vdda vssa wale_lpf
+xlpf vctrl preset vpreset0 vpreset1 vpreset2 vpreset3 vdda vssa wale_lpf
 
 * OSCILLATOR AND FEEDBACK
 xvco vctrl ib_vco ph0 ph1 ph2 ph3 ph4 ph5 ph6 ph7 ph8 ph9 band0 band1 band2 band3 vdda vssa wale_vco

@@ -359,6 +359,30 @@ def step_error_pct(measured, predicted, step):
     return float(np.max(np.abs(measured - predicted)) / abs(step) * 100)
 
 
+def cycle_charge(t, v_c1, v_c2, ref_edges, c1, c2):
+    """Charge into the filter over each reference cycle, in C.
+
+    A cycle runs from halfway after the previous reference edge to halfway
+    before the next, so a pump pulse on either side of its edge falls inside it.
+    """
+    t = _increasing(t, "t", 2)
+    v_c1 = _vector(v_c1, "v_c1", 2)
+    v_c2 = _vector(v_c2, "v_c2", 2)
+    _same_length(t, "t", v_c1, "v_c1")
+    _same_length(t, "t", v_c2, "v_c2")
+    ref = _increasing(ref_edges, "ref_edges", 2)
+    c1 = _positive(c1, "c1")
+    c2 = _positive(c2, "c2")
+    middles = (ref[:-1] + ref[1:]) / 2
+    bounds = np.concatenate([[ref[0] - (middles[0] - ref[0])], middles, [ref[-1] + (ref[-1] - middles[-1])]])
+    if bounds[0] < t[0] or bounds[-1] > t[-1]:
+        raise MeasurementError(
+            f"cycles {bounds[0] * 1e9:.4g} to {bounds[-1] * 1e9:.4g} ns reach beyond the record "
+            f"{t[0] * 1e9:.4g} to {t[-1] * 1e9:.4g} ns")
+    stored = c1 * np.interp(bounds, t, v_c1) + c2 * np.interp(bounds, t, v_c2)
+    return np.diff(stored)
+
+
 # SETTLING WITH LOCK
 
 def record_complete(t, t_stop):

@@ -11,6 +11,7 @@ from model.measure import (
     choose_band,
     count_errors,
     crossings,
+    cycle_charge,
     frequency_in,
     lock_time_us,
     period_pp_ps,
@@ -917,3 +918,42 @@ def test_band_margin_rejects_garbled_table():
         band_margin([[380.0, 640.0]], CONTROL, [8], 50.0, 0.4, 1.4)
     with pytest.raises(MeasurementError):
         band_margin([[380.0, 510.0, 640.0]], CONTROL, [], 50.0, 0.4, 1.4)
+
+
+# CHARGE A CYCLE
+
+def test_cycle_charge_takes_pulses_either_side_of_the_edge():
+    # A down pulse just before the second edge and an up pulse just after the third
+    ref = 0.1e-6 + np.arange(4) / F_REF
+    t = np.linspace(0.05e-6, 0.3e-6, 25001)
+    current = np.zeros_like(t)
+    current[(t > ref[1] - 0.3e-9) & (t < ref[1])] = -40e-6
+    current[(t > ref[2]) & (t < ref[2] + 0.5e-9)] = 40e-6
+    charge = np.concatenate([[0.0], np.cumsum((current[1:] + current[:-1]) / 2 * np.diff(t))])
+    v_c2 = 0.9 + charge / 1e-12
+    v_c1 = np.full(t.size, 0.9)
+    found = cycle_charge(t, v_c1, v_c2, ref, 40e-12, 1e-12)
+    assert np.allclose(found, [0.0, -12e-15, 20e-15, 0.0], rtol=0, atol=0.6e-15)
+    swapped = cycle_charge(t, v_c2, v_c1, ref, 1e-12, 40e-12)
+    assert np.allclose(swapped, found, rtol=0, atol=1e-20)
+
+
+def test_cycle_charge_weighs_both_capacitors():
+    t = np.linspace(0, 100e-9, 1001)
+    ref = np.array([20e-9, 40e-9, 60e-9])
+    v_c1 = 0.9 + (t > 40e-9) * 0.01
+    v_c2 = 0.9 + (t > 40e-9) * 0.1
+    assert np.allclose(cycle_charge(t, v_c1, v_c2, ref, 40e-12, 0.8e-12),
+                       [0.0, 0.48e-12, 0.0], rtol=0, atol=1e-18)
+
+
+def test_cycle_charge_rejects_short_record():
+    t = np.linspace(0, 100e-9, 1001)
+    v = np.full(t.size, 0.9)
+    with pytest.raises(MeasurementError):
+        cycle_charge(t, v, v, np.array([5e-9, 25e-9, 45e-9]), 40e-12, 0.8e-12)
+    with pytest.raises(MeasurementError):
+        cycle_charge(t, v, v, np.array([60e-9, 80e-9, 100e-9]), 40e-12, 0.8e-12)
+    for bad in garbled_vectors(v) + [v[:-1]]:
+        with pytest.raises(MeasurementError):
+            cycle_charge(t, bad, v, np.array([20e-9, 40e-9, 60e-9]), 40e-12, 0.8e-12)

@@ -1,7 +1,4 @@
 #!/usr/bin/env python3
-# Makes the datasheet's PNG plots from a bench's run folder.
-# usage: make_plots.py lock|tuning RUN_FOLDER OUTPUT.png
-
 import pathlib
 import sys
 
@@ -14,20 +11,26 @@ import numpy as np  # noqa: E402
 
 def run_title(folder, what):
     corner = pathlib.Path(folder).name
-    return "%s, %s corner, schematic (bench %s)" % (what, corner, pathlib.Path(folder).parent.name)
+    return "%s\n%s corner, bench %s" % (what, corner, pathlib.Path(folder).parent.name)
+
+
+def read_waves(path):
+    with open(path) as handle:
+        names = handle.readline().split()
+    data = np.loadtxt(path, skiprows=1, ndmin=2)
+    return {name: data[:, k] for k, name in enumerate(names)}
 
 
 def lock_plot(folder, output):
     # The settling run of the two-run fallback, or the whole transistor deck
     folder = pathlib.Path(folder)
-    path = folder / "settling.dat"
-    prefix, what = "", "Settling run, behavioural ring and divider"
+    path = folder / "settling" / "waves.dat"
+    prefix = ""
+    what = "Settling run: transistor reference buffer, PFD, pump, filter and bias, behavioural ring and divider"
     if not path.exists():
-        path, prefix, what = folder / "full.dat", "xtop.", "Whole transistor deck"
-    with open(path) as handle:
-        names = handle.readline().split()
-    data = np.loadtxt(path, skiprows=1)
-    waves = {name: data[:, k] for k, name in enumerate(names)}
+        path, prefix = folder / "full" / "waves.dat", "xtop."
+        what = "Whole transistor deck, schematic with estimated wire loads"
+    waves = read_waves(path)
     t_us = waves["time"] * 1e6
 
     figure, (top, bottom) = plt.subplots(2, 1, figsize=(6.4, 4.2), sharex=True)
@@ -38,7 +41,22 @@ def lock_plot(folder, output):
     bottom.plot(t_us, waves["v(lock)"], lw=1.0, color="k")
     bottom.set_ylabel("lock (V)")
     bottom.set_xlabel("time (us)")
-    top.set_title(run_title(folder, what), fontsize=9)
+    top.set_title(run_title(folder, what), fontsize=8)
+    figure.tight_layout()
+    figure.savefig(output, dpi=90)
+
+
+def step_plot(folder, output):
+    table = np.loadtxt(pathlib.Path(folder) / "step_comparison.csv", delimiter=",", skiprows=1, ndmin=2)
+    figure, axis = plt.subplots(figsize=(6.4, 3.6))
+    axis.plot(table[:, 0], table[:, 1], "o-", lw=0.8, label="whole transistor deck")
+    axis.plot(table[:, 0], table[:, 2], "s--", lw=0.8, label="event-driven model")
+    axis.axhline(0, lw=0.4, color="0.6")
+    axis.set_xlabel("reference cycle")
+    axis.set_ylabel("phase error about the offset (ps)")
+    axis.legend(loc="best", fontsize=8)
+    axis.set_title(run_title(folder, "Sign run, reference stepped by -400 ps at cycle 6, against the model"),
+                   fontsize=8)
     figure.tight_layout()
     figure.savefig(output, dpi=90)
 
@@ -54,11 +72,14 @@ def tuning_plot(folder, output):
     axis.axvspan(0.4, 1.4, color="0.93", zorder=0)
     axis.set_xlabel("vctrl (V)")
     axis.set_ylabel("frequency (MHz)")
-    axis.set_title(run_title(folder, "Tuning curves, bands 0 to 15"), fontsize=9)
+    axis.set_title(run_title(folder, "Tuning curves, bands 0 to 15, ring schematic with estimated wire loads"),
+                   fontsize=8)
     figure.tight_layout()
     figure.savefig(output, dpi=90)
 
 
 if __name__ == "__main__":
+    if len(sys.argv) != 4 or sys.argv[1] not in ("lock", "step", "tuning"):
+        sys.exit("usage: make_plots.py lock|step|tuning RUN_FOLDER OUTPUT.png")
     kind, folder, output = sys.argv[1:4]
-    {"lock": lock_plot, "tuning": tuning_plot}[kind](folder, output)
+    {"lock": lock_plot, "step": step_plot, "tuning": tuning_plot}[kind](folder, output)

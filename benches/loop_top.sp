@@ -1,0 +1,107 @@
+* WALE closed loop, whole transistor deck with the lock detector co-simulated
+.param ratio=16 band=2 icp=4 len=3 fine=16 thr=2 trim=8 vpreset=0 preset=0
+.param ref_delay=25n ref_step=0 step_cycle=6 release=5n held=0
+.param vctrl_start=0.9 c1_start=0.9 max_step=12.5p stop=100n
+.func bit(code, k) {floor(code/pow(2,k)) - 2*floor(code/pow(2,k+1))}
+
+.include $SIGNOFF_HEADER
+.include $SIGNOFF_NETLIST
+.include $ROOT/blocks/wale_top.spice
+.include clkbuf_16.spice
+
+* SUPPLIES
+vdda vdda 0 {vdd}
+vtile vtile 0 {vtile}
+vbuf vbuf 0 {vtile}
+
+* REFERENCE
+* The first step_cycle pulses come from the first source and the rest from the
+* second, which starts ref_step off the period, so the reference steps in phase
+* at that cycle with real edges throughout.
+vref_first ref_first 0 pulse(0 {vdd} {ref_delay} 100p 100p {10n - 100p} 20n {step_cycle})
+vref_rest refsource ref_first pulse(0 {vdd} {ref_delay + step_cycle * 20n + ref_step} 100p 100p {10n - 100p} 20n)
+rref refsource ref 50
+
+* RESET AND PUMP HOLD
+* The operating point can leave the PFD with up asserted, so the pump is held
+* until the divider is released, as the start-up sequencer does.
+vrst rst_n 0 pwl(0 0 {release} 0 {release + 100p} {vdd})
+vhold hold 0 pwl(0 {vdd} {release} {vdd} {release + 100p} {held * vdd})
+
+* CONTROL CODES
+vn0 n0 0 {vdd * bit(ratio, 0)}
+vn1 n1 0 {vdd * bit(ratio, 1)}
+vn2 n2 0 {vdd * bit(ratio, 2)}
+vn3 n3 0 {vdd * bit(ratio, 3)}
+vn4 n4 0 {vdd * bit(ratio, 4)}
+vband0 band0 0 {vdd * bit(band, 0)}
+vband1 band1 0 {vdd * bit(band, 1)}
+vband2 band2 0 {vdd * bit(band, 2)}
+vband3 band3 0 {vdd * bit(band, 3)}
+vicp0 icp0 0 {vdd * bit(icp, 0)}
+vicp1 icp1 0 {vdd * bit(icp, 1)}
+vicp2 icp2 0 {vdd * bit(icp, 2)}
+vpreset preset 0 {vdd * preset}
+vvpreset0 vpreset0 0 {vdd * bit(vpreset, 0)}
+vvpreset1 vpreset1 0 {vdd * bit(vpreset, 1)}
+vvpreset2 vpreset2 0 {vdd * bit(vpreset, 2)}
+vvpreset3 vpreset3 0 {vdd * bit(vpreset, 3)}
+vstretch_en stretch_en 0 {vdd}
+vclk_en clk_en 0 {vdd}
+vlen0 len0 0 {vdd * bit(len, 0)}
+vlen1 len1 0 {vdd * bit(len, 1)}
+vlen2 len2 0 {vdd * bit(len, 2)}
+vfine0 fine0 0 {vdd * bit(fine, 0)}
+vfine1 fine1 0 {vdd * bit(fine, 1)}
+vfine2 fine2 0 {vdd * bit(fine, 2)}
+vfine3 fine3 0 {vdd * bit(fine, 3)}
+vfine4 fine4 0 {vdd * bit(fine, 4)}
+vthr0 thr0 0 {vdd * bit(thr, 0)}
+vthr1 thr1 0 {vdd * bit(thr, 1)}
+vthr2 thr2 0 {vdd * bit(thr, 2)}
+vtrim0 trim0 0 {vdd * bit(trim, 0)}
+vtrim1 trim1 0 {vdd * bit(trim, 1)}
+vtrim2 trim2 0 {vdd * bit(trim, 2)}
+vtrim3 trim3 0 {vdd * bit(trim, 3)}
+
+* DEVICE
+xtop ref clk_tile ref_clk fb_clk wide late_ref late_det stretch
++ n0 n1 n2 n3 n4 band0 band1 band2 band3 icp0 icp1 icp2 hold preset vpreset0 vpreset1 vpreset2 vpreset3
++ rst_n stretch_en clk_en len0 len1 len2 fine0 fine1 fine2 fine3 fine4 thr0 thr1 thr2
++ trim0 trim1 trim2 trim3 vdda 0 vtile wale_top
+
+* TILE LOAD
+xload clk_tile 0 0 vbuf vbuf tile_clock sky130_fd_sc_hd__clkbuf_16
+cwire clk_tile 0 100f
+ctree tile_clock 0 50f
+
+* LOCK DETECTOR
+* The first node of a d_cosim vector is the wrapper's top bit.
+aadc [wide rst_n ref_clk] [d_wide d_rst_n d_ref] bridge_in
+acosim [d_wide d_rst_n d_ref] [d_lock] lock_detector
+adac [d_lock] [lock] bridge_out
+.model bridge_in adc_bridge(in_low={vdd / 2} in_high={vdd / 2} rise_delay=10p fall_delay=10p)
+.model lock_detector d_cosim(simulation="$COSIM_LIBRARY" delay=10p)
+.model bridge_out dac_bridge(out_low=0 out_high={vdd} out_undef={vdd / 2} t_rise=10p t_fall=10p)
+
+* START
+* The ring starts from a split pair of taps near its trip point, as in the vco
+* bench, because a start far from it leaves uneven phase steps for many cycles.
+.ic v(xtop.vctrl)={vctrl_start} v(xtop.xlpf.c1top)={c1_start}
+.ic v(xtop.xvco.tap0)={vdd / 2 - 0.1} v(xtop.xvco.tap5)={vdd / 2 + 0.1}
+
+* The XSPICE bridges pull trtol down to 1 unless xtrtol says otherwise, which
+* doubles the time points for no gain in the analog accuracy.
+.options method=trap klu xtrtol=7 vntol=1e-4 abstol=1e-10
+.tran {max_step} {stop} 0 {max_step}
+
+.control
+set num_threads=1
+save v(ref_clk) v(fb_clk) v(xtop.ph0) v(clk_tile) v(xtop.vctrl) v(xtop.xlpf.c1top) v(lock) v(wide) i(vdda) i(vtile)
+run
+set wr_singlescale
+set wr_vecnames
+option numdgt=12
+wrdata waves.dat v(ref_clk) v(fb_clk) v(xtop.ph0) v(clk_tile) v(xtop.vctrl) v(xtop.xlpf.c1top) v(lock) v(wide) i(vdda) i(vtile)
+.endc
+.end
