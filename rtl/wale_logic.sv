@@ -29,36 +29,305 @@ module wale_logic (
   output logic       lol
 );
 
-  logic [4:0] ratio;
-  logic [3:0] droop;
+  localparam logic [4:0] RATIO_FIRST = 5'd8;
+  localparam logic [3:0] LEN_LAST    = 4'd8;
+  localparam logic signed [13:0] FINE_LOW  = 14'sd16;
+  localparam logic signed [13:0] FINE_HIGH = 14'sd239;
 
-  always_ff @(posedge ref_clk or negedge rst_n)
-    if (!rst_n) begin
-      ratio     <= 5'd16;
-      droop     <= '0;
-      cfg_rdata <= '0;
-    end else begin
-      if (cfg_we && cfg_addr == 3'd0 && cfg_wdata >= 8'd8 && cfg_wdata <= 8'd16) ratio <= cfg_wdata[4:0];
-      if (cfg_we && cfg_addr == 3'd1) droop <= cfg_wdata[3:0];
-      if (cfg_re) cfg_rdata <= (cfg_addr == 3'd0) ? {3'b000, ratio} : {4'b0000, droop};
+  logic ref_rst_n;
+  logic fb_rst_n;
+  logic late_ref_sync;
+  logic late_det_sync;
+  logic [11:0] fb_count;
+  logic watchdog;
+
+  logic lock_state;
+  logic lock_raw;
+  logic restart;
+
+  logic calibrating;
+  logic finish;
+  logic cal_done;
+  logic cal_fail;
+  logic seq_hold;
+  logic [11:0] seq_word;
+  logic seq_update;
+  logic seq_restart;
+  logic [3:0] seq_len;
+  logic [7:0] seq_fine;
+  logic [4:0] seq_trim;
+  logic [8:0][3:0] band_table;
+  logic [8:0][2:0] icp_table;
+  logic [8:0][3:0] len_table;
+  logic [8:0][7:0] fine_table;
+  logic [8:0][7:0] step_table;
+  logic [8:0][4:0] trim_table;
+  logic [8:0] failed;
+
+  logic [4:0] ratio;
+  logic [3:0] ratio_index;
+  logic ratio_change;
+  logic [2:0] thr_value;
+  logic stretch_enable;
+  logic recal;
+  logic band_override;
+  logic [3:0] band_value;
+  logic band_change;
+  logic lol_clear;
+  logic [3:0] band_live;
+
+  logic [11:0] word;
+  logic word_update;
+  logic dispatch;
+  logic link_idle;
+  logic [3:0] word_index;
+
+  logic [4:0] line_ratio;
+  logic [3:0] line_index;
+  logic line_fresh;
+  logic line_load;
+  logic line_change_last;
+  logic [4:0] trim_live;
+  logic dll_load;
+  logic [3:0] dll_load_len;
+  logic [7:0] dll_load_fine;
+  logic dll_hop;
+  logic dll_lock;
+  logic signed [13:0] fine_offset;
+  logic signed [13:0] fine_target;
+  logic [3:0] target_len;
+  logic [7:0] target_fine;
+
+  // RESETS AND SYNCHRONIZERS
+  wale_reset_sync ref_reset (
+    .clk        (ref_clk),
+    .rst_n      (rst_n),
+    .sync_rst_n (ref_rst_n)
+  );
+
+  wale_reset_sync fb_reset (
+    .clk        (fb_clk),
+    .rst_n      (rst_n),
+    .sync_rst_n (fb_rst_n)
+  );
+
+  wale_sync #(.WIDTH(2)) late_synchronizer (
+    .clk   (ref_clk),
+    .rst_n (ref_rst_n),
+    .in    ({late_ref, late_det}),
+    .out   ({late_ref_sync, late_det_sync})
+  );
+
+  // FEEDBACK MONITORS
+  wale_fb_counter fb_counter (
+    .fb_clk    (fb_clk),
+    .fb_rst_n  (fb_rst_n),
+    .ref_clk   (ref_clk),
+    .ref_rst_n (ref_rst_n),
+    .count     (fb_count)
+  );
+
+  wale_watchdog fb_watchdog (
+    .ref_clk   (ref_clk),
+    .ref_rst_n (ref_rst_n),
+    .fb_clk    (fb_clk),
+    .fb_rst_n  (fb_rst_n),
+    .fired     (watchdog)
+  );
+
+  // LOCK
+  assign restart = seq_restart || ratio_change;
+
+  wale_lock lock_detector (
+    .ref_clk     (ref_clk),
+    .rst_n       (ref_rst_n),
+    .wide        (wide),
+    .fb_count    (fb_count),
+    .watchdog    (watchdog),
+    .calibrating (calibrating),
+    .restart     (restart),
+    .lol_clear   (lol_clear),
+    .locked      (lock_state),
+    .lock        (lock_raw),
+    .lol         (lol)
+  );
+
+  // A ratio that calibration could not place never shows lock.
+  assign lock = lock_raw && !failed[ratio_index];
+
+  // CALIBRATION
+  wale_calibration sequencer (
+    .ref_clk     (ref_clk),
+    .rst_n       (ref_rst_n),
+    .recal       (recal),
+    .fb_count    (fb_count),
+    .link_idle   (link_idle),
+    .locked      (lock_state),
+    .late_ref    (late_ref_sync),
+    .late_det    (late_det_sync),
+    .calibrating (calibrating),
+    .finish      (finish),
+    .cal_done    (cal_done),
+    .cal_fail    (cal_fail),
+    .div_rst_n   (div_rst_n),
+    .preset      (preset),
+    .vpreset     (vpreset),
+    .hold        (seq_hold),
+    .word        (seq_word),
+    .update      (seq_update),
+    .restart     (seq_restart),
+    .line_len    (seq_len),
+    .line_fine   (seq_fine),
+    .trim        (seq_trim),
+    .band_table  (band_table),
+    .icp_table   (icp_table),
+    .len_table   (len_table),
+    .fine_table  (fine_table),
+    .step_table  (step_table),
+    .trim_table  (trim_table),
+    .failed      (failed)
+  );
+
+  // The watchdog holds the pump by itself, since with the reference stopped
+  // nothing on ref_clk can act.
+  assign hold = seq_hold || watchdog;
+
+  // REGISTERS
+  assign ratio_index = 4'(ratio - RATIO_FIRST);
+  assign band_live   = band_override ? band_value : band_table[ratio_index];
+
+  wale_regs registers (
+    .ref_clk        (ref_clk),
+    .rst_n          (ref_rst_n),
+    .cfg_we         (cfg_we),
+    .cfg_re         (cfg_re),
+    .cfg_addr       (cfg_addr),
+    .cfg_wdata      (cfg_wdata),
+    .cfg_rdata      (cfg_rdata),
+    .lock           (lock),
+    .lol            (lol),
+    .cal_done       (cal_done),
+    .cal_fail       (cal_fail),
+    .dll_lock       (dll_lock),
+    .calibrating    (calibrating),
+    .band_live      (band_live),
+    .icp_live       (icp_table[ratio_index]),
+    .trim_live      (trim_live),
+    .ratio          (ratio),
+    .ratio_change   (ratio_change),
+    .thr            (thr_value),
+    .stretch_enable (stretch_enable),
+    .recal          (recal),
+    .band_override  (band_override),
+    .band_value     (band_value),
+    .band_change    (band_change),
+    .lol_clear      (lol_clear)
+  );
+
+  // RATIO WORD
+  // During calibration the sequencer owns the word. Afterwards it follows
+  // the ratio register and the band override.
+  assign word        = calibrating ? seq_word : {ratio, band_live, icp_table[ratio_index]};
+  assign word_update = calibrating ? seq_update : ratio_change || band_change || finish;
+  assign word_index  = 4'(word[11:7] - RATIO_FIRST);
+
+  wale_ratio_handshake link (
+    .ref_clk   (ref_clk),
+    .ref_rst_n (ref_rst_n),
+    .fb_clk    (fb_clk),
+    .fb_rst_n  (fb_rst_n),
+    .word      (word),
+    .update    (word_update),
+    .dispatch  (dispatch),
+    .idle      (link_idle),
+    .n         (n),
+    .band      (band),
+    .icp       (icp)
+  );
+
+  // LINE CODES ON A RATIO CHANGE
+  // The new ratio's stored codes are moved by the fine offset that the ratio
+  // being left has drifted since calibration, counting any length hop as a
+  // tap of fine codes. Supply and threshold changes since calibration carry
+  // over this way, because a fine step is a share of the delay.
+  assign line_index = 4'(line_ratio - RATIO_FIRST);
+  assign line_load  = dispatch && !calibrating && (line_fresh || word[11:7] != line_ratio);
+
+  always_comb begin
+    fine_offset = $signed({6'b0, fine}) - $signed({6'b0, fine_table[line_index]})
+                + ($signed({10'b0, len}) - $signed({10'b0, len_table[line_index]}))
+                  * $signed({6'b0, step_table[line_index]});
+    if (line_fresh) fine_offset = '0;
+    fine_target = $signed({6'b0, fine_table[word_index]}) + fine_offset;
+    target_len  = len_table[word_index];
+    if (fine_target > FINE_HIGH && target_len != LEN_LAST) begin
+      target_len  = target_len + 4'd1;
+      fine_target = fine_target - $signed({6'b0, step_table[word_index]});
+    end else if (fine_target < FINE_LOW && target_len != 4'd0) begin
+      target_len  = target_len - 4'd1;
+      fine_target = fine_target + $signed({6'b0, step_table[word_index]});
+    end
+    if (fine_target < 0)        target_fine = 8'd0;
+    else if (fine_target > 255) target_fine = 8'd255;
+    else                        target_fine = fine_target[7:0];
+  end
+
+  always_ff @(posedge ref_clk or negedge ref_rst_n)
+    if (!ref_rst_n) begin
+      line_ratio <= RATIO_FIRST;
+      line_fresh <= 1'b1;
+      trim_live  <= 5'd16;
+    end else if (calibrating) begin
+      line_fresh <= 1'b1;
+      trim_live  <= seq_trim;
+    end else if (line_load) begin
+      line_ratio <= word[11:7];
+      line_fresh <= 1'b0;
+      trim_live  <= trim_table[word_index];
     end
 
-  assign n          = ratio;
-  assign band       = 4'd8;
-  assign icp        = 3'd4;
-  assign hold       = 1'b0;
-  assign preset     = 1'b0;
-  assign vpreset    = 4'd5;
-  assign div_rst_n  = rst_n;
-  assign len        = 4'd0;
-  assign fine       = 8'd128;
-  assign thr        = droop[2:0];
-  assign trim       = 5'd16;
-  assign stretch_en = droop[3];
-  assign clk_en     = 1'b0;
-  assign lock       = 1'b0;
-  assign lol        = 1'b0;
+  assign trim = trim_live;
 
-  wire unused = &{1'b0, fb_clk, wide, late_ref, late_det, stretch, cfg_wdata[7:5], 1'b0};
+  // DETECTOR DLL
+  assign dll_load      = calibrating || line_load;
+  assign dll_load_len  = calibrating ? seq_len : target_len;
+  assign dll_load_fine = calibrating ? seq_fine : target_fine;
+
+  wale_dll dll (
+    .ref_clk   (ref_clk),
+    .rst_n     (ref_rst_n),
+    .late      (late_ref_sync),
+    .track     (!calibrating),
+    .load      (dll_load),
+    .load_len  (dll_load_len),
+    .load_fine (dll_load_fine),
+    .step      (step_table[line_index]),
+    .len       (len),
+    .fine      (fine),
+    .hop       (dll_hop),
+    .dll_lock  (dll_lock)
+  );
+
+  // DROOP CONTROLS AND CLOCK GATE
+  // Stretch requests are dropped only for the cycle in which the line codes
+  // change and the one after, while the lines settle. The gate opens once
+  // calibration is over and the loop has locked at the programmed ratio.
+  always_ff @(posedge ref_clk or negedge ref_rst_n)
+    if (!ref_rst_n) begin
+      thr              <= '0;
+      stretch_en       <= 1'b0;
+      line_change_last <= 1'b0;
+      clk_en           <= 1'b0;
+    end else begin
+      thr              <= calibrating ? 3'd0 : thr_value;
+      stretch_en       <= stretch_enable && !calibrating && !line_load && !dll_hop && !line_change_last;
+      line_change_last <= line_load || dll_hop;
+      if (calibrating) clk_en <= 1'b0;
+      else if (lock)   clk_en <= 1'b1;
+    end
+
+  // The picker's stretch flag has no use in this logic, since the DLL keeps
+  // tracking through a stretch.
+  wire unused = &{1'b0, stretch, 1'b0};
 
 endmodule

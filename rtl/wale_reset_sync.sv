@@ -1,0 +1,19 @@
+// Reset that asserts at once and releases on the second clock edge.
+module wale_reset_sync (
+  input  logic clk,
+  input  logic rst_n,
+  output logic sync_rst_n
+);
+
+  logic stage;
+
+  always_ff @(posedge clk or negedge rst_n)
+    if (!rst_n) begin
+      stage      <= 1'b0;
+      sync_rst_n <= 1'b0;
+    end else begin
+      stage      <= 1'b1;
+      sync_rst_n <= stage;
+    end
+
+endmodule

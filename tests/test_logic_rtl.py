@@ -1,0 +1,51 @@
+import pathlib
+import re
+import shutil
+import subprocess
+
+import pytest
+
+ROOT = pathlib.Path(__file__).resolve().parents[1]
+BENCH = ROOT / "tests" / "logic_unit_tb.sv"
+SOURCES = [ROOT / "rtl" / f"wale_{name}.sv" for name in
+           ("reset_sync", "sync", "fb_counter", "watchdog", "lock", "ratio_handshake",
+            "dll", "calibration", "regs", "logic")]
+
+
+def simulate(tmp_path, **parameters):
+    """Run the directed bench and return its printed lines."""
+    if shutil.which("iverilog") is None or shutil.which("vvp") is None:
+        pytest.fail("Icarus Verilog is not on PATH")
+    defines = [f"-Plogic_unit_tb.{name}={value}" for name, value in parameters.items()]
+    subprocess.run(["iverilog", "-g2012", *defines, "-o", "bench.vvp", str(BENCH), *map(str, SOURCES)],
+                   cwd=tmp_path, check=True, capture_output=True, text=True)
+    run = subprocess.run(["vvp", "-n", "bench.vvp"], cwd=tmp_path, check=True,
+                         capture_output=True, text=True, timeout=600)
+    return run.stdout.splitlines()
+
+
+def failures(lines):
+    counts = [int(m.group(1)) for m in map(re.compile(r"failures = (\d+)").fullmatch, lines) if m]
+    assert len(counts) == 1, "bench ended without its failure count"
+    return counts[0], [line for line in lines if line.startswith("FAIL")]
+
+
+def test_full_sequence_with_recal(tmp_path):
+    count, failed = failures(simulate(tmp_path, FB_PHASE=3.0))
+    assert count == 0, failed
+
+
+# Feedback edges early, near the falling reference edge, just after it and
+# just before the next rising edge.
+@pytest.mark.parametrize("phase", [0.2, 9.9, 10.3, 19.9])
+def test_writes_at_feedback_phase(tmp_path, phase):
+    count, failed = failures(simulate(tmp_path, FB_PHASE=phase, RECAL=0))
+    assert count == 0, failed
+
+
+def test_ratios_no_band_reaches(tmp_path):
+    lines = simulate(tmp_path, NARROW=1)
+    count, failed = failures(lines)
+    assert count == 0, failed
+    rows = [line for line in lines if line.startswith("ratio ")]
+    assert [row.split()[-1] for row in rows] == ["1", "1", "1"] + ["0"] * 6
