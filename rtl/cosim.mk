@@ -1,6 +1,7 @@
 COSIM_DIR     := build/cosim
 COSIM_LIBRARY := $(COSIM_DIR)/wale_lock_cosim.so
-COSIM_SOURCES := rtl/wale_lock.sv rtl/wale_lock_cosim.sv
+COSIM_SOURCES := rtl/wale_reset_sync.sv rtl/wale_sync.sv rtl/wale_fb_counter.sv rtl/wale_watchdog.sv \
+                 rtl/wale_lock.sv rtl/wale_lock_cosim.sv
 
 .PHONY: cosim
 cosim: $(COSIM_LIBRARY)

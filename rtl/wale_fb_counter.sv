@@ -37,9 +37,11 @@ module wale_fb_counter (
     if (!ref_rst_n) gray_ref <= '0;
     else            gray_ref <= gray_sample;
 
-  always_comb begin
-    count[11] = gray_ref[11];
-    for (int i = 10; i >= 0; i--) count[i] = count[i + 1] ^ gray_ref[i];
-  end
+  function automatic logic [11:0] gray_to_binary(input logic [11:0] gray_word);
+    gray_to_binary[11] = gray_word[11];
+    for (int i = 10; i >= 0; i--) gray_to_binary[i] = gray_to_binary[i + 1] ^ gray_word[i];
+  endfunction
+
+  assign count = gray_to_binary(gray_ref);
 
 endmodule
