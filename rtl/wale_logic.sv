@@ -136,7 +136,9 @@ module wale_logic (
   );
 
   // LOCK
-  assign restart = seq_restart || ratio_change;
+  // A ratio written during calibration waits for the end of it, so only the
+  // sequencer restarts the lock search then.
+  assign restart = seq_restart || (ratio_change && !calibrating);
 
   wale_lock lock_detector (
     .ref_clk     (ref_clk),
