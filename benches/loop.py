@@ -7,6 +7,7 @@ import resource
 import shutil
 import subprocess
 import sys
+import threading
 import time
 
 import numpy as np
@@ -29,7 +30,7 @@ CONTROL_POINTS = [0.6, 0.9, 1.2]
 CONTROL_MID = 0.9
 
 # The lines only load ph0 in these runs, so they sit at mid-range codes.
-LINE_CODES = {"len": 3, "fine": 16, "thr": 2, "trim": 8}
+LINE_CODES = {"len": 2, "fine": 128, "thr": 2, "trim": 16}
 
 DECK_TOP = ROOT / "benches" / "loop_top.sp"
 DECK_SETTLING = ROOT / "benches" / "loop_settling.sp"
@@ -240,7 +241,8 @@ def settling_figures(waves, vdd):
     locked, final = measure.settled_lock_time_us(waves["time"], waves["v(lock)"], vdd, ref, errors,
                                                  SETTLED_TOLERANCE, FINAL_CYCLES, SETTLING_TIME)
     return {"lock_time_us": locked, "settling_start_error_ns": errors[0] * 1e9,
-            "settling_final_error_ps": final * 1e12, "settling_vctrl": float(waves["v(vctrl)"][-1])}
+            "settling_final_error_ps": final * 1e12, "settling_vctrl": float(waves["v(vctrl)"][-1]),
+            "settling_lol_at_end": int(waves["v(lol)"][-1] > vdd / 2)}
 
 
 # IN-LOCK RUNS
@@ -308,23 +310,28 @@ def sign_figures(waves, vdd, offset, divider_delay):
 # quiet run's start and the phase step to compare with. Without it the quiet
 # run starts from the open-loop preset and model_agreement has no figure.
 
-def fitted_model(band, failures):
+def fitted_model(failures):
     try:
         from model import blocks, loop_model
     except ImportError as error:
         failures.append("no loop model (%s), so model_agreement has no figure" % error)
         return None
-    cpu = child_cpu_seconds()
     try:
         params, _ = blocks.measure_params(line=False)
-        state = loop_model.settled_state(params, RATIO, ICP_CODE, band)
-        lock_voltage = loop_model.lock_voltage(params, RATIO, band)
     except Exception as error:  # noqa: BLE001, any failure of the fit is reported and the runs go on
         failures.append("loop model fit failed (%r), so model_agreement has no figure" % error)
         return None
-    report({"model_cpu_minutes": (child_cpu_seconds() - cpu) / 60,
-            "model_offset_ps": state["phase_error_s"] * 1e12})
-    return {"params": params, "state": state, "lock_voltage": lock_voltage, "phase_step": loop_model.phase_step}
+    return {"params": params, "model": loop_model}
+
+
+def settled_model(fitted, band, failures):
+    try:
+        state = fitted["model"].settled_state(fitted["params"], RATIO, ICP_CODE, band)
+        lock_voltage = fitted["model"].lock_voltage(fitted["params"], RATIO, band)
+    except Exception as error:  # noqa: BLE001
+        failures.append("loop model gave no settled state (%r), so model_agreement has no figure" % error)
+        return None
+    return dict(fitted, state=state, lock_voltage=lock_voltage)
 
 
 # MAIN
@@ -358,11 +365,19 @@ def main(argv):
     # tree during the bench can't mix two versions.
     shutil.copy(COSIM_LIBRARY, work / COSIM_LIBRARY.name)
 
+    # LOOP MODEL, BESIDE THE TRANSISTOR RUNS
+    # The fit runs its block decks one at a time, so with one transistor run
+    # beside it the bench keeps to two ngspice processes.
+    fitted = []
+    fitting = threading.Thread(target=lambda: fitted.append(fitted_model(failures)), daemon=True)
+    fitting.start()
+
     # VCO AT THIS CORNER
     cpu = child_cpu_seconds()
     table = vco.tuning(SEARCH_BANDS, CONTROL_POINTS, work / "vco", env["header"], env["netlist"])
     band, vpreset = measure.choose_band(fosc / 1e6, table, CONTROL_POINTS, CONTROL_MID)
-    report({"band": band, "vctrl_bench": vpreset, "vco_cpu_minutes": (child_cpu_seconds() - cpu) / 60})
+    vco_cpu = child_cpu_seconds() - cpu
+    report({"band": band, "vctrl_bench": vpreset, "vco_cpu_minutes": vco_cpu / 60})
 
     # OPEN LOOP IN THE TOP
     # Run at the in-lock step, because the simulated ring frequency moves with
@@ -371,14 +386,14 @@ def main(argv):
     stop = OPEN_LOOP_TIME + RELEASE + RATIO / fosc
     deck = fill_deck(DECK_TOP, work / "open_loop", top_values(band, open_ref, stop, vpreset, vpreset, held=1), env)
     kit_cell("sky130_fd_sc_hd__clkbuf_16", deck.parent / "clkbuf_16.spice")
-    waves, seconds = finish(start(deck), stop)
+    waves, open_loop_cpu = finish(start(deck), stop)
     opened = open_loop_figures(waves, vdd, open_ref)
     fit = fit_vco(table, band, vpreset, opened["frequency"])
     fit["divider_delay"] = opened["divider_delay"]
     fit["refbuf_delay"] = opened["refbuf_delay"]
     report({"ring_top_mhz": opened["frequency"] / 1e6, "ring_top_last_window_mhz": opened["frequency_last"] / 1e6,
             "divider_delay_ps": opened["divider_delay"] * 1e12, "refbuf_delay_ps": opened["refbuf_delay"] * 1e12,
-            "vctrl_preset": fit["vmid"], "kvco_rel_per_v": fit["kvco_rel"], "open_loop_cpu_minutes": seconds / 60})
+            "vctrl_preset": fit["vmid"], "kvco_rel_per_v": fit["kvco_rel"], "open_loop_cpu_minutes": open_loop_cpu / 60})
 
     # The open-loop run starts the ring and divider exactly as the closed ones,
     # so its first fb_clk edge places the reference for a given phase error.
@@ -394,39 +409,42 @@ def main(argv):
     deck = fill_deck(DECK_SETTLING, work / "settling", settling_values(env, fit, code, taps[code], work / "settling"), env)
     report({"settling_preset_code": code, "settling_preset_v": taps[code]})
     settling = start(deck)
-
-    # LOOP MODEL, BESIDE THE SETTLING RUN
-    model = fitted_model(band, failures)
-
-    waves, seconds = finish(settling, SETTLING_TIME)
-    report({"settling_cpu_minutes": seconds / 60})
+    waves, settling_cpu = finish(settling, SETTLING_TIME)
+    report({"settling_cpu_minutes": settling_cpu / 60})
     try:
         report(settling_figures(waves, vdd))
     except measure.MeasurementError as error:
         failures.append("settling run: %s" % error)
 
-    # SIGN AND QUIET RUNS, SIDE BY SIDE
-    # Both runs take the model's filter state about its lock voltage,
-    # placed at the preset of the open-loop run, because the ring in the top at
-    # this step runs some tenths of a percent off the vco bench that the model
-    # is fitted to.
+    # SIGN RUN
+    # It starts from the open-loop preset on both capacitors, which is the
+    # model's settled state to within its ripple, so it need not wait for the fit.
+    sign_ref = reference_for(SIGN_START_ERROR)
+    sign_stop = sign_ref + SIGN_CYCLES * T_REF + 1.5e-9
+    deck = fill_deck(DECK_TOP, work / "sign",
+                     top_values(band, sign_ref, sign_stop, fit["vmid"], fit["vmid"], step=SIGN_STEP), env)
+    kit_cell("sky130_fd_sc_hd__clkbuf_16", deck.parent / "clkbuf_16.spice")
+    runs = [("sign", start(deck), sign_stop)]
+
+    # QUIET RUN
+    # It takes the model's filter state about its lock voltage, placed at the
+    # open-loop preset, because the ring in the top at this step runs some
+    # tenths of a percent off the vco bench that the model is fitted to.
+    fitting.join()
+    model = fitted[0] and settled_model(fitted[0], band, failures)
     start_state = {"v_c1": fit["vmid"], "v_c2": fit["vmid"], "phase_error_s": 0.0}
     if model:
         for name in ("v_c1", "v_c2"):
             start_state[name] = fit["vmid"] + model["state"][name] - model["lock_voltage"]
         start_state["phase_error_s"] = model["state"]["phase_error_s"]
-
-    sign_ref = reference_for(SIGN_START_ERROR)
-    sign_stop = sign_ref + SIGN_CYCLES * T_REF + 1.5e-9
+        report({"model_offset_ps": start_state["phase_error_s"] * 1e12,
+                "model_c1_to_c2_mv": (start_state["v_c1"] - start_state["v_c2"]) * 1e3})
     quiet_ref = reference_for(start_state["phase_error_s"])
     quiet_stop = quiet_ref + (QUIET_LEAD + QUIET_CYCLES) * T_REF + 2e-9
-    runs = []
-    for name, ref_delay, stop, step, v_c1, v_c2 in (
-            ("sign", sign_ref, sign_stop, SIGN_STEP, start_state["v_c1"], start_state["v_c2"]),
-            ("quiet", quiet_ref, quiet_stop, 0.0, start_state["v_c1"], start_state["v_c2"])):
-        deck = fill_deck(DECK_TOP, work / name, top_values(band, ref_delay, stop, v_c2, v_c1, step=step), env)
-        kit_cell("sky130_fd_sc_hd__clkbuf_16", deck.parent / "clkbuf_16.spice")
-        runs.append((name, start(deck), stop))
+    deck = fill_deck(DECK_TOP, work / "quiet",
+                     top_values(band, quiet_ref, quiet_stop, start_state["v_c2"], start_state["v_c1"]), env)
+    kit_cell("sky130_fd_sc_hd__clkbuf_16", deck.parent / "clkbuf_16.spice")
+    runs.append(("quiet", start(deck), quiet_stop))
     results = {name: finish(run, stop) for name, run, stop in runs}
     report({"sign_cpu_minutes": results["sign"][1] / 60, "quiet_cpu_minutes": results["quiet"][1] / 60})
 
@@ -455,8 +473,9 @@ def main(argv):
     # Both phase errors are taken about their own settled offsets.
     if model:
         model_offset = model["state"]["phase_error_s"]
-        predicted = model["phase_step"](model["params"], RATIO, ICP_CODE, sign_errors[0] - offset + model_offset,
-                                        SIGN_STEP, SIGN_STEP_CYCLE, SIGN_CYCLES, band=band) - model_offset
+        start_error = sign_errors[0] - offset + model_offset
+        predicted = model["model"].phase_step(model["params"], RATIO, ICP_CODE, start_error, SIGN_STEP,
+                                              SIGN_STEP_CYCLE, SIGN_CYCLES, band=band) - model_offset
         measured = sign_errors - offset
         report({"step_error_pct": measure.step_error_pct(measured[SIGN_STEP_CYCLE:], predicted[SIGN_STEP_CYCLE:],
                                                          SIGN_STEP)})
@@ -465,7 +484,10 @@ def main(argv):
             for cycle, (first, second) in enumerate(zip(measured, predicted)):
                 handle.write("%d,%.2f,%.2f\n" % (cycle, first * 1e12, second * 1e12))
 
-    report({"bench_cpu_minutes": (time.process_time() + child_cpu_seconds()) / 60})
+    # The fit's block decks are the children not reaped as a transistor run.
+    runs_cpu = vco_cpu + open_loop_cpu + settling_cpu + results["sign"][1] + results["quiet"][1]
+    report({"model_cpu_minutes": (child_cpu_seconds() - runs_cpu) / 60,
+            "bench_cpu_minutes": (time.process_time() + child_cpu_seconds()) / 60})
     for failure in failures:
         print("loop bench failed: %s" % failure, file=sys.stderr)
     return 1 if failures else 0

@@ -54,11 +54,11 @@ adiv [d_zero] d_ring d_reset [d_fb] divider
 afb [d_fb] [fb_clk] bridge_fb
 .model bridge_fb dac_bridge(out_low=0 out_high={vdd} t_rise=60p t_fall=60p)
 
-* LOCK DETECTOR
+* LOCK AND LOSS OF LOCK
 * The first node of a d_cosim vector is the wrapper's top bit.
-aadc [wide rst_n ref_clk] [d_wide d_lock_rst_n d_ref] bridge_in
-acosim [d_wide d_lock_rst_n d_ref] [d_lock] lock_detector
-adac [d_lock] [lock] bridge_out
+aadc [fb_clk wide rst_n ref_clk] [d_lock_fb d_wide d_lock_rst_n d_ref] bridge_in
+acosim [d_lock_fb d_wide d_lock_rst_n d_ref] [d_lol d_lock] lock_detector
+adac [d_lol d_lock] [lol lock] bridge_out
 .model bridge_in adc_bridge(in_low={vdd / 2} in_high={vdd / 2} rise_delay=10p fall_delay=10p)
 .model lock_detector d_cosim(simulation="$COSIM_LIBRARY" delay=10p)
 .model bridge_out dac_bridge(out_low=0 out_high={vdd} out_undef={vdd / 2} t_rise=10p t_fall=10p)
@@ -69,11 +69,11 @@ adac [d_lock] [lock] bridge_out
 .control
 set num_threads=1
 pre_osdi $ROOT/build/va/wale_vco_behav.osdi
-save v(ref_clk) v(fb_clk) v(vctrl) v(xlpf.c1top) v(lock) v(wide) v(ring)
+save v(ref_clk) v(fb_clk) v(vctrl) v(xlpf.c1top) v(lock) v(lol) v(wide) v(ring)
 run
 set wr_singlescale
 set wr_vecnames
 option numdgt=12
-wrdata waves.dat v(ref_clk) v(fb_clk) v(vctrl) v(xlpf.c1top) v(lock) v(wide) v(ring)
+wrdata waves.dat v(ref_clk) v(fb_clk) v(vctrl) v(xlpf.c1top) v(lock) v(lol) v(wide) v(ring)
 .endc
 .end

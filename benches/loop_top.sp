@@ -1,5 +1,5 @@
 * WALE closed loop, whole transistor deck with the lock detector co-simulated
-.param ratio=16 band=2 icp=4 len=3 fine=16 thr=2 trim=8 vpreset=0 preset=0
+.param ratio=16 band=2 icp=4 len=2 fine=128 thr=2 trim=16 vpreset=0 preset=0
 .param ref_delay=25n ref_step=0 step_cycle=6 release=5n held=0
 .param vctrl_start=0.9 c1_start=0.9 max_step=12.5p stop=100n
 .func bit(code, k) {floor(code/pow(2,k)) - 2*floor(code/pow(2,k+1))}
@@ -51,11 +51,15 @@ vclk_en clk_en 0 {vdd}
 vlen0 len0 0 {vdd * bit(len, 0)}
 vlen1 len1 0 {vdd * bit(len, 1)}
 vlen2 len2 0 {vdd * bit(len, 2)}
+vlen3 len3 0 {vdd * bit(len, 3)}
 vfine0 fine0 0 {vdd * bit(fine, 0)}
 vfine1 fine1 0 {vdd * bit(fine, 1)}
 vfine2 fine2 0 {vdd * bit(fine, 2)}
 vfine3 fine3 0 {vdd * bit(fine, 3)}
 vfine4 fine4 0 {vdd * bit(fine, 4)}
+vfine5 fine5 0 {vdd * bit(fine, 5)}
+vfine6 fine6 0 {vdd * bit(fine, 6)}
+vfine7 fine7 0 {vdd * bit(fine, 7)}
 vthr0 thr0 0 {vdd * bit(thr, 0)}
 vthr1 thr1 0 {vdd * bit(thr, 1)}
 vthr2 thr2 0 {vdd * bit(thr, 2)}
@@ -63,23 +67,24 @@ vtrim0 trim0 0 {vdd * bit(trim, 0)}
 vtrim1 trim1 0 {vdd * bit(trim, 1)}
 vtrim2 trim2 0 {vdd * bit(trim, 2)}
 vtrim3 trim3 0 {vdd * bit(trim, 3)}
+vtrim4 trim4 0 {vdd * bit(trim, 4)}
 
 * DEVICE
 xtop ref clk_tile ref_clk fb_clk wide late_ref late_det stretch
 + n0 n1 n2 n3 n4 band0 band1 band2 band3 icp0 icp1 icp2 hold preset vpreset0 vpreset1 vpreset2 vpreset3
-+ rst_n stretch_en clk_en len0 len1 len2 fine0 fine1 fine2 fine3 fine4 thr0 thr1 thr2
-+ trim0 trim1 trim2 trim3 vdda 0 vtile wale_top
++ rst_n stretch_en clk_en len0 len1 len2 len3 fine0 fine1 fine2 fine3 fine4 fine5 fine6 fine7
++ thr0 thr1 thr2 trim0 trim1 trim2 trim3 trim4 vdda 0 vtile wale_top
 
 * TILE LOAD
 xload clk_tile 0 0 vbuf vbuf tile_clock sky130_fd_sc_hd__clkbuf_16
 cwire clk_tile 0 100f
 ctree tile_clock 0 50f
 
-* LOCK DETECTOR
+* LOCK AND LOSS OF LOCK
 * The first node of a d_cosim vector is the wrapper's top bit.
-aadc [wide rst_n ref_clk] [d_wide d_rst_n d_ref] bridge_in
-acosim [d_wide d_rst_n d_ref] [d_lock] lock_detector
-adac [d_lock] [lock] bridge_out
+aadc [fb_clk wide rst_n ref_clk] [d_fb d_wide d_rst_n d_ref] bridge_in
+acosim [d_fb d_wide d_rst_n d_ref] [d_lol d_lock] lock_detector
+adac [d_lol d_lock] [lol lock] bridge_out
 .model bridge_in adc_bridge(in_low={vdd / 2} in_high={vdd / 2} rise_delay=10p fall_delay=10p)
 .model lock_detector d_cosim(simulation="$COSIM_LIBRARY" delay=10p)
 .model bridge_out dac_bridge(out_low=0 out_high={vdd} out_undef={vdd / 2} t_rise=10p t_fall=10p)
@@ -97,11 +102,11 @@ adac [d_lock] [lock] bridge_out
 
 .control
 set num_threads=1
-save v(ref_clk) v(fb_clk) v(xtop.ph0) v(clk_tile) v(xtop.vctrl) v(xtop.xlpf.c1top) v(lock) v(wide) i(vdda) i(vtile)
+save v(ref_clk) v(fb_clk) v(xtop.ph0) v(clk_tile) v(xtop.vctrl) v(xtop.xlpf.c1top) v(lock) v(lol) v(wide) i(vdda) i(vtile)
 run
 set wr_singlescale
 set wr_vecnames
 option numdgt=12
-wrdata waves.dat v(ref_clk) v(fb_clk) v(xtop.ph0) v(clk_tile) v(xtop.vctrl) v(xtop.xlpf.c1top) v(lock) v(wide) i(vdda) i(vtile)
+wrdata waves.dat v(ref_clk) v(fb_clk) v(xtop.ph0) v(clk_tile) v(xtop.vctrl) v(xtop.xlpf.c1top) v(lock) v(lol) v(wide) i(vdda) i(vtile)
 .endc
 .end

@@ -1,7 +1,7 @@
 .subckt wale_top ref clk_tile ref_clk fb_clk wide late_ref late_det stretch
 + n0 n1 n2 n3 n4 band0 band1 band2 band3 icp0 icp1 icp2 hold preset vpreset0 vpreset1 vpreset2 vpreset3
-+ rst_n stretch_en clk_en len0 len1 len2 fine0 fine1 fine2 fine3 fine4 thr0 thr1 thr2
-+ trim0 trim1 trim2 trim3 vdda vssa vtile
++ rst_n stretch_en clk_en len0 len1 len2 len3 fine0 fine1 fine2 fine3 fine4 fine5 fine6 fine7
++ thr0 thr1 thr2 trim0 trim1 trim2 trim3 trim4 vdda vssa vtile
 
 * BIAS
 xbias ib_cp ib_vco vdda vssa wale_bias
@@ -21,10 +21,10 @@ xdiv ph0 fb_clk n0 n1 n2 n3 n4 rst_n vdda vssa wale_div
 * DROOP DETECTOR
 * The reference line carries the threshold loads and sits at mid trim, so the
 * detect line's trim can move either way around it.
-xlineref ph0 dl_ref launch_ref len0 len1 len2 fine0 fine1 fine2 fine3 fine4 thr0 thr1 thr2
-+ vssa vssa vssa vdda vtile vdda vssa wale_dline
-xlinedet ph0 dl_det launch_det len0 len1 len2 fine0 fine1 fine2 fine3 fine4 vssa vssa vssa
-+ trim0 trim1 trim2 trim3 vtile vdda vssa wale_dline
+xlineref ph0 dl_ref launch_ref len0 len1 len2 len3 fine0 fine1 fine2 fine3 fine4 fine5 fine6 fine7
++ thr0 thr1 thr2 vssa vssa vssa vssa vdda vtile vdda vssa wale_dline
+xlinedet ph0 dl_det launch_det len0 len1 len2 len3 fine0 fine1 fine2 fine3 fine4 fine5 fine6 fine7
++ vssa vssa vssa trim0 trim1 trim2 trim3 trim4 vtile vdda vssa wale_dline
 xpdref dl_ref launch_ref ph0 late_ref vdda vssa wale_sapd
 xpddet dl_det launch_det ph0 late_det vdda vssa wale_sapd
 
