@@ -40,10 +40,11 @@ module wale_calibration (
   localparam logic [10:0] LOCK_LAST    = 11'd399;   // 8 us to lock at each ratio
   localparam logic [10:0] ACQUIRE_LAST = 11'd7;     // line codes read back through two flops
   localparam logic [11:0] BAND_TARGET  = 12'd128;   // fb_clk edges at the right band
-  localparam logic [11:0] BAND_MARGIN  = 12'd16;    // widest error at mid control voltage
 
-  // A band more than 12.5% off at 0.9 V would leave the loop under 0.3 V of
-  // headroom at the lowest corner gain (0.38/V), so the ratio is refused.
+  // A best band more than 12.5% off at 0.9 V needs over 0.33 V of the 0.5 V
+  // either side at the lowest corner gain (0.38/V), so the ratio is taken as
+  // out of reach.
+  localparam logic [11:0] BAND_MARGIN  = 12'd16;
 
   // CODES
   localparam logic [4:0] RATIO_FIRST  = 5'd8;
@@ -62,10 +63,11 @@ module wale_calibration (
   localparam logic [7:0] STEP_NOMINAL = 8'd136;
 
   // PUMP GAIN TARGET
-  // The loop gain goes as Icp Kvco / N, and Kvco / N is the ring's gain
-  // relative to its frequency, so the gain is fixed by Icp times the count
-  // spread between taps 6 and 4 over 1024 cycles. The loop was designed for
-  // 41 uA (code 4) at 0.6/V, which gives a spread of 0.6 x 0.2 x 1024 = 123.
+  // The loop gain goes as Icp Kvco / N. Over 1024 reference cycles the count
+  // spread between taps 6 and 4 is 1024 x 0.2 V x Kvco / (N fref), so Icp
+  // times the spread stands for the gain at every ratio. The loop was
+  // designed for 41 uA (code 4) with Kvco = 0.6 N fref per volt, a spread of
+  // 0.6 x 0.2 x 1024 = 123.
   localparam int GAIN_SPREAD = 123;
 
   // Pump current in base-leg units: 30, plus 4 for icp0 and 8 for icp1, all

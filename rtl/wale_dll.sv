@@ -14,11 +14,11 @@ module wale_dll (
   output logic       dll_lock
 );
 
-  localparam logic [4:0] UPDATE_LAST = 5'd31;  // one update in 32 cycles
-  localparam logic [3:0] LEN_LAST    = 4'd8;
-  localparam logic signed [9:0] FINE_LOW  = 10'sd16;   // hop below this code
-  localparam logic signed [9:0] FINE_HIGH = 10'sd239;  // hop above this code
-  localparam logic [2:0] FLIP_LAST   = 3'd4;   // locked while a flip is this recent
+  localparam logic [4:0]        UPDATE_LAST = 5'd31;    // one update in 32 cycles
+  localparam logic [3:0]        LEN_LAST    = 4'd8;
+  localparam logic signed [9:0] FINE_LOW    = 10'sd16;  // hop below this code
+  localparam logic signed [9:0] FINE_HIGH   = 10'sd239; // hop above this code
+  localparam logic [2:0]        FLIP_LAST   = 3'd4;     // locked while a flip is this recent
 
   logic [4:0]        update_count;
   logic              update;
@@ -78,7 +78,7 @@ module wale_dll (
       since_flip <= FLIP_LAST;
     end else if (update) begin
       late_last <= late;
-      if (late != late_last)          since_flip <= '0;
+      if (late != late_last)            since_flip <= '0;
       else if (since_flip != FLIP_LAST) since_flip <= since_flip + 3'd1;
     end
 

@@ -216,7 +216,11 @@ module logic_unit_tb;
       if (data[3:2] != 2'b11) fail($sformatf("narrow ring: STATUS %b", data));
       if (!dut.failed[0] || dut.failed[8]) fail("narrow ring: wrong ratios failed");
       write_reg(3'd0, 8'd8);
-      wait_cycles(1000);
+      wait_cycles(390);
+      if (lol) fail("narrow ring: lol before 8 us");
+      wait_cycles(20);
+      if (!lol) fail("narrow ring: no lol 8 us after the write");
+      wait_cycles(600);
       if (lock) fail("narrow ring: lock shown at a failed ratio");
       $display("failures = %0d", failures);
       $finish;
@@ -298,6 +302,21 @@ module logic_unit_tb;
     check_codes(8, 0.01, "write 8 on a slow line");
     droop = 0.0;
     wait_cycles(32 * 40);
+    read_reg(3'd4, data);
+    if (!data[4]) fail("write 8 on a slow line: dll_lock clear");
+
+    // LENGTH HOP
+    // A line 20% slow walks the fine code below the bottom of its range, so
+    // the DLL drops a tap and takes back the tap's worth of fine codes.
+    low_before = stretch_low;
+    droop = 0.2;
+    wait_cycles(32 * 160);
+    if (len != dut.len_table[0] - 4'd1) fail($sformatf("hop: len %0d", len));
+    if (stretch_low - low_before != 2) fail($sformatf("hop: stretch_en low for %0d cycles", stretch_low - low_before));
+    check_codes(8, 0.005, "hop");
+    droop = 0.0;
+    wait_cycles(32 * 160);
+    check_codes(8, 0.005, "hop back");
 
     // WATCHDOG
     read_reg(3'd4, data);
