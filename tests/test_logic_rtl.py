@@ -24,6 +24,16 @@ def simulate(tmp_path, **parameters):
     return run.stdout.splitlines()
 
 
+@pytest.mark.parametrize("top, extra", [("wale_logic", []), ("wale_lock_cosim", ["lock_cosim"])])
+def test_verilator_lint_clean(top, extra):
+    if shutil.which("verilator") is None:
+        pytest.fail("verilator is not on PATH")
+    files = [*SOURCES, *(ROOT / "rtl" / f"wale_{name}.sv" for name in extra)]
+    run = subprocess.run(["verilator", "--lint-only", "-Wall", "--top-module", top, *map(str, files)],
+                         capture_output=True, text=True)
+    assert run.returncode == 0, run.stderr
+
+
 def failures(lines):
     counts = [int(m.group(1)) for m in map(re.compile(r"failures = (\d+)").fullmatch, lines) if m]
     assert len(counts) == 1, "bench ended without its failure count"
