@@ -29,74 +29,74 @@ module wale_logic (
   output logic       lol
 );
 
-  localparam logic [4:0] RATIO_FIRST = 5'd8;
-  localparam logic [3:0] LEN_LAST    = 4'd8;
-  localparam logic signed [13:0] FINE_LOW  = 14'sd16;
-  localparam logic signed [13:0] FINE_HIGH = 14'sd239;
+  localparam logic [4:0]         RATIO_FIRST = 5'd8;
+  localparam logic [3:0]         LEN_LAST    = 4'd8;
+  localparam logic signed [13:0] FINE_LOW    = 14'sd16;   // as the DLL's hop points
+  localparam logic signed [13:0] FINE_HIGH   = 14'sd239;
 
-  logic ref_rst_n;
-  logic fb_rst_n;
-  logic late_ref_sync;
-  logic late_det_sync;
-  logic [11:0] fb_count;
-  logic watchdog;
+  logic               ref_rst_n;
+  logic               fb_rst_n;
+  logic               late_ref_sync;
+  logic               late_det_sync;
+  logic [11:0]        fb_count;
+  logic               watchdog;
 
-  logic lock_state;
-  logic lock_raw;
-  logic restart;
+  logic               lock_state;
+  logic               lock_raw;
+  logic               restart;
 
-  logic calibrating;
-  logic finish;
-  logic cal_done;
-  logic cal_fail;
-  logic seq_hold;
-  logic [11:0] seq_word;
-  logic seq_update;
-  logic seq_restart;
-  logic [3:0] seq_len;
-  logic [7:0] seq_fine;
-  logic [4:0] seq_trim;
-  logic [8:0][3:0] band_table;
-  logic [8:0][2:0] icp_table;
-  logic [8:0][3:0] len_table;
-  logic [8:0][7:0] fine_table;
-  logic [8:0][7:0] step_table;
-  logic [8:0][4:0] trim_table;
-  logic [8:0] failed;
+  logic               calibrating;
+  logic               finish;
+  logic               cal_done;
+  logic               cal_fail;
+  logic               seq_hold;
+  logic [11:0]        seq_word;
+  logic               seq_update;
+  logic               seq_restart;
+  logic [3:0]         seq_len;
+  logic [7:0]         seq_fine;
+  logic [4:0]         seq_trim;
+  logic [8:0][3:0]    band_table;
+  logic [8:0][2:0]    icp_table;
+  logic [8:0][3:0]    len_table;
+  logic [8:0][7:0]    fine_table;
+  logic [8:0][7:0]    step_table;
+  logic [8:0][4:0]    trim_table;
+  logic [8:0]         failed;
 
-  logic [4:0] ratio;
-  logic [3:0] ratio_index;
-  logic ratio_change;
-  logic [2:0] thr_value;
-  logic stretch_enable;
-  logic recal;
-  logic band_override;
-  logic [3:0] band_value;
-  logic band_change;
-  logic lol_clear;
-  logic [3:0] band_live;
+  logic [4:0]         ratio;
+  logic [3:0]         ratio_index;
+  logic               ratio_change;
+  logic [2:0]         thr_value;
+  logic               stretch_enable;
+  logic               recal;
+  logic               band_override;
+  logic [3:0]         band_value;
+  logic               band_change;
+  logic               lol_clear;
+  logic [3:0]         band_live;
 
-  logic [11:0] word;
-  logic word_update;
-  logic dispatch;
-  logic link_idle;
-  logic [3:0] word_index;
+  logic [11:0]        word;
+  logic               word_update;
+  logic               dispatch;
+  logic               link_idle;
+  logic [3:0]         word_index;
 
-  logic [4:0] line_ratio;
-  logic [3:0] line_index;
-  logic line_fresh;
-  logic line_load;
-  logic line_change_last;
-  logic [4:0] trim_live;
-  logic dll_load;
-  logic [3:0] dll_load_len;
-  logic [7:0] dll_load_fine;
-  logic dll_hop;
-  logic dll_lock;
+  logic [4:0]         line_ratio;
+  logic [3:0]         line_index;
+  logic               line_fresh;
+  logic               line_load;
+  logic               line_change_last;
+  logic [4:0]         trim_live;
+  logic               dll_load;
+  logic [3:0]         dll_load_len;
+  logic [7:0]         dll_load_fine;
+  logic               dll_hop;
+  logic               dll_lock;
   logic signed [13:0] fine_offset;
   logic signed [13:0] fine_target;
-  logic [3:0] target_len;
-  logic [7:0] target_fine;
+  logic [3:0]         target_len;
+  logic [7:0]         target_fine;
 
   // RESETS AND SYNCHRONIZERS
   wale_reset_sync ref_reset (
