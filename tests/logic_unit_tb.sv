@@ -4,6 +4,8 @@ module logic_unit_tb;
   parameter real FB_PHASE = 3.0;   // ns from a reference edge to the feedback edge in lock
   parameter int  NARROW   = 0;     // 1 gives a ring whose slowest band misses N = 8 to 10
   parameter int  RECAL    = 1;     // 0 ends the run before the recal case
+  parameter real GAIN     = 0.6;   // ring gain per volt relative to its frequency
+  parameter int  CAL_ONLY = 0;     // 1 ends the run after calibration
 
   // DUT PORTS
   logic       ref_clk = 1'b0;
@@ -58,7 +60,7 @@ module logic_unit_tb;
   function automatic real ring_mhz(input logic [3:0] code, input real vctrl);
     real top;
     top = NARROW ? 1600.0 : 1100.0;
-    return top * (0.935 ** code) * (1.0 + 0.6 * (vctrl - 0.9));
+    return top * (0.935 ** code) * (1.0 + GAIN * (vctrl - 0.9));
   endfunction
 
   function automatic bit reachable(input logic [4:0] ratio, input logic [3:0] code);
@@ -210,6 +212,10 @@ module logic_unit_tb;
                dut.band_table[r - 8], dut.icp_table[r - 8], dut.len_table[r - 8],
                dut.fine_table[r - 8], dut.step_table[r - 8], dut.trim_table[r - 8], dut.failed[r - 8]);
     if (clk_en) fail("clock gate open before lock");
+    if (CAL_ONLY) begin
+      $display("failures = %0d", failures);
+      $finish;
+    end
 
     if (NARROW) begin
       read_reg(3'd4, data);

@@ -59,3 +59,15 @@ def test_ratios_no_band_reaches(tmp_path):
     assert count == 0, failed
     rows = [line for line in lines if line.startswith("ratio ")]
     assert [row.split()[-1] for row in rows] == ["1", "1", "1"] + ["0"] * 6
+
+
+# Code 4 is 41 uA for a ring gain of 0.6/V. At 0.75/V the current must come
+# down two 12% steps, and at 0.4/V it runs out at the top code.
+@pytest.mark.parametrize("gain, code", [(0.75, "2"), (0.4, "7")])
+def test_pump_code_follows_ring_gain(tmp_path, gain, code):
+    lines = simulate(tmp_path, GAIN=gain, CAL_ONLY=1)
+    count, failed = failures(lines)
+    assert count == 0, failed
+    rows = [line.split() for line in lines if line.startswith("ratio ")]
+    assert len(rows) == 9
+    assert {row[row.index("icp") + 1] for row in rows} == {code}
