@@ -1,0 +1,291 @@
+#!/usr/bin/env python3
+"""Ring, phase picker and output buffer, run by signoff as `picker`."""
+
+import os
+import pathlib
+import re
+import resource
+import subprocess
+import sys
+
+import numpy as np
+
+ROOT = pathlib.Path(__file__).resolve().parents[1]
+sys.path.insert(0, str(ROOT))
+
+from model import picker  # noqa: E402
+from model.measure import MeasurementError, crossings  # noqa: E402
+
+TARGETS_MHZ = (800.0, 400.0)
+SEARCH_DECK = ROOT / "benches" / "picker_search.sp"
+RUN_DECK = ROOT / "benches" / "picker_run.sp"
+KIT_CELLS = pathlib.Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice"
+CELLS = ("sky130_fd_sc_hd__clkbuf_16", "sky130_fd_sc_hd__buf_1", "sky130_fd_sc_hd__inv_1")
+
+# SEARCH
+PROBE_BANDS = (0, 8)
+PROBE_VCTRL = 0.9
+BRACKET = (0.75, 1.05)
+CONTROL_LOW = 0.6           # a setting outside this moves to the next band
+CONTROL_HIGH = 1.2
+SETTLE_NS = 3.0
+WINDOW_PERIODS = 4
+SEARCH_TRIES = 4
+
+# RUN
+STEPS_PER_CYCLE = 50
+RING_START_NS = 6.0
+EDGE = 100e-12
+# Event times of the run deck, in nominal periods after the ring start
+RESET_RELEASE = 1
+GATE_OPEN = 3
+REQUEST = GATE_OPEN + 5
+GATE_CLOSE = REQUEST + 21.5
+STOP = REQUEST + 27
+GATE_EXIT_CYCLES = 4       # first output edge after the gate opens
+GATE_ENTRY_CYCLES = 12     # last output edge after the gate closes, a turn included
+
+
+class BenchError(RuntimeError):
+    pass
+
+
+def environment():
+    names = ["SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_DIR", "SIGNOFF_VDD", "SIGNOFF_CORNER"]
+    missing = [name for name in names if not os.environ.get(name)]
+    if missing:
+        raise BenchError("missing environment: " + ", ".join(missing))
+    return {
+        "header": pathlib.Path(os.environ["SIGNOFF_HEADER"]),
+        "netlist": pathlib.Path(os.environ["SIGNOFF_NETLIST"]),
+        "dir": pathlib.Path(os.environ["SIGNOFF_DIR"]),
+        "vdd": float(os.environ["SIGNOFF_VDD"]),
+        "corner": os.environ["SIGNOFF_CORNER"],
+    }
+
+
+# DECKS
+
+def prepare(env):
+    work = env["dir"]
+    work.mkdir(parents=True, exist_ok=True)
+    for name, source in (("signoff_header.spice", env["header"]), ("signoff_netlist.spice", env["netlist"])):
+        if not source.is_file():
+            raise BenchError("%s not found" % source)
+        link = work / name
+        if link.is_symlink() or link.exists():
+            link.unlink()
+        link.symlink_to(source.resolve())
+    text = KIT_CELLS.read_text()
+    cells = []
+    for name in CELLS:
+        match = re.search(r"^\.subckt %s .*?^\.ends" % re.escape(name), text, re.M | re.S)
+        if not match:
+            raise BenchError("%s not found in %s" % (name, KIT_CELLS))
+        cells.append(match.group(0))
+    (work / "kit_cells.spice").write_text("\n\n".join(cells) + "\n")
+    return work
+
+
+def fill(template, target, values):
+    """Copy a deck, setting the named .param values."""
+    lines = template.read_text().splitlines()
+    left = dict(values)
+    for index, line in enumerate(lines):
+        if not line.startswith(".param "):
+            continue
+        for name in list(left):
+            pattern = r"(\b%s=)(\{[^}]*\}|\S+)" % re.escape(name)
+            if re.search(pattern, line):
+                line = re.sub(pattern, lambda match: match.group(1) + left.pop(name), line)
+        lines[index] = line
+    if left:
+        raise BenchError("no .param line for %s in %s" % (", ".join(sorted(left)), template))
+    target.write_text("\n".join(lines) + "\n")
+    return target
+
+
+def band_values(band):
+    return {"band%d" % bit: "%d" % ((band >> bit) & 1) for bit in range(4)}
+
+
+def run_ngspice(deck, log):
+    with open(log, "w") as handle:
+        result = subprocess.run(["ngspice", "-b", deck.name], cwd=deck.parent, stdout=handle,
+                                stderr=subprocess.STDOUT)
+    text = log.read_text(errors="replace")
+    if result.returncode != 0 or re.search(r"^\s*(error|fatal)|simulation aborted|timestep too small", text,
+                                           re.M | re.I):
+        raise BenchError("ngspice failed on %s, see %s" % (deck, log))
+
+
+def read_waves(path):
+    if not path.is_file():
+        raise BenchError("%s was not written" % path)
+    with open(path) as handle:
+        names = handle.readline().split()
+    data = np.loadtxt(path, skiprows=1, ndmin=2)
+    if data.shape[0] < 2 or data.shape[1] != len(names):
+        raise BenchError("garbled waveform file %s" % path)
+    return {name: data[:, index] for index, name in enumerate(names)}
+
+
+# RING SEARCH
+
+def ring_frequency(work, band, vctrl, target, slowest, vdd):
+    """Frequency of phase 0 after the ring has settled, for one band and vctrl.
+
+    The time step is the run's, because the simulated ring frequency moves with it.
+    """
+    stop = SETTLE_NS * 1e-9 + WINDOW_PERIODS / slowest
+    deck = fill(SEARCH_DECK, work / ("search_band%02d_%.0fmv.sp" % (band, vctrl * 1e3)), {
+        **band_values(band),
+        "vctrl": "%.5f" % vctrl,
+        "stop": "%.4gn" % (stop * 1e9),
+        "tstep": "%.4gp" % (1e12 / target / STEPS_PER_CYCLE),
+    })
+    run_ngspice(deck, deck.with_suffix(".log"))
+    waves = read_waves(deck.parent / "ring.txt")
+    edges = crossings(waves["time"], waves["v(ph0)"], vdd / 2, "rise")
+    edges = edges[edges >= SETTLE_NS * 1e-9]
+    if edges.size < 3:
+        raise BenchError("ring in band %d gives %d edges at %.3f V" % (band, edges.size, vctrl))
+    return (edges.size - 1) / (edges[-1] - edges[0])
+
+
+def search(work, target, vdd, probes):
+    """Band and control voltage that put the ring on target.
+
+    The band comes from 1/f, which is close to linear in the band code, at two
+    probe bands. Two points in that band then give vctrl by interpolation.
+    """
+    for band in PROBE_BANDS:
+        if band not in probes:
+            probes[band] = ring_frequency(work, band, PROBE_VCTRL, target, 0.5 * target, vdd)
+    (first, fast), (second, slow) = sorted(probes.items())
+    slope = (1 / slow - 1 / fast) / (second - first)
+    band = int(np.clip(round(first + (1 / target - 1 / fast) / slope), 0, 15))
+    tried = set()
+    for _ in range(SEARCH_TRIES):
+        tried.add(band)
+        low, high = (ring_frequency(work, band, vctrl, target, 0.7 * target, vdd) for vctrl in BRACKET)
+        if high <= low:
+            raise BenchError("ring frequency in band %d does not rise with vctrl" % band)
+        vctrl = BRACKET[0] + (target - low) / (high - low) * (BRACKET[1] - BRACKET[0])
+        if vctrl > CONTROL_HIGH and band > 0 and band - 1 not in tried:
+            band -= 1
+        elif vctrl < CONTROL_LOW and band < 15 and band + 1 not in tried:
+            band += 1
+        else:
+            return band, float(vctrl)
+    raise BenchError("no band found for %.0f MHz" % (target / 1e6))
+
+
+# ONE FREQUENCY
+
+def run_frequency(work, target, band, vctrl, vdd, tag):
+    period = 1 / target
+    deck = fill(RUN_DECK, work / ("run_%s.sp" % tag), {
+        **band_values(band),
+        "vctrl": "%.5f" % vctrl,
+        "tclk": "%.6gp" % (period * 1e12),
+        "ring_start": "%gn" % RING_START_NS,
+    })
+    run_ngspice(deck, deck.with_suffix(".log"))
+    waves = read_waves(work / "waves.txt")
+    (work / "waves.txt").rename(work / ("waves_%s.txt" % tag))
+    return analyze(waves, period, vdd)
+
+
+def analyze(waves, period, vdd):
+    t = waves["time"]
+    ring_start = RING_START_NS * 1e-9
+    gate_open = ring_start + GATE_OPEN * period + EDGE / 2
+    gate_close = ring_start + GATE_CLOSE * period + EDGE / 2
+    closed = [(0.0, gate_open), (gate_close, t[-1])]
+    clk = waves["v(clk_tile)"]
+    ph0 = waves["v(ph0)"]
+    result = picker.figures(t, clk, ph0, waves["v(stretch_req)"], closed, vdd, gate_open, t[-1])
+    nominal = result["nominal_s"]
+
+    # GATE EXIT AND ENTRY
+    rises = crossings(t, clk, vdd / 2, "rise")
+    falls = crossings(t, clk, vdd / 2, "fall")
+    # Before the ring runs the dynamic select state is arbitrary, so the closed
+    # gate is judged only once reset has had the ring start time to act.
+    early = rises[(rises > ring_start) & (rises < gate_open)]
+    if early.size:
+        raise BenchError("clk_tile rises at %.3f ns with the gate closed" % (early[0] * 1e9))
+    late = rises[rises > gate_open]
+    if late.size == 0 or late[0] - gate_open > GATE_EXIT_CYCLES * nominal:
+        raise BenchError("clk_tile does not start within %d cycles of the gate opening" % GATE_EXIT_CYCLES)
+    stuck = 0
+    if rises[-1] - gate_close > GATE_ENTRY_CYCLES * nominal or falls[-1] < rises[-1] \
+            or t[-1] - falls[-1] < 2 * nominal or result["last_level"] > vdd / 2:
+        stuck = 1
+
+    settle = picker.settle_times(t, ph0, waves["v(xpicker.request_n2)"], vdd)
+    captures = picker.capture_edges(t, ph0, waves["v(xpicker.request_n1)"], vdd)
+    worst_latency = picker.worst_latency_cycles(result["rises"], result["classes"], captures, nominal)
+    tenths = picker.phase_tenths(result["requests"], t, ph0, vdd)
+    return {
+        "frequency_mhz": 1e-6 / nominal,
+        "stretch_error_pts": result["stretch_error_pts"],
+        "min_pulse_pct": result["min_pulse_pct"],
+        "irregular_periods": result["irregular"] + stuck,
+        "sync_settle_ps": float(np.max(settle)) * 1e12,
+        "sync_settle_share": float(np.max(settle)) / nominal,
+        "latency_cycles": worst_latency,
+        "request_latency_cycles": result["latency_cycles"],
+        "stretched_periods": result["stretched"],
+        "runts": result["runts"],
+        "request_tenths": len(set(tenths)),
+    }
+
+
+def main():
+    env = environment()
+    work = prepare(env)
+    vdd = env["vdd"]
+
+    # RING SEARCH
+    probes = {}
+    settings = {}
+    for target in TARGETS_MHZ:
+        settings[target] = search(work, target * 1e6, vdd, probes)
+
+    # RUNS
+    results = {}
+    for target in TARGETS_MHZ:
+        band, vctrl = settings[target]
+        results[target] = run_frequency(work, target * 1e6, band, vctrl, vdd, "%d" % target)
+
+    # FIGURES
+    for target in TARGETS_MHZ:
+        band, vctrl = settings[target]
+        tag = "%d" % target
+        print("band_%s = %d" % (tag, band))
+        print("vctrl_%s = %.4f" % (tag, vctrl))
+        for name, value in results[target].items():
+            print("%s_%s = %.4g" % (name, tag, value))
+    worst = {
+        "stretch_error_pts": max(result["stretch_error_pts"] for result in results.values()),
+        "min_pulse_pct": min(result["min_pulse_pct"] for result in results.values()),
+        "irregular_periods": sum(result["irregular_periods"] for result in results.values()),
+        "latency_cycles": max(result["latency_cycles"] for result in results.values()),
+    }
+    fastest = results[max(TARGETS_MHZ)]
+    worst["sync_settle_ps"] = fastest["sync_settle_ps"]
+    for name, value in worst.items():
+        print("%s = %.4g" % (name, value))
+    usage = resource.getrusage(resource.RUSAGE_CHILDREN)
+    print("cpu_minutes = %.2f" % ((usage.ru_utime + usage.ru_stime) / 60))
+    return 0
+
+
+if __name__ == "__main__":
+    try:
+        sys.exit(main())
+    except (BenchError, MeasurementError, OSError, ValueError, KeyError) as error:
+        print("picker bench failed: %s" % error, file=sys.stderr)
+        sys.exit(1)

@@ -1,0 +1,103 @@
+WALE ring, phase picker and output buffer at one frequency
+.include signoff_header.spice
+.include signoff_netlist.spice
+.include kit_cells.spice
+
+.param band0=0 band1=0 band2=0 band3=0
+.param vctrl=0.9
+.param tclk=1.25n
+.param ring_start=6n
+
+* EVENTS, IN NOMINAL PERIODS AFTER THE RING HAS STARTED
+.param reset_release={ring_start+1*tclk}
+.param gate_open={ring_start+3*tclk}
+.param request={gate_open+5*tclk}
+.param request_end={request+14*tclk}
+.param pulses={request+14.7*tclk}
+.param gate_close={request+21.5*tclk}
+.param stop={request+27*tclk}
+.param edge=100p
+.csparam tstop={stop}
+.csparam tmax={tclk/50}
+
+* SUPPLIES
+Vdda vdda 0 {vdd}
+Vlogic vlogic 0 {vdd}
+
+* BIAS AND RING
+Xbias ib_cp ib_vco vdda 0 wale_bias
+XMcp ib_cp ib_cp vdda vdda sky130_fd_pr__pfet_01v8_lvt w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+Vcontrol control 0 {vctrl}
+Rcontrol control vctrl 1k
+Vband0 band_source0 0 {band0*vdd}
+Vband1 band_source1 0 {band1*vdd}
+Vband2 band_source2 0 {band2*vdd}
+Vband3 band_source3 0 {band3*vdd}
+Rband0 band_source0 band0 1k
+Rband1 band_source1 band1 1k
+Rband2 band_source2 band2 1k
+Rband3 band_source3 band3 1k
+Xvco vctrl ib_vco ph0 ph1 ph2 ph3 ph4 ph5 ph6 ph7 ph8 ph9 band0 band1 band2 band3 vdda 0 wale_vco
+
+* PH0 FAN-OUT IN WALE_TOP
+* The clock inputs of the divider, both delay lines and both sense amplifiers,
+* and the 20 fF route to them.
+XMdivp div_clock ph0 vdda vdda sky130_fd_pr__pfet_01v8 w=1.26 l=0.15 ad=0.3654 as=0.3654 pd=3.1 ps=3.1
+XMdivn div_clock ph0 0 0 sky130_fd_pr__nfet_01v8 w=0.63 l=0.15 ad=0.1827 as=0.1827 pd=1.84 ps=1.84
+XMlinep line_clock ph0 vdda vdda sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 m=4 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+XMlinen line_clock ph0 0 0 sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 m=4 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+Cdiv_clock div_clock 0 6f
+Cline_clock line_clock 0 16f
+Cph0_route ph0 0 20f
+
+* CONTROL SOURCES
+* Each control comes from a kit buffer, as from the logic or the sense amplifier.
+Vreset reset_source 0 pwl(0 0 {reset_release} 0 {reset_release+edge} {vdd})
+Vgate gate_source 0 pwl(0 0 {gate_open} 0 {gate_open+edge} {vdd} {gate_close} {vdd} {gate_close+edge} 0)
+Venable enable_source 0 {vdd}
+Vrequest request_source 0 pwl(0 0 {request} 0 {request+edge} {vdd} {request_end} {vdd} {request_end+edge} 0
++ {pulses+0.0*tclk} 0 {pulses+0.0*tclk+edge} {vdd} {pulses+0.35*tclk} {vdd} {pulses+0.35*tclk+edge} 0
++ {pulses+0.7*tclk} 0 {pulses+0.7*tclk+edge} {vdd} {pulses+1.05*tclk} {vdd} {pulses+1.05*tclk+edge} 0
++ {pulses+1.4*tclk} 0 {pulses+1.4*tclk+edge} {vdd} {pulses+1.75*tclk} {vdd} {pulses+1.75*tclk+edge} 0
++ {pulses+2.1*tclk} 0 {pulses+2.1*tclk+edge} {vdd} {pulses+2.45*tclk} {vdd} {pulses+2.45*tclk+edge} 0
++ {pulses+2.8*tclk} 0 {pulses+2.8*tclk+edge} {vdd} {pulses+3.15*tclk} {vdd} {pulses+3.15*tclk+edge} 0
++ {pulses+3.5*tclk} 0 {pulses+3.5*tclk+edge} {vdd} {pulses+3.85*tclk} {vdd} {pulses+3.85*tclk+edge} 0
++ {pulses+4.2*tclk} 0 {pulses+4.2*tclk+edge} {vdd} {pulses+4.55*tclk} {vdd} {pulses+4.55*tclk+edge} 0
++ {pulses+4.9*tclk} 0 {pulses+4.9*tclk+edge} {vdd} {pulses+5.25*tclk} {vdd} {pulses+5.25*tclk+edge} 0
++ {pulses+5.6*tclk} 0 {pulses+5.6*tclk+edge} {vdd} {pulses+5.95*tclk} {vdd} {pulses+5.95*tclk+edge} 0
++ {pulses+6.3*tclk} 0 {pulses+6.3*tclk+edge} {vdd} {pulses+6.65*tclk} {vdd} {pulses+6.65*tclk+edge} 0)
+Rreset reset_source reset_in 50
+Rgate gate_source gate_in 50
+Renable enable_source enable_in 50
+Rrequest request_source request_in 50
+Xreset reset_in 0 0 vlogic vlogic rst_n sky130_fd_sc_hd__buf_1
+Xgate gate_in 0 0 vlogic vlogic clk_en sky130_fd_sc_hd__buf_1
+Xenable enable_in 0 0 vlogic vlogic stretch_en sky130_fd_sc_hd__buf_1
+Xrequest request_in 0 0 vlogic vlogic stretch_req sky130_fd_sc_hd__buf_1
+Crequest_route stretch_req 0 6f
+
+* PICKER AND OUTPUT BUFFER
+Xpicker ph0 ph1 ph2 ph3 ph4 ph5 ph6 ph7 ph8 ph9 stretch_req clk_pick stretch stretch_en clk_en rst_n
++ vdda 0 wale_picker
+Cpick_route clk_pick 0 10f
+Xoutbuf clk_pick clk_tile vdda 0 wale_outbuf
+
+* TILE LOAD
+Xtile clk_tile 0 0 vlogic vlogic tile_clock sky130_fd_sc_hd__clkbuf_16
+Ctile_route clk_tile 0 100f
+Ctile_out tile_clock 0 50f
+Xflag stretch 0 0 vlogic vlogic stretch_flag sky130_fd_sc_hd__inv_1
+
+* RING START
+.ic v(xvco.tap0)={vdd/2-0.1} v(xvco.tap5)={vdd/2+0.1}
+.options method=trap klu
+
+.control
+set num_threads=1
+set wr_singlescale
+set wr_vecnames
+tran $&tmax $&tstop 0 $&tmax
+wrdata waves.txt v(clk_tile) v(ph0) v(stretch_req) v(clk_en) v(xpicker.request_n1) v(xpicker.request_n2)
+rusage time
+.endc
+.end

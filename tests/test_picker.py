@@ -1,0 +1,237 @@
+import numpy as np
+import pytest
+
+from model.measure import MeasurementError
+from model.picker import (
+    capture_edges,
+    classify,
+    figures,
+    phase_tenths,
+    pulses,
+    runts,
+    settle_times,
+    stretch_error_pts,
+    turn_errors,
+    worst_latency_cycles,
+)
+
+T = 1.25e-9
+VDD = 1.8
+EDGE = 20e-12
+
+
+# HELPERS
+
+def clock_wave(rises, high, t_stop, step=2e-12):
+    """Trapezoid clock with the given rising edges (mid-rail) and high times."""
+    points = [(0.0, 0.0)]
+    for rise, width in zip(rises, high):
+        points += [(rise - EDGE / 2, 0.0), (rise + EDGE / 2, VDD),
+                   (rise + width - EDGE / 2, VDD), (rise + width + EDGE / 2, 0.0)]
+    points.append((t_stop, 0.0))
+    t = np.arange(0.0, t_stop, step)
+    knots, values = zip(*points)
+    return t, np.interp(t, knots, values)
+
+
+def edges_from_ratios(ratios, start=2 * T):
+    return start + np.concatenate([[0.0], np.cumsum(ratios)]) * T
+
+
+def ring_phase0(t_stop):
+    rises = np.arange(T / 4, t_stop - T, T)
+    return clock_wave(rises, [T / 2] * len(rises), t_stop)
+
+
+def record(ratios, high_share=0.5, closed=()):
+    rises = edges_from_ratios(ratios)
+    t_stop = rises[-1] + 3 * T
+    t, clk = clock_wave(rises, [high_share * T] * len(rises), t_stop)
+    _, ph0 = ring_phase0(t_stop)
+    request = np.where(t > 1.0e-9, VDD, 0.0)
+    return t, clk, ph0, request, list(closed), rises
+
+
+# KNOWN SEQUENCE
+
+def test_one_turn_known_answer():
+    ratios = [1.0] * 3 + [1.1] * 10 + [1.0] * 3
+    t, clk, ph0, request, closed, rises = record(ratios)
+    result = figures(t, clk, ph0, request, closed, VDD, 0.0, t[-1])
+    assert result["nominal_s"] == pytest.approx(T, rel=1e-4)
+    assert result["stretched"] == 10
+    assert result["irregular"] == 0
+    assert result["stretch_error_pts"] < 0.05
+    # The shortest pulse is the high half of a nominal period
+    assert result["min_pulse_pct"] == pytest.approx(50.0, abs=0.2)
+    # The request rose at 1 ns, and the run begins at the fourth rising edge
+    assert result["latency_cycles"] == pytest.approx((rises[3] - 1.0e-9) / T, abs=0.01)
+
+
+def test_back_to_back_turns_are_regular():
+    classes = ["nominal"] + ["stretched"] * 20 + ["nominal"]
+    assert turn_errors(classes) == 0
+
+
+# FACTOR OF 2, SIGN AND ORDER
+
+def test_stretch_error_in_points():
+    ratios = [1.0] * 2 + [1.12] * 10 + [1.0] * 2
+    t, clk, ph0, request, closed, _ = record(ratios)
+    result = figures(t, clk, ph0, request, closed, VDD, 0.0, t[-1])
+    assert result["stretch_error_pts"] == pytest.approx(2.0, abs=0.05)
+
+
+def test_short_step_counts_like_a_long_one():
+    ratios = [1.0] * 2 + [1.08] * 10 + [1.0] * 2
+    t, clk, ph0, request, closed, _ = record(ratios)
+    result = figures(t, clk, ph0, request, closed, VDD, 0.0, t[-1])
+    assert result["stretch_error_pts"] == pytest.approx(2.0, abs=0.05)
+
+
+@pytest.mark.parametrize("order", [1, -1])
+def test_worst_stretch_either_order(order):
+    steps = ([1.12] + [1.09] * 9)[::order]
+    rises = edges_from_ratios([1.0] + steps + [1.0])
+    classes = classify(rises, T, [])
+    assert stretch_error_pts(rises, classes, T) == pytest.approx(2.0, abs=1e-6)
+
+
+def test_high_and_low_pulses_not_swapped():
+    t, clk, ph0, request, closed, _ = record([1.0] * 2 + [1.1] * 10 + [1.0] * 2, high_share=0.4)
+    result = figures(t, clk, ph0, request, closed, VDD, 0.0, t[-1])
+    assert result["min_pulse_pct"] == pytest.approx(40.0, abs=0.2)
+
+
+@pytest.mark.parametrize("order", [1, -1])
+def test_shortest_pulse_either_order(order):
+    widths = [0.6e-9, 0.5e-9][::order]
+    rises = [1e-9, 3e-9]
+    falls = [rise + width for rise, width in zip(rises, widths)]
+    shortest = min(width for width, _ in pulses(rises, falls))
+    assert shortest == pytest.approx(0.5e-9)
+
+
+# IRREGULAR PERIODS
+
+def test_two_step_period_is_irregular():
+    ratios = [1.0] * 2 + [1.1] * 5 + [1.2] + [1.1] * 4 + [1.0] * 2
+    t, clk, ph0, request, closed, _ = record(ratios)
+    result = figures(t, clk, ph0, request, closed, VDD, 0.0, t[-1])
+    # The odd period splits the turn into two runs, neither of which ends at phase 0
+    assert result["irregular"] == 3
+
+
+def test_turn_cut_short_is_irregular():
+    assert turn_errors(["nominal"] + ["stretched"] * 7 + ["nominal"]) == 1
+    assert turn_errors(["nominal"] + ["stretched"] * 10) == 1
+
+
+def test_gate_swallows_last_step_only():
+    assert turn_errors(["stretched"] * 9 + ["gated"]) == 0
+    assert turn_errors(["stretched"] * 10 + ["gated"]) == 0
+    assert turn_errors(["stretched"] * 8 + ["gated"]) == 1
+
+
+@pytest.mark.parametrize("gate_closes", [True, False])
+def test_record_ending_in_a_closed_gate(gate_closes):
+    ratios = [1.0] * 2 + [1.1] * 9
+    rises = edges_from_ratios(ratios)
+    t_stop = rises[-1] + 4 * T
+    t, clk = clock_wave(rises, [0.5 * T] * len(rises), t_stop)
+    _, ph0 = ring_phase0(t_stop)
+    request = np.where(t > 1.0e-9, VDD, 0.0)
+    closed = [(rises[-1] - 2 * T, t_stop)] if gate_closes else []
+    result = figures(t, clk, ph0, request, closed, VDD, 0.0, t[-1])
+    assert result["irregular"] == (0 if gate_closes else 1)
+
+
+def test_gap_needs_a_closed_gate():
+    rises = edges_from_ratios([1.0, 1.0, 6.0, 1.0])
+    assert classify(rises, T, [])[2] == "irregular"
+    assert classify(rises, T, [(rises[2] + T, rises[2] + 3 * T)])[2] == "gated"
+
+
+def test_runt_is_found():
+    t = np.arange(0, 10e-9, 5e-12)
+    clk = np.interp(t, [0, 2e-9, 2.1e-9, 2.3e-9, 2.4e-9, 10e-9], [0, 0, 0.9, 0.9, 0, 0])
+    assert runts(t, clk, VDD) == 1
+    full = np.interp(t, [0, 2e-9, 2.1e-9, 2.7e-9, 2.8e-9, 10e-9], [0, 0, VDD, VDD, 0, 0])
+    assert runts(t, full, VDD) == 0
+
+
+# SYNCHRONIZER
+
+@pytest.mark.parametrize("rising", [True, False])
+def test_settle_time_known_answer(rising):
+    t = np.arange(0, 6e-9, 1e-12)
+    _, ph0 = clock_wave([1e-9, 2.25e-9, 3.5e-9, 4.75e-9], [T / 2] * 4, 6e-9, step=1e-12)
+    low, high = (0.0, VDD) if rising else (VDD, 0.0)
+    start = 2.25e-9 + 300e-12
+    node = np.interp(t, [0, start, start + 40e-12, 6e-9], [low, low, high, high])
+    settle = settle_times(t, ph0, node, VDD)
+    # 90% of a 40 ps ramp, after 300 ps
+    assert settle == pytest.approx([336e-12], abs=1.5e-12)
+
+
+def test_worst_latency_adds_a_period():
+    rises = edges_from_ratios([1.0] * 3 + [1.1] * 10 + [1.0])
+    classes = classify(rises, T, [])
+    capture = rises[3] - 1.5 * T
+    # 1.5 periods from the capture edge, plus the period a late request waits
+    assert worst_latency_cycles(rises, classes, [capture], T) == pytest.approx(2.5)
+    assert worst_latency_cycles(rises, classes, [capture - 2 * T, capture], T) == pytest.approx(2.5)
+
+
+def test_capture_edge_is_the_falling_edge_before():
+    t, ph0 = ring_phase0(10e-9)
+    falls = T / 4 + T / 2 + np.arange(6) * T
+    flop = np.where(t < falls[2] + 150e-12, VDD, 0.0)
+    assert capture_edges(t, ph0, flop, VDD) == pytest.approx([falls[2]], abs=2e-12)
+    with pytest.raises(MeasurementError):
+        capture_edges(t, ph0, np.full(t.size, VDD), VDD)
+
+
+def test_phase_tenths():
+    t, ph0 = ring_phase0(10e-9)
+    first = T / 4
+    edges = [first + 0.05 * T, first + T + 0.35 * T, first + 2 * T + 0.95 * T]
+    assert phase_tenths(edges, t, ph0, VDD) == [0, 3, 9]
+
+
+# MISSING OR GARBLED INPUT
+
+def test_missing_input_fails():
+    t, clk, ph0, request, closed, _ = record([1.0] * 2 + [1.1] * 10 + [1.0] * 2)
+    with pytest.raises(MeasurementError):
+        figures(t, None, ph0, request, closed, VDD, 0.0, t[-1])
+    with pytest.raises(MeasurementError):
+        figures(t, clk, ph0, request, None, VDD, 0.0, t[-1])
+    with pytest.raises(MeasurementError):
+        figures(t, clk, ph0[:-5], request, closed, VDD, 0.0, t[-1])
+
+
+def test_garbled_input_fails():
+    t, clk, ph0, request, closed, _ = record([1.0] * 2 + [1.1] * 10 + [1.0] * 2)
+    bad = clk.copy()
+    bad[100] = np.nan
+    with pytest.raises(MeasurementError):
+        figures(t, bad, ph0, request, closed, VDD, 0.0, t[-1])
+    shuffled = t.copy()
+    shuffled[[10, 11]] = shuffled[[11, 10]]
+    with pytest.raises(MeasurementError):
+        figures(shuffled, clk, ph0, request, closed, VDD, 0.0, t[-1])
+    with pytest.raises(MeasurementError):
+        figures(t, clk, ph0, request, [(5e-9, 4e-9)], VDD, 0.0, t[-1])
+
+
+def test_record_without_stretch_fails():
+    t, clk, ph0, request, closed, _ = record([1.0] * 8)
+    with pytest.raises(MeasurementError):
+        figures(t, clk, ph0, request, closed, VDD, 0.0, t[-1])
+
+
+def test_quiet_synchronizer_fails():
+    t, ph0 = ring_phase0(10e-9)
+    with pytest.raises(MeasurementError):
+        settle_times(t, ph0, np.full(t.size, VDD), VDD)
