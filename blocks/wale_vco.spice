@@ -180,26 +180,27 @@ XMPB9 ph9 mid9 vdda vdda sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4
 XMNB9 ph9 mid9 vssa vssa sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ 2x the first, drives the picker
 
 * DUMMY LOADS
-* ph0 also drives the divider and the delay lines (about 25 fF of gates), so
-* ph1 to ph9 carry gate capacitors of the same size to keep the steps even.
-XMDN1 vssa ph1 vssa vssa sky130_fd_pr__nfet_01v8 w=1.5 l=1.45 ad=0.435 as=0.435 pd=3.58 ps=3.58 $ gate load, matches the ph0 extra load
-XMDP1 vdda ph1 vdda vdda sky130_fd_pr__pfet_01v8 w=1.5 l=1.45 ad=0.435 as=0.435 pd=3.58 ps=3.58 $ gate load, matches the ph0 extra load
-XMDN2 vssa ph2 vssa vssa sky130_fd_pr__nfet_01v8 w=1.5 l=1.45 ad=0.435 as=0.435 pd=3.58 ps=3.58 $ gate load, matches the ph0 extra load
-XMDP2 vdda ph2 vdda vdda sky130_fd_pr__pfet_01v8 w=1.5 l=1.45 ad=0.435 as=0.435 pd=3.58 ps=3.58 $ gate load, matches the ph0 extra load
-XMDN3 vssa ph3 vssa vssa sky130_fd_pr__nfet_01v8 w=1.5 l=1.45 ad=0.435 as=0.435 pd=3.58 ps=3.58 $ gate load, matches the ph0 extra load
-XMDP3 vdda ph3 vdda vdda sky130_fd_pr__pfet_01v8 w=1.5 l=1.45 ad=0.435 as=0.435 pd=3.58 ps=3.58 $ gate load, matches the ph0 extra load
-XMDN4 vssa ph4 vssa vssa sky130_fd_pr__nfet_01v8 w=1.5 l=1.45 ad=0.435 as=0.435 pd=3.58 ps=3.58 $ gate load, matches the ph0 extra load
-XMDP4 vdda ph4 vdda vdda sky130_fd_pr__pfet_01v8 w=1.5 l=1.45 ad=0.435 as=0.435 pd=3.58 ps=3.58 $ gate load, matches the ph0 extra load
-XMDN5 vssa ph5 vssa vssa sky130_fd_pr__nfet_01v8 w=1.5 l=1.45 ad=0.435 as=0.435 pd=3.58 ps=3.58 $ gate load, matches the ph0 extra load
-XMDP5 vdda ph5 vdda vdda sky130_fd_pr__pfet_01v8 w=1.5 l=1.45 ad=0.435 as=0.435 pd=3.58 ps=3.58 $ gate load, matches the ph0 extra load
-XMDN6 vssa ph6 vssa vssa sky130_fd_pr__nfet_01v8 w=1.5 l=1.45 ad=0.435 as=0.435 pd=3.58 ps=3.58 $ gate load, matches the ph0 extra load
-XMDP6 vdda ph6 vdda vdda sky130_fd_pr__pfet_01v8 w=1.5 l=1.45 ad=0.435 as=0.435 pd=3.58 ps=3.58 $ gate load, matches the ph0 extra load
-XMDN7 vssa ph7 vssa vssa sky130_fd_pr__nfet_01v8 w=1.5 l=1.45 ad=0.435 as=0.435 pd=3.58 ps=3.58 $ gate load, matches the ph0 extra load
-XMDP7 vdda ph7 vdda vdda sky130_fd_pr__pfet_01v8 w=1.5 l=1.45 ad=0.435 as=0.435 pd=3.58 ps=3.58 $ gate load, matches the ph0 extra load
-XMDN8 vssa ph8 vssa vssa sky130_fd_pr__nfet_01v8 w=1.5 l=1.45 ad=0.435 as=0.435 pd=3.58 ps=3.58 $ gate load, matches the ph0 extra load
-XMDP8 vdda ph8 vdda vdda sky130_fd_pr__pfet_01v8 w=1.5 l=1.45 ad=0.435 as=0.435 pd=3.58 ps=3.58 $ gate load, matches the ph0 extra load
-XMDN9 vssa ph9 vssa vssa sky130_fd_pr__nfet_01v8 w=1.5 l=1.45 ad=0.435 as=0.435 pd=3.58 ps=3.58 $ gate load, matches the ph0 extra load
-XMDP9 vdda ph9 vdda vdda sky130_fd_pr__pfet_01v8 w=1.5 l=1.45 ad=0.435 as=0.435 pd=3.58 ps=3.58 $ gate load, matches the ph0 extra load
+* ph0 also clocks the divider, both delay lines and both sense amplifiers in
+* wale_top. ph1 to ph9 each carry one inverter of the same total width, so
+* every phase sees the same gates and Miller charge at every corner.
+XMDP1 dummy1 ph1 vdda vdda sky130_fd_pr__pfet_01v8 w=4.62 l=0.15 ad=1.3398 as=1.3398 pd=9.82 ps=9.82 $ 1.26 + 4 x 0.84, the ph0 clock inputs
+XMDN1 dummy1 ph1 vssa vssa sky130_fd_pr__nfet_01v8 w=2.31 l=0.15 ad=0.6699 as=0.6699 pd=6.1 ps=6.1 $ 0.63 + 4 x 0.42, the ph0 clock inputs
+XMDP2 dummy2 ph2 vdda vdda sky130_fd_pr__pfet_01v8 w=4.62 l=0.15 ad=1.3398 as=1.3398 pd=9.82 ps=9.82
+XMDN2 dummy2 ph2 vssa vssa sky130_fd_pr__nfet_01v8 w=2.31 l=0.15 ad=0.6699 as=0.6699 pd=6.1 ps=6.1
+XMDP3 dummy3 ph3 vdda vdda sky130_fd_pr__pfet_01v8 w=4.62 l=0.15 ad=1.3398 as=1.3398 pd=9.82 ps=9.82
+XMDN3 dummy3 ph3 vssa vssa sky130_fd_pr__nfet_01v8 w=2.31 l=0.15 ad=0.6699 as=0.6699 pd=6.1 ps=6.1
+XMDP4 dummy4 ph4 vdda vdda sky130_fd_pr__pfet_01v8 w=4.62 l=0.15 ad=1.3398 as=1.3398 pd=9.82 ps=9.82
+XMDN4 dummy4 ph4 vssa vssa sky130_fd_pr__nfet_01v8 w=2.31 l=0.15 ad=0.6699 as=0.6699 pd=6.1 ps=6.1
+XMDP5 dummy5 ph5 vdda vdda sky130_fd_pr__pfet_01v8 w=4.62 l=0.15 ad=1.3398 as=1.3398 pd=9.82 ps=9.82
+XMDN5 dummy5 ph5 vssa vssa sky130_fd_pr__nfet_01v8 w=2.31 l=0.15 ad=0.6699 as=0.6699 pd=6.1 ps=6.1
+XMDP6 dummy6 ph6 vdda vdda sky130_fd_pr__pfet_01v8 w=4.62 l=0.15 ad=1.3398 as=1.3398 pd=9.82 ps=9.82
+XMDN6 dummy6 ph6 vssa vssa sky130_fd_pr__nfet_01v8 w=2.31 l=0.15 ad=0.6699 as=0.6699 pd=6.1 ps=6.1
+XMDP7 dummy7 ph7 vdda vdda sky130_fd_pr__pfet_01v8 w=4.62 l=0.15 ad=1.3398 as=1.3398 pd=9.82 ps=9.82
+XMDN7 dummy7 ph7 vssa vssa sky130_fd_pr__nfet_01v8 w=2.31 l=0.15 ad=0.6699 as=0.6699 pd=6.1 ps=6.1
+XMDP8 dummy8 ph8 vdda vdda sky130_fd_pr__pfet_01v8 w=4.62 l=0.15 ad=1.3398 as=1.3398 pd=9.82 ps=9.82
+XMDN8 dummy8 ph8 vssa vssa sky130_fd_pr__nfet_01v8 w=2.31 l=0.15 ad=0.6699 as=0.6699 pd=6.1 ps=6.1
+XMDP9 dummy9 ph9 vdda vdda sky130_fd_pr__pfet_01v8 w=4.62 l=0.15 ad=1.3398 as=1.3398 pd=9.82 ps=9.82
+XMDN9 dummy9 ph9 vssa vssa sky130_fd_pr__nfet_01v8 w=2.31 l=0.15 ad=0.6699 as=0.6699 pd=6.1 ps=6.1
 
 * ESTIMATED WIRE LOADS
 * Estimates for local routing, to be replaced by extraction
@@ -223,4 +224,14 @@ CWP6 ph6 vssa 3f
 CWP7 ph7 vssa 3f
 CWP8 ph8 vssa 3f
 CWP9 ph9 vssa 3f
+* Dummy routes on ph1 to ph9, as long as the 100 um ph0 route in wale_top
+CWD1 ph1 vssa 20f
+CWD2 ph2 vssa 20f
+CWD3 ph3 vssa 20f
+CWD4 ph4 vssa 20f
+CWD5 ph5 vssa 20f
+CWD6 ph6 vssa 20f
+CWD7 ph7 vssa 20f
+CWD8 ph8 vssa 20f
+CWD9 ph9 vssa 20f
 .ends wale_vco
