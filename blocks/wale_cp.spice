@@ -88,18 +88,45 @@ XMAPL2 downgate amppmirror vssa vssa sky130_fd_pr__nfet_01v8_lvt w=2 l=1 ad=0.58
 XCC downgate compensation sky130_fd_pr__cap_mim_m3_1 w=20 l=20 $ 0.8 pF across the replica sink
 XRZ compensation replica vssa sky130_fd_pr__res_xhigh_po w=1 l=5 $ about 10 kohm pushes the zero out
 
-* DUMP BUFFER
-XMBNT bufntail tailbias vssa vssa sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ 1:1 with the tail diode
-XMBN1 bufnmirror vctrl bufntail vssa sky130_fd_pr__nfet_01v8_lvt w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ same pair as the replica amplifier
-XMBN2 dump dump bufntail vssa sky130_fd_pr__nfet_01v8_lvt w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ matched, tied back for unity gain
-XMBNL1 bufnmirror bufnmirror vdda vdda sky130_fd_pr__pfet_01v8_lvt w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ mirror load, long L for matching
-XMBNL2 dump bufnmirror vdda vdda sky130_fd_pr__pfet_01v8_lvt w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ 1:1 mirror of the load diode
-XMBPT bufptail ib vdda vdda sky130_fd_pr__pfet_01v8 w=1.25 l=1 m=3 ad=0.3625 as=0.3625 pd=3.08 ps=3.08 $ 3 units, about 4 uA
-XMBP1 bufpmirror vctrl bufptail vdda sky130_fd_pr__pfet_01v8_lvt w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ same pair as the replica amplifier
-XMBP2 dump dump bufptail vdda sky130_fd_pr__pfet_01v8_lvt w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ matched, tied back for unity gain
+* DUMP BUFFER INPUT STAGE
+* Same two halves as the replica amplifier, so the input range is 0.4 to 1.4 V. The output drive sits near one nfet threshold.
+XMBNT bufntail tailbias vssa vssa sky130_fd_pr__nfet_01v8 w=2 l=1 m=2 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ 2:1 with the tail diode, slew of drive
+XMBN1 bufnplus dump bufntail vssa sky130_fd_pr__nfet_01v8_lvt w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ same pair as the replica amplifier
+XMBN2 bufnminus vctrl bufntail vssa sky130_fd_pr__nfet_01v8_lvt w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ matched to the other input
+XMBNL1 bufnplus bufnplus vdda vdda sky130_fd_pr__pfet_01v8_lvt w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ diode load, long L for matching
+XMBNL2 bufnminus bufnminus vdda vdda sky130_fd_pr__pfet_01v8_lvt w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ diode load, long L for matching
+XMBNO1 drive bufnplus vdda vdda sky130_fd_pr__pfet_01v8_lvt w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ 1:1 mirror of the diode load
+XMBNO2 bufnfold bufnminus vdda vdda sky130_fd_pr__pfet_01v8_lvt w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ 1:1 mirror of the diode load
+XMBNF1 bufnfold bufnfold vssa vssa sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ diode of the fold mirror, long L
+XMBNF2 drive bufnfold vssa vssa sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ 1:1 mirror to the output
+XMBPT bufptail ib vdda vdda sky130_fd_pr__pfet_01v8 w=1.25 l=1 m=6 ad=0.3625 as=0.3625 pd=3.08 ps=3.08 $ 6 units, about 8.6 uA
+XMBP1 bufpmirror dump bufptail vdda sky130_fd_pr__pfet_01v8_lvt w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ same pair as the replica amplifier
+XMBP2 drive vctrl bufptail vdda sky130_fd_pr__pfet_01v8_lvt w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ matched to the other input
 XMBPL1 bufpmirror bufpmirror vssa vssa sky130_fd_pr__nfet_01v8_lvt w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ mirror load, long L for matching
-XMBPL2 dump bufpmirror vssa vssa sky130_fd_pr__nfet_01v8_lvt w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ 1:1 mirror of the load diode
-XCD dump vssa sky130_fd_pr__cap_mim_m3_1 w=22 l=22 $ 1 pF carries the dump node through a 1 ns one-sided pulse
+XMBPL2 drive bufpmirror vssa vssa sky130_fd_pr__nfet_01v8_lvt w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ 1:1 mirror of the load diode
+
+* DUMP BUFFER CLASS-AB OUTPUT
+* The floating pair holds drivep a fixed step above drive, so the output devices idle near 20 uA and either one can carry well over the largest code's current.
+XMBON dump drive vssa vssa sky130_fd_pr__nfet_01v8 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ sinks 100 uA below 0.4 V of drive swing
+XMBOP dump drivep vdda vdda sky130_fd_pr__pfet_01v8_lvt w=12 l=0.5 ad=3.48 as=3.48 pd=24.58 ps=24.58 $ sources 100 uA, 3x the nfet
+XMBFN drivep biasn drive vssa sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ floating pair, matched to its bias diode
+XMBFP drive biasp drivep vdda sky130_fd_pr__pfet_01v8_lvt w=3 l=0.5 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ floating pair, matched to its bias diode
+XMBTS drivep ib vdda vdda sky130_fd_pr__pfet_01v8 w=1.25 l=1 m=9 ad=0.3625 as=0.3625 pd=3.08 ps=3.08 $ 9 units, pulls drivep up as fast as drive falls
+XMBBS drive tailbias vssa vssa sky130_fd_pr__nfet_01v8 w=2 l=1 m=3 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ 3:1 with the tail diode, takes the same 9 units
+
+* CLASS-AB BIAS
+* Each diode stack copies one output device and its floating device, which sets the idle current of the output pair.
+XMBSN biasn ib vdda vdda sky130_fd_pr__pfet_01v8 w=1.25 l=1 m=6 ad=0.3625 as=0.3625 pd=3.08 ps=3.08 $ 6 units set an idle current near 20 uA
+XMBDN2 biasn biasn biasnlow vssa sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ copy of the floating nfet
+XMBDN1 biasnlow biasnlow vssa vssa sky130_fd_pr__nfet_01v8 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ copy of the output nfet
+XMBDP1 biasphigh biasphigh vdda vdda sky130_fd_pr__pfet_01v8_lvt w=12 l=0.5 ad=3.48 as=3.48 pd=24.58 ps=24.58 $ copy of the output pfet
+XMBDP2 biasp biasp biasphigh vdda sky130_fd_pr__pfet_01v8_lvt w=3 l=0.5 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ copy of the floating pfet
+XMBSP biasp tailbias vssa vssa sky130_fd_pr__nfet_01v8 w=2 l=1 m=3 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ 3:1 with the tail diode
+
+* DUMP BUFFER COMPENSATION
+XCCN dump drive sky130_fd_pr__cap_mim_m3_1 w=10 l=10 $ 0.2 pF Miller cap to the nfet gate
+XCCP dump drivep sky130_fd_pr__cap_mim_m3_1 w=10 l=10 $ 0.2 pF Miller cap to the pfet gate
+XCD dump vssa sky130_fd_pr__cap_mim_m3_1 w=22 l=22 $ 1 pF holds the dump node until the buffer responds
 
 * ESTIMATED WIRE LOADS
 * Estimates for local routing, to be replaced by extraction.
@@ -109,4 +136,6 @@ CWIB ib vssa 10f
 CWDOWNGATE downgate vssa 10f
 CWREPLICA replica vssa 5f
 CWDUMP dump vssa 10f
+CWDRIVE drive vssa 3f
+CWDRIVEP drivep vssa 3f
 .ends
