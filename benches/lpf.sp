@@ -33,7 +33,8 @@ xcp 0 vddpump 0 vddpump ibcp vctrl 0 0 vddpump vddpump vddpump 0 wale_cp
 XMLOAD 0 vctrl 0 0 sky130_fd_pr__nfet_01v8 w=10 l=0.5 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ V-to-I input gate
 
 .ic v(vctrl)={vstart} v(xlpf.c1top)={vstart}
-.options method=trap
+* A 1 Tohm shunt on every node keeps the ff_1v89_m40c operating points clear of an overflow in the poly resistor model. It adds at most 2 pA to any node.
+.options method=trap rshunt=1e12
 .tran 2n {tstop} 0 20n
 
 .control
