@@ -514,6 +514,7 @@ def plan_params():
         "vtile": [1.6, 1.8, 2.0],
         "supply_factor": [1.111, 1.0, 0.889],
         "reference_trim": 16,
+        "fine_max": 255,
     }
     return Params(fref=fref, vdd=1.8, band_curves=curves, icp_vctrl=[0.9], icp_up=icp,
                   icp_dn=[list(row) for row in icp], r=12e3, c1=40e-12, c2=0.8e-12, pfd_reset_s=150e-12,
@@ -613,13 +614,6 @@ def settled_state(params, n, icp, band=None):
             "phase_error_s": float(errors[-1])}
 
 
-def _locked(params, n, icp, band=None, offset=0.0):
-    state = settled_state(params, n, icp, band)
-    loop = Loop(params, n, state["band"], icp, state["v_c2"], v_c1=state["v_c1"],
-                fb_offset_s=state["phase_error_s"] + offset)
-    return loop, state
-
-
 def phase_step(params, n, icp, start_error_s, step_s, step_cycle, cycles, band=None):
     """Phase error (fb minus ref) of each reference cycle from a settled loop started start_error_s late.
 
@@ -667,13 +661,15 @@ def closed_loop(params, n, icp, band=None, cycles=300, step_s=1e-12):
 
 
 def settle_after_write(params, n_from, n_to, latency_s=None, tolerance=SETTLE_TOLERANCE, stop_s=6e-6,
-                       quiet_s=2e-6, calibration=None):
+                       quiet_s=2e-6, calibration=None, state=None):
     """Time from a ratio write until the ring frequency, averaged over each reference period, stays within tolerance."""
     calibration = calibration or {}
     ring = Ring(params)
     band_from, icp_from = calibration.get(n_from) or calibrate(params, n_from, ring)
     band_to, icp_to = calibration.get(n_to) or calibrate(params, n_to, ring)
-    loop, state = _locked(params, n_from, icp_from, band_from)
+    state = state or settled_state(params, n_from, icp_from, band_from)
+    loop = Loop(params, n_from, band_from, icp_from, state["v_c2"], v_c1=state["v_c1"],
+                fb_offset_s=state["phase_error_s"])
     period = 1 / params.fref
     latency = 2 * period if latency_s is None else latency_s
     codes = dict(n=n_to, band=band_to, icp=icp_to, fb_change_after_s=latency)
@@ -691,3 +687,79 @@ def settle_after_write(params, n_from, n_to, latency_s=None, tolerance=SETTLE_TO
         elif elapsed - last_outside >= quiet_s:
             return last_outside
     raise NotSettled("write %d to %d not settled within %.1f us" % (n_from, n_to, stop_s * 1e6))
+
+
+# START-UP SEQUENCE
+
+LOCK_CYCLES = 32
+LOCK_PHASE_BAND_S = 50e-12
+PRESET_SETTLED_V = 5e-3
+
+
+def preset_time(params, v_c1, v_c2, code):
+    """Time for both filter nodes to come within PRESET_SETTLED_V of a ladder tap, pump held."""
+    tap = params.preset_taps[min(code, len(params.preset_taps) - 1)]
+    segment = FilterSegment(params, v_c1, v_c2, -params.leak_a, preset_tap=tap)
+    error = lambda t: max(abs(v - tap) for v in segment.state(t)) - PRESET_SETTLED_V
+    if error(0.0) <= 0:
+        return 0.0, tap
+    slowest = 1 / min(abs(rate) for rate in segment.rates)
+    end = slowest
+    while error(end) > 0:
+        end *= 2
+        if end > 1e-3:
+            raise ModelError("preset to tap %d does not settle" % code)
+    return optimize.brentq(error, 0.0, end, xtol=1e-12), tap
+
+
+def lock_time(params, n, band, icp, vctrl, v_c1=None, stop_s=10e-6):
+    """Time from release until lock asserts for good with the phase error within 50 ps of its final value.
+
+    The divider restarts on the reference edge of the release and the pump waits one reference cycle, as
+    the sequencer releases them. Lock asserts after 32 reference cycles in a row without a wide pulse.
+    """
+    ring = Ring(params)
+    period = 1 / params.fref
+    first_fb = n / ring.frequency(band, vctrl) + params.div_delay_s - period
+    loop = Loop(params, n, band, icp, vctrl, v_c1=v_c1, fb_offset_s=first_fb)
+    codes = dict(n=n, band=band, icp=icp)
+    quiet, lock_at, records = 0, None, []
+    while loop.time < stop_s:
+        cycle = loop.step(codes)
+        quiet = 0 if cycle.wide else quiet + 1
+        if quiet == LOCK_CYCLES and lock_at is None:
+            lock_at = loop.time
+        elif quiet == 0:
+            lock_at = None
+        records.append((loop.time, cycle.phase_error_s))
+    if lock_at is None:
+        raise NotSettled("N = %d does not lock within %.1f us" % (n, stop_s * 1e6))
+    final = np.mean([error for _, error in records[-10:]])
+    outside = [t for t, error in records if abs(error - final) > LOCK_PHASE_BAND_S]
+    return period + max([lock_at] + [t for t in outside]), loop
+
+
+def start_up(params, ratios, programmed, vctrl=0.0):
+    """Band search, gain count and lock at each ratio in turn, then lock at the programmed ratio.
+
+    Returns the time of each step for every ratio and the total, in seconds from reset.
+    """
+    ring = Ring(params)
+    period = 1 / params.fref
+    v_c1 = v_c2 = vctrl
+    steps = []
+    for n in list(ratios) + [programmed]:
+        mid_time, _ = preset_time(params, v_c1, v_c2, LADDER_MID_CODE)
+        band = search_band(params, n, ring)
+        search = 5 * BAND_CYCLES * period
+        low_time, _ = preset_time(params, *[params.preset_taps[LADDER_MID_CODE]] * 2, LADDER_MID_CODE - 1)
+        high_time, _ = preset_time(params, *[params.preset_taps[LADDER_MID_CODE - 1]] * 2, LADDER_MID_CODE + 1)
+        icp, _ = choose_icp(params, n, band, ring)
+        count = 2 * KVCO_CYCLES * period
+        back_time, tap = preset_time(params, *[params.preset_taps[LADDER_MID_CODE + 1]] * 2, LADDER_MID_CODE)
+        locked, loop = lock_time(params, n, band, icp, tap)
+        v_c1, v_c2 = loop.v1, loop.v2
+        steps.append({"n": n, "band": band, "icp": icp, "preset_s": mid_time + low_time + high_time + back_time,
+                      "search_s": search, "count_s": count, "lock_s": locked})
+    total = sum(step["preset_s"] + step["search_s"] + step["count_s"] + step["lock_s"] for step in steps)
+    return steps, total

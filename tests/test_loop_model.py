@@ -4,7 +4,7 @@ import math
 
 import numpy as np
 import pytest
-from scipy import linalg
+from scipy import linalg, signal
 
 from model import loop_model as lm
 
@@ -169,3 +169,103 @@ def test_missing_or_wrong_parameter_fails(change):
     change(data)
     with pytest.raises(lm.ModelError):
         lm.Params.from_json(json.dumps(data))
+
+
+# CLOSED LOOP
+
+def continuous_bandwidth(params, n, icp, band):
+    """-3 dB point of the continuous type-II loop with the filter's third pole, on a fine grid."""
+    state = lm.settled_state(params, n, icp, band)
+    ring = lm.Ring(params)
+    kvco = ring.frequency_and_gain(band, state["vctrl"])[1]
+    current = params.icp_up[icp][0]
+    freq = np.geomspace(1e4, 20e6, 200000)
+    s = 2j * np.pi * freq
+    total = params.c1 + params.c2
+    impedance = (1 + s * params.r * params.c1) / (s * total * (1 + s * params.r * params.c1 * params.c2 / total))
+    gain = kvco * current * impedance / (n * s)
+    closed = np.abs(gain / (1 + gain))
+    return freq[np.flatnonzero(closed < 2 ** -0.5)[0]], 20 * np.log10(closed.max())
+
+
+def slow_params():
+    # A tenth of the pump current puts the loop near 0.35 MHz, where sampling at 50 MHz
+    # moves the response by well under a percent.
+    params = lm.plan_params()
+    return dataclasses.replace(params, icp_up=[[x[0] / 10] for x in params.icp_up],
+                               icp_dn=[[x[0] / 10] for x in params.icp_dn])
+
+
+def test_closed_loop_matches_the_continuous_loop_when_slow():
+    params = slow_params()
+    expected, expected_peak = continuous_bandwidth(params, 16, 4, 3)
+    bandwidth, peaking = lm.closed_loop(params, 16, 4, band=3, cycles=1500)
+    assert 0.3e6 < expected < 0.7e6
+    assert bandwidth == pytest.approx(expected, rel=0.03)
+    assert peaking == pytest.approx(expected_peak, abs=0.3)
+
+
+def test_phase_step_follows_the_continuous_error_response():
+    # Phase error after a -400 ps reference step is 400 ps times the step response
+    # of 1 / (1 + G), sampled at the reference edges.
+    params = slow_params()
+    band, icp, n = 3, 4, 16
+    state = lm.settled_state(params, n, icp, band)
+    kvco = lm.Ring(params).frequency_and_gain(band, state["vctrl"])[1]
+    current = params.icp_up[icp][0]
+    total = params.c1 + params.c2
+    tau = params.r * params.c1 * params.c2 / total
+    forward = np.polymul([n * total, 0, 0], [tau, 1])
+    system = signal.lti(forward, np.polyadd(forward, [kvco * current * params.r * params.c1, kvco * current]))
+    times = np.arange(150) / params.fref
+    _, expected = signal.step(system, T=times)
+
+    errors = lm.phase_step(params, n, icp, state["phase_error_s"], -400e-12, 6, 156, band=band)
+    response = (errors[6:] - errors[5]) / 400e-12
+    assert response == pytest.approx(expected, abs=0.03)
+    assert response.min() < -0.2
+
+
+def test_design_loop_is_near_the_planned_bandwidth():
+    bandwidth, peaking = lm.closed_loop(lm.plan_params(), 16, 3)
+    assert 2.8e6 < bandwidth < 4.2e6
+    assert peaking < 1.0
+
+
+def test_wrong_sign_is_caught():
+    params = lm.plan_params()
+    falling = {band: (v, list(reversed(f))) for band, (v, f) in params.band_curves.items()}
+    wrong = dataclasses.replace(params, band_curves=falling)
+    with pytest.raises(lm.ModelError):
+        lm.closed_loop(wrong, 16, 3, band=3)
+    loop = lm.Loop(wrong, 16, 3, 3, 0.9, fb_offset_s=100e-12)
+    errors = [abs(loop.step(dict(n=16, band=3, icp=3)).phase_error_s) for _ in range(30)]
+    assert errors[-1] > 4 * errors[0]
+
+
+# SETTLING
+
+def test_settling_reads_the_last_period_outside_the_band():
+    params = lm.plan_params()
+    calibration = {n: lm.calibrate(params, n) for n in (8, 16)}
+    settle = lm.settle_after_write(params, 8, 16, calibration=calibration)
+    assert 0.3e-6 < settle < 2e-6
+    # A band of 1% is entered sooner than one of 0.1%.
+    assert lm.settle_after_write(params, 8, 16, calibration=calibration, tolerance=1e-2) < settle
+
+
+def test_settling_fails_when_the_loop_never_settles():
+    params = lm.plan_params()
+    with pytest.raises(lm.NotSettled):
+        lm.settle_after_write(params, 12, 13, tolerance=1e-7, stop_s=1e-6)
+
+
+def test_start_up_counts_every_step():
+    params = lm.plan_params()
+    steps, total = lm.start_up(params, [12], 16)
+    assert [step["n"] for step in steps] == [12, 16]
+    assert total == pytest.approx(sum(sum(v for k, v in step.items() if k.endswith("_s")) for step in steps))
+    # 5 band trials of 128 cycles and two gain counts of 1024 cycles at 20 ns
+    assert steps[0]["search_s"] == pytest.approx(12.8e-6)
+    assert steps[0]["count_s"] == pytest.approx(40.96e-6)
+    assert 0.3e-6 < steps[1]["lock_s"] < 3e-6

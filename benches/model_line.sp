@@ -1,0 +1,107 @@
+* wale_dline delay against its codes and vtile, for the loop model
+.param tclk=8n len=0 fine=0 thr=0 trim=0 supply=1
+.func bit(value, position) {vdd*(floor(value/2**position) - 2*floor(value/2**(position+1)))}
+
+.include $SIGNOFF_HEADER
+.include $SIGNOFF_NETLIST
+
+* SUPPLIES
+vdda vdda 0 {vdd}
+vtile vtile 0 {vtile*supply}
+
+* PH0 THROUGH 50 OHM
+* The period is longer than any delay, so each line edge is matched to the
+* clock edge that launched it.
+vclk clksource 0 pulse(0 {vdd} 1n 60p 60p {tclk/2-60p} {tclk})
+rclk clksource clk 50
+
+* CODES
+* Static codes come through 1 kohm, about a small logic cell's output resistance.
+vlen0 len0source 0 {bit(len,0)}
+vlen1 len1source 0 {bit(len,1)}
+vlen2 len2source 0 {bit(len,2)}
+vlen3 len3source 0 {bit(len,3)}
+rlen0 len0source len0 1k
+rlen1 len1source len1 1k
+rlen2 len2source len2 1k
+rlen3 len3source len3 1k
+vfine0 fine0source 0 {bit(fine,0)}
+vfine1 fine1source 0 {bit(fine,1)}
+vfine2 fine2source 0 {bit(fine,2)}
+vfine3 fine3source 0 {bit(fine,3)}
+vfine4 fine4source 0 {bit(fine,4)}
+vfine5 fine5source 0 {bit(fine,5)}
+vfine6 fine6source 0 {bit(fine,6)}
+vfine7 fine7source 0 {bit(fine,7)}
+rfine0 fine0source fine0 1k
+rfine1 fine1source fine1 1k
+rfine2 fine2source fine2 1k
+rfine3 fine3source fine3 1k
+rfine4 fine4source fine4 1k
+rfine5 fine5source fine5 1k
+rfine6 fine6source fine6 1k
+rfine7 fine7source fine7 1k
+vthr0 thr0source 0 {bit(thr,0)}
+vthr1 thr1source 0 {bit(thr,1)}
+vthr2 thr2source 0 {bit(thr,2)}
+rthr0 thr0source thr0 1k
+rthr1 thr1source thr1 1k
+rthr2 thr2source thr2 1k
+vtrim0 trim0source 0 {bit(trim,0)}
+vtrim1 trim1source 0 {bit(trim,1)}
+vtrim2 trim2source 0 {bit(trim,2)}
+vtrim3 trim3source 0 {bit(trim,3)}
+vtrim4 trim4source 0 {bit(trim,4)}
+rtrim0 trim0source trim0 1k
+rtrim1 trim1source trim1 1k
+rtrim2 trim2source trim2 1k
+rtrim3 trim3source trim3 1k
+rtrim4 trim4source trim4 1k
+
+* DEVICE UNDER TEST
+* The instance follows the port list of wale_dline in the netlist of the run.
+.include line_instance.spice
+
+* SENSE AMPLIFIER LOAD
+xpd dl_out launch clk late vdda 0 wale_sapd
+XMPsync sync late vdda vdda sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26 $ synchronizer input
+XMNsync sync late 0 0 sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ synchronizer input
+
+.options method=trap
+.tran 10p {3*tclk} 0 25p
+
+.control
+set num_threads=1
+set wr_singlescale
+set wr_vecnames
+set appendwrite
+option numdgt=12
+
+* CASES
+* Every length at the lowest codes, the fine span at mid length, threshold codes
+* 2, 4 and 7, the trim span and the tile supply 5% either side. A line with
+* fewer code bits leaves the upper sources unconnected.
+compose lengths values 0 1 2 3 4 5 6 7 8 4   4 4 4 4  4    4
+compose fines   values 0 0 0 0 0 0 0 0 0 255 0 0 0 0  0    0
+compose thrs    values 0 0 0 0 0 0 0 0 0 0   2 4 7 0  0    0
+compose trims   values 0 0 0 0 0 0 0 0 0 0   0 0 0 31 0    0
+compose supplys values 1 1 1 1 1 1 1 1 1 1   1 1 1 1  0.95 1.05
+let case = 0
+while case < length(lengths)
+  let value = lengths[case]
+  alterparam len = $&value
+  let value = fines[case]
+  alterparam fine = $&value
+  let value = thrs[case]
+  alterparam thr = $&value
+  let value = trims[case]
+  alterparam trim = $&value
+  let value = supplys[case]
+  alterparam supply = $&value
+  reset
+  run
+  wrdata line_waves.txt v(clk) v(launch) v(dl_out)
+  let case = case + 1
+end
+.endc
+.end

@@ -1,0 +1,447 @@
+import dataclasses
+import os
+import pathlib
+import re
+import subprocess
+import sys
+
+import numpy as np
+from scipy import optimize
+
+ROOT = pathlib.Path(__file__).resolve().parents[1]
+sys.path.insert(0, str(ROOT / "benches"))
+
+import vco  # noqa: E402
+from model import loop_model, measure  # noqa: E402
+
+FREF = 50e6
+RATIOS = range(8, 17)
+VCTRL_MID = 0.9
+CURVE_POINTS = [0.6, 0.9, 1.2]
+MID_BANDS = [0, 3, 5, 6, 9, 10, 12, 15]
+PUMP_POINTS = [0.2, 0.55, 0.9, 1.25, 1.6]
+PRESET_TEST_CURRENT = 10e-6
+LINE_CASES = 16
+LINE_TAPS = 9
+
+
+class BlockError(RuntimeError):
+    pass
+
+
+# RUN ENVIRONMENT
+
+def environment():
+    names = ["SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_DIR", "SIGNOFF_CORNER"]
+    missing = [name for name in names if not os.environ.get(name)]
+    if missing:
+        raise BlockError("missing environment: " + ", ".join(missing))
+    header = pathlib.Path(os.environ["SIGNOFF_HEADER"])
+    return {
+        "header": header,
+        "netlist": pathlib.Path(os.environ["SIGNOFF_NETLIST"]),
+        "dir": pathlib.Path(os.environ["SIGNOFF_DIR"]),
+        "corner": os.environ["SIGNOFF_CORNER"],
+        "vdd": float(os.environ.get("SIGNOFF_VDD") or header_param(header, "vdd")),
+        "vtile": float(os.environ.get("SIGNOFF_VTILE") or header_param(header, "vtile")),
+    }
+
+
+def header_param(header, name):
+    found = re.findall(r"^\s*\.param\s+%s\s*=\s*\{?\s*([0-9.eE+-]+)" % name, pathlib.Path(header).read_text(),
+                       re.M | re.I)
+    if not found:
+        raise BlockError("no %s in %s" % (name, header))
+    return float(found[-1])
+
+
+def subckt_ports(netlist, cell):
+    text = pathlib.Path(netlist).read_text()
+    match = re.search(r"^\.subckt\s+%s\s+(.*?)$((?:\n\+.*$)*)" % re.escape(cell), text, re.M | re.I)
+    if not match:
+        raise BlockError("%s is not in %s" % (cell, netlist))
+    ports = (match.group(1) + " " + match.group(2).replace("\n+", " ")).split()
+    return [port for port in ports if "=" not in port]
+
+
+def instance(name, cell, ports, nets=None):
+    nets = dict(nets or {})
+    nets.setdefault("vssa", "0")
+    return "%s %s %s\n" % (name, " ".join(nets.get(port, port) for port in ports), cell)
+
+
+# DECKS
+
+def fill(deck_text, values):
+    """Set the values of .param lines, leaving the rest of the deck as it is."""
+    found = set()
+
+    def replace(line):
+        if not line.lower().startswith(".param"):
+            return line
+        for name, value in values.items():
+            pattern = r"(\b%s\s*=\s*)(\{[^}]*\}|\S+)" % re.escape(name)
+            if re.search(pattern, line):
+                found.add(name)
+                line = re.sub(pattern, lambda match: match.group(1) + str(value), line)
+        return line
+
+    text = "\n".join(replace(line) for line in deck_text.splitlines()) + "\n"
+    missing = set(values) - found
+    if missing:
+        raise BlockError("deck has no .param for %s" % ", ".join(sorted(missing)))
+    return text
+
+
+def run_deck(deck, workdir, env, values=None, includes=None):
+    workdir = pathlib.Path(workdir)
+    workdir.mkdir(parents=True, exist_ok=True)
+    for name, text in (includes or {}).items():
+        (workdir / name).write_text(text)
+    target = workdir / pathlib.Path(deck).name
+    target.write_text(fill((ROOT / "benches" / deck).read_text(), values or {}))
+    for stale in workdir.glob("*.txt"):
+        stale.unlink()
+    environ = dict(os.environ, SIGNOFF_HEADER=str(env["header"]), SIGNOFF_NETLIST=str(env["netlist"]))
+    result = subprocess.run(["ngspice", "-b", target.name], cwd=workdir, capture_output=True, text=True,
+                            env=environ)
+    output = result.stdout + result.stderr
+    (workdir / target.with_suffix(".log").name).write_text(output)
+    if result.returncode != 0 or re.search(r"simulation aborted|timestep too small|no convergence|"
+                                           r"can't find|could not find|unknown subckt|error on line|"
+                                           r"fatal", output, re.I):
+        raise BlockError("ngspice failed on %s, see %s" % (target, target.with_suffix(".log")))
+    return output
+
+
+def figures(output):
+    found = {}
+    for name, value in re.findall(r"^\s*([A-Za-z_][\w.]*)\s*=\s*(\S+)\s*$", output, re.M):
+        try:
+            found[name] = float(value)
+        except ValueError:
+            continue
+    return found
+
+
+def read_waves(path):
+    path = pathlib.Path(path)
+    if not path.exists():
+        raise BlockError("%s was not written" % path)
+    blocks, names, rows = [], None, []
+    for line in path.read_text().splitlines():
+        fields = line.split()
+        if not fields:
+            continue
+        try:
+            rows.append([float(x) for x in fields])
+        except ValueError:
+            if rows:
+                blocks.append((names, np.array(rows)))
+                rows = []
+            names = fields
+    if rows:
+        blocks.append((names, np.array(rows)))
+    if not blocks or any(names is None or data.ndim != 2 or data.shape[1] != len(names) for names, data in blocks):
+        raise BlockError("garbled waveform file %s" % path)
+    return [{name: data[:, k] for k, name in enumerate(names)} for names, data in blocks]
+
+
+def edges(waves, name, level, edge="rise"):
+    return measure.crossings(waves["time"], waves[name], level, edge)
+
+
+# PUMP AND FILTER
+
+def filter_values(freq, impedance):
+    """R, C1 and C2 from the impedance at vctrl with the preset switch open."""
+    omega = 2 * np.pi * np.asarray(freq)
+    admittance = 1 / np.asarray(impedance)
+
+    def model(x):
+        r, c1, c2 = np.exp(x)
+        return 1j * omega * c2 + 1 / (r + 1 / (1j * omega * c1))
+
+    def residual(x):
+        error = (model(x) - admittance) / np.abs(admittance)
+        return np.r_[error.real, error.imag]
+
+    fit = optimize.least_squares(residual, np.log([12e3, 40e-12, 0.8e-12]), method="lm")
+    r, c1, c2 = np.exp(fit.x)
+    if np.max(np.abs(residual(fit.x))) > 0.05:
+        raise BlockError("the filter impedance does not fit R + C1 with C2 (worst %.1f%%)"
+                         % (100 * np.max(np.abs(residual(fit.x)))))
+    return float(r), float(c1), float(c2)
+
+
+def preset_network(r, shift_vctrl, shift_c1, current):
+    """Ladder source resistance and preset switch resistance from a test current into vctrl.
+
+    Node vctrl reaches the tap through its own switch and through R and the C1 switch.
+    """
+    if not 0 < shift_c1 < shift_vctrl:
+        raise BlockError("preset shifts %.4g and %.4g V do not fit a ladder and two switches"
+                         % (shift_vctrl, shift_c1))
+
+    def residual(x):
+        switch, tap = np.exp(x)
+        parallel = switch * (r + switch) / (r + 2 * switch)
+        branch = current * switch / (r + 2 * switch)
+        return [(current * (parallel + tap) - shift_vctrl) / shift_vctrl,
+                (branch * switch + current * tap - shift_c1) / shift_c1]
+
+    fit = optimize.least_squares(residual, np.log([2e3, 20e3]), method="lm")
+    if np.max(np.abs(residual(fit.x))) > 1e-3:
+        raise BlockError("preset shifts do not fit a ladder and two switches")
+    switch, tap = np.exp(fit.x)
+    return float(tap), float(switch)
+
+
+def measure_pump(env):
+    work = env["dir"] / "model_pump"
+    lpf = subckt_ports(env["netlist"], "wale_lpf")
+    code_bits = [port for port in lpf if re.fullmatch(r"vpreset\d", port)]
+    pump_nets = {"preset": "presetpump", **{port: "0" for port in code_bits}}
+    alone_nets = {"vctrl": "alonectrl", "preset": "presetalone",
+                  **{port: "alonecode%s" % port[-1] for port in code_bits}}
+    run_deck("model_pump.sp", work, env, includes={
+        "pump_filter.spice": instance("xpump", "wale_lpf", lpf, pump_nets)})
+    output = run_deck("model_filter.sp", env["dir"] / "model_filter", env, includes={
+        "alone_filter.spice": instance("xalone", "wale_lpf", lpf, alone_nets)})
+    found = figures(output)
+    try:
+        shifts = found["preset_vctrl_shift"], found["preset_c1_shift"]
+        taps = [found["tap_%d" % code] for code in range(12)]
+    except KeyError as error:
+        raise BlockError("filter deck printed no %s" % error) from None
+    taps += [taps[-1]] * (2 ** len(code_bits) - len(taps))
+    sweep = np.array(PUMP_POINTS)
+    tables = []
+    for name, sign in (("pump_up.txt", 1), ("pump_down.txt", -1)):
+        data = read_waves(work / name)[0]
+        current = sign * data["i(vforce)"]
+        if current.size != 8 * sweep.size:
+            raise BlockError("%s holds %d points, not %d" % (name, current.size, 8 * sweep.size))
+        current = current.reshape(8, sweep.size)
+        tables.append([[float(x) for x in row] for row in current])
+    up, down = tables
+    if np.min(up) <= 0 or np.min(down) <= 0:
+        raise BlockError("a pump current is not positive")
+    data = np.loadtxt(env["dir"] / "model_filter" / "filter_ac.txt", skiprows=1, ndmin=2)
+    if data.shape[1] != 3:
+        raise BlockError("garbled filter impedance")
+    freq, impedance = data[:, 0], data[:, 1] + 1j * data[:, 2]
+    usable = freq <= 1e9
+    r, c1, c2 = filter_values(freq[usable], impedance[usable])
+    r_tap, r_switch = preset_network(r, *shifts, PRESET_TEST_CURRENT)
+    return {"icp_vctrl": list(PUMP_POINTS), "icp_up": up, "icp_dn": down, "r": r, "c1": c1, "c2": c2,
+            "preset_taps": taps, "preset_r_tap": r_tap, "preset_r_switch": r_switch}
+
+
+# PFD
+
+PFD_ERRORS = [0.55e-9, 0.65e-9, 0.75e-9, 0.85e-9]
+PFD_WIDE_ERRORS = [0.3e-9, 0.6e-9, 0.9e-9, 1.2e-9]
+PFD_CYCLE = 20e-9
+PFD_START = 5e-9
+
+
+def pfd_run(env, errors, tag):
+    values = {"e%d" % (k + 1): "%.6gn" % (error * 1e9) for k, error in enumerate(errors)}
+    work = env["dir"] / ("model_pfd_" + tag)
+    run_deck("model_pfd.sp", work, env, values)
+    waves = read_waves(work / "pfd_waves.txt")[0]
+    half = env["vdd"] / 2
+    wide = [float(np.interp(PFD_START + (2 * k + 2) * PFD_CYCLE + 15e-9, waves["time"], waves["v(wide)"])) > half
+            for k in range(len(errors))]
+    up_rise, up_fall = edges(waves, "v(up)", half), edges(waves, "v(up)", half, "fall")
+    dn_rise, dn_fall = edges(waves, "v(dn)", half), edges(waves, "v(dn)", half, "fall")
+
+    # The in-phase cycle ahead of the first error sets the reset delay.
+    start = PFD_START + PFD_CYCLE - 2e-9
+    stop = start + PFD_CYCLE - 4e-9
+    widths = []
+    for rise, fall in ((up_rise, up_fall), (dn_rise, dn_fall)):
+        inside = rise[(rise > start) & (rise < stop)]
+        if inside.size != 1:
+            raise BlockError("%d up or dn pulses in the in-phase cycle" % inside.size)
+        after = fall[fall > inside[0]]
+        widths.append(after[0] - inside[0])
+    return dict(zip(errors, wide)), widths
+
+
+def flip(wide, sign):
+    """Bracket of the error of one sign at which wide turns on."""
+    errors = sorted((x for x in wide if np.sign(x) == sign), key=abs)
+    states = [wide[x] for x in errors]
+    turns = [k for k in range(1, len(states)) if states[k] and not states[k - 1]]
+    if states[0] or not states[-1] or len(turns) != 1 or not all(states[turns[0]:]):
+        raise BlockError("wide does not turn on once across %s ns" % ["%.2f" % (x * 1e9) for x in errors])
+    return errors[turns[0] - 1], errors[turns[0]]
+
+
+def measure_pfd(env):
+    """Reset delay from an in-phase cycle, and the lock window from errors of both signs."""
+    wide, widths = pfd_run(env, PFD_ERRORS + [-x for x in PFD_ERRORS], "near")
+    try:
+        thresholds = [abs(sum(flip(wide, sign))) / 2 for sign in (1, -1)]
+    except BlockError:
+        wide, widths = pfd_run(env, PFD_WIDE_ERRORS + [-x for x in PFD_WIDE_ERRORS], "wide")
+        thresholds = [abs(sum(flip(wide, sign))) / 2 for sign in (1, -1)]
+    reset = float(np.mean(widths))
+    return {"pfd_reset_s": reset, "wide_window_s": reset + float(np.mean(thresholds)),
+            "pfd_up_width_s": float(widths[0]), "pfd_dn_width_s": float(widths[1]),
+            "wide_lag_s": float(thresholds[0]), "wide_lead_s": float(thresholds[1])}
+
+
+# DIVIDER
+
+def measure_divider(env):
+    work = env["dir"] / "model_div"
+    run_deck("model_div.sp", work, env)
+    half = env["vdd"] / 2
+    ratio, period = 16, 1.25e-9
+    waves = read_waves(work / "div_16.txt")[0]
+    ring = edges(waves, "v(ph0)", half)
+    fb = edges(waves, "v(fb_clk)", half)
+    if fb.size < 3:
+        raise BlockError("divider gave %d fb_clk edges at N = %d" % (fb.size, ratio))
+    counts = np.round(np.diff(fb[1:]) / period)
+    if np.any(counts != ratio):
+        raise BlockError("divider counts %s at N = %d" % (counts, ratio))
+    before = [ring[ring < edge][-1] for edge in fb[1:]]
+    return {"div_delay_s": float(np.mean(fb[1:] - before))}
+
+
+# DELAY LINE
+
+def measure_line(env):
+    ports = subckt_ports(env["netlist"], "wale_dline")
+    widths = {name: len([p for p in ports if re.fullmatch(name + r"\d", p)]) for name in ("len", "fine", "thr", "trim")}
+    if min(widths.values()) == 0:
+        raise BlockError("wale_dline has no %s code" % [n for n, w in widths.items() if w == 0])
+    work = env["dir"] / "model_line"
+    run_deck("model_line.sp", work, env, includes={
+        "line_instance.spice": instance("xline", "wale_dline", ports),
+    })
+    runs = read_waves(work / "line_waves.txt")
+    if len(runs) != LINE_CASES:
+        raise BlockError("line deck wrote %d of %d cases" % (len(runs), LINE_CASES))
+    half = env["vdd"] / 2
+    delays = []
+    for waves in runs:
+        clock = edges(waves, "v(clk)", half)
+        out = np.sort(np.r_[edges(waves, "v(dl_out)", half), edges(waves, "v(dl_out)", half, "fall")])
+        period = clock[1] - clock[0]
+        pairs = []
+        for edge in clock[1:]:
+            after = out[(out > edge) & (out < edge + period)]
+            if after.size != 1:
+                raise BlockError("line output has %d edges after the clock edge at %.2f ns" % (after.size, edge * 1e9))
+            pairs.append(after[0] - edge)
+        delays.append(float(np.mean(pairs)))
+    delays = np.array(delays)
+
+    taps = min(2 ** widths["len"], LINE_TAPS)
+    fine_max = 2 ** widths["fine"] - 1
+    trim_max = 2 ** widths["trim"] - 1
+    thr_max = 2 ** widths["thr"] - 1
+    if taps < 5 or thr_max < 7:
+        raise BlockError("wale_dline has %d taps and %d threshold codes, too few for the fit" % (taps, thr_max + 1))
+    mid = delays[4]
+    tap = delays[:taps]
+
+    # The fine and trim loads are taken as shares of the delay, the same at every length.
+    fine_gain = (delays[9] / mid - 1) / fine_max
+    thr = np.interp(range(thr_max + 1), [0, 2, 4, 7], [0.0, delays[10] / mid - 1, delays[11] / mid - 1,
+                                                      delays[12] / mid - 1])
+    supply = [0.95, 1.0, 1.05]
+    factor = [delays[14] / mid, 1.0, delays[15] / mid]
+    return {
+        "tap_s": [float(x) for x in tap],
+        "fine_gain": [float(fine_gain)] * taps,
+        "thr_share": [float(x) for x in thr],
+        "trim_codes": [0, trim_max],
+        "trim_share": [0.0, float(delays[13] / mid - 1)],
+        "vtile": [float(x * env["vtile"]) for x in supply],
+        "supply_factor": [float(x) for x in factor],
+        "reference_trim": (trim_max + 1) // 2,
+        "fine_max": fine_max,
+    }
+
+
+# RING
+
+def band_periods(mid_periods):
+    """Period at mid of every band from a few, as a constant, the four bit loads and a square term.
+
+    The square term takes up the loads that grow with the unit count (about 0.3% at tt).
+    """
+    bands = sorted(mid_periods)
+    bits = lambda band: [1.0] + [float((band >> k) & 1) for k in range(4)] + [float(band) ** 2]
+    matrix = np.array([bits(band) for band in bands])
+    if np.linalg.matrix_rank(matrix) < matrix.shape[1]:
+        raise BlockError("bands %s do not set every bit load" % bands)
+    coefficients = np.linalg.lstsq(matrix, np.array([mid_periods[band] for band in bands]), rcond=None)[0]
+    return {band: float(np.dot(bits(band), coefficients)) for band in range(16)}
+
+
+def scaled_curves(mid_frequency, measured):
+    """Curves for every band: measured ones as they are, the rest with the shape of the nearest measured band."""
+    curves = {}
+    for band in range(16):
+        if band in measured:
+            curves[band] = measured[band]
+            continue
+        nearest = min(measured, key=lambda other: (abs(other - band), other))
+        vctrl, freq = measured[nearest]
+        at_mid = float(np.interp(VCTRL_MID, vctrl, freq))
+        curves[band] = (list(vctrl), [float(f * mid_frequency[band] / at_mid) for f in freq])
+    return curves
+
+
+def measure_ring(env, params):
+    """Eight bands at mid, then full curves of the bands that the band search picks for each ratio."""
+    work = env["dir"] / "model_ring"
+    header, netlist = str(env["header"]), str(env["netlist"])
+    mid = vco.tuning(MID_BANDS, [VCTRL_MID], work / "mid", header, netlist)[:, 0] * 1e6
+    if not np.all(np.isfinite(mid)):
+        raise BlockError("no oscillation at mid in bands %s" % [b for b, f in zip(MID_BANDS, mid) if not np.isfinite(f)])
+    predicted = {band: 1 / period for band, period in band_periods(dict(zip(MID_BANDS, 1 / mid))).items()}
+
+    # The search only reads the mid point, so a plain shape serves its trial curves.
+    trial = dataclasses.replace(params, band_curves={
+        band: (list(CURVE_POINTS), [0.82 * f, f, 1.18 * f]) for band, f in predicted.items()})
+    needed = sorted({loop_model.search_band(trial, ratio) for ratio in RATIOS})
+
+    table = vco.tuning(needed, CURVE_POINTS, work / "curves", header, netlist) * 1e6
+    if not np.all(np.isfinite(table)):
+        raise BlockError("no oscillation at some point of bands %s" % needed)
+    measured = {band: (list(CURVE_POINTS), [float(f) for f in table[k]]) for k, band in enumerate(needed)}
+    at_mid = {band: float(np.interp(VCTRL_MID, *measured[band])) for band in needed}
+    predicted.update(at_mid)
+    return scaled_curves(predicted, measured), needed, dict(zip(MID_BANDS, mid))
+
+
+# PARAMETERS
+
+def measure_params(env=None, line=True):
+    env = env or environment()
+    env["dir"].mkdir(parents=True, exist_ok=True)
+    pump = measure_pump(env)
+    pfd = measure_pfd(env)
+    divider = measure_divider(env)
+    params = loop_model.Params(
+        fref=FREF, vdd=env["vdd"], band_curves={0: ([0.0, 1.0], [1e8, 2e8])}, icp_vctrl=pump["icp_vctrl"],
+        icp_up=pump["icp_up"], icp_dn=pump["icp_dn"], r=pump["r"], c1=pump["c1"], c2=pump["c2"],
+        pfd_reset_s=pfd["pfd_reset_s"], wide_window_s=pfd["wide_window_s"], div_delay_s=divider["div_delay_s"],
+        preset_taps=pump["preset_taps"], preset_r_tap=pump["preset_r_tap"],
+        preset_r_switch=pump["preset_r_switch"], vtile_nominal=env["vtile"],
+        source="block decks at %s" % env["corner"])
+    curves, needed, mid = measure_ring(env, params)
+    params = dataclasses.replace(params, band_curves=curves, line=measure_line(env) if line else None)
+    params.check()
+    extra = dict(pfd, **divider)
+    extra["curve_bands"] = needed
+    extra["mid_mhz"] = {band: f / 1e6 for band, f in mid.items()}
+    return params, extra
