@@ -2,17 +2,26 @@
 
 ## Loads that do not scale with length
 
-A fine DAC at one place along the line gives a fixed step in picoseconds. The line must lock anywhere from 1.25 to 2.5 ns at every corner, and the lvt stages we use spread about 0.67 to 1.56 times the typical delay from ff_1v89_m40c to ss_1v71_125c. At tt the line must therefore reach from about 0.8 ns to about 3.7 ns. With 8 coarse codes the steps are then larger than any 31-step fixed DAC whose LSB stays near 1% of 1.25 ns. The threshold share has the same problem, because it must be a fixed fraction of whatever delay the DLL settles on.
+A fine DAC at one place along the line gives a fixed step in picoseconds. The line must lock anywhere from 1.25 to 2.5 ns at every corner, and the lvt stages we use spread about 0.67 to 1.56 times the typical delay from ff_1v89_m40c to ss_1v71_125c. At tt the line must therefore reach from about 0.75 ns to about 3.9 ns. The threshold share has the same problem, because it must be a fixed fraction of whatever delay the DLL settles on.
 
-- Fix: every coarse segment carries its own share of each fine and threshold bit, sized to the segment's delay, and segment 0 also carries the share of the mux and level shifter. The taps are spaced by roughly 15 to 25% so that the fine range covers each step.
-- Seen at tt with the first sizing (calibration run, not a project bench): the fine range was 21 to 22% of the delay at len 0 and len 7 alike, so the relative scaling works.
+- Fix: every segment carries its own share of each fine, threshold and trim bit, sized to the segment's delay. A share below the smallest varactor is the difference of a pair (an nfet that turns on with the code beside a minimum pfet that turns off with it).
 
 ## Varactor overhead
 
-- Seen: with pfet varactors at l=0.15 the line cell measured about 180 ps against about 110 ps for the bare inverter pair, so the switched-off varactors added more load than they switched. len 0 was 1.68 ns at tt.
+- Seen: with pfet varactors at l=0.15 the line cell measured about 180 ps against about 110 ps for the bare inverter pair, so the switched-off varactors added more load than they switched.
 - Cause: at minimum length the gate overlap capacitance, which does not switch, is several times the channel capacitance, which does.
-- Fix: varactors at l=0.5 and fewer of them. len 0 dropped to 1.06 ns at tt, and the fine range rose to 27% (len 0) and 30% (len 7).
+- Fix: varactors at l=0.5 wherever the share allows, l=0.15 only for small shares.
 
-## Still open
+The nfet varactors of the redesigned line still carry, switched off, about as much load as they switch. The first sizing, made from estimated segment delays, gave a fine span of 23% at len 0 and 35% at len 8 in a single-line calibration deck at tt (a scratch deck, not a project bench). We sized the loads twice more from the measured segment delays of that deck, which brought the span at len 8 to 43%.
 
-The mux tree, level shifter and input stage add about 0.45 ns at tt that carries no fine load. With that overhead the shortest code is 1.06 ns at tt, which will be too long at ss_1v71_125c, where it must be at most 1.25 ns.
+## Fixed path
+
+- Seen: with a master-slave toggle flop and a two-inverter output stage ahead of the shifter, clock to launch was 175 ps and tap to dl_out 200 ps at tt, and len 0 came to 1.2 ns.
+- Fix: a true single-phase toggle flop (118 ps for a rising launch, 25 ps for a falling one) and the shifter's set device driven from the tap node itself. The fixed path is now about 0.25 ns at tt.
+- Seen next: segment 0 carried the fine and trim shares of the fixed path too, which loaded its two stages so heavily that len 0 came to 0.92 ns.
+- Fix: segment 0 carries the fine and trim shares of its own stages only, and the threshold share of the whole len 0 path, so the threshold still holds at len 0. The fine span at len 0 is then 24%, which covers the 17% step to len 1. len 0 is 0.75 ns at tt in the calibration deck and 0.77 ns in benches/dline.sp, where the slower of the two launch edges counts.
+
+## Supply sensitivity along the line
+
+- Seen: the slowing for a 2.5% droop was 3.7% at len 0, 3.6% at len 4 and 3.2% at len 8 (tt, fine 128), so the later segments have a lower sensitivity (about 1.1 against 1.45). With threshold loads in proportion to delay alone, code 2 would trip near 3.5% at len 8.
+- Fix: the threshold loads of segments 5 to 8 are scaled by their measured sensitivity (0.63 of the delay-proportional size) and those of segments 1 to 4 by 0.86. In the calibration deck code 2 then adds 4.2%, 3.5% and 3.2% at len 0, 4 and 8 against 3.7%, 3.5% and 3.2% for a 2.5% droop, which puts the trip at 2.2%, 2.5% and 2.5%.
