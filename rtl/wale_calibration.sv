@@ -66,9 +66,10 @@ module wale_calibration (
   // The loop gain goes as Icp Kvco / N. Over 1024 reference cycles the count
   // spread between taps 6 and 4 is 1024 x 0.2 V x Kvco / (N fref), so Icp
   // times the spread stands for the gain at every ratio. The loop was
-  // designed for 41 uA (code 4) with Kvco = 0.6 N fref per volt, a spread of
-  // 0.6 x 0.2 x 1024 = 123.
-  localparam int GAIN_SPREAD = 123;
+  // designed for 42 uA with Kvco = 0.6 N fref per volt, the middle of the
+  // window in which bandwidth and peaking hold. Code 4 gives 40.9 uA, so its
+  // target spread is 0.6 x 0.2 x 1024 x 42 / 40.9 = 126.
+  localparam int GAIN_SPREAD = 126;
 
   // Pump current in base-leg units: 30, plus 4 for icp0 and 8 for icp1, all
   // times 11/7 with icp2.

@@ -7,7 +7,11 @@ module wale_watchdog (
   output logic fired      // fb_clk domain
 );
 
-  localparam logic [2:0] MISSED_LAST = 3'd3;  // fourth fb_clk edge with no reference edge
+  // The flag rises on the third fb_clk edge with no reference edge seen. With
+  // the two synchronizer flops that is five or six fb_clk cycles after the
+  // last reference edge, so at least four whole cycles have gone without one.
+  // A false alarm would need fb_clk at three times the reference.
+  localparam logic [2:0] MISSED_LAST = 3'd2;
   localparam logic [2:0] SEEN_LAST   = 3'd3;  // released after four reference edges
 
   logic       ref_toggle;

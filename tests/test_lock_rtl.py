@@ -141,12 +141,15 @@ def test_count_difference(tmp_path, missing, lost):
         assert set(lock[32:]) == {"1"}
 
 
+# The last reference edge is at 1190 ns and the next feedback edge at 1192 ns.
+# The watchdog fires five feedback cycles later, at 1292 ns, and row 64
+# (1311 ns) is the first to show it.
 def test_watchdog_on_stopped_reference(tmp_path):
     lock, lol, _ = simulate(tmp_path, [0] * 120, stop_cycle=60, stop_length=20)
     assert set(lock[32:60]) == {"1"}
     assert set(lol[:60]) == {"0"}
     fired = first(lol, "1")
-    assert 61 <= fired <= 67
+    assert fired == 64
     assert lock[fired] == "0"
     assert set(lol[fired:]) == {"1"}
 

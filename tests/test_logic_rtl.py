@@ -61,9 +61,10 @@ def test_ratios_no_band_reaches(tmp_path):
     assert [row.split()[-1] for row in rows] == ["1", "1", "1"] + ["0"] * 6
 
 
-# Code 4 is 41 uA for a ring gain of 0.6/V. At 0.75/V the current must come
-# down two 12% steps, and at 0.4/V it runs out at the top code.
-@pytest.mark.parametrize("gain, code", [(0.75, "2"), (0.4, "7")])
+# Code 4 (40.9 uA) is the nearest to the 42 uA target at 0.6/V. At 0.76/V the
+# current must come down two steps of about 12%, and at 0.4/V it runs out at
+# the top code.
+@pytest.mark.parametrize("gain, code", [(0.76, "2"), (0.4, "7")])
 def test_pump_code_follows_ring_gain(tmp_path, gain, code):
     lines = simulate(tmp_path, GAIN=gain, CAL_ONLY=1)
     count, failed = failures(lines)
