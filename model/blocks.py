@@ -166,11 +166,13 @@ def filter_values(freq, impedance):
         error = (model(x) - admittance) / np.abs(admittance)
         return np.r_[error.real, error.imag]
 
-    fit = optimize.least_squares(residual, np.log([12e3, 40e-12, 0.8e-12]), method="lm")
+    design = np.array([12e3, 40e-12, 0.8e-12])
+    fit = optimize.least_squares(residual, np.log(design), bounds=(np.log(design / 3), np.log(design * 3)))
     r, c1, c2 = np.exp(fit.x)
-    if np.max(np.abs(residual(fit.x))) > 0.05:
-        raise BlockError("the filter impedance does not fit R + C1 with C2 (worst %.1f%%)"
-                         % (100 * np.max(np.abs(residual(fit.x)))))
+    worst = np.max(np.abs(residual(fit.x)))
+    if worst > 0.05 or np.any(np.abs(fit.x - np.log(design)) > np.log(2)):
+        raise BlockError("the filter impedance does not fit R + C1 with C2 near the design values "
+                         "(%.3g ohm, %.3g F, %.3g F, worst error %.1f%%)" % (r, c1, c2, 100 * worst))
     return float(r), float(c1), float(c2)
 
 

@@ -503,7 +503,7 @@ def plan_params():
     fref = 50e6
     vctrl = [0.4, 0.65, 0.9, 1.15, 1.4]
     curves = {band: (vctrl, [1.0e9 * 0.93 ** band * (1 + 0.6 * (v - 0.9)) for v in vctrl]) for band in range(16)}
-    icp = [[42e-6 * 1.12 ** (code - 3.5)] for code in range(8)]
+    icp = [[nominal_icp(code)] for code in range(8)]
     taps = [min(0.4 + 0.1 * code, 1.4) for code in range(16)]
     line = {
         "tap_s": [0.75e-9 * 1.23 ** k for k in range(9)],
@@ -525,11 +525,11 @@ def plan_params():
 # CALIBRATION
 
 def nominal_icp(code):
-    """Pump current that the sequencer assumes for a code, the design value at mid."""
-    return 42e-6 * 1.12 ** (code - 3.5)
+    """Pump current that the sequencer assumes for a code, 42 uA at code 4 in 12% steps."""
+    return 42e-6 * 1.12 ** (code - 4)
 
 
-GAIN_TARGET = nominal_icp(3.5) * 0.6       # Icp Kvco / N in A/(V s) per reference hertz, times fref
+GAIN_TARGET = nominal_icp(4) * 0.6         # Icp Kvco / (N fref) at 0.6/V relative gain, in A/V
 
 
 def fb_count(ring, params, band, n, vctrl, cycles):

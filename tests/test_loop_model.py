@@ -6,7 +6,7 @@ import numpy as np
 import pytest
 from scipy import linalg, signal
 
-from model import loop_model as lm
+from model import blocks, loop_model as lm
 
 CASES = __import__("pathlib").Path(__file__).resolve().parent / "cases"
 
@@ -269,3 +269,76 @@ def test_start_up_counts_every_step():
     assert steps[0]["search_s"] == pytest.approx(12.8e-6)
     assert steps[0]["count_s"] == pytest.approx(40.96e-6)
     assert 0.3e-6 < steps[1]["lock_s"] < 3e-6
+
+
+# BLOCK FITS
+
+def test_filter_values_recover_r_c1_c2():
+    freq = np.geomspace(1e4, 1e9, 51)
+    s = 2j * np.pi * freq
+    impedance = 1 / (s * 0.9e-12 + 1 / (11e3 + 1 / (s * 38e-12)))
+    assert blocks.filter_values(freq, impedance) == pytest.approx((11e3, 38e-12, 0.9e-12), rel=1e-4)
+    with pytest.raises(blocks.BlockError):
+        blocks.filter_values(freq, np.full(freq.size, 10e3 + 0j))
+
+
+def test_preset_network_recovers_both_resistances():
+    # By hand for R = 12 k, switch 2 k, tap 20 k: vctrl sees 2 k || 14 k + 20 k = 21.75 k,
+    # and C1 takes a 1/8 share of the current through its own 2 k switch.
+    current = 10e-6
+    shift_vctrl = current * (2e3 * 14e3 / 16e3 + 20e3)
+    shift_c1 = current * (2e3 / 16e3) * 2e3 + current * 20e3
+    assert blocks.preset_network(12e3, shift_vctrl, shift_c1, current) == pytest.approx((20e3, 2e3), rel=1e-6)
+    with pytest.raises(blocks.BlockError):
+        blocks.preset_network(12e3, shift_c1, shift_vctrl, current)
+
+
+def test_band_periods_from_eight_bands():
+    loads = [0.13, 0.24, 0.47, 0.91]
+    period = {band: 1.0 + sum(w for k, w in enumerate(loads) if band >> k & 1) + 3e-4 * band ** 2
+              for band in range(16)}
+    predicted = blocks.band_periods({band: period[band] for band in blocks.MID_BANDS})
+    assert [predicted[band] for band in range(16)] == pytest.approx([period[band] for band in range(16)], rel=1e-9)
+    with pytest.raises(blocks.BlockError):
+        blocks.band_periods({band: period[band] for band in (0, 2, 4, 6, 8, 10)})
+
+
+def test_deck_parameters_are_filled_or_refused():
+    deck = ".title\n.param e1=0.6n e2=0.8n tstart=5n\nvref a 0 {e1}\n"
+    filled = blocks.fill(deck, {"e2": "1.1n"})
+    assert ".param e1=0.6n e2=1.1n tstart=5n" in filled and "vref a 0 {e1}" in filled
+    with pytest.raises(blocks.BlockError):
+        blocks.fill(deck, {"e9": "1n"})
+
+
+def test_ports_follow_the_subckt_line(tmp_path):
+    netlist = tmp_path / "cells.spice"
+    netlist.write_text(".subckt wale_lpf vctrl preset vpreset0\n+ vpreset1 vdda vssa\nR1 a b 1\n.ends\n")
+    ports = blocks.subckt_ports(netlist, "wale_lpf")
+    assert ports == ["vctrl", "preset", "vpreset0", "vpreset1", "vdda", "vssa"]
+    line = blocks.instance("xf", "wale_lpf", ports, {"preset": "p"})
+    assert line == "xf vctrl p vpreset0 vpreset1 vdda 0 wale_lpf\n"
+    with pytest.raises(blocks.BlockError):
+        blocks.subckt_ports(netlist, "wale_cp")
+
+
+def test_waveform_files_split_by_run_and_refuse_garbage(tmp_path):
+    good = tmp_path / "waves.txt"
+    good.write_text(" time v(a)\n 0 1\n 1 2\n time v(a)\n 0 3\n 1 4\n")
+    runs = blocks.read_waves(good)
+    assert len(runs) == 2 and list(runs[1]["v(a)"]) == [3, 4]
+    bad = tmp_path / "bad.txt"
+    bad.write_text(" time v(a)\n 0 1 5\n")
+    with pytest.raises(blocks.BlockError):
+        blocks.read_waves(bad)
+    with pytest.raises(blocks.BlockError):
+        blocks.read_waves(tmp_path / "absent.txt")
+
+
+def test_window_bracket_in_both_orders():
+    wide = {0.55e-9: False, 0.65e-9: False, 0.75e-9: True, 0.85e-9: True,
+            -0.55e-9: False, -0.65e-9: True, -0.75e-9: True, -0.85e-9: True}
+    assert blocks.flip(wide, 1) == (0.65e-9, 0.75e-9)
+    assert blocks.flip(wide, -1) == (-0.55e-9, -0.65e-9)
+    with pytest.raises(blocks.BlockError):
+        blocks.flip({0.5e-9: True, 0.7e-9: True}, 1)
