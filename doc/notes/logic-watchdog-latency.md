@@ -13,4 +13,4 @@ The reference_stop case of the logic bench (benches/logic_cases.py on Verilator,
 
 The watchdog now fires on the third fb_clk edge with no reference edge seen, which is five or six fb_clk cycles after the last reference edge, so at least four whole cycles have passed without one. The lock tests check the fifth cycle (tests/test_lock_rtl.py). A lower count would fire with fb_clk at twice the reference, which a write from 16 to 8 gives while the ring is still at 800 MHz, because the synchronizer can stretch a gap of two fb_clk cycles to three.
 
-The case has not been rerun with the change. At the slowed ring of that run, five cycles still take about 150 ns, so the bench's bound of six periods at the nominal frequency cannot be met by a watchdog that counts fb_clk cycles through a synchronizer.
+The same two cases (reset_and_calibration, then reference_stop) were rerun with the change. Hold rose 133.9 ns after the last reference edge, and the ring's fall and its drift while held were within the case's bounds. The 120 ns bound is still missed, because five cycles of the slowed ring take longer than six periods at 800 MHz, and a watchdog that counts fb_clk cycles through a synchronizer cannot fire sooner without the false alarm above.
