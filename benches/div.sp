@@ -111,5 +111,95 @@ while edge < 16
   echo "change_count_$index = $&count"
   let edge = edge + 1
 end
+
+* RATIO CHANGES ON THE FEEDBACK EDGE AT 800 MHZ
+* The logic changes n just after a rising edge of fb_clk. Each change is swept from one period before
+* that edge to two after it in quarter periods, and every fb_clk period from the edge before the
+* change onwards must count the old or the new ratio, ending on the new one.
+
+* Loop values live in the const plot, because every run starts a plot of its own.
+setplot const
+let period = 1.25n
+let ratio_old = 0
+let ratio_new = 0
+let edge_time = 0
+let step = 0
+let bad = 0
+let previous = 0
+let edge = 0
+alterparam tclk = $&period
+alterparam tstop = 135n
+let changes_from = vector(3)
+let changes_to = vector(3)
+let changes_from[0] = 12
+let changes_to[0] = 16
+let changes_from[1] = 16
+let changes_to[1] = 11
+let changes_from[2] = 15
+let changes_to[2] = 16
+let third_values = 0
+let cases = 0
+let change_index = 0
+while change_index < 3
+  let ratio_old = changes_from[change_index]
+  let ratio_new = changes_to[change_index]
+  alterparam ratio = $&ratio_old
+  alterparam ratio2 = $&ratio_old
+  alterparam ratio3 = $&ratio_old
+  alterparam tchange2 = 1
+  alterparam tchange3 = 2
+  reset
+  run
+  meas tran tedge when v(fb_clk)=0.9 rise=3
+  let edge_time = tedge
+  let step = -4
+  while step < 9
+    * the PWL ramp is centred on the swept instant
+    let change = edge_time + step*period/4 - 50p
+    alterparam ratio2 = $&ratio_new
+    alterparam ratio3 = $&ratio_new
+    alterparam tchange2 = $&change
+    reset
+    run
+    let previous = 0
+    let edge = 2
+    let bad = 0
+    while edge < 6
+      let next_edge = edge + 1
+      meas tran tstart when v(fb_clk)=0.9 rise=$&edge
+      meas tran tend when v(fb_clk)=0.9 rise=$&next_edge
+      let count = floor((tend - tstart)/period + 0.5)
+      if count ne ratio_old
+        if count ne ratio_new
+          let bad = bad + 1
+        end
+      end
+      if previous eq ratio_new
+        if count ne ratio_new
+          let bad = bad + 1
+        end
+      end
+      let previous = count
+      let edge = edge + 1
+    end
+    if previous ne ratio_new
+      let bad = bad + 1
+    end
+    * names count quarter periods early or late of the edge
+    if step < 0
+      let quarters = -step
+      set tag = "{$&ratio_old}to{$&ratio_new}_early{$&quarters}"
+    else
+      set tag = "{$&ratio_old}to{$&ratio_new}_late{$&step}"
+    end
+    echo "edge_change_bad_periods_$tag = $&bad"
+    let third_values = third_values + bad
+    let cases = cases + 1
+    let step = step + 1
+  end
+  let change_index = change_index + 1
+end
+echo "edge_change_cases = $&cases"
+echo "edge_change_bad_periods = $&third_values"
 .endc
 .end

@@ -130,8 +130,10 @@ Xterminal tcnb clk tcb tc vdda vssa wale_div_flop
 Xreset rst_n clk reset_n reset vdda vssa wale_div_flop
 
 * RATIO LATCHES
-* Open from the load until state 24 and while in reset. They close six or
-* more periods ahead of the load, so a late n still settles in time.
+* Open from the load, one period after fb_clk rises, until state 24, and
+* while in reset. The logic changes n just after fb_clk rises, while they are
+* closed, and they close again at least two periods later (N = 8), so they
+* never close on a changing word.
 XM43 open b3 vdda vdda sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum, six periods of slack
 XM44 open reset_n vdda vdda sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum, six periods of slack
 XM45 open b3 opens vssa sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum, six periods of slack
