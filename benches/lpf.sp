@@ -70,8 +70,8 @@ while code < 16
   meas tran c1_final find v(xlpf.c1top) at=7.9u
   let vctrl_error_mv = 1e3 * (vctrl_final - ideal)
   let c1_error_mv = 1e3 * (c1_final - ideal)
-  meas tran vctrl_4us find v(vctrl) at=4.01u
-  let vctrl_4us_error_mv = 1e3 * (vctrl_4us - ideal)
+  meas tran vctrl_6us find v(vctrl) at=6.01u
+  let vctrl_6us_error_mv = 1e3 * (vctrl_6us - ideal)
 
   * SETTLING TO 1 MV
   if start < tap_v
@@ -86,13 +86,13 @@ while code < 16
   echo "lpf_tap_error_mv_code$&code = $&tap_error_mv"
   echo "lpf_vctrl_error_mv_code$&code = $&vctrl_error_mv"
   echo "lpf_c1_error_mv_code$&code = $&c1_error_mv"
-  echo "lpf_vctrl_4us_error_mv_code$&code = $&vctrl_4us_error_mv"
+  echo "lpf_vctrl_6us_error_mv_code$&code = $&vctrl_6us_error_mv"
   echo "lpf_settle_us_code$&code = $&settle_us"
   if abs(tap_error_mv) > abs(worst_tap_mv)
     let worst_tap_mv = tap_error_mv
   end
-  if abs(vctrl_4us_error_mv) > abs(worst_vctrl_mv)
-    let worst_vctrl_mv = vctrl_4us_error_mv
+  if abs(vctrl_6us_error_mv) > abs(worst_vctrl_mv)
+    let worst_vctrl_mv = vctrl_6us_error_mv
   end
   if settle_us > worst_settle_us
     let worst_settle_us = settle_us
@@ -103,7 +103,7 @@ end
 * WORST OVER CODES
 echo "lpf_ladder_ua = $&ladder_ua"
 echo "lpf_tap_error_worst_mv = $&worst_tap_mv"
-echo "lpf_vctrl_4us_error_worst_mv = $&worst_vctrl_mv"
+echo "lpf_vctrl_6us_error_worst_mv = $&worst_vctrl_mv"
 echo "lpf_settle_worst_us = $&worst_settle_us"
 .endc
 .end

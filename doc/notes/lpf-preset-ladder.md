@@ -24,10 +24,10 @@ Every pass gate is now low-threshold (nfet_01v8_lvt 2/0.15 um, pfet_01v8_lvt 4/0
 
 benches/lpf.sp, schematic with estimated wire loads, the pump held and the V-to-I input gate on vctrl. Each code starts vctrl and C1 at the far end of the range (1.4 V for codes 0 to 4, 0.4 V above) and closes the preset switch.
 
-| Corner | Worst tap error | Worst vctrl error 4 us after closing | Slowest settling to 1 mV | Ladder current |
+| Corner | Worst tap error | Worst vctrl error 6 us after closing | Slowest settling to 1 mV | Ladder current |
 | --- | --- | --- | --- | --- |
-| tt | 0.20 mV | 0.39 mV | 3.66 us | 49.9 uA |
-| ss_1v71_125c | 0.18 mV | -3.43 mV | 5.07 us | 41.7 uA |
-| ff_1v89_m40c | 0.22 mV | 0.22 mV | 2.51 us | 61.6 uA |
+| tt | 0.20 mV | 0.19 mV | 3.66 us | 49.9 uA |
+| ss_1v71_125c | 0.18 mV | 0.30 mV | 5.07 us | 41.7 uA |
+| ff_1v89_m40c | 0.22 mV | 0.23 mV | 2.51 us | 61.6 uA |
 
-We state the preset as settled to 1 mV 6 us after the switch closes, at every corner. A step of only 0.1 V settles well inside that.
+The preset is settled to within 1 mV 6 us after the switch closes, at every corner, and a step of 0.1 V settles well inside that.
