@@ -25,3 +25,15 @@ The nfet varactors of the redesigned line still carry, switched off, about as mu
 
 - Seen: the slowing for a 2.5% droop was 3.7% at len 0, 3.6% at len 4 and 3.2% at len 8 (tt, fine 128), so the later segments have a lower sensitivity (about 1.1 against 1.45). With threshold loads in proportion to delay alone, code 2 would trip near 3.5% at len 8.
 - Fix: the threshold loads of segments 5 to 8 are scaled by their measured sensitivity (0.63 of the delay-proportional size) and those of segments 1 to 4 by 0.86. In the calibration deck code 2 then adds 4.2%, 3.5% and 3.2% at len 0, 4 and 8 against 3.7%, 3.5% and 3.2% for a 2.5% droop, which puts the trip at 2.2%, 2.5% and 2.5%.
+
+## Line deck at three corners
+
+benches/dline.sp (dline_deck), schematic, nominal models, len 4 and fine 128 for the shares. The droop shares are the slowing for a 2.5% and a 5% droop, so code 2 trips near 2.5% times its share over the 2.5% droop share.
+
+| Corner | len 0, fine 0 (ns) | len 8, fine 255 (ns) | Step 127 to 128 | Code 2 | 2.5% droop | Code 4 | 5% droop |
+| --- | --- | --- | --- | --- | --- | --- | --- |
+| tt | 0.775 | 5.09 | 0.165% | 3.37% | 3.56% | 7.03% | 7.53% |
+| ss_1v71_125c | 1.103 | 7.54 | 0.265% | 3.49% | 3.58% | 7.31% | 7.54% |
+| ff_1v89_m40c | 0.553 | 3.63 | 0.088% | 3.22% | 3.28% | 6.81% | 6.98% |
+
+The step from 127 to 128 is the carry into the top fine bit, whose weight against the seven below it moves with the corner. It misses the 0.18% target at ss_1v71_125c, where a DLL dithering across that carry moves the trip point by about 0.18 points instead of 0.12.
