@@ -44,6 +44,7 @@ C2 = 0.8e-12
 
 # RUNS
 RELEASE = 5e-9
+TOP_RELEASE = 25e-9                # the ring warms up with the divider and pump held
 STEPS = 100                        # a ring cycle, open-loop and in-lock runs
 SETTLING_STEPS = 50
 SETTLING_PHASE_ERROR = 2e-9
@@ -249,7 +250,7 @@ def settling_figures(waves, vdd):
 
 def top_values(band, ref_delay, stop, vctrl_start, c1_start, step=0.0, held=0):
     values = {"ratio": RATIO, "band": band, "icp": ICP_CODE, "vpreset": 0, "preset": 0,
-              "ref_delay": ref_delay, "ref_step": step, "step_cycle": SIGN_STEP_CYCLE, "release": RELEASE,
+              "ref_delay": ref_delay, "ref_step": step, "step_cycle": SIGN_STEP_CYCLE, "release": TOP_RELEASE,
               "held": held, "vctrl_start": vctrl_start, "c1_start": c1_start,
               "max_step": 1 / (RATIO * F_REF) / STEPS, "stop": stop}
     values.update(LINE_CODES)
@@ -315,11 +316,13 @@ def fitted_model(failures):
         from model import blocks, loop_model
     except ImportError as error:
         failures.append("no loop model (%s), so model_agreement has no figure" % error)
+        print(failures[-1], file=sys.stderr)
         return None
     try:
         params, _ = blocks.measure_params(line=False)
     except Exception as error:  # noqa: BLE001, any failure of the fit is reported and the runs go on
         failures.append("loop model fit failed (%r), so model_agreement has no figure" % error)
+        print(failures[-1], file=sys.stderr)
         return None
     return {"params": params, "model": loop_model}
 
@@ -365,13 +368,6 @@ def main(argv):
     # tree during the bench can't mix two versions.
     shutil.copy(COSIM_LIBRARY, work / COSIM_LIBRARY.name)
 
-    # LOOP MODEL, BESIDE THE TRANSISTOR RUNS
-    # The fit runs its block decks one at a time, so with one transistor run
-    # beside it the bench keeps to two ngspice processes.
-    fitted = []
-    fitting = threading.Thread(target=lambda: fitted.append(fitted_model(failures)), daemon=True)
-    fitting.start()
-
     # VCO AT THIS CORNER
     cpu = child_cpu_seconds()
     table = vco.tuning(SEARCH_BANDS, CONTROL_POINTS, work / "vco", env["header"], env["netlist"])
@@ -379,11 +375,19 @@ def main(argv):
     vco_cpu = child_cpu_seconds() - cpu
     report({"band": band, "vctrl_bench": vpreset, "vco_cpu_minutes": vco_cpu / 60})
 
+    # LOOP MODEL, BESIDE THE TRANSISTOR RUNS
+    # The fit runs its block decks one at a time, so with one transistor run
+    # beside it the bench keeps to two ngspice processes. Its CPU time is what
+    # the children took beyond the runs reaped here.
+    fitted = []
+    fitting = threading.Thread(target=lambda: fitted.append(fitted_model(failures)), daemon=True)
+    fitting.start()
+
     # OPEN LOOP IN THE TOP
     # Run at the in-lock step, because the simulated ring frequency moves with
     # the step (about 0.4% from 50 to 100 steps a cycle).
-    open_ref = 25e-9
-    stop = OPEN_LOOP_TIME + RELEASE + RATIO / fosc
+    open_ref = TOP_RELEASE + 20e-9
+    stop = OPEN_LOOP_TIME + TOP_RELEASE + RATIO / fosc
     deck = fill_deck(DECK_TOP, work / "open_loop", top_values(band, open_ref, stop, vpreset, vpreset, held=1), env)
     kit_cell("sky130_fd_sc_hd__clkbuf_16", deck.parent / "clkbuf_16.spice")
     waves, open_loop_cpu = finish(start(deck), stop)
@@ -397,8 +401,11 @@ def main(argv):
 
     # The open-loop run starts the ring and divider exactly as the closed ones,
     # so its first fb_clk edge places the reference for a given phase error.
-    def reference_for(phase_error):
-        return opened["first_fb"] - phase_error - opened["refbuf_delay"]
+    # A closed run starts at another control voltage, and its ring runs
+    # proportionally faster or slower up to that edge.
+    def reference_for(phase_error, vctrl_start):
+        speed = 1 + fit["kvco_rel"] * (vctrl_start - vpreset)
+        return opened["first_fb"] / speed - phase_error - opened["refbuf_delay"]
 
     if options.full:
         return full_run(env, band, fit, reference_for, opened["divider_delay"])
@@ -419,7 +426,7 @@ def main(argv):
     # SIGN RUN
     # It starts from the open-loop preset on both capacitors, which is the
     # model's settled state to within its ripple, so it need not wait for the fit.
-    sign_ref = reference_for(SIGN_START_ERROR)
+    sign_ref = reference_for(SIGN_START_ERROR, fit["vmid"])
     sign_stop = sign_ref + SIGN_CYCLES * T_REF + 1.5e-9
     deck = fill_deck(DECK_TOP, work / "sign",
                      top_values(band, sign_ref, sign_stop, fit["vmid"], fit["vmid"], step=SIGN_STEP), env)
@@ -439,7 +446,7 @@ def main(argv):
         start_state["phase_error_s"] = model["state"]["phase_error_s"]
         report({"model_offset_ps": start_state["phase_error_s"] * 1e12,
                 "model_c1_to_c2_mv": (start_state["v_c1"] - start_state["v_c2"]) * 1e3})
-    quiet_ref = reference_for(start_state["phase_error_s"])
+    quiet_ref = reference_for(start_state["phase_error_s"], start_state["v_c2"])
     quiet_stop = quiet_ref + (QUIET_LEAD + QUIET_CYCLES) * T_REF + 2e-9
     deck = fill_deck(DECK_TOP, work / "quiet",
                      top_values(band, quiet_ref, quiet_stop, start_state["v_c2"], start_state["v_c1"]), env)
@@ -484,7 +491,6 @@ def main(argv):
             for cycle, (first, second) in enumerate(zip(measured, predicted)):
                 handle.write("%d,%.2f,%.2f\n" % (cycle, first * 1e12, second * 1e12))
 
-    # The fit's block decks are the children not reaped as a transistor run.
     runs_cpu = vco_cpu + open_loop_cpu + settling_cpu + results["sign"][1] + results["quiet"][1]
     report({"model_cpu_minutes": (child_cpu_seconds() - runs_cpu) / 60,
             "bench_cpu_minutes": (time.process_time() + child_cpu_seconds()) / 60})
@@ -496,7 +502,7 @@ def main(argv):
 def full_run(env, band, fit, reference_for, divider_delay):
     """The whole transistor deck from a 2 ns error at one step, for the record."""
     vdd = env["vdd"]
-    ref_delay = reference_for(SETTLING_PHASE_ERROR)
+    ref_delay = reference_for(SETTLING_PHASE_ERROR, fit["vmid"])
     stop = FULL_TIME
     deck = fill_deck(DECK_TOP, env["dir"] / "full", top_values(band, ref_delay, stop, fit["vmid"], fit["vmid"]), env)
     kit_cell("sky130_fd_sc_hd__clkbuf_16", deck.parent / "clkbuf_16.spice")

@@ -1,5 +1,5 @@
 * WALE closed loop, whole transistor deck with the lock detector co-simulated
-.param ratio=16 band=2 icp=4 len=2 fine=128 thr=2 trim=16 vpreset=0 preset=0
+.param ratio=16 band=2 icp=4 len=2 fine=128 thr=2 trim=16 vpreset=0 preset=0 stretch=0
 .param ref_delay=25n ref_step=0 step_cycle=6 release=5n held=0
 .param vctrl_start=0.9 c1_start=0.9 max_step=12.5p stop=100n
 .func bit(code, k) {floor(code/pow(2,k)) - 2*floor(code/pow(2,k+1))}
@@ -46,7 +46,7 @@ vvpreset0 vpreset0 0 {vdd * bit(vpreset, 0)}
 vvpreset1 vpreset1 0 {vdd * bit(vpreset, 1)}
 vvpreset2 vpreset2 0 {vdd * bit(vpreset, 2)}
 vvpreset3 vpreset3 0 {vdd * bit(vpreset, 3)}
-vstretch_en stretch_en 0 {vdd}
+vstretch_en stretch_en 0 {vdd * stretch}
 vclk_en clk_en 0 {vdd}
 vlen0 len0 0 {vdd * bit(len, 0)}
 vlen1 len1 0 {vdd * bit(len, 1)}
