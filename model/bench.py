@@ -48,6 +48,9 @@ def run(env):
     show("div_delay_ps", params.div_delay_s * 1e12)
     for band, freq in sorted(extra["mid_mhz"].items()):
         show("band%d_mid_mhz" % band, freq, 5)
+    for band in extra["curve_bands"]:
+        for vctrl, freq in zip(*params.band_curves[band]):
+            show("band%d_%dmv_mhz" % (band, round(vctrl * 1e3)), freq / 1e6, 5)
 
     # CALIBRATION AT EACH RATIO
     ring = loop_model.Ring(params)

@@ -242,8 +242,8 @@ def measure_pump(env):
 
 # PFD
 
-PFD_ERRORS = [0.55e-9, 0.65e-9, 0.75e-9, 0.85e-9]
-PFD_WIDE_ERRORS = [0.3e-9, 0.6e-9, 0.9e-9, 1.2e-9]
+PFD_ERRORS = [0.4e-9, 0.65e-9, 0.9e-9, 1.15e-9]
+PFD_WIDE_ERRORS = [0.2e-9, 0.8e-9, 1.4e-9, 2.0e-9]
 PFD_CYCLE = 20e-9
 PFD_START = 5e-9
 
