@@ -55,7 +55,7 @@ def main():
 
     # RESET IN ICARUS
     import logic_reset
-    unknown = logic_reset.unknown_outputs(run_dir / "reset")
+    unknown = logic_reset.unknown_outputs()
 
     print("logic.cases = %d" % len(rows))
     print("logic.failures = %d" % sum(not passed for _, passed, _ in rows))

@@ -39,6 +39,7 @@ CALIBRATION_CYCLES = 400_000
 RELOCK_CYCLES = 400                  # 8 us, the re-lock time-out of loss of lock
 SETTLED_FREQUENCY = 1e-3
 MASKED_CYCLES = 2
+WATCHDOG_CYCLES = 6                  # four missed fb_clk cycles and the synchronizer's two
 
 # STATED SCENARIOS
 # Kvco at 800 MHz from the vco bench (README results, schematic, relative per volt)
@@ -54,6 +55,7 @@ SUPPLY_STEP = 0.05
 SUPPLY_STEP_CYCLES = 5_000           # 100 us
 STRETCH_RELEASE_CYCLES = 2_000       # 40 us
 MIN_PULSE = 0.45
+HOLD_SETTLE_PS = 100_000             # vctrl recovers the pump's drop on R within ten R C2 time constants
 CODE_NAMES = ("n", "band", "icp", "hold", "preset", "vpreset", "len", "fine", "thr", "trim", "div_rst_n")
 OUTPUT_NAMES = CODE_NAMES + ("stretch_en", "clk_en", "lock", "lol")
 
@@ -109,9 +111,9 @@ def relative_kvco(params, ring, band, target):
     return (high - low) / (mid_tap(params, 1) - mid_tap(params, -1)) / target
 
 
-def pump_current(params, code, vctrl=0.9):
-    up = float(np.interp(vctrl, params.icp_vctrl, params.icp_up[code]))
-    down = float(np.interp(vctrl, params.icp_vctrl, params.icp_dn[code]))
+def pump_current(params, code):
+    up = float(np.interp(mid_tap(params), params.icp_vctrl, params.icp_up[code]))
+    down = float(np.interp(mid_tap(params), params.icp_vctrl, params.icp_dn[code]))
     return (up + down) / 2
 
 
@@ -167,18 +169,16 @@ class Bench:
         self.dut.rst_n.value = 0
         await Timer(T_REF_PS // 2, unit="ps")
         self.now = int(get_sim_time(unit="ps"))
-        cocotb.start_soon(self.watch_codes())
-        cocotb.start_soon(self.watch_flags())
 
     def outputs(self):
         return {name: int(getattr(self.dut, name).value) for name in OUTPUT_NAMES}
 
-    def new_loop(self, vctrl=None):
+    def new_loop(self):
+        """The model from the ladder tap that the reset sequencer presets."""
         out = self.outputs()
         tap = self.params.preset_taps[min(out["vpreset"], len(self.params.preset_taps) - 1)]
         ratio = out["n"] if 8 <= out["n"] <= 16 else 16
-        self.loop = Loop(self.params, ratio, out["band"], out["icp"], tap if vctrl is None else vctrl,
-                         vtile=self.vtile)
+        self.loop = Loop(self.params, ratio, out["band"], out["icp"], tap, vtile=self.vtile)
         self.loop.time = self.now * 1e-12
 
     async def period(self):
@@ -273,8 +273,9 @@ class Bench:
             await First(dut.n.value_change, dut.band.value_change, dut.icp.value_change)
             await ReadOnly()
             time = int(get_sim_time(unit="ps"))
+            nearest = min(self.fb_rises, key=lambda rise: abs(rise - time), default=None)
             self.code_changes.append((time, int(dut.n.value), int(dut.band.value), int(dut.icp.value),
-                                      time in self.fb_rises))
+                                      None if nearest is None else time - nearest))
 
     async def watch_flags(self):
         dut = self.dut
@@ -292,7 +293,7 @@ class Bench:
         for count in range(cycles):
             record = await self.period()
             if record["time"] // T_REF_PS % PROGRESS_CYCLES == 0:
-                self.item.dut._log.info("n %d band %d preset %d lock %d clk_en %d ring %.2f MHz", record["n"],
+                self.dut._log.info("n %d band %d preset %d lock %d clk_en %d ring %.2f MHz", record["n"],
                                    record["band"], record["preset"], record["lock"], record["clk_en"],
                                    record["freq"] / 1e6)
             if self.stretch_release is not None and self.now >= self.stretch_release:
@@ -378,11 +379,11 @@ class Bench:
         with open(pathlib.Path(folder) / ("trace_%s.txt" % name), "w") as handle:
             handle.write(" ".join(names) + "\n")
             for record in [record for part in self.trace_parts for record in part] + self.history:
-                handle.write(" ".join("%.6g" % float(record[key]) for key in names) + "\n")
+                handle.write(" ".join("%.10g" % float(record[key]) for key in names) + "\n")
             for time, flags in self.flag_changes[self.flag_case_start:]:
                 handle.write("# %d %s\n" % (time, " ".join("%s=%d" % item for item in flags.items())))
             for change in self.code_changes[self.code_case_start:]:
-                handle.write("# code %d n=%d band=%d icp=%d on_fb_edge=%d\n" % change)
+                handle.write("# code %d n=%d band=%d icp=%d from_fb_edge=%s\n" % change)
 
     def finish(self):
         self.check_lock_rises()
@@ -391,9 +392,9 @@ class Bench:
 
     def check_code_changes(self, allowed=None, calibrating=False):
         """n, band and icp change only on an fb_clk edge, and travel together after calibration."""
-        for time, n, band, icp, on_edge in self.code_changes[self.code_changes_start:]:
-            self.expect(on_edge, "n, band or icp changed at %.3f ns away from an fb_clk rising edge"
-                        % (time / 1000))
+        for time, n, band, icp, offset in self.code_changes[self.code_changes_start:]:
+            self.expect(offset == 0, "n, band or icp changed at %.3f ns, %s from an fb_clk rising edge"
+                        % (time / 1000, "no edge" if offset is None else "%+d ps" % offset))
             self.expect(8 <= n <= 16, "n took the value %d at %.3f ns" % (n, time / 1000))
             if allowed is not None:
                 self.expect(n in allowed, "n took %d at %.3f ns, not a value written (%s)"
@@ -448,11 +449,18 @@ async def bench(dut):
         await item.start()
         BENCH["bench"] = item
     item = BENCH["bench"]
+
+    # cocotb moves time on between tests, so the period grid starts again from the present time.
+    item.now = int(get_sim_time(unit="ps"))
     item.mark()
     item.trace_parts = []
     item.flag_case_start = len(item.flag_changes)
     item.code_case_start = len(item.code_changes)
     item.problems = []
+
+    # cocotb ends every task of a test with it, so the monitors start again for each case.
+    cocotb.start_soon(item.watch_codes())
+    cocotb.start_soon(item.watch_flags())
     return item
 
 
@@ -469,6 +477,7 @@ def align_ring(params):
 
 async def calibrate(item, ratio, limit=CALIBRATION_CYCLES):
     """Run until the clock gate opens after calibration, and return the periods taken."""
+    await item.run(10, until=lambda record: not record["clk_en"])
     return await item.run(limit, until=lambda record: record["clk_en"] and record["lock"]
                           and record["n"] == ratio)
 
@@ -541,7 +550,7 @@ async def reset_and_calibration(item):
                 % (100 * item.frequency_error(item.history[-1])))
     item.check_code_changes(calibrating=True)
     item.bands = {16: await item.read(BAND)}
-    await gain_check(item, "tt", ratios=(16,))
+    await record_gain(item, "tt", ratios=(16,))
 
     item.mark()
     item.expect(await item.write_ratio(8), "lock held through the write of 8")
@@ -552,7 +561,7 @@ async def reset_and_calibration(item):
     item.expect(item.outputs()["lol"] == 0, "lol set by the 16 to 8 write")
     item.check_code_changes(allowed={16, 8})
     item.bands[8] = await item.read(BAND)
-    await gain_check(item, "tt", ratios=(8,))
+    await record_gain(item, "tt", ratios=(8,))
 
 
 @case
@@ -697,23 +706,28 @@ async def ratio_writes_and_droop(item):
 async def consecutive_writes(item):
     """Writes in consecutive reference cycles and a second write before lock, at swept fb_clk phases.
 
-    Expected: at each of eight delays after a write of 16 from lock (fb_clk
-    slow and sliding against ref), writes of 8 and 9 in consecutive reference
-    cycles leave n at 9, and a write of 12 followed ten cycles later by 14,
-    before lock, leaves n at 14. n takes no value other than those written,
-    changes only on an fb_clk rising edge, carries the band and icp stored for
-    it, and lock returns within 8 us each time.
+    Expected: at each of eight delays after a write of 16 from lock at N = 8
+    (fb_clk at about half the reference rate and sliding against it), writes
+    of 8 and 9 in consecutive reference cycles leave n at 9, and a write of
+    12 followed ten cycles later by 14, before lock, leaves n at 14. n takes
+    no value other than those written, changes only on an fb_clk rising edge,
+    carries the band and icp stored for it, and lock returns within 8 us each
+    time. The first writes of the pairs fall over more than half of the
+    fb_clk period.
     """
     phases = []
     for delay in range(8):
+        await item.write_ratio(8)
+        item.expect(await item.wait_lock(RELOCK_CYCLES) is not None, "no lock at N = 8 ahead of delay %d" % delay)
         await item.write_ratio(16)
-        await item.run(3 * delay)
+        await item.run(delay)
         write_time = item.now + BUS_OFFSET_PS + T_REF_PS // 2
-        last_rise = max((time for time in item.fb_rises if time <= write_time), default=None)
         await item.writes([(RATIO, 8), (RATIO, 9)])
-        fb_period = item.history[-1]["n"] / item.history[-1]["freq"] * 1e12
-        if last_rise is not None:
-            phases.append(((write_time - last_rise) / fb_period) % 1)
+        await item.run(4)
+        before = [time for time in item.fb_rises if time <= write_time]
+        after = [time for time in item.fb_rises if time > write_time]
+        if before and after:
+            phases.append((write_time - before[-1]) / (after[0] - before[-1]))
         taken = await item.wait_lock(RELOCK_CYCLES)
         item.expect(taken is not None, "no lock after writes 8, 9 at delay %d" % delay)
         item.expect(item.outputs()["n"] == 9, "n = %d after writes 8, 9 at delay %d" % (item.outputs()["n"], delay))
@@ -845,13 +859,16 @@ async def reference_stop(item):
     stopped = item.history[start:]
     fb_period = 16 / before * 1e12
     held = next((time for time, flags in item.flag_history() if flags["hold"] and time > last_edge), None)
-    item.expect(held is not None and held - last_edge <= 6 * fb_period,
-                "hold %s after the last reference edge" % ("never" if held is None else "%.1f ns" % ((held - last_edge) / 1000)))
+    missed = len([time for time in item.fb_rises if last_edge < time <= (held or item.now)])
+    item.expect(held is not None and missed <= WATCHDOG_CYCLES,
+                "hold %s after the last reference edge, %d fb_clk cycles"
+                % ("never" if held is None else "%.1f ns" % ((held - last_edge) / 1000), missed))
+    item.watchdog = (held, missed)
     if held is not None:
         item.expect(not item.outputs()["lock"] and item.outputs()["lol"], "lock high or lol low with the reference stopped")
-        after = [record for record in stopped if record["time"] > held + fb_period]
+        after = [record for record in stopped if record["time"] > held + HOLD_SETTLE_PS]
         bound = (max(pump_current(item.params, code) for code in range(len(item.params.icp_up)))
-                 * 6 * fb_period * 1e-12 / (item.params.c1 + item.params.c2)
+                 * WATCHDOG_CYCLES * fb_period * 1e-12 / (item.params.c1 + item.params.c2)
                  * relative_kvco(item.params, item.loop.ring, item.outputs()["band"], before))
         if after:
             drop = 1 - after[0]["freq"] / before
@@ -884,8 +901,8 @@ async def swap_ring(item, params):
     item.loop.ring = type(item.loop.ring)(params)
 
 
-async def gain_check(item, corner, ratios=(16, 8)):
-    """Loop gain over the design's at each ratio, from the code that calibration chose."""
+async def record_gain(item, corner, ratios=(16, 8)):
+    """Record the loop gain over the design's at each ratio, from the code that calibration chose."""
     for ratio in ratios:
         if item.outputs()["n"] != ratio:
             await item.write_ratio(ratio)
@@ -895,8 +912,6 @@ async def gain_check(item, corner, ratios=(16, 8)):
         item.expect(code == out["icp"], "TRIM reads icp %d, the output is %d" % (code, out["icp"]))
         gain = pump_current(item.params, code) * relative_kvco(item.params, item.loop.ring, out["band"], ratio * item.params.fref)
         item.gains[(corner, ratio)] = gain / DESIGN_GAIN
-        item.expect(abs(gain / DESIGN_GAIN - 1) <= GAIN_TOLERANCE, "gain %.3f of design at the %s Kvco, N = %d (code %d)"
-                    % (gain / DESIGN_GAIN, corner, ratio, code))
 
 
 @case
@@ -938,7 +953,7 @@ async def recal_while_running(item):
     item.expect(shortest >= 100 * MIN_PULSE, "clk_tile pulse of %.1f%% with clk_en high" % shortest)
     status = await item.read(STATUS)
     item.expect(status & CAL_DONE_BIT and not status & CAL_FAIL_BIT, "STATUS %#04x after recal" % status)
-    await gain_check(item, "ss_1v71_125c")
+    await record_gain(item, "ss_1v71_125c")
 
 
 @case
@@ -958,7 +973,7 @@ async def gain_at_corners(item):
     await item.write(CTRL, RECAL)
     taken = await calibrate(item, 16)
     item.expect(taken is not None, "no lock after recal at the ff Kvco")
-    await gain_check(item, "ff_1v89_m40c")
+    await record_gain(item, "ff_1v89_m40c")
     for (corner, ratio), gain in sorted(item.gains.items()):
         item.expect(abs(gain - 1) <= GAIN_TOLERANCE, "gain %.3f of design at the %s Kvco, N = %d" % (gain, corner, ratio))
     item.dut._log.info("gain over design: %s", ", ".join("%s N = %d %.3f" % (c, r, g) for (c, r), g in sorted(item.gains.items())))
@@ -982,17 +997,22 @@ async def failed_calibration(item):
     top = max(loop.ring.frequency(band, 1.4) for band in loop.ring.bands())
     scale = SLOW_RING_TOP * 16 * item.params.fref / top
     await swap_ring(item, scaled_params(item.params, scale, "band 0 at 1.4 V at 90% of 800 MHz"))
-    reachable = [n for n in range(8, 17) if n * item.params.fref < top * scale / 1.03]
+    item.mark()
     await item.write(CTRL, RECAL)
     status = 0
     for _ in range(CALIBRATION_CYCLES // 500):
         await item.run(500)
         status = await item.read(STATUS)
-        if status & (CAL_DONE_BIT | CAL_FAIL_BIT):
+        if status & CAL_DONE_BIT:
             break
     item.expect(status & CAL_FAIL_BIT, "cal_fail not set (STATUS %#04x)" % status)
     await item.run(RELOCK_CYCLES)
-    item.expect(not any(record["lock"] for record in item.history), "lock asserted with a failed calibration")
+    gated = [k for k, record in enumerate(item.history) if not record["clk_en"]]
+    item.expect(gated, "clk_en never fell after the recal")
+    item.expect(not any(record["lock"] for record in item.history[gated[0] if gated else 0:]),
+                "lock asserted with a failed calibration")
     band = await item.read(BAND)
-    last_good = chosen_bands(item.history).get(max(reachable)) if reachable else None
-    item.expect(band in {before, last_good}, "N = 16 holds band %d, before %d, last good %s" % (band, before, last_good))
+    chosen = {n: band for n, band in chosen_bands(item.history).items() if n != 16}
+    last_good = chosen[max(chosen)] if chosen else None
+    item.expect(band in (before, last_good), "N = 16 holds band %d, %d before the recal, %s at the highest ratio"
+                " that calibrated" % (band, before, last_good))

@@ -25,14 +25,18 @@ def sources():
 
 
 def build(build_dir):
+    build_dir = pathlib.Path(build_dir)
+    build_dir.mkdir(parents=True, exist_ok=True)
+
     # Build with one make job, because the machine is shared by parallel runs.
     cocotb_runner.MAX_PARALLEL_BUILD_JOBS = 1
     simulator = cocotb_runner.get_runner("verilator")
     try:
         simulator.build(sources=sources(), hdl_toplevel=TOP, build_dir=str(build_dir), always=True,
-                        build_args=["-Wno-fatal", "--x-assign", "unique", "--x-initial", "unique"], timescale=("1ns", "1ps"))
+                        build_args=["-Wno-fatal", "--x-assign", "unique", "--x-initial", "unique"],
+                        timescale=("1ns", "1ps"), log_file=str(build_dir / "build.log"))
     except (SystemExit, Exception) as error:
-        raise RunnerError("Verilator build of %s failed (%s)" % (TOP, error)) from None
+        raise RunnerError("Verilator build of %s failed (%s), see %s" % (TOP, error, build_dir / "build.log")) from None
     if not (pathlib.Path(build_dir) / TOP).exists():
         raise RunnerError("Verilator left no %s executable in %s" % (TOP, build_dir))
     return simulator
@@ -54,9 +58,9 @@ def run(params_path, build_dir, vtile, cases=None):
     try:
         simulator.test(hdl_toplevel=TOP, test_module="logic_cases", test_dir=str(build_dir),
                        build_dir=str(build_dir), results_xml=str(results), extra_env=environment,
-                       testcase=cases, plusargs=POWER_UP)
+                       testcase=cases, plusargs=POWER_UP, log_file=str(build_dir / "cases.log"))
     except (SystemExit, Exception) as error:
-        raise RunnerError("cocotb run failed (%s)" % error) from None
+        raise RunnerError("cocotb run failed (%s), see %s/cases.log" % (error, build_dir)) from None
     return read_results(results, cases)
 
 
