@@ -13,14 +13,14 @@ Every parameter is measured at the corner of the run, through $SIGNOFF_HEADER an
 | Icp up and down, every code | benches/model_pump.sp | DC sweep of vctrl from 0.2 to 1.6 V, held by a source on the filter's own node, up or dn static |
 | R, C1, C2 | benches/model_filter.sp | AC impedance at vctrl from 10 kHz to 1 GHz, least-squares fit |
 | Ladder taps, preset resistances | benches/model_filter.sp | 8 us transient per code, then a 10 uA step into vctrl read at vctrl and C1 |
-| PFD reset delay, lock window | benches/model_pfd.sp | In-phase cycle for the reset, eight phase errors of both signs for the window, pump as load |
+| PFD reset delay, lock window | benches/model_pfd.sp | In-phase cycle for the reset, four phase errors of each sign 0.25 ns apart for the window, pump as load |
 | Divider delay | benches/model_div.sp | ph0 at 800 MHz, N = 16, PFD input as load |
 | Band curves | benches/vco.py tuning | Eight bands at 0.9 V, then 0.6, 0.9 and 1.2 V in the band that the search picks for each ratio |
 | Line delay | benches/model_line.sp | Sixteen cases: every length, fine span, threshold codes 2, 4 and 7, trim span, vtile at 0.95 and 1.05 |
 
 The mid frequency of the bands that are not simulated comes from a fit of the period to a constant, the four bit loads and a square term in the band code, which is within 0.3% of the full tuning table at tt. Those bands take the shape of the nearest measured band. The bench prints `unmeasured_band_choices`, which counts the ratios whose band was not measured in full, and it has been 0 so far.
 
-The delay line is measured only when the logic bench asks for it, because the `model` rows do not need it and its sixteen cases take about four CPU minutes. The fine, threshold and trim loads are taken as shares of the delay at length 4 and applied at every length.
+The delay line is measured only when the logic bench asks for it, because the `model` rows do not need it and its sixteen cases take about three CPU minutes at tt. The fine, threshold and trim loads are taken as shares of the delay at length 4 and applied at every length.
 
 ## Analyses
 
@@ -30,6 +30,21 @@ The delay line is measured only when the logic bench asks for it, because the `m
 - Start-up: a sequencer of our own presets vctrl to the 0.9 V tap, runs five band trials of 128 cycles, presets the 0.8 and 1.0 V taps for the two gain counts of 1024 cycles, presets back to mid and releases the loop. Lock is taken when 32 cycles in a row have no wide pulse and the phase error stays within 50 ps of its final value. The cold start does this at N = 16 alone, and the calibration does it for every ratio and then for N = 16. Both figures are estimates. They leave out the bias start-up, the DLL acquisition and the detector trim, and a preset is taken as done when both filter nodes are within 5 mV of the tap.
 
 The current code follows the plan's rule. The gain is counted as the sequencer would, and the code is the one whose nominal current (42 uA at code 4 in 12% steps) holds Icp Kvco / N nearest to 42 uA times 0.6/V times fref. The loop then runs with the currents measured at the corner, so a corner shift of the pump current shows in the bandwidth.
+
+## Results
+
+Figures of the `model` bench from the block decks on the schematic, one run at each corner (`signoff sim signoff/wale.toml model --corner C`). Bandwidth and peaking are the worst over the ratios, settling the worst over the 72 writes, and the start-up figures are the estimates described above.
+
+| Figure | tt | ss_1v71_125c | ff_1v89_m40c | Limit |
+| --- | --- | --- | --- | --- |
+| settle_us | 1.30 (15 to 13) | 1.30 (15 to 13) | 1.24 (11 to 8) | at most 2 |
+| bandwidth_mhz | 3.00 to 3.46 | 3.63 to 4.94 | 2.57 to 2.84 | 2.8 to 4.2 |
+| peaking_db | 0.94 | 0.69 | 1.34 | at most 1 |
+| cold_start_us | 63.1 | 67.7 | 60.7 | |
+| calibration_us | 623 | 652 | 593 | |
+| bench_cpu_minutes | 4.4 | 4.5 | 6.1 | |
+
+The misses at ss and ff are explained in the note on the loop bandwidth at the slow and fast corners. The runs were made on a machine with a load near 9 on 8 cores, so the CPU minutes are high by an unknown share, and they are above the 3 minutes a corner of the plan. The pump deck, the eight band curves and the PFD deck take most of it.
 
 ## Known-answer tests
 
