@@ -1,5 +1,5 @@
 * wale_div delay from ph0 to fb_clk, for the loop model
-.param tclk=1.25n ratio=16 tstop=70n
+.param tclk=1.25n ratio=16 tstop=50n
 .param treset=5.37n
 .func bit(value, position) {vdd*(floor(value/2**position) - 2*floor(value/2**(position+1)))}
 

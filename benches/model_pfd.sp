@@ -1,6 +1,6 @@
 * wale_pfd reset delay and lock window, for the loop model
 .param e1=0.6n e2=0.8n e3=1.0n e4=1.2n e5=1.4n e6=1.6n e7=1.8n e8=2.0n
-.param tstart=5n
+.param tstart=5n tcycle=10n
 
 .include $SIGNOFF_HEADER
 .include $SIGNOFF_NETLIST
@@ -11,26 +11,26 @@ vdda vdda 0 {vdd}
 * STIMULUS
 * Two cycles in phase, then each error in turn with a cycle in phase after it,
 * so the window flop starts every measured cycle cleared.
-vref refsource 0 pulse(0 {vdd} {tstart} 100p 100p 9.9n 20n)
+vref refsource 0 pulse(0 {vdd} {tstart} 100p 100p {tcycle/2-100p} {tcycle})
 vfb fbsource 0 pwl(0 0
 + {tstart} 0 {tstart+100p} {vdd} {tstart+1.25n} {vdd} {tstart+1.35n} 0
-+ {tstart+20n} 0 {tstart+20.1n} {vdd} {tstart+21.25n} {vdd} {tstart+21.35n} 0
-+ {tstart+40n+e1} 0 {tstart+40.1n+e1} {vdd} {tstart+41.25n+e1} {vdd} {tstart+41.35n+e1} 0
-+ {tstart+60n} 0 {tstart+60.1n} {vdd} {tstart+61.25n} {vdd} {tstart+61.35n} 0
-+ {tstart+80n+e2} 0 {tstart+80.1n+e2} {vdd} {tstart+81.25n+e2} {vdd} {tstart+81.35n+e2} 0
-+ {tstart+100n} 0 {tstart+100.1n} {vdd} {tstart+101.25n} {vdd} {tstart+101.35n} 0
-+ {tstart+120n+e3} 0 {tstart+120.1n+e3} {vdd} {tstart+121.25n+e3} {vdd} {tstart+121.35n+e3} 0
-+ {tstart+140n} 0 {tstart+140.1n} {vdd} {tstart+141.25n} {vdd} {tstart+141.35n} 0
-+ {tstart+160n+e4} 0 {tstart+160.1n+e4} {vdd} {tstart+161.25n+e4} {vdd} {tstart+161.35n+e4} 0
-+ {tstart+180n} 0 {tstart+180.1n} {vdd} {tstart+181.25n} {vdd} {tstart+181.35n} 0
-+ {tstart+200n+e5} 0 {tstart+200.1n+e5} {vdd} {tstart+201.25n+e5} {vdd} {tstart+201.35n+e5} 0
-+ {tstart+220n} 0 {tstart+220.1n} {vdd} {tstart+221.25n} {vdd} {tstart+221.35n} 0
-+ {tstart+240n+e6} 0 {tstart+240.1n+e6} {vdd} {tstart+241.25n+e6} {vdd} {tstart+241.35n+e6} 0
-+ {tstart+260n} 0 {tstart+260.1n} {vdd} {tstart+261.25n} {vdd} {tstart+261.35n} 0
-+ {tstart+280n+e7} 0 {tstart+280.1n+e7} {vdd} {tstart+281.25n+e7} {vdd} {tstart+281.35n+e7} 0
-+ {tstart+300n} 0 {tstart+300.1n} {vdd} {tstart+301.25n} {vdd} {tstart+301.35n} 0
-+ {tstart+320n+e8} 0 {tstart+320.1n+e8} {vdd} {tstart+321.25n+e8} {vdd} {tstart+321.35n+e8} 0
-+ {tstart+340n} 0 {tstart+340.1n} {vdd} {tstart+341.25n} {vdd} {tstart+341.35n} 0)
++ {tstart+1*tcycle} 0 {tstart+1*tcycle+100p} {vdd} {tstart+1*tcycle+1.25n} {vdd} {tstart+1*tcycle+1.35n} 0
++ {tstart+2*tcycle+e1} 0 {tstart+2*tcycle+100p+e1} {vdd} {tstart+2*tcycle+1.25n+e1} {vdd} {tstart+2*tcycle+1.35n+e1} 0
++ {tstart+3*tcycle} 0 {tstart+3*tcycle+100p} {vdd} {tstart+3*tcycle+1.25n} {vdd} {tstart+3*tcycle+1.35n} 0
++ {tstart+4*tcycle+e2} 0 {tstart+4*tcycle+100p+e2} {vdd} {tstart+4*tcycle+1.25n+e2} {vdd} {tstart+4*tcycle+1.35n+e2} 0
++ {tstart+5*tcycle} 0 {tstart+5*tcycle+100p} {vdd} {tstart+5*tcycle+1.25n} {vdd} {tstart+5*tcycle+1.35n} 0
++ {tstart+6*tcycle+e3} 0 {tstart+6*tcycle+100p+e3} {vdd} {tstart+6*tcycle+1.25n+e3} {vdd} {tstart+6*tcycle+1.35n+e3} 0
++ {tstart+7*tcycle} 0 {tstart+7*tcycle+100p} {vdd} {tstart+7*tcycle+1.25n} {vdd} {tstart+7*tcycle+1.35n} 0
++ {tstart+8*tcycle+e4} 0 {tstart+8*tcycle+100p+e4} {vdd} {tstart+8*tcycle+1.25n+e4} {vdd} {tstart+8*tcycle+1.35n+e4} 0
++ {tstart+9*tcycle} 0 {tstart+9*tcycle+100p} {vdd} {tstart+9*tcycle+1.25n} {vdd} {tstart+9*tcycle+1.35n} 0
++ {tstart+10*tcycle+e5} 0 {tstart+10*tcycle+100p+e5} {vdd} {tstart+10*tcycle+1.25n+e5} {vdd} {tstart+10*tcycle+1.35n+e5} 0
++ {tstart+11*tcycle} 0 {tstart+11*tcycle+100p} {vdd} {tstart+11*tcycle+1.25n} {vdd} {tstart+11*tcycle+1.35n} 0
++ {tstart+12*tcycle+e6} 0 {tstart+12*tcycle+100p+e6} {vdd} {tstart+12*tcycle+1.25n+e6} {vdd} {tstart+12*tcycle+1.35n+e6} 0
++ {tstart+13*tcycle} 0 {tstart+13*tcycle+100p} {vdd} {tstart+13*tcycle+1.25n} {vdd} {tstart+13*tcycle+1.35n} 0
++ {tstart+14*tcycle+e7} 0 {tstart+14*tcycle+100p+e7} {vdd} {tstart+14*tcycle+1.25n+e7} {vdd} {tstart+14*tcycle+1.35n+e7} 0
++ {tstart+15*tcycle} 0 {tstart+15*tcycle+100p} {vdd} {tstart+15*tcycle+1.25n} {vdd} {tstart+15*tcycle+1.35n} 0
++ {tstart+16*tcycle+e8} 0 {tstart+16*tcycle+100p+e8} {vdd} {tstart+16*tcycle+1.25n+e8} {vdd} {tstart+16*tcycle+1.35n+e8} 0
++ {tstart+17*tcycle} 0 {tstart+17*tcycle+100p} {vdd} {tstart+17*tcycle+1.25n} {vdd} {tstart+17*tcycle+1.35n} 0)
 rref refsource ref 50
 rfb fbsource fb 50
 
@@ -51,7 +51,7 @@ vctrl vctrl 0 0.9
 cwide wide 0 5f
 
 .options method=trap
-.tran 10p {tstart+360n} 0 40p
+.tran 10p {tstart+18*tcycle} 0 40p
 
 .control
 set num_threads=1

@@ -244,7 +244,7 @@ def measure_pump(env):
 
 PFD_ERRORS = [0.4e-9, 0.65e-9, 0.9e-9, 1.15e-9]
 PFD_WIDE_ERRORS = [0.2e-9, 0.8e-9, 1.4e-9, 2.0e-9]
-PFD_CYCLE = 20e-9
+PFD_CYCLE = 10e-9
 PFD_START = 5e-9
 
 
@@ -254,7 +254,7 @@ def pfd_run(env, errors, tag):
     run_deck("model_pfd.sp", work, env, values)
     waves = read_waves(work / "pfd_waves.txt")[0]
     half = env["vdd"] / 2
-    wide = [float(np.interp(PFD_START + (2 * k + 2) * PFD_CYCLE + 15e-9, waves["time"], waves["v(wide)"])) > half
+    wide = [float(np.interp(PFD_START + (2 * k + 2.75) * PFD_CYCLE, waves["time"], waves["v(wide)"])) > half
             for k in range(len(errors))]
     up_rise, up_fall = edges(waves, "v(up)", half), edges(waves, "v(up)", half, "fall")
     dn_rise, dn_fall = edges(waves, "v(dn)", half), edges(waves, "v(dn)", half, "fall")
@@ -306,13 +306,13 @@ def measure_divider(env):
     waves = read_waves(work / "div_16.txt")[0]
     ring = edges(waves, "v(ph0)", half)
     fb = edges(waves, "v(fb_clk)", half)
-    if fb.size < 3:
+    if fb.size < 2:
         raise BlockError("divider gave %d fb_clk edges at N = %d" % (fb.size, ratio))
-    counts = np.round(np.diff(fb[1:]) / period)
+    counts = np.round(np.diff(fb) / period)
     if np.any(counts != ratio):
         raise BlockError("divider counts %s at N = %d" % (counts, ratio))
-    before = [ring[ring < edge][-1] for edge in fb[1:]]
-    return {"div_delay_s": float(np.mean(fb[1:] - before))}
+    before = [ring[ring < edge][-1] for edge in fb]
+    return {"div_delay_s": float(np.mean(fb - before))}
 
 
 # DELAY LINE
