@@ -36,12 +36,19 @@ SEARCH_TRIES = 4
 STEPS_PER_CYCLE = 50
 RING_START_NS = 6.0
 EDGE = 100e-12
-# Event times of the run deck, in nominal periods after the ring start
-RESET_RELEASE = 1
-GATE_OPEN = 3
-REQUEST = GATE_OPEN + 5
-GATE_CLOSE = REQUEST + 21.5
-STOP = REQUEST + 27
+# Events of the run deck in nominal periods after the ring start: one request
+# held over two turns, ten short requests 0.7 periods apart in the second turn
+# (a step that visits every tenth of the ph0 cycle), and the gate closing
+# before that turn ends.
+EVENTS = {
+    "reset_cycles": 1,
+    "open_cycles": 3,
+    "request_cycles": 8,
+    "release_cycles": 22,
+    "pulse_cycles": 22.7,
+    "close_cycles": 29.5,
+    "stop_cycles": 35,
+}
 GATE_EXIT_CYCLES = 4       # first output edge after the gate opens
 GATE_ENTRY_CYCLES = 12     # last output edge after the gate closes, a turn included
 
@@ -190,6 +197,7 @@ def run_frequency(work, target, band, vctrl, vdd, tag):
         "vctrl": "%.5f" % vctrl,
         "tclk": "%.6gp" % (period * 1e12),
         "ring_start": "%gn" % RING_START_NS,
+        **{name: "%g" % value for name, value in EVENTS.items()},
     })
     run_ngspice(deck, deck.with_suffix(".log"))
     waves = read_waves(work / "waves.txt")
@@ -200,8 +208,8 @@ def run_frequency(work, target, band, vctrl, vdd, tag):
 def analyze(waves, period, vdd):
     t = waves["time"]
     ring_start = RING_START_NS * 1e-9
-    gate_open = ring_start + GATE_OPEN * period + EDGE / 2
-    gate_close = ring_start + GATE_CLOSE * period + EDGE / 2
+    gate_open = ring_start + EVENTS["open_cycles"] * period + EDGE / 2
+    gate_close = ring_start + EVENTS["close_cycles"] * period + EDGE / 2
     closed = [(0.0, gate_open), (gate_close, t[-1])]
     clk = waves["v(clk_tile)"]
     ph0 = waves["v(ph0)"]
@@ -225,8 +233,12 @@ def analyze(waves, period, vdd):
         stuck = 1
 
     settle = picker.settle_times(t, ph0, waves["v(xpicker.request_n2)"], vdd)
+    # The picker's own latency is taken at clk_pick, ahead of the output buffer
     captures = picker.capture_edges(t, ph0, waves["v(xpicker.request_n1)"], vdd)
-    worst_latency = picker.worst_latency_cycles(result["rises"], result["classes"], captures, nominal)
+    tile_latency = picker.worst_latency_cycles(result["rises"], result["classes"], captures, nominal)
+    picks = crossings(t, waves["v(clk_pick)"], vdd / 2, "rise")
+    picks = picks[picks > gate_open]
+    pick_latency = picker.worst_latency_cycles(picks, picker.classify(picks, nominal, closed), captures, nominal)
     tenths = picker.phase_tenths(result["requests"], t, ph0, vdd)
     return {
         "frequency_mhz": 1e-6 / nominal,
@@ -235,7 +247,8 @@ def analyze(waves, period, vdd):
         "irregular_periods": result["irregular"] + stuck,
         "sync_settle_ps": float(np.max(settle)) * 1e12,
         "sync_settle_share": float(np.max(settle)) / nominal,
-        "latency_cycles": worst_latency,
+        "latency_cycles": pick_latency,
+        "tile_latency_cycles": tile_latency,
         "request_latency_cycles": result["latency_cycles"],
         "stretched_periods": result["stretched"],
         "runts": result["runts"],

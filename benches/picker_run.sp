@@ -9,14 +9,16 @@ WALE ring, phase picker and output buffer at one frequency
 .param ring_start=6n
 
 * EVENTS, IN NOMINAL PERIODS AFTER THE RING HAS STARTED
-.param reset_release={ring_start+1*tclk}
-.param gate_open={ring_start+3*tclk}
-.param request={gate_open+5*tclk}
-.param request_end={request+14*tclk}
-.param pulses={request+14.7*tclk}
-.param gate_close={request+21.5*tclk}
-.param stop={request+27*tclk}
+.param reset_cycles=1 open_cycles=3 request_cycles=8 release_cycles=22
+.param pulse_cycles=22.7 close_cycles=29.5 stop_cycles=35
 .param edge=100p
+.param reset_release={ring_start+reset_cycles*tclk}
+.param gate_open={ring_start+open_cycles*tclk}
+.param request={ring_start+request_cycles*tclk}
+.param request_end={ring_start+release_cycles*tclk}
+.param pulses={ring_start+pulse_cycles*tclk}
+.param gate_close={ring_start+close_cycles*tclk}
+.param stop={ring_start+stop_cycles*tclk}
 .csparam tstop={stop}
 .csparam tmax={tclk/50}
 
@@ -97,7 +99,7 @@ set num_threads=1
 set wr_singlescale
 set wr_vecnames
 tran $&tmax $&tstop 0 $&tmax
-wrdata waves.txt v(clk_tile) v(ph0) v(stretch_req) v(clk_en) v(xpicker.request_n1) v(xpicker.request_n2)
+wrdata waves.txt v(clk_tile) v(clk_pick) v(ph0) v(stretch_req) v(clk_en) v(xpicker.request_n1) v(xpicker.request_n2)
 rusage time
 .endc
 .end
