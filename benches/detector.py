@@ -23,7 +23,7 @@ RAMP_START = 0.5            # the first ramp at a threshold starts at this share
 CYCLES = 260                # upper bound on the cycles of one run
 
 FAILED_RUN = re.compile(r"^(Error|ERROR)|simulation aborted|Timestep too small", re.M)
-REPORT = re.compile(r"^(mark|length|fine|trim|relock|ramp|fail|droop30|finished)\b.*$", re.M)
+REPORT = re.compile(r"^(mark|length|fine|trim|relock|hop|ramp|fail|droop30|finished)\b.*$", re.M)
 
 
 class BenchError(RuntimeError):
@@ -123,6 +123,8 @@ def parse_report(text):
             report[words[1]] = float(words[2])
         elif words[0] in ("length", "fine", "trim"):
             report[words[0]] = int(round(float(words[1])))
+        elif words[0] == "hop":
+            report.setdefault("hops", []).append((int(round(float(words[2]))), int(round(float(words[4])))))
         elif words[0] == "relock":
             report.setdefault("relock", []).append((int(round(float(words[2]))), int(round(float(words[4])))))
         elif words[0] == "ramp" and words[1] == "thr":
@@ -205,6 +207,8 @@ def main():
     print("trim = %d" % report["trim"])
     for code, locked in report.get("relock", []):
         print("fine_thr%d = %d" % (code, locked))
+    for code, length in report.get("hops", []):
+        print("length_thr%d = %d" % (code, length))
     if large_droop:
         if "droop30" not in report:
             raise BenchError("the 30% droop was not measured")

@@ -125,6 +125,7 @@ let span = 0
 let ramp = 0
 let setting = 0
 let last_trip = 0
+let hopped = 0
 let dirty = 1
 let finished = 0
 let last_vlen0 = 0
@@ -151,7 +152,10 @@ let last_vtile = vnominal
 
 * Phase numbers: 0 first launch at the longest code, 1 shortest code,
 * 2 length search, 3 fine search, 4 trim search, 5 threshold set, 6 relock,
-* 7 ramp set-up, 8 ramp, 9 ramp recovery, 10 large droop.
+* 7 ramp set-up, 8 ramp, 9 ramp recovery, 10 large droop. The length search
+* runs at the top fine code, so the lock lands in the upper part of the fine
+* range and leaves room below it for the threshold loads. The shortest code
+* counts as the early reading that len 0 needs.
 stop when time > 1n
 tran 10p $&run_stop 0 25p
 
@@ -190,9 +194,12 @@ dowhile finished eq 0
     else
       if phase eq 1
         echo "mark shortest $&stop_at"
-        let fine = 192
-        let phase = 2
         let early_seen = 0
+        if seen_ref eq 0
+          let early_seen = 1
+        end
+        let fine = 255
+        let phase = 2
         let settle = 3
       else
         if phase eq 2
@@ -266,6 +273,7 @@ dowhile finished eq 0
                   let setting = settinghigh
                 end
                 let thr = setting
+                let hopped = 0
                 let base = locked - 64
                 if base lt 0
                   let base = 0
@@ -283,13 +291,31 @@ dowhile finished eq 0
                   let bit = floor(bit / 2)
                   if bit lt 1
                     let locked = base + 1
-                    echo "relock thr $&thr fine $&locked"
                     if locked lt 2
-                      echo "fail fine code near its end"
-                      let finished = 1
+                      * The fine code ran out below, so the DLL moves to the
+                      * next shorter length and searches the whole fine range.
+                      if hopped eq 0
+                        if len gt 0
+                          let len = len - 1
+                          let hopped = 1
+                          let base = 0
+                          let bit = 128
+                          let probe = 128
+                          let fine = 128
+                          echo "hop thr $&thr length $&len"
+                        else
+                          echo "fail fine code ran out at len 0"
+                          let finished = 1
+                        end
+                      else
+                        echo "fail fine code ran out after a length hop"
+                        let finished = 1
+                      end
+                    else
+                      echo "relock thr $&thr fine $&locked"
+                      let span = -1
+                      let phase = 7
                     end
-                    let span = -1
-                    let phase = 7
                   else
                     let probe = base + bit
                     let fine = probe

@@ -24,8 +24,9 @@ XMPlaunch_reset launch_shift launch_shift_b vdda vdda sky130_fd_pr__pfet_01v8 w=
 XMPlaunch launch launch_shift_b vdda vdda sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26
 XMNlaunch launch launch_shift_b vssa vssa sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
 
-* CODE BUFFERS ON VTILE, 2x for the load lines
-* A plain inverter on vtile takes each static vdda-level code, because vtile stays within a threshold of vdda.
+* CODE BUFFERS ON VTILE, 2x for the varactor lines
+* A plain inverter on vtile takes each static vdda-level code. This holds while
+* vtile stays within a threshold of vdda, which the supply ranges keep.
 XMPlen0_b len0_b len0 vtile vtile sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.487 as=0.487 pd=3.94 ps=3.94
 XMNlen0_b len0_b len0 vssa vssa sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26
 XMPlen0_t len0_t len0_b vtile vtile sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.487 as=0.487 pd=3.94 ps=3.94
@@ -149,8 +150,9 @@ XMNselect7_b_b select7_b_mid low3 vssa vssa sky130_fd_pr__nfet_01v8 w=0.42 l=0.1
 XMPselect7 select7 select7_b vtile vtile sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26
 XMNselect7 select7 select7_b vssa vssa sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
 
-* LINE STAGES
-* lvt at l=0.35 for a supply sensitivity near 1.1, pfet twice the nfet for equal edges
+* LINE STAGES, pfet twice the nfet for equal edges
+* lvt at l=0.35 sets the supply sensitivity near 1.4. Segments 1 and 2 (line3 to
+* line6) use standard devices at l=0.15, so the first taps stay about 20% apart.
 XMPline1 line1 launch_int vtile vtile sky130_fd_pr__pfet_01v8_lvt w=0.84 l=0.35 ad=0.244 as=0.244 pd=2.26 ps=2.26
 XMNline1 line1 launch_int vssa vssa sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.35 ad=0.122 as=0.122 pd=1.42 ps=1.42
 XMPline2 line2 line1 vtile vtile sky130_fd_pr__pfet_01v8_lvt w=0.84 l=0.35 ad=0.244 as=0.244 pd=2.26 ps=2.26
@@ -201,6 +203,7 @@ XMPline24 line24 line23 vtile vtile sky130_fd_pr__pfet_01v8_lvt w=0.84 l=0.35 ad
 XMNline24 line24 line23 vssa vssa sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.35 ad=0.122 as=0.122 pd=1.42 ps=1.42
 
 * TAP SELECT
+* Taps at line2, 4, 6, 8, 10, 12, 16, 20 and 24 for len 0 to 8. len 9 to 15 select line24.
 XMNtap0 tap select0 line2 vssa sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
 XMPtap0 tap select0_b line2 vtile sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26
 XMNtap1 tap select1 line4 vssa sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
@@ -231,6 +234,10 @@ XMPdl_out dl_out shift_b vdda vdda sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.48
 XMNdl_out dl_out shift_b vssa vssa sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26
 
 * FINE LOADS
+* Each segment carries its own share of every bit, sized to its delay, so a step
+* is about 0.17% of the delay from len 1 up. Segment 0 leaves out the flop and
+* output stage, which keeps len 0 short and its step near 0.1%. A share below the smallest varactor is the difference of a pair:
+* an nfet that turns on with the code beside a minimum pfet that turns off with it.
 XMfine0_segment0_on fine0_b line2 fine0_b vssa sky130_fd_pr__nfet_01v8 w=0.57 l=0.15 ad=0.165 as=0.165 pd=1.72 ps=1.72
 XMfine0_segment0_off fine0_b line2 fine0_b vtile sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
 XMfine1_segment0_on fine1_b line1 fine1_b vssa sky130_fd_pr__nfet_01v8 w=0.69 l=0.15 ad=0.2 as=0.2 pd=1.96 ps=1.96
@@ -347,43 +354,48 @@ XMfine6_segment8_1 fine6_b line23 fine6_b vssa sky130_fd_pr__nfet_01v8 w=1.13 l=
 XMfine7_segment8_0 fine7_b line24 fine7_b vssa sky130_fd_pr__nfet_01v8 w=2.25 l=0.5 ad=0.652 as=0.652 pd=5.08 ps=5.08
 XMfine7_segment8_1 fine7_b line21 fine7_b vssa sky130_fd_pr__nfet_01v8 w=2.25 l=0.5 ad=0.652 as=0.652 pd=5.08 ps=5.08
 
-* THR LOADS
-XMthr0_segment0 thr0_b line1 thr0_b vssa sky130_fd_pr__nfet_01v8 w=0.63 l=0.5 ad=0.183 as=0.183 pd=1.84 ps=1.84
-XMthr1_segment0_0 thr1_b line2 thr1_b vssa sky130_fd_pr__nfet_01v8 w=0.62 l=0.5 ad=0.18 as=0.18 pd=1.82 ps=1.82
-XMthr1_segment0_1 thr1_b line1 thr1_b vssa sky130_fd_pr__nfet_01v8 w=0.62 l=0.5 ad=0.18 as=0.18 pd=1.82 ps=1.82
-XMthr2_segment0_0 thr2_b line2 thr2_b vssa sky130_fd_pr__nfet_01v8 w=1.29 l=0.5 ad=0.374 as=0.374 pd=3.16 ps=3.16
-XMthr2_segment0_1 thr2_b line1 thr2_b vssa sky130_fd_pr__nfet_01v8 w=1.29 l=0.5 ad=0.374 as=0.374 pd=3.16 ps=3.16
-XMthr0_segment1 thr0_b line4 thr0_b vssa sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
-XMthr1_segment1 thr1_b line3 thr1_b vssa sky130_fd_pr__nfet_01v8 w=0.98 l=0.15 ad=0.284 as=0.284 pd=2.54 ps=2.54
-XMthr2_segment1 thr2_b line4 thr2_b vssa sky130_fd_pr__nfet_01v8 w=0.47 l=0.5 ad=0.136 as=0.136 pd=1.52 ps=1.52
-XMthr0_segment2 thr0_b line5 thr0_b vssa sky130_fd_pr__nfet_01v8 w=0.8 l=0.15 ad=0.232 as=0.232 pd=2.18 ps=2.18
-XMthr1_segment2 thr1_b line6 thr1_b vssa sky130_fd_pr__nfet_01v8 w=1.57 l=0.15 ad=0.455 as=0.455 pd=3.72 ps=3.72
-XMthr2_segment2 thr2_b line5 thr2_b vssa sky130_fd_pr__nfet_01v8 w=0.76 l=0.5 ad=0.22 as=0.22 pd=2.1 ps=2.1
-XMthr0_segment3 thr0_b line8 thr0_b vssa sky130_fd_pr__nfet_01v8 w=1.13 l=0.15 ad=0.328 as=0.328 pd=2.84 ps=2.84
-XMthr1_segment3 thr1_b line7 thr1_b vssa sky130_fd_pr__nfet_01v8 w=0.51 l=0.5 ad=0.148 as=0.148 pd=1.6 ps=1.6
-XMthr2_segment3_0 thr2_b line8 thr2_b vssa sky130_fd_pr__nfet_01v8 w=0.53 l=0.5 ad=0.154 as=0.154 pd=1.64 ps=1.64
-XMthr2_segment3_1 thr2_b line7 thr2_b vssa sky130_fd_pr__nfet_01v8 w=0.53 l=0.5 ad=0.154 as=0.154 pd=1.64 ps=1.64
-XMthr0_segment4 thr0_b line9 thr0_b vssa sky130_fd_pr__nfet_01v8 w=1.25 l=0.15 ad=0.362 as=0.362 pd=3.08 ps=3.08
-XMthr1_segment4 thr1_b line10 thr1_b vssa sky130_fd_pr__nfet_01v8 w=0.56 l=0.5 ad=0.162 as=0.162 pd=1.7 ps=1.7
-XMthr2_segment4_0 thr2_b line10 thr2_b vssa sky130_fd_pr__nfet_01v8 w=0.59 l=0.5 ad=0.171 as=0.171 pd=1.76 ps=1.76
-XMthr2_segment4_1 thr2_b line9 thr2_b vssa sky130_fd_pr__nfet_01v8 w=0.59 l=0.5 ad=0.171 as=0.171 pd=1.76 ps=1.76
-XMthr0_segment5 thr0_b line12 thr0_b vssa sky130_fd_pr__nfet_01v8 w=0.7 l=0.15 ad=0.203 as=0.203 pd=1.98 ps=1.98
-XMthr1_segment5 thr1_b line11 thr1_b vssa sky130_fd_pr__nfet_01v8 w=1.36 l=0.15 ad=0.394 as=0.394 pd=3.3 ps=3.3
-XMthr2_segment5 thr2_b line12 thr2_b vssa sky130_fd_pr__nfet_01v8 w=0.66 l=0.5 ad=0.191 as=0.191 pd=1.9 ps=1.9
-XMthr0_segment6 thr0_b line15 thr0_b vssa sky130_fd_pr__nfet_01v8 w=1.4 l=0.15 ad=0.406 as=0.406 pd=3.38 ps=3.38
-XMthr1_segment6 thr1_b line14 thr1_b vssa sky130_fd_pr__nfet_01v8 w=0.63 l=0.5 ad=0.183 as=0.183 pd=1.84 ps=1.84
-XMthr2_segment6_0 thr2_b line14 thr2_b vssa sky130_fd_pr__nfet_01v8 w=0.66 l=0.5 ad=0.191 as=0.191 pd=1.9 ps=1.9
-XMthr2_segment6_1 thr2_b line15 thr2_b vssa sky130_fd_pr__nfet_01v8 w=0.66 l=0.5 ad=0.191 as=0.191 pd=1.9 ps=1.9
-XMthr0_segment7 thr0_b line20 thr0_b vssa sky130_fd_pr__nfet_01v8 w=1.13 l=0.15 ad=0.328 as=0.328 pd=2.84 ps=2.84
-XMthr1_segment7 thr1_b line17 thr1_b vssa sky130_fd_pr__nfet_01v8 w=0.51 l=0.5 ad=0.148 as=0.148 pd=1.6 ps=1.6
-XMthr2_segment7_0 thr2_b line20 thr2_b vssa sky130_fd_pr__nfet_01v8 w=0.53 l=0.5 ad=0.154 as=0.154 pd=1.64 ps=1.64
-XMthr2_segment7_1 thr2_b line17 thr2_b vssa sky130_fd_pr__nfet_01v8 w=0.53 l=0.5 ad=0.154 as=0.154 pd=1.64 ps=1.64
-XMthr0_segment8 thr0_b line23 thr0_b vssa sky130_fd_pr__nfet_01v8 w=1.3 l=0.15 ad=0.377 as=0.377 pd=3.18 ps=3.18
-XMthr1_segment8 thr1_b line22 thr1_b vssa sky130_fd_pr__nfet_01v8 w=0.58 l=0.5 ad=0.168 as=0.168 pd=1.74 ps=1.74
-XMthr2_segment8_0 thr2_b line22 thr2_b vssa sky130_fd_pr__nfet_01v8 w=0.61 l=0.5 ad=0.177 as=0.177 pd=1.8 ps=1.8
-XMthr2_segment8_1 thr2_b line23 thr2_b vssa sky130_fd_pr__nfet_01v8 w=0.61 l=0.5 ad=0.177 as=0.177 pd=1.8 ps=1.8
+* THRESHOLD LOADS
+* Code k slows the line by k x 1.25% times the supply sensitivity measured on
+* this line at tt, segment by segment, so the later segments, whose sensitivity
+* is lower, carry less. Segment 0 also covers the flop and output stage.
+XMthr0_segment0 thr0_b line1 thr0_b vssa sky130_fd_pr__nfet_01v8 w=0.8 l=0.5 ad=0.232 as=0.232 pd=2.18 ps=2.18
+XMthr1_segment0_0 thr1_b line2 thr1_b vssa sky130_fd_pr__nfet_01v8 w=0.78 l=0.5 ad=0.226 as=0.226 pd=2.14 ps=2.14
+XMthr1_segment0_1 thr1_b line1 thr1_b vssa sky130_fd_pr__nfet_01v8 w=0.78 l=0.5 ad=0.226 as=0.226 pd=2.14 ps=2.14
+XMthr2_segment0_0 thr2_b line2 thr2_b vssa sky130_fd_pr__nfet_01v8 w=1.64 l=0.5 ad=0.476 as=0.476 pd=3.86 ps=3.86
+XMthr2_segment0_1 thr2_b line1 thr2_b vssa sky130_fd_pr__nfet_01v8 w=1.64 l=0.5 ad=0.476 as=0.476 pd=3.86 ps=3.86
+XMthr0_segment1 thr0_b line4 thr0_b vssa sky130_fd_pr__nfet_01v8 w=0.76 l=0.15 ad=0.22 as=0.22 pd=2.1 ps=2.1
+XMthr1_segment1 thr1_b line3 thr1_b vssa sky130_fd_pr__nfet_01v8 w=1.48 l=0.15 ad=0.429 as=0.429 pd=3.54 ps=3.54
+XMthr2_segment1 thr2_b line4 thr2_b vssa sky130_fd_pr__nfet_01v8 w=0.72 l=0.5 ad=0.209 as=0.209 pd=2.02 ps=2.02
+XMthr0_segment2 thr0_b line5 thr0_b vssa sky130_fd_pr__nfet_01v8 w=1.22 l=0.15 ad=0.354 as=0.354 pd=3.02 ps=3.02
+XMthr1_segment2 thr1_b line6 thr1_b vssa sky130_fd_pr__nfet_01v8 w=0.55 l=0.5 ad=0.16 as=0.16 pd=1.68 ps=1.68
+XMthr2_segment2_0 thr2_b line6 thr2_b vssa sky130_fd_pr__nfet_01v8 w=0.58 l=0.5 ad=0.168 as=0.168 pd=1.74 ps=1.74
+XMthr2_segment2_1 thr2_b line5 thr2_b vssa sky130_fd_pr__nfet_01v8 w=0.58 l=0.5 ad=0.168 as=0.168 pd=1.74 ps=1.74
+XMthr0_segment3 thr0_b line8 thr0_b vssa sky130_fd_pr__nfet_01v8 w=1.43 l=0.15 ad=0.415 as=0.415 pd=3.44 ps=3.44
+XMthr1_segment3 thr1_b line7 thr1_b vssa sky130_fd_pr__nfet_01v8 w=0.64 l=0.5 ad=0.186 as=0.186 pd=1.86 ps=1.86
+XMthr2_segment3_0 thr2_b line8 thr2_b vssa sky130_fd_pr__nfet_01v8 w=0.68 l=0.5 ad=0.197 as=0.197 pd=1.94 ps=1.94
+XMthr2_segment3_1 thr2_b line7 thr2_b vssa sky130_fd_pr__nfet_01v8 w=0.68 l=0.5 ad=0.197 as=0.197 pd=1.94 ps=1.94
+XMthr0_segment4 thr0_b line9 thr0_b vssa sky130_fd_pr__nfet_01v8 w=1.59 l=0.15 ad=0.461 as=0.461 pd=3.76 ps=3.76
+XMthr1_segment4 thr1_b line10 thr1_b vssa sky130_fd_pr__nfet_01v8 w=0.71 l=0.5 ad=0.206 as=0.206 pd=2 ps=2
+XMthr2_segment4_0 thr2_b line10 thr2_b vssa sky130_fd_pr__nfet_01v8 w=0.75 l=0.5 ad=0.217 as=0.217 pd=2.08 ps=2.08
+XMthr2_segment4_1 thr2_b line9 thr2_b vssa sky130_fd_pr__nfet_01v8 w=0.75 l=0.5 ad=0.217 as=0.217 pd=2.08 ps=2.08
+XMthr0_segment5 thr0_b line12 thr0_b vssa sky130_fd_pr__nfet_01v8 w=0.88 l=0.15 ad=0.255 as=0.255 pd=2.34 ps=2.34
+XMthr1_segment5 thr1_b line11 thr1_b vssa sky130_fd_pr__nfet_01v8 w=1.72 l=0.15 ad=0.499 as=0.499 pd=4.02 ps=4.02
+XMthr2_segment5 thr2_b line12 thr2_b vssa sky130_fd_pr__nfet_01v8 w=0.83 l=0.5 ad=0.241 as=0.241 pd=2.24 ps=2.24
+XMthr0_segment6 thr0_b line15 thr0_b vssa sky130_fd_pr__nfet_01v8 w=1.77 l=0.15 ad=0.513 as=0.513 pd=4.12 ps=4.12
+XMthr1_segment6 thr1_b line14 thr1_b vssa sky130_fd_pr__nfet_01v8 w=0.8 l=0.5 ad=0.232 as=0.232 pd=2.18 ps=2.18
+XMthr2_segment6_0 thr2_b line14 thr2_b vssa sky130_fd_pr__nfet_01v8 w=0.84 l=0.5 ad=0.244 as=0.244 pd=2.26 ps=2.26
+XMthr2_segment6_1 thr2_b line15 thr2_b vssa sky130_fd_pr__nfet_01v8 w=0.84 l=0.5 ad=0.244 as=0.244 pd=2.26 ps=2.26
+XMthr0_segment7 thr0_b line20 thr0_b vssa sky130_fd_pr__nfet_01v8 w=1.43 l=0.15 ad=0.415 as=0.415 pd=3.44 ps=3.44
+XMthr1_segment7 thr1_b line17 thr1_b vssa sky130_fd_pr__nfet_01v8 w=0.64 l=0.5 ad=0.186 as=0.186 pd=1.86 ps=1.86
+XMthr2_segment7_0 thr2_b line20 thr2_b vssa sky130_fd_pr__nfet_01v8 w=0.67 l=0.5 ad=0.194 as=0.194 pd=1.92 ps=1.92
+XMthr2_segment7_1 thr2_b line17 thr2_b vssa sky130_fd_pr__nfet_01v8 w=0.67 l=0.5 ad=0.194 as=0.194 pd=1.92 ps=1.92
+XMthr0_segment8 thr0_b line23 thr0_b vssa sky130_fd_pr__nfet_01v8 w=1.64 l=0.15 ad=0.476 as=0.476 pd=3.86 ps=3.86
+XMthr1_segment8 thr1_b line22 thr1_b vssa sky130_fd_pr__nfet_01v8 w=0.74 l=0.5 ad=0.215 as=0.215 pd=2.06 ps=2.06
+XMthr2_segment8_0 thr2_b line22 thr2_b vssa sky130_fd_pr__nfet_01v8 w=0.77 l=0.5 ad=0.223 as=0.223 pd=2.12 ps=2.12
+XMthr2_segment8_1 thr2_b line23 thr2_b vssa sky130_fd_pr__nfet_01v8 w=0.77 l=0.5 ad=0.223 as=0.223 pd=2.12 ps=2.12
 
 * TRIM LOADS
+* On segments 0, 2, 4, 6 and 8, each sized to the delay since the one before.
 XMtrim0_segment0_on trim0_b line2 trim0_b vssa sky130_fd_pr__nfet_01v8 w=0.57 l=0.15 ad=0.165 as=0.165 pd=1.72 ps=1.72
 XMtrim0_segment0_off trim0_b line2 trim0_b vtile sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
 XMtrim1_segment0_on trim1_b line1 trim1_b vssa sky130_fd_pr__nfet_01v8 w=0.69 l=0.15 ad=0.2 as=0.2 pd=1.96 ps=1.96
