@@ -25,7 +25,7 @@ def show(name, value, digits=4):
 def run(env):
     work = env["dir"]
     # The rows need no delay line, so the line is measured only where the logic runs around the model.
-    params, extra = blocks.measure_params(env, line=False)
+    params, extra = blocks.measure_all(env, line=False)
     params.to_json(work / "model_params.json")
 
     # FITTED PARAMETERS
@@ -106,7 +106,8 @@ def main():
     try:
         env = blocks.environment()
         run(env)
-    except (blocks.BlockError, loop_model.ModelError, blocks.measure.MeasurementError, OSError) as error:
+    except (blocks.BlockError, blocks.vco.BenchError, loop_model.ModelError, blocks.measure.MeasurementError,
+            OSError) as error:
         print("model bench failed: %s" % error, file=sys.stderr)
         return 1
     finally:

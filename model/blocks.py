@@ -428,6 +428,12 @@ def measure_ring(env, params):
 # PARAMETERS
 
 def measure_params(env=None, line=True):
+    """Loop parameters from the block decks at the corner of the run."""
+    return measure_all(env, line)[0]
+
+
+def measure_all(env=None, line=True):
+    """Loop parameters and the figures of the fits that do not enter them."""
     env = env or environment()
     env["dir"].mkdir(parents=True, exist_ok=True)
     pump = measure_pump(env)
