@@ -164,6 +164,7 @@ foreach level 0.4 0.9 1.4
   set tag = "$&millivolts"
   echo "cp_static_error_fc_$tag = $&error_fc"
 end
+
 * ONE-SIDED PULSES
 * Each 1 ns pulse after a long one is compared with the same pulse before it, and the dump node is watched from the long pulse to the next pulse.
 setplot const
