@@ -33,18 +33,18 @@ The current code follows the plan's rule. The gain is counted as the sequencer w
 
 ## Results
 
-Figures of the `model` bench from the block decks on the schematic, one run at each corner (`signoff sim signoff/wale.toml model --corner C`). Bandwidth and peaking are the worst over the ratios, settling the worst over the 72 writes, and the start-up figures are the estimates described above.
+Figures of the `model` bench from the block decks on the schematic, one run at each corner (`signoff sim signoff/wale.toml model --corner C`) on the committed blocks. Bandwidth and peaking are the worst over the ratios, settling the worst over the 72 writes, and the start-up figures are the estimates described above.
 
 | Figure | tt | ss_1v71_125c | ff_1v89_m40c | Limit |
 | --- | --- | --- | --- | --- |
-| settle_us | 1.30 (15 to 13) | 1.30 (15 to 13) | 1.24 (11 to 8) | at most 2 |
-| bandwidth_mhz | 3.00 to 3.46 | 3.63 to 4.94 | 2.57 to 2.84 | 2.8 to 4.2 |
+| settle_us | 1.30 (15 to 13) | 1.30 (15 to 13) | 1.20 (9 to 8) | at most 2 |
+| bandwidth_mhz | 3.00 to 3.46 | 3.63 to 4.94 | 2.58 to 2.85 | 2.8 to 4.2 |
 | peaking_db | 0.94 | 0.69 | 1.34 | at most 1 |
 | cold_start_us | 63.1 | 67.7 | 60.7 | |
 | calibration_us | 623 | 652 | 593 | |
-| bench_cpu_minutes | 4.4 | 4.5 | 6.1 | |
+| bench_cpu_minutes | 3.9 | 4.7 | 4.6 | |
 
-The misses at ss and ff are explained in the note on the loop bandwidth at the slow and fast corners. The runs were made on a machine with a load near 9 on 8 cores, so the CPU minutes are high by an unknown share, and they are above the 3 minutes a corner of the plan. The pump deck, the eight band curves and the PFD deck take most of it.
+The misses at ss and ff are explained in the note on the loop bandwidth at the slow and fast corners. The runs were made on a machine with a load near 9 on 8 cores, so the CPU minutes are high by an unknown share, and they are above the 3 minutes a corner of the plan. The band curves take about half of it and the pump deck a sixth.
 
 ## Known-answer tests
 

@@ -8,7 +8,7 @@ The model bench (block decks on the schematic, `signoff sim signoff/wale.toml mo
 | --- | --- | --- | --- |
 | tt | 3.00 to 3.46 MHz | 0.94 dB | 2 to 4 |
 | ss_1v71_125c | 3.63 to 4.94 MHz (N = 10 highest) | 0.69 dB | 6 and 7 |
-| ff_1v89_m40c | 2.57 to 2.84 MHz (N = 15 lowest) | 1.34 dB | 0 and 1 |
+| ff_1v89_m40c | 2.58 to 2.85 MHz (N = 15 lowest) | 1.34 dB | 0 and 1 |
 
 The specification asks for 2.8 to 4.2 MHz and at most 1 dB, so ss misses the bandwidth and ff misses both.
 
