@@ -189,7 +189,7 @@ def continuous_bandwidth(params, n, icp, band):
 
 
 def slow_params():
-    # A tenth of the pump current puts the loop near 0.35 MHz, where sampling at 50 MHz
+    # A tenth of the pump current puts the loop near 0.5 MHz, where sampling at 50 MHz
     # moves the response by well under a percent.
     params = lm.plan_params()
     return dataclasses.replace(params, icp_up=[[x[0] / 10] for x in params.icp_up],
