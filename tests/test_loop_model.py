@@ -342,3 +342,22 @@ def test_window_bracket_in_both_orders():
     assert blocks.flip(wide, -1) == (-0.55e-9, -0.65e-9)
     with pytest.raises(blocks.BlockError):
         blocks.flip({0.5e-9: True, 0.7e-9: True}, 1)
+
+
+# BENCH
+
+def test_bench_prints_every_row_from_the_model(tmp_path, monkeypatch, capsys):
+    from model import bench
+    params = lm.plan_params()
+    extra = {"wide_lag_s": 0.7e-9, "wide_lead_s": 0.7e-9, "mid_mhz": {0: 1000.0}, "curve_bands": list(range(16))}
+    monkeypatch.setattr(blocks, "measure_all", lambda env, line: (params, extra))
+    bench.run({"dir": tmp_path})
+    printed = [line.split(" = ") for line in capsys.readouterr().out.splitlines()]
+    names = [name for name, _ in printed]
+    values = {name: float(value) for name, value in printed}
+    assert names.count("bandwidth_mhz") == 2
+    for name in ("settle_us", "peaking_db", "cold_start_us", "calibration_us", "r_kohm", "pfd_reset_ps"):
+        assert name in values
+    assert 0.3 < values["settle_us"] < 2
+    assert values["calibration_us"] > 9 * values["cold_start_us"] / 2
+    assert lm.Params.from_json(tmp_path / "model_params.json") is not None
