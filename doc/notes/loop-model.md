@@ -18,7 +18,7 @@ Every parameter is measured at the corner of the run, through $SIGNOFF_HEADER an
 | Band curves | benches/vco.py tuning | Eight bands at 0.9 V, then 0.6, 0.9 and 1.2 V in the band that the search picks for each ratio |
 | Line delay | benches/model_line.sp | Sixteen cases: every length, fine span, threshold codes 2, 4 and 7, trim span, vtile at 0.95 and 1.05 |
 
-The mid frequency of the bands that are not simulated comes from a fit of the period to a constant, the four bit loads and a square term in the band code, which is within 0.3% of the full tuning table at tt. Those bands take the shape of the nearest measured band. The bench prints `unmeasured_band_choices`, which counts the ratios whose band was not measured in full, and it has been 0 so far.
+The mid frequency of the bands that are not simulated comes from a fit of the period to a constant, the four bit loads and a square term in the band code, which is within 0.3% of the full tuning table at tt. Those bands take the shape of the nearest measured band. The bench prints `unmeasured_band_choices`, which counts the ratios whose band was not measured in full. It was 0 in the runs below.
 
 The delay line is measured only when the logic bench asks for it, because the `model` rows do not need it and its sixteen cases take about three CPU minutes at tt. The fine, threshold and trim loads are taken as shares of the delay at length 4 and applied at every length.
 
