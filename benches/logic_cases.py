@@ -706,19 +706,19 @@ async def ratio_writes_and_droop(item):
 async def consecutive_writes(item):
     """Writes in consecutive reference cycles and a second write before lock, at swept fb_clk phases.
 
-    Expected: at each of eight delays after a write of 16 from lock at N = 8
-    (fb_clk at about half the reference rate and sliding against it), writes
-    of 8 and 9 in consecutive reference cycles leave n at 9, and a write of
-    12 followed ten cycles later by 14, before lock, leaves n at 14. n takes
-    no value other than those written, changes only on an fb_clk rising edge,
-    carries the band and icp stored for it, and lock returns within 8 us each
-    time. The first writes of the pairs fall over more than half of the
-    fb_clk period.
+    Expected: at each of eight delays after a write of 16 from lock at N = 11
+    (fb_clk at 0.69 of the reference rate, so its phase slides against the
+    writes), writes of 8 and 9 in consecutive reference cycles leave n at 9,
+    and a write of 12 followed ten cycles later by 14, before lock, leaves n
+    at 14. n takes no value other than those written, changes only on an
+    fb_clk rising edge, carries the band and icp stored for it, and lock
+    returns within 8 us each time. The first writes of the pairs leave no gap
+    wider than half the fb_clk period between their phases.
     """
     phases = []
     for delay in range(8):
-        await item.write_ratio(8)
-        item.expect(await item.wait_lock(RELOCK_CYCLES) is not None, "no lock at N = 8 ahead of delay %d" % delay)
+        await item.write_ratio(11)
+        item.expect(await item.wait_lock(RELOCK_CYCLES) is not None, "no lock at N = 11 ahead of delay %d" % delay)
         await item.write_ratio(16)
         await item.run(delay)
         write_time = item.now + BUS_OFFSET_PS + T_REF_PS // 2
@@ -739,11 +739,12 @@ async def consecutive_writes(item):
         taken = await item.wait_lock(RELOCK_CYCLES)
         item.expect(taken is not None, "no lock after writes 12, 14 at delay %d" % delay)
         item.expect(item.outputs()["n"] == 14, "n = %d after writes 12, 14" % item.outputs()["n"])
-    item.check_code_changes(allowed={16, 14, 12, 9, 8})
+    item.check_code_changes(allowed={16, 14, 12, 11, 9, 8})
     item.fb_phases = sorted(phases)
     item.dut._log.info("fb_clk phases at the first write: %s", ", ".join("%.2f" % x for x in item.fb_phases))
-    item.expect(len(phases) >= 6 and max(phases) - min(phases) > 0.5,
-                "writes covered fb_clk phases %s only" % ["%.2f" % x for x in phases])
+    gaps = [b - a for a, b in zip(item.fb_phases, item.fb_phases[1:] + [item.fb_phases[0] + 1])] if phases else [1.0]
+    item.expect(len(phases) >= 6 and max(gaps) <= 0.5,
+                "writes covered fb_clk phases %s only" % ["%.2f" % x for x in item.fb_phases])
 
 
 async def trip_point(item):
@@ -785,6 +786,8 @@ async def stale_codes(item):
     for thr, ratio, window in ((4, 10, (0.04, 0.06)), (THRESHOLD_CODE, 16, THRESHOLD_WINDOW)):
         await item.write(DROOP, STRETCH_ENABLE | thr)
         await item.run(2000)
+        live = await trip_point(item)
+        item.dut._log.info("trip at %.2f%% with thr = %d on the live codes before the write", 100 * live, thr)
         await item.write_ratio(ratio)
         taken = await item.wait_lock(RELOCK_CYCLES)
         item.expect(taken is not None, "no lock at N = %d within 8 us" % ratio)

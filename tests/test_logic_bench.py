@@ -1,14 +1,14 @@
-import shutil
+import pathlib
 import sys
 
 import pytest
 
 from model.loop_model import plan_params
 
-sys.path.insert(0, str(__import__("pathlib").Path(__file__).resolve().parents[1] / "benches"))
+sys.path.insert(0, str(pathlib.Path(__file__).resolve().parents[1] / "benches"))
 import logic_runner  # noqa: E402
 
-@pytest.mark.skipif(shutil.which("verilator") is None, reason="needs Verilator")
+
 def test_invalid_ratio_case_passes(tmp_path, monkeypatch):
     monkeypatch.delenv("PYTEST_CURRENT_TEST", raising=False)
     params = tmp_path / "params.json"
