@@ -89,6 +89,21 @@ Nominal runs of the picker bench (schematic, no mismatch), worst of 800 and 400 
 | Worst latency at clk_tile (cycles) | 1.92 | 2.04 | 1.84 |
 | CPU time of the run (minutes) | 2.9 | 2.6 | 6.7 |
 
-With mismatch the stretch error misses the 1.5-point limit. Before the phase buffer cross-coupling it was 3.01 points in tt sample 2, 2.72 in ff_1v89_m40c sample 2 and 1.77 in ff_1v89_m40c sample 1, and with it tt sample 2 gives 2.38 points (see picker-mismatch-step.md). The other figures held in those samples: no irregular period and a shortest pulse of at least 45.1%.
+With mismatch the stretch error misses the 1.5-point limit at every corner, while the shortest pulse and the irregular count hold. The samples below ran the bench script directly on the corner's header with mismatch switched on and the sample's seed, one at a time:
+
+| Corner | Sample | Stretch error (points) | Shortest pulse (%) | Irregular periods |
+| --- | --- | --- | --- | --- |
+| tt | 1 | 2.77 | 46.5 | 0 |
+| tt | 2 | 2.38 | 49.6 | 0 |
+| tt | 3 | 1.51 | 47.9 | 0 |
+| tt | 4 | 2.56 | 48.2 | 0 |
+| ss_1v71_125c | 1 | 3.30 | 48.0 | 0 |
+| ss_1v71_125c | 2 | 2.04 | 48.3 | 0 |
+| ss_1v71_125c | 3 | 1.71 | 47.8 | 0 |
+| ss_1v71_125c | 4 | 2.61 | 47.9 | 0 |
+| ff_1v89_m40c | 1 | 2.38 | 45.5 | 0 |
+| ff_1v89_m40c | 2 | 2.46 | 48.2 | 0 |
+
+Most of the error is already at the picker inputs (see picker-mismatch-step.md).
 
 The search deck carries a lumped stand-in for the picker's inputs, and the runs land 0.6 to 1.3% above 800 MHz. The figures are taken against the ring's own period. At ss the worst latency at clk_tile is 2.04 cycles, of which 0.53 is the delay from ph0 through the combiner and the output buffer.
