@@ -1,5 +1,4 @@
 #!/usr/bin/env python3
-"""Ring, phase picker and output buffer, run by signoff as `picker`."""
 
 import os
 import pathlib
