@@ -27,12 +27,17 @@ Two things were learnt on the way:
 
 ## Results
 
-benches/cp.sp at tt, schematic with estimated wire loads, code 7, vctrl forced. The excursion is the largest distance of the dump node from vctrl between the start of a long pulse and the next pulse. The charge error compares each 1 ns pulse after a long pulse with the same pulse before it.
+benches/cp.sp, schematic with estimated wire loads, code 7, vctrl forced. The excursion is the largest distance of the dump node from vctrl between the start of a long pulse and the next pulse. The charge error compares each 1 ns pulse after a long pulse with the same pulse before it.
 
-| vctrl | Dump excursion, up | Dump excursion, dn | Worst charge error of the next pulses |
-| --- | --- | --- | --- |
-| 0.4 V | 104 mV | 98 mV | 1.8 fC |
-| 0.9 V | 109 mV | 89 mV | 0.4 fC |
-| 1.4 V | 117 mV | 94 mV | 2.5 fC |
+| Corner | vctrl | Dump excursion, up | Dump excursion, dn | Worst charge error of the next pulses |
+| --- | --- | --- | --- | --- |
+| tt | 0.4 V | 104 mV | 98 mV | 1.8 fC |
+| tt | 0.9 V | 109 mV | 89 mV | 0.4 fC |
+| tt | 1.4 V | 117 mV | 94 mV | 2.5 fC |
+| ss_1v71_125c | 0.4 V | 138 mV | 124 mV | 3.5 fC |
+| ss_1v71_125c | 0.9 V | 145 mV | 110 mV | 1.5 fC |
+| ss_1v71_125c | 1.4 V | 159 mV | 104 mV | 11.0 fC |
 
-The worst charge error is 4.4% of a 1 ns pulse (56 to 57 fC), against 85% before. The bias and pump draw 320 uW at tt in the same deck, up from 191 uW, most of it in the new buffer.
+At tt the worst charge error is 4.4% of a 1 ns pulse (56 to 57 fC), against 85% before. At ss_1v71_125c and 1.4 V, only 0.31 V below the supply, the dump node rises by about 140 mV when a long up pulse ends and is still 120 mV high 12 ns later, because drivep returns slowly. The next up pulse then carries 11 fC (18%) more than before. This case is still open.
+
+Up/down mismatch stays under 0.7% at every code from 0.4 to 1.4 V at tt and ss_1v71_125c. The bias and pump draw 320 uW at tt in the same deck, up from 191 uW, most of it in the new buffer.

@@ -19,3 +19,5 @@ benches/div.sp at 800 MHz changes n from 12 to 16, 16 to 11 and 15 to 16 at 13 i
 | Corner | Cases | Periods neither old nor new |
 | --- | --- | --- |
 | tt | 39 | 0 |
+
+The tt run measured six periods a case over 190 ns, and printed its cases by step number. The deck now measures four periods over 135 ns to save run time and names each case by quarter periods early or late of the edge. That version and the slow and fast corners have not been run yet.
