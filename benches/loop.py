@@ -102,7 +102,7 @@ def fill_deck(template, folder, values, env):
         if name not in values:
             return match.group(0)
         filled.add(name)
-        return "%s=%.9g" % (name, values[name])
+        return "%s=%.12g" % (name, values[name])
 
     lines = []
     for line in template.read_text().splitlines():

@@ -3,7 +3,7 @@ import numpy as np
 SPUR_FLOOR_DBC = -200.0
 MIN_SPUR_EDGES = 8  # edges in the spur window, for a four-term fit
 SPAN_SLACK = 0.01   # share of a spur period by which a record may fall short
-RECORD_SLACK = 1e-9  # relative shortfall of a record's end still taken as its stop time
+RECORD_SLACK = 1e-6  # relative shortfall of a record's end still taken as its stop time, for rounded stop times
 MAX_SETTLE_RATIO = 0.7
 
 

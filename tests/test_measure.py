@@ -678,7 +678,13 @@ def test_settled_lock_time_truncated_record_fails():
         settled_lock_time_us(t, lock, 1.8, ref, errors, 50e-12, 10, 2.6e-6)
     with pytest.raises(MeasurementError):
         record_complete(t, 2.6e-6)
+    with pytest.raises(MeasurementError):
+        record_complete(t, 1.4e-6 + 1e-9)
     record_complete(t, 1.4e-6)
+
+    # A stop time written to the deck with nine digits ends the record a few
+    # attoseconds short of the one asked for.
+    record_complete(t, 1.4e-6 * (1 + 2e-9))
 
 
 def test_settled_lock_time_rejects_garbled_input():
