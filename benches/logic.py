@@ -42,7 +42,7 @@ def main():
 
     # BLOCK PARAMETERS
     from model import blocks
-    params, _ = blocks.measure_params()
+    params = blocks.measure_params()
     params_path = run_dir / "params.json"
     params.to_json(params_path)
     print("block parameters from %s in %.0f s" % (params.source, time.time() - started), file=sys.stderr)
