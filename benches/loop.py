@@ -319,7 +319,7 @@ def fitted_model(failures):
         print(failures[-1], file=sys.stderr)
         return None
     try:
-        params, _ = blocks.measure_params(line=False)
+        params = blocks.measure_params(line=False)
     except Exception as error:  # noqa: BLE001, any failure of the fit is reported and the runs go on
         failures.append("loop model fit failed (%r), so model_agreement has no figure" % error)
         print(failures[-1], file=sys.stderr)
@@ -458,10 +458,16 @@ def main(argv):
     quiet = quiet_figures(env, results["quiet"][0], opened["divider_delay"])
     quiet_errors = quiet.pop("errors")
     report(quiet)
+    # An offset that is not shown locked leaves lock_sign and model_agreement
+    # without a figure, so both rows fail, while the quiet run's own figures
+    # still stand.
+    locked_offset = True
     try:
         offset = measure.settled_offset(quiet_errors, SETTLED_TOLERANCE)
     except measure.NotSettled as error:
-        raise BenchError("quiet run is not locked, so the sign check has no offset: %s" % error) from None
+        failures.append("quiet run is not locked, so the sign check has no offset: %s" % error)
+        locked_offset = False
+        offset = float(np.mean(quiet_errors))
     report({"offset_ps": offset * 1e12, "offset_spread_ps": np.max(np.abs(quiet_errors - offset)) * 1e12})
 
     sign = sign_figures(results["sign"][0], vdd, offset, opened["divider_delay"])
@@ -473,12 +479,12 @@ def main(argv):
     if min(sign["sign_cycles_up"], sign["sign_cycles_down"]) < SIGN_MIN_CYCLES:
         failures.append("sign run judged %d cycles up and %d down, at least %d of each needed"
                         % (sign["sign_cycles_up"], sign["sign_cycles_down"], SIGN_MIN_CYCLES))
-    else:
+    elif locked_offset:
         report({"sign_errors": wrong})
 
     # MODEL AGREEMENT
     # Both phase errors are taken about their own settled offsets.
-    if model:
+    if model and locked_offset:
         model_offset = model["state"]["phase_error_s"]
         start_error = sign_errors[0] - offset + model_offset
         predicted = model["model"].phase_step(model["params"], RATIO, ICP_CODE, start_error, SIGN_STEP,
@@ -494,9 +500,12 @@ def main(argv):
     runs_cpu = vco_cpu + open_loop_cpu + settling_cpu + results["sign"][1] + results["quiet"][1]
     report({"model_cpu_minutes": (child_cpu_seconds() - runs_cpu) / 60,
             "bench_cpu_minutes": (time.process_time() + child_cpu_seconds()) / 60})
+    # A judgement that could not be made withholds its figure, and signoff
+    # fails that row. The exit status is kept for runs that fail outright, so
+    # the figures that were measured still reach their rows.
     for failure in failures:
-        print("loop bench failed: %s" % failure, file=sys.stderr)
-    return 1 if failures else 0
+        print("loop bench: no figure, %s" % failure, file=sys.stderr)
+    return 0
 
 
 def full_run(env, band, fit, reference_for, divider_delay):
