@@ -37,7 +37,10 @@ benches/cp.sp, schematic with estimated wire loads, code 7, vctrl forced. The ex
 | ss_1v71_125c | 0.4 V | 138 mV | 124 mV | 3.5 fC |
 | ss_1v71_125c | 0.9 V | 145 mV | 110 mV | 1.5 fC |
 | ss_1v71_125c | 1.4 V | 159 mV | 104 mV | 11.0 fC |
+| ff_1v89_m40c | 0.4 V | 83 mV | 83 mV | 2.1 fC |
+| ff_1v89_m40c | 0.9 V | 93 mV | 75 mV | 0.5 fC |
+| ff_1v89_m40c | 1.4 V | 99 mV | 81 mV | 1.8 fC |
 
 At tt the worst charge error is 4.4% of a 1 ns pulse (56 to 57 fC), against 85% before. At ss_1v71_125c and 1.4 V, only 0.31 V below the supply, the dump node rises by about 140 mV when a long up pulse ends and is still 120 mV high 12 ns later, because drivep returns slowly. The next up pulse then carries 11 fC (18%) more than before. This case is still open.
 
-Up/down mismatch stays under 0.7% at every code from 0.4 to 1.4 V at tt and ss_1v71_125c. The bias and pump draw 320 uW at tt in the same deck, up from 191 uW, most of it in the new buffer.
+Up/down mismatch stays under 0.7% at every code from 0.4 to 1.4 V at all three corners (0.19% at tt, 0.68% at ss_1v71_125c, 0.16% at ff_1v89_m40c). The bias and pump draw 320 uW at tt in the same deck, up from 191 uW, most of it in the new buffer.
