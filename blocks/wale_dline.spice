@@ -358,41 +358,41 @@ XMfine7_segment8_1 fine7_b line21 fine7_b vssa sky130_fd_pr__nfet_01v8 w=2.25 l=
 * Code k slows the line by k x 1.25% times the supply sensitivity measured on
 * this line at tt, segment by segment, so the later segments, whose sensitivity
 * is lower, carry less. Segment 0 also covers the flop and output stage.
-XMthr0_segment0 thr0_b line1 thr0_b vssa sky130_fd_pr__nfet_01v8 w=0.8 l=0.5 ad=0.232 as=0.232 pd=2.18 ps=2.18
-XMthr1_segment0_0 thr1_b line2 thr1_b vssa sky130_fd_pr__nfet_01v8 w=0.78 l=0.5 ad=0.226 as=0.226 pd=2.14 ps=2.14
-XMthr1_segment0_1 thr1_b line1 thr1_b vssa sky130_fd_pr__nfet_01v8 w=0.78 l=0.5 ad=0.226 as=0.226 pd=2.14 ps=2.14
-XMthr2_segment0_0 thr2_b line2 thr2_b vssa sky130_fd_pr__nfet_01v8 w=1.64 l=0.5 ad=0.476 as=0.476 pd=3.86 ps=3.86
-XMthr2_segment0_1 thr2_b line1 thr2_b vssa sky130_fd_pr__nfet_01v8 w=1.64 l=0.5 ad=0.476 as=0.476 pd=3.86 ps=3.86
-XMthr0_segment1 thr0_b line4 thr0_b vssa sky130_fd_pr__nfet_01v8 w=0.76 l=0.15 ad=0.22 as=0.22 pd=2.1 ps=2.1
-XMthr1_segment1 thr1_b line3 thr1_b vssa sky130_fd_pr__nfet_01v8 w=1.48 l=0.15 ad=0.429 as=0.429 pd=3.54 ps=3.54
-XMthr2_segment1 thr2_b line4 thr2_b vssa sky130_fd_pr__nfet_01v8 w=0.72 l=0.5 ad=0.209 as=0.209 pd=2.02 ps=2.02
-XMthr0_segment2 thr0_b line5 thr0_b vssa sky130_fd_pr__nfet_01v8 w=1.22 l=0.15 ad=0.354 as=0.354 pd=3.02 ps=3.02
-XMthr1_segment2 thr1_b line6 thr1_b vssa sky130_fd_pr__nfet_01v8 w=0.55 l=0.5 ad=0.16 as=0.16 pd=1.68 ps=1.68
-XMthr2_segment2_0 thr2_b line6 thr2_b vssa sky130_fd_pr__nfet_01v8 w=0.58 l=0.5 ad=0.168 as=0.168 pd=1.74 ps=1.74
-XMthr2_segment2_1 thr2_b line5 thr2_b vssa sky130_fd_pr__nfet_01v8 w=0.58 l=0.5 ad=0.168 as=0.168 pd=1.74 ps=1.74
-XMthr0_segment3 thr0_b line8 thr0_b vssa sky130_fd_pr__nfet_01v8 w=1.43 l=0.15 ad=0.415 as=0.415 pd=3.44 ps=3.44
-XMthr1_segment3 thr1_b line7 thr1_b vssa sky130_fd_pr__nfet_01v8 w=0.64 l=0.5 ad=0.186 as=0.186 pd=1.86 ps=1.86
-XMthr2_segment3_0 thr2_b line8 thr2_b vssa sky130_fd_pr__nfet_01v8 w=0.68 l=0.5 ad=0.197 as=0.197 pd=1.94 ps=1.94
-XMthr2_segment3_1 thr2_b line7 thr2_b vssa sky130_fd_pr__nfet_01v8 w=0.68 l=0.5 ad=0.197 as=0.197 pd=1.94 ps=1.94
-XMthr0_segment4 thr0_b line9 thr0_b vssa sky130_fd_pr__nfet_01v8 w=1.59 l=0.15 ad=0.461 as=0.461 pd=3.76 ps=3.76
-XMthr1_segment4 thr1_b line10 thr1_b vssa sky130_fd_pr__nfet_01v8 w=0.71 l=0.5 ad=0.206 as=0.206 pd=2 ps=2
-XMthr2_segment4_0 thr2_b line10 thr2_b vssa sky130_fd_pr__nfet_01v8 w=0.75 l=0.5 ad=0.217 as=0.217 pd=2.08 ps=2.08
-XMthr2_segment4_1 thr2_b line9 thr2_b vssa sky130_fd_pr__nfet_01v8 w=0.75 l=0.5 ad=0.217 as=0.217 pd=2.08 ps=2.08
-XMthr0_segment5 thr0_b line12 thr0_b vssa sky130_fd_pr__nfet_01v8 w=0.88 l=0.15 ad=0.255 as=0.255 pd=2.34 ps=2.34
-XMthr1_segment5 thr1_b line11 thr1_b vssa sky130_fd_pr__nfet_01v8 w=1.72 l=0.15 ad=0.499 as=0.499 pd=4.02 ps=4.02
-XMthr2_segment5 thr2_b line12 thr2_b vssa sky130_fd_pr__nfet_01v8 w=0.83 l=0.5 ad=0.241 as=0.241 pd=2.24 ps=2.24
-XMthr0_segment6 thr0_b line15 thr0_b vssa sky130_fd_pr__nfet_01v8 w=1.77 l=0.15 ad=0.513 as=0.513 pd=4.12 ps=4.12
-XMthr1_segment6 thr1_b line14 thr1_b vssa sky130_fd_pr__nfet_01v8 w=0.8 l=0.5 ad=0.232 as=0.232 pd=2.18 ps=2.18
-XMthr2_segment6_0 thr2_b line14 thr2_b vssa sky130_fd_pr__nfet_01v8 w=0.84 l=0.5 ad=0.244 as=0.244 pd=2.26 ps=2.26
-XMthr2_segment6_1 thr2_b line15 thr2_b vssa sky130_fd_pr__nfet_01v8 w=0.84 l=0.5 ad=0.244 as=0.244 pd=2.26 ps=2.26
-XMthr0_segment7 thr0_b line20 thr0_b vssa sky130_fd_pr__nfet_01v8 w=1.43 l=0.15 ad=0.415 as=0.415 pd=3.44 ps=3.44
-XMthr1_segment7 thr1_b line17 thr1_b vssa sky130_fd_pr__nfet_01v8 w=0.64 l=0.5 ad=0.186 as=0.186 pd=1.86 ps=1.86
-XMthr2_segment7_0 thr2_b line20 thr2_b vssa sky130_fd_pr__nfet_01v8 w=0.67 l=0.5 ad=0.194 as=0.194 pd=1.92 ps=1.92
-XMthr2_segment7_1 thr2_b line17 thr2_b vssa sky130_fd_pr__nfet_01v8 w=0.67 l=0.5 ad=0.194 as=0.194 pd=1.92 ps=1.92
-XMthr0_segment8 thr0_b line23 thr0_b vssa sky130_fd_pr__nfet_01v8 w=1.64 l=0.15 ad=0.476 as=0.476 pd=3.86 ps=3.86
-XMthr1_segment8 thr1_b line22 thr1_b vssa sky130_fd_pr__nfet_01v8 w=0.74 l=0.5 ad=0.215 as=0.215 pd=2.06 ps=2.06
-XMthr2_segment8_0 thr2_b line22 thr2_b vssa sky130_fd_pr__nfet_01v8 w=0.77 l=0.5 ad=0.223 as=0.223 pd=2.12 ps=2.12
-XMthr2_segment8_1 thr2_b line23 thr2_b vssa sky130_fd_pr__nfet_01v8 w=0.77 l=0.5 ad=0.223 as=0.223 pd=2.12 ps=2.12
+XMthr0_segment0 thr0_b line1 thr0_b vssa sky130_fd_pr__nfet_01v8 w=0.7 l=0.5 ad=0.203 as=0.203 pd=1.98 ps=1.98
+XMthr1_segment0_0 thr1_b line2 thr1_b vssa sky130_fd_pr__nfet_01v8 w=0.68 l=0.5 ad=0.197 as=0.197 pd=1.94 ps=1.94
+XMthr1_segment0_1 thr1_b line1 thr1_b vssa sky130_fd_pr__nfet_01v8 w=0.68 l=0.5 ad=0.197 as=0.197 pd=1.94 ps=1.94
+XMthr2_segment0_0 thr2_b line2 thr2_b vssa sky130_fd_pr__nfet_01v8 w=1.42 l=0.5 ad=0.412 as=0.412 pd=3.42 ps=3.42
+XMthr2_segment0_1 thr2_b line1 thr2_b vssa sky130_fd_pr__nfet_01v8 w=1.42 l=0.5 ad=0.412 as=0.412 pd=3.42 ps=3.42
+XMthr0_segment1 thr0_b line4 thr0_b vssa sky130_fd_pr__nfet_01v8 w=0.66 l=0.15 ad=0.191 as=0.191 pd=1.9 ps=1.9
+XMthr1_segment1 thr1_b line3 thr1_b vssa sky130_fd_pr__nfet_01v8 w=1.29 l=0.15 ad=0.374 as=0.374 pd=3.16 ps=3.16
+XMthr2_segment1 thr2_b line4 thr2_b vssa sky130_fd_pr__nfet_01v8 w=0.62 l=0.5 ad=0.18 as=0.18 pd=1.82 ps=1.82
+XMthr0_segment2 thr0_b line5 thr0_b vssa sky130_fd_pr__nfet_01v8 w=1.06 l=0.15 ad=0.307 as=0.307 pd=2.7 ps=2.7
+XMthr1_segment2 thr1_b line6 thr1_b vssa sky130_fd_pr__nfet_01v8 w=0.48 l=0.5 ad=0.139 as=0.139 pd=1.54 ps=1.54
+XMthr2_segment2_0 thr2_b line6 thr2_b vssa sky130_fd_pr__nfet_01v8 w=0.5 l=0.5 ad=0.145 as=0.145 pd=1.58 ps=1.58
+XMthr2_segment2_1 thr2_b line5 thr2_b vssa sky130_fd_pr__nfet_01v8 w=0.5 l=0.5 ad=0.145 as=0.145 pd=1.58 ps=1.58
+XMthr0_segment3 thr0_b line8 thr0_b vssa sky130_fd_pr__nfet_01v8 w=1.25 l=0.15 ad=0.362 as=0.362 pd=3.08 ps=3.08
+XMthr1_segment3 thr1_b line7 thr1_b vssa sky130_fd_pr__nfet_01v8 w=0.56 l=0.5 ad=0.162 as=0.162 pd=1.7 ps=1.7
+XMthr2_segment3_0 thr2_b line8 thr2_b vssa sky130_fd_pr__nfet_01v8 w=0.59 l=0.5 ad=0.171 as=0.171 pd=1.76 ps=1.76
+XMthr2_segment3_1 thr2_b line7 thr2_b vssa sky130_fd_pr__nfet_01v8 w=0.59 l=0.5 ad=0.171 as=0.171 pd=1.76 ps=1.76
+XMthr0_segment4 thr0_b line9 thr0_b vssa sky130_fd_pr__nfet_01v8 w=1.38 l=0.15 ad=0.4 as=0.4 pd=3.34 ps=3.34
+XMthr1_segment4 thr1_b line10 thr1_b vssa sky130_fd_pr__nfet_01v8 w=0.62 l=0.5 ad=0.18 as=0.18 pd=1.82 ps=1.82
+XMthr2_segment4_0 thr2_b line10 thr2_b vssa sky130_fd_pr__nfet_01v8 w=0.65 l=0.5 ad=0.189 as=0.189 pd=1.88 ps=1.88
+XMthr2_segment4_1 thr2_b line9 thr2_b vssa sky130_fd_pr__nfet_01v8 w=0.65 l=0.5 ad=0.189 as=0.189 pd=1.88 ps=1.88
+XMthr0_segment5 thr0_b line12 thr0_b vssa sky130_fd_pr__nfet_01v8 w=0.77 l=0.15 ad=0.223 as=0.223 pd=2.12 ps=2.12
+XMthr1_segment5 thr1_b line11 thr1_b vssa sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58
+XMthr2_segment5 thr2_b line12 thr2_b vssa sky130_fd_pr__nfet_01v8 w=0.73 l=0.5 ad=0.212 as=0.212 pd=2.04 ps=2.04
+XMthr0_segment6 thr0_b line15 thr0_b vssa sky130_fd_pr__nfet_01v8 w=1.54 l=0.15 ad=0.447 as=0.447 pd=3.66 ps=3.66
+XMthr1_segment6 thr1_b line14 thr1_b vssa sky130_fd_pr__nfet_01v8 w=0.69 l=0.5 ad=0.2 as=0.2 pd=1.96 ps=1.96
+XMthr2_segment6_0 thr2_b line14 thr2_b vssa sky130_fd_pr__nfet_01v8 w=0.73 l=0.5 ad=0.212 as=0.212 pd=2.04 ps=2.04
+XMthr2_segment6_1 thr2_b line15 thr2_b vssa sky130_fd_pr__nfet_01v8 w=0.73 l=0.5 ad=0.212 as=0.212 pd=2.04 ps=2.04
+XMthr0_segment7 thr0_b line20 thr0_b vssa sky130_fd_pr__nfet_01v8 w=1.24 l=0.15 ad=0.36 as=0.36 pd=3.06 ps=3.06
+XMthr1_segment7 thr1_b line17 thr1_b vssa sky130_fd_pr__nfet_01v8 w=0.56 l=0.5 ad=0.162 as=0.162 pd=1.7 ps=1.7
+XMthr2_segment7_0 thr2_b line20 thr2_b vssa sky130_fd_pr__nfet_01v8 w=0.59 l=0.5 ad=0.171 as=0.171 pd=1.76 ps=1.76
+XMthr2_segment7_1 thr2_b line17 thr2_b vssa sky130_fd_pr__nfet_01v8 w=0.59 l=0.5 ad=0.171 as=0.171 pd=1.76 ps=1.76
+XMthr0_segment8 thr0_b line23 thr0_b vssa sky130_fd_pr__nfet_01v8 w=1.43 l=0.15 ad=0.415 as=0.415 pd=3.44 ps=3.44
+XMthr1_segment8 thr1_b line22 thr1_b vssa sky130_fd_pr__nfet_01v8 w=0.64 l=0.5 ad=0.186 as=0.186 pd=1.86 ps=1.86
+XMthr2_segment8_0 thr2_b line22 thr2_b vssa sky130_fd_pr__nfet_01v8 w=0.67 l=0.5 ad=0.194 as=0.194 pd=1.92 ps=1.92
+XMthr2_segment8_1 thr2_b line23 thr2_b vssa sky130_fd_pr__nfet_01v8 w=0.67 l=0.5 ad=0.194 as=0.194 pd=1.92 ps=1.92
 
 * TRIM LOADS
 * On segments 0, 2, 4, 6 and 8, each sized to the delay since the one before.

@@ -26,9 +26,17 @@ The nfet varactors of the redesigned line still carry, switched off, about as mu
 - Seen: the slowing for a 2.5% droop was 3.7% at len 0, 3.6% at len 4 and 3.2% at len 8 (tt, fine 128), so the later segments have a lower sensitivity (about 1.1 against 1.45). With threshold loads in proportion to delay alone, code 2 would trip near 3.5% at len 8.
 - Fix: the threshold loads of segments 5 to 8 are scaled by their measured sensitivity (0.63 of the delay-proportional size) and those of segments 1 to 4 by 0.86. In the calibration deck code 2 then adds 4.2%, 3.5% and 3.2% at len 0, 4 and 8 against 3.7%, 3.5% and 3.2% for a 2.5% droop, which puts the trip at 2.2%, 2.5% and 2.5%.
 
+## Threshold loads against the detector bench
+
+- Seen: with the threshold loads sized from the line deck's shares, the detector bench (nominal models) found code 2 tripping at 2.01% (tt, tclk 2.5 ns), 2.02% (ff_1v89_m40c, 1.25 ns) and 1.91% (tt, 1.25 ns, len 2), and code 4 at 4.31%, 4.12% and 3.5 to 3.9%.
+- Cause, not fully separated: the trim stops at the first trim code that reads late, so the detect line can end up one trim step longer than the reference, and the shares were taken at len 4 only, while segments 1 and 2 use other devices. The trip came 0.3 to 0.5 points below the share's estimate, and more at len 2.
+- Fix: threshold loads 1.27 times larger on every segment and 1.52 times on segments 1 and 2. At tt and 1.25 ns the bench then gives 2.47 to 2.56% for code 2 and 4.91 to 5.02% for code 4.
+- Seen next: at ss_1v71_125c the same loads give 1.86% at 1.25 ns (len 0) and 3.76% at 2.5 ns (len 3), past the specification's 3.5%. The records are in doc/attempts/detector-trip-1.md and detector-trip-2.md.
+- Fix: all threshold loads scaled by 0.87, which centres the spread between those two cases in the 1.5 to 3.5% window (attempt 3).
+
 ## Line deck at three corners
 
-benches/dline.sp (dline_deck), schematic, nominal models, len 4 and fine 128 for the shares. The droop shares are the slowing for a 2.5% and a 5% droop, so code 2 trips near 2.5% times its share over the 2.5% droop share.
+benches/dline.sp (dline_deck), schematic, nominal models, len 4 and fine 128 for the shares. These runs were made before the threshold loads were raised (commit 220645c), so the code 2 and code 4 columns are about 1.27 times lower than the line now gives. The droop shares are the slowing for a 2.5% and a 5% droop, so code 2 trips near 2.5% times its share over the 2.5% droop share.
 
 | Corner | len 0, fine 0 (ns) | len 8, fine 255 (ns) | Step 127 to 128 | Code 2 | 2.5% droop | Code 4 | 5% droop |
 | --- | --- | --- | --- | --- | --- | --- | --- |
