@@ -7,3 +7,6 @@ Runs: detector bench, nominal models, ss_1v71_125c only, run folders build/detec
 | Corner | tclk | Lock | trip_pct | trip5_pct | droop30_late | CPU |
 | --- | --- | --- | --- | --- | --- | --- |
 | ss_1v71_125c | 1.25 ns | len 1, len 0 at code 4 | 3.06% | 4.41% | 0 | 614 s |
+| ss_1v71_125c | 2.5 ns | len 3 | 2.76% | 5.21% | 1 | 886 s |
+
+Both ss cases now fall inside 1.5 to 3.5%. The tt and ff_1v89_m40c runs of attempt 2 (2.26 to 3.07%) were not repeated with these loads, and no mismatch sample has been run.
