@@ -26,9 +26,9 @@ First review
      - Gray-coded feedback counter and watchdog on fb_clk, read on the falling
        edge of ref. n, band and icp change on that edge, and wale_div retimes n
        and loads it at terminal count.
-     - Not built yet: logic bench cases with fb within 1% of ref and a 15 to
-       16 write in lock, flow rows with both clocks. wale_div's own deck
-       (``benches/div.sp``) changes n while running.
+     - Logic bench case beat_during_search (fb within 1% of ref during a band
+       trial, then a 15 to 16 write in lock), passing. Flow rows with both
+       clocks are not built yet.
    * - DR2
      - blocking
      - A sense amplifier sampling a plain clock reads a line shorter than T/2
@@ -37,18 +37,20 @@ First review
      - The lines carry ph0 divided by two and each sense amplifier compares
        the line output with the launch state, unambiguous from 0 to 2T. The
        start-up search steps upward and accepts late only after early.
-     - Not built yet: detector bench at ff with T of 1.25 and 2.5 ns from the
-       shortest code, and a 30% droop case at ss. ``benches/dline.sp`` checks
-       the sense amplifier just below and just above T at tt.
+     - ``detector`` bench from the shortest length at tclk 1.25 and 2.5 ns,
+       with the 30% droop at ss. Open: at ss and 1.25 ns one launch of two
+       reads late (``signoff/pending``). The droop bench is not built yet.
    * - DR3
      - blocking
      - A ratio write leaves the lines locked to the old period. At 12 to 16
        stretch asserts at once and never releases. At 16 to 11 no droop trips
        for about 240 us.
      - Length and fine codes are stored for each ratio and loaded with N.
-       Stretch requests are ignored from a write until lock returns, and the
-       DLL never freezes.
-     - Not built yet: logic bench cases 12 to 16 and 16 to 11 around the model.
+       Stretch requests are masked only while line codes change (R2-3), and
+       the DLL never freezes.
+     - Logic bench case ratio_writes_and_droop: 12 to 16 and 16 to 11 writes,
+       then droops of 1.5% (no stretch) and 3.5% (stretch) after lock returns,
+       passing.
    * - DR4
      - blocking
      - Lock over four windows of 64 cycles took 5.12 us against 2 us rows in
@@ -62,22 +64,22 @@ First review
      - A DLL frozen during stretch never releases it after a legal supply step
        from 1.89 to 1.80 V.
      - The DLL tracks at its slow rate at all times.
-     - Not built yet: a 5% step held for 100 us, stretch released within
-       40 us.
+     - Logic bench case supply_step: a 5% step held for 100 us, stretch
+       released 13 us after it, passing.
    * - DR6
      - major
      - With the reference stopped, vctrl runs to ground and lock stays high.
      - A watchdog on fb_clk clears lock, sets lol and holds the pump.
-     - Not built yet: logic bench case with the reference stopped and a model
-       case for the held frequency. wale_cp has its hold input.
+     - Logic bench case reference_stop: hold within six fb_clk cycles, lock
+       low, lol high, the model's ring held near its frequency, passing.
    * - DR7
      - major
      - A recal reruns the band search on the live ring, up to about 890 MHz on
        clk_tile.
      - clk_tile is held low from reset and from a recal until lock, through
        the picker's clock gate.
-     - Not built yet: logic bench case for recal, picker bench case for the
-       gate with no pulse under 45%.
+     - Logic bench case recal_while_running (shortest pulse 49.9% at the gate).
+       The picker bench takes the gate's entry and exit into min_pulse.
    * - DR8
      - blocking
      - The band range spent all its room on corners, so at ss on an extracted
@@ -93,8 +95,9 @@ First review
        within 0.70 to 1.43 of nominal, with up to 1.15 dB peaking.
      - Icp about 42 uA in a 3-bit code of 12% steps, Kvco counted over 1024
        cycles.
-     - Not built yet: model rows for bandwidth and peaking at every corner,
-       logic bench calibration case.
+     - Model bench rows loop_bandwidth and peaking at three corners, and logic
+       bench case gain_at_corners. Open: 0.86 of the design gain at the ss
+       Kvco, 4.94 MHz at ss and 1.34 dB at ff (``signoff/pending``).
    * - DR10
      - major
      - 200 steps a cycle over 1.5 us of the whole loop is about 48 minutes a
@@ -114,9 +117,8 @@ Second review
 -------------
 
 A second reading of the plan found five cases around ratio writes and
-calibration. Each holds for the plan as written. None of the logic it concerns
-is built yet, so each stands in ``signoff/pending`` with the rule below, to be
-carried into the logic and its bench.
+calibration. Each held for the plan as written, and the logic now carries the
+fix.
 
 .. list-table::
    :header-rows: 1
@@ -137,8 +139,8 @@ carried into the logic and its bench.
      - On a ratio write, the new ratio's stored codes are corrected by the
        live-minus-stored offset of the ratio being left, scaled to the new
        period.
-     - Not built yet: logic bench case with vtile and thr changed after
-       calibration.
+     - Logic bench case stale_codes. Open: it trips at 3.51% and 7.22% with
+       vtile 5% above calibration (``signoff/pending``).
    * - R2-2
      - major
      - One trim, taken at N = 16, serves every ratio, but N = 8 adds 1.25 ns
@@ -147,7 +149,9 @@ carried into the logic and its bench.
        can trip at 1% or 4%.
      - Trim at every ratio during calibration and store nine trim codes. The
        detector bench uses the trim the logic would hold at that ratio.
-     - Not built yet: detector bench with the stored trim of each ratio.
+     - Nine trim codes in the logic's calibration. The ``detector`` bench trims
+       the detect line at its own period, as the logic would hold it at that
+       ratio.
    * - R2-3
      - major
      - After an 8 to 16 write the clock doubles almost at once and the tile
@@ -155,7 +159,8 @@ carried into the logic and its bench.
        to 2 us until lock returns.
      - Keep stretch requests enabled through re-acquisition and mask only the
        cycles in which the line codes change.
-     - Not built yet: droop case 100 ns after an 8 to 16 write.
+     - Logic bench case ratio_writes_and_droop: a 5% droop 100 ns after an 8 to
+       16 write stretches before lock returns, passing.
    * - R2-4
      - major
      - A second write before lock returns is no longer 10 ns from a feedback
@@ -164,7 +169,10 @@ carried into the logic and its bench.
      - Pass n to wale_div as a held word with an update flag synchronized to
        fb_clk, and load it only when stable. The first-cut wale_div latches n
        only between its load and count 24, which is not yet that handshake.
-     - Not built yet: back-to-back writes at swept feedback phases.
+     - Directed Icarus test at five fb_clk phases
+       (``tests/test_logic_rtl.py``), and the logic bench case
+       consecutive_writes, which does not yet sweep the phase
+       (``signoff/pending``).
    * - R2-5
      - minor
      - The band search locks at each of nine ratios, so lock rises and falls
@@ -173,4 +181,227 @@ carried into the logic and its bench.
      - Gate lock and clk_en with calibration complete, clear lock on a ratio
        write, and let wide pulses set lol only from lock or after a re-lock
        time-out.
-     - Not built yet: logic bench cases for calibration and a 16 to 8 write.
+     - Logic bench cases reset_and_calibration (lock and clk_en low until
+       calibration is complete, lock rises once) and the 16 to 8 write that
+       follows it with no lol, passing.
+
+Review of the first closed loop
+-------------------------------
+
+The netlists, benches, waveforms and documents of the first closed loop were
+read again, and its CI run was repeated in a clean clone. The findings below
+were checked against the project before they were accepted.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 10 34 26 24
+
+   * - ID
+     - Severity
+     - Failing case
+     - Fix
+     - Test or run
+   * - FL1
+     - major
+     - lock_time_us was the lock detector's count from a start at the fitted
+       settled voltage, so it read 0.74 us at every corner while Kvco ran from
+       0.37 to 0.77 per volt, and a loop still ringing by 0.8 ns would pass.
+     - The settling run starts from the ladder tap nearest the settled
+       voltage, and the lock time is when lock stays high and the phase error
+       stays within 50 ps of its final value (CH3).
+     - ``loop`` bench settling run from the ladder tap nearest the settled
+       voltage, rows lock_typical and lock_every_corner at three corners.
+       ``tests/test_measure.py`` checks the criterion on a ringing loop and a
+       truncated record.
+   * - FL2
+     - major
+     - The sign check took its offset from an unchecked run. With the pump's
+       down source dead it printed no sign errors, and every judged cycle had
+       fb late.
+     - The offset comes from a run shown locked within 50 ps, both signs are
+       judged, and at least five cycles of each sign are required.
+     - ``loop`` bench sign run (twelve cycles judged, cycles of each sign
+       printed, offset from the quiet run shown within 50 ps).
+       ``tests/test_measure.py`` gives sign errors for a dead up or down source
+       and a swapped pump. Open: at tt the run judged 3 cycles down, so
+       lock_sign has no figure (``signoff/pending``).
+   * - FL3
+     - major
+     - The spur was fitted over 2.94 reference cycles of a decaying step and
+       moved from -47 to -74 dBc with the window.
+     - Spur and period deviation over eight settled reference cycles with
+       every edge, from the model's settled state.
+     - ``loop`` bench quiet run, eight cycles with every edge.
+       ``tests/test_measure.py`` has known answers on exactly four and eight
+       cycles and an FFT cross-check of a clock.
+   * - FL4
+     - minor
+     - A settling run that stops early with lock high reported lock as held.
+     - The record must reach the stop time.
+     - ``tests/test_measure.py`` (truncated record fails the settled lock
+       time).
+   * - FL5
+     - major
+     - band_margin, choose_band, frequency_in, the count windows and the
+       open-loop extrapolation had no known-answer test.
+     - Known-answer tests, in both orders where a worst or best is picked.
+     - ``tests/test_measure.py`` (band_margin, choose_band, frequency_in, count
+       windows, open-loop frequency, each in both orders where a worst or best
+       is picked).
+   * - FL6
+     - blocking
+     - wale_dline's shortest code was 1.556 ns at ss against 1.25 ns, because
+       the select levels, shifter and output added 0.49 ns at tt.
+     - One-level select, fixed path at most 0.25 ns at tt, span 0.75 to
+       3.9 ns at tt.
+     - Redesigned wale_dline. ``detector`` bench (registered as detector_deck)
+       prints the shortest and longest delay, 0.78 / 1.09 to 1.11 / 0.57 ns
+       shortest at tt / ss / ff nominally. Open: the 36 mismatch runs are not
+       run in CI (``signoff/pending``).
+   * - FL7
+     - blocking
+     - Threshold loads beyond the selected tap switched nothing, and the
+       shares ignored the supply sensitivity, so code 2 tripped at 1.65 to
+       1.79% and code 4 at 3.6 to 3.9%.
+     - Loads on every segment up to the tap, code k worth k x 1.25% x S, the
+       timed path and code levels on vtile.
+     - ``detector`` bench trips at threshold codes 2 and 4 after trim. Open:
+       nominal runs only, see ``signoff/pending``.
+   * - FL8
+     - major
+     - A fine step of 1.05% of the delay dithered the trip point by about one
+       point.
+     - A fine DAC with a step of at most 0.18% (CH2).
+     - ``detector`` bench takes the worst trip over the locked fine code and
+       one step either side. The fine step is 0.165% at tt and 0.265% at the
+       top-bit carry at ss (``signoff/pending``).
+   * - FL9
+     - major
+     - wale_div's ratio latches closed 10 to 11.4 ns after the fb edge, when
+       the plan wrote n, so 12 to 16 could load 0 or 28.
+     - n changes only on a rising edge of fb_clk, one cycle after a
+       synchronized toggle, and the latches are open only in a window after
+       that edge.
+     - ``benches/div.sp`` changes n around the rising edge of fb_clk for 12 to
+       16, 16 to 11 and 15 to 16. The handshake is checked by the directed
+       Icarus test (``tests/test_logic_rtl.py``) at five fb_clk phases, and by
+       the logic bench's consecutive_writes case, which does not yet sweep the
+       phase (``signoff/pending``).
+   * - FL10
+     - major
+     - At ss the picker's second synchronizer flop settled 450 ps after ph0,
+       so the select was taken a cycle late, and a master with no keeper could
+       give a runt.
+     - The second flop settles within 0.3 T of the rising edge of ph0 at ss
+       (CH4), keepers on dynamic nodes.
+     - ``picker`` bench prints the second flop's settle time, 292 ps at ss
+       nominally against 375 ps, and min_pulse and irregular_periods with
+       mismatch samples.
+   * - FL11
+     - major
+     - The V-to-I bias is unfiltered and its mirrors are 0.6 um2, about 6 ps
+       rms of bias noise by hand estimate.
+     - RC filter on the fixed half, mirrors of at least 1 um length.
+     - Not built yet. It belongs with the drawn ring, and the jitter bench
+       will check it by source on the extracted ring.
+   * - FL12
+     - minor
+     - The band MIMs weigh 1 : 1.83 : 3.45 : 6.59 with their perimeter, and an
+       off plate floats.
+     - Bands of 1, 2, 4 and 8 unit cells, off plates held by a weak device.
+     - Not built yet. It belongs with the drawn ring, checked by the vco
+       bench's band steps and LVS.
+   * - FL13
+     - major
+     - The pump's dump buffer had about 4 uA against 27 to 60 uA steered, so a
+       20 ns one-sided pulse drove the dump node to a rail.
+     - Class-AB dump buffer sourcing and sinking the largest code's current.
+     - ``benches/cp.sp`` with 20 ns one-sided pulses each way (``doc/notes/cp-
+       dump-buffer.md``).
+   * - FL14
+     - minor
+     - ph0 carried 5 to 10 fF more than the other phases, about 0.4 to 0.7
+       points on the steps into and out of phase 0.
+     - Equal loads on every phase, wire included.
+     - Dummy loads on ph1 to ph9 in wale_vco, ``picker`` bench row
+       stretch_step. Open: the new wale_dline loads ph0 more than the dummies
+       (``signoff/pending``).
+   * - FL15
+     - major
+     - CI installed no system package, the requirements asked for numpy 1.26
+       against numpy 2's trapezoid, and ``make loop`` could not fail.
+     - CI installs its build tools with apt-get and checks the image's tools
+       and numpy 2, and ``make loop`` fails with its bench.
+     - ``.ci/run`` in a clean clone with an empty HOME.
+   * - FL16
+     - minor
+     - The datasheet left out most unmet rows, the lock plot called a
+       behavioural run a schematic, and some rows were out of date.
+     - Open rows with best figures in the datasheet, run names in plot
+       titles.
+     - The datasheet's table of open rows, plot titles naming their runs
+       (``doc/plots/make_plots.py``).
+   * - FL17
+     - blocking
+     - The vco bench at the specification's crossings failed at all four
+       (band margin -19% fast and hot at low supply, -6% slow with low
+       passives, no oscillation or a failed measure at the cold ones).
+     - Bands and V-to-I re-centred on the extracted ring for every corner and
+       crossing.
+     - Not built yet. It belongs with the drawn ring, where the four crossings
+       become rows of a project configuration that CI runs.
+
+Review of the changed plan
+--------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 10 34 26 24
+
+   * - ID
+     - Severity
+     - Failing case
+     - Fix
+     - Test or run
+   * - CH1
+     - blocking
+     - Writes in consecutive reference cycles flip the request toggle twice
+       before a slow fb_clk edge samples it, so the divider keeps the old
+       ratio while the new band loads.
+     - Request toggle with an acknowledge, writes held until then and the last
+       one always sent, band and pump code moving with n on one fb_clk edge.
+     - Directed Icarus test of the handshake (``tests/test_logic_rtl.py``),
+       logic bench case consecutive_writes (open, ``signoff/pending``).
+   * - CH2
+     - blocking
+     - No 7-bit fine step meets dither, tap coverage and tracking of a held 5%
+       step together.
+     - 8-bit fine DAC of at most 0.18% a step spanning at least 43%, updates
+       every 32 cycles, calibration near mid-scale, length hops near either
+       end.
+     - 8-bit fine DAC in wale_dline and the DLL in the logic, logic bench case
+       supply_step (released 13 us after a held 5% step). Open: no length hop
+       in that run, and the fine step at the carry at ss (``signoff/pending``).
+   * - CH3
+     - blocking
+     - A lock time defined as settled within a few ps cannot meet 2 us
+       because of the slow pole near 0.4 MHz.
+     - Lock time is when lock stays high and the phase error stays within
+       50 ps of its final value. Ladder taps every 0.1 V.
+     - ``loop`` bench settling run and ``tests/test_measure.py`` (settled
+       within 50 ps), wale_lpf ladder checked by ``benches/lpf.sp``.
+   * - CH4
+     - major
+     - Settling 0.3 T before ph1 rises passes the 450 ps settle that was a
+       cycle late at ss.
+     - The second flop settles within 0.3 T of the rising edge of ph0 at ss.
+     - ``picker`` bench prints picker.sync_settle_ps at every corner (227 / 292
+       / 181 ps at tt / ss / ff nominally).
+   * - CH5
+     - major
+     - The CPU table did not add up, and one in-lock run judging both signs
+       and a settled spur needs up to 120 CPU minutes.
+     - Two in-lock runs side by side, a sign run and a quiet run, and a CPU
+       table counted by runs.
+     - ``loop`` bench prints the CPU minutes of every run. Open: about 95 CPU
+       minutes at tt against 60 (``signoff/pending``).

@@ -13,7 +13,7 @@ The sign check subtracted the settling run's mean phase error as the static offs
 ## Fix
 
 - The sign run of the whole transistor deck starts with the reference 200 ps late, which needs down corrections, and steps the reference by -400 ps at cycle 6, which needs up corrections. It judges count and sign over twelve reference cycles and prints the cycles judged of each sign. With fewer than five of either, the check fails and no sign_errors figure is printed.
-- The offset is the mean phase error of the quiet run of the same deck at the same step, which must stay within 50 ps of it over its eight measured cycles, or the bench fails.
+- The offset is the mean phase error of the quiet run of the same deck at the same step, which must stay within 50 ps of it over its eight measured cycles. Otherwise sign_errors and step_error_pct are not printed, so lock_sign and model_agreement fail, while the quiet run's own figures (spur, period deviation, power, count) still reach their rows.
 - A cycle's charge runs from halfway after the previous reference edge to halfway before the next.
 - Known-answer tests on synthetic edges of a pump loop give 0 wrong-way cycles for a healthy pump, 6 for a dead down source, at least 5 for a dead up source and 12 for swapped sources, with six cycles judged of each sign.
 
