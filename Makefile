@@ -1,7 +1,7 @@
 PYTHON ?= python3
 CORNER ?= tt
 
-.PHONY: all deps build loop loop-full vco block test signoff clean
+.PHONY: all deps build loop loop-full vco block detector test signoff clean
 all: loop
 
 include rtl/cosim.mk
@@ -16,6 +16,12 @@ build: cosim va
 loop: deps build
 	signoff sim signoff/wale.toml loop --corner $(CORNER)
 	$(PYTHON) doc/plots/make_plots.py lock build/signoff/wale.sim.loop/spec/loop/$(CORNER) doc/plots/lock_transient_$(CORNER).png
+	$(PYTHON) doc/plots/make_plots.py step build/signoff/wale.sim.loop/spec/loop/$(CORNER) doc/plots/phase_step_$(CORNER).png
+
+# The detector bench is too slow for its 36 runs in CI, so it runs here at one
+# corner and both clock periods, on nominal models.
+detector: deps
+	signoff sim signoff/wale.toml detector_deck --corner $(CORNER) --at tclk_ns=1.25,2.5
 
 # The whole transistor deck from a 2 ns error. It takes close to three hours a
 # corner, past the loop bench's time-out, so it runs outside signoff on the
