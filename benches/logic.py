@@ -57,10 +57,10 @@ def main():
     import logic_reset
     unknown = logic_reset.unknown_outputs()
 
-    print("logic.cases = %d" % len(rows))
-    print("logic.failures = %d" % sum(not passed for _, passed, _ in rows))
-    print("logic.reset_unknown_outputs = %d" % unknown)
-    print("logic.cpu_minutes = %.2f" % (cpu_seconds() / 60))
+    print("cases = %d" % len(rows))
+    print("failures = %d" % sum(not passed for _, passed, _ in rows))
+    print("reset_unknown_outputs = %d" % unknown)
+    print("cpu_minutes = %.2f" % (cpu_seconds() / 60))
 
 
 if __name__ == "__main__":
