@@ -12,46 +12,51 @@ WALE is a clock generator for the per-tile clocks of a many-tile accelerator, on
  cfg bus ──► logic (SystemVerilog on ref): registers, start-up, band search, lock, DLL
 ```
 
-Every analog block is a hand-written SPICE subcircuit on the kit's devices in `blocks/`, one block a file, and `wale_top` joins them. The lock detector is SystemVerilog in `rtl/`, co-simulated in ngspice through d_cosim with Verilator. The rest of the logic, the loop model, the jitter estimate and the drawn ring are not built yet; `signoff/pending` lists them.
+Every analog block is a hand-written SPICE subcircuit on the kit's devices in `blocks/`, one block a file, and `wale_top` joins them. The logic is SystemVerilog in `rtl/` with `wale_logic` as its top: registers, start-up sequencer, band and current-code calibration, lock and loss of lock, the fb_clk watchdog, the detector DLL and the ratio-write handshake. The lock and loss-of-lock part is co-simulated in the closed loop through d_cosim with Verilator, from the same sources. The loop model in `model/` is event-driven from edge to edge with the exact solution of the filter between pump events, and takes its parameters from block simulations at the corner of the run. The jitter estimate, the drawn ring and the logic's place-and-route flow are not built yet, and `signoff/pending` lists them with every row still open.
 
 ## Results
 
-Figures from `signoff run signoff/wale.toml` in a clean clone (the run that closed this first cut). Every block is its schematic with junction areas and estimated wire loads, and no layout is drawn yet. Rows not listed here have no bench yet and stand in `signoff/pending`.
+Figures from `signoff run signoff/wale.toml` in a clean clone (the run of `.ci/run` that closed this work, on the tree of commit 3f42f78; later commits changed only the logic bench's figure names, pending and documents). Every block is its schematic with junction areas and estimated wire loads, and no layout is drawn yet. Rows not listed here are open and stand in `signoff/pending` with their best figures.
 
 | Row | Limit | tt | ss_1v71_125c | ff_1v89_m40c | Run |
 | --- | --- | --- | --- | --- | --- |
-| band_margin | at least 3% | 23.3% | 13.4% | 32.1% | vco bench, schematic |
-| lock_typical, lock_every_corner | at most 2 us | 0.743 us | 0.743 us | 0.742 us | loop bench, settling run: schematic PFD, pump, filter and bias around a behavioural ring and divider fitted at the corner |
-| reference_spur | at most -32 dBc | -59.5 dBc | -61.9 dBc | -49.2 dBc | loop bench, in-lock run, last four reference cycles, schematic |
-| period_deviation | at most 20 ps | 2.16 ps | 2.07 ps | 2.94 ps | loop bench, in-lock run, last four reference cycles, schematic |
-| power | at most 16 mW | 4.52 mW | | | loop bench, in-lock run, vdda and vtile, schematic |
-| lock_count | 0 cycles | 0 | 0 | 0 | loop bench, in-lock run, ten cycles, schematic |
-| lock_sign | 0 cycles | 0 | 0 | 0 | loop bench, in-lock run, ten cycles, schematic |
+| band_margin | at least 3% | 23.3% | 13.1% | 32.2% | vco bench, schematic |
+| lock_typical, lock_every_corner | at most 2 us | 1.262 us | 0.763 us | 1.262 us | loop bench, settling run: schematic reference buffer, PFD, pump, filter and bias around a behavioural ring and divider fitted at the corner |
+| reference_spur | at most -32 dBc | -56.5 dBc | -56.6 dBc | -57.9 dBc | loop bench, quiet run, eight cycles, whole transistor deck |
+| period_deviation | at most 20 ps | 7.15 ps | 7.40 ps | 5.89 ps | loop bench, quiet run, whole transistor deck |
+| power | at most 16 mW | 5.44 mW | | | loop bench, quiet run, vdda and vtile, whole transistor deck |
+| lock_count | 0 cycles | 0 | 0 | 0 | loop bench, sign and quiet runs, twenty cycles, whole transistor deck |
+| min_pulse | at least 45% | 47.5% | 45.5% | 46.9% | picker bench, worst of eight mismatch samples, schematic |
+| irregular_periods | 0 periods | 0 | 0 | 0 | picker bench, eight mismatch samples, schematic |
+| ratio_settling | at most 2 us | 1.30 us | 1.32 us | 1.22 us | model bench, model fitted to block decks on the schematic |
+| logic_cases | at least 6 cases | 11 | | | logic bench, RTL around the model at tt |
+| logic_reset | 0 outputs | 0 | | | logic bench, Icarus reset test |
 
-The same vco runs give the extraction reserve of the plan. The top of band 0 at 1.4 V is 1049 MHz at ss_1v71_125c (target 1.03 GHz), and the bottom of band 15 at 0.4 V is 268 MHz at ff_1v89_m40c (target 388 MHz or lower). The relative gain at 800 MHz is 0.593 per volt at tt, 0.379 at ss and 0.797 at ff, a spread the pump code will have to take up.
+In that run the logic bench printed its figures with a prefix that signoff does not read, so logic_cases and logic_reset showed no value there. The bench has printed them under its own name since, and the figures above are the ones it printed. The stretch rows of the model gave 3.01 to 3.48 MHz and 0.94 dB at tt, 3.45 to 4.96 MHz and 0.71 dB at ss, 2.58 to 2.85 MHz and 1.33 dB at ff. The picker's stretch step, the detector rows, lock_sign, model_agreement (5.64% at ff, no figure at tt and ss) and logic_bench are open, with their figures in `signoff/pending` and the datasheet.
 
-CPU time of the loop bench in that run, VCO runs, open-loop run and both closed-loop runs together (one ngspice thread a run, the settling and in-lock runs side by side):
+The closed loop runs as the specification's two-run fallback, because the whole transistor deck takes far longer than 30 minutes a corner (see `doc/notes/loop-run-time.md`). An open-loop run of the whole deck first measures the ring in the top, the divider's delay and the receiver's delay at that corner. Then three runs follow:
 
-| Corner | CPU minutes |
-| --- | --- |
-| tt | 24.7 |
-| ss_1v71_125c | 23.6 |
-| ff_1v89_m40c | 27.3 |
+- The settling run has the transistor reference buffer, PFD, pump, filter and bias around a Verilog-A ring and an XSPICE divider fitted at that corner, with the lock logic co-simulated. It starts from the ladder tap nearest the settled voltage with a 2 ns phase error, and the lock time is when lock stays high and the phase error stays within 50 ps of its final value.
+- The sign run of the whole transistor deck starts 200 ps late and steps the reference by -400 ps six cycles later. It judges the count and the sign of the correction over twelve reference cycles and needs at least five of each sign. It is also compared cycle by cycle with the model's phase step.
+- The quiet run of the whole transistor deck starts from the model's settled state and gives the spur, the period deviation and the power over eight reference cycles with every edge. Its phase error must stay within 50 ps of its mean for the sign check to use that mean as the offset.
 
-The whole transistor deck of the plan (1 us from a 2 ns error at 50 steps a cycle, then 25 reference cycles at 200) is not run in CI, because it takes close to three hours a corner. `make loop-full` ran it once at tt (111 CPU minutes, on a loaded machine). The lock detector asserted at 0.743 us and held to the end of the run at 1.52 us. The 25 measured cycles follow the change from 50 to 200 steps a cycle at 0.92 us, which moves the simulated ring by about 0.5%, so the loop is still pulling in through them: spur -37.5 dBc, period deviation 7.2 ps, power 4.51 mW, and 5 count and 19 sign errors against a drifting offset. Those figures stand for the record only, until the whole deck can keep one step throughout.
+The sign and quiet runs run side by side at 100 steps a ring cycle from start to end. A judgement that cannot be made (too few cycles of one sign, an offset not shown locked) withholds its own figure, so that row fails while the measured figures reach theirs.
 
-The closed loop runs as the specification's two-run fallback, because the whole transistor deck takes far longer than 30 minutes a corner (see `doc/notes/loop-run-time.md`):
+CPU time of the benches in that run, one ngspice thread a run:
 
-- the settling run has the transistor reference buffer, PFD, charge pump, filter and bias around a Verilog-A ring and an XSPICE divider, fitted at that corner to the vco bench and to the divider delay of the open-loop transistor run, with the lock detector co-simulated; it gives the lock time;
-- ten reference cycles of the whole transistor deck (every leaf block, the lock detector co-simulated, clk_tile into a kit clkbuf_16 and 100 fF) start in lock with a 0.2 ns phase error at 100 steps a cycle throughout; all ten give the count and sign checks, and the last four give the spur, period deviation and power.
+| Bench | Runs | CPU minutes |
+| --- | --- | --- |
+| loop | one a corner | 82.0 (tt), 76.7 (ss), 86.2 (ff), of which the sign and quiet runs take 25 to 28 each |
+| picker | 24 | 26.8 (tt), 24.8 (ss), 54.4 (ff), at most 7.2 a run |
+| logic | one | 26.6 for the cases, after about 6 of block decks |
+| model | one a corner | 3.96 (tt), 3.61 (ss), 4.55 (ff) |
+| vco | one a corner | not printed by the bench; the loop bench's own vco step took 2.6 at tt |
 
-An open-loop run of the whole deck ahead of them measures the ring's frequency in the top, the divider's delay and the receiver's delay at that corner, which place the preset and the reference edge. `doc/notes/loop-run-time.md` and `doc/notes/loop-in-lock-start.md` say why it is done this way.
-
-The plots in `doc/plots/` (tuning curves and lock transient at tt) are made by `doc/plots/make_plots.py` from the run folders of `make vco` and `make loop`, and each title names its run.
+The whole `.ci/run` took «CI_WALL» minutes on 8 cores, of which `make test` took about 4 and the clean signoff run about 59. The detector bench (8 to 21 CPU minutes a run) is not run by CI, because its rows ask for 36 runs.
 
 ## Sign-off
 
-The project needs the `signoff` command, which is installed on the machine and judges every row of `signoff/wale.toml` against `signoff/wale.limits.toml`. Only a run whose last line reads SIGNOFF PASS is signed off. A run that ends in SIGNOFF OPEN has failures that are all listed in `signoff/pending`, which CI prints.
+The project needs the `signoff` command, which is installed on the machine and judges every row of `signoff/wale.toml` against `signoff/wale.limits.toml`. Only a run whose last line reads SIGNOFF PASS is signed off. A run that ends in SIGNOFF OPEN has failures that are all listed in `signoff/pending`, which CI prints. Two faults are planted by signoff in copies of the project (`tests/faults/`): read-data flops without their reset, caught by the logic bench's Icarus reset test, and a pump reference diode of 40 units instead of 7, caught by the model's settling row.
 
 ## Use
 
@@ -59,19 +64,32 @@ On a fresh machine with the tools of the chip image (ngspice, Verilator, OpenVAF
 
 | Command | What it does |
 | --- | --- |
-| `make loop` | installs the Python packages, builds the lock detector and the Verilog-A ring, runs the closed loop at tt and draws `doc/plots/lock_transient_tt.png` |
-| `make test` | installs and builds the same, then runs the pytest suite (measurements and lock detector) |
+| `make loop` | installs the Python packages, builds the lock logic and the Verilog-A ring, runs the loop bench at tt and draws `doc/plots/lock_transient_tt.png` and `doc/plots/phase_step_tt.png`; it fails when the bench fails |
+| `make test` | installs and builds the same, then runs the pytest suite (measurements, model, logic, synthesis, reset test, logic bench case) |
 
-Other targets: `make vco` (tuning curves at a corner, `CORNER=ss_1v71_125c`), `make block BENCH=pfd_deck` (one block's own testbench: bias_deck, cp_deck, pfd_deck, div_deck, picker_deck, dline_deck or lock_deck), `make loop-full` (the whole transistor deck from a 2 ns error, close to three hours), `make signoff` (every row at every corner). CI runs `.ci/run`, which installs, builds, runs `make test` and `signoff run` on each configuration, and prints `signoff/pending`.
+Other targets: `make vco` (tuning curves at a corner, `CORNER=ss_1v71_125c`), `make detector` (the detector bench at one corner and both clock periods), `make block BENCH=cp_deck` (one block's own deck: bias_deck, cp_deck, pfd_deck, div_deck, lpf_deck, picker_deck, dline_deck or lock_deck), `make loop-full` (the whole transistor deck from a 2 ns error, close to three hours), `make signoff` (every row at every corner). Single benches run with `signoff sim signoff/wale.toml BENCH --corner tt` (model, picker, logic, loop, vco). CI runs `.ci/run`, which installs its build tools with apt-get where they are missing, checks the image's tools, builds, runs `make test` and `signoff run` on each configuration, and prints `signoff/pending`.
+
+## Registers
+
+| Address | Name | Fields |
+| --- | --- | --- |
+| 0 | RATIO | n[4:0], 8 to 16. Other values are refused, the old ratio kept and STATUS.err set |
+| 1 | DROOP | thr[2:0] (1.25% a step, 0 off), stretch_en[3] |
+| 2 | CTRL | recal[0] (reads as calibration running), band_override[1] |
+| 3 | BAND | band[3:0] for the current ratio, read and override |
+| 4 | STATUS | lock[0], lol[1], cal_done[2], cal_fail[3], dll_lock[4], err[5]; a read clears lol and err |
+| 5 | TRIM | icp[2:0] for the current ratio, detector trim[7:3], read only |
+
+Writes take cfg_we and reads cfg_re, both on the rising edge of ref_clk, and cfg_rdata is valid after the edge on which cfg_re is high. A full calibration of the nine ratios takes about 31,000 reference cycles (620 us) on the model at tt, and the watchdog holds the pump five to six fb_clk cycles after the last reference edge.
 
 ## Tree
 
 | Folder | Contents |
 | --- | --- |
 | blocks/ | leaf subcircuits and wale_top |
-| benches/ | the vco and loop benches, the behavioural loop deck, each block's own deck |
-| rtl/ | lock detector and its d_cosim wrapper |
-| model/ | measurements, the Verilog-A ring |
+| benches/ | plain ngspice decks, the loop and model script, the picker, detector and logic benches, each block's own deck |
+| rtl/ | the logic, one module a file, and the lock logic's d_cosim wrapper |
+| model/ | loop model, block fits, measurements, the Verilog-A ring |
 | signoff/ | configuration, the locked limits, pending |
-| tests/ | pytest known-answer tests |
-| doc/ | datasheet, design review, design notes, plots |
+| tests/ | pytest known-answer tests; cases/ (inputs written here), faults/ (planted-bug patches) |
+| doc/ | datasheet, design review, design notes, attempts on open rows, plots |

@@ -1,8 +1,8 @@
 # WALE datasheet
 
-WALE is an integer-N charge-pump PLL with a five-stage differential ring, for the per-tile clocks of a many-tile accelerator on SKY130 at 1.8 V. It multiplies a 50 MHz reference by N = 8 to 16 into 400 to 800 MHz. The ring's ten phases feed a glitch-free picker that drives the tile clock. A replica pair of delay lines on the tile supply, locked to one clock period, asks the picker to stretch the clock by one phase step (10% of the period) each cycle when the tile supply droops, until the picker is back at phase 0. Feedback is taken from phase 0 ahead of the picker.
+WALE is an integer-N charge-pump PLL with a five-stage differential ring, for the per-tile clocks of a many-tile accelerator on SKY130 at 1.8 V. It multiplies a 50 MHz reference by N = 8 to 16 into 400 to 800 MHz. The ring's ten phases feed a glitch-free picker that drives the tile clock. A replica pair of delay lines on the tile supply, locked to one clock period by a digital DLL, asks the picker to stretch the clock by one phase step (10% of the period) each cycle when the tile supply droops, until the picker is back at phase 0. Feedback is taken from phase 0 ahead of the picker.
 
-This is the first cut. Every analog block is a transistor subcircuit, and the lock detector is the only logic written so far. Every figure below says which run made it and whether it comes from the schematic or a model. No layout has been drawn, so no figure comes from an extracted layout.
+Every analog block is a transistor subcircuit with junction areas and estimated wire loads. The logic is SystemVerilog, and its lock and loss-of-lock part is co-simulated in the closed loop. No layout has been drawn, so no figure below comes from an extracted layout. Each figure names its run and says whether it comes from the schematic or the model.
 
 ## Ports of wale_top
 
@@ -11,69 +11,93 @@ This is the first cut. Every analog block is a transistor subcircuit, and the lo
 | ref | input | 50 MHz reference through a 50 ohm source, 100 ps edges |
 | clk_tile | output | Tile clock into its first buffer stage (a sky130_fd_sc_hd__clkbuf_16 input and 100 fF) |
 | ref_clk, fb_clk | output | Buffered reference and divider output, to the logic |
-| wide | output | An up or dn pulse of the last reference cycle was wider than about 1 ns |
+| wide | output | An up or dn pulse of the last reference cycle was wider than the PFD's window |
 | late_ref, late_det | output | Sense-amplifier decisions of the reference and detect lines |
 | stretch | output | Stretch in progress |
 | n[4:0] | input | Divide ratio, 8 to 16 |
 | band[3:0] | input | Capacitor band, 0 fastest |
-| icp[2:0] | input | Pump current code, code 4 about 41 uA, steps of about 12% |
+| icp[2:0] | input | Pump current code, 26.2 to 57.2 uA in steps of about 12% (code 4 40.9 uA) |
 | hold | input | Both pump sources off |
-| preset, vpreset[1:0] | input | Connect the filter to a ladder tap (0.6, 0.8, 1.0 or 1.2 V) |
-| rst_n | input | Reset of the divider and picker, released while the ring runs |
+| preset, vpreset[3:0] | input | Connect the filter to a ladder tap, 0.4 + 0.1 k V for code k up to 10, 1.4 V above |
+| rst_n | input | Reset of the divider and picker |
 | stretch_en, clk_en | input | Stretch request enable, tile clock gate |
-| len[2:0], fine[4:0] | input | Delay-line length and fine codes, shared by both lines |
-| thr[2:0] | input | Threshold loads of the reference line, 1.25% a step |
-| trim[3:0] | input | Trim loads of the detect line (the reference line sits at mid trim) |
+| len[3:0], fine[7:0] | input | Delay-line length (nine taps) and fine codes, shared by both lines |
+| thr[2:0] | input | Threshold loads of the reference line, 1.25% of droop a step |
+| trim[4:0] | input | Trim loads of the detect line (the reference line sits at mid trim) |
 | vdda, vssa | supply | Quiet analog supply, 1.8 V within 5% |
 | vtile | supply | Watched tile supply |
 
-The control inputs are driven by the logic at vdda levels. In the benches of this first cut they are tied to the rails.
+The control inputs are driven by `wale_logic` at vdda levels. The logic's registers are given in the README.
 
 ## Loop
 
 | Quantity | Value | Source |
 | --- | --- | --- |
-| Icp | 40.9 uA at code 4, up and down within 0.11% from 0.4 to 1.4 V | schematic, benches/cp.sp, tt |
-| R, C1, C2 | 12 kohm, 40 pF, 0.8 pF (kit xhigh_po and MIM) | schematic |
-| Kvco | 0.593 per volt relative in band 2 at 800 MHz | schematic, vco bench, tt |
-| PFD reset pulse | 285 to 293 ps | schematic, benches/pfd.sp, tt |
-| Lock window | wide set at ±0.8 ns of phase error (1.10 ns up pulse), clear at ±0.1 ns | schematic, benches/pfd.sp, tt |
-| Divider delay from ph0 | 418 ps | schematic, loop bench open-loop run, tt |
+| Icp | 26.2 to 57.2 uA over eight codes, up and down within 0.19% from 0.4 to 1.4 V at tt (0.68% at ss) | schematic, benches/cp.sp |
+| R, C1, C2 | 12 kohm, 40 pF, 0.8 pF (kit xhigh_po and MIM); fitted 12.0 kohm, 40.5 pF, 0.836 pF at tt | schematic, model bench fit |
+| Preset ladder | taps within 0.22 mV, vctrl within 1 mV of a tap 2.5 to 5.1 us after the switch closes | schematic, benches/lpf.sp, three corners |
+| Kvco | 0.583 per volt relative at 800 MHz, tt | schematic, loop bench open-loop run |
+| PFD reset delay | 330 / 421 / 263 ps (tt / ss / ff) | schematic, model bench |
+| Lock window | wide set at ±0.78 / ±1.05 / ±0.45 ns of phase error (tt / ss / ff) | schematic, model bench |
+| Divider delay from ph0 | 386 / 499 / 308 ps (tt / ss / ff) | schematic, model bench |
 
 ## Results
 
-The figures come from `signoff run` in a clean clone, on the schematic with estimated wire loads. The closed loop is the specification's two-run fallback (see the README).
+The figures come from the clean-clone signoff run that closed this work (commit 3f42f78), on the schematic with estimated wire loads, or on the model fitted to the block decks at the same corner. The closed loop is the specification's two-run fallback (see the README).
 
 | Figure | Limit | tt | ss_1v71_125c | ff_1v89_m40c | Run |
 | --- | --- | --- | --- | --- | --- |
-| Band margin, every ratio | at least 3% | 23.3% | 13.4% | 32.1% | vco bench |
-| Top of band 0 at 1.4 V | | 1205 MHz | 1049 MHz | 1431 MHz | vco bench |
-| Bottom of band 15 at 0.4 V | | 239 MHz | 233 MHz | 268 MHz | vco bench |
-| Kvco at 800 MHz, relative | | 0.593 /V | 0.379 /V | 0.797 /V | vco bench |
-| Ring and phase buffers at 800 MHz | | 2.04 mW | 1.88 mW | 2.28 mW | vco bench |
-| Lock time from a 2 ns error | at most 2 us | 0.743 us | 0.743 us | 0.742 us | loop bench, settling run (behavioural ring and divider) |
-| Reference spur at 800 MHz | at most -32 dBc | -59.5 dBc | -61.9 dBc | -49.2 dBc | loop bench, in-lock run |
-| Period deviation, peak to peak | at most 20 ps | 2.16 ps | 2.07 ps | 2.94 ps | loop bench, in-lock run |
-| Power at 800 MHz, vdda and vtile | at most 16 mW | 4.52 mW | 4.21 mW | 5.02 mW | loop bench, in-lock run |
-| Static phase offset | | 31 ps | 40 ps | 23 ps | loop bench, settling run |
-| Divider delay from ph0 | | 418 ps | 547 ps | 320 ps | loop bench, open-loop run |
+| Band margin, every ratio | at least 3% | 23.3% | 13.1% | 32.2% | vco bench, schematic |
+| Lock time from a 2 ns error | at most 2 us | 1.262 us | 0.763 us | 1.262 us | loop bench, settling run (behavioural ring and divider) |
+| Reference spur at 800 MHz | at most -32 dBc | -56.5 dBc | -56.6 dBc | -57.9 dBc | loop bench, quiet run, schematic |
+| Period deviation, peak to peak | at most 20 ps | 7.15 ps | 7.40 ps | 5.89 ps | loop bench, quiet run, schematic |
+| Power at 800 MHz, vdda and vtile | at most 16 mW | 5.44 mW | 5.00 mW | 6.01 mW | loop bench, quiet run, schematic |
+| Count errors in lock | 0 | 0 | 0 | 0 | loop bench, sign and quiet runs, schematic |
+| Shortest pulse, eight mismatch samples | at least 45% | 47.5% | 45.5% | 46.9% | picker bench, schematic |
+| Irregular periods, eight mismatch samples | 0 | 0 | 0 | 0 | picker bench, schematic |
+| Synchronizer settle after ph0, worst sample | within 0.3 T (375 ps) | 234 ps | 305 ps | 186 ps | picker bench, schematic |
+| Picker latency at clk_pick, worst sample | | 1.81 cycles | 1.89 cycles | 1.75 cycles | picker bench, schematic |
+| Ratio settling to 0.1%, worst write | at most 2 us | 1.30 us | 1.32 us | 1.22 us | model bench |
+| Loop bandwidth over ratios (stretch row) | 2.8 to 4.2 MHz | 3.01 to 3.48 MHz | 3.45 to 4.96 MHz | 2.58 to 2.85 MHz | model bench |
+| Peaking (stretch row) | at most 1 dB | 0.94 dB | 0.71 dB | 1.33 dB | model bench |
+| Model against transistors on a phase step | at most 20% | no figure | no figure | 5.64% | loop bench, sign run against the model |
+| Logic bench cases, failures | at least 6, none | 11, 3 | | | logic bench, RTL around the model at tt |
+| Outputs unknown after reset | 0 | 0 | | | logic bench, Icarus |
 
-Power is a row at tt only. Random jitter, the stretch and detector rows, ratio settling and bandwidth have no bench yet.
+Power is a row at tt only. The calibration of all nine ratios takes about 620 us, and a cold start about 63 us (model estimates that leave out bias start-up, DLL acquisition and the trim).
+
+## Open rows
+
+These rows are not met yet, or not yet run by signoff, and stand in `signoff/pending` with their reasons.
+
+| Row | Limit | Best figure | Run |
+| --- | --- | --- | --- |
+| stretch_step | at most 1.5 points, every corner with mismatch | 0.39 to 0.57 points nominally, 1.51 to 3.30 points in ten mismatch samples | picker bench, schematic, samples run outside signoff |
+| detector_trip | 1.5 to 3.5% at the 2.5% setting, every corner with mismatch | 3.06 and 2.76% at ss (tclk 1.25 and 2.5 ns), nominal | detector bench, schematic, outside signoff (run time) |
+| line_shortest | at most 1.25 ns | 0.78 / 1.11 / 0.57 ns (tt / ss / ff), nominal | detector bench, schematic, outside signoff |
+| line_longest | at least 2.5 ns | 5.19 / 7.47 / 3.69 ns (tt / ss / ff), nominal | detector bench, schematic, outside signoff |
+| detector_trip_5pct (stretch) | 4 to 6% | 4.41 and 5.21% at ss, nominal | detector bench, schematic, outside signoff |
+| random_jitter | at most 15 ps rms | not built | jitter estimate, with the drawn ring |
+| logic_bench | no failure | 3 of 11 cases fail (stale_codes, gain_at_corners, consecutive_writes) | logic bench, RTL around the model at tt |
+| flow_drc, flow_antenna, flow_setup, flow_hold | no violation, no negative slack | not built | stock OpenROAD flow |
+| lock_sign | no wrong-way cycle, five of each sign judged | 0 wrong-way cycles, but only 3 cycles down judged at each corner | loop bench, sign run, schematic |
+| model_agreement | at most 20% | 5.64% at ff, no figure at tt and ss (quiet-run offset not shown locked) | loop bench against the model |
+| peaking, loop_bandwidth (stretch) | at most 1 dB, 2.8 to 4.2 MHz | 1.33 dB at ff, 4.96 MHz at ss | model bench |
 
 ## Blocks
 
-| Cell | Contents | MOSFETs |
-| --- | --- | --- |
-| wale_bias | Constant-gm reference with start-up, xhigh_po resistor, 10 uA and 20 uA sinks | 9 |
-| wale_refbuf | Inverter pair | 4 |
-| wale_pfd | Precharged edge flops, NAND and inverter reset path, lock-window flop | 88 |
-| wale_cp | Current steering into vctrl or a buffered dump node, replica amplifier, 3-bit code, hold | 68 instances |
-| wale_lpf | R, C1, C2, ladder and preset gates | 22 |
-| wale_vco | V-to-I, five starved differential stages with NMOS latches, 4-bit MIM bands, ten buffered phases with matched loads | 146 |
-| wale_div | 5-bit TSPC counter loaded at terminal count, ratio latched six periods ahead of the load | 221 |
-| wale_picker | Ten select stages on their own phases, NAND-NAND combiner, request and gate synchronizers | 462 |
-| wale_dline | Toggle launch flop, 34 lvt stages on vtile with an 8-tap mux, fine, threshold and trim varactors, level shifter | 210 |
-| wale_sapd | Launch-state latch, XOR, StrongARM latch and SR latch | 41 |
-| wale_outbuf | Two inverters into the tile's clkbuf_16 | 10 |
+| Cell | Contents |
+| --- | --- |
+| wale_bias | Constant-gm reference with start-up, xhigh_po resistor, 10 uA and 20 uA sinks |
+| wale_refbuf | Inverter pair |
+| wale_pfd | Precharged edge flops, NAND and inverter reset path, lock-window flop |
+| wale_cp | Current steering into vctrl or a dump node held by a class-AB buffer, replica amplifier, 3-bit code, hold |
+| wale_lpf | R, C1, C2, an eleven-tap ladder and its 4-bit tap select and preset gate |
+| wale_vco | V-to-I, five starved differential stages with NMOS latches, 4-bit MIM bands, ten cross-coupled phase buffers, dummy loads that match ph0's fan-out on the other nine phases |
+| wale_div | 5-bit TSPC counter loaded at terminal count, ratio latches open only after the rising edge of fb_clk |
+| wale_picker | Ten select stages on their own phases with keepers on every dynamic node, NAND-NAND combiner, request synchronizer with its own ph0 clock inverter, clock gate |
+| wale_dline | Toggle launch flop, line on vtile with a one-level nine-tap select, 8-bit fine, threshold and 5-bit trim loads up to the selected tap, level shifters |
+| wale_sapd | Launch-state latch, XOR, StrongARM latch and SR latch |
+| wale_outbuf | Two inverters into the tile's clkbuf_16 |
 
-Each block's own deck in `benches/` gives its figures at tt, and the design notes in `doc/notes/` record what failed on the way.
+Each block's own deck in `benches/` gives its figures, and the design notes in `doc/notes/` record what failed on the way.
