@@ -81,7 +81,7 @@ These rows are not met yet, or not yet run by signoff, and stand in `signoff/pen
 | logic_bench | no failure | 3 of 11 cases fail (stale_codes, gain_at_corners, consecutive_writes) | logic bench, RTL around the model at tt |
 | flow_drc, flow_antenna, flow_setup, flow_hold | no violation, no negative slack | not built | stock OpenROAD flow |
 | lock_sign | no wrong-way cycle, five of each sign judged | 0 wrong-way cycles, but only 3 cycles down judged at each corner | loop bench, sign run, schematic |
-| model_agreement | at most 20% | 5.64% at ff, no figure at tt and ss (quiet-run offset not shown locked) | loop bench against the model |
+| model_agreement | at most 20% | 5.64% at ff from the -400 ps step onward, no figure at tt and ss (quiet-run offset not shown locked); over the 200 ps start the model lags one cycle, about half the start | loop bench against the model |
 | peaking, loop_bandwidth (stretch) | at most 1 dB, 2.8 to 4.2 MHz | 1.33 dB at ff, 4.96 MHz at ss | model bench |
 
 ## Blocks
