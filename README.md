@@ -64,7 +64,7 @@ On a fresh machine with the tools of the chip image (ngspice, Verilator, OpenVAF
 
 | Command | What it does |
 | --- | --- |
-| `make loop` | installs the Python packages, builds the lock logic and the Verilog-A ring, runs the loop bench at tt and draws `doc/plots/lock_transient_tt.png` and `doc/plots/phase_step_tt.png`; it fails when the bench fails |
+| `make loop` | installs the Python packages, builds the lock logic and the Verilog-A ring, runs the loop bench at tt and draws `doc/plots/lock_transient_tt.png` and the phase step against the model (`doc/plots/phase_step_tt.png`, which needs the quiet run's offset shown locked); it fails when the bench or a row fails |
 | `make test` | installs and builds the same, then runs the pytest suite (measurements, model, logic, synthesis, reset test, logic bench case) |
 
 Other targets: `make vco` (tuning curves at a corner, `CORNER=ss_1v71_125c`), `make detector` (the detector bench at one corner and both clock periods), `make block BENCH=cp_deck` (one block's own deck: bias_deck, cp_deck, pfd_deck, div_deck, lpf_deck, picker_deck, dline_deck or lock_deck), `make loop-full` (the whole transistor deck from a 2 ns error, close to three hours), `make signoff` (every row at every corner). Single benches run with `signoff sim signoff/wale.toml BENCH --corner tt` (model, picker, logic, loop, vco). CI runs `.ci/run`, which installs its build tools with apt-get where they are missing, checks the image's tools, builds, runs `make test` and `signoff run` on each configuration, and prints `signoff/pending`.
