@@ -42,6 +42,8 @@ The closed loop runs as the specification's two-run fallback, because the whole 
 
 The sign and quiet runs run side by side at 100 steps a ring cycle from start to end. A judgement that cannot be made (too few cycles of one sign, an offset not shown locked) withholds its own figure, so that row fails while the measured figures reach theirs.
 
+The plots in `doc/plots/` are drawn by `doc/plots/make_plots.py` from that run's folders: the tuning curves at tt (vco bench), the lock transient at tt (settling run) and the phase step against the model at ff (sign run), and each title names its run.
+
 CPU time of the benches in that run, one ngspice thread a run:
 
 | Bench | Runs | CPU minutes |
