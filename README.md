@@ -54,7 +54,7 @@ CPU time of the benches in that run, one ngspice thread a run:
 | model | one a corner | 3.96 (tt), 3.61 (ss), 4.55 (ff) |
 | vco | one a corner | not printed by the bench; the loop bench's own vco step took 2.6 at tt |
 
-The whole `.ci/run` took «CI_WALL» minutes on 8 cores, of which `make test` took about 4 and the clean signoff run about 59. The detector bench (8 to 21 CPU minutes a run) is not run by CI, because its rows ask for 36 runs.
+The whole `.ci/run` took 90 minutes on 8 cores, of which `make test` took about 4, the signoff rows 59 and the two faults 27 (the logic fault reruns the whole logic bench). CI's limit is 120 minutes, so the loop, picker and logic benches must get faster before more rows join. The detector bench (8 to 21 CPU minutes a run) is not run by CI, because its rows ask for 36 runs.
 
 ## Sign-off
 
