@@ -13,6 +13,7 @@ ROOT = pathlib.Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT))
 
 from model import picker  # noqa: E402
+from model.deck import fill_deck  # noqa: E402
 from model.measure import MeasurementError, crossings  # noqa: E402
 
 TARGETS_MHZ = (800.0, 400.0)
@@ -93,24 +94,6 @@ def prepare(env):
     return work
 
 
-def fill(template, target, values):
-    """Copy a deck, setting the named .param values."""
-    lines = template.read_text().splitlines()
-    left = dict(values)
-    for index, line in enumerate(lines):
-        if not line.startswith(".param "):
-            continue
-        for name in list(left):
-            pattern = r"(\b%s=)(\{[^}]*\}|\S+)" % re.escape(name)
-            if re.search(pattern, line):
-                line = re.sub(pattern, lambda match: match.group(1) + left.pop(name), line)
-        lines[index] = line
-    if left:
-        raise BenchError("no .param line for %s in %s" % (", ".join(sorted(left)), template))
-    target.write_text("\n".join(lines) + "\n")
-    return target
-
-
 def band_values(band):
     return {"band%d" % bit: "%d" % ((band >> bit) & 1) for bit in range(4)}
 
@@ -144,7 +127,7 @@ def ring_frequency(work, band, vctrl, target, slowest, vdd):
     The time step is the run's, because the simulated ring frequency moves with it.
     """
     stop = SETTLE_NS * 1e-9 + WINDOW_PERIODS / slowest
-    deck = fill(SEARCH_DECK, work / ("search_band%02d_%.0fmv.sp" % (band, vctrl * 1e3)), {
+    deck = fill_deck(SEARCH_DECK, work / ("search_band%02d_%.0fmv.sp" % (band, vctrl * 1e3)), {
         **band_values(band),
         "vctrl": "%.5f" % vctrl,
         "stop": "%.4gn" % (stop * 1e9),
@@ -191,7 +174,7 @@ def search(work, target, vdd, probes):
 
 def run_frequency(work, target, band, vctrl, vdd, tag):
     period = 1 / target
-    deck = fill(RUN_DECK, work / ("run_%s.sp" % tag), {
+    deck = fill_deck(RUN_DECK, work / ("run_%s.sp" % tag), {
         **band_values(band),
         "vctrl": "%.5f" % vctrl,
         "tclk": "%.6gp" % (period * 1e12),

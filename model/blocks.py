@@ -13,6 +13,7 @@ sys.path.insert(0, str(ROOT / "benches"))
 
 import vco  # noqa: E402
 from model import loop_model, measure  # noqa: E402
+from model.deck import fill_text  # noqa: E402
 
 FREF = 50e6
 RATIOS = range(8, 17)
@@ -72,34 +73,13 @@ def instance(name, cell, ports, nets=None):
 
 # DECKS
 
-def fill(deck_text, values):
-    """Set the values of .param lines, leaving the rest of the deck as it is."""
-    found = set()
-
-    def replace(line):
-        if not line.lower().startswith(".param"):
-            return line
-        for name, value in values.items():
-            pattern = r"(\b%s\s*=\s*)(\{[^}]*\}|\S+)" % re.escape(name)
-            if re.search(pattern, line):
-                found.add(name)
-                line = re.sub(pattern, lambda match: match.group(1) + str(value), line)
-        return line
-
-    text = "\n".join(replace(line) for line in deck_text.splitlines()) + "\n"
-    missing = set(values) - found
-    if missing:
-        raise BlockError("deck has no .param for %s" % ", ".join(sorted(missing)))
-    return text
-
-
 def run_deck(deck, workdir, env, values=None, includes=None):
     workdir = pathlib.Path(workdir)
     workdir.mkdir(parents=True, exist_ok=True)
     for name, text in (includes or {}).items():
         (workdir / name).write_text(text)
     target = workdir / pathlib.Path(deck).name
-    target.write_text(fill((ROOT / "benches" / deck).read_text(), values or {}))
+    target.write_text(fill_text((ROOT / "benches" / deck).read_text(), values or {}, name=target.name))
     for stale in workdir.glob("*.txt"):
         stale.unlink()
     environ = dict(os.environ, SIGNOFF_HEADER=str(env["header"]), SIGNOFF_NETLIST=str(env["netlist"]))

@@ -303,14 +303,6 @@ def test_band_periods_from_eight_bands():
         blocks.band_periods({band: period[band] for band in (0, 2, 4, 6, 8, 10)})
 
 
-def test_deck_parameters_are_filled_or_refused():
-    deck = ".title\n.param e1=0.6n e2=0.8n tstart=5n\nvref a 0 {e1}\n"
-    filled = blocks.fill(deck, {"e2": "1.1n"})
-    assert ".param e1=0.6n e2=1.1n tstart=5n" in filled and "vref a 0 {e1}" in filled
-    with pytest.raises(blocks.BlockError):
-        blocks.fill(deck, {"e9": "1n"})
-
-
 def test_ports_follow_the_subckt_line(tmp_path):
     netlist = tmp_path / "cells.spice"
     netlist.write_text(".subckt wale_lpf vctrl preset vpreset0\n+ vpreset1 vdda vssa\nR1 a b 1\n.ends\n")
