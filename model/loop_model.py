@@ -307,16 +307,24 @@ class Loop:
         self.fb_history = []
 
         # The first fb edge comes at fb_offset_s, from a ring edge one divider
-        # delay earlier. An early first edge leaves dn already asserted.
+        # delay earlier. An early first edge asserts dn before the first step
+        # begins, so the pump's charge up to time 0 is integrated here.
         first_ring_edge = fb_offset_s - params.div_delay_s
-        self.phase = -first_ring_edge * self.ring.frequency(self.band, self.v2)
         self.last_fb_phase = 0.0
         self.next_fb_phase = float(self.n)
         if fb_offset_s < 0:
+            self.phase = params.div_delay_s * self.ring.frequency(self.band, self.v2)
             self.fb_history.append(fb_offset_s)
             self.dn, self.dn_rise = True, fb_offset_s
             self.wide_checks.append(max(fb_offset_s + params.wide_window_s, 0.0))
+            t = fb_offset_s
+            while t < 0:
+                span, event_ring, _ = self._advance(min(-t, SEGMENT_LIMIT_S))
+                if event_ring:
+                    raise ModelError("first fb edge %.3g s early leaves a ring cycle before the reference" % fb_offset_s)
+                t += span
         else:
+            self.phase = -first_ring_edge * self.ring.frequency(self.band, self.v2)
             self.fb_arrivals.append(fb_offset_s)
 
     def _check_codes(self, n, band, icp):
@@ -370,6 +378,29 @@ class Loop:
         self.up_rise = self.dn_rise = None
         self.reset_at = None
 
+    # SEGMENT
+
+    def _advance(self, span):
+        """Filter and ring phase over span at the present pump and preset state, stopping at a divider edge."""
+        current = self._pump_current(self.v2)
+        segment = FilterSegment(self.params, self.v1, self.v2, current, self._preset_tap())
+
+        # Ring phase, linear in vctrl about the segment's mean voltage
+        v_end = segment.state(span)[1]
+        v_mid = (self.v2 + v_end) / 2
+        f_mid, gain = self.ring.frequency_and_gain(self.band, v_mid)
+
+        def phase_at(x):
+            return self.phase + (f_mid - gain * v_mid) * x + gain * segment.integral_v2(x)
+
+        event_ring = False
+        if self.divider_running and phase_at(span) >= self.next_fb_phase:
+            span = optimize.brentq(lambda x: phase_at(x) - self.next_fb_phase, 0.0, span, xtol=1e-16, rtol=1e-15)
+            event_ring = True
+        self.phase = self.next_fb_phase if event_ring else phase_at(span)
+        self.v1, self.v2 = segment.state(span)
+        return span, event_ring, current
+
     # STEP
 
     def step(self, codes, vtile=None, ref_present=True, period_s=None):
@@ -411,27 +442,9 @@ class Loop:
         while True:
             limit = min([end] + [x for x in (self.reset_at,) if x is not None]
                         + self.fb_arrivals[:1] + [x for x in self.wide_checks if x > t])
-            current = self._pump_current(self.v2)
-            tap = self._preset_tap()
-            if current != 0 or tap is not None:
+            if self._pump_current(self.v2) != 0 or self._preset_tap() is not None:
                 limit = min(limit, t + SEGMENT_LIMIT_S)
-            segment = FilterSegment(params, self.v1, self.v2, current, tap)
-            span = limit - t
-
-            # Ring phase, linear in vctrl about the segment's mean voltage
-            v_end = segment.state(span)[1]
-            v_mid = (self.v2 + v_end) / 2
-            f_mid, gain = self.ring.frequency_and_gain(self.band, v_mid)
-
-            def phase_at(x):
-                return self.phase + (f_mid - gain * v_mid) * x + gain * segment.integral_v2(x)
-
-            event_ring = False
-            if self.divider_running and phase_at(span) >= self.next_fb_phase:
-                span = optimize.brentq(lambda x: phase_at(x) - self.next_fb_phase, 0.0, span, xtol=1e-16, rtol=1e-15)
-                event_ring = True
-            self.phase = self.next_fb_phase if event_ring else phase_at(span)
-            self.v1, self.v2 = segment.state(span)
+            span, event_ring, current = self._advance(limit - t)
             charge += current * span
             t += span
 
@@ -614,19 +627,25 @@ def settled_state(params, n, icp, band=None):
             "phase_error_s": float(errors[-1])}
 
 
-def phase_step(params, n, icp, start_error_s, step_s, step_cycle, cycles, band=None):
+def phase_step(params, n, icp, start_error_s, step_s, step_cycle, cycles, band=None, steps=None):
     """Phase error (fb minus ref) of each reference cycle from a settled loop started start_error_s late.
 
-    Reference edges from step_cycle on come step_s later.
+    Reference edges from step_cycle on come step_s later. A list of steps, each (cycle, seconds), takes
+    the place of the single step when it is given.
     """
+    steps = [(step_cycle, step_s)] if steps is None else list(steps)
+    shifts = {}
+    for cycle, size in steps:
+        if int(cycle) != cycle or not 1 <= cycle < cycles + 1:
+            raise ModelError("reference step at cycle %r lies outside cycles 1 to %d" % (cycle, cycles))
+        shifts[int(cycle)] = shifts.get(int(cycle), 0.0) + _finite(size, "reference step")
     state = settled_state(params, n, icp, band)
     loop = Loop(params, n, state["band"], icp, state["v_c2"], v_c1=state["v_c1"], fb_offset_s=start_error_s)
     codes = dict(n=n, band=state["band"], icp=icp)
     period = 1 / params.fref
     errors = []
     for cycle in range(cycles):
-        length = period + step_s if cycle == step_cycle - 1 else period
-        errors.append(loop.step(codes, period_s=length).phase_error_s)
+        errors.append(loop.step(codes, period_s=period + shifts.get(cycle + 1, 0.0)).phase_error_s)
     return np.array(errors)
 
 

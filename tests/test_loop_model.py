@@ -226,6 +226,46 @@ def test_phase_step_follows_the_continuous_error_response():
     assert response.min() < -0.2
 
 
+def test_start_error_is_corrected_from_the_first_cycle():
+    # The start pulse of width |e0| carries Q = Icp e0, centred half its width
+    # from the early edge. By hand the ring loses K Q (t / C + R (C1 / C)^2
+    # (1 - exp(-t / tau))) cycles by the next fb edge, t after the pulse, which
+    # moves that edge by 53.9 ps against the error for a 200 ps start.
+    params = lm.plan_params()
+    n, icp = 16, 4
+    state = lm.settled_state(params, n, icp)
+    f, k = lm.Ring(params).frequency_and_gain(state["band"], state["vctrl"])
+    total = params.c1 + params.c2
+    tau = params.r * params.c1 * params.c2 / total
+    for start in (-200e-12, 200e-12):
+        charge = math.copysign(params.icp_up[icp][0] * abs(start), start)
+        spread = 1 / params.fref + start / 2
+        area = charge * (spread / total + params.r * (params.c1 / total) ** 2 * (1 - math.exp(-spread / tau)))
+        errors = lm.phase_step(params, n, icp, start, 0.0, 1, 3, band=state["band"], steps=[])
+        assert errors[0] == pytest.approx(start, abs=1e-15)
+        assert errors[1] == pytest.approx(start - k * area / f, abs=1e-12)
+        assert abs(errors[1] - start) > 50e-12
+        assert abs(errors[2]) < abs(errors[1])
+
+
+def test_phase_step_takes_a_list_of_steps():
+    params = lm.plan_params()
+    single = lm.phase_step(params, 16, 4, -200e-12, -400e-12, 6, 12)
+    assert lm.phase_step(params, 16, 4, -200e-12, 0.0, 1, 12, steps=[(6, -400e-12)]) == pytest.approx(single, abs=1e-15)
+    assert single[6] - single[5] == pytest.approx(400e-12, abs=60e-12)
+
+    # Filter, pump and ring are linear here, so two steps add.
+    base = lm.phase_step(params, 16, 4, -200e-12, 0.0, 1, 12, steps=[])
+    late = lm.phase_step(params, 16, 4, -200e-12, 0.0, 1, 12, steps=[(9, 300e-12)])
+    both = lm.phase_step(params, 16, 4, -200e-12, 0.0, 1, 12, steps=[(6, -400e-12), (9, 300e-12)])
+    assert both - base == pytest.approx((single - base) + (late - base), abs=0.5e-12)
+    assert both[9] - both[8] < -200e-12
+    with pytest.raises(lm.ModelError):
+        lm.phase_step(params, 16, 4, -200e-12, 0.0, 1, 12, steps=[(13, 300e-12)])
+    with pytest.raises(lm.ModelError):
+        lm.phase_step(params, 16, 4, -200e-12, 0.0, 1, 12, steps=[(4, float("nan"))])
+
+
 def test_design_loop_is_near_the_planned_bandwidth():
     bandwidth, peaking = lm.closed_loop(lm.plan_params(), 16, 3)
     assert 2.8e6 < bandwidth < 4.2e6
