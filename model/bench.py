@@ -69,35 +69,56 @@ def run(env):
     show("unmeasured_band_choices", sum(band not in extra["curve_bands"] for band, _ in calibration.values()))
 
     # BANDWIDTH AND PEAKING
+    # A ratio whose step response does not settle leaves both rows without a figure, so they fail.
     bandwidths, peaks = {}, {}
     for n in RATIOS:
         band, icp = calibration[n]
-        bandwidths[n], peaks[n] = loop_model.closed_loop(params, n, icp, band)
+        try:
+            bandwidths[n], peaks[n] = loop_model.closed_loop(params, n, icp, band)
+        except loop_model.NotSettled as error:
+            print("model bench: no bandwidth or peaking, %s" % error)
+            continue
         show("bandwidth_mhz_n%d" % n, bandwidths[n] / 1e6)
         show("peaking_db_n%d" % n, peaks[n])
-    # Both ends of the bandwidth row are printed under the row's name, so each is judged.
-    show("bandwidth_mhz", min(bandwidths.values()) / 1e6)
-    show("bandwidth_mhz", max(bandwidths.values()) / 1e6)
-    show("peaking_db", max(peaks.values()))
+    if len(bandwidths) == len(RATIOS):
+        # Both ends of the bandwidth row are printed under the row's name, so each is judged.
+        show("bandwidth_mhz", min(bandwidths.values()) / 1e6)
+        show("bandwidth_mhz", max(bandwidths.values()) / 1e6)
+        show("peaking_db", max(peaks.values()))
 
     # SETTLING AFTER EVERY WRITE
+    # A write that is still outside the band at the end of its window is given the window's end, so
+    # settle_us fails with a figure.
     worst = (-1.0, None)
+    unsettled = []
     for n_from in RATIOS:
         for n_to in RATIOS:
             if n_from == n_to:
                 continue
-            settle = loop_model.settle_after_write(params, n_from, n_to, calibration=calibration,
-                                                   state=states[n_from])
+            try:
+                settle = loop_model.settle_after_write(params, n_from, n_to, calibration=calibration,
+                                                       state=states[n_from], stop_s=loop_model.SETTLE_STOP_S)
+            except loop_model.NotSettled:
+                settle = loop_model.SETTLE_STOP_S
+                unsettled.append("%d to %d" % (n_from, n_to))
             worst = max(worst, (settle, (n_from, n_to)))
+    if unsettled:
+        print("model bench: %d writes did not settle within %.1f us (%s), and settle_us is the window's end"
+              % (len(unsettled), loop_model.SETTLE_STOP_S * 1e6, ", ".join(unsettled)))
+    show("settle_unsettled_writes", len(unsettled))
     show("settle_from", worst[1][0])
     show("settle_to", worst[1][1])
     show("settle_us", worst[0] * 1e6)
 
     # COLD START AND CALIBRATION ESTIMATES
-    cold, cold_total = loop_model.start_up(params, [], PROGRAMMED_RATIO)
+    try:
+        cold, cold_total = loop_model.start_up(params, [], PROGRAMMED_RATIO)
+        steps, total = loop_model.start_up(params, RATIOS, PROGRAMMED_RATIO)
+    except loop_model.NotSettled as error:
+        print("model bench: no start-up estimate, %s" % error)
+        return
     show("cold_start_us", cold_total * 1e6)
     show("cold_start_lock_us", cold[-1]["lock_s"] * 1e6)
-    steps, total = loop_model.start_up(params, RATIOS, PROGRAMMED_RATIO)
     show("calibration_us", total * 1e6)
     show("calibration_lock_worst_us", max(step["lock_s"] for step in steps) * 1e6)
 

@@ -649,21 +649,32 @@ def phase_step(params, n, icp, start_error_s, step_s, step_cycle, cycles, band=N
     return np.array(errors)
 
 
-def closed_loop(params, n, icp, band=None, cycles=300, step_s=1e-12):
-    """-3 dB bandwidth and peaking of fb timing against reference timing, from small reference steps."""
+def closed_loop(params, n, icp, band=None, cycles=300, step_s=1e-12, max_cycles=2400):
+    """-3 dB bandwidth and peaking of fb timing against reference timing, from small reference steps.
+
+    A step response that has not settled by the end of its window is run on, doubling the window up to
+    max_cycles.
+    """
     state = settled_state(params, n, icp, band)
-    responses = []
-    for shift in (0.0, step_s, -step_s):
-        loop = Loop(params, n, state["band"], icp, state["v_c2"], v_c1=state["v_c1"],
-                    fb_offset_s=state["phase_error_s"])
-        codes = dict(n=n, band=state["band"], icp=icp)
-        period = 1 / params.fref
-        errors = [loop.step(codes, period_s=period + (shift if k == 0 else 0.0)).phase_error_s
-                  for k in range(cycles)]
-        responses.append(np.array(errors[1:]) + shift)
-    step = (responses[1] - responses[2]) / (2 * step_s)
-    if abs(step[-1] - 1) > 1e-3:
-        raise NotSettled("the step response of N = %d ends at %.4f of the step" % (n, step[-1]))
+    codes = dict(n=n, band=state["band"], icp=icp)
+    period = 1 / params.fref
+    shifts = (step_s, -step_s)
+    loops = [Loop(params, n, state["band"], icp, state["v_c2"], v_c1=state["v_c1"],
+                  fb_offset_s=state["phase_error_s"]) for _ in shifts]
+    errors = [[] for _ in shifts]
+    while True:
+        for loop, shift, record in zip(loops, shifts, errors):
+            while len(record) < cycles:
+                length = period + (shift if not record else 0.0)
+                record.append(loop.step(codes, period_s=length).phase_error_s)
+        responses = [np.array(record[1:]) + shift for record, shift in zip(errors, shifts)]
+        step = (responses[0] - responses[1]) / (2 * step_s)
+        if abs(step[-1] - 1) <= 1e-3:
+            break
+        if cycles >= max_cycles:
+            raise NotSettled("the step response of N = %d ends at %.4f of the step after %d cycles"
+                             % (n, step[-1], cycles))
+        cycles = min(2 * cycles, max_cycles)
     impulse = np.diff(np.r_[0.0, step])
     freq = np.geomspace(1e4, params.fref / 2, 2000)
     z = np.exp(-2j * np.pi * np.outer(freq / params.fref, np.arange(len(impulse))))
@@ -679,7 +690,10 @@ def closed_loop(params, n, icp, band=None, cycles=300, step_s=1e-12):
     return bandwidth, float(max(gain.max(), 0.0))
 
 
-def settle_after_write(params, n_from, n_to, latency_s=None, tolerance=SETTLE_TOLERANCE, stop_s=6e-6,
+SETTLE_STOP_S = 6e-6
+
+
+def settle_after_write(params, n_from, n_to, latency_s=None, tolerance=SETTLE_TOLERANCE, stop_s=SETTLE_STOP_S,
                        quiet_s=2e-6, calibration=None, state=None):
     """Time from a ratio write until the ring frequency, averaged over each reference period, stays within tolerance."""
     calibration = calibration or {}

@@ -393,3 +393,26 @@ def test_bench_prints_every_row_from_the_model(tmp_path, monkeypatch, capsys):
     assert 0.3 < values["settle_us"] < 2
     assert values["calibration_us"] > 9 * values["cold_start_us"] / 2
     assert lm.Params.from_json(tmp_path / "model_params.json") is not None
+
+
+def test_bench_prints_a_failing_settle_time_when_a_write_does_not_settle(tmp_path, monkeypatch, capsys):
+    # A window of 0.5 us ends before any write has been quiet for 2 us.
+    from model import bench
+    params = lm.plan_params()
+    extra = {"wide_lag_s": 0.7e-9, "wide_lead_s": 0.7e-9, "mid_mhz": {0: 1000.0}, "curve_bands": list(range(16))}
+    monkeypatch.setattr(blocks, "measure_all", lambda env, line: (params, extra))
+    monkeypatch.setattr(lm, "SETTLE_STOP_S", 0.5e-6)
+    bench.run({"dir": tmp_path})
+    lines = capsys.readouterr().out.splitlines()
+    values = dict(line.split(" = ") for line in lines if " = " in line)
+    assert float(values["settle_us"]) == pytest.approx(0.5)
+    assert int(values["settle_unsettled_writes"]) == 72
+    assert any("did not settle within 0.5 us" in line for line in lines)
+
+
+def test_closed_loop_runs_on_until_the_step_response_settles():
+    params = slow_params()
+    short = lm.closed_loop(params, 16, 4, band=3, cycles=100)
+    assert short == pytest.approx(lm.closed_loop(params, 16, 4, band=3, cycles=1500), rel=0.01)
+    with pytest.raises(lm.NotSettled):
+        lm.closed_loop(params, 16, 4, band=3, cycles=50, max_cycles=100)
