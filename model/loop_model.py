@@ -544,6 +544,26 @@ def nominal_icp(code):
 
 GAIN_TARGET = nominal_icp(4) * 0.6         # Icp Kvco / (N fref) at 0.6/V relative gain, in A/V
 
+# The logic's gain calibration counts fb edges over 1024 reference cycles at
+# the taps either side of mid, with the pump held, and takes the code whose
+# current times that spread lands nearest the spread aimed at for code 4. It
+# sees Kvco alone, so a pump that is off in every code keeps its code.
+GAIN_SPREAD = 126
+
+
+def pump_units(code):
+    """Pump current of a code in base-leg units, as the logic holds them."""
+    return (30 + 4 * (code % 2) + 8 * (code // 2 % 2)) * (11 if code // 4 % 2 else 7)
+
+
+def gain_code(spread):
+    """Current code for a count spread, with each boundary halfway between neighbouring products."""
+    code = 0
+    for below in range(7):
+        if spread < 2 * GAIN_SPREAD * pump_units(4) // (pump_units(below) + pump_units(below + 1)):
+            code += 1
+    return code
+
 
 def fb_count(ring, params, band, n, vctrl, cycles):
     return math.floor(cycles * ring.frequency(band, vctrl) / (n * params.fref))
@@ -557,7 +577,7 @@ def search_band(params, n, ring=None):
     code = 0
     for bit in (8, 4, 2, 1):
         trial = code | bit
-        if trial in ring.curves and fb_count(ring, params, trial, n, mid, BAND_CYCLES) >= BAND_CYCLES:
+        if trial in ring.curves and fb_count(ring, params, trial, n, mid, BAND_CYCLES) > BAND_CYCLES:
             code = trial
     if code not in ring.curves:
         raise ModelError("band search for N = %d ended on band %d, which has no measured curve" % (n, code))
@@ -578,10 +598,9 @@ def choose_icp(params, n, band, ring=None):
     low = params.preset_taps[LADDER_MID_CODE - 1]
     high = params.preset_taps[LADDER_MID_CODE + 1]
     counts = [fb_count(ring, params, band, n, v, KVCO_CYCLES) for v in (low, high)]
-    kvco = (counts[1] - counts[0]) * n * params.fref / KVCO_CYCLES / (2 * KVCO_SPAN_V)
-    codes = range(len(params.icp_up))
-    errors = [abs(nominal_icp(code) * kvco / n / (GAIN_TARGET * params.fref) - 1) for code in codes]
-    return int(np.argmin(errors)), kvco
+    spread = max(counts[1] - counts[0], 0)
+    kvco = spread * n * params.fref / KVCO_CYCLES / (2 * KVCO_SPAN_V)
+    return min(gain_code(spread), len(params.icp_up) - 1), kvco
 
 
 def calibrate(params, n, ring=None):

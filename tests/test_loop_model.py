@@ -283,6 +283,37 @@ def test_wrong_sign_is_caught():
     assert errors[-1] > 4 * errors[0]
 
 
+# GAIN CALIBRATION
+
+def test_gain_code_follows_the_logic_boundaries():
+    # Units 210, 238, 266, 294, 330, 374, 418, 462 put the boundaries at
+    # 2 x 126 x 330 / (sum of neighbours), rounded down: 185, 165, 148, 133,
+    # 118, 105 and 94 counts.
+    assert [lm.pump_units(code) for code in range(8)] == [210, 238, 266, 294, 330, 374, 418, 462]
+    for boundary, code in zip([185, 165, 148, 133, 118, 105, 94], range(7)):
+        assert lm.gain_code(boundary) == code
+        assert lm.gain_code(boundary - 1) == code + 1
+    assert lm.gain_code(0) == 7 and lm.gain_code(4095) == 0
+
+
+def test_gain_calibration_counts_kvco_and_not_the_pump():
+    # Band 3 runs at 804.36 MHz at 0.9 V, so the counts at 0.8 and 1.0 V over
+    # 1024 cycles at N = 16 are 968 and 1092 at 0.6/V (code 4) and 980 and
+    # 1078 at 0.48/V (code 6).
+    params = lm.plan_params()
+    assert lm.choose_icp(params, 16, 3)[0] == 4
+    slow = {band: (v, [f[2] * (1 + 0.48 * (x - 0.9)) for x in v]) for band, (v, f) in params.band_curves.items()}
+    code, kvco = lm.choose_icp(dataclasses.replace(params, band_curves=slow), 16, 3)
+    assert code == 6
+    assert kvco == pytest.approx(98 * 800e6 / 1024 / 0.2)
+
+    # The logic holds the pump and counts the ring alone, so a pump at half
+    # current in every code keeps its code.
+    half = dataclasses.replace(params, icp_up=[[x[0] / 2] for x in params.icp_up],
+                               icp_dn=[[x[0] / 2] for x in params.icp_dn])
+    assert lm.choose_icp(half, 16, 3)[0] == 4
+
+
 # SETTLING
 
 def test_settling_reads_the_last_period_outside_the_band():
