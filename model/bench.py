@@ -59,14 +59,23 @@ def run(env):
     for n in RATIOS:
         band, icp = loop_model.calibrate(params, n, ring)
         _, kvco = loop_model.choose_icp(params, n, band, ring)
+        settled_icp, settled_kvco = loop_model.choose_icp(params, n, band, ring, wait_cycles=None)
         calibration[n] = (band, icp)
         states[n] = loop_model.settled_state(params, n, icp, band)
         show("band_n%d" % n, band)
         show("icp_n%d" % n, icp)
+        show("icp_settled_taps_n%d" % n, settled_icp)
         show("vctrl_n%d" % n, states[n]["vctrl"])
         show("kvco_rel_per_v_n%d" % n, kvco / (n * params.fref))
+        show("kvco_count_error_pct_n%d" % n, 100 * (kvco / settled_kvco - 1))
         show("static_error_ps_n%d" % n, states[n]["phase_error_s"] * 1e12)
     show("unmeasured_band_choices", sum(band not in extra["curve_bands"] for band, _ in calibration.values()))
+
+    # PRESET FROM THE FAR END OF THE LADDER
+    # As the filter deck closes the switch on each tap from 1.4 V or 0.4 V, to within 1 mV on both nodes.
+    settle = [loop_model.preset_time(params, start, start, code, tolerance=1e-3)[0]
+              for code, start in ((code, 1.4 if code <= 4 else 0.4) for code in range(11))]
+    show("preset_settle_worst_us", max(settle) * 1e6)
 
     # BANDWIDTH AND PEAKING
     # A ratio whose step response does not settle leaves both rows without a figure, so they fail.

@@ -4,13 +4,15 @@ import math
 import pathlib
 
 import numpy as np
-from scipy import interpolate, optimize
+from scipy import integrate, interpolate, optimize
 
 SETTLE_TOLERANCE = 1e-3
-SEGMENT_LIMIT_S = 0.5e-9          # longest stretch of pump or preset current on one sample of vctrl
+SEGMENT_LIMIT_S = 0.5e-9          # longest stretch of pump current on one sample of vctrl
+SEGMENT_SWING_V = 2e-3            # largest move of vctrl in one preset segment, as the ring is taken linear over it
 LADDER_MID_CODE = 5
 KVCO_SPAN_V = 0.1
 KVCO_CYCLES = 1024
+PRESET_WAIT_CYCLES = 32           # the logic's wait from a preset change to the start of a count
 BAND_CYCLES = 128
 GAIN_TOLERANCE = 0.08
 
@@ -223,7 +225,7 @@ class FilterSegment:
     Each node follows p + q t + sum of w exp(lambda t).
     """
 
-    def __init__(self, params, v1, v2, current, preset_tap=None):
+    def __init__(self, params, v1, v2, current, preset_tap=None, network=None):
         c1, c2, r = params.c1, params.c2, params.r
         if preset_tap is None:
             total = c1 + c2
@@ -236,22 +238,14 @@ class FilterSegment:
             self.rates = (-1 / tau,)
             self.w = ((-c2 / total * (d_start - d_end),), (c1 / total * (d_start - d_end),))
         else:
-            g_switch = 1 / params.preset_r_switch
-            g_tap = 1 / params.preset_r_tap
-            alpha = g_tap / (g_tap + 2 * g_switch)
-            beta = g_switch / (g_tap + 2 * g_switch)
-            g = 1 / r
-            a = np.array([[(-g - g_switch + g_switch * beta) / c1, (g + g_switch * beta) / c1],
-                          [(g + g_switch * beta) / c2, (-g - g_switch + g_switch * beta) / c2]])
-            b = np.array([g_switch * alpha * preset_tap / c1,
-                          (current + g_switch * alpha * preset_tap) / c2])
-            final = -np.linalg.solve(a, b)
-            rates, vectors = np.linalg.eig(a)
-            weights = np.linalg.solve(vectors, np.array([v1, v2]) - final)
+            network = network or PresetNetwork(params)
+            drive = network.g_switch * network.alpha * preset_tap
+            final = network.final(drive / c1, (current + drive) / c2)
+            weights = network.inverse @ (np.array([v1, v2]) - final)
             self.p = (float(final[0]), float(final[1]))
             self.q = (0.0, 0.0)
-            self.rates = tuple(float(np.real(x)) for x in rates)
-            self.w = tuple(tuple(float(np.real(vectors[node, k] * weights[k])) for k in range(2))
+            self.rates = network.rates
+            self.w = tuple(tuple(float(network.vectors[node, k] * weights[k]) for k in range(2))
                            for node in range(2))
 
     def state(self, t):
@@ -262,6 +256,29 @@ class FilterSegment:
     def integral_v2(self, t):
         return (self.p[1] * t + self.q[1] * t * t / 2
                 + sum(w * math.expm1(rate * t) / rate for w, rate in zip(self.w[1], self.rates)))
+
+
+class PresetNetwork:
+    """Both filter nodes switched to a ladder tap of fixed source resistance, solved once for a parameter set."""
+
+    def __init__(self, params):
+        self.g_switch = 1 / params.preset_r_switch
+        g_tap = 1 / params.preset_r_tap
+        self.alpha = g_tap / (g_tap + 2 * self.g_switch)
+        beta = self.g_switch / (g_tap + 2 * self.g_switch)
+        g = 1 / params.r
+        self.a = np.array([[(-g - self.g_switch + self.g_switch * beta) / params.c1, (g + self.g_switch * beta) / params.c1],
+                           [(g + self.g_switch * beta) / params.c2, (-g - self.g_switch + self.g_switch * beta) / params.c2]])
+        rates, vectors = np.linalg.eig(self.a)
+        if np.any(np.abs(np.imag(rates)) > 0) or np.any(np.real(rates) >= 0):
+            raise ModelError("preset network has rates %s, not two real decaying ones" % rates)
+        self.rates = tuple(float(np.real(x)) for x in rates)
+        self.vectors = np.real(vectors)
+        self.inverse = np.linalg.inv(self.vectors)
+        self.a_inverse = np.linalg.inv(self.a)
+
+    def final(self, b1, b2):
+        return -(self.a_inverse @ np.array([b1, b2]))
 
 
 # LOOP
@@ -288,6 +305,7 @@ class Loop:
         params.check()
         self.params = params
         self.ring = Ring(params)
+        self.network = PresetNetwork(params)
         self.n, self.band, self.icp = int(n), int(band), int(icp)
         self._check_codes(self.n, self.band, self.icp)
         self.v1 = float(vctrl0 if v_c1 is None else v_c1)
@@ -383,7 +401,10 @@ class Loop:
     def _advance(self, span):
         """Filter and ring phase over span at the present pump and preset state, stopping at a divider edge."""
         current = self._pump_current(self.v2)
-        segment = FilterSegment(self.params, self.v1, self.v2, current, self._preset_tap())
+        tap = self._preset_tap()
+        segment = FilterSegment(self.params, self.v1, self.v2, current, tap, self.network)
+        while tap is not None and span > SEGMENT_LIMIT_S and abs(segment.state(span)[1] - self.v2) > SEGMENT_SWING_V:
+            span /= 2
 
         # Ring phase, linear in vctrl about the segment's mean voltage
         v_end = segment.state(span)[1]
@@ -442,7 +463,10 @@ class Loop:
         while True:
             limit = min([end] + [x for x in (self.reset_at,) if x is not None]
                         + self.fb_arrivals[:1] + [x for x in self.wide_checks if x > t])
-            if self._pump_current(self.v2) != 0 or self._preset_tap() is not None:
+            # The pump current follows vctrl, so a pulse is cut into short
+            # segments. A held pump or a closed preset with the pump off is
+            # linear, so its segment runs to the next event.
+            if (self.up or self.dn) and not self.hold:
                 limit = min(limit, t + SEGMENT_LIMIT_S)
             span, event_ring, current = self._advance(limit - t)
             charge += current * span
@@ -592,13 +616,36 @@ def search_band(params, n, ring=None):
     return code
 
 
-def choose_icp(params, n, band, ring=None):
-    """Current code from the gain counted over 1024 cycles at mid plus and minus 0.1 V."""
+def preset_count(params, ring, band, n, state, code, wait_cycles, cycles):
+    """fb edges over cycles reference periods that begin wait_cycles after the preset moves to a tap, pump held.
+
+    Returns the count and the filter state (v_c1, v_c2) at the end of the count.
+    """
+    tap = params.preset_taps[min(code, len(params.preset_taps) - 1)]
+    segment = FilterSegment(params, state[0], state[1], -params.leak_a, preset_tap=tap)
+    period = 1 / params.fref
+    start, end = wait_cycles * period, (wait_cycles + cycles) * period
+    ring_cycles, _ = integrate.quad(lambda t: ring.frequency(band, segment.state(t)[1]), start, end,
+                                    limit=200, epsabs=1e-6, epsrel=1e-10)
+    return math.floor(ring_cycles / n), segment.state(end)
+
+
+def choose_icp(params, n, band, ring=None, wait_cycles=PRESET_WAIT_CYCLES):
+    """Current code from the gain counted over 1024 cycles at mid plus and minus 0.1 V, as the logic counts it.
+
+    The high tap is counted after a preset from the settled mid tap, and the low tap after one from the
+    high tap, each wait_cycles after the change. With wait_cycles None both taps are taken as settled.
+    """
     ring = ring or Ring(params)
-    low = params.preset_taps[LADDER_MID_CODE - 1]
-    high = params.preset_taps[LADDER_MID_CODE + 1]
-    counts = [fb_count(ring, params, band, n, v, KVCO_CYCLES) for v in (low, high)]
-    spread = max(counts[1] - counts[0], 0)
+    high_code, low_code = LADDER_MID_CODE + 1, LADDER_MID_CODE - 1
+    if wait_cycles is None:
+        high = fb_count(ring, params, band, n, params.preset_taps[high_code], KVCO_CYCLES)
+        low = fb_count(ring, params, band, n, params.preset_taps[low_code], KVCO_CYCLES)
+    else:
+        mid = params.preset_taps[LADDER_MID_CODE]
+        high, state = preset_count(params, ring, band, n, (mid, mid), high_code, wait_cycles, KVCO_CYCLES)
+        low, _ = preset_count(params, ring, band, n, state, low_code, wait_cycles, KVCO_CYCLES)
+    spread = max(high - low, 0)
     kvco = spread * n * params.fref / KVCO_CYCLES / (2 * KVCO_SPAN_V)
     return min(gain_code(spread), len(params.icp_up) - 1), kvco
 
@@ -748,11 +795,11 @@ LOCK_PHASE_BAND_S = 50e-12
 PRESET_SETTLED_V = 5e-3
 
 
-def preset_time(params, v_c1, v_c2, code):
-    """Time for both filter nodes to come within PRESET_SETTLED_V of a ladder tap, pump held."""
+def preset_time(params, v_c1, v_c2, code, tolerance=PRESET_SETTLED_V):
+    """Time for both filter nodes to come within tolerance of a ladder tap, pump held."""
     tap = params.preset_taps[min(code, len(params.preset_taps) - 1)]
     segment = FilterSegment(params, v_c1, v_c2, -params.leak_a, preset_tap=tap)
-    error = lambda t: max(abs(v - tap) for v in segment.state(t)) - PRESET_SETTLED_V
+    error = lambda t: max(abs(v - tap) for v in segment.state(t)) - tolerance
     if error(0.0) <= 0:
         return 0.0, tap
     slowest = 1 / min(abs(rate) for rate in segment.rates)

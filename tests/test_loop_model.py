@@ -133,6 +133,29 @@ def test_preset_pulls_vctrl_to_the_tap():
     assert cycle.v_c1 == pytest.approx(1.1, abs=2e-3)
 
 
+def test_preset_step_solved_whole_matches_short_segments():
+    # A curved ring from 0.2 V preset to the 1.1 V tap, stepped a reference
+    # period at a time and again in 0.5 ns steps as the filter was cut before.
+    params = lm.plan_params()
+    curved = {band: (v, [f[2] * (1 + 0.6 * (x - 0.9) + 0.4 * (x - 0.9) ** 2) for x in v])
+              for band, (v, f) in params.band_curves.items()}
+    params = dataclasses.replace(params, band_curves=curved)
+    codes = dict(n=16, band=3, icp=4, hold=1, preset=1, vpreset=7)
+    runs = []
+    for steps, period, reference in ((40, 20e-9, True), (1600, 0.5e-9, False)):
+        loop = lm.Loop(params, 16, 3, 4, 0.2)
+        edges = []
+        for _ in range(steps):
+            cycle = loop.step(codes, ref_present=reference, period_s=period)
+            edges += [cycle.time_s + x for x in cycle.fb_edges]
+        runs.append((np.array(edges), loop.v1, loop.v2))
+    (whole, v1, v2), (cut, v1_cut, v2_cut) = runs
+    assert len(whole) == len(cut) == 35
+    assert whole == pytest.approx(cut, abs=0.2e-12)
+    assert (v1, v2) == pytest.approx((v1_cut, v2_cut), abs=1e-9)
+    assert 0.6 < v2 < 1.1
+
+
 # PARAMETER FILES
 
 def test_parameters_round_trip(tmp_path):
@@ -303,7 +326,7 @@ def test_gain_calibration_counts_kvco_and_not_the_pump():
     params = lm.plan_params()
     assert lm.choose_icp(params, 16, 3)[0] == 4
     slow = {band: (v, [f[2] * (1 + 0.48 * (x - 0.9)) for x in v]) for band, (v, f) in params.band_curves.items()}
-    code, kvco = lm.choose_icp(dataclasses.replace(params, band_curves=slow), 16, 3)
+    code, kvco = lm.choose_icp(dataclasses.replace(params, band_curves=slow), 16, 3, wait_cycles=None)
     assert code == 6
     assert kvco == pytest.approx(98 * 800e6 / 1024 / 0.2)
 
@@ -312,6 +335,34 @@ def test_gain_calibration_counts_kvco_and_not_the_pump():
     half = dataclasses.replace(params, icp_up=[[x[0] / 2] for x in params.icp_up],
                                icp_dn=[[x[0] / 2] for x in params.icp_dn])
     assert lm.choose_icp(half, 16, 3)[0] == 4
+
+
+def test_gain_count_shows_the_preset_still_settling():
+    # The ladder (20 k) and a switch pair (2 k || 14 k) charge 40.8 pF with
+    # tau = 0.887 us by hand. After 32 cycles a tenth of a volt up leaves
+    # 804.36 MHz x 0.6 x 0.1 V x tau x exp(-0.64 / 0.887) / 16 = 1.30 counts
+    # missing at 1.0 V, and the fifth of a volt down to 0.8 V 2.60 counts too
+    # many, so the spread of 124 falls by about 3.9.
+    params = lm.plan_params()
+    settled = lm.choose_icp(params, 16, 3, wait_cycles=None)[1]
+    short = lm.choose_icp(params, 16, 3)[1]
+    long = lm.choose_icp(params, 16, 3, wait_cycles=1000)[1]
+    per_count = 800e6 / 1024 / 0.2
+    assert settled / per_count == pytest.approx(124)
+    assert (settled - short) / per_count == pytest.approx(3.9, abs=1.01)
+    assert long == settled
+
+    # The same count from the event model stepped through the wait and the window
+    ring = lm.Ring(params)
+    mid = params.preset_taps[lm.LADDER_MID_CODE]
+    count, state = lm.preset_count(params, ring, 3, 16, (mid, mid), 6, 32, 1024)
+    loop = lm.Loop(params, 16, 3, 4, mid)
+    codes = dict(n=16, band=3, icp=4, hold=1, preset=1, vpreset=6)
+    for _ in range(32):
+        loop.step(codes)
+    stepped = sum(loop.step(codes).count for _ in range(1024))
+    assert abs(stepped - count) <= 1
+    assert state == pytest.approx((loop.v1, loop.v2), abs=1e-9)
 
 
 # SETTLING
@@ -419,7 +470,8 @@ def test_bench_prints_every_row_from_the_model(tmp_path, monkeypatch, capsys):
     names = [name for name, _ in printed]
     values = {name: float(value) for name, value in printed}
     assert names.count("bandwidth_mhz") == 2
-    for name in ("settle_us", "peaking_db", "cold_start_us", "calibration_us", "r_kohm", "pfd_reset_ps"):
+    for name in ("settle_us", "peaking_db", "cold_start_us", "calibration_us", "r_kohm", "pfd_reset_ps",
+                 "preset_settle_worst_us", "kvco_count_error_pct_n16"):
         assert name in values
     assert 0.3 < values["settle_us"] < 2
     assert values["calibration_us"] > 9 * values["cold_start_us"] / 2
