@@ -396,13 +396,24 @@ def measure_ring(env, params):
         band: (list(CURVE_POINTS), [0.82 * f, f, 1.18 * f]) for band, f in predicted.items()})
     needed = sorted({loop_model.search_band(trial, ratio) for ratio in RATIOS})
 
-    table = vco.tuning(needed, CURVE_POINTS, work / "curves", header, netlist) * 1e6
-    if not np.all(np.isfinite(table)):
-        raise BlockError("no oscillation at some point of bands %s" % needed)
-    measured = {band: (list(CURVE_POINTS), [float(f) for f in table[k]]) for k, band in enumerate(needed)}
-    at_mid = {band: float(np.interp(VCTRL_MID, *measured[band])) for band in needed}
-    predicted.update(at_mid)
-    return scaled_curves(predicted, measured), needed, dict(zip(MID_BANDS, mid))
+    measured = {}
+    bands, folder = needed, "curves"
+    while bands:
+        table = vco.tuning(bands, CURVE_POINTS, work / folder, header, netlist) * 1e6
+        if not np.all(np.isfinite(table)):
+            raise BlockError("no oscillation at some point of bands %s" % bands)
+        measured.update({band: (list(CURVE_POINTS), [float(f) for f in table[k]]) for k, band in enumerate(bands)})
+        predicted.update({band: float(np.interp(VCTRL_MID, *measured[band])) for band in bands})
+        curves = scaled_curves(predicted, measured)
+        if folder == "curves_added":
+            break
+
+        # A ratio near a band edge can pick another band on the measured curves than on the
+        # predicted ones, because a band's frequency moves with the time step of its run.
+        final = dataclasses.replace(params, band_curves=curves)
+        bands = sorted({loop_model.search_band(final, ratio) for ratio in RATIOS} - set(measured))
+        folder = "curves_added"
+    return curves, sorted(measured), dict(zip(MID_BANDS, mid))
 
 
 # PARAMETERS

@@ -425,6 +425,29 @@ def test_band_periods_from_eight_bands():
         blocks.band_periods({band: period[band] for band in (0, 2, 4, 6, 8, 10)})
 
 
+def test_ring_measures_a_band_that_the_measured_curves_pick(tmp_path, monkeypatch):
+    # Periods of 1.2 ns + 0.09 ns a band code put 700 MHz (N = 14) between
+    # band 2 (724.6 MHz, count 132) and band 3 (680.3 MHz, count 124), and the
+    # tie keeps band 2. The curve runs read every band 1% fast, so band 2
+    # counts 133 and the search moves to band 3, which must then be measured.
+    calls = []
+
+    def tuning(bands, vctrls, workdir, header, netlist):
+        calls.append(list(bands))
+        scale = 1.0 if list(vctrls) == [blocks.VCTRL_MID] else 1.01
+        return np.array([[scale * (1 + 0.6 * (v - 0.9)) / (1.2e-9 + 0.09e-9 * band) / 1e6 for v in vctrls]
+                         for band in bands])
+
+    monkeypatch.setattr(blocks.vco, "tuning", tuning)
+    env = {"dir": tmp_path, "header": tmp_path / "header.spice", "netlist": tmp_path / "cells.spice"}
+    curves, measured, _ = blocks.measure_ring(env, lm.plan_params())
+    assert 2 in calls[1] and 3 not in calls[1]
+    assert calls[2:] == [[3]]
+    params = dataclasses.replace(lm.plan_params(), band_curves=curves)
+    assert lm.search_band(params, 14) == 3
+    assert {lm.search_band(params, n) for n in blocks.RATIOS} <= set(measured)
+
+
 def test_ports_follow_the_subckt_line(tmp_path):
     netlist = tmp_path / "cells.spice"
     netlist.write_text(".subckt wale_lpf vctrl preset vpreset0\n+ vpreset1 vdda vssa\nR1 a b 1\n.ends\n")
