@@ -128,6 +128,7 @@ def run(env):
         return
     show("cold_start_us", cold_total * 1e6)
     show("cold_start_lock_us", cold[-1]["lock_s"] * 1e6)
+    show("cold_start_line_us", cold[-1]["line_s"] * 1e6)
     show("calibration_us", total * 1e6)
     show("calibration_lock_worst_us", max(step["lock_s"] for step in steps) * 1e6)
 

@@ -838,27 +838,67 @@ def lock_time(params, n, band, icp, vctrl, v_c1=None, stop_s=10e-6):
     return period + max([lock_at] + [t for t in outside]), loop
 
 
-def start_up(params, ratios, programmed, vctrl=0.0):
-    """Band search, gain count and lock at each ratio in turn, then lock at the programmed ratio.
+# The logic's sequencer, in reference cycles
+BIAS_CYCLES = 128                 # wait for the bias after reset or recal
+LINK_CYCLES = 6                   # word handshake, three fb_clk and two ref_clk flops with fb_clk near fref
+COUNT_LEAD_CYCLES = 2 + LINK_CYCLES + PRESET_WAIT_CYCLES
+LINE_STEP_CYCLES = 8              # line codes read back through two flops
+LINE_LAST = 8
+FINE_BITS = 8
+TRIM_BITS = 5
 
-    Returns the time of each step for every ratio and the total, in seconds from reset.
+
+def line_cycles(params, n, thr=0):
+    """Reference cycles of the length scan, the fine searches and the trim at one ratio.
+
+    The scan steps up from the shortest length until one reads late after an early one. Without a line fit
+    it is taken to run through every length.
+    """
+    length = LINE_LAST
+    if params.line is not None:
+        ring_period = 1 / (n * params.fref)
+        fine_mid = (params.line["fine_max"] + 1) // 2 if "fine_max" in params.line else 128
+        seen_early = False
+        for k in range(min(LINE_LAST + 1, len(params.line["tap_s"]))):
+            delay = line_delay(params, k, fine_mid, thr, params.line["reference_trim"], params.vtile_nominal)
+            if seen_early and sense_late(delay, ring_period):
+                length = k
+                break
+            seen_early = seen_early or delay < ring_period
+    searches = 2 if length > 0 else 1
+    return (LINE_STEP_CYCLES * (length + 1) + searches * FINE_BITS * LINE_STEP_CYCLES + 1
+            + TRIM_BITS * LINE_STEP_CYCLES + 1)
+
+
+def start_up(params, ratios, programmed):
+    """The logic's calibration from reset, ratio by ratio, and the switch to the programmed ratio.
+
+    Each ratio takes six band counts and two gain counts, each after the word handshake and the preset
+    wait, a release from the mid tap after that wait, lock, the line's length scan and fine searches and
+    the trim. With no ratios given, the programmed ratio alone is calibrated. Returns the time of each
+    step for every ratio and the total, in seconds from reset.
     """
     ring = Ring(params)
     period = 1 / params.fref
-    v_c1 = v_c2 = vctrl
+    sequence = list(ratios) or [programmed]
     steps = []
-    for n in list(ratios) + [programmed]:
-        mid_time, _ = preset_time(params, v_c1, v_c2, LADDER_MID_CODE)
+    for n in sequence:
         band = search_band(params, n, ring)
-        search = 5 * BAND_CYCLES * period
-        low_time, _ = preset_time(params, *[params.preset_taps[LADDER_MID_CODE]] * 2, LADDER_MID_CODE - 1)
-        high_time, _ = preset_time(params, *[params.preset_taps[LADDER_MID_CODE - 1]] * 2, LADDER_MID_CODE + 1)
         icp, _ = choose_icp(params, n, band, ring)
-        count = 2 * KVCO_CYCLES * period
-        back_time, tap = preset_time(params, *[params.preset_taps[LADDER_MID_CODE + 1]] * 2, LADDER_MID_CODE)
-        locked, loop = lock_time(params, n, band, icp, tap)
-        v_c1, v_c2 = loop.v1, loop.v2
-        steps.append({"n": n, "band": band, "icp": icp, "preset_s": mid_time + low_time + high_time + back_time,
-                      "search_s": search, "count_s": count, "lock_s": locked})
-    total = sum(step["preset_s"] + step["search_s"] + step["count_s"] + step["lock_s"] for step in steps)
+
+        # Release from the mid tap after the preset wait that follows the count at the low tap
+        low = params.preset_taps[LADDER_MID_CODE - 1]
+        release = FilterSegment(params, low, low, -params.leak_a, preset_tap=params.preset_taps[LADDER_MID_CODE])
+        v_c1, v_c2 = release.state(PRESET_WAIT_CYCLES * period)
+        locked, _ = lock_time(params, n, band, icp, v_c2, v_c1=v_c1)
+
+        steps.append({"n": n, "band": band, "icp": icp,
+                      "wait_s": (1 + 9 * COUNT_LEAD_CYCLES + 1) * period,
+                      "search_s": 6 * BAND_CYCLES * period,
+                      "count_s": 2 * KVCO_CYCLES * period,
+                      "lock_s": locked,
+                      "line_s": line_cycles(params, n) * period})
+    total = BIAS_CYCLES * period + sum(sum(v for k, v in step.items() if k.endswith("_s")) for step in steps)
+    if sequence[-1] != programmed:
+        total += settle_after_write(params, sequence[-1], programmed)
     return steps, total

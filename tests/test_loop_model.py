@@ -384,13 +384,31 @@ def test_settling_fails_when_the_loop_never_settles():
 
 def test_start_up_counts_every_step():
     params = lm.plan_params()
-    steps, total = lm.start_up(params, [12], 16)
+    steps, total = lm.start_up(params, [12, 16], 16)
     assert [step["n"] for step in steps] == [12, 16]
-    assert total == pytest.approx(sum(sum(v for k, v in step.items() if k.endswith("_s")) for step in steps))
-    # 5 band trials of 128 cycles and two gain counts of 1024 cycles at 20 ns
-    assert steps[0]["search_s"] == pytest.approx(12.8e-6)
+    assert total == pytest.approx(128 * 20e-9 + sum(sum(v for k, v in step.items() if k.endswith("_s"))
+                                                     for step in steps))
+    # Six band counts of 128 cycles and two gain counts of 1024 cycles at 20 ns,
+    # and nine waits of 2 + 6 + 32 cycles with the ratio and release cycles
+    assert steps[0]["search_s"] == pytest.approx(15.36e-6)
     assert steps[0]["count_s"] == pytest.approx(40.96e-6)
+    assert steps[0]["wait_s"] == pytest.approx(362 * 20e-9)
     assert 0.3e-6 < steps[1]["lock_s"] < 3e-6
+
+    # With the fine code at mid (1.23 times the tap), the plan's line first
+    # reads late at length 2 at N = 16 (1.40 ns against 1.25 ns) and at
+    # length 5 at N = 8 (2.60 ns against 2.5 ns). With the scan, two fine
+    # searches of eight bits and five trim bits at eight cycles each, that is
+    # 24 + 128 + 1 + 40 + 1 and 48 + 128 + 1 + 40 + 1 cycles.
+    assert lm.line_cycles(params, 16) == 194
+    assert lm.line_cycles(params, 8) == 218
+    assert lm.line_cycles(dataclasses.replace(params, line=None), 16) == 242
+
+    # Calibration ending on another ratio adds the write to the programmed one.
+    _, switched = lm.start_up(params, [12], 16)
+    _, alone = lm.start_up(params, [12], 12)
+    assert switched == pytest.approx(alone + lm.settle_after_write(params, 12, 16))
+    assert switched > alone
 
 
 # BLOCK FITS

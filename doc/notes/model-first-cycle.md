@@ -18,7 +18,7 @@ The start error entered at the fb edge. With fb early, the first fb edge comes b
 
 ## Fix
 
-`Loop` now integrates the filter and the ring phase from the early fb edge to time 0 with dn on, before the first step. The first-cycle correction of a 200 ps start is then 53.9 ps by hand for the plan's loop, and the model gives the same for either sign to 0.3 ps (`test_start_error_is_corrected_from_the_first_cycle`).
+`Loop` now integrates the filter and the ring phase from the early fb edge to time 0 with dn on, before the first step. The first-cycle correction of a 200 ps start is then 53.9 ps (early) and 54.0 ps (late) by hand for the plan's loop, and the model is within 0.4 ps of both (`test_start_error_is_corrected_from_the_first_cycle`).
 
 The rows above were recomputed with the model parameters of an earlier ff model bench run, whose cycle 0 to 11 figures before the fix lie within 0.8 ps of those in the table. From cycle 6 on, the largest difference to the transistors falls from 5.64% to 5.29% of the step. Over all twelve cycles it falls from 106.5 ps to 47.2 ps.
 
