@@ -120,17 +120,17 @@ def run(env):
     show("settle_us", worst[0] * 1e6)
 
     # COLD START AND CALIBRATION ESTIMATES
+    # The logic calibrates all nine ratios after every reset, so a cold start is the bias wait, the
+    # calibration and the move to the programmed ratio.
     try:
-        cold, cold_total = loop_model.start_up(params, [], PROGRAMMED_RATIO)
         steps, total = loop_model.start_up(params, RATIOS, PROGRAMMED_RATIO)
     except loop_model.NotSettled as error:
         print("model bench: no start-up estimate, %s" % error)
         return
-    show("cold_start_us", cold_total * 1e6)
-    show("cold_start_lock_us", cold[-1]["lock_s"] * 1e6)
-    show("cold_start_line_us", cold[-1]["line_s"] * 1e6)
-    show("calibration_us", total * 1e6)
+    show("cold_start_us", total * 1e6)
+    show("calibration_us", sum(sum(v for k, v in step.items() if k.endswith("_s")) for step in steps) * 1e6)
     show("calibration_lock_worst_us", max(step["lock_s"] for step in steps) * 1e6)
+    show("calibration_line_worst_us", max(step["line_s"] for step in steps) * 1e6)
 
 
 def main():

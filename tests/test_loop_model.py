@@ -1,6 +1,8 @@
 import dataclasses
 import json
 import math
+import pathlib
+import re
 
 import numpy as np
 import pytest
@@ -8,7 +10,7 @@ from scipy import linalg, signal
 
 from model import blocks, loop_model as lm
 
-CASES = __import__("pathlib").Path(__file__).resolve().parent / "cases"
+CASES = pathlib.Path(__file__).resolve().parent / "cases"
 
 
 def locked_loop(params=None, n=16, icp=4, offset=0.0):
@@ -319,6 +321,17 @@ def test_gain_code_follows_the_logic_boundaries():
     assert lm.gain_code(0) == 7 and lm.gain_code(4095) == 0
 
 
+def test_sequencer_counts_match_the_logic():
+    source = (pathlib.Path(__file__).resolve().parents[1] / "rtl" / "wale_calibration.sv").read_text()
+    last = {name: int(value) for name, value in re.findall(r"localparam logic \[\d+:0\] (\w+_LAST)\s*= \d+'d(\d+);", source)}
+    assert int(re.search(r"localparam int GAIN_SPREAD = (\d+);", source).group(1)) == lm.GAIN_SPREAD
+    assert last["BIAS_LAST"] + 1 == lm.BIAS_CYCLES
+    assert last["BAND_LAST"] + 1 == lm.BAND_CYCLES
+    assert last["GAIN_LAST"] + 1 == lm.KVCO_CYCLES
+    assert last["ACQUIRE_LAST"] + 1 == lm.LINE_STEP_CYCLES
+    assert last.get("PRESET_LAST", last["SETTLE_LAST"]) + 1 == lm.PRESET_WAIT_CYCLES
+
+
 def test_gain_calibration_counts_kvco_and_not_the_pump():
     # Band 3 runs at 804.36 MHz at 0.9 V, so the counts at 0.8 and 1.0 V over
     # 1024 cycles at N = 16 are 968 and 1092 at 0.6/V (code 4) and 980 and
@@ -515,7 +528,8 @@ def test_bench_prints_every_row_from_the_model(tmp_path, monkeypatch, capsys):
                  "preset_settle_worst_us", "kvco_count_error_pct_n16"):
         assert name in values
     assert 0.3 < values["settle_us"] < 2
-    assert values["calibration_us"] > 9 * values["cold_start_us"] / 2
+    assert values["cold_start_us"] == pytest.approx(values["calibration_us"] + 2.56, abs=0.1)
+    assert 500 < values["calibration_us"] < 700
     assert lm.Params.from_json(tmp_path / "model_params.json") is not None
 
 
