@@ -8,6 +8,7 @@ module wale_calibration (
   input  logic             locked,
   input  logic             late_ref,      // synchronized
   input  logic             late_det,      // synchronized
+  input  logic [2:0]       thr_set,       // DROOP register
   output logic             calibrating,
   output logic             finish,        // first cycle after calibration
   output logic             cal_done,
@@ -21,6 +22,7 @@ module wale_calibration (
   output logic             restart,       // lock search starts
   output logic [3:0]       line_len,
   output logic [7:0]       line_fine,
+  output logic             line_thr,      // threshold loads on the reference line
   output logic [4:0]       trim,
   output logic [8:0][3:0]  band_table,    // indexed by ratio - 8
   output logic [8:0][2:0]  icp_table,
@@ -34,12 +36,17 @@ module wale_calibration (
   // COUNTS
   localparam logic [10:0] BIAS_LAST    = 11'd127;   // 2.56 us for the bias to settle
   localparam logic [10:0] LINK_LAST    = 11'd63;    // ratio word acknowledged within this
-  localparam logic [10:0] SETTLE_LAST  = 11'd31;    // ring and preset settle after a change
+  localparam logic [10:0] SETTLE_LAST  = 11'd31;    // ring settles after a band change
   localparam logic [10:0] BAND_LAST    = 11'd127;   // band count over 128 cycles
   localparam logic [10:0] GAIN_LAST    = 11'd1023;  // gain count over 1024 cycles
   localparam logic [10:0] LOCK_LAST    = 11'd399;   // 8 us to lock at each ratio
   localparam logic [10:0] ACQUIRE_LAST = 11'd7;     // line codes read back through two flops
   localparam logic [11:0] BAND_TARGET  = 12'd128;   // fb_clk edges at the right band
+
+  // The ladder takes up to 5.1 us (ss_1v71_125c) to bring vctrl within 1 mV
+  // of a new tap, so a count that follows a closing of the preset switch or a
+  // change of tap waits 6.4 us.
+  localparam logic [10:0] PRESET_LAST  = 11'd319;
 
   // A best band more than 12.5% off at 0.9 V needs over 0.33 V of the 0.5 V
   // either side at the lowest corner gain (0.38/V), so the ratio is taken as
@@ -70,6 +77,7 @@ module wale_calibration (
   // window in which bandwidth and peaking hold. Code 4 gives 40.9 uA, so its
   // target spread is 0.6 x 0.2 x 1024 x 42 / 40.9 = 126.
   localparam int GAIN_SPREAD = 126;
+  localparam int GAIN_TARGET = GAIN_SPREAD * 330;   // code 4 is 330 units
 
   // Pump current in base-leg units: 30, plus 4 for icp0 and 8 for icp1, all
   // times 11/7 with icp2.
@@ -86,9 +94,23 @@ module wale_calibration (
         gain_code = gain_code + 3'd1;
   endfunction
 
+  // Distance of a code's current times the spread from the target.
+  function automatic logic [20:0] gain_miss(input logic [2:0] code, input logic [11:0] spread);
+    int product;
+    product = pump_units(int'(code)) * int'(spread);
+    gain_miss = 21'(product > GAIN_TARGET ? product - GAIN_TARGET : GAIN_TARGET - product);
+  endfunction
+
+  // The top code short of the target, or the bottom code above it.
+  function automatic logic gain_short(input logic [2:0] code, input logic [11:0] spread);
+    int product;
+    product = pump_units(int'(code)) * int'(spread);
+    gain_short = (code == 3'd7 && product < GAIN_TARGET) || (code == 3'd0 && product > GAIN_TARGET);
+  endfunction
+
   typedef enum logic [4:0] {
     S_BIAS, S_RATIO, S_SETUP, S_SEND, S_LINK, S_SETTLE, S_COUNT, S_RELEASE, S_LOCK,
-    S_SCAN, S_SEARCH, S_CHOOSE, S_TRIM, S_STORE, S_FAIL, S_FINISH, S_READY
+    S_SCAN, S_SEARCH, S_CHOOSE, S_TRIM, S_RETUNE, S_STORE, S_FAIL, S_FINISH, S_READY
   } state_t;
 
   typedef enum logic [2:0] {
@@ -108,8 +130,20 @@ module wale_calibration (
   logic [3:0]  band_found;
   logic [3:0]  band_best;
   logic [11:0] error_lower;
+  logic [11:0] error_upper;
   logic [11:0] count_high;
   logic [2:0]  icp_code;
+  logic        settle_long;
+
+  logic [11:0] spread;
+  logic [2:0]  spread_code;
+  logic [20:0] spread_miss;
+  logic        other_valid;
+  logic [3:0]  other_band;
+  logic        gain_retry;
+  logic [3:0]  first_band;
+  logic [2:0]  first_code;
+  logic [20:0] first_miss;
 
   logic [3:0]  scan_len;
   logic        seen_early;
@@ -149,6 +183,16 @@ module wale_calibration (
   assign measured       = fb_count - snapshot;
   assign measured_error = measured > BAND_TARGET ? measured - BAND_TARGET : BAND_TARGET - measured;
 
+  // PUMP CODE
+  // Where the code runs out at either end, the other band either side of the
+  // target is counted too, and the band whose gain lands nearer is kept.
+  assign spread      = count_high > measured ? count_high - measured : 12'd0;
+  assign spread_code = gain_code(spread);
+  assign spread_miss = gain_miss(spread_code, spread);
+  assign other_band  = band_best == band_found ? band_found + 4'd1 : band_found;
+  assign other_valid = band_best == band_found ? band_found != 4'hf && error_upper <= BAND_MARGIN
+                                               : error_lower <= BAND_MARGIN;
+
   assign search_next    = late_ref ? search_found : search_found | search_bit;
   assign search_valid   = (search_early || !late_ref) && search_next != 8'hff;
   assign trim_next      = late_det ? trim_found : trim_found | trim_bit;
@@ -182,8 +226,14 @@ module wale_calibration (
       band_found   <= '0;
       band_best    <= '0;
       error_lower  <= '0;
+      error_upper  <= '0;
       count_high   <= '0;
       icp_code     <= ICP_START;
+      settle_long  <= 1'b1;
+      gain_retry   <= 1'b0;
+      first_band   <= '0;
+      first_code   <= ICP_START;
+      first_miss   <= '0;
       scan_len     <= '0;
       seen_early   <= 1'b0;
       search_len   <= '0;
@@ -200,6 +250,7 @@ module wale_calibration (
       chosen_step  <= STEP_NOMINAL;
       line_len     <= '0;
       line_fine    <= FINE_MID;
+      line_thr     <= 1'b0;
       trim         <= TRIM_MID;
       trim_bit     <= 5'd16;
       trim_found   <= '0;
@@ -228,6 +279,7 @@ module wale_calibration (
       preset      <= 1'b1;
       vpreset     <= TAP_MID;
       hold        <= 1'b1;
+      line_thr    <= 1'b0;
       good_valid  <= 1'b0;
     end else begin
       finish <= 1'b0;
@@ -249,6 +301,7 @@ module wale_calibration (
           phase      <= P_SEARCH;
           band_bit   <= 4'd8;
           band_found <= '0;
+          gain_retry <= 1'b0;
           state      <= S_SETUP;
         end
 
@@ -261,7 +314,8 @@ module wale_calibration (
             P_GAIN_LOW:  begin word <= {ratio, band_best, ICP_START};             vpreset <= TAP_LOW;  end
             default:     begin word <= {ratio, band_best, icp_code};              vpreset <= TAP_MID;  end
           endcase
-          state <= S_SEND;
+          settle_long <= (phase == P_SEARCH && band_bit == 4'd8) || phase == P_GAIN_HIGH || phase == P_GAIN_LOW;
+          state       <= S_SEND;
         end
 
         S_SEND: begin
@@ -271,7 +325,7 @@ module wale_calibration (
 
         S_LINK:
           if (link_idle) begin
-            timer <= SETTLE_LAST;
+            timer <= settle_long ? PRESET_LAST : SETTLE_LAST;
             state <= S_SETTLE;
           end else if (timer == '0) begin
             state <= S_FAIL;
@@ -302,6 +356,7 @@ module wale_calibration (
                 else phase <= P_GAIN_HIGH;
               end
               P_UPPER: begin
+                error_upper <= measured_error;
                 if (measured_error < error_lower) band_best <= band_found + 4'd1;
                 if ((measured_error < error_lower ? measured_error : error_lower) > BAND_MARGIN) state <= S_FAIL;
                 else phase <= P_GAIN_HIGH;
@@ -310,10 +365,22 @@ module wale_calibration (
                 count_high <= measured;
                 phase      <= P_GAIN_LOW;
               end
-              default: begin
-                icp_code <= gain_code(count_high > measured ? count_high - measured : 12'd0);
-                phase    <= P_LOOP;
-              end
+              default:
+                if (!gain_retry && gain_short(spread_code, spread) && other_valid) begin
+                  gain_retry <= 1'b1;
+                  first_band <= band_best;
+                  first_code <= spread_code;
+                  first_miss <= spread_miss;
+                  band_best  <= other_band;
+                  phase      <= P_GAIN_HIGH;
+                end else if (gain_retry && first_miss <= spread_miss) begin
+                  band_best <= first_band;
+                  icp_code  <= first_code;
+                  phase     <= P_LOOP;
+                end else begin
+                  icp_code <= spread_code;
+                  phase    <= P_LOOP;
+                end
             endcase
           end
 
@@ -431,9 +498,36 @@ module wale_calibration (
             if (trim_bit == 5'd1) begin
               trim  <= trim_final;
               state <= S_STORE;
+              if (thr_set != '0) begin
+                search_bit   <= 8'h80;
+                search_found <= '0;
+                search_early <= 1'b0;
+                line_fine    <= 8'h80;
+                line_thr     <= 1'b1;
+                state        <= S_RETUNE;
+              end
             end else begin
               trim_bit <= trim_bit >> 1;
               trim     <= trim_next | (trim_bit >> 1);
+            end
+          end
+
+        // FINE CODE AT THE PROGRAMMED THRESHOLD
+        // The fine flip point is searched again with the threshold loads on,
+        // so the stored codes match the line as it will run. The code found
+        // without them is kept where the flip lies outside the fine range.
+        S_RETUNE:
+          if (timer == '0) begin
+            timer        <= ACQUIRE_LAST;
+            search_found <= search_next;
+            if (!late_ref) search_early <= 1'b1;
+            if (search_bit == 8'h01) begin
+              if (search_valid) chosen_fine <= search_next + 8'd1;
+              line_thr <= 1'b0;
+              state    <= S_STORE;
+            end else begin
+              search_bit <= search_bit >> 1;
+              line_fine  <= search_next | (search_bit >> 1);
             end
           end
 

@@ -34,6 +34,20 @@ module wale_logic (
   localparam logic signed [13:0] FINE_LOW    = 14'sd16;   // as the DLL's hop points
   localparam logic signed [13:0] FINE_HIGH   = 14'sd239;
 
+  // A fine code adds a fixed share of the line's delay at code 0, about
+  // 1/617 at every length (the full code adds 41%), so a line at code f
+  // has a delay in proportion to 617 + f.
+  localparam int FINE_BASE = 617;
+
+  // 2^18 / base for bases from 617 to 1128, in segments of eight
+  function automatic logic [9:0] base_reciprocal(input logic [10:0] base);
+    logic [10:0] segment;
+    segment = base < 11'(FINE_BASE) ? 11'd0 : (base - 11'(FINE_BASE)) >> 3;
+    base_reciprocal = 10'd232;
+    for (int k = 0; k < 64; k++)
+      if (segment == 11'(k)) base_reciprocal = 10'((2 ** 18 + (FINE_BASE + 8 * k + 4) / 2) / (FINE_BASE + 8 * k + 4));
+  endfunction
+
   logic               ref_rst_n;
   logic               fb_rst_n;
   logic               late_ref_sync;
@@ -55,6 +69,7 @@ module wale_logic (
   logic               seq_restart;
   logic [3:0]         seq_len;
   logic [7:0]         seq_fine;
+  logic               seq_thr;
   logic [4:0]         seq_trim;
   logic [8:0][3:0]    band_table;
   logic [8:0][2:0]    icp_table;
@@ -93,7 +108,19 @@ module wale_logic (
   logic [7:0]         dll_load_fine;
   logic               dll_hop;
   logic               dll_lock;
+  logic [10:0]        base_left;
+  logic [10:0]        base_live;
+  logic [10:0]        base_new;
+  logic [10:0]        base_hop;
+  logic [7:0]         step_left;
+  logic signed [4:0]  hop_count;
+  logic [28:0]        hop_wide;
+  logic [10:0]        hop_codes;
+  logic [10:0]        base_divisor;
   logic signed [13:0] fine_offset;
+  logic signed [25:0] offset_product;
+  logic signed [36:0] offset_wide;
+  logic signed [13:0] offset_scaled;
   logic signed [13:0] fine_target;
   logic [3:0]         target_len;
   logic [7:0]         target_fine;
@@ -167,6 +194,7 @@ module wale_logic (
     .locked      (lock_state),
     .late_ref    (late_ref_sync),
     .late_det    (late_det_sync),
+    .thr_set     (thr_value),
     .calibrating (calibrating),
     .finish      (finish),
     .cal_done    (cal_done),
@@ -180,6 +208,7 @@ module wale_logic (
     .restart     (seq_restart),
     .line_len    (seq_len),
     .line_fine   (seq_fine),
+    .line_thr    (seq_thr),
     .trim        (seq_trim),
     .band_table  (band_table),
     .icp_table   (icp_table),
@@ -248,19 +277,44 @@ module wale_logic (
   );
 
   // LINE CODES ON A RATIO CHANGE
-  // The new ratio's stored codes are moved by the fine offset that the ratio
-  // being left has drifted since calibration, counting any length hop as a
-  // tap of fine codes. Supply and threshold changes since calibration carry
-  // over this way, because a fine step is a share of the delay.
+  // The new ratio's stored codes are moved by the delay share that the ratio
+  // being left has drifted since calibration, so a supply or threshold change
+  // since then carries over. A hop of one length at the ratio being left is
+  // taken through the tap size that calibration measured below its length
+  // (step), and the same ratio is assumed for the tap above.
   assign line_index = 4'(line_ratio - RATIO_FIRST);
   assign line_load  = dispatch && !calibrating && (line_fresh || word[11:7] != line_ratio);
 
+  assign base_left = 11'(FINE_BASE) + 11'(fine_table[line_index]);
+  assign base_live = 11'(FINE_BASE) + 11'(fine);
+  assign base_new  = 11'(FINE_BASE) + 11'(fine_table[word_index]);
+  assign step_left = step_table[line_index];
+  assign base_hop  = base_left + 11'(step_left);
+  assign hop_count = $signed({1'b0, len}) - $signed({1'b0, len_table[line_index]});
+  assign hop_wide  = 29'(base_live) * 29'(step_left) * 29'(base_reciprocal(base_left));
+  assign hop_codes = 11'((hop_wide + 29'd131072) >> 18);
+
   always_comb begin
-    fine_offset = $signed({6'b0, fine}) - $signed({6'b0, fine_table[line_index]})
-                + ($signed({10'b0, len}) - $signed({10'b0, len_table[line_index]}))
-                  * $signed({6'b0, step_table[line_index]});
+    // Offset over the divisor is the drifted delay share.
+    base_divisor = base_left;
+    case (hop_count)
+      5'sd0:   fine_offset = $signed({6'b0, fine}) - $signed({6'b0, fine_table[line_index]});
+      -5'sd1: begin
+        fine_offset  = $signed({6'b0, fine}) - $signed({3'b0, base_hop}) + 14'sd617;
+        base_divisor = base_hop;
+      end
+      5'sd1:   fine_offset = $signed({6'b0, fine}) - $signed({6'b0, fine_table[line_index]})
+                           + $signed({3'b0, hop_codes});
+      default: fine_offset = $signed({6'b0, fine}) - $signed({6'b0, fine_table[line_index]})
+                           + 14'(hop_count) * $signed({6'b0, step_left});
+    endcase
     if (line_fresh) fine_offset = '0;
-    fine_target = $signed({6'b0, fine_table[word_index]}) + fine_offset;
+
+    offset_product = 26'(fine_offset) * $signed({15'b0, base_new});
+    offset_wide    = 37'(offset_product) * $signed({27'b0, base_reciprocal(base_divisor)}) + 37'sd131072;
+    offset_scaled  = 14'(offset_wide >>> 18);
+
+    fine_target = $signed({6'b0, fine_table[word_index]}) + offset_scaled;
     target_len  = len_table[word_index];
     if (fine_target > FINE_HIGH && target_len != LEN_LAST) begin
       target_len  = target_len + 4'd1;
@@ -321,7 +375,7 @@ module wale_logic (
       line_change_last <= 1'b0;
       clk_en           <= 1'b0;
     end else begin
-      thr              <= calibrating ? 3'd0 : thr_value;
+      thr              <= calibrating && !seq_thr ? 3'd0 : thr_value;
       stretch_en       <= stretch_enable && !calibrating && !line_load && !dll_hop && !line_change_last;
       line_change_last <= line_load || dll_hop;
       if (calibrating) clk_en <= 1'b0;

@@ -202,7 +202,7 @@ module logic_unit_tb;
 
     // CALIBRATION
     cycles = 0;
-    while (!dut.cal_done && cycles < 60000) begin
+    while (!dut.cal_done && cycles < 100000) begin
       @(posedge ref_clk);
       cycles++;
     end
@@ -351,7 +351,7 @@ module logic_unit_tb;
     wait_cycles(3);
     if (clk_en || lock || lol) fail("recal: clock gate, lock or lol high");
     cycles = 0;
-    while (!dut.cal_done && cycles < 60000) begin
+    while (!dut.cal_done && cycles < 100000) begin
       @(posedge ref_clk);
       if (clk_en || lock || lol) fail("recal: output high during calibration");
       cycles++;
