@@ -40,6 +40,10 @@ RELOCK_CYCLES = 400                  # 8 us, the re-lock time-out of loss of loc
 SETTLED_FREQUENCY = 1e-3
 MASKED_CYCLES = 2
 WATCHDOG_CYCLES = 6                  # four missed fb_clk cycles and the synchronizer's two
+PAIR_PHASES = 8                      # write pairs at k/8 of the fb_clk period
+MIN_PHASES = 5
+DISTINCT_PHASE = 0.05                # fb_clk periods
+MAX_PHASE_GAP = 0.25
 
 # STATED SCENARIOS
 # Kvco at 800 MHz from the vco bench (README results, schematic, relative per volt)
@@ -181,8 +185,10 @@ class Bench:
         self.loop = Loop(self.params, ratio, out["band"], out["icp"], tap, vtile=self.vtile)
         self.loop.time = self.now * 1e-12
 
-    async def period(self):
+    async def period(self, stretch_ps=0):
+        """One reference period, lengthened by stretch_ps to step the reference phase."""
         start = self.now
+        length = T_REF_PS + stretch_ps
         out = self.outputs()
         codes = {name: out[name] for name in CODE_NAMES}
 
@@ -190,7 +196,8 @@ class Bench:
         # its power-up value there, because the fb_clk flops see no edge.
         if not out["div_rst_n"] and not 8 <= out["n"] <= 16:
             codes["n"] = self.loop.n
-        cycle = self.loop.step(codes, vtile=self.vtile, ref_present=self.reference_on)
+        cycle = self.loop.step(codes, vtile=self.vtile, ref_present=self.reference_on,
+                               period_s=length * 1e-12 if stretch_ps else None)
         record = dict(out, time=start, freq=cycle.freq_hz, vctrl=cycle.vctrl, wide=cycle.wide,
                       late_ref=cycle.late_ref, late_det=cycle.late_det, count=cycle.count,
                       phase_error=cycle.phase_error_s, vtile=self.vtile, stretch=self.stretch,
@@ -219,7 +226,7 @@ class Bench:
         # REGISTER BUS
         self.schedule(start + BUS_OFFSET_PS, "bus", None)
 
-        end = start + T_REF_PS
+        end = start + length
         while self.events and self.events[0][0] < end:
             time, _, name, value = heapq.heappop(self.events)
             if time > self.now:
@@ -288,10 +295,10 @@ class Bench:
 
     # OPERATIONS
 
-    async def run(self, cycles, until=None):
-        """Run up to cycles periods, or until the predicate holds on a period's record."""
+    async def run(self, cycles, until=None, stretch_ps=0):
+        """Run up to cycles periods, the first lengthened by stretch_ps, or until the predicate holds."""
         for count in range(cycles):
-            record = await self.period()
+            record = await self.period(stretch_ps if count == 0 else 0)
             if record["time"] // T_REF_PS % PROGRESS_CYCLES == 0:
                 self.dut._log.info("n %d band %d preset %d lock %d clk_en %d ring %.2f MHz", record["n"],
                                    record["band"], record["preset"], record["lock"], record["clk_en"],
@@ -306,10 +313,10 @@ class Bench:
         self.bus.append(("write", address, data))
         await self.run(2)
 
-    async def writes(self, operations):
+    async def writes(self, operations, stretch_ps=0):
         for address, data in operations:
             self.bus.append(("write", address, data))
-        await self.run(len(operations) + 1)
+        await self.run(len(operations) + 1, stretch_ps=stretch_ps)
 
     async def read(self, address):
         self.bus.append(("read", address, None))
@@ -530,6 +537,8 @@ async def reset_and_calibration(item):
     taken = await calibrate(item, 16)
     item.expect(taken is not None, "no lock with the clock gate open within %d reference cycles" % CALIBRATION_CYCLES)
     item.calibration_cycles = len(item.history)
+    item.dut._log.info("calibration and first lock took %d reference cycles (%.0f us)", item.calibration_cycles,
+                       item.calibration_cycles * T_REF_PS / 1e6)
     item.trials = band_trials(item.history)
     item.chosen = chosen_bands(item.history)
     visited = {record["n"] for record in item.history}
@@ -702,48 +711,91 @@ async def ratio_writes_and_droop(item):
     item.expect(late or first_late is not None, "the detect line never read late in the droop")
 
 
+def stretch_to_phase(item, target):
+    """Lengthening of the next reference period that puts its closing edge at the target fb_clk phase.
+
+    The model is stepped on copies with the present codes, three times, each
+    trial correcting the last by its phase error.
+    """
+    out = item.outputs()
+    codes = {name: out[name] for name in CODE_NAMES}
+    stretch = 0
+    for _ in range(3):
+        probe = copy.deepcopy(item.loop)
+        length = T_REF_PS + stretch
+        first = probe.step(codes, vtile=item.vtile, period_s=length * 1e-12)
+        second = probe.step(codes, vtile=item.vtile)
+        rises = [item.now + round(edge * 1e12) for edge in first.fb_edges]
+        rises += [item.now + length + round(edge * 1e12) for edge in second.fb_edges]
+        edge = item.now + length
+        before = [time for time in list(item.fb_rises) + rises if time <= edge]
+        after = [time for time in rises if time > edge]
+        if not before or not after:
+            break
+        fb_period = after[0] - before[-1]
+        phase = (edge - before[-1]) / fb_period
+        stretch = round(stretch + ((target - phase + 0.5) % 1 - 0.5) * fb_period)
+        if stretch < 0:
+            stretch += fb_period
+    return stretch
+
+
+def circular_gaps(phases):
+    ordered = sorted(phases)
+    return [b - a for a, b in zip(ordered, ordered[1:] + [ordered[0] + 1])]
+
+
 @case
 async def consecutive_writes(item):
-    """Writes in consecutive reference cycles and a second write before lock, at swept fb_clk phases.
+    """Writes in consecutive reference cycles and a second write before lock, at eight fb_clk phases.
 
-    Expected: at each of eight delays after a write of 16 from lock at N = 11
-    (fb_clk at 0.69 of the reference rate, so its phase slides against the
-    writes), writes of 8 and 9 in consecutive reference cycles leave n at 9,
-    and a write of 12 followed ten cycles later by 14, before lock, leaves n
-    at 14. n takes no value other than those written, changes only on an
-    fb_clk rising edge, carries the band and icp stored for it, and lock
-    returns within 8 us each time. The first writes of the pairs leave no gap
-    wider than half the fb_clk period between their phases.
+    Expected: after a write of 16 from lock at N = 11, once n has reached the
+    divider, one reference period is lengthened so that the next reference
+    edge falls at k/8 of the fb_clk period (k = 0 to 7), and writes of 8 and 9
+    on that edge and the next leave n at 9. A write of 12 followed ten cycles
+    later by 14, before lock, leaves n at 14. n takes no value other than
+    those written, changes only on an fb_clk rising edge, carries the band and
+    icp stored for it, and lock returns within 8 us each time. The first
+    writes of the pairs cover at least five distinct fb_clk phases, with no
+    gap wider than a quarter of the fb_clk period between them.
     """
     phases = []
-    for delay in range(8):
+    for step in range(PAIR_PHASES):
         await item.write_ratio(11)
-        item.expect(await item.wait_lock(RELOCK_CYCLES) is not None, "no lock at N = 11 ahead of delay %d" % delay)
+        item.expect(await item.wait_lock(RELOCK_CYCLES) is not None, "no lock at N = 11 ahead of phase %d/8" % step)
         await item.write_ratio(16)
-        await item.run(delay)
-        write_time = item.now + BUS_OFFSET_PS + T_REF_PS // 2
-        await item.writes([(RATIO, 8), (RATIO, 9)])
+        item.expect(await item.run(RELOCK_CYCLES, until=lambda record: record["n"] == 16) is not None,
+                    "n never reached 16 ahead of phase %d/8" % step)
+        await item.run(2)
+
+        # The band travels with n, so the ring is near its new rate at once and
+        # fb_clk keeps close to the reference phase. One reference period is
+        # lengthened to place the pair at the wanted fb_clk phase instead.
+        stretch = stretch_to_phase(item, step / PAIR_PHASES)
+        write_time = item.now + T_REF_PS + stretch
+        await item.writes([(RATIO, 8), (RATIO, 9)], stretch_ps=stretch)
         await item.run(4)
         before = [time for time in item.fb_rises if time <= write_time]
         after = [time for time in item.fb_rises if time > write_time]
         if before and after:
             phases.append((write_time - before[-1]) / (after[0] - before[-1]))
         taken = await item.wait_lock(RELOCK_CYCLES)
-        item.expect(taken is not None, "no lock after writes 8, 9 at delay %d" % delay)
-        item.expect(item.outputs()["n"] == 9, "n = %d after writes 8, 9 at delay %d" % (item.outputs()["n"], delay))
+        item.expect(taken is not None, "no lock after writes 8, 9 at phase %d/8" % step)
+        item.expect(item.outputs()["n"] == 9, "n = %d after writes 8, 9 at phase %d/8" % (item.outputs()["n"], step))
 
         await item.write_ratio(12)
         await item.run(10)
         item.expect(not item.outputs()["lock"], "lock within ten cycles of a write")
         await item.write_ratio(14)
         taken = await item.wait_lock(RELOCK_CYCLES)
-        item.expect(taken is not None, "no lock after writes 12, 14 at delay %d" % delay)
+        item.expect(taken is not None, "no lock after writes 12, 14 at phase %d/8" % step)
         item.expect(item.outputs()["n"] == 14, "n = %d after writes 12, 14" % item.outputs()["n"])
     item.check_code_changes(allowed={16, 14, 12, 11, 9, 8})
     item.fb_phases = sorted(phases)
     item.dut._log.info("fb_clk phases at the first write: %s", ", ".join("%.2f" % x for x in item.fb_phases))
-    gaps = [b - a for a, b in zip(item.fb_phases, item.fb_phases[1:] + [item.fb_phases[0] + 1])] if phases else [1.0]
-    item.expect(len(phases) >= 6 and max(gaps) <= 0.5,
+    gaps = circular_gaps(phases) if phases else [1.0]
+    distinct = len([gap for gap in gaps if gap >= DISTINCT_PHASE]) if len(phases) > 1 else len(phases)
+    item.expect(distinct >= MIN_PHASES and max(gaps) <= MAX_PHASE_GAP,
                 "writes covered fb_clk phases %s only" % ["%.2f" % x for x in item.fb_phases])
 
 
