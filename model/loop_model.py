@@ -871,7 +871,7 @@ def line_cycles(params, n, thr=0):
 
 
 def start_up(params, ratios, programmed):
-    """The logic's calibration from reset, ratio by ratio, and the switch to the programmed ratio.
+    """The logic's calibration from reset, ratio by ratio, until lock at the programmed ratio.
 
     Each ratio takes six band counts and two gain counts, each after the word handshake and the preset
     wait, a release from the mid tap after that wait, lock, the line's length scan and fine searches and
@@ -899,6 +899,9 @@ def start_up(params, ratios, programmed):
                       "lock_s": locked,
                       "line_s": line_cycles(params, n) * period})
     total = BIAS_CYCLES * period + sum(sum(v for k, v in step.items() if k.endswith("_s")) for step in steps)
+
+    # The lock detector restarts when calibration finishes, and clk_tile waits for it.
+    total += (1 + LOCK_CYCLES) * period
     if sequence[-1] != programmed:
         total += settle_after_write(params, sequence[-1], programmed)
     return steps, total

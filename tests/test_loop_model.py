@@ -399,8 +399,8 @@ def test_start_up_counts_every_step():
     params = lm.plan_params()
     steps, total = lm.start_up(params, [12, 16], 16)
     assert [step["n"] for step in steps] == [12, 16]
-    assert total == pytest.approx(128 * 20e-9 + sum(sum(v for k, v in step.items() if k.endswith("_s"))
-                                                     for step in steps))
+    assert total == pytest.approx((128 + 33) * 20e-9 + sum(sum(v for k, v in step.items() if k.endswith("_s"))
+                                                            for step in steps))
     # Six band counts of 128 cycles and two gain counts of 1024 cycles at 20 ns,
     # and nine waits of 2 + 6 + 32 cycles with the ratio and release cycles
     assert steps[0]["search_s"] == pytest.approx(15.36e-6)
@@ -528,7 +528,7 @@ def test_bench_prints_every_row_from_the_model(tmp_path, monkeypatch, capsys):
                  "preset_settle_worst_us", "kvco_count_error_pct_n16"):
         assert name in values
     assert 0.3 < values["settle_us"] < 2
-    assert values["cold_start_us"] == pytest.approx(values["calibration_us"] + 2.56, abs=0.1)
+    assert values["cold_start_us"] == pytest.approx(values["calibration_us"] + 3.22, abs=0.1)
     assert 500 < values["calibration_us"] < 700
     assert lm.Params.from_json(tmp_path / "model_params.json") is not None
 
