@@ -57,7 +57,8 @@ def run(env):
     calibration = {}
     states = {}
     for n in RATIOS:
-        band, icp = loop_model.calibrate(params, n, ring)
+        chosen = loop_model.gain_calibration(params, n, ring)
+        band, icp = chosen["band"], chosen["icp"]
         _, kvco = loop_model.choose_icp(params, n, band, ring)
         settled_icp, settled_kvco = loop_model.choose_icp(params, n, band, ring, wait_cycles=None)
         calibration[n] = (band, icp)
@@ -65,6 +66,7 @@ def run(env):
         show("band_n%d" % n, band)
         show("icp_n%d" % n, icp)
         show("icp_settled_taps_n%d" % n, settled_icp)
+        show("gain_second_band_n%d" % n, int(chosen["retried"]))
         show("vctrl_n%d" % n, states[n]["vctrl"])
         show("kvco_rel_per_v_n%d" % n, kvco / (n * params.fref))
         show("kvco_count_error_pct_n%d" % n, 100 * (kvco / settled_kvco - 1))

@@ -12,7 +12,9 @@ SEGMENT_SWING_V = 2e-3            # largest move of vctrl in one preset segment,
 LADDER_MID_CODE = 5
 KVCO_SPAN_V = 0.1
 KVCO_CYCLES = 1024
-PRESET_WAIT_CYCLES = 32           # the logic's wait from a preset change to the start of a count
+PRESET_WAIT_CYCLES = 320          # the logic's wait from a preset change to the start of a count
+BAND_WAIT_CYCLES = 32             # its wait after a band change at the same tap, and before release
+BAND_MARGIN = 16                  # largest count error of a band that the logic keeps
 BAND_CYCLES = 128
 GAIN_TOLERANCE = 0.08
 
@@ -589,31 +591,50 @@ def gain_code(spread):
     return code
 
 
+def gain_miss(code, spread):
+    return abs(pump_units(code) * spread - GAIN_SPREAD * pump_units(4))
+
+
+def gain_short(code, spread):
+    """The top code still short of the target, or the bottom code above it."""
+    product = pump_units(code) * spread
+    target = GAIN_SPREAD * pump_units(4)
+    return code == 7 and product < target or code == 0 and product > target
+
+
 def fb_count(ring, params, band, n, vctrl, cycles):
     return math.floor(cycles * ring.frequency(band, vctrl) / (n * params.fref))
 
 
-def search_band(params, n, ring=None):
-    """Binary search of the band code on counts at the mid tap, slower bands having larger codes."""
+def band_trials(params, n, ring=None):
+    """The logic's band search on counts at the mid tap, slower bands having larger codes.
+
+    Returns the band kept, the band that the binary trials found, and the count errors of that band and
+    of the next slower one (None where there is no slower band).
+    """
     ring = ring or Ring(params)
     mid = params.preset_taps[LADDER_MID_CODE]
-    bands = ring.bands()
-    code = 0
+    found = 0
     for bit in (8, 4, 2, 1):
-        trial = code | bit
+        trial = found | bit
         if trial in ring.curves and fb_count(ring, params, trial, n, mid, BAND_CYCLES) > BAND_CYCLES:
-            code = trial
-    if code not in ring.curves:
-        raise ModelError("band search for N = %d ended on band %d, which has no measured curve" % (n, code))
-    slower = code + 1
-    if slower in ring.curves:
-        here = fb_count(ring, params, code, n, mid, BAND_CYCLES)
-        there = fb_count(ring, params, slower, n, mid, BAND_CYCLES)
-        if abs(there - BAND_CYCLES) < abs(here - BAND_CYCLES):
-            code = slower
-    if not ring.frequency(code, params.preset_taps[0]) <= n * params.fref <= ring.frequency(code, params.preset_taps[10]):
+            found = trial
+    if found not in ring.curves:
+        raise ModelError("band search for N = %d ended on band %d, which has no measured curve" % (n, found))
+    error_lower = abs(fb_count(ring, params, found, n, mid, BAND_CYCLES) - BAND_CYCLES)
+    error_upper = None
+    best = found
+    if found + 1 in ring.curves:
+        error_upper = abs(fb_count(ring, params, found + 1, n, mid, BAND_CYCLES) - BAND_CYCLES)
+        if error_upper < error_lower:
+            best = found + 1
+    if not ring.frequency(best, params.preset_taps[0]) <= n * params.fref <= ring.frequency(best, params.preset_taps[10]):
         raise ModelError("no band reaches %.0f MHz" % (n * params.fref / 1e6))
-    return code
+    return best, found, error_lower, error_upper
+
+
+def search_band(params, n, ring=None):
+    return band_trials(params, n, ring)[0]
 
 
 def preset_count(params, ring, band, n, state, code, wait_cycles, cycles):
@@ -630,31 +651,61 @@ def preset_count(params, ring, band, n, state, code, wait_cycles, cycles):
     return math.floor(ring_cycles / n), segment.state(end)
 
 
-def choose_icp(params, n, band, ring=None, wait_cycles=PRESET_WAIT_CYCLES):
-    """Current code from the gain counted over 1024 cycles at mid plus and minus 0.1 V, as the logic counts it.
+def gain_spread(params, n, band, ring=None, wait_cycles=PRESET_WAIT_CYCLES, state=None):
+    """Count at the 1.0 V tap less the count at the 0.8 V tap, over 1024 cycles each, as the logic counts them.
 
-    The high tap is counted after a preset from the settled mid tap, and the low tap after one from the
-    high tap, each wait_cycles after the change. With wait_cycles None both taps are taken as settled.
+    The high tap is counted after a preset from state (the settled mid tap by default), and the low tap
+    after one from the high tap, each wait_cycles after the change. With wait_cycles None both taps are
+    taken as settled. Returns the spread and the filter state at the end of the low count.
     """
     ring = ring or Ring(params)
     high_code, low_code = LADDER_MID_CODE + 1, LADDER_MID_CODE - 1
     if wait_cycles is None:
         high = fb_count(ring, params, band, n, params.preset_taps[high_code], KVCO_CYCLES)
         low = fb_count(ring, params, band, n, params.preset_taps[low_code], KVCO_CYCLES)
+        state = (params.preset_taps[low_code],) * 2
     else:
         mid = params.preset_taps[LADDER_MID_CODE]
-        high, state = preset_count(params, ring, band, n, (mid, mid), high_code, wait_cycles, KVCO_CYCLES)
-        low, _ = preset_count(params, ring, band, n, state, low_code, wait_cycles, KVCO_CYCLES)
-    spread = max(high - low, 0)
+        high, state = preset_count(params, ring, band, n, state or (mid, mid), high_code, wait_cycles, KVCO_CYCLES)
+        low, state = preset_count(params, ring, band, n, state, low_code, wait_cycles, KVCO_CYCLES)
+    return max(high - low, 0), state
+
+
+def choose_icp(params, n, band, ring=None, wait_cycles=PRESET_WAIT_CYCLES):
+    """Current code from the gain counted in one band, and the relative Kvco that the count gives."""
+    spread, _ = gain_spread(params, n, band, ring, wait_cycles)
     kvco = spread * n * params.fref / KVCO_CYCLES / (2 * KVCO_SPAN_V)
     return min(gain_code(spread), len(params.icp_up) - 1), kvco
 
 
-def calibrate(params, n, ring=None):
+def gain_calibration(params, n, ring=None, wait_cycles=PRESET_WAIT_CYCLES):
+    """Band and current code as the logic sets them, with its second band where the code runs out.
+
+    Where the top code is still short of the target, or the bottom code above it, the logic counts the
+    gain again in the other band either side of the target, if that band's count is within the margin,
+    and keeps the band whose code lands nearer.
+    """
     ring = ring or Ring(params)
-    band = search_band(params, n, ring)
-    icp, _ = choose_icp(params, n, band, ring)
-    return band, icp
+    best, found, error_lower, error_upper = band_trials(params, n, ring)
+    spread, state = gain_spread(params, n, best, ring, wait_cycles)
+    code = min(gain_code(spread), len(params.icp_up) - 1)
+    result = {"band": best, "icp": code, "spread": spread, "retried": False}
+    if best == found:
+        other, valid = found + 1, error_upper is not None and error_upper <= BAND_MARGIN
+    else:
+        other, valid = found, error_lower <= BAND_MARGIN
+    if gain_short(code, spread) and valid and other in ring.curves:
+        result["retried"] = True
+        other_spread, _ = gain_spread(params, n, other, ring, wait_cycles, state)
+        other_code = min(gain_code(other_spread), len(params.icp_up) - 1)
+        if gain_miss(code, spread) > gain_miss(other_code, other_spread):
+            result.update(band=other, icp=other_code, spread=other_spread)
+    return result
+
+
+def calibrate(params, n, ring=None):
+    result = gain_calibration(params, n, ring)
+    return result["band"], result["icp"]
 
 
 # SETTLED STATE AND STEPS
@@ -841,7 +892,7 @@ def lock_time(params, n, band, icp, vctrl, v_c1=None, stop_s=10e-6):
 # The logic's sequencer, in reference cycles
 BIAS_CYCLES = 128                 # wait for the bias after reset or recal
 LINK_CYCLES = 6                   # word handshake, three fb_clk and two ref_clk flops with fb_clk near fref
-COUNT_LEAD_CYCLES = 2 + LINK_CYCLES + PRESET_WAIT_CYCLES
+COUNT_LEAD_CYCLES = 2 + LINK_CYCLES   # set-up, send and handshake ahead of each wait
 LINE_STEP_CYCLES = 8              # line codes read back through two flops
 LINE_LAST = 8
 FINE_BITS = 8
@@ -873,29 +924,33 @@ def line_cycles(params, n, thr=0):
 def start_up(params, ratios, programmed):
     """The logic's calibration from reset, ratio by ratio, until lock at the programmed ratio.
 
-    Each ratio takes six band counts and two gain counts, each after the word handshake and the preset
-    wait, a release from the mid tap after that wait, lock, the line's length scan and fine searches and
-    the trim. With no ratios given, the programmed ratio alone is calibrated. Returns the time of each
-    step for every ratio and the total, in seconds from reset.
+    Each ratio takes six band counts and two or four gain counts, each after the word handshake and its
+    wait, a release from the mid tap, lock, the line's length scan and fine searches and the trim. With
+    no ratios given, the programmed ratio alone is calibrated. Returns the time of each step for every
+    ratio and the total, in seconds from reset.
     """
     ring = Ring(params)
     period = 1 / params.fref
     sequence = list(ratios) or [programmed]
     steps = []
     for n in sequence:
-        band = search_band(params, n, ring)
-        icp, _ = choose_icp(params, n, band, ring)
+        calibration = gain_calibration(params, n, ring)
+        band, icp = calibration["band"], calibration["icp"]
+        gain_counts = 4 if calibration["retried"] else 2
 
-        # Release from the mid tap after the preset wait that follows the count at the low tap
+        # Release from the mid tap after the short wait that follows the count at the low tap
         low = params.preset_taps[LADDER_MID_CODE - 1]
         release = FilterSegment(params, low, low, -params.leak_a, preset_tap=params.preset_taps[LADDER_MID_CODE])
-        v_c1, v_c2 = release.state(PRESET_WAIT_CYCLES * period)
+        v_c1, v_c2 = release.state(BAND_WAIT_CYCLES * period)
         locked, _ = lock_time(params, n, band, icp, v_c2, v_c1=v_c1)
 
-        steps.append({"n": n, "band": band, "icp": icp,
-                      "wait_s": (1 + 9 * COUNT_LEAD_CYCLES + 1) * period,
+        # The first band count and the gain counts follow a change of tap, the other band counts a band change.
+        waits = ((COUNT_LEAD_CYCLES + PRESET_WAIT_CYCLES) * (1 + gain_counts)
+                 + (COUNT_LEAD_CYCLES + BAND_WAIT_CYCLES) * 6)
+        steps.append({"n": n, "band": band, "icp": icp, "retried": calibration["retried"],
+                      "wait_s": (1 + waits + 1) * period,
                       "search_s": 6 * BAND_CYCLES * period,
-                      "count_s": 2 * KVCO_CYCLES * period,
+                      "count_s": gain_counts * KVCO_CYCLES * period,
                       "lock_s": locked,
                       "line_s": line_cycles(params, n) * period})
     total = BIAS_CYCLES * period + sum(sum(v for k, v in step.items() if k.endswith("_s")) for step in steps)

@@ -329,7 +329,9 @@ def test_sequencer_counts_match_the_logic():
     assert last["BAND_LAST"] + 1 == lm.BAND_CYCLES
     assert last["GAIN_LAST"] + 1 == lm.KVCO_CYCLES
     assert last["ACQUIRE_LAST"] + 1 == lm.LINE_STEP_CYCLES
-    assert last.get("PRESET_LAST", last["SETTLE_LAST"]) + 1 == lm.PRESET_WAIT_CYCLES
+    assert last["PRESET_LAST"] + 1 == lm.PRESET_WAIT_CYCLES
+    assert last["SETTLE_LAST"] + 1 == lm.BAND_WAIT_CYCLES
+    assert int(re.search(r"localparam logic \[11:0\] BAND_MARGIN\s*= 12'd(\d+);", source).group(1)) == lm.BAND_MARGIN
 
 
 def test_gain_calibration_counts_kvco_and_not_the_pump():
@@ -350,6 +352,27 @@ def test_gain_calibration_counts_kvco_and_not_the_pump():
     assert lm.choose_icp(half, 16, 3)[0] == 4
 
 
+def test_second_band_where_the_code_runs_out():
+    # At 0.3/V and N = 16 the trials find band 2 (count 138) and keep band 3
+    # (count 128). Band 3 spreads 1060 - 998 = 62 counts, so code 7 gives
+    # 462 x 62 = 28644 units against 126 x 330 = 41580, short of the target.
+    # Band 2 (864.9 MHz) spreads 1140 - 1073 = 67, which lands nearer, so the
+    # logic keeps band 2 with code 7.
+    params = lm.plan_params()
+    low_gain = {band: (v, [f[2] * (1 + 0.3 * (x - 0.9)) for x in v]) for band, (v, f) in params.band_curves.items()}
+    params = dataclasses.replace(params, band_curves=low_gain)
+    assert lm.band_trials(params, 16) == (3, 2, 10, 0)
+    assert lm.gain_spread(params, 16, 3, wait_cycles=None)[0] == 62
+    assert lm.gain_spread(params, 16, 2, wait_cycles=None)[0] == 67
+    assert lm.gain_short(7, 62) and not lm.gain_short(6, 62) and not lm.gain_short(7, 91)
+    result = lm.gain_calibration(params, 16)
+    assert result == {"band": 2, "icp": 7, "spread": 67, "retried": True}
+    assert lm.calibrate(params, 16) == (2, 7)
+
+    # At the design gain the code does not run out and no second band is counted.
+    assert lm.gain_calibration(lm.plan_params(), 16) == {"band": 3, "icp": 4, "spread": 124, "retried": False}
+
+
 def test_gain_count_shows_the_preset_still_settling():
     # The ladder (20 k) and a switch pair (2 k || 14 k) charge 40.8 pF with
     # tau = 0.887 us by hand. After 32 cycles a tenth of a volt up leaves
@@ -358,8 +381,8 @@ def test_gain_count_shows_the_preset_still_settling():
     # many, so the spread of 124 falls by about 3.9.
     params = lm.plan_params()
     settled = lm.choose_icp(params, 16, 3, wait_cycles=None)[1]
-    short = lm.choose_icp(params, 16, 3)[1]
-    long = lm.choose_icp(params, 16, 3, wait_cycles=1000)[1]
+    short = lm.choose_icp(params, 16, 3, wait_cycles=32)[1]
+    long = lm.choose_icp(params, 16, 3)[1]
     per_count = 800e6 / 1024 / 0.2
     assert settled / per_count == pytest.approx(124)
     assert (settled - short) / per_count == pytest.approx(3.9, abs=1.01)
@@ -401,11 +424,13 @@ def test_start_up_counts_every_step():
     assert [step["n"] for step in steps] == [12, 16]
     assert total == pytest.approx((128 + 33) * 20e-9 + sum(sum(v for k, v in step.items() if k.endswith("_s"))
                                                             for step in steps))
-    # Six band counts of 128 cycles and two gain counts of 1024 cycles at 20 ns,
-    # and nine waits of 2 + 6 + 32 cycles with the ratio and release cycles
+    # Six band counts of 128 cycles and two gain counts of 1024 cycles at 20 ns.
+    # The first band count and both gain counts wait 2 + 6 + 320 cycles, the
+    # other five band counts and the release 2 + 6 + 32, with the ratio and
+    # release cycles.
     assert steps[0]["search_s"] == pytest.approx(15.36e-6)
     assert steps[0]["count_s"] == pytest.approx(40.96e-6)
-    assert steps[0]["wait_s"] == pytest.approx(362 * 20e-9)
+    assert steps[0]["wait_s"] == pytest.approx((3 * 328 + 6 * 40 + 2) * 20e-9)
     assert 0.3e-6 < steps[1]["lock_s"] < 3e-6
 
     # With the fine code at mid (1.23 times the tap), the plan's line first
@@ -529,7 +554,7 @@ def test_bench_prints_every_row_from_the_model(tmp_path, monkeypatch, capsys):
         assert name in values
     assert 0.3 < values["settle_us"] < 2
     assert values["cold_start_us"] == pytest.approx(values["calibration_us"] + 3.22, abs=0.1)
-    assert 500 < values["calibration_us"] < 700
+    assert 700 < values["calibration_us"] < 900
     assert lm.Params.from_json(tmp_path / "model_params.json") is not None
 
 

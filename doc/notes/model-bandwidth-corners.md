@@ -2,24 +2,24 @@
 
 ## Seen
 
-The model bench (block decks on the schematic, `signoff sim signoff/wale.toml model --corner C`) gives these worst figures over the ratios 8 to 16:
+The model bench (block decks on the schematic, `signoff sim signoff/wale.toml model --corner C`) gives these worst figures over the ratios 8 to 16, with the current codes chosen by the logic's rule:
 
 | Corner | Bandwidth | Peaking | Current codes |
 | --- | --- | --- | --- |
-| tt | 3.00 to 3.46 MHz | 0.94 dB | 2 to 4 |
-| ss_1v71_125c | 3.63 to 4.94 MHz (N = 10 highest) | 0.69 dB | 6 and 7 |
-| ff_1v89_m40c | 2.58 to 2.85 MHz (N = 15 lowest) | 1.34 dB | 0 and 1 |
+| tt | 3.17 to 3.66 MHz | 0.91 dB | 3 to 5 |
+| ss_1v71_125c | 3.45 to 5.33 MHz (N = 9 highest) | 0.71 dB | 6 and 7 |
+| ff_1v89_m40c | 2.63 to 2.92 MHz (N = 14 lowest) | 1.31 dB | 0 to 2 |
 
-The specification asks for 2.8 to 4.2 MHz and at most 1 dB, so ss misses the bandwidth and ff misses both.
+The specification asks for 2.8 to 4.2 MHz and at most 1 dB, so ss misses the bandwidth and ff misses both. Before the model took the logic's rule, the figures were 3.00 to 3.46 MHz and 0.94 dB at tt, 3.63 to 4.94 MHz and 0.69 dB at ss, and 2.58 to 2.85 MHz and 1.34 dB at ff.
 
 ## Cause
 
-The gain calibration counts Kvco only, and the sequencer sets the current code from its nominal currents (42 uA at code 4 in 12% steps). Two spreads that the count does not see then move the loop:
+The gain calibration counts Kvco only, and the logic sets the current code from the pump's unit counts (code 4 taken as 42 uA at 0.6/V). Two spreads that the count does not see then move the loop:
 
 - the pump current is 45.1 uA at code 4 at ss, 40.9 uA at tt and 40.7 uA at ff;
 - the loop resistor is 13.8 kohm at ss, 12.0 kohm at tt and 10.2 kohm at ff, and C1 follows the capacitor corner (45.5, 40.5 and 35.8 pF).
 
-The bandwidth grows nearly as Icp R Kvco / N, so ss runs about 25% above its calibrated gain. At ff the lower R C1 moves the zero up by about 30%, which costs phase margin, so peaking rises while the bandwidth falls. The relative gain also runs from 0.36 to 0.98 per volt over the corners, so the code sits at the top of its range at ss (N of 10 and more) and at the bottom at ff (N = 8), where no code can take up the rest.
+The bandwidth grows nearly as Icp R Kvco / N, so ss runs about 25% above its calibrated gain. At ff the lower R C1 moves the zero up by about 30%, which costs phase margin, so peaking rises while the bandwidth falls. The relative gain also runs from 0.36 to 0.98 per volt over the corners, so the code sits at the top of its range at ss (N = 9 and more) and at the bottom at ff (N = 8), where no code can take up the rest.
 
 ## Fix
 

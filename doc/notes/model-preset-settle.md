@@ -14,9 +14,9 @@ We checked that this network settles as the filter deck does. The model bench no
 | --- | --- | --- | --- |
 | tt | 12.49 kohm, 1.872 kohm | 4.02 us | 3.66 us |
 | ss_1v71_125c | 15.79 kohm, 2.829 kohm | 5.84 us | 5.07 us |
-| ff_1v89_m40c | see the ff run | see the ff run | 2.51 us |
+| ff_1v89_m40c | 9.437 kohm, 0.932 kohm | 2.62 us | 2.51 us |
 
-The model takes the resistance measured at the mid tap for every tap, and it settles slower than the deck at every code (5.16 to 5.84 us against 3.23 to 5.07 us at ss). It errs towards a larger count error.
+The model takes the resistance measured at the mid tap for every tap, and it settles slower than the deck at every code (5.16 to 5.84 us against 3.23 to 5.07 us at ss), by 4 to 15% at the slowest code. It errs towards a larger count error.
 
 ## Change
 
@@ -32,6 +32,7 @@ Model bench (`signoff sim signoff/wale.toml model --corner C`), spread error at 
 | --- | --- | --- |
 | tt | -0.7 to -2.3% | N = 10 and 15, from 3 to 4 and 4 to 5 |
 | ss_1v71_125c | -1.1 to -3.7% | N = 9, from 6 to 7 |
+| ff_1v89_m40c | 0 to -1.2% | none |
 
 At ss the higher code at N = 9 raises the highest bandwidth to 5.33 MHz (N = 9), against 4.94 MHz (N = 10) before, so the loop_bandwidth stretch row is missed by more.
 
