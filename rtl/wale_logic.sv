@@ -118,7 +118,8 @@ module wale_logic (
   logic [10:0]        hop_codes;
   logic [10:0]        base_divisor;
   logic signed [13:0] fine_offset;
-  logic signed [25:0] offset_product;
+  logic signed [24:0] drift_next;
+  logic signed [24:0] drift_share;    // 2^18 times the drifted delay share
   logic signed [36:0] offset_wide;
   logic signed [13:0] offset_scaled;
   logic signed [13:0] fine_target;
@@ -281,7 +282,10 @@ module wale_logic (
   // being left has drifted since calibration, so a supply or threshold change
   // since then carries over. A hop of one length at the ratio being left is
   // taken through the tap size that calibration measured below its length
-  // (step), and the same ratio is assumed for the tap above.
+  // (step), and the same ratio is assumed for the tap above. The drifted
+  // share is registered, so that the multipliers do not sit on one path. A
+  // DLL step in the cycle just before a load is therefore left out, and the
+  // new ratio's DLL takes it up.
   assign line_index = 4'(line_ratio - RATIO_FIRST);
   assign line_load  = dispatch && !calibrating && (line_fresh || word[11:7] != line_ratio);
 
@@ -295,12 +299,11 @@ module wale_logic (
   assign hop_codes = 11'((hop_wide + 29'd131072) >> 18);
 
   always_comb begin
-    // Offset over the divisor is the drifted delay share.
     base_divisor = base_left;
     case (hop_count)
       5'sd0:   fine_offset = $signed({6'b0, fine}) - $signed({6'b0, fine_table[line_index]});
       -5'sd1: begin
-        fine_offset  = $signed({6'b0, fine}) - $signed({3'b0, base_hop}) + 14'sd617;
+        fine_offset  = $signed({6'b0, fine}) - $signed({3'b0, base_hop}) + 14'(FINE_BASE);
         base_divisor = base_hop;
       end
       5'sd1:   fine_offset = $signed({6'b0, fine}) - $signed({6'b0, fine_table[line_index]})
@@ -308,11 +311,16 @@ module wale_logic (
       default: fine_offset = $signed({6'b0, fine}) - $signed({6'b0, fine_table[line_index]})
                            + 14'(hop_count) * $signed({6'b0, step_left});
     endcase
-    if (line_fresh) fine_offset = '0;
+    drift_next = line_fresh ? '0 : 25'(fine_offset) * $signed({15'b0, base_reciprocal(base_divisor)});
+  end
 
-    offset_product = 26'(fine_offset) * $signed({15'b0, base_new});
-    offset_wide    = 37'(offset_product) * $signed({27'b0, base_reciprocal(base_divisor)}) + 37'sd131072;
-    offset_scaled  = 14'(offset_wide >>> 18);
+  always_ff @(posedge ref_clk or negedge ref_rst_n)
+    if (!ref_rst_n) drift_share <= '0;
+    else            drift_share <= drift_next;
+
+  always_comb begin
+    offset_wide   = 37'(drift_share) * $signed({26'b0, base_new}) + 37'sd131072;
+    offset_scaled = 14'(offset_wide >>> 18);
 
     fine_target = $signed({6'b0, fine_table[word_index]}) + offset_scaled;
     target_len  = len_table[word_index];
