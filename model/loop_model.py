@@ -16,7 +16,6 @@ PRESET_WAIT_CYCLES = 320          # the logic's wait from a preset change to the
 BAND_WAIT_CYCLES = 32             # its wait after a band change at the same tap, and before release
 BAND_MARGIN = 16                  # largest count error of a band that the logic keeps
 BAND_CYCLES = 128
-GAIN_TOLERANCE = 0.08
 
 
 class ModelError(ValueError):
@@ -264,13 +263,13 @@ class PresetNetwork:
     """Both filter nodes switched to a ladder tap of fixed source resistance, solved once for a parameter set."""
 
     def __init__(self, params):
-        self.g_switch = 1 / params.preset_r_switch
+        g_switch = self.g_switch = 1 / params.preset_r_switch
         g_tap = 1 / params.preset_r_tap
-        self.alpha = g_tap / (g_tap + 2 * self.g_switch)
-        beta = self.g_switch / (g_tap + 2 * self.g_switch)
+        self.alpha = g_tap / (g_tap + 2 * g_switch)
+        beta = g_switch / (g_tap + 2 * g_switch)
         g = 1 / params.r
-        self.a = np.array([[(-g - self.g_switch + self.g_switch * beta) / params.c1, (g + self.g_switch * beta) / params.c1],
-                           [(g + self.g_switch * beta) / params.c2, (-g - self.g_switch + self.g_switch * beta) / params.c2]])
+        self.a = np.array([[(-g - g_switch + g_switch * beta) / params.c1, (g + g_switch * beta) / params.c1],
+                           [(g + g_switch * beta) / params.c2, (-g - g_switch + g_switch * beta) / params.c2]])
         rates, vectors = np.linalg.eig(self.a)
         if np.any(np.abs(np.imag(rates)) > 0) or np.any(np.real(rates) >= 0):
             raise ModelError("preset network has rates %s, not two real decaying ones" % rates)
@@ -341,7 +340,8 @@ class Loop:
             while t < 0:
                 span, event_ring, _ = self._advance(min(-t, SEGMENT_LIMIT_S))
                 if event_ring:
-                    raise ModelError("first fb edge %.3g s early leaves a ring cycle before the reference" % fb_offset_s)
+                    raise ModelError("first fb edge %.3g s early leaves a ring cycle before the reference"
+                                     % fb_offset_s)
                 t += span
         else:
             self.phase = -first_ring_edge * self.ring.frequency(self.band, self.v2)
@@ -564,11 +564,9 @@ def plan_params():
 # CALIBRATION
 
 def nominal_icp(code):
-    """Pump current that the sequencer assumes for a code, 42 uA at code 4 in 12% steps."""
+    """The plan's pump current for a code, 42 uA at code 4 in 12% steps."""
     return 42e-6 * 1.12 ** (code - 4)
 
-
-GAIN_TARGET = nominal_icp(4) * 0.6         # Icp Kvco / (N fref) at 0.6/V relative gain, in A/V
 
 # The logic's gain calibration counts fb edges over 1024 reference cycles at
 # the taps either side of mid, with the pump held, and takes the code whose

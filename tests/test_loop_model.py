@@ -323,7 +323,8 @@ def test_gain_code_follows_the_logic_boundaries():
 
 def test_sequencer_counts_match_the_logic():
     source = (pathlib.Path(__file__).resolve().parents[1] / "rtl" / "wale_calibration.sv").read_text()
-    last = {name: int(value) for name, value in re.findall(r"localparam logic \[\d+:0\] (\w+_LAST)\s*= \d+'d(\d+);", source)}
+    pattern = r"localparam logic \[\d+:0\] (\w+_LAST)\s*= \d+'d(\d+);"
+    last = {name: int(value) for name, value in re.findall(pattern, source)}
     assert int(re.search(r"localparam int GAIN_SPREAD = (\d+);", source).group(1)) == lm.GAIN_SPREAD
     assert last["BIAS_LAST"] + 1 == lm.BIAS_CYCLES
     assert last["BAND_LAST"] + 1 == lm.BAND_CYCLES

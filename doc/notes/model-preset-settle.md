@@ -18,15 +18,16 @@ We checked that this network settles as the filter deck does. The model bench no
 
 The model takes the resistance measured at the mid tap for every tap, and it settles slower than the deck at every code (5.16 to 5.84 us against 3.23 to 5.07 us at ss), by 4 to 15% at the slowest code. It errs towards a larger count error.
 
+
 ## Change
 
-`choose_icp` counts as the logic does. From the settled 0.9 V tap, the preset moves to 1.0 V, the count runs over 1024 cycles from 32 cycles after the change, and then the same from there to 0.8 V. The ring cycles in each window are the integral of the ring frequency over the closed-form filter voltage. A `wait_cycles` argument sets the wait, and `None` takes the taps as settled. The model bench prints the spread error against settled taps for every ratio.
+`gain_spread` counts as the logic does. From the settled 0.9 V tap, the preset moves to 1.0 V and the count runs over 1024 cycles from the end of the logic's wait, and then the same from there to 0.8 V. The ring cycles in each window are the integral of the ring frequency over the closed-form filter voltage. `choose_icp` and `gain_calibration` take the code from that spread, and a `wait_cycles` argument sets the wait (`None` takes the taps as settled). The model bench prints the spread error against settled taps for every ratio (kvco_count_error_pct).
 
-`test_gain_count_shows_the_preset_still_settling` checks the fall of the spread against a hand estimate (3.9 counts of 124 for the plan's network), that a wait of 1000 cycles gives the settled count, and that the count agrees within one edge with `Loop` stepped through the same wait and window.
+`test_gain_count_shows_the_preset_still_settling` checks the fall of the spread after a 32-cycle wait against a hand estimate (3.9 counts of 124 for the plan's network), that the logic's wait gives the settled count, and that the count agrees within one edge with `Loop` stepped through the same wait and window.
 
 ## Results
 
-Model bench (`signoff sim signoff/wale.toml model --corner C`), spread error at the 32-cycle wait against settled taps:
+With the 32-cycle wait that the logic had, the model bench (`signoff sim signoff/wale.toml model --corner C`) gave these spread errors against settled taps:
 
 | Corner | Spread error | Codes moved by it |
 | --- | --- | --- |
@@ -34,8 +35,6 @@ Model bench (`signoff sim signoff/wale.toml model --corner C`), spread error at 
 | ss_1v71_125c | -1.1 to -3.7% | N = 9, from 6 to 7 |
 | ff_1v89_m40c | 0 to -1.2% | none |
 
-At ss the higher code at N = 9 raises the highest bandwidth to 5.33 MHz (N = 9), against 4.94 MHz (N = 10) before, so the loop_bandwidth stretch row is missed by more.
+At ss the higher code at N = 9 raised the highest bandwidth to 5.33 MHz (N = 9), against 4.94 MHz (N = 10) before.
 
-## Wait in the logic
-
-The model's wait is `PRESET_WAIT_CYCLES` (32), and `test_sequencer_counts_match_the_logic` requires it to equal the wait that the logic's calibration uses before a gain count. When the logic lengthens that wait, the model's constant must follow. The start-up estimate uses the same constant.
+The logic now waits 320 cycles (6.4 us) before the first band count of each ratio and before both gain counts, and 32 cycles before the other band counts, where the tap does not move. The model follows it (`PRESET_WAIT_CYCLES` and `BAND_WAIT_CYCLES`), and `test_sequencer_counts_match_the_logic` requires both to equal the logic's. The figures with the longer wait are in the model notes on the gain calibration and the start-up.
