@@ -19,6 +19,6 @@ The directed Icarus test showed a second error once the offset was scaled (below
 
 ## Results
 
-The directed Icarus test passes with the hop down. In the logic bench at tt (`signoff sim`, block decks of this tree), the write of 10 in stale_codes loaded fine 34, and the DLL first read late at 35 and then dithered between 34 and 35, so the loaded codes sat at the lock point. The detect line tripped at 6.40% in the first locked cycle, against 6.20% on the live codes at N = 14 just before the write.
+The directed Icarus test passes with the hop down. In the logic bench at tt (`signoff sim`, block decks of this tree), the write of 10 in stale_codes loaded fine 33, and the DLL first read late at 35, so the loaded code was within two codes of the lock point, about the DLL's own dither. The detect line tripped at 6.49% in the first locked cycle, against 6.28% on the live codes at N = 14 just before the write. An earlier run of the same logic, whose DLL sat on the other side of its dither at the write, loaded 34 and gave 6.40% against 6.20%.
 
 That is still outside the case's window of 4 to 6%, and the logic is not the cause. In the model's line fit at tt the code-4 threshold loads add 9.69% to the delay, while a 6% droop from 1.89 V adds 9.21%, because the line's supply factor is 0.934 at 1.89 V against 1.000 at 1.80 V and 1.079 at 1.71 V. The 5% setting at 1.89 V would trip inside the window only if the code-4 share were at most 9.2%. The first locked cycle adds about 0.2 points, because the ring is still about 0.05% slow when lock is declared.
