@@ -23,17 +23,16 @@ The model took the code from its own rule (42 uA at code 4 in 12% geometric step
 
 ## Results
 
-Model bench at tt on the committed blocks (`signoff sim signoff/wale.toml model --corner tt`, before and after this change):
+Model bench at tt on the committed blocks (`signoff sim signoff/wale.toml model --corner tt`), before and after this change:
 
 | Figure | Before | After |
 | --- | --- | --- |
-| Current codes, N = 8 to 16 | 2, 3, 3, 3, 3, 3, 4, 4, 4 | 3, 3, 4, 4, 4, 4, 4, 5, 4 |
-| Codes with the taps taken as settled | 2, 3, 3, 3, 3, 3, 4, 4, 4 | 3, 3, 3, 4, 4, 4, 4, 4, 4 |
-| bandwidth_mhz | 3.00 to 3.46 | 3.17 to 3.66 |
-| peaking_db | 0.94 | 0.91 |
+| Current codes, N = 8 to 16 | 2, 3, 3, 3, 3, 3, 4, 4, 4 | 3, 3, 3, 4, 4, 4, 4, 4, 4 |
+| bandwidth_mhz | 3.00 to 3.46 | 3.03 to 3.66 |
+| peaking_db | 0.94 | 0.94 |
 | settle_us | 1.30 | 1.26 |
 
-The codes rose by one at N = 8 and 11 to 13 because the logic aims at a spread of 126 where the model aimed at 122.9, and at N = 10 and 15 because the spread counted with the preset still settling reads 0.7 to 2.3% low.
+The codes rose by one at N = 8 and 11 to 13 because the logic aims at a spread of 126 where the model aimed at 122.9. After the logic's 320-cycle wait the counted spread equals the settled one at every ratio, and no second band is counted at tt.
 
 ## Left open
 
