@@ -142,3 +142,114 @@ def worst_trip(trips, setting):
         raise TripError("trips must hold one or more finite numbers")
     setting = _positive(setting, "setting")
     return float(values[int(np.argmax(np.abs(values - setting)))])
+
+
+# DIGITAL OUTPUTS OF THE CONTROLLER
+
+def bus_values(time, bits, level, at):
+    """Integer value of a bus at each time in at, from its bit waveforms given least significant first."""
+    time = _vector(time, "time")
+    at = np.atleast_1d(np.asarray(at, dtype=float))
+    if at.ndim != 1 or not np.all(np.isfinite(at)) or np.any(at < time[0]) or np.any(at > time[-1]):
+        raise TripError("bus sample times lie outside the record")
+    level = _positive(level, "level")
+    if bits is None or isinstance(bits, (str, bytes)) or len(bits) == 0:
+        raise TripError("the bus has no bits")
+    value = np.zeros(at.size, dtype=int)
+    for position, wave in enumerate(bits):
+        wave = _vector(wave, f"bit {position}")
+        if wave.size != time.size:
+            raise TripError(f"bit {position} has {wave.size} points but time has {time.size}")
+        value += (np.interp(at, time, wave) > level).astype(int) << position
+    return value
+
+
+def runs(values):
+    """Runs of equal non-zero values as (value, first index, last index), in order."""
+    values = np.asarray(values)
+    if values.ndim != 1:
+        raise TripError("runs need a vector")
+    found = []
+    start = 0
+    for index in range(1, values.size + 1):
+        if index == values.size or values[index] != values[start]:
+            if values[start] != 0:
+                found.append((int(values[start]), start, index - 1))
+            start = index
+    return found
+
+
+# TAP TABLE
+
+def launch_delays(clock_rises, node, launches, after=None):
+    """Delay from each listed launch's clock edge to the node's edge that the launch made.
+
+    A line node toggles once for each launch and in order, so its k-th edge
+    after the first clock edge belongs to launch k. With after, the edge taken
+    is instead the first edge of the node past after[k], which serves for an
+    output whose tap select can add an edge of its own when the length changes.
+    """
+    clock_rises = np.asarray(clock_rises, dtype=float)
+    node_times = np.asarray(node[0], dtype=float)
+    delays = []
+    for number, launch in enumerate(launches):
+        if not 0 <= launch < clock_rises.size:
+            raise TripError(f"launch {launch} has no clock edge")
+        if after is None:
+            edges = node_times[node_times > clock_rises[0]]
+            if launch >= edges.size:
+                raise TripError(f"the node has no edge for launch {launch}")
+            delays.append(edges[launch] - clock_rises[launch])
+        else:
+            edges = node_times[node_times > after[number]]
+            if edges.size == 0:
+                raise TripError(f"the node has no edge after launch {launch} passed the tap")
+            delays.append(edges[0] - clock_rises[launch])
+    return np.asarray(delays)
+
+
+def fine_code(points, target, top=255):
+    """Lowest fine code whose delay reaches target, on straight lines through (code, delay) points.
+
+    None when even the top code falls short of target. Below the first point
+    the first line is extended, and codes below zero are returned as zero.
+    """
+    if points is None or len(points) < 2:
+        raise TripError("two or more (code, delay) points are needed")
+    codes = np.asarray([point[0] for point in points], dtype=float)
+    delays = np.asarray([point[1] for point in points], dtype=float)
+    for value in list(delays) + [target]:
+        _positive(value, "delay")
+    if np.any(np.diff(codes) <= 0) or np.any(np.diff(delays) <= 0):
+        raise TripError("the fine code does not add delay at every point")
+    last = len(codes) - 1
+    slope = (delays[last] - delays[last - 1]) / (codes[last] - codes[last - 1])
+    if delays[last] + slope * (top - codes[last]) < target:
+        return None
+    piece = int(np.clip(np.searchsorted(delays, target) - 1, 0, last - 1))
+    slope = (delays[piece + 1] - delays[piece]) / (codes[piece + 1] - codes[piece])
+    code = int(np.ceil(codes[piece] + (target - delays[piece]) / slope - 1e-9))
+    return min(max(code, 0), top)
+
+
+# TRIP FROM LAUNCH READINGS
+
+def launch_trip(levels, reads, first=1):
+    """Droop of the first launch read late, from the droop of each launch and its reading in order.
+
+    levels are in percent of nominal, reads are true where the sense amplifier
+    read the launch late. The first launches, as many as first, must read
+    early, or the trip may lie below the start of the ramp.
+    """
+    levels = _vector(levels, "levels")
+    if reads is None or isinstance(reads, (str, bytes)):
+        raise TripError("reads is missing")
+    reads = np.asarray(reads)
+    if reads.shape != levels.shape or reads.dtype != bool:
+        raise TripError("reads must be one true or false for each level")
+    if reads.size <= first or np.any(reads[:first]):
+        raise TripError("a launch at the start of the ramp already reads late")
+    late = np.flatnonzero(reads)
+    if late.size == 0:
+        raise TripError("no launch of the ramp reads late")
+    return float(levels[late[0]])

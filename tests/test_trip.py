@@ -1,7 +1,8 @@
 import numpy as np
 import pytest
 
-from model.trip import TripError, crossings, first_delays, trip_pct, window_delay, worst_trip
+from model.trip import (TripError, bus_values, crossings, fine_code, first_delays, launch_delays, launch_trip, runs,
+                        trip_pct, window_delay, worst_trip)
 
 NOMINAL = 1.8
 LEVEL = 0.9
@@ -209,3 +210,121 @@ def test_crossings_garbled_input_fails(broken):
         broken[5] = np.nan
     with pytest.raises(TripError):
         crossings(time, broken, 0.9)
+
+
+# CONTROLLER OUTPUTS
+
+def bus_waves(values, step_ns=1.0):
+    """Bits of a bus holding each value for step_ns, least significant first."""
+    time = np.arange(0.0, step_ns * len(values), 0.01) * 1e-9
+    index = np.minimum((time * 1e9 // step_ns).astype(int), len(values) - 1)
+    held = np.asarray(values)[index]
+    return time, [1.8 * ((held >> position) & 1) for position in range(3)]
+
+
+def test_bus_values_read_each_step():
+    time, bits = bus_waves([5, 2, 7, 0])
+    assert list(bus_values(time, bits, 0.9, [0.5e-9, 1.5e-9, 2.5e-9, 3.5e-9])) == [5, 2, 7, 0]
+
+
+def test_bus_values_keep_bit_order():
+    time, bits = bus_waves([1, 4])
+    assert list(bus_values(time, bits, 0.9, [0.5e-9, 1.5e-9])) == [1, 4]
+    assert list(bus_values(time, bits[::-1], 0.9, [0.5e-9, 1.5e-9])) == [4, 1]
+
+
+@pytest.mark.parametrize("broken", ["outside", "no bits", "short bit", "nan"])
+def test_bus_values_garbled_input_fails(broken):
+    time, bits = bus_waves([5, 2])
+    at = [0.5e-9]
+    if broken == "outside":
+        at = [5e-9]
+    elif broken == "no bits":
+        bits = []
+    elif broken == "short bit":
+        bits[1] = bits[1][:-5]
+    else:
+        bits[0] = bits[0].copy()
+        bits[0][3] = np.nan
+    with pytest.raises(TripError):
+        bus_values(time, bits, 0.9, at)
+
+
+def test_runs_of_nonzero_values():
+    assert runs([0, 1, 1, 0, 2, 2, 2, 1, 0, 0, 1]) == [(1, 1, 2), (2, 4, 6), (1, 7, 7), (1, 10, 10)]
+    assert runs([0, 0]) == []
+    with pytest.raises(TripError):
+        runs([[1, 2]])
+
+
+# TAP TABLE
+
+def test_launch_delays_by_edge_count():
+    clocks = clock_edges(1.25, 20)
+    time, node = toggled(clocks, 3.1)
+    delays = launch_delays(clocks * 1e-9, crossings(time, node, 0.9), [2, 3])
+    assert delays * 1e9 == pytest.approx([3.1, 3.1], abs=1e-4)
+
+
+def test_launch_delays_after_skip_an_extra_edge():
+    clocks = clock_edges(2.5, 10)
+    edges = sorted(list(clocks + 0.8) + [2.0])
+    time, out = toggled(edges, 0.0)
+    passed = clocks[[3, 4]] + 0.6
+    delays = launch_delays(clocks * 1e-9, crossings(time, out, 0.9), [3, 4], after=passed * 1e-9)
+    assert delays * 1e9 == pytest.approx([0.8, 0.8], abs=1e-4)
+
+
+def test_launch_delays_fail_without_edges():
+    clocks = clock_edges(1.25, 20)
+    time, node = toggled(clocks[:3], 0.5)
+    with pytest.raises(TripError):
+        launch_delays(clocks * 1e-9, crossings(time, node, 0.9), [5])
+    with pytest.raises(TripError):
+        launch_delays(clocks * 1e-9, crossings(time, node, 0.9), [40])
+
+
+def test_fine_code_on_the_line_through_two_codes():
+    points = ((128, 2.0e-9), (255, 2.254e-9))
+    assert fine_code(points, 2.1e-9) == 178
+    assert fine_code(points, 2.0e-9) == 128
+    assert fine_code(points, 1.9e-9) == 78
+    assert fine_code(points, 1.5e-9) == 0
+    assert fine_code(points, 2.3e-9) is None
+
+
+def test_fine_code_through_three_codes():
+    points = ((0, 1.8e-9), (128, 2.0e-9), (255, 2.254e-9))
+    assert fine_code(points, 1.9e-9) == 64
+    assert fine_code(points, 2.1e-9) == 178
+    assert fine_code(points, 1.7e-9) == 0
+
+
+def test_fine_code_refuses_a_falling_line():
+    with pytest.raises(TripError):
+        fine_code(((128, 2.2e-9), (255, 2.0e-9)), 2.1e-9)
+    with pytest.raises(TripError):
+        fine_code(((128, 2.0e-9),), 2.1e-9)
+
+
+# TRIP FROM LAUNCH READINGS
+
+def test_launch_trip_takes_first_late_launch():
+    levels = [1.5, 1.6, 1.7, 1.8, 1.9]
+    assert launch_trip(levels, np.array([False, False, True, False, True])) == pytest.approx(1.7)
+    assert launch_trip(levels, np.array([False, False, False, False, True])) == pytest.approx(1.9)
+
+
+@pytest.mark.parametrize("reads", [[True, False, True], [False, False, False], [False, True], "late", None])
+def test_launch_trip_bad_readings_fail(reads):
+    if isinstance(reads, list):
+        reads = np.array(reads)
+    with pytest.raises(TripError):
+        launch_trip([1.5, 1.6, 1.7], reads)
+
+
+def test_launch_trip_needs_both_first_launches_early():
+    levels = [1.5, 1.5, 1.6, 1.7]
+    assert launch_trip(levels, np.array([False, False, False, True]), first=2) == pytest.approx(1.7)
+    with pytest.raises(TripError):
+        launch_trip(levels, np.array([False, True, False, True]), first=2)

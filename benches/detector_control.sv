@@ -1,0 +1,413 @@
+// Detector bench controller: DLL lock, trim, threshold relock and droop ramps on the line pair.
+module detector_control (
+  input  logic [2:0]  sense,        // {late_det, late_ref, clk}
+  input  logic [13:0] relock_high,  // {thr2_relative, thr4_relative, thr4_len, thr4_fine}
+  input  logic [15:0] ramp_setup,   // {ramp_low_start, ramp_ratio}
+  input  logic [30:0] setup,        // {slow, go, droop30, hold[3:0], lock_len, lock_fine, thr2_len, thr2_fine}
+  output logic [15:0] status,       // {fail, done, ready, segment[2:0], droop[9:0]}
+  output logic [19:0] codes         // {len[3:0], fine[7:0], thr[2:0], trim[4:0]}
+);
+
+  // Droop in steps of 0.05% of nominal vtile.
+  localparam logic [9:0] RAMP_STEP         = 10'd2;    // 0.1%
+  localparam logic [9:0] NEXT_BACK         = 10'd4;    // 0.2%
+  localparam logic [9:0] RESTART_BACK      = 10'd10;   // 0.5%
+  localparam logic [9:0] HIGH_BACK         = 10'd12;   // 0.6%
+  localparam logic [9:0] RAMP_SPAN         = 10'd80;   // 4%
+  localparam logic [9:0] TABLE_DROOP       = 10'd100;  // 5%
+  localparam logic [9:0] DROOP_LARGE       = 10'd600;  // 30%
+  localparam logic [7:0] STEP_FIRST        = 8'd2;
+  localparam logic [7:0] STEP_LAST         = 8'd64;
+  localparam logic [3:0] LEN_LAST          = 4'd8;
+  localparam logic [2:0] SETTING_LOW       = 3'd2;
+  localparam logic [2:0] SETTING_HIGH      = 3'd4;
+  localparam logic [3:0] TABLE_HOLD        = 4'd4;
+
+  typedef enum logic [3:0] {
+    START, TABLE_LONGEST, TABLE_MID_FINE, TABLE_HIGH_THR, TABLE_LOW_FINE, TABLE_SHORTEST, WAIT,
+    LOCK, TRIM, RAMP, LARGE, FINISHED
+  } phase_t;
+
+  logic       clk, late_ref, late_det;
+  logic       slow, go, droop30;
+  logic [3:0] wait_read;     // launches skipped after a code change
+  logic [3:0] hold;
+  logic [3:0] start_len  [3];
+  logic [7:0] start_fine [3];
+  logic       relative [3];  // start_fine is a drop from the lock found without threshold
+  logic [7:0] ramp_low_start;
+  logic [7:0] ramp_ratio;    // expected trip at the 5% setting over that at 2.5%, in 32nds
+
+  assign {late_det, late_ref, clk} = sense;
+  assign {slow, go, droop30, hold, start_len[0], start_fine[0], start_len[1], start_fine[1]} = setup;
+  assign {relative[1], relative[2], start_len[2], start_fine[2]} = relock_high;
+  assign relative[0] = 1'b0;
+  assign {ramp_low_start, ramp_ratio} = ramp_setup;
+
+  phase_t     phase;
+  logic [3:0] age;           // rising edges since the codes last changed
+  logic [3:0] len;
+  logic [7:0] fine;
+  logic [2:0] thr;
+  logic [4:0] trim;
+  logic [9:0] droop;         // level of the launch now in flight
+  logic [9:0] droop_last;    // level of the launch before it, whose reading is taken at this edge
+  logic [2:0] segment;
+  logic       done, fail, ready;
+
+  // Search state
+  logic       seen_early;
+  logic       bisect;
+  logic [7:0] step;          // doubles with every step the same way
+  logic       came_down;     // high holds a late code at this length
+  logic       first_step;    // no decision yet in this search
+  logic [7:0] low, high;
+  logic [1:0] level;         // 0 lock, 1 threshold 2, 2 threshold 4
+  logic [7:0] lock_fine;
+  logic [3:0] plain_len;     // lock without threshold
+  logic [7:0] plain_fine;
+  logic [3:0] relock_len  [3];
+  logic [7:0] relock_fine [3];
+  logic [4:0] trim_bit, trim_base;
+  logic [1:0] ramp_index;    // fine code lock+1, lock, lock-1
+  logic [9:0] ramp_start;
+  logic [9:0] ramp_limit;
+  logic [9:0] trip_low;      // first trip at the 2.5% setting
+
+  logic [3:0] count;
+  logic       read_first, read_second, pair_late, decided;
+  logic       late_search;
+  logic [7:0] low_new, high_new, found_fine;
+  logic       found;
+  logic [4:0] trim_low;
+  logic [9:0] ramp_begin;
+  logic [17:0] scaled_trip;
+
+  assign status = {fail, done, ready, segment, droop};
+  assign codes  = {len, fine, thr, trim};
+
+  // DECISION TIMING
+  // Everything runs on the rising edge. A sense amplifier's reading is taken
+  // just before the edge that starts its next evaluation, because a reading
+  // near the trip can take most of a period to settle. It belongs to the
+  // launch two edges back. Codes and droop change with a launch, so that launch
+  // is mixed. After a large code step the line still settles for about a
+  // period (14 ps at ss_1v71_125c one period after a step of the whole fine
+  // code), so with a short period (slow set) the first decision of a search,
+  // which follows a threshold or length change, skips one more launch. A pair
+  // counts as late when either launch reads late, so a late first launch
+  // decides without the second.
+  assign wait_read   = slow && first_step ? 4'd4 : 4'd3;
+  assign count       = age == 4'd15 ? age : age + 4'd1;
+  assign late_search = phase == TRIM ? late_det : late_ref;
+  assign read_first  = count == wait_read;
+  assign read_second = count == wait_read + 4'd1;
+  assign pair_late   = late_search;
+  assign decided     = (read_first && late_search) || read_second;
+
+  // SEARCH RESULT
+  assign low_new    = pair_late ? low : fine;
+  assign high_new   = pair_late ? fine : high;
+  assign found      = bisect ? high_new - low_new <= 8'd1
+                             : pair_late && seen_early && (fine - low <= 8'd1 || fine < low);
+  assign found_fine = bisect ? high_new : fine;
+  assign trim_low   = pair_late ? trim_base : trim;
+
+  // RELOCK START
+  // The table's estimates can miss the lock by tens of codes, mostly by the
+  // same amount with and without threshold, so a relock expected at the
+  // length of the first lock starts the estimated drop below the code that
+  // lock found.
+  always_comb
+    for (int which = 0; which < 3; which++) begin
+      relock_len[which]  = relative[which] ? plain_len : start_len[which];
+      relock_fine[which] = !relative[which] ? start_fine[which]
+                         : plain_fine > start_fine[which] ? plain_fine - start_fine[which] : 8'd0;
+    end
+
+  // RAMP START
+  // The first ramp at 2.5% starts from the bench's estimate. The first at 5%
+  // starts from the trip just found at 2.5%, scaled by the ratio of the two
+  // estimates, because the estimates run high by a similar share.
+  assign scaled_trip = trip_low * ramp_ratio;
+  assign ramp_begin  = level == 2'd1 ? {2'b00, ramp_low_start} : sat_sub(scaled_trip[14:5], HIGH_BACK);
+
+  wire unused = &{1'b0, scaled_trip[17:15], scaled_trip[4:0]};
+
+  always_ff @(posedge clk) begin
+    age        <= count;
+    droop_last <= droop;
+
+    case (phase)
+      // TABLE RUN
+      START: begin
+        age     <= '0;
+        len     <= LEN_LAST;
+        fine    <= 8'd255;
+        thr     <= '0;
+        trim    <= 5'd16;
+        segment <= 3'd1;
+        phase   <= TABLE_LONGEST;
+      end
+
+      TABLE_LONGEST:
+        if (count == hold) begin
+          age     <= '0;
+          fine    <= 8'd128;
+          thr     <= SETTING_LOW;
+          segment <= 3'd2;
+          phase   <= TABLE_MID_FINE;
+        end
+
+      TABLE_MID_FINE:
+        if (count == TABLE_HOLD + {3'd0, slow}) begin
+          age        <= '0;
+          fine       <= 8'd255;
+          thr        <= SETTING_HIGH;
+          droop      <= TABLE_DROOP;
+          segment    <= 3'd3;
+          phase      <= TABLE_HIGH_THR;
+        end
+
+      TABLE_HIGH_THR:
+        if (count == TABLE_HOLD + {3'd0, slow}) begin
+          age        <= '0;
+          fine       <= '0;
+          thr        <= '0;
+          droop      <= '0;
+          segment    <= 3'd4;
+          phase      <= TABLE_LOW_FINE;
+        end
+
+      TABLE_LOW_FINE:
+        if (count == TABLE_HOLD + {3'd0, slow}) begin
+          age     <= '0;
+          len     <= '0;
+          segment <= 3'd5;
+          phase   <= TABLE_SHORTEST;
+        end
+
+      TABLE_SHORTEST:
+        if (count == TABLE_HOLD + {3'd0, slow}) begin
+          segment <= '0;
+          ready   <= 1'b1;
+          phase   <= WAIT;
+        end
+
+      // The bench sets the start codes from the table and then raises go.
+      WAIT:
+        if (go) begin
+          age        <= '0;
+          ready      <= 1'b0;
+          len        <= start_len[0];
+          fine       <= start_fine[0];
+          level      <= '0;
+          seen_early <= 1'b0;
+          bisect     <= 1'b0;
+          step       <= STEP_FIRST;
+          came_down  <= 1'b0;
+          first_step <= 1'b1;
+          phase      <= LOCK;
+        end
+
+      // LOCK AND RELOCK
+      // Step upward until a late pair follows an early one, then halve the
+      // last step until the two codes are adjacent. A late pair before any
+      // early one steps down. The step starts at two codes and doubles with
+      // every step the same way, so a start far from the lock costs few
+      // decisions.
+      LOCK:
+        if (decided) begin
+          age        <= '0;
+          first_step <= 1'b0;
+          if (found) begin
+            seen_early <= 1'b0;
+            bisect     <= 1'b0;
+            lock_fine  <= found_fine;
+            if (level == 2'd0) begin
+              plain_len  <= len;
+              plain_fine <= found_fine;
+              fine      <= found_fine;
+              trim_bit  <= 5'd16;
+              trim_base <= '0;
+              trim      <= 5'd16;
+              phase     <= TRIM;
+            end else begin
+              fine       <= found_fine == 8'd255 ? found_fine : found_fine + 8'd1;
+              ramp_index <= '0;
+              ramp_start <= ramp_begin;
+              ramp_limit <= ramp_begin + RAMP_SPAN;
+              droop      <= ramp_begin;
+              segment    <= level == 2'd1 ? 3'd1 : 3'd4;
+              phase      <= RAMP;
+            end
+          end else if (bisect) begin
+            low  <= low_new;
+            high <= high_new;
+            fine <= low_new + ((high_new - low_new) >> 1);
+          end else if (pair_late && seen_early) begin
+            bisect <= 1'b1;
+            high   <= fine;
+            fine   <= low + ((fine - low) >> 1);
+          end else if (pair_late) begin
+            step      <= step == STEP_LAST ? step : step << 1;
+            high      <= fine;
+            came_down <= 1'b1;
+            if (fine > step) begin
+              fine <= fine - step;
+            end else if (fine != 8'd0) begin
+              fine <= '0;
+            end else if (len != 4'd0) begin
+              len       <= len - 4'd1;
+              fine      <= 8'd255;
+              came_down <= 1'b0;
+            end else begin
+              fail  <= 1'b1;
+              done  <= 1'b1;
+              phase <= FINISHED;
+            end
+          end else if (came_down) begin
+            seen_early <= 1'b1;
+            bisect     <= 1'b1;
+            low        <= fine;
+            fine       <= fine + ((high - fine) >> 1);
+          end else begin
+            seen_early <= 1'b1;
+            low        <= fine;
+            step       <= step == STEP_LAST ? step : step << 1;
+            if (fine != 8'd255) begin
+              fine <= fine > 8'd255 - step ? 8'd255 : fine + step;
+            end else if (len != LEN_LAST) begin
+              // The next length starts at fine 0, and a late pair there locks.
+              len  <= len + 4'd1;
+              fine <= '0;
+              low  <= '0;
+              step <= STEP_FIRST;
+            end else begin
+              fail  <= 1'b1;
+              done  <= 1'b1;
+              phase <= FINISHED;
+            end
+          end
+        end
+
+      // TRIM
+      // Binary search for the lowest trim code at which the detect line reads late.
+      TRIM:
+        if (decided) begin
+          age <= '0;
+          trim_base <= trim_low;
+          if (trim_bit == 5'd1) begin
+            trim       <= trim_low == 5'd31 ? 5'd31 : trim_low + 5'd1;
+            level      <= 2'd1;
+            thr        <= SETTING_LOW;
+            len        <= relock_len[1];
+            fine       <= relock_fine[1];
+            seen_early <= 1'b0;
+            bisect     <= 1'b0;
+            step       <= STEP_FIRST;
+            came_down  <= 1'b0;
+            first_step <= 1'b1;
+            phase      <= LOCK;
+          end else begin
+            trim_bit <= trim_bit >> 1;
+            trim     <= trim_low + (trim_bit >> 1);
+          end
+        end
+
+      // RAMPS
+      // Fine ramps of 0.1% a launch at lock+1, lock and lock-1, the first from
+      // the bench's estimate and the next two a little below the trip found
+      // before. Every launch is read.
+      RAMP:
+        if (segment == '0) begin
+          // One quiet launch before a restart, so that the run shows a gap.
+          age        <= '0;
+          segment    <= (level == 2'd1 ? 3'd1 : 3'd4) + {1'b0, ramp_index};
+          droop      <= ramp_start;
+        end else if ((count == 4'd3 || count == 4'd4) && late_det) begin
+          // A launch at the first level reads late: start again lower.
+          age        <= '0;
+          segment    <= '0;
+          ramp_start <= sat_sub(ramp_start, RESTART_BACK);
+          ramp_limit <= sat_sub(ramp_start, RESTART_BACK) + RAMP_SPAN;
+          droop      <= sat_sub(ramp_start, RESTART_BACK);
+        end else if (count >= 4'd3) begin
+          if (late_det) begin
+            age <= '0;
+            if (level == 2'd1 && ramp_index == 2'd0) trip_low <= droop_last;
+            if (ramp_index == 2'd2) begin
+              droop      <= '0;
+              segment    <= '0;
+              if (level == 2'd1) begin
+                level      <= 2'd2;
+                thr        <= SETTING_HIGH;
+                len        <= relock_len[2];
+                fine       <= relock_fine[2];
+                seen_early <= 1'b0;
+                bisect     <= 1'b0;
+                step       <= STEP_FIRST;
+                came_down  <= 1'b0;
+                first_step <= 1'b1;
+                phase      <= LOCK;
+              end else if (droop30) begin
+                fine       <= lock_fine;
+                droop      <= DROOP_LARGE;
+                segment    <= 3'd7;
+                phase      <= LARGE;
+              end else begin
+                done  <= 1'b1;
+                phase <= FINISHED;
+              end
+            end else begin
+              ramp_index <= ramp_index + 2'd1;
+              fine       <= ramp_index == 2'd0 || lock_fine == 8'd0 ? lock_fine : lock_fine - 8'd1;
+              segment    <= segment + 3'd1;
+              ramp_start <= sat_sub(droop_last, NEXT_BACK);
+              ramp_limit <= sat_sub(droop_last, NEXT_BACK) + RAMP_SPAN;
+              droop      <= sat_sub(droop_last, NEXT_BACK);
+            end
+          end else if (droop >= ramp_limit) begin
+            fail  <= 1'b1;
+            done  <= 1'b1;
+            phase <= FINISHED;
+          end else begin
+            droop <= droop + RAMP_STEP;
+          end
+        end
+
+      // LARGE DROOP
+      // Two clean launches at 30% are read by the bench from the waveform.
+      LARGE:
+        if (count == 4'd5) begin
+          droop      <= '0;
+          segment    <= '0;
+          done       <= 1'b1;
+          phase      <= FINISHED;
+        end
+
+      default: ;
+    endcase
+  end
+
+  // HELPERS
+  function automatic logic [9:0] sat_sub(input logic [9:0] value, input logic [9:0] amount);
+    return value > amount ? value - amount : '0;
+  endfunction
+
+  initial begin
+    phase      = START;
+    age        = '0;
+    len        = '0;
+    fine       = '0;
+    thr        = '0;
+    trim       = 5'd16;
+    droop      = '0;
+    droop_last = '0;
+    segment    = '0;
+    ready      = 1'b0;
+    done       = 1'b0;
+    fail       = 1'b0;
+  end
+
+endmodule
