@@ -200,7 +200,12 @@ def read_table(env, record):
 def expected_lock(table, code, tclk):
     """Length and fine code of the lowest code at or above one period with threshold code, at the
     length that locks without threshold, or the next shorter one when the fine code runs out below."""
-    target = tclk + table["lag"]
+    # The sense amplifier decides after its clock edge. Its buffered clock rose
+    # 119 ps after ph0 at ss_1v71_125c, and the lock came 106 ps past one period
+    # at 1.25 ns but 167 ps past it at 2.5 ns, where the table's delays ran
+    # short as well, so the target takes half of that rise and the search
+    # covers the rest.
+    target = tclk + table["lag"] / 2
     bottom, middle, top = table["points"]
     added = table["added"][code]
     reach = np.flatnonzero(np.isfinite(top) & (top >= target))

@@ -61,6 +61,8 @@ module detector_control (
   logic [7:0] step;          // doubles with every step the same way
   logic       came_down;     // high holds a late code at this length
   logic       first_step;    // no decision yet in this search
+  logic       checked;       // the first lock's shorter length was read
+  logic       checking;      // reading it now
   logic [7:0] low, high;
   logic [1:0] level;         // 0 lock, 1 threshold 2, 2 threshold 4
   logic [7:0] lock_fine;
@@ -216,22 +218,53 @@ module detector_control (
       // early one steps down. The step starts at two codes and doubles with
       // every step the same way, so a start far from the lock costs few
       // decisions.
+      // The first lock must also be at the shortest length whose top code
+      // reads late, as the DLL's own search from the shortest length finds it.
+      // A lock found from the table's start is kept when the top code of the
+      // next shorter length reads early, and searched again there otherwise.
       LOCK:
-        if (decided) begin
+        if (decided && checking) begin
+          age        <= '0;
+          first_step <= 1'b0;
+          checking   <= 1'b0;
+          if (!pair_late) begin
+            first_step <= 1'b1;
+            len        <= plain_len;
+            fine       <= plain_fine;
+            lock_fine  <= plain_fine;
+            trim_bit   <= 5'd16;
+            trim_base  <= '0;
+            trim       <= 5'd16;
+            phase      <= TRIM;
+          end else begin
+            high       <= fine;
+            came_down  <= 1'b1;
+            fine       <= fine - STEP_FIRST;
+            step       <= STEP_FIRST << 1;
+          end
+        end else if (decided) begin
           age        <= '0;
           first_step <= 1'b0;
           if (found) begin
             seen_early <= 1'b0;
             bisect     <= 1'b0;
             lock_fine  <= found_fine;
-            if (level == 2'd0) begin
+            if (level == 2'd0 && len != 4'd0 && !checked) begin
               plain_len  <= len;
               plain_fine <= found_fine;
-              fine      <= found_fine;
-              trim_bit  <= 5'd16;
-              trim_base <= '0;
-              trim      <= 5'd16;
-              phase     <= TRIM;
+              checked    <= 1'b1;
+              checking   <= 1'b1;
+              first_step <= 1'b1;
+              len        <= len - 4'd1;
+              fine       <= 8'd255;
+            end else if (level == 2'd0) begin
+              plain_len  <= len;
+              plain_fine <= found_fine;
+              fine       <= found_fine;
+              trim_bit   <= 5'd16;
+              trim_base  <= '0;
+              trim       <= 5'd16;
+              phase      <= TRIM;
             end else begin
               fine       <= found_fine == 8'd255 ? found_fine : found_fine + 8'd1;
               ramp_index <= '0;
@@ -295,8 +328,9 @@ module detector_control (
       // Binary search for the lowest trim code at which the detect line reads late.
       TRIM:
         if (decided) begin
-          age <= '0;
-          trim_base <= trim_low;
+          age        <= '0;
+          first_step <= 1'b0;
+          trim_base  <= trim_low;
           if (trim_bit == 5'd1) begin
             trim       <= trim_low == 5'd31 ? 5'd31 : trim_low + 5'd1;
             level      <= 2'd1;
@@ -406,6 +440,8 @@ module detector_control (
     droop_last = '0;
     segment    = '0;
     ready      = 1'b0;
+    checked    = 1'b0;
+    checking   = 1'b0;
     done       = 1'b0;
     fail       = 1'b0;
   end

@@ -29,8 +29,8 @@ def test_lock_at_the_first_length_that_reaches_the_period():
 
 
 def test_sense_lag_moves_the_target():
-    assert detector.expected_lock(table(lag=0.1e-9), 0, T) == (0, 224)
-    assert detector.expected_lock(table(lag=0.2e-9), 0, T) == (1, 134)
+    assert detector.expected_lock(table(lag=0.2e-9), 0, T) == (0, 224)
+    assert detector.expected_lock(table(lag=0.4e-9), 0, T) == (1, 134)
 
 
 def test_threshold_lowers_the_code():
@@ -39,10 +39,10 @@ def test_threshold_lowers_the_code():
 
 
 def test_threshold_that_runs_the_fine_code_out_takes_the_shorter_length():
-    # Without threshold 1.41 ns locks at length 1. Code 4 adds 0.22 ns, which
-    # leaves 1.19 ns, below length 1's shortest delay of 1.2 ns.
-    assert detector.expected_lock(table(lag=0.16e-9, added_low=0.1e-9), 0, T) == (1, 112)
-    assert detector.expected_lock(table(lag=0.16e-9, added_low=0.1e-9), 4, T) == (0, 122)
+    # Half the lag puts the target at 1.41 ns, which locks at length 1. Code 4
+    # adds 0.22 ns, which leaves 1.19 ns, below length 1's shortest delay.
+    assert detector.expected_lock(table(lag=0.32e-9, added_low=0.1e-9), 0, T) == (1, 112)
+    assert detector.expected_lock(table(lag=0.32e-9, added_low=0.1e-9), 4, T) == (0, 122)
 
 
 def test_no_length_reaching_the_period_fails():
