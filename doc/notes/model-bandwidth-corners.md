@@ -6,11 +6,13 @@ The model bench (block decks on the schematic, `signoff sim signoff/wale.toml mo
 
 | Corner | Bandwidth | Peaking | Current codes |
 | --- | --- | --- | --- |
-| tt | 3.17 to 3.66 MHz | 0.91 dB | 3 to 5 |
-| ss_1v71_125c | 3.45 to 5.33 MHz (N = 9 highest) | 0.71 dB | 6 and 7 |
+| tt | 3.03 to 3.66 MHz | 0.94 dB | 3 and 4 |
+| ss_1v71_125c | 3.65 to 5.63 MHz (N = 11 highest) | 0.68 dB | 6 and 7 |
 | ff_1v89_m40c | 2.63 to 2.92 MHz (N = 14 lowest) | 1.31 dB | 0 to 2 |
 
 The specification asks for 2.8 to 4.2 MHz and at most 1 dB, so ss misses the bandwidth and ff misses both. Before the model took the logic's rule, the figures were 3.00 to 3.46 MHz and 0.94 dB at tt, 3.63 to 4.94 MHz and 0.69 dB at ss, and 2.58 to 2.85 MHz and 1.34 dB at ff.
+
+At ss the code runs out at N = 11 to 15, and the logic's second band moves N = 11, 12, 13 and 15 to the next faster band. There the loop locks at 0.64 to 0.73 V, below the 0.8 to 1.0 V window in which the gain is counted, and the bandwidth at N = 11 rises from 4.52 to 5.63 MHz. The faster band counts a larger spread, which the logic reads as more gain, while the pump and R at ss already run the loop above its calibrated gain.
 
 ## Cause
 
