@@ -900,8 +900,8 @@ TRIM_BITS = 5
 def line_cycles(params, n, thr=0):
     """Reference cycles of the length scan, the fine searches and the trim at one ratio.
 
-    The scan steps up from the shortest length until one reads late after an early one. Without a line fit
-    it is taken to run through every length.
+    The scan steps up from the shortest length until one reads late after an early one, with the reference
+    line's threshold loads off. Without a line fit it is taken to run through every length.
     """
     length = LINE_LAST
     if params.line is not None:
@@ -909,12 +909,13 @@ def line_cycles(params, n, thr=0):
         fine_mid = (params.line["fine_max"] + 1) // 2 if "fine_max" in params.line else 128
         seen_early = False
         for k in range(min(LINE_LAST + 1, len(params.line["tap_s"]))):
-            delay = line_delay(params, k, fine_mid, thr, params.line["reference_trim"], params.vtile_nominal)
+            delay = line_delay(params, k, fine_mid, 0, params.line["reference_trim"], params.vtile_nominal)
             if seen_early and sense_late(delay, ring_period):
                 length = k
                 break
             seen_early = seen_early or delay < ring_period
-    searches = 2 if length > 0 else 1
+    # With a threshold set, the fine code is searched once more with the threshold loads on.
+    searches = (2 if length > 0 else 1) + (1 if thr else 0)
     return (LINE_STEP_CYCLES * (length + 1) + searches * FINE_BITS * LINE_STEP_CYCLES + 1
             + TRIM_BITS * LINE_STEP_CYCLES + 1)
 

@@ -442,6 +442,7 @@ def test_start_up_counts_every_step():
     assert lm.line_cycles(params, 16) == 194
     assert lm.line_cycles(params, 8) == 218
     assert lm.line_cycles(dataclasses.replace(params, line=None), 16) == 242
+    assert lm.line_cycles(params, 16, thr=2) == 194 + 64
 
     # Calibration ending on another ratio adds the write to the programmed one.
     _, switched = lm.start_up(params, [12], 16)

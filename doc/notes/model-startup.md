@@ -18,7 +18,7 @@ After reset and after recal, the sequencer in the logic runs these steps, in ref
 | Gain counts at 1.0 and 0.8 V, twice where the code runs out | 2 x 1024 or 4 x 1024 |
 | Release from the mid tap, then lock | 1, then until lock asserts |
 | Length scan, one length a step | 8 for each length up to the first late one |
-| Fine searches at that length and the one below | 2 x 8 x 8 |
+| Fine searches at that length and the one below, and again with the threshold loads on where a threshold is set | 2 x 8 x 8, or 3 x 8 x 8 |
 | Detect-line trim | 5 x 8, plus 2 |
 | End of calibration, lock again at the programmed ratio | 1 + 32 |
 
