@@ -28,7 +28,8 @@ RAMP_SHARE = 0.55           # the first ramp at 2.5% starts at this share of the
 LONGEST_BOUND = 8.5e-9      # above the longest delay at every corner, for the table's first hold
 STEPS_PER_CYCLE = 30
 SLOW_PERIOD = 2e-9          # below this period a code step gets one more launch to settle
-CYCLES = 220                # upper bound on the cycles of one run
+DRIFT_LIMIT = 2e-12         # the shortest delay at the end of the run must match the table's this closely
+CYCLES = 320                # upper bound on the cycles of one run
 
 FAILED_RUN = re.compile(r"^(Error|ERROR)|simulation aborted|Timestep too small", re.M)
 
@@ -193,6 +194,7 @@ def read_table(env, record):
     if len(lag) < 4:
         raise BenchError("the sense amplifier's buffered clock has too few edges in the table")
     return {"points": (delays["ref", 4] + shift, middle, top), "added": added, "lag": float(np.median(lag)),
+            "shortest_ref": delays["ref", 5],
             "sensitivity": (slowing - 1) / (TABLE_DROOP_PCT / 100),
             "longest": min(longest), "shortest": max(shortest)}
 
@@ -370,6 +372,18 @@ def figures(env, record):
         if np.min(tile[start:start + 2]) < 29:
             raise BenchError("the large droop reached %.1f%%, not 30%%" % np.min(tile[start:start + 2]))
         results["droop30_late"] = int(np.all(late[start + 2:start + 4]))
+
+    # The shortest code once more at the end of the run.
+    again = np.flatnonzero(main & (length == 0) & (fine == 0) & (thr == 0))
+    if again.size < 3 or again[-1] != record.rises.size - 1:
+        raise BenchError("the run does not end at the shortest code")
+    begin = int(again[-1])
+    while begin - 1 in again:
+        begin -= 1
+    skip = env["slow"]
+    if begin + skip + 1 >= record.rises.size:
+        raise BenchError("the shortest code at the end has fewer than two launches")
+    results["shortest_again"] = np.max(output_delays(record, "ref", (begin + skip, begin + skip + 1), TAPS[0]))
     return results
 
 
@@ -392,6 +406,7 @@ def main():
     deck = fill_deck(DECK, work / DECK.name, values, tokens)
     table, cpu = run(env, deck, work)
     results = figures(env, Record(env, read_waves(work / "waves.dat")))
+    drift = results["shortest_again"] - table["shortest_ref"]
 
     for name in ("length", "fine_lock", "trim", "length_thr2", "fine_thr2", "length_thr4", "fine_thr4"):
         print("%s = %d" % (name, results[name]))
@@ -401,7 +416,11 @@ def main():
     print("longest_ns = %.4f" % (table["longest"] * 1e9))
     print("trip_pct = %.4f" % results["trip_pct"])
     print("trip5_pct = %.4f" % results["trip5_pct"])
+    print("sample_drift_ps = %.2f" % (drift * 1e12))
     print("cpu_s = %.1f" % cpu)
+    if abs(drift) > DRIFT_LIMIT:
+        raise BenchError("the shortest delay moved by %.2f ps between the table and the end of the run, so the "
+                         "sample did not hold" % (drift * 1e12))
 
 
 if __name__ == "__main__":

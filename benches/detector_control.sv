@@ -25,7 +25,7 @@ module detector_control (
 
   typedef enum logic [3:0] {
     START, TABLE_LONGEST, TABLE_MID_FINE, TABLE_HIGH_THR, TABLE_LOW_FINE, TABLE_SHORTEST, WAIT,
-    LOCK, TRIM, RAMP, LARGE, FINISHED
+    LOCK, TRIM, RAMP, LARGE, SHORTEST_AGAIN, FINISHED
   } phase_t;
 
   logic       clk, late_ref, late_det;
@@ -291,9 +291,15 @@ module detector_control (
             end else if (fine != 8'd0) begin
               fine <= '0;
             end else if (len != 4'd0) begin
-              len       <= len - 4'd1;
-              fine      <= 8'd255;
-              came_down <= 1'b0;
+              // The table's estimate at the shorter length is too poor to
+              // step from, so the whole fine range is halved there.
+              len        <= len - 4'd1;
+              fine       <= 8'd128;
+              low        <= '0;
+              high       <= 8'd255;
+              bisect     <= 1'b1;
+              seen_early <= 1'b1;
+              came_down  <= 1'b0;
             end else begin
               fail  <= 1'b1;
               done  <= 1'b1;
@@ -390,8 +396,11 @@ module detector_control (
                 segment    <= 3'd7;
                 phase      <= LARGE;
               end else begin
-                done  <= 1'b1;
-                phase <= FINISHED;
+                age   <= '0;
+                len   <= '0;
+                fine  <= '0;
+                thr   <= '0;
+                phase <= SHORTEST_AGAIN;
               end
             end else begin
               ramp_index <= ramp_index + 2'd1;
@@ -414,10 +423,21 @@ module detector_control (
       // Two clean launches at 30% are read by the bench from the waveform.
       LARGE:
         if (count == 4'd5) begin
-          droop      <= '0;
-          segment    <= '0;
-          done       <= 1'b1;
-          phase      <= FINISHED;
+          age     <= '0;
+          droop   <= '0;
+          segment <= '0;
+          len     <= '0;
+          fine    <= '0;
+          thr     <= '0;
+          phase   <= SHORTEST_AGAIN;
+        end
+
+      // The shortest code once more, which the bench compares with the
+      // table's to show that the sample's mismatch held through the run.
+      SHORTEST_AGAIN:
+        if (count == TABLE_HOLD + {3'd0, slow}) begin
+          done  <= 1'b1;
+          phase <= FINISHED;
         end
 
       default: ;
