@@ -15,3 +15,7 @@ Both analyses raised `NotSettled`, and the bench treated it as a failed measurem
 - A start-up estimate that does not lock is reported on a line and leaves cold_start_us and calibration_us out. No row reads them.
 
 `test_bench_prints_a_failing_settle_time_when_a_write_does_not_settle` shortens the window to 0.5 us, so that all 72 writes fail, and checks the figure and the line. `test_closed_loop_runs_on_until_the_step_response_settles` checks that a 100-cycle window grows to the answer of a 1500-cycle one, and that a window capped at 100 cycles still fails.
+
+## Result
+
+With 70 diode units the model bench at tt (`signoff sim signoff/wale.toml model --corner tt` on a copy with the slip) now runs to its end. Every ratio's step response settles within the longer window and gives 0.52 to 0.73 MHz of bandwidth and 4.06 dB of peaking. Nineteen of the 72 writes are still outside the band after 6 us, the bench names them on one line, and settle_us is 6, so ratio_settling fails with a figure. With the planted slip of 40 units the same bench gives a settle_us of 3.24 us.
