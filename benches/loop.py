@@ -1,5 +1,6 @@
 #!/usr/bin/env python3
 import argparse
+import inspect
 import os
 import pathlib
 import re
@@ -17,6 +18,7 @@ sys.path.insert(0, str(ROOT))
 sys.path.insert(0, str(ROOT / "benches"))
 
 from model import measure  # noqa: E402
+from model.deck import DeckError, fill_deck  # noqa: E402
 import vco  # noqa: E402
 
 F_REF = 50e6
@@ -34,6 +36,7 @@ LINE_CODES = {"len": 2, "fine": 128, "thr": 2, "trim": 16}
 
 DECK_TOP = ROOT / "benches" / "loop_top.sp"
 DECK_SETTLING = ROOT / "benches" / "loop_settling.sp"
+DECK_RING = ROOT / "benches" / "loop_ring.sp"
 COSIM_LIBRARY = ROOT / "build" / "cosim" / "wale_lock_cosim.so"
 VCO_MODEL = ROOT / "build" / "va" / "wale_vco_behav.osdi"
 KIT_CELLS = pathlib.Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice"
@@ -53,19 +56,26 @@ SETTLED_TOLERANCE = 50e-12
 FINAL_CYCLES = 10
 OPEN_LOOP_TIME = 40e-9
 OPEN_LOOP_WINDOW = 10e-9
-SIGN_START_ERROR = -200e-12        # reference 200 ps late
-SIGN_STEP = -400e-12
-SIGN_STEP_CYCLE = 6
+RING_WARMUP = 500e-9
+RING_WINDOW = 50e-9
+SIGN_START_ERROR = -300e-12        # reference 300 ps late
+SIGN_STEP = 400e-12
 SIGN_CYCLES = 12
 SIGN_MIN_CYCLES = 5
 QUIET_LEAD = 3
 QUIET_CYCLES = 8
 FULL_TIME = 1.5e-6
 
+# The loop removes half the error or more each cycle, so one step gives no
+# more than three or four judged cycles. The reference steps back and forth
+# every three cycles to give six of each sign.
+SIGN_STEPS = [(3, -SIGN_STEP), (6, SIGN_STEP), (9, -SIGN_STEP)]
+
 # A cycle is judged only when its phase error is clearly away from the settled
 # offset, because pump mismatch parks the loop some picoseconds off zero where
 # the net charge is zero.
 SIGN_MIN_ERROR = 20e-12
+STEP_NAMES = ("first", "second", "third")
 
 FAILED_RUN = re.compile(r"^(Error|ERROR)|simulation aborted|Timestep too small", re.M)
 
@@ -91,33 +101,10 @@ def environment():
 
 # DECKS AND RUNS
 
-def fill_deck(template, folder, values, env):
-    """Copy a plain deck into folder with its .param values and include paths filled in."""
+def deck_in(template, folder, values, env):
     tokens = {"$SIGNOFF_HEADER": env["header"], "$SIGNOFF_NETLIST": env["netlist"],
-              "$COSIM_LIBRARY": str(env["dir"] / COSIM_LIBRARY.name), "$ROOT": str(ROOT)}
-    filled = set()
-
-    def value(match):
-        name = match.group(1)
-        if name not in values:
-            return match.group(0)
-        filled.add(name)
-        return "%s=%.12g" % (name, values[name])
-
-    lines = []
-    for line in template.read_text().splitlines():
-        if line.lower().startswith(".param"):
-            line = re.sub(r"(\w+)=(\S+)", value, line)
-        for token, path in tokens.items():
-            line = line.replace(token, path)
-        lines.append(line)
-    unknown = sorted(set(values) - filled)
-    if unknown:
-        raise BenchError("%s has no .param for %s" % (template.name, ", ".join(unknown)))
-    folder.mkdir(parents=True, exist_ok=True)
-    deck = folder / template.name
-    deck.write_text("\n".join(lines) + "\n")
-    return deck
+              "$COSIM_LIBRARY": env["dir"] / COSIM_LIBRARY.name, "$ROOT": ROOT}
+    return fill_deck(template, folder / template.name, values, tokens)
 
 
 def kit_cell(name, target):
@@ -248,13 +235,49 @@ def settling_figures(waves, vdd):
 
 # IN-LOCK RUNS
 
-def top_values(band, ref_delay, stop, vctrl_start, c1_start, step=0.0, held=0):
+def top_values(band, ref_delay, stop, vctrl_start, c1_start, steps=(), held=0):
+    """Deck values of the whole transistor deck, with up to three reference steps given as (cycle, seconds)."""
+    if len(steps) > len(STEP_NAMES):
+        raise BenchError("the deck takes at most %d reference steps" % len(STEP_NAMES))
     values = {"ratio": RATIO, "band": band, "icp": ICP_CODE, "vpreset": 0, "preset": 0,
-              "ref_delay": ref_delay, "ref_step": step, "step_cycle": SIGN_STEP_CYCLE, "release": TOP_RELEASE,
+              "ref_delay": ref_delay, "release": TOP_RELEASE,
               "held": held, "vctrl_start": vctrl_start, "c1_start": c1_start,
               "max_step": 1 / (RATIO * F_REF) / STEPS, "stop": stop}
     values.update(LINE_CODES)
+
+    # Unused steps are zero, one cycle apart, so every source has pulses.
+    cycle = 0
+    for k, name in enumerate(STEP_NAMES):
+        following, size = steps[k] if k < len(steps) else (cycle + 1, 0.0)
+        if int(following) != following or following <= cycle:
+            raise BenchError("reference steps must come at rising whole cycles, not %r" % (list(steps),))
+        cycle = int(following)
+        values.update({name + "_cycle": cycle, name + "_step": size})
     return values
+
+
+def ring_values(band, vctrl):
+    return {"band": band, "vctrl": vctrl, "max_step": 1 / (RATIO * F_REF) / STEPS, "stop": RING_WARMUP}
+
+
+def ring_start(waves, vdd, target):
+    """Writes the ring's last state as .ic lines for the whole deck, and returns its last frequency and drift."""
+    names = ["xvco.tap%d" % k for k in range(10)]
+    names += ["xvco.%s%d" % (side, k) for side in ("top", "bottom") for k in range(5)]
+    names += ["xvco.plate%d_%d" % (k, bit) for k in range(10) for bit in range(4)]
+    missing = [name for name in names if name not in waves]
+    if missing:
+        raise BenchError("ring warm-up run has no %s" % ", ".join(missing))
+    lines = [".ic v(xtop.%s)=%.6f" % (name, waves[name][-1]) for name in names]
+    target.write_text("* last state of the ring warm-up run\n" + "\n".join(lines) + "\n")
+
+    t = waves["time"]
+    osc = measure.crossings(t, waves["ph0"], vdd / 2, "rise")
+    last = measure.frequency_in(osc, t[-1] - RING_WINDOW, t[-1])
+    before = measure.frequency_in(osc, t[-1] - 2 * RING_WINDOW, t[-1] - RING_WINDOW)
+    if not np.isfinite(last) or not np.isfinite(before):
+        raise BenchError("ring warm-up run shows no steady ring")
+    return last, (last - before) / before
 
 
 def cycle_edges(waves, vdd, first, cycles):
@@ -327,6 +350,10 @@ def fitted_model(failures):
     return {"params": params, "model": loop_model}
 
 
+def takes_steps(loop_model):
+    return "steps" in inspect.signature(loop_model.phase_step).parameters
+
+
 def settled_model(fitted, band, failures):
     try:
         state = fitted["model"].settled_state(fitted["params"], RATIO, ICP_CODE, band)
@@ -360,7 +387,7 @@ def main(argv):
     vdd = env["vdd"]
     fosc = RATIO * F_REF
     failures = []
-    for needed in (COSIM_LIBRARY, VCO_MODEL, DECK_TOP, DECK_SETTLING):
+    for needed in (COSIM_LIBRARY, VCO_MODEL, DECK_TOP, DECK_SETTLING, DECK_RING):
         if not needed.exists():
             raise BenchError("%s is missing, run make build" % needed)
 
@@ -383,13 +410,30 @@ def main(argv):
     fitting = threading.Thread(target=lambda: fitted.append(fitted_model(failures)), daemon=True)
     fitting.start()
 
+    # RING WARM-UP
+    # Every run of the whole deck starts its ring from this run's last state,
+    # so the band plates are near their settled charge from the start.
+    deck = deck_in(DECK_RING, work / "ring", ring_values(band, vpreset), env)
+    kit_cell("sky130_fd_sc_hd__inv_2", deck.parent / "inv_2.spice")
+    kit_cell("sky130_fd_sc_hd__inv_4", deck.parent / "inv_4.spice")
+    waves, ring_cpu = finish(start(deck), RING_WARMUP)
+    ring_state = deck.parent / "ring_start.spice"
+    frequency, drift = ring_start(waves, vdd, ring_state)
+    report({"ring_warmup_mhz": frequency / 1e6, "ring_warmup_drift_ppm": drift * 1e6,
+            "ring_warmup_cpu_minutes": ring_cpu / 60})
+
+    def top_deck(name, values):
+        deck = deck_in(DECK_TOP, work / name, values, env)
+        kit_cell("sky130_fd_sc_hd__clkbuf_16", deck.parent / "clkbuf_16.spice")
+        shutil.copy(ring_state, deck.parent / ring_state.name)
+        return deck
+
     # OPEN LOOP IN THE TOP
     # Run at the in-lock step, because the simulated ring frequency moves with
     # the step (about 0.4% from 50 to 100 steps a cycle).
     open_ref = TOP_RELEASE + 20e-9
     stop = OPEN_LOOP_TIME + TOP_RELEASE + RATIO / fosc
-    deck = fill_deck(DECK_TOP, work / "open_loop", top_values(band, open_ref, stop, vpreset, vpreset, held=1), env)
-    kit_cell("sky130_fd_sc_hd__clkbuf_16", deck.parent / "clkbuf_16.spice")
+    deck = top_deck("open_loop", top_values(band, open_ref, stop, vpreset, vpreset, held=1))
     waves, open_loop_cpu = finish(start(deck), stop)
     opened = open_loop_figures(waves, vdd, open_ref)
     fit = fit_vco(table, band, vpreset, opened["frequency"])
@@ -408,12 +452,12 @@ def main(argv):
         return opened["first_fb"] / speed - phase_error - opened["refbuf_delay"]
 
     if options.full:
-        return full_run(env, band, fit, reference_for, opened["divider_delay"])
+        return full_run(env, band, fit, reference_for, top_deck)
 
     # SETTLING RUN FROM THE LADDER TAP
     taps = ladder_taps(vdd)
     code = int(np.argmin(np.abs(np.asarray(taps) - fit["vmid"])))
-    deck = fill_deck(DECK_SETTLING, work / "settling", settling_values(env, fit, code, taps[code], work / "settling"), env)
+    deck = deck_in(DECK_SETTLING, work / "settling", settling_values(env, fit, code, taps[code], work / "settling"), env)
     report({"settling_preset_code": code, "settling_preset_v": taps[code]})
     settling = start(deck)
     waves, settling_cpu = finish(settling, SETTLING_TIME)
@@ -428,9 +472,7 @@ def main(argv):
     # model's settled state to within its ripple, so it need not wait for the fit.
     sign_ref = reference_for(SIGN_START_ERROR, fit["vmid"])
     sign_stop = sign_ref + SIGN_CYCLES * T_REF + 1.5e-9
-    deck = fill_deck(DECK_TOP, work / "sign",
-                     top_values(band, sign_ref, sign_stop, fit["vmid"], fit["vmid"], step=SIGN_STEP), env)
-    kit_cell("sky130_fd_sc_hd__clkbuf_16", deck.parent / "clkbuf_16.spice")
+    deck = top_deck("sign", top_values(band, sign_ref, sign_stop, fit["vmid"], fit["vmid"], steps=SIGN_STEPS))
     runs = [("sign", start(deck), sign_stop)]
 
     # QUIET RUN
@@ -448,9 +490,7 @@ def main(argv):
                 "model_c1_to_c2_mv": (start_state["v_c1"] - start_state["v_c2"]) * 1e3})
     quiet_ref = reference_for(start_state["phase_error_s"], start_state["v_c2"])
     quiet_stop = quiet_ref + (QUIET_LEAD + QUIET_CYCLES) * T_REF + 2e-9
-    deck = fill_deck(DECK_TOP, work / "quiet",
-                     top_values(band, quiet_ref, quiet_stop, start_state["v_c2"], start_state["v_c1"]), env)
-    kit_cell("sky130_fd_sc_hd__clkbuf_16", deck.parent / "clkbuf_16.spice")
+    deck = top_deck("quiet", top_values(band, quiet_ref, quiet_stop, start_state["v_c2"], start_state["v_c1"]))
     runs.append(("quiet", start(deck), quiet_stop))
     results = {name: finish(run, stop) for name, run, stop in runs}
     report({"sign_cpu_minutes": results["sign"][1] / 60, "quiet_cpu_minutes": results["quiet"][1] / 60})
@@ -483,21 +523,24 @@ def main(argv):
         report({"sign_errors": wrong})
 
     # MODEL AGREEMENT
-    # Both phase errors are taken about their own settled offsets.
-    if model and locked_offset:
+    # Both phase errors are taken about their own settled offsets, over every
+    # cycle from the same start and the same steps.
+    if model and locked_offset and not takes_steps(model["model"]):
+        failures.append("the model's phase_step takes no list of reference steps, so model_agreement has no figure")
+    elif model and locked_offset:
         model_offset = model["state"]["phase_error_s"]
         start_error = sign_errors[0] - offset + model_offset
-        predicted = model["model"].phase_step(model["params"], RATIO, ICP_CODE, start_error, SIGN_STEP,
-                                              SIGN_STEP_CYCLE, SIGN_CYCLES, band=band) - model_offset
+        predicted = model["model"].phase_step(model["params"], RATIO, ICP_CODE, start_error, SIGN_STEPS[0][1],
+                                              SIGN_STEPS[0][0], SIGN_CYCLES, band=band, steps=SIGN_STEPS)
+        predicted = predicted - model_offset
         measured = sign_errors - offset
-        report({"step_error_pct": measure.step_error_pct(measured[SIGN_STEP_CYCLE:], predicted[SIGN_STEP_CYCLE:],
-                                                         SIGN_STEP)})
+        report({"step_error_pct": measure.step_error_pct(measured, predicted, SIGN_STEP)})
         with open(work / "step_comparison.csv", "w") as handle:
             handle.write("cycle,transistor_ps,model_ps\n")
             for cycle, (first, second) in enumerate(zip(measured, predicted)):
                 handle.write("%d,%.2f,%.2f\n" % (cycle, first * 1e12, second * 1e12))
 
-    runs_cpu = vco_cpu + open_loop_cpu + settling_cpu + results["sign"][1] + results["quiet"][1]
+    runs_cpu = vco_cpu + ring_cpu + open_loop_cpu + settling_cpu + results["sign"][1] + results["quiet"][1]
     report({"model_cpu_minutes": (child_cpu_seconds() - runs_cpu) / 60,
             "bench_cpu_minutes": (time.process_time() + child_cpu_seconds()) / 60})
     # A judgement that could not be made withholds its figure, and signoff
@@ -508,13 +551,12 @@ def main(argv):
     return 0
 
 
-def full_run(env, band, fit, reference_for, divider_delay):
+def full_run(env, band, fit, reference_for, top_deck):
     """The whole transistor deck from a 2 ns error at one step, for the record."""
     vdd = env["vdd"]
     ref_delay = reference_for(SETTLING_PHASE_ERROR, fit["vmid"])
     stop = FULL_TIME
-    deck = fill_deck(DECK_TOP, env["dir"] / "full", top_values(band, ref_delay, stop, fit["vmid"], fit["vmid"]), env)
-    kit_cell("sky130_fd_sc_hd__clkbuf_16", deck.parent / "clkbuf_16.spice")
+    deck = top_deck("full", top_values(band, ref_delay, stop, fit["vmid"], fit["vmid"]))
     waves, seconds = finish(start(deck), stop)
     ref = edges(waves, "v(ref_clk)", vdd)
     errors = measure.phase_errors(ref, edges(waves, "v(fb_clk)", vdd))
@@ -527,6 +569,6 @@ def full_run(env, band, fit, reference_for, divider_delay):
 if __name__ == "__main__":
     try:
         sys.exit(main(sys.argv[1:]))
-    except (BenchError, measure.MeasurementError) as error:
+    except (BenchError, DeckError, measure.MeasurementError) as error:
         print("loop bench failed: %s" % error, file=sys.stderr)
         sys.exit(1)

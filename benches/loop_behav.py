@@ -2,7 +2,6 @@
 import argparse
 import math
 import os
-import re
 import resource
 import subprocess
 import sys
@@ -15,6 +14,7 @@ ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 
 from model import measure  # noqa: E402
+from model.deck import DeckError, fill_deck  # noqa: E402
 
 REFERENCE_HZ = 50e6
 LOCK_WINDOW = 1e-9              # widest up or dn pulse still counted clean
@@ -22,31 +22,10 @@ LOCK_CYCLES = 32
 MEASURED_CYCLES = 25
 FREQUENCY_WINDOW = 1e-3
 DECK = ROOT / "benches" / "behav_loop.sp"
+TOKENS = {"$ROOT": ROOT}
 
 
 # DECK
-
-def fill_deck(values, folder):
-    """Copy the plain deck into folder with its .param values filled in."""
-    filled = set()
-
-    def value(match):
-        name = match.group(1)
-        if name not in values:
-            return match.group(0)
-        filled.add(name)
-        return "{}={:.9g}".format(name, values[name])
-
-    lines = []
-    for line in DECK.read_text().splitlines():
-        if line.lower().startswith(".param"):
-            line = re.sub(r"(\w+)=(\S+)", value, line)
-        lines.append(line.replace("$ROOT", str(ROOT)))
-    unknown = sorted(set(values) - filled)
-    if unknown:
-        raise BenchError("{} has no .param for {}".format(DECK.name, ", ".join(unknown)))
-    (folder / "deck.sp").write_text("\n".join(lines) + "\n")
-
 
 def state_table(first_ratio, second_ratio):
     # Count up and wrap to 0 at the ratio less one, so a ratio change lands at
@@ -134,7 +113,7 @@ def simulate(folder, settings, step):
     )
     folder.mkdir(parents=True, exist_ok=True)
     (folder / "divider.states").write_text(state_table(ratio, second))
-    fill_deck(values, folder)
+    fill_deck(DECK, folder / "deck.sp", values, TOKENS)
     with open(folder / "run.log", "w") as log:
         result = subprocess.run(["ngspice", "-b", "deck.sp"], cwd=folder, stdout=log, stderr=subprocess.STDOUT)
     if result.returncode != 0 or not (folder / "waveforms.txt").exists():
@@ -234,6 +213,6 @@ def main():
 if __name__ == "__main__":
     try:
         main()
-    except (BenchError, measure.MeasurementError, subprocess.CalledProcessError) as error:
+    except (BenchError, DeckError, measure.MeasurementError, subprocess.CalledProcessError) as error:
         print("loop_behav failed: {}".format(error), file=sys.stderr)
         sys.exit(1)

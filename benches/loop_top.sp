@@ -1,6 +1,7 @@
 * WALE closed loop, whole transistor deck with the lock detector co-simulated
 .param ratio=16 band=2 icp=4 len=2 fine=128 thr=2 trim=16 vpreset=0 preset=0 stretch=0
-.param ref_delay=25n ref_step=0 step_cycle=6 release=5n held=0
+.param ref_delay=25n release=5n held=0
+.param first_cycle=3 first_step=0 second_cycle=6 second_step=0 third_cycle=9 third_step=0
 .param vctrl_start=0.9 c1_start=0.9 max_step=12.5p stop=100n
 .func bit(code, k) {floor(code/pow(2,k)) - 2*floor(code/pow(2,k+1))}
 
@@ -15,11 +16,15 @@ vtile vtile 0 {vtile}
 vbuf vbuf 0 {vtile}
 
 * REFERENCE
-* The first step_cycle pulses come from the first source and the rest from the
-* second, which starts ref_step off the period, so the reference steps in phase
-* at that cycle with real edges throughout.
-vref_first ref_first 0 pulse(0 {vdd} {ref_delay} 100p 100p {10n - 100p} 20n {step_cycle})
-vref_rest refsource ref_first pulse(0 {vdd} {ref_delay + step_cycle * 20n + ref_step} 100p 100p {10n - 100p} 20n)
+* Each source gives the pulses up to the next step and the last one the rest,
+* so the reference steps in phase at three cycles with real edges throughout.
+vref_first ref_first 0 pulse(0 {vdd} {ref_delay} 100p 100p {10n - 100p} 20n {first_cycle})
+vref_second ref_second ref_first pulse(0 {vdd} {ref_delay + first_cycle * 20n + first_step} 100p 100p {10n - 100p} 20n
++ {second_cycle - first_cycle})
+vref_third ref_third ref_second pulse(0 {vdd} {ref_delay + second_cycle * 20n + first_step + second_step} 100p 100p
++ {10n - 100p} 20n {third_cycle - second_cycle})
+vref_rest refsource ref_third pulse(0 {vdd} {ref_delay + third_cycle * 20n + first_step + second_step + third_step}
++ 100p 100p {10n - 100p} 20n)
 rref refsource ref 50
 
 * RESET AND PUMP HOLD
@@ -90,10 +95,12 @@ adac [d_lol d_lock] [lol lock] bridge_out
 .model bridge_out dac_bridge(out_low=0 out_high={vdd} out_undef={vdd / 2} t_rise=10p t_fall=10p)
 
 * START
-* The ring starts from a split pair of taps near its trip point, as in the vco
-* bench, because a start far from it leaves uneven phase steps for many cycles.
+* The ring starts from the last state of its own warm-up run (taps, tails and
+* band plates). The floating plates of the bands that are off charge up over
+* microseconds through their switches' junctions, and from the operating
+* point the ring speeds up by about 0.5% over the first 300 ns.
 .ic v(xtop.vctrl)={vctrl_start} v(xtop.xlpf.c1top)={c1_start}
-.ic v(xtop.xvco.tap0)={vdd / 2 - 0.1} v(xtop.xvco.tap5)={vdd / 2 + 0.1}
+.include ring_start.spice
 
 * The XSPICE bridges pull trtol down to 1 unless xtrtol says otherwise, which
 * doubles the time points for no gain in the analog accuracy.

@@ -4,7 +4,11 @@ import re
 import subprocess
 import sys
 
+import numpy as np
 import pytest
+
+from model.deck import DeckError, fill_deck
+from model.measure import sign_check
 
 ROOT = pathlib.Path(__file__).resolve().parents[1]
 
@@ -32,9 +36,9 @@ def test_behavioural_deck_refuses_an_unknown_parameter(tmp_path):
     sys.path.insert(0, str(ROOT / "benches"))
     import loop_behav
 
-    with pytest.raises(loop_behav.BenchError):
-        loop_behav.fill_deck({"vdd": 1.8, "icp_upp": 42e-6}, tmp_path)
-    loop_behav.fill_deck({"vdd": 1.71, "icp_up": 40e-6}, tmp_path)
+    with pytest.raises(DeckError):
+        fill_deck(loop_behav.DECK, tmp_path / "deck.sp", {"vdd": 1.8, "icp_upp": 42e-6}, loop_behav.TOKENS)
+    fill_deck(loop_behav.DECK, tmp_path / "deck.sp", {"vdd": 1.71, "icp_up": 40e-6}, loop_behav.TOKENS)
     deck = (tmp_path / "deck.sp").read_text()
     assert ".param vdd=1.71 " in deck
     assert "icp_up=4e-05 " in deck
@@ -46,11 +50,96 @@ def test_transistor_decks_take_every_value(tmp_path):
     import loop
 
     env = {"header": "/corner/header.spice", "netlist": "/corner/cells.spice", "dir": tmp_path}
-    values = loop.top_values(3, 25e-9, 300e-9, 0.91, 0.9, step=-400e-12)
-    deck = loop.fill_deck(loop.DECK_TOP, tmp_path / "top", values, env).read_text()
+    values = loop.top_values(3, 25e-9, 300e-9, 0.91, 0.9, steps=[(3, -400e-12), (6, 400e-12), (9, -400e-12)])
+    deck = loop.deck_in(loop.DECK_TOP, tmp_path / "top", values, env).read_text()
     assert ".include /corner/header.spice" in deck
-    assert "ref_step=-4e-10 " in deck
+    assert "first_cycle=3 first_step=-4e-10 second_cycle=6 second_step=4e-10 third_cycle=9 third_step=-4e-10" in deck
     assert "band=3 " in deck
     assert "$SIGNOFF" not in deck and "$ROOT" not in deck and "$COSIM" not in deck
+    with pytest.raises(DeckError):
+        loop.deck_in(loop.DECK_SETTLING, tmp_path / "settling", values, env)
+    ring = loop.deck_in(loop.DECK_RING, tmp_path / "ring", loop.ring_values(3, 0.9), env).read_text()
+    assert ".param band=3 vctrl=0.9 " in ring
+
+
+def test_transistor_deck_pads_and_checks_the_steps():
+    sys.path.insert(0, str(ROOT / "benches"))
+    import loop
+
+    values = loop.top_values(2, 25e-9, 100e-9, 0.9, 0.9)
+    assert [values[name + "_cycle"] for name in loop.STEP_NAMES] == [1, 2, 3]
+    assert all(values[name + "_step"] == 0 for name in loop.STEP_NAMES)
+    values = loop.top_values(2, 25e-9, 100e-9, 0.9, 0.9, steps=[(6, -400e-12)])
+    assert (values["first_cycle"], values["first_step"], values["second_cycle"]) == (6, -400e-12, 7)
+    for bad in ([(3, 1e-12), (3, 1e-12)], [(4, 1e-12), (2, 1e-12)], [(0, 1e-12)], [(2.5, 1e-12)],
+                [(1, 0.0), (2, 0.0), (3, 0.0), (4, 0.0)]):
+        with pytest.raises(loop.BenchError):
+            loop.top_values(2, 25e-9, 100e-9, 0.9, 0.9, steps=bad)
+
+
+def first_order_loop(start_error, steps, cycles, removed, up=1.0, down=1.0):
+    """Phase error and charge of each cycle of a loop that removes a share of the error each cycle."""
+    shifts = dict(steps)
+    error, errors, charge = start_error, [], []
+    for cycle in range(cycles):
+        errors.append(error)
+        charge.append((up if error > 0 else -down) * abs(error) * 1e3)
+        error -= removed * charge[-1] / 1e3
+        error -= shifts.get(cycle + 1, 0.0)
+    return np.array(errors), np.array(charge)
+
+
+@pytest.mark.parametrize("removed", [0.3, 0.5, 0.7])
+def test_sign_stimulus_judges_five_cycles_of_each_sign(removed):
+    sys.path.insert(0, str(ROOT / "benches"))
+    import loop
+
+    errors, charge = first_order_loop(loop.SIGN_START_ERROR, loop.SIGN_STEPS, loop.SIGN_CYCLES, removed)
+    wrong, late, early = sign_check(errors, charge, loop.SIGN_MIN_ERROR)
+    assert wrong == 0
+    assert min(late, early) >= loop.SIGN_MIN_CYCLES
+    assert late + early == loop.SIGN_CYCLES
+
+    # A dead down source leaves every early cycle uncorrected and wrong.
+    errors, charge = first_order_loop(loop.SIGN_START_ERROR, loop.SIGN_STEPS, loop.SIGN_CYCLES, removed, down=0.0)
+    wrong, late, early = sign_check(errors, charge, loop.SIGN_MIN_ERROR)
+    assert early >= loop.SIGN_MIN_CYCLES
+    assert wrong == early
+
+
+def ring_waves(frequency=800e6, stop=500e-9, drop=()):
+    t = np.linspace(0, stop, 200001)
+    waves = {"time": t, "ph0": 0.9 + 0.9 * np.sin(2 * np.pi * frequency * t)}
+    names = ["xvco.tap%d" % k for k in range(10)]
+    names += ["xvco.%s%d" % (side, k) for side in ("top", "bottom") for k in range(5)]
+    names += ["xvco.plate%d_%d" % (k, bit) for k in range(10) for bit in range(4)]
+    for k, name in enumerate(names):
+        if name not in drop:
+            waves[name] = np.full(t.size, 0.01 * k)
+    return waves
+
+
+def test_ring_start_sets_every_ring_node(tmp_path):
+    sys.path.insert(0, str(ROOT / "benches"))
+    import loop
+
+    target = tmp_path / "ring_start.spice"
+    frequency, drift = loop.ring_start(ring_waves(), 1.8, target)
+    assert frequency == pytest.approx(800e6, rel=1e-3)
+    assert abs(drift) < 1e-3
+    lines = target.read_text().splitlines()
+    assert len([line for line in lines if line.startswith(".ic ")]) == 60
+    assert ".ic v(xtop.xvco.plate9_3)=0.590000" in lines
+    assert ".ic v(xtop.xvco.tap1)=0.010000" in lines
+
+
+def test_ring_start_refuses_a_missing_node_or_a_dead_ring(tmp_path):
+    sys.path.insert(0, str(ROOT / "benches"))
+    import loop
+
     with pytest.raises(loop.BenchError):
-        loop.fill_deck(loop.DECK_SETTLING, tmp_path / "settling", values, env)
+        loop.ring_start(ring_waves(drop=("xvco.plate4_2",)), 1.8, tmp_path / "ring_start.spice")
+    waves = ring_waves()
+    waves["ph0"] = np.where(waves["time"] < 420e-9, waves["ph0"], 0.0)
+    with pytest.raises((loop.BenchError, loop.measure.MeasurementError)):
+        loop.ring_start(waves, 1.8, tmp_path / "ring_start.spice")

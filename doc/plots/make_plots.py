@@ -55,8 +55,8 @@ def step_plot(folder, output):
     axis.set_xlabel("reference cycle")
     axis.set_ylabel("phase error about the offset (ps)")
     axis.legend(loc="best", fontsize=8)
-    axis.set_title(run_title(folder, "Sign run, reference stepped by -400 ps at cycle 6, against the model"),
-                   fontsize=8)
+    axis.set_title(run_title(folder, "Sign run, reference stepped by -400, +400 and -400 ps at cycles 3, 6 and 9, "
+                             "against the model"), fontsize=8)
     figure.tight_layout()
     figure.savefig(output, dpi=90)
 
