@@ -12,20 +12,31 @@ The sign check subtracted the settling run's mean phase error as the static offs
 
 ## Fix
 
-- The sign run of the whole transistor deck starts with the reference 200 ps late, which needs down corrections, and steps the reference by -400 ps at cycle 6, which needs up corrections. It judges count and sign over twelve reference cycles and prints the cycles judged of each sign. With fewer than five of either, the check fails and no sign_errors figure is printed.
+- The sign run of the whole transistor deck starts with the reference 300 ps late, which needs down corrections, and then steps the reference by -400, +400 and -400 ps at cycles 3, 6 and 9. It judges count and sign over twelve reference cycles and prints the cycles judged of each sign. With fewer than five of either, the check fails and no sign_errors figure is printed.
 - The offset is the mean phase error of the quiet run of the same deck at the same step, which must stay within 50 ps of it over its eight measured cycles. Otherwise sign_errors and step_error_pct are not printed, so lock_sign and model_agreement fail, while the quiet run's own figures (spur, period deviation, power, count) still reach their rows.
 - A cycle's charge runs from halfway after the previous reference edge to halfway before the next.
 - Known-answer tests on synthetic edges of a pump loop give 0 wrong-way cycles for a healthy pump, 6 for a dead down source, at least 5 for a dead up source and 12 for swapped sources, with six cycles judged of each sign.
 
-## Still open
+## One step was not enough
 
-The tt run of the repaired bench (loop bench, whole transistor deck, both runs at 100 steps a cycle) does not pass its own checks yet:
+The first repaired bench started 200 ps late and stepped the reference by -400 ps at cycle 6. In the clean-clone signoff run it judged 5, 6 and 6 cycles up but only 3 down at tt, ss_1v71_125c and ff_1v89_m40c, with no wrong-way cycle. The loop removes half the error or more each cycle (at tt the start error went -202, -93, -30 and 0 ps), so one step gives three or four judged cycles. Its quiet run did not hold its offset either, which is described in the note on the ring speed-up from the floating band plates.
 
-| Check | Found | Needed |
-| --- | --- | --- |
-| Sign run, cycles judged down | 3 | 5 |
-| Sign run, cycles judged up | 5 | 5 |
-| Sign run, wrong-way cycles | 0 | 0 |
-| Quiet run, spread of the phase error about its mean | 54.1 ps | 50 ps |
+The reference now steps back and forth every three cycles, so each sign gets two runs of three cycles. A test puts the bench's own stimulus through a loop that removes 30, 50 or 70% of the error each cycle and needs at least five judged cycles of each sign, and every early cycle wrong when the down source is dead. step_error_pct is taken over all twelve cycles, with the same start and the same three steps given to the model.
 
-The sign run started at -201 ps and the loop took the error to -93, -29 and +1 ps in the next three cycles, so only three cycles judge the down path. After the -400 ps step the errors ran 411, 315, 216, 135, 71 and 22 ps. In the quiet run the phase error rose from -2 to 65 ps in the first two cycles, while the ring was still speeding up after its start, and then fell steadily to -41 ps through the eight measured cycles, so the offset is not shown locked. Either more cycles on the down side (a second step back, or a later step) or a start that has the ring's slow start behind it is needed, and both cost run time that the 30-minute limit of one run leaves little room for.
+## Results
+
+Loop bench, whole transistor deck, sign and quiet runs at 100 steps a ring cycle, `signoff sim signoff/wale.toml loop --corner C`:
+
+| Figure | tt |
+| --- | --- |
+| Cycles judged up | 6 |
+| Cycles judged down | 6 |
+| Wrong-way cycles (sign_errors) | 0 |
+| Count errors in 20 cycles | 0 |
+| Quiet-run offset | 38.8 ps |
+| Spread of the quiet run about its offset | 12.5 ps |
+| step_error_pct | 12.3% |
+| Sign run CPU | 28.7 min |
+| Quiet run CPU | 27.2 min |
+
+At tt the sign run's errors about the offset were -345, -218, -130, 325, 268, 200, -258, -210, -151, 298, 241 and 173 ps, and the model's -345, -259, -179, 283, 228, 169, -278, -214, -148, 304, 242 and 178 ps. The largest difference is 49 ps in cycle 2, where the model removes less of the start error than the transistors do.
