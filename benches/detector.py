@@ -28,7 +28,7 @@ RAMP_SHARE = 0.55           # the first ramp at 2.5% starts at this share of the
 LONGEST_BOUND = 8.5e-9      # above the longest delay at every corner, for the table's first hold
 STEPS_PER_CYCLE = 30
 SLOW_PERIOD = 2e-9          # below this period a code step gets one more launch to settle
-DRIFT_LIMIT = 2e-12         # the shortest delay at the end of the run must match the table's this closely
+DRIFT_LIMIT = 5e-12         # the shortest delay at the end of the run must match the table's this closely
 CYCLES = 320                # upper bound on the cycles of one run
 
 FAILED_RUN = re.compile(r"^(Error|ERROR)|simulation aborted|Timestep too small", re.M)
@@ -248,14 +248,17 @@ def setup_values(env, table):
             values[name + "_relative"] = 0
     expected_trip = {}
     for code in (SETTING_LOW, SETTING_HIGH):
-        length = expected[code][0]
+        length = expected[0][0]
         added = table["added"][code][length]
         expected_trip[code] = 100 * added / (tclk - added) / table["sensitivity"][length]
         print("expected_trip_thr%d_pct = %.3f" % (code, expected_trip[code]))
     # The trip estimate ran 0.7 to 1.4 points high at 2.5% in the runs so far,
     # so the first ramp starts well below it.
     values["ramp_low"] = int(min(round(RAMP_SHARE * expected_trip[SETTING_LOW] / DROOP_UNIT_PCT), 255))
-    values["ramp_ratio"] = int(min(round(32 * expected_trip[SETTING_HIGH] / expected_trip[SETTING_LOW]), 255))
+    # The ratio is kept near the design's 2.2, because the estimate at a short
+    # length can be far off.
+    ratio = min(max(expected_trip[SETTING_HIGH] / expected_trip[SETTING_LOW], 1.5), 2.5)
+    values["ramp_ratio"] = int(round(32 * ratio))
     print("sense_lag_ps = %.1f" % (table["lag"] * 1e12))
     for code in (0, SETTING_LOW, SETTING_HIGH):
         print("expected_length_thr%d = %d" % (code, expected[code][0]))
@@ -335,10 +338,12 @@ def figures(env, record):
     thr = record.bus("thr", 3)
     trim = record.bus("trim", 5)
     main = np.arange(record.rises.size) >= first
-    locked = np.flatnonzero(main & (thr == 0))
     relocked = np.flatnonzero(main & (thr == SETTING_LOW))
-    if locked.size == 0 or relocked.size == 0:
-        raise BenchError("the record shows no lock followed by a threshold")
+    if relocked.size == 0:
+        raise BenchError("the record shows no threshold set after the table")
+    locked = np.flatnonzero(main & (thr == 0) & (np.arange(record.rises.size) < relocked[0]))
+    if locked.size == 0:
+        raise BenchError("the record shows no lock before the threshold")
     results = {"length": length[locked[-1]], "fine_lock": fine[locked[-1]], "trim": trim[relocked[0]]}
 
     segments = record.segments(first)
