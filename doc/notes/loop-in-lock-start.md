@@ -10,7 +10,7 @@ The first in-lock runs of the `loop` bench (ten reference cycles of the whole de
 - The ring keeps speeding up by a few tenths of a percent for some tens of nanoseconds after the start from the operating point, so a frequency read 35 ns into the open-loop run was about 1 MHz low.
 - The count windows were centred on ref_clk, but the ph0 edge that makes fb_clk leads it by the divider's delay (418 ps at tt, 547 ps at ss). A drift of a few hundred picoseconds then moved that edge across a window boundary.
 - The quiet and sign runs of tt (loop bench, whole deck, new delay line) started 82 ps later than placed. The open-loop run that places the reference starts at the vco bench's 800 MHz voltage (0.9015 V), and the closed runs 6 mV lower at the preset, so their ring runs 0.34% slower up to the first feedback edge.
-- In the same runs the ring ran about 0.3% slow for its first 40 ns after the start from the operating point, which pushed the phase error late by some tens of picoseconds over the first cycles.
+- In the same runs the ring ran about 0.3% slow for its first 40 ns after the start from the operating point, which pushed the phase error late by some tens of picoseconds over the first cycles. The floating band plates cause it, as the note on the ring speed-up from the floating band plates describes.
 - With stretch_en high, the new delay line's codes made late_det read late, and the picker stretched every cycle (clk_tile period 1.37 ns against 1.248 ns at ph0), so the quiet run found 118 clk_tile edges in eight reference cycles.
 - The operating point left the PFD with up asserted. A 1.1 ns up pulse at the start lifted vctrl by 43 mV, and its relaxation through the filter showed as charge of the wrong sign in the first cycle, because the gate and wire capacitance on vctrl is not in the charge count.
 

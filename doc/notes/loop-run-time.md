@@ -16,6 +16,6 @@ The one run of the whole deck at tt (111 CPU minutes on a loaded machine) locked
 
 - `.options xtrtol=7` keeps trtol at 7 with the bridges present, and KLU with vntol of 0.1 mV and abstol of 0.1 nA saved about 20% more.
 - Every transistor run keeps one step, 100 steps a ring cycle, from start to end, and the open-loop run that places the preset runs at the same step.
-- The bench is the specification's two-run fallback. A settling run with the ring and divider behavioural gives the lock time. Two short runs of the whole deck, side by side, give the in-lock figures: a sign run of twelve reference cycles with a reference step, and a quiet run of eleven cycles whose last eight are measured.
+- The bench is the specification's two-run fallback. A settling run with the ring and divider behavioural gives the lock time. Two short runs of the whole deck, side by side, give the in-lock figures: a sign run of twelve reference cycles with three reference steps, and a quiet run of eleven cycles whose last eight are measured. Every run of the whole deck starts its ring from the last state of a 500 ns run of the ring alone, which takes about 2.3 CPU minutes.
 - Each run prints its own CPU minutes, and the bench prints its total. `make loop-full` runs the whole deck from a 2 ns error at one step for the record.
 - Still open: a leaner picker, divider and delay line would cut the whole run roughly in proportion to their device count.
