@@ -14,8 +14,8 @@ The 0.5 ns limit is there because the pump current follows vctrl. With the pump 
 - The 0.5 ns limit applies only while up or dn is on and the pump is not held.
 - With the preset closed, a segment is halved until vctrl moves at most 2 mV in it, because the ring frequency is taken linear in vctrl over a segment. Without this, a preset from 0.2 V to the 1.1 V tap on a curved ring left the fb edges up to 2 ps off after 0.8 us. With it they stay within 0.06 ps of the 0.5 ns segments.
 
-A period with the preset closed now costs 0.65 ms of CPU, 14 times less, with the same fb count (943 edges over the 1000 periods) and the same end voltages to 1e-14 V. `test_preset_step_solved_whole_matches_short_segments` runs the same preset once a reference period at a time and once in 0.5 ns steps, and requires every fb edge within 0.2 ps and both nodes within 1 nV.
+A period with the preset closed now costs 0.65 ms of CPU, 14 times less, with the same fb count (943 edges over the 1000 periods) and the same end voltages to 1e-14 V. The counts of one ratio's calibration as the logic now runs them (4,040 periods at the mid tap, the 1.0 V and 0.8 V taps and back, parameters of the final tt model bench run) take 3.4 s of CPU against 49.2 s before, with the same 4,051 fb edges. `test_preset_step_solved_whole_matches_short_segments` runs the same preset once a reference period at a time and once in 0.5 ns steps, and requires every fb edge within 0.2 ps and both nodes within 1 nV.
 
 ## Left open
 
-The logic bench itself was not rerun here, so its new CPU time is not measured. From the figures above its four calibrations should take about 17 CPU minutes less, and `logic-bench-cpu` stays open until the logic bench prints its time.
+The logic bench itself was not rerun here, so its new CPU time is not measured. From the figures above, each of its four calibrations of nine ratios should take about half a CPU minute of model time in place of about seven, and `logic-bench-cpu` stays open until the logic bench prints its time.
