@@ -69,15 +69,16 @@ def run(env):
         show("gain_second_band_n%d" % n, int(chosen["retried"]))
         show("vctrl_n%d" % n, states[n]["vctrl"])
         show("kvco_rel_per_v_n%d" % n, kvco / (n * params.fref))
-        show("kvco_count_error_pct_n%d" % n, 100 * (kvco / settled_kvco - 1))
+        if settled_kvco > 0:
+            show("kvco_count_error_pct_n%d" % n, 100 * (kvco / settled_kvco - 1))
         show("static_error_ps_n%d" % n, states[n]["phase_error_s"] * 1e12)
     show("unmeasured_band_choices", sum(band not in extra["curve_bands"] for band, _ in calibration.values()))
 
     # PRESET FROM THE FAR END OF THE LADDER
     # As the filter deck closes the switch on each tap from 1.4 V or 0.4 V, to within 1 mV on both nodes.
-    settle = [loop_model.preset_time(params, start, start, code, tolerance=1e-3)[0]
+    preset = [loop_model.preset_time(params, start, start, code, tolerance=1e-3)[0]
               for code, start in ((code, 1.4 if code <= 4 else 0.4) for code in range(11))]
-    show("preset_settle_worst_us", max(settle) * 1e6)
+    show("preset_settle_worst_us", max(preset) * 1e6)
 
     # BANDWIDTH AND PEAKING
     # A ratio whose step response does not settle leaves both rows without a figure, so they fail.
