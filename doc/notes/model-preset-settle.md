@@ -18,7 +18,6 @@ We checked that this network settles as the filter deck does. The model bench no
 
 The model takes the resistance measured at the mid tap for every tap, and it settles slower than the deck at every code (5.16 to 5.84 us against 3.23 to 5.07 us at ss), by 4 to 15% at the slowest code. It errs towards a larger count error.
 
-
 ## Change
 
 `gain_spread` counts as the logic does. From the settled 0.9 V tap, the preset moves to 1.0 V and the count runs over 1024 cycles from the end of the logic's wait, and then the same from there to 0.8 V. The ring cycles in each window are the integral of the ring frequency over the closed-form filter voltage. `choose_icp` and `gain_calibration` take the code from that spread, and a `wait_cycles` argument sets the wait (`None` takes the taps as settled). The model bench prints the spread error against settled taps for every ratio (kvco_count_error_pct).
