@@ -96,8 +96,10 @@ First review
      - Icp about 42 uA in a 3-bit code of 12% steps, Kvco counted over 1024
        cycles.
      - Model bench rows loop_bandwidth and peaking at three corners, and logic
-       bench case gain_at_corners. Open: 0.86 of the design gain at the ss
-       Kvco, 4.94 MHz at ss and 1.34 dB at ff (``signoff/pending``).
+       bench case gain_at_corners, passing at 0.942 to 1.047 of the design
+       gain, because the calibration tries the next band where the pump code
+       runs out. Open: 5.63 MHz at ss and 1.31 dB at ff, and a fourth pump
+       code bit is planned (``signoff/pending``).
    * - DR10
      - major
      - 200 steps a cycle over 1.5 us of the whole loop is about 48 minutes a
@@ -139,8 +141,10 @@ fix.
      - On a ratio write, the new ratio's stored codes are corrected by the
        live-minus-stored offset of the ratio being left, scaled to the new
        period.
-     - Logic bench case stale_codes. Open: it trips at 3.51% and 7.22% with
-       vtile 5% above calibration (``signoff/pending``).
+     - Logic bench case stale_codes. Open: it passes at the 2.5% setting
+       (3.15%) and trips at 6.49% against 4 to 6% at the 5% setting, where the
+       live codes before the write already trip at 6.28% on the line's code-4
+       threshold loads (``signoff/pending``).
    * - R2-2
      - major
      - One trim, taken at N = 16, serves every ratio, but N = 8 adds 1.25 ns
@@ -171,8 +175,7 @@ fix.
        only between its load and count 24, which is not yet that handshake.
      - Directed Icarus test at five fb_clk phases
        (``tests/test_logic_rtl.py``), and the logic bench case
-       consecutive_writes, which does not yet sweep the phase
-       (``signoff/pending``).
+       consecutive_writes with write pairs at eight fb_clk phases, passing.
    * - R2-5
      - minor
      - The band search locks at each of nine ratios, so lock rises and falls
@@ -285,8 +288,8 @@ were checked against the project before they were accepted.
      - ``benches/div.sp`` changes n around the rising edge of fb_clk for 12 to
        16, 16 to 11 and 15 to 16. The handshake is checked by the directed
        Icarus test (``tests/test_logic_rtl.py``) at five fb_clk phases, and by
-       the logic bench's consecutive_writes case, which does not yet sweep the
-       phase (``signoff/pending``).
+       the logic bench's consecutive_writes case at eight fb_clk phases,
+       passing.
    * - FL10
      - major
      - At ss the picker's second synchronizer flop settled 450 ps after ph0,
@@ -371,7 +374,7 @@ Review of the changed plan
      - Request toggle with an acknowledge, writes held until then and the last
        one always sent, band and pump code moving with n on one fb_clk edge.
      - Directed Icarus test of the handshake (``tests/test_logic_rtl.py``),
-       logic bench case consecutive_writes (open, ``signoff/pending``).
+       logic bench case consecutive_writes at eight fb_clk phases, passing.
    * - CH2
      - blocking
      - No 7-bit fine step meets dither, tap coverage and tracking of a held 5%
