@@ -125,11 +125,25 @@ def tap_delays(record, line, launches, stop):
     return delays
 
 
-def output_delays(record, line, launches, tap):
-    """Delay to the line's output for two launches, by launch direction, each taken after the launch passed tap."""
+def output_delays(record, line, launches, tap, near=False):
+    """Delay to the line's output for two launches, by launch direction, each taken after the launch passed tap.
+
+    With near, the tap is reached within a period, so its first edge after
+    each launch's clock edge is the launch's own, which holds however long the
+    record is.
+    """
     level = record.env["vtile"] / 2
     crossing = trip.crossings(record.time, wave(record.waves, "x%s.line%d" % (line, tap)), level)
-    passed = record.rises[list(launches)] + trip.launch_delays(record.rises, crossing, launches)
+    if near:
+        passed = []
+        for launch in launches:
+            following = crossing[0][crossing[0] > record.rises[launch]]
+            if following.size == 0:
+                raise BenchError("the %s line's tap has no edge after launch %d" % (line, launch))
+            passed.append(following[0])
+        passed = np.asarray(passed)
+    else:
+        passed = record.rises[list(launches)] + trip.launch_delays(record.rises, crossing, launches)
     out = trip.crossings(record.time, wave(record.waves, line + "_out"), record.env["vdd"] / 2)
     delays = np.empty(2)
     for launch, delay in zip(launches, trip.launch_delays(record.rises, out, launches, after=passed)):
@@ -388,7 +402,8 @@ def figures(env, record):
     skip = env["slow"]
     if begin + skip + 1 >= record.rises.size:
         raise BenchError("the shortest code at the end has fewer than two launches")
-    results["shortest_again"] = np.max(output_delays(record, "ref", (begin + skip, begin + skip + 1), TAPS[0]))
+    results["shortest_again"] = np.max(output_delays(record, "ref", (begin + skip, begin + skip + 1), TAPS[0],
+                                                     near=True))
     return results
 
 
