@@ -1,17 +1,51 @@
 # Run time of the detector bench
 
-The detector bench runs the DLL's lock, the trim and six droop ramps in one transient. The control section of benches/detector.sp stops once a cycle, reads both sense amplifiers and alters the code sources and the vtile source for the next launch, so each decision follows from the simulated circuit and a sample keeps its mismatch throughout.
+The detector bench runs the DLL's lock, the trim, the relock at each threshold and six droop ramps in one transient of the two lines and their sense amplifiers. A controller written in SystemVerilog (benches/detector_control.sv, built by benches/detector.mk) runs in d_cosim beside the circuit. It reads both sense amplifiers every cycle and drives the length, fine, threshold and trim codes through DAC bridges and 1 kohm, and the droop of vtile in steps of 0.05%. The transient stops once, after the tap table below, and never to alter a code.
 
-- Seen: the first complete run (tt, tclk 2.5 ns, nominal) took 185 cycles (463 ns) and 770 CPU seconds, against about two minutes planned for each of the 36 runs of the rows. The two lines and sense amplifiers hold about 870 MOSFETs, of which about 370 are varactors and 240 are static code buffers and tap decode.
-- Cause: the cost per simulated nanosecond is about 1.6 s, four times that of one line alone in a plain transient. Each altered source sets the circuit up again, and each stop restarts the time step from a small value. The cycles themselves split into about 85 for the lock and trim (a decision takes three cycles: one for the codes to settle, then one launch of each edge) and about 90 for the ramps.
-- Changes made: a source is altered only when its value changes, cycles that only wait run through without a stop, the largest time step is 25 ps, and a ramp after the first at each threshold starts 0.8% below the trip that the one before found. The CPU seconds of each run are printed as cpu_s.
+## First design and its cost
 
-With these changes the six nominal runs of commit 993ca70 took the CPU times below (one ngspice thread each, two runs side by side on a loaded machine).
+The first bench stopped the transient once a cycle in the control section to read the sense amplifiers and alter the code and vtile sources.
 
-| Corner | tclk 1.25 ns | tclk 2.5 ns |
-| --- | --- | --- |
-| tt | 468 s | 908 s |
-| ss_1v71_125c | 519 s | 971 s |
-| ff_1v89_m40c | 724 s | 1264 s |
+- Seen: 185 cycles took 770 CPU seconds (tt, tclk 2.5 ns, nominal), and the six nominal runs took 468 to 1264 CPU seconds each, about eight CPU hours for the 36 runs of the rows.
+- Cause: each altered source sets the circuit up again and each stop restarts the time step from a small value, so a simulated nanosecond cost about 1.6 CPU seconds, four times a plain transient of one line.
 
-That is 81 CPU minutes for the six, so the 36 runs of the rows would take about eight CPU hours. The bench stays well above two minutes a run. Cutting it further needs fewer stops, for example the DLL and ramp controller in d_cosim so that the transient never pauses, or fewer varactors in the line.
+## The run as built
+
+A run has four parts.
+
+- The tap table takes about 23 cycles at 2.5 ns and 31 at 1.25 ns. The codes go to len 8 with fine 255, then fine 128 with the reference line at threshold 2, then fine 255 with the reference line at threshold 4 and vtile 5% low, then fine 0, then len 0. The crossing times at the nine tap nodes give every length's delay at fine 0, 128 and 255, the delay each threshold code adds and the line's supply sensitivity. The first segment gives line_longest and the last line_shortest.
+- At the one stop the bench reads the table, estimates the lock of each search and the first droop of the ramps, sets them on constant inputs of the controller with `alter`, and resumes. The circuit's state and the sample's mismatch are kept.
+- The searches are the lock, the trim (a binary search as before) and the relock at thresholds 2 and 4. A lock search starts a few codes below the table's estimate and steps upward with a step that doubles on every early pair. It steps down the same way on a late pair before any early one, and halves the last step once a late pair follows an early one. The first lock is then checked at the top code of the next shorter length, which must read early, so the lock is the one the DLL's own search from the shortest length finds. A relock at the same length starts the estimated drop below the lock found, and a relock that runs the fine code out halves the whole fine range of the next shorter length.
+- At each threshold the droop rises 0.1% a launch at fine lock+1, lock and lock-1, and every launch is read. The first ramp starts from the estimate and the next two 0.2% below the trip before. At ss_1v71_125c a 30% droop follows. The run ends at the shortest code once more.
+
+Two timing rules set the cost of a decision.
+
+- The controller reads late just before the rising edge that starts the next evaluation, because a reading near the trip can take most of a period to settle (doc/notes/detector-sense-reading.md). A reading belongs to the launch two edges back.
+- Codes change on a rising edge, so that launch is mixed. In a single-line deck at ss_1v71_125c a step of the whole fine code still left 14 ps one period later and under 1 ps two periods later, so with tclk 1.25 ns the first decision after a threshold or length change skips one more launch.
+
+A decision therefore takes three cycles when the first launch of the pair reads late and four when it reads early. The time step is limited to a thirtieth of the period.
+
+## Results
+
+Nominal runs of the bench as committed, one signoff run each in build/detector2/nominal_CORNER_TCLK, three at a time on a machine that carried five to seven other runs. The cycles count from the first clock edge to the end of the run.
+
+| Corner | tclk | Lock | trip_pct | trip5_pct | shortest_ns | longest_ns | droop30_late | Cycles | CPU s |
+| --- | --- | --- | --- | --- | --- | --- | --- | --- | --- |
+| tt | 1.25 ns | len 2, fine 116 | 2.163 | 4.212 | 0.779 | 5.141 | | 198 | 409 |
+| tt | 2.5 ns | len 4, fine 250 | 1.959 | 4.408 | 0.790 | 5.168 | | 162 | 438 |
+| ss_1v71_125c | 1.25 ns | len 1, fine 54 | 2.712 | 4.710 | 1.080 | 7.493 | 0 | 243 | 518 |
+| ss_1v71_125c | 2.5 ns | len 3, fine 171 | 2.708 | 5.008 | 1.113 | 7.615 | 1 | 157 | 374 |
+| ff_1v89_m40c | 1.25 ns | len 3, fine 164 | 2.715 | 4.815 | 0.563 | 3.653 | | 174 | 557 |
+| ff_1v89_m40c | 2.5 ns | len 6, fine 200 | 2.060 | 4.360 | 0.535 | 3.689 | | 188 | 767 |
+
+Every trip lies inside its window and both line delays meet their limits. The 30% droop still reads early on one launch at ss_1v71_125c with tclk 1.25 ns (doc/notes/dline-large-droop.md). A simulated nanosecond cost 0.9 to 2.5 CPU seconds in these runs, against 1.6 to 2.7 for the first bench, while a run simulates about as long as before (220 to 470 ns), because each decision now waits for readings at the end of the cycle. An earlier version of this bench took 171 CPU seconds for 317 ns at tt with 2.5 ns on a quieter machine, about 0.47 CPU second a nanosecond after some 22 seconds of set-up, which puts the runs above at about 3 to 4 CPU minutes on an idle machine.
+
+## What is left
+
+The bench does not reach two CPU minutes a run. A run is still 160 to 240 cycles of a circuit that costs about 0.5 CPU second a nanosecond at tt on an idle machine and more at ff_1v89_m40c. The table's estimates miss the lock by up to 40 codes at ss_1v71_125c, where a search then takes ten decisions or more. Further cuts we see:
+
+- an estimate that includes the tap's own load and the sense amplifier's decision time, which the table does not yet measure;
+- reading only the slower edge of the pair where the table shows which edge it is, one cycle less for every early decision;
+- a trim estimate from the table, with a trim segment in it, in place of the five-step binary search.
+
+The shortest code read at the end of the run matched the table's reading within 4 ps in every nominal run but one. The nominal run at ff_1v89_m40c with 2.5 ns read 25 ps more at the end, on one launch direction, for a reason not yet found, so the bench prints this figure (sample_drift_ps) and does not stop on it.

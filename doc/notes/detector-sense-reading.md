@@ -2,10 +2,10 @@
 
 The detector bench reads each sense amplifier's late output once a cycle. Where it reads matters near the lock and the trip, where the line output arrives close to the sampling edge.
 
-- Seen: in the detector bench at tt with tclk 2.5 ns (nominal models, a controller that read late on the falling edge of ph0), a launch at the trip made det_late rise 0.65 ns after the rising edge and fall back at the falling edge. The controller read it early, while the first rise of late in the waveform counted as the trip, so the two disagreed by one ramp step.
-- Cause: with the line output arriving within a few picoseconds of the decision, the StrongARM resolves slowly and the SR latch behind it is not set firmly before the precharge starts.
+- Seen: in the detector bench at tt with tclk 2.5 ns (nominal models, with a controller that read late on the falling edge of ph0), a launch at the trip made det_late rise 0.65 ns after the rising edge and fall back at the falling edge. The controller read that launch early, while the first rise of late in the waveform counted as the trip, so the two disagreed by one ramp step.
+- Cause: with the line output arriving within a few picoseconds of the decision, the StrongARM resolves slowly, and the SR latch behind it is not set firmly before the precharge starts.
 - Fix in the bench: the controller reads late just before the next rising edge, where the SR latch has held its value for a whole period, and the bench takes the trip from the same readings. A reading then belongs to the launch two edges back.
 
-The sense amplifier also decides well after its clock edge. At the lock the slower edge of the reference line reaches dl_out 106 ps after one period at ss_1v71_125c with tclk 1.25 ns (len 1, fine 54) and 167 ps after it with tclk 2.5 ns (len 3, fine 171). Both lines share this offset, so the trip point does not move with it, but it is why the bench's table, which finds a lock from delays alone, adds the rise of the sense amplifier's buffered clock (clk_d, about 120 ps at ss) to the period.
+The sense amplifier also decides well after its clock edge. At the lock the slower edge of the reference line reached dl_out 106 ps after one period at ss_1v71_125c with tclk 1.25 ns (len 1, fine 54) and 167 ps after it with tclk 2.5 ns (len 3, fine 171), while the sense amplifier's buffered clock clk_d rose about 120 ps after ph0. Both lines share this offset, so the trip point does not move with it. The bench's tap table, which estimates a lock from delays alone, adds half the rise of clk_d to the period, and the search covers the rest.
 
-The logic's synchronizer samples late on the reference clock at any phase of ph0. The same hazard applies there, and a sample taken late in the ph0 cycle is safer than one taken soon after the rising edge.
+The logic's synchronizer samples late on the reference clock, at any phase of ph0. The same hazard applies there, and a sample taken late in the ph0 cycle is safer than one taken soon after the rising edge.
