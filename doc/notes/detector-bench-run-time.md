@@ -40,6 +40,15 @@ Nominal runs of the bench as committed, one signoff run each in build/detector2/
 
 Every trip lies inside its window and both line delays meet their limits. The 30% droop still reads early on one launch at ss_1v71_125c with tclk 1.25 ns (doc/notes/dline-large-droop.md). A simulated nanosecond cost 0.9 to 2.5 CPU seconds in these runs, against 1.6 to 2.7 for the first bench, while a run simulates about as long as before (220 to 470 ns), because each decision now waits for readings at the end of the cycle. An earlier version of this bench took 171 CPU seconds for 317 ns at tt with 2.5 ns on a quieter machine, about 0.47 CPU second a nanosecond after some 22 seconds of set-up, which puts the runs above at about 3 to 4 CPU minutes on an idle machine.
 
+Two mismatch samples at tt with 1.25 ns (build/detector2/samples_tt_1.25, seeds 1 and 2, two runs side by side) took 406 and 322 CPU seconds. The shortest code read at the end of each run matched the table's reading within 0.14 ps, while the samples' shortest delays (0.799 and 0.784 ns) differ from the nominal 0.779 ns by 20 and 5 ps, so the sample's mismatch held through the stop and the searches.
+
+| Sample | Lock | Trim | trip_pct | trip5_pct | shortest_ns | longest_ns |
+| --- | --- | --- | --- | --- | --- | --- |
+| 1 | len 2, fine 98 | 31 | 4.013 | 6.062 | 0.799 | 5.119 |
+| 2 | len 2, fine 104 | 30 | 2.263 | 4.262 | 0.784 | 5.091 |
+
+Both samples push the trim to the top of its range, where the nominal runs sat at 12 to 18. In sample 1 even code 31 leaves the detect line early at the lock, so its trip lies 1.5 points high and misses both windows. The trim range, not the threshold loads, sets that miss.
+
 ## What is left
 
 The bench does not reach two CPU minutes a run. A run is still 160 to 240 cycles of a circuit that costs about 0.5 CPU second a nanosecond at tt on an idle machine and more at ff_1v89_m40c. The table's estimates miss the lock by up to 40 codes at ss_1v71_125c, where a search then takes ten decisions or more. Further cuts we see:
