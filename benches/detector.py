@@ -26,7 +26,7 @@ TAPS = (2, 4, 6, 8, 10, 12, 16, 20, 24)    # line node of each length
 START_BELOW = {0: 8, 2: 4, 4: 4}    # a search starts this many codes below the expected lock
 RAMP_SHARE = 0.55           # the first ramp at 2.5% starts at this share of the expected trip
 LONGEST_BOUND = 8.5e-9      # above the longest delay at every corner, for the table's first hold
-STEPS_PER_CYCLE = 30
+STEPS_PER_CYCLE = 50
 SLOW_PERIOD = 2e-9          # below this period a code step gets one more launch to settle
 CYCLES = 320                # upper bound on the cycles of one run
 
