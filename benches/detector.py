@@ -435,8 +435,8 @@ def main():
     print("longest_ns = %.4f" % (table["longest"] * 1e9))
     print("trip_pct = %.4f" % results["trip_pct"])
     print("trip5_pct = %.4f" % results["trip5_pct"])
-    # Printed only. A nominal run at ff_1v89_m40c with 2.5 ns read 25 ps more
-    # at the end than in the table, for a reason not yet found.
+    # Printed only. At thirty steps a period a nominal run at ff_1v89_m40c
+    # with 2.5 ns read 25 ps more at the end than in the table.
     print("sample_drift_ps = %.2f" % (drift * 1e12))
     print("cpu_s = %.1f" % cpu)
 
