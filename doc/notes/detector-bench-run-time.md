@@ -42,7 +42,7 @@ Every trip lies inside its window and both line delays meet their limits. The 30
 
 The time step matters. The same bench at thirty steps a period gave trips 0.2 to 0.3 points lower at 2.5% (1.959% against 2.259% at tt with 2.5 ns, 2.708% against 2.958% at ss_1v71_125c) and moved the trim by up to 8 codes, so the bench takes fifty. Whether fifty has converged at 2.5 ns, where it is a 50 ps step, is not shown yet.
 
-A simulated nanosecond cost 1.0 to 2.5 CPU seconds in these runs, against 1.6 to 2.7 for the first bench, while a run simulates about as long as before (210 to 470 ns), because each decision now waits for readings at the end of the cycle. An earlier version of this bench took 171 CPU seconds for 317 ns at tt with 2.5 ns and thirty steps a period on a quieter machine, about 0.47 CPU second a nanosecond after some 22 seconds of set-up, so the runs above would take roughly 3.5 to 5 CPU minutes on an idle machine.
+A simulated nanosecond cost 0.9 to 2.4 CPU seconds in these runs, against 1.6 to 2.7 for the first bench, while a run simulates about as long as before (210 to 470 ns), because each decision now waits for readings at the end of the cycle. An earlier version of this bench took 171 CPU seconds for 317 ns at tt with 2.5 ns and thirty steps a period on a quieter machine, about 0.47 CPU second a nanosecond after some 22 seconds of set-up, so the runs above would take roughly 3.5 to 5 CPU minutes on an idle machine.
 
 Two mismatch samples at tt with 1.25 ns (build/detector2/samples_tt_1.25, seeds 1 and 2, two runs side by side, at thirty steps a period) took 406 and 322 CPU seconds. The shortest code read at the end of each run matched the table's reading within 0.14 ps, while the samples' shortest delays (0.799 and 0.784 ns) differ from the nominal 0.779 ns by 20 and 5 ps, so the sample's mismatch held through the stop and the searches.
 
@@ -55,7 +55,7 @@ Both samples push the trim to the top of its range, where the nominal runs sat a
 
 ## What is left
 
-The bench does not reach two CPU minutes a run. A run is still 160 to 240 cycles of a circuit that costs about 0.5 CPU second a nanosecond at tt on an idle machine and more at ff_1v89_m40c. The table's estimates miss the lock by up to 40 codes at ss_1v71_125c, where a search then takes ten decisions or more. Further cuts we see:
+The bench does not reach two CPU minutes a run. A run is still 166 to 265 cycles of a circuit that costs about 0.5 CPU second a nanosecond at tt on an idle machine and more at ff_1v89_m40c. The table's estimates miss the lock by up to 40 codes at ss_1v71_125c, where a search then takes ten decisions or more. Further cuts we see:
 
 - an estimate that includes the tap's own load and the sense amplifier's decision time, which the table does not yet measure;
 - reading only the slower edge of the pair where the table shows which edge it is, one cycle less for every early decision;
