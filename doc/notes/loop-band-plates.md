@@ -21,4 +21,6 @@ In the closed runs the slow ring pulled vctrl up over the first cycles. Once the
 - Its last state of the ten taps, the ten tail nodes and all forty plates is set by .ic in every run of the whole deck (open loop, sign, quiet and the full run).
 - Continued from that state, the ring alone moved 0.04% over 220 ns (802.12 to 802.46 MHz) at tt, against 0.5% from the operating point. The ring in the top's open-loop run gave 805.45 MHz both carried to its limit and in its last window, where it had given 803.29 and 803.19 MHz before.
 
+With the warm-up the quiet run's phase error stayed within 12.5 ps (tt), 16.1 ps (ss_1v71_125c) and 6.4 ps (ff_1v89_m40c) of its mean over the eight measured cycles (loop bench, whole transistor deck).
+
 The plates still rise slowly after 500 ns, so a chip that has run for a millisecond has its ring a little faster than these runs show. That shift is taken up by vctrl and is inside the band margin.

@@ -27,16 +27,18 @@ The reference now steps back and forth every three cycles, so each sign gets two
 
 Loop bench, whole transistor deck, sign and quiet runs at 100 steps a ring cycle, `signoff sim signoff/wale.toml loop --corner C`:
 
-| Figure | tt |
-| --- | --- |
-| Cycles judged up | 6 |
-| Cycles judged down | 6 |
-| Wrong-way cycles (sign_errors) | 0 |
-| Count errors in 20 cycles | 0 |
-| Quiet-run offset | 38.8 ps |
-| Spread of the quiet run about its offset | 12.5 ps |
-| step_error_pct | 12.3% |
-| Sign run CPU | 28.7 min |
-| Quiet run CPU | 27.2 min |
+| Figure | tt | ss_1v71_125c | ff_1v89_m40c |
+| --- | --- | --- | --- |
+| Cycles judged up | 6 | 6 | 6 |
+| Cycles judged down | 6 | 6 | 6 |
+| Wrong-way cycles (sign_errors) | 0 | 0 | 0 |
+| Count errors in 20 cycles | 0 | 0 | 0 |
+| Quiet-run offset | 38.8 ps | 46.7 ps | 32.6 ps |
+| Spread of the quiet run about its offset | 12.5 ps | 16.1 ps | 6.4 ps |
+| step_error_pct | 12.3% | 12.5% | 8.3% |
+| Sign run CPU | 28.7 min | 25.8 min | 28.6 min |
+| Quiet run CPU | 27.2 min | 24.5 min | 26.9 min |
 
-At tt the sign run's errors about the offset were -345, -218, -130, 325, 268, 200, -258, -210, -151, 298, 241 and 173 ps, and the model's -345, -259, -179, 283, 228, 169, -278, -214, -148, 304, 242 and 178 ps. The largest difference is 49 ps in cycle 2, where the model removes less of the start error than the transistors do.
+The ss and ff runs ran side by side, four ngspice processes in all, so their CPU minutes are high by an unknown share.
+
+At tt the sign run's errors about the offset were -345, -218, -130, 325, 268, 200, -258, -210, -151, 298, 241 and 173 ps, and the model's -345, -259, -179, 283, 228, 169, -278, -214, -148, 304, 242 and 178 ps. The largest difference is 49 ps in cycle 2, where the model removes less of the start error than the transistors do. At every corner the largest difference lies in cycles 1 to 3 (48 ps at ss, 33 ps at ff), and from cycle 6 on the two agree within 31 ps.
