@@ -44,14 +44,14 @@ The time step matters. The same bench at thirty steps a period gave trips 0.2 to
 
 A simulated nanosecond cost 0.9 to 2.4 CPU seconds in these runs, against 1.6 to 2.7 for the first bench, while a run simulates about as long as before (210 to 470 ns), because each decision now waits for readings at the end of the cycle. An earlier version of this bench took 171 CPU seconds for 317 ns at tt with 2.5 ns and thirty steps a period on a quieter machine, about 0.47 CPU second a nanosecond after some 22 seconds of set-up, so the runs above would take roughly 3.5 to 5 CPU minutes on an idle machine.
 
-Two mismatch samples at tt with 1.25 ns (build/detector2/samples_tt_1.25, seeds 1 and 2, two runs side by side, at thirty steps a period) took 406 and 322 CPU seconds. The shortest code read at the end of each run matched the table's reading within 0.14 ps, while the samples' shortest delays (0.799 and 0.784 ns) differ from the nominal 0.779 ns by 20 and 5 ps, so the sample's mismatch held through the stop and the searches.
+Two mismatch samples at tt with 1.25 ns (build/detector2/samples50_tt_1.25, seeds 1 and 2, two runs side by side) took 520 and 404 CPU seconds. The shortest code read at the end of each run matched the table's reading within 0.03 ps, while the samples' shortest delays (0.798 and 0.780 ns) differ from the nominal 0.774 ns by 24 and 6 ps, so the sample's mismatch held through the stop and the searches.
 
 | Sample | Lock | Trim | trip_pct | trip5_pct | shortest_ns | longest_ns |
 | --- | --- | --- | --- | --- | --- | --- |
-| 1 | len 2, fine 98 | 31 | 4.013 | 6.062 | 0.799 | 5.119 |
-| 2 | len 2, fine 104 | 30 | 2.263 | 4.262 | 0.784 | 5.091 |
+| 1 | len 2, fine 104 | 31 | 4.013 | 6.212 | 0.798 | 5.107 |
+| 2 | len 2, fine 106 | 31 | 2.663 | 4.611 | 0.780 | 5.085 |
 
-Both samples push the trim to the top of its range, where the nominal runs sat at 12 to 18. In sample 1 even code 31 leaves the detect line early at the lock, so its trip lies 1.5 points high and misses both windows. The trim range, not the threshold loads, sets that miss.
+Both samples push the trim to the top of its range, where the nominal runs sat at 10 to 14. In sample 1 even code 31 leaves the detect line early at the lock, so its trip lies 1.5 points high and misses both windows. The trim range, not the threshold loads, sets that miss. An earlier pair of the same samples at thirty steps a period gave trims of 31 and 30 and the same miss.
 
 ## What is left
 
