@@ -14,39 +14,44 @@ module wale_watchdog (
   localparam logic [2:0] MISSED_LAST = 3'd2;
   localparam logic [2:0] SEEN_LAST   = 3'd3;  // released after four reference edges
 
-  logic       ref_toggle;
-  logic       toggle_sync;
-  logic       toggle_last;
+  logic [1:0] ref_count;    // Gray
+  logic [1:0] count_sync;
+  logic [1:0] count_last;
   logic       ref_edge;
   logic [2:0] missed;
   logic [2:0] seen;
 
-  // REFERENCE TOGGLE
+  // REFERENCE COUNT
+  // In lock the fb_clk edges sample at the reference edges, so a single
+  // toggle can be seen a cycle late and then cancel the next one, which reads
+  // as a missed edge. A two-bit Gray count of reference edges shows two edges
+  // in one fb_clk cycle as a change, and moves one bit at a time across the
+  // synchronizer.
   always_ff @(posedge ref_clk or negedge ref_rst_n)
-    if (!ref_rst_n) ref_toggle <= 1'b0;
-    else            ref_toggle <= ~ref_toggle;
+    if (!ref_rst_n) ref_count <= 2'b00;
+    else            ref_count <= {ref_count[0], ~ref_count[1]};
 
-  wale_sync toggle_synchronizer (
+  wale_sync #(.WIDTH(2)) count_synchronizer (
     .clk   (fb_clk),
     .rst_n (fb_rst_n),
-    .in    (ref_toggle),
-    .out   (toggle_sync)
+    .in    (ref_count),
+    .out   (count_sync)
   );
 
   // MISSING EDGES
   // Once fired, the flag stays up until four reference edges have been seen,
   // so that the reference side has clocked it through its synchronizer before
   // it falls.
-  assign ref_edge = toggle_sync ^ toggle_last;
+  assign ref_edge = count_sync != count_last;
 
   always_ff @(posedge fb_clk or negedge fb_rst_n)
     if (!fb_rst_n) begin
-      toggle_last <= 1'b0;
+      count_last  <= 2'b00;
       missed      <= '0;
       seen        <= '0;
       fired       <= 1'b0;
     end else begin
-      toggle_last <= toggle_sync;
+      count_last  <= count_sync;
       if (ref_edge)                  missed <= '0;
       else if (missed != MISSED_LAST) missed <= missed + 3'd1;
 

@@ -167,3 +167,56 @@ def test_output_never_unknown_after_reset(tmp_path):
     lock, lol, _ = simulate(tmp_path, [1, 0] * 20 + [0] * 40, reset_cycle=50)
     assert set(lock) <= {"0", "1"}
     assert set(lol) <= {"0", "1"}
+
+
+# In lock each feedback edge lands within picoseconds of a reference edge, on
+# either side. Here the order flips every cycle and then the reference stops.
+# The flag may rise while the synchronizer fills after reset, and is read from
+# cycle 10 on.
+WATCHDOG_BENCH = """\
+`timescale 1ns/1ps
+module bench;
+  logic ref_clk = 1'b0;
+  logic fb_clk = 1'b0;
+  logic rst_n = 1'b1;
+  logic fired;
+  int   first_fired = -1;
+
+  wale_watchdog watchdog (.ref_clk, .ref_rst_n(rst_n), .fb_clk, .fb_rst_n(rst_n), .fired);
+
+  initial begin
+    #1 rst_n = 1'b0;
+    #4 rst_n = 1'b1;
+  end
+
+  initial
+    for (int k = 0; k < 100; k++) begin
+      #10 ref_clk = k < 80;
+      #10 ref_clk = 1'b0;
+    end
+
+  initial
+    for (int k = 0; k < 100; k++) begin
+      #(k % 2 ? 9.998 : 10.002) fb_clk = 1'b1;
+      #(k % 2 ? 10.002 : 9.998) fb_clk = 1'b0;
+    end
+
+  always @(posedge fb_clk) if (first_fired < 0 && $time > 200 && fired) first_fired = $time / 20;
+
+  initial begin
+    #2000 $display("first_fired %0d", first_fired);
+    $finish;
+  end
+endmodule
+"""
+
+
+def test_watchdog_quiet_with_edges_in_either_order(tmp_path):
+    (tmp_path / "bench.sv").write_text(WATCHDOG_BENCH)
+    sources = [ROOT / "rtl" / f"wale_{name}.sv" for name in ("sync", "watchdog")]
+    subprocess.run(["iverilog", "-g2012", "-o", "bench.vvp", "bench.sv", *map(str, sources)],
+                   cwd=tmp_path, check=True)
+    run = subprocess.run(["vvp", "-n", "bench.vvp"], cwd=tmp_path, check=True, capture_output=True, text=True)
+    found = [line.split()[1] for line in run.stdout.splitlines() if line.startswith("first_fired")]
+    assert len(found) == 1
+    assert 80 < int(found[0]) <= 86
