@@ -6,11 +6,12 @@ all: loop
 
 include rtl/cosim.mk
 include model/va/va.mk
+include benches/detector.mk
 
 deps:
 	$(PYTHON) -m pip install --quiet --disable-pip-version-check --root-user-action=ignore -r requirements.txt
 
-build: cosim va
+build: cosim va detector-cosim
 
 # CLOSED LOOP
 loop: deps build
@@ -20,7 +21,7 @@ loop: deps build
 
 # The detector bench is too slow for its 36 runs in CI, so it runs here at one
 # corner and both clock periods, on nominal models.
-detector: deps
+detector: deps detector-cosim
 	signoff sim signoff/wale.toml detector_deck --corner $(CORNER) --at tclk_ns=1.25,2.5
 
 # The whole transistor deck from a 2 ns error. It takes close to three hours a
