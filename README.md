@@ -16,45 +16,47 @@ Every analog block is a hand-written SPICE subcircuit on the kit's devices in `b
 
 ## Results
 
-Figures from `signoff run signoff/wale.toml` in a clean clone (the run of `.ci/run` that closed this work, on the tree of commit 3f42f78; later commits changed only the logic bench's figure names, pending and documents). Every block is its schematic with junction areas and estimated wire loads, and no layout is drawn yet. Rows not listed here are open and stand in `signoff/pending` with their best figures.
+Every block is its schematic with junction areas and estimated wire loads, and no layout is drawn yet. Each row names its run. The loop, model and logic figures come from single-bench runs (`signoff sim signoff/wale.toml BENCH --corner C`) on the tree of this change, and the vco and picker figures from the last clean-clone `signoff run` (commit 3f42f78), since neither block has changed. Rows not listed here are open and stand in `signoff/pending` with their best figures.
 
 | Row | Limit | tt | ss_1v71_125c | ff_1v89_m40c | Run |
 | --- | --- | --- | --- | --- | --- |
-| band_margin | at least 3% | 23.3% | 13.1% | 32.2% | vco bench, schematic |
-| lock_typical, lock_every_corner | at most 2 us | 1.262 us | 0.763 us | 1.262 us | loop bench, settling run: schematic reference buffer, PFD, pump, filter and bias around a behavioural ring and divider fitted at the corner |
-| reference_spur | at most -32 dBc | -56.5 dBc | -56.6 dBc | -57.9 dBc | loop bench, quiet run, eight cycles, whole transistor deck |
-| period_deviation | at most 20 ps | 7.15 ps | 7.40 ps | 5.89 ps | loop bench, quiet run, whole transistor deck |
-| power | at most 16 mW | 5.44 mW | | | loop bench, quiet run, vdda and vtile, whole transistor deck |
+| band_margin | at least 3% | 23.3% | 13.1% | 32.2% | vco bench, clean-clone run |
+| lock_typical, lock_every_corner | at most 2 us | 1.342 us | 0.983 us | 2.282 us, see below | loop bench, settling run: schematic reference buffer, PFD, pump, filter and bias around a behavioural ring and divider fitted at the corner |
+| lock_sign | 0 wrong-way cycles | 0 (6 up, 6 down) | 0 (6 up, 6 down) | 0 (6 up, 6 down) | loop bench, sign run, whole transistor deck |
+| model_agreement | at most 20% | 12.3% | 12.5% | 8.35% | loop bench, sign run against the model over twelve cycles |
+| reference_spur | at most -32 dBc | -64.1 dBc | -72.6 dBc | -65.5 dBc | loop bench, quiet run, eight cycles, whole transistor deck |
+| period_deviation | at most 20 ps | 6.23 ps | 6.65 ps | 5.42 ps | loop bench, quiet run, whole transistor deck |
+| power | at most 16 mW | 5.43 mW | | | loop bench, quiet run, vdda and vtile, whole transistor deck |
 | lock_count | 0 cycles | 0 | 0 | 0 | loop bench, sign and quiet runs, twenty cycles, whole transistor deck |
-| min_pulse | at least 45% | 47.5% | 45.5% | 46.9% | picker bench, worst of eight mismatch samples, schematic |
-| irregular_periods | 0 periods | 0 | 0 | 0 | picker bench, eight mismatch samples, schematic |
-| ratio_settling | at most 2 us | 1.30 us | 1.32 us | 1.22 us | model bench, model fitted to block decks on the schematic |
+| min_pulse | at least 45% | 47.5% | 45.5% | 46.9% | picker bench, worst of eight mismatch samples, clean-clone run |
+| irregular_periods | 0 periods | 0 | 0 | 0 | picker bench, eight mismatch samples, clean-clone run |
+| ratio_settling | at most 2 us | 1.26 us | 1.44 us | 1.24 us | model bench, model fitted to block decks on the schematic |
 | logic_cases | at least 6 cases | 11 | | | logic bench, RTL around the model at tt |
 | logic_reset | 0 outputs | 0 | | | logic bench, Icarus reset test |
 
-In that run the logic bench printed its figures with a prefix that signoff does not read, so logic_cases and logic_reset showed no value there. The bench has printed them under its own name since, and the figures above are the ones it printed. The stretch rows of the model gave 3.01 to 3.48 MHz and 0.94 dB at tt, 3.45 to 4.96 MHz and 0.71 dB at ss, 2.58 to 2.85 MHz and 1.33 dB at ff. The picker's stretch step, the detector rows, lock_sign, model_agreement (5.64% at ff, no figure at tt and ss) and logic_bench are open, with their figures in `signoff/pending` and the datasheet.
+In the ff settling run lock rose at 1.262 us, fell with a false loss of lock at 1.522 us and rose again at 2.282 us. The watchdog sampled a reference toggle on the fb_clk edges that coincide with it in lock, so edges in alternating order read as a missed edge (doc/notes/loop-false-lol.md). It now counts reference edges in a two-bit Gray code, with a directed test, and the settling run at ff has not been repeated since. The model's stretch rows gave 3.03 to 3.66 MHz and 0.94 dB at tt, 3.65 to 5.63 MHz and 0.68 dB at ss, 2.63 to 2.92 MHz and 1.31 dB at ff. The logic bench fails one case of eleven (stale_codes at the 5% setting), and the picker's stretch step and the detector rows are open, with their figures in `signoff/pending` and the datasheet.
 
-The closed loop runs as the specification's two-run fallback, because the whole transistor deck takes far longer than 30 minutes a corner (see `doc/notes/loop-run-time.md`). An open-loop run of the whole deck first measures the ring in the top, the divider's delay and the receiver's delay at that corner. Then three runs follow:
+The closed loop runs as the specification's two-run fallback, because the whole transistor deck takes far longer than 30 minutes a corner (see `doc/notes/loop-run-time.md`). An open-loop run of the whole deck first measures the ring in the top, the divider's delay and the receiver's delay at that corner, and a 500 ns run of the ring alone warms it up. The ring's switched-off band plates float and charge over the first few hundred nanoseconds, which speeds the ring by about 0.5% (doc/notes/loop-band-plates.md), so every whole-deck run starts its ring from the last state of that warm-up run. Then three runs follow:
 
 - The settling run has the transistor reference buffer, PFD, pump, filter and bias around a Verilog-A ring and an XSPICE divider fitted at that corner, with the lock logic co-simulated. It starts from the ladder tap nearest the settled voltage with a 2 ns phase error, and the lock time is when lock stays high and the phase error stays within 50 ps of its final value.
-- The sign run of the whole transistor deck starts 200 ps late and steps the reference by -400 ps six cycles later. It judges the count and the sign of the correction over twelve reference cycles and needs at least five of each sign. It is also compared cycle by cycle with the model's phase step.
+- The sign run of the whole transistor deck starts 300 ps late and steps the reference by -400, +400 and -400 ps at cycles 3, 6 and 9. It judges the count and the sign of the correction over twelve reference cycles and needs at least five of each sign. It is also compared cycle by cycle with the model's response to the same steps over all twelve cycles.
 - The quiet run of the whole transistor deck starts from the model's settled state and gives the spur, the period deviation and the power over eight reference cycles with every edge. Its phase error must stay within 50 ps of its mean for the sign check to use that mean as the offset.
 
 The sign and quiet runs run side by side at 100 steps a ring cycle from start to end. A judgement that cannot be made (too few cycles of one sign, an offset not shown locked) withholds its own figure, so that row fails while the measured figures reach theirs.
 
-The plots in `doc/plots/` are drawn by `doc/plots/make_plots.py` from that run's folders: the tuning curves at tt (vco bench), the lock transient at tt (settling run) and the phase step against the model at ff (sign run), and each title names its run.
+The plots in `doc/plots/` are drawn by `doc/plots/make_plots.py`, and each title names its run: the tuning curves at tt (vco bench) and the lock transient at tt (settling run) from the clean-clone run, and the phase step against the model at ff from the sign run of build/loop2/ff.
 
-CPU time of the benches in that run, one ngspice thread a run:
+CPU time of the benches, one ngspice thread a run:
 
-| Bench | Runs | CPU minutes |
-| --- | --- | --- |
-| loop | one a corner | 82.0 (tt), 76.7 (ss), 86.2 (ff), of which the sign and quiet runs take 25 to 28 each |
-| picker | 24 | 26.8 (tt), 24.8 (ss), 54.4 (ff), at most 7.2 a run |
-| logic | one | 26.6 for the cases, after about 6 of block decks |
-| model | one a corner | 3.96 (tt), 3.61 (ss), 4.55 (ff) |
-| vco | one a corner | not printed by the bench; the loop bench's own vco step took 2.6 at tt |
+| Bench | Runs | CPU minutes | Run |
+| --- | --- | --- | --- |
+| loop | one a corner | 83.3 (tt), 86.1 (ss), 94.5 (ff), of which the sign and quiet runs take 24 to 29 each | single-bench runs, ss and ff side by side |
+| picker | 24 | 26.8 (tt), 24.8 (ss), 54.4 (ff), at most 7.2 a run | clean-clone run |
+| logic | one | 12.9, of which about 7.9 are block decks | single-bench run |
+| model | one a corner | 5.6 (tt), 4.3 (ss), 5.0 (ff) | single-bench runs |
+| detector | 36 for its rows | 6.1 to 10.5 a run on a loaded machine | single-bench runs, not run by CI |
 
-The whole `.ci/run` took 90 minutes on 8 cores, of which `make test` took about 4, the signoff rows 59 and the two faults 27 (the logic fault reruns the whole logic bench). CI's limit is 120 minutes, so the loop, picker and logic benches must get faster before more rows join. The detector bench (8 to 21 CPU minutes a run) is not run by CI, because its rows ask for 36 runs.
+The last clean-clone `.ci/run` took 85 minutes on 8 cores. CI's limit is 120 minutes, so the detector bench (three to five CPU hours for its 36 runs) is not run by CI, and its rows stand in `signoff/pending`.
 
 ## Sign-off
 
@@ -82,7 +84,7 @@ Other targets: `make vco` (tuning curves at a corner, `CORNER=ss_1v71_125c`), `m
 | 4 | STATUS | lock[0], lol[1], cal_done[2], cal_fail[3], dll_lock[4], err[5]; a read clears lol and err |
 | 5 | TRIM | icp[2:0] for the current ratio, detector trim[7:3], read only |
 
-Writes take cfg_we and reads cfg_re, both on the rising edge of ref_clk, and cfg_rdata is valid after the edge on which cfg_re is high. A full calibration of the nine ratios takes about 31,000 reference cycles (620 us) on the model at tt, and the watchdog holds the pump five to six fb_clk cycles after the last reference edge.
+Writes take cfg_we and reads cfg_re, both on the rising edge of ref_clk, and cfg_rdata is valid after the edge on which cfg_re is high. A full calibration of the nine ratios takes about 39,300 reference cycles (786 us) on the model at tt, because each count waits 320 reference cycles (6.4 us) for the filter ladder to settle, and the watchdog holds the pump five to six fb_clk cycles after the last reference edge.
 
 ## Tree
 
