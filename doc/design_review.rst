@@ -37,9 +37,11 @@ First review
      - The lines carry ph0 divided by two and each sense amplifier compares
        the line output with the launch state, unambiguous from 0 to 2T. The
        start-up search steps upward and accepts late only after early.
-     - ``detector`` bench from the shortest length at tclk 1.25 and 2.5 ns,
+     - ``detector`` bench at tclk 1.25 and 2.5 ns, its searches stepping
+       upward and its first lock checked against the next shorter length,
        with the 30% droop at ss. Open: at ss and 1.25 ns one launch of two
-       reads late (``signoff/pending``). The droop bench is not built yet.
+       reads early, because a delay between 2T and 3T reads like one under T
+       (``signoff/pending``). The droop bench is not built yet.
    * - DR3
      - blocking
      - A ratio write leaves the lines locked to the old period. At 12 to 16
@@ -71,7 +73,11 @@ First review
      - With the reference stopped, vctrl runs to ground and lock stays high.
      - A watchdog on fb_clk clears lock, sets lol and holds the pump.
      - Logic bench case reference_stop: hold within six fb_clk cycles, lock
-       low, lol high, the model's ring held near its frequency, passing.
+       low, lol high, the model's ring held near its frequency, passing. The
+       watchdog counts reference edges in a two-bit Gray code, because a
+       toggle sampled at the aligned fb_clk edges gave a false loss of lock
+       in the ff settling run; ``tests/test_lock_rtl.py`` flips the edge
+       order every cycle.
    * - DR7
      - major
      - A recal reruns the band search on the live ring, up to about 890 MHz on
@@ -226,8 +232,11 @@ were checked against the project before they were accepted.
      - ``loop`` bench sign run (twelve cycles judged, cycles of each sign
        printed, offset from the quiet run shown within 50 ps).
        ``tests/test_measure.py`` gives sign errors for a dead up or down source
-       and a swapped pump. Open: at tt the run judged 3 cycles down, so
-       lock_sign has no figure (``signoff/pending``).
+       and a swapped pump. The run starts 300 ps late and steps the reference
+       by -400, +400 and -400 ps, and judged six cycles of each sign with no
+       wrong-way cycle at all three corners (runs build/loop2). Every
+       whole-deck run starts its ring from a warmed-up state, because the
+       floating band plates moved the offset by up to 82 ps.
    * - FL3
      - major
      - The spur was fitted over 2.94 reference cycles of a decaying step and
@@ -258,9 +267,10 @@ were checked against the project before they were accepted.
      - One-level select, fixed path at most 0.25 ns at tt, span 0.75 to
        3.9 ns at tt.
      - Redesigned wale_dline. ``detector`` bench (registered as detector_deck)
-       prints the shortest and longest delay, 0.78 / 1.09 to 1.11 / 0.57 ns
-       shortest at tt / ss / ff nominally. Open: the 36 mismatch runs are not
-       run in CI (``signoff/pending``).
+       prints the shortest and longest delay, 0.77 to 0.78 / 1.08 to 1.12 /
+       0.56 ns shortest at tt / ss / ff nominally. Open: the 36 mismatch runs
+       take three to five CPU hours and are not run in CI
+       (``signoff/pending``).
    * - FL7
      - blocking
      - Threshold loads beyond the selected tap switched nothing, and the
@@ -268,8 +278,10 @@ were checked against the project before they were accepted.
        1.79% and code 4 at 3.6 to 3.9%.
      - Loads on every segment up to the tap, code k worth k x 1.25% x S, the
        timed path and code levels on vtile.
-     - ``detector`` bench trips at threshold codes 2 and 4 after trim. Open:
-       nominal runs only, see ``signoff/pending``.
+     - ``detector`` bench trips at threshold codes 2 and 4 after trim, 2.11
+       to 3.06% and 4.46 to 5.21% nominally. Open: two mismatch samples at tt
+       run the trim to its top code, and one trips at 4.01%
+       (``signoff/pending``).
    * - FL8
      - major
      - A fine step of 1.05% of the delay dithered the trip point by about one
@@ -406,5 +418,5 @@ Review of the changed plan
        and a settled spur needs up to 120 CPU minutes.
      - Two in-lock runs side by side, a sign run and a quiet run, and a CPU
        table counted by runs.
-     - ``loop`` bench prints the CPU minutes of every run. Open: about 95 CPU
-       minutes at tt against 60 (``signoff/pending``).
+     - ``loop`` bench prints the CPU minutes of every run. Open: 83 to 95 CPU
+       minutes a corner against 60 (``signoff/pending``).
