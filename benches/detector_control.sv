@@ -201,15 +201,7 @@ module detector_control (
         if (go) begin
           age        <= '0;
           ready      <= 1'b0;
-          len        <= start_len[0];
-          fine       <= start_fine[0];
-          level      <= '0;
-          seen_early <= 1'b0;
-          bisect     <= 1'b0;
-          step       <= STEP_FIRST;
-          came_down  <= 1'b0;
-          first_step <= 1'b1;
-          phase      <= LOCK;
+          start_search(2'd0, start_len[0], start_fine[0]);
         end
 
       // LOCK AND RELOCK
@@ -339,16 +331,8 @@ module detector_control (
           trim_base  <= trim_low;
           if (trim_bit == 5'd1) begin
             trim       <= trim_low == 5'd31 ? 5'd31 : trim_low + 5'd1;
-            level      <= 2'd1;
             thr        <= SETTING_LOW;
-            len        <= relock_len[1];
-            fine       <= relock_fine[1];
-            seen_early <= 1'b0;
-            bisect     <= 1'b0;
-            step       <= STEP_FIRST;
-            came_down  <= 1'b0;
-            first_step <= 1'b1;
-            phase      <= LOCK;
+            start_search(2'd1, relock_len[1], relock_fine[1]);
           end else begin
             trim_bit <= trim_bit >> 1;
             trim     <= trim_low + (trim_bit >> 1);
@@ -380,16 +364,8 @@ module detector_control (
               droop      <= '0;
               segment    <= '0;
               if (level == 2'd1) begin
-                level      <= 2'd2;
                 thr        <= SETTING_HIGH;
-                len        <= relock_len[2];
-                fine       <= relock_fine[2];
-                seen_early <= 1'b0;
-                bisect     <= 1'b0;
-                step       <= STEP_FIRST;
-                came_down  <= 1'b0;
-                first_step <= 1'b1;
-                phase      <= LOCK;
+                start_search(2'd2, relock_len[2], relock_fine[2]);
               end else if (droop30) begin
                 fine       <= lock_fine;
                 droop      <= DROOP_LARGE;
@@ -445,6 +421,19 @@ module detector_control (
   end
 
   // HELPERS
+  task automatic start_search(input logic [1:0] next_level, input logic [3:0] next_len,
+                              input logic [7:0] next_fine);
+    level      <= next_level;
+    len        <= next_len;
+    fine       <= next_fine;
+    seen_early <= 1'b0;
+    bisect     <= 1'b0;
+    step       <= STEP_FIRST;
+    came_down  <= 1'b0;
+    first_step <= 1'b1;
+    phase      <= LOCK;
+  endtask
+
   function automatic logic [9:0] sat_sub(input logic [9:0] value, input logic [9:0] amount);
     return value > amount ? value - amount : '0;
   endfunction
