@@ -27,7 +27,7 @@ The delay line is measured only when the logic bench asks for it, because the `m
 - Settling: the loop is settled at the old ratio, the write reaches the divider two reference cycles later, and the time runs from the write until the ring frequency, averaged over each reference period, is within 0.1% and stays there for 2 us. The worst of the 72 writes between ratios 8 and 16 is printed.
 - Bandwidth and peaking: the settled loop is given a 1 ps reference step of each sign, the fb response is differenced to an impulse response and transformed on the unit circle. This is the sampled response of the event model itself, linearized only by the small step. Both the lowest and the highest bandwidth over the ratios are printed under the row's name.
 - Phase step: phase error per reference cycle for a given start error and a list of reference steps, for the comparison with the transistor sign run.
-- Start-up: the sequencer of the logic, with its bias wait, handshakes, 320-cycle preset waits, band counts, gain counts, release from the preset state, DLL length scan, fine searches and trim (doc/notes/model-startup.md). The cold start runs it at N = 16 alone, and the calibration for every ratio and then N = 16. Both figures are estimates.
+- Start-up: the sequencer of the logic, with its bias wait, handshakes, 320-cycle preset waits, band counts, gain counts, release from the preset state, DLL length scan, fine searches and trim (doc/notes/model-startup.md). A cold start runs the calibration of every ratio after the bias wait, as the logic does, and the figure is an estimate.
 
 The current code follows the logic's rule (doc/notes/model-gain-calibration.md). The gain is counted with the pump held, and where the code runs out at either end the band on the other side of the target is counted as well and the nearer gain kept. The loop then runs with the currents measured at the corner, so a corner shift of the pump current shows in the bandwidth but not in the code.
 
