@@ -21,7 +21,7 @@ Every block is its schematic with junction areas and estimated wire loads, and n
 | Row | Limit | tt | ss_1v71_125c | ff_1v89_m40c | Run |
 | --- | --- | --- | --- | --- | --- |
 | band_margin | at least 3% | 23.3% | 13.1% | 32.2% | vco bench, clean-clone run |
-| lock_typical, lock_every_corner | at most 2 us | 1.342 us | 0.983 us | 2.282 us, see below | loop bench, settling run: schematic reference buffer, PFD, pump, filter and bias around a behavioural ring and divider fitted at the corner |
+| lock_typical, lock_every_corner | at most 2 us | 1.342 us | 0.983 us | 1.262 us, see below | loop bench, settling run: schematic reference buffer, PFD, pump, filter and bias around a behavioural ring and divider fitted at the corner |
 | lock_sign | 0 wrong-way cycles | 0 (6 up, 6 down) | 0 (6 up, 6 down) | 0 (6 up, 6 down) | loop bench, sign run, whole transistor deck |
 | model_agreement | at most 20% | 12.3% | 12.5% | 8.35% | loop bench, sign run against the model over twelve cycles |
 | reference_spur | at most -32 dBc | -64.1 dBc | -72.6 dBc | -65.5 dBc | loop bench, quiet run, eight cycles, whole transistor deck |
@@ -34,7 +34,7 @@ Every block is its schematic with junction areas and estimated wire loads, and n
 | logic_cases | at least 6 cases | 11 | | | logic bench, RTL around the model at tt |
 | logic_reset | 0 outputs | 0 | | | logic bench, Icarus reset test |
 
-In the ff settling run lock rose at 1.262 us, fell with a false loss of lock at 1.522 us and rose again at 2.282 us. The watchdog sampled a reference toggle on the fb_clk edges that coincide with it in lock, so edges in alternating order read as a missed edge (doc/notes/loop-false-lol.md). It now counts reference edges in a two-bit Gray code, with a directed test, and the settling run at ff has not been repeated since. The model's stretch rows gave 3.03 to 3.66 MHz and 0.94 dB at tt, 3.65 to 5.63 MHz and 0.68 dB at ss, 2.63 to 2.92 MHz and 1.31 dB at ff. The logic bench fails one case of eleven (stale_codes at the 5% setting), and the picker's stretch step and the detector rows are open, with their figures in `signoff/pending` and the datasheet.
+In the ff settling run lock rose at 1.262 us, fell with a false loss of lock at 1.522 us and rose again at 2.282 us. The watchdog sampled a reference toggle on the fb_clk edges that coincide with it in lock, so edges in alternating order read as a missed edge (doc/notes/loop-false-lol.md). It now counts reference edges in a two-bit Gray code, with a directed test, and the settling run at ff repeated on that logic (run folder build/lead/loop_ff, stopped after the settling run) locked at 1.262 us with no loss of lock. The model's stretch rows gave 3.03 to 3.66 MHz and 0.94 dB at tt, 3.65 to 5.63 MHz and 0.68 dB at ss, 2.63 to 2.92 MHz and 1.31 dB at ff. The logic bench fails one case of eleven (stale_codes at the 5% setting), and the picker's stretch step and the detector rows are open, with their figures in `signoff/pending` and the datasheet.
 
 The closed loop runs as the specification's two-run fallback, because the whole transistor deck takes far longer than 30 minutes a corner (see `doc/notes/loop-run-time.md`). An open-loop run of the whole deck first measures the ring in the top, the divider's delay and the receiver's delay at that corner, and a 500 ns run of the ring alone warms it up. The ring's switched-off band plates float and charge over the first few hundred nanoseconds, which speeds the ring by about 0.5% (doc/notes/loop-band-plates.md), so every whole-deck run starts its ring from the last state of that warm-up run. Then three runs follow:
 

@@ -48,7 +48,7 @@ The loop, model and logic figures come from single-bench runs on the tree of thi
 | Figure | Limit | tt | ss_1v71_125c | ff_1v89_m40c | Run |
 | --- | --- | --- | --- | --- | --- |
 | Band margin, every ratio | at least 3% | 23.3% | 13.1% | 32.2% | vco bench, schematic, clean-clone run |
-| Lock time from a 2 ns error | at most 2 us | 1.342 us | 0.983 us | 2.282 us (false loss of lock, watchdog since changed, not rerun) | loop bench, settling run (behavioural ring and divider) |
+| Lock time from a 2 ns error | at most 2 us | 1.342 us | 0.983 us | 1.262 us (settling run repeated after the watchdog change) | loop bench, settling run (behavioural ring and divider) |
 | Reference spur at 800 MHz | at most -32 dBc | -64.1 dBc | -72.6 dBc | -65.5 dBc | loop bench, quiet run, schematic |
 | Period deviation, peak to peak | at most 20 ps | 6.23 ps | 6.65 ps | 5.42 ps | loop bench, quiet run, schematic |
 | Power at 800 MHz, vdda and vtile | at most 16 mW | 5.43 mW | 4.99 mW | 6.00 mW | loop bench, quiet run, schematic |
