@@ -13,7 +13,7 @@ vddl vddl 0 {vdd}
 
 * BIAS
 xbias ib_cp ib vdda 0 wale_bias
-xmpcp ib_cp ib_cp vdda vdda sky130_fd_pr__pfet_01v8_lvt w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xmpcp ib_cp ib_cp vdda vdda sky130_fd_pr__pfet_01v8_lvt w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ the pump bias diode, as the vco bench loads ib_cp
 
 * CONTROLS
 vctrl control 0 {vctrl}
