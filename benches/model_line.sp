@@ -1,5 +1,5 @@
 * wale_dline delay against its codes and vtile, for the loop model
-.param tclk=8n len=0 fine=0 thr=0 trim=0 supply=1
+.param tclk=5n len=0 fine=0 thr=0 trim=0 supply=1
 .func bit(value, position) {vdd*(floor(value/2**position) - 2*floor(value/2**(position+1)))}
 
 .include $SIGNOFF_HEADER
@@ -78,14 +78,16 @@ set appendwrite
 option numdgt=12
 
 * CASES
-* Every length at the lowest codes, the fine span at mid length, threshold codes
-* 2, 4 and 7, the trim span and the tile supply 5% either side. A line with
-* fewer code bits leaves the upper sources unconnected.
-compose lengths values 0 1 2 3 4 5 6 7 8 4   4 4 4 4  4    4
-compose fines   values 0 0 0 0 0 0 0 0 0 255 0 0 0 0  0    0
-compose thrs    values 0 0 0 0 0 0 0 0 0 0   2 4 7 0  0    0
-compose trims   values 0 0 0 0 0 0 0 0 0 0   0 0 0 31 0    0
-compose supplys values 1 1 1 1 1 1 1 1 1 1   1 1 1 1  0.95 1.05
+* Every length at the lowest codes, then the tile supply 10% and 5% either
+* side of nominal at mid length for the bare line, the fine span, threshold
+* code 7 and the trim span, and threshold codes 2 and 4 at nominal. The loads
+* have a supply sensitivity of their own, lower than the bare line's. A line
+* with fewer code bits leaves the upper sources unconnected.
+compose lengths values 0    1    2    3    4    5    6    7    8    4    4    4    4    4    4    4    4    4    4    4    4    4    4    4    4    4    4    4    4    4
+compose fines   values 0    0    0    0    0    0    0    0    0    0    0    0    0    255  255  255  255  255  0    0    0    0    0    0    0    0    0    0    0    0
+compose thrs    values 0    0    0    0    0    0    0    0    0    0    0    0    0    0    0    0    0    0    2    4    7    7    7    7    7    0    0    0    0    0
+compose trims   values 0    0    0    0    0    0    0    0    0    0    0    0    0    0    0    0    0    0    0    0    0    0    0    0    0    31   31   31   31   31
+compose supplys values 1    1    1    1    1    1    1    1    1    0.90 0.95 1.05 1.10 0.90 0.95 1    1.05 1.10 1    1    0.90 0.95 1    1.05 1.10 0.90 0.95 1    1.05 1.10
 let case = 0
 while case < length(lengths)
   let value = lengths[case]
@@ -100,7 +102,7 @@ while case < length(lengths)
   alterparam supply = $&value
   reset
   run
-  wrdata line_waves.txt v(clk) v(launch) v(dl_out)
+  wrdata line_waves.txt v(clk) v(launch) v(dl_out) v(xpd.clk_d)
   let case = case + 1
 end
 .endc

@@ -22,7 +22,7 @@ CURVE_POINTS = [0.6, 0.9, 1.2]
 MID_BANDS = [0, 3, 5, 6, 9, 10, 12, 15]
 PUMP_POINTS = [0.2, 0.55, 0.9, 1.25, 1.6]
 PRESET_TEST_CURRENT = 10e-6
-LINE_CASES = 16
+LINE_CASES = 30
 LINE_TAPS = 9
 
 
@@ -310,10 +310,13 @@ def measure_line(env):
     if len(runs) != LINE_CASES:
         raise BlockError("line deck wrote %d of %d cases" % (len(runs), LINE_CASES))
     half = env["vdd"] / 2
-    delays = []
+    delays, lags = [], []
     for waves in runs:
+        if "v(xpd.clk_d)" not in waves:
+            raise BlockError("line deck wrote no clk_d of the sense amplifier")
         clock = edges(waves, "v(clk)", half)
         out = np.sort(np.r_[edges(waves, "v(dl_out)", half), edges(waves, "v(dl_out)", half, "fall")])
+        decided = edges(waves, "v(xpd.clk_d)", half)
         period = clock[1] - clock[0]
         pairs = []
         for edge in clock[1:]:
@@ -321,6 +324,11 @@ def measure_line(env):
             if after.size != 1:
                 raise BlockError("line output has %d edges after the clock edge at %.2f ns" % (after.size, edge * 1e9))
             pairs.append(after[0] - edge)
+            following = decided[(decided > edge) & (decided < edge + period / 2)]
+            if following.size != 1:
+                raise BlockError("sense amplifier clk_d has %d rises after the clock edge at %.2f ns"
+                                 % (following.size, edge * 1e9))
+            lags.append(following[0] - edge)
         delays.append(float(np.mean(pairs)))
     delays = np.array(delays)
 
@@ -333,20 +341,29 @@ def measure_line(env):
     mid = delays[4]
     tap = delays[:taps]
 
-    # The fine and trim loads are taken as shares of the delay, the same at every length.
-    fine_gain = (delays[9] / mid - 1) / fine_max
-    thr = np.interp(range(thr_max + 1), [0, 2, 4, 7], [0.0, delays[10] / mid - 1, delays[11] / mid - 1,
-                                                      delays[12] / mid - 1])
-    supply = [0.95, 1.0, 1.05]
-    factor = [delays[14] / mid, 1.0, delays[15] / mid]
+    # Every load adds a delay of its own to the bare line, taken as a share of
+    # the bare line's delay at nominal supply, the same at every length.
+    supply = [0.90, 0.95, 1.0, 1.05, 1.10]
+    bare = np.r_[delays[9:11], mid, delays[11:13]]
+    fine = delays[13:18] - bare
+    thr7 = delays[20:25] - bare
+    trim = delays[25:30] - bare
+    thr = np.interp(range(thr_max + 1), [0, 2, 4, 7], [0.0, (delays[18] - mid) / mid, (delays[19] - mid) / mid,
+                                                      thr7[2] / mid])
+    if min(fine.min(), thr7.min(), trim.min(), thr[1:].min()) <= 0:
+        raise BlockError("a line load does not slow the line")
     return {
         "tap_s": [float(x) for x in tap],
-        "fine_gain": [float(fine_gain)] * taps,
+        "fine_gain": [float(fine[2] / mid / fine_max)] * taps,
         "thr_share": [float(x) for x in thr],
         "trim_codes": [0, trim_max],
-        "trim_share": [0.0, float(delays[13] / mid - 1)],
+        "trim_share": [0.0, float(trim[2] / mid)],
         "vtile": [float(x * env["vtile"]) for x in supply],
-        "supply_factor": [float(x) for x in factor],
+        "supply_factor": [float(x) for x in bare / mid],
+        "fine_supply_factor": [float(x) for x in fine / fine[2]],
+        "thr_supply_factor": [float(x) for x in thr7 / thr7[2]],
+        "trim_supply_factor": [float(x) for x in trim / trim[2]],
+        "sense_lag_s": float(np.median(lags)),
         "reference_trim": (trim_max + 1) // 2,
         "fine_max": fine_max,
     }

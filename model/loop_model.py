@@ -143,7 +143,8 @@ def _array(values, name, length):
 # DELAY LINE
 
 LINE_KEYS = ("tap_s", "fine_gain", "thr_share", "trim_codes", "trim_share", "vtile", "supply_factor",
-             "reference_trim")
+             "fine_supply_factor", "thr_supply_factor", "trim_supply_factor", "sense_lag_s", "reference_trim")
+LINE_SUPPLY_KEYS = ("supply_factor", "fine_supply_factor", "thr_supply_factor", "trim_supply_factor")
 
 
 def check_line(line):
@@ -157,30 +158,51 @@ def check_line(line):
     _array(line["thr_share"], "line thr_share", 1)
     codes = _array(line["trim_codes"], "line trim_codes", 1)
     _array(line["trim_share"], "line trim_share", len(codes))
-    supply = _array(line["vtile"], "line vtile", 1)
-    _array(line["supply_factor"], "line supply_factor", len(supply))
-    if np.any(np.diff(codes) <= 0) or np.any(np.diff(supply) <= 0):
+    supply = _array(line["vtile"], "line vtile", 2)
+    for key in LINE_SUPPLY_KEYS:
+        factors = _array(line[key], "line " + key, len(supply))
+        if factors.size != supply.size or np.any(factors <= 0):
+            raise ModelError("line %s must hold one positive factor for each vtile point" % key)
+    if np.any(np.diff(codes) <= 0) or np.any(np.diff(supply) <= 0) or supply[0] <= 0:
         raise ModelError("line trim codes and vtile points must increase")
+    lag = line["sense_lag_s"]
+    if not isinstance(lag, (int, float)) or not 0 <= lag < 1e-9:
+        raise ModelError("line sense_lag_s must be a delay below 1 ns")
+
+
+def supply_interp(vtile, points, factors):
+    """A factor between measured supplies as a power of the supply, the end powers carried beyond them."""
+    x, y = np.log(points), np.log(factors)
+    k = int(np.clip(np.searchsorted(x, math.log(vtile)) - 1, 0, len(x) - 2))
+    slope = (y[k + 1] - y[k]) / (x[k + 1] - x[k])
+    return math.exp(y[k] + slope * (math.log(vtile) - x[k]))
 
 
 def line_delay(params, length, fine, thr, trim, vtile):
-    """Delay of one wale_dline from launch to output."""
+    """Delay of one wale_dline from launch to output.
+
+    Each load adds its own delay to the bare line's, so the threshold loads add
+    a fixed delay at a length, whatever the fine code.
+    """
     line = params.line
     if line is None:
         raise ModelError("the parameters carry no delay-line fit")
     if not 0 <= length < len(line["tap_s"]) or not 0 <= thr < len(line["thr_share"]):
         raise ModelError("line code out of range (len %d, thr %d)" % (length, thr))
-    tap = line["tap_s"][length]
-    fine_factor = 1 + line["fine_gain"][length] * fine
-    thr_factor = 1 + line["thr_share"][thr]
-    trim_factor = 1 + float(np.interp(trim, line["trim_codes"], line["trim_share"]))
-    supply_factor = float(np.interp(vtile, line["vtile"], line["supply_factor"]))
-    return tap * fine_factor * thr_factor * trim_factor * supply_factor
+    factor = {key: supply_interp(vtile, line["vtile"], line[key]) for key in LINE_SUPPLY_KEYS}
+    share = (factor["supply_factor"]
+             + line["fine_gain"][length] * fine * factor["fine_supply_factor"]
+             + line["thr_share"][thr] * factor["thr_supply_factor"]
+             + float(np.interp(trim, line["trim_codes"], line["trim_share"])) * factor["trim_supply_factor"])
+    return line["tap_s"][length] * share
 
 
-def sense_late(delay, period):
-    """A sense amplifier on the line (ph0 divided by two) reads late between one and two periods."""
-    return period < delay < 2 * period
+def sense_late(delay, period, lag=0.0):
+    """A sense amplifier on the line (ph0 divided by two) reads late between one and two periods.
+
+    It decides lag after its clock edge, so both bounds move by lag.
+    """
+    return period + lag < delay < 2 * period + lag
 
 
 # RING
@@ -519,9 +541,10 @@ class Loop:
             fine = int(codes.get("fine", 0))
             thr = int(codes.get("thr", 0))
             trim = int(codes.get("trim", 0))
+            lag = params.line["sense_lag_s"]
             late_ref = sense_late(line_delay(params, length, fine, thr, params.line["reference_trim"], self.vtile),
-                                  ring_period)
-            late_det = sense_late(line_delay(params, length, fine, 0, trim, self.vtile), ring_period)
+                                  ring_period, lag)
+            late_det = sense_late(line_delay(params, length, fine, 0, trim, self.vtile), ring_period, lag)
 
         return Cycle(fb_edges=fb_edges, count=len(fb_edges), wide=wide, late_ref=late_ref, late_det=late_det,
                      phase_error_s=_nearest(start, earlier + [start + x for x in fb_edges]), vctrl=self.v2, v_c1=self.v1, freq_hz=freq,
@@ -552,6 +575,10 @@ def plan_params():
         "trim_share": [0.0, 0.093],
         "vtile": [1.6, 1.8, 2.0],
         "supply_factor": [1.111, 1.0, 0.889],
+        "fine_supply_factor": [1.111, 1.0, 0.889],
+        "thr_supply_factor": [1.111, 1.0, 0.889],
+        "trim_supply_factor": [1.111, 1.0, 0.889],
+        "sense_lag_s": 0.0,
         "reference_trim": 16,
         "fine_max": 255,
     }
@@ -910,10 +937,11 @@ def line_cycles(params, n, thr=0):
         seen_early = False
         for k in range(min(LINE_LAST + 1, len(params.line["tap_s"]))):
             delay = line_delay(params, k, fine_mid, 0, params.line["reference_trim"], params.vtile_nominal)
-            if seen_early and sense_late(delay, ring_period):
+            lag = params.line["sense_lag_s"]
+            if seen_early and sense_late(delay, ring_period, lag):
                 length = k
                 break
-            seen_early = seen_early or delay < ring_period
+            seen_early = seen_early or delay < ring_period + lag
     # With a threshold set, the fine code is searched once more with the threshold loads on.
     searches = (2 if length > 0 else 1) + (1 if thr else 0)
     return (LINE_STEP_CYCLES * (length + 1) + searches * FINE_BITS * LINE_STEP_CYCLES + 1

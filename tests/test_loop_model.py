@@ -158,6 +158,66 @@ def test_preset_step_solved_whole_matches_short_segments():
     assert 0.6 < v2 < 1.1
 
 
+# DELAY LINE
+
+def known_line(**changes):
+    line = {
+        "tap_s": [1e-9, 1.25e-9], "fine_gain": [0.002, 0.002], "thr_share": [0.0, 0.05, 0.1],
+        "trim_codes": [0, 31], "trim_share": [0.0, 0.04], "vtile": [1.6, 1.8, 2.0],
+        "supply_factor": [1.2, 1.0, 0.9], "fine_supply_factor": [1.1, 1.0, 0.95],
+        "thr_supply_factor": [1.05, 1.0, 0.98], "trim_supply_factor": [1.1, 1.0, 0.95],
+        "sense_lag_s": 90e-12, "reference_trim": 16, "fine_max": 255,
+    }
+    line.update(changes)
+    return dataclasses.replace(lm.plan_params(), line=line)
+
+
+def test_line_loads_add_their_own_delay():
+    params = known_line()
+    # By hand at 1.8 V: 1 ns x (1 + 0.002 x 100 + 0.1 + 0.04) = 1.34 ns, and
+    # the threshold code adds 0.1 ns at fine 0 and fine 200 alike.
+    assert lm.line_delay(params, 0, 100, 2, 31, 1.8) == pytest.approx(1.34e-9, rel=1e-9)
+    for fine in (0, 200):
+        added = lm.line_delay(params, 0, fine, 2, 0, 1.8) - lm.line_delay(params, 0, fine, 0, 0, 1.8)
+        assert added == pytest.approx(0.1e-9, rel=1e-9)
+    assert lm.line_delay(params, 1, 0, 1, 0, 1.8) == pytest.approx(1.25e-9 * 1.05, rel=1e-9)
+
+    # At 1.6 V each load takes its own factor: 1.2 + 0.2 x 1.1 + 0.1 x 1.05 + 0.04 x 1.1 = 1.569.
+    assert lm.line_delay(params, 0, 100, 2, 31, 1.6) == pytest.approx(1.569e-9, rel=1e-9)
+
+
+def test_supply_factor_runs_as_a_power_between_and_beyond_points():
+    points = [1.6, 1.8, 2.0]
+    factors = [(1.8 / 1.6) ** 1.5, 1.0, (1.8 / 2.0) ** 1.2]
+    assert lm.supply_interp(1.7, points, factors) == pytest.approx((1.8 / 1.7) ** 1.5, rel=1e-9)
+    assert lm.supply_interp(1.9, points, factors) == pytest.approx((1.8 / 1.9) ** 1.2, rel=1e-9)
+    assert lm.supply_interp(1.5, points, factors) == pytest.approx((1.8 / 1.5) ** 1.5, rel=1e-9)
+    assert lm.supply_interp(2.2, points, factors) == pytest.approx((1.8 / 2.2) ** 1.2, rel=1e-9)
+
+
+def test_sense_lag_moves_both_bounds():
+    # Period 1.25 ns with a 90 ps decision: late from 1.34 ns to 2.59 ns.
+    assert not lm.sense_late(1.30e-9, 1.25e-9, 90e-12) and lm.sense_late(1.30e-9, 1.25e-9)
+    assert lm.sense_late(1.36e-9, 1.25e-9, 90e-12)
+    assert lm.sense_late(2.55e-9, 1.25e-9, 90e-12) and not lm.sense_late(2.55e-9, 1.25e-9)
+    assert not lm.sense_late(2.62e-9, 1.25e-9, 90e-12)
+
+
+@pytest.mark.parametrize("change", [
+    lambda line: line.pop("sense_lag_s"),
+    lambda line: line.pop("thr_supply_factor"),
+    lambda line: line.update(fine_supply_factor=[1.1, 1.0]),
+    lambda line: line.update(trim_supply_factor=[1.1, 0.0, 0.9]),
+    lambda line: line.update(sense_lag_s="90p"),
+    lambda line: line.update(vtile=[1.8, 1.6, 2.0]),
+])
+def test_missing_or_garbled_line_fit_fails(change):
+    line = dict(known_line().line)
+    change(line)
+    with pytest.raises(lm.ModelError):
+        lm.check_line(line)
+
+
 # PARAMETER FILES
 
 def test_parameters_round_trip(tmp_path):
