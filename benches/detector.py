@@ -23,8 +23,9 @@ STEP_PCT = 1.25             # droop per threshold code
 DROOP_UNIT_PCT = 0.05       # the controller's droop step
 TABLE_DROOP_PCT = 5.0       # droop of the table's third segment, as in the controller
 TAPS = (2, 4, 6, 8, 10, 12, 16, 20, 24)    # line node of each length
-START_BELOW = {0: 8, 2: 4, 4: 4}    # a search starts this many codes below the expected lock
-RAMP_SHARE = 0.55           # the first ramp at 2.5% starts at this share of the expected trip
+MIDDLE = 127                # fine code of the table's second segment, as in the controller
+CHECK_MARGIN = 0.1          # share of the period by which the table may run short at a length
+RAMP_UNIT = 64              # ramp_code counts 64ths of a droop step per fine code
 LONGEST_BOUND = 8.5e-9      # above the longest delay at every corner, for the table's first hold
 STEPS_PER_CYCLE = 50
 SLOW_PERIOD = 2e-9          # below this period a code step gets one more launch to settle
@@ -151,7 +152,7 @@ def output_delays(record, line, launches, tap, near=False):
 
 
 def read_table(env, record):
-    """Delay of every length at fine 0, 128 and 255, the delay that each threshold code adds, and
+    """Delay of every length at fine 0, 127 and 255, the delay that each threshold code adds, and
     the line's supply sensitivity, from the table at the start of the run.
 
     A segment's launches are its first two, read before the codes change again.
@@ -231,7 +232,7 @@ def expected_lock(table, code, tclk):
         delays = (bottom[length], middle[length], top[length], added[length])
         if not np.all(np.isfinite(delays)):
             raise BenchError("the table lacks a delay at length %d" % length)
-        return trip.fine_code(((0, bottom[length]), (128, middle[length]), (255, top[length])),
+        return trip.fine_code(((0, bottom[length]), (MIDDLE, middle[length]), (255, top[length])),
                               target - added[length])
 
     length = int(reach[0])
@@ -245,6 +246,28 @@ def expected_lock(table, code, tclk):
     return length, fine
 
 
+def shorter_needs_check(table, length, tclk):
+    """Whether the top code of the next shorter length could read late, given how short the table may run."""
+    if length == 0:
+        return False
+    top = table["points"][2][length - 1]
+    return not (np.isfinite(top) and top + CHECK_MARGIN * tclk < tclk + table["lag"])
+
+
+def ramp_code(table, length, tclk):
+    """Trip per fine code of drop from the first lock, in 64ths of the controller's droop step.
+
+    A drop of one fine code takes one step of delay off the line, and the
+    droop that puts it back is that share over the supply sensitivity.
+    """
+    bottom, top = table["points"][0][length], table["points"][2][length]
+    sensitivity = table["sensitivity"][length]
+    if not (np.isfinite(bottom) and np.isfinite(top) and np.isfinite(sensitivity)) or sensitivity <= 0:
+        raise BenchError("the table gives no fine step or sensitivity at length %d" % length)
+    share_pct = 100 * (top - bottom) / 255 / (tclk + table["lag"])
+    return int(round(RAMP_UNIT * share_pct / sensitivity / DROOP_UNIT_PCT))
+
+
 def setup_values(env, table):
     tclk = env["tclk"]
     values, expected = {}, {}
@@ -252,30 +275,22 @@ def setup_values(env, table):
         length, fine = expected_lock(table, code, tclk)
         expected[code] = (length, fine)
         values[name + "_len"] = length
-        values[name + "_fine"] = max(fine - START_BELOW[code], 0)
+        values[name + "_fine"] = fine
         if code and length == expected[0][0]:
             # A relock at the length of the first lock is set as a drop from it.
             values[name + "_relative"] = 1
-            values[name + "_fine"] = max(expected[0][1] - fine + START_BELOW[code], 0)
+            values[name + "_fine"] = max(expected[0][1] - fine, 0)
         elif code:
             values[name + "_relative"] = 0
-    expected_trip = {}
-    for code in (SETTING_LOW, SETTING_HIGH):
-        length = expected[0][0]
-        added = table["added"][code][length]
-        expected_trip[code] = 100 * added / (tclk - added) / table["sensitivity"][length]
-        print("expected_trip_thr%d_pct = %.3f" % (code, expected_trip[code]))
-    # The trip estimate ran 0.7 to 1.4 points high at 2.5% in the runs so far,
-    # so the first ramp starts well below it.
-    values["ramp_low"] = int(min(round(RAMP_SHARE * expected_trip[SETTING_LOW] / DROOP_UNIT_PCT), 255))
-    # The ratio is kept near the design's 2.2, because the estimate at a short
-    # length can be far off.
-    ratio = min(max(expected_trip[SETTING_HIGH] / expected_trip[SETTING_LOW], 1.5), 2.5)
-    values["ramp_ratio"] = int(round(32 * ratio))
+    length = expected[0][0]
+    values["check_shorter"] = int(shorter_needs_check(table, length, tclk))
+    values["ramp_code"] = ramp_code(table, length, tclk)
     print("sense_lag_ps = %.1f" % (table["lag"] * 1e12))
     for code in (0, SETTING_LOW, SETTING_HIGH):
         print("expected_length_thr%d = %d" % (code, expected[code][0]))
         print("expected_fine_thr%d = %d" % (code, expected[code][1]))
+    print("check_shorter = %d" % values["check_shorter"])
+    print("ramp_code = %d" % values["ramp_code"])
     values["go"] = 1
     values["droop30"] = 1 if env["corner"].startswith("ss") else 0
     return values
@@ -286,7 +301,8 @@ def setup_values(env, table):
 def alter_commands(values, vdd):
     """Commands that set the controller's setup sources to the values' bits."""
     widths = {"lock_len": 4, "lock_fine": 8, "thr2_len": 4, "thr2_fine": 8, "thr4_len": 4, "thr4_fine": 8,
-              "ramp_low": 8, "ramp_ratio": 8, "go": 1, "droop30": 1, "thr2_relative": 1, "thr4_relative": 1}
+              "ramp_code": 8, "check_shorter": 1, "go": 1, "droop30": 1, "thr2_relative": 1,
+              "thr4_relative": 1}
     commands = []
     for name, width in widths.items():
         value = int(values[name])
@@ -424,7 +440,8 @@ def main():
               "$CONTROLLER": str(work / CONTROLLER.name)}
     deck = fill_deck(DECK, work / DECK.name, values, tokens)
     table, cpu = run(env, deck, work)
-    results = figures(env, Record(env, read_waves(work / "waves.dat")))
+    record = Record(env, read_waves(work / "waves.dat"))
+    results = figures(env, record)
     drift = results["shortest_again"] - table["shortest_ref"]
 
     for name in ("length", "fine_lock", "trim", "length_thr2", "fine_thr2", "length_thr4", "fine_thr4"):
@@ -438,6 +455,7 @@ def main():
     # Printed only. At thirty steps a period a nominal run at ff_1v89_m40c
     # with 2.5 ns read 25 ps more at the end than in the table.
     print("sample_drift_ps = %.2f" % (drift * 1e12))
+    print("cycles = %d" % record.rises.size)
     print("cpu_s = %.1f" % cpu)
 
 

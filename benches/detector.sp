@@ -1,6 +1,6 @@
 * wale_dline pair and wale_sapd pair under a co-simulated DLL and droop controller
 .param tclk=2.5n stop=400n max_step=25p hold=6 slow=0 go=0 droop30=0 lock_len=0 lock_fine=0
-.param thr2_len=0 thr2_fine=0 thr4_len=0 thr4_fine=0 ramp_low=0 ramp_ratio=0
+.param thr2_len=0 thr2_fine=0 thr4_len=0 thr4_fine=0 ramp_code=0 check_shorter=0
 .param thr2_relative=0 thr4_relative=0
 .func bit(value, position) {vdd*(floor(value/2**position) - 2*floor(value/2**(position+1)))}
 
@@ -43,8 +43,8 @@ cwire_det_late det_late 0 6f
 * Constant inputs of the controller. The table's hold in cycles and the extra
 * settling launch of a short period (slow) are set with the deck. go, the start
 * codes of the searches, whether a relock start is a drop from the first lock
-* (relative), and the ramps' first droop are set by the bench when the table
-* is read.
+* (relative), whether the shorter length is read, and the trip per code of
+* drop (ramp_code) are set by the bench when the table is read.
 vset_thr2_relative thr2_relative 0 {bit(thr2_relative,0)}
 vset_thr4_relative thr4_relative 0 {bit(thr4_relative,0)}
 vset_thr4_len3 thr4_len3 0 {bit(thr4_len,3)}
@@ -59,22 +59,15 @@ vset_thr4_fine3 thr4_fine3 0 {bit(thr4_fine,3)}
 vset_thr4_fine2 thr4_fine2 0 {bit(thr4_fine,2)}
 vset_thr4_fine1 thr4_fine1 0 {bit(thr4_fine,1)}
 vset_thr4_fine0 thr4_fine0 0 {bit(thr4_fine,0)}
-vset_ramp_low7 ramp_low7 0 {bit(ramp_low,7)}
-vset_ramp_low6 ramp_low6 0 {bit(ramp_low,6)}
-vset_ramp_low5 ramp_low5 0 {bit(ramp_low,5)}
-vset_ramp_low4 ramp_low4 0 {bit(ramp_low,4)}
-vset_ramp_low3 ramp_low3 0 {bit(ramp_low,3)}
-vset_ramp_low2 ramp_low2 0 {bit(ramp_low,2)}
-vset_ramp_low1 ramp_low1 0 {bit(ramp_low,1)}
-vset_ramp_low0 ramp_low0 0 {bit(ramp_low,0)}
-vset_ramp_ratio7 ramp_ratio7 0 {bit(ramp_ratio,7)}
-vset_ramp_ratio6 ramp_ratio6 0 {bit(ramp_ratio,6)}
-vset_ramp_ratio5 ramp_ratio5 0 {bit(ramp_ratio,5)}
-vset_ramp_ratio4 ramp_ratio4 0 {bit(ramp_ratio,4)}
-vset_ramp_ratio3 ramp_ratio3 0 {bit(ramp_ratio,3)}
-vset_ramp_ratio2 ramp_ratio2 0 {bit(ramp_ratio,2)}
-vset_ramp_ratio1 ramp_ratio1 0 {bit(ramp_ratio,1)}
-vset_ramp_ratio0 ramp_ratio0 0 {bit(ramp_ratio,0)}
+vset_ramp_code7 ramp_code7 0 {bit(ramp_code,7)}
+vset_ramp_code6 ramp_code6 0 {bit(ramp_code,6)}
+vset_ramp_code5 ramp_code5 0 {bit(ramp_code,5)}
+vset_ramp_code4 ramp_code4 0 {bit(ramp_code,4)}
+vset_ramp_code3 ramp_code3 0 {bit(ramp_code,3)}
+vset_ramp_code2 ramp_code2 0 {bit(ramp_code,2)}
+vset_ramp_code1 ramp_code1 0 {bit(ramp_code,1)}
+vset_ramp_code0 ramp_code0 0 {bit(ramp_code,0)}
+vset_check_shorter check_shorter 0 {bit(check_shorter,0)}
 vset_slow slow 0 {bit(slow,0)}
 vset_go go 0 {bit(go,0)}
 vset_droop30 droop30 0 {bit(droop30,0)}
@@ -112,30 +105,28 @@ vset_thr2_fine0 thr2_fine0 0 {bit(thr2_fine,0)}
 * the order that benches/detector.mk checks. The codes come through 1 kohm,
 * about a small logic cell's output resistance.
 asense [det_late ref_late clk] [sense_det sense_ref sense_clk] bridge_in
-asetup [thr2_relative thr4_relative thr4_len3 thr4_len2 thr4_len1 thr4_len0 thr4_fine7 thr4_fine6 thr4_fine5 thr4_fine4
-+ thr4_fine3 thr4_fine2 thr4_fine1 thr4_fine0 ramp_low7 ramp_low6 ramp_low5 ramp_low4
-+ ramp_low3 ramp_low2 ramp_low1 ramp_low0 ramp_ratio7 ramp_ratio6 ramp_ratio5 ramp_ratio4
-+ ramp_ratio3 ramp_ratio2 ramp_ratio1 ramp_ratio0 slow go droop30 hold3 hold2 hold1 hold0 lock_len3
-+ lock_len2 lock_len1 lock_len0 lock_fine7 lock_fine6 lock_fine5 lock_fine4 lock_fine3
-+ lock_fine2 lock_fine1 lock_fine0 thr2_len3 thr2_len2 thr2_len1 thr2_len0 thr2_fine7
+asetup [thr2_relative thr4_relative thr4_len3 thr4_len2 thr4_len1 thr4_len0 thr4_fine7 thr4_fine6
++ thr4_fine5 thr4_fine4 thr4_fine3 thr4_fine2 thr4_fine1 thr4_fine0 ramp_code7 ramp_code6 ramp_code5
++ ramp_code4 ramp_code3 ramp_code2 ramp_code1 ramp_code0 check_shorter slow go droop30 hold3 hold2
++ hold1 hold0 lock_len3 lock_len2 lock_len1 lock_len0 lock_fine7 lock_fine6 lock_fine5 lock_fine4
++ lock_fine3 lock_fine2 lock_fine1 lock_fine0 thr2_len3 thr2_len2 thr2_len1 thr2_len0 thr2_fine7
 + thr2_fine6 thr2_fine5 thr2_fine4 thr2_fine3 thr2_fine2 thr2_fine1 thr2_fine0]
-+ [d_thr2_relative d_thr4_relative d_thr4_len3 d_thr4_len2 d_thr4_len1 d_thr4_len0 d_thr4_fine7 d_thr4_fine6 d_thr4_fine5
-+ d_thr4_fine4 d_thr4_fine3 d_thr4_fine2 d_thr4_fine1 d_thr4_fine0 d_ramp_low7 d_ramp_low6
-+ d_ramp_low5 d_ramp_low4 d_ramp_low3 d_ramp_low2 d_ramp_low1 d_ramp_low0 d_ramp_ratio7
-+ d_ramp_ratio6 d_ramp_ratio5 d_ramp_ratio4 d_ramp_ratio3 d_ramp_ratio2 d_ramp_ratio1 d_ramp_ratio0
-+ d_slow d_go d_droop30 d_hold3 d_hold2 d_hold1 d_hold0 d_lock_len3 d_lock_len2 d_lock_len1
-+ d_lock_len0 d_lock_fine7 d_lock_fine6 d_lock_fine5 d_lock_fine4 d_lock_fine3 d_lock_fine2
-+ d_lock_fine1 d_lock_fine0 d_thr2_len3 d_thr2_len2 d_thr2_len1 d_thr2_len0 d_thr2_fine7
-+ d_thr2_fine6 d_thr2_fine5 d_thr2_fine4 d_thr2_fine3 d_thr2_fine2 d_thr2_fine1 d_thr2_fine0] bridge_in
-acontrol [sense_det sense_ref sense_clk d_thr2_relative d_thr4_relative d_thr4_len3 d_thr4_len2 d_thr4_len1 d_thr4_len0
-+ d_thr4_fine7 d_thr4_fine6 d_thr4_fine5 d_thr4_fine4 d_thr4_fine3 d_thr4_fine2 d_thr4_fine1
-+ d_thr4_fine0 d_ramp_low7 d_ramp_low6 d_ramp_low5 d_ramp_low4 d_ramp_low3 d_ramp_low2
-+ d_ramp_low1 d_ramp_low0 d_ramp_ratio7 d_ramp_ratio6 d_ramp_ratio5 d_ramp_ratio4 d_ramp_ratio3
-+ d_ramp_ratio2 d_ramp_ratio1 d_ramp_ratio0 d_slow d_go d_droop30 d_hold3 d_hold2 d_hold1 d_hold0
-+ d_lock_len3 d_lock_len2 d_lock_len1 d_lock_len0 d_lock_fine7 d_lock_fine6 d_lock_fine5
-+ d_lock_fine4 d_lock_fine3 d_lock_fine2 d_lock_fine1 d_lock_fine0 d_thr2_len3 d_thr2_len2
-+ d_thr2_len1 d_thr2_len0 d_thr2_fine7 d_thr2_fine6 d_thr2_fine5 d_thr2_fine4 d_thr2_fine3
-+ d_thr2_fine2 d_thr2_fine1 d_thr2_fine0]
++ [d_thr2_relative d_thr4_relative d_thr4_len3 d_thr4_len2 d_thr4_len1 d_thr4_len0 d_thr4_fine7
++ d_thr4_fine6 d_thr4_fine5 d_thr4_fine4 d_thr4_fine3 d_thr4_fine2 d_thr4_fine1 d_thr4_fine0
++ d_ramp_code7 d_ramp_code6 d_ramp_code5 d_ramp_code4 d_ramp_code3 d_ramp_code2 d_ramp_code1
++ d_ramp_code0 d_check_shorter d_slow d_go d_droop30 d_hold3 d_hold2 d_hold1 d_hold0 d_lock_len3
++ d_lock_len2 d_lock_len1 d_lock_len0 d_lock_fine7 d_lock_fine6 d_lock_fine5 d_lock_fine4
++ d_lock_fine3 d_lock_fine2 d_lock_fine1 d_lock_fine0 d_thr2_len3 d_thr2_len2 d_thr2_len1
++ d_thr2_len0 d_thr2_fine7 d_thr2_fine6 d_thr2_fine5 d_thr2_fine4 d_thr2_fine3 d_thr2_fine2
++ d_thr2_fine1 d_thr2_fine0] bridge_in
+acontrol [sense_det sense_ref sense_clk d_thr2_relative d_thr4_relative d_thr4_len3 d_thr4_len2
++ d_thr4_len1 d_thr4_len0 d_thr4_fine7 d_thr4_fine6 d_thr4_fine5 d_thr4_fine4 d_thr4_fine3
++ d_thr4_fine2 d_thr4_fine1 d_thr4_fine0 d_ramp_code7 d_ramp_code6 d_ramp_code5 d_ramp_code4
++ d_ramp_code3 d_ramp_code2 d_ramp_code1 d_ramp_code0 d_check_shorter d_slow d_go d_droop30 d_hold3
++ d_hold2 d_hold1 d_hold0 d_lock_len3 d_lock_len2 d_lock_len1 d_lock_len0 d_lock_fine7 d_lock_fine6
++ d_lock_fine5 d_lock_fine4 d_lock_fine3 d_lock_fine2 d_lock_fine1 d_lock_fine0 d_thr2_len3
++ d_thr2_len2 d_thr2_len1 d_thr2_len0 d_thr2_fine7 d_thr2_fine6 d_thr2_fine5 d_thr2_fine4
++ d_thr2_fine3 d_thr2_fine2 d_thr2_fine1 d_thr2_fine0]
 + [state_fail state_done state_ready state_segment2 state_segment1 state_segment0
 + state_droop9 state_droop8 state_droop7 state_droop6 state_droop5 state_droop4 state_droop3
 + state_droop2 state_droop1 state_droop0 code_len3 code_len2 code_len1 code_len0 code_fine7
@@ -179,7 +170,7 @@ rtrim4 trim4_drive trim4 1k
 .model bridge_state dac_bridge(out_low=0 out_high=1 out_undef=0.5 t_rise=20p t_fall=20p)
 
 .ic v(xref.launch_int)=0 v(xdet.launch_int)=0
-.options method=trap bypass=1 xtrtol=7
+.options method=trap bypass=1 xtrtol=7 klu
 .tran {max_step} {stop} 0 {max_step}
 
 .control

@@ -2,7 +2,7 @@
 module detector_control (
   input  logic [2:0]  sense,        // {late_det, late_ref, clk}
   input  logic [13:0] relock_high,  // {thr2_relative, thr4_relative, thr4_len, thr4_fine}
-  input  logic [15:0] ramp_setup,   // {ramp_low_start, ramp_ratio}
+  input  logic [8:0]  search_setup, // {ramp_per_code, check_shorter}
   input  logic [30:0] setup,        // {slow, go, droop30, hold[3:0], lock_len, lock_fine, thr2_len, thr2_fine}
   output logic [15:0] status,       // {fail, done, ready, segment[2:0], droop[9:0]}
   output logic [19:0] codes         // {len[3:0], fine[7:0], thr[2:0], trim[4:0]}
@@ -10,9 +10,9 @@ module detector_control (
 
   // Droop in steps of 0.05% of nominal vtile.
   localparam logic [9:0] RAMP_STEP         = 10'd2;    // 0.1%
-  localparam logic [9:0] NEXT_BACK         = 10'd4;    // 0.2%
+  localparam logic [9:0] BACK_LEAST        = 10'd4;    // 0.2%
   localparam logic [9:0] RESTART_BACK      = 10'd10;   // 0.5%
-  localparam logic [9:0] HIGH_BACK         = 10'd12;   // 0.6%
+  localparam logic [9:0] FALLBACK_LOW      = 10'd20;   // 1%
   localparam logic [9:0] RAMP_SPAN         = 10'd80;   // 4%
   localparam logic [9:0] TABLE_DROOP       = 10'd100;  // 5%
   localparam logic [9:0] DROOP_LARGE       = 10'd600;  // 30%
@@ -22,6 +22,11 @@ module detector_control (
   localparam logic [2:0] SETTING_LOW       = 3'd2;
   localparam logic [2:0] SETTING_HIGH      = 3'd4;
   localparam logic [3:0] TABLE_HOLD        = 4'd4;
+  localparam logic [4:0] TRIM_MID          = 5'd16;
+  localparam logic [4:0] TRIM_TOP          = 5'd31;
+  localparam logic [7:0] WINDOW_LOCK       = 8'd6;
+  localparam logic [7:0] WINDOW_RELOCK     = 8'd3;
+  localparam logic [6:0] CARRY_SPAN        = 7'd16;
 
   typedef enum logic [3:0] {
     START, TABLE_LONGEST, TABLE_MID_FINE, TABLE_HIGH_THR, TABLE_LOW_FINE, TABLE_SHORTEST, WAIT,
@@ -35,14 +40,14 @@ module detector_control (
   logic [3:0] start_len  [3];
   logic [7:0] start_fine [3];
   logic       relative [3];  // start_fine is a drop from the lock found without threshold
-  logic [7:0] ramp_low_start;
-  logic [7:0] ramp_ratio;    // expected trip at the 5% setting over that at 2.5%, in 32nds
+  logic [7:0] ramp_per_code; // expected trip per fine code of drop, in 64ths of a droop step
+  logic       check_shorter; // the table cannot show that the next shorter length reads early
 
   assign {late_det, late_ref, clk} = sense;
   assign {slow, go, droop30, hold, start_len[0], start_fine[0], start_len[1], start_fine[1]} = setup;
   assign {relative[1], relative[2], start_len[2], start_fine[2]} = relock_high;
   assign relative[0] = 1'b0;
-  assign {ramp_low_start, ramp_ratio} = ramp_setup;
+  assign {ramp_per_code, check_shorter} = search_setup;
 
   phase_t     phase;
   logic [3:0] age;           // rising edges since the codes last changed
@@ -56,13 +61,17 @@ module detector_control (
   logic       done, fail, ready;
 
   // Search state
+  logic       window;        // bisecting a window around the start code
+  logic       low_known;     // low has read early, not only been assumed
+  logic       high_known;    // high has read late, not only been assumed
   logic       seen_early;
   logic       bisect;
   logic [7:0] step;          // doubles with every step the same way
   logic       came_down;     // high holds a late code at this length
   logic       first_step;    // no decision yet in this search
-  logic       checked;       // the first lock's shorter length was read
   logic       checking;      // reading it now
+  logic       carry_checking; // reading fine 127 below a lock just past the top bit's carry
+  logic [7:0] carry_code;
   logic [7:0] low, high;
   logic [1:0] level;         // 0 lock, 1 threshold 2, 2 threshold 4
   logic [7:0] lock_fine;
@@ -81,9 +90,9 @@ module detector_control (
   logic       late_search;
   logic [7:0] low_new, high_new, found_fine;
   logic       found;
+  logic [7:0] window_low, window_high;
+  logic       window_low_known, window_high_known, window_left, window_adjacent;
   logic [4:0] trim_low;
-  logic [9:0] ramp_begin;
-  logic [17:0] scaled_trip;
 
   assign status = {fail, done, ready, segment, droop};
   assign codes  = {len, fine, thr, trim};
@@ -107,7 +116,19 @@ module detector_control (
   assign pair_late   = late_search;
   assign decided     = (read_first && late_search) || read_second;
 
-  // SEARCH RESULT
+  // WINDOW AROUND THE START
+  // A search starts at the bench's estimate with the codes a few steps either
+  // side taken as early and late, and halves that window. A bound that the
+  // halving reaches without a reading is read at the end, and a bound that
+  // reads the other way hands the search to the stepping search below.
+  assign window_low        = pair_late ? low : fine;
+  assign window_high       = pair_late ? fine : high;
+  assign window_low_known  = pair_late ? low_known : 1'b1;
+  assign window_high_known = pair_late ? 1'b1 : high_known;
+  assign window_adjacent   = window_high - window_low <= 8'd1;
+  assign window_left       = (fine == high && !high_known && !pair_late) || (fine == low && !low_known && pair_late);
+
+  // STEPPING SEARCH
   assign low_new    = pair_late ? low : fine;
   assign high_new   = pair_late ? fine : high;
   assign found      = bisect ? high_new - low_new <= 8'd1
@@ -127,15 +148,6 @@ module detector_control (
                          : plain_fine > start_fine[which] ? plain_fine - start_fine[which] : 8'd0;
     end
 
-  // RAMP START
-  // The first ramp at 2.5% starts from the bench's estimate. The first at 5%
-  // starts from the trip just found at 2.5%, scaled by the ratio of the two
-  // estimates, because the estimates run high by a similar share.
-  assign scaled_trip = trip_low * ramp_ratio;
-  assign ramp_begin  = level == 2'd1 ? {2'b00, ramp_low_start} : sat_sub(scaled_trip[14:5], HIGH_BACK);
-
-  wire unused = &{1'b0, scaled_trip[17:15], scaled_trip[4:0]};
-
   always_ff @(posedge clk) begin
     age        <= count;
     droop_last <= droop;
@@ -147,15 +159,18 @@ module detector_control (
         len     <= LEN_LAST;
         fine    <= 8'd255;
         thr     <= '0;
-        trim    <= 5'd16;
+        trim    <= TRIM_MID;
         segment <= 3'd1;
         phase   <= TABLE_LONGEST;
       end
 
+      // The middle point sits below the carry into the top fine bit, where
+      // the slower edge can lose several codes of delay, so that the lock
+      // estimate stays on the side that the DLL reaches first.
       TABLE_LONGEST:
         if (count == hold) begin
           age     <= '0;
-          fine    <= 8'd128;
+          fine    <= 8'd127;
           thr     <= SETTING_LOW;
           segment <= 3'd2;
           phase   <= TABLE_MID_FINE;
@@ -198,74 +213,82 @@ module detector_control (
 
       // The bench sets the start codes from the table and then raises go.
       WAIT:
-        if (go) begin
+        if (go && check_shorter && start_len[0] != 4'd0) begin
           age        <= '0;
           ready      <= 1'b0;
-          start_search(2'd0, start_len[0], start_fine[0]);
+          level      <= 2'd0;
+          len        <= start_len[0] - 4'd1;
+          fine       <= 8'd255;
+          window     <= 1'b0;
+          seen_early <= 1'b0;
+          bisect     <= 1'b0;
+          came_down  <= 1'b0;
+          checking   <= 1'b1;
+          first_step <= 1'b1;
+          phase      <= LOCK;
+        end else if (go) begin
+          age        <= '0;
+          ready      <= 1'b0;
+          start_search(2'd0, start_len[0], start_fine[0], WINDOW_LOCK);
         end
 
       // LOCK AND RELOCK
-      // Step upward until a late pair follows an early one, then halve the
-      // last step until the two codes are adjacent. A late pair before any
-      // early one steps down. The step starts at two codes and doubles with
-      // every step the same way, so a start far from the lock costs few
-      // decisions.
+      // The window search runs first. Outside it, step upward until a late
+      // pair follows an early one, then halve the last step until the two
+      // codes are adjacent. A late pair before any early one steps down. The
+      // step starts at two codes and doubles with every step the same way, so
+      // a start far from the lock costs few decisions.
       // The first lock must also be at the shortest length whose top code
       // reads late, as the DLL's own search from the shortest length finds it.
-      // A lock found from the table's start is kept when the top code of the
-      // next shorter length reads early, and searched again there otherwise.
+      // Unless the table already shows it well short of the period, the top
+      // code of the length below the estimate is read first, and the search
+      // steps down from there when it reads late.
       LOCK:
-        if (decided && checking) begin
-          age        <= '0;
-          first_step <= 1'b0;
-          checking   <= 1'b0;
+        if (decided && carry_checking) begin
+          age            <= '0;
+          first_step     <= 1'b0;
+          carry_checking <= 1'b0;
           if (!pair_late) begin
-            first_step <= 1'b1;
-            len        <= plain_len;
-            fine       <= plain_fine;
-            lock_fine  <= plain_fine;
-            trim_bit   <= 5'd16;
-            trim_base  <= '0;
-            trim       <= 5'd16;
-            phase      <= TRIM;
+            accept_lock(carry_code);
           end else begin
             high       <= fine;
             came_down  <= 1'b1;
             fine       <= fine - STEP_FIRST;
             step       <= STEP_FIRST << 1;
           end
+        end else if (decided && checking) begin
+          age        <= '0;
+          first_step <= 1'b0;
+          checking   <= 1'b0;
+          if (!pair_late) begin
+            start_search(2'd0, start_len[0], start_fine[0], WINDOW_LOCK);
+          end else begin
+            high       <= fine;
+            came_down  <= 1'b1;
+            fine       <= fine - STEP_FIRST;
+            step       <= STEP_FIRST << 1;
+          end
+        end else if (decided && window && !window_left) begin
+          age        <= '0;
+          first_step <= 1'b0;
+          low        <= window_low;
+          high       <= window_high;
+          low_known  <= window_low_known;
+          high_known <= window_high_known;
+          if (!window_adjacent)
+            fine <= window_low + ((window_high - window_low) >> 1);
+          else if (!window_high_known)
+            fine <= window_high;
+          else if (!window_low_known)
+            fine <= window_low;
+          else
+            finish_search(window_high);
         end else if (decided) begin
           age        <= '0;
           first_step <= 1'b0;
+          window     <= 1'b0;
           if (found) begin
-            seen_early <= 1'b0;
-            bisect     <= 1'b0;
-            lock_fine  <= found_fine;
-            if (level == 2'd0 && len != 4'd0 && !checked) begin
-              plain_len  <= len;
-              plain_fine <= found_fine;
-              checked    <= 1'b1;
-              checking   <= 1'b1;
-              first_step <= 1'b1;
-              len        <= len - 4'd1;
-              fine       <= 8'd255;
-            end else if (level == 2'd0) begin
-              plain_len  <= len;
-              plain_fine <= found_fine;
-              fine       <= found_fine;
-              trim_bit   <= 5'd16;
-              trim_base  <= '0;
-              trim       <= 5'd16;
-              phase      <= TRIM;
-            end else begin
-              fine       <= found_fine == 8'd255 ? found_fine : found_fine + 8'd1;
-              ramp_index <= '0;
-              ramp_start <= ramp_begin;
-              ramp_limit <= ramp_begin + RAMP_SPAN;
-              droop      <= ramp_begin;
-              segment    <= level == 2'd1 ? 3'd1 : 3'd4;
-              phase      <= RAMP;
-            end
+            finish_search(found_fine);
           end else if (bisect) begin
             low  <= low_new;
             high <= high_new;
@@ -330,9 +353,9 @@ module detector_control (
           first_step <= 1'b0;
           trim_base  <= trim_low;
           if (trim_bit == 5'd1) begin
-            trim       <= trim_low == 5'd31 ? 5'd31 : trim_low + 5'd1;
-            thr        <= SETTING_LOW;
-            start_search(2'd1, relock_len[1], relock_fine[1]);
+            trim <= trim_low == TRIM_TOP ? TRIM_TOP : trim_low + 5'd1;
+            thr  <= SETTING_LOW;
+            start_search(2'd1, relock_len[1], relock_fine[1], WINDOW_RELOCK);
           end else begin
             trim_bit <= trim_bit >> 1;
             trim     <= trim_low + (trim_bit >> 1);
@@ -340,9 +363,12 @@ module detector_control (
         end
 
       // RAMPS
-      // Fine ramps of 0.1% a launch at lock+1, lock and lock-1, the first from
-      // the bench's estimate and the next two a little below the trip found
-      // before. Every launch is read.
+      // Fine ramps of 0.1% a launch at lock+1, lock and lock-1, and every
+      // launch is read. The first ramp at each setting starts below the trip
+      // expected from the fine codes between the two locks, and the next two
+      // below the trip found before. After a late reading the line reads late
+      // for a few launches more at a level just under the trip, so each start
+      // lies an eighth of the trip below it.
       RAMP:
         if (segment == '0) begin
           // One quiet launch before a restart, so that the run shows a gap.
@@ -365,7 +391,7 @@ module detector_control (
               segment    <= '0;
               if (level == 2'd1) begin
                 thr        <= SETTING_HIGH;
-                start_search(2'd2, relock_len[2], relock_fine[2]);
+                start_search(2'd2, relock_len[2], relock_fine[2], WINDOW_RELOCK);
               end else if (droop30) begin
                 fine       <= lock_fine;
                 droop      <= DROOP_LARGE;
@@ -382,9 +408,9 @@ module detector_control (
               ramp_index <= ramp_index + 2'd1;
               fine       <= ramp_index == 2'd0 || lock_fine == 8'd0 ? lock_fine : lock_fine - 8'd1;
               segment    <= segment + 3'd1;
-              ramp_start <= sat_sub(droop_last, NEXT_BACK);
-              ramp_limit <= sat_sub(droop_last, NEXT_BACK) + RAMP_SPAN;
-              droop      <= sat_sub(droop_last, NEXT_BACK);
+              ramp_start <= below(droop_last);
+              ramp_limit <= below(droop_last) + RAMP_SPAN;
+              droop      <= below(droop_last);
             end
           end else if (droop >= ramp_limit) begin
             fail  <= 1'b1;
@@ -422,10 +448,15 @@ module detector_control (
 
   // HELPERS
   task automatic start_search(input logic [1:0] next_level, input logic [3:0] next_len,
-                              input logic [7:0] next_fine);
+                              input logic [7:0] next_fine, input logic [7:0] width);
     level      <= next_level;
     len        <= next_len;
     fine       <= next_fine;
+    low        <= next_fine > width ? next_fine - width : '0;
+    high       <= next_fine < 8'd255 - width ? next_fine + width : 8'd255;
+    low_known  <= 1'b0;
+    high_known <= 1'b0;
+    window     <= 1'b1;
     seen_early <= 1'b0;
     bisect     <= 1'b0;
     step       <= STEP_FIRST;
@@ -433,6 +464,66 @@ module detector_control (
     first_step <= 1'b1;
     phase      <= LOCK;
   endtask
+
+  // The slower edge can lose several codes of delay at the carry into the top
+  // fine bit, so a lock found just above it may have a lower one below it,
+  // which the DLL stepping upward would find first. Fine 127 is read, and
+  // the search goes on downward from there when it reads late.
+  task automatic finish_search(input logic [7:0] code);
+    seen_early <= 1'b0;
+    bisect     <= 1'b0;
+    window     <= 1'b0;
+    if (code[7] && code[6:0] < CARRY_SPAN) begin
+      carry_code     <= code;
+      carry_checking <= 1'b1;
+      fine           <= 8'd127;
+    end else begin
+      accept_lock(code);
+    end
+  endtask
+
+  // A lock found goes to the trim or, after a threshold relock, to the ramps
+  // at lock+1.
+  task automatic accept_lock(input logic [7:0] code);
+    lock_fine  <= code;
+    if (level == 2'd0) begin
+      plain_len  <= len;
+      plain_fine <= code;
+      fine       <= code;
+      start_trim();
+    end else begin
+      fine       <= code == 8'd255 ? code : code + 8'd1;
+      ramp_index <= '0;
+      ramp_start <= ramp_first(code);
+      ramp_limit <= ramp_first(code) + RAMP_SPAN;
+      droop      <= ramp_first(code);
+      segment    <= level == 2'd1 ? 3'd1 : 3'd4;
+      phase      <= RAMP;
+    end
+  endtask
+
+  task automatic start_trim();
+    first_step <= 1'b1;
+    trim_bit   <= TRIM_MID;
+    trim_base  <= '0;
+    trim       <= TRIM_MID;
+    phase      <= TRIM;
+  endtask
+
+  // The trip that the drop from the first lock sets. A relock at another
+  // length gives no drop, so its first ramp starts at 1% for the 2.5% setting
+  // and at one and a half times the 2.5% trip for the 5% setting.
+  function automatic logic [9:0] ramp_first(input logic [7:0] code);
+    logic [15:0] product;
+    if (len != plain_len || code > plain_fine)
+      return level == 2'd1 ? FALLBACK_LOW : sat_sub(trip_low + (trip_low >> 1), BACK_LEAST);
+    product = {8'd0, plain_fine - code} * {8'd0, ramp_per_code};
+    return below(10'(product >> 6));
+  endfunction
+
+  function automatic logic [9:0] below(input logic [9:0] trip);
+    return sat_sub(trip, trip >> 3 > BACK_LEAST ? trip >> 3 : BACK_LEAST);
+  endfunction
 
   function automatic logic [9:0] sat_sub(input logic [9:0] value, input logic [9:0] amount);
     return value > amount ? value - amount : '0;
@@ -444,13 +535,14 @@ module detector_control (
     len        = '0;
     fine       = '0;
     thr        = '0;
-    trim       = 5'd16;
+    trim       = TRIM_MID;
     droop      = '0;
     droop_last = '0;
     segment    = '0;
     ready      = 1'b0;
-    checked    = 1'b0;
     checking   = 1'b0;
+    carry_checking = 1'b0;
+    window     = 1'b0;
     done       = 1'b0;
     fail       = 1'b0;
   end
