@@ -24,6 +24,7 @@ DROOP_UNIT_PCT = 0.05       # the controller's droop step
 TABLE_DROOP_PCT = 5.0       # droop of the table's third segment, as in the controller
 TAPS = (2, 4, 6, 8, 10, 12, 16, 20, 24)    # line node of each length
 MIDDLE = 127                # fine code of the table's second segment, as in the controller
+LOCK_BELOW = 12             # the first lock's window is centred this many codes below the table's estimate
 CHECK_MARGIN = 0.1          # share of the period by which the table may run short at a length
 RAMP_UNIT = 64              # ramp_code counts 64ths of a droop step per fine code
 LONGEST_BOUND = 8.5e-9      # above the longest delay at every corner, for the table's first hold
@@ -118,8 +119,11 @@ def tap_delays(record, line, launches, stop):
     delays = np.full((len(TAPS), 2), np.nan)
     for row, node in enumerate(TAPS):
         crossing = trip.crossings(record.time, wave(record.waves, "x%s.line%d" % (line, node)), level)
-        found = trip.launch_delays(record.rises, crossing, launches)
-        for launch, delay in zip(launches, found):
+        # A far tap of a late segment may not have seen the launch when the
+        # table's record ends, and such a tap is left out as well.
+        edges = np.count_nonzero(crossing[0] > record.rises[0])
+        reached = [launch for launch in launches if launch < edges]
+        for launch, delay in zip(reached, trip.launch_delays(record.rises, crossing, reached)):
             if record.rises[launch] + delay < stop:
                 delays[row, launch % 2] = delay
     return delays
@@ -198,8 +202,9 @@ def read_table(env, record):
     lines = delays["ref", 1] / delays["det", 1]
     middle = delays["det", 2] * lines + shift
     slowing = delays["det", 3] / delays["det", 1]
-    added = {0: np.zeros(len(TAPS)), SETTING_LOW: delays["ref", 2] - middle,
-             SETTING_HIGH: delays["ref", 3] / slowing - top}
+    # The threshold's share is taken between tap delays, before the shift.
+    added = {0: np.zeros(len(TAPS)), SETTING_LOW: delays["ref", 2] - (middle - shift),
+             SETTING_HIGH: delays["ref", 3] / slowing - (top - shift)}
     # The sense amplifier decides a little after its clock edge, when its own
     # buffered clock clk_d has risen, so the line locks that much past a period.
     buffered = trip.crossings(record.time, wave(record.waves, "xref_pd.clk_d"), env["vdd"] / 2)
@@ -276,11 +281,15 @@ def setup_values(env, table):
         expected[code] = (length, fine)
         values[name + "_len"] = length
         values[name + "_fine"] = fine
-        if code and length == expected[0][0]:
+        if not code:
+            # The table's estimate ran 1 to 30 codes above the lock found in
+            # most runs so far, so the window is centred below it.
+            values[name + "_fine"] = max(fine - LOCK_BELOW, 0)
+        elif length == expected[0][0]:
             # A relock at the length of the first lock is set as a drop from it.
             values[name + "_relative"] = 1
             values[name + "_fine"] = max(expected[0][1] - fine, 0)
-        elif code:
+        else:
             values[name + "_relative"] = 0
     length = expected[0][0]
     values["check_shorter"] = int(shorter_needs_check(table, length, tclk))

@@ -24,7 +24,7 @@ module detector_control (
   localparam logic [3:0] TABLE_HOLD        = 4'd4;
   localparam logic [4:0] TRIM_MID          = 5'd16;
   localparam logic [4:0] TRIM_TOP          = 5'd31;
-  localparam logic [7:0] WINDOW_LOCK       = 8'd6;
+  localparam logic [7:0] WINDOW_LOCK       = 8'd16;
   localparam logic [7:0] WINDOW_RELOCK     = 8'd3;
   localparam logic [6:0] CARRY_SPAN        = 7'd16;
 

@@ -42,7 +42,7 @@ def test_exact_estimate_finds_the_lock_and_both_relocks(compiled):
 
 def test_estimate_above_the_window_still_finds_the_lock(compiled):
     exact = run(compiled)
-    found = run(compiled, fine=134)
+    found = run(compiled, fine=160)
     assert found["lock"] == (2, 122)
     assert found["edges"] > exact["edges"]
 
