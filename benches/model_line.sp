@@ -1,5 +1,5 @@
 * wale_dline delay against its codes and vtile, for the loop model
-.param tclk=5n len=0 fine=0 thr=0 trim=0 supply=1
+.param tclk=5n len=0 fine=0 thr=0 trim=0 supply=1 ramp=1
 .func bit(value, position) {vdd*(floor(value/2**position) - 2*floor(value/2**(position+1)))}
 
 .include $SIGNOFF_HEADER
@@ -7,11 +7,13 @@
 
 * SUPPLIES
 vdda vdda 0 {vdd}
-vtile vtile 0 {vtile*supply}
+* The sense case ramps vtile down from 20 ns, so its line delay sweeps through
+* the sense amplifier's decision. The other cases hold it flat.
+vtile vtile 0 pwl(0 {vtile*supply} 20n {vtile*supply} 120n {vtile*supply*ramp})
 
 * PH0 THROUGH 50 OHM
-* The period is longer than any delay, so each line edge is matched to the
-* clock edge that launched it.
+* In the delay cases the period is longer than any delay, so each line edge is
+* matched to the clock edge that launched it.
 vclk clksource 0 pulse(0 {vdd} 1n 60p 60p {tclk/2-60p} {tclk})
 rclk clksource clk 50
 
@@ -102,8 +104,22 @@ while case < length(lengths)
   alterparam supply = $&value
   reset
   run
-  wrdata line_waves.txt v(clk) v(launch) v(dl_out) v(xpd.clk_d)
+  wrdata line_waves.txt v(clk) v(launch) v(dl_out)
   let case = case + 1
 end
+
+* SENSE CASE
+* A period 90 ps short of the line at mid length, with vtile from 2% high to
+* 3% low over 100 ns, takes each launch from early to late.
+alterparam len = 4
+alterparam fine = 0
+alterparam thr = 0
+alterparam trim = 0
+alterparam supply = 1.02
+alterparam ramp = 0.95
+alterparam tclk = 1.72n
+reset
+tran 10p 125n 0 25p
+wrdata sense_waves.txt v(clk) v(dl_out) v(late)
 .endc
 .end

@@ -297,6 +297,76 @@ def measure_divider(env):
 
 # DELAY LINE
 
+def line_edges(waves, half, late=False):
+    """Delay of each launch after the first clock edge to its dl_out edge, with the edge's direction.
+
+    With late, a delay runs past a period and the edge nearest one period later is taken.
+    """
+    clock = edges(waves, "v(clk)", half)
+    rising = edges(waves, "v(dl_out)", half)
+    falling = edges(waves, "v(dl_out)", half, "fall")
+    out = np.r_[rising, falling]
+    direction = np.r_[np.zeros(rising.size, int), np.ones(falling.size, int)]
+    period = clock[1] - clock[0]
+    found = []
+    for edge in clock[1:-2] if late else clock[1:]:
+        if late:
+            window = (out > edge + period / 2) & (out < edge + 3 * period / 2)
+        else:
+            window = (out > edge) & (out < edge + period)
+        if np.count_nonzero(window) != 1:
+            raise BlockError("line output has %d edges after the clock edge at %.2f ns"
+                             % (np.count_nonzero(window), edge * 1e9))
+        found.append((int(direction[window][0]), float(out[window][0] - edge)))
+    return clock, period, found
+
+
+def sense_thresholds(waves, half):
+    """Delay past one period at which the sense amplifier first reads late, for each dl_out edge.
+
+    A reading belongs to the launch two clock edges back and is taken just
+    before the next rising edge, where the latch has held it for a period.
+    """
+    clock, period, found = line_edges(waves, half, late=True)
+    readings = np.interp(clock[3:] - 20e-12, waves["time"], waves["v(late)"]) > half
+    thresholds = []
+    for direction in (0, 1):
+        early = [delay - period for (edge, delay), late in zip(found, readings) if edge == direction and not late]
+        late = [delay - period for (edge, delay), late in zip(found, readings) if edge == direction and late]
+        if not early or not late or max(early) > min(late):
+            raise BlockError("sense case gave no clean early-to-late change on the %s edge"
+                             % ("rising", "falling")[direction])
+        thresholds.append((max(early) + min(late)) / 2)
+    return thresholds
+
+
+def launch_fit(delays, taps, fine_max, thr_max, trim_max):
+    """Fit of one dl_out edge from the delays of the deck's cases.
+
+    Every load adds a delay of its own to the bare line, taken as a share of
+    the bare line's delay at nominal supply, the same at every length.
+    """
+    mid = delays[4]
+    bare = np.r_[delays[9:11], mid, delays[11:13]]
+    fine = delays[13:18] - bare
+    thr7 = delays[20:25] - bare
+    trim = delays[25:30] - bare
+    thr = np.interp(range(thr_max + 1), [0, 2, 4, 7], [0.0, (delays[18] - mid) / mid, (delays[19] - mid) / mid,
+                                                      thr7[2] / mid])
+    if min(fine.min(), thr7.min(), trim.min(), thr[1:].min()) <= 0:
+        raise BlockError("a line load does not slow the line")
+    return {
+        "tap_s": [float(x) for x in delays[:taps]],
+        "fine_gain": [float(fine[2] / mid / fine_max)] * taps,
+        "thr_share": [float(x) for x in thr],
+        "trim_share": [0.0, float(trim[2] / mid)],
+        "supply_factor": [float(x) for x in bare / mid],
+        "fine_supply_factor": [float(x) for x in fine / fine[2]],
+        "thr_supply_factor": [float(x) for x in thr7 / thr7[2]],
+        "trim_supply_factor": [float(x) for x in trim / trim[2]],
+    }
+
+
 def measure_line(env):
     ports = subckt_ports(env["netlist"], "wale_dline")
     widths = {name: len([p for p in ports if re.fullmatch(name + r"\d", p)]) for name in ("len", "fine", "thr", "trim")}
@@ -309,28 +379,20 @@ def measure_line(env):
     runs = read_waves(work / "line_waves.txt")
     if len(runs) != LINE_CASES:
         raise BlockError("line deck wrote %d of %d cases" % (len(runs), LINE_CASES))
+    sense = read_waves(work / "sense_waves.txt")
+    if len(sense) != 1 or "v(late)" not in sense[0]:
+        raise BlockError("line deck wrote no sense case")
     half = env["vdd"] / 2
-    delays, lags = [], []
-    for waves in runs:
-        if "v(xpd.clk_d)" not in waves:
-            raise BlockError("line deck wrote no clk_d of the sense amplifier")
-        clock = edges(waves, "v(clk)", half)
-        out = np.sort(np.r_[edges(waves, "v(dl_out)", half), edges(waves, "v(dl_out)", half, "fall")])
-        decided = edges(waves, "v(xpd.clk_d)", half)
-        period = clock[1] - clock[0]
-        pairs = []
-        for edge in clock[1:]:
-            after = out[(out > edge) & (out < edge + period)]
-            if after.size != 1:
-                raise BlockError("line output has %d edges after the clock edge at %.2f ns" % (after.size, edge * 1e9))
-            pairs.append(after[0] - edge)
-            following = decided[(decided > edge) & (decided < edge + period / 2)]
-            if following.size != 1:
-                raise BlockError("sense amplifier clk_d has %d rises after the clock edge at %.2f ns"
-                                 % (following.size, edge * 1e9))
-            lags.append(following[0] - edge)
-        delays.append(float(np.mean(pairs)))
-    delays = np.array(delays)
+
+    # One delay for each dl_out edge, as the sense amplifier reads them differently
+    delays = np.zeros((LINE_CASES, 2))
+    for case, waves in enumerate(runs):
+        found = line_edges(waves, half)[2]
+        if sorted(edge for edge, _ in found) != [0, 1]:
+            raise BlockError("line case %d did not give one rising and one falling output" % case)
+        for edge, delay in found:
+            delays[case, edge] = delay
+    thresholds = sense_thresholds(sense[0], half)
 
     taps = min(2 ** widths["len"], LINE_TAPS)
     fine_max = 2 ** widths["fine"] - 1
@@ -338,32 +400,15 @@ def measure_line(env):
     thr_max = 2 ** widths["thr"] - 1
     if taps < 5 or thr_max < 7:
         raise BlockError("wale_dline has %d taps and %d threshold codes, too few for the fit" % (taps, thr_max + 1))
-    mid = delays[4]
-    tap = delays[:taps]
-
-    # Every load adds a delay of its own to the bare line, taken as a share of
-    # the bare line's delay at nominal supply, the same at every length.
-    supply = [0.90, 0.95, 1.0, 1.05, 1.10]
-    bare = np.r_[delays[9:11], mid, delays[11:13]]
-    fine = delays[13:18] - bare
-    thr7 = delays[20:25] - bare
-    trim = delays[25:30] - bare
-    thr = np.interp(range(thr_max + 1), [0, 2, 4, 7], [0.0, (delays[18] - mid) / mid, (delays[19] - mid) / mid,
-                                                      thr7[2] / mid])
-    if min(fine.min(), thr7.min(), trim.min(), thr[1:].min()) <= 0:
-        raise BlockError("a line load does not slow the line")
+    launches = []
+    for edge in (0, 1):
+        fit = launch_fit(delays[:, edge], taps, fine_max, thr_max, trim_max)
+        fit["sense_lag_s"] = float(thresholds[edge])
+        launches.append(fit)
     return {
-        "tap_s": [float(x) for x in tap],
-        "fine_gain": [float(fine[2] / mid / fine_max)] * taps,
-        "thr_share": [float(x) for x in thr],
+        "launches": launches,
         "trim_codes": [0, trim_max],
-        "trim_share": [0.0, float(trim[2] / mid)],
-        "vtile": [float(x * env["vtile"]) for x in supply],
-        "supply_factor": [float(x) for x in bare / mid],
-        "fine_supply_factor": [float(x) for x in fine / fine[2]],
-        "thr_supply_factor": [float(x) for x in thr7 / thr7[2]],
-        "trim_supply_factor": [float(x) for x in trim / trim[2]],
-        "sense_lag_s": float(np.median(lags)),
+        "vtile": [float(x * env["vtile"]) for x in (0.90, 0.95, 1.0, 1.05, 1.10)],
         "reference_trim": (trim_max + 1) // 2,
         "fine_max": fine_max,
     }

@@ -142,8 +142,9 @@ def _array(values, name, length):
 
 # DELAY LINE
 
-LINE_KEYS = ("tap_s", "fine_gain", "thr_share", "trim_codes", "trim_share", "vtile", "supply_factor",
-             "fine_supply_factor", "thr_supply_factor", "trim_supply_factor", "sense_lag_s", "reference_trim")
+LINE_KEYS = ("launches", "trim_codes", "vtile", "reference_trim")
+LAUNCH_KEYS = ("tap_s", "fine_gain", "thr_share", "trim_share", "supply_factor", "fine_supply_factor",
+               "thr_supply_factor", "trim_supply_factor", "sense_lag_s")
 LINE_SUPPLY_KEYS = ("supply_factor", "fine_supply_factor", "thr_supply_factor", "trim_supply_factor")
 
 
@@ -151,23 +152,34 @@ def check_line(line):
     missing = [key for key in LINE_KEYS if key not in line]
     if missing:
         raise ModelError("line fit lacks %s" % ", ".join(missing))
-    taps = _array(line["tap_s"], "line tap_s", 1)
-    if np.any(taps <= 0):
-        raise ModelError("line tap delays must be positive")
-    _array(line["fine_gain"], "line fine_gain", len(taps))
-    _array(line["thr_share"], "line thr_share", 1)
     codes = _array(line["trim_codes"], "line trim_codes", 1)
-    _array(line["trim_share"], "line trim_share", len(codes))
     supply = _array(line["vtile"], "line vtile", 2)
-    for key in LINE_SUPPLY_KEYS:
-        factors = _array(line[key], "line " + key, len(supply))
-        if factors.size != supply.size or np.any(factors <= 0):
-            raise ModelError("line %s must hold one positive factor for each vtile point" % key)
     if np.any(np.diff(codes) <= 0) or np.any(np.diff(supply) <= 0) or supply[0] <= 0:
         raise ModelError("line trim codes and vtile points must increase")
-    lag = line["sense_lag_s"]
-    if not isinstance(lag, (int, float)) or not 0 <= lag < 1e-9:
-        raise ModelError("line sense_lag_s must be a delay below 1 ns")
+    launches = line["launches"]
+    if not isinstance(launches, list) or len(launches) != 2 or not all(isinstance(x, dict) for x in launches):
+        raise ModelError("line launches must be the fits of the rising and the falling output")
+    for launch in launches:
+        missing = [key for key in LAUNCH_KEYS if key not in launch]
+        if missing:
+            raise ModelError("line launch fit lacks %s" % ", ".join(missing))
+        taps = _array(launch["tap_s"], "line tap_s", 1)
+        if np.any(taps <= 0):
+            raise ModelError("line tap delays must be positive")
+        _array(launch["fine_gain"], "line fine_gain", len(taps))
+        _array(launch["thr_share"], "line thr_share", 1)
+        if _array(launch["trim_share"], "line trim_share", len(codes)).size != codes.size:
+            raise ModelError("line trim_share must hold one share for each trim code")
+        for key in LINE_SUPPLY_KEYS:
+            factors = _array(launch[key], "line " + key, len(supply))
+            if factors.size != supply.size or np.any(factors <= 0):
+                raise ModelError("line %s must hold one positive factor for each vtile point" % key)
+        lag = launch["sense_lag_s"]
+        if not isinstance(lag, (int, float)) or not 0 <= lag < 1e-9:
+            raise ModelError("line sense_lag_s must be a delay below 1 ns")
+    if len(launches[0]["tap_s"]) != len(launches[1]["tap_s"]) or \
+            len(launches[0]["thr_share"]) != len(launches[1]["thr_share"]):
+        raise ModelError("line launch fits differ in their codes")
 
 
 def supply_interp(vtile, points, factors):
@@ -178,8 +190,8 @@ def supply_interp(vtile, points, factors):
     return math.exp(y[k] + slope * (math.log(vtile) - x[k]))
 
 
-def line_delay(params, length, fine, thr, trim, vtile):
-    """Delay of one wale_dline from launch to output.
+def line_delay(params, length, fine, thr, trim, vtile, launch):
+    """Delay of one wale_dline from launch to output, for the rising (0) or falling (1) output.
 
     Each load adds its own delay to the bare line's, so the threshold loads add
     a fixed delay at a length, whatever the fine code.
@@ -187,14 +199,15 @@ def line_delay(params, length, fine, thr, trim, vtile):
     line = params.line
     if line is None:
         raise ModelError("the parameters carry no delay-line fit")
-    if not 0 <= length < len(line["tap_s"]) or not 0 <= thr < len(line["thr_share"]):
+    fit = line["launches"][launch]
+    if not 0 <= length < len(fit["tap_s"]) or not 0 <= thr < len(fit["thr_share"]):
         raise ModelError("line code out of range (len %d, thr %d)" % (length, thr))
-    factor = {key: supply_interp(vtile, line["vtile"], line[key]) for key in LINE_SUPPLY_KEYS}
+    factor = {key: supply_interp(vtile, line["vtile"], fit[key]) for key in LINE_SUPPLY_KEYS}
     share = (factor["supply_factor"]
-             + line["fine_gain"][length] * fine * factor["fine_supply_factor"]
-             + line["thr_share"][thr] * factor["thr_supply_factor"]
-             + float(np.interp(trim, line["trim_codes"], line["trim_share"])) * factor["trim_supply_factor"])
-    return line["tap_s"][length] * share
+             + fit["fine_gain"][length] * fine * factor["fine_supply_factor"]
+             + fit["thr_share"][thr] * factor["thr_supply_factor"]
+             + float(np.interp(trim, line["trim_codes"], fit["trim_share"])) * factor["trim_supply_factor"])
+    return fit["tap_s"][length] * share
 
 
 def sense_late(delay, period, lag=0.0):
@@ -203,6 +216,18 @@ def sense_late(delay, period, lag=0.0):
     It decides lag after its clock edge, so both bounds move by lag.
     """
     return period + lag < delay < 2 * period + lag
+
+
+def line_late(params, length, fine, thr, trim, vtile, period):
+    """Either output edge of the line reads late, each against its own decision time."""
+    return any(sense_late(line_delay(params, length, fine, thr, trim, vtile, launch), period,
+                          params.line["launches"][launch]["sense_lag_s"]) for launch in (0, 1))
+
+
+def line_early(params, length, fine, thr, trim, vtile, period):
+    """Both output edges of the line arrive before their decision."""
+    return all(line_delay(params, length, fine, thr, trim, vtile, launch)
+               < period + params.line["launches"][launch]["sense_lag_s"] for launch in (0, 1))
 
 
 # RING
@@ -541,10 +566,8 @@ class Loop:
             fine = int(codes.get("fine", 0))
             thr = int(codes.get("thr", 0))
             trim = int(codes.get("trim", 0))
-            lag = params.line["sense_lag_s"]
-            late_ref = sense_late(line_delay(params, length, fine, thr, params.line["reference_trim"], self.vtile),
-                                  ring_period, lag)
-            late_det = sense_late(line_delay(params, length, fine, 0, trim, self.vtile), ring_period, lag)
+            late_ref = line_late(params, length, fine, thr, params.line["reference_trim"], self.vtile, ring_period)
+            late_det = line_late(params, length, fine, 0, trim, self.vtile, ring_period)
 
         return Cycle(fb_edges=fb_edges, count=len(fb_edges), wide=wide, late_ref=late_ref, late_det=late_det,
                      phase_error_s=_nearest(start, earlier + [start + x for x in fb_edges]), vctrl=self.v2, v_c1=self.v1, freq_hz=freq,
@@ -567,18 +590,21 @@ def plan_params():
     curves = {band: (vctrl, [1.0e9 * 0.93 ** band * (1 + 0.6 * (v - 0.9)) for v in vctrl]) for band in range(16)}
     icp = [[nominal_icp(code)] for code in range(8)]
     taps = [min(0.4 + 0.1 * code, 1.4) for code in range(16)]
-    line = {
+    launch = {
         "tap_s": [0.75e-9 * 1.23 ** k for k in range(9)],
         "fine_gain": [0.0018] * 9,
         "thr_share": [0.0125 * k for k in range(8)],
-        "trim_codes": [0, 31],
         "trim_share": [0.0, 0.093],
-        "vtile": [1.6, 1.8, 2.0],
         "supply_factor": [1.111, 1.0, 0.889],
         "fine_supply_factor": [1.111, 1.0, 0.889],
         "thr_supply_factor": [1.111, 1.0, 0.889],
         "trim_supply_factor": [1.111, 1.0, 0.889],
         "sense_lag_s": 0.0,
+    }
+    line = {
+        "launches": [launch, dict(launch)],
+        "trim_codes": [0, 31],
+        "vtile": [1.6, 1.8, 2.0],
         "reference_trim": 16,
         "fine_max": 255,
     }
@@ -935,13 +961,12 @@ def line_cycles(params, n, thr=0):
         ring_period = 1 / (n * params.fref)
         fine_mid = (params.line["fine_max"] + 1) // 2 if "fine_max" in params.line else 128
         seen_early = False
-        for k in range(min(LINE_LAST + 1, len(params.line["tap_s"]))):
-            delay = line_delay(params, k, fine_mid, 0, params.line["reference_trim"], params.vtile_nominal)
-            lag = params.line["sense_lag_s"]
-            if seen_early and sense_late(delay, ring_period, lag):
+        for k in range(min(LINE_LAST + 1, len(params.line["launches"][0]["tap_s"]))):
+            codes = (k, fine_mid, 0, params.line["reference_trim"], params.vtile_nominal, ring_period)
+            if seen_early and line_late(params, *codes):
                 length = k
                 break
-            seen_early = seen_early or delay < ring_period + lag
+            seen_early = seen_early or line_early(params, *codes)
     # With a threshold set, the fine code is searched once more with the threshold loads on.
     searches = (2 if length > 0 else 1) + (1 if thr else 0)
     return (LINE_STEP_CYCLES * (length + 1) + searches * FINE_BITS * LINE_STEP_CYCLES + 1

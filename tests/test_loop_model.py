@@ -83,10 +83,10 @@ def test_step_reports_edges_count_and_sense():
     assert lm.sense_late(1.3e-9, 1.25e-9) and not lm.sense_late(1.0e-9, 1.25e-9)
     assert not lm.sense_late(2.6e-9, 1.25e-9)
     short = loop.step(codes_for(state, len=1, fine=0))
-    assert lm.line_delay(params, 1, 0, 2, 16, params.vtile_nominal) < 1.25e-9
+    assert lm.line_delay(params, 1, 0, 2, 16, params.vtile_nominal, 0) < 1.25e-9
     assert short.late_ref is False and short.late_det is False
     late = loop.step(codes_for(state, len=3, fine=60))
-    assert 1.25e-9 < lm.line_delay(params, 3, 60, 0, 16, params.vtile_nominal) < 2.5e-9
+    assert 1.25e-9 < lm.line_delay(params, 3, 60, 0, 16, params.vtile_nominal, 1) < 2.5e-9
     assert late.late_ref is True and late.late_det is True
 
 
@@ -161,13 +161,14 @@ def test_preset_step_solved_whole_matches_short_segments():
 # DELAY LINE
 
 def known_line(**changes):
-    line = {
+    rising = {
         "tap_s": [1e-9, 1.25e-9], "fine_gain": [0.002, 0.002], "thr_share": [0.0, 0.05, 0.1],
-        "trim_codes": [0, 31], "trim_share": [0.0, 0.04], "vtile": [1.6, 1.8, 2.0],
-        "supply_factor": [1.2, 1.0, 0.9], "fine_supply_factor": [1.1, 1.0, 0.95],
-        "thr_supply_factor": [1.05, 1.0, 0.98], "trim_supply_factor": [1.1, 1.0, 0.95],
-        "sense_lag_s": 90e-12, "reference_trim": 16, "fine_max": 255,
+        "trim_share": [0.0, 0.04], "supply_factor": [1.2, 1.0, 0.9], "fine_supply_factor": [1.1, 1.0, 0.95],
+        "thr_supply_factor": [1.05, 1.0, 0.98], "trim_supply_factor": [1.1, 1.0, 0.95], "sense_lag_s": 80e-12,
     }
+    falling = dict(rising, tap_s=[1.02e-9, 1.27e-9], sense_lag_s=120e-12)
+    line = {"launches": [rising, falling], "trim_codes": [0, 31], "vtile": [1.6, 1.8, 2.0], "reference_trim": 16,
+            "fine_max": 255}
     line.update(changes)
     return dataclasses.replace(lm.plan_params(), line=line)
 
@@ -176,14 +177,15 @@ def test_line_loads_add_their_own_delay():
     params = known_line()
     # By hand at 1.8 V: 1 ns x (1 + 0.002 x 100 + 0.1 + 0.04) = 1.34 ns, and
     # the threshold code adds 0.1 ns at fine 0 and fine 200 alike.
-    assert lm.line_delay(params, 0, 100, 2, 31, 1.8) == pytest.approx(1.34e-9, rel=1e-9)
+    assert lm.line_delay(params, 0, 100, 2, 31, 1.8, 0) == pytest.approx(1.34e-9, rel=1e-9)
+    assert lm.line_delay(params, 0, 100, 2, 31, 1.8, 1) == pytest.approx(1.02 * 1.34e-9, rel=1e-9)
     for fine in (0, 200):
-        added = lm.line_delay(params, 0, fine, 2, 0, 1.8) - lm.line_delay(params, 0, fine, 0, 0, 1.8)
+        added = lm.line_delay(params, 0, fine, 2, 0, 1.8, 0) - lm.line_delay(params, 0, fine, 0, 0, 1.8, 0)
         assert added == pytest.approx(0.1e-9, rel=1e-9)
-    assert lm.line_delay(params, 1, 0, 1, 0, 1.8) == pytest.approx(1.25e-9 * 1.05, rel=1e-9)
+    assert lm.line_delay(params, 1, 0, 1, 0, 1.8, 0) == pytest.approx(1.25e-9 * 1.05, rel=1e-9)
 
     # At 1.6 V each load takes its own factor: 1.2 + 0.2 x 1.1 + 0.1 x 1.05 + 0.04 x 1.1 = 1.569.
-    assert lm.line_delay(params, 0, 100, 2, 31, 1.6) == pytest.approx(1.569e-9, rel=1e-9)
+    assert lm.line_delay(params, 0, 100, 2, 31, 1.6, 0) == pytest.approx(1.569e-9, rel=1e-9)
 
 
 def test_supply_factor_runs_as_a_power_between_and_beyond_points():
@@ -203,16 +205,35 @@ def test_sense_lag_moves_both_bounds():
     assert not lm.sense_late(2.62e-9, 1.25e-9, 90e-12)
 
 
+def test_line_reads_late_on_either_edge():
+    params = known_line()
+    # At len 0, fine 0, 1.8 V the rising output takes 1.00 ns and decides 80 ps after the
+    # edge, the falling one 1.02 ns and 120 ps. A period of 0.919 ns makes the rising one
+    # late, and the falling one needs a period below 0.90 ns.
+    assert not lm.line_late(params, 0, 0, 0, 0, 1.8, 0.93e-9 + 1e-12)
+    assert lm.line_late(params, 0, 0, 0, 0, 1.8, 0.919e-9)
+    assert not lm.line_early(params, 0, 0, 0, 0, 1.8, 0.919e-9)
+    assert lm.line_early(params, 0, 0, 0, 0, 1.8, 0.93e-9)
+    # Swapping the two edges' decisions swaps which edge reads late first.
+    swapped = known_line()
+    swapped.line["launches"][0]["sense_lag_s"], swapped.line["launches"][1]["sense_lag_s"] = 120e-12, 80e-12
+    assert lm.line_late(swapped, 0, 0, 0, 0, 1.8, 0.93e-9)
+    assert not lm.line_late(swapped, 0, 0, 0, 0, 1.8, 0.941e-9)
+
+
 @pytest.mark.parametrize("change", [
-    lambda line: line.pop("sense_lag_s"),
-    lambda line: line.pop("thr_supply_factor"),
-    lambda line: line.update(fine_supply_factor=[1.1, 1.0]),
-    lambda line: line.update(trim_supply_factor=[1.1, 0.0, 0.9]),
-    lambda line: line.update(sense_lag_s="90p"),
+    lambda line: line["launches"][0].pop("sense_lag_s"),
+    lambda line: line["launches"][1].pop("thr_supply_factor"),
+    lambda line: line["launches"].pop(),
+    lambda line: line["launches"][0].update(fine_supply_factor=[1.1, 1.0]),
+    lambda line: line["launches"][1].update(trim_supply_factor=[1.1, 0.0, 0.9]),
+    lambda line: line["launches"][0].update(sense_lag_s="90p"),
+    lambda line: line["launches"][1].update(thr_share=[0.0, 0.05]),
     lambda line: line.update(vtile=[1.8, 1.6, 2.0]),
+    lambda line: line.pop("launches"),
 ])
 def test_missing_or_garbled_line_fit_fails(change):
-    line = dict(known_line().line)
+    line = json.loads(json.dumps(known_line().line))
     change(line)
     with pytest.raises(lm.ModelError):
         lm.check_line(line)
