@@ -259,6 +259,15 @@ def shorter_needs_check(table, length, tclk):
     return not (np.isfinite(top) and top + CHECK_MARGIN * tclk < tclk + table["lag"])
 
 
+def shorter_scale(table, length):
+    """Fine step at length over the step at the next shorter length, in 64ths."""
+    bottom, top = table["points"][0], table["points"][2]
+    steps = (top[length] - bottom[length], top[length - 1] - bottom[length - 1])
+    if not np.all(np.isfinite(steps)) or min(steps) <= 0:
+        raise BenchError("the table gives no fine step at length %d or the one below" % length)
+    return int(round(RAMP_UNIT * steps[0] / steps[1]))
+
+
 def ramp_code(table, length, tclk):
     """Trip per fine code of drop from the first lock, in 64ths of the controller's droop step.
 
@@ -294,12 +303,17 @@ def setup_values(env, table):
     length = expected[0][0]
     values["check_shorter"] = int(shorter_needs_check(table, length, tclk))
     values["ramp_code"] = ramp_code(table, length, tclk)
+    values["shorter_scale"], values["shorter_ramp"] = 0, 0
+    if values["check_shorter"]:
+        values["shorter_scale"] = shorter_scale(table, length)
+        values["shorter_ramp"] = ramp_code(table, length - 1, tclk)
     print("sense_lag_ps = %.1f" % (table["lag"] * 1e12))
     for code in (0, SETTING_LOW, SETTING_HIGH):
         print("expected_length_thr%d = %d" % (code, expected[code][0]))
         print("expected_fine_thr%d = %d" % (code, expected[code][1]))
     print("check_shorter = %d" % values["check_shorter"])
     print("ramp_code = %d" % values["ramp_code"])
+    print("shorter_scale = %d" % values["shorter_scale"])
     values["go"] = 1
     values["droop30"] = 1 if env["corner"].startswith("ss") else 0
     return values
@@ -310,7 +324,7 @@ def setup_values(env, table):
 def alter_commands(values, vdd):
     """Commands that set the controller's setup sources to the values' bits."""
     widths = {"lock_len": 4, "lock_fine": 8, "thr2_len": 4, "thr2_fine": 8, "thr4_len": 4, "thr4_fine": 8,
-              "ramp_code": 8, "check_shorter": 1, "go": 1, "droop30": 1, "thr2_relative": 1,
+              "ramp_code": 8, "check_shorter": 1, "shorter_scale": 8, "shorter_ramp": 8, "go": 1, "droop30": 1, "thr2_relative": 1,
               "thr4_relative": 1}
     commands = []
     for name, width in widths.items():

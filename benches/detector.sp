@@ -1,6 +1,7 @@
 * wale_dline pair and wale_sapd pair under a co-simulated DLL and droop controller
 .param tclk=2.5n stop=400n max_step=25p hold=6 slow=0 go=0 droop30=0 lock_len=0 lock_fine=0
 .param thr2_len=0 thr2_fine=0 thr4_len=0 thr4_fine=0 ramp_code=0 check_shorter=0
+.param shorter_scale=0 shorter_ramp=0
 .param thr2_relative=0 thr4_relative=0
 .func bit(value, position) {vdd*(floor(value/2**position) - 2*floor(value/2**(position+1)))}
 
@@ -43,8 +44,9 @@ cwire_det_late det_late 0 6f
 * Constant inputs of the controller. The table's hold in cycles and the extra
 * settling launch of a short period (slow) are set with the deck. go, the start
 * codes of the searches, whether a relock start is a drop from the first lock
-* (relative), whether the shorter length is read, and the trip per code of
-* drop (ramp_code) are set by the bench when the table is read.
+* (relative), whether the shorter length is read, the trip per code of drop
+* (ramp_code) and the step and trip per code at the shorter length are set by
+* the bench when the table is read.
 vset_thr2_relative thr2_relative 0 {bit(thr2_relative,0)}
 vset_thr4_relative thr4_relative 0 {bit(thr4_relative,0)}
 vset_thr4_len3 thr4_len3 0 {bit(thr4_len,3)}
@@ -68,6 +70,22 @@ vset_ramp_code2 ramp_code2 0 {bit(ramp_code,2)}
 vset_ramp_code1 ramp_code1 0 {bit(ramp_code,1)}
 vset_ramp_code0 ramp_code0 0 {bit(ramp_code,0)}
 vset_check_shorter check_shorter 0 {bit(check_shorter,0)}
+vset_shorter_scale7 shorter_scale7 0 {bit(shorter_scale,7)}
+vset_shorter_scale6 shorter_scale6 0 {bit(shorter_scale,6)}
+vset_shorter_scale5 shorter_scale5 0 {bit(shorter_scale,5)}
+vset_shorter_scale4 shorter_scale4 0 {bit(shorter_scale,4)}
+vset_shorter_scale3 shorter_scale3 0 {bit(shorter_scale,3)}
+vset_shorter_scale2 shorter_scale2 0 {bit(shorter_scale,2)}
+vset_shorter_scale1 shorter_scale1 0 {bit(shorter_scale,1)}
+vset_shorter_scale0 shorter_scale0 0 {bit(shorter_scale,0)}
+vset_shorter_ramp7 shorter_ramp7 0 {bit(shorter_ramp,7)}
+vset_shorter_ramp6 shorter_ramp6 0 {bit(shorter_ramp,6)}
+vset_shorter_ramp5 shorter_ramp5 0 {bit(shorter_ramp,5)}
+vset_shorter_ramp4 shorter_ramp4 0 {bit(shorter_ramp,4)}
+vset_shorter_ramp3 shorter_ramp3 0 {bit(shorter_ramp,3)}
+vset_shorter_ramp2 shorter_ramp2 0 {bit(shorter_ramp,2)}
+vset_shorter_ramp1 shorter_ramp1 0 {bit(shorter_ramp,1)}
+vset_shorter_ramp0 shorter_ramp0 0 {bit(shorter_ramp,0)}
 vset_slow slow 0 {bit(slow,0)}
 vset_go go 0 {bit(go,0)}
 vset_droop30 droop30 0 {bit(droop30,0)}
@@ -107,22 +125,31 @@ vset_thr2_fine0 thr2_fine0 0 {bit(thr2_fine,0)}
 asense [det_late ref_late clk] [sense_det sense_ref sense_clk] bridge_in
 asetup [thr2_relative thr4_relative thr4_len3 thr4_len2 thr4_len1 thr4_len0 thr4_fine7 thr4_fine6
 + thr4_fine5 thr4_fine4 thr4_fine3 thr4_fine2 thr4_fine1 thr4_fine0 ramp_code7 ramp_code6 ramp_code5
-+ ramp_code4 ramp_code3 ramp_code2 ramp_code1 ramp_code0 check_shorter slow go droop30 hold3 hold2
-+ hold1 hold0 lock_len3 lock_len2 lock_len1 lock_len0 lock_fine7 lock_fine6 lock_fine5 lock_fine4
-+ lock_fine3 lock_fine2 lock_fine1 lock_fine0 thr2_len3 thr2_len2 thr2_len1 thr2_len0 thr2_fine7
-+ thr2_fine6 thr2_fine5 thr2_fine4 thr2_fine3 thr2_fine2 thr2_fine1 thr2_fine0]
++ ramp_code4 ramp_code3 ramp_code2 ramp_code1 ramp_code0 check_shorter shorter_scale7 shorter_scale6
++ shorter_scale5 shorter_scale4 shorter_scale3 shorter_scale2 shorter_scale1 shorter_scale0
++ shorter_ramp7 shorter_ramp6 shorter_ramp5 shorter_ramp4 shorter_ramp3 shorter_ramp2 shorter_ramp1
++ shorter_ramp0 slow go droop30 hold3 hold2 hold1 hold0 lock_len3 lock_len2 lock_len1 lock_len0
++ lock_fine7 lock_fine6 lock_fine5 lock_fine4 lock_fine3 lock_fine2 lock_fine1 lock_fine0 thr2_len3
++ thr2_len2 thr2_len1 thr2_len0 thr2_fine7 thr2_fine6 thr2_fine5 thr2_fine4 thr2_fine3 thr2_fine2
++ thr2_fine1 thr2_fine0]
 + [d_thr2_relative d_thr4_relative d_thr4_len3 d_thr4_len2 d_thr4_len1 d_thr4_len0 d_thr4_fine7
 + d_thr4_fine6 d_thr4_fine5 d_thr4_fine4 d_thr4_fine3 d_thr4_fine2 d_thr4_fine1 d_thr4_fine0
 + d_ramp_code7 d_ramp_code6 d_ramp_code5 d_ramp_code4 d_ramp_code3 d_ramp_code2 d_ramp_code1
-+ d_ramp_code0 d_check_shorter d_slow d_go d_droop30 d_hold3 d_hold2 d_hold1 d_hold0 d_lock_len3
-+ d_lock_len2 d_lock_len1 d_lock_len0 d_lock_fine7 d_lock_fine6 d_lock_fine5 d_lock_fine4
-+ d_lock_fine3 d_lock_fine2 d_lock_fine1 d_lock_fine0 d_thr2_len3 d_thr2_len2 d_thr2_len1
-+ d_thr2_len0 d_thr2_fine7 d_thr2_fine6 d_thr2_fine5 d_thr2_fine4 d_thr2_fine3 d_thr2_fine2
-+ d_thr2_fine1 d_thr2_fine0] bridge_in
++ d_ramp_code0 d_check_shorter d_shorter_scale7 d_shorter_scale6 d_shorter_scale5 d_shorter_scale4
++ d_shorter_scale3 d_shorter_scale2 d_shorter_scale1 d_shorter_scale0 d_shorter_ramp7
++ d_shorter_ramp6 d_shorter_ramp5 d_shorter_ramp4 d_shorter_ramp3 d_shorter_ramp2 d_shorter_ramp1
++ d_shorter_ramp0 d_slow d_go d_droop30 d_hold3 d_hold2 d_hold1 d_hold0 d_lock_len3 d_lock_len2
++ d_lock_len1 d_lock_len0 d_lock_fine7 d_lock_fine6 d_lock_fine5 d_lock_fine4 d_lock_fine3
++ d_lock_fine2 d_lock_fine1 d_lock_fine0 d_thr2_len3 d_thr2_len2 d_thr2_len1 d_thr2_len0
++ d_thr2_fine7 d_thr2_fine6 d_thr2_fine5 d_thr2_fine4 d_thr2_fine3 d_thr2_fine2 d_thr2_fine1
++ d_thr2_fine0] bridge_in
 acontrol [sense_det sense_ref sense_clk d_thr2_relative d_thr4_relative d_thr4_len3 d_thr4_len2
 + d_thr4_len1 d_thr4_len0 d_thr4_fine7 d_thr4_fine6 d_thr4_fine5 d_thr4_fine4 d_thr4_fine3
 + d_thr4_fine2 d_thr4_fine1 d_thr4_fine0 d_ramp_code7 d_ramp_code6 d_ramp_code5 d_ramp_code4
-+ d_ramp_code3 d_ramp_code2 d_ramp_code1 d_ramp_code0 d_check_shorter d_slow d_go d_droop30 d_hold3
++ d_ramp_code3 d_ramp_code2 d_ramp_code1 d_ramp_code0 d_check_shorter d_shorter_scale7
++ d_shorter_scale6 d_shorter_scale5 d_shorter_scale4 d_shorter_scale3 d_shorter_scale2
++ d_shorter_scale1 d_shorter_scale0 d_shorter_ramp7 d_shorter_ramp6 d_shorter_ramp5 d_shorter_ramp4
++ d_shorter_ramp3 d_shorter_ramp2 d_shorter_ramp1 d_shorter_ramp0 d_slow d_go d_droop30 d_hold3
 + d_hold2 d_hold1 d_hold0 d_lock_len3 d_lock_len2 d_lock_len1 d_lock_len0 d_lock_fine7 d_lock_fine6
 + d_lock_fine5 d_lock_fine4 d_lock_fine3 d_lock_fine2 d_lock_fine1 d_lock_fine0 d_thr2_len3
 + d_thr2_len2 d_thr2_len1 d_thr2_len0 d_thr2_fine7 d_thr2_fine6 d_thr2_fine5 d_thr2_fine4

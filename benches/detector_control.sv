@@ -3,6 +3,7 @@ module detector_control (
   input  logic [2:0]  sense,        // {late_det, late_ref, clk}
   input  logic [13:0] relock_high,  // {thr2_relative, thr4_relative, thr4_len, thr4_fine}
   input  logic [8:0]  search_setup, // {ramp_per_code, check_shorter}
+  input  logic [15:0] shorter_setup, // {shorter_scale, shorter_ramp}
   input  logic [30:0] setup,        // {slow, go, droop30, hold[3:0], lock_len, lock_fine, thr2_len, thr2_fine}
   output logic [15:0] status,       // {fail, done, ready, segment[2:0], droop[9:0]}
   output logic [19:0] codes         // {len[3:0], fine[7:0], thr[2:0], trim[4:0]}
@@ -42,12 +43,15 @@ module detector_control (
   logic       relative [3];  // start_fine is a drop from the lock found without threshold
   logic [7:0] ramp_per_code; // expected trip per fine code of drop, in 64ths of a droop step
   logic       check_shorter; // the table cannot show that the next shorter length reads early
+  logic [7:0] shorter_scale; // fine step below the estimated length over the step there, in 64ths
+  logic [7:0] shorter_ramp;  // ramp_per_code at the length below the estimate
 
   assign {late_det, late_ref, clk} = sense;
   assign {slow, go, droop30, hold, start_len[0], start_fine[0], start_len[1], start_fine[1]} = setup;
   assign {relative[1], relative[2], start_len[2], start_fine[2]} = relock_high;
   assign relative[0] = 1'b0;
   assign {ramp_per_code, check_shorter} = search_setup;
+  assign {shorter_scale, shorter_ramp} = shorter_setup;
 
   phase_t     phase;
   logic [3:0] age;           // rising edges since the codes last changed
@@ -79,6 +83,10 @@ module detector_control (
   logic [7:0] plain_fine;
   logic [3:0] relock_len  [3];
   logic [7:0] relock_fine [3];
+  logic [7:0] drop [3];
+  logic [15:0] scaled_drop [3];
+  logic       shorter;       // the first lock lies at the length below the estimate
+  logic [7:0] ramp_rate;
   logic [4:0] trim_bit, trim_base;
   logic [1:0] ramp_index;    // fine code lock+1, lock, lock-1
   logic [9:0] ramp_start;
@@ -141,12 +149,19 @@ module detector_control (
   // same amount with and without threshold, so a relock expected at the
   // length of the first lock starts the estimated drop below the code that
   // lock found.
+  // A first lock at the length below the estimate takes the drops in that
+  // length's fine steps.
   always_comb
     for (int which = 0; which < 3; which++) begin
+      scaled_drop[which] = 16'(({8'd0, start_fine[which]} * {8'd0, shorter_scale}) >> 6);
+      drop[which]        = !shorter ? start_fine[which]
+                         : scaled_drop[which] > 16'd255 ? 8'd255 : scaled_drop[which][7:0];
       relock_len[which]  = relative[which] ? plain_len : start_len[which];
       relock_fine[which] = !relative[which] ? start_fine[which]
-                         : plain_fine > start_fine[which] ? plain_fine - start_fine[which] : 8'd0;
+                         : plain_fine > drop[which] ? plain_fine - drop[which] : 8'd0;
     end
+
+  assign ramp_rate = shorter ? shorter_ramp : ramp_per_code;
 
   always_ff @(posedge clk) begin
     age        <= count;
@@ -263,6 +278,7 @@ module detector_control (
           if (!pair_late) begin
             start_search(2'd0, start_len[0], start_fine[0], WINDOW_LOCK);
           end else begin
+            shorter    <= 1'b1;
             high       <= fine;
             came_down  <= 1'b1;
             fine       <= fine - STEP_FIRST;
@@ -517,7 +533,7 @@ module detector_control (
     logic [15:0] product;
     if (len != plain_len || code > plain_fine)
       return level == 2'd1 ? FALLBACK_LOW : sat_sub(trip_low + (trip_low >> 1), BACK_LEAST);
-    product = {8'd0, plain_fine - code} * {8'd0, ramp_per_code};
+    product = {8'd0, plain_fine - code} * {8'd0, ramp_rate};
     return below(10'(product >> 6));
   endfunction
 
@@ -542,6 +558,7 @@ module detector_control (
     ready      = 1'b0;
     checking   = 1'b0;
     carry_checking = 1'b0;
+    shorter    = 1'b0;
     window     = 1'b0;
     done       = 1'b0;
     fail       = 1'b0;

@@ -32,6 +32,7 @@ module detector_control_tb;
     .sense({late_det, late_ref, clk}),
     .relock_high({1'b1, 1'b1, 4'd0, 8'(THRESHOLD_HIGH)}),
     .search_setup({8'd128, check_shorter[0]}),
+    .shorter_setup({8'd64, 8'd128}),
     .setup({1'b0, go, 1'b0, 4'd6, start_len, start_fine, 4'd0, 8'(THRESHOLD_LOW)}),
     .status(status),
     .codes(codes)

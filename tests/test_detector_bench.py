@@ -73,6 +73,11 @@ def test_ramp_code_from_fine_step_and_sensitivity():
     assert detector.ramp_code(table(lag=1.25e-9), 0, T) == 57
 
 
+def test_shorter_scale_is_the_ratio_of_fine_steps():
+    # Each length spans 1.2 times the fine range of the one below.
+    assert detector.shorter_scale(table(), 3) == 77
+
+
 def test_ramp_code_without_sensitivity_fails():
     broken = table()
     broken["sensitivity"][0] = np.nan
@@ -84,7 +89,7 @@ def test_ramp_code_without_sensitivity_fails():
 
 def test_alter_commands_set_each_one_bit():
     values = {"lock_len": 5, "lock_fine": 130, "thr2_len": 0, "thr2_fine": 0, "thr4_len": 0, "thr4_fine": 0,
-              "ramp_code": 0, "check_shorter": 0, "go": 1, "droop30": 0, "thr2_relative": 0,
+              "ramp_code": 0, "check_shorter": 0, "shorter_scale": 0, "shorter_ramp": 0, "go": 1, "droop30": 0, "thr2_relative": 0,
               "thr4_relative": 1}
     commands = detector.alter_commands(values, 1.8)
     assert sorted(commands) == sorted(["alter vset_lock_len0 dc = 1.8", "alter vset_lock_len2 dc = 1.8",
@@ -94,7 +99,7 @@ def test_alter_commands_set_each_one_bit():
 
 def test_alter_commands_refuse_a_value_too_wide():
     values = {"lock_len": 16, "lock_fine": 0, "thr2_len": 0, "thr2_fine": 0, "thr4_len": 0, "thr4_fine": 0,
-              "ramp_code": 0, "check_shorter": 0, "go": 1, "droop30": 0, "thr2_relative": 0,
+              "ramp_code": 0, "check_shorter": 0, "shorter_scale": 0, "shorter_ramp": 0, "go": 1, "droop30": 0, "thr2_relative": 0,
               "thr4_relative": 0}
     with pytest.raises(detector.BenchError):
         detector.alter_commands(values, 1.8)
