@@ -21,4 +21,6 @@ The directed Icarus test showed a second error once the offset was scaled (below
 
 The directed Icarus test passes with the hop down. In the logic bench at tt (`signoff sim`, block decks of this tree), the write of 10 in stale_codes loaded fine 33, and the DLL first read late at 35, so the loaded code was within two codes of the lock point, about the DLL's own dither. The detect line tripped at 6.49% in the first locked cycle, against 6.28% on the live codes at N = 14 just before the write. An earlier run of the same logic, whose DLL sat on the other side of its dither at the write, loaded 34 and gave 6.40% against 6.20%.
 
-That is still outside the case's window of 4 to 6%, and the logic is not the cause. In the model's line fit at tt the code-4 threshold loads add 9.69% to the delay, while a 6% droop from 1.89 V adds 9.21%, because the line's supply factor is 0.934 at 1.89 V against 1.000 at 1.80 V and 1.079 at 1.71 V. The 5% setting at 1.89 V would trip inside the window only if the code-4 share were at most 9.2%. The first locked cycle adds about 0.2 points, because the ring is still about 0.05% slow when lock is declared.
+That was still outside the case's window of 4 to 6%, and the logic was not the cause. The model's line fit gave the code-4 loads 9.69% of the delay at every fine code and read the mean of the two output edges against one period. On the transistor line those loads add a fixed delay at a length, and the sense amplifier decides 84 ps after a period on a rising dl_out and 118 ps on a falling one (doc/notes/model-line-fit.md). A pair of lines with their sense amplifiers at the stale case's codes (len 4, fine 68, 2 ns) tripped at 5.44%.
+
+With each edge fitted apart (commit d0a6ff1, build/stale3/logic2) the write of 10 tripped at 5.53% in its first locked cycle, against 5.04% on the live codes at N = 14, and the write of 16 at thr 2 tripped at 2.56%. The case passes. The supply_step case then failed on the DLL's length hop (doc/notes/logic-dll-hop.md).
