@@ -105,19 +105,24 @@ while case < length(lengths)
   reset
   run
   wrdata line_waves.txt v(clk) v(launch) v(dl_out)
+  if case = 4
+    let half = v(vdda)[0] / 2
+    meas tran middle_delay trig v(clk) val=$&half rise=2 targ v(dl_out) val=$&half cross=2
+  end
   let case = case + 1
 end
 
 * SENSE CASE
 * A period 90 ps short of the line at mid length, with vtile from 2% high to
 * 3% low over 100 ns, takes each launch from early to late.
+let sense_period = middle_delay - 90p
 alterparam len = 4
 alterparam fine = 0
 alterparam thr = 0
 alterparam trim = 0
 alterparam supply = 1.02
 alterparam ramp = 0.95
-alterparam tclk = 1.72n
+alterparam tclk = $&sense_period
 reset
 tran 10p 125n 0 25p
 wrdata sense_waves.txt v(clk) v(dl_out) v(late)
