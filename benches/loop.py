@@ -47,14 +47,14 @@ C2 = 0.8e-12
 
 # RUNS
 RELEASE = 5e-9
-TOP_RELEASE = 25e-9                # the ring warms up with the divider and pump held
-STEPS = 100                        # a ring cycle, open-loop and in-lock runs
-SETTLING_STEPS = 50
+TOP_RELEASE = 5e-9
+STEPS = 75                         # a ring cycle, ring warm-up, open-loop and in-lock runs
+SETTLING_MAX_STEP = 100e-12        # the behavioural ring bounds its step to its own edges
 SETTLING_PHASE_ERROR = 2e-9
 SETTLING_TIME = 2.5e-6
 SETTLED_TOLERANCE = 50e-12
 FINAL_CYCLES = 10
-OPEN_LOOP_TIME = 40e-9
+OPEN_LOOP_TIME = 45e-9             # from release
 OPEN_LOOP_WINDOW = 10e-9
 RING_WARMUP = 500e-9
 RING_WINDOW = 50e-9
@@ -62,7 +62,7 @@ SIGN_START_ERROR = -300e-12        # reference 300 ps late
 SIGN_STEP = 400e-12
 SIGN_CYCLES = 12
 SIGN_MIN_CYCLES = 5
-QUIET_LEAD = 3
+QUIET_LEAD = 2
 QUIET_CYCLES = 8
 FULL_TIME = 1.5e-6
 
@@ -165,7 +165,7 @@ def open_loop_figures(waves, vdd, ref_delay):
     osc = edges(waves, "v(xtop.ph0)", vdd)
     fb = edges(waves, "v(fb_clk)", vdd)
     ref = edges(waves, "v(ref_clk)", vdd)
-    if len(osc) < 40 or len(fb) < 1 or len(ref) < 1:
+    if len(osc) < 3 * OPEN_LOOP_WINDOW * RATIO * F_REF or len(fb) < 1 or len(ref) < 1:
         raise BenchError("open-loop run shows no steady ring, no fb_clk or no ref_clk edge")
 
     # The ring still speeds up by a few tenths of a percent after its start
@@ -196,7 +196,6 @@ def ladder_taps(vdd):
 # SETTLING RUN
 
 def settling_values(env, fit, code, tap, folder):
-    fosc = RATIO * F_REF
     f_start = fit["f0"] * (1 + fit["kvco_rel"] * (tap - fit["vmid"]))
 
     # The behavioural ring rises at (k + 1/4) / f, and the divider's first edge
@@ -220,7 +219,7 @@ def settling_values(env, fit, code, tap, folder):
     return {"ratio": RATIO, "icp": ICP_CODE, "vpreset": code,
             "ref_delay": first_fb - SETTLING_PHASE_ERROR - fit["refbuf_delay"], "release": RELEASE,
             "f0": fit["f0"], "kvco_rel": fit["kvco_rel"], "vmid": fit["vmid"],
-            "divider_delay": fit["divider_delay"], "max_step": 1 / fosc / SETTLING_STEPS, "stop": SETTLING_TIME}
+            "divider_delay": fit["divider_delay"], "max_step": SETTLING_MAX_STEP, "stop": SETTLING_TIME}
 
 
 def settling_figures(waves, vdd):
@@ -278,6 +277,19 @@ def ring_start(waves, vdd, target):
     if not np.isfinite(last) or not np.isfinite(before):
         raise BenchError("ring warm-up run shows no steady ring")
     return last, (last - before) / before
+
+
+def operating_point(log, target, held):
+    """Writes the whole deck's first solution, less the nodes held by .ic, as .nodeset lines."""
+    text = log.read_text(errors="replace")
+    if "Initial Transient Solution" not in text:
+        raise BenchError("%s has no initial transient solution" % log)
+    table = text.split("Initial Transient Solution", 1)[1].split("No. of Data Rows", 1)[0]
+    lines = [".nodeset v(%s)=%s" % (name, value)
+             for name, value in re.findall(r"^(xtop\.[^\s#]+)\s+(\S+)$", table, re.M) if name not in held]
+    if len(lines) < 100:
+        raise BenchError("%s gives only %d node voltages" % (log, len(lines)))
+    target.write_text("* operating point of the open-loop run\n" + "\n".join(lines) + "\n")
 
 
 def cycle_edges(waves, vdd, first, cycles):
@@ -422,20 +434,30 @@ def main(argv):
     report({"ring_warmup_mhz": frequency / 1e6, "ring_warmup_drift_ppm": drift * 1e6,
             "ring_warmup_cpu_minutes": ring_cpu / 60})
 
+    start_point = work / "operating_point.spice"
+    start_point.write_text("* no operating point yet\n")
+
     def top_deck(name, values):
         deck = deck_in(DECK_TOP, work / name, values, env)
         kit_cell("sky130_fd_sc_hd__clkbuf_16", deck.parent / "clkbuf_16.spice")
         shutil.copy(ring_state, deck.parent / ring_state.name)
+        shutil.copy(start_point, deck.parent / start_point.name)
         return deck
 
     # OPEN LOOP IN THE TOP
     # Run at the in-lock step, because the simulated ring frequency moves with
     # the step (about 0.4% from 50 to 100 steps a cycle).
-    open_ref = TOP_RELEASE + 20e-9
-    stop = OPEN_LOOP_TIME + TOP_RELEASE + RATIO / fosc
+    open_ref = TOP_RELEASE + 25e-9
+    stop = TOP_RELEASE + OPEN_LOOP_TIME
     deck = top_deck("open_loop", top_values(band, open_ref, stop, vpreset, vpreset, held=1))
     waves, open_loop_cpu = finish(start(deck), stop)
     opened = open_loop_figures(waves, vdd, open_ref)
+
+    # The deck's operating point takes over 900 gmin-stepping iterations, some
+    # 70 s of CPU. The closed runs start from the same one, so they are seeded
+    # with this run's solution and reach it in about 50 iterations.
+    held = set(re.findall(r"v\((\S+?)\)=", ring_state.read_text())) | {"xtop.vctrl", "xtop.xlpf.c1top"}
+    operating_point(deck.with_suffix(".log"), start_point, held)
     fit = fit_vco(table, band, vpreset, opened["frequency"])
     fit["divider_delay"] = opened["divider_delay"]
     fit["refbuf_delay"] = opened["refbuf_delay"]

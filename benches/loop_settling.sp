@@ -63,7 +63,10 @@ adac [d_lol d_lock] [lol lock] bridge_out
 .model lock_detector d_cosim(simulation="$COSIM_LIBRARY" delay=10p)
 .model bridge_out dac_bridge(out_low=0 out_high={vdd} out_undef={vdd / 2} t_rise=10p t_fall=10p)
 
-.options method=trap klu xtrtol=7 vntol=1e-4 abstol=1e-10
+* trtol stays at the 1 that the bridges set, so the step follows the PFD and
+* pump edges under the 100 ps maximum step. With trtol 7 vctrl jumped 310 mV in
+* the fourth reference cycle at tt and the loop never locked.
+.options method=trap klu vntol=1e-4 abstol=1e-10
 .tran {max_step} {stop} 0 {max_step}
 
 .control

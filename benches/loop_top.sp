@@ -102,6 +102,10 @@ adac [d_lol d_lock] [lol lock] bridge_out
 .ic v(xtop.vctrl)={vctrl_start} v(xtop.xlpf.c1top)={c1_start}
 .include ring_start.spice
 
+* The closed runs seed their operating point with the open-loop run's, which
+* spares them the long gmin stepping of this deck.
+.include operating_point.spice
+
 * The XSPICE bridges pull trtol down to 1 unless xtrtol says otherwise, which
 * doubles the time points for no gain in the analog accuracy.
 .options method=trap klu xtrtol=7 vntol=1e-4 abstol=1e-10

@@ -143,3 +143,42 @@ def test_ring_start_refuses_a_missing_node_or_a_dead_ring(tmp_path):
     waves["ph0"] = np.where(waves["time"] < 420e-9, waves["ph0"], 0.0)
     with pytest.raises((loop.BenchError, loop.measure.MeasurementError)):
         loop.ring_start(waves, 1.8, tmp_path / "ring_start.spice")
+
+
+def open_loop_log(nodes):
+    lines = ["Circuit: * WALE closed loop", "", "Initial Transient Solution", "--------------------------", "",
+             "Node                                   Voltage", "----                                   -------",
+             "vdda                                       1.8", "ref                                          0"]
+    lines += ["xtop.xdiv.n%d%s%.6g" % (k, " " * 20, 0.001 * k) for k in range(nodes)]
+    lines += ["xtop.xvco.tap0                         0.61", "xtop.vctrl                            0.885",
+              "vdda#branch                   -0.000955183", "adac#branch_1_0                              0",
+              "", "", "No. of Data Rows : 2918", "xtop.after.table                        1.0"]
+    return "\n".join(lines) + "\n"
+
+
+def test_operating_point_seeds_every_node_of_the_top_but_the_held_ones(tmp_path):
+    sys.path.insert(0, str(ROOT / "benches"))
+    import loop
+
+    log = tmp_path / "loop_top.log"
+    log.write_text(open_loop_log(150))
+    target = tmp_path / "operating_point.spice"
+    loop.operating_point(log, target, {"xtop.xvco.tap0", "xtop.vctrl"})
+    lines = [line for line in target.read_text().splitlines() if line.startswith(".nodeset")]
+    assert len(lines) == 150
+    assert ".nodeset v(xtop.xdiv.n7)=0.007" in lines
+    assert not any("tap0" in line or "vctrl" in line or "#" in line or "after" in line for line in lines)
+    assert not any(line.startswith(".nodeset v(vdda)") or line.startswith(".nodeset v(ref)") for line in lines)
+
+
+def test_operating_point_refuses_a_log_without_its_table(tmp_path):
+    sys.path.insert(0, str(ROOT / "benches"))
+    import loop
+
+    log = tmp_path / "loop_top.log"
+    log.write_text(open_loop_log(150).replace("Initial Transient Solution", "Transient Solution"))
+    with pytest.raises(loop.BenchError):
+        loop.operating_point(log, tmp_path / "operating_point.spice", set())
+    log.write_text(open_loop_log(20))
+    with pytest.raises(loop.BenchError):
+        loop.operating_point(log, tmp_path / "operating_point.spice", set())

@@ -16,11 +16,11 @@ The first in-lock runs of the `loop` bench (ten reference cycles of the whole de
 
 ## Fixes
 
-- The open-loop calibration runs at the in-lock runs' step (100 steps a cycle), and every in-lock run keeps that step throughout.
-- The open-loop run lasts 40 ns past the first feedback edge, and its frequency is carried to its settled value from the last three 10 ns windows.
+- The open-loop calibration runs at the in-lock runs' step (100 steps a cycle at first, 75 now), and every in-lock run keeps that step throughout.
+- The open-loop run lasted 40 ns past the first feedback edge, and its frequency is carried to its settled value from the last three 10 ns windows. Since the ring starts warm from its own run, the open-loop run stops 45 ns after the release.
 - The count windows move with the divider's delay measured in the open-loop run.
 - The pump is held until the divider is released, as the start-up sequencer will do.
-- The divider and pump are released 25 ns after the start, so the ring has warmed up before the first feedback edge, and the reference is placed for the ring's speed at each run's starting control voltage.
+- The divider and pump were released 25 ns after the start, so the ring had warmed up before the first feedback edge. Since the ring starts warm from its own run, they are released at 5 ns. The reference is placed for the ring's speed at each run's starting control voltage.
 - stretch_en is low in the in-lock runs, as the period deviation row requires.
 - Both in-lock runs start from the model's settled filter state (C1 and C2 about the lock voltage), placed at the open-loop preset, because the model is fitted to the vco bench at 50 steps a cycle.
 - A cycle's charge is taken from halfway after the previous reference edge to halfway before the next, so a down pulse that starts on an early feedback edge falls in its own cycle.
