@@ -26,7 +26,7 @@ module detector_control (
   localparam logic [4:0] TRIM_MID          = 5'd16;
   localparam logic [4:0] TRIM_TOP          = 5'd31;
   localparam logic [7:0] WINDOW_LOCK       = 8'd16;
-  localparam logic [7:0] WINDOW_RELOCK     = 8'd3;
+  localparam logic [7:0] WINDOW_RELOCK     = 8'd5;
   localparam logic [6:0] CARRY_SPAN        = 7'd16;
 
   typedef enum logic [3:0] {
@@ -92,6 +92,7 @@ module detector_control (
   logic [9:0] ramp_start;
   logic [9:0] ramp_limit;
   logic [9:0] trip_low;      // first trip at the 2.5% setting
+  logic [7:0] drop_low;      // fine codes from the first lock to the 2.5% relock
 
   logic [3:0] count;
   logic       read_first, read_second, pair_late, decided;
@@ -508,6 +509,8 @@ module detector_control (
       fine       <= code;
       start_trim();
     end else begin
+      if (level == 2'd1)
+        drop_low <= len == plain_len && code <= plain_fine ? plain_fine - code : 8'd0;
       fine       <= code == 8'd255 ? code : code + 8'd1;
       ramp_index <= '0;
       ramp_start <= ramp_first(code);
@@ -526,13 +529,20 @@ module detector_control (
     phase      <= TRIM;
   endtask
 
-  // The trip that the drop from the first lock sets. A relock at another
-  // length gives no drop, so its first ramp starts at 1% for the 2.5% setting
-  // and at one and a half times the 2.5% trip for the 5% setting.
+  // The trip that the drop from the first lock sets. At the 5% setting it is
+  // the 2.5% trip scaled by the ratio of the two drops, which leaves out the
+  // table's supply sensitivity. A relock at another length gives no drop, so
+  // its first ramp starts at 1% for the 2.5% setting and at one and a half
+  // times the 2.5% trip for the 5% setting.
   function automatic logic [9:0] ramp_first(input logic [7:0] code);
     logic [15:0] product;
-    if (len != plain_len || code > plain_fine)
+    logic [17:0] scaled;
+    if (len != plain_len || code > plain_fine || (level == 2'd2 && drop_low == 8'd0))
       return level == 2'd1 ? FALLBACK_LOW : sat_sub(trip_low + (trip_low >> 1), BACK_LEAST);
+    if (level == 2'd2) begin
+      scaled = ({8'd0, trip_low} * {10'd0, plain_fine - code}) / {10'd0, drop_low};
+      return below(scaled > 18'd1023 ? 10'd1023 : scaled[9:0]);
+    end
     product = {8'd0, plain_fine - code} * {8'd0, ramp_rate};
     return below(10'(product >> 6));
   endfunction
