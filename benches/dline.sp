@@ -1,4 +1,4 @@
-* wale_dline delay against its codes and the tile supply
+* wale_dline delay against its codes, the tile supply and a reference line
 .param tclk=12n len=0 fine=0 thr=0 trim=16 supply=1
 .func bit(value, position) {vdd*(floor(value/2**position) - 2*floor(value/2**(position+1)))}
 
@@ -36,16 +36,23 @@ vtrim2 trim2 0 {bit(trim,2)}
 vtrim3 trim3 0 {bit(trim,3)}
 vtrim4 trim4 0 {bit(trim,4)}
 
-* LINE AND SENSE AMPLIFIER
+* LINE PAIR AND SENSE AMPLIFIERS
+* Joined as in wale_top. The line under test takes the threshold and trim codes
+* of the run, and the reference line sits at threshold 0 and mid trim.
 xline clk dl_out launch len0 len1 len2 len3 fine0 fine1 fine2 fine3 fine4 fine5 fine6 fine7
 + thr0 thr1 thr2 trim0 trim1 trim2 trim3 trim4 vtile vdda 0 wale_dline
+xref clk ref_out ref_launch len0 len1 len2 len3 fine0 fine1 fine2 fine3 fine4 fine5 fine6 fine7
++ 0 0 0 0 0 0 0 vdda vtile vdda 0 wale_dline
 xpd dl_out launch clk late vdda 0 wale_sapd
+xref_pd ref_out ref_launch clk ref_late vdda 0 wale_sapd
 XMPsync sync late vdda vdda sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26
 XMNsync sync late 0 0 sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
+XMPref_sync ref_sync ref_late vdda vdda sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26
+XMNref_sync ref_sync ref_late 0 0 sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
 
-.ic v(xline.launch_int)=0
+.ic v(xline.launch_int)=0 v(xref.launch_int)=0
 .options method=trap bypass=1
-.save v(clk) v(dl_out)
+.save v(clk) v(dl_out) v(ref_out)
 
 .control
 set num_threads=1
@@ -107,6 +114,48 @@ foreach case 1 2 3 4 5 6 7
   meas tran out_second when v(dl_out)=0.9 cross=2
   let delay = (out_first - clk_first + out_second - clk_second) / 2
   set delay$case = $&delay
+end
+
+* TRIM AGAINST THE REFERENCE LINE
+* Fine 128 at lengths 0 to 4 and 6, trim 0, 15, 16 and 31. Each line counts its
+* slower launch, as the DLL does. The balance code is where the line under test
+* meets the reference, on the straight line through codes 0 and 31, and the
+* carry is the step from 15 to 16 in trim steps.
+alterparam fine=128
+alterparam thr=0
+alterparam supply=1
+foreach length 0 1 2 3 4 6
+  alterparam len=$length
+  alterparam tclk=5n
+  set stop = 10.5n
+  if $length eq 6
+    alterparam tclk=8n
+    set stop = 16.5n
+  end
+  foreach code 0 15 16 31
+    alterparam trim=$code
+    reset
+    tran 10p $stop 0 20p
+    meas tran clk_first when v(clk)=0.9 rise=1
+    meas tran clk_second when v(clk)=0.9 rise=2
+    meas tran out_first when v(dl_out)=0.9 cross=1
+    meas tran out_second when v(dl_out)=0.9 cross=2
+    meas tran ref_first when v(ref_out)=0.9 cross=1
+    meas tran ref_second when v(ref_out)=0.9 cross=2
+    let reference = max(ref_first - clk_first, ref_second - clk_second)
+    let offset = max(out_first - clk_first, out_second - clk_second) - reference
+    set offset$code = $&offset
+    set reference$code = $&reference
+  end
+  let lsb = ($offset31 - $offset0) / 31
+  let balance = -$offset0 / lsb
+  let carry = ($offset16 - $offset15) / lsb
+  let lsb_pct = 100 * lsb / $reference16
+  let offset_ps = 1e12 * $offset16
+  echo "balance_len$length = $&balance"
+  echo "trim_lsb_pct_len$length = $&lsb_pct"
+  echo "carry_lsb_len$length = $&carry"
+  echo "offset16_ps_len$length = $&offset_ps"
 end
 
 * RESULTS
