@@ -620,6 +620,48 @@ def test_window_bracket_in_both_orders():
         blocks.flip({0.5e-9: True, 0.7e-9: True}, 1)
 
 
+def sense_waves(period, delays, readings):
+    """A clock from 1 ns, a dl_out that toggles at each launch's delay after its clock edge (rising first),
+    and a late output that holds each launch's reading from one and a half periods after its edge."""
+    time = np.arange(0.0, 1e-9 + (len(delays) + 3) * period, 1e-12)
+    edges = 1e-9 + period * np.arange(len(delays) + 3)
+    clock = np.zeros_like(time)
+    for edge in edges:
+        clock[(time >= edge) & (time < edge + period / 2)] = 1.8
+    out = np.zeros_like(time)
+    late = np.zeros_like(time)
+    for k, (delay, reading) in enumerate(zip(delays, readings)):
+        out[time >= edges[k + 1] + delay] = 1.8 if k % 2 == 0 else 0.0
+        late[(time >= edges[k + 1] + 1.5 * period) & (time < edges[k + 3] + 1.5 * period)] = 1.8 * reading
+    return {"time": time, "v(clk)": clock, "v(dl_out)": out, "v(late)": late}
+
+
+def test_sense_thresholds_by_edge():
+    # Rising outputs at 60 to 110 ps past a 1.7 ns period turn late from 90 ps, falling ones at
+    # 100 to 150 ps turn late from 130 ps, so the decisions lie at 85 and 125 ps.
+    period = 1.7e-9
+    past = [60, 100, 70, 110, 80, 120, 90, 130, 100, 140, 110, 150]
+    readings = [x >= (90 if k % 2 == 0 else 130) for k, x in enumerate(past)]
+    waves = sense_waves(period, [period + x * 1e-12 for x in past], readings)
+    rising, falling = blocks.sense_thresholds(waves, 0.9)
+    assert rising == pytest.approx(85e-12, abs=1.5e-12)
+    assert falling == pytest.approx(125e-12, abs=1.5e-12)
+
+
+@pytest.mark.parametrize("change", ["no late on the falling edge", "late before early"])
+def test_garbled_sense_case_fails(change):
+    period = 1.7e-9
+    past = [60, 100, 70, 110, 80, 120, 90, 130, 100, 140, 110, 150]
+    readings = [x >= (90 if k % 2 == 0 else 130) for k, x in enumerate(past)]
+    if change == "no late on the falling edge":
+        readings = [reading if k % 2 == 0 else False for k, reading in enumerate(readings)]
+    else:
+        readings[0] = True
+    waves = sense_waves(period, [period + x * 1e-12 for x in past], readings)
+    with pytest.raises(blocks.BlockError):
+        blocks.sense_thresholds(waves, 0.9)
+
+
 # BENCH
 
 def test_bench_prints_every_row_from_the_model(tmp_path, monkeypatch, capsys):
