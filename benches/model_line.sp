@@ -108,21 +108,24 @@ while case < length(lengths)
   if case = 4
     let half = v(vdda)[0] / 2
     meas tran middle_delay trig v(clk) val=$&half rise=2 targ v(dl_out) val=$&half cross=2
+    let period_value = middle_delay - 90p
+    set sense_period = "$&period_value"
   end
   let case = case + 1
 end
 
 * SENSE CASE
 * A period 90 ps short of the line at mid length, with vtile from 2% high to
-* 3% low over 100 ns, takes each launch from early to late.
-let sense_period = middle_delay - 90p
+* 3% low over 100 ns, takes each launch from early to late. The period comes
+* through a shell variable, because each run starts a new plot without the
+* measured vector.
 alterparam len = 4
 alterparam fine = 0
 alterparam thr = 0
 alterparam trim = 0
 alterparam supply = 1.02
 alterparam ramp = 0.95
-alterparam tclk = $&sense_period
+alterparam tclk = $sense_period
 reset
 tran 10p 125n 0 25p
 wrdata sense_waves.txt v(clk) v(dl_out) v(late)
