@@ -357,115 +357,79 @@ XMfine7_segment8_1 fine7_b line21 fine7_b vssa sky130_fd_pr__nfet_01v8 w=2.25 l=
 * THRESHOLD LOADS
 * Code k slows the line by k x 1.25% times the supply sensitivity measured on
 * this line at tt, segment by segment, so the later segments, whose sensitivity
-* is lower, carry less. Segment 0 also covers the flop and output stage. Every
-* load is 1.16 times its earlier size, because the wider trim lengthened the
-* line by 16 to 17% at lengths 1 and 2 and the shares are fractions of the delay.
-XMthr0_segment0 thr0_b line1 thr0_b vssa sky130_fd_pr__nfet_01v8 w=0.81 l=0.5 ad=0.235 as=0.235 pd=2.2 ps=2.2
-XMthr1_segment0_0 thr1_b line2 thr1_b vssa sky130_fd_pr__nfet_01v8 w=0.79 l=0.5 ad=0.229 as=0.229 pd=2.16 ps=2.16
-XMthr1_segment0_1 thr1_b line1 thr1_b vssa sky130_fd_pr__nfet_01v8 w=0.79 l=0.5 ad=0.229 as=0.229 pd=2.16 ps=2.16
-XMthr2_segment0_0 thr2_b line2 thr2_b vssa sky130_fd_pr__nfet_01v8 w=1.65 l=0.5 ad=0.478 as=0.478 pd=3.88 ps=3.88
-XMthr2_segment0_1 thr2_b line1 thr2_b vssa sky130_fd_pr__nfet_01v8 w=1.65 l=0.5 ad=0.478 as=0.478 pd=3.88 ps=3.88
-XMthr0_segment1 thr0_b line4 thr0_b vssa sky130_fd_pr__nfet_01v8 w=0.77 l=0.15 ad=0.223 as=0.223 pd=2.12 ps=2.12
-XMthr1_segment1 thr1_b line3 thr1_b vssa sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58
-XMthr2_segment1 thr2_b line4 thr2_b vssa sky130_fd_pr__nfet_01v8 w=0.72 l=0.5 ad=0.209 as=0.209 pd=2.02 ps=2.02
-XMthr0_segment2 thr0_b line5 thr0_b vssa sky130_fd_pr__nfet_01v8 w=1.23 l=0.15 ad=0.357 as=0.357 pd=3.04 ps=3.04
-XMthr1_segment2 thr1_b line6 thr1_b vssa sky130_fd_pr__nfet_01v8 w=0.56 l=0.5 ad=0.162 as=0.162 pd=1.7 ps=1.7
-XMthr2_segment2_0 thr2_b line6 thr2_b vssa sky130_fd_pr__nfet_01v8 w=0.58 l=0.5 ad=0.168 as=0.168 pd=1.74 ps=1.74
-XMthr2_segment2_1 thr2_b line5 thr2_b vssa sky130_fd_pr__nfet_01v8 w=0.58 l=0.5 ad=0.168 as=0.168 pd=1.74 ps=1.74
-XMthr0_segment3 thr0_b line8 thr0_b vssa sky130_fd_pr__nfet_01v8 w=1.45 l=0.15 ad=0.42 as=0.42 pd=3.48 ps=3.48
-XMthr1_segment3 thr1_b line7 thr1_b vssa sky130_fd_pr__nfet_01v8 w=0.65 l=0.5 ad=0.189 as=0.189 pd=1.88 ps=1.88
-XMthr2_segment3_0 thr2_b line8 thr2_b vssa sky130_fd_pr__nfet_01v8 w=0.68 l=0.5 ad=0.197 as=0.197 pd=1.94 ps=1.94
-XMthr2_segment3_1 thr2_b line7 thr2_b vssa sky130_fd_pr__nfet_01v8 w=0.68 l=0.5 ad=0.197 as=0.197 pd=1.94 ps=1.94
-XMthr0_segment4 thr0_b line9 thr0_b vssa sky130_fd_pr__nfet_01v8 w=1.6 l=0.15 ad=0.464 as=0.464 pd=3.78 ps=3.78
-XMthr1_segment4 thr1_b line10 thr1_b vssa sky130_fd_pr__nfet_01v8 w=0.72 l=0.5 ad=0.209 as=0.209 pd=2.02 ps=2.02
-XMthr2_segment4_0 thr2_b line10 thr2_b vssa sky130_fd_pr__nfet_01v8 w=0.75 l=0.5 ad=0.217 as=0.217 pd=2.08 ps=2.08
-XMthr2_segment4_1 thr2_b line9 thr2_b vssa sky130_fd_pr__nfet_01v8 w=0.75 l=0.5 ad=0.217 as=0.217 pd=2.08 ps=2.08
-XMthr0_segment5 thr0_b line12 thr0_b vssa sky130_fd_pr__nfet_01v8 w=0.89 l=0.15 ad=0.258 as=0.258 pd=2.36 ps=2.36
-XMthr1_segment5 thr1_b line11 thr1_b vssa sky130_fd_pr__nfet_01v8 w=1.74 l=0.15 ad=0.505 as=0.505 pd=4.06 ps=4.06
-XMthr2_segment5 thr2_b line12 thr2_b vssa sky130_fd_pr__nfet_01v8 w=0.85 l=0.5 ad=0.246 as=0.246 pd=2.28 ps=2.28
-XMthr0_segment6 thr0_b line15 thr0_b vssa sky130_fd_pr__nfet_01v8 w=1.79 l=0.15 ad=0.519 as=0.519 pd=4.16 ps=4.16
-XMthr1_segment6 thr1_b line14 thr1_b vssa sky130_fd_pr__nfet_01v8 w=0.8 l=0.5 ad=0.232 as=0.232 pd=2.18 ps=2.18
-XMthr2_segment6_0 thr2_b line14 thr2_b vssa sky130_fd_pr__nfet_01v8 w=0.85 l=0.5 ad=0.246 as=0.246 pd=2.28 ps=2.28
-XMthr2_segment6_1 thr2_b line15 thr2_b vssa sky130_fd_pr__nfet_01v8 w=0.85 l=0.5 ad=0.246 as=0.246 pd=2.28 ps=2.28
-XMthr0_segment7 thr0_b line20 thr0_b vssa sky130_fd_pr__nfet_01v8 w=1.44 l=0.15 ad=0.418 as=0.418 pd=3.46 ps=3.46
-XMthr1_segment7 thr1_b line17 thr1_b vssa sky130_fd_pr__nfet_01v8 w=0.65 l=0.5 ad=0.189 as=0.189 pd=1.88 ps=1.88
-XMthr2_segment7_0 thr2_b line20 thr2_b vssa sky130_fd_pr__nfet_01v8 w=0.68 l=0.5 ad=0.197 as=0.197 pd=1.94 ps=1.94
-XMthr2_segment7_1 thr2_b line17 thr2_b vssa sky130_fd_pr__nfet_01v8 w=0.68 l=0.5 ad=0.197 as=0.197 pd=1.94 ps=1.94
-XMthr0_segment8 thr0_b line23 thr0_b vssa sky130_fd_pr__nfet_01v8 w=1.66 l=0.15 ad=0.481 as=0.481 pd=3.9 ps=3.9
-XMthr1_segment8 thr1_b line22 thr1_b vssa sky130_fd_pr__nfet_01v8 w=0.74 l=0.5 ad=0.215 as=0.215 pd=2.06 ps=2.06
-XMthr2_segment8_0 thr2_b line22 thr2_b vssa sky130_fd_pr__nfet_01v8 w=0.78 l=0.5 ad=0.226 as=0.226 pd=2.14 ps=2.14
-XMthr2_segment8_1 thr2_b line23 thr2_b vssa sky130_fd_pr__nfet_01v8 w=0.78 l=0.5 ad=0.226 as=0.226 pd=2.14 ps=2.14
+* is lower, carry less. Segment 0 also covers the flop and output stage.
+XMthr0_segment0 thr0_b line1 thr0_b vssa sky130_fd_pr__nfet_01v8 w=0.7 l=0.5 ad=0.203 as=0.203 pd=1.98 ps=1.98
+XMthr1_segment0_0 thr1_b line2 thr1_b vssa sky130_fd_pr__nfet_01v8 w=0.68 l=0.5 ad=0.197 as=0.197 pd=1.94 ps=1.94
+XMthr1_segment0_1 thr1_b line1 thr1_b vssa sky130_fd_pr__nfet_01v8 w=0.68 l=0.5 ad=0.197 as=0.197 pd=1.94 ps=1.94
+XMthr2_segment0_0 thr2_b line2 thr2_b vssa sky130_fd_pr__nfet_01v8 w=1.42 l=0.5 ad=0.412 as=0.412 pd=3.42 ps=3.42
+XMthr2_segment0_1 thr2_b line1 thr2_b vssa sky130_fd_pr__nfet_01v8 w=1.42 l=0.5 ad=0.412 as=0.412 pd=3.42 ps=3.42
+XMthr0_segment1 thr0_b line4 thr0_b vssa sky130_fd_pr__nfet_01v8 w=0.66 l=0.15 ad=0.191 as=0.191 pd=1.9 ps=1.9
+XMthr1_segment1 thr1_b line3 thr1_b vssa sky130_fd_pr__nfet_01v8 w=1.29 l=0.15 ad=0.374 as=0.374 pd=3.16 ps=3.16
+XMthr2_segment1 thr2_b line4 thr2_b vssa sky130_fd_pr__nfet_01v8 w=0.62 l=0.5 ad=0.18 as=0.18 pd=1.82 ps=1.82
+XMthr0_segment2 thr0_b line5 thr0_b vssa sky130_fd_pr__nfet_01v8 w=1.06 l=0.15 ad=0.307 as=0.307 pd=2.7 ps=2.7
+XMthr1_segment2 thr1_b line6 thr1_b vssa sky130_fd_pr__nfet_01v8 w=0.48 l=0.5 ad=0.139 as=0.139 pd=1.54 ps=1.54
+XMthr2_segment2_0 thr2_b line6 thr2_b vssa sky130_fd_pr__nfet_01v8 w=0.5 l=0.5 ad=0.145 as=0.145 pd=1.58 ps=1.58
+XMthr2_segment2_1 thr2_b line5 thr2_b vssa sky130_fd_pr__nfet_01v8 w=0.5 l=0.5 ad=0.145 as=0.145 pd=1.58 ps=1.58
+XMthr0_segment3 thr0_b line8 thr0_b vssa sky130_fd_pr__nfet_01v8 w=1.25 l=0.15 ad=0.362 as=0.362 pd=3.08 ps=3.08
+XMthr1_segment3 thr1_b line7 thr1_b vssa sky130_fd_pr__nfet_01v8 w=0.56 l=0.5 ad=0.162 as=0.162 pd=1.7 ps=1.7
+XMthr2_segment3_0 thr2_b line8 thr2_b vssa sky130_fd_pr__nfet_01v8 w=0.59 l=0.5 ad=0.171 as=0.171 pd=1.76 ps=1.76
+XMthr2_segment3_1 thr2_b line7 thr2_b vssa sky130_fd_pr__nfet_01v8 w=0.59 l=0.5 ad=0.171 as=0.171 pd=1.76 ps=1.76
+XMthr0_segment4 thr0_b line9 thr0_b vssa sky130_fd_pr__nfet_01v8 w=1.38 l=0.15 ad=0.4 as=0.4 pd=3.34 ps=3.34
+XMthr1_segment4 thr1_b line10 thr1_b vssa sky130_fd_pr__nfet_01v8 w=0.62 l=0.5 ad=0.18 as=0.18 pd=1.82 ps=1.82
+XMthr2_segment4_0 thr2_b line10 thr2_b vssa sky130_fd_pr__nfet_01v8 w=0.65 l=0.5 ad=0.189 as=0.189 pd=1.88 ps=1.88
+XMthr2_segment4_1 thr2_b line9 thr2_b vssa sky130_fd_pr__nfet_01v8 w=0.65 l=0.5 ad=0.189 as=0.189 pd=1.88 ps=1.88
+XMthr0_segment5 thr0_b line12 thr0_b vssa sky130_fd_pr__nfet_01v8 w=0.77 l=0.15 ad=0.223 as=0.223 pd=2.12 ps=2.12
+XMthr1_segment5 thr1_b line11 thr1_b vssa sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58
+XMthr2_segment5 thr2_b line12 thr2_b vssa sky130_fd_pr__nfet_01v8 w=0.73 l=0.5 ad=0.212 as=0.212 pd=2.04 ps=2.04
+XMthr0_segment6 thr0_b line15 thr0_b vssa sky130_fd_pr__nfet_01v8 w=1.54 l=0.15 ad=0.447 as=0.447 pd=3.66 ps=3.66
+XMthr1_segment6 thr1_b line14 thr1_b vssa sky130_fd_pr__nfet_01v8 w=0.69 l=0.5 ad=0.2 as=0.2 pd=1.96 ps=1.96
+XMthr2_segment6_0 thr2_b line14 thr2_b vssa sky130_fd_pr__nfet_01v8 w=0.73 l=0.5 ad=0.212 as=0.212 pd=2.04 ps=2.04
+XMthr2_segment6_1 thr2_b line15 thr2_b vssa sky130_fd_pr__nfet_01v8 w=0.73 l=0.5 ad=0.212 as=0.212 pd=2.04 ps=2.04
+XMthr0_segment7 thr0_b line20 thr0_b vssa sky130_fd_pr__nfet_01v8 w=1.24 l=0.15 ad=0.36 as=0.36 pd=3.06 ps=3.06
+XMthr1_segment7 thr1_b line17 thr1_b vssa sky130_fd_pr__nfet_01v8 w=0.56 l=0.5 ad=0.162 as=0.162 pd=1.7 ps=1.7
+XMthr2_segment7_0 thr2_b line20 thr2_b vssa sky130_fd_pr__nfet_01v8 w=0.59 l=0.5 ad=0.171 as=0.171 pd=1.76 ps=1.76
+XMthr2_segment7_1 thr2_b line17 thr2_b vssa sky130_fd_pr__nfet_01v8 w=0.59 l=0.5 ad=0.171 as=0.171 pd=1.76 ps=1.76
+XMthr0_segment8 thr0_b line23 thr0_b vssa sky130_fd_pr__nfet_01v8 w=1.43 l=0.15 ad=0.415 as=0.415 pd=3.44 ps=3.44
+XMthr1_segment8 thr1_b line22 thr1_b vssa sky130_fd_pr__nfet_01v8 w=0.64 l=0.5 ad=0.186 as=0.186 pd=1.86 ps=1.86
+XMthr2_segment8_0 thr2_b line22 thr2_b vssa sky130_fd_pr__nfet_01v8 w=0.67 l=0.5 ad=0.194 as=0.194 pd=1.92 ps=1.92
+XMthr2_segment8_1 thr2_b line23 thr2_b vssa sky130_fd_pr__nfet_01v8 w=0.67 l=0.5 ad=0.194 as=0.194 pd=1.92 ps=1.92
 
-* TRIM LOADS, bit k as fine bit k+1 of its segment times the segment's factor
-* The factors are 1.2, 3.4, 1.75, 1.3 and 1.3 on segments 0 to 4 and 1.2 beyond.
-* Segment 0 stays light to keep the shortest code short, and segment 1 makes up
-* the range at short lengths, where the mismatch between two lines is largest
-* as a share of the delay. The top bit is 0.87 of its copy on segments 0 and 2,
-* 1.1 on segment 1 and 1.2 on segment 3, so the 15 to 16 carry steps upward. A
-* large bit at l=0.15 is drawn at l=0.5 with 1/4.3 of the width, the fine loads'
-* own ratio, for less load when off.
-XMtrim0_segment0_on trim0_b line1 trim0_b vssa sky130_fd_pr__nfet_01v8 w=0.83 l=0.15 ad=0.241 as=0.241 pd=2.24 ps=2.24
-XMtrim0_segment0_off trim0_b line1 trim0_b vtile sky130_fd_pr__pfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
-XMtrim1_segment0 trim1_b line2 trim1_b vssa sky130_fd_pr__nfet_01v8 w=0.55 l=0.15 ad=0.16 as=0.16 pd=1.68 ps=1.68
-XMtrim2_segment0 trim2_b line1 trim2_b vssa sky130_fd_pr__nfet_01v8 w=1.12 l=0.15 ad=0.325 as=0.325 pd=2.82 ps=2.82
-XMtrim3_segment0 trim3_b line2 trim3_b vssa sky130_fd_pr__nfet_01v8 w=0.52 l=0.5 ad=0.151 as=0.151 pd=1.62 ps=1.62
-XMtrim4_segment0 trim4_b line1 trim4_b vssa sky130_fd_pr__nfet_01v8 w=0.9 l=0.5 ad=0.261 as=0.261 pd=2.38 ps=2.38
-XMtrim0_segment1_on trim0_b line4 trim0_b vssa sky130_fd_pr__nfet_01v8 w=1.9 l=0.15 ad=0.551 as=0.551 pd=4.38 ps=4.38
-XMtrim0_segment1_off trim0_b line4 trim0_b vtile sky130_fd_pr__pfet_01v8 w=1.43 l=0.15 ad=0.415 as=0.415 pd=3.44 ps=3.44
-XMtrim1_segment1_on trim1_b line3 trim1_b vssa sky130_fd_pr__nfet_01v8 w=2.24 l=0.15 ad=0.65 as=0.65 pd=5.06 ps=5.06
-XMtrim1_segment1_off trim1_b line3 trim1_b vtile sky130_fd_pr__pfet_01v8 w=1.43 l=0.15 ad=0.415 as=0.415 pd=3.44 ps=3.44
-XMtrim2_segment1_on trim2_b line4 trim2_b vssa sky130_fd_pr__nfet_01v8 w=2.96 l=0.15 ad=0.858 as=0.858 pd=6.5 ps=6.5
-XMtrim2_segment1_off trim2_b line4 trim2_b vtile sky130_fd_pr__pfet_01v8 w=1.43 l=0.15 ad=0.415 as=0.415 pd=3.44 ps=3.44
-XMtrim3_segment1 trim3_b line3 trim3_b vssa sky130_fd_pr__nfet_01v8 w=0.66 l=0.5 ad=0.191 as=0.191 pd=1.9 ps=1.9
-XMtrim4_segment1 trim4_b line4 trim4_b vssa sky130_fd_pr__nfet_01v8 w=1.44 l=0.5 ad=0.418 as=0.418 pd=3.46 ps=3.46
-XMtrim0_segment2_on trim0_b line5 trim0_b vssa sky130_fd_pr__nfet_01v8 w=1.08 l=0.15 ad=0.313 as=0.313 pd=2.74 ps=2.74
-XMtrim0_segment2_off trim0_b line5 trim0_b vtile sky130_fd_pr__pfet_01v8 w=0.73 l=0.15 ad=0.212 as=0.212 pd=2.04 ps=2.04
-XMtrim1_segment2_on trim1_b line6 trim1_b vssa sky130_fd_pr__nfet_01v8 w=1.38 l=0.15 ad=0.4 as=0.4 pd=3.34 ps=3.34
-XMtrim1_segment2_off trim1_b line6 trim1_b vtile sky130_fd_pr__pfet_01v8 w=0.73 l=0.15 ad=0.212 as=0.212 pd=2.04 ps=2.04
-XMtrim2_segment2 trim2_b line5 trim2_b vssa sky130_fd_pr__nfet_01v8 w=1.17 l=0.15 ad=0.339 as=0.339 pd=2.92 ps=2.92
-XMtrim3_segment2 trim3_b line6 trim3_b vssa sky130_fd_pr__nfet_01v8 w=0.54 l=0.5 ad=0.157 as=0.157 pd=1.66 ps=1.66
-XMtrim4_segment2 trim4_b line5 trim4_b vssa sky130_fd_pr__nfet_01v8 w=0.93 l=0.5 ad=0.27 as=0.27 pd=2.44 ps=2.44
-XMtrim0_segment3_on trim0_b line8 trim0_b vssa sky130_fd_pr__nfet_01v8 w=0.9 l=0.15 ad=0.261 as=0.261 pd=2.38 ps=2.38
-XMtrim0_segment3_off trim0_b line8 trim0_b vtile sky130_fd_pr__pfet_01v8 w=0.55 l=0.15 ad=0.16 as=0.16 pd=1.68 ps=1.68
-XMtrim1_segment3 trim1_b line7 trim1_b vssa sky130_fd_pr__nfet_01v8 w=0.61 l=0.15 ad=0.177 as=0.177 pd=1.8 ps=1.8
-XMtrim2_segment3 trim2_b line8 trim2_b vssa sky130_fd_pr__nfet_01v8 w=1.22 l=0.15 ad=0.354 as=0.354 pd=3.02 ps=3.02
-XMtrim3_segment3 trim3_b line7 trim3_b vssa sky130_fd_pr__nfet_01v8 w=0.56 l=0.5 ad=0.162 as=0.162 pd=1.7 ps=1.7
-XMtrim4_segment3 trim4_b line8 trim4_b vssa sky130_fd_pr__nfet_01v8 w=1.36 l=0.5 ad=0.394 as=0.394 pd=3.3 ps=3.3
-XMtrim0_segment4_on trim0_b line9 trim0_b vssa sky130_fd_pr__nfet_01v8 w=0.92 l=0.15 ad=0.267 as=0.267 pd=2.42 ps=2.42
-XMtrim0_segment4_off trim0_b line9 trim0_b vtile sky130_fd_pr__pfet_01v8 w=0.55 l=0.15 ad=0.16 as=0.16 pd=1.68 ps=1.68
-XMtrim1_segment4 trim1_b line10 trim1_b vssa sky130_fd_pr__nfet_01v8 w=0.68 l=0.15 ad=0.197 as=0.197 pd=1.94 ps=1.94
-XMtrim2_segment4 trim2_b line9 trim2_b vssa sky130_fd_pr__nfet_01v8 w=1.35 l=0.15 ad=0.392 as=0.392 pd=3.28 ps=3.28
-XMtrim3_segment4 trim3_b line10 trim3_b vssa sky130_fd_pr__nfet_01v8 w=0.62 l=0.5 ad=0.18 as=0.18 pd=1.82 ps=1.82
-XMtrim4_segment4_0 trim4_b line10 trim4_b vssa sky130_fd_pr__nfet_01v8 w=0.62 l=0.5 ad=0.18 as=0.18 pd=1.82 ps=1.82
-XMtrim4_segment4_1 trim4_b line9 trim4_b vssa sky130_fd_pr__nfet_01v8 w=0.62 l=0.5 ad=0.18 as=0.18 pd=1.82 ps=1.82
-XMtrim0_segment5_on trim0_b line12 trim0_b vssa sky130_fd_pr__nfet_01v8 w=0.74 l=0.15 ad=0.215 as=0.215 pd=2.06 ps=2.06
-XMtrim0_segment5_off trim0_b line12 trim0_b vtile sky130_fd_pr__pfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
-XMtrim1_segment5_on trim1_b line11 trim1_b vssa sky130_fd_pr__nfet_01v8 w=0.94 l=0.15 ad=0.273 as=0.273 pd=2.46 ps=2.46
-XMtrim1_segment5_off trim1_b line11 trim1_b vtile sky130_fd_pr__pfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
-XMtrim2_segment5 trim2_b line12 trim2_b vssa sky130_fd_pr__nfet_01v8 w=0.79 l=0.15 ad=0.229 as=0.229 pd=2.16 ps=2.16
-XMtrim3_segment5 trim3_b line11 trim3_b vssa sky130_fd_pr__nfet_01v8 w=1.58 l=0.15 ad=0.458 as=0.458 pd=3.74 ps=3.74
-XMtrim4_segment5 trim4_b line12 trim4_b vssa sky130_fd_pr__nfet_01v8 w=0.73 l=0.5 ad=0.212 as=0.212 pd=2.04 ps=2.04
-XMtrim0_segment6_on trim0_b line13 trim0_b vssa sky130_fd_pr__nfet_01v8 w=0.94 l=0.15 ad=0.273 as=0.273 pd=2.46 ps=2.46
-XMtrim0_segment6_off trim0_b line13 trim0_b vtile sky130_fd_pr__pfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
-XMtrim1_segment6 trim1_b line16 trim1_b vssa sky130_fd_pr__nfet_01v8 w=0.79 l=0.15 ad=0.229 as=0.229 pd=2.16 ps=2.16
-XMtrim2_segment6 trim2_b line15 trim2_b vssa sky130_fd_pr__nfet_01v8 w=1.58 l=0.15 ad=0.458 as=0.458 pd=3.74 ps=3.74
-XMtrim3_segment6 trim3_b line14 trim3_b vssa sky130_fd_pr__nfet_01v8 w=0.73 l=0.5 ad=0.212 as=0.212 pd=2.04 ps=2.04
-XMtrim4_segment6_0 trim4_b line16 trim4_b vssa sky130_fd_pr__nfet_01v8 w=0.73 l=0.5 ad=0.212 as=0.212 pd=2.04 ps=2.04
-XMtrim4_segment6_1 trim4_b line13 trim4_b vssa sky130_fd_pr__nfet_01v8 w=0.73 l=0.5 ad=0.212 as=0.212 pd=2.04 ps=2.04
-XMtrim0_segment7_on trim0_b line18 trim0_b vssa sky130_fd_pr__nfet_01v8 w=0.86 l=0.15 ad=0.249 as=0.249 pd=2.3 ps=2.3
-XMtrim0_segment7_off trim0_b line18 trim0_b vtile sky130_fd_pr__pfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
-XMtrim1_segment7 trim1_b line19 trim1_b vssa sky130_fd_pr__nfet_01v8 w=0.64 l=0.15 ad=0.186 as=0.186 pd=1.86 ps=1.86
-XMtrim2_segment7 trim2_b line20 trim2_b vssa sky130_fd_pr__nfet_01v8 w=1.28 l=0.15 ad=0.371 as=0.371 pd=3.14 ps=3.14
-XMtrim3_segment7 trim3_b line17 trim3_b vssa sky130_fd_pr__nfet_01v8 w=0.59 l=0.5 ad=0.171 as=0.171 pd=1.76 ps=1.76
-XMtrim4_segment7_0 trim4_b line18 trim4_b vssa sky130_fd_pr__nfet_01v8 w=0.59 l=0.5 ad=0.171 as=0.171 pd=1.76 ps=1.76
-XMtrim4_segment7_1 trim4_b line19 trim4_b vssa sky130_fd_pr__nfet_01v8 w=0.59 l=0.5 ad=0.171 as=0.171 pd=1.76 ps=1.76
-XMtrim0_segment8_on trim0_b line21 trim0_b vssa sky130_fd_pr__nfet_01v8 w=0.91 l=0.15 ad=0.264 as=0.264 pd=2.4 ps=2.4
-XMtrim0_segment8_off trim0_b line21 trim0_b vtile sky130_fd_pr__pfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
-XMtrim1_segment8 trim1_b line24 trim1_b vssa sky130_fd_pr__nfet_01v8 w=0.73 l=0.15 ad=0.212 as=0.212 pd=2.04 ps=2.04
-XMtrim2_segment8 trim2_b line23 trim2_b vssa sky130_fd_pr__nfet_01v8 w=1.46 l=0.15 ad=0.423 as=0.423 pd=3.5 ps=3.5
-XMtrim3_segment8 trim3_b line22 trim3_b vssa sky130_fd_pr__nfet_01v8 w=0.67 l=0.5 ad=0.194 as=0.194 pd=1.92 ps=1.92
-XMtrim4_segment8_0 trim4_b line24 trim4_b vssa sky130_fd_pr__nfet_01v8 w=0.67 l=0.5 ad=0.194 as=0.194 pd=1.92 ps=1.92
-XMtrim4_segment8_1 trim4_b line21 trim4_b vssa sky130_fd_pr__nfet_01v8 w=0.67 l=0.5 ad=0.194 as=0.194 pd=1.92 ps=1.92
+* TRIM LOADS
+* On segments 0, 2, 4, 6 and 8, each sized to the delay since the one before.
+XMtrim0_segment0_on trim0_b line2 trim0_b vssa sky130_fd_pr__nfet_01v8 w=0.57 l=0.15 ad=0.165 as=0.165 pd=1.72 ps=1.72
+XMtrim0_segment0_off trim0_b line2 trim0_b vtile sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
+XMtrim1_segment0_on trim1_b line1 trim1_b vssa sky130_fd_pr__nfet_01v8 w=0.69 l=0.15 ad=0.2 as=0.2 pd=1.96 ps=1.96
+XMtrim1_segment0_off trim1_b line1 trim1_b vtile sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
+XMtrim2_segment0 trim2_b line2 trim2_b vssa sky130_fd_pr__nfet_01v8 w=0.46 l=0.15 ad=0.133 as=0.133 pd=1.5 ps=1.5
+XMtrim3_segment0 trim3_b line1 trim3_b vssa sky130_fd_pr__nfet_01v8 w=0.93 l=0.15 ad=0.27 as=0.27 pd=2.44 ps=2.44
+XMtrim4_segment0 trim4_b line2 trim4_b vssa sky130_fd_pr__nfet_01v8 w=0.43 l=0.5 ad=0.125 as=0.125 pd=1.44 ps=1.44
+XMtrim0_segment2_on trim0_b line6 trim0_b vssa sky130_fd_pr__nfet_01v8 w=0.57 l=0.15 ad=0.165 as=0.165 pd=1.72 ps=1.72
+XMtrim0_segment2_off trim0_b line6 trim0_b vtile sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
+XMtrim1_segment2_on trim1_b line5 trim1_b vssa sky130_fd_pr__nfet_01v8 w=0.68 l=0.15 ad=0.197 as=0.197 pd=1.94 ps=1.94
+XMtrim1_segment2_off trim1_b line5 trim1_b vtile sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
+XMtrim2_segment2 trim2_b line6 trim2_b vssa sky130_fd_pr__nfet_01v8 w=0.45 l=0.15 ad=0.131 as=0.131 pd=1.48 ps=1.48
+XMtrim3_segment2 trim3_b line5 trim3_b vssa sky130_fd_pr__nfet_01v8 w=0.9 l=0.15 ad=0.261 as=0.261 pd=2.38 ps=2.38
+XMtrim4_segment2 trim4_b line6 trim4_b vssa sky130_fd_pr__nfet_01v8 w=1.8 l=0.15 ad=0.522 as=0.522 pd=4.18 ps=4.18
+XMtrim0_segment4_on trim0_b line10 trim0_b vssa sky130_fd_pr__nfet_01v8 w=0.66 l=0.15 ad=0.191 as=0.191 pd=1.9 ps=1.9
+XMtrim0_segment4_off trim0_b line10 trim0_b vtile sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
+XMtrim1_segment4_on trim1_b line9 trim1_b vssa sky130_fd_pr__nfet_01v8 w=0.87 l=0.15 ad=0.252 as=0.252 pd=2.32 ps=2.32
+XMtrim1_segment4_off trim1_b line9 trim1_b vtile sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
+XMtrim2_segment4 trim2_b line10 trim2_b vssa sky130_fd_pr__nfet_01v8 w=0.82 l=0.15 ad=0.238 as=0.238 pd=2.22 ps=2.22
+XMtrim3_segment4 trim3_b line9 trim3_b vssa sky130_fd_pr__nfet_01v8 w=1.65 l=0.15 ad=0.478 as=0.478 pd=3.88 ps=3.88
+XMtrim4_segment4 trim4_b line10 trim4_b vssa sky130_fd_pr__nfet_01v8 w=0.76 l=0.5 ad=0.22 as=0.22 pd=2.1 ps=2.1
+XMtrim0_segment6_on trim0_b line14 trim0_b vssa sky130_fd_pr__nfet_01v8 w=0.7 l=0.15 ad=0.203 as=0.203 pd=1.98 ps=1.98
+XMtrim0_segment6_off trim0_b line14 trim0_b vtile sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
+XMtrim1_segment6 trim1_b line15 trim1_b vssa sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
+XMtrim2_segment6 trim2_b line16 trim2_b vssa sky130_fd_pr__nfet_01v8 w=0.99 l=0.15 ad=0.287 as=0.287 pd=2.56 ps=2.56
+XMtrim3_segment6 trim3_b line15 trim3_b vssa sky130_fd_pr__nfet_01v8 w=0.46 l=0.5 ad=0.133 as=0.133 pd=1.5 ps=1.5
+XMtrim4_segment6 trim4_b line14 trim4_b vssa sky130_fd_pr__nfet_01v8 w=0.91 l=0.5 ad=0.264 as=0.264 pd=2.4 ps=2.4
+XMtrim0_segment8_on trim0_b line22 trim0_b vssa sky130_fd_pr__nfet_01v8 w=0.74 l=0.15 ad=0.215 as=0.215 pd=2.06 ps=2.06
+XMtrim0_segment8_off trim0_b line22 trim0_b vtile sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
+XMtrim1_segment8 trim1_b line23 trim1_b vssa sky130_fd_pr__nfet_01v8 w=0.57 l=0.15 ad=0.165 as=0.165 pd=1.72 ps=1.72
+XMtrim2_segment8 trim2_b line24 trim2_b vssa sky130_fd_pr__nfet_01v8 w=1.14 l=0.15 ad=0.331 as=0.331 pd=2.86 ps=2.86
+XMtrim3_segment8 trim3_b line23 trim3_b vssa sky130_fd_pr__nfet_01v8 w=0.53 l=0.5 ad=0.154 as=0.154 pd=1.64 ps=1.64
+XMtrim4_segment8_0 trim4_b line22 trim4_b vssa sky130_fd_pr__nfet_01v8 w=0.53 l=0.5 ad=0.154 as=0.154 pd=1.64 ps=1.64
+XMtrim4_segment8_1 trim4_b line21 trim4_b vssa sky130_fd_pr__nfet_01v8 w=0.53 l=0.5 ad=0.154 as=0.154 pd=1.64 ps=1.64
 
 * ESTIMATED WIRE LOADS
 Cwire_launch launch vssa 3f $ estimate, launch to the sense amplifier
