@@ -23,4 +23,4 @@ The directed Icarus test passes with the hop down. In the logic bench at tt (`si
 
 That was still outside the case's window of 4 to 6%, and the logic was not the cause. The model's line fit gave the code-4 loads 9.69% of the delay at every fine code and read the mean of the two output edges against one period. On the transistor line those loads add a fixed delay at a length, and the sense amplifier decides 84 ps after a period on a rising dl_out and 118 ps on a falling one (doc/notes/model-line-fit.md). A pair of lines with their sense amplifiers at the stale case's codes (len 4, fine 68, 2 ns) tripped at 5.44%.
 
-With each edge fitted apart (commit d0a6ff1, build/stale3/logic2) the write of 10 tripped at 5.53% in its first locked cycle, against 5.04% on the live codes at N = 14, and the write of 16 at thr 2 tripped at 2.56%. The case passes. The supply_step case then failed on the DLL's length hop (doc/notes/logic-dll-hop.md).
+With each edge fitted apart (commit d0a6ff1, build/stale3/logic2) the write of 10 tripped at 5.53% in its first locked cycle, against 5.04% on the live codes at N = 14, and the write of 16 at thr 2 tripped at 2.56%. The case passes. The supply_step case then failed on the DLL's length hop (doc/notes/logic-dll-hop.md). With the final fit (commit ca6d4f0, build/stale3/logic4) stale_codes gave 5.49% and 2.62%, supply_step passed and ratio_writes_and_droop failed on codes carried across a hop.

@@ -20,13 +20,13 @@ We ran the fit's deck with more codes and supplies (build/stale3/explore, tt, 25
 - Each output edge has a fit of its own, and the line reads late when either edge does.
 - Each load adds its own delay to the bare line. The fine, threshold and trim delays are shares of the bare line's delay at fine 0 and nominal supply.
 - The bare line and each load have their own supply factor at 0.90, 0.95, 1.0, 1.05 and 1.10 of nominal. Between two points the factor runs as a power of vtile, and beyond the ends the end power is kept.
-- A sense case at the end of the deck ramps vtile from 2% above nominal to 3% below with a 1.72 ns period at len 4, and gives each edge's decision time as the midpoint between its longest early and its shortest late delay.
+- A sense case at the end of the deck ramps vtile from 2% above nominal to 3% below at len 4, with a period 90 ps shorter than that length's measured delay. It gives each edge's decision time as the midpoint between its longest early and its shortest late delay, to within about 2.5 ps, since a ramp step moves an edge by about 4.7 ps between its launches.
 
-The deck now has 30 delay cases at a 5 ns period and the sense case, and took 5.8 CPU minutes at tt, against 3.4 for the 16 cases before.
+The deck now has 30 delay cases at a 5 ns period and the sense case, and took 5.8 to 6.7 CPU minutes at tt on a loaded machine, against 3.4 for the 16 cases before.
 
 ## Results
 
-Delays at tt in ps, len 4 and trim 16, rising and falling output. The transistor figures come from build/stale3/explore, and the fit is the one of build/stale3/fit2.
+Delays at tt in ps, len 4 and trim 16, rising and falling output. The transistor figures come from build/stale3/explore, and the fit is the one of build/stale3/fit3.
 
 | Codes and vtile | Transistor line | Fit |
 | --- | --- | --- |
@@ -38,14 +38,16 @@ Delays at tt in ps, len 4 and trim 16, rising and falling output. The transistor
 | Fine 72, code 4, 1.89 V | 2092.8, 2120.5 | 2091.5, 2114.4 |
 | Fine 72, 1.773 V | 2117.5, 2099.2 | 2116.8, 2094.9 |
 | Fine 72, 1.71 V | 2240.4, 2202.5 | 2236.7, 2198.6 |
-| Sense decision after a period | 84 to 86, 118 to 122 | 83.5, 117.9 |
+| Sense decision after a period | 84 to 86, 118 to 122 | 87.2, 119.6 |
 
 Lock and trip at len 4. The detector bench's figures are from its run in build/detector2/steps50_tt_2.5, and the stale case's from the ramp, where the reference line turned late at 1.880 V and the detect line at 1.777 V.
 
 | Case | Fit before | Fit now | Transistor |
 | --- | --- | --- | --- |
-| 2.5 ns, 1.80 V, code 2: lock fine, trip | 181, 2.83% | 223, 2.29% | 224, 2.26 to 2.66% (detector bench) |
-| 2.5 ns, 1.80 V, code 4: lock fine, trip | 144, above 5% | 193, 4.64% | 194, 4.46 to 4.66% (detector bench) |
-| 2.0 ns, fine 68, code 4: trip from the reference line's turn | 6.23% at fine 34 | 5.45% | 5.44% (ramp) |
+| 2.5 ns, 1.80 V, code 2: lock fine, trip | 181, 2.83% | 225, 2.23% | 224, 2.26 to 2.66% (detector bench) |
+| 2.5 ns, 1.80 V, code 4: lock fine, trip | 144, above 5% | 194, 4.66% | 194, 4.46 to 4.66% (detector bench) |
+| 2.0 ns, fine 68, code 4: trip from the reference line's turn | 6.23% at fine 34 | 5.44% | 5.44% (ramp) |
 
 The largest error left is at fine 254 with code 4, where the fit's edges lie 14 and 18 ps from the transistor's, because the fine and threshold loads on the same nodes do not add exactly.
+
+Because the threshold loads add a fixed delay at a length, the trip follows the lock's place in the fine range as well as vtile. With this fit at tt and len 4, the 5% setting trips at 4.03 to 4.74% at 1.71 V, 4.58 to 5.26% at 1.80 V and 5.19 to 5.69% at 1.89 V over fine 239 down to 16, and the 2.5% setting at 2.01 to 2.89% over the same span.
