@@ -260,22 +260,30 @@ def ring_values(band, vctrl):
 
 
 def ring_start(waves, vdd, target):
-    """Writes the ring's last state as .ic lines for the whole deck, and returns its last frequency and drift."""
+    """Writes the ring's state near its end as .ic lines for the whole deck, and returns its last frequency and drift."""
     names = ["xvco.tap%d" % k for k in range(10)]
     names += ["xvco.%s%d" % (side, k) for side in ("top", "bottom") for k in range(5)]
     names += ["xvco.plate%d_%d" % (k, bit) for k in range(10) for bit in range(4)]
     missing = [name for name in names if name not in waves]
     if missing:
         raise BenchError("ring warm-up run has no %s" % ", ".join(missing))
-    lines = [".ic v(xtop.%s)=%.6f" % (name, waves[name][-1]) for name in names]
-    target.write_text("* last state of the ring warm-up run\n" + "\n".join(lines) + "\n")
-
     t = waves["time"]
     osc = measure.crossings(t, waves["ph0"], vdd / 2, "rise")
     last = measure.frequency_in(osc, t[-1] - RING_WINDOW, t[-1])
     before = measure.frequency_in(osc, t[-1] - 2 * RING_WINDOW, t[-1] - RING_WINDOW)
     if not np.isfinite(last) or not np.isfinite(before):
         raise BenchError("ring warm-up run shows no steady ring")
+
+    # The state is taken in the middle of ph0's last low half-cycle. The last
+    # time point can catch ph0 mid-edge, and at ff_1v89_m40c such a start left
+    # the whole deck with no operating point (gmin and source stepping failed).
+    falls = measure.crossings(t, waves["ph0"], vdd / 2, "fall")
+    low = falls[falls < osc[-1]]
+    if low.size == 0:
+        raise BenchError("ring warm-up run shows no steady ring")
+    k = int(np.argmin(np.abs(t - (low[-1] + osc[-1]) / 2)))
+    lines = [".ic v(xtop.%s)=%.6f" % (name, waves[name][k]) for name in names]
+    target.write_text("* state of the ring warm-up run at %.4g ns\n" % (t[k] * 1e9) + "\n".join(lines) + "\n")
     return last, (last - before) / before
 
 

@@ -124,13 +124,19 @@ def test_ring_start_sets_every_ring_node(tmp_path):
     import loop
 
     target = tmp_path / "ring_start.spice"
-    frequency, drift = loop.ring_start(ring_waves(), 1.8, target)
+    waves = ring_waves()
+    waves["xvco.tap7"] = waves["ph0"].copy()
+    frequency, drift = loop.ring_start(waves, 1.8, target)
     assert frequency == pytest.approx(800e6, rel=1e-3)
     assert abs(drift) < 1e-3
     lines = target.read_text().splitlines()
     assert len([line for line in lines if line.startswith(".ic ")]) == 60
     assert ".ic v(xtop.xvco.plate9_3)=0.590000" in lines
     assert ".ic v(xtop.xvco.tap1)=0.010000" in lines
+
+    # Taken in the middle of ph0's last low half-cycle, where the sine is at its foot
+    tap7 = [line for line in lines if "tap7" in line][0]
+    assert abs(float(tap7.split("=")[1])) < 1e-3
 
 
 def test_ring_start_refuses_a_missing_node_or_a_dead_ring(tmp_path):
