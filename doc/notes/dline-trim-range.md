@@ -7,7 +7,7 @@ The line deck (benches/dline.sp) now carries a reference line beside the line un
 ## Seen
 
 - Detector bench at tt with tclk 1.25 ns, mismatch seeds 1 and 2 (build/detector2/samples50_tt_1.25): the trim went to 31 in both samples, where the nominal runs sat at 10 to 14. Sample 1 tripped at 4.01% and 6.21%.
-- Line deck at tt, nominal (build/dline3/pair_tt): the trim step is 0.055 to 0.118% of the delay over lengths 0 to 6, lowest at the odd lengths because the loads sit on the even segments only. The code covers 0.9 to 1.9% either side of mid scale. The 15 to 16 carry steps back by 0.5 to 1.9 steps at every length.
+- Line deck at tt, nominal (build/dline3/deck3_tt): the trim step is 0.055 to 0.115% of the delay over lengths 0 to 6, lowest at the odd lengths because the loads sit on the even segments only. The code covers 0.9 to 1.9% either side of mid scale. The 15 to 16 carry steps back by 0.5 to 2.0 steps at every length.
 - Six mismatch samples at tt, in a scratch copy of the deck's pair section run with the sample headers of signoff (fine 128, trim 16, build/dline3/scratch/s0): the slower launch of the line under test led the reference by up to 39 ps (4.4% of the delay) at length 0 and by 29 to 36 ps (1.6 to 2.2%) at lengths 2 to 4. The offset changed sign and size from one length to the next and did not fall with length.
 
 | Sample | len 0 | len 1 | len 2 | len 3 | len 4 |
@@ -23,7 +23,7 @@ Lead in ps of the line under test over the reference at tt (positive needs more 
 
 ## Cause
 
-The range is too narrow, by a factor of three or more, and not only off centre. The straight-line balance of the nominal pair sits at 15.2 to 15.5 at lengths 0 to 3, 14.6 at length 4 and 12.7 at length 6. The bench's nominal codes of 10 to 14 come from the backward carry at 15 to 16 and from the reference lock, which reads late by up to one fine step, two trim steps.
+The range is too narrow, by a factor of three or more, and not only off centre. The straight-line balance of the nominal pair sits at 15.2 to 15.5 at lengths 0 to 3, 14.6 at length 4 and 14.4 at length 6. The bench's nominal codes of 10 to 14 come from the backward carry at 15 to 16 and from the reference lock, which reads late by up to one fine step, two trim steps.
 
 The mismatch sits in the segments and the output path and differs between the two launch edges. In the detector runs of the wider trim below, sample 2's slower launch led by 72 ps at trim 16. Segment 1 (line3 and line4, standard devices at l=0.15) gave 49 ps of it and the tap switch, output stage and shifter 23 ps, while the flop and segment 0 gave none. Its other launch led by 43 ps.
 
@@ -31,7 +31,7 @@ The mismatch sits in the segments and the output path and differs between the tw
 
 We tried a trim with its loads on every segment (commit 08832c8). Trim bit k was a copy of fine bit k+1 of the same segment, times 1.2, 3.4, 1.75, 1.3 and 1.3 on segments 0 to 4 and 1.2 beyond, with the top bit trimmed for an upward carry and the large bits at l=0.5. The loads lengthened the line by 16 to 17% at lengths 1 and 2, so every threshold load was made 1.16 times larger, which brought the deck's shares at length 4 back to 3.91% and 7.99% (3.84% and 7.96% before).
 
-Line deck at tt, nominal, before (build/dline3/pair_tt) and with the wider trim (build/dline3/deck2_tt). The step is the straight line through codes 0 and 31 in percent of the reference delay, and the carry is the step from 15 to 16 in trim steps.
+Line deck at tt, nominal, before (build/dline3/deck3_tt) and with the wider trim (build/dline3/deck2_tt). The step is the straight line through codes 0 and 31 in percent of the reference delay, and the carry is the step from 15 to 16 in trim steps.
 
 | Length | Step before | Step after | Carry before | Carry after | Balance before | Balance after |
 | --- | --- | --- | --- | --- | --- | --- |
@@ -40,7 +40,7 @@ Line deck at tt, nominal, before (build/dline3/pair_tt) and with the wider trim 
 | 2 | 0.080% | 0.303% | -0.69 | 0.99 | 15.5 | 16.1 |
 | 3 | 0.063% | 0.317% | -0.53 | 0.21 | 15.4 | 15.6 |
 | 4 | 0.099% | 0.325% | -1.90 | 0.84 | 14.6 | 16.6 |
-| 6 | 0.118% | 0.336% | -1.20 | 0.37 | 12.7 | 15.7 |
+| 6 | 0.115% | 0.336% | -1.98 | 0.37 | 14.4 | 15.7 |
 
 The shortest code went from 0.781 to 0.817 ns and the longest from 5.128 to 5.750 ns at tt. At ss_1v71_125c the step was 0.27, 0.31 and 0.38% at lengths 1 to 3, and at ff_1v89_m40c 0.30, 0.31 and 0.33% at lengths 2 to 4 (scratch deck, nominal).
 
