@@ -73,15 +73,15 @@ Loop bench, `signoff sim signoff/wale.toml loop --corner C`, before (build/loop2
 | --- | --- | --- | --- | --- |
 | lock_time_us | 1.342 | 1.322 | 0.983 | 0.863 |
 | settling final error | 30.2 ps | 32.1 ps | 39.9 ps | 44.1 ps |
-| sign_errors | 0 | 0 | 0 | SS_SIGN |
-| cycles judged up, down | 6, 6 | 6, 6 | 6, 6 | SS_CYCLES |
-| step_error_pct | 12.3 | 11.7 | 12.5 | SS_STEP |
-| spur | -64.1 dBc | -65.4 dBc | -72.6 dBc | SS_SPUR |
-| period deviation | 6.23 ps | 6.14 ps | 6.65 ps | SS_PP |
-| power | 5.43 mW | 5.55 mW | 4.99 mW | SS_POWER |
-| count errors in 20 cycles | 0 | 0 | 0 | SS_COUNT |
-| quiet-run offset | 38.8 ps | 41.4 ps | 46.7 ps | SS_OFFSET |
-| spread about the offset | 12.5 ps | 12.7 ps | 16.1 ps | SS_SPREAD |
+| sign_errors | 0 | 0 | 0 | 0 |
+| cycles judged up, down | 6, 6 | 6, 6 | 6, 6 | 6, 6 |
+| step_error_pct | 12.3 | 11.7 | 12.5 | 11.8 |
+| spur | -64.1 dBc | -65.4 dBc | -72.6 dBc | -66.8 dBc |
+| period deviation | 6.23 ps | 6.14 ps | 6.65 ps | 7.17 ps |
+| power | 5.43 mW | 5.55 mW | 4.99 mW | 5.09 mW |
+| count errors in 20 cycles | 0 | 0 | 0 | 0 |
+| quiet-run offset | 38.8 ps | 41.4 ps | 46.7 ps | 41.5 ps |
+| spread about the offset | 12.5 ps | 12.7 ps | 16.1 ps | 15.3 ps |
 
 | CPU minutes | tt before | tt after | ss_1v71_125c before | ss_1v71_125c after |
 | --- | --- | --- | --- | --- |
@@ -89,10 +89,12 @@ Loop bench, `signoff sim signoff/wale.toml loop --corner C`, before (build/loop2
 | ring warm-up | 2.3 | 2.3 | 4.3 | 2.2 |
 | open loop | 9.2 | 5.4 | 11.1 | 5.6 |
 | settling | 11.8 | 8.4 | 13.7 | 8.5 |
-| sign | 28.7 | 21.5 | 25.8 | SS_SIGNCPU |
-| quiet | 27.2 | 18.5 | 24.5 | SS_QUIETCPU |
-| model fit | 2.9 | 4.0 | 4.7 | SS_MODELCPU |
-| whole bench | 83.3 | 61.5 | 86.1 | SS_TOTAL |
+| sign | 28.7 | 21.5 | 25.8 | 22.4 |
+| quiet | 27.2 | 18.5 | 24.5 | 19.2 |
+| model fit | 2.9 | 4.0 | 4.7 | 3.9 |
+| whole bench | 83.3 | 61.5 | 86.1 | 63.6 |
+
+Every row of the bench is met at both corners, and no run took more than 22.4 CPU minutes. At ss_1v71_125c the spur rose by 5.8 dB and the period deviation by 0.5 ps, of which the shorter lead gave 1.9 dB and 0.5 ps on the quiet run of build/loop2. The ss run also had a delay line changed since the tt run (threshold and trim loads), which loads ph0 in these runs.
 
 At ss_1v71_125c the lock output rose at 0.743 us in both runs. The lock time moved by six reference cycles because the settled final error moved by 4 ps, and the phase error enters the 50 ps band about it on the slow tail of the loop, a few picoseconds a cycle.
 
