@@ -7,7 +7,7 @@ The line deck (benches/dline.sp) now carries a reference line beside the line un
 ## Seen
 
 - Detector bench at tt with tclk 1.25 ns, mismatch seeds 1 and 2 (build/detector2/samples50_tt_1.25): the trim went to 31 in both samples, where the nominal runs sat at 10 to 14. Sample 1 tripped at 4.01% and 6.21%.
-- Line deck at tt, nominal (build/dline3/deck3_tt): the trim step is 0.055 to 0.115% of the delay over lengths 0 to 6, lowest at the odd lengths because the loads sit on the even segments only. The code covers 0.9 to 1.9% either side of mid scale. The 15 to 16 carry steps back by 0.5 to 2.0 steps at every length.
+- Line deck at tt, nominal (build/dline3/deck3_tt): the trim step is 0.055 to 0.115% of the delay over lengths 0 to 6, lowest at the odd lengths because the loads sit on the even segments only. The code covers 0.9 to 1.8% either side of mid scale. The 15 to 16 carry steps back by 0.5 to 2.0 steps at every length.
 - Six mismatch samples at tt, in a scratch copy of the deck's pair section run with the sample headers of signoff (fine 128, trim 16, build/dline3/scratch/s0): the slower launch of the line under test led the reference by up to 39 ps (4.4% of the delay) at length 0 and by 29 to 36 ps (1.6 to 2.2%) at lengths 2 to 4. The offset changed sign and size from one length to the next and did not fall with length.
 
 | Sample | len 0 | len 1 | len 2 | len 3 | len 4 |
@@ -29,7 +29,7 @@ The mismatch sits in the segments and the output path and differs between the tw
 
 ## Wider trim, tried and withdrawn
 
-We tried a trim with its loads on every segment (commit 08832c8). Trim bit k was a copy of fine bit k+1 of the same segment, times 1.2, 3.4, 1.75, 1.3 and 1.3 on segments 0 to 4 and 1.2 beyond, with the top bit trimmed for an upward carry and the large bits at l=0.5. The loads lengthened the line by 16 to 17% at lengths 1 and 2, so every threshold load was made 1.16 times larger, which brought the deck's shares at length 4 back to 3.91% and 7.99% (3.84% and 7.96% before).
+We tried a trim with its loads on every segment (commit 08832c8). Trim bit k was a copy of fine bit k+1 of the same segment, times 1.2, 3.4, 1.75, 1.3 and 1.3 on segments 0 to 4 and 1.2 beyond, with the top bit trimmed for an upward carry and the large bits at l=0.5. The loads lengthened the line by 16 to 17% at lengths 1 and 2, so every threshold load was made 1.16 times larger, which brought the deck's shares at length 4 back to 3.91% and 7.99% (3.86% and 7.97% before).
 
 Line deck at tt, nominal, before (build/dline3/deck3_tt) and with the wider trim (build/dline3/deck2_tt). The step is the straight line through codes 0 and 31 in percent of the reference delay, and the carry is the step from 15 to 16 in trim steps.
 
