@@ -44,7 +44,7 @@ Nominal runs of the bench in a clean clone of commit 19394cb with wale_dline of 
 
 Every trip lies inside its window and both line delays meet their limits. The locks are those of the first bench except at ss_1v71_125c with 2.5 ns (fine 171 against 172). sample_drift_ps stayed within 0.1 ps except at ss_1v71_125c with 2.5 ns (-4.41 ps, -4.40 in the first bench).
 
-The six runs take 1101 cycles against 1136 for the first bench. Four runs lost 18 to 25 cycles and two gained, ss_1v71_125c with 1.25 ns by 44 and ff_1v89_m40c with 1.25 ns by 10. The run of the previous commit 024dbd4 (relock window of 6 codes, first 5% ramp from the drop alone) in build/detector3/run_CORNER_TCLK took 156, 155, 311, 152, 200 and 181 cycles in the same order. The wider relock window costs one decision at tt with 1.25 ns, where the drop estimates were exact, the runs at 2.5 ns, where they missed by up to four codes, took 9 to 18 cycles fewer than at 024dbd4, and the 5% ramp from the 2.5% trip left one restart of four at ff_1v89_m40c with 1.25 ns.
+The six runs take 1101 cycles against 1136 for the first bench. Four runs lost 18 to 25 cycles and two gained, ss_1v71_125c with 1.25 ns by 44 and ff_1v89_m40c with 1.25 ns by 10. The run of the previous commit 024dbd4 (relock window of 6 codes, first 5% ramp from the drop alone) in build/detector3/run_CORNER_TCLK took 156, 155, 311, 152, 200 and 181 cycles in the same order. The wider relock window costs one decision at tt with 1.25 ns, where the drop estimates were exact, the runs at 2.5 ns, where they missed by up to four codes, took 6 to 18 cycles fewer than at 024dbd4, and the 5% ramp from the 2.5% trip left one restart of four at ff_1v89_m40c with 1.25 ns.
 
 - At ss_1v71_125c with 1.25 ns the table put the lock at len 1, fine 20 and the lock was at fine 58, while the window sat 12 codes below the estimate. The first lock took 16 decisions, and both relocks, at len 0, missed their estimates by about 20 codes.
 - At ff_1v89_m40c the drop between the locks put the 2.5% trip at 3.64% against 2.57%, so the first ramp restarted twice.
