@@ -28,7 +28,8 @@ module wale_calibration (
   output logic [8:0][2:0]  icp_table,
   output logic [8:0][3:0]  len_table,
   output logic [8:0][7:0]  fine_table,
-  output logic [8:0][7:0]  step_table,
+  output logic [7:0][12:0] tap_ratio,     // tap k + 1 over tap k, 2^12 units
+  output logic [7:0][12:0] tap_inverse,   // tap k over tap k + 1
   output logic [8:0][4:0]  trim_table,
   output logic [8:0]       failed
 );
@@ -64,10 +65,15 @@ module wale_calibration (
   localparam logic [7:0] FINE_MID     = 8'd128;
   localparam logic [4:0] TRIM_MID     = 5'd16;
 
-  // One tap is 23% of the delay and a fine step about 0.17%, so a tap holds
-  // about 136 fine codes. This is used only where calibration could not
-  // measure the tap at the ratio's period.
-  localparam logic [7:0] STEP_NOMINAL = 8'd136;
+  // A fine code adds a fixed share of the line's delay at code 0, about
+  // 1/617 at every length, so a line at code f has a delay in proportion to
+  // 617 + f.
+  localparam logic [10:0] FINE_BASE = 11'd617;
+
+  // Taps 23% apart. These hold only where no ratio measured any pair.
+  localparam logic [12:0] RATIO_NOMINAL   = 13'd5038;
+  localparam logic [12:0] INVERSE_NOMINAL = 13'd3330;
+  localparam logic [3:0]  DIVIDE_LAST     = 4'd12;
 
   // PUMP GAIN TARGET
   // The loop gain goes as Icp Kvco / N. Over 1024 reference cycles the count
@@ -154,15 +160,30 @@ module wale_calibration (
   logic        search_below;
   logic [7:0]  search_next;
   logic        search_valid;
-  logic [8:0]  flip_at_len;
+  logic [7:0]  flip_at_len;
   logic        valid_at_len;
-  logic [8:0]  flip_below;
+  logic [7:0]  flip_below;
   logic        valid_below;
   logic [7:0]  distance_at_len;
   logic [7:0]  distance_below;
   logic [3:0]  chosen_len;
   logic [7:0]  chosen_fine;
-  logic [7:0]  chosen_step;
+
+  logic [7:0]  tap_measured;
+  logic [7:0]  tap_known;
+  logic [7:0][12:0] ratio_filled;
+  logic [7:0][12:0] inverse_filled;
+  logic        divide_busy;
+  logic        divide_second;
+  logic [3:0]  divide_count;
+  logic [2:0]  divide_pair;
+  logic [10:0] divide_upper;      // 617 plus the flip one length up
+  logic [10:0] divide_lower;      // 617 plus the flip one length down
+  logic [11:0] divide_remainder;
+  logic [11:0] divide_quotient;
+  logic [10:0] divide_divisor;
+  logic        divide_take;
+  logic        pair_start;
 
   logic [4:0]  trim_bit;
   logic [4:0]  trim_found;
@@ -175,7 +196,6 @@ module wale_calibration (
   logic [2:0]  good_icp;
   logic [3:0]  good_len;
   logic [7:0]  good_fine;
-  logic [7:0]  good_step;
   logic [4:0]  good_trim;
 
   // MEASUREMENTS
@@ -198,8 +218,84 @@ module wale_calibration (
   assign trim_next      = late_det ? trim_found : trim_found | trim_bit;
   assign trim_final     = !(trim_early || !late_det) ? 5'd0 : trim_next == 5'd31 ? 5'd31 : trim_next + 5'd1;
 
-  assign distance_at_len = flip_at_len[7:0] > FINE_MID ? flip_at_len[7:0] - FINE_MID : FINE_MID - flip_at_len[7:0];
-  assign distance_below  = flip_below[7:0]  > FINE_MID ? flip_below[7:0]  - FINE_MID : FINE_MID - flip_below[7:0];
+  assign distance_at_len = flip_at_len > FINE_MID ? flip_at_len - FINE_MID : FINE_MID - flip_at_len;
+  assign distance_below  = flip_below  > FINE_MID ? flip_below  - FINE_MID : FINE_MID - flip_below;
+
+  // TAP RATIOS
+  // The two flips of a ratio at neighbouring lengths give the pair's tap
+  // ratio as (617 + f_lower) / (617 + f_upper). It is divided out bit by bit
+  // during the trim search, which is longer than both divisions.
+  assign pair_start     = state == S_CHOOSE && valid_at_len && valid_below;
+  assign divide_divisor = divide_second ? divide_lower : divide_upper;
+  assign divide_take    = divide_remainder >= {1'b0, divide_divisor};
+
+  always_ff @(posedge ref_clk or negedge rst_n)
+    if (!rst_n) begin
+      divide_busy      <= 1'b0;
+      divide_second    <= 1'b0;
+      divide_count     <= '0;
+      divide_pair      <= '0;
+      divide_upper     <= FINE_BASE;
+      divide_lower     <= FINE_BASE;
+      divide_remainder <= '0;
+      divide_quotient  <= '0;
+      tap_measured     <= '0;
+      tap_ratio        <= {8{RATIO_NOMINAL}};
+      tap_inverse      <= {8{INVERSE_NOMINAL}};
+    end else if (recal) begin
+      divide_busy  <= 1'b0;
+      tap_measured <= '0;
+    end else if (pair_start) begin
+      divide_busy      <= 1'b1;
+      divide_second    <= 1'b0;
+      divide_count     <= DIVIDE_LAST;
+      divide_pair      <= search_len[2:0];
+      divide_upper     <= FINE_BASE + 11'(flip_at_len);
+      divide_lower     <= FINE_BASE + 11'(flip_below);
+      divide_remainder <= {1'b0, FINE_BASE + 11'(flip_below)};
+      divide_quotient  <= '0;
+    end else if (divide_busy) begin
+      divide_quotient  <= {divide_quotient[10:0], divide_take};
+      divide_remainder <= (divide_take ? divide_remainder - {1'b0, divide_divisor} : divide_remainder) << 1;
+      if (divide_count != '0) begin
+        divide_count <= divide_count - 4'd1;
+      end else if (!divide_second) begin
+        tap_ratio[divide_pair] <= {divide_quotient, divide_take};
+        divide_second          <= 1'b1;
+        divide_count           <= DIVIDE_LAST;
+        divide_remainder       <= {1'b0, divide_upper};
+        divide_quotient        <= '0;
+      end else begin
+        tap_inverse[divide_pair]  <= {divide_quotient, divide_take};
+        tap_measured[divide_pair] <= 1'b1;
+        divide_busy               <= 1'b0;
+      end
+    end else if (state == S_FINISH) begin
+      tap_ratio   <= ratio_filled;
+      tap_inverse <= inverse_filled;
+    end
+
+  // A pair that no ratio measured takes the nearest measured pair below it,
+  // or above it at the bottom of the range.
+  always_comb begin
+    tap_known = tap_measured;
+    for (int k = 0; k < 8; k++) begin
+      ratio_filled[k]   = tap_measured[k] ? tap_ratio[k]   : RATIO_NOMINAL;
+      inverse_filled[k] = tap_measured[k] ? tap_inverse[k] : INVERSE_NOMINAL;
+    end
+    for (int k = 1; k < 8; k++)
+      if (!tap_known[k] && tap_known[k - 1]) begin
+        ratio_filled[k]   = ratio_filled[k - 1];
+        inverse_filled[k] = inverse_filled[k - 1];
+        tap_known[k]      = 1'b1;
+      end
+    for (int k = 6; k >= 0; k--)
+      if (!tap_known[k] && tap_known[k + 1]) begin
+        ratio_filled[k]   = ratio_filled[k + 1];
+        inverse_filled[k] = inverse_filled[k + 1];
+        tap_known[k]      = 1'b1;
+      end
+  end
 
   // STROBES
   assign update  = state == S_SEND;
@@ -247,7 +343,6 @@ module wale_calibration (
       valid_below  <= 1'b0;
       chosen_len   <= '0;
       chosen_fine  <= FINE_MID;
-      chosen_step  <= STEP_NOMINAL;
       line_len     <= '0;
       line_fine    <= FINE_MID;
       line_thr     <= 1'b0;
@@ -260,13 +355,11 @@ module wale_calibration (
       good_icp     <= ICP_START;
       good_len     <= '0;
       good_fine    <= FINE_MID;
-      good_step    <= STEP_NOMINAL;
       good_trim    <= TRIM_MID;
       band_table   <= {9{4'd8}};
       icp_table    <= {9{ICP_START}};
       len_table    <= '0;
       fine_table   <= {9{FINE_MID}};
-      step_table   <= {9{STEP_NOMINAL}};
       trim_table   <= {9{TRIM_MID}};
       failed       <= '0;
     end else if (recal) begin
@@ -437,10 +530,10 @@ module wale_calibration (
             if (!late_ref) search_early <= 1'b1;
             if (search_bit == 8'h01) begin
               if (!search_below) begin
-                flip_at_len  <= {1'b0, search_next} + 9'd1;
+                flip_at_len  <= search_next + 8'd1;
                 valid_at_len <= search_valid;
               end else begin
-                flip_below   <= {1'b0, search_next} + 9'd1;
+                flip_below   <= search_next + 8'd1;
                 valid_below  <= search_valid;
               end
               if (!search_below && search_len != '0) begin
@@ -464,21 +557,20 @@ module wale_calibration (
         S_CHOOSE: begin
           if (valid_at_len && (!valid_below || distance_at_len <= distance_below)) begin
             chosen_len  <= search_len + (search_below ? 4'd1 : 4'd0);
-            chosen_fine <= flip_at_len[7:0];
+            chosen_fine <= flip_at_len;
             line_len    <= search_len + (search_below ? 4'd1 : 4'd0);
-            line_fine   <= flip_at_len[7:0];
+            line_fine   <= flip_at_len;
           end else if (valid_below) begin
             chosen_len  <= search_len;
-            chosen_fine <= flip_below[7:0];
+            chosen_fine <= flip_below;
             line_len    <= search_len;
-            line_fine   <= flip_below[7:0];
+            line_fine   <= flip_below;
           end else begin
             chosen_len  <= search_len + (search_below ? 4'd1 : 4'd0);
             chosen_fine <= '0;
             line_len    <= search_len + (search_below ? 4'd1 : 4'd0);
             line_fine   <= '0;
           end
-          chosen_step <= valid_at_len && valid_below ? 8'(flip_below - flip_at_len) : STEP_NOMINAL;
           trim_bit    <= 5'd16;
           trim_found  <= '0;
           trim_early  <= 1'b0;
@@ -537,7 +629,6 @@ module wale_calibration (
           icp_table[index]  <= icp_code;
           len_table[index]  <= chosen_len;
           fine_table[index] <= chosen_fine;
-          step_table[index] <= chosen_step;
           trim_table[index] <= trim;
           failed[index]     <= 1'b0;
           good_valid        <= 1'b1;
@@ -545,7 +636,6 @@ module wale_calibration (
           good_icp          <= icp_code;
           good_len          <= chosen_len;
           good_fine         <= chosen_fine;
-          good_step         <= chosen_step;
           good_trim         <= trim;
           if (ratio == RATIO_LAST) begin
             state <= S_FINISH;
@@ -562,7 +652,6 @@ module wale_calibration (
           icp_table[index]  <= good_icp;
           len_table[index]  <= good_len;
           fine_table[index] <= good_fine;
-          step_table[index] <= good_step;
           trim_table[index] <= good_trim;
           failed[index]     <= 1'b1;
           cal_fail          <= 1'b1;

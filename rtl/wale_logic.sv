@@ -75,7 +75,8 @@ module wale_logic (
   logic [8:0][2:0]    icp_table;
   logic [8:0][3:0]    len_table;
   logic [8:0][7:0]    fine_table;
-  logic [8:0][7:0]    step_table;
+  logic [7:0][12:0]   tap_ratio;
+  logic [7:0][12:0]   tap_inverse;
   logic [8:0][4:0]    trim_table;
   logic [8:0]         failed;
 
@@ -111,12 +112,11 @@ module wale_logic (
   logic [10:0]        base_left;
   logic [10:0]        base_live;
   logic [10:0]        base_new;
-  logic [10:0]        base_hop;
-  logic [7:0]         step_left;
   logic signed [4:0]  hop_count;
-  logic [28:0]        hop_wide;
-  logic [10:0]        hop_codes;
-  logic [10:0]        base_divisor;
+  logic [2:0]         len_below;
+  logic               carry_valid;
+  logic [12:0]        carry_coefficient;
+  logic [11:0]        carry_codes;      // 617 plus the live code at the stored length
   logic signed [13:0] fine_offset;
   logic signed [24:0] drift_next;
   logic signed [24:0] drift_share;    // 2^18 times the drifted delay share
@@ -124,6 +124,10 @@ module wale_logic (
   logic signed [13:0] offset_scaled;
   logic signed [13:0] fine_target;
   logic [3:0]         target_len;
+  logic [2:0]         target_below;
+  logic [10:0]        target_base;
+  logic [12:0]        target_coefficient;
+  logic [11:0]        target_codes;
   logic [7:0]         target_fine;
 
   // RESETS AND SYNCHRONIZERS
@@ -215,7 +219,8 @@ module wale_logic (
     .icp_table   (icp_table),
     .len_table   (len_table),
     .fine_table  (fine_table),
-    .step_table  (step_table),
+    .tap_ratio   (tap_ratio),
+    .tap_inverse (tap_inverse),
     .trim_table  (trim_table),
     .failed      (failed)
   );
@@ -280,56 +285,59 @@ module wale_logic (
   // LINE CODES ON A RATIO CHANGE
   // The new ratio's stored codes are moved by the delay share that the ratio
   // being left has drifted since calibration, so a supply or threshold change
-  // since then carries over. A hop of one length at the ratio being left is
-  // taken through the tap size that calibration measured below its length
-  // (step), and the same ratio is assumed for the tap above. The drifted
-  // share is registered, so that the multipliers do not sit on one path. A
-  // DLL step in the cycle just before a load is therefore left out, and the
-  // new ratio's DLL takes it up.
+  // since then carries over. A live code one length away from the stored one
+  // is first taken to the stored length through the tap ratio of the pair
+  // crossed. A drift of two lengths or more is not carried, and the new ratio
+  // starts from its stored codes. The drifted share is registered, so that
+  // the multipliers do not sit on one path. A DLL step in the cycle just
+  // before a load is therefore left out, and the new ratio's DLL takes it up.
   assign line_index = 4'(line_ratio - RATIO_FIRST);
   assign line_load  = dispatch && !calibrating && (line_fresh || word[11:7] != line_ratio);
 
   assign base_left = 11'(FINE_BASE) + 11'(fine_table[line_index]);
   assign base_live = 11'(FINE_BASE) + 11'(fine);
   assign base_new  = 11'(FINE_BASE) + 11'(fine_table[word_index]);
-  assign step_left = step_table[line_index];
-  assign base_hop  = base_left + 11'(step_left);
   assign hop_count = $signed({1'b0, len}) - $signed({1'b0, len_table[line_index]});
-  assign hop_wide  = 29'(base_live) * 29'(step_left) * 29'(base_reciprocal(base_left));
-  assign hop_codes = 11'((hop_wide + 29'd131072) >> 18);
+  assign len_below = 3'(len - 4'd1);
 
   always_comb begin
-    base_divisor = base_left;
+    carry_valid = 1'b1;
     case (hop_count)
-      5'sd0:   fine_offset = $signed({6'b0, fine}) - $signed({6'b0, fine_table[line_index]});
-      -5'sd1: begin
-        fine_offset  = $signed({6'b0, fine}) - $signed({3'b0, base_hop}) + 14'(FINE_BASE);
-        base_divisor = base_hop;
+      5'sd0:   carry_coefficient = 13'd4096;
+      5'sd1:   carry_coefficient = tap_ratio[len_below];
+      -5'sd1:  carry_coefficient = tap_inverse[len[2:0]];
+      default: begin
+        carry_coefficient = 13'd4096;
+        carry_valid       = 1'b0;
       end
-      5'sd1:   fine_offset = $signed({6'b0, fine}) - $signed({6'b0, fine_table[line_index]})
-                           + $signed({3'b0, hop_codes});
-      default: fine_offset = $signed({6'b0, fine}) - $signed({6'b0, fine_table[line_index]})
-                           + 14'(hop_count) * $signed({6'b0, step_left});
     endcase
-    drift_next = line_fresh ? '0 : 25'(fine_offset) * $signed({15'b0, base_reciprocal(base_divisor)});
+    carry_codes   = 12'((24'(base_live) * 24'(carry_coefficient) + 24'd2048) >> 12);
+    fine_offset   = $signed({2'b00, carry_codes}) - $signed({3'b0, base_left});
+    drift_next    = line_fresh || !carry_valid ? '0
+                  : 25'(fine_offset) * $signed({15'b0, base_reciprocal(base_left)});
   end
 
   always_ff @(posedge ref_clk or negedge ref_rst_n)
     if (!ref_rst_n) drift_share <= '0;
     else            drift_share <= drift_next;
 
+  // A target beyond the hop points moves one length in the same way.
   always_comb begin
     offset_wide   = 37'(drift_share) * $signed({26'b0, base_new}) + 37'sd131072;
     offset_scaled = 14'(offset_wide >>> 18);
 
-    fine_target = $signed({6'b0, fine_table[word_index]}) + offset_scaled;
-    target_len  = len_table[word_index];
+    fine_target  = $signed({6'b0, fine_table[word_index]}) + offset_scaled;
+    target_len   = len_table[word_index];
+    target_below = 3'(target_len - 4'd1);
+    target_base  = fine_target < -14'(FINE_BASE) ? 11'd0 : 11'(fine_target + 14'(FINE_BASE));
+    target_coefficient = fine_target > FINE_HIGH ? tap_inverse[target_len[2:0]] : tap_ratio[target_below];
+    target_codes       = 12'((24'(target_base) * 24'(target_coefficient) + 24'd2048) >> 12);
     if (fine_target > FINE_HIGH && target_len != LEN_LAST) begin
       target_len  = target_len + 4'd1;
-      fine_target = fine_target - $signed({6'b0, step_table[word_index]});
+      fine_target = $signed({2'b00, target_codes}) - 14'(FINE_BASE);
     end else if (fine_target < FINE_LOW && target_len != 4'd0) begin
       target_len  = target_len - 4'd1;
-      fine_target = fine_target + $signed({6'b0, step_table[word_index]});
+      fine_target = $signed({2'b00, target_codes}) - 14'(FINE_BASE);
     end
     if (fine_target < 0)        target_fine = 8'd0;
     else if (fine_target > 255) target_fine = 8'd255;
@@ -365,7 +373,8 @@ module wale_logic (
     .load      (dll_load),
     .load_len  (dll_load_len),
     .load_fine (dll_load_fine),
-    .step      (step_table[line_index]),
+    .tap_ratio   (tap_ratio),
+    .tap_inverse (tap_inverse),
     .len       (len),
     .fine      (fine),
     .hop       (dll_hop),

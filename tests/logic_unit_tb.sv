@@ -174,6 +174,15 @@ module logic_unit_tb;
   int stretch_low = 0;
   always @(posedge ref_clk) if (dut.stretch_enable && !stretch_en && !dut.calibrating) stretch_low++;
 
+  // HOP MONITOR
+  int         hops = 0;
+  logic [7:0] hop_fine;
+  always @(len) begin
+    #0.01;
+    hops++;
+    hop_fine = fine;
+  end
+
   // DIRECTED CASES
   logic [7:0] data;
   int         cycles;
@@ -208,9 +217,9 @@ module logic_unit_tb;
     end
     $display("calibration_cycles %0d", cycles);
     for (int r = 8; r <= 16; r++)
-      $display("ratio %0d band %0d icp %0d len %0d fine %0d step %0d trim %0d failed %0d", r,
+      $display("ratio %0d band %0d icp %0d len %0d fine %0d trim %0d failed %0d", r,
                dut.band_table[r - 8], dut.icp_table[r - 8], dut.len_table[r - 8],
-               dut.fine_table[r - 8], dut.step_table[r - 8], dut.trim_table[r - 8], dut.failed[r - 8]);
+               dut.fine_table[r - 8], dut.trim_table[r - 8], dut.failed[r - 8]);
     if (clk_en) fail("clock gate open before lock");
     if (CAL_ONLY) begin
       $display("failures = %0d", failures);
@@ -313,15 +322,24 @@ module logic_unit_tb;
 
     // LENGTH HOP
     // A line 20% slow walks the fine code below the bottom of its range, so
-    // the DLL drops a tap and takes back the tap's worth of fine codes.
+    // the DLL drops a tap. This line's code 0 is 588 codes and its taps are
+    // 1.23 apart, so the hop from code 15 must land at (588 + 15) x 1.23 - 588
+    // = 154 and the hop back from 240 at (588 + 240) / 1.23 - 588 = 85.
     low_before = stretch_low;
-    droop = 0.2;
+    hops       = 0;
+    droop      = 0.2;
     wait_cycles(32 * 160);
-    if (len != dut.len_table[0] - 4'd1) fail($sformatf("hop: len %0d", len));
+    if (hops != 1 || len != dut.len_table[0] - 4'd1) fail($sformatf("hop: %0d hops to len %0d", hops, len));
+    if (hop_fine < 152 || hop_fine > 156) fail($sformatf("hop: landed at fine %0d", hop_fine));
     if (stretch_low - low_before != 2) fail($sformatf("hop: stretch_en low for %0d cycles", stretch_low - low_before));
     check_codes(8, 0.005, "hop");
-    droop = 0.0;
+
+    low_before = stretch_low;
+    droop      = 0.0;
     wait_cycles(32 * 160);
+    if (hops != 2 || len != dut.len_table[0]) fail($sformatf("hop back: %0d hops to len %0d", hops, len));
+    if (hop_fine < 83 || hop_fine > 87) fail($sformatf("hop back: landed at fine %0d", hop_fine));
+    if (stretch_low - low_before != 2) fail($sformatf("hop back: stretch_en low for %0d cycles", stretch_low - low_before));
     check_codes(8, 0.005, "hop back");
 
     // WATCHDOG
