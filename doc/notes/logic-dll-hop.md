@@ -17,6 +17,31 @@ The DLL hops by the calibration's step of the ratio, a fixed number of fine code
 - The hop up therefore overshot by 55 codes (about 100 ps, 8% of the period), and the hop down fell 53 codes short.
 - The ratio write carries a hop of the ratio being left with the same step, so a wrong step there moves the new ratio's codes as well.
 
-## Fix needed
+## Fix
 
-The hop must keep the delay. The new fine code at the next length is (617 + f) x tap(from) / tap(to) - 617, with the tap ratio of the pair being crossed, not the calibrated pair's. This needs the tap ratio of every neighbouring pair, which calibration can measure in its length scan, and a multiply by a reciprocal as the ratio write already does. The offset carried at a ratio write must use the same tap ratios. The change lies in rtl/wale_dll.sv, rtl/wale_calibration.sv and rtl/wale_logic.sv and was not made here.
+The hop keeps the delay. A line at length L and code f has a delay in proportion to (617 + f) times tap(L), so the DLL now moves to (617 + f) x tap(from) / tap(to) - 617 at the next length.
+
+- Calibration measures the tap ratio of a neighbouring pair wherever a ratio finds both flips, as (617 + f_lower) / (617 + f_upper). A shift-and-subtract divider forms the ratio and its inverse in 2^12 units during the trim search, so the hop and the carry use a multiply and no division.
+- A pair that no ratio measured takes the nearest measured pair below it, or above it at the bottom of the range. Where no pair was measured, the taps are taken as 1.23 apart.
+- The DLL's hop up multiplies by the inverse of the pair above, and the hop down by the ratio of the pair below.
+- The carry at a ratio write first takes a live code one length away from the stored one back to the stored length through the same ratio, and a target beyond the hop points at the new ratio moves one length the same way. A drift of two lengths or more is not carried.
+- The calibration step table is gone.
+
+The 617 is still a constant of the line fit at tt. The logic does not measure it. It could be found from two ratios stored at one length, since their flips and periods give it, but that was not built.
+
+The directed Icarus test has a line whose code 0 is 588 codes with taps 1.23 apart. Calibration measured the pairs there as 4997 to 5000 in 2^12 units (1.220), and the hops landed at fine 154 (expected 154) and back at 85 (expected 85), each with stretch masked for two cycles.
+
+## Results
+
+The directed Icarus test, the lock tests and the Yosys mapping pass. The logic maps to 9399 cells with 978 flip-flops (77498 um2), against 7790 cells and 801 flip-flops before the change.
+
+In the logic bench at tt (`signoff sim`, block decks of this tree, build/hop3/logic1) all eleven cases pass, in 13.7 CPU minutes.
+
+| Case | Figure |
+| --- | --- |
+| ratio_writes_and_droop | passes, the write of 11 loaded len 3 at fine 152 |
+| stale_codes | trips at 5.49% (thr 4, N = 10) and 2.57% (thr 2, N = 16) |
+| supply_step | hop down from len 2 at fine 15 to len 1 at fine 189, hop back from len 1 at 240 to len 2 at 55 |
+
+Calibration measured pairs 2, 3 and 4 there (1.275, 1.263 and 1.155). No ratio placed both flips of pair 1 in the fine range, so it took pair 2's ratio. The model matches len 2 at fine 15 with len 1 at fine 204 and len 1 at 240 with len 2 at 49, so the hop down still falls 15 codes short and the hop up overshoots by 6, against 53 and 55 before.
+
