@@ -19,10 +19,9 @@ loop: deps build
 	$(PYTHON) doc/plots/make_plots.py lock build/signoff/wale.sim.loop/spec/loop/$(CORNER) doc/plots/lock_transient_$(CORNER).png
 	$(PYTHON) doc/plots/make_plots.py step build/signoff/wale.sim.loop/spec/loop/$(CORNER) doc/plots/phase_step_$(CORNER).png
 
-# The detector bench is too slow for its 36 runs in CI, so it runs here at one
-# corner and both clock periods, on nominal models.
+# Nominal runs at one corner and both clock periods
 detector: deps detector-cosim
-	signoff sim signoff/wale.toml detector_deck --corner $(CORNER) --at tclk_ns=1.25,2.5
+	signoff sim signoff/wale.toml detector --corner $(CORNER) --at tclk_ns=1.25,2.5
 
 # The whole transistor deck from a 2 ns error. It takes close to three hours a
 # corner, past the loop bench's time-out, so it runs outside signoff on the

@@ -147,10 +147,11 @@ fix.
      - On a ratio write, the new ratio's stored codes are corrected by the
        live-minus-stored offset of the ratio being left, scaled to the new
        period.
-     - Logic bench case stale_codes. Open: it passes at the 2.5% setting
-       (3.15%) and trips at 6.49% against 4 to 6% at the 5% setting, where the
-       live codes before the write already trip at 6.28% on the line's code-4
-       threshold loads (``signoff/pending``).
+     - Logic bench case stale_codes, passing (5.49% at the 5% setting and
+       2.62% at the 2.5% setting in the first locked cycle) since the model's
+       line fit adds each load's own delay and reads each output edge with its
+       own sense decision. The 6.49% seen before came from the fit, not from
+       the threshold loads.
    * - R2-2
      - major
      - One trim, taken at N = 16, serves every ratio, but N = 8 adds 1.25 ns
@@ -266,11 +267,10 @@ were checked against the project before they were accepted.
        the select levels, shifter and output added 0.49 ns at tt.
      - One-level select, fixed path at most 0.25 ns at tt, span 0.75 to
        3.9 ns at tt.
-     - Redesigned wale_dline. ``detector`` bench (registered as detector_deck)
-       prints the shortest and longest delay, 0.77 to 0.78 / 1.08 to 1.12 /
-       0.56 ns shortest at tt / ss / ff nominally. Open: the 36 mismatch runs
-       take three to five CPU hours and are not run in CI
-       (``signoff/pending``).
+     - Redesigned wale_dline. ``detector`` bench, rows line_shortest and
+       line_longest in CI with six samples at each corner and period. Nominal
+       runs gave 0.77 to 0.78 / 1.08 to 1.12 / 0.56 ns shortest at tt / ss /
+       ff, and five mismatch samples at tt 0.78 to 0.80 ns.
    * - FL7
      - blocking
      - Threshold loads beyond the selected tap switched nothing, and the
@@ -278,10 +278,11 @@ were checked against the project before they were accepted.
        1.79% and code 4 at 3.6 to 3.9%.
      - Loads on every segment up to the tap, code k worth k x 1.25% x S, the
        timed path and code levels on vtile.
-     - ``detector`` bench trips at threshold codes 2 and 4 after trim, 2.11
-       to 3.06% and 4.46 to 5.21% nominally. Open: two mismatch samples at tt
-       run the trim to its top code, and one trips at 4.01%
-       (``signoff/pending``).
+     - ``detector`` bench trips at threshold codes 2 and 4 after trim, 2.16
+       to 2.86% and 4.56 to 5.21% nominally. Open: four of five mismatch
+       samples at tt with 1.25 ns run the trim to its top code, and two trip
+       at 4.06% and 3.51%. Five trim bits cannot hold the line's mismatch
+       within the step budget (``signoff/pending``).
    * - FL8
      - major
      - A fine step of 1.05% of the delay dithered the trip point by about one
@@ -395,8 +396,10 @@ Review of the changed plan
        every 32 cycles, calibration near mid-scale, length hops near either
        end.
      - 8-bit fine DAC in wale_dline and the DLL in the logic, logic bench case
-       supply_step (released 13 us after a held 5% step). Open: no length hop
-       in that run, and the fine step at the carry at ss (``signoff/pending``).
+       supply_step, which hops from length 2 to length 1 and back. A hop
+       keeps the delay through the tap ratio of the pair crossed, measured at
+       calibration. Open: the fine step at the carry at ss
+       (``signoff/pending``).
    * - CH3
      - blocking
      - A lock time defined as settled within a few ps cannot meet 2 us
@@ -418,5 +421,5 @@ Review of the changed plan
        and a settled spur needs up to 120 CPU minutes.
      - Two in-lock runs side by side, a sign run and a quiet run, and a CPU
        table counted by runs.
-     - ``loop`` bench prints the CPU minutes of every run. Open: 83 to 95 CPU
-       minutes a corner against 60 (``signoff/pending``).
+     - ``loop`` bench prints the CPU minutes of every run. Open: 61.5 to
+       68.5 CPU minutes a corner against 58 (``signoff/pending``).

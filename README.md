@@ -16,25 +16,28 @@ Every analog block is a hand-written SPICE subcircuit on the kit's devices in `b
 
 ## Results
 
-Every block is its schematic with junction areas and estimated wire loads, and no layout is drawn yet. Each row names its run. The loop, model and logic figures come from single-bench runs (`signoff sim signoff/wale.toml BENCH --corner C`) on the tree of this change, and the vco and picker figures from the last clean-clone `signoff run` (commit 3f42f78), since neither block has changed. Rows not listed here are open and stand in `signoff/pending` with their best figures.
+Every block is its schematic with junction areas and estimated wire loads, and no layout is drawn yet. Each row names its run. The loop, model, logic and detector figures come from single-bench runs (`signoff sim signoff/wale.toml BENCH --corner C`) on the tree of this change, and the vco and picker figures from the last clean-clone `signoff run` (commit 3f42f78), since neither block has changed. Rows not listed here are open and stand in `signoff/pending` with their best figures.
 
 | Row | Limit | tt | ss_1v71_125c | ff_1v89_m40c | Run |
 | --- | --- | --- | --- | --- | --- |
 | band_margin | at least 3% | 23.3% | 13.1% | 32.2% | vco bench, clean-clone run |
-| lock_typical, lock_every_corner | at most 2 us | 1.342 us | 0.983 us | 1.262 us, see below | loop bench, settling run: schematic reference buffer, PFD, pump, filter and bias around a behavioural ring and divider fitted at the corner |
+| lock_typical, lock_every_corner | at most 2 us | 1.322 us | 0.863 us | 1.262 us | loop bench, settling run: schematic reference buffer, PFD, pump, filter and bias around a behavioural ring and divider fitted at the corner |
 | lock_sign | 0 wrong-way cycles | 0 (6 up, 6 down) | 0 (6 up, 6 down) | 0 (6 up, 6 down) | loop bench, sign run, whole transistor deck |
-| model_agreement | at most 20% | 12.3% | 12.5% | 8.35% | loop bench, sign run against the model over twelve cycles |
-| reference_spur | at most -32 dBc | -64.1 dBc | -72.6 dBc | -65.5 dBc | loop bench, quiet run, eight cycles, whole transistor deck |
-| period_deviation | at most 20 ps | 6.23 ps | 6.65 ps | 5.42 ps | loop bench, quiet run, whole transistor deck |
-| power | at most 16 mW | 5.43 mW | | | loop bench, quiet run, vdda and vtile, whole transistor deck |
+| model_agreement | at most 20% | 11.7% | 11.8% | 9.22% | loop bench, sign run against the model over twelve cycles |
+| reference_spur | at most -32 dBc | -65.4 dBc | -66.8 dBc | -58.8 dBc | loop bench, quiet run, eight cycles, whole transistor deck |
+| period_deviation | at most 20 ps | 6.14 ps | 7.17 ps | 6.89 ps | loop bench, quiet run, whole transistor deck |
+| power | at most 16 mW | 5.55 mW | | | loop bench, quiet run, vdda and vtile, whole transistor deck |
 | lock_count | 0 cycles | 0 | 0 | 0 | loop bench, sign and quiet runs, twenty cycles, whole transistor deck |
 | min_pulse | at least 45% | 47.5% | 45.5% | 46.9% | picker bench, worst of eight mismatch samples, clean-clone run |
 | irregular_periods | 0 periods | 0 | 0 | 0 | picker bench, eight mismatch samples, clean-clone run |
 | ratio_settling | at most 2 us | 1.26 us | 1.44 us | 1.24 us | model bench, model fitted to block decks on the schematic |
+| line_shortest | at most 1.25 ns | 0.774 / 0.783 ns | 1.078 / 1.118 ns | 0.557 / 0.556 ns | detector bench, nominal, tclk 1.25 / 2.5 ns (build/detector3); CI runs five mismatch samples more |
+| line_longest | at least 2.5 ns | 5.13 / 5.15 ns | 7.49 / 7.60 ns | 3.65 / 3.67 ns | detector bench, nominal, tclk 1.25 / 2.5 ns (build/detector3) |
+| logic_bench | no failure | 0 of 11 | | | logic bench, RTL around the model at tt (build/hop3/logic1) |
 | logic_cases | at least 6 cases | 11 | | | logic bench, RTL around the model at tt |
 | logic_reset | 0 outputs | 0 | | | logic bench, Icarus reset test |
 
-In the ff settling run lock rose at 1.262 us, fell with a false loss of lock at 1.522 us and rose again at 2.282 us. The watchdog sampled a reference toggle on the fb_clk edges that coincide with it in lock, so edges in alternating order read as a missed edge (doc/notes/loop-false-lol.md). It now counts reference edges in a two-bit Gray code, with a directed test, and the settling run at ff repeated on that logic (run folder build/lead/loop_ff, stopped after the settling run) locked at 1.262 us with no loss of lock. The model's stretch rows gave 3.03 to 3.66 MHz and 0.94 dB at tt, 3.65 to 5.63 MHz and 0.68 dB at ss, 2.63 to 2.92 MHz and 1.31 dB at ff. The logic bench fails one case of eleven (stale_codes at the 5% setting), and the picker's stretch step and the detector rows are open, with their figures in `signoff/pending` and the datasheet.
+The loop figures at tt and ss come from build/loop3 (commit 6abd4c0), and those at ff from build/lead/loop3_ff (commit b1132fe), after the ring's starting state was moved to the middle of ph0's low half-cycle, which the ff start-up needed (doc/notes/loop-run-time.md). The model's stretch rows gave 3.03 to 3.66 MHz and 0.94 dB at tt, 3.65 to 5.63 MHz and 0.68 dB at ss, 2.63 to 2.92 MHz and 1.31 dB at ff. The picker's stretch step and the detector's trip are open, with their figures in `signoff/pending` and the datasheet. The trip misses with mismatch, because five trim bits cannot hold the line's mismatch (doc/notes/dline-trim-range.md).
 
 The closed loop runs as the specification's two-run fallback, because the whole transistor deck takes far longer than 30 minutes a corner (see `doc/notes/loop-run-time.md`). An open-loop run of the whole deck first measures the ring in the top, the divider's delay and the receiver's delay at that corner, and a 500 ns run of the ring alone warms it up. The ring's switched-off band plates float and charge over the first few hundred nanoseconds, which speeds the ring by about 0.5% (doc/notes/loop-band-plates.md), so every whole-deck run starts its ring from the last state of that warm-up run. Then three runs follow:
 
@@ -42,7 +45,7 @@ The closed loop runs as the specification's two-run fallback, because the whole 
 - The sign run of the whole transistor deck starts 300 ps late and steps the reference by -400, +400 and -400 ps at cycles 3, 6 and 9. It judges the count and the sign of the correction over twelve reference cycles and needs at least five of each sign. It is also compared cycle by cycle with the model's response to the same steps over all twelve cycles.
 - The quiet run of the whole transistor deck starts from the model's settled state and gives the spur, the period deviation and the power over eight reference cycles with every edge. Its phase error must stay within 50 ps of its mean for the sign check to use that mean as the offset.
 
-The sign and quiet runs run side by side at 100 steps a ring cycle from start to end. A judgement that cannot be made (too few cycles of one sign, an offset not shown locked) withholds its own figure, so that row fails while the measured figures reach theirs.
+The sign and quiet runs run side by side at 75 steps a ring cycle from start to end. Both start from the open-loop run's operating point, release the divider and pump at 5 ns, and the quiet run measures the last eight of its ten cycles. A judgement that cannot be made (too few cycles of one sign, an offset not shown locked) withholds its own figure, so that row fails while the measured figures reach theirs.
 
 The plots in `doc/plots/` are drawn by `doc/plots/make_plots.py`, and each title names its run: the tuning curves at tt (vco bench) and the lock transient at tt (settling run) from the clean-clone run, and the phase step against the model at ff from the sign run of build/loop2/ff.
 
@@ -50,17 +53,17 @@ CPU time of the benches, one ngspice thread a run:
 
 | Bench | Runs | CPU minutes | Run |
 | --- | --- | --- | --- |
-| loop | one a corner | 83.3 (tt), 86.1 (ss), 94.5 (ff), of which the sign and quiet runs take 24 to 29 each | single-bench runs, ss and ff side by side |
+| loop | one a corner | 61.5 (tt), 63.6 (ss), 68.5 (ff), of which the sign and quiet runs take 18.5 to 25.3 each | single-bench runs (build/loop3, build/lead/loop3_ff) |
 | picker | 24 | 26.8 (tt), 24.8 (ss), 54.4 (ff), at most 7.2 a run | clean-clone run |
-| logic | one | 12.9, of which about 7.9 are block decks | single-bench run |
+| logic | one | 13.7, of which about 10 are block decks | single-bench run |
 | model | one a corner | 5.6 (tt), 4.3 (ss), 5.0 (ff) | single-bench runs |
-| detector | 36 for its rows | 6.1 to 10.5 a run on a loaded machine | single-bench runs, not run by CI |
+| detector | 36 for its rows | 3.9 to 8.1 a run on a machine loaded 2 to 9 | single-bench runs (build/detector3) |
 
-The last clean-clone `.ci/run` took 85 minutes on 8 cores. CI's limit is 120 minutes, so the detector bench (three to five CPU hours for its 36 runs) is not run by CI, and its rows stand in `signoff/pending`.
+The last clean-clone `.ci/run` (commit 1762b84) took 83 minutes on 8 cores without the detector bench. Its 36 runs, about three to four CPU hours, now run in CI, and the loop bench gave back about 25 CPU minutes a corner.
 
 ## Sign-off
 
-The project needs the `signoff` command, which is installed on the machine and judges every row of `signoff/wale.toml` against `signoff/wale.limits.toml`. Only a run whose last line reads SIGNOFF PASS is signed off. A run that ends in SIGNOFF OPEN has failures that are all listed in `signoff/pending`, which CI prints. Two faults are planted by signoff in copies of the project (`tests/faults/`): read-data flops without their reset, caught by the logic bench's Icarus reset test, and a pump reference diode of 40 units instead of 7, caught by the model's settling row.
+The project needs the `signoff` command, which is installed on the machine and judges every row of `signoff/wale.toml` against `signoff/wale.limits.toml`. Only a run whose last line reads SIGNOFF PASS is signed off. A run that ends in SIGNOFF OPEN has failures that are all listed in `signoff/pending`, which CI prints. Three faults are planted by signoff in copies of the project (`tests/faults/`): read-data flops without their reset, caught by the logic bench's Icarus reset test, a lock detector that declares lock one quiet cycle early, caught by the logic bench's cases, and a pump reference diode of 40 units instead of 7, caught by the model's settling row.
 
 ## Use
 

@@ -43,26 +43,28 @@ The control inputs are driven by `wale_logic` at vdda levels. The logic's regist
 
 ## Results
 
-The loop, model and logic figures come from single-bench runs on the tree of this change (`signoff sim`, run folders build/loop2, build/model2 and build/logic2), and the vco and picker figures from the last clean-clone signoff run (commit 3f42f78), on the schematic with estimated wire loads, or on the model fitted to the block decks at the same corner. The closed loop is the specification's two-run fallback (see the README).
+The loop, model and logic figures come from single-bench runs on the tree of this change (`signoff sim`, run folders build/loop3 at tt and ss, build/lead/loop3_ff at ff, build/model2, build/hop3 and build/detector3), and the vco and picker figures from the last clean-clone signoff run (commit 3f42f78), on the schematic with estimated wire loads, or on the model fitted to the block decks at the same corner. The closed loop is the specification's two-run fallback (see the README).
 
 | Figure | Limit | tt | ss_1v71_125c | ff_1v89_m40c | Run |
 | --- | --- | --- | --- | --- | --- |
 | Band margin, every ratio | at least 3% | 23.3% | 13.1% | 32.2% | vco bench, schematic, clean-clone run |
-| Lock time from a 2 ns error | at most 2 us | 1.342 us | 0.983 us | 1.262 us (settling run repeated after the watchdog change) | loop bench, settling run (behavioural ring and divider) |
-| Reference spur at 800 MHz | at most -32 dBc | -64.1 dBc | -72.6 dBc | -65.5 dBc | loop bench, quiet run, schematic |
-| Period deviation, peak to peak | at most 20 ps | 6.23 ps | 6.65 ps | 5.42 ps | loop bench, quiet run, schematic |
-| Power at 800 MHz, vdda and vtile | at most 16 mW | 5.43 mW | 4.99 mW | 6.00 mW | loop bench, quiet run, schematic |
+| Lock time from a 2 ns error | at most 2 us | 1.322 us | 0.863 us | 1.262 us | loop bench, settling run (behavioural ring and divider) |
+| Reference spur at 800 MHz | at most -32 dBc | -65.4 dBc | -66.8 dBc | -58.8 dBc | loop bench, quiet run, schematic |
+| Period deviation, peak to peak | at most 20 ps | 6.14 ps | 7.17 ps | 6.89 ps | loop bench, quiet run, schematic |
+| Power at 800 MHz, vdda and vtile | at most 16 mW | 5.55 mW | 5.09 mW | 6.01 mW | loop bench, quiet run, schematic |
 | Count errors in lock | 0 | 0 | 0 | 0 | loop bench, sign and quiet runs, schematic |
 | Wrong-way cycles in the sign run (up, down judged) | 0, at least five of each | 0 (6, 6) | 0 (6, 6) | 0 (6, 6) | loop bench, sign run, schematic |
-| Model against transistors on phase steps | at most 20% | 12.3% | 12.5% | 8.35% | loop bench, sign run against the model |
+| Model against transistors on phase steps | at most 20% | 11.7% | 11.8% | 9.22% | loop bench, sign run against the model |
 | Shortest pulse, eight mismatch samples | at least 45% | 47.5% | 45.5% | 46.9% | picker bench, schematic, clean-clone run |
 | Irregular periods, eight mismatch samples | 0 | 0 | 0 | 0 | picker bench, schematic, clean-clone run |
 | Synchronizer settle after ph0, worst sample | within 0.3 T (375 ps) | 234 ps | 305 ps | 186 ps | picker bench, schematic, clean-clone run |
 | Picker latency at clk_pick, worst sample | | 1.81 cycles | 1.89 cycles | 1.75 cycles | picker bench, schematic, clean-clone run |
+| Shortest delay of the detector line, nominal | at most 1.25 ns | 0.774 / 0.783 ns | 1.078 / 1.118 ns | 0.557 / 0.556 ns | detector bench, tclk 1.25 / 2.5 ns, schematic, build/detector3 |
+| Longest delay of the detector line, nominal | at least 2.5 ns | 5.13 / 5.15 ns | 7.49 / 7.60 ns | 3.65 / 3.67 ns | detector bench, tclk 1.25 / 2.5 ns, schematic, build/detector3 |
 | Ratio settling to 0.1%, worst write | at most 2 us | 1.26 us | 1.44 us | 1.24 us | model bench |
 | Loop bandwidth over ratios (stretch row) | 2.8 to 4.2 MHz | 3.03 to 3.66 MHz | 3.65 to 5.63 MHz | 2.63 to 2.92 MHz | model bench |
 | Peaking (stretch row) | at most 1 dB | 0.94 dB | 0.68 dB | 1.31 dB | model bench |
-| Logic bench cases, failures | at least 6, none | 11, 1 | | | logic bench, RTL around the model at tt |
+| Logic bench cases, failures | at least 6, none | 11, 0 | | | logic bench, RTL around the model at tt (build/hop3/logic1) |
 | Outputs unknown after reset | 0 | 0 | | | logic bench, Icarus |
 
 Power is a row at tt only. The calibration of all nine ratios takes about 786 us at tt, because each count waits 6.4 us for the filter ladder, and a cold start about 788 us at tt, 1062 us at ss and 784 us at ff (model estimates that follow the logic's sequencer, with the bias wait, the DLL scan and the trim).
@@ -74,12 +76,9 @@ These rows are not met yet, or not yet run by signoff, and stand in `signoff/pen
 | Row | Limit | Best figure | Run |
 | --- | --- | --- | --- |
 | stretch_step | at most 1.5 points, every corner with mismatch | 0.39 to 0.57 points nominally, 1.21 to 3.19 points over 24 mismatch samples | picker bench, schematic, clean-clone run |
-| detector_trip | 1.5 to 3.5% at the 2.5% setting, every corner with mismatch | 2.11 to 3.06% nominally at three corners and both periods; 4.01% and 2.66% in two mismatch samples at tt, trim at its top code | detector bench, schematic, outside signoff (run time) |
-| line_shortest | at most 1.25 ns | 0.78 / 1.12 / 0.56 ns (tt / ss / ff), nominal | detector bench, schematic, outside signoff |
-| line_longest | at least 2.5 ns | 5.13 / 7.49 / 3.65 ns (tt / ss / ff), nominal | detector bench, schematic, outside signoff |
-| detector_trip_5pct (stretch) | 4 to 6% | 4.46 to 5.21% nominally; 6.21% in one mismatch sample at tt | detector bench, schematic, outside signoff |
+| detector_trip | 1.5 to 3.5% at the 2.5% setting, every corner with mismatch | 2.16 to 2.86% nominally at three corners and both periods; 2.31 to 4.06% over five mismatch samples at tt with tclk 1.25 ns, four of them with the trim at its top code | detector bench, schematic, single-bench runs build/detector3 |
+| detector_trip_5pct (stretch) | 4 to 6% | 4.56 to 5.21% nominally; 4.41 to 6.21% over five mismatch samples at tt with tclk 1.25 ns | detector bench, schematic, single-bench runs build/detector3 |
 | random_jitter | at most 15 ps rms | not built | jitter estimate, with the drawn ring |
-| logic_bench | no failure | 1 of 11 cases fails (stale_codes, 6.49% at the 5% setting against 4 to 6%) | logic bench, RTL around the model at tt |
 | flow_drc, flow_antenna, flow_setup, flow_hold | no violation, no negative slack | not built | stock OpenROAD flow |
 | peaking, loop_bandwidth (stretch) | at most 1 dB, 2.8 to 4.2 MHz | 1.31 dB at ff, 5.63 MHz at ss | model bench |
 
