@@ -52,7 +52,7 @@ XMNref_sync ref_sync ref_late 0 0 sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122
 
 .ic v(xline.launch_int)=0 v(xref.launch_int)=0
 .options method=trap bypass=1
-.save v(clk) v(dl_out) v(ref_out)
+.save v(clk) v(dl_out) v(ref_out) v(vdda)
 
 .control
 set num_threads=1
@@ -62,10 +62,15 @@ alterparam len=0
 alterparam fine=0
 reset
 tran 10p 26n 0 20p
-meas tran clk_first when v(clk)=0.9 rise=1
-meas tran clk_second when v(clk)=0.9 rise=2
-meas tran out_first when v(dl_out)=0.9 cross=1
-meas tran out_second when v(dl_out)=0.9 cross=2
+
+* Edges are timed at half of the corner's supply. The level is kept as a
+* shell variable, because each run starts a new plot.
+let half = v(vdda)[0] / 2
+set level = "$&half"
+meas tran clk_first when v(clk)=$level rise=1
+meas tran clk_second when v(clk)=$level rise=2
+meas tran out_first when v(dl_out)=$level cross=1
+meas tran out_second when v(dl_out)=$level cross=2
 let shortest_ns = 1e9 * max(out_first - clk_first, out_second - clk_second)
 echo "shortest_ns = $&shortest_ns"
 
@@ -73,10 +78,10 @@ alterparam len=8
 alterparam fine=255
 reset
 tran 10p 26n 0 20p
-meas tran clk_first when v(clk)=0.9 rise=1
-meas tran clk_second when v(clk)=0.9 rise=2
-meas tran out_first when v(dl_out)=0.9 cross=1
-meas tran out_second when v(dl_out)=0.9 cross=2
+meas tran clk_first when v(clk)=$level rise=1
+meas tran clk_second when v(clk)=$level rise=2
+meas tran out_first when v(dl_out)=$level cross=1
+meas tran out_second when v(dl_out)=$level cross=2
 let longest_ns = 1e9 * min(out_first - clk_first, out_second - clk_second)
 echo "longest_ns = $&longest_ns"
 
@@ -108,10 +113,10 @@ foreach case 1 2 3 4 5 6 7
   end
   reset
   tran 10p 26n 0 20p
-  meas tran clk_first when v(clk)=0.9 rise=1
-  meas tran clk_second when v(clk)=0.9 rise=2
-  meas tran out_first when v(dl_out)=0.9 cross=1
-  meas tran out_second when v(dl_out)=0.9 cross=2
+  meas tran clk_first when v(clk)=$level rise=1
+  meas tran clk_second when v(clk)=$level rise=2
+  meas tran out_first when v(dl_out)=$level cross=1
+  meas tran out_second when v(dl_out)=$level cross=2
   let delay = (out_first - clk_first + out_second - clk_second) / 2
   set delay$case = $&delay
 end
@@ -136,12 +141,12 @@ foreach length 0 1 2 3 4 6
     alterparam trim=$code
     reset
     tran 10p $stop 0 20p
-    meas tran clk_first when v(clk)=0.9 rise=1
-    meas tran clk_second when v(clk)=0.9 rise=2
-    meas tran out_first when v(dl_out)=0.9 cross=1
-    meas tran out_second when v(dl_out)=0.9 cross=2
-    meas tran ref_first when v(ref_out)=0.9 cross=1
-    meas tran ref_second when v(ref_out)=0.9 cross=2
+    meas tran clk_first when v(clk)=$level rise=1
+    meas tran clk_second when v(clk)=$level rise=2
+    meas tran out_first when v(dl_out)=$level cross=1
+    meas tran out_second when v(dl_out)=$level cross=2
+    meas tran ref_first when v(ref_out)=$level cross=1
+    meas tran ref_second when v(ref_out)=$level cross=2
     let reference = max(ref_first - clk_first, ref_second - clk_second)
     let offset = max(out_first - clk_first, out_second - clk_second) - reference
     set offset$code = $&offset
