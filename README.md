@@ -37,7 +37,7 @@ Every block is its schematic with junction areas and estimated wire loads, and n
 | logic_cases | at least 6 cases | 11 | | | logic bench, RTL around the model at tt |
 | logic_reset | 0 outputs | 0 | | | logic bench, Icarus reset test |
 
-The loop figures at tt and ss come from build/loop3 (commit 6abd4c0), and those at ff from build/lead/loop3_ff (commit b1132fe), after the ring's starting state was moved to the middle of ph0's low half-cycle, which the ff start-up needed (doc/notes/loop-run-time.md). The model's stretch rows gave 3.03 to 3.66 MHz and 0.94 dB at tt, 3.65 to 5.63 MHz and 0.68 dB at ss, 2.63 to 2.92 MHz and 1.31 dB at ff. The picker's stretch step and the detector's trip are open, with their figures in `signoff/pending` and the datasheet. The trip misses with mismatch, because five trim bits cannot hold the line's mismatch (doc/notes/dline-trim-range.md).
+The loop figures at tt and ss come from build/loop3 (commit 6abd4c0), and those at ff from build/lead/loop3_ff (loop bench of commit c697bfe), after the ring's starting state was moved to the middle of ph0's low half-cycle, which the ff start-up needed (doc/notes/loop-run-time.md). The model's stretch rows gave 3.03 to 3.66 MHz and 0.94 dB at tt, 3.65 to 5.63 MHz and 0.68 dB at ss, 2.63 to 2.92 MHz and 1.31 dB at ff. The picker's stretch step and the detector's trip are open, with their figures in `signoff/pending` and the datasheet. The trip misses with mismatch, because five trim bits cannot hold the line's mismatch (doc/notes/dline-trim-range.md).
 
 The closed loop runs as the specification's two-run fallback, because the whole transistor deck takes far longer than 30 minutes a corner (see `doc/notes/loop-run-time.md`). An open-loop run of the whole deck first measures the ring in the top, the divider's delay and the receiver's delay at that corner, and a 500 ns run of the ring alone warms it up. The ring's switched-off band plates float and charge over the first few hundred nanoseconds, which speeds the ring by about 0.5% (doc/notes/loop-band-plates.md), so every whole-deck run starts its ring from the last state of that warm-up run. Then three runs follow:
 
