@@ -268,9 +268,10 @@ were checked against the project before they were accepted.
      - One-level select, fixed path at most 0.25 ns at tt, span 0.75 to
        3.9 ns at tt.
      - Redesigned wale_dline. ``detector`` bench, rows line_shortest and
-       line_longest in CI with six samples at each corner and period. Nominal
-       runs gave 0.77 to 0.78 / 1.08 to 1.12 / 0.56 ns shortest at tt / ss /
-       ff, and five mismatch samples at tt 0.78 to 0.80 ns.
+       line_longest, met in all 36 runs of one clean-clone CI run (0.78 to
+       0.80 / 1.08 to 1.16 / 0.56 to 0.58 ns shortest at tt / ss / ff). Open:
+       with those runs CI passed 120 minutes, so the rows are no longer run
+       by signoff (``signoff/pending``).
    * - FL7
      - blocking
      - Threshold loads beyond the selected tap switched nothing, and the
@@ -279,10 +280,10 @@ were checked against the project before they were accepted.
      - Loads on every segment up to the tap, code k worth k x 1.25% x S, the
        timed path and code levels on vtile.
      - ``detector`` bench trips at threshold codes 2 and 4 after trim, 2.16
-       to 2.86% and 4.56 to 5.21% nominally. Open: four of five mismatch
-       samples at tt with 1.25 ns run the trim to its top code, and two trip
-       at 4.06% and 3.51%. Five trim bits cannot hold the line's mismatch
-       within the step budget (``signoff/pending``).
+       to 2.86% and 4.56 to 5.21% nominally. Open: in the 36 runs of one
+       clean-clone CI run, 23 trims sat at an end of the range and 10 trips
+       at the 2.5% setting lay above 3.5% (worst 4.51%). Five trim bits cannot
+       hold the line's mismatch within the step budget (``signoff/pending``).
    * - FL8
      - major
      - A fine step of 1.05% of the delay dithered the trip point by about one

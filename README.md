@@ -31,13 +31,11 @@ Every block is its schematic with junction areas and estimated wire loads, and n
 | min_pulse | at least 45% | 47.5% | 45.5% | 46.9% | picker bench, worst of eight mismatch samples, clean-clone run |
 | irregular_periods | 0 periods | 0 | 0 | 0 | picker bench, eight mismatch samples, clean-clone run |
 | ratio_settling | at most 2 us | 1.26 us | 1.44 us | 1.24 us | model bench, model fitted to block decks on the schematic |
-| line_shortest | at most 1.25 ns | 0.774 / 0.783 ns | 1.078 / 1.118 ns | 0.557 / 0.556 ns | detector bench, nominal, tclk 1.25 / 2.5 ns (build/detector3); CI runs five mismatch samples more |
-| line_longest | at least 2.5 ns | 5.13 / 5.15 ns | 7.49 / 7.60 ns | 3.65 / 3.67 ns | detector bench, nominal, tclk 1.25 / 2.5 ns (build/detector3) |
 | logic_bench | no failure | 0 of 11 | | | logic bench, RTL around the model at tt (build/hop3/logic1) |
 | logic_cases | at least 6 cases | 11 | | | logic bench, RTL around the model at tt |
 | logic_reset | 0 outputs | 0 | | | logic bench, Icarus reset test |
 
-The loop figures at tt and ss come from build/loop3 (commit 6abd4c0), and those at ff from build/lead/loop3_ff (loop bench of commit c697bfe), after the ring's starting state was moved to the middle of ph0's low half-cycle, which the ff start-up needed (doc/notes/loop-run-time.md). The model's stretch rows gave 3.03 to 3.66 MHz and 0.94 dB at tt, 3.65 to 5.63 MHz and 0.68 dB at ss, 2.63 to 2.92 MHz and 1.31 dB at ff. The picker's stretch step and the detector's trip are open, with their figures in `signoff/pending` and the datasheet. The trip misses with mismatch, because five trim bits cannot hold the line's mismatch (doc/notes/dline-trim-range.md).
+The loop figures at tt and ss come from build/loop3 (commit 6abd4c0), and those at ff from build/lead/loop3_ff (loop bench of commit c697bfe), after the ring's starting state was moved to the middle of ph0's low half-cycle, which the ff start-up needed (doc/notes/loop-run-time.md). The model's stretch rows gave 3.03 to 3.66 MHz and 0.94 dB at tt, 3.65 to 5.63 MHz and 0.68 dB at ss, 2.63 to 2.92 MHz and 1.31 dB at ff. The picker's stretch step and the detector rows are open, with their figures in `signoff/pending` and the datasheet. The clean-clone CI run of commit ab4668f ran the detector bench's 36 runs. Both line delays were met in every run, but the trip at the 2.5% setting lay above 3.5% in 10 runs, because five trim bits cannot hold the line's mismatch (doc/notes/dline-trim-range.md).
 
 The closed loop runs as the specification's two-run fallback, because the whole transistor deck takes far longer than 30 minutes a corner (see `doc/notes/loop-run-time.md`). An open-loop run of the whole deck first measures the ring in the top, the divider's delay and the receiver's delay at that corner, and a 500 ns run of the ring alone warms it up. The ring's switched-off band plates float and charge over the first few hundred nanoseconds, which speeds the ring by about 0.5% (doc/notes/loop-band-plates.md), so every whole-deck run starts its ring from the last state of that warm-up run. Then three runs follow:
 
@@ -57,9 +55,9 @@ CPU time of the benches, one ngspice thread a run:
 | picker | 24 | 26.8 (tt), 24.8 (ss), 54.4 (ff), at most 7.2 a run | clean-clone run |
 | logic | one | 13.7, of which about 10 are block decks | single-bench run |
 | model | one a corner | 5.6 (tt), 4.3 (ss), 5.0 (ff) | single-bench runs |
-| detector | 36 for its rows | 3.9 to 8.1 a run on a machine loaded 2 to 9 | single-bench runs (build/detector3) |
+| detector | 36 for its rows, not run by CI | 3.9 to 8.1 a run nominally, 4.2 to 8.8 in CI | single-bench runs (build/detector3), clean-clone run of commit ab4668f |
 
-The last clean-clone `.ci/run` (commit 1762b84) took 83 minutes on 8 cores without the detector bench. Its 36 runs, about three to four CPU hours, now run in CI, and the loop bench gave back about 25 CPU minutes a corner.
+The last clean-clone `.ci/run` (commit ab4668f) ran the detector bench's 36 runs and took 116 minutes on 8 cores, against CI's limit of 120, with 93 minutes in its signoff rows. The bench is therefore registered as detector_deck again, so no row reads it and its rows stand in `signoff/pending`. The run before, without the detector bench, took 83 minutes (commit 1762b84).
 
 ## Sign-off
 

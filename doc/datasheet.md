@@ -59,8 +59,6 @@ The loop, model and logic figures come from single-bench runs on the tree of thi
 | Irregular periods, eight mismatch samples | 0 | 0 | 0 | 0 | picker bench, schematic, clean-clone run |
 | Synchronizer settle after ph0, worst sample | within 0.3 T (375 ps) | 234 ps | 305 ps | 186 ps | picker bench, schematic, clean-clone run |
 | Picker latency at clk_pick, worst sample | | 1.81 cycles | 1.89 cycles | 1.75 cycles | picker bench, schematic, clean-clone run |
-| Shortest delay of the detector line, nominal | at most 1.25 ns | 0.774 / 0.783 ns | 1.078 / 1.118 ns | 0.557 / 0.556 ns | detector bench, tclk 1.25 / 2.5 ns, schematic, build/detector3 |
-| Longest delay of the detector line, nominal | at least 2.5 ns | 5.13 / 5.15 ns | 7.49 / 7.60 ns | 3.65 / 3.67 ns | detector bench, tclk 1.25 / 2.5 ns, schematic, build/detector3 |
 | Ratio settling to 0.1%, worst write | at most 2 us | 1.26 us | 1.44 us | 1.24 us | model bench |
 | Loop bandwidth over ratios (stretch row) | 2.8 to 4.2 MHz | 3.03 to 3.66 MHz | 3.65 to 5.63 MHz | 2.63 to 2.92 MHz | model bench |
 | Peaking (stretch row) | at most 1 dB | 0.94 dB | 0.68 dB | 1.31 dB | model bench |
@@ -76,8 +74,10 @@ These rows are not met yet, or not yet run by signoff, and stand in `signoff/pen
 | Row | Limit | Best figure | Run |
 | --- | --- | --- | --- |
 | stretch_step | at most 1.5 points, every corner with mismatch | 0.39 to 0.57 points nominally, 1.21 to 3.19 points over 24 mismatch samples | picker bench, schematic, clean-clone run |
-| detector_trip | 1.5 to 3.5% at the 2.5% setting, every corner with mismatch | 2.16 to 2.86% nominally at three corners and both periods; 2.31 to 4.06% over five mismatch samples at tt with tclk 1.25 ns, four of them with the trim at its top code | detector bench, schematic, single-bench runs build/detector3 |
-| detector_trip_5pct (stretch) | 4 to 6% | 4.56 to 5.21% nominally; 4.41 to 6.21% over five mismatch samples at tt with tclk 1.25 ns | detector bench, schematic, single-bench runs build/detector3 |
+| detector_trip | 1.5 to 3.5% at the 2.5% setting, every corner with mismatch | 2.16 to 2.86% nominally at three corners and both periods; 1.91 to 4.51% over the six samples, 10 of 36 runs above 3.5%, 23 with the trim at an end of its range | detector bench, schematic, nominal runs build/detector3 and the 36 runs of the clean-clone CI run of commit ab4668f |
+| line_shortest | at most 1.25 ns | 0.557 to 0.583 / 0.776 to 0.803 / 1.080 to 1.160 ns (ff / tt / ss), met in every run, not run by signoff since | the same runs |
+| line_longest | at least 2.5 ns | 3.605 to 3.672 / 5.080 to 5.159 / 7.246 to 7.622 ns (ff / tt / ss), met in every run, not run by signoff since | the same runs |
+| detector_trip_5pct (stretch) | 4 to 6% | 4.56 to 5.21% nominally; 4.11 to 7.11% over the six samples | the same runs |
 | random_jitter | at most 15 ps rms | not built | jitter estimate, with the drawn ring |
 | flow_drc, flow_antenna, flow_setup, flow_hold | no violation, no negative slack | not built | stock OpenROAD flow |
 | peaking, loop_bandwidth (stretch) | at most 1 dB, 2.8 to 4.2 MHz | 1.31 dB at ff, 5.63 MHz at ss | model bench |
