@@ -270,8 +270,8 @@ were checked against the project before they were accepted.
      - Redesigned wale_dline. ``detector`` bench, rows line_shortest and
        line_longest, met in all 36 runs of one clean-clone CI run (0.78 to
        0.80 / 1.08 to 1.16 / 0.56 to 0.58 ns shortest at tt / ss / ff). Open:
-       with those runs CI passed 120 minutes, so the rows are no longer run
-       by signoff (``signoff/pending``).
+       with those runs CI took 116 of its 120 minutes, so the rows are no
+       longer run by signoff (``signoff/pending``).
    * - FL7
      - blocking
      - Threshold loads beyond the selected tap switched nothing, and the
