@@ -1,5 +1,5 @@
-* wale_dline delay against its codes and vtile, for the loop model
-.param tclk=5n len=0 fine=0 thr=0 trim=0 supply=1 ramp=1
+* wale_dline delay against its codes, thr_on and vtile, for the loop model
+.param tclk=5n len=0 fine=0 thr=0 thr_on=0 supply=1 ramp=1 divide=2
 .func bit(value, position) {vdd*(floor(value/2**position) - 2*floor(value/2**(position+1)))}
 
 .include $SIGNOFF_HEADER
@@ -16,6 +16,15 @@ vtile vtile 0 pwl(0 {vtile*supply} 20n {vtile*supply} 120n {vtile*supply*ramp})
 * matched to the clock edge that launched it.
 vclk clksource 0 pulse(0 {vdd} 1n 60p 60p {tclk/2-60p} {tclk})
 rclk clksource clk 50
+
+* LAUNCH PATTERN
+* In the product next comes from the other line's flop. Here it changes half a
+* period after a clock edge, every cycle in the delay cases and every second
+* cycle in the sense case, as the Johnson counter of the two lines does.
+vnext nextsource 0 pulse({vdd} 0 {1n+tclk/2} 60p 60p {divide*tclk/2-60p} {divide*tclk})
+rnext nextsource next_in 1k
+XMPnext next next_in vtile vtile sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26 $ 2x, a flop output's drive
+XMNnext next next_in 0 0 sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ minimum
 
 * CODES
 * Static codes come through 1 kohm, about a small logic cell's output resistance.
@@ -46,30 +55,31 @@ rfine7 fine7source fine7 1k
 vthr0 thr0source 0 {bit(thr,0)}
 vthr1 thr1source 0 {bit(thr,1)}
 vthr2 thr2source 0 {bit(thr,2)}
+vthr_on thr_onsource 0 {thr_on*vdd}
 rthr0 thr0source thr0 1k
 rthr1 thr1source thr1 1k
 rthr2 thr2source thr2 1k
-vtrim0 trim0source 0 {bit(trim,0)}
-vtrim1 trim1source 0 {bit(trim,1)}
-vtrim2 trim2source 0 {bit(trim,2)}
-vtrim3 trim3source 0 {bit(trim,3)}
-vtrim4 trim4source 0 {bit(trim,4)}
-rtrim0 trim0source trim0 1k
-rtrim1 trim1source trim1 1k
-rtrim2 trim2source trim2 1k
-rtrim3 trim3source trim3 1k
-rtrim4 trim4source trim4 1k
+rthr_on thr_onsource thr_on 1k
+vclear clearsource 0 0
+rclear clearsource clear 1k
 
-* DEVICE UNDER TEST
-* The instance follows the port list of wale_dline in the netlist of the run.
+* DEVICE UNDER TEST AND ITS SENSE AMPLIFIER
+* The instances follow the port lists of wale_dline and wale_sapd in the
+* netlist of the run.
 .include line_instance.spice
 
-* SENSE AMPLIFIER LOAD
-xpd dl_out launch clk late vdda 0 wale_sapd
-XMPsync sync late vdda vdda sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26 $ synchronizer input
-XMNsync sync late 0 0 sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ synchronizer input
+* LOADS, each one gate as in wale_top
+* state drives the other line's next input, late the picker's first
+* synchronizer flop and seen the logic's synchronizer.
+XMPstate_load state_load state vtile vtile sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26
+XMNstate_load state_load state 0 0 sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
+XMPsync sync late vdda vdda sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26
+XMNsync sync late 0 0 sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
+XMPseen_sync seen_sync seen vdda vdda sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26
+XMNseen_sync seen_sync seen 0 0 sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
 
 .options method=trap
+.save v(clk) v(launch) v(dl_out) v(late) v(vdda)
 .tran 10p {3*tclk} 0 25p
 
 .control
@@ -80,16 +90,16 @@ set appendwrite
 option numdgt=12
 
 * CASES
-* Every length at the lowest codes, then the tile supply 10% and 5% either
-* side of nominal at mid length for the bare line, the fine span, threshold
-* code 7 and the trim span, and threshold codes 2 and 4 at nominal. The loads
-* have a supply sensitivity of their own, lower than the bare line's. A line
-* with fewer code bits leaves the upper sources unconnected.
-compose lengths values 0    1    2    3    4    5    6    7    8    4    4    4    4    4    4    4    4    4    4    4    4    4    4    4    4    4    4    4    4    4
-compose fines   values 0    0    0    0    0    0    0    0    0    0    0    0    0    255  255  255  255  255  0    0    0    0    0    0    0    0    0    0    0    0
-compose thrs    values 0    0    0    0    0    0    0    0    0    0    0    0    0    0    0    0    0    0    2    4    7    7    7    7    7    0    0    0    0    0
-compose trims   values 0    0    0    0    0    0    0    0    0    0    0    0    0    0    0    0    0    0    0    0    0    0    0    0    0    31   31   31   31   31
-compose supplys values 1    1    1    1    1    1    1    1    1    0.90 0.95 1.05 1.10 0.90 0.95 1    1.05 1.10 1    1    0.90 0.95 1    1.05 1.10 0.90 0.95 1    1.05 1.10
+* Every length at fine 0 with the threshold out, then at mid length the bare
+* line at 10% and 5% either side of nominal, the full fine code and threshold
+* code 7 switched in at 10% either side and at nominal, threshold codes 2 and 4
+* at nominal, and code 7 at the full fine code. The loads' supply factors
+* between those points are taken as a power of the supply.
+compose lengths values 0    1    2    3    4    5    6    7    8    4    4    4    4    4    4    4    4    4    4    4    4    4
+compose fines   values 0    0    0    0    0    0    0    0    0    0    0    0    0    255  255  255  0    0    0    0    0    255
+compose thrs    values 0    0    0    0    0    0    0    0    0    0    0    0    0    0    0    0    7    7    7    2    4    7
+compose thr_ons values 0    0    0    0    0    0    0    0    0    0    0    0    0    0    0    0    1    1    1    1    1    1
+compose supplys values 1    1    1    1    1    1    1    1    1    0.90 0.95 1.05 1.10 0.90 1    1.10 0.90 1    1.10 1    1    1
 let case = 0
 while case < length(lengths)
   let value = lengths[case]
@@ -98,8 +108,8 @@ while case < length(lengths)
   alterparam fine = $&value
   let value = thrs[case]
   alterparam thr = $&value
-  let value = trims[case]
-  alterparam trim = $&value
+  let value = thr_ons[case]
+  alterparam thr_on = $&value
   let value = supplys[case]
   alterparam supply = $&value
   reset
@@ -107,7 +117,7 @@ while case < length(lengths)
   wrdata line_waves.txt v(clk) v(launch) v(dl_out)
   if case = 4
     let half = v(vdda)[0] / 2
-    meas tran middle_delay trig v(clk) val=$&half rise=2 targ v(dl_out) val=$&half cross=2
+    meas tran middle_delay trig v(clk) val=$&half rise=2 targ v(dl_out) val=$&half td=6n cross=1
     let period_value = middle_delay - 90p
     set sense_period = "$&period_value"
   end
@@ -116,18 +126,19 @@ end
 
 * SENSE CASE
 * A period 90 ps short of the line at mid length, with vtile from 2% high to
-* 3% low over 100 ns, takes each launch from early to late. The period comes
-* through a shell variable, because each run starts a new plot without the
-* measured vector.
+* 3% low over 100 ns, takes each launch from early to late. The launch toggles
+* every second cycle, as in the product. The period comes through a shell
+* variable, because each run starts a new plot without the measured vector.
 alterparam len = 4
 alterparam fine = 0
 alterparam thr = 0
-alterparam trim = 0
+alterparam thr_on = 0
 alterparam supply = 1.02
 alterparam ramp = 0.95
+alterparam divide = 4
 alterparam tclk = $sense_period
 reset
 tran 10p 125n 0 25p
-wrdata sense_waves.txt v(clk) v(dl_out) v(late)
+wrdata sense_waves.txt v(clk) v(launch) v(dl_out) v(late)
 .endc
 .end

@@ -14,6 +14,7 @@ sys.path.insert(0, str(ROOT / "benches"))
 import vco  # noqa: E402
 from model import loop_model, measure  # noqa: E402
 from model.deck import fill_text  # noqa: E402
+from model.waves import read_wave_blocks as read_waves  # noqa: E402
 
 FREF = 50e6
 RATIOS = range(8, 17)
@@ -22,7 +23,9 @@ CURVE_POINTS = [0.6, 0.9, 1.2]
 MID_BANDS = [0, 3, 5, 6, 9, 10, 12, 15]
 PUMP_POINTS = [0.2, 0.55, 0.9, 1.25, 1.6]
 PRESET_TEST_CURRENT = 10e-6
-LINE_CASES = 30
+LINE_CASES = 22
+LINE_SUPPLIES = (0.90, 0.95, 1.0, 1.05, 1.10)
+LOAD_SUPPLIES = (0.90, 1.0, 1.10)
 LINE_TAPS = 9
 
 
@@ -102,29 +105,6 @@ def figures(output):
         except ValueError:
             continue
     return found
-
-
-def read_waves(path):
-    path = pathlib.Path(path)
-    if not path.exists():
-        raise BlockError("%s was not written" % path)
-    blocks, names, rows = [], None, []
-    for line in path.read_text().splitlines():
-        fields = line.split()
-        if not fields:
-            continue
-        try:
-            rows.append([float(x) for x in fields])
-        except ValueError:
-            if rows:
-                blocks.append((names, np.array(rows)))
-                rows = []
-            names = fields
-    if rows:
-        blocks.append((names, np.array(rows)))
-    if not blocks or any(names is None or data.ndim != 2 or data.shape[1] != len(names) for names, data in blocks):
-        raise BlockError("garbled waveform file %s" % path)
-    return [{name: data[:, k] for k, name in enumerate(names)} for names, data in blocks]
 
 
 def edges(waves, name, level, edge="rise"):
@@ -297,11 +277,8 @@ def measure_divider(env):
 
 # DELAY LINE
 
-def line_edges(waves, half, late=False):
-    """Delay of each launch after the first clock edge to its dl_out edge, with the edge's direction.
-
-    With late, a delay runs past a period and the edge nearest one period later is taken.
-    """
+def line_edges(waves, half):
+    """Delay of each launch after the first clock edge to its dl_out edge, with the edge's direction."""
     clock = edges(waves, "v(clk)", half)
     rising = edges(waves, "v(dl_out)", half)
     falling = edges(waves, "v(dl_out)", half, "fall")
@@ -309,11 +286,8 @@ def line_edges(waves, half, late=False):
     direction = np.r_[np.zeros(rising.size, int), np.ones(falling.size, int)]
     period = clock[1] - clock[0]
     found = []
-    for edge in clock[1:-2] if late else clock[1:]:
-        if late:
-            window = (out > edge + period / 2) & (out < edge + 3 * period / 2)
-        else:
-            window = (out > edge) & (out < edge + period)
+    for edge in clock[1:]:
+        window = (out > edge) & (out < edge + period)
         if np.count_nonzero(window) != 1:
             raise BlockError("line output has %d edges after the clock edge at %.2f ns"
                              % (np.count_nonzero(window), edge * 1e9))
@@ -322,65 +296,89 @@ def line_edges(waves, half, late=False):
 
 
 def sense_thresholds(waves, half):
-    """Delay past one period at which the sense amplifier first reads late, for each dl_out edge.
+    """Delay past one period at which the first reading of a launch turns late, for each dl_out edge.
 
-    A reading belongs to the launch two clock edges back and is taken just
-    before the next rising edge, where the latch has held it for a period.
+    The launch toggles every second clock edge. Its first reading is decided
+    at the next edge and held to the one after, so it is taken just before
+    that one.
     """
-    clock, period, found = line_edges(waves, half, late=True)
-    readings = np.interp(clock[3:] - 20e-12, waves["time"], waves["v(late)"]) > half
+    clock = edges(waves, "v(clk)", half)
+    if clock.size < 4:
+        raise BlockError("sense case has %d clock edges" % clock.size)
+    period = float(np.median(np.diff(clock)))
+    launches = np.sort(np.r_[edges(waves, "v(launch)", half), edges(waves, "v(launch)", half, "fall")])
+    rising = edges(waves, "v(dl_out)", half)
+    falling = edges(waves, "v(dl_out)", half, "fall")
+    out = np.r_[rising, falling]
+    direction = np.r_[np.zeros(rising.size, int), np.ones(falling.size, int)]
+    found = []
+    for launch in launches:
+        k = int(np.searchsorted(clock, launch)) - 1
+        if k < 1 or launch - clock[k] > period / 2:
+            continue
+        if k + 2 >= clock.size:
+            break
+        window = (out > clock[k] + period / 2) & (out < clock[k] + 3 * period / 2)
+        if np.count_nonzero(window) != 1:
+            raise BlockError("line output has %d edges a period after the launch at %.2f ns"
+                             % (np.count_nonzero(window), clock[k] * 1e9))
+        late = float(np.interp(clock[k + 2] - 20e-12, waves["time"], waves["v(late)"])) > half
+        found.append((int(direction[window][0]), float(out[window][0] - clock[k] - period), late))
     thresholds = []
-    for direction in (0, 1):
-        early = [delay - period for (edge, delay), late in zip(found, readings) if edge == direction and not late]
-        late = [delay - period for (edge, delay), late in zip(found, readings) if edge == direction and late]
+    for edge in (0, 1):
+        early = [past for kind, past, late in found if kind == edge and not late]
+        late = [past for kind, past, late in found if kind == edge and late]
         if not early or not late or max(early) > min(late):
             raise BlockError("sense case gave no clean early-to-late change on the %s edge"
-                             % ("rising", "falling")[direction])
+                             % ("rising", "falling")[edge])
         thresholds.append((max(early) + min(late)) / 2)
     return thresholds
 
 
-def launch_fit(delays, taps, fine_max, thr_max, trim_max):
+def launch_fit(delays, taps, fine_max, thr_max):
     """Fit of one dl_out edge from the delays of the deck's cases.
 
-    Every load adds a delay of its own to the bare line, taken as a share of
-    the bare line's delay at nominal supply, the same at every length.
+    The fine code adds a share of the bare line's delay at nominal supply, the
+    same at every length, and the threshold a share of the whole delay. The
+    loads are measured at nominal and 10% either side, and their factors at
+    the other supplies are taken as a power of the supply between those.
     """
     mid = delays[4]
     bare = np.r_[delays[9:11], mid, delays[11:13]]
-    fine = delays[13:18] - bare
-    thr7 = delays[20:25] - bare
-    trim = delays[25:30] - bare
-    thr = np.interp(range(thr_max + 1), [0, 2, 4, 7], [0.0, (delays[18] - mid) / mid, (delays[19] - mid) / mid,
-                                                      thr7[2] / mid])
-    if min(fine.min(), thr7.min(), trim.min(), thr[1:].min()) <= 0:
+    outer = bare[[0, 2, 4]]
+    fine = delays[13:16] - outer
+    thr7 = delays[16:19] / outer - 1
+    thr = np.interp(range(thr_max + 1), [0, 2, 4, 7], [0.0, delays[19] / mid - 1, delays[20] / mid - 1, thr7[1]])
+    thr_full_fine = delays[21] / delays[14] - 1
+    if min(fine.min(), thr7.min(), thr[1:].min(), thr_full_fine) <= 0:
         raise BlockError("a line load does not slow the line")
+    carried = lambda factors: [loop_model.supply_interp(x, LOAD_SUPPLIES, factors) for x in LINE_SUPPLIES]
     return {
         "tap_s": [float(x) for x in delays[:taps]],
-        "fine_gain": [float(fine[2] / mid / fine_max)] * taps,
+        "fine_gain": [float(fine[1] / mid / fine_max)] * taps,
         "thr_share": [float(x) for x in thr],
-        "trim_share": [0.0, float(trim[2] / mid)],
+        "thr_fine_change": float(thr_full_fine / thr7[1] - 1),
         "supply_factor": [float(x) for x in bare / mid],
-        "fine_supply_factor": [float(x) for x in fine / fine[2]],
-        "thr_supply_factor": [float(x) for x in thr7 / thr7[2]],
-        "trim_supply_factor": [float(x) for x in trim / trim[2]],
+        "fine_supply_factor": carried(fine / fine[1]),
+        "thr_supply_factor": carried(thr7 / thr7[1]),
     }
 
 
 def measure_line(env):
     ports = subckt_ports(env["netlist"], "wale_dline")
-    widths = {name: len([p for p in ports if re.fullmatch(name + r"\d", p)]) for name in ("len", "fine", "thr", "trim")}
-    if min(widths.values()) == 0:
-        raise BlockError("wale_dline has no %s code" % [n for n, w in widths.items() if w == 0])
+    widths = {name: len([p for p in ports if re.fullmatch(name + r"\d", p)]) for name in ("len", "fine", "thr")}
+    if min(widths.values()) == 0 or "thr_on" not in ports:
+        raise BlockError("wale_dline has no %s code" % ([n for n, w in widths.items() if w == 0] or ["thr_on"]))
     work = env["dir"] / "model_line"
     run_deck("model_line.sp", work, env, includes={
-        "line_instance.spice": instance("xline", "wale_dline", ports),
+        "line_instance.spice": instance("xline", "wale_dline", ports)
+        + instance("xpd", "wale_sapd", subckt_ports(env["netlist"], "wale_sapd")),
     })
     runs = read_waves(work / "line_waves.txt")
     if len(runs) != LINE_CASES:
         raise BlockError("line deck wrote %d of %d cases" % (len(runs), LINE_CASES))
     sense = read_waves(work / "sense_waves.txt")
-    if len(sense) != 1 or "v(late)" not in sense[0]:
+    if len(sense) != 1 or "v(late)" not in sense[0] or "v(launch)" not in sense[0]:
         raise BlockError("line deck wrote no sense case")
     half = env["vdd"] / 2
 
@@ -396,20 +394,17 @@ def measure_line(env):
 
     taps = min(2 ** widths["len"], LINE_TAPS)
     fine_max = 2 ** widths["fine"] - 1
-    trim_max = 2 ** widths["trim"] - 1
     thr_max = 2 ** widths["thr"] - 1
     if taps < 5 or thr_max < 7:
         raise BlockError("wale_dline has %d taps and %d threshold codes, too few for the fit" % (taps, thr_max + 1))
     launches = []
     for edge in (0, 1):
-        fit = launch_fit(delays[:, edge], taps, fine_max, thr_max, trim_max)
+        fit = launch_fit(delays[:, edge], taps, fine_max, thr_max)
         fit["sense_lag_s"] = float(thresholds[edge])
         launches.append(fit)
     return {
         "launches": launches,
-        "trim_codes": [0, trim_max],
-        "vtile": [float(x * env["vtile"]) for x in (0.90, 0.95, 1.0, 1.05, 1.10)],
-        "reference_trim": (trim_max + 1) // 2,
+        "vtile": [float(x * env["vtile"]) for x in LINE_SUPPLIES],
         "fine_max": fine_max,
     }
 

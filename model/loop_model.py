@@ -142,20 +142,22 @@ def _array(values, name, length):
 
 # DELAY LINE
 
-LINE_KEYS = ("launches", "trim_codes", "vtile", "reference_trim")
-LAUNCH_KEYS = ("tap_s", "fine_gain", "thr_share", "trim_share", "supply_factor", "fine_supply_factor",
-               "thr_supply_factor", "trim_supply_factor", "sense_lag_s")
-LINE_SUPPLY_KEYS = ("supply_factor", "fine_supply_factor", "thr_supply_factor", "trim_supply_factor")
+LINE_KEYS = ("launches", "vtile", "fine_max")
+LAUNCH_KEYS = ("tap_s", "fine_gain", "thr_share", "thr_fine_change", "supply_factor", "fine_supply_factor",
+               "thr_supply_factor", "sense_lag_s")
+LINE_SUPPLY_KEYS = ("supply_factor", "fine_supply_factor", "thr_supply_factor")
+LINES = ("a", "b")
 
 
 def check_line(line):
     missing = [key for key in LINE_KEYS if key not in line]
     if missing:
         raise ModelError("line fit lacks %s" % ", ".join(missing))
-    codes = _array(line["trim_codes"], "line trim_codes", 1)
     supply = _array(line["vtile"], "line vtile", 2)
-    if np.any(np.diff(codes) <= 0) or np.any(np.diff(supply) <= 0) or supply[0] <= 0:
-        raise ModelError("line trim codes and vtile points must increase")
+    if np.any(np.diff(supply) <= 0) or supply[0] <= 0:
+        raise ModelError("line vtile points must increase")
+    if isinstance(line["fine_max"], bool) or not isinstance(line["fine_max"], int) or line["fine_max"] < 1:
+        raise ModelError("line fine_max must be a positive whole code")
     launches = line["launches"]
     if not isinstance(launches, list) or len(launches) != 2 or not all(isinstance(x, dict) for x in launches):
         raise ModelError("line launches must be the fits of the rising and the falling output")
@@ -167,15 +169,18 @@ def check_line(line):
         if np.any(taps <= 0):
             raise ModelError("line tap delays must be positive")
         _array(launch["fine_gain"], "line fine_gain", len(taps))
-        _array(launch["thr_share"], "line thr_share", 1)
-        if _array(launch["trim_share"], "line trim_share", len(codes)).size != codes.size:
-            raise ModelError("line trim_share must hold one share for each trim code")
+        shares = _array(launch["thr_share"], "line thr_share", 2)
+        if shares[0] != 0 or np.any(shares[1:] <= 0):
+            raise ModelError("line thr_share must be 0 at code 0 and positive above it")
+        change = _finite(launch["thr_fine_change"], "line thr_fine_change")
+        if not -1 < change < 1:
+            raise ModelError("line thr_fine_change must lie between -1 and 1")
         for key in LINE_SUPPLY_KEYS:
             factors = _array(launch[key], "line " + key, len(supply))
             if factors.size != supply.size or np.any(factors <= 0):
                 raise ModelError("line %s must hold one positive factor for each vtile point" % key)
         lag = launch["sense_lag_s"]
-        if not isinstance(lag, (int, float)) or not 0 <= lag < 1e-9:
+        if isinstance(lag, bool) or not isinstance(lag, (int, float)) or not 0 <= lag < 1e-9:
             raise ModelError("line sense_lag_s must be a delay below 1 ns")
     if len(launches[0]["tap_s"]) != len(launches[1]["tap_s"]) or \
             len(launches[0]["thr_share"]) != len(launches[1]["thr_share"]):
@@ -190,11 +195,11 @@ def supply_interp(vtile, points, factors):
     return math.exp(y[k] + slope * (math.log(vtile) - x[k]))
 
 
-def line_delay(params, length, fine, thr, trim, vtile, launch):
+def line_delay(params, length, fine, thr, thr_on, vtile, launch):
     """Delay of one wale_dline from launch to output, for the rising (0) or falling (1) output.
 
-    Each load adds its own delay to the bare line's, so the threshold loads add
-    a fixed delay at a length, whatever the fine code.
+    The threshold is a drive reduction, so with thr_on it lengthens the whole
+    delay by its share, which moves a little with the fine code.
     """
     line = params.line
     if line is None:
@@ -202,32 +207,50 @@ def line_delay(params, length, fine, thr, trim, vtile, launch):
     fit = line["launches"][launch]
     if not 0 <= length < len(fit["tap_s"]) or not 0 <= thr < len(fit["thr_share"]):
         raise ModelError("line code out of range (len %d, thr %d)" % (length, thr))
+    if not 0 <= fine <= line["fine_max"]:
+        raise ModelError("fine code %d out of range" % fine)
     factor = {key: supply_interp(vtile, line["vtile"], fit[key]) for key in LINE_SUPPLY_KEYS}
-    share = (factor["supply_factor"]
-             + fit["fine_gain"][length] * fine * factor["fine_supply_factor"]
-             + fit["thr_share"][thr] * factor["thr_supply_factor"]
-             + float(np.interp(trim, line["trim_codes"], fit["trim_share"])) * factor["trim_supply_factor"])
-    return fit["tap_s"][length] * share
+    delay = fit["tap_s"][length] * (factor["supply_factor"]
+                                    + fit["fine_gain"][length] * fine * factor["fine_supply_factor"])
+    if thr_on:
+        share = fit["thr_share"][thr] * (1 + fit["thr_fine_change"] * fine / line["fine_max"])
+        delay *= 1 + share * factor["thr_supply_factor"]
+    return delay
 
 
-def sense_late(delay, period, lag=0.0):
-    """A sense amplifier on the line (ph0 divided by two) reads late between one and two periods.
+def sense_late(delay, period, lag=0.0, cycles=1):
+    """Reading of a launch taken cycles ph0 periods after it (1 or 2), on a launch of ph0 divided by four.
 
-    It decides lag after its clock edge, so both bounds move by lag.
+    The launch toggles every second cycle, so a delay up to four periods reads
+    late, from one period for the first reading and two for the second. The
+    amplifier decides lag after its clock edge, so every bound moves by lag.
     """
-    return period + lag < delay < 2 * period + lag
+    if cycles not in (1, 2):
+        raise ModelError("a launch is read one or two cycles after it, not %r" % cycles)
+    return cycles * period + lag < delay < 4 * period + lag
 
 
-def line_late(params, length, fine, thr, trim, vtile, period):
-    """Either output edge of the line reads late, each against its own decision time."""
-    return any(sense_late(line_delay(params, length, fine, thr, trim, vtile, launch), period,
+def line_late(params, length, fine, thr, thr_on, vtile, period):
+    """Some reading of either output edge of the line reads late."""
+    return any(sense_late(line_delay(params, length, fine, thr, thr_on, vtile, launch), period,
                           params.line["launches"][launch]["sense_lag_s"]) for launch in (0, 1))
 
 
-def line_early(params, length, fine, thr, trim, vtile, period):
-    """Both output edges of the line arrive before their decision."""
-    return all(line_delay(params, length, fine, thr, trim, vtile, launch)
+def line_early(params, length, fine, thr, thr_on, vtile, period):
+    """Both output edges of the line arrive before their first reading."""
+    return all(line_delay(params, length, fine, thr, thr_on, vtile, launch)
                < period + params.line["launches"][launch]["sense_lag_s"] for launch in (0, 1))
+
+
+def line_codes(codes, name):
+    """Length, fine code, threshold code and enable of line a or b from the logic's outputs."""
+    return (int(codes.get("len_" + name, 0)), int(codes.get("fine_" + name, 0)), int(codes.get("thr", 0)),
+            int(codes.get("thr_on_" + name, 0)))
+
+
+def seen_next(seen, clear, late):
+    """seen of a sense amplifier at the end of a reference cycle: cleared while clear is high, else sticky."""
+    return False if clear else bool(seen or late)
 
 
 # RING
@@ -336,8 +359,8 @@ class Cycle:
     fb_edges: list                # fb_clk rising edges, s after the reference edge that starts the period
     count: int
     wide: bool
-    late_ref: bool                # None when the parameters carry no line fit
-    late_det: bool
+    late_a: bool                  # None when the parameters carry no line fit
+    late_b: bool
     phase_error_s: float          # nearest fb edge minus this reference edge
     vctrl: float                  # at the end of the period
     v_c1: float
@@ -559,17 +582,12 @@ class Loop:
         freq = (self.phase - phase_start) / period
 
         # SENSE AMPLIFIERS
-        late_ref = late_det = None
+        late = {name: None for name in LINES}
         if params.line is not None:
             ring_period = 1 / self.ring.frequency(self.band, self.v2)
-            length = int(codes.get("len", 0))
-            fine = int(codes.get("fine", 0))
-            thr = int(codes.get("thr", 0))
-            trim = int(codes.get("trim", 0))
-            late_ref = line_late(params, length, fine, thr, params.line["reference_trim"], self.vtile, ring_period)
-            late_det = line_late(params, length, fine, 0, trim, self.vtile, ring_period)
+            late = {name: line_late(params, *line_codes(codes, name), self.vtile, ring_period) for name in LINES}
 
-        return Cycle(fb_edges=fb_edges, count=len(fb_edges), wide=wide, late_ref=late_ref, late_det=late_det,
+        return Cycle(fb_edges=fb_edges, count=len(fb_edges), wide=wide, late_a=late["a"], late_b=late["b"],
                      phase_error_s=_nearest(start, earlier + [start + x for x in fb_edges]), vctrl=self.v2, v_c1=self.v1, freq_hz=freq,
                      time_s=start, charge_c=charge)
 
@@ -594,18 +612,15 @@ def plan_params():
         "tap_s": [0.75e-9 * 1.23 ** k for k in range(9)],
         "fine_gain": [0.0018] * 9,
         "thr_share": [0.0125 * k for k in range(8)],
-        "trim_share": [0.0, 0.093],
+        "thr_fine_change": 0.0,
         "supply_factor": [1.111, 1.0, 0.889],
         "fine_supply_factor": [1.111, 1.0, 0.889],
-        "thr_supply_factor": [1.111, 1.0, 0.889],
-        "trim_supply_factor": [1.111, 1.0, 0.889],
+        "thr_supply_factor": [1.0, 1.0, 1.0],
         "sense_lag_s": 0.0,
     }
     line = {
         "launches": [launch, dict(launch)],
-        "trim_codes": [0, 31],
         "vtile": [1.6, 1.8, 2.0],
-        "reference_trim": 16,
         "fine_max": 255,
     }
     return Params(fref=fref, vdd=1.8, band_curves=curves, icp_vctrl=[0.9], icp_up=icp,
@@ -944,40 +959,38 @@ def lock_time(params, n, band, icp, vctrl, v_c1=None, stop_s=10e-6):
 BIAS_CYCLES = 128                 # wait for the bias after reset or recal
 LINK_CYCLES = 6                   # word handshake, three fb_clk and two ref_clk flops with fb_clk near fref
 COUNT_LEAD_CYCLES = 2 + LINK_CYCLES   # set-up, send and handshake ahead of each wait
-LINE_STEP_CYCLES = 8              # line codes read back through two flops
+LINE_READ_CYCLES = 4              # codes, one cycle of launches, synchronizer, decision
 LINE_LAST = 8
 FINE_BITS = 8
-TRIM_BITS = 5
 
 
 def line_cycles(params, n, thr=0):
-    """Reference cycles of the length scan, the fine searches and the trim at one ratio.
+    """Reference cycles of the search of both lines at one ratio, line A and then line B.
 
-    The scan steps up from the shortest length until one reads late after an early one, with the reference
-    line's threshold loads off. Without a line fit it is taken to run through every length.
+    Each line steps up from the shortest length at the mid fine code with its threshold switched in, until
+    a length reads late after an early one, and then searches the fine code bit by bit there and at the
+    length below. Without a line fit the scan is taken to run through every length.
     """
     length = LINE_LAST
     if params.line is not None:
         ring_period = 1 / (n * params.fref)
-        fine_mid = (params.line["fine_max"] + 1) // 2 if "fine_max" in params.line else 128
+        fine_mid = (params.line["fine_max"] + 1) // 2
         seen_early = False
         for k in range(min(LINE_LAST + 1, len(params.line["launches"][0]["tap_s"]))):
-            codes = (k, fine_mid, 0, params.line["reference_trim"], params.vtile_nominal, ring_period)
+            codes = (k, fine_mid, thr, 1, params.vtile_nominal, ring_period)
             if seen_early and line_late(params, *codes):
                 length = k
                 break
             seen_early = seen_early or line_early(params, *codes)
-    # With a threshold set, the fine code is searched once more with the threshold loads on.
-    searches = (2 if length > 0 else 1) + (1 if thr else 0)
-    return (LINE_STEP_CYCLES * (length + 1) + searches * FINE_BITS * LINE_STEP_CYCLES + 1
-            + TRIM_BITS * LINE_STEP_CYCLES + 1)
+    searches = 2 if length > 0 else 1
+    return len(LINES) * LINE_READ_CYCLES * (length + 1 + searches * FINE_BITS)
 
 
 def start_up(params, ratios, programmed):
     """The logic's calibration from reset, ratio by ratio, until lock at the programmed ratio.
 
     Each ratio takes six band counts and two or four gain counts, each after the word handshake and its
-    wait, a release from the mid tap, lock, the line's length scan and fine searches and the trim. With
+    wait, a release from the mid tap, lock, and the search of both lines. With
     no ratios given, the programmed ratio alone is calibrated. Returns the time of each step for every
     ratio and the total, in seconds from reset.
     """

@@ -9,6 +9,7 @@ import pytest
 from scipy import linalg, signal
 
 from model import blocks, loop_model as lm
+from model.waves import WaveformError
 
 CASES = pathlib.Path(__file__).resolve().parent / "cases"
 
@@ -22,7 +23,8 @@ def locked_loop(params=None, n=16, icp=4, offset=0.0):
 
 
 def codes_for(state, n=16, icp=4, **more):
-    codes = dict(n=n, band=state["band"], icp=icp, hold=0, preset=0, vpreset=5, len=3, fine=128, thr=2, trim=16)
+    codes = dict(n=n, band=state["band"], icp=icp, hold=0, preset=0, vpreset=5, len_a=3, fine_a=128, len_b=3,
+                 fine_b=128, thr=2, thr_on_a=0, thr_on_b=0)
     codes.update(more)
     return codes
 
@@ -78,16 +80,19 @@ def test_step_reports_edges_count_and_sense():
     assert cycle.freq_hz == pytest.approx(800e6, rel=1e-3)
     assert loop.time == pytest.approx(20e-9)
 
-    # ring period 1.25 ns: a line near 1.3 ns reads late, one near 1.0 ns early, one past 2.5 ns early
+    # Ring period 1.25 ns: line A at length 1 takes 0.92 ns and reads early, line B at
+    # length 3 and fine 60 takes 1.40 x 1.108 = 1.55 ns and reads late, each from its own codes.
     params = loop.params
-    assert lm.sense_late(1.3e-9, 1.25e-9) and not lm.sense_late(1.0e-9, 1.25e-9)
-    assert not lm.sense_late(2.6e-9, 1.25e-9)
-    short = loop.step(codes_for(state, len=1, fine=0))
-    assert lm.line_delay(params, 1, 0, 2, 16, params.vtile_nominal, 0) < 1.25e-9
-    assert short.late_ref is False and short.late_det is False
-    late = loop.step(codes_for(state, len=3, fine=60))
-    assert 1.25e-9 < lm.line_delay(params, 3, 60, 0, 16, params.vtile_nominal, 1) < 2.5e-9
-    assert late.late_ref is True and late.late_det is True
+    cycle = loop.step(codes_for(state, len_a=1, fine_a=0, len_b=3, fine_b=60))
+    assert lm.line_delay(params, 1, 0, 2, 1, params.vtile_nominal, 0) < 1.25e-9
+    assert 1.25e-9 < lm.line_delay(params, 3, 60, 0, 0, params.vtile_nominal, 1) < 2.5e-9
+    assert cycle.late_a is False and cycle.late_b is True
+    swapped = loop.step(codes_for(state, len_a=3, fine_a=60, len_b=1, fine_b=0))
+    assert swapped.late_a is True and swapped.late_b is False
+
+    # Line A at length 2 and fine 55 takes 1.247 ns, and 1.309 ns with threshold code 4 switched in.
+    assert loop.step(codes_for(state, len_a=2, fine_a=55, thr=4)).late_a is False
+    assert loop.step(codes_for(state, len_a=2, fine_a=55, thr=4, thr_on_a=1)).late_a is True
 
 
 def test_late_feedback_pumps_up_and_early_pumps_down():
@@ -162,30 +167,37 @@ def test_preset_step_solved_whole_matches_short_segments():
 
 def known_line(**changes):
     rising = {
-        "tap_s": [1e-9, 1.25e-9], "fine_gain": [0.002, 0.002], "thr_share": [0.0, 0.05, 0.1],
-        "trim_share": [0.0, 0.04], "supply_factor": [1.2, 1.0, 0.9], "fine_supply_factor": [1.1, 1.0, 0.95],
-        "thr_supply_factor": [1.05, 1.0, 0.98], "trim_supply_factor": [1.1, 1.0, 0.95], "sense_lag_s": 80e-12,
+        "tap_s": [1e-9, 1.25e-9], "fine_gain": [0.002, 0.002], "thr_share": [0.0, 0.05, 0.1], "thr_fine_change": 0.2,
+        "supply_factor": [1.2, 1.0, 0.9], "fine_supply_factor": [1.1, 1.0, 0.95], "thr_supply_factor": [1.05, 1.0, 0.98],
+        "sense_lag_s": 80e-12,
     }
     falling = dict(rising, tap_s=[1.02e-9, 1.27e-9], sense_lag_s=120e-12)
-    line = {"launches": [rising, falling], "trim_codes": [0, 31], "vtile": [1.6, 1.8, 2.0], "reference_trim": 16,
-            "fine_max": 255}
+    line = {"launches": [rising, falling], "vtile": [1.6, 1.8, 2.0], "fine_max": 255}
     line.update(changes)
     return dataclasses.replace(lm.plan_params(), line=line)
 
 
-def test_line_loads_add_their_own_delay():
+def test_threshold_is_a_share_of_the_line_delay():
     params = known_line()
-    # By hand at 1.8 V: 1 ns x (1 + 0.002 x 100 + 0.1 + 0.04) = 1.34 ns, and
-    # the threshold code adds 0.1 ns at fine 0 and fine 200 alike.
-    assert lm.line_delay(params, 0, 100, 2, 31, 1.8, 0) == pytest.approx(1.34e-9, rel=1e-9)
-    assert lm.line_delay(params, 0, 100, 2, 31, 1.8, 1) == pytest.approx(1.02 * 1.34e-9, rel=1e-9)
-    for fine in (0, 200):
-        added = lm.line_delay(params, 0, fine, 2, 0, 1.8, 0) - lm.line_delay(params, 0, fine, 0, 0, 1.8, 0)
-        assert added == pytest.approx(0.1e-9, rel=1e-9)
-    assert lm.line_delay(params, 1, 0, 1, 0, 1.8, 0) == pytest.approx(1.25e-9 * 1.05, rel=1e-9)
+    # By hand at 1.8 V, length 0, fine 100: 1 ns x (1 + 0.002 x 100) = 1.2 ns, and threshold code 2
+    # adds 0.1 x (1 + 0.2 x 100 / 255) = 10.784% of it, 1.32941 ns, only with thr_on.
+    assert lm.line_delay(params, 0, 100, 2, 0, 1.8, 0) == pytest.approx(1.2e-9, rel=1e-9)
+    assert lm.line_delay(params, 0, 100, 2, 1, 1.8, 0) == pytest.approx(1.329412e-9, rel=1e-6)
+    assert lm.line_delay(params, 0, 100, 2, 1, 1.8, 1) == pytest.approx(1.02 * 1.329412e-9, rel=1e-6)
+    assert lm.line_delay(params, 1, 0, 1, 1, 1.8, 0) == pytest.approx(1.25e-9 * 1.05, rel=1e-9)
 
-    # At 1.6 V each load takes its own factor: 1.2 + 0.2 x 1.1 + 0.1 x 1.05 + 0.04 x 1.1 = 1.569.
-    assert lm.line_delay(params, 0, 100, 2, 31, 1.6, 0) == pytest.approx(1.569e-9, rel=1e-9)
+    # The share runs from 10% at fine 0 to 12% at fine 255, whatever the length.
+    for length in (0, 1):
+        for fine, share in ((0, 0.10), (255, 0.12)):
+            on, off = (lm.line_delay(params, length, fine, 2, enable, 1.8, 0) for enable in (1, 0))
+            assert on / off - 1 == pytest.approx(share, rel=1e-9)
+
+    # At 1.6 V: (1.2 + 0.2 x 1.1) x (1 + 0.107843 x 1.05) = 1.580794 ns.
+    assert lm.line_delay(params, 0, 100, 2, 1, 1.6, 0) == pytest.approx(1.580794e-9, rel=1e-6)
+    with pytest.raises(lm.ModelError):
+        lm.line_delay(params, 0, 256, 2, 1, 1.8, 0)
+    with pytest.raises(lm.ModelError):
+        lm.line_delay(params, 2, 0, 0, 0, 1.8, 0)
 
 
 def test_supply_factor_runs_as_a_power_between_and_beyond_points():
@@ -197,12 +209,18 @@ def test_supply_factor_runs_as_a_power_between_and_beyond_points():
     assert lm.supply_interp(2.2, points, factors) == pytest.approx((1.8 / 2.2) ** 1.2, rel=1e-9)
 
 
-def test_sense_lag_moves_both_bounds():
-    # Period 1.25 ns with a 90 ps decision: late from 1.34 ns to 2.59 ns.
+def test_divide_by_four_launch_reads_late_up_to_four_periods():
+    # Period 1.25 ns with a 90 ps decision: the first reading is late from 1.34 ns to 5.09 ns,
+    # the second from 2.59 ns, so the 2.6 to 2.9 ns of a 30% droop at ss reads late in both.
     assert not lm.sense_late(1.30e-9, 1.25e-9, 90e-12) and lm.sense_late(1.30e-9, 1.25e-9)
     assert lm.sense_late(1.36e-9, 1.25e-9, 90e-12)
-    assert lm.sense_late(2.55e-9, 1.25e-9, 90e-12) and not lm.sense_late(2.55e-9, 1.25e-9)
-    assert not lm.sense_late(2.62e-9, 1.25e-9, 90e-12)
+    assert lm.sense_late(2.9e-9, 1.25e-9, 90e-12) and lm.sense_late(2.9e-9, 1.25e-9, 90e-12, 2)
+    assert lm.sense_late(5.05e-9, 1.25e-9, 90e-12) and not lm.sense_late(5.05e-9, 1.25e-9)
+    assert not lm.sense_late(5.12e-9, 1.25e-9, 90e-12)
+    assert not lm.sense_late(2.55e-9, 1.25e-9, 90e-12, 2) and lm.sense_late(2.62e-9, 1.25e-9, 90e-12, 2)
+    assert not lm.sense_late(1.36e-9, 1.25e-9, 90e-12, 2)
+    with pytest.raises(lm.ModelError):
+        lm.sense_late(1.36e-9, 1.25e-9, 90e-12, 3)
 
 
 def test_line_reads_late_on_either_edge():
@@ -219,6 +237,16 @@ def test_line_reads_late_on_either_edge():
     swapped.line["launches"][0]["sense_lag_s"], swapped.line["launches"][1]["sense_lag_s"] = 120e-12, 80e-12
     assert lm.line_late(swapped, 0, 0, 0, 0, 1.8, 0.93e-9)
     assert not lm.line_late(swapped, 0, 0, 0, 0, 1.8, 0.941e-9)
+    # Threshold code 2 switched in makes the rising output 1.10 ns, late below 1.02 ns.
+    assert lm.line_late(params, 0, 0, 2, 1, 1.8, 1.0e-9) and not lm.line_late(params, 0, 0, 2, 0, 1.8, 1.0e-9)
+
+
+def test_seen_holds_until_clear():
+    assert lm.seen_next(False, False, True) is True
+    assert lm.seen_next(True, False, False) is True
+    assert lm.seen_next(False, False, False) is False
+    assert lm.seen_next(True, True, True) is False
+    assert lm.line_codes({"len_b": 3, "fine_b": 9, "thr": 2, "thr_on_b": 1, "len_a": 5}, "b") == (3, 9, 2, 1)
 
 
 @pytest.mark.parametrize("change", [
@@ -226,10 +254,13 @@ def test_line_reads_late_on_either_edge():
     lambda line: line["launches"][1].pop("thr_supply_factor"),
     lambda line: line["launches"].pop(),
     lambda line: line["launches"][0].update(fine_supply_factor=[1.1, 1.0]),
-    lambda line: line["launches"][1].update(trim_supply_factor=[1.1, 0.0, 0.9]),
+    lambda line: line["launches"][1].update(thr_supply_factor=[1.1, 0.0, 0.9]),
     lambda line: line["launches"][0].update(sense_lag_s="90p"),
     lambda line: line["launches"][1].update(thr_share=[0.0, 0.05]),
+    lambda line: line["launches"][0].update(thr_share=[0.0, -0.05, 0.1]),
+    lambda line: line["launches"][1].update(thr_fine_change=1.5),
     lambda line: line.update(vtile=[1.8, 1.6, 2.0]),
+    lambda line: line.update(fine_max=255.5),
     lambda line: line.pop("launches"),
 ])
 def test_missing_or_garbled_line_fit_fails(change):
@@ -410,7 +441,6 @@ def test_sequencer_counts_match_the_logic():
     assert last["BIAS_LAST"] + 1 == lm.BIAS_CYCLES
     assert last["BAND_LAST"] + 1 == lm.BAND_CYCLES
     assert last["GAIN_LAST"] + 1 == lm.KVCO_CYCLES
-    assert last["ACQUIRE_LAST"] + 1 == lm.LINE_STEP_CYCLES
     assert last["PRESET_LAST"] + 1 == lm.PRESET_WAIT_CYCLES
     assert last["SETTLE_LAST"] + 1 == lm.BAND_WAIT_CYCLES
     assert int(re.search(r"localparam logic \[11:0\] BAND_MARGIN\s*= 12'd(\d+);", source).group(1)) == lm.BAND_MARGIN
@@ -517,13 +547,16 @@ def test_start_up_counts_every_step():
 
     # With the fine code at mid (1.23 times the tap), the plan's line first
     # reads late at length 2 at N = 16 (1.40 ns against 1.25 ns) and at
-    # length 5 at N = 8 (2.60 ns against 2.5 ns). With the scan, two fine
-    # searches of eight bits and five trim bits at eight cycles each, that is
-    # 24 + 128 + 1 + 40 + 1 and 48 + 128 + 1 + 40 + 1 cycles.
-    assert lm.line_cycles(params, 16) == 194
-    assert lm.line_cycles(params, 8) == 218
-    assert lm.line_cycles(dataclasses.replace(params, line=None), 16) == 242
-    assert lm.line_cycles(params, 16, thr=2) == 194 + 64
+    # length 5 at N = 8 (2.60 ns against 2.5 ns). The scan and two fine
+    # searches of eight bits at four cycles a read, for each of the two
+    # lines, take 2 x 4 x (3 + 16) and 2 x 4 x (6 + 16) cycles.
+    assert lm.line_cycles(params, 16) == 152
+    assert lm.line_cycles(params, 8) == 176
+    assert lm.line_cycles(dataclasses.replace(params, line=None), 16) == 200
+    # At N = 14 (1.429 ns) length 2 takes 1.396 ns and reads early, so the scan ends at length 3,
+    # but threshold code 7 (8.75%) switched in makes it 1.518 ns, late at length 2.
+    assert lm.line_cycles(params, 14) == 2 * 4 * (4 + 16)
+    assert lm.line_cycles(params, 14, thr=7) == 2 * 4 * (3 + 16)
 
     # Calibration ending on another ratio adds the write to the programmed one.
     _, switched = lm.start_up(params, [12], 16)
@@ -605,10 +638,59 @@ def test_waveform_files_split_by_run_and_refuse_garbage(tmp_path):
     assert len(runs) == 2 and list(runs[1]["v(a)"]) == [3, 4]
     bad = tmp_path / "bad.txt"
     bad.write_text(" time v(a)\n 0 1 5\n")
-    with pytest.raises(blocks.BlockError):
+    with pytest.raises(WaveformError):
         blocks.read_waves(bad)
-    with pytest.raises(blocks.BlockError):
+    with pytest.raises(WaveformError):
         blocks.read_waves(tmp_path / "absent.txt")
+
+
+def line_case_delays(shift=0.0):
+    """Delays of the line deck's 22 cases for a line of 0.8 ns x 1.2^len, a fine share of 0.16% a code,
+    threshold shares of 2.4%, 5% and 9% for codes 2, 4 and 7 (10% more at the full fine code), and
+    supply powers of -1.5 for the bare line, -1.2 for the fine loads and -0.5 for the threshold."""
+    taps = [0.8e-9 * 1.2 ** k + shift for k in range(9)]
+    mid = taps[4]
+
+    def delay(fine, share, supply):
+        bare = mid * (supply ** -1.5 + 0.0016 * fine * supply ** -1.2)
+        return bare * (1 + share * (1 + 0.1 * fine / 255) * supply ** -0.5)
+
+    cases = list(taps)
+    cases += [delay(0, 0, x) for x in (0.90, 0.95, 1.05, 1.10)]
+    cases += [delay(255, 0, x) for x in (0.90, 1.0, 1.10)]
+    cases += [delay(0, 0.09, x) for x in (0.90, 1.0, 1.10)]
+    cases += [delay(0, 0.024, 1.0), delay(0, 0.05, 1.0), delay(255, 0.09, 1.0)]
+    return np.array(cases)
+
+
+def test_line_fit_recovers_known_shares():
+    fit = blocks.launch_fit(line_case_delays(), 9, 255, 7)
+    assert fit["tap_s"][4] == pytest.approx(0.8e-9 * 1.2 ** 4, rel=1e-12)
+    assert fit["fine_gain"][0] == pytest.approx(0.0016, rel=1e-9)
+    assert fit["thr_share"][2] == pytest.approx(0.024, rel=1e-9)
+    assert fit["thr_share"][4] == pytest.approx(0.05, rel=1e-9)
+    assert fit["thr_share"][7] == pytest.approx(0.09, rel=1e-9)
+    assert fit["thr_share"][3] == pytest.approx(0.037, rel=1e-9)
+    assert fit["thr_fine_change"] == pytest.approx(0.1, rel=1e-9)
+    assert fit["supply_factor"][1] == pytest.approx(0.95 ** -1.5, rel=1e-9)
+    assert fit["fine_supply_factor"][1] == pytest.approx(0.95 ** -1.2, rel=1e-9)
+    assert fit["thr_supply_factor"][4] == pytest.approx(1.1 ** -0.5, rel=1e-9)
+
+    # The model built on the fit gives back the deck's own delays.
+    line = {"launches": [dict(fit, sense_lag_s=0.0)] * 2, "vtile": [1.8 * x for x in blocks.LINE_SUPPLIES],
+            "fine_max": 255}
+    params = dataclasses.replace(lm.plan_params(), line=line)
+    delays = line_case_delays()
+    assert lm.line_delay(params, 4, 255, 7, 1, 1.8, 0) == pytest.approx(delays[21], rel=1e-9)
+    assert lm.line_delay(params, 4, 0, 7, 1, 1.98, 0) == pytest.approx(delays[18], rel=1e-9)
+    assert lm.line_delay(params, 4, 0, 4, 1, 1.8, 1) == pytest.approx(delays[20], rel=1e-9)
+
+
+def test_line_fit_refuses_a_load_that_speeds_the_line():
+    delays = line_case_delays()
+    delays[19] = delays[4] * 0.99
+    with pytest.raises(blocks.BlockError):
+        blocks.launch_fit(delays, 9, 255, 7)
 
 
 def test_window_bracket_in_both_orders():
@@ -621,19 +703,24 @@ def test_window_bracket_in_both_orders():
 
 
 def sense_waves(period, delays, readings):
-    """A clock from 1 ns, a dl_out that toggles at each launch's delay after its clock edge (rising first),
-    and a late output that holds each launch's reading from one and a half periods after its edge."""
-    time = np.arange(0.0, 1e-9 + (len(delays) + 3) * period, 1e-12)
-    edges = 1e-9 + period * np.arange(len(delays) + 3)
+    """A clock from 1 ns, a launch that toggles 30 ps after every second clock edge, a dl_out that
+    follows each launch by its delay, and a late output that holds each launch's first reading from
+    0.3 periods after the next edge to 0.3 periods after the one after."""
+    time = np.arange(0.0, 1e-9 + (2 * len(delays) + 4) * period, 1e-12)
+    edges = 1e-9 + period * np.arange(2 * len(delays) + 4)
     clock = np.zeros_like(time)
     for edge in edges:
         clock[(time >= edge) & (time < edge + period / 2)] = 1.8
+    launch = np.zeros_like(time)
     out = np.zeros_like(time)
     late = np.zeros_like(time)
     for k, (delay, reading) in enumerate(zip(delays, readings)):
-        out[time >= edges[k + 1] + delay] = 1.8 if k % 2 == 0 else 0.0
-        late[(time >= edges[k + 1] + 1.5 * period) & (time < edges[k + 3] + 1.5 * period)] = 1.8 * reading
-    return {"time": time, "v(clk)": clock, "v(dl_out)": out, "v(late)": late}
+        start = edges[2 * k + 1]
+        level = 1.8 if k % 2 == 0 else 0.0
+        launch[time >= start + 30e-12] = level
+        out[time >= start + delay] = level
+        late[(time >= edges[2 * k + 2] + 0.3 * period) & (time < edges[2 * k + 3] + 0.3 * period)] = 1.8 * reading
+    return {"time": time, "v(clk)": clock, "v(launch)": launch, "v(dl_out)": out, "v(late)": late}
 
 
 def test_sense_thresholds_by_edge():
@@ -648,16 +735,19 @@ def test_sense_thresholds_by_edge():
     assert falling == pytest.approx(125e-12, abs=1.5e-12)
 
 
-@pytest.mark.parametrize("change", ["no late on the falling edge", "late before early"])
+@pytest.mark.parametrize("change", ["no late on the falling edge", "late before early", "lost output edge"])
 def test_garbled_sense_case_fails(change):
     period = 1.7e-9
     past = [60, 100, 70, 110, 80, 120, 90, 130, 100, 140, 110, 150]
     readings = [x >= (90 if k % 2 == 0 else 130) for k, x in enumerate(past)]
     if change == "no late on the falling edge":
         readings = [reading if k % 2 == 0 else False for k, reading in enumerate(readings)]
-    else:
+    elif change == "late before early":
         readings[0] = True
     waves = sense_waves(period, [period + x * 1e-12 for x in past], readings)
+    if change == "lost output edge":
+        waves["v(dl_out)"] = np.where(waves["time"] > 12e-9, waves["v(dl_out)"][np.searchsorted(waves["time"], 12e-9)],
+                                      waves["v(dl_out)"])
     with pytest.raises(blocks.BlockError):
         blocks.sense_thresholds(waves, 0.9)
 
