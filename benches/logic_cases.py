@@ -15,10 +15,10 @@ from cocotb.triggers import First, ReadOnly, Timer
 ROOT = pathlib.Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT))
 
-from model.loop_model import Loop, Params, Ring  # noqa: E402
+from model.loop_model import LINES, Loop, Params, Ring, seen_next  # noqa: E402
 
 # REGISTERS
-RATIO, DROOP, CTRL, BAND, STATUS, TRIM = range(6)
+RATIO, DROOP, CTRL, BAND, STATUS, PUMP = range(6)
 LOCK_BIT, LOL_BIT, CAL_DONE_BIT, CAL_FAIL_BIT, DLL_LOCK_BIT, ERR_BIT = (1 << k for k in range(6))
 RECAL = 0x01
 MID_TAP = 5
@@ -28,11 +28,15 @@ STRETCH_ENABLE = 0x08
 T_REF_PS = 20_000
 BUS_OFFSET_PS = T_REF_PS // 2        # bus changes on the falling edge of ref_clk
 WIDE_DELAY_PS = 1_500                # window flop settles after its 1 ns window
-SENSE_DELAY_PS = 100                 # sense amplifier after the ph0 edge
+SENSE_TIME_PS = T_REF_PS // 2        # seen and the stretch request, mid-period
+EDGE_SETTLE_PS = 1                   # outputs read just after the reference edge
 PICKER_LATENCY_CYCLES = 2            # picker's own latency in ring cycles
 PHASES = 10
 FIRST_LOCK_CYCLES = 32
 PROGRESS_CYCLES = 10_000
+READ_INTERVAL = 16                   # reference cycles between the detector's turns
+POSTPONE_LIMIT = 8                   # windows postponed in a row at most
+LOAD_MASK_CYCLES = 2                 # detect low while loaded codes settle
 
 # LIMITS BY COUNT
 CALIBRATION_CYCLES = 400_000
@@ -60,8 +64,9 @@ SUPPLY_STEP_CYCLES = 5_000           # 100 us
 STRETCH_RELEASE_CYCLES = 2_000       # 40 us
 MIN_PULSE = 0.45
 HOLD_SETTLE_PS = 100_000             # vctrl recovers the pump's drop on R within ten R C2 time constants
-CODE_NAMES = ("n", "band", "icp", "hold", "preset", "vpreset", "len", "fine", "thr", "trim", "div_rst_n")
-OUTPUT_NAMES = CODE_NAMES + ("stretch_en", "clk_en", "lock", "lol")
+CODE_NAMES = ("n", "band", "icp", "hold", "preset", "vpreset", "len_a", "fine_a", "len_b", "fine_b", "thr",
+              "thr_on_a", "thr_on_b", "div_rst_n")
+OUTPUT_NAMES = CODE_NAMES + ("clear_a", "clear_b", "detect_a", "detect_b", "stretch_en", "clk_en", "lock", "lol")
 
 
 def corner_params(params, kvco):
@@ -145,7 +150,8 @@ class Bench:
         self.stretch_start = None
         self.stretch_release = None
         self.stretch_times = []
-        self.late_det_times = []
+        self.late_times = []
+        self.seen = {name: 0 for name in LINES}
         self.pairs = {}
         self.gains = {}
         self.trace_parts = []
@@ -164,7 +170,7 @@ class Bench:
             self.stretch_times.append((self.now, value))
 
     async def start(self):
-        for name in ("ref_clk", "fb_clk", "cfg_we", "cfg_re", "wide", "late_ref", "late_det", "stretch"):
+        for name in ("ref_clk", "fb_clk", "cfg_we", "cfg_re", "wide", "seen_a", "seen_b", "stretch"):
             self.set(name, 0)
         self.dut.cfg_addr.value = 0
         self.dut.cfg_wdata.value = 0
@@ -186,9 +192,18 @@ class Bench:
         self.loop.time = self.now * 1e-12
 
     async def period(self, stretch_ps=0):
-        """One reference period, lengthened by stretch_ps to step the reference phase."""
+        """One reference period, lengthened by stretch_ps to step the reference phase.
+
+        The outputs are read just after the reference edge, so the clear,
+        detect and threshold of a cycle act on that cycle's launches.
+        """
         start = self.now
         length = T_REF_PS + stretch_ps
+        if self.reference_on:
+            self.set("ref_clk", 1)
+            self.schedule(start + T_REF_PS // 2, "ref_clk", 0)
+        await Timer(EDGE_SETTLE_PS, unit="ps")
+        self.now = start + EDGE_SETTLE_PS
         out = self.outputs()
         codes = {name: out[name] for name in CODE_NAMES}
 
@@ -198,15 +213,14 @@ class Bench:
             codes["n"] = self.loop.n
         cycle = self.loop.step(codes, vtile=self.vtile, ref_present=self.reference_on,
                                period_s=length * 1e-12 if stretch_ps else None)
+        late = {name: bool(getattr(cycle, "late_" + name)) for name in LINES}
+        request = any(late[name] and out["detect_" + name] for name in LINES)
         record = dict(out, time=start, freq=cycle.freq_hz, vctrl=cycle.vctrl, wide=cycle.wide,
-                      late_ref=cycle.late_ref, late_det=cycle.late_det, count=cycle.count,
+                      late_a=late["a"], late_b=late["b"], request=request, count=cycle.count,
                       phase_error=cycle.phase_error_s, vtile=self.vtile, stretch=self.stretch,
                       reference=self.reference_on)
         self.history.append(record)
 
-        if self.reference_on:
-            self.schedule(start, "ref_clk", 1)
-            self.schedule(start + T_REF_PS // 2, "ref_clk", 0)
         self.schedule(start + WIDE_DELAY_PS, "wide", int(cycle.wide))
 
         ring_period_ps = 1e12 / cycle.freq_hz
@@ -217,11 +231,13 @@ class Bench:
             self.fb_rises.append(rise)
 
         # SENSE AMPLIFIERS
-        sense_time = start + (round(cycle.fb_edges[-1] * 1e12) if cycle.fb_edges else T_REF_PS // 2) + SENSE_DELAY_PS
-        late_ref, late_det = int(bool(cycle.late_ref)), int(bool(cycle.late_det))
-        self.schedule(sense_time, "late_ref", late_ref)
-        self.schedule(sense_time, "late_det", late_det)
-        self.picker(sense_time, late_det and out["stretch_en"], ring_period_ps)
+        # clear holds seen low at once, and a late launch sets it within the cycle.
+        for name in LINES:
+            seen = int(seen_next(self.seen[name], out["clear_" + name], late[name]))
+            if out["clear_" + name] or seen != self.seen[name]:
+                self.schedule(self.now if out["clear_" + name] else start + SENSE_TIME_PS, "seen_" + name, seen)
+            self.seen[name] = seen
+        self.picker(start + SENSE_TIME_PS, request and out["stretch_en"], ring_period_ps)
 
         # REGISTER BUS
         self.schedule(start + BUS_OFFSET_PS, "bus", None)
@@ -247,7 +263,7 @@ class Bench:
             self.stretch_start = time + round(PICKER_LATENCY_CYCLES * ring_period_ps)
             self.stretch_release = None
             self.schedule(self.stretch_start, "stretch", 1)
-            self.late_det_times.append(time)
+            self.late_times.append(time)
         elif not request and self.stretch_start is not None and self.stretch_release is None:
             rotation = PHASES * ring_period_ps
             elapsed = max(time - self.stretch_start, 0)
@@ -381,8 +397,9 @@ class Bench:
         folder = os.environ.get("WALE_LOGIC_TRACE")
         if not folder:
             return
-        names = ["time", "n", "band", "icp", "hold", "preset", "vpreset", "len", "fine", "thr", "trim", "stretch_en",
-                 "clk_en", "lock", "lol", "freq", "vctrl", "wide", "late_ref", "late_det", "vtile", "stretch"]
+        names = ["time", "n", "band", "icp", "hold", "preset", "vpreset", "len_a", "fine_a", "len_b", "fine_b", "thr",
+                 "thr_on_a", "thr_on_b", "clear_a", "clear_b", "detect_a", "detect_b", "stretch_en", "clk_en", "lock",
+                 "lol", "freq", "vctrl", "wide", "late_a", "late_b", "request", "vtile", "stretch"]
         with open(pathlib.Path(folder) / ("trace_%s.txt" % name), "w") as handle:
             handle.write(" ".join(names) + "\n")
             for record in [record for part in self.trace_parts for record in part] + self.history:
@@ -453,6 +470,7 @@ async def bench(dut):
         item = Bench(dut, corner_params(aligned, CORNER_KVCO["tt"]), vtile)
         item.measured = params
         item.base_params = aligned
+        item.tt_params = item.params
         await item.start()
         BENCH["bench"] = item
     item = BENCH["bench"]
@@ -651,6 +669,13 @@ async def droop_probe(item, droop, cycles=20):
     return stretched
 
 
+def longest_without_decision(history):
+    """Most reference cycles between two changes of either line's codes."""
+    changes = [k for k in range(1, len(history))
+               if any(history[k][key] != history[k - 1][key] for key in ("len_a", "fine_a", "len_b", "fine_b"))]
+    return int(max(np.diff(changes))) if len(changes) > 1 else len(history)
+
+
 def stretch_rises(item, since):
     return [time for time, value in item.stretch_times if value and time >= since]
 
@@ -665,7 +690,7 @@ async def ratio_writes_and_droop(item):
     after each write, a droop of 1.5% held for 20 reference cycles gives no
     stretch and one of 3.5% does. After an 8 to 16 write, a 5% droop from
     100 ns later is stretched before lock returns, at most two reference
-    cycles after the detect line first reads late.
+    cycles after a detecting line first reads late.
     """
     await item.write_ratio(12)
     item.expect(await item.wait_lock(RELOCK_CYCLES) is not None, "no lock at N = 12 within 8 us")
@@ -690,7 +715,7 @@ async def ratio_writes_and_droop(item):
     await item.write_ratio(8)
     item.expect(await item.wait_lock(RELOCK_CYCLES) is not None, "no lock at N = 8 within 8 us")
     await item.run(100)
-    item.late_det_times.clear()
+    item.late_times.clear()
     since = item.now
     item.bus.append(("write", RATIO, 16))
     await item.run(6)
@@ -702,13 +727,14 @@ async def ratio_writes_and_droop(item):
     await item.run(60)
     item.expect(taken is not None, "no lock at N = 16 within 8 us of the write")
     stretched = stretch_rises(item, since)
-    late = [time for time in item.late_det_times if time >= since]
+    late = [time for time in item.late_times if time >= since]
     item.expect(stretched and stretched[0] < locked_at, "no stretch before lock returned after the 8 to 16 write")
-    first_late = next((record["time"] for record in item.history if record["time"] >= since and record["late_det"]), None)
+    first_late = next((record["time"] for record in item.history if record["time"] >= since and record["request"]),
+                      None)
     if first_late is not None and stretched:
         item.expect(stretched[0] - first_late <= (MASKED_CYCLES + 1) * T_REF_PS,
-                    "stretch came %.1f ns after the detect line read late" % ((stretched[0] - first_late) / 1000))
-    item.expect(late or first_late is not None, "the detect line never read late in the droop")
+                    "stretch came %.1f ns after a detecting line read late" % ((stretched[0] - first_late) / 1000))
+    item.expect(late or first_late is not None, "no detecting line read late in the droop")
 
 
 def stretch_to_phase(item, target):
@@ -800,13 +826,18 @@ async def consecutive_writes(item):
 
 
 async def trip_point(item):
-    """Droop of vtile from its present value at which the detect line first reads late, codes frozen."""
+    """Droop of vtile from its present value at which either line first reads late with its threshold out.
+
+    Codes are frozen, and a line in its window is taken as detecting.
+    """
     out = item.outputs()
     codes = {name: out[name] for name in CODE_NAMES}
+    codes.update(thr_on_a=0, thr_on_b=0)
 
     def late(droop):
         probe = copy.deepcopy(item.loop)
-        return bool(probe.step(codes, vtile=item.vtile * (1 - droop)).late_det)
+        cycle = probe.step(codes, vtile=item.vtile * (1 - droop))
+        return bool(cycle.late_a or cycle.late_b)
 
     if late(0.0):
         return 0.0
@@ -863,9 +894,11 @@ async def supply_step(item):
 
     Expected: stretch asserts after the step (past the 2.5% setting), is
     released within 40 us while the step is held, and stays low to the end of
-    the 100 us. The fine code never sits at 0 or 255, and whenever it comes
-    within 8 codes of either end the length code changes. After the step back
-    up no stretch asserts.
+    the 100 us. Windows are postponed at most eight times in a row, so no
+    more than nine turns pass without a decision that moves a line's codes.
+    Neither line's fine code sits at 0 or 255, and whenever one comes within
+    8 codes of either end its length code changes. After the step back up no
+    stretch asserts.
     """
     since = item.now
     item.vtile = item.vtile_nominal * (1 - SUPPLY_STEP)
@@ -875,31 +908,39 @@ async def supply_step(item):
     last_stretch = max((record["time"] for record in item.history if record["stretch"]), default=since)
     item.expect(last_stretch - since <= STRETCH_RELEASE_CYCLES * T_REF_PS,
                 "stretch last high %.1f us after the step" % ((last_stretch - since) / 1e6))
+    gap = longest_without_decision(item.history)
+    item.expect(gap <= (POSTPONE_LIMIT + 1) * READ_INTERVAL,
+                "%d reference cycles without a decision in the held step, %d turns postponed in a row"
+                % (gap, gap // READ_INTERVAL - 1))
     since = item.now
     item.vtile = item.vtile_nominal
     await item.run(3000)
     item.expect(not stretch_rises(item, since), "stretch after the step back up")
-    fine = [record["fine"] for record in item.history]
-    lengths = [record["len"] for record in item.history]
-    item.expect(min(fine) > 0 and max(fine) < 255, "fine code reached an end (%d to %d)" % (min(fine), max(fine)))
-    near_end = [k for k, code in enumerate(fine) if code < 8 or code > 247]
-    for k in near_end:
-        later = lengths[k:k + 64]
-        item.expect(len(set(later)) > 1 or lengths[k] != lengths[max(k - 64, 0)],
-                    "fine code %d near an end with no length hop" % fine[k])
-        break
-    item.dut._log.info("fine %d to %d, lengths %s", min(fine), max(fine), sorted(set(lengths)))
+    for name in LINES:
+        fine = [record["fine_" + name] for record in item.history]
+        lengths = [record["len_" + name] for record in item.history]
+        item.expect(min(fine) > 0 and max(fine) < 255, "line %s fine code reached an end (%d to %d)"
+                    % (name, min(fine), max(fine)))
+        near_end = [k for k, code in enumerate(fine) if code < 8 or code > 247]
+        for k in near_end:
+            later = lengths[k:k + 4 * READ_INTERVAL]
+            item.expect(len(set(later)) > 1 or lengths[k] != lengths[max(k - 4 * READ_INTERVAL, 0)],
+                        "line %s fine code %d near an end with no length hop" % (name, fine[k]))
+            break
+        item.dut._log.info("line %s fine %d to %d, lengths %s", name, min(fine), max(fine), sorted(set(lengths)))
 
 
 @case
 async def reference_stop(item):
     """The reference stops for 4 us in lock at N = 16, then returns.
 
-    Expected: within six fb_clk cycles of the last reference edge hold rises,
-    lock falls and lol rises. From then on the ring stays within 0.1% of its
-    frequency at hold, which is within the drop that six fb_clk cycles of down
-    current can make. When the reference returns, lock comes back within 8 us,
-    STATUS still shows lol, and a second read shows it cleared.
+    Expected: with no ref_clk edge, within six fb_clk cycles of the last
+    reference edge, hold rises, lock falls and lol rises. hold stays high
+    while the reference is stopped. From then on the ring stays within 0.1%
+    of its frequency at hold, which is within the drop that six fb_clk cycles
+    of down current can make. When the reference returns, hold falls, lock
+    comes back within 8 us, STATUS still shows lol, and a second read shows
+    it cleared.
     """
     if item.outputs()["n"] != 16:
         await item.write_ratio(16)
@@ -913,12 +954,19 @@ async def reference_stop(item):
     await item.run(200)
     stopped = item.history[start:]
     fb_period = 16 / before * 1e12
-    held = next((time for time, flags in item.flag_history() if flags["hold"] and time > last_edge), None)
+    stopped_flags = [(time, flags) for time, flags in item.flag_history() if time > last_edge]
+    for name, level in (("hold", 1), ("lock", 0), ("lol", 1)):
+        changed = next((time for time, flags in stopped_flags if flags[name] == level), None)
+        missed = len([time for time in item.fb_rises if last_edge < time <= (changed or item.now)])
+        item.expect(changed is not None and missed <= WATCHDOG_CYCLES,
+                    "%s %s %s after the last reference edge, %d fb_clk cycles"
+                    % (name, ("fell", "rose")[level], "never" if changed is None
+                       else "%.1f ns" % ((changed - last_edge) / 1000), missed))
+    held = next((time for time, flags in stopped_flags if flags["hold"]), None)
     missed = len([time for time in item.fb_rises if last_edge < time <= (held or item.now)])
-    item.expect(held is not None and missed <= WATCHDOG_CYCLES,
-                "hold %s after the last reference edge, %d fb_clk cycles"
-                % ("never" if held is None else "%.1f ns" % ((held - last_edge) / 1000), missed))
     item.watchdog = (held, missed)
+    released = [time for time, flags in stopped_flags if held is not None and time > held and not flags["hold"]]
+    item.expect(not released, "hold fell at %.1f ns with the reference stopped" % ((released or [0])[0] / 1000))
     if held is not None:
         item.expect(not item.outputs()["lock"] and item.outputs()["lol"], "lock high or lol low with the reference stopped")
         after = [record for record in stopped if record["time"] > held + HOLD_SETTLE_PS]
@@ -934,6 +982,7 @@ async def reference_stop(item):
     item.reference_on = True
     taken = await item.wait_lock(RELOCK_CYCLES)
     item.expect(taken is not None, "no lock within 8 us of the reference returning")
+    item.expect(not item.outputs()["hold"], "hold still high after the reference returned")
     first = await item.read(STATUS)
     second = await item.read(STATUS)
     item.expect(first & LOL_BIT, "lol not set after the stop (STATUS %#04x)" % first)
@@ -962,9 +1011,9 @@ async def record_gain(item, corner, ratios=(16, 8)):
         if item.outputs()["n"] != ratio:
             await item.write_ratio(ratio)
             item.expect(await item.wait_lock(RELOCK_CYCLES) is not None, "no lock at N = %d" % ratio)
-        code = (await item.read(TRIM)) & 0x7
+        code = (await item.read(PUMP)) & 0x7
         out = item.outputs()
-        item.expect(code == out["icp"], "TRIM reads icp %d, the output is %d" % (code, out["icp"]))
+        item.expect(code == out["icp"], "PUMP reads icp %d, the output is %d" % (code, out["icp"]))
         gain = pump_current(item.params, code) * relative_kvco(item.params, item.loop.ring, out["band"], ratio * item.params.fref)
         item.gains[(corner, ratio)] = gain / DESIGN_GAIN
 
@@ -1071,3 +1120,161 @@ async def failed_calibration(item):
     last_good = chosen[max(chosen)] if chosen else None
     item.expect(band in (before, last_good), "N = 16 holds band %d, %d before the recal, %s at the highest ratio"
                 " that calibrated" % (band, before, last_good))
+
+
+def windows(history):
+    """(index, line) of each window opened, where a line's thr_on rises."""
+    opened = []
+    for k in range(1, len(history)):
+        for name in LINES:
+            if history[k]["thr_on_" + name] and not history[k - 1]["thr_on_" + name]:
+                opened.append((k, name))
+    return opened
+
+
+async def relocked_trip(item, thr, window, cycles=2000):
+    """Write a threshold in lock, let both lines relock and return the trip with the problems seen on the way."""
+    since = len(item.history)
+    await item.write(DROOP, STRETCH_ENABLE | thr)
+    await item.run(cycles)
+    after = item.history[since + 2:]
+    item.expect(all(record["thr"] == thr for record in after), "thr output left %d after the write" % thr)
+    dark = [record["time"] for record in after if not record["detect_a"] and not record["detect_b"]]
+    item.expect(not dark, "neither line detecting at %d reference cycles after the write of thr %d, first at %.3f us"
+                % (len(dark), thr, dark[0] / 1e6 if dark else 0))
+    item.expect(not any(record["stretch"] for record in after), "stretch with no droop after the write of thr %d" % thr)
+    lines = [name for _, name in windows(after)]
+    item.expect(set(lines) == set(LINES), "windows after the write of thr %d only on line %s" % (thr, lines[:1]))
+    trip = await trip_point(item)
+    item.expect(window[0] <= trip <= window[1], "trip at %.2f%% with thr = %d relocked in lock, window %.1f to %.1f%%"
+                % (100 * trip, thr, 100 * window[0], 100 * window[1]))
+    return trip
+
+
+@case
+async def failed_ratio_refused(item):
+    """A RATIO write to a ratio whose calibration failed, after the slow-ring recal of the previous case.
+
+    Expected: a write of 8, which calibrated, locks within 8 us. Writes of 16
+    and then 15, which no band reaches, are each refused: RATIO still reads
+    8, n stays 8 and lock and clk_en keep their state, STATUS shows err and a
+    second read shows it cleared.
+    """
+    await item.write_ratio(8)
+    item.expect(await item.wait_lock(RELOCK_CYCLES) is not None, "no lock at N = 8 after the failed calibration")
+    await item.run(20)
+    await item.read(STATUS)
+    for ratio in (16, 15):
+        item.mark()
+        before = item.outputs()
+        await item.write(RATIO, ratio)
+        await item.run(20)
+        item.expect(all(record["n"] == 8 for record in item.history), "n left 8 on a write of %d" % ratio)
+        item.expect(all(record["lock"] == before["lock"] and record["clk_en"] == before["clk_en"]
+                        for record in item.history), "lock or clk_en changed on a write of %d" % ratio)
+        value = await item.read(RATIO) & 0x1F
+        item.expect(value == 8, "RATIO reads %d after a write of %d" % (value, ratio))
+        first = await item.read(STATUS)
+        second = await item.read(STATUS)
+        item.expect(first & ERR_BIT, "err not set by a write of %d (STATUS %#04x)" % (ratio, first))
+        item.expect(not second & ERR_BIT, "err not cleared by the read (STATUS %#04x)" % second)
+
+
+@case
+async def droop_write_in_calibration(item):
+    """A DROOP write from thr 2 to thr 4 while a recal runs at N = 12, with the measured ring back.
+
+    Expected: thr stays 2 from the recal until calibration is complete,
+    while DROOP reads back 0x0c from the write on. Calibration ends with
+    cal_done, lock at the programmed N = 8 and clk_en high, then thr turns 4
+    and the lines relock in turn with detection on: after 2000 reference
+    cycles the trip lies at 4 to 6%. Writes of 10 and then 14, ratios
+    calibrated before and after the DROOP write, lock within 8 us with the
+    trip at 4 to 6% in their first locked cycle. N = 16 and thr 2 are
+    written back at the end.
+    """
+    await swap_ring(item, item.tt_params)
+    await item.write(DROOP, STRETCH_ENABLE | THRESHOLD_CODE)
+    programmed = item.outputs()["n"]
+    item.mark()
+    await item.write(CTRL, RECAL)
+    reached = await item.run(CALIBRATION_CYCLES, until=lambda record: not record["clk_en"] and record["n"] == 12)
+    item.expect(reached is not None, "calibration never reached N = 12")
+    await item.write(DROOP, STRETCH_ENABLE | 4)
+    droop = await item.read(DROOP)
+    item.expect(droop == STRETCH_ENABLE | 4, "DROOP reads %#04x after the write" % droop)
+    taken = await calibrate(item, programmed)
+    item.expect(taken is not None, "no lock with the clock gate open within %d reference cycles" % CALIBRATION_CYCLES)
+    calibrating = [record["thr"] for record in item.history if not record["clk_en"]]
+    item.expect(set(calibrating) == {THRESHOLD_CODE}, "thr took %s during calibration" % sorted(set(calibrating)))
+    status = await item.read(STATUS)
+    item.expect(status & CAL_DONE_BIT and not status & CAL_FAIL_BIT, "STATUS %#04x after the recal" % status)
+
+    await item.run(2000)
+    item.expect(item.outputs()["thr"] == 4, "thr is %d after calibration" % item.outputs()["thr"])
+    trip = await trip_point(item)
+    item.expect(0.04 <= trip <= 0.06, "trip at %.2f%% at N = %d after the relock to thr 4" % (100 * trip, programmed))
+    for ratio in (10, 14):
+        await item.write_ratio(ratio)
+        item.expect(await item.wait_lock(RELOCK_CYCLES) is not None, "no lock at N = %d within 8 us" % ratio)
+        trip = await trip_point(item)
+        item.expect(0.04 <= trip <= 0.06, "trip at %.2f%% with thr = 4 in the first locked cycle at N = %d"
+                    % (100 * trip, ratio))
+        await item.run(50)
+    await item.write_ratio(16)
+    await item.wait_lock(RELOCK_CYCLES)
+    await item.write(DROOP, STRETCH_ENABLE | THRESHOLD_CODE)
+    await item.run(2000)
+
+
+@case
+async def droop_in_window(item):
+    """A 5% droop over cycles 1 to 3 of a read window of line A, in lock at N = 16.
+
+    Expected: line A is masked (detect_a low) from its window's first cycle
+    to the cycle after its decision, while line B detects and stretch
+    asserts within the droop or the two cycles after it. B read late in the
+    window, so A's codes are left as they were, and the next window opened
+    is line A's again.
+    """
+    item.expect(await item.run(4 * READ_INTERVAL, until=lambda record: record["thr_on_a"] and record["clear_a"])
+                is not None, "no window of line A within four turns")
+    opened = item.history[-1]
+    since = item.now
+    item.vtile = item.vtile_nominal * (1 - SUPPLY_STEP)
+    await item.run(3)
+    item.vtile = item.vtile_nominal
+    await item.run(2)
+    window = item.history[-6:]
+    item.expect(not any(record["detect_a"] for record in window[:5]), "line A detected in its own window")
+    item.expect(all(record["detect_b"] for record in window[1:4]), "line B not detecting during the droop")
+    stretched = stretch_rises(item, since)
+    item.expect(stretched and stretched[0] < item.now, "no stretch within two cycles of the droop in the window")
+    codes = (opened["len_a"], opened["fine_a"])
+    item.expect((item.history[-1]["len_a"], item.history[-1]["fine_a"]) == codes,
+                "line A codes moved from %s to %s although B read late" % (codes, (item.history[-1]["len_a"],
+                                                                              item.history[-1]["fine_a"])))
+    start = len(item.history)
+    await item.run(3 * READ_INTERVAL)
+    following = windows(item.history[start - 1:])
+    item.expect(following and following[0][1] == "a", "the next window was %s, not line A's"
+                % (following[0][1] if following else "none"))
+    await item.run(40)
+
+
+@case
+async def threshold_write_in_lock(item):
+    """Writes of thr 4 and back to 2 in lock at N = 16, with no droop.
+
+    Expected: after each write thr takes the new code, both lines relock in
+    turn, at least one line detects in every reference cycle, no stretch
+    asserts, and after 2000 reference cycles the trip lies at 4 to 6% for
+    thr 4 and at 1.5 to 3.5% for thr 2.
+    """
+    if item.outputs()["n"] != 16:
+        await item.write_ratio(16)
+        item.expect(await item.wait_lock(RELOCK_CYCLES) is not None, "no lock at N = 16")
+    await item.run(40)
+    item.trips_in_lock = [await relocked_trip(item, 4, (0.04, 0.06)),
+                          await relocked_trip(item, THRESHOLD_CODE, THRESHOLD_WINDOW)]
+    item.dut._log.info("trips relocked in lock %s", ", ".join("%.2f%%" % (100 * x) for x in item.trips_in_lock))

@@ -37,3 +37,41 @@ def test_garbled_results_fail(tmp_path, text):
 def test_missing_results_fail(tmp_path):
     with pytest.raises(logic_runner.RunnerError):
         logic_runner.read_results(tmp_path / "results.xml")
+
+
+# DETECTOR READINGS
+
+import logic_cases  # noqa: E402
+
+
+def line_history(changes, cycles=200, windows=()):
+    """Records with line A's fine code stepped at the given cycles and thr_on high over the given spans."""
+    history, fine = [], 128
+    for cycle in range(cycles):
+        if cycle in changes:
+            fine += 1
+        record = dict(len_a=3, fine_a=fine, len_b=3, fine_b=120, thr_on_a=0, thr_on_b=0)
+        for name, start, stop in windows:
+            if start <= cycle < stop:
+                record["thr_on_" + name] = 1
+        history.append(record)
+    return history
+
+
+def test_longest_gap_between_decisions():
+    # Decisions every 16 cycles, then one 160 cycles later: nine turns postponed.
+    assert logic_cases.longest_without_decision(line_history([16, 32, 48, 208], cycles=300)) == 160
+    assert logic_cases.longest_without_decision(line_history([16, 32, 48])) == 16
+    # A change of line B alone counts as a decision.
+    history = line_history([16, 32])
+    history[150:] = [dict(record, fine_b=119) for record in history[150:]]
+    assert logic_cases.longest_without_decision(history) == 118
+    # Fewer than two decisions give the whole run.
+    assert logic_cases.longest_without_decision(line_history([50])) == 200
+
+
+def test_windows_open_where_thr_on_rises():
+    history = line_history([], windows=[("a", 10, 14), ("b", 26, 30), ("a", 42, 46)])
+    assert logic_cases.windows(history) == [(10, "a"), (26, "b"), (42, "a")]
+    # A window already open at the first record is not one that opened.
+    assert logic_cases.windows(history[11:]) == [(15, "b"), (31, "a")]
