@@ -1,5 +1,5 @@
 * wale_dline delay against its codes, thr_on and vtile, for the loop model
-.param tclk=5n len=0 fine=0 thr=0 thr_on=0 supply=1 ramp=1 divide=2
+.param tclk=5n len=0 fine=0 thr=0 thr_on=0 supply=1 ramp=1 ramp_end=55n divide=2
 .func bit(value, position) {vdd*(floor(value/2**position) - 2*floor(value/2**(position+1)))}
 
 .include $SIGNOFF_HEADER
@@ -7,21 +7,22 @@
 
 * SUPPLIES
 vdda vdda 0 {vdd}
-* The sense case ramps vtile down from 20 ns, so its line delay sweeps through
+* The sense cases ramp vtile down from 5 ns, so the line delay sweeps through
 * the sense amplifier's decision. The other cases hold it flat.
-vtile vtile 0 pwl(0 {vtile*supply} 20n {vtile*supply} 120n {vtile*supply*ramp})
+vtile vtile 0 pwl(0 {vtile*supply} 5n {vtile*supply} {ramp_end} {vtile*supply*ramp})
 
 * PH0 THROUGH 50 OHM
-* In the delay cases the period is longer than any delay, so each line edge is
-* matched to the clock edge that launched it.
-vclk clksource 0 pulse(0 {vdd} 1n 60p 60p {tclk/2-60p} {tclk})
+* In the delay cases the period is longer than the delay, so each line edge is
+* matched to the clock edge that launched it. The first edge only sets the
+* launch flop.
+vclk clksource 0 pulse(0 {vdd} 0.3n 60p 60p {tclk/2-60p} {tclk})
 rclk clksource clk 50
 
 * LAUNCH PATTERN
 * In the product next comes from the other line's flop. Here it changes half a
 * period after a clock edge, every cycle in the delay cases and every second
 * cycle in the sense case, as the Johnson counter of the two lines does.
-vnext nextsource 0 pulse({vdd} 0 {1n+tclk/2} 60p 60p {divide*tclk/2-60p} {divide*tclk})
+vnext nextsource 0 pulse({vdd} 0 {0.3n+tclk/2} 60p 60p {divide*tclk/2-60p} {divide*tclk})
 rnext nextsource next_in 1k
 XMPnext next next_in vtile vtile sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26 $ 2x, a flop output's drive
 XMNnext next next_in 0 0 sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ minimum
@@ -80,7 +81,7 @@ XMNseen_sync seen_sync seen 0 0 sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 a
 
 .options method=trap
 .save v(clk) v(launch) v(dl_out) v(late) v(vdda)
-.tran 10p {3*tclk} 0 25p
+.tran 10p {0.3n+3*tclk} 0 25p
 
 .control
 set num_threads=1
@@ -95,13 +96,21 @@ option numdgt=12
 * code 7 switched in at 10% either side and at nominal, threshold codes 2 and 4
 * at nominal, and code 7 at the full fine code. The loads' supply factors
 * between those points are taken as a power of the supply.
+* Each case's period is its reach times the slower edge's delay at the length
+* before it, or at mid length for the loads, plus 0.3 ns. The reach covers a
+* tap step or a load's slowing with margin, and keeps the runs short.
 compose lengths values 0    1    2    3    4    5    6    7    8    4    4    4    4    4    4    4    4    4    4    4    4    4
 compose fines   values 0    0    0    0    0    0    0    0    0    0    0    0    0    255  255  255  0    0    0    0    0    255
 compose thrs    values 0    0    0    0    0    0    0    0    0    0    0    0    0    0    0    0    7    7    7    2    4    7
 compose thr_ons values 0    0    0    0    0    0    0    0    0    0    0    0    0    0    0    0    1    1    1    1    1    1
 compose supplys values 1    1    1    1    1    1    1    1    1    0.90 0.95 1.05 1.10 0.90 1    1.10 0.90 1    1.10 1    1    1
+compose reaches values 1.5  1.7  1.7  1.7  1.7  1.7  1.7  1.7  1.7  1.6  1.4  1.3  1.3  2.3  1.8  1.7  2.2  2.0  1.9  1.6  1.6  2.6
+set reference_delay = 1.8n
 let case = 0
 while case < length(lengths)
+  let value = reaches[case] * $reference_delay + 0.3n
+  alterparam tclk = $&value
+  set second_edge = "$&value"
   let value = lengths[case]
   alterparam len = $&value
   let value = fines[case]
@@ -115,20 +124,35 @@ while case < length(lengths)
   reset
   run
   wrdata line_waves.txt v(clk) v(launch) v(dl_out)
+  let half = v(vdda)[0] / 2
+  let third_edge = 0.3n + 2 * $second_edge
+  let second_edge = 0.3n + $second_edge
+  meas tran rise_delay trig v(clk) val=$&half rise=2 targ v(dl_out) val=$&half td=$&second_edge cross=1
+  meas tran fall_delay trig v(clk) val=$&half rise=3 targ v(dl_out) val=$&half td=$&third_edge cross=1
+  let case_delay = max(rise_delay, fall_delay)
+  if case < 8
+    set reference_delay = "$&case_delay"
+  end
   if case = 4
-    let half = v(vdda)[0] / 2
-    meas tran middle_delay trig v(clk) val=$&half rise=2 targ v(dl_out) val=$&half td=6n cross=1
-    let period_value = middle_delay - 90p
-    set sense_period = "$&period_value"
+    set middle_delay = "$&case_delay"
+    let period_value = rise_delay - 90p
+    set rise_sense_period = "$&period_value"
+    let period_value = fall_delay - 90p
+    set fall_sense_period = "$&period_value"
+  end
+  if case = 8
+    set reference_delay = "$middle_delay"
   end
   let case = case + 1
 end
 
-* SENSE CASE
-* A period 90 ps short of the line at mid length, with vtile from 2% high to
-* 3% low over 100 ns, takes each launch from early to late. The launch toggles
-* every second cycle, as in the product. The period comes through a shell
-* variable, because each run starts a new plot without the measured vector.
+* SENSE CASES
+* One run for the launch of each edge, each with a period 90 ps short of that
+* launch's delay at mid length, and vtile from 2% high to 3% low over 50 ns,
+* takes its launches from early to late. The edges can differ by more than the
+* ramp's span, hence a run each. The launch toggles every second cycle, as in
+* the product. Each period comes through a shell variable, because each run
+* starts a new plot without the measured vectors.
 alterparam len = 4
 alterparam fine = 0
 alterparam thr = 0
@@ -136,9 +160,13 @@ alterparam thr_on = 0
 alterparam supply = 1.02
 alterparam ramp = 0.95
 alterparam divide = 4
-alterparam tclk = $sense_period
+alterparam tclk = $rise_sense_period
 reset
-tran 10p 125n 0 25p
+tran 10p 60n 0 25p
+wrdata sense_waves.txt v(clk) v(launch) v(dl_out) v(late)
+alterparam tclk = $fall_sense_period
+reset
+tran 10p 60n 0 25p
 wrdata sense_waves.txt v(clk) v(launch) v(dl_out) v(late)
 .endc
 .end

@@ -295,8 +295,8 @@ def line_edges(waves, half):
     return clock, period, found
 
 
-def sense_thresholds(waves, half):
-    """Delay past one period at which the first reading of a launch turns late, for each dl_out edge.
+def sense_readings(waves, half):
+    """First reading of each launch as (dl_out edge, delay past one period, late).
 
     The launch toggles every second clock edge. Its first reading is decided
     at the next edge and held to the one after, so it is taken just before
@@ -324,14 +324,29 @@ def sense_thresholds(waves, half):
                              % (np.count_nonzero(window), clock[k] * 1e9))
         late = float(np.interp(clock[k + 2] - 20e-12, waves["time"], waves["v(late)"])) > half
         found.append((int(direction[window][0]), float(out[window][0] - clock[k] - period), late))
+    return found
+
+
+def sense_thresholds(runs, half):
+    """Delay past one period at which the first reading turns late, for the rising and the falling dl_out.
+
+    Each edge takes the mean over the runs in which its readings go from
+    early to late, and at least one run must.
+    """
+    readings = [sense_readings(waves, half) for waves in runs]
     thresholds = []
     for edge in (0, 1):
-        early = [past for kind, past, late in found if kind == edge and not late]
-        late = [past for kind, past, late in found if kind == edge and late]
-        if not early or not late or max(early) > min(late):
-            raise BlockError("sense case gave no clean early-to-late change on the %s edge"
-                             % ("rising", "falling")[edge])
-        thresholds.append((max(early) + min(late)) / 2)
+        found = []
+        for run in readings:
+            early = [past for kind, past, late in run if kind == edge and not late]
+            late = [past for kind, past, late in run if kind == edge and late]
+            if early and late and max(early) > min(late):
+                raise BlockError("sense case read the %s edge late before early" % ("rising", "falling")[edge])
+            if early and late:
+                found.append((max(early) + min(late)) / 2)
+        if not found:
+            raise BlockError("no sense case took the %s edge from early to late" % ("rising", "falling")[edge])
+        thresholds.append(float(np.mean(found)))
     return thresholds
 
 
@@ -378,8 +393,8 @@ def measure_line(env):
     if len(runs) != LINE_CASES:
         raise BlockError("line deck wrote %d of %d cases" % (len(runs), LINE_CASES))
     sense = read_waves(work / "sense_waves.txt")
-    if len(sense) != 1 or "v(late)" not in sense[0] or "v(launch)" not in sense[0]:
-        raise BlockError("line deck wrote no sense case")
+    if len(sense) != 2 or any("v(late)" not in waves or "v(launch)" not in waves for waves in sense):
+        raise BlockError("line deck wrote %d of 2 sense cases" % len(sense))
     half = env["vdd"] / 2
 
     # One delay for each dl_out edge, as the sense amplifier reads them differently
@@ -390,7 +405,7 @@ def measure_line(env):
             raise BlockError("line case %d did not give one rising and one falling output" % case)
         for edge, delay in found:
             delays[case, edge] = delay
-    thresholds = sense_thresholds(sense[0], half)
+    thresholds = sense_thresholds(sense, half)
 
     taps = min(2 ** widths["len"], LINE_TAPS)
     fine_max = 2 ** widths["fine"] - 1

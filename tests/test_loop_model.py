@@ -730,9 +730,26 @@ def test_sense_thresholds_by_edge():
     past = [60, 100, 70, 110, 80, 120, 90, 130, 100, 140, 110, 150]
     readings = [x >= (90 if k % 2 == 0 else 130) for k, x in enumerate(past)]
     waves = sense_waves(period, [period + x * 1e-12 for x in past], readings)
-    rising, falling = blocks.sense_thresholds(waves, 0.9)
+    rising, falling = blocks.sense_thresholds([waves], 0.9)
     assert rising == pytest.approx(85e-12, abs=1.5e-12)
     assert falling == pytest.approx(125e-12, abs=1.5e-12)
+
+
+def test_sense_thresholds_from_a_run_for_each_edge():
+    # The first run takes the rising edge from 60 to 110 ps and holds the falling one late at 200 ps
+    # and more, the second holds the rising one early and takes the falling one through 130 ps.
+    period = 1.7e-9
+    first = [60, 200, 70, 210, 80, 220, 90, 230, 100, 240, 110, 250]
+    second = [-40, 100, -30, 110, -20, 120, -10, 130, 0, 140, 10, 150]
+    runs = []
+    for past in (first, second):
+        readings = [x >= (90 if k % 2 == 0 else 130) for k, x in enumerate(past)]
+        runs.append(sense_waves(period, [period + x * 1e-12 for x in past], readings))
+    rising, falling = blocks.sense_thresholds(runs, 0.9)
+    assert rising == pytest.approx(85e-12, abs=1.5e-12)
+    assert falling == pytest.approx(125e-12, abs=1.5e-12)
+    with pytest.raises(blocks.BlockError):
+        blocks.sense_thresholds(runs[:1], 0.9)
 
 
 @pytest.mark.parametrize("change", ["no late on the falling edge", "late before early", "lost output edge"])
@@ -749,7 +766,7 @@ def test_garbled_sense_case_fails(change):
         waves["v(dl_out)"] = np.where(waves["time"] > 12e-9, waves["v(dl_out)"][np.searchsorted(waves["time"], 12e-9)],
                                       waves["v(dl_out)"])
     with pytest.raises(blocks.BlockError):
-        blocks.sense_thresholds(waves, 0.9)
+        blocks.sense_thresholds([waves], 0.9)
 
 
 # BENCH
