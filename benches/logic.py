@@ -45,7 +45,8 @@ def main():
     params = blocks.measure_params()
     params_path = run_dir / "params.json"
     params.to_json(params_path)
-    print("block parameters from %s in %.0f s" % (params.source, time.time() - started), file=sys.stderr)
+    print("block parameters from %s in %.0f s, %.2f CPU minutes" % (params.source, time.time() - started,
+                                                                   cpu_seconds() / 60), file=sys.stderr)
 
     # CASES AROUND THE MODEL
     rows = logic_runner.run(params_path, run_dir / "cocotb", vtile)

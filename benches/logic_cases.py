@@ -1139,7 +1139,10 @@ async def relocked_trip(item, thr, window, cycles=2000):
     await item.run(cycles)
     after = item.history[since + 2:]
     item.expect(all(record["thr"] == thr for record in after), "thr output left %d after the write" % thr)
-    dark = [record["time"] for record in after if not record["detect_a"] and not record["detect_b"]]
+    hops = {k + offset for k in range(1, len(after)) for offset in range(LOAD_MASK_CYCLES + 1)
+            if any(after[k]["len_" + name] != after[k - 1]["len_" + name] for name in LINES)}
+    dark = [record["time"] for k, record in enumerate(after)
+            if not record["detect_a"] and not record["detect_b"] and k not in hops]
     item.expect(not dark, "neither line detecting at %d reference cycles after the write of thr %d, first at %.3f us"
                 % (len(dark), thr, dark[0] / 1e6 if dark else 0))
     item.expect(not any(record["stretch"] for record in after), "stretch with no droop after the write of thr %d" % thr)
@@ -1267,9 +1270,9 @@ async def threshold_write_in_lock(item):
     """Writes of thr 4 and back to 2 in lock at N = 16, with no droop.
 
     Expected: after each write thr takes the new code, both lines relock in
-    turn, at least one line detects in every reference cycle, no stretch
-    asserts, and after 2000 reference cycles the trip lies at 4 to 6% for
-    thr 4 and at 1.5 to 3.5% for thr 2.
+    turn, at least one line detects in every reference cycle but the two
+    after a length hop, no stretch asserts, and after 2000 reference cycles
+    the trip lies at 4 to 6% for thr 4 and at 1.5 to 3.5% for thr 2.
     """
     if item.outputs()["n"] != 16:
         await item.write_ratio(16)

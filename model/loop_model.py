@@ -1,3 +1,4 @@
+import bisect
 import dataclasses
 import json
 import math
@@ -188,11 +189,15 @@ def check_line(line):
 
 
 def supply_interp(vtile, points, factors):
-    """A factor between measured supplies as a power of the supply, the end powers carried beyond them."""
-    x, y = np.log(points), np.log(factors)
-    k = int(np.clip(np.searchsorted(x, math.log(vtile)) - 1, 0, len(x) - 2))
-    slope = (y[k + 1] - y[k]) / (x[k + 1] - x[k])
-    return math.exp(y[k] + slope * (math.log(vtile) - x[k]))
+    """A factor between measured supplies as a power of the supply, the end powers carried beyond them.
+
+    Plain floats rather than numpy, as the loop calls it several times a step.
+    """
+    k = min(max(bisect.bisect_left(points, vtile) - 1, 0), len(points) - 2)
+    low, high = math.log(points[k]), math.log(points[k + 1])
+    start = math.log(factors[k])
+    slope = (math.log(factors[k + 1]) - start) / (high - low)
+    return math.exp(start + slope * (math.log(vtile) - low))
 
 
 def line_delay(params, length, fine, thr, thr_on, vtile, launch):
@@ -209,12 +214,13 @@ def line_delay(params, length, fine, thr, thr_on, vtile, launch):
         raise ModelError("line code out of range (len %d, thr %d)" % (length, thr))
     if not 0 <= fine <= line["fine_max"]:
         raise ModelError("fine code %d out of range" % fine)
-    factor = {key: supply_interp(vtile, line["vtile"], fit[key]) for key in LINE_SUPPLY_KEYS}
-    delay = fit["tap_s"][length] * (factor["supply_factor"]
-                                    + fit["fine_gain"][length] * fine * factor["fine_supply_factor"])
+    points = line["vtile"]
+    delay = fit["tap_s"][length] * (supply_interp(vtile, points, fit["supply_factor"])
+                                    + fit["fine_gain"][length] * fine
+                                    * supply_interp(vtile, points, fit["fine_supply_factor"]))
     if thr_on:
         share = fit["thr_share"][thr] * (1 + fit["thr_fine_change"] * fine / line["fine_max"])
-        delay *= 1 + share * factor["thr_supply_factor"]
+        delay *= 1 + share * supply_interp(vtile, points, fit["thr_supply_factor"])
     return delay
 
 
