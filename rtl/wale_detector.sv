@@ -393,15 +393,18 @@ module wale_detector #(
 
         // DECISION
         // A reading taken while the other line read late is dropped, unless
-        // eight windows in a row have been.
-        STEP_DECIDE:
+        // eight windows in a row have been. From then on windows are taken
+        // until one is taken with the other line early. Both seen are cleared
+        // again, so the other line's reading for the next turn starts after
+        // this one.
+        STEP_DECIDE: begin
+          clear <= '1;
           if (open) begin
             thr_on[turn] <= 1'b0;
-            clear[turn]  <= 1'b1;
             if (seen_sync[other] && postponed != POSTPONE_LAST) begin
               postponed <= postponed + 4'd1;
             end else begin
-              postponed       <= '0;
+              if (!seen_sync[other]) postponed <= '0;
               taken           <= 1'b1;
               late_last[turn] <= seen_sync[turn];
               if (seen_sync[turn] != late_last[turn]) since_flip[turn] <= '0;
@@ -415,6 +418,7 @@ module wale_detector #(
               end
             end
           end
+        end
 
         STEP_SETTLE: clear <= '0;
 
