@@ -7,9 +7,7 @@ import tempfile
 
 ROOT = pathlib.Path(__file__).resolve().parents[1]
 BENCH = ROOT / "benches" / "logic_reset_tb.sv"
-SOURCES = [ROOT / "rtl" / f"wale_{name}.sv" for name in
-           ("reset_sync", "sync", "fb_counter", "watchdog", "lock", "ratio_handshake",
-            "dll", "calibration", "regs", "logic")]
+SOURCES = sorted(path for path in (ROOT / "rtl").glob("wale_*.sv") if not path.stem.endswith("_cosim"))
 
 OUTPUT_LINE = re.compile(r"output (\w+) ([01xzXZ]+)")
 COUNT_LINE = re.compile(r"outputs (\d+)")

@@ -1,4 +1,4 @@
-// Start-up sequencer with the band, pump code, delay line and trim search of every ratio.
+// Start-up sequencer with the band, pump code and line search of every ratio.
 module wale_calibration (
   input  logic             ref_clk,
   input  logic             rst_n,
@@ -6,9 +6,12 @@ module wale_calibration (
   input  logic [11:0]      fb_count,      // feedback edges, ref_clk domain
   input  logic             link_idle,     // ratio word acknowledged
   input  logic             locked,
-  input  logic             late_ref,      // synchronized
-  input  logic             late_det,      // synchronized
-  input  logic [2:0]       thr_set,       // DROOP register
+  input  logic             line_busy,     // detector searching
+  input  logic             line_failed,
+  input  logic [3:0]       len_a,
+  input  logic [7:0]       fine_a,
+  input  logic [3:0]       len_b,
+  input  logic [7:0]       fine_b,
   output logic             calibrating,
   output logic             finish,        // first cycle after calibration
   output logic             cal_done,
@@ -20,17 +23,13 @@ module wale_calibration (
   output logic [11:0]      word,          // {n, band, icp}
   output logic             update,
   output logic             restart,       // lock search starts
-  output logic [3:0]       line_len,
-  output logic [7:0]       line_fine,
-  output logic             line_thr,      // threshold loads on the reference line
-  output logic [4:0]       trim,
+  output logic             acquire,       // detector searches both lines
   output logic [8:0][3:0]  band_table,    // indexed by ratio - 8
   output logic [8:0][2:0]  icp_table,
-  output logic [8:0][3:0]  len_table,
-  output logic [8:0][7:0]  fine_table,
-  output logic [7:0][12:0] tap_ratio,     // tap k + 1 over tap k, 2^12 units
-  output logic [7:0][12:0] tap_inverse,   // tap k over tap k + 1
-  output logic [8:0][4:0]  trim_table,
+  output logic [8:0][3:0]  len_table_a,
+  output logic [8:0][7:0]  fine_table_a,
+  output logic [8:0][3:0]  len_table_b,
+  output logic [8:0][7:0]  fine_table_b,
   output logic [8:0]       failed
 );
 
@@ -41,7 +40,6 @@ module wale_calibration (
   localparam logic [10:0] BAND_LAST    = 11'd127;   // band count over 128 cycles
   localparam logic [10:0] GAIN_LAST    = 11'd1023;  // gain count over 1024 cycles
   localparam logic [10:0] LOCK_LAST    = 11'd399;   // 8 us to lock at each ratio
-  localparam logic [10:0] ACQUIRE_LAST = 11'd7;     // line codes read back through two flops
   localparam logic [11:0] BAND_TARGET  = 12'd128;   // fb_clk edges at the right band
 
   // The ladder takes up to 5.1 us (ss_1v71_125c) to bring vctrl within 1 mV
@@ -61,19 +59,7 @@ module wale_calibration (
   localparam logic [3:0] TAP_HIGH     = 4'd6;       // 1.0 V
   localparam logic [3:0] TAP_LOW      = 4'd4;       // 0.8 V
   localparam logic [2:0] ICP_START    = 3'd4;
-  localparam logic [3:0] LEN_LAST     = 4'd8;
   localparam logic [7:0] FINE_MID     = 8'd128;
-  localparam logic [4:0] TRIM_MID     = 5'd16;
-
-  // A fine code adds a fixed share of the line's delay at code 0, about
-  // 1/617 at every length, so a line at code f has a delay in proportion to
-  // 617 + f.
-  localparam logic [10:0] FINE_BASE = 11'd617;
-
-  // Taps 23% apart. These hold only where no ratio measured any pair.
-  localparam logic [12:0] RATIO_NOMINAL   = 13'd5038;
-  localparam logic [12:0] INVERSE_NOMINAL = 13'd3330;
-  localparam logic [3:0]  DIVIDE_LAST     = 4'd12;
 
   // PUMP GAIN TARGET
   // The loop gain goes as Icp Kvco / N. Over 1024 reference cycles the count
@@ -114,9 +100,9 @@ module wale_calibration (
     gain_short = (code == 3'd7 && product < GAIN_TARGET) || (code == 3'd0 && product > GAIN_TARGET);
   endfunction
 
-  typedef enum logic [4:0] {
+  typedef enum logic [3:0] {
     S_BIAS, S_RATIO, S_SETUP, S_SEND, S_LINK, S_SETTLE, S_COUNT, S_RELEASE, S_LOCK,
-    S_SCAN, S_SEARCH, S_CHOOSE, S_TRIM, S_RETUNE, S_STORE, S_FAIL, S_FINISH, S_READY
+    S_ACQUIRE, S_LINES, S_STORE, S_FAIL, S_FINISH, S_READY
   } state_t;
 
   typedef enum logic [2:0] {
@@ -151,52 +137,13 @@ module wale_calibration (
   logic [2:0]  first_code;
   logic [20:0] first_miss;
 
-  logic [3:0]  scan_len;
-  logic        seen_early;
-  logic [3:0]  search_len;
-  logic [7:0]  search_bit;
-  logic [7:0]  search_found;
-  logic        search_early;
-  logic        search_below;
-  logic [7:0]  search_next;
-  logic        search_valid;
-  logic [7:0]  flip_at_len;
-  logic        valid_at_len;
-  logic [7:0]  flip_below;
-  logic        valid_below;
-  logic [7:0]  distance_at_len;
-  logic [7:0]  distance_below;
-  logic [3:0]  chosen_len;
-  logic [7:0]  chosen_fine;
-
-  logic [7:0]  tap_measured;
-  logic [7:0]  tap_known;
-  logic [7:0][12:0] ratio_filled;
-  logic [7:0][12:0] inverse_filled;
-  logic        divide_busy;
-  logic        divide_second;
-  logic [3:0]  divide_count;
-  logic [2:0]  divide_pair;
-  logic [10:0] divide_upper;      // 617 plus the flip one length up
-  logic [10:0] divide_lower;      // 617 plus the flip one length down
-  logic [11:0] divide_remainder;
-  logic [11:0] divide_quotient;
-  logic [10:0] divide_divisor;
-  logic        divide_take;
-  logic        pair_start;
-
-  logic [4:0]  trim_bit;
-  logic [4:0]  trim_found;
-  logic        trim_early;
-  logic [4:0]  trim_next;
-  logic [4:0]  trim_final;
-
   logic        good_valid;
   logic [3:0]  good_band;
   logic [2:0]  good_icp;
-  logic [3:0]  good_len;
-  logic [7:0]  good_fine;
-  logic [4:0]  good_trim;
+  logic [3:0]  good_len_a;
+  logic [7:0]  good_fine_a;
+  logic [3:0]  good_len_b;
+  logic [7:0]  good_fine_b;
 
   // MEASUREMENTS
   assign index          = 4'(ratio - RATIO_FIRST);
@@ -213,93 +160,10 @@ module wale_calibration (
   assign other_valid = band_best == band_found ? band_found != 4'hf && error_upper <= BAND_MARGIN
                                                : error_lower <= BAND_MARGIN;
 
-  assign search_next    = late_ref ? search_found : search_found | search_bit;
-  assign search_valid   = (search_early || !late_ref) && search_next != 8'hff;
-  assign trim_next      = late_det ? trim_found : trim_found | trim_bit;
-  assign trim_final     = !(trim_early || !late_det) ? 5'd0 : trim_next == 5'd31 ? 5'd31 : trim_next + 5'd1;
-
-  assign distance_at_len = flip_at_len > FINE_MID ? flip_at_len - FINE_MID : FINE_MID - flip_at_len;
-  assign distance_below  = flip_below  > FINE_MID ? flip_below  - FINE_MID : FINE_MID - flip_below;
-
-  // TAP RATIOS
-  // The two flips of a ratio at neighbouring lengths give the pair's tap
-  // ratio as (617 + f_lower) / (617 + f_upper). It is divided out bit by bit
-  // during the trim search, which is longer than both divisions.
-  assign pair_start     = state == S_CHOOSE && valid_at_len && valid_below;
-  assign divide_divisor = divide_second ? divide_lower : divide_upper;
-  assign divide_take    = divide_remainder >= {1'b0, divide_divisor};
-
-  always_ff @(posedge ref_clk or negedge rst_n)
-    if (!rst_n) begin
-      divide_busy      <= 1'b0;
-      divide_second    <= 1'b0;
-      divide_count     <= '0;
-      divide_pair      <= '0;
-      divide_upper     <= FINE_BASE;
-      divide_lower     <= FINE_BASE;
-      divide_remainder <= '0;
-      divide_quotient  <= '0;
-      tap_measured     <= '0;
-      tap_ratio        <= {8{RATIO_NOMINAL}};
-      tap_inverse      <= {8{INVERSE_NOMINAL}};
-    end else if (recal) begin
-      divide_busy  <= 1'b0;
-      tap_measured <= '0;
-    end else if (pair_start) begin
-      divide_busy      <= 1'b1;
-      divide_second    <= 1'b0;
-      divide_count     <= DIVIDE_LAST;
-      divide_pair      <= search_len[2:0];
-      divide_upper     <= FINE_BASE + 11'(flip_at_len);
-      divide_lower     <= FINE_BASE + 11'(flip_below);
-      divide_remainder <= {1'b0, FINE_BASE + 11'(flip_below)};
-      divide_quotient  <= '0;
-    end else if (divide_busy) begin
-      divide_quotient  <= {divide_quotient[10:0], divide_take};
-      divide_remainder <= (divide_take ? divide_remainder - {1'b0, divide_divisor} : divide_remainder) << 1;
-      if (divide_count != '0) begin
-        divide_count <= divide_count - 4'd1;
-      end else if (!divide_second) begin
-        tap_ratio[divide_pair] <= {divide_quotient, divide_take};
-        divide_second          <= 1'b1;
-        divide_count           <= DIVIDE_LAST;
-        divide_remainder       <= {1'b0, divide_upper};
-        divide_quotient        <= '0;
-      end else begin
-        tap_inverse[divide_pair]  <= {divide_quotient, divide_take};
-        tap_measured[divide_pair] <= 1'b1;
-        divide_busy               <= 1'b0;
-      end
-    end else if (state == S_FINISH) begin
-      tap_ratio   <= ratio_filled;
-      tap_inverse <= inverse_filled;
-    end
-
-  // A pair that no ratio measured takes the nearest measured pair below it,
-  // or above it at the bottom of the range.
-  always_comb begin
-    tap_known = tap_measured;
-    for (int k = 0; k < 8; k++) begin
-      ratio_filled[k]   = tap_measured[k] ? tap_ratio[k]   : RATIO_NOMINAL;
-      inverse_filled[k] = tap_measured[k] ? tap_inverse[k] : INVERSE_NOMINAL;
-    end
-    for (int k = 1; k < 8; k++)
-      if (!tap_known[k] && tap_known[k - 1]) begin
-        ratio_filled[k]   = ratio_filled[k - 1];
-        inverse_filled[k] = inverse_filled[k - 1];
-        tap_known[k]      = 1'b1;
-      end
-    for (int k = 6; k >= 0; k--)
-      if (!tap_known[k] && tap_known[k + 1]) begin
-        ratio_filled[k]   = ratio_filled[k + 1];
-        inverse_filled[k] = inverse_filled[k + 1];
-        tap_known[k]      = 1'b1;
-      end
-  end
-
   // STROBES
   assign update  = state == S_SEND;
   assign restart = state == S_RELEASE || state == S_FINISH;
+  assign acquire = state == S_ACQUIRE;
 
   // SEQUENCER
   always_ff @(posedge ref_clk or negedge rst_n)
@@ -330,37 +194,19 @@ module wale_calibration (
       first_band   <= '0;
       first_code   <= ICP_START;
       first_miss   <= '0;
-      scan_len     <= '0;
-      seen_early   <= 1'b0;
-      search_len   <= '0;
-      search_bit   <= 8'h80;
-      search_found <= '0;
-      search_early <= 1'b0;
-      search_below <= 1'b0;
-      flip_at_len  <= '0;
-      valid_at_len <= 1'b0;
-      flip_below   <= '0;
-      valid_below  <= 1'b0;
-      chosen_len   <= '0;
-      chosen_fine  <= FINE_MID;
-      line_len     <= '0;
-      line_fine    <= FINE_MID;
-      line_thr     <= 1'b0;
-      trim         <= TRIM_MID;
-      trim_bit     <= 5'd16;
-      trim_found   <= '0;
-      trim_early   <= 1'b0;
       good_valid   <= 1'b0;
       good_band    <= '0;
       good_icp     <= ICP_START;
-      good_len     <= '0;
-      good_fine    <= FINE_MID;
-      good_trim    <= TRIM_MID;
+      good_len_a   <= '0;
+      good_fine_a  <= FINE_MID;
+      good_len_b   <= '0;
+      good_fine_b  <= FINE_MID;
       band_table   <= {9{4'd8}};
       icp_table    <= {9{ICP_START}};
-      len_table    <= '0;
-      fine_table   <= {9{FINE_MID}};
-      trim_table   <= {9{TRIM_MID}};
+      len_table_a  <= '0;
+      fine_table_a <= {9{FINE_MID}};
+      len_table_b  <= '0;
+      fine_table_b <= {9{FINE_MID}};
       failed       <= '0;
     end else if (recal) begin
       state       <= S_BIAS;
@@ -372,7 +218,6 @@ module wale_calibration (
       preset      <= 1'b1;
       vpreset     <= TAP_MID;
       hold        <= 1'b1;
-      line_thr    <= 1'b0;
       good_valid  <= 1'b0;
     end else begin
       finish <= 1'b0;
@@ -486,157 +331,34 @@ module wale_calibration (
         end
 
         S_LOCK:
-          if (locked) begin
-            scan_len   <= '0;
-            seen_early <= 1'b0;
-            line_len   <= '0;
-            line_fine  <= FINE_MID;
-            timer      <= ACQUIRE_LAST;
-            state      <= S_SCAN;
-          end else if (timer == '0) begin
-            state <= S_FAIL;
-          end
+          if (locked) state <= S_ACQUIRE;
+          else if (timer == '0) state <= S_FAIL;
 
-        // LINE LENGTH
-        // The lengths are stepped upward from the shortest, and late counts
-        // only after early has been seen.
-        S_SCAN:
-          if (timer == '0) begin
-            timer <= ACQUIRE_LAST;
-            if (late_ref && seen_early) begin
-              search_len   <= scan_len;
-              search_below <= 1'b0;
-              search_bit   <= 8'h80;
-              search_found <= '0;
-              search_early <= 1'b0;
-              line_fine    <= 8'h80;
-              state        <= S_SEARCH;
-            end else if (scan_len == LEN_LAST) begin
-              state <= S_FAIL;
-            end else begin
-              if (!late_ref) seen_early <= 1'b1;
-              scan_len <= scan_len + 4'd1;
-              line_len <= scan_len + 4'd1;
-            end
-          end
+        // LINE SEARCH
+        S_ACQUIRE: state <= S_LINES;
 
-        // FINE SEARCH
-        // The flip point is searched at the first late length and at the one
-        // below it, and the two give the tap size in fine codes.
-        S_SEARCH:
-          if (timer == '0) begin
-            timer        <= ACQUIRE_LAST;
-            search_found <= search_next;
-            if (!late_ref) search_early <= 1'b1;
-            if (search_bit == 8'h01) begin
-              if (!search_below) begin
-                flip_at_len  <= search_next + 8'd1;
-                valid_at_len <= search_valid;
-              end else begin
-                flip_below   <= search_next + 8'd1;
-                valid_below  <= search_valid;
-              end
-              if (!search_below && search_len != '0) begin
-                search_len   <= search_len - 4'd1;
-                search_below <= 1'b1;
-                search_bit   <= 8'h80;
-                search_found <= '0;
-                search_early <= 1'b0;
-                line_len     <= search_len - 4'd1;
-                line_fine    <= 8'h80;
-              end else begin
-                if (!search_below) valid_below <= 1'b0;
-                state <= S_CHOOSE;
-              end
-            end else begin
-              search_bit <= search_bit >> 1;
-              line_fine  <= search_next | (search_bit >> 1);
-            end
-          end
-
-        S_CHOOSE: begin
-          if (valid_at_len && (!valid_below || distance_at_len <= distance_below)) begin
-            chosen_len  <= search_len + (search_below ? 4'd1 : 4'd0);
-            chosen_fine <= flip_at_len;
-            line_len    <= search_len + (search_below ? 4'd1 : 4'd0);
-            line_fine   <= flip_at_len;
-          end else if (valid_below) begin
-            chosen_len  <= search_len;
-            chosen_fine <= flip_below;
-            line_len    <= search_len;
-            line_fine   <= flip_below;
-          end else begin
-            chosen_len  <= search_len + (search_below ? 4'd1 : 4'd0);
-            chosen_fine <= '0;
-            line_len    <= search_len + (search_below ? 4'd1 : 4'd0);
-            line_fine   <= '0;
-          end
-          trim_bit    <= 5'd16;
-          trim_found  <= '0;
-          trim_early  <= 1'b0;
-          trim        <= 5'd16;
-          timer       <= ACQUIRE_LAST;
-          state       <= S_TRIM;
-        end
-
-        // DETECT LINE TRIM
-        // With the reference line held at its flip point and no threshold
-        // load, the detect line gets the least trim that makes it read late.
-        S_TRIM:
-          if (timer == '0) begin
-            timer      <= ACQUIRE_LAST;
-            trim_found <= trim_next;
-            if (!late_det) trim_early <= 1'b1;
-            if (trim_bit == 5'd1) begin
-              trim  <= trim_final;
-              state <= S_STORE;
-              if (thr_set != '0) begin
-                search_bit   <= 8'h80;
-                search_found <= '0;
-                search_early <= 1'b0;
-                line_fine    <= 8'h80;
-                line_thr     <= 1'b1;
-                state        <= S_RETUNE;
-              end
-            end else begin
-              trim_bit <= trim_bit >> 1;
-              trim     <= trim_next | (trim_bit >> 1);
-            end
-          end
-
-        // FINE CODE AT THE PROGRAMMED THRESHOLD
-        // The fine flip point is searched again with the threshold loads on,
-        // so the stored codes match the line as it will run. The code found
-        // without them is kept where the flip lies outside the fine range.
-        S_RETUNE:
-          if (timer == '0) begin
-            timer        <= ACQUIRE_LAST;
-            search_found <= search_next;
-            if (!late_ref) search_early <= 1'b1;
-            if (search_bit == 8'h01) begin
-              if (search_valid) chosen_fine <= search_next + 8'd1;
-              line_thr <= 1'b0;
-              state    <= S_STORE;
-            end else begin
-              search_bit <= search_bit >> 1;
-              line_fine  <= search_next | (search_bit >> 1);
-            end
+        S_LINES:
+          if (!line_busy) begin
+            if (line_failed) state <= S_FAIL;
+            else             state <= S_STORE;
           end
 
         // STORE
         S_STORE: begin
-          band_table[index] <= band_best;
-          icp_table[index]  <= icp_code;
-          len_table[index]  <= chosen_len;
-          fine_table[index] <= chosen_fine;
-          trim_table[index] <= trim;
-          failed[index]     <= 1'b0;
-          good_valid        <= 1'b1;
-          good_band         <= band_best;
-          good_icp          <= icp_code;
-          good_len          <= chosen_len;
-          good_fine         <= chosen_fine;
-          good_trim         <= trim;
+          band_table[index]   <= band_best;
+          icp_table[index]    <= icp_code;
+          len_table_a[index]  <= len_a;
+          fine_table_a[index] <= fine_a;
+          len_table_b[index]  <= len_b;
+          fine_table_b[index] <= fine_b;
+          failed[index]       <= 1'b0;
+          good_valid          <= 1'b1;
+          good_band           <= band_best;
+          good_icp            <= icp_code;
+          good_len_a          <= len_a;
+          good_fine_a         <= fine_a;
+          good_len_b          <= len_b;
+          good_fine_b         <= fine_b;
           if (ratio == RATIO_LAST) begin
             state <= S_FINISH;
           end else begin
@@ -648,13 +370,14 @@ module wale_calibration (
         // A ratio that fails keeps the codes of the last one that passed, or
         // the nearest band found when none has passed yet.
         S_FAIL: begin
-          band_table[index] <= good_valid ? good_band : band_best;
-          icp_table[index]  <= good_icp;
-          len_table[index]  <= good_len;
-          fine_table[index] <= good_fine;
-          trim_table[index] <= good_trim;
-          failed[index]     <= 1'b1;
-          cal_fail          <= 1'b1;
+          band_table[index]   <= good_valid ? good_band : band_best;
+          icp_table[index]    <= good_icp;
+          len_table_a[index]  <= good_len_a;
+          fine_table_a[index] <= good_fine_a;
+          len_table_b[index]  <= good_len_b;
+          fine_table_b[index] <= good_fine_b;
+          failed[index]       <= 1'b1;
+          cal_fail            <= 1'b1;
           if (ratio == RATIO_LAST) begin
             state <= S_FINISH;
           end else begin

@@ -71,7 +71,7 @@ module wale_detector #(
   logic             open;
   logic             taken;
   logic [3:0]       postponed;
-  logic [1:0]       change_mask;   // cycles left of a code change
+  logic [1:0]       change_mask;   // codes changed at the last edge, by line
   logic             window_next;
   logic             window_line;
   logic             running;
@@ -238,7 +238,7 @@ module wale_detector #(
       detect     <= '0;
       step       <= STEP_SETTLE;
       open       <= 1'b0;
-      change_mask <= 2'd1;
+      change_mask <= '1;
       since_flip <= {2{FLIP_LAST}};
       busy       <= 1'b0;
       phase      <= P_IDLE;
@@ -261,8 +261,8 @@ module wale_detector #(
     end else if (busy) begin
       read_step     <= read_step + 2'd1;
       clear[line]   <= 1'b0;
-      detect[!line] <= track && valid[!line] && change_mask == '0;
-      if (change_mask != '0) change_mask <= change_mask - 2'd1;
+      detect[!line] <= track && valid[!line] && !change_mask[!line];
+      change_mask   <= '0;
 
       case (phase)
         // LENGTH SCAN
@@ -336,18 +336,19 @@ module wale_detector #(
               fine[line] <= '0;
             end
           end
-          valid[line]  <= 1'b1;
-          thr_on[line] <= 1'b0;
-          clear[line]  <= 1'b1;
-          detect       <= '0;
-          change_mask  <= 2'd1;
-          read_step    <= '0;
+          valid[line]       <= 1'b1;
+          thr_on[line]      <= 1'b0;
+          clear[line]       <= 1'b1;
+          detect[line]      <= 1'b0;
+          change_mask[line] <= 1'b1;
+          read_step         <= '0;
           if (line == 1'b0) begin
             len[1]     <= '0;
             fine[1]    <= FINE_MID;
             valid[1]   <= 1'b0;
             thr_on[1]  <= 1'b1;
             clear[1]   <= 1'b1;
+            detect[1]  <= 1'b0;
             line       <= 1'b1;
             seen_early <= 1'b0;
             phase      <= P_SCAN;
@@ -374,8 +375,8 @@ module wale_detector #(
       change_mask <= '0;
     end else begin
       step <= step == STEP_LAST ? '0 : step + STEP_BITS'(1);
-      if (change_mask != '0) change_mask <= change_mask - 2'd1;
-      detect <= valid & {2{change_mask == '0}} & ~(window_next ? (window_line ? 2'b10 : 2'b01) : 2'b00);
+      change_mask <= '0;
+      detect      <= valid & ~change_mask & ~(window_next ? (window_line ? 2'b10 : 2'b01) : 2'b00);
 
       case (step)
         // TURN START

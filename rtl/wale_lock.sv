@@ -4,7 +4,7 @@ module wale_lock (
   input  logic        rst_n,
   input  logic        wide,         // lock-window flop of the PFD
   input  logic [11:0] fb_count,     // feedback edges, ref_clk domain
-  input  logic        watchdog,     // fb_clk domain
+  input  logic        watchdog,     // set at once, released on ref_clk
   input  logic        calibrating,
   input  logic        restart,      // ratio change
   input  logic        lol_clear,
@@ -28,7 +28,6 @@ module wale_lock (
   logic [11:0] window_edges;
   logic [8:0]  relock_count;
   logic        relock_armed;
-  logic        watchdog_sync;
   logic        wide_error;
   logic        count_error;
   logic        watchdog_error;
@@ -44,19 +43,12 @@ module wale_lock (
     if (!rst_n) wide_sample <= 1'b1;
     else        wide_sample <= wide;
 
-  wale_sync watchdog_synchronizer (
-    .clk   (ref_clk),
-    .rst_n (rst_n),
-    .in    (watchdog),
-    .out   (watchdog_sync)
-  );
-
   // LOSS CONDITIONS
   assign window_edges   = fb_count - window_start;
   assign wide_error     = wide_sample && wide_count == WIDE_LAST;
   assign count_error    = window_count == WINDOW_LAST
                           && (window_edges < WINDOW_LOW || window_edges > WINDOW_HIGH);
-  assign watchdog_error = watchdog_sync;
+  assign watchdog_error = watchdog;
   assign lost           = locked && (wide_error || count_error || watchdog_error);
   assign relock_error   = relock_armed && relock_count == RELOCK_LAST && !locked;
 
@@ -84,7 +76,7 @@ module wale_lock (
       quiet_count <= '0;
       wide_count  <= '0;
       locked      <= 1'b0;
-    end else if (wide_sample || watchdog_sync) begin
+    end else if (wide_sample || watchdog) begin
       quiet_count <= '0;
       if (wide_count != WIDE_LAST) wide_count <= wide_count + 2'd1;
     end else begin

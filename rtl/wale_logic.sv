@@ -1,5 +1,7 @@
 // Clock generator control logic on the reference and feedback clocks.
-module wale_logic (
+module wale_logic #(
+  parameter int READ_INTERVAL = 16
+) (
   input  logic       ref_clk,
   input  logic       fb_clk,
   input  logic       rst_n,
@@ -7,11 +9,11 @@ module wale_logic (
   input  logic       cfg_re,
   input  logic [2:0] cfg_addr,
   input  logic [7:0] cfg_wdata,
-  output logic [7:0] cfg_rdata,
   input  logic       wide,
-  input  logic       late_ref,
-  input  logic       late_det,
+  input  logic       seen_a,
+  input  logic       seen_b,
   input  logic       stretch,
+  output logic [7:0] cfg_rdata,
   output logic [4:0] n,
   output logic [3:0] band,
   output logic [2:0] icp,
@@ -19,10 +21,17 @@ module wale_logic (
   output logic       preset,
   output logic [3:0] vpreset,
   output logic       div_rst_n,
-  output logic [3:0] len,
-  output logic [7:0] fine,
+  output logic [3:0] len_a,
+  output logic [7:0] fine_a,
+  output logic [3:0] len_b,
+  output logic [7:0] fine_b,
   output logic [2:0] thr,
-  output logic [4:0] trim,
+  output logic       thr_on_a,
+  output logic       thr_on_b,
+  output logic       clear_a,
+  output logic       clear_b,
+  output logic       detect_a,
+  output logic       detect_b,
   output logic       stretch_en,
   output logic       clk_en,
   output logic       lock,
@@ -48,89 +57,104 @@ module wale_logic (
       if (segment == 11'(k)) base_reciprocal = 10'((2 ** 18 + (FINE_BASE + 8 * k + 4) / 2) / (FINE_BASE + 8 * k + 4));
   endfunction
 
-  logic               ref_rst_n;
-  logic               fb_rst_n;
-  logic               late_ref_sync;
-  logic               late_det_sync;
-  logic [11:0]        fb_count;
-  logic               watchdog;
+  logic                 ref_rst_n;
+  logic                 fb_rst_n;
+  logic [11:0]          fb_count;
+  logic                 watchdog;
 
-  logic               lock_state;
-  logic               lock_raw;
-  logic               restart;
+  logic                 lock_state;
+  logic                 lock_raw;
+  logic                 restart;
 
-  logic               calibrating;
-  logic               finish;
-  logic               cal_done;
-  logic               cal_fail;
-  logic               seq_hold;
-  logic [11:0]        seq_word;
-  logic               seq_update;
-  logic               seq_restart;
-  logic [3:0]         seq_len;
-  logic [7:0]         seq_fine;
-  logic               seq_thr;
-  logic [4:0]         seq_trim;
-  logic [8:0][3:0]    band_table;
-  logic [8:0][2:0]    icp_table;
-  logic [8:0][3:0]    len_table;
-  logic [8:0][7:0]    fine_table;
-  logic [7:0][12:0]   tap_ratio;
-  logic [7:0][12:0]   tap_inverse;
-  logic [8:0][4:0]    trim_table;
-  logic [8:0]         failed;
+  logic                 calibrating;
+  logic                 finish;
+  logic                 cal_done;
+  logic                 cal_fail;
+  logic                 seq_hold;
+  logic [11:0]          seq_word;
+  logic                 seq_update;
+  logic                 seq_restart;
+  logic                 seq_acquire;
+  logic [8:0][3:0]      band_table;
+  logic [8:0][2:0]      icp_table;
+  logic [8:0][3:0]      len_table_a;
+  logic [8:0][7:0]      fine_table_a;
+  logic [8:0][3:0]      len_table_b;
+  logic [8:0][7:0]      fine_table_b;
+  logic [8:0]           failed;
 
-  logic [4:0]         ratio;
-  logic [3:0]         ratio_index;
-  logic               ratio_change;
-  logic [2:0]         thr_value;
-  logic               stretch_enable;
-  logic               recal;
-  logic               band_override;
-  logic [3:0]         band_value;
-  logic               band_change;
-  logic               lol_clear;
-  logic [3:0]         band_live;
+  logic [4:0]           ratio;
+  logic [3:0]           ratio_index;
+  logic                 ratio_change;
+  logic [2:0]           thr_value;
+  logic                 stretch_enable;
+  logic                 recal;
+  logic                 band_override;
+  logic [3:0]           band_value;
+  logic                 band_change;
+  logic                 lol_clear;
+  logic [3:0]           band_live;
 
-  logic [11:0]        word;
-  logic               word_update;
-  logic               dispatch;
-  logic               link_idle;
-  logic [3:0]         word_index;
+  logic [11:0]          word;
+  logic                 word_update;
+  logic                 dispatch;
+  logic                 link_idle;
 
-  logic [4:0]         line_ratio;
-  logic [3:0]         line_index;
-  logic               line_fresh;
-  logic               line_load;
-  logic               line_change_last;
-  logic [4:0]         trim_live;
-  logic               dll_load;
-  logic [3:0]         dll_load_len;
-  logic [7:0]         dll_load_fine;
-  logic               dll_hop;
-  logic               dll_lock;
-  logic [10:0]        base_left;
-  logic [10:0]        base_live;
-  logic [10:0]        base_new;
-  logic signed [4:0]  hop_count;
-  logic [2:0]         len_below;
-  logic               carry_valid;
-  logic [12:0]        carry_coefficient;
-  logic [11:0]        carry_codes;      // 617 plus the live code at the stored length
-  logic signed [13:0] fine_offset;
-  logic signed [24:0] drift_next;
-  logic signed [24:0] drift_share;    // 2^18 times the drifted delay share
-  logic signed [36:0] offset_wide;
-  logic signed [13:0] offset_scaled;
-  logic signed [13:0] fine_target;
-  logic [3:0]         target_len;
-  logic [2:0]         target_below;
-  logic [10:0]        target_base;
-  logic [12:0]        target_coefficient;
-  logic [11:0]        target_codes;
-  logic [7:0]         target_fine;
+  logic                 line_busy;
+  logic                 line_failed;
+  logic                 dll_lock;
+  logic [7:0][12:0]     tap_ratio;
+  logic [7:0][12:0]     tap_inverse;
+  logic                 line_acquire;
+  logic                 line_load;
+  logic [2:0]           thr_calibration;
+  logic                 relock_start;
+  logic                 relock_acquire;
+  logic                 relock_needed;
 
-  // RESETS AND SYNCHRONIZERS
+  logic [4:0]           line_ratio;
+  logic [3:0]           line_index;
+  logic                 line_fresh;
+  logic                 line_change;
+  logic [4:0]           load_ratio;
+  logic [3:0]           load_index;
+  logic [1:0]           load_step;
+  logic                 load_now;
+  logic [3:0]           load_len_a;
+  logic [7:0]           load_fine_a;
+
+  logic                 drift_line;
+  logic [3:0]           live_len;
+  logic [7:0]           live_fine;
+  logic [3:0]           left_len;
+  logic [7:0]           left_fine;
+  logic [3:0]           stored_len;
+  logic [7:0]           stored_fine;
+  logic signed [24:0]   drift;
+  logic [10:0]          base_left;
+  logic [10:0]          base_live;
+  logic signed [4:0]    hop_count;
+  logic [2:0]           len_below;
+  logic                 carry_valid;
+  logic [12:0]          carry_coefficient;
+  logic [11:0]          carry_codes;      // 617 plus the live code at the stored length
+  logic signed [13:0]   fine_offset;
+  logic signed [24:0]   drift_next;
+  logic [1:0][24:0]     drift_share;      // 2^18 times the drifted delay share, by line
+
+  logic                 target_line;
+  logic [10:0]          base_new;
+  logic signed [36:0]   offset_wide;
+  logic signed [13:0]   offset_scaled;
+  logic signed [13:0]   fine_target;
+  logic [3:0]           target_len;
+  logic [2:0]           target_below;
+  logic [10:0]          target_base;
+  logic [12:0]          target_coefficient;
+  logic [11:0]          target_codes;
+  logic [7:0]           target_fine;
+
+  // RESETS
   wale_reset_sync ref_reset (
     .clk        (ref_clk),
     .rst_n      (rst_n),
@@ -141,13 +165,6 @@ module wale_logic (
     .clk        (fb_clk),
     .rst_n      (rst_n),
     .sync_rst_n (fb_rst_n)
-  );
-
-  wale_sync #(.WIDTH(2)) late_synchronizer (
-    .clk   (ref_clk),
-    .rst_n (ref_rst_n),
-    .in    ({late_ref, late_det}),
-    .out   ({late_ref_sync, late_det_sync})
   );
 
   // FEEDBACK MONITORS
@@ -191,38 +208,37 @@ module wale_logic (
 
   // CALIBRATION
   wale_calibration sequencer (
-    .ref_clk     (ref_clk),
-    .rst_n       (ref_rst_n),
-    .recal       (recal),
-    .fb_count    (fb_count),
-    .link_idle   (link_idle),
-    .locked      (lock_state),
-    .late_ref    (late_ref_sync),
-    .late_det    (late_det_sync),
-    .thr_set     (thr_value),
-    .calibrating (calibrating),
-    .finish      (finish),
-    .cal_done    (cal_done),
-    .cal_fail    (cal_fail),
-    .div_rst_n   (div_rst_n),
-    .preset      (preset),
-    .vpreset     (vpreset),
-    .hold        (seq_hold),
-    .word        (seq_word),
-    .update      (seq_update),
-    .restart     (seq_restart),
-    .line_len    (seq_len),
-    .line_fine   (seq_fine),
-    .line_thr    (seq_thr),
-    .trim        (seq_trim),
-    .band_table  (band_table),
-    .icp_table   (icp_table),
-    .len_table   (len_table),
-    .fine_table  (fine_table),
-    .tap_ratio   (tap_ratio),
-    .tap_inverse (tap_inverse),
-    .trim_table  (trim_table),
-    .failed      (failed)
+    .ref_clk      (ref_clk),
+    .rst_n        (ref_rst_n),
+    .recal        (recal),
+    .fb_count     (fb_count),
+    .link_idle    (link_idle),
+    .locked       (lock_state),
+    .line_busy    (line_busy),
+    .line_failed  (line_failed),
+    .len_a        (len_a),
+    .fine_a       (fine_a),
+    .len_b        (len_b),
+    .fine_b       (fine_b),
+    .calibrating  (calibrating),
+    .finish       (finish),
+    .cal_done     (cal_done),
+    .cal_fail     (cal_fail),
+    .div_rst_n    (div_rst_n),
+    .preset       (preset),
+    .vpreset      (vpreset),
+    .hold         (seq_hold),
+    .word         (seq_word),
+    .update       (seq_update),
+    .restart      (seq_restart),
+    .acquire      (seq_acquire),
+    .band_table   (band_table),
+    .icp_table    (icp_table),
+    .len_table_a  (len_table_a),
+    .fine_table_a (fine_table_a),
+    .len_table_b  (len_table_b),
+    .fine_table_b (fine_table_b),
+    .failed       (failed)
   );
 
   // The watchdog holds the pump by itself, since with the reference stopped
@@ -249,7 +265,7 @@ module wale_logic (
     .calibrating    (calibrating),
     .band_live      (band_live),
     .icp_live       (icp_table[ratio_index]),
-    .trim_live      (trim_live),
+    .failed         (failed),
     .ratio          (ratio),
     .ratio_change   (ratio_change),
     .thr            (thr_value),
@@ -266,7 +282,6 @@ module wale_logic (
   // the ratio register and the band override.
   assign word        = calibrating ? seq_word : {ratio, band_live, icp_table[ratio_index]};
   assign word_update = calibrating ? seq_update : ratio_change || band_change || finish;
-  assign word_index  = 4'(word[11:7] - RATIO_FIRST);
 
   wale_ratio_handshake link (
     .ref_clk   (ref_clk),
@@ -282,52 +297,97 @@ module wale_logic (
     .icp       (icp)
   );
 
-  // LINE CODES ON A RATIO CHANGE
-  // The new ratio's stored codes are moved by the delay share that the ratio
-  // being left has drifted since calibration, so a supply or threshold change
-  // since then carries over. A live code one length away from the stored one
-  // is first taken to the stored length through the tap ratio of the pair
-  // crossed. A drift of two lengths or more is not carried, and the new ratio
-  // starts from its stored codes. The drifted share is registered, so that
-  // the multipliers do not sit on one path. A DLL step in the cycle just
-  // before a load is therefore left out, and the new ratio's DLL takes it up.
-  assign line_index = 4'(line_ratio - RATIO_FIRST);
-  assign line_load  = dispatch && !calibrating && (line_fresh || word[11:7] != line_ratio);
+  // THRESHOLD
+  // Calibration runs at the threshold of its start. A later change, or one
+  // written during calibration, relocks both lines in turn once no search or
+  // code load is under way, and a load that cut a search short asks for
+  // another.
+  assign relock_start = !calibrating && !line_busy && !relock_acquire && load_step == '0 && !line_load
+                        && (thr_value != thr || relock_needed);
 
-  assign base_left = 11'(FINE_BASE) + 11'(fine_table[line_index]);
-  assign base_live = 11'(FINE_BASE) + 11'(fine);
-  assign base_new  = 11'(FINE_BASE) + 11'(fine_table[word_index]);
-  assign hop_count = $signed({1'b0, len}) - $signed({1'b0, len_table[line_index]});
-  assign len_below = 3'(len - 4'd1);
+  always_ff @(posedge ref_clk or negedge ref_rst_n)
+    if (!ref_rst_n) begin
+      thr_calibration <= '0;
+      thr             <= '0;
+      relock_acquire  <= 1'b0;
+      relock_needed   <= 1'b0;
+    end else begin
+      if (recal) thr_calibration <= thr_value;
+      relock_acquire <= relock_start;
+      if (calibrating) begin
+        thr           <= thr_calibration;
+        relock_needed <= 1'b0;
+      end else if (relock_start) begin
+        thr           <= thr_value;
+        relock_needed <= 1'b0;
+      end else if (load_now && (line_busy || relock_acquire)) begin
+        relock_needed <= 1'b1;
+      end
+    end
+
+  // LINE CODES ON A RATIO CHANGE
+  // The new ratio's stored codes of each line are moved by the delay share
+  // that the line has drifted at the ratio being left since calibration, so
+  // a supply or threshold change since then carries over. A live code one
+  // length away from the stored one is first taken to the stored length
+  // through the tap ratio of the pair crossed. A drift of two lengths or more
+  // is not carried, and the new ratio starts from its stored codes. The
+  // drifted share is worked out for the two lines on alternate cycles and
+  // registered, and the loads are worked out one line a cycle after the
+  // dispatch, so no path holds more than two multipliers.
+  assign line_index  = 4'(line_ratio - RATIO_FIRST);
+  assign line_change = dispatch && !calibrating && (line_fresh || word[11:7] != line_ratio);
+
+  assign live_len  = drift_line ? len_b : len_a;
+  assign live_fine = drift_line ? fine_b : fine_a;
+  assign left_len  = drift_line ? len_table_b[line_index] : len_table_a[line_index];
+  assign left_fine = drift_line ? fine_table_b[line_index] : fine_table_a[line_index];
+  assign base_left = 11'(FINE_BASE) + 11'(left_fine);
+  assign base_live = 11'(FINE_BASE) + 11'(live_fine);
+  assign hop_count = $signed({1'b0, live_len}) - $signed({1'b0, left_len});
+  assign len_below = 3'(live_len - 4'd1);
 
   always_comb begin
     carry_valid = 1'b1;
     case (hop_count)
       5'sd0:   carry_coefficient = 13'd4096;
       5'sd1:   carry_coefficient = tap_ratio[len_below];
-      -5'sd1:  carry_coefficient = tap_inverse[len[2:0]];
+      -5'sd1:  carry_coefficient = tap_inverse[live_len[2:0]];
       default: begin
         carry_coefficient = 13'd4096;
         carry_valid       = 1'b0;
       end
     endcase
-    carry_codes   = 12'((24'(base_live) * 24'(carry_coefficient) + 24'd2048) >> 12);
-    fine_offset   = $signed({2'b00, carry_codes}) - $signed({3'b0, base_left});
-    drift_next    = line_fresh || !carry_valid ? '0
-                  : 25'(fine_offset) * $signed({15'b0, base_reciprocal(base_left)});
+    carry_codes = 12'((24'(base_live) * 24'(carry_coefficient) + 24'd2048) >> 12);
+    fine_offset = $signed({2'b00, carry_codes}) - $signed({3'b0, base_left});
+    drift_next  = line_fresh || line_busy || !carry_valid ? '0
+                : 25'(fine_offset) * $signed({15'b0, base_reciprocal(base_left)});
   end
 
   always_ff @(posedge ref_clk or negedge ref_rst_n)
-    if (!ref_rst_n) drift_share <= '0;
-    else            drift_share <= drift_next;
+    if (!ref_rst_n) begin
+      drift_line  <= 1'b0;
+      drift_share <= '0;
+    end else if (load_step == '0) begin
+      drift_line <= !drift_line;
+      if (drift_line) drift_share[1] <= drift_next;
+      else            drift_share[0] <= drift_next;
+    end
 
   // A target beyond the hop points moves one length in the same way.
+  assign target_line = load_step == 2'd2;
+
+  assign stored_len  = target_line ? len_table_b[load_index] : len_table_a[load_index];
+  assign stored_fine = target_line ? fine_table_b[load_index] : fine_table_a[load_index];
+  assign drift       = $signed(target_line ? drift_share[1] : drift_share[0]);
+
   always_comb begin
-    offset_wide   = 37'(drift_share) * $signed({26'b0, base_new}) + 37'sd131072;
+    base_new      = 11'(FINE_BASE) + 11'(stored_fine);
+    offset_wide   = 37'(drift) * $signed({26'b0, base_new}) + 37'sd131072;
     offset_scaled = 14'(offset_wide >>> 18);
 
-    fine_target  = $signed({6'b0, fine_table[word_index]}) + offset_scaled;
-    target_len   = len_table[word_index];
+    fine_target  = $signed({6'b0, stored_fine}) + offset_scaled;
+    target_len   = stored_len;
     target_below = 3'(target_len - 4'd1);
     target_base  = fine_target < -14'(FINE_BASE) ? 11'd0 : 11'(fine_target + 14'(FINE_BASE));
     target_coefficient = fine_target > FINE_HIGH ? tap_inverse[target_len[2:0]] : tap_ratio[target_below];
@@ -344,62 +404,90 @@ module wale_logic (
     else                        target_fine = fine_target[7:0];
   end
 
+  // Line A's codes are held for a cycle, and both lines load together.
+  assign load_now = load_step == 2'd2 && !calibrating;
+
   always_ff @(posedge ref_clk or negedge ref_rst_n)
     if (!ref_rst_n) begin
-      line_ratio <= RATIO_FIRST;
-      line_fresh <= 1'b1;
-      trim_live  <= 5'd16;
-    end else if (calibrating) begin
-      line_fresh <= 1'b1;
-      trim_live  <= seq_trim;
-    end else if (line_load) begin
-      line_ratio <= word[11:7];
-      line_fresh <= 1'b0;
-      trim_live  <= trim_table[word_index];
+      line_ratio  <= RATIO_FIRST;
+      line_fresh  <= 1'b1;
+      load_ratio  <= RATIO_FIRST;
+      load_step   <= '0;
+      load_len_a  <= '0;
+      load_fine_a <= '0;
+    end else begin
+      if (calibrating) line_fresh <= 1'b1;
+      case (load_step)
+        2'd0:
+          if (line_change) begin
+            load_ratio <= word[11:7];
+            load_step  <= 2'd1;
+          end
+        2'd1: begin
+          load_len_a  <= target_len;
+          load_fine_a <= target_fine;
+          load_step   <= 2'd2;
+        end
+        default: begin
+          if (!calibrating) begin
+            line_ratio <= load_ratio;
+            line_fresh <= 1'b0;
+          end
+          load_step <= '0;
+        end
+      endcase
     end
 
-  assign trim = trim_live;
+  assign load_index = 4'(load_ratio - RATIO_FIRST);
+  assign line_load  = line_change;
 
-  // DETECTOR DLL
-  assign dll_load      = calibrating || line_load;
-  assign dll_load_len  = calibrating ? seq_len : target_len;
-  assign dll_load_fine = calibrating ? seq_fine : target_fine;
+  // DETECTOR
+  assign line_acquire = seq_acquire || relock_acquire;
 
-  wale_dll dll (
-    .ref_clk   (ref_clk),
-    .rst_n     (ref_rst_n),
-    .late      (late_ref_sync),
-    .track     (!calibrating),
-    .load      (dll_load),
-    .load_len  (dll_load_len),
-    .load_fine (dll_load_fine),
+  wale_detector #(.READ_INTERVAL(READ_INTERVAL)) detector (
+    .ref_clk     (ref_clk),
+    .rst_n       (ref_rst_n),
+    .seen_a      (seen_a),
+    .seen_b      (seen_b),
+    .track       (!calibrating),
+    .acquire     (line_acquire),
+    .load        (load_now),
+    .load_len_a  (load_len_a),
+    .load_fine_a (load_fine_a),
+    .load_len_b  (target_len),
+    .load_fine_b (target_fine),
+    .len_a       (len_a),
+    .fine_a      (fine_a),
+    .len_b       (len_b),
+    .fine_b      (fine_b),
+    .thr_on_a    (thr_on_a),
+    .thr_on_b    (thr_on_b),
+    .clear_a     (clear_a),
+    .clear_b     (clear_b),
+    .detect_a    (detect_a),
+    .detect_b    (detect_b),
+    .busy        (line_busy),
+    .failed      (line_failed),
+    .dll_lock    (dll_lock),
     .tap_ratio   (tap_ratio),
-    .tap_inverse (tap_inverse),
-    .len       (len),
-    .fine      (fine),
-    .hop       (dll_hop),
-    .dll_lock  (dll_lock)
+    .tap_inverse (tap_inverse)
   );
 
-  // DROOP CONTROLS AND CLOCK GATE
-  // Stretch requests are dropped only for the cycle in which the line codes
-  // change and the one after, while the lines settle. The gate opens once
+  // STRETCH ENABLE AND CLOCK GATE
+  // Requests are masked by detect_a and detect_b while a line's codes change,
+  // so the enable follows the register alone. The gate opens once
   // calibration is over and the loop has locked at the programmed ratio.
   always_ff @(posedge ref_clk or negedge ref_rst_n)
     if (!ref_rst_n) begin
-      thr              <= '0;
-      stretch_en       <= 1'b0;
-      line_change_last <= 1'b0;
-      clk_en           <= 1'b0;
+      stretch_en <= 1'b0;
+      clk_en     <= 1'b0;
     end else begin
-      thr              <= calibrating && !seq_thr ? 3'd0 : thr_value;
-      stretch_en       <= stretch_enable && !calibrating && !line_load && !dll_hop && !line_change_last;
-      line_change_last <= line_load || dll_hop;
+      stretch_en <= stretch_enable && !calibrating;
       if (calibrating) clk_en <= 1'b0;
       else if (lock)   clk_en <= 1'b1;
     end
 
-  // The picker's stretch flag has no use in this logic, since the DLL keeps
+  // The picker's stretch flag has no use in this logic, since the DLLs keep
   // tracking through a stretch.
   wire unused = &{1'b0, stretch, 1'b0};
 

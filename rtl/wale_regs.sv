@@ -17,7 +17,7 @@ module wale_regs #(
   input  logic       calibrating,
   input  logic [3:0] band_live,
   input  logic [2:0] icp_live,
-  input  logic [4:0] trim_live,
+  input  logic [8:0] failed,         // calibration failed, by ratio - 8
   output logic [4:0] ratio,
   output logic       ratio_change,   // new ratio this cycle
   output logic [2:0] thr,
@@ -34,7 +34,7 @@ module wale_regs #(
   localparam logic [2:0] CTRL   = 3'd2;
   localparam logic [2:0] BAND   = 3'd3;
   localparam logic [2:0] STATUS = 3'd4;
-  localparam logic [2:0] TRIM   = 3'd5;
+  localparam logic [2:0] PUMP   = 3'd5;
 
   localparam logic [7:0] RATIO_MIN = 8'd8;
   localparam logic [7:0] RATIO_MAX = 8'd16;
@@ -43,7 +43,8 @@ module wale_regs #(
   logic status_read;
   logic err;
 
-  assign ratio_valid = cfg_wdata >= RATIO_MIN && cfg_wdata <= RATIO_MAX;
+  // A ratio whose calibration failed is refused like one out of range.
+  assign ratio_valid = cfg_wdata >= RATIO_MIN && cfg_wdata <= RATIO_MAX && !failed[4'(cfg_wdata[4:0] - 5'd8)];
   assign status_read = cfg_re && cfg_addr == STATUS;
   assign lol_clear   = status_read;
 
@@ -99,7 +100,7 @@ module wale_regs #(
         CTRL:    cfg_rdata <= {6'b000000, band_override, calibrating};
         BAND:    cfg_rdata <= {4'b0000, band_live};
         STATUS:  cfg_rdata <= {2'b00, err, dll_lock, cal_fail, cal_done, lol, lock};
-        TRIM:    cfg_rdata <= {trim_live, icp_live};
+        PUMP:    cfg_rdata <= {5'b00000, icp_live};
         default: cfg_rdata <= '0;
       endcase
 

@@ -4,7 +4,7 @@ module wale_watchdog (
   input  logic ref_rst_n,
   input  logic fb_clk,
   input  logic fb_rst_n,
-  output logic fired      // fb_clk domain
+  output logic fired      // set at once, released on ref_clk
 );
 
   // The flag rises on the third fb_clk edge with no reference edge seen. With
@@ -20,6 +20,10 @@ module wale_watchdog (
   logic       ref_edge;
   logic [2:0] missed;
   logic [2:0] seen;
+  logic       missing;      // fb_clk domain
+  logic       missing_next;
+  logic       alarm;        // copy of missing, used only as an asynchronous set
+  logic [1:0] release_stage;
 
   // REFERENCE COUNT
   // In lock the fb_clk edges sample at the reference edges, so a single
@@ -39,29 +43,42 @@ module wale_watchdog (
   );
 
   // MISSING EDGES
-  // Once fired, the flag stays up until four reference edges have been seen,
-  // so that the reference side has clocked it through its synchronizer before
-  // it falls.
+  // Once set, the flag stays up until four reference edges have been seen,
+  // so that the reference side has taken it before it falls.
   assign ref_edge = count_sync != count_last;
+
+  always_comb begin
+    missing_next = missing;
+    if (!missing) missing_next = !ref_edge && missed == MISSED_LAST;
+    else if (ref_edge && seen == SEEN_LAST) missing_next = 1'b0;
+  end
 
   always_ff @(posedge fb_clk or negedge fb_rst_n)
     if (!fb_rst_n) begin
-      count_last  <= 2'b00;
-      missed      <= '0;
-      seen        <= '0;
-      fired       <= 1'b0;
+      count_last <= 2'b00;
+      missed     <= '0;
+      seen       <= '0;
+      missing    <= 1'b0;
+      alarm      <= 1'b0;
     end else begin
-      count_last  <= count_sync;
-      if (ref_edge)                  missed <= '0;
+      count_last <= count_sync;
+      missing    <= missing_next;
+      alarm      <= missing_next;
+      if (ref_edge)                   missed <= '0;
       else if (missed != MISSED_LAST) missed <= missed + 3'd1;
 
-      if (!fired) begin
-        seen <= '0;
-        if (!ref_edge && missed == MISSED_LAST) fired <= 1'b1;
-      end else if (ref_edge) begin
-        if (seen == SEEN_LAST) fired <= 1'b0;
-        else                   seen  <= seen + 3'd1;
-      end
+      if (!missing)      seen <= '0;
+      else if (ref_edge && seen != SEEN_LAST) seen <= seen + 3'd1;
     end
+
+  // REFERENCE SIDE
+  // With the reference stopped a ref_clk synchronizer is never clocked, so
+  // the flag is set by an fb_clk flop directly and only its release passes
+  // through two ref_clk flops, like a reset.
+  always_ff @(posedge ref_clk or posedge alarm)
+    if (alarm) release_stage <= 2'b11;
+    else       release_stage <= {release_stage[0], 1'b0};
+
+  assign fired = release_stage[1];
 
 endmodule

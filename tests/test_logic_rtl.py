@@ -7,29 +7,34 @@ import pytest
 
 ROOT = pathlib.Path(__file__).resolve().parents[1]
 BENCH = ROOT / "tests" / "logic_unit_tb.sv"
-SOURCES = [ROOT / "rtl" / f"wale_{name}.sv" for name in
-           ("reset_sync", "sync", "fb_counter", "watchdog", "lock", "ratio_handshake",
-            "dll", "calibration", "regs", "logic")]
+SOURCES = sorted(path for path in (ROOT / "rtl").glob("wale_*.sv") if not path.stem.endswith("_cosim"))
 
 
-def simulate(tmp_path, **parameters):
-    """Run the directed bench and return its printed lines."""
+def simulate(tmp_path, top="logic_unit_tb", **parameters):
+    """Run a directed bench and return its printed lines."""
     if shutil.which("iverilog") is None or shutil.which("vvp") is None:
         pytest.fail("Icarus Verilog is not on PATH")
-    defines = [f"-Plogic_unit_tb.{name}={value}" for name, value in parameters.items()]
-    subprocess.run(["iverilog", "-g2012", *defines, "-o", "bench.vvp", str(BENCH), *map(str, SOURCES)],
+    defines = [f"-P{top}.{name}={value}" for name, value in parameters.items()]
+    subprocess.run(["iverilog", "-g2012", "-s", top, *defines, "-o", "bench.vvp", str(BENCH), *map(str, SOURCES)],
                    cwd=tmp_path, check=True, capture_output=True, text=True)
     run = subprocess.run(["vvp", "-n", "bench.vvp"], cwd=tmp_path, check=True,
                          capture_output=True, text=True, timeout=600)
     return run.stdout.splitlines()
 
 
-@pytest.mark.parametrize("top, extra", [("wale_logic", []), ("wale_lock_cosim", ["lock_cosim"])])
-def test_verilator_lint_clean(top, extra):
+# The detector is linted at the product's read interval and at the shortest
+# one a bench may take.
+@pytest.mark.parametrize("top, extra, parameters", [
+    ("wale_logic", [], []),
+    ("wale_logic", [], ["-GREAD_INTERVAL=8"]),
+    ("wale_detector", [], ["-GREAD_INTERVAL=8"]),
+    ("wale_lock_cosim", ["lock_cosim"], []),
+])
+def test_verilator_lint_clean(top, extra, parameters):
     if shutil.which("verilator") is None:
         pytest.fail("verilator is not on PATH")
     files = [*SOURCES, *(ROOT / "rtl" / f"wale_{name}.sv" for name in extra)]
-    run = subprocess.run(["verilator", "--lint-only", "-Wall", "--top-module", top, *map(str, files)],
+    run = subprocess.run(["verilator", "--lint-only", "-Wall", *parameters, "--top-module", top, *map(str, files)],
                          capture_output=True, text=True)
     assert run.returncode == 0, run.stderr
 
@@ -38,6 +43,18 @@ def failures(lines):
     counts = [int(m.group(1)) for m in map(re.compile(r"failures = (\d+)").fullmatch, lines) if m]
     assert len(counts) == 1, "bench ended without its failure count"
     return counts[0], [line for line in lines if line.startswith("FAIL")]
+
+
+# Start-up search, the window's cycles, turns, the postponement limit, a
+# window dropped on the other line's reading, a load and a held step.
+@pytest.mark.parametrize("interval", [8, 16])
+def test_detector_windows(tmp_path, interval):
+    lines = simulate(tmp_path, top="detector_unit_tb", READ_INTERVAL=interval)
+    count, failed = failures(lines)
+    assert count == 0, failed
+    windows = [line.split()[1:] for line in lines if line.startswith("window ")]
+    assert len(windows) == 1 and len(windows[0]) == interval
+    assert windows[0][:6] == ["10111", "10001", "10001", "10001", "00111", "01001"]
 
 
 def test_full_sequence_with_recal(tmp_path):

@@ -7,9 +7,7 @@ import subprocess
 import pytest
 
 ROOT = pathlib.Path(__file__).resolve().parents[1]
-SOURCES = [ROOT / "rtl" / f"wale_{name}.sv" for name in
-           ("reset_sync", "sync", "fb_counter", "watchdog", "lock", "ratio_handshake",
-            "dll", "calibration", "regs", "logic")]
+SOURCES = sorted(path for path in (ROOT / "rtl").glob("wale_*.sv") if not path.stem.endswith("_cosim"))
 LIBERTY = "sky130A/libs.ref/sky130_fd_sc_hd/lib/sky130_fd_sc_hd__tt_025C_1v80.lib"
 LATCHES = "t:$dlatch t:$adlatch t:$dlatchsr t:$_DLATCH_* t:$_DLATCHSR_*"
 
