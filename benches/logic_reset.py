@@ -13,13 +13,14 @@ OUTPUT_LINE = re.compile(r"output (\w+) ([01xzXZ]+)")
 COUNT_LINE = re.compile(r"outputs (\d+)")
 
 
-def unknown_outputs(bench=BENCH):
-    """Number of wale_logic outputs with an x or z bit after reset in Icarus."""
+def unknown_outputs(bench=BENCH, floating=False):
+    """Number of wale_logic outputs with an x or z bit after reset in Icarus, or with rst_n never driven."""
     for tool in ("iverilog", "vvp"):
         if shutil.which(tool) is None:
             raise RuntimeError(f"{tool} is not on PATH")
     with tempfile.TemporaryDirectory(prefix="logic_reset_") as work:
-        build = subprocess.run(["iverilog", "-g2012", "-o", "reset.vvp", str(pathlib.Path(bench).resolve()),
+        options = ["-Plogic_reset_tb.FLOATING=1"] if floating else []
+        build = subprocess.run(["iverilog", "-g2012", *options, "-o", "reset.vvp", str(pathlib.Path(bench).resolve()),
                                 *map(str, SOURCES)],
                                cwd=work, capture_output=True, text=True)
         if build.returncode != 0:

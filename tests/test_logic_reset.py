@@ -8,24 +8,22 @@ SPEC = importlib.util.spec_from_file_location("logic_reset", ROOT / "benches" / 
 logic_reset = importlib.util.module_from_spec(SPEC)
 SPEC.loader.exec_module(logic_reset)
 
-FLOATING = ROOT / "tests" / "cases" / "logic_reset_floating_tb.sv"
-
 
 def test_no_unknown_output_after_reset():
     assert logic_reset.unknown_outputs() == 0
 
 
-# With rst_n never driven no flop is reset, and every one of the 16 outputs
+# With rst_n never driven no flop is reset, and every one of the 23 outputs
 # must be counted.
 def test_floating_reset_counts_every_output():
-    assert logic_reset.unknown_outputs(FLOATING) == 16
+    assert logic_reset.unknown_outputs(floating=True) == 23
 
 
 def test_missing_output_line_fails(tmp_path):
     bench = tmp_path / "short_tb.sv"
     text = logic_reset.BENCH.read_text()
     bench.write_text(text.replace('    $display("output lol %b", lol);\n', ""))
-    with pytest.raises(RuntimeError, match="15 outputs"):
+    with pytest.raises(RuntimeError, match="22 outputs"):
         logic_reset.unknown_outputs(bench)
 
 
