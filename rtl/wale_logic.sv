@@ -106,7 +106,6 @@ module wale_logic #(
   logic [7:0][12:0]     tap_ratio;
   logic [7:0][12:0]     tap_inverse;
   logic                 line_acquire;
-  logic                 line_load;
   logic [2:0]           thr_calibration;
   logic                 relock_start;
   logic                 relock_acquire;
@@ -118,40 +117,39 @@ module wale_logic #(
   logic                 line_change;
   logic [4:0]           load_ratio;
   logic [3:0]           load_index;
-  logic [1:0]           load_step;
+  logic                 load_busy;
+  logic [2:0]           load_count;
+  logic                 load_line;        // line B
+  logic [1:0]           load_phase;
   logic                 load_now;
   logic [3:0]           load_len_a;
   logic [7:0]           load_fine_a;
 
-  logic                 drift_line;
+  logic [3:0]           table_index;
+  logic [3:0]           table_len;
+  logic [7:0]           table_fine;
   logic [3:0]           live_len;
   logic [7:0]           live_fine;
-  logic [3:0]           left_len;
-  logic [7:0]           left_fine;
+  logic signed [4:0]    hop_count;
+  logic                 carry_valid;
+  logic [12:0]          tap_coefficient;
+  logic [10:0]          multiplicand;
+  logic [12:0]          multiplier;
+  logic [23:0]          product;
+  logic [11:0]          product_codes;    // product in 2^12 units, rounded
+
+  logic [10:0]          base_left;
+  logic signed [12:0]   fine_offset;
+  logic                 offset_valid;
+  logic [10:0]          offset_size;
+  logic [10:0]          base_ratio;       // new base over old base, 2^10 units
   logic [3:0]           stored_len;
   logic [7:0]           stored_fine;
-  logic signed [24:0]   drift;
-  logic [10:0]          base_left;
-  logic [10:0]          base_live;
-  logic signed [4:0]    hop_count;
-  logic [2:0]           len_below;
-  logic                 carry_valid;
-  logic [12:0]          carry_coefficient;
-  logic [11:0]          carry_codes;      // 617 plus the live code at the stored length
-  logic signed [13:0]   fine_offset;
-  logic signed [24:0]   drift_next;
-  logic [1:0][24:0]     drift_share;      // 2^18 times the drifted delay share, by line
-
-  logic                 target_line;
-  logic [10:0]          base_new;
-  logic signed [36:0]   offset_wide;
   logic signed [13:0]   offset_scaled;
   logic signed [13:0]   fine_target;
-  logic [3:0]           target_len;
-  logic [2:0]           target_below;
   logic [10:0]          target_base;
-  logic [12:0]          target_coefficient;
-  logic [11:0]          target_codes;
+  logic [3:0]           target_len;
+  logic signed [13:0]   target_hopped;
   logic [7:0]           target_fine;
 
   // RESETS
@@ -302,7 +300,7 @@ module wale_logic #(
   // written during calibration, relocks both lines in turn once no search or
   // code load is under way, and a load that cut a search short asks for
   // another.
-  assign relock_start = !calibrating && !line_busy && !relock_acquire && load_step == '0 && !line_load
+  assign relock_start = !calibrating && !line_busy && !relock_acquire && !load_busy && !line_change
                         && (thr_value != thr || relock_needed);
 
   always_ff @(posedge ref_clk or negedge ref_rst_n)
@@ -331,115 +329,121 @@ module wale_logic #(
   // a supply or threshold change since then carries over. A live code one
   // length away from the stored one is first taken to the stored length
   // through the tap ratio of the pair crossed. A drift of two lengths or more
-  // is not carried, and the new ratio starts from its stored codes. The
-  // drifted share is worked out for the two lines on alternate cycles and
-  // registered, and the loads are worked out one line a cycle after the
-  // dispatch, so no path holds more than two multipliers.
+  // is not carried, and the new ratio starts from its stored codes. The work
+  // goes through one multiplier in four steps a line, line A first, and both
+  // lines load together eight cycles after the dispatch. A newer dispatch
+  // in the meantime starts the work again.
   assign line_index  = 4'(line_ratio - RATIO_FIRST);
+  assign load_index  = 4'(load_ratio - RATIO_FIRST);
   assign line_change = dispatch && !calibrating && (line_fresh || word[11:7] != line_ratio);
+  assign load_line   = load_count[2];
+  assign load_phase  = load_count[1:0];
+  assign load_now    = load_busy && load_count == 3'd7 && !calibrating;
 
-  assign live_len  = drift_line ? len_b : len_a;
-  assign live_fine = drift_line ? fine_b : fine_a;
-  assign left_len  = drift_line ? len_table_b[line_index] : len_table_a[line_index];
-  assign left_fine = drift_line ? fine_table_b[line_index] : fine_table_a[line_index];
-  assign base_left = 11'(FINE_BASE) + 11'(left_fine);
-  assign base_live = 11'(FINE_BASE) + 11'(live_fine);
-  assign hop_count = $signed({1'b0, live_len}) - $signed({1'b0, left_len});
-  assign len_below = 3'(live_len - 4'd1);
+  // STORED AND LIVE CODES
+  assign table_index = load_phase == 2'd0 ? line_index : load_index;
+  assign table_len   = load_line ? len_table_b[table_index] : len_table_a[table_index];
+  assign table_fine  = load_line ? fine_table_b[table_index] : fine_table_a[table_index];
+  assign live_len    = load_line ? len_b : len_a;
+  assign live_fine   = load_line ? fine_b : fine_a;
+  assign hop_count   = $signed({1'b0, live_len}) - $signed({1'b0, table_len});
+  assign carry_valid = hop_count == 5'sd0 || hop_count == 5'sd1 || hop_count == -5'sd1;
 
+  // STEPS
+  // 0: the live code at the stored length, as 617 plus the code
+  // 1: the new ratio's base over the old one, by the old one's reciprocal
+  // 2: the offset scaled by that ratio, added to the new ratio's code
+  // 3: the target taken one length on where it lies beyond a hop point
   always_comb begin
-    carry_valid = 1'b1;
-    case (hop_count)
-      5'sd0:   carry_coefficient = 13'd4096;
-      5'sd1:   carry_coefficient = tap_ratio[len_below];
-      -5'sd1:  carry_coefficient = tap_inverse[live_len[2:0]];
-      default: begin
-        carry_coefficient = 13'd4096;
-        carry_valid       = 1'b0;
-      end
+    tap_coefficient = 13'd4096;
+    if (load_phase == 2'd0) begin
+      if (hop_count == 5'sd1)       tap_coefficient = tap_ratio[3'(live_len - 4'd1)];
+      else if (hop_count == -5'sd1) tap_coefficient = tap_inverse[live_len[2:0]];
+    end else begin
+      if (fine_target > FINE_HIGH) tap_coefficient = tap_inverse[stored_len[2:0]];
+      else                         tap_coefficient = tap_ratio[3'(stored_len - 4'd1)];
+    end
+
+    case (load_phase)
+      2'd0:    begin multiplicand = 11'(FINE_BASE) + 11'(live_fine);  multiplier = tap_coefficient;                   end
+      2'd1:    begin multiplicand = 11'(FINE_BASE) + 11'(table_fine); multiplier = {3'b000, base_reciprocal(base_left)}; end
+      2'd2:    begin multiplicand = offset_size;                      multiplier = {2'b00, base_ratio};              end
+      default: begin multiplicand = target_base;                      multiplier = tap_coefficient;                   end
     endcase
-    carry_codes = 12'((24'(base_live) * 24'(carry_coefficient) + 24'd2048) >> 12);
-    fine_offset = $signed({2'b00, carry_codes}) - $signed({3'b0, base_left});
-    drift_next  = line_fresh || line_busy || !carry_valid ? '0
-                : 25'(fine_offset) * $signed({15'b0, base_reciprocal(base_left)});
+    product       = 24'(multiplicand) * 24'(multiplier);
+    product_codes = 12'((product + 24'd2048) >> 12);
   end
 
-  always_ff @(posedge ref_clk or negedge ref_rst_n)
-    if (!ref_rst_n) begin
-      drift_line  <= 1'b0;
-      drift_share <= '0;
-    end else if (load_step == '0) begin
-      drift_line <= !drift_line;
-      if (drift_line) drift_share[1] <= drift_next;
-      else            drift_share[0] <= drift_next;
-    end
-
-  // A target beyond the hop points moves one length in the same way.
-  assign target_line = load_step == 2'd2;
-
-  assign stored_len  = target_line ? len_table_b[load_index] : len_table_a[load_index];
-  assign stored_fine = target_line ? fine_table_b[load_index] : fine_table_a[load_index];
-  assign drift       = $signed(target_line ? drift_share[1] : drift_share[0]);
+  assign offset_size   = fine_offset < 0 ? 11'(-fine_offset) : 11'(fine_offset);
+  assign offset_scaled = fine_offset < 0 ? -$signed({3'b000, 11'((product + 24'd512) >> 10)})
+                                         : $signed({3'b000, 11'((product + 24'd512) >> 10)});
+  assign target_base   = fine_target < -14'(FINE_BASE) ? 11'd0 : 11'(fine_target + 14'(FINE_BASE));
 
   always_comb begin
-    base_new      = 11'(FINE_BASE) + 11'(stored_fine);
-    offset_wide   = 37'(drift) * $signed({26'b0, base_new}) + 37'sd131072;
-    offset_scaled = 14'(offset_wide >>> 18);
-
-    fine_target  = $signed({6'b0, stored_fine}) + offset_scaled;
-    target_len   = stored_len;
-    target_below = 3'(target_len - 4'd1);
-    target_base  = fine_target < -14'(FINE_BASE) ? 11'd0 : 11'(fine_target + 14'(FINE_BASE));
-    target_coefficient = fine_target > FINE_HIGH ? tap_inverse[target_len[2:0]] : tap_ratio[target_below];
-    target_codes       = 12'((24'(target_base) * 24'(target_coefficient) + 24'd2048) >> 12);
-    if (fine_target > FINE_HIGH && target_len != LEN_LAST) begin
-      target_len  = target_len + 4'd1;
-      fine_target = $signed({2'b00, target_codes}) - 14'(FINE_BASE);
-    end else if (fine_target < FINE_LOW && target_len != 4'd0) begin
-      target_len  = target_len - 4'd1;
-      fine_target = $signed({2'b00, target_codes}) - 14'(FINE_BASE);
+    target_len    = stored_len;
+    target_hopped = fine_target;
+    if (fine_target > FINE_HIGH && stored_len != LEN_LAST) begin
+      target_len    = stored_len + 4'd1;
+      target_hopped = $signed({2'b00, product_codes}) - 14'(FINE_BASE);
+    end else if (fine_target < FINE_LOW && stored_len != 4'd0) begin
+      target_len    = stored_len - 4'd1;
+      target_hopped = $signed({2'b00, product_codes}) - 14'(FINE_BASE);
     end
-    if (fine_target < 0)        target_fine = 8'd0;
-    else if (fine_target > 255) target_fine = 8'd255;
-    else                        target_fine = fine_target[7:0];
+    if (target_hopped < 0)        target_fine = 8'd0;
+    else if (target_hopped > 255) target_fine = 8'd255;
+    else                          target_fine = target_hopped[7:0];
   end
-
-  // Line A's codes are held for a cycle, and both lines load together.
-  assign load_now = load_step == 2'd2 && !calibrating;
 
   always_ff @(posedge ref_clk or negedge ref_rst_n)
     if (!ref_rst_n) begin
-      line_ratio  <= RATIO_FIRST;
-      line_fresh  <= 1'b1;
-      load_ratio  <= RATIO_FIRST;
-      load_step   <= '0;
-      load_len_a  <= '0;
-      load_fine_a <= '0;
+      line_ratio   <= RATIO_FIRST;
+      line_fresh   <= 1'b1;
+      load_ratio   <= RATIO_FIRST;
+      load_busy    <= 1'b0;
+      load_count   <= '0;
+      base_left    <= 11'(FINE_BASE);
+      fine_offset  <= '0;
+      offset_valid <= 1'b0;
+      base_ratio   <= '0;
+      stored_len   <= '0;
+      stored_fine  <= '0;
+      fine_target  <= '0;
+      load_len_a   <= '0;
+      load_fine_a  <= '0;
     end else begin
       if (calibrating) line_fresh <= 1'b1;
-      case (load_step)
-        2'd0:
-          if (line_change) begin
-            load_ratio <= word[11:7];
-            load_step  <= 2'd1;
+      if (line_change) begin
+        load_ratio <= word[11:7];
+        load_busy  <= 1'b1;
+        load_count <= '0;
+      end else if (load_busy) begin
+        load_count <= load_count + 3'd1;
+        case (load_phase)
+          2'd0: begin
+            base_left    <= 11'(FINE_BASE) + 11'(table_fine);
+            fine_offset  <= $signed({1'b0, product_codes}) - $signed({2'b00, 11'(FINE_BASE) + 11'(table_fine)});
+            offset_valid <= carry_valid && !line_fresh && !line_busy;
           end
-        2'd1: begin
-          load_len_a  <= target_len;
-          load_fine_a <= target_fine;
-          load_step   <= 2'd2;
-        end
-        default: begin
-          if (!calibrating) begin
-            line_ratio <= load_ratio;
-            line_fresh <= 1'b0;
+          2'd1: begin
+            base_ratio  <= 11'((product + 24'd128) >> 8);
+            stored_len  <= table_len;
+            stored_fine <= table_fine;
           end
-          load_step <= '0;
-        end
-      endcase
+          2'd2: fine_target <= $signed({6'b0, stored_fine}) + (offset_valid ? offset_scaled : 14'sd0);
+          default:
+            if (!load_line) begin
+              load_len_a  <= target_len;
+              load_fine_a <= target_fine;
+            end else begin
+              load_busy <= 1'b0;
+              if (!calibrating) begin
+                line_ratio <= load_ratio;
+                line_fresh <= 1'b0;
+              end
+            end
+        endcase
+      end
     end
-
-  assign load_index = 4'(load_ratio - RATIO_FIRST);
-  assign line_load  = line_change;
 
   // DETECTOR
   assign line_acquire = seq_acquire || relock_acquire;
