@@ -143,7 +143,9 @@ module wale_detector #(
 
   // TURNS
   // A window whose decision was taken hands the turn to the other line. One
-  // that was postponed is tried again by the same line.
+  // that was postponed is tried again by the same line. Postponement goes by
+  // the other line's seen, not by the picker's stretch flag, which stays low
+  // while stretch_en is off.
   assign running    = track && !busy;
   assign next_turn  = taken ? !turn : turn;
   assign next_other = !next_turn;

@@ -56,3 +56,6 @@ def test_logic_maps_without_latches(tmp_path):
     print(f"logic cells = {cells}, flip-flops = {flops}, area = {top['area']:.0f} um2")
     assert flops > 0
     assert cells > flops
+    # The one-line logic with its trim mapped to 9,399 cells, and the two
+    # lines must come in under it.
+    assert cells <= 9399
