@@ -35,8 +35,8 @@ module wale_detector #(
   localparam logic [STEP_BITS-1:0] STEP_OPEN   = STEP_BITS'(0);
   localparam logic [STEP_BITS-1:0] STEP_LATE   = STEP_BITS'(1);  // late candidate computed
   localparam logic [STEP_BITS-1:0] STEP_EARLY  = STEP_BITS'(2);  // early candidate computed
-  localparam logic [STEP_BITS-1:0] STEP_DECIDE = STEP_BITS'(3);
-  localparam logic [STEP_BITS-1:0] STEP_SETTLE = STEP_BITS'(4);
+  localparam logic [STEP_BITS-1:0] STEP_DECIDE = STEP_BITS'(4);
+  localparam logic [STEP_BITS-1:0] STEP_SETTLE = STEP_BITS'(5);
   localparam logic [STEP_BITS-1:0] STEP_LAST   = STEP_BITS'(READ_INTERVAL - 1);
 
   localparam logic [3:0]        POSTPONE_LAST = 4'd8;
@@ -102,7 +102,7 @@ module wale_detector #(
 
   phase_t           phase;
   logic             line;          // line being searched
-  logic [1:0]       read_step;
+  logic [2:0]       read_step;
   logic             read_done;
   logic             read_late;
   logic             seen_early;
@@ -159,7 +159,7 @@ module wale_detector #(
 
   // STEP CANDIDATES
   // The shorter code is worked out in cycle 1 of the window and the longer
-  // one in cycle 2, through one multiplier, so the decision in cycle 3 is a
+  // one in cycle 2, through one multiplier, so the decision in cycle 4 is a
   // plain choice. Near either end of the fine range the line moves one tap
   // and the code is matched as (617 + f) times the tap ratio, less 617.
   assign window_len      = len[turn];
@@ -183,9 +183,11 @@ module wale_detector #(
   end
 
   // SEARCH READS
-  // A read is four cycles: codes applied with clear high, one cycle of
-  // launches gathered, two synchronizer flops.
-  assign read_done    = read_step == 2'd3;
+  // A read is five cycles: codes applied with clear high, two cycles of
+  // launches gathered, two synchronizer flops. Two cycles of gathering keep
+  // a whole reference cycle of launches ahead of the first flop even where
+  // the last decisions of a cycle come after its closing edge.
+  assign read_done    = read_step == 3'd4;
   assign read_late    = seen_sync[line];
   assign search_next  = read_late ? search_found : search_found | search_bit;
   assign search_valid = (search_early || !read_late) && search_next != 8'hff;
@@ -261,7 +263,7 @@ module wale_detector #(
       seen_early  <= 1'b0;
       line_failed <= '0;
     end else if (busy) begin
-      read_step     <= read_step + 2'd1;
+      read_step     <= read_done ? 3'd0 : read_step + 3'd1;
       clear[line]   <= 1'b0;
       detect[!line] <= track && valid[!line] && !change_mask[!line];
       change_mask   <= '0;

@@ -484,7 +484,7 @@ endmodule
 
 module detector_unit_tb;
 
-  parameter int READ_INTERVAL = 8;
+  parameter int READ_INTERVAL = 10;
 
   // DUT PORTS
   logic             ref_clk = 1'b0;
@@ -575,9 +575,9 @@ module detector_unit_tb;
   endtask
 
   // WINDOW SEQUENCE
-  // From the cycle in which thr_on_a rises: thr_on_a for four cycles, detect_a
-  // low for five, both clears in cycles 0 and 4, line A's codes new from
-  // cycle 4, and line B untouched.
+  // From the cycle in which thr_on_a rises: thr_on_a for five cycles, detect_a
+  // low for six, both clears in cycles 0 and 5, line A's codes new from
+  // cycle 5, and line B untouched.
   task automatic check_window(input string label);
     logic [11:0] codes_before;
     logic [11:0] b_before;
@@ -588,10 +588,10 @@ module detector_unit_tb;
     trace        = "";
     for (int k = 0; k < READ_INTERVAL; k++) begin
       trace = {trace, $sformatf(" %0d%0d%0d%0d%0d", thr_on_a, detect_a, clear_a, clear_b, detect_b)};
-      if (thr_on_a != (k < 4) || detect_a != (k >= 5) || clear_a != (k == 0 || k == 4)
-          || clear_b != (k == 0 || k == 4) || !detect_b || thr_on_b)
+      if (thr_on_a != (k < 5) || detect_a != (k >= 6) || clear_a != (k == 0 || k == 5)
+          || clear_b != (k == 0 || k == 5) || !detect_b || thr_on_b)
         fail($sformatf("%s: cycle %0d of the window", label, k));
-      if (({len_a, fine_a} != codes_before) != (k >= 4)) fail($sformatf("%s: A's codes in cycle %0d", label, k));
+      if (({len_a, fine_a} != codes_before) != (k >= 5)) fail($sformatf("%s: A's codes in cycle %0d", label, k));
       if ({len_b, fine_b} != b_before) fail($sformatf("%s: B's codes moved in cycle %0d", label, k));
       @(posedge ref_clk);
       #1;
@@ -653,8 +653,8 @@ module detector_unit_tb;
     $display("postponed windows of A %0d cycles apart", opened_a.size() > 1 ? opened_a[1] - opened_a[0] : 0);
 
     // DROP IN THE WINDOW
-    // B reads late only in the gathering cycle of A's window, so A keeps its
-    // codes and takes the next turn too.
+    // B reads late only in the first gathering cycle of A's window, so A
+    // keeps its codes and takes the next turn too.
     repeat (40 * READ_INTERVAL) @(posedge ref_clk);
     @(posedge thr_on_a);
     held = {len_a, fine_a};
@@ -664,7 +664,7 @@ module detector_unit_tb;
     #1 force_b = 1'b0;
     opened_a.delete();
     opened_b.delete();
-    repeat (5) @(posedge ref_clk);
+    repeat (6) @(posedge ref_clk);
     #1;
     if ({len_a, fine_a} != held) fail("drop: A's codes moved");
     repeat (2 * READ_INTERVAL) @(posedge ref_clk);

@@ -26,8 +26,8 @@ def simulate(tmp_path, top="logic_unit_tb", **parameters):
 # one a bench may take.
 @pytest.mark.parametrize("top, extra, parameters", [
     ("wale_logic", [], []),
-    ("wale_logic", [], ["-GREAD_INTERVAL=8"]),
-    ("wale_detector", [], ["-GREAD_INTERVAL=8"]),
+    ("wale_logic", [], ["-GREAD_INTERVAL=10"]),
+    ("wale_detector", [], ["-GREAD_INTERVAL=10"]),
     ("wale_lock_cosim", ["lock_cosim"], []),
 ])
 def test_verilator_lint_clean(top, extra, parameters):
@@ -47,14 +47,14 @@ def failures(lines):
 
 # Start-up search, the window's cycles, turns, the postponement limit, a
 # window dropped on the other line's reading, a load and a held step.
-@pytest.mark.parametrize("interval", [8, 16])
+@pytest.mark.parametrize("interval", [10, 16])
 def test_detector_windows(tmp_path, interval):
     lines = simulate(tmp_path, top="detector_unit_tb", READ_INTERVAL=interval)
     count, failed = failures(lines)
     assert count == 0, failed
     windows = [line.split()[1:] for line in lines if line.startswith("window ")]
     assert len(windows) == 1 and len(windows[0]) == interval
-    assert windows[0][:6] == ["10111", "10001", "10001", "10001", "00111", "01001"]
+    assert windows[0][:7] == ["10111", "10001", "10001", "10001", "10001", "00111", "01001"]
 
 
 def test_full_sequence_with_recal(tmp_path):
