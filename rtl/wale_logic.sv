@@ -110,6 +110,8 @@ module wale_logic #(
   logic                 relock_start;
   logic                 relock_acquire;
   logic                 relock_needed;
+  logic                 relocking;
+  logic                 zero_lock;        // a line's codes hold no threshold
 
   logic [4:0]           line_ratio;
   logic [3:0]           line_index;
@@ -309,17 +311,27 @@ module wale_logic #(
       thr             <= '0;
       relock_acquire  <= 1'b0;
       relock_needed   <= 1'b0;
+      relocking       <= 1'b0;
+      zero_lock       <= 1'b1;
     end else begin
       if (recal) thr_calibration <= thr_value;
       relock_acquire <= relock_start;
       if (calibrating) begin
         thr           <= thr_calibration;
         relock_needed <= 1'b0;
+        relocking     <= 1'b0;
+        zero_lock     <= thr_calibration == '0;
       end else if (relock_start) begin
         thr           <= thr_value;
         relock_needed <= 1'b0;
+        relocking     <= 1'b1;
+        if (thr_value == '0) zero_lock <= 1'b1;
       end else if (load_now && (line_busy || relock_acquire)) begin
         relock_needed <= 1'b1;
+        relocking     <= 1'b0;
+      end else if (relocking && !relock_acquire && !line_busy) begin
+        relocking <= 1'b0;
+        zero_lock <= thr == '0;
       end
     end
 
@@ -479,14 +491,17 @@ module wale_logic #(
 
   // STRETCH ENABLE AND CLOCK GATE
   // Requests are masked by detect_a and detect_b while a line's codes change,
-  // so the enable follows the register alone. The gate opens once
+  // so the enable follows the register, except while either line is locked
+  // with no threshold. Such a line dithers on the period and would read late
+  // every other launch, so detection stays off from a threshold of zero
+  // until both lines have relocked at a real one. The gate opens once
   // calibration is over and the loop has locked at the programmed ratio.
   always_ff @(posedge ref_clk or negedge ref_rst_n)
     if (!ref_rst_n) begin
       stretch_en <= 1'b0;
       clk_en     <= 1'b0;
     end else begin
-      stretch_en <= stretch_enable && !calibrating;
+      stretch_en <= stretch_enable && !calibrating && !zero_lock;
       if (calibrating) clk_en <= 1'b0;
       else if (lock)   clk_en <= 1'b1;
     end

@@ -426,6 +426,23 @@ module logic_unit_tb;
     check_codes(8, 0.005, "hop back");
     if (enable_drops != 0) fail($sformatf("stretch_en dropped in %0d cycles", enable_drops));
 
+    // THRESHOLD OF ZERO
+    // Code 0 turns detection off, and it stays off after a write of 2 until
+    // both lines have relocked with their threshold.
+    write_reg(3'd1, 8'b1000);
+    wait_cycles(3);
+    if (stretch_en) fail("threshold 0: stretch_en high");
+    wait (!dut.line_busy);
+    wait_cycles(4 * READ_INTERVAL);
+    write_reg(3'd1, 8'b1010);
+    wait_cycles(3);
+    if (stretch_en || !dut.line_busy) fail("threshold 0 to 2: stretch_en high or no relock");
+    wait (!dut.line_busy);
+    wait_cycles(3);
+    if (!stretch_en) fail("threshold 0 to 2: stretch_en low after the relock");
+    wait_cycles(4 * READ_INTERVAL);
+    check_codes(8, 0.004, "threshold 0 to 2");
+
     // WATCHDOG
     // With the reference stopped, lock, lol and the pump hold move without a
     // reference edge, and their release waits for the reference.
