@@ -220,3 +220,15 @@ def test_watchdog_quiet_with_edges_in_either_order(tmp_path):
     found = [line.split()[1] for line in run.stdout.splitlines() if line.startswith("first_fired")]
     assert len(found) == 1
     assert 80 < int(found[0]) <= 86
+
+
+# Only the release waits for the reference. It returns with edge 80, the
+# fb_clk side counts four of its edges through its synchronizer, the flag
+# falls on the second reference edge after that, and lock returns after 32
+# quiet cycles from there, at row 118, with lol still held.
+def test_watchdog_release_waits_for_reference(tmp_path):
+    lock, lol, _ = simulate(tmp_path, [0] * 160, stop_cycle=60, stop_length=20)
+    assert first(lol, "1") == 64
+    assert set(lock[64:118]) == {"0"}
+    assert first(lock, "1", 64) == 118
+    assert set(lol[64:]) == {"1"}
