@@ -32,6 +32,12 @@ module wale_detector #(
 
   localparam int STEP_BITS = $clog2(READ_INTERVAL);
 
+  // A turn must hold the window's six cycles and leave the other line three
+  // cycles of reading for the next turn's check.
+  if (READ_INTERVAL < 10) begin : interval_check
+    $error("READ_INTERVAL of %0d is below 10", READ_INTERVAL);
+  end
+
   localparam logic [STEP_BITS-1:0] STEP_OPEN   = STEP_BITS'(0);
   localparam logic [STEP_BITS-1:0] STEP_LATE   = STEP_BITS'(1);  // late candidate computed
   localparam logic [STEP_BITS-1:0] STEP_EARLY  = STEP_BITS'(2);  // early candidate computed
