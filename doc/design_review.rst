@@ -1,13 +1,17 @@
 Design review
 =============
 
-The plan was reviewed before design work by reading and hand calculation, with
-no circuit run. Every finding below was accepted and its fix is part of the
-design. The last column names the test or run that covers it. Where that test
-is not built yet, it says so, and the case stands in ``signoff/pending``.
+Each review below tried to break the plan, and later the project, and kept
+only faults it could show with a failing case. Every finding was accepted and
+the plan carries its fix. The last column names the test or run that covers
+it. Where the fix or its test is not built yet, the row says so, and the case
+stands in ``signoff/pending``.
 
 First review
 ------------
+
+The plan was reviewed before design work by reading and hand calculation, with
+no circuit run.
 
 .. list-table::
    :header-rows: 1
@@ -39,9 +43,9 @@ First review
        start-up search steps upward and accepts late only after early.
      - ``detector`` bench at tclk 1.25 and 2.5 ns, its searches stepping
        upward and its first lock checked against the next shorter length,
-       with the 30% droop at ss. Open: at ss and 1.25 ns one launch of two
-       reads early, because a delay between 2T and 3T reads like one under T
-       (``signoff/pending``). The droop bench is not built yet.
+       with the 30% droop at ss. At ss and 1.25 ns one launch of two read
+       early, because a delay between 2T and 3T reads like one under T. That
+       case is LM4, whose divide-by-four launch replaces this one.
    * - DR3
      - blocking
      - A ratio write leaves the lines locked to the old period. At 12 to 16
@@ -118,7 +122,9 @@ First review
      - minor
      - With two full-cycle synchronizer flops the first stretched period is
        the fifth.
-     - The first synchronizer flop is clocked on the falling edge of ph0.
+     - The first synchronizer flop is clocked on the falling edge of ph0, and
+       since CH7 on a later phase chosen from the sense amplifier's decision
+       time.
      - Not built yet: droop bench, row stretch_latency.
 
 Second review
@@ -160,9 +166,8 @@ fix.
        can trip at 1% or 4%.
      - Trim at every ratio during calibration and store nine trim codes. The
        detector bench uses the trim the logic would hold at that ratio.
-     - Nine trim codes in the logic's calibration. The ``detector`` bench trims
-       the detect line at its own period, as the logic would hold it at that
-       ratio.
+     - Superseded by LM2. The trim and its stored codes went when each line
+       began to lock itself.
    * - R2-3
      - major
      - After an 8 to 16 write the clock doubles almost at once and the tile
@@ -269,9 +274,10 @@ were checked against the project before they were accepted.
        3.9 ns at tt.
      - Redesigned wale_dline. ``detector`` bench, rows line_shortest and
        line_longest, met in all 36 runs of one clean-clone CI run (0.78 to
-       0.80 / 1.08 to 1.16 / 0.56 to 0.58 ns shortest at tt / ss / ff). Open:
-       with those runs CI took 116 of its 120 minutes, so the rows are no
-       longer run by signoff (``signoff/pending``).
+       0.80 / 1.08 to 1.16 / 0.56 to 0.58 ns shortest at tt / ss / ff). With
+       those runs CI took 116 of its 120 minutes (LM3). The ``detector`` bench
+       is back in signoff with this change, and the rows' figures come from
+       its runs.
    * - FL7
      - blocking
      - Threshold loads beyond the selected tap switched nothing, and the
@@ -280,10 +286,11 @@ were checked against the project before they were accepted.
      - Loads on every segment up to the tap, code k worth k x 1.25% x S, the
        timed path and code levels on vtile.
      - ``detector`` bench trips at threshold codes 2 and 4 after trim, 2.16
-       to 2.86% and 4.56 to 5.21% nominally. Open: in the 36 runs of one
+       to 2.86% and 4.56 to 5.21% nominally. In the 36 runs of one
        clean-clone CI run, 23 trims sat at an end of the range and 10 trips
-       at the 2.5% setting lay above 3.5% (worst 4.51%). Five trim bits cannot
-       hold the line's mismatch within the step budget (``signoff/pending``).
+       at the 2.5% setting lay above 3.5% (worst 4.51%). The self-locked
+       lines of LM2 and the threshold of CH9 replace the trim and the loads,
+       with figures from this change's runs.
    * - FL8
      - major
      - A fine step of 1.05% of the delay dithered the trip point by about one
@@ -341,8 +348,9 @@ were checked against the project before they were accepted.
        points on the steps into and out of phase 0.
      - Equal loads on every phase, wire included.
      - Dummy loads on ph1 to ph9 in wale_vco, ``picker`` bench row
-       stretch_step. Open: the new wale_dline loads ph0 more than the dummies
-       (``signoff/pending``).
+       stretch_step. The first redesigned wale_dline loaded ph0 more than the
+       dummies. Each line now takes ph0 through its own buffer (LM6), with
+       figures from this change's runs.
    * - FL15
      - major
      - CI installed no system package, the requirements asked for numpy 1.26
@@ -422,5 +430,260 @@ Review of the changed plan
        and a settled spur needs up to 120 CPU minutes.
      - Two in-lock runs side by side, a sign run and a quiet run, and a CPU
        table counted by runs.
-     - ``loop`` bench prints the CPU minutes of every run. Open: 61.5 to
-       68.5 CPU minutes a corner against 58 (``signoff/pending``).
+     - ``loop`` bench prints the CPU minutes of every run. It took 61.5 to
+       68.5 CPU minutes a corner against 58, and LM16 and CH10 cut it to 40.
+
+Review of the logic, model and corners
+--------------------------------------
+
+After the logic, the model and the block benches landed, the closed loop, the
+picker and ring with mismatch, the detector, the logic and the documents were
+read again, with runs of their own where a figure was in doubt and a fresh
+clone with an empty HOME. Each finding was checked against the runs and files
+before it was accepted. None eases a requirement. Rows marked "this change"
+are built by the change that brings this table, and their figures come from
+its runs.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 10 34 26 24
+
+   * - ID
+     - Severity
+     - Failing case
+     - Fix
+     - Test or run
+   * - LM1
+     - blocking
+     - stretch_step misses with mismatch, 1.35 to 3.18 points over eight
+       samples at tt. One sigma for one step is about 1.2 points, led by the
+       phase buffers' single-ended first stage (0.87) and the ring stages
+       (0.59).
+     - Phases taken at each stage's differential crossing. Stages, buffers
+       and picker gates sized by Pelgrom's law for the stretch-step budget,
+       with the current scaled to keep the range, before the ring is drawn.
+     - Not built yet. Picker bench stretch_step with eight samples at three
+       corners and the vco bench's band margin, once the ring is resized.
+       stretch_step stands in ``signoff/pending``.
+   * - LM2
+     - blocking
+     - detector_trip misses with mismatch, 1.91 to 4.51% at the 2.5% setting,
+       10 of 36 runs above 3.5% and 23 trims at an end of their range. Two
+       lines at the same codes differ by 2 to 3% of the delay (one sigma),
+       while the 5-bit trim reaches 0.9 to 1.8%.
+     - Each line locks itself with its own threshold switched in and detects
+       with it switched out, so its mismatch cancels at its own trip. The
+       trim goes, and the two lines take turns to relock (CH7).
+     - ``detector`` bench rows detector_trip and detector_trip_5pct, six
+       samples at three corners and both periods. This change, figures from
+       its runs.
+   * - LM3
+     - blocking
+     - The detector bench took 4 to 9 CPU minutes a run under CI's load, so
+       its 36 runs left signoff and its rows were not judged.
+     - No trim and no relock. Both lines are locked side by side by the
+       product's DLL with a short read interval, then ramped at the lock and
+       one code either side. The bench returns to signoff as ``detector``.
+     - ``detector`` bench in ``signoff run``, its CPU a run in the README.
+       This change, figures from its runs.
+   * - LM4
+     - major
+     - With ph0 divided by two, the 30% droop at ss with 1.25 ns (2.6 to
+       2.9 ns of delay) reads like a delay under T, so one launch of two
+       reads early (DR2).
+     - Launch from ph0 divided by four and take late from either reading of
+       a launch, so a delay from T to 4T reads late.
+     - ``detector`` bench, 30% droop at ss with 1.25 ns. This change, figures
+       from its runs. The latency it adds is counted by the droop bench, not
+       built yet.
+   * - LM5
+     - major
+     - The detector bench locked the lines with its own controller, so no run
+       showed the product's rule landing on the codes that the rows judge.
+     - The bench co-simulates the DLL from the RTL that the flow takes
+       (``rtl/wale_detector.sv``) with a short read interval.
+     - ``detector`` bench. This change, figures from its runs.
+   * - LM6
+     - major
+     - clk_tile periods alternate 1247.3 and 1252.3 ps at tt, 5.0 of the
+       6.15 ps of period deviation and a tone near -40 dBc at 400 MHz offset,
+       because the lines' divide-by-two flops load ph0 directly.
+     - Each line launches from its own ph0 buffer inside wale_dline, with a
+       matching dummy on the other phases.
+     - ``loop`` bench quiet run, period deviation with its half-rate share
+       printed. This change, figures from its runs.
+   * - LM7
+     - major
+     - The quiet run is not in lock. Its phase error falls from 49 to 27 ps
+       over the window, about 3 ps a cycle, while the loop settles at a 30 to
+       34 ps offset set by switching imbalance (about 1.2 fC a cycle) and the
+       model predicts -0.04 ps.
+     - The model takes the pump's net charge per event at zero error from the
+       block decks, the quiet run starts at that offset, and a run drifting
+       more than 0.5 ps a cycle withholds its figures.
+     - ``loop`` bench quiet run with its drift figure, and model_agreement.
+       This change, figures from its runs.
+   * - LM8
+     - minor
+     - Saving eleven more nodes moves the phase error by up to 3.8 ps and the
+       spur by 4 dB (-65.3 to -69.8 dBc), while the README quoted the spur to
+       0.1 dB.
+     - Spur quoted to 1 dB, and the numerical floor stated once.
+     - README and datasheet, spur from the ``loop`` bench quiet run of this
+       change. Reading at the next review.
+   * - LM9
+     - minor
+     - The PFD's reset pulse is 302 ps in the loop at tt (383 to 400 ps at ss)
+       against the plan's 150 ps, which doubles the time both pump currents
+       run.
+     - Reset pulse of about 150 ps at tt with no dead zone at ff, measured in
+       the loop.
+     - Not built yet. The PFD deck will carry the pulse width, and the jitter
+       bench, not built yet, the pump's share by source.
+   * - LM10
+     - minor
+     - FL12 is not built. Off band plates float and pump through a junction,
+       and the loop bench's 500 ns ring warm-up still drifts 143 ppm.
+     - As FL12, before the ring is drawn, and the warm-up goes.
+     - Drawn ring, not built yet. VCO bench band steps and LVS.
+   * - LM11
+     - blocking
+     - The logic synthesizes to 9,403 cells and 978 flops. OpenROAD's repair
+       at ss_100C_1v60 with a 5% derate, before placement, leaves -9.5 ns of
+       setup slack through a multiply into the band choice, -7.2 ns through
+       two multiplies into the DLL's fine code and -3.4 ns through the carry.
+     - Register the count and spread, load the DLL a cycle after dispatch,
+       split the carry, replace multiplies by shifts or sequential steps, and
+       aim under 4,000 cells.
+     - Flow, not built yet. Rows flow_setup and flow_hold at slow and fast
+       corners.
+   * - LM12
+     - major
+     - After a calibration in which ratios 8 to 10 fail, a write of 8 is
+       accepted. n = 8 runs on band 15 with lock low and lol set, while
+       clk_en stays high, so the tile runs on an unlocked clock.
+     - A write to a ratio whose calibration failed is refused with err set,
+       and the old ratio is kept.
+     - Logic bench case failed_ratio_write. This change, figures from its
+       runs.
+   * - LM13
+     - major
+     - A DROOP write while calibration is at ratio 12 leaves ratios 8 to 11
+       calibrated at the old threshold. After a later write of 8 the margin is
+       0.03% for 300 cycles and 2.5% only after 14 us.
+     - The threshold is latched at the start of calibration, and a later
+       write is handled as a threshold change with a relock of both lines.
+     - Logic bench cases droop_write_in_calibration and
+       threshold_write_in_lock. This change, figures from its runs.
+   * - LM14
+     - major
+     - The watchdog's output, in the fb_clk domain, reaches the ref_clk flops
+       of clk_en and the STATUS read with no synchronizer.
+     - The hold, lol and the clearing of lock are asserted at once, and only
+       their release is synchronized to ref_clk (CH11).
+     - Logic bench case reference_stop. This change, figures from its runs.
+       The flow's constraints will name the crossing (flow, not built yet).
+   * - LM15
+     - minor
+     - The documents named a run folder build/lead, opened this table by
+       saying every fix was part of the design while four were not built,
+       gave figures without their run, and kept seven notes of over 1,000
+       words that read as logs.
+     - Folders named for what they hold, run names on every figure, one
+       failure a note with its cause and fix, and the provenance in one
+       README paragraph.
+     - This change. Reading at the next review.
+   * - LM16
+     - major
+     - CI took 81 to 85 minutes without the detector's 36 runs and 116 with
+       them, against 120, and the loop bench took 61 to 69 CPU minutes a
+       corner. The drawn ring, the jitter and droop benches, the flow and a
+       fault are still to come.
+     - The plan's CPU table, with CI within 60 minutes and every row judged,
+       the detector included. The loop bench is cut to 40 CPU minutes a
+       corner.
+     - CI's wall time and each bench's CPU in the README. This change,
+       figures from its runs.
+
+Second review of the changed plan
+---------------------------------
+
+The plan as first changed after LM1 to LM16 had one line relocking in short
+read windows. A second reading worked the changed parts through by hand and
+found the faults below, and the plan now has two lines that lock themselves
+and take turns.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 10 34 26 24
+
+   * - ID
+     - Severity
+     - Failing case
+     - Fix
+     - Test or run
+   * - CH6
+     - blocking
+     - Read windows every 32N ph0 cycles always catch the same edge of a
+       divide-by-four launch, while detection takes either edge. The sense
+       amplifier turns late 84 to 86 ps past a period on a rising output and
+       118 to 122 ps on a falling one, so the 2.5% setting trips near 0.5%,
+       or stretch runs with no droop.
+     - A window reads two consecutive launches, one of each edge, and reads
+       late if either is late, the rule of detection.
+     - ``detector`` bench with the product's DLL, trip at both edges. This
+       change, figures from its runs.
+   * - CH7
+     - major
+     - One line launched at ph0 divided by four waits 0 to 2 cycles for a
+       launch, the decision comes 0.52 T after the edge and the picker takes
+       2.04 cycles at ss, about 5.6 cycles against 4. A window timed from
+       ref_clk masks 8 to 16 ph0 cycles.
+     - Two lines, each locking itself, launched one ph0 cycle apart and
+       taking turns to relock, so one always detects and the wait is 0 to 1
+       cycle. A line in its window is masked at the picker's request input,
+       and the first synchronizer flop takes the decision on a later phase.
+     - Logic bench case droop_in_read_window and the picker bench with the
+       masked request input. This change, figures from its runs. Latency at
+       three corners: droop bench, not built yet.
+   * - CH8
+     - blocking
+     - A held step of vtile from 1.89 to 1.80 V makes every launch read late.
+       Windows postponed while a late reading lasts never come, the DLL
+       freezes and clk_tile stays stretched (DR5).
+     - A window is postponed at most eight times in a row, then taken.
+     - Logic bench case held_supply_step, stretch released within 40 us.
+       This change, figures from its runs.
+   * - CH9
+     - major
+     - Threshold loads add a fixed delay at a given length, so their share
+       falls as the fine code adds delay. The 2.5% trip runs from 2.01 to
+       2.89% over fine codes 239 to 16 at tt, length 4.
+     - The threshold is a drive reduction in each segment up to the tap,
+       switched by thr_on, whose share stays within 0.1 point over the fine
+       range, and the trip budget carries that term.
+     - ``detector`` bench ramps with the lock at fine codes near both ends.
+       This change, figures from its runs.
+   * - CH10
+     - major
+     - The CPU table counted the loop at 30 CPU minutes a corner against 61.5
+       to 68.5 measured, and a detector bench co-simulating the DLL at its
+       product interval would take 10 to 33 CPU minutes a run.
+     - The read interval is an RTL parameter (READ_INTERVAL) that the bench
+       shortens. The loop is counted at 40 CPU minutes with its cuts named,
+       and its corners start first.
+     - Each bench's CPU and CI's wall time in the README. This change,
+       figures from its runs.
+   * - CH11
+     - major
+     - With the reference stopped, a ref_clk synchronizer on the watchdog is
+       never clocked, so lock stays high and lol low (DR6).
+     - The watchdog asserts the hold, lol and the clearing of lock at once,
+       and only the release is synchronized.
+     - Logic bench case reference_stop. This change, figures from its runs.
+
+The same reading found the stretch-step budget thin. Three sigma of 0.35
+points plus 0.4 points of systematic error is 1.44 points at the median of 80
+draws and about 1.6 at the 90th percentile. The budget is now 0.3 points of
+random sigma and 0.25 of systematic error, with a static trim on each phase
+where sizing within the power budget cannot reach it.
