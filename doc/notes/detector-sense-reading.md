@@ -8,4 +8,4 @@ The detector bench reads each sense amplifier's late output once a cycle. Where 
 
 The sense amplifier also decides well after its clock edge. At the lock the slower edge of the reference line reached dl_out 106 ps after one period at ss_1v71_125c with tclk 1.25 ns (len 1, fine 54) and 167 ps after it with tclk 2.5 ns (len 3, fine 171), while the sense amplifier's buffered clock clk_d rose about 120 ps after ph0. Both lines share this offset, so the trip point does not move with it. The bench's tap table, which estimates a lock from delays alone, adds half the rise of clk_d to the period, and the search covers the rest.
 
-The logic's synchronizer samples late on the reference clock, at any phase of ph0. The same hazard applies there, and a sample taken late in the ph0 cycle is safer than one taken soon after the rising edge.
+The logic's synchronizer samples late on the reference clock, at any phase of ph0, and the picker's first synchronizer flop samples it on a phase of ph0, so the same hazard applies to both. The picker takes the decision on a phase later than the falling edge of ph0, chosen from this decision time (CH7).

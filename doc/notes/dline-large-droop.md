@@ -6,4 +6,6 @@ The sense amplifier compares the line output with the launch state, which reads 
 - Seen next: in a single-line calibration deck at the same corner and codes (a scratch deck, not a project bench), the delay from ph0 to dl_out is 1.44 ns (rising launch) and 1.41 ns (falling launch) at 1.71 V and 2.90 ns and 2.60 ns at 1.197 V. Both are past 2T = 2.5 ns.
 - Cause: the lvt stages at l=0.35 and the varactor loads slow by a factor of 1.9 to 2.0 over a 30% droop at ss and 125 C, while a lock at T leaves only a factor of 2 less the sense amplifier's own timing.
 
-This is not fixed. The bench runs the 30% droop only at ss_1v71_125c, and the run at tclk 2.5 ns there is listed in the detector's results. Two ways out are a launch divided by four, which reads 0 to 4T at the cost of one more cycle of latency, or line stages whose sensitivity rises less at large droops, which then need the threshold loads sized again.
+- Fix: each line is launched from ph0 divided by four, and late is taken from either reading of a launch, so a delay from T to 4T reads late (LM4). The two lines launch one ph0 cycle apart, which keeps the wait for a launch at 0 to 1 cycle (CH7).
+
+The detector bench runs the 30% droop at ss_1v71_125c with both periods, and its figure comes from the runs of this change.

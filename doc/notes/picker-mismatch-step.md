@@ -12,4 +12,4 @@ Three attempts are recorded in doc/attempts/picker-stretch-step-1.md to -3.md:
 
 The averaging and the wider picker brought ff_1v89_m40c sample 2 to 1.47 to 1.69 points at 800 MHz, but together they cut the shortest pulse to 44.4% in the nominal tt run, so both were taken out.
 
-With the cross-coupling alone, tt sample 2 went from 3.01 to 2.38 points but ff_1v89_m40c sample 1 went from 1.77 to 2.38. The added devices shift the mismatch draws of every device after them in the netlist, the picker's included, so a sample before and after the change is not the same draw. Over ten samples at the three corners the stretch error is 1.51 to 3.30 points (table in picker-design.md), and the limit is missed. The rest of the error is in the ring stages and the second buffer stage, which a fix has to reach: larger latch and switching devices in the ring, or a differential phase buffer.
+With the cross-coupling alone, tt sample 2 went from 3.01 to 2.38 points but ff_1v89_m40c sample 1 went from 1.77 to 2.38. The added devices shift the mismatch draws of every device after them in the netlist, the picker's included, so a sample before and after the change is not the same draw. Over ten samples at the three corners, run by the bench script on each corner's header with mismatch on, the stretch error is 1.51 to 3.30 points, and the limit is missed. The rest of the error is in the ring stages and the second buffer stage, which a fix has to reach: larger latch and switching devices in the ring, or a differential phase buffer.
