@@ -1,91 +1,91 @@
 # WALE
 
-WALE is a clock generator for the per-tile clocks of a many-tile accelerator, on SKY130 at 1.8 V. A ring PLL makes 400 to 800 MHz (N = 8 to 16) from a 50 MHz reference. When the tile supply droops, a delay line on that supply, locked to the clock period, detects it, and a glitch-free picker stretches the tile clock by stepping through the ring's ten phases. Feedback is taken from phase 0 ahead of the picker, so a stretch never reaches the loop.
+WALE is a clock generator for the per-tile clocks of a many-tile accelerator, on SKY130 at 1.8 V. A ring PLL makes 400 to 800 MHz (N = 8 to 16) from a 50 MHz reference. Two delay lines on the tile supply detect a droop. Each line is locked to the clock period with its own threshold switched in and detects with it switched out, and the two take turns to relock, so one of them always detects. A glitch-free picker then stretches the tile clock by stepping through the ring's ten phases. Feedback is taken from phase 0 ahead of the picker, so a stretch never reaches the loop.
 
 ```
  ref ──refbuf──► PFD ──up/dn──► CP ──► LPF ──vctrl──► V-to-I ──► ring (5 diff stages, 4-bit MIM bands)
                   ▲                                                  │ ten phases
                   └──────────── divider /N (TSPC) ◄── phase 0 ◄──────┤
                                                                      ▼
- vtile ──► delay line pair ──► sense-amp PDs ──► synchronizer ──► picker ──► output buffer ──► clk_tile
-              ▲ length, fine, threshold, trim codes                  ▲ stretch
+ vtile ──► delay lines A, B ──► sense-amp PDs ──► synchronizer ──► picker ──► output buffer ──► clk_tile
+              ▲ length, fine codes of each, threshold, window         ▲ stretch
  cfg bus ──► logic (SystemVerilog on ref): registers, start-up, band search, lock, DLL
 ```
 
-Every analog block is a hand-written SPICE subcircuit on the kit's devices in `blocks/`, one block a file, and `wale_top` joins them. The logic is SystemVerilog in `rtl/` with `wale_logic` as its top: registers, start-up sequencer, band and current-code calibration, lock and loss of lock, the fb_clk watchdog, the detector DLL and the ratio-write handshake. The lock and loss-of-lock part is co-simulated in the closed loop through d_cosim with Verilator, from the same sources. The loop model in `model/` is event-driven from edge to edge with the exact solution of the filter between pump events, and takes its parameters from block simulations at the corner of the run. The jitter estimate, the drawn ring and the logic's place-and-route flow are not built yet, and `signoff/pending` lists them with every row still open.
+Every analog block is a hand-written SPICE subcircuit on the kit's devices in `blocks/`, one block a file, and `wale_top` joins them. The logic is SystemVerilog in `rtl/` with `wale_logic` as its top: registers, start-up sequencer, band and current-code calibration, lock and loss of lock, the fb_clk watchdog and the ratio-write handshake. The two lines' DLLs and their turns are a module of their own, `wale_detector`, whose read interval is a parameter (16 reference cycles in the product), so the detector bench co-simulates it with a shorter one. The lock and loss-of-lock part is co-simulated in the closed loop through d_cosim with Verilator, from the same sources. The loop model in `model/` is event-driven from edge to edge with the exact solution of the filter between pump events, and takes its parameters from block simulations at the corner of the run. The jitter estimate, the drawn ring and the logic's place-and-route flow are not built yet, and `signoff/pending` lists them with every row still open.
 
 ## Results
 
-Every block is its schematic with junction areas and estimated wire loads, and no layout is drawn yet. Each row names its run. The loop, model, logic and detector figures come from single-bench runs (`signoff sim signoff/wale.toml BENCH --corner C`) on the tree of this change, and the vco and picker figures from the last clean-clone `signoff run` (commit 3f42f78), since neither block has changed. Rows not listed here are open and stand in `signoff/pending` with their best figures.
+Every block is its schematic with junction areas and estimated wire loads, and no layout is drawn yet. Each figure names its run. The loop, model and logic figures come from single-bench runs (`signoff sim signoff/wale.toml BENCH --corner C --out build/NAME`), named by their run folder: the loop bench of commit 6abd4c0 at tt and ss (build/loop3) and of commit c697bfe at ff (build/loop3_ff), the model bench (build/model2) and the logic bench (build/hop3/logic1). The vco and picker figures come from the clean-clone signoff run of commit 3f42f78, and CI's wall time from the clean-clone CI run of commit ab4668f. Rows not listed here are open and stand in `signoff/pending` with their best figures.
 
 | Row | Limit | tt | ss_1v71_125c | ff_1v89_m40c | Run |
 | --- | --- | --- | --- | --- | --- |
-| band_margin | at least 3% | 23.3% | 13.1% | 32.2% | vco bench, clean-clone run |
-| lock_typical, lock_every_corner | at most 2 us | 1.322 us | 0.863 us | 1.262 us | loop bench, settling run: schematic reference buffer, PFD, pump, filter and bias around a behavioural ring and divider fitted at the corner |
-| lock_sign | 0 wrong-way cycles | 0 (6 up, 6 down) | 0 (6 up, 6 down) | 0 (6 up, 6 down) | loop bench, sign run, whole transistor deck |
-| model_agreement | at most 20% | 11.7% | 11.8% | 9.22% | loop bench, sign run against the model over twelve cycles |
-| reference_spur | at most -32 dBc | -65.4 dBc | -66.8 dBc | -58.8 dBc | loop bench, quiet run, eight cycles, whole transistor deck |
-| period_deviation | at most 20 ps | 6.14 ps | 7.17 ps | 6.89 ps | loop bench, quiet run, whole transistor deck |
-| power | at most 16 mW | 5.55 mW | | | loop bench, quiet run, vdda and vtile, whole transistor deck |
-| lock_count | 0 cycles | 0 | 0 | 0 | loop bench, sign and quiet runs, twenty cycles, whole transistor deck |
-| min_pulse | at least 45% | 47.5% | 45.5% | 46.9% | picker bench, worst of eight mismatch samples, clean-clone run |
-| irregular_periods | 0 periods | 0 | 0 | 0 | picker bench, eight mismatch samples, clean-clone run |
-| ratio_settling | at most 2 us | 1.26 us | 1.44 us | 1.24 us | model bench, model fitted to block decks on the schematic |
+| band_margin | at least 3% | 23.3% | 13.1% | 32.2% | vco bench, clean-clone signoff run |
+| lock_typical, lock_every_corner | at most 2 us | 1.322 us | 0.863 us | 1.262 us | loop bench, settling run (build/loop3, build/loop3_ff) |
+| lock_sign | 0 wrong-way cycles | 0 (6 up, 6 down) | 0 (6 up, 6 down) | 0 (6 up, 6 down) | loop bench, sign run (build/loop3, build/loop3_ff) |
+| model_agreement | at most 20% | 11.7% | 11.8% | 9.22% | loop bench, sign run against the model over twelve cycles (build/loop3, build/loop3_ff) |
+| reference_spur | at most -32 dBc | -65.4 dBc | -66.8 dBc | -58.8 dBc | loop bench, quiet run, eight cycles (build/loop3, build/loop3_ff) |
+| period_deviation | at most 20 ps | 6.14 ps | 7.17 ps | 6.89 ps | loop bench, quiet run (build/loop3, build/loop3_ff) |
+| power | at most 16 mW | 5.55 mW | | | loop bench, quiet run, vdda and vtile (build/loop3) |
+| lock_count | 0 cycles | 0 | 0 | 0 | loop bench, sign and quiet runs, twenty cycles (build/loop3, build/loop3_ff) |
+| min_pulse | at least 45% | 47.5% | 45.5% | 46.9% | picker bench, worst of eight mismatch samples, clean-clone signoff run |
+| irregular_periods | 0 periods | 0 | 0 | 0 | picker bench, eight mismatch samples, clean-clone signoff run |
+| ratio_settling | at most 2 us | 1.26 us | 1.44 us | 1.24 us | model bench, model fitted to block decks on the schematic (build/model2) |
 | logic_bench | no failure | 0 of 11 | | | logic bench, RTL around the model at tt (build/hop3/logic1) |
-| logic_cases | at least 6 cases | 11 | | | logic bench, RTL around the model at tt |
-| logic_reset | 0 outputs | 0 | | | logic bench, Icarus reset test |
+| logic_cases | at least 6 cases | 11 | | | logic bench, RTL around the model at tt (build/hop3/logic1) |
+| logic_reset | 0 outputs | 0 | | | logic bench, Icarus reset test (build/hop3/logic1) |
 
-The loop figures at tt and ss come from build/loop3 (commit 6abd4c0), and those at ff from build/lead/loop3_ff (loop bench of commit c697bfe), after the ring's starting state was moved to the middle of ph0's low half-cycle, which the ff start-up needed (doc/notes/loop-run-time.md). The model's stretch rows gave 3.03 to 3.66 MHz and 0.94 dB at tt, 3.65 to 5.63 MHz and 0.68 dB at ss, 2.63 to 2.92 MHz and 1.31 dB at ff. The picker's stretch step and the detector rows are open, with their figures in `signoff/pending` and the datasheet. The clean-clone CI run of commit ab4668f ran the detector bench's 36 runs. Both line delays were met in every run, but the trip at the 2.5% setting lay above 3.5% in 10 runs, because five trim bits cannot hold the line's mismatch (doc/notes/dline-trim-range.md).
+The model's stretch rows gave 3.03 to 3.66 MHz and 0.94 dB at tt, 3.65 to 5.63 MHz and 0.68 dB at ss and 2.63 to 2.92 MHz and 1.31 dB at ff (build/model2). The picker's stretch step and the detector rows are open, with their figures in `signoff/pending` and the datasheet.
 
-The closed loop runs as the specification's two-run fallback, because the whole transistor deck takes far longer than 30 minutes a corner (see `doc/notes/loop-run-time.md`). An open-loop run of the whole deck first measures the ring in the top, the divider's delay and the receiver's delay at that corner, and a 500 ns run of the ring alone warms it up. The ring's switched-off band plates float and charge over the first few hundred nanoseconds, which speeds the ring by about 0.5% (doc/notes/loop-band-plates.md), so every whole-deck run starts its ring from the last state of that warm-up run. Then three runs follow:
+The closed loop runs as the specification's two-run fallback, because the whole transistor deck takes close to three hours a corner (doc/notes/loop-run-time.md). An open-loop run of the whole deck first measures the ring in the top, the divider's delay and the receiver's delay at that corner, and a 500 ns run of the ring alone warms it up. The ring's switched-off band plates float and charge over the first few hundred nanoseconds, which speeds the ring by about 0.5% (doc/notes/loop-band-plates.md), so every whole-deck run starts its ring from the last state of that warm-up run. Then three runs follow:
 
 - The settling run has the transistor reference buffer, PFD, pump, filter and bias around a Verilog-A ring and an XSPICE divider fitted at that corner, with the lock logic co-simulated. It starts from the ladder tap nearest the settled voltage with a 2 ns phase error, and the lock time is when lock stays high and the phase error stays within 50 ps of its final value.
 - The sign run of the whole transistor deck starts 300 ps late and steps the reference by -400, +400 and -400 ps at cycles 3, 6 and 9. It judges the count and the sign of the correction over twelve reference cycles and needs at least five of each sign. It is also compared cycle by cycle with the model's response to the same steps over all twelve cycles.
-- The quiet run of the whole transistor deck starts from the model's settled state and gives the spur, the period deviation and the power over eight reference cycles with every edge. Its phase error must stay within 50 ps of its mean for the sign check to use that mean as the offset.
+- The quiet run of the whole transistor deck starts from the model's settled state, phase offset included, and gives the spur, the period deviation and the power over eight reference cycles with every edge. The offset comes from the pump's net charge per event at zero error, which the model takes from the block decks, because switching imbalance, not current mismatch, sets it. A quiet run whose phase error still drifts by more than 0.5 ps a cycle is not in lock, and its figures are withheld. Its phase error must also stay within 50 ps of its mean for the sign check to use that mean as the offset.
 
-The sign and quiet runs run side by side at 75 steps a ring cycle from start to end. Both start from the open-loop run's operating point, release the divider and pump at 5 ns, and the quiet run measures the last eight of its ten cycles. A judgement that cannot be made (too few cycles of one sign, an offset not shown locked) withholds its own figure, so that row fails while the measured figures reach theirs.
+The sign and quiet runs run side by side at 75 steps a ring cycle from start to end. Both start from the open-loop run's operating point, release the divider and pump at 5 ns, and the quiet run measures the last eight of its ten cycles. A judgement that cannot be made (too few cycles of one sign, an offset not shown locked) withholds its own figure, so that row fails while the measured figures reach theirs. Figures at the picosecond level sit near the simulator's floor. Saving eleven more nodes moved the phase error by up to 3.8 ps and the spur by 4 dB, so the spur is quoted to 1 dB.
 
-The plots in `doc/plots/` are drawn by `doc/plots/make_plots.py`, and each title names its run: the tuning curves at tt (vco bench) and the lock transient at tt (settling run) from the clean-clone run, and the phase step against the model at ff from the sign run of build/loop2/ff.
+The plots in `doc/plots/` are drawn by `doc/plots/make_plots.py`, and each title names its run: the tuning curves at tt (vco bench) and the lock transient at tt (settling run) from the clean-clone signoff run, and the phase step against the model at ff from the sign run of build/loop2 at ff_1v89_m40c.
 
 CPU time of the benches, one ngspice thread a run:
 
 | Bench | Runs | CPU minutes | Run |
 | --- | --- | --- | --- |
-| loop | one a corner | 61.5 (tt), 63.6 (ss), 68.5 (ff), of which the sign and quiet runs take 18.5 to 25.3 each | single-bench runs (build/loop3, build/lead/loop3_ff) |
-| picker | 24 | 26.8 (tt), 24.8 (ss), 54.4 (ff), at most 7.2 a run | clean-clone run |
-| logic | one | 13.7, of which about 10 are block decks | single-bench run |
-| model | one a corner | 5.6 (tt), 4.3 (ss), 5.0 (ff) | single-bench runs |
-| detector | 36 for its rows, not run by CI | 3.9 to 8.1 a run nominally, 4.2 to 8.8 in CI | single-bench runs (build/detector3), clean-clone run of commit ab4668f |
+| loop | one a corner | 61.5 (tt), 63.6 (ss), 68.5 (ff), of which the sign and quiet runs take 18.5 to 25.3 each | single-bench runs (build/loop3, build/loop3_ff) |
+| picker | 24 | 26.8 (tt), 24.8 (ss), 54.4 (ff), at most 7.2 a run | clean-clone signoff run |
+| logic | one | 13.7, of which about 10 are block decks | single-bench run (build/hop3/logic1) |
+| model | one a corner | 5.6 (tt), 4.3 (ss), 5.0 (ff) | single-bench runs (build/model2) |
+| detector | 36, run by signoff as `detector` | 3.9 to 8.1 a run nominally, 4.2 to 8.8 in CI | single-bench runs (build/detector3), clean-clone CI run of commit ab4668f |
 
-The last clean-clone `.ci/run` (commit ab4668f) ran the detector bench's 36 runs and took 116 minutes on 8 cores, against CI's limit of 120, with 93 minutes in its signoff rows. The bench is therefore registered as detector_deck again, so no row reads it and its rows stand in `signoff/pending`. The run before, without the detector bench, took 83 minutes (commit 1762b84).
+The clean-clone CI run of commit ab4668f took 116 minutes on 8 cores, against CI's limit of 120, with 93 minutes in its signoff rows. CI is to finish within 60 minutes with every row judged, the detector included.
 
 ## Sign-off
 
-The project needs the `signoff` command, which is installed on the machine and judges every row of `signoff/wale.toml` against `signoff/wale.limits.toml`. Only a run whose last line reads SIGNOFF PASS is signed off. A run that ends in SIGNOFF OPEN has failures that are all listed in `signoff/pending`, which CI prints. Three faults are planted by signoff in copies of the project (`tests/faults/`): read-data flops without their reset, caught by the logic bench's Icarus reset test, a lock detector that declares lock one quiet cycle early, caught by the logic bench's cases, and a pump reference diode of 40 units instead of 7, caught by the model's settling row.
+The project's sign-off is the `signoff` command, which is installed on the machine and judges every row of `signoff/wale.toml` against `signoff/wale.limits.toml`. Only a run whose last line reads SIGNOFF PASS is signed off. A run that ends in SIGNOFF OPEN has failures that are all listed in `signoff/pending`, which CI prints. Three faults are planted by signoff in copies of the project (`tests/faults/`): read-data flops without their reset, caught by the logic bench's Icarus reset test, a lock detector that declares lock one quiet cycle early, caught by the logic bench's cases, and a pump reference diode of 40 units instead of 7, caught by the model's settling row.
 
 ## Use
 
-On a fresh machine with the tools of the chip image (ngspice, Verilator, OpenVAF, Yosys, Icarus and signoff on PATH, the SKY130 kit under PDK_ROOT), two commands do all the set-up:
+On a fresh machine with the tools of the chip image (ngspice, Verilator, OpenVAF, Yosys, Icarus and signoff on PATH, the SKY130 kit under PDK_ROOT) and g++, make, patch and git from the distribution, two commands do all the set-up:
 
 | Command | What it does |
 | --- | --- |
-| `make loop` | installs the Python packages, builds the lock logic and the Verilog-A ring, runs the loop bench at tt and draws `doc/plots/lock_transient_tt.png` and the phase step against the model (`doc/plots/phase_step_tt.png`, which needs the quiet run's offset shown locked); it fails when the bench or a row fails |
+| `make loop` | installs the Python packages, builds the lock logic and the Verilog-A ring, runs the loop bench at tt (about an hour of CPU) and draws `doc/plots/lock_transient_tt.png` and the phase step against the model (`doc/plots/phase_step_tt.png`, which needs the quiet run's offset shown locked); it fails when the bench or a row fails |
 | `make test` | installs and builds the same, then runs the pytest suite (measurements, model, logic, synthesis, reset test, logic bench case) |
 
-Other targets: `make vco` (tuning curves at a corner, `CORNER=ss_1v71_125c`), `make detector` (the detector bench at one corner and both clock periods), `make block BENCH=cp_deck` (one block's own deck: bias_deck, cp_deck, pfd_deck, div_deck, lpf_deck, picker_deck, dline_deck or lock_deck), `make loop-full` (the whole transistor deck from a 2 ns error, close to three hours), `make signoff` (every row at every corner). Single benches run with `signoff sim signoff/wale.toml BENCH --corner tt` (model, picker, logic, loop, vco). CI runs `.ci/run`, which installs its build tools with apt-get where they are missing, checks the image's tools, builds, runs `make test` and `signoff run` on each configuration, and prints `signoff/pending`.
+Other targets: `make vco` (tuning curves at a corner, `CORNER=ss_1v71_125c`), `make detector` (the detector bench at one corner and both clock periods, with the detector DLL co-simulated), `make block BENCH=cp_deck` (one block's own deck: bias_deck, cp_deck, pfd_deck, div_deck, lpf_deck, picker_deck, dline_deck or lock_deck), `make loop-full` (the whole transistor deck from a 2 ns error, close to three hours), `make signoff` (every row at every corner). Single benches run with `signoff sim signoff/wale.toml BENCH --corner tt --out build/NAME` (model, picker, logic, loop, vco, detector), one run folder each, named for what it holds. CI runs `.ci/run`, which installs its build tools with apt-get where they are missing, checks the image's tools, builds, runs `make test` and `signoff run` on each configuration, and prints `signoff/pending`.
 
 ## Registers
 
 | Address | Name | Fields |
 | --- | --- | --- |
-| 0 | RATIO | n[4:0], 8 to 16. Other values are refused, the old ratio kept and STATUS.err set |
-| 1 | DROOP | thr[2:0] (1.25% a step, 0 off), stretch_en[3] |
+| 0 | RATIO | n[4:0], 8 to 16. Other values, and a ratio whose calibration failed, are refused, the old ratio kept and STATUS.err set |
+| 1 | DROOP | thr[2:0] (1.25% a step, 0 off), stretch_en[3]. A write during calibration takes effect after it, and a threshold change relocks both lines in turn |
 | 2 | CTRL | recal[0] (reads as calibration running), band_override[1] |
 | 3 | BAND | band[3:0] for the current ratio, read and override |
 | 4 | STATUS | lock[0], lol[1], cal_done[2], cal_fail[3], dll_lock[4], err[5]; a read clears lol and err |
-| 5 | TRIM | icp[2:0] for the current ratio, detector trim[7:3], read only |
+| 5 | PUMP | icp[2:0] for the current ratio, read only |
 
-Writes take cfg_we and reads cfg_re, both on the rising edge of ref_clk, and cfg_rdata is valid after the edge on which cfg_re is high. A full calibration of the nine ratios takes about 39,300 reference cycles (786 us) on the model at tt, because each count waits 320 reference cycles (6.4 us) for the filter ladder to settle, and the watchdog holds the pump five to six fb_clk cycles after the last reference edge.
+Writes take cfg_we and reads cfg_re, both on the rising edge of ref_clk, and cfg_rdata is valid after the edge on which cfg_re is high. A full calibration of the nine ratios takes about 39,300 reference cycles (786 us) in a logic bench run at tt, because each count waits 320 reference cycles (6.4 us) for the filter ladder to settle. When the reference stops, the watchdog holds the pump, sets lol and clears lock five to six fb_clk cycles after the last reference edge, without waiting for ref_clk, and only their release is synchronized to ref_clk.
 
 ## Tree
 
@@ -93,7 +93,7 @@ Writes take cfg_we and reads cfg_re, both on the rising edge of ref_clk, and cfg
 | --- | --- |
 | blocks/ | leaf subcircuits and wale_top |
 | benches/ | plain ngspice decks, the loop and model script, the picker, detector and logic benches, each block's own deck |
-| rtl/ | the logic, one module a file, and the lock logic's d_cosim wrapper |
+| rtl/ | the logic, one module a file, the detector DLL, and the lock logic's d_cosim wrapper |
 | model/ | loop model, block fits, measurements, the Verilog-A ring |
 | signoff/ | configuration, the locked limits, pending |
 | tests/ | pytest known-answer tests; cases/ (inputs written here), faults/ (planted-bug patches) |
