@@ -1,6 +1,6 @@
 # WALE datasheet
 
-WALE is an integer-N charge-pump PLL with a five-stage differential ring, for the per-tile clocks of a many-tile accelerator on SKY130 at 1.8 V. It multiplies a 50 MHz reference by N = 8 to 16 into 400 to 800 MHz. The ring's ten phases feed a glitch-free picker that drives the tile clock. A replica pair of delay lines on the tile supply, locked to one clock period by a digital DLL, asks the picker to stretch the clock by one phase step (10% of the period) each cycle when the tile supply droops, until the picker is back at phase 0. Feedback is taken from phase 0 ahead of the picker.
+WALE is an integer-N charge-pump PLL with a five-stage differential ring, for the per-tile clocks of a many-tile accelerator on SKY130 at 1.8 V. It multiplies a 50 MHz reference by N = 8 to 16 into 400 to 800 MHz. The ring's ten phases feed a glitch-free picker that drives the tile clock. Two delay lines on the tile supply watch for a droop. Each is locked to one clock period by a digital DLL with its own threshold switched in, and detects with the threshold switched out. When the tile supply droops past the threshold, a line asks the picker to stretch the clock by one phase step (10% of the period) each cycle, until the picker is back at phase 0. Feedback is taken from phase 0 ahead of the picker.
 
 Every analog block is a transistor subcircuit with junction areas and estimated wire loads. The logic is SystemVerilog, and its lock and loss-of-lock part is co-simulated in the closed loop. No layout has been drawn, so no figure below comes from an extracted layout. Each figure names its run and says whether it comes from the schematic or the model.
 
@@ -12,7 +12,7 @@ Every analog block is a transistor subcircuit with junction areas and estimated 
 | clk_tile | output | Tile clock into its first buffer stage (a sky130_fd_sc_hd__clkbuf_16 input and 100 fF) |
 | ref_clk, fb_clk | output | Buffered reference and divider output, to the logic |
 | wide | output | An up or dn pulse of the last reference cycle was wider than the PFD's window |
-| late_ref, late_det | output | Sense-amplifier decisions of the reference and detect lines |
+| seen_a, seen_b | output | A launch of line A or B read late since its clear went low |
 | stretch | output | Stretch in progress |
 | n[4:0] | input | Divide ratio, 8 to 16 |
 | band[3:0] | input | Capacitor band, 0 fastest |
@@ -21,13 +21,33 @@ Every analog block is a transistor subcircuit with junction areas and estimated 
 | preset, vpreset[3:0] | input | Connect the filter to a ladder tap, 0.4 + 0.1 k V for code k up to 10, 1.4 V above |
 | rst_n | input | Reset of the divider and picker |
 | stretch_en, clk_en | input | Stretch request enable, tile clock gate |
-| len[3:0], fine[7:0] | input | Delay-line length (nine taps) and fine codes, shared by both lines |
-| thr[2:0] | input | Threshold loads of the reference line, 1.25% of droop a step |
-| trim[4:0] | input | Trim loads of the detect line (the reference line sits at mid trim) |
+| detect_a, detect_b | input | Stretch requests of line A or B enabled, low while that line is in its read window |
+| clear_a, clear_b | input | Clear and hold low seen_a or seen_b |
+| len_a[3:0], fine_a[7:0] | input | Length (nine taps) and fine code of line A |
+| len_b[3:0], fine_b[7:0] | input | Length and fine code of line B |
+| thr[2:0] | input | Threshold of both lines, 1.25% of droop a step, 0 none |
+| thr_on_a, thr_on_b | input | Threshold switched into line A or B |
 | vdda, vssa | supply | Quiet analog supply, 1.8 V within 5% |
 | vtile | supply | Watched tile supply |
 
 The control inputs are driven by `wale_logic` at vdda levels. The logic's registers are given in the README.
+
+## Droop detector
+
+Each line is launched from its own buffered copy of ph0. The launch flops of the two lines form a Johnson counter, so each line carries ph0 divided by four and line B launches one ph0 cycle after line A. A line's sense amplifier compares the line output with the launch state at every rising edge of ph0 and reads late when the delay lies between T and 4T, taking late from either reading of a launch.
+
+- In lock, both lines detect with their threshold switched out. A line then runs faster by the threshold's share and reads late only when vtile has drooped past the threshold. Either line's late reading requests a stretch.
+- Every 16 reference cycles one line takes its turn. The logic lowers its detect input, switches its threshold in for a read window, reads two consecutive launches (one of each edge, late if either is late), steps its fine code by one and switches the threshold out. The other line keeps detecting, so the wait for a launch stays at 0 to 1 cycle.
+- A window is postponed while the other line reads late, so a droop does not drag the DLL, but at most eight times in a row, so a held supply step is still tracked.
+- Near either end of the fine range the DLL moves to the next length at the fine code that keeps the delay, and stretch requests are masked in that cycle. A ratio write loads the new ratio's stored codes, corrected by the drift of the ratio being left.
+
+A line's lock point and its trip point are read by the same devices, so its mismatch, edge asymmetry and sense-amplifier offset cancel, and no trim is needed. The threshold of code k slows each segment up to the tap by k times 1.25% times the line's supply sensitivity, through a reduction of the segment's drive, so its share holds over the fine range. The fine step is at most 0.18% of the delay, so the DLL's dither moves the trip by at most 0.2 points.
+
+## Phase picker
+
+Each phase has its own select stage, and the selects form a one-hot ring. A select is set or cleared only while its own phase is low, so the NAND-NAND combiner never passes a partial pulse, and moving the select from phase k to k+1 between two rising edges lengthens that output period by T/10. Once the select has left phase 0 it steps forward every cycle until it is back at phase 0, and a request still present then starts the next turn at once.
+
+The stretch request is (late_a and detect_a) or (late_b and detect_b), gated by stretch_en and rst_n. It passes two synchronizer flops, the first clocked on a phase chosen from the sense amplifier's decision time and the second on the rising edge of ph0. clk_en passes two flops of its own and closes the gate by masking phase 0, so a turn in progress runs to its end and clk_pick stays low. Every dynamic node has a keeper.
 
 ## Loop
 
@@ -43,29 +63,29 @@ The control inputs are driven by `wale_logic` at vdda levels. The logic's regist
 
 ## Results
 
-The loop, model and logic figures come from single-bench runs on the tree of this change (`signoff sim`, run folders build/loop3 at tt and ss, build/lead/loop3_ff at ff, build/model2, build/hop3 and build/detector3), and the vco and picker figures from the last clean-clone signoff run (commit 3f42f78), on the schematic with estimated wire loads, or on the model fitted to the block decks at the same corner. The closed loop is the specification's two-run fallback (see the README).
+Every figure is on the schematic with estimated wire loads, or on the model fitted to the block decks at the same corner, and names its run. The loop figures come from single-bench runs of the loop bench (`signoff sim`) in build/loop3 at tt and ss and build/loop3_ff at ff, the model figures from build/model2 and the logic figures from build/hop3/logic1. The vco and picker figures come from the clean-clone signoff run of commit 3f42f78. The closed loop is the specification's two-run fallback (see the README).
 
 | Figure | Limit | tt | ss_1v71_125c | ff_1v89_m40c | Run |
 | --- | --- | --- | --- | --- | --- |
-| Band margin, every ratio | at least 3% | 23.3% | 13.1% | 32.2% | vco bench, schematic, clean-clone run |
-| Lock time from a 2 ns error | at most 2 us | 1.322 us | 0.863 us | 1.262 us | loop bench, settling run (behavioural ring and divider) |
-| Reference spur at 800 MHz | at most -32 dBc | -65.4 dBc | -66.8 dBc | -58.8 dBc | loop bench, quiet run, schematic |
-| Period deviation, peak to peak | at most 20 ps | 6.14 ps | 7.17 ps | 6.89 ps | loop bench, quiet run, schematic |
-| Power at 800 MHz, vdda and vtile | at most 16 mW | 5.55 mW | 5.09 mW | 6.01 mW | loop bench, quiet run, schematic |
-| Count errors in lock | 0 | 0 | 0 | 0 | loop bench, sign and quiet runs, schematic |
-| Wrong-way cycles in the sign run (up, down judged) | 0, at least five of each | 0 (6, 6) | 0 (6, 6) | 0 (6, 6) | loop bench, sign run, schematic |
-| Model against transistors on phase steps | at most 20% | 11.7% | 11.8% | 9.22% | loop bench, sign run against the model |
-| Shortest pulse, eight mismatch samples | at least 45% | 47.5% | 45.5% | 46.9% | picker bench, schematic, clean-clone run |
-| Irregular periods, eight mismatch samples | 0 | 0 | 0 | 0 | picker bench, schematic, clean-clone run |
-| Synchronizer settle after ph0, worst sample | within 0.3 T (375 ps) | 234 ps | 305 ps | 186 ps | picker bench, schematic, clean-clone run |
-| Picker latency at clk_pick, worst sample | | 1.81 cycles | 1.89 cycles | 1.75 cycles | picker bench, schematic, clean-clone run |
-| Ratio settling to 0.1%, worst write | at most 2 us | 1.26 us | 1.44 us | 1.24 us | model bench |
-| Loop bandwidth over ratios (stretch row) | 2.8 to 4.2 MHz | 3.03 to 3.66 MHz | 3.65 to 5.63 MHz | 2.63 to 2.92 MHz | model bench |
-| Peaking (stretch row) | at most 1 dB | 0.94 dB | 0.68 dB | 1.31 dB | model bench |
+| Band margin, every ratio | at least 3% | 23.3% | 13.1% | 32.2% | vco bench, schematic, clean-clone signoff run |
+| Lock time from a 2 ns error | at most 2 us | 1.322 us | 0.863 us | 1.262 us | loop bench, settling run (behavioural ring and divider), build/loop3, build/loop3_ff |
+| Reference spur at 800 MHz | at most -32 dBc | -65.4 dBc | -66.8 dBc | -58.8 dBc | loop bench, quiet run, schematic, build/loop3, build/loop3_ff |
+| Period deviation, peak to peak | at most 20 ps | 6.14 ps | 7.17 ps | 6.89 ps | loop bench, quiet run, schematic, build/loop3, build/loop3_ff |
+| Power at 800 MHz, vdda and vtile | at most 16 mW | 5.55 mW | 5.09 mW | 6.01 mW | loop bench, quiet run, schematic, build/loop3, build/loop3_ff |
+| Count errors in lock | 0 | 0 | 0 | 0 | loop bench, sign and quiet runs, schematic, build/loop3, build/loop3_ff |
+| Wrong-way cycles in the sign run (up, down judged) | 0, at least five of each | 0 (6, 6) | 0 (6, 6) | 0 (6, 6) | loop bench, sign run, schematic, build/loop3, build/loop3_ff |
+| Model against transistors on phase steps | at most 20% | 11.7% | 11.8% | 9.22% | loop bench, sign run against the model, build/loop3, build/loop3_ff |
+| Shortest pulse, eight mismatch samples | at least 45% | 47.5% | 45.5% | 46.9% | picker bench, schematic, clean-clone signoff run |
+| Irregular periods, eight mismatch samples | 0 | 0 | 0 | 0 | picker bench, schematic, clean-clone signoff run |
+| Synchronizer settle after ph0, worst sample | within 0.3 T (375 ps) | 234 ps | 305 ps | 186 ps | picker bench, schematic, clean-clone signoff run |
+| Picker latency at clk_pick, worst sample | | 1.81 cycles | 1.89 cycles | 1.75 cycles | picker bench, schematic, clean-clone signoff run |
+| Ratio settling to 0.1%, worst write | at most 2 us | 1.26 us | 1.44 us | 1.24 us | model bench, build/model2 |
+| Loop bandwidth over ratios (stretch row) | 2.8 to 4.2 MHz | 3.03 to 3.66 MHz | 3.65 to 5.63 MHz | 2.63 to 2.92 MHz | model bench, build/model2 |
+| Peaking (stretch row) | at most 1 dB | 0.94 dB | 0.68 dB | 1.31 dB | model bench, build/model2 |
 | Logic bench cases, failures | at least 6, none | 11, 0 | | | logic bench, RTL around the model at tt (build/hop3/logic1) |
-| Outputs unknown after reset | 0 | 0 | | | logic bench, Icarus |
+| Outputs unknown after reset | 0 | 0 | | | logic bench, Icarus, build/hop3/logic1 |
 
-Power is a row at tt only. The calibration of all nine ratios takes about 786 us at tt, because each count waits 6.4 us for the filter ladder, and a cold start about 788 us at tt, 1062 us at ss and 784 us at ff (model estimates that follow the logic's sequencer, with the bias wait, the DLL scan and the trim).
+Power is a row at tt only. The calibration of all nine ratios takes about 786 us at tt, because each count waits 6.4 us for the filter ladder, and a cold start about 788 us at tt, 1062 us at ss and 784 us at ff (model bench estimates that follow the logic's sequencer with the bias wait and the DLL scan, build/model2).
 
 ## Open rows
 
@@ -73,14 +93,14 @@ These rows are not met yet, or not yet run by signoff, and stand in `signoff/pen
 
 | Row | Limit | Best figure | Run |
 | --- | --- | --- | --- |
-| stretch_step | at most 1.5 points, every corner with mismatch | 0.39 to 0.57 points nominally, 1.21 to 3.19 points over 24 mismatch samples | picker bench, schematic, clean-clone run |
+| stretch_step | at most 1.5 points, every corner with mismatch | 0.39 to 0.57 points nominally, 1.21 to 3.19 points over 24 mismatch samples | picker bench, schematic, clean-clone signoff run |
 | detector_trip | 1.5 to 3.5% at the 2.5% setting, every corner with mismatch | 2.16 to 2.86% nominally at three corners and both periods; 1.91 to 4.51% over the six samples, 10 of 36 runs above 3.5%, 23 with the trim at an end of its range | detector bench, schematic, nominal runs build/detector3 and the 36 runs of the clean-clone CI run of commit ab4668f |
 | line_shortest | at most 1.25 ns | 0.557 to 0.583 / 0.776 to 0.803 / 1.080 to 1.160 ns (ff / tt / ss), met in every run, not run by signoff since | the same runs |
 | line_longest | at least 2.5 ns | 3.605 to 3.672 / 5.080 to 5.159 / 7.246 to 7.622 ns (ff / tt / ss), met in every run, not run by signoff since | the same runs |
 | detector_trip_5pct (stretch) | 4 to 6% | 4.56 to 5.21% nominally; 4.11 to 7.11% over the six samples | the same runs |
 | random_jitter | at most 15 ps rms | not built | jitter estimate, with the drawn ring |
 | flow_drc, flow_antenna, flow_setup, flow_hold | no violation, no negative slack | not built | stock OpenROAD flow |
-| peaking, loop_bandwidth (stretch) | at most 1 dB, 2.8 to 4.2 MHz | 1.31 dB at ff, 5.63 MHz at ss | model bench |
+| peaking, loop_bandwidth (stretch) | at most 1 dB, 2.8 to 4.2 MHz | 1.31 dB at ff, 5.63 MHz at ss | model bench, build/model2 |
 
 ## Blocks
 
@@ -91,11 +111,12 @@ These rows are not met yet, or not yet run by signoff, and stand in `signoff/pen
 | wale_pfd | Precharged edge flops, NAND and inverter reset path, lock-window flop |
 | wale_cp | Current steering into vctrl or a dump node held by a class-AB buffer, replica amplifier, 3-bit code, hold |
 | wale_lpf | R, C1, C2, an eleven-tap ladder and its 4-bit tap select and preset gate |
-| wale_vco | V-to-I, five starved differential stages with NMOS latches, 4-bit MIM bands, ten cross-coupled phase buffers, dummy loads that match ph0's fan-out on the other nine phases |
+| wale_vco | V-to-I, five starved differential stages with NMOS latches, 4-bit MIM bands, ten cross-coupled phase buffers |
 | wale_div | 5-bit TSPC counter loaded at terminal count, ratio latches open only after the rising edge of fb_clk |
-| wale_picker | Ten select stages on their own phases with keepers on every dynamic node, NAND-NAND combiner, request synchronizer with its own ph0 clock inverter, clock gate |
-| wale_dline | Toggle launch flop, line on vtile with a one-level nine-tap select, 8-bit fine, threshold and 5-bit trim loads up to the selected tap, level shifters |
-| wale_sapd | Launch-state latch, XOR, StrongARM latch and SR latch |
+| wale_picker | Ten select stages on their own phases with keepers on every dynamic node, NAND-NAND combiner, stretch request from both lines masked by detect_a and detect_b, request synchronizer, clock gate |
+| wale_dline | Its own ph0 buffer, launch flop on vtile (the flops of lines A and B form a Johnson counter), line on vtile with a one-level nine-tap select and 8-bit fine loads, threshold as a drive reduction in every segment up to the selected tap switched by thr_on, level shifters |
+| wale_sapd | Launch-state latch, XOR, StrongARM latch and SR latch, and a seen flag held until clear |
 | wale_outbuf | Two inverters into the tile's clkbuf_16 |
+| wale_top | The blocks above with two lines and two sense amplifiers, and dummy loads on ph1 to ph9 that match ph0's fan-out beyond the picker |
 
 Each block's own deck in `benches/` gives its figures, and the design notes in `doc/notes/` record what failed on the way.
