@@ -19,7 +19,7 @@ loop: deps build
 	$(PYTHON) doc/plots/make_plots.py lock build/signoff/wale.sim.loop/spec/loop/$(CORNER) doc/plots/lock_transient_$(CORNER).png
 	$(PYTHON) doc/plots/make_plots.py step build/signoff/wale.sim.loop/spec/loop/$(CORNER) doc/plots/phase_step_$(CORNER).png
 
-# Nominal runs at one corner and both clock periods
+# Detector bench, nominal, at one corner and both clock periods
 detector: deps detector-cosim
 	signoff sim signoff/wale.toml detector_deck --corner $(CORNER) --at tclk_ns=1.25,2.5
 
