@@ -41,7 +41,7 @@ Each line is launched from its own buffered copy of ph0. The launch flops of the
 - A window is postponed while the other line reads late, so a droop does not drag the DLL, but at most eight times in a row, so a held supply step is still tracked.
 - Near either end of the fine range the DLL moves to the next length at the fine code that keeps the delay, and stretch requests are masked in that cycle. A ratio write loads the new ratio's stored codes, corrected by the drift of the ratio being left.
 
-A line's lock point and its trip point are read by the same devices, so its mismatch, edge asymmetry and sense-amplifier offset cancel, and no trim is needed. The threshold of code k slows each segment up to the tap by k times 1.25% times the line's supply sensitivity, through a reduction of the segment's drive, so its share holds over the fine range. The fine step is at most 0.18% of the delay, so the DLL's dither moves the trip by at most 0.2 points.
+A line's lock point and its trip point are read by the same devices, so its mismatch, edge asymmetry and sense-amplifier offset cancel, and no trim is needed. The threshold of code k slows each segment up to the tap by k times 1.25% times the line's supply sensitivity, through a reduction of the segment's drive, so that its share stays within 0.1 point over the fine range. The fine step is designed for at most 0.18% of the delay, which keeps the DLL's dither within 0.2 points of trip.
 
 ## Phase picker
 
