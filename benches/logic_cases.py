@@ -1140,7 +1140,8 @@ async def relocked_trip(item, thr, window, cycles=2000):
     after = item.history[since + 2:]
     item.expect(all(record["thr"] == thr for record in after), "thr output left %d after the write" % thr)
     hops = {k + offset for k in range(1, len(after)) for offset in range(LOAD_MASK_CYCLES + 1)
-            if any(after[k]["len_" + name] != after[k - 1]["len_" + name] for name in LINES)}
+            if any(after[k]["len_" + name] != after[k - 1]["len_" + name]
+                   or after[k - 1]["thr_on_" + name] and not after[k]["thr_on_" + name] for name in LINES)}
     dark = [record["time"] for k, record in enumerate(after)
             if not record["detect_a"] and not record["detect_b"] and k not in hops]
     item.expect(not dark, "neither line detecting at %d reference cycles after the write of thr %d, first at %.3f us"
@@ -1235,10 +1236,10 @@ async def droop_in_window(item):
     """A 5% droop over cycles 1 to 3 of a read window of line A, in lock at N = 16.
 
     Expected: line A is masked (detect_a low) from its window's first cycle
-    to the cycle after its decision, while line B detects and stretch
-    asserts within the droop or the two cycles after it. B read late in the
-    window, so A's codes are left as they were, and the next window opened
-    is line A's again.
+    through the droop, while line B detects, and stretch asserts within the
+    droop or the four cycles after it. B read late in the window, so A's
+    codes are the same after the window as before it, and the next window
+    opened is line A's again.
     """
     item.expect(await item.run(4 * READ_INTERVAL, until=lambda record: record["thr_on_a"] and record["clear_a"])
                 is not None, "no window of line A within four turns")
@@ -1247,12 +1248,12 @@ async def droop_in_window(item):
     item.vtile = item.vtile_nominal * (1 - SUPPLY_STEP)
     await item.run(3)
     item.vtile = item.vtile_nominal
-    await item.run(2)
-    window = item.history[-6:]
-    item.expect(not any(record["detect_a"] for record in window[:5]), "line A detected in its own window")
+    await item.run(4)
+    window = item.history[-8:]
+    item.expect(not any(record["detect_a"] for record in window[:4]), "line A detected in its own window")
     item.expect(all(record["detect_b"] for record in window[1:4]), "line B not detecting during the droop")
     stretched = stretch_rises(item, since)
-    item.expect(stretched and stretched[0] < item.now, "no stretch within two cycles of the droop in the window")
+    item.expect(stretched and stretched[0] < item.now, "no stretch within four cycles of the droop in the window")
     codes = (opened["len_a"], opened["fine_a"])
     item.expect((item.history[-1]["len_a"], item.history[-1]["fine_a"]) == codes,
                 "line A codes moved from %s to %s although B read late" % (codes, (item.history[-1]["len_a"],
@@ -1271,8 +1272,9 @@ async def threshold_write_in_lock(item):
 
     Expected: after each write thr takes the new code, both lines relock in
     turn, at least one line detects in every reference cycle but the two
-    after a length hop, no stretch asserts, and after 2000 reference cycles
-    the trip lies at 4 to 6% for thr 4 and at 1.5 to 3.5% for thr 2.
+    after a line's length changes or its search ends, no stretch asserts,
+    and after 2000 reference cycles the trip lies at 4 to 6% for thr 4 and
+    at 1.5 to 3.5% for thr 2.
     """
     if item.outputs()["n"] != 16:
         await item.write_ratio(16)

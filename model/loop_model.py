@@ -965,7 +965,7 @@ def lock_time(params, n, band, icp, vctrl, v_c1=None, stop_s=10e-6):
 BIAS_CYCLES = 128                 # wait for the bias after reset or recal
 LINK_CYCLES = 6                   # word handshake, three fb_clk and two ref_clk flops with fb_clk near fref
 COUNT_LEAD_CYCLES = 2 + LINK_CYCLES   # set-up, send and handshake ahead of each wait
-LINE_READ_CYCLES = 4              # codes, one cycle of launches, synchronizer, decision
+LINE_READ_CYCLES = 5              # codes, two cycles of launches, two synchronizer flops
 LINE_LAST = 8
 FINE_BITS = 8
 

@@ -548,15 +548,15 @@ def test_start_up_counts_every_step():
     # With the fine code at mid (1.23 times the tap), the plan's line first
     # reads late at length 2 at N = 16 (1.40 ns against 1.25 ns) and at
     # length 5 at N = 8 (2.60 ns against 2.5 ns). The scan and two fine
-    # searches of eight bits at four cycles a read, for each of the two
-    # lines, take 2 x 4 x (3 + 16) and 2 x 4 x (6 + 16) cycles.
-    assert lm.line_cycles(params, 16) == 152
-    assert lm.line_cycles(params, 8) == 176
-    assert lm.line_cycles(dataclasses.replace(params, line=None), 16) == 200
+    # searches of eight bits at five cycles a read, for each of the two
+    # lines, take 2 x 5 x (3 + 16) and 2 x 5 x (6 + 16) cycles.
+    assert lm.line_cycles(params, 16) == 190
+    assert lm.line_cycles(params, 8) == 220
+    assert lm.line_cycles(dataclasses.replace(params, line=None), 16) == 250
     # At N = 14 (1.429 ns) length 2 takes 1.396 ns and reads early, so the scan ends at length 3,
     # but threshold code 7 (8.75%) switched in makes it 1.518 ns, late at length 2.
-    assert lm.line_cycles(params, 14) == 2 * 4 * (4 + 16)
-    assert lm.line_cycles(params, 14, thr=7) == 2 * 4 * (3 + 16)
+    assert lm.line_cycles(params, 14) == 2 * 5 * (4 + 16)
+    assert lm.line_cycles(params, 14, thr=7) == 2 * 5 * (3 + 16)
 
     # Calibration ending on another ratio adds the write to the programmed one.
     _, switched = lm.start_up(params, [12], 16)
