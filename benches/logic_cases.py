@@ -37,6 +37,7 @@ PROGRESS_CYCLES = 10_000
 READ_INTERVAL = 16                   # reference cycles between the detector's turns
 POSTPONE_LIMIT = 8                   # windows postponed in a row at most
 LOAD_MASK_CYCLES = 2                 # detect low while loaded codes settle
+LINE_RELOCK_CYCLES = 1000            # search of both lines, about 250 cycles
 
 # LIMITS BY COUNT
 CALIBRATION_CYCLES = 400_000
@@ -199,6 +200,8 @@ class Bench:
         """
         start = self.now
         length = T_REF_PS + stretch_ps
+        while self.events and self.events[0][0] <= start:
+            self.apply(heapq.heappop(self.events))
         if self.reference_on:
             self.set("ref_clk", 1)
             self.schedule(start + T_REF_PS // 2, "ref_clk", 0)
@@ -224,8 +227,9 @@ class Bench:
         self.schedule(start + WIDE_DELAY_PS, "wide", int(cycle.wide))
 
         ring_period_ps = 1e12 / cycle.freq_hz
+        # An fb edge within the settling picosecond of the reference edge comes at its end.
         for edge in cycle.fb_edges:
-            rise = start + round(edge * 1e12)
+            rise = max(start + round(edge * 1e12), self.now)
             self.schedule(rise, "fb_clk", 1)
             self.schedule(rise + round(out["n"] * ring_period_ps / 2), "fb_clk", 0)
             self.fb_rises.append(rise)
@@ -244,18 +248,22 @@ class Bench:
 
         end = start + length
         while self.events and self.events[0][0] < end:
-            time, _, name, value = heapq.heappop(self.events)
-            if time > self.now:
-                await Timer(time - self.now, unit="ps")
-                self.now = time
-            if name == "bus":
-                self.bus_step()
-            else:
-                self.set(name, value)
+            event = heapq.heappop(self.events)
+            if event[0] > self.now:
+                await Timer(event[0] - self.now, unit="ps")
+                self.now = event[0]
+            self.apply(event)
         if end > self.now:
             await Timer(end - self.now, unit="ps")
         self.now = end
         return record
+
+    def apply(self, event):
+        _, _, name, value = event
+        if name == "bus":
+            self.bus_step()
+        else:
+            self.set(name, value)
 
     def picker(self, time, request, ring_period_ps):
         """Stretch flag of the picker, released only back at phase 0."""
@@ -387,10 +395,10 @@ class Bench:
         records = [record for part in self.trace_parts for record in part] + self.history
         for k in range(FIRST_LOCK_CYCLES + 1, len(records)):
             if records[k]["lock"] and not records[k - 1]["lock"]:
-                quiet = records[k - FIRST_LOCK_CYCLES - 1:k - 1]
+                quiet = records[k - FIRST_LOCK_CYCLES:k]
                 wide = [j for j, record in enumerate(quiet) if record["wide"]]
                 self.expect(not wide, "lock rose at %.3f us with a wide cycle %d cycles before"
-                            % (records[k]["time"] / 1e6, FIRST_LOCK_CYCLES + 1 - wide[-1] if wide else 0))
+                            % (records[k]["time"] / 1e6, FIRST_LOCK_CYCLES - wide[-1] if wide else 0))
 
     def trace(self, name):
         """Periods and flag changes of the case, for reading after the run."""
@@ -542,8 +550,11 @@ async def reset_and_calibration(item):
     Expected: lock and clk_en stay low from reset until calibration is
     complete, the search visits all nine ratios, lock then rises once with
     cal_done set, n = 16, the ring within 0.1% of 800 MHz and lol low, and
-    clk_en rises with or after it. A write of 8 drops lock, which returns
-    within 8 us with the ring within 0.1% of 400 MHz and lol still low.
+    clk_en rises with or after it. The DROOP write falls within the reset's
+    calibration, which keeps the threshold of reset (none), so both lines
+    then relock at thr 2 and stretch_en rises within 1000 reference cycles
+    of lock. A write of 8 drops lock, which returns within 8 us with the
+    ring within 0.1% of 400 MHz and lol still low.
     """
     await item.reset()
     item.expect(item.outputs()["lock"] == 0 and item.outputs()["clk_en"] == 0, "lock or clk_en high in reset")
@@ -572,6 +583,10 @@ async def reset_and_calibration(item):
     item.expect(status & CAL_DONE_BIT, "cal_done low with lock high (STATUS %#04x)" % status)
     item.expect(not status & CAL_FAIL_BIT, "cal_fail set (STATUS %#04x)" % status)
     item.expect(not status & LOL_BIT, "lol set after calibration (STATUS %#04x)" % status)
+    relocked = await item.run(LINE_RELOCK_CYCLES, until=lambda record: record["stretch_en"])
+    item.expect(relocked is not None, "stretch_en still low %d reference cycles after lock" % LINE_RELOCK_CYCLES)
+    item.dut._log.info("lines relocked at thr %d and stretch_en high %s reference cycles after the reads",
+                       THRESHOLD_CODE, relocked)
     settled = await item.settle()
     item.expect(settled is not None, "ring not within 0.1%% of 800 MHz (%.4f%%)"
                 % (100 * item.frequency_error(item.history[-1])))
@@ -1188,8 +1203,10 @@ async def failed_ratio_refused(item):
 async def droop_write_in_calibration(item):
     """A DROOP write from thr 2 to thr 4 while a recal runs at N = 12, with the measured ring back.
 
-    Expected: thr stays 2 from the recal until calibration is complete,
-    while DROOP reads back 0x0c from the write on. Calibration ends with
+    Expected: every line search of calibration at ratios 9 to 15, before
+    and after the write, runs with thr 2, while DROOP reads back 0x0c from
+    the write on (8 and 16 are left out, as the relock may search at them
+    with thr 4 before the clock gate opens). Calibration ends with
     cal_done, lock at the programmed N = 8 and clk_en high, then thr turns 4
     and the lines relock in turn with detection on: after 2000 reference
     cycles the trip lies at 4 to 6%. Writes of 10 and then 14, ratios
@@ -1209,8 +1226,12 @@ async def droop_write_in_calibration(item):
     item.expect(droop == STRETCH_ENABLE | 4, "DROOP reads %#04x after the write" % droop)
     taken = await calibrate(item, programmed)
     item.expect(taken is not None, "no lock with the clock gate open within %d reference cycles" % CALIBRATION_CYCLES)
-    calibrating = [record["thr"] for record in item.history if not record["clk_en"]]
-    item.expect(set(calibrating) == {THRESHOLD_CODE}, "thr took %s during calibration" % sorted(set(calibrating)))
+    searches = [record for record in item.history if not record["clk_en"] and 9 <= record["n"] <= 15
+                and (record["thr_on_a"] or record["thr_on_b"])]
+    item.expect({record["n"] for record in searches} == set(range(9, 16)),
+                "line searches seen at ratios %s only" % sorted({record["n"] for record in searches}))
+    thresholds = {record["thr"] for record in searches}
+    item.expect(thresholds == {THRESHOLD_CODE}, "line searches of calibration ran with thr %s" % sorted(thresholds))
     status = await item.read(STATUS)
     item.expect(status & CAL_DONE_BIT and not status & CAL_FAIL_BIT, "STATUS %#04x after the recal" % status)
 
