@@ -553,7 +553,7 @@ async def reset_and_calibration(item):
     clk_en rises with or after it. The DROOP write falls within the reset's
     calibration, which keeps the threshold of reset (none), so both lines
     then relock at thr 2 and stretch_en rises within 1000 reference cycles
-    of lock. A write of 8 drops lock, which returns within 8 us with the
+    of the STATUS read. A write of 8 drops lock, which returns within 8 us with the
     ring within 0.1% of 400 MHz and lol still low.
     """
     await item.reset()
