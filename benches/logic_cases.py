@@ -15,7 +15,7 @@ from cocotb.triggers import First, ReadOnly, Timer
 ROOT = pathlib.Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT))
 
-from model.loop_model import LINES, Loop, Params, Ring, seen_next  # noqa: E402
+from model.loop_model import LINES, Loop, Params, Ring, seen_next, stretch_request  # noqa: E402
 
 # REGISTERS
 RATIO, DROOP, CTRL, BAND, STATUS, PUMP = range(6)
@@ -217,7 +217,7 @@ class Bench:
         cycle = self.loop.step(codes, vtile=self.vtile, ref_present=self.reference_on,
                                period_s=length * 1e-12 if stretch_ps else None)
         late = {name: bool(getattr(cycle, "late_" + name)) for name in LINES}
-        request = any(late[name] and out["detect_" + name] for name in LINES)
+        request = stretch_request(late, {name: out["detect_" + name] for name in LINES})
         record = dict(out, time=start, freq=cycle.freq_hz, vctrl=cycle.vctrl, wide=cycle.wide,
                       late_a=late["a"], late_b=late["b"], request=request, count=cycle.count,
                       phase_error=cycle.phase_error_s, vtile=self.vtile, stretch=self.stretch,

@@ -259,6 +259,11 @@ def seen_next(seen, clear, late):
     return False if clear else bool(seen or late)
 
 
+def stretch_request(late, detect):
+    """The picker's request, from dicts by line name: a line that reads late while the logic lets it detect."""
+    return any(late[name] and detect[name] for name in LINES)
+
+
 # RING
 
 class Ring:

@@ -247,6 +247,10 @@ def test_seen_holds_until_clear():
     assert lm.seen_next(False, False, False) is False
     assert lm.seen_next(True, True, True) is False
     assert lm.line_codes({"len_b": 3, "fine_b": 9, "thr": 2, "thr_on_b": 1, "len_a": 5}, "b") == (3, 9, 2, 1)
+    assert lm.stretch_request({"a": True, "b": False}, {"a": 1, "b": 1})
+    assert not lm.stretch_request({"a": True, "b": False}, {"a": 0, "b": 1})
+    assert lm.stretch_request({"a": True, "b": True}, {"a": 0, "b": 1})
+    assert not lm.stretch_request({"a": False, "b": False}, {"a": 1, "b": 1})
 
 
 @pytest.mark.parametrize("change", [
