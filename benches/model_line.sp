@@ -104,7 +104,7 @@ compose fines   values 0    0    0    0    0    0    0    0    0    0    0    0 
 compose thrs    values 0    0    0    0    0    0    0    0    0    0    0    0    0    0    0    0    7    7    7    2    4    7
 compose thr_ons values 0    0    0    0    0    0    0    0    0    0    0    0    0    0    0    0    1    1    1    1    1    1
 compose supplys values 1    1    1    1    1    1    1    1    1    0.90 0.95 1.05 1.10 0.90 1    1.10 0.90 1    1.10 1    1    1
-compose reaches values 1.5  1.7  1.7  1.7  1.7  1.7  1.7  1.7  1.7  1.6  1.4  1.3  1.3  2.3  1.8  1.7  2.2  2.0  1.9  1.6  1.6  2.6
+compose reaches values 1.2  1.7  1.7  1.7  1.7  1.7  1.7  1.7  1.7  1.6  1.4  1.3  1.3  2.3  1.8  1.7  2.6  2.3  2.2  1.6  1.6  3.0
 set reference_delay = 1.8n
 let case = 0
 while case < length(lengths)
