@@ -38,6 +38,7 @@ READ_INTERVAL = 16                   # reference cycles between the detector's t
 POSTPONE_LIMIT = 8                   # windows postponed in a row at most
 LOAD_MASK_CYCLES = 2                 # detect low while loaded codes settle
 LINE_RELOCK_CYCLES = 1000            # search of both lines, about 250 cycles
+WINDOW_CHANGE_CYCLES = 6             # a window's codes change by its sixth cycle
 
 # LIMITS BY COUNT
 CALIBRATION_CYCLES = 400_000
@@ -685,9 +686,9 @@ async def droop_probe(item, droop, cycles=20):
 
 
 def longest_without_decision(history):
-    """Most reference cycles between two changes of either line's codes."""
-    changes = [k for k in range(1, len(history))
-               if any(history[k][key] != history[k - 1][key] for key in ("len_a", "fine_a", "len_b", "fine_b"))]
+    """Most reference cycles from the first record to a change of either line's codes, or between two changes."""
+    changes = [0] + [k for k in range(1, len(history))
+                     if any(history[k][key] != history[k - 1][key] for key in ("len_a", "fine_a", "len_b", "fine_b"))]
     return int(max(np.diff(changes))) if len(changes) > 1 else len(history)
 
 
@@ -909,8 +910,10 @@ async def supply_step(item):
 
     Expected: stretch asserts after the step (past the 2.5% setting), is
     released within 40 us while the step is held, and stays low to the end of
-    the 100 us. Windows are postponed at most eight times in a row, so no
-    more than nine turns pass without a decision that moves a line's codes.
+    the 100 us. Windows are postponed at most eight times in a row, so from
+    the step, and between decisions, no more than the turn under way, eight
+    postponed turns and the ninth window up to its code change pass without a
+    decision that moves a line's codes (16 + 128 + 6 reference cycles).
     Neither line's fine code sits at 0 or 255, and whenever one comes within
     8 codes of either end its length code changes. After the step back up no
     stretch asserts.
@@ -924,9 +927,10 @@ async def supply_step(item):
     item.expect(last_stretch - since <= STRETCH_RELEASE_CYCLES * T_REF_PS,
                 "stretch last high %.1f us after the step" % ((last_stretch - since) / 1e6))
     gap = longest_without_decision(item.history)
-    item.expect(gap <= (POSTPONE_LIMIT + 1) * READ_INTERVAL,
-                "%d reference cycles without a decision in the held step, %d turns postponed in a row"
-                % (gap, gap // READ_INTERVAL - 1))
+    item.postponed_gap = gap
+    item.dut._log.info("%d reference cycles at most without a decision in the held step", gap)
+    item.expect(gap <= (POSTPONE_LIMIT + 1) * READ_INTERVAL + WINDOW_CHANGE_CYCLES,
+                "%d reference cycles without a decision in the held step, more than eight postponed turns allow" % gap)
     since = item.now
     item.vtile = item.vtile_nominal
     await item.run(3000)

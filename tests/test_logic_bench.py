@@ -62,12 +62,14 @@ def test_longest_gap_between_decisions():
     # Decisions every 16 cycles, then one 160 cycles later: nine turns postponed.
     assert logic_cases.longest_without_decision(line_history([16, 32, 48, 208], cycles=300)) == 160
     assert logic_cases.longest_without_decision(line_history([16, 32, 48])) == 16
+    # The cycles from the first record to the first decision count too.
+    assert logic_cases.longest_without_decision(line_history([150, 166, 182])) == 150
     # A change of line B alone counts as a decision.
     history = line_history([16, 32])
     history[150:] = [dict(record, fine_b=119) for record in history[150:]]
     assert logic_cases.longest_without_decision(history) == 118
-    # Fewer than two decisions give the whole run.
-    assert logic_cases.longest_without_decision(line_history([50])) == 200
+    # No decision gives the whole run.
+    assert logic_cases.longest_without_decision(line_history([])) == 200
 
 
 def test_windows_open_where_thr_on_rises():
