@@ -367,6 +367,8 @@ def launch_fit(delays, taps, fine_max, thr_max):
     thr_full_fine = delays[21] / delays[14] - 1
     if min(fine.min(), thr7.min(), thr[1:].min(), thr_full_fine) <= 0:
         raise BlockError("a line load does not slow the line")
+    if np.any(np.diff(thr) <= 0):
+        raise BlockError("threshold shares %s do not grow with the code" % ["%.4f" % x for x in thr])
     carried = lambda factors: [loop_model.supply_interp(x, LOAD_SUPPLIES, factors) for x in LINE_SUPPLIES]
     return {
         "tap_s": [float(x) for x in delays[:taps]],

@@ -697,6 +697,14 @@ def test_line_fit_refuses_a_load_that_speeds_the_line():
         blocks.launch_fit(delays, 9, 255, 7)
 
 
+def test_line_fit_refuses_threshold_codes_out_of_order():
+    # Codes 2 and 4 swapped: 5% at code 2 and 2.4% at code 4.
+    delays = line_case_delays()
+    delays[19], delays[20] = delays[20], delays[19]
+    with pytest.raises(blocks.BlockError):
+        blocks.launch_fit(delays, 9, 255, 7)
+
+
 def test_window_bracket_in_both_orders():
     wide = {0.55e-9: False, 0.65e-9: False, 0.75e-9: True, 0.85e-9: True,
             -0.55e-9: False, -0.65e-9: True, -0.75e-9: True, -0.85e-9: True}
