@@ -97,8 +97,9 @@ module wale_logic #(
 
   logic [11:0]          word;
   logic                 word_update;
-  logic                 dispatch;
+  logic                 word_wait;
   logic                 link_idle;
+  logic                 link_free;
 
   logic                 line_busy;
   logic                 line_failed;
@@ -116,11 +117,13 @@ module wale_logic #(
   logic [4:0]           line_ratio;
   logic [3:0]           line_index;
   logic                 line_fresh;
-  logic                 line_change;
+  logic                 code_wanted;
+  logic                 code_start;
   logic [4:0]           load_ratio;
   logic [3:0]           load_index;
   logic                 load_busy;
   logic [2:0]           load_count;
+  logic [2:0]           load_step;
   logic                 load_line;        // line B
   logic [1:0]           load_phase;
   logic                 load_now;
@@ -134,6 +137,7 @@ module wale_logic #(
   logic [7:0]           live_fine;
   logic signed [4:0]    hop_count;
   logic                 carry_valid;
+  logic [3:0]           tap_len;          // length whose tap pair is read
   logic [12:0]          tap_coefficient;
   logic [10:0]          multiplicand;
   logic [12:0]          multiplier;
@@ -279,9 +283,14 @@ module wale_logic #(
 
   // RATIO WORD
   // During calibration the sequencer owns the word. Afterwards it follows
-  // the ratio register and the band override.
+  // the ratio register and the band override, and a new ratio is sent by
+  // the load of its line codes. A band write made while codes are being
+  // worked out, or before the first load after calibration, waits in the
+  // link and goes out with the load, since the register already holds a
+  // ratio the lines are not set for.
   assign word        = calibrating ? seq_word : {ratio, band_live, icp_table[ratio_index]};
-  assign word_update = calibrating ? seq_update : ratio_change || band_change || finish;
+  assign word_update = calibrating ? seq_update : load_now || band_change;
+  assign word_wait   = !calibrating && (load_busy || line_fresh) && !load_now;
 
   wale_ratio_handshake link (
     .ref_clk   (ref_clk),
@@ -290,8 +299,9 @@ module wale_logic #(
     .fb_rst_n  (fb_rst_n),
     .word      (word),
     .update    (word_update),
-    .dispatch  (dispatch),
+    .wait_word (word_wait),
     .idle      (link_idle),
+    .free      (link_free),
     .n         (n),
     .band      (band),
     .icp       (icp)
@@ -302,7 +312,7 @@ module wale_logic #(
   // written during calibration, relocks both lines in turn once no search or
   // code load is under way, and a load that cut a search short asks for
   // another.
-  assign relock_start = !calibrating && !line_busy && !relock_acquire && !load_busy && !line_change
+  assign relock_start = !calibrating && !line_busy && !relock_acquire && !load_busy && !code_start
                         && (thr_value != thr || relock_needed);
 
   always_ff @(posedge ref_clk or negedge ref_rst_n)
@@ -341,16 +351,23 @@ module wale_logic #(
   // a supply or threshold change since then carries over. A live code one
   // length away from the stored one is first taken to the stored length
   // through the tap ratio of the pair crossed. A drift of two lengths or more
-  // is not carried, and the new ratio starts from its stored codes. The work
-  // goes through one multiplier in four steps a line, line A first, and both
-  // lines load together eight cycles after the dispatch. A newer dispatch
-  // in the meantime starts the work again.
+  // is not carried, and the new ratio starts from its stored codes.
+  //
+  // The work starts in the cycle after a ratio write, or in the first cycle
+  // after calibration, and goes through one multiplier in four steps a
+  // line, line A first. Both lines load in the eighth cycle, or later once
+  // the link is free, and the word goes out in that same cycle. The lines
+  // are then set for the new period before the divider takes it. A write
+  // during the work starts it again, and a write back to the loaded ratio
+  // drops it.
   assign line_index  = 4'(line_ratio - RATIO_FIRST);
   assign load_index  = 4'(load_ratio - RATIO_FIRST);
-  assign line_change = dispatch && !calibrating && (line_fresh || word[11:7] != line_ratio);
-  assign load_line   = load_count[2];
-  assign load_phase  = load_count[1:0];
-  assign load_now    = load_busy && load_count == 3'd7 && !calibrating;
+  assign code_wanted = line_fresh || ratio != line_ratio;
+  assign code_start  = !calibrating && code_wanted && (ratio_change || !load_busy);
+  assign load_step   = ratio_change ? 3'd0 : load_count;
+  assign load_line   = load_step[2];
+  assign load_phase  = load_step[1:0];
+  assign load_now    = load_busy && load_count == 3'd7 && link_free && !ratio_change && !calibrating;
 
   // STORED AND LIVE CODES
   assign table_index = load_phase == 2'd0 ? line_index : load_index;
@@ -366,14 +383,16 @@ module wale_logic #(
   // 1: the new ratio's base over the old one, by the old one's reciprocal
   // 2: the offset scaled by that ratio, added to the new ratio's code
   // 3: the target taken one length on where it lies beyond a hop point
+  assign tap_len = load_phase == 2'd0 ? live_len : stored_len;
+
   always_comb begin
     tap_coefficient = 13'd4096;
     if (load_phase == 2'd0) begin
-      if (hop_count == 5'sd1)       tap_coefficient = tap_ratio[3'(live_len - 4'd1)];
-      else if (hop_count == -5'sd1) tap_coefficient = tap_inverse[live_len[2:0]];
+      if (hop_count == 5'sd1)       tap_coefficient = tap_ratio[3'(tap_len - 4'd1)];
+      else if (hop_count == -5'sd1) tap_coefficient = tap_inverse[tap_len[2:0]];
     end else begin
-      if (fine_target > FINE_HIGH) tap_coefficient = tap_inverse[stored_len[2:0]];
-      else                         tap_coefficient = tap_ratio[3'(stored_len - 4'd1)];
+      if (fine_target > FINE_HIGH) tap_coefficient = tap_inverse[tap_len[2:0]];
+      else                         tap_coefficient = tap_ratio[3'(tap_len - 4'd1)];
     end
 
     case (load_phase)
@@ -422,39 +441,43 @@ module wale_logic #(
       fine_target  <= '0;
       load_len_a   <= '0;
       load_fine_a  <= '0;
-    end else begin
-      if (calibrating) line_fresh <= 1'b1;
-      if (line_change) begin
-        load_ratio <= word[11:7];
+    end else if (calibrating) begin
+      line_fresh <= 1'b1;
+      load_busy  <= 1'b0;
+      load_count <= '0;
+    end else if (load_now) begin
+      line_ratio <= load_ratio;
+      line_fresh <= 1'b0;
+      load_busy  <= 1'b0;
+      load_count <= '0;
+    end else if (ratio_change && !code_wanted) begin
+      load_busy  <= 1'b0;
+      load_count <= '0;
+    end else if (code_start || load_busy) begin
+      if (code_start) begin
+        load_ratio <= ratio;
         load_busy  <= 1'b1;
-        load_count <= '0;
-      end else if (load_busy) begin
-        load_count <= load_count + 3'd1;
-        case (load_phase)
-          2'd0: begin
-            base_left    <= 11'(FINE_BASE) + 11'(table_fine);
-            fine_offset  <= $signed({1'b0, product_codes}) - $signed({2'b00, 11'(FINE_BASE) + 11'(table_fine)});
-            offset_valid <= carry_valid && !line_fresh && !line_busy;
-          end
-          2'd1: begin
-            base_ratio  <= 11'((product + 24'd128) >> 8);
-            stored_len  <= table_len;
-            stored_fine <= table_fine;
-          end
-          2'd2: fine_target <= $signed({6'b0, stored_fine}) + (offset_valid ? offset_scaled : 14'sd0);
-          default:
-            if (!load_line) begin
-              load_len_a  <= target_len;
-              load_fine_a <= target_fine;
-            end else begin
-              load_busy <= 1'b0;
-              if (!calibrating) begin
-                line_ratio <= load_ratio;
-                line_fresh <= 1'b0;
-              end
-            end
-        endcase
       end
+      if (load_step != 3'd7) load_count <= load_step + 3'd1;
+
+      case (load_phase)
+        2'd0: begin
+          base_left    <= 11'(FINE_BASE) + 11'(table_fine);
+          fine_offset  <= $signed({1'b0, product_codes}) - $signed({2'b00, 11'(FINE_BASE) + 11'(table_fine)});
+          offset_valid <= carry_valid && !line_fresh && !line_busy;
+        end
+        2'd1: begin
+          base_ratio  <= 11'((product + 24'd128) >> 8);
+          stored_len  <= table_len;
+          stored_fine <= table_fine;
+        end
+        2'd2: fine_target <= $signed({6'b0, stored_fine}) + (offset_valid ? offset_scaled : 14'sd0);
+        default:
+          if (!load_line) begin
+            load_len_a  <= target_len;
+            load_fine_a <= target_fine;
+          end
+      endcase
     end
 
   // DETECTOR
@@ -507,7 +530,8 @@ module wale_logic #(
     end
 
   // The picker's stretch flag has no use in this logic, since the DLLs keep
-  // tracking through a stretch.
-  wire unused = &{1'b0, stretch, 1'b0};
+  // tracking through a stretch. The end of calibration is taken from
+  // calibrating and line_fresh, so the sequencer's finish strobe is unused.
+  wire unused = &{1'b0, stretch, finish, 1'b0};
 
 endmodule

@@ -10,26 +10,27 @@ module wale_ratio_handshake #(
   input  logic        fb_rst_n,
   input  logic [11:0] word,       // {n, band, icp}, latest value
   input  logic        update,     // send word once the link is free
-  output logic        dispatch,   // word taken this cycle
+  input  logic        wait_word,  // keep an update waiting
   output logic        idle,       // nothing waiting and the last word acknowledged
+  output logic        free,       // last word acknowledged
   output logic [4:0]  n,          // fb_clk domain
   output logic [3:0]  band,       // fb_clk domain
   output logic [2:0]  icp         // fb_clk domain
 );
 
   logic        pending;
+  logic        dispatch;     // word taken this cycle
   logic        request;
   logic        acknowledge;
   logic        acknowledge_sync;
   logic        request_sync;
-  logic        free;
   logic [11:0] held;
 
   // REFERENCE SIDE
-  // A word written while a transfer is out waits here, and the newest one is
-  // sent when the acknowledge returns.
+  // A word written while a transfer is out, or while wait_word is high,
+  // waits here, and the newest one is sent when both have cleared.
   assign free     = request == acknowledge_sync;
-  assign dispatch = (pending || update) && free;
+  assign dispatch = (pending || update) && free && !wait_word;
   assign idle     = !pending && free;
 
   always_ff @(posedge ref_clk or negedge ref_rst_n)

@@ -184,6 +184,16 @@ module logic_unit_tb;
     word_seen = {n, band, icp};
   end
 
+  // RATIO WORD MONITOR
+  // A word with a new ratio must leave for the divider in the cycle in which
+  // both lines load, or in the one after.
+  bit ratio_leaving = 1'b0;
+  int ratio_words = 0;
+  always @(negedge ref_clk) begin
+    ratio_leaving = !dut.calibrating && dut.link.dispatch && dut.word[11:7] != dut.link.held[11:7];
+    if (ratio_leaving) ratio_words++;
+  end
+
   // CODE CHANGE MONITOR
   // A line whose codes change must have detect low in that cycle, and both
   // lines in the next one too when both change together. stretch_en must
@@ -191,6 +201,7 @@ module logic_unit_tb;
   logic [11:0] codes_a_last = '0;
   logic [11:0] codes_b_last = '0;
   bit          loaded = 1'b0;
+  bit          loaded_before = 1'b0;
   int          enable_drops = 0;
   bit          enable_last = 1'b0;
   int          loads = 0;
@@ -200,8 +211,10 @@ module logic_unit_tb;
       fail("line A detects while its codes change");
     if ((loaded || {len_b, fine_b} != codes_b_last) && detect_b && !dut.calibrating)
       fail("line B detects while its codes change");
-    loaded       = {len_a, fine_a} != codes_a_last && {len_b, fine_b} != codes_b_last;
+    loaded_before = loaded;
+    loaded        = {len_a, fine_a} != codes_a_last && {len_b, fine_b} != codes_b_last;
     if (loaded) loads++;
+    if (ratio_leaving && !loaded && !loaded_before) fail("ratio word sent ahead of the lines' codes");
     codes_a_last = {len_a, fine_a};
     codes_b_last = {len_b, fine_b};
     if (dut.cal_done && !dut.calibrating && enable_last && dut.stretch_enable && !stretch_en) enable_drops++;
@@ -224,6 +237,10 @@ module logic_unit_tb;
   int         cycles;
   int         detect_gaps;
   real        error;
+  int         load_cycle;
+  int         dispatch_cycle;
+  int         divider_cycle;
+  logic [23:0] codes_last;
 
   task automatic check_line(input logic [3:0] length, input logic [7:0] code, input real skew,
                             input logic [4:0] ratio, input logic [2:0] code_thr, input real limit,
@@ -368,6 +385,72 @@ module logic_unit_tb;
     check_codes(16, 0.005, "write 16");
     read_reg(3'd4, data);
     if (data[1]) fail("write 16: lol set");
+
+    // CODES AT DISPATCH
+    // From 12 to 16 the lines must hold codes for 16 no later than the word
+    // leaves. Cycles count from the edge that takes the write, and are read
+    // mid-cycle. Both lines detect low only in the two cycles after the load.
+    change_ratio(12, "write 12");
+    wait_cycles(40);
+    check_codes(12, 0.005, "write 12");
+    @(negedge ref_clk);
+    cfg_we = 1'b1; cfg_addr = 3'd0; cfg_wdata = 8'd16;
+    codes_last     = {len_a, fine_a, len_b, fine_b};
+    load_cycle     = -1;
+    dispatch_cycle = -1;
+    divider_cycle  = -1;
+    for (int k = 0; k < 40; k++) begin
+      @(negedge ref_clk);
+      cfg_we = 1'b0;
+      if (load_cycle < 0 && {len_a, fine_a} != codes_last[23:12] && {len_b, fine_b} != codes_last[11:0]) begin
+        load_cycle = k;
+        check_codes(16, 0.005, "codes at dispatch, load");
+      end
+      if (dispatch_cycle < 0 && dut.link.dispatch && dut.word[11:7] == 5'd16) dispatch_cycle = k;
+      if (divider_cycle < 0 && n == 5'd16) divider_cycle = k;
+      if (load_cycle < 0 && !detect_a && !detect_b) fail($sformatf("codes at dispatch: neither line detects in cycle %0d", k));
+      if (load_cycle >= 0 && k - load_cycle < 2 && (detect_a || detect_b))
+        fail($sformatf("codes at dispatch: detect high in cycle %0d after the load", k - load_cycle));
+      if (load_cycle >= 0 && k - load_cycle == 2 && (!detect_a || !detect_b))
+        fail("codes at dispatch: detect low in the third cycle after the load");
+      codes_last = {len_a, fine_a, len_b, fine_b};
+    end
+    $display("ratio write timing: load %0d dispatch %0d divider %0d", load_cycle, dispatch_cycle, divider_cycle);
+    if (load_cycle < 0 || dispatch_cycle < 0 || divider_cycle < 0) fail("codes at dispatch: no load, dispatch or divider change");
+    else if (load_cycle != dispatch_cycle + 1 && load_cycle != dispatch_cycle)
+      fail("codes at dispatch: load and dispatch not in the same cycle or one before");
+    else if (divider_cycle < load_cycle) fail("codes at dispatch: divider ahead of the load");
+    wait_lock(1000, "codes at dispatch");
+
+    // BAND WRITE DURING THE CODE WORK
+    // An override written while codes for 14 are worked out waits for the
+    // load and leaves with ratio 14, and clearing it restores the stored band.
+    write_reg(3'd0, 8'd14);
+    codes_last = {len_a, fine_a, len_b, fine_b};
+    write_reg(3'd3, 8'(dut.band_table[6] + 4'd1));
+    write_reg(3'd2, 8'b10);
+    for (int k = 0; k < 20 && {len_a, fine_a} == codes_last[23:12] && {len_b, fine_b} == codes_last[11:0]; k++) begin
+      if (n != 5'd16) fail($sformatf("band write during the work: divider at %0d before the load", n));
+      @(negedge ref_clk);
+    end
+    wait_lock(1000, "band write during the work");
+    if (n != 5'd14 || band != dut.band_table[6] + 4'd1) fail($sformatf("band write during the work: n %0d band %0d", n, band));
+    write_reg(3'd2, 8'b00);
+    wait_cycles(8);
+    if (band != dut.band_table[6]) fail($sformatf("band override cleared: band %0d", band));
+    change_ratio(16, "write 16 after the override");
+    if (ratio_words < 6) fail($sformatf("ratio word monitor saw %0d words", ratio_words));
+
+    // WRITE BACK DURING THE CODE WORK
+    // A write of 15 and then 16 again before the codes for 15 are ready
+    // leaves the lines and the divider as they were.
+    wait_cycles(40);
+    loads = 0;
+    write_reg(3'd0, 8'd15);
+    write_reg(3'd0, 8'd16);
+    wait_cycles(20);
+    if (loads != 0 || n != 5'd16) fail($sformatf("write back: %0d loads, divider at %0d", loads, n));
+    wait_lock(1000, "write back");
 
     // BACK-TO-BACK WRITES
     @(negedge ref_clk);

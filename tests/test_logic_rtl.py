@@ -57,17 +57,35 @@ def test_detector_windows(tmp_path, interval):
     assert windows[0][:7] == ["10111", "10001", "10001", "10001", "10001", "00111", "01001"]
 
 
+def write_timing(lines):
+    """Cycles from a ratio write to the load, the dispatch and the divider."""
+    rows = [re.fullmatch(r"ratio write timing: load (-?\d+) dispatch (-?\d+) divider (-?\d+)", line) for line in lines]
+    rows = [row for row in rows if row]
+    assert len(rows) == 1, "bench ended without the ratio write timing"
+    return tuple(int(value) for value in rows[0].groups())
+
+
+# The code work takes the eight cycles from the one after the write edge,
+# and the load and the dispatch share its last one, so the new codes are
+# first seen one cycle after the dispatch strobe.
 def test_full_sequence_with_recal(tmp_path):
-    count, failed = failures(simulate(tmp_path, FB_PHASE=3.0))
+    lines = simulate(tmp_path, FB_PHASE=3.0)
+    count, failed = failures(lines)
     assert count == 0, failed
+    load, dispatch, divider = write_timing(lines)
+    assert (load, dispatch) == (8, 7)
+    assert divider >= load
 
 
 # Feedback edges early, near the falling reference edge, just after it and
 # just before the next rising edge.
 @pytest.mark.parametrize("phase", [0.2, 9.9, 10.3, 19.9])
 def test_writes_at_feedback_phase(tmp_path, phase):
-    count, failed = failures(simulate(tmp_path, FB_PHASE=phase, RECAL=0))
+    lines = simulate(tmp_path, FB_PHASE=phase, RECAL=0)
+    count, failed = failures(lines)
     assert count == 0, failed
+    load, dispatch, _ = write_timing(lines)
+    assert load == dispatch + 1
 
 
 def test_ratios_no_band_reaches(tmp_path):
