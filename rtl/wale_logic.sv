@@ -282,12 +282,11 @@ module wale_logic #(
   );
 
   // RATIO WORD
-  // During calibration the sequencer owns the word. Afterwards it follows
-  // the ratio register and the band override, and a new ratio is sent by
-  // the load of its line codes. A band write made while codes are being
-  // worked out, or before the first load after calibration, waits in the
-  // link and goes out with the load, since the register already holds a
-  // ratio the lines are not set for.
+  // During calibration the sequencer owns the word. Afterwards a new ratio
+  // leaves with the load of its line codes. A band write made while codes
+  // are worked out, or before the first load after calibration, waits in the
+  // link for that load, because the register already holds a ratio the
+  // lines are not set for.
   assign word        = calibrating ? seq_word : {ratio, band_live, icp_table[ratio_index]};
   assign word_update = calibrating ? seq_update : load_now || band_change;
   assign word_wait   = !calibrating && (load_busy || line_fresh) && !load_now;
@@ -353,13 +352,12 @@ module wale_logic #(
   // through the tap ratio of the pair crossed. A drift of two lengths or more
   // is not carried, and the new ratio starts from its stored codes.
   //
-  // The work starts in the cycle after a ratio write, or in the first cycle
-  // after calibration, and goes through one multiplier in four steps a
-  // line, line A first. Both lines load in the eighth cycle, or later once
-  // the link is free, and the word goes out in that same cycle. The lines
-  // are then set for the new period before the divider takes it. A write
-  // during the work starts it again, and a write back to the loaded ratio
-  // drops it.
+  // The work starts in the cycle after a ratio write, or the first one after
+  // calibration, and takes one multiplier four steps a line, line A first.
+  // Both lines load in its eighth cycle, or once the link is free, and the
+  // word leaves in that cycle, so the lines hold the new period's codes
+  // before the divider changes. A write during the work restarts it, and a
+  // write back to the loaded ratio drops it.
   assign line_index  = 4'(line_ratio - RATIO_FIRST);
   assign load_index  = 4'(load_ratio - RATIO_FIRST);
   assign code_wanted = line_fresh || ratio != line_ratio;
