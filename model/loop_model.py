@@ -860,6 +860,10 @@ def closed_loop(params, n, icp, band=None, cycles=300, step_s=1e-12, max_cycles=
 
 SETTLE_STOP_S = 6e-6
 
+# The logic works out both lines' codes for the new ratio before it sends the
+# word, which reaches the divider about ten reference cycles after the write.
+WRITE_LATENCY_PERIODS = 10
+
 
 def settle_after_write(params, n_from, n_to, latency_s=None, tolerance=SETTLE_TOLERANCE, stop_s=SETTLE_STOP_S,
                        quiet_s=2e-6, calibration=None, state=None):
@@ -872,7 +876,7 @@ def settle_after_write(params, n_from, n_to, latency_s=None, tolerance=SETTLE_TO
     loop = Loop(params, n_from, band_from, icp_from, state["v_c2"], v_c1=state["v_c1"],
                 fb_offset_s=state["phase_error_s"])
     period = 1 / params.fref
-    latency = 2 * period if latency_s is None else latency_s
+    latency = WRITE_LATENCY_PERIODS * period if latency_s is None else latency_s
     codes = dict(n=n_to, band=band_to, icp=icp_to, fb_change_after_s=latency)
     target = n_to * params.fref
     last_outside = 0.0
@@ -881,7 +885,7 @@ def settle_after_write(params, n_from, n_to, latency_s=None, tolerance=SETTLE_TO
         cycle = loop.step(codes)
         codes.pop("fb_change_after_s", None)
         if loop.pending is not None:
-            codes["fb_change_after_s"] = 0.0
+            codes["fb_change_after_s"] = max(0.0, loop.pending[1] - loop.time)
         elapsed += period
         if abs(cycle.freq_hz / target - 1) > tolerance:
             last_outside = elapsed
