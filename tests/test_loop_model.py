@@ -494,6 +494,15 @@ def test_settling_reads_the_last_period_outside_the_band():
     assert lm.settle_after_write(params, 8, 16, calibration=calibration, tolerance=1e-2) < settle
 
 
+def test_settling_carries_the_write_latency():
+    params = lm.plan_params()
+    calibration = {n: lm.calibrate(params, n) for n in (8, 16)}
+    period = 1 / params.fref
+    early = lm.settle_after_write(params, 8, 16, calibration=calibration, latency_s=2 * period)
+    late = lm.settle_after_write(params, 8, 16, calibration=calibration, latency_s=10 * period)
+    assert late - early == pytest.approx(8 * period, abs=1.5 * period)
+
+
 def test_settling_fails_when_the_loop_never_settles():
     params = lm.plan_params()
     with pytest.raises(lm.NotSettled):
