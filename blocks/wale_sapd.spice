@@ -1,4 +1,4 @@
-.subckt wale_sapd dl_out launch clk late vdda vssa
+.subckt wale_sapd dl_out launch clk late seen clear vdda vssa
 
 * CLOCK BUFFERS
 XMPclkb clk_b clk vdda vdda sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26 $ min nfet and 2x pfet, the default unless marked
@@ -54,6 +54,21 @@ XMNresetq reset_mid held vssa vssa sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.24
 XMPlate late held_b vdda vdda sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26 $ min size, drives the synchronizer input
 XMNlate late held_b vssa vssa sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ minimum, with the default pfet
 
+* SEEN LATCH
+* Static, so it holds between reads of the logic at ref_clk rate. clear wins
+* over late.
+XMPclear_b clear_b clear vdda vdda sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26 $ min size, static input
+XMNclear_b clear_b clear vssa vssa sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ minimum, static input
+XMPseen_clear seen_b clear_b vdda vdda sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26 $ min size, reset path
+XMPseen_late seen_b late seen_up vdda sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.487 as=0.487 pd=3.94 ps=3.94 $ 2x for the two-high stack
+XMPseen_hold seen_up seen vdda vdda sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.487 as=0.487 pd=3.94 ps=3.94 $ 2x for the two-high stack
+XMNseen_enable seen_b clear_b seen_down vssa sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26 $ 2x for the two-high stack
+XMNseen_late seen_down late vssa vssa sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26 $ 2x for the two-high stack
+XMNseen_hold seen_down seen vssa vssa sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26 $ 2x for the two-high stack
+XMPseen seen seen_b vdda vdda sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26 $ min size, drives the logic input
+XMNseen seen seen_b vssa vssa sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ minimum, with the default pfet
+
 * ESTIMATED WIRE LOADS
 Cwire_late late vssa 3f $ estimate, late to the synchronizer
+Cwire_seen seen vssa 10f $ estimate, 50 um to the logic
 .ends wale_sapd
