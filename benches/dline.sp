@@ -62,14 +62,16 @@ XMNnext next_load state 0 0 sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.
 cstate state 0 4f $ route to the other line
 
 * SENSE AMPLIFIER AND SYNCHRONIZER INPUT
+* clear is low from ramp_start to ramp_end only, so in the trip cases seen
+* starts cleared, is set by the trip and is cleared again while late holds.
 xpd dl_out launch clk late seen clear vdda 0 wale_sapd
-vclear clear 0 0
+vclear clear 0 pwl(0 {vdd} {ramp_start} {vdd} {ramp_start+100p} 0 {ramp_end} 0 {ramp_end+100p} {vdd})
 XMPsync sync late vdda vdda sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26 $ synchronizer input
 XMNsync sync late 0 0 sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ synchronizer input
 
 .ic v(xline.launch_int)=0
 .options method=trap
-.save v(clk) v(dl_out) v(vdda) v(vtile) v(late)
+.save v(clk) v(dl_out) v(vdda) v(vtile) v(late) v(seen)
 
 .control
 set num_threads=1
@@ -169,6 +171,15 @@ foreach length 2 6
   echo "step_fall_max_pct_len$length = $&fall_max"
   echo "step_fall_min_pct_len$length = $&fall_min"
   echo "monotonic_len$length = $&monotonic"
+  let k = 0
+  while k lt length(step_index)
+    let code = fines[first + step_index[k]]
+    let rise_step = rise_steps[k]
+    let fall_step = fall_steps[k]
+    echo "step_rise_pct_len{$length}_code$&code = $&rise_step"
+    echo "step_fall_pct_len{$length}_code$&code = $&fall_step"
+    let k = k + 1
+  end
   echo "fine_span_pct_len$length = $&span"
 end
 
@@ -270,7 +281,9 @@ end
 * reads late, where a code reads late when either of two consecutive launches
 * does. The threshold then goes out and vtile falls over 120 cycles, from 0.5%
 * to 4% low for code 2 and from 2.5% to 6.9% low for code 4. The trip is the
-* droop at the first late reading.
+* droop at the first late reading. seen_latch is 1 when seen was low before the
+* ramp, low again two cycles after clear returned with late still high, and
+* seen_lag is the time from late to seen.
 let lock_period = 1.25n
 alterparam tclk = $&lock_period
 alterparam on = 1
@@ -307,6 +320,8 @@ foreach code 2 4
   end
   let lock_fine = -1
   let trip = -1
+  let seen_lag = -1
+  let seen_right = 0
   if lock_length ge 0
     let early_code = -1
     let late_code = 255
@@ -347,15 +362,28 @@ foreach code 2 4
     tran 10p $&trip_stop 0 20p
     let half = v(vdda)[0] / 2
     meas tran trip_vtile find v(vtile) when v(late)=$&half rise=1
+    meas tran trip_time when v(late)=$&half rise=1
+    meas tran seen_time when v(seen)=$&half rise=1
+    meas tran seen_cleared find v(seen) at=$&ramp_begin
+    meas tran seen_end find v(seen) at=$&trip_stop
+    meas tran late_end find v(late) at=$&trip_stop
     let trip_value = 100 * (1 - trip_vtile * ramp_from / v(vtile)[0])
     set trip_text = "$&trip_value"
+    let seen_lag = 1e9 * (seen_time - trip_time)
+    set seen_lag_text = "$&seen_lag"
+    let seen_right = (seen_cleared lt half) * (seen_end lt half) * (late_end gt half)
+    set seen_right_text = "$&seen_right"
     setplot const
     destroy all
     let trip = $trip_text
+    let seen_lag = $seen_lag_text
+    let seen_right = $seen_right_text
   end
   echo "lock_len_thr$code = $&lock_length"
   echo "lock_fine_thr$code = $&lock_fine"
   echo "trip_pct_thr$code = $&trip"
+  echo "seen_lag_ns_thr$code = $&seen_lag"
+  echo "seen_latch_thr$code = $&seen_right"
 end
 .endc
 .end
