@@ -281,9 +281,10 @@ end
 * reads late, where a code reads late when either of two consecutive launches
 * does. The threshold then goes out and vtile falls over 120 cycles, from 0.5%
 * to 4% low for code 2 and from 2.5% to 6.9% low for code 4. The trip is the
-* droop at the first late reading. seen_latch is 1 when seen was low before the
-* ramp, low again two cycles after clear returned with late still high, and
-* seen_lag is the time from late to seen.
+* droop at the first late reading after the ramp starts, since late can
+* flicker in the first cycle after power-up. seen_latch is 1 when seen was
+* low before the ramp, low again two cycles after clear returned with late
+* still high, and seen_lag is the time from late to seen.
 let lock_period = 1.25n
 alterparam tclk = $&lock_period
 alterparam on = 1
@@ -361,8 +362,8 @@ foreach code 2 4
     reset
     tran 10p $&trip_stop 0 20p
     let half = v(vdda)[0] / 2
-    meas tran trip_vtile find v(vtile) when v(late)=$&half rise=1
-    meas tran trip_time when v(late)=$&half rise=1
+    meas tran trip_vtile find v(vtile) when v(late)=$&half rise=1 td=$&ramp_begin
+    meas tran trip_time when v(late)=$&half rise=1 td=$&ramp_begin
     meas tran seen_time when v(seen)=$&half rise=1
     meas tran seen_cleared find v(seen) at=$&ramp_begin
     meas tran seen_end find v(seen) at=$&trip_stop
