@@ -15,12 +15,14 @@ sys.path.insert(0, str(ROOT))
 from model import picker  # noqa: E402
 from model.deck import fill_deck  # noqa: E402
 from model.measure import MeasurementError, crossings  # noqa: E402
+from model.waves import WaveformError, read_waves, wave  # noqa: E402
 
 TARGETS_MHZ = (800.0, 400.0)
+CAPTURE_PHASE = "v(ph7)"
 SEARCH_DECK = ROOT / "benches" / "picker_search.sp"
 RUN_DECK = ROOT / "benches" / "picker_run.sp"
 KIT_CELLS = pathlib.Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice"
-CELLS = ("sky130_fd_sc_hd__clkbuf_16", "sky130_fd_sc_hd__buf_1", "sky130_fd_sc_hd__inv_1")
+CELLS = ("sky130_fd_sc_hd__clkbuf_16", "sky130_fd_sc_hd__buf_1", "sky130_fd_sc_hd__inv_1", "sky130_fd_sc_hd__mux2_1")
 
 # SEARCH
 PROBE_BANDS = (0, 8)
@@ -33,21 +35,41 @@ WINDOW_PERIODS = 4
 SEARCH_TRIES = 4
 
 # RUN
-STEPS_PER_CYCLE = 50
+STEPS_PER_CYCLE = 100
 RING_START_NS = 6.0
 EDGE = 100e-12
-# Events of the run deck in nominal periods after the ring start: one request
-# held over two turns, ten short requests 0.7 periods apart in the second turn
-# (a step that visits every tenth of the ph0 cycle), and the gate closing
-# before that turn ends.
-EVENTS = {
-    "reset_cycles": 1,
-    "open_cycles": 3,
-    "request_cycles": 8,
-    "release_cycles": 22,
-    "pulse_cycles": 22.7,
-    "close_cycles": 29.5,
-    "stop_cycles": 35,
+# Events of the run deck in nominal periods after the ring start. At 800 MHz the
+# request comes on line A and is held over two back-to-back turns, ten short
+# requests 0.7 periods apart (a step that visits every tenth of the ph0 cycle)
+# fall in the second turn, and the gate closes before that turn ends. At 400 MHz
+# the request comes on line B for one turn with the short requests in it, while
+# line A reads late every other launch with detect_a low, so any turn it starts
+# is a mask failure.
+RUNS = {
+    800.0: {
+        "line": "a",
+        "events": {
+            "reset_cycles": 1,
+            "open_cycles": 3,
+            "request_cycles": 5,
+            "release_cycles": 19,
+            "pulse_cycles": 19.7,
+            "close_cycles": 26.5,
+            "stop_cycles": 32,
+        },
+    },
+    400.0: {
+        "line": "b",
+        "events": {
+            "reset_cycles": 1,
+            "open_cycles": 3,
+            "request_cycles": 5,
+            "release_cycles": 6,
+            "pulse_cycles": 6.7,
+            "close_cycles": 14.5,
+            "stop_cycles": 20,
+        },
+    },
 }
 GATE_EXIT_CYCLES = 4       # first output edge after the gate opens
 GATE_ENTRY_CYCLES = 12     # last output edge after the gate closes, a turn included
@@ -108,17 +130,6 @@ def run_ngspice(deck, log):
         raise BenchError("ngspice failed on %s, see %s" % (deck, log))
 
 
-def read_waves(path):
-    if not path.is_file():
-        raise BenchError("%s was not written" % path)
-    with open(path) as handle:
-        names = handle.readline().split()
-    data = np.loadtxt(path, skiprows=1, ndmin=2)
-    if data.shape[0] < 2 or data.shape[1] != len(names):
-        raise BenchError("garbled waveform file %s" % path)
-    return {name: data[:, index] for index, name in enumerate(names)}
-
-
 # RING SEARCH
 
 def ring_frequency(work, band, vctrl, target, slowest, vdd):
@@ -172,30 +183,32 @@ def search(work, target, vdd, probes):
 
 # ONE FREQUENCY
 
-def run_frequency(work, target, band, vctrl, vdd, tag):
+def run_frequency(work, target, band, vctrl, vdd, tag, line, events):
     period = 1 / target
     deck = fill_deck(RUN_DECK, work / ("run_%s.sp" % tag), {
         **band_values(band),
         "vctrl": "%.5f" % vctrl,
         "tclk": "%.6gp" % (period * 1e12),
+        "swap": "%d" % (line == "b"),
+        "steps": "%d" % STEPS_PER_CYCLE,
         "ring_start": "%gn" % RING_START_NS,
-        **{name: "%g" % value for name, value in EVENTS.items()},
+        **{name: "%g" % value for name, value in events.items()},
     })
     run_ngspice(deck, deck.with_suffix(".log"))
     waves = read_waves(work / "waves.txt")
     (work / "waves.txt").rename(work / ("waves_%s.txt" % tag))
-    return analyze(waves, period, vdd)
+    return analyze(waves, period, vdd, "v(late_%s)" % line, events)
 
 
-def analyze(waves, period, vdd):
+def analyze(waves, period, vdd, request, events):
     t = waves["time"]
     ring_start = RING_START_NS * 1e-9
-    gate_open = ring_start + EVENTS["open_cycles"] * period + EDGE / 2
-    gate_close = ring_start + EVENTS["close_cycles"] * period + EDGE / 2
+    gate_open = ring_start + events["open_cycles"] * period + EDGE / 2
+    gate_close = ring_start + events["close_cycles"] * period + EDGE / 2
     closed = [(0.0, gate_open), (gate_close, t[-1])]
-    clk = waves["v(clk_tile)"]
-    ph0 = waves["v(ph0)"]
-    result = picker.figures(t, clk, ph0, waves["v(stretch_req)"], closed, vdd, gate_open, t[-1])
+    clk = wave(waves, "clk_tile")
+    ph0 = wave(waves, "ph0")
+    result = picker.figures(t, clk, ph0, wave(waves, request), closed, vdd, gate_open, t[-1])
     nominal = result["nominal_s"]
 
     # GATE EXIT AND ENTRY
@@ -206,19 +219,19 @@ def analyze(waves, period, vdd):
     early = rises[(rises > ring_start) & (rises < gate_open)]
     if early.size:
         raise BenchError("clk_tile rises at %.3f ns with the gate closed" % (early[0] * 1e9))
-    late = rises[rises > gate_open]
-    if late.size == 0 or late[0] - gate_open > GATE_EXIT_CYCLES * nominal:
+    opened = rises[rises > gate_open]
+    if opened.size == 0 or opened[0] - gate_open > GATE_EXIT_CYCLES * nominal:
         raise BenchError("clk_tile does not start within %d cycles of the gate opening" % GATE_EXIT_CYCLES)
     stuck = 0
     if rises[-1] - gate_close > GATE_ENTRY_CYCLES * nominal or falls[-1] < rises[-1] \
             or t[-1] - falls[-1] < 2 * nominal or result["last_level"] > vdd / 2:
         stuck = 1
 
-    settle = picker.settle_times(t, ph0, waves["v(xpicker.request_n2)"], vdd)
+    settle = picker.settle_times(t, ph0, wave(waves, "xpicker.request_n2"), vdd)
     # The picker's own latency is taken at clk_pick, ahead of the output buffer
-    captures = picker.capture_edges(t, ph0, waves["v(xpicker.request_n1)"], vdd)
+    captures = picker.capture_edges(t, wave(waves, CAPTURE_PHASE), wave(waves, "xpicker.request_n1"), vdd)
     tile_latency = picker.worst_latency_cycles(result["rises"], result["classes"], captures, nominal)
-    picks = crossings(t, waves["v(clk_pick)"], vdd / 2, "rise")
+    picks = crossings(t, wave(waves, "clk_pick"), vdd / 2, "rise")
     picks = picks[picks > gate_open]
     pick_latency = picker.worst_latency_cycles(picks, picker.classify(picks, nominal, closed), captures, nominal)
     tenths = picker.phase_tenths(result["requests"], t, ph0, vdd)
@@ -234,6 +247,7 @@ def analyze(waves, period, vdd):
         "request_latency_cycles": result["latency_cycles"],
         "stretched_periods": result["stretched"],
         "runts": result["runts"],
+        "unrequested_runs": result["unrequested"],
         "request_tenths": len(set(tenths)),
     }
 
@@ -253,7 +267,8 @@ def main():
     results = {}
     for target in TARGETS_MHZ:
         band, vctrl = settings[target]
-        results[target] = run_frequency(work, target * 1e6, band, vctrl, vdd, "%d" % target)
+        results[target] = run_frequency(work, target * 1e6, band, vctrl, vdd, "%d" % target, RUNS[target]["line"],
+                                        RUNS[target]["events"])
 
     # FIGURES
     for target in TARGETS_MHZ:
@@ -268,6 +283,7 @@ def main():
         "min_pulse_pct": min(result["min_pulse_pct"] for result in results.values()),
         "irregular_periods": sum(result["irregular_periods"] for result in results.values()),
         "latency_cycles": max(result["latency_cycles"] for result in results.values()),
+        "tile_latency_cycles": max(result["tile_latency_cycles"] for result in results.values()),
     }
     fastest = results[max(TARGETS_MHZ)]
     worst["sync_settle_ps"] = fastest["sync_settle_ps"]
@@ -281,6 +297,6 @@ def main():
 if __name__ == "__main__":
     try:
         sys.exit(main())
-    except (BenchError, MeasurementError, OSError, ValueError, KeyError) as error:
+    except (BenchError, MeasurementError, WaveformError, OSError, ValueError, KeyError) as error:
         print("picker bench failed: %s" % error, file=sys.stderr)
         sys.exit(1)

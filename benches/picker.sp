@@ -2,7 +2,7 @@ WALE phase picker and output buffer, 800 MHz with stretch and gate
 .param tclk=1.25n
 .csparam tclk={tclk}
 .csparam vmid={vdd/2}
-.include /opt/pdk/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice
+.include $PDK_ROOT/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice
 .options method=trap
 
 * SUPPLIES
@@ -55,7 +55,8 @@ Cph9 ph9 0 5f
 
 * CONTROLS
 * One short request, one held over two turns, one with the gate closing mid-turn,
-* one with stretch_en low, and one with reset asserted mid-turn
+* one with stretch_en low, and one with reset asserted mid-turn, all on line A.
+* Line B reads early throughout.
 Vrst rst_src 0 pwl(0 0 6n 0 6.1n {vdd} 183n {vdd} 183.1n 0)
 Venable en_src 0 pwl(0 0 20n 0 20.1n {vdd} 100n {vdd} 100.1n 0 112n 0 112.1n {vdd}
 + 137n {vdd} 137.1n 0 160n 0 160.1n {vdd})
@@ -66,11 +67,14 @@ Vrequest req_src 0 pwl(0 0 30.3n 0 30.4n {vdd} 32.3n {vdd} 32.4n 0 55.9n 0 56n {
 Rrst rst_src rst_n 50
 Renable en_src clk_en 50
 Rstretch_en sen_src stretch_en 50
-Rrequest req_src stretch_req 50
+Rrequest req_src late_a 50
+Vlate_b late_b 0 0
+Vdetect_a detect_a 0 {vdd}
+Vdetect_b detect_b 0 {vdd}
 
 * DEVICES UNDER TEST
-Xpicker ph0 ph1 ph2 ph3 ph4 ph5 ph6 ph7 ph8 ph9 stretch_req clk_pick stretch stretch_en
-+ clk_en rst_n vdda 0 wale_picker
+Xpicker ph0 ph1 ph2 ph3 ph4 ph5 ph6 ph7 ph8 ph9 late_a late_b clk_pick stretch
++ detect_a detect_b stretch_en clk_en rst_n vdda 0 wale_picker
 Cpick clk_pick 0 10f
 Xoutbuf clk_pick clk_tile vbuffer 0 wale_outbuf
 
@@ -119,10 +123,10 @@ let req1 = -1
 let req2 = -1
 let req3 = -1
 let req4 = -1
-meas tran req1 when v(stretch_req)=$&vmid rise=1 > /dev/null
-meas tran req2 when v(stretch_req)=$&vmid rise=2 > /dev/null
-meas tran req3 when v(stretch_req)=$&vmid rise=3 > /dev/null
-meas tran req4 when v(stretch_req)=$&vmid rise=5 > /dev/null
+meas tran req1 when v(late_a)=$&vmid rise=1 > /dev/null
+meas tran req2 when v(late_a)=$&vmid rise=2 > /dev/null
+meas tran req3 when v(late_a)=$&vmid rise=3 > /dev/null
+meas tran req4 when v(late_a)=$&vmid rise=5 > /dev/null
 
 * PERIOD CLASSES
 * Rising and falling edges pair up by index because the output is low at tstart.

@@ -6,11 +6,13 @@ WALE ring, phase picker and output buffer at one frequency
 .param band0=0 band1=0 band2=0 band3=0
 .param vctrl=0.9
 .param tclk=1.25n
+.param swap=0
+.param steps=100
 .param ring_start=6n
 
 * EVENTS, IN NOMINAL PERIODS AFTER THE RING HAS STARTED
-.param reset_cycles=1 open_cycles=3 request_cycles=8 release_cycles=22
-.param pulse_cycles=22.7 close_cycles=29.5 stop_cycles=35
+.param reset_cycles=1 open_cycles=3 request_cycles=5 release_cycles=19
+.param pulse_cycles=19.7 close_cycles=26.5 stop_cycles=32
 .param edge=100p
 .param reset_release={ring_start+reset_cycles*tclk}
 .param gate_open={ring_start+open_cycles*tclk}
@@ -20,7 +22,7 @@ WALE ring, phase picker and output buffer at one frequency
 .param gate_close={ring_start+close_cycles*tclk}
 .param stop={ring_start+stop_cycles*tclk}
 .csparam tstop={stop}
-.csparam tmax={tclk/50}
+.csparam tmax={tclk/steps}
 
 * SUPPLIES
 Vdda vdda 0 {vdd}
@@ -53,10 +55,17 @@ Cline_clock line_clock 0 16f
 Cph0_route ph0 0 20f
 
 * CONTROL SOURCES
-* Each control comes from a kit buffer, as from the logic or the sense amplifier.
+* Each control comes from a kit cell, as from the logic or the sense amplifier.
+* With swap at 0 the request comes on line A and line B reads early. With swap
+* at 1 it comes on line B, and line A, masked by detect_a, reads late every
+* other launch as in its window.
 Vreset reset_source 0 pwl(0 0 {reset_release} 0 {reset_release+edge} {vdd})
 Vgate gate_source 0 pwl(0 0 {gate_open} 0 {gate_open+edge} {vdd} {gate_close} {vdd} {gate_close+edge} 0)
 Venable enable_source 0 {vdd}
+Vswap swap_source 0 {swap*vdd}
+Vdetect_a detect_a_source 0 {(1-swap)*vdd}
+Vdetect_b detect_b_source 0 {vdd}
+Vmasked masked_source 0 pulse(0 {vdd} {reset_release} {edge} {edge} {2*tclk-edge} {4*tclk})
 Vrequest request_source 0 pwl(0 0 {request} 0 {request+edge} {vdd} {request_end} {vdd} {request_end+edge} 0
 + {pulses+0.0*tclk} 0 {pulses+0.0*tclk+edge} {vdd} {pulses+0.35*tclk} {vdd} {pulses+0.35*tclk+edge} 0
 + {pulses+0.7*tclk} 0 {pulses+0.7*tclk+edge} {vdd} {pulses+1.05*tclk} {vdd} {pulses+1.05*tclk+edge} 0
@@ -71,16 +80,24 @@ Vrequest request_source 0 pwl(0 0 {request} 0 {request+edge} {vdd} {request_end}
 Rreset reset_source reset_in 50
 Rgate gate_source gate_in 50
 Renable enable_source enable_in 50
+Rswap swap_source swap_in 50
+Rdetect_a detect_a_source detect_a_in 50
+Rdetect_b detect_b_source detect_b_in 50
+Rmasked masked_source masked_in 50
 Rrequest request_source request_in 50
 Xreset reset_in 0 0 vlogic vlogic rst_n sky130_fd_sc_hd__buf_1
 Xgate gate_in 0 0 vlogic vlogic clk_en sky130_fd_sc_hd__buf_1
 Xenable enable_in 0 0 vlogic vlogic stretch_en sky130_fd_sc_hd__buf_1
-Xrequest request_in 0 0 vlogic vlogic stretch_req sky130_fd_sc_hd__buf_1
-Crequest_route stretch_req 0 6f
+Xdetect_a detect_a_in 0 0 vlogic vlogic detect_a sky130_fd_sc_hd__buf_1
+Xdetect_b detect_b_in 0 0 vlogic vlogic detect_b sky130_fd_sc_hd__buf_1
+Xlate_a request_in masked_in swap_in 0 0 vlogic vlogic late_a sky130_fd_sc_hd__mux2_1
+Xlate_b 0 request_in swap_in 0 0 vlogic vlogic late_b sky130_fd_sc_hd__mux2_1
+Clate_a_route late_a 0 6f
+Clate_b_route late_b 0 6f
 
 * PICKER AND OUTPUT BUFFER
-Xpicker ph0 ph1 ph2 ph3 ph4 ph5 ph6 ph7 ph8 ph9 stretch_req clk_pick stretch stretch_en clk_en rst_n
-+ vdda 0 wale_picker
+Xpicker ph0 ph1 ph2 ph3 ph4 ph5 ph6 ph7 ph8 ph9 late_a late_b clk_pick stretch
++ detect_a detect_b stretch_en clk_en rst_n vdda 0 wale_picker
 Cpick_route clk_pick 0 10f
 Xoutbuf clk_pick clk_tile vdda 0 wale_outbuf
 
@@ -99,7 +116,7 @@ set num_threads=1
 set wr_singlescale
 set wr_vecnames
 tran $&tmax $&tstop 0 $&tmax
-wrdata waves.txt v(clk_tile) v(clk_pick) v(ph0) v(stretch_req) v(clk_en) v(xpicker.request_n1) v(xpicker.request_n2)
+wrdata waves.txt v(clk_tile) v(clk_pick) v(ph0) v(ph7) v(late_a) v(late_b) v(clk_en) v(xpicker.request_n1) v(xpicker.request_n2)
 rusage time
 .endc
 .end

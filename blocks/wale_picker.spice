@@ -98,8 +98,8 @@ C1 q vssa 1f
 .ends wale_picker_flop
 
 * Glitch-free ten-phase picker with stretch sequencing and clock gate.
-.subckt wale_picker ph0 ph1 ph2 ph3 ph4 ph5 ph6 ph7 ph8 ph9 stretch_req clk_pick stretch
-+ stretch_en clk_en rst_n vdda vssa
+.subckt wale_picker ph0 ph1 ph2 ph3 ph4 ph5 ph6 ph7 ph8 ph9 late_a late_b clk_pick stretch
++ detect_a detect_b stretch_en clk_en rst_n vdda vssa
 
 * SELECT STAGES
 * Stages 2 to 9 and 0 always advance a select that sits on the stage before them,
@@ -119,16 +119,26 @@ Xstage9 ph9 latched8 sel0 vdda vssa rst_n sel9 selb9 latched9 phb9 vdda vssa wal
 * SYNCHRONIZER CLOCKS
 * Taken from ph0 by their own inverter, one stage ahead of the select stages'
 * clock, and kept for the second request flop alone, so that flop settles early
-* in the ph0 high half. The other three flops are clocked from a second pair.
-* Every other phase carries a dummy of the first inverter.
+* in the ph0 high half. The two enable flops are clocked from a second pair.
+* ph7 carries the capture clock of the first request flop, and every other phase
+* a dummy of the first inverter.
 XM1 clock_n ph0 vdda vdda sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.4872 as=0.4872 pd=3.94 ps=3.94 $ 4x, fan-out of 2.5
 XM2 clock_n ph0 vssa vssa sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ half the pfet
 XM3 clock clock_n vdda vdda sky130_fd_pr__pfet_01v8 w=2.52 l=0.15 ad=0.7308 as=0.7308 pd=5.62 ps=5.62 $ 6x, fan-out of 1.3
 XM4 clock clock_n vssa vssa sky130_fd_pr__nfet_01v8 w=1.26 l=0.15 ad=0.3654 as=0.3654 pd=3.1 ps=3.1 $ half the pfet
-XM5 late_n clock vdda vdda sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.4872 as=0.4872 pd=3.94 ps=3.94 $ 4x, drives three flops
-XM6 late_n clock vssa vssa sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ half the pfet
-XM7 late late_n vdda vdda sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.4872 as=0.4872 pd=3.94 ps=3.94 $ 4x, drives three flops
-XM8 late late_n vssa vssa sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ half the pfet
+XM5 gate_clock_n clock vdda vdda sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.4872 as=0.4872 pd=3.94 ps=3.94 $ 4x, drives two flops
+XM6 gate_clock_n clock vssa vssa sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ half the pfet
+XM7 gate_clock gate_clock_n vdda vdda sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.4872 as=0.4872 pd=3.94 ps=3.94 $ 4x, drives two flops
+XM8 gate_clock gate_clock_n vssa vssa sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ half the pfet
+
+* CAPTURE CLOCK, RISING EDGE OF PH7
+* The sense amplifier's late output settles up to 0.52T after ph0 rises near the
+* trip, so the first request flop takes it at 0.7T and hands it to the second
+* flop 0.3T before ph0 rises. The first inverter stands in for ph7's dummy.
+XM145 capture_n ph7 vdda vdda sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.4872 as=0.4872 pd=3.94 ps=3.94 $ as the ph0 clock inverter, equal phase loads
+XM146 capture_n ph7 vssa vssa sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ as the ph0 clock inverter, equal phase loads
+XM147 capture capture_n vdda vdda sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.4872 as=0.4872 pd=3.94 ps=3.94 $ 4x, fan-out of 1, one flop
+XM148 capture capture_n vssa vssa sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ half the pfet
 
 * RESET
 * Stage 0 is forced only once the gate has closed, so a select still running on
@@ -140,15 +150,25 @@ XM12 force enable fp1 vdda sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.
 XM13 force rst_n vssa vssa sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum, static reset logic
 XM14 force enable vssa vssa sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum, static reset logic
 
-* REQUEST SYNCHRONIZER, FALLING THEN RISING EDGE OF PH0
-XM15 request_n stretch_req vdda vdda sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ 2x pfet, asynchronous request gate
-XM16 request_n stretch_en vdda vdda sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ 2x pfet, asynchronous request gate
-XM17 request_n rst_n vdda vdda sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ 2x pfet, asynchronous request gate
-XM18 request_n stretch_req rq1 vssa sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum, asynchronous request gate
-XM19 rq1 stretch_en rq2 vssa sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum, asynchronous request gate
-XM20 rq2 rst_n vssa vssa sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum, asynchronous request gate
-Xsync1 request_n request_n1 late_n late vdda vssa wale_picker_flop $ first request flop, falling edge
-Xsync2 request_n1 request_n2 clock clock_n vdda vssa wale_picker_flop $ second request flop, rising edge
+* REQUEST GATE
+* (late_a and detect_a) or (late_b and detect_b), with stretch_en and rst_n. The
+* late inputs sit next to the output because they arrive last.
+XM15 request_n stretch_en vdda vdda sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ 2x pfet, asynchronous request gate
+XM16 request_n rst_n vdda vdda sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ 2x pfet, asynchronous request gate
+XM17 ru1 late_a vdda vdda sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ 2x pfet, asynchronous request gate
+XM18 ru1 detect_a vdda vdda sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ 2x pfet, asynchronous request gate
+XM19 request_n late_b ru1 vdda sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ 2x pfet, asynchronous request gate
+XM20 request_n detect_b ru1 vdda sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ 2x pfet, asynchronous request gate
+XM149 request_n late_a ra1 vssa sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ 2x, four in series
+XM150 ra1 detect_a rq1 vssa sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ 2x, four in series
+XM151 request_n late_b rb1 vssa sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ 2x, four in series
+XM152 rb1 detect_b rq1 vssa sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ 2x, four in series
+XM153 rq1 stretch_en rq2 vssa sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ 2x, four in series
+XM154 rq2 rst_n vssa vssa sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ 2x, four in series
+
+* REQUEST SYNCHRONIZER, RISING EDGES OF PH7 THEN PH0
+Xsync1 request_n request_n1 capture capture_n vdda vssa wale_picker_flop $ first request flop, ph7
+Xsync2 request_n1 request_n2 clock clock_n vdda vssa wale_picker_flop $ second request flop, ph0
 
 * ENABLE SYNCHRONIZER, RISING THEN FALLING EDGE OF PH0
 * The second flop masks phase 0 only. A turn in progress finishes first and the
@@ -157,8 +177,8 @@ XM21 enable_n clk_en vdda vdda sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 a
 XM22 enable_n rst_n vdda vdda sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ 2x pfet, logic only
 XM23 enable_n clk_en en1 vssa sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum, logic only
 XM24 en1 rst_n vssa vssa sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum, logic only
-Xgate1 enable_n enable_n1 late late_n vdda vssa wale_picker_flop $ first enable flop, rising edge
-Xgate2 enable_n1 enable_n2 late_n late vdda vssa wale_picker_flop $ second enable flop, falling edge
+Xgate1 enable_n enable_n1 gate_clock gate_clock_n vdda vssa wale_picker_flop $ first enable flop, rising edge
+Xgate2 enable_n1 enable_n2 gate_clock_n gate_clock vdda vssa wale_picker_flop $ second enable flop, falling edge
 
 * TURN START
 * Both inputs move on the rising edge of ph0, so go is settled while ph1 is high.
@@ -181,6 +201,7 @@ XM35 pick0 sel1 vssa vssa sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2
 XM36 pick0 enable_n2 vssa vssa sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum, parallel pull-down
 
 * PHASE LOAD DUMMIES, AS THE CLOCK INVERTER ON PH0
+* ph7 has the capture clock inverter in place of its dummy.
 XMD1p dummy1 ph1 vdda vdda sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.4872 as=0.4872 pd=3.94 ps=3.94
 XMD1n dummy1 ph1 vssa vssa sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 XMD2p dummy2 ph2 vdda vdda sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.4872 as=0.4872 pd=3.94 ps=3.94
@@ -193,8 +214,6 @@ XMD5p dummy5 ph5 vdda vdda sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.4872 as=0.
 XMD5n dummy5 ph5 vssa vssa sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 XMD6p dummy6 ph6 vdda vdda sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.4872 as=0.4872 pd=3.94 ps=3.94
 XMD6n dummy6 ph6 vssa vssa sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
-XMD7p dummy7 ph7 vdda vdda sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.4872 as=0.4872 pd=3.94 ps=3.94
-XMD7n dummy7 ph7 vssa vssa sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 XMD8p dummy8 ph8 vdda vdda sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.4872 as=0.4872 pd=3.94 ps=3.94
 XMD8n dummy8 ph8 vssa vssa sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 XMD9p dummy9 ph9 vdda vdda sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.4872 as=0.4872 pd=3.94 ps=3.94
@@ -331,8 +350,11 @@ C4 rst_n vssa 4f
 C18 force vssa 1f
 C5 clock_n vssa 2f
 C6 clock vssa 2f
-C19 late_n vssa 2f
-C20 late vssa 2f
+C19 gate_clock_n vssa 2f
+C20 gate_clock vssa 2f
+C21 capture_n vssa 2f
+C22 capture vssa 2f
+C23 request_n vssa 1f
 C7 pair01 vssa 1f
 C8 pair23 vssa 1f
 C9 pair45 vssa 1f

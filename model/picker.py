@@ -143,31 +143,50 @@ def stretch_error_pts(rises, classes, nominal):
 
 
 def latency_cycles(rises, classes, requests, nominal):
-    """Worst time from a request to the edge that begins a stretch run, in nominal periods."""
+    """Worst time from a request to the edge that begins a stretch run, in nominal periods.
+
+    Runs with no request before them are left out here and counted by
+    unrequested_runs.
+    """
     rises = _increasing(rises, "rising edges", 2)
     requests = _increasing(requests, "request edges", 1)
     nominal = _positive(nominal, "nominal period")
     worst = None
+    for begin in _run_starts(rises, classes):
+        earlier = requests[requests < begin]
+        if earlier.size:
+            value = (begin - earlier[-1]) / nominal
+            worst = value if worst is None else max(worst, value)
+    if worst is None:
+        raise MeasurementError("no requested stretch run in the record")
+    return float(worst)
+
+
+def unrequested_runs(rises, classes, requests):
+    """Stretch runs that begin before any request, such as one let through a masked line."""
+    rises = _increasing(rises, "rising edges", 2)
+    requests = _vector(requests, "request edges", 0)
+    first = requests.min() if requests.size else np.inf
+    return sum(1 for begin in _run_starts(rises, classes) if begin <= first)
+
+
+def _run_starts(rises, classes):
+    if len(classes) != rises.size - 1:
+        raise MeasurementError(f"{len(classes)} classes for {rises.size - 1} periods")
+    starts = []
     previous = None
     for index, kind in enumerate(classes):
         if kind == "stretched" and previous != "stretched":
-            begin = rises[index]
-            earlier = requests[requests < begin]
-            if earlier.size == 0:
-                raise MeasurementError(f"stretch run at {begin:.6g} s has no request before it")
-            value = (begin - earlier[-1]) / nominal
-            worst = value if worst is None else max(worst, value)
+            starts.append(rises[index])
         previous = kind
-    if worst is None:
-        raise MeasurementError("no stretch run in the record")
-    return float(worst)
+    return starts
 
 
 def worst_latency_cycles(rises, classes, captures, nominal):
     """Latency of a request that just misses a capture edge, in nominal periods.
 
-    captures holds the falling ph0 edges at which the first request flop took a
-    request. A request that arrives just after such an edge waits one more
+    captures holds the capture phase edges at which the first request flop took
+    a request. A request that arrives just after such an edge waits one more
     period, so the worst latency is one period more than the time from the
     capture edge to the edge that begins the stretch run.
     """
@@ -190,17 +209,17 @@ def worst_latency_cycles(rises, classes, captures, nominal):
     return float(worst)
 
 
-def capture_edges(t, ph0, first_flop, vdd):
-    """Falling ph0 edges after which the first request flop output fell."""
-    t, ph0 = _wave(t, ph0, "ph0")
+def capture_edges(t, phase, first_flop, vdd):
+    """Rising edges of the capture phase after which the first request flop output fell."""
+    t, phase = _wave(t, phase, "capture phase")
     t, first_flop = _wave(t, first_flop, "first request flop")
     vdd = _positive(vdd, "vdd")
-    clock = crossings(t, ph0, vdd / 2, "fall")
+    clock = crossings(t, phase, vdd / 2, "rise")
     result = []
     for moment in crossings(t, first_flop, vdd / 2, "fall"):
         before = clock[clock <= moment]
         if before.size == 0:
-            raise MeasurementError(f"request flop edge at {moment:.6g} s has no ph0 edge before it")
+            raise MeasurementError(f"request flop edge at {moment:.6g} s has no capture edge before it")
         result.append(before[-1])
     if not result:
         raise MeasurementError("the first request flop never takes a request")
@@ -268,6 +287,7 @@ def figures(t, clk, ph0, request, closed, vdd, start, stop):
     requests = crossings(t, _vector(request, "stretch_req", 2), vdd / 2, "rise")
     requests = requests[(requests >= start) & (requests <= stop)]
     extra = runts(tw, cw, vdd)
+    unrequested = unrequested_runs(rises, classes, requests)
 
     # A gate still closed at the end of the record swallows the last step too
     ending = ["gated"] if any(begin < tw[-1] <= end for begin, end in closed) else []
@@ -277,7 +297,8 @@ def figures(t, clk, ph0, request, closed, vdd, start, stop):
         "classes": classes,
         "stretch_error_pts": stretch_error_pts(rises, classes, nominal),
         "min_pulse_pct": 0.0 if extra else min(width for width, _ in widths) / nominal * 100,
-        "irregular": classes.count("irregular") + turn_errors(classes + ending) + extra,
+        "irregular": classes.count("irregular") + turn_errors(classes + ending) + extra + unrequested,
+        "unrequested": unrequested,
         "runts": extra,
         "stretched": classes.count("stretched"),
         "gated": classes.count("gated"),

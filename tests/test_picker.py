@@ -12,6 +12,7 @@ from model.picker import (
     settle_times,
     stretch_error_pts,
     turn_errors,
+    unrequested_runs,
     worst_latency_cycles,
 )
 
@@ -183,13 +184,13 @@ def test_worst_latency_adds_a_period():
     assert worst_latency_cycles(rises, classes, [capture - 2 * T, capture], T) == pytest.approx(2.5)
 
 
-def test_capture_edge_is_the_falling_edge_before():
-    t, ph0 = ring_phase0(10e-9)
-    falls = T / 4 + T / 2 + np.arange(6) * T
-    flop = np.where(t < falls[2] + 150e-12, VDD, 0.0)
-    assert capture_edges(t, ph0, flop, VDD) == pytest.approx([falls[2]], abs=2e-12)
+def test_capture_edge_is_the_rising_edge_before():
+    t, phase7 = clock_wave(np.arange(0.7 * T + T / 4, 10e-9 - T, T), [T / 2] * 6, 10e-9)
+    rises = 0.7 * T + T / 4 + np.arange(6) * T
+    flop = np.where(t < rises[2] + 150e-12, VDD, 0.0)
+    assert capture_edges(t, phase7, flop, VDD) == pytest.approx([rises[2]], abs=2e-12)
     with pytest.raises(MeasurementError):
-        capture_edges(t, ph0, np.full(t.size, VDD), VDD)
+        capture_edges(t, phase7, np.full(t.size, VDD), VDD)
 
 
 def test_phase_tenths():
@@ -197,6 +198,27 @@ def test_phase_tenths():
     first = T / 4
     edges = [first + 0.05 * T, first + T + 0.35 * T, first + 2 * T + 0.95 * T]
     assert phase_tenths(edges, t, ph0, VDD) == [0, 3, 9]
+
+
+# MASKED LINE
+
+def test_turn_before_any_request_is_irregular():
+    ratios = [1.0] * 3 + [1.1] * 10 + [1.0] * 3 + [1.1] * 10 + [1.0] * 3
+    t, clk, ph0, _, closed, rises = record(ratios)
+    request = np.where(t > rises[10], VDD, 0.0)
+    result = figures(t, clk, ph0, request, closed, VDD, 0.0, t[-1])
+    assert result["unrequested"] == 1
+    assert result["irregular"] == 1
+    # Only the requested run counts for latency, 6 periods after the request
+    assert result["latency_cycles"] == pytest.approx((rises[16] - rises[10]) / T, abs=0.01)
+
+
+def test_requested_turns_are_not_counted():
+    classes = ["nominal"] * 2 + ["stretched"] * 10 + ["nominal"]
+    rises = edges_from_ratios([1.0] * 2 + [1.1] * 10 + [1.0])
+    assert unrequested_runs(rises, classes, [rises[1]]) == 0
+    assert unrequested_runs(rises, classes, [rises[3]]) == 1
+    assert unrequested_runs(rises, classes, []) == 1
 
 
 # MISSING OR GARBLED INPUT
