@@ -43,14 +43,16 @@ EDGE = 100e-12
 # requests 0.7 periods apart (a step that visits every tenth of the ph0 cycle)
 # fall in the second turn, and the gate closes before that turn ends. At 400 MHz
 # the request comes on line B for one turn with the short requests in it, while
-# line A reads late every other launch with detect_a low, so any turn it starts
-# is a mask failure.
+# line A reads late two cycles in every four with detect_a low. Its first late
+# reading falls between the gate opening and the request, so a turn that it
+# starts through the mask has no request before it.
 RUNS = {
     800.0: {
         "line": "a",
         "events": {
             "reset_cycles": 1,
             "open_cycles": 3,
+            "masked_cycles": 2.5,
             "request_cycles": 5,
             "release_cycles": 19,
             "pulse_cycles": 19.7,
@@ -62,7 +64,8 @@ RUNS = {
         "line": "b",
         "events": {
             "reset_cycles": 1,
-            "open_cycles": 3,
+            "open_cycles": 2,
+            "masked_cycles": 2.5,
             "request_cycles": 5,
             "release_cycles": 6,
             "pulse_cycles": 6.7,
@@ -235,7 +238,7 @@ def analyze(waves, period, vdd, request, events):
     picks = picks[picks > gate_open]
     pick_latency = picker.worst_latency_cycles(picks, picker.classify(picks, nominal, closed), captures, nominal)
     tenths = picker.phase_tenths(result["requests"], t, ph0, vdd)
-    return {
+    values = {
         "frequency_mhz": 1e-6 / nominal,
         "stretch_error_pts": result["stretch_error_pts"],
         "min_pulse_pct": result["min_pulse_pct"],
@@ -244,12 +247,14 @@ def analyze(waves, period, vdd, request, events):
         "sync_settle_share": float(np.max(settle)) / nominal,
         "latency_cycles": pick_latency,
         "tile_latency_cycles": tile_latency,
-        "request_latency_cycles": result["latency_cycles"],
         "stretched_periods": result["stretched"],
         "runts": result["runts"],
         "unrequested_runs": result["unrequested"],
         "request_tenths": len(set(tenths)),
     }
+    if result["latency_cycles"] is not None:
+        values["request_latency_cycles"] = result["latency_cycles"]
+    return values
 
 
 def main():

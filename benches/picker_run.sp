@@ -11,11 +11,12 @@ WALE ring, phase picker and output buffer at one frequency
 .param ring_start=6n
 
 * EVENTS, IN NOMINAL PERIODS AFTER THE RING HAS STARTED
-.param reset_cycles=1 open_cycles=3 request_cycles=5 release_cycles=19
+.param reset_cycles=1 open_cycles=3 masked_cycles=2.5 request_cycles=5 release_cycles=19
 .param pulse_cycles=19.7 close_cycles=26.5 stop_cycles=32
 .param edge=100p
 .param reset_release={ring_start+reset_cycles*tclk}
 .param gate_open={ring_start+open_cycles*tclk}
+.param masked={ring_start+masked_cycles*tclk}
 .param request={ring_start+request_cycles*tclk}
 .param request_end={ring_start+release_cycles*tclk}
 .param pulses={ring_start+pulse_cycles*tclk}
@@ -57,15 +58,15 @@ Cph0_route ph0 0 20f
 * CONTROL SOURCES
 * Each control comes from a kit cell, as from the logic or the sense amplifier.
 * With swap at 0 the request comes on line A and line B reads early. With swap
-* at 1 it comes on line B, and line A, masked by detect_a, reads late every
-* other launch as in its window.
+* at 1 it comes on line B, and line A, masked by detect_a, reads late two
+* cycles in every four as in its read window.
 Vreset reset_source 0 pwl(0 0 {reset_release} 0 {reset_release+edge} {vdd})
 Vgate gate_source 0 pwl(0 0 {gate_open} 0 {gate_open+edge} {vdd} {gate_close} {vdd} {gate_close+edge} 0)
 Venable enable_source 0 {vdd}
 Vswap swap_source 0 {swap*vdd}
 Vdetect_a detect_a_source 0 {(1-swap)*vdd}
 Vdetect_b detect_b_source 0 {vdd}
-Vmasked masked_source 0 pulse(0 {vdd} {reset_release} {edge} {edge} {2*tclk-edge} {4*tclk})
+Vmasked masked_source 0 pulse(0 {vdd} {masked} {edge} {edge} {2*tclk-edge} {4*tclk})
 Vrequest request_source 0 pwl(0 0 {request} 0 {request+edge} {vdd} {request_end} {vdd} {request_end+edge} 0
 + {pulses+0.0*tclk} 0 {pulses+0.0*tclk+edge} {vdd} {pulses+0.35*tclk} {vdd} {pulses+0.35*tclk+edge} 0
 + {pulses+0.7*tclk} 0 {pulses+0.7*tclk+edge} {vdd} {pulses+1.05*tclk} {vdd} {pulses+1.05*tclk+edge} 0

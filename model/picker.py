@@ -288,6 +288,8 @@ def figures(t, clk, ph0, request, closed, vdd, start, stop):
     requests = requests[(requests >= start) & (requests <= stop)]
     extra = runts(tw, cw, vdd)
     unrequested = unrequested_runs(rises, classes, requests)
+    # A record whose only runs came before any request has no latency to give
+    requested = unrequested < len(_run_starts(rises, classes))
 
     # A gate still closed at the end of the record swallows the last step too
     ending = ["gated"] if any(begin < tw[-1] <= end for begin, end in closed) else []
@@ -302,7 +304,7 @@ def figures(t, clk, ph0, request, closed, vdd, start, stop):
         "runts": extra,
         "stretched": classes.count("stretched"),
         "gated": classes.count("gated"),
-        "latency_cycles": latency_cycles(rises, classes, requests, nominal),
+        "latency_cycles": latency_cycles(rises, classes, requests, nominal) if requested else None,
         "requests": requests,
         "last_level": float(cw[-1]),
     }

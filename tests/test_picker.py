@@ -213,6 +213,15 @@ def test_turn_before_any_request_is_irregular():
     assert result["latency_cycles"] == pytest.approx((rises[16] - rises[10]) / T, abs=0.01)
 
 
+def test_record_with_only_an_unrequested_turn():
+    ratios = [1.0] * 3 + [1.1] * 10 + [1.0] * 3
+    t, clk, ph0, _, closed, rises = record(ratios)
+    request = np.where(t > rises[8], VDD, 0.0)
+    result = figures(t, clk, ph0, request, closed, VDD, 0.0, t[-1])
+    assert result["irregular"] == 1
+    assert result["latency_cycles"] is None
+
+
 def test_requested_turns_are_not_counted():
     classes = ["nominal"] * 2 + ["stretched"] * 10 + ["nominal"]
     rises = edges_from_ratios([1.0] * 2 + [1.1] * 10 + [1.0])
