@@ -230,9 +230,13 @@ def analyze(waves, period, vdd, request, events):
             or t[-1] - falls[-1] < 2 * nominal or result["last_level"] > vdd / 2:
         stuck = 1
 
-    settle = picker.settle_times(t, ph0, wave(waves, "xpicker.request_n2"), vdd)
+    # The request flops power up in any state, so they are read once reset has
+    # been released on the running ring.
+    live = t >= ring_start + events["reset_cycles"] * period
+    settle = picker.settle_times(t[live], ph0[live], wave(waves, "xpicker.request_n2")[live], vdd)
     # The picker's own latency is taken at clk_pick, ahead of the output buffer
-    captures = picker.capture_edges(t, wave(waves, CAPTURE_PHASE), wave(waves, "xpicker.request_n1"), vdd)
+    captures = picker.capture_edges(t[live], wave(waves, CAPTURE_PHASE)[live],
+                                    wave(waves, "xpicker.request_n1")[live], vdd)
     tile_latency = picker.worst_latency_cycles(result["rises"], result["classes"], captures, nominal)
     picks = crossings(t, wave(waves, "clk_pick"), vdd / 2, "rise")
     picks = picks[picks > gate_open]
