@@ -347,10 +347,10 @@ XM134 h89a vdda vssa vssa sky130_fd_pr__nfet_01v8 w=0.45 l=0.15 ad=0.1305 as=0.1
 XM135 half89 vdda h89b vssa sky130_fd_pr__nfet_01v8 w=0.45 l=0.15 ad=0.1305 as=0.1305 pd=1.48 ps=1.48 $ tied on, pads the odd branch
 XM136 h89b quad89 vssa vssa sky130_fd_pr__nfet_01v8 w=0.45 l=0.15 ad=0.1305 as=0.1305 pd=1.48 ps=1.48 $ half width, two swapped stacks
 
-XM137 u09a half07 vdda vdda sky130_fd_pr__pfet_01v8 w=1.26 l=0.15 ad=0.3654 as=0.3654 pd=3.1 ps=3.1 $ 1.5x, two in series
-XM138 pick_n half89 u09a vdda sky130_fd_pr__pfet_01v8 w=1.26 l=0.15 ad=0.3654 as=0.3654 pd=3.1 ps=3.1 $ 1.5x, two in series
-XM139 u09b half89 vdda vdda sky130_fd_pr__pfet_01v8 w=1.26 l=0.15 ad=0.3654 as=0.3654 pd=3.1 ps=3.1 $ 1.5x, two in series
-XM140 pick_n half07 u09b vdda sky130_fd_pr__pfet_01v8 w=1.26 l=0.15 ad=0.3654 as=0.3654 pd=3.1 ps=3.1 $ 1.5x, two in series
+XM137 u09a half07 vdda vdda sky130_fd_pr__pfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58 $ two in series, sized to center the duty cycle over corners
+XM138 pick_n half89 u09a vdda sky130_fd_pr__pfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58 $ two in series, sized to center the duty cycle over corners
+XM139 u09b half89 vdda vdda sky130_fd_pr__pfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58 $ two in series, sized to center the duty cycle over corners
+XM140 pick_n half07 u09b vdda sky130_fd_pr__pfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58 $ two in series, sized to center the duty cycle over corners
 XM141 pick_n half07 vssa vssa sky130_fd_pr__nfet_01v8 w=0.75 l=0.15 ad=0.2175 as=0.2175 pd=2.08 ps=2.08 $ widened for the duty cycle
 XM142 pick_n half89 vssa vssa sky130_fd_pr__nfet_01v8 w=0.75 l=0.15 ad=0.2175 as=0.2175 pd=2.08 ps=2.08 $ widened for the duty cycle
 
