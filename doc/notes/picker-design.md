@@ -64,7 +64,7 @@ Every phase input sees the same gates: the clock inputs of its stage, one NAND i
 The picker bench (benches/picker.py, `signoff sim signoff/wale.toml picker`) runs wale_bias, wale_vco, wale_picker and wale_outbuf, with clk_tile into a kit clkbuf_16 and 100 fF, and ph0 also loaded by its wale_top fan-out. A short search at the start of each run finds the band and control voltage for 800 MHz and for 400 MHz on the ring itself. Each run then holds reset and opens the gate.
 
 - At 800 MHz the request comes on late_a, with late_b low and both detect inputs high. It is held over two back-to-back turns, ten short requests 0.7T apart fall in the second turn (so their edges visit the tenths of the ph0 cycle and most select positions), and the gate closes before that turn ends.
-- At 400 MHz the request comes on late_b for one turn, with the ten short requests in it, and the gate closes before the turn ends. Meanwhile late_a reads late for two cycles in every four with detect_a low. Its first late reading falls between the gate opening and the request, so a turn that line A starts through the mask has no request before it and is counted as irregular.
+- At 400 MHz the request comes on late_b for one turn, with the ten short requests in it, and the gate closes before the turn ends. Meanwhile late_a reads late for two cycles in every four with detect_a low. Its first late reading falls between the gate opening and the request, so a turn that line A starts through the mask has no request before it and is counted as irregular. A copy of the deck with detect_a held high gave one such turn and one irregular period at tt.
 
 Requests, enables and reset come from kit cells through 50 ohm with 100 ps edges, and each late input carries 6 fF of route. The runs take 100 time points a cycle (see the note Time step of the picker bench).
 
@@ -89,32 +89,24 @@ Nominal runs of the picker bench (schematic, no mismatch), worst of 800 and 400 
 | Figure | tt | ss_1v71_125c | ff_1v89_m40c |
 | --- | --- | --- | --- |
 | Ring frequency, 800 MHz setting (MHz) | 807.9 | 804.6 | 811.0 |
-| Stretch error (points) | 0.37 | 0.43 | 0.37 |
-| Shortest pulse (% of nominal) | 49.8 | 47.8 | 48.8 |
+| Stretch error (points) | 0.38 | 0.43 | 0.38 |
+| Shortest pulse (% of nominal) | 48.8 | 49.1 | 47.9 |
 | Irregular periods | 0 | 0 | 0 |
-| Second request flop settle at 800 MHz (ps) | 222 | 289 | 172 |
+| Second request flop settle at 800 MHz (ps) | 221 | 288 | 172 |
 | Second request flop settle at 800 MHz (share of T) | 0.18 | 0.23 | 0.14 |
-| Worst latency at clk_pick (cycles) | 1.59 | 1.68 | 1.53 |
-| Worst latency at clk_tile (cycles) | 1.71 | 1.83 | 1.63 |
-| CPU time of the run (minutes) | 2.19 | 1.86 | 2.80 |
+| Worst latency at clk_pick (cycles) | 1.60 | 1.69 | 1.53 |
+| Worst latency at clk_tile (cycles) | 1.72 | 1.84 | 1.63 |
+| CPU time of the run (minutes) | 2.52 | 1.97 | 2.54 |
 
-The worst latency is that of a request which just misses a rising edge of ph7, and it falls at 800 MHz. The first request flop moved from the falling edge of ph0 to the rising edge of ph7, which took 0.2 cycles off the latency at every corner (1.80, 1.88 and 1.74 cycles at clk_pick before). The CPU time is that of the whole run on a lightly loaded machine, and it moves by about 15% with the load. The bench as it stood before, at 50 points a cycle and 35 cycles at each frequency, took 1.51, 2.03 and 3.58 minutes at the three corners on the same machine.
+The worst latency is that of a request which just misses a rising edge of ph7, and it falls at 800 MHz. The first request flop moved from the falling edge of ph0 to the rising edge of ph7, which took about 0.2 cycles off the latency at every corner (1.80, 1.88 and 1.74 cycles at clk_pick before). The CPU time is that of the whole run while other runs shared the machine, and it moves by 15 to 25% with the load. The bench as it stood before, at 50 points a cycle and 35 cycles at each frequency, took 1.51, 2.03 and 3.58 minutes at the three corners on the same machine.
 
-With mismatch the stretch error misses the 1.5-point limit at every corner, while the shortest pulse and the irregular count hold. The samples below ran the bench script directly on the corner's header with mismatch switched on and the sample's seed, one at a time:
+With mismatch the stretch error misses the 1.5-point limit at every corner, while the shortest pulse and the irregular count hold. The samples below are `signoff sim` runs of the bench with its eight mismatch samples at each corner:
 
-| Corner | Sample | Stretch error (points) | Shortest pulse (%) | Irregular periods |
+| Corner | Stretch error (points) | Shortest pulse (%) | Irregular periods | Worst latency at clk_pick (cycles) |
 | --- | --- | --- | --- | --- |
-| tt | 1 | 2.77 | 46.5 | 0 |
-| tt | 2 | 2.38 | 49.6 | 0 |
-| tt | 3 | 1.51 | 47.9 | 0 |
-| tt | 4 | 2.56 | 48.2 | 0 |
-| ss_1v71_125c | 1 | 3.30 | 48.0 | 0 |
-| ss_1v71_125c | 2 | 2.04 | 48.3 | 0 |
-| ss_1v71_125c | 3 | 1.71 | 47.8 | 0 |
-| ss_1v71_125c | 4 | 2.61 | 47.9 | 0 |
-| ff_1v89_m40c | 1 | 2.38 | 45.5 | 0 |
-| ff_1v89_m40c | 2 | 2.46 | 48.2 | 0 |
+| tt | 1.43 to 3.32 | 46.5 to 48.2 | 0 | 1.58 to 1.62 |
+| ss_1v71_125c | 1.59 to 3.27 | 45.6 to 49.3 | 0 | 1.68 to 1.71 |
 
 Most of the error is already at the picker inputs (see picker-mismatch-step.md).
 
-The search deck carries a lumped stand-in for the picker's inputs, and the runs land 0.6 to 1.3% above 800 MHz. The figures are taken against the ring's own period. At ss the worst latency at clk_tile is 1.83 cycles, of which 0.53 is the delay from ph0 through the combiner and the output buffer.
+The search deck carries a lumped stand-in for the picker's inputs, and the runs land 0.6 to 1.3% above 800 MHz. The figures are taken against the ring's own period. At ss the worst latency at clk_tile is 1.84 cycles, of which 0.54 is the delay from ph0 through the combiner and the output buffer.
