@@ -106,6 +106,7 @@ With mismatch the stretch error misses the 1.5-point limit at every corner, whil
 | --- | --- | --- | --- | --- |
 | tt | 1.43 to 3.32 | 46.5 to 48.2 | 0 | 1.58 to 1.62 |
 | ss_1v71_125c | 1.59 to 3.27 | 45.6 to 49.3 | 0 | 1.68 to 1.71 |
+| ff_1v89_m40c | 1.33 to 2.99 | 46.1 to 47.5 | 0 | 1.52 to 1.55 |
 
 Most of the error is already at the picker inputs (see picker-mismatch-step.md).
 
