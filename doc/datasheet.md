@@ -47,7 +47,7 @@ A line's lock point and its trip point are read by the same devices, so its mism
 
 Each phase has its own select stage, and the selects form a one-hot ring. A select is set or cleared only while its own phase is low, so the NAND-NAND combiner never passes a partial pulse, and moving the select from phase k to k+1 between two rising edges lengthens that output period by T/10. Once the select has left phase 0 it steps forward every cycle until it is back at phase 0, and a request still present then starts the next turn at once.
 
-The stretch request is (late_a and detect_a) or (late_b and detect_b), gated by stretch_en and rst_n. It passes two synchronizer flops, the first clocked on a phase chosen from the sense amplifier's decision time and the second on the rising edge of ph0. clk_en passes two flops of its own and closes the gate by masking phase 0, so a turn in progress runs to its end and clk_pick stays low. Every dynamic node has a keeper.
+The stretch request is (late_a and detect_a) or (late_b and detect_b), gated by stretch_en and rst_n. Each line's static inputs form one enable, so a late input meets only a two-high gate. The request passes two synchronizer flops, the first on the rising edge of ph7 and the second on the rising edge of ph0. Near the trip a sense amplifier's decision settles up to about 0.65 ns after ph0 rises (0.52 T at 800 MHz), so the first flop waits until 0.7 T, and the second flop still settles within 0.3 T of ph0 at every corner. clk_en passes two flops of its own and closes the gate by masking phase 0, so a turn in progress runs to its end and clk_pick stays low. Every dynamic node has a keeper.
 
 ## Loop
 
