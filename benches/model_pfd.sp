@@ -1,6 +1,6 @@
 * wale_pfd reset delay and lock window, for the loop model
 .param e1=0.6n e2=0.8n e3=1.0n e4=1.2n e5=1.4n e6=1.6n e7=1.8n e8=2.0n
-.param tstart=5n tcycle=10n
+.param tstart=5n tcycle=10n cycles=18 vctrl=0.9
 
 .include $SIGNOFF_HEADER
 .include $SIGNOFF_NETLIST
@@ -10,7 +10,8 @@ vdda vdda 0 {vdd}
 
 * STIMULUS
 * Two cycles in phase, then each error in turn with a cycle in phase after it,
-* so the window flop starts every measured cycle cleared.
+* so the window flop starts every measured cycle cleared. With every error at
+* zero the same deck gives the pump's charge per event in phase.
 vref refsource 0 pulse(0 {vdd} {tstart} 100p 100p {tcycle/2-100p} {tcycle})
 vfb fbsource 0 pwl(0 0
 + {tstart} 0 {tstart+100p} {vdd} {tstart+1.25n} {vdd} {tstart+1.35n} 0
@@ -44,14 +45,15 @@ cfb fb_clk 0 10f
 xpfd ref_clk fb_clk up upb dn dnb wide vdda 0 wale_pfd
 
 * PUMP LOAD
+* Code 4 into vctrl held by a source, whose current is the pump's.
 xbias ibcp ibvco vdda 0 wale_bias
 XMVTO ibvco ibvco vdda vdda sky130_fd_pr__pfet_01v8 w=8 l=0.3 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ V-to-I diode of wale_vco
 xcp up upb dn dnb ibcp vctrl 0 0 vdda 0 vdda 0 wale_cp
-vctrl vctrl 0 0.9
+vctrl vctrl 0 {vctrl}
 cwide wide 0 5f
 
 .options method=trap
-.tran 10p {tstart+18*tcycle} 0 40p
+.tran 10p {tstart+cycles*tcycle} 0 40p
 
 .control
 set num_threads=1
@@ -59,6 +61,6 @@ run
 set wr_singlescale
 set wr_vecnames
 option numdgt=12
-wrdata pfd_waves.txt v(ref_clk) v(fb_clk) v(up) v(dn) v(wide)
+wrdata pfd_waves.txt v(ref_clk) v(fb_clk) v(up) v(dn) v(wide) i(vctrl)
 .endc
 .end

@@ -12,7 +12,7 @@ ROOT = pathlib.Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT / "benches"))
 
 import vco  # noqa: E402
-from model import loop_model, measure  # noqa: E402
+from model import loop_model, measure, waves  # noqa: E402
 from model.deck import fill_text  # noqa: E402
 
 FREF = 50e6
@@ -276,6 +276,57 @@ def measure_pfd(env):
             "wide_lag_s": float(thresholds[0]), "wide_lead_s": float(thresholds[1])}
 
 
+# PUMP CHARGE IN PHASE
+# The PFD deck with every error at zero, at three held control voltages. The
+# first cycles after the operating point still settle, so the last two of six
+# are taken.
+EVENT_VCTRL = [0.6, 0.9, 1.2]
+EVENT_CODE = 4                    # the PFD deck's pump code
+EVENT_CYCLES = 6
+EVENT_TAKEN = 2
+EVENT_BEFORE_S = 1e-9
+EVENT_AFTER_S = 3e-9
+EVENT_QUIET_S = 5e-9
+
+
+def measure_event_charge(env, pump):
+    """Net pump charge per PFD event at zero phase error, and the pump's leakage, against vctrl.
+
+    The small error left between the deck's two buffers is taken out with the
+    pump current of the side that leads.
+    """
+    charges, leaks, errors = [], [], []
+    half = env["vdd"] / 2
+    for vctrl in EVENT_VCTRL:
+        values = {"e%d" % k: 0 for k in range(1, 9)}
+        values.update(cycles=EVENT_CYCLES, vctrl=vctrl)
+        work = env["dir"] / ("model_pfd_charge_%g" % vctrl)
+        run_deck("model_pfd.sp", work, env, values)
+        try:
+            table = waves.read_waves(work / "pfd_waves.txt")
+            t, current = table["time"], waves.wave(table, "i(vctrl)")
+        except waves.WaveformError as error:
+            raise BlockError(str(error)) from None
+        ref, fb = edges(table, "v(ref_clk)", half), edges(table, "v(fb_clk)", half)
+        up = float(np.interp(vctrl, pump["icp_vctrl"], pump["icp_up"][EVENT_CODE]))
+        dn = float(np.interp(vctrl, pump["icp_vctrl"], pump["icp_dn"][EVENT_CODE]))
+        for cycle in range(EVENT_CYCLES - EVENT_TAKEN, EVENT_CYCLES):
+            edge = PFD_START + cycle * PFD_CYCLE
+            near = [x[np.argmin(np.abs(x - edge))] if x.size else np.nan for x in (ref, fb)]
+            error = near[1] - near[0]
+            if not abs(error) < 20e-12:
+                raise BlockError("in-phase cycle at %.1f ns has a phase error of %.3g ps" % (edge * 1e9, error * 1e12))
+            charge, steady = measure.event_charge(t, current, edge, EVENT_BEFORE_S, EVENT_AFTER_S, EVENT_QUIET_S)
+            charges.append(charge - (up if error > 0 else dn) * error)
+            leaks.append(-steady)
+            errors.append(error)
+    charges = np.reshape(charges, (len(EVENT_VCTRL), EVENT_TAKEN))
+    if np.max(np.ptp(charges, axis=1)) > 0.05e-15:
+        raise BlockError("pump charge in phase still moves from cycle to cycle: %s fC" % (charges * 1e15))
+    return {"event_vctrl": list(EVENT_VCTRL), "event_charge_c": [float(x) for x in charges.mean(axis=1)],
+            "event_code": EVENT_CODE, "leak_a": float(np.mean(leaks)), "event_error_s": float(np.mean(errors))}
+
+
 # DIVIDER
 
 def measure_divider(env):
@@ -491,13 +542,15 @@ def measure_all(env=None, line=True):
     env["dir"].mkdir(parents=True, exist_ok=True)
     pump = measure_pump(env)
     pfd = measure_pfd(env)
+    charge = measure_event_charge(env, pump)
     divider = measure_divider(env)
     params = loop_model.Params(
         fref=FREF, vdd=env["vdd"], band_curves={0: ([0.0, 1.0], [1e8, 2e8])}, icp_vctrl=pump["icp_vctrl"],
         icp_up=pump["icp_up"], icp_dn=pump["icp_dn"], r=pump["r"], c1=pump["c1"], c2=pump["c2"],
         pfd_reset_s=pfd["pfd_reset_s"], wide_window_s=pfd["wide_window_s"], div_delay_s=divider["div_delay_s"],
         preset_taps=pump["preset_taps"], preset_r_tap=pump["preset_r_tap"],
-        preset_r_switch=pump["preset_r_switch"], vtile_nominal=env["vtile"],
+        preset_r_switch=pump["preset_r_switch"], vtile_nominal=env["vtile"], leak_a=charge["leak_a"],
+        event_vctrl=charge["event_vctrl"], event_charge_c=charge["event_charge_c"], event_code=charge["event_code"],
         source="block decks at %s" % env["corner"])
     curves, needed, mid = measure_ring(env, params)
     params = dataclasses.replace(params, band_curves=curves, line=measure_line(env) if line else None)

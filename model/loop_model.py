@@ -46,6 +46,9 @@ class Params:
     preset_r_tap: float           # ladder source resistance at the tap
     preset_r_switch: float        # each preset switch
     leak_a: float = 0.0           # out of vctrl
+    event_vctrl: list = None      # vctrl points of event_charge_c
+    event_charge_c: list = None   # net pump charge per PFD event at zero phase error, in C
+    event_code: int = 4           # pump code at which event_charge_c was measured
     vtile_nominal: float = 1.8
     line: dict = None             # delay-line fit, see line_delay
     source: str = ""              # run that measured these
@@ -93,6 +96,13 @@ class Params:
             _positive(getattr(self, name), name)
         _finite(self.div_delay_s, "div_delay_s")
         _finite(self.leak_a, "leak_a")
+        if self.event_charge_c is not None or self.event_vctrl is not None:
+            points = _array(self.event_vctrl, "event_vctrl", 1)
+            charges = _array(self.event_charge_c, "event_charge_c", 1)
+            if points.size != charges.size or np.any(np.diff(points) <= 0):
+                raise ModelError("event_charge_c needs one charge at each of increasing event_vctrl points")
+            if not isinstance(self.event_code, int) or not 0 <= self.event_code < len(self.icp_up):
+                raise ModelError("event_code %r is not a pump code" % (self.event_code,))
         if not self.band_curves:
             raise ModelError("no band curves")
         for band, (vctrl, freq) in self.band_curves.items():
@@ -445,6 +455,14 @@ class Loop:
         self.up_rise = self.dn_rise = None
         self.reset_at = None
 
+    def _switch_kick(self):
+        """The pump's switching charge at the end of an event, put onto C2 at once."""
+        if self.hold:
+            return 0.0
+        kick = switch_charge(self.params, self.v2)
+        self.v2 += kick / self.params.c2
+        return kick
+
     # SEGMENT
 
     def _advance(self, span):
@@ -535,6 +553,7 @@ class Loop:
                     wide = True
             if self.reset_at is not None and self.reset_at <= t:
                 self._reset()
+                charge += self._switch_kick()
             while self.fb_arrivals and self.fb_arrivals[0] <= t:
                 arrival = self.fb_arrivals.pop(0)
                 if arrival >= end:
@@ -773,13 +792,26 @@ def lock_voltage(params, n, band, ring=None):
     return optimize.brentq(lambda v: ring.frequency(band, v) - target, low, high, xtol=1e-9)
 
 
+def switch_charge(params, vctrl):
+    """Charge of an event at zero phase error beyond both currents over the reset delay.
+
+    It is measured at one code and taken as the same at every code, as it comes
+    from the steering switches, which no code changes.
+    """
+    if params.event_charge_c is None:
+        return 0.0
+    code = params.event_code
+    up = float(np.interp(vctrl, params.icp_vctrl, params.icp_up[code]))
+    dn = float(np.interp(vctrl, params.icp_vctrl, params.icp_dn[code]))
+    return float(np.interp(vctrl, params.event_vctrl, params.event_charge_c)) - params.pfd_reset_s * (up - dn)
+
+
 def static_offset(params, icp, vctrl):
+    """Phase error at which the net charge of a reference cycle is zero."""
     up = float(np.interp(vctrl, params.icp_vctrl, params.icp_up[icp]))
     dn = float(np.interp(vctrl, params.icp_vctrl, params.icp_dn[icp]))
-    leak = params.leak_a / params.fref
-    if dn + leak / params.pfd_reset_s >= up:
-        return (params.pfd_reset_s * (dn - up) + leak) / up
-    return (params.pfd_reset_s * (dn - up) + leak) / dn
+    net = params.pfd_reset_s * (up - dn) + switch_charge(params, vctrl) - params.leak_a / params.fref
+    return -net / up if net <= 0 else -net / dn
 
 
 def settled_state(params, n, icp, band=None):

@@ -127,6 +127,23 @@ def tie(edges):
     return centred - slope * index
 
 
+def half_rate_split(edges):
+    """Peak-to-peak of the alternate-cycle pattern of the periods, and of the periods without it, in ps.
+
+    The pattern is the least-squares fit of a mean, a line and a term of sign
+    alternating from period to period, so a drift of the period is not taken
+    for it.
+    """
+    edges = _increasing(edges, "edges", 5)
+    period = np.diff(edges)
+    index = np.arange(period.size)
+    alternating = np.where(index % 2 == 0, 1.0, -1.0)
+    columns = np.column_stack([np.ones(period.size), index - index.mean(), alternating])
+    solution = np.linalg.lstsq(columns, period, rcond=None)[0]
+    rest = period - solution[2] * alternating
+    return float(2 * abs(solution[2]) * 1e12), float(np.ptp(rest) * 1e12)
+
+
 # SPUR
 
 def spur_dbc(edges, f_spur):
@@ -346,6 +363,37 @@ def settled_offset(phase_err, tolerance):
             f"phase error strays {spread * 1e12:.1f} ps from its mean {offset * 1e12:.1f} ps, "
             f"more than {tolerance * 1e12:.1f} ps")
     return offset
+
+
+def phase_drift(phase_err):
+    """Least-squares slope of the phase error against the cycle index, in s a cycle."""
+    error = _vector(phase_err, "phase_err", 3)
+    index = np.arange(error.size) - (error.size - 1) / 2
+    return float(index @ (error - error.mean()) / (index @ index))
+
+
+def event_charge(t, current, edge, before, after, quiet):
+    """Charge of one pump event about an edge, and the steady current after it.
+
+    The event runs from before ahead of the edge to after past it, and the
+    steady current is the mean over the quiet time that follows. The steady
+    current's share of the event window is taken out of the event's charge.
+    Returns (charge in C, current in A).
+    """
+    t = _increasing(t, "t", 2)
+    current = _vector(current, "current", 2)
+    _same_length(t, "t", current, "current")
+    edge = _scalar(edge, "edge")
+    before, after, quiet = (_positive(x, name) for x, name in ((before, "before"), (after, "after"), (quiet, "quiet")))
+    start, middle, stop = edge - before, edge + after, edge + after + quiet
+    if start < t[0] or stop > t[-1]:
+        raise MeasurementError(
+            f"event window {start * 1e9:.4g} to {stop * 1e9:.4g} ns reaches beyond the record "
+            f"{t[0] * 1e9:.4g} to {t[-1] * 1e9:.4g} ns")
+    cumulative = np.concatenate([[0.0], np.cumsum(np.diff(t) * (current[1:] + current[:-1]) / 2)])
+    stored = np.interp([start, middle, stop], t, cumulative)
+    steady = (stored[2] - stored[1]) / quiet
+    return float(stored[1] - stored[0] - steady * (before + after)), float(steady)
 
 
 def step_error_pct(measured, predicted, step):

@@ -269,12 +269,59 @@ def test_garbled_parameter_file_fails():
     lambda data: data["icp_dn"][2].append(float("nan")),
     lambda data: data.update(line={"tap_s": [1e-9]}),
     lambda data: data.update(spare=1),
+    lambda data: data.update(event_vctrl=[0.6, 0.9], event_charge_c=[-1e-15]),
+    lambda data: data.update(event_vctrl=[0.9, 0.6], event_charge_c=[-1e-15, -1.2e-15]),
+    lambda data: data.update(event_vctrl=[0.9], event_charge_c=None),
+    lambda data: data.update(event_vctrl=[0.9], event_charge_c=[-1e-15], event_code=9),
 ])
 def test_missing_or_wrong_parameter_fails(change):
     data = json.loads(lm.plan_params().to_json())
     change(data)
     with pytest.raises(lm.ModelError):
         lm.Params.from_json(json.dumps(data))
+
+
+# PHASE OFFSET
+
+def charged_params(charge, leak=0.0):
+    # Equal currents, so the offset comes from the charge per event and the leak alone
+    return dataclasses.replace(lm.plan_params(), event_vctrl=[0.6, 1.2], event_charge_c=[charge, charge],
+                               leak_a=leak)
+
+
+@pytest.mark.parametrize("charge", [-1.2e-15, 0.8e-15])
+def test_charge_in_phase_sets_the_offset(charge):
+    params = charged_params(charge)
+    current = params.icp_up[4][0]
+    state = lm.settled_state(params, 16, 4)
+    assert lm.static_offset(params, 4, state["vctrl"]) == pytest.approx(-charge / current, rel=1e-9)
+    assert state["phase_error_s"] == pytest.approx(-charge / current, abs=0.3e-12)
+
+
+def test_leak_and_charge_in_phase_add():
+    # 50 nA over a reference period is 1 fC, pulled out of vctrl like down charge
+    params = charged_params(-1.2e-15, leak=50e-9)
+    current = params.icp_up[4][0]
+    assert lm.static_offset(params, 4, 0.9) == pytest.approx((1.2e-15 + 1e-15) / current, rel=1e-9)
+
+
+def test_switch_charge_excludes_the_current_mismatch():
+    params = dataclasses.replace(lm.plan_params(), icp_up=[[x[0] * 1.1] for x in lm.plan_params().icp_up],
+                                 event_vctrl=[0.9], event_charge_c=[-1e-15])
+    mismatch = params.pfd_reset_s * (params.icp_up[4][0] - params.icp_dn[4][0])
+    assert lm.switch_charge(params, 0.9) == pytest.approx(-1e-15 - mismatch, rel=1e-9)
+    net = -1e-15
+    assert lm.static_offset(params, 4, 0.9) == pytest.approx(-net / params.icp_up[4][0], rel=1e-9)
+
+
+def test_loop_cycle_charge_holds_the_charge_in_phase():
+    params = charged_params(-1.2e-15)
+    loop, state = locked_loop(params)
+    codes = codes_for(state)
+    charges = [loop.step(codes).charge_c for _ in range(20)]
+    assert abs(np.mean(charges[-10:])) < 0.02e-15
+    held = loop.step(dict(codes, hold=1))
+    assert held.charge_c == pytest.approx(0.0, abs=1e-20)
 
 
 # CLOSED LOOP
@@ -585,6 +632,60 @@ def test_ring_measures_a_band_that_the_measured_curves_pick(tmp_path, monkeypatc
     params = dataclasses.replace(lm.plan_params(), band_curves=curves)
     assert lm.search_band(params, 14) == 3
     assert {lm.search_band(params, n) for n in blocks.RATIOS} <= set(measured)
+
+
+def in_phase_deck(charges, error=1e-12, settle=0.0):
+    """Stand-in for the PFD deck with every error at zero: a triangular pump pulse after each edge.
+
+    charges maps vctrl to the charge of a settled event, and the first cycles
+    carry settle more, shrinking by half a cycle.
+    """
+    def run(deck, work, env, values=None, includes=None):
+        work.mkdir(parents=True, exist_ok=True)
+        t = np.arange(0.0, blocks.PFD_START + values["cycles"] * blocks.PFD_CYCLE, 2e-12)
+        current = np.full(t.size, -0.5e-9)
+        ref = np.zeros(t.size)
+        fb = np.zeros(t.size)
+        for cycle in range(values["cycles"]):
+            edge = blocks.PFD_START + cycle * blocks.PFD_CYCLE
+            charge = charges[values["vctrl"]] + settle * 0.5 ** cycle
+            current += 2 * charge / 0.3e-9 * np.clip(1 - np.abs(t - edge - 0.25e-9) / 0.15e-9, 0, None)
+            ref += np.clip((t - edge) / 0.1e-9 + 0.5, 0, 1) * np.clip((edge + 5e-9 - t) / 0.1e-9 + 0.5, 0, 1)
+            fb += np.clip((t - edge - error) / 0.1e-9 + 0.5, 0, 1) * np.clip((edge + 1.25e-9 - t) / 0.1e-9 + 0.5, 0, 1)
+        columns = np.column_stack([t, 1.8 * ref, 1.8 * fb, 0 * t, 0 * t, 0 * t, current])
+        with open(work / "pfd_waves.txt", "w") as handle:
+            handle.write("time v(ref_clk) v(fb_clk) v(up) v(dn) v(wide) i(vctrl)\n")
+            np.savetxt(handle, columns)
+    return run
+
+
+def pump_table():
+    return {"icp_vctrl": [0.2, 1.6], "icp_up": [[40e-6, 40e-6]] * 8, "icp_dn": [[50e-6, 50e-6]] * 8}
+
+
+@pytest.mark.parametrize("error", [2e-12, -2e-12])
+def test_charge_in_phase_from_the_pfd_deck(tmp_path, monkeypatch, error):
+    # A late fb edge adds up charge (40 uA), an early one down charge (50 uA), and both are taken out
+    charges = {0.6: -1.4e-15, 0.9: -1.2e-15, 1.2: -0.9e-15}
+    shown = {v: q + (40e-6 * error if error > 0 else 50e-6 * error) for v, q in charges.items()}
+    monkeypatch.setattr(blocks, "run_deck", in_phase_deck(shown, error))
+    found = blocks.measure_event_charge({"dir": tmp_path, "vdd": 1.8}, pump_table())
+    assert found["event_vctrl"] == [0.6, 0.9, 1.2]
+    assert found["event_charge_c"] == pytest.approx([-1.4e-15, -1.2e-15, -0.9e-15], abs=0.01e-15)
+    assert found["leak_a"] == pytest.approx(0.5e-9, rel=0.02)
+    assert found["event_error_s"] == pytest.approx(error, abs=0.05e-12)
+
+
+def test_charge_in_phase_still_settling_fails(tmp_path, monkeypatch):
+    monkeypatch.setattr(blocks, "run_deck", in_phase_deck({0.6: -1e-15, 0.9: -1e-15, 1.2: -1e-15}, settle=8e-15))
+    with pytest.raises(blocks.BlockError):
+        blocks.measure_event_charge({"dir": tmp_path, "vdd": 1.8}, pump_table())
+
+
+def test_charge_in_phase_without_its_table_fails(tmp_path, monkeypatch):
+    monkeypatch.setattr(blocks, "run_deck", lambda *args, **kwargs: None)
+    with pytest.raises(blocks.BlockError):
+        blocks.measure_event_charge({"dir": tmp_path, "vdd": 1.8}, pump_table())
 
 
 def test_ports_follow_the_subckt_line(tmp_path):

@@ -12,10 +12,13 @@ from model.measure import (
     count_errors,
     crossings,
     cycle_charge,
+    event_charge,
     frequency_in,
+    half_rate_split,
     lock_time_us,
     period_pp_ps,
     periods,
+    phase_drift,
     phase_errors,
     power_mw,
     record_complete,
@@ -963,3 +966,91 @@ def test_cycle_charge_rejects_short_record():
     for bad in garbled_vectors(v) + [v[:-1]]:
         with pytest.raises(MeasurementError):
             cycle_charge(t, bad, v, np.array([20e-9, 40e-9, 60e-9]), 40e-12, 0.8e-12)
+
+
+# PHASE DRIFT
+
+def test_phase_drift_of_a_ramp_with_ripple():
+    cycles = np.arange(8)
+    errors = 49e-12 - 3e-12 * cycles + 1e-12 * (-1.0) ** cycles
+    assert phase_drift(errors) == pytest.approx(-3e-12 - 2e-12 / 21, rel=1e-9)
+    assert phase_drift(errors[::-1]) == pytest.approx(3e-12 + 2e-12 / 21, rel=1e-9)
+
+
+def test_phase_drift_of_a_steady_offset_is_zero():
+    assert phase_drift(np.full(8, 41e-12)) == pytest.approx(0.0, abs=1e-20)
+
+
+@pytest.mark.parametrize("errors", [None, [1e-12, 2e-12], [1e-12, np.nan, 2e-12], "1 2 3"])
+def test_phase_drift_rejects_short_or_garbled_errors(errors):
+    with pytest.raises(MeasurementError):
+        phase_drift(errors)
+
+
+# HALF-RATE PATTERN
+
+def test_half_rate_split_takes_out_the_alternate_cycles():
+    # 1247.3 and 1252.3 ps in turn, with one period 1.7 ps long
+    period = np.where(np.arange(32) % 2 == 0, 1247.3e-12, 1252.3e-12)
+    period[9] += 1.7e-12
+    edges = np.concatenate([[0.0], np.cumsum(period)])
+    pattern, rest = half_rate_split(edges)
+    assert pattern == pytest.approx(5.0, abs=0.15)
+    assert rest == pytest.approx(1.7, abs=0.15)
+    assert period_pp_ps(edges) == pytest.approx(6.7, abs=1e-6)
+
+
+def test_half_rate_split_leaves_a_drift_to_the_rest():
+    period = 1.25e-9 + 0.1e-12 * np.arange(32)
+    pattern, rest = half_rate_split(np.concatenate([[0.0], np.cumsum(period)]))
+    assert pattern == pytest.approx(0.0, abs=1e-6)
+    assert rest == pytest.approx(3.1, abs=1e-6)
+
+
+def test_half_rate_split_rejects_short_or_garbled_edges():
+    for edges in [None, [0.0, 1e-9, 2e-9, 3e-9], [0.0, 2e-9, 1e-9, 3e-9, 4e-9], [0.0, 1e-9, np.nan, 3e-9, 4e-9]]:
+        with pytest.raises(MeasurementError):
+            half_rate_split(edges)
+
+
+# CHARGE OF A PUMP EVENT
+
+def pump_record(charge, width, steady, edge=5e-9, stop=20e-9):
+    # Triangular pulse of the given charge centred 0.2 ns after the edge, on a steady current
+    t = uneven_grid(stop, 5e-12)
+    peak = 2 * charge / width
+    pulse = peak * np.clip(1 - np.abs(t - edge - 0.2e-9) / (width / 2), 0, None)
+    return t, pulse + steady
+
+
+def test_event_charge_of_a_known_pulse():
+    t, current = pump_record(-1.16e-15, 0.3e-9, -0.5e-9)
+    charge, steady = event_charge(t, current, 5e-9, 1e-9, 3e-9, 5e-9)
+    assert charge == pytest.approx(-1.16e-15, rel=0.01)
+    assert steady == pytest.approx(-0.5e-9, rel=0.01)
+
+
+def test_event_charge_of_either_sign():
+    t, current = pump_record(0.8e-15, 0.3e-9, 0.0)
+    assert event_charge(t, current, 5e-9, 1e-9, 3e-9, 5e-9)[0] == pytest.approx(0.8e-15, rel=0.01)
+    t, current = pump_record(-0.8e-15, 0.3e-9, 0.0)
+    assert event_charge(t, current, 5e-9, 1e-9, 3e-9, 5e-9)[0] == pytest.approx(-0.8e-15, rel=0.01)
+
+
+def test_event_charge_window_misses_an_early_pulse():
+    # The window must start ahead of the pulse: starting after it sees none of it
+    t, current = pump_record(-1.16e-15, 0.3e-9, 0.0)
+    assert abs(event_charge(t, current, 5.6e-9, 0.1e-9, 3e-9, 5e-9)[0]) < 0.01e-15
+
+
+def test_event_charge_rejects_a_window_beyond_the_record_or_garbled_input():
+    t, current = pump_record(-1.16e-15, 0.3e-9, 0.0)
+    with pytest.raises(MeasurementError):
+        event_charge(t, current, 15e-9, 1e-9, 3e-9, 5e-9)
+    with pytest.raises(MeasurementError):
+        event_charge(t, current[:-1], 5e-9, 1e-9, 3e-9, 5e-9)
+    with pytest.raises(MeasurementError):
+        event_charge(t, current, 5e-9, -1e-9, 3e-9, 5e-9)
+    for broken in garbled_vectors(current):
+        with pytest.raises(MeasurementError):
+            event_charge(t, broken, 5e-9, 1e-9, 3e-9, 5e-9)
