@@ -15,6 +15,7 @@ sys.path.insert(0, str(ROOT))
 
 from model import measure  # noqa: E402
 from model.deck import DeckError, fill_deck  # noqa: E402
+from model.waves import WaveformError, read_waves  # noqa: E402
 
 REFERENCE_HZ = 50e6
 LOCK_WINDOW = 1e-9              # widest up or dn pulse still counted clean
@@ -22,6 +23,7 @@ LOCK_CYCLES = 32
 MEASURED_CYCLES = 25
 FREQUENCY_WINDOW = 1e-3
 DECK = ROOT / "benches" / "behav_loop.sp"
+WAVE_NAMES = ["time", "v(vco)", "v(vctrl)", "v(up_level)", "v(dn_level)", "v(wide_level)", "v(ref)"]
 TOKENS = {"$ROOT": ROOT}
 
 
@@ -119,13 +121,14 @@ def simulate(folder, settings, step):
     if result.returncode != 0 or not (folder / "waveforms.txt").exists():
         raise BenchError("ngspice failed in {}, see run.log".format(folder))
     try:
-        data = np.loadtxt(folder / "waveforms.txt", skiprows=1, ndmin=2)
-    except ValueError as error:
+        table = read_waves(folder / "waveforms.txt")
+        data = np.column_stack([table[name] for name in WAVE_NAMES])
+    except (WaveformError, KeyError) as error:
         raise BenchError("garbled waveforms.txt in {} ({})".format(folder, error)) from None
 
     # ngspice can abandon a transient on a too-small time step and still exit 0
     # and write what it has, so the record must reach the stop time.
-    if data.shape[1] != 7 or data[-1, 0] < stop * (1 - 1e-6):
+    if data[-1, 0] < stop * (1 - 1e-6):
         raise BenchError("transient in {} stopped early, see run.log".format(folder))
     return step_time, data
 

@@ -8,17 +8,13 @@ matplotlib.use("Agg")
 import matplotlib.pyplot as plt  # noqa: E402
 import numpy as np  # noqa: E402
 
+sys.path.insert(0, str(pathlib.Path(__file__).resolve().parents[2]))
+from model.waves import read_waves  # noqa: E402
+
 
 def run_title(folder, what):
     corner = pathlib.Path(folder).name
     return "%s\n%s corner, bench %s" % (what, corner, pathlib.Path(folder).parent.name)
-
-
-def read_waves(path):
-    with open(path) as handle:
-        names = handle.readline().split()
-    data = np.loadtxt(path, skiprows=1, ndmin=2)
-    return {name: data[:, k] for k, name in enumerate(names)}
 
 
 def lock_plot(folder, output):
