@@ -19,6 +19,7 @@ sys.path.insert(0, str(ROOT / "benches"))
 
 from model import measure  # noqa: E402
 from model.deck import DeckError, fill_deck  # noqa: E402
+from model.waves import WaveformError, read_waves  # noqa: E402
 import vco  # noqa: E402
 
 F_REF = 50e6
@@ -51,7 +52,7 @@ TOP_RELEASE = 5e-9
 STEPS = 75                         # a ring cycle, ring warm-up, open-loop and in-lock runs
 SETTLING_MAX_STEP = 100e-12        # the behavioural ring bounds its step to its own edges
 SETTLING_PHASE_ERROR = 2e-9
-SETTLING_TIME = 2.5e-6
+SETTLING_TIME = 2.2e-6             # the row's 2 us and the final cycles
 SETTLED_TOLERANCE = 50e-12
 FINAL_CYCLES = 10
 OPEN_LOOP_TIME = 45e-9             # from release
@@ -64,6 +65,7 @@ SIGN_CYCLES = 12
 SIGN_MIN_CYCLES = 5
 QUIET_LEAD = 2
 QUIET_CYCLES = 8
+QUIET_MAX_DRIFT = 0.5e-12          # a cycle, beyond which the quiet run is not in lock
 FULL_TIME = 1.5e-6
 
 # The loop removes half the error or more each cycle, so one step gives no
@@ -130,23 +132,12 @@ def finish(run, stop):
     text = deck.with_suffix(".log").read_text(errors="replace")
     if process.returncode != 0 or FAILED_RUN.search(text):
         raise BenchError("ngspice failed on %s, see %s" % (deck, deck.with_suffix(".log")))
-    waves = read_waves(deck.parent / "waves.dat")
+    try:
+        waves = read_waves(deck.parent / "waves.dat")
+    except WaveformError as error:
+        raise BenchError(str(error)) from None
     measure.record_complete(waves["time"], stop)
     return waves, usage.ru_utime + usage.ru_stime
-
-
-def read_waves(path):
-    if not path.exists():
-        raise BenchError("%s is missing" % path)
-    with open(path) as handle:
-        names = handle.readline().split()
-    try:
-        data = np.loadtxt(path, skiprows=1, ndmin=2)
-    except ValueError as error:
-        raise BenchError("garbled waveform file %s (%s)" % (path, error)) from None
-    if data.shape[1] != len(names) or data.shape[0] < 2:
-        raise BenchError("garbled waveform file %s" % path)
-    return {name: data[:, k] for k, name in enumerate(names)}
 
 
 def edges(waves, name, vdd):
@@ -308,7 +299,11 @@ def cycle_edges(waves, vdd, first, cycles):
 
 
 def quiet_figures(env, waves, divider_delay):
-    """Spur, period deviation, power and offset over the measured cycles of the quiet run."""
+    """Spur, period deviation, power, drift and charge over the measured cycles of the quiet run.
+
+    The spur, period deviation and power come apart from the rest, under
+    "in_lock", as they stand only for a run shown in lock.
+    """
     vdd = env["vdd"]
     t = waves["time"]
     ref = cycle_edges(waves, vdd, QUIET_LEAD, QUIET_CYCLES)
@@ -322,12 +317,23 @@ def quiet_figures(env, waves, divider_delay):
         raise BenchError("%d clk_tile edges in the measured cycles, %d needed" % (len(tile), RATIO * QUIET_CYCLES + 1))
 
     errors = measure.phase_errors(ref, edges(waves, "v(fb_clk)", vdd))
+    charge = measure.cycle_charge(t, waves["v(xtop.xlpf.c1top)"], waves["v(xtop.vctrl)"], ref[:-1], C1, C2)
+    half_rate, rest = measure.half_rate_split(tile)
+
+    # The spur is quoted to 1 dB, since the simulator's numerical floor moves
+    # it by a few dB at this level.
     return {
-        "spur_dbc": measure.spur_dbc(tile, F_REF),
-        "period_pp_ps": measure.period_pp_ps(tile),
+        "in_lock": {
+            "spur_dbc": round(measure.spur_dbc(tile, F_REF)),
+            "period_pp_ps": measure.period_pp_ps(tile),
+            "power_mw": (measure.power_mw(t, waves["i(vdda)"], vdd, t0, t1)
+                         + measure.power_mw(t, waves["i(vtile)"], env["vtile"], t0, t1)),
+        },
+        "period_half_rate_pp_ps": half_rate,
+        "period_pp_without_half_rate_ps": rest,
         "period_ns": float(np.mean(measure.periods(tile)) * 1e9),
-        "power_mw": (measure.power_mw(t, waves["i(vdda)"], vdd, t0, t1)
-                     + measure.power_mw(t, waves["i(vtile)"], env["vtile"], t0, t1)),
+        "quiet_drift_ps_per_cycle": measure.phase_drift(errors) * 1e12,
+        "quiet_charge_fc": float(np.mean(charge)) * 1e15,
         "quiet_count_errors": measure.count_errors(ref, edges(waves, "v(xtop.ph0)", vdd), RATIO, lead=divider_delay),
         "errors": errors,
     }
@@ -354,15 +360,19 @@ def sign_figures(waves, vdd, offset, divider_delay):
 # quiet run's start and the phase step to compare with. Without it the quiet
 # run starts from the open-loop preset and model_agreement has no figure.
 
-def fitted_model(failures):
+def fitted_model(failures, table):
     try:
         from model import blocks, loop_model
     except ImportError as error:
         failures.append("no loop model (%s), so model_agreement has no figure" % error)
         print(failures[-1], file=sys.stderr)
         return None
+
+    # The vco bench's curves of this run serve the model, as the loop keeps to its band.
+    curves = {band: (list(CONTROL_POINTS), [float(f) * 1e6 for f in row])
+              for band, row in zip(SEARCH_BANDS, table) if np.all(np.isfinite(row))}
     try:
-        params = blocks.measure_params(line=False)
+        params = blocks.measure_params(line=False, curves=curves)
     except Exception as error:  # noqa: BLE001, any failure of the fit is reported and the runs go on
         failures.append("loop model fit failed (%r), so model_agreement has no figure" % error)
         print(failures[-1], file=sys.stderr)
@@ -427,7 +437,7 @@ def main(argv):
     # beside it the bench keeps to two ngspice processes. Its CPU time is what
     # the children took beyond the runs reaped here.
     fitted = []
-    fitting = threading.Thread(target=lambda: fitted.append(fitted_model(failures)), daemon=True)
+    fitting = threading.Thread(target=lambda: fitted.append(fitted_model(failures, table)), daemon=True)
     fitting.start()
 
     # RING WARM-UP
@@ -506,9 +516,11 @@ def main(argv):
     runs = [("sign", start(deck), sign_stop)]
 
     # QUIET RUN
-    # It takes the model's filter state about its lock voltage, placed at the
-    # open-loop preset, because the ring in the top at this step runs some
-    # tenths of a percent off the vco bench that the model is fitted to.
+    # It starts at the phase offset that the model settles to, which the pump's
+    # charge per event in phase sets (some 30 ps at tt), and takes the model's
+    # filter state about its lock voltage, placed at the open-loop preset,
+    # because the ring in the top at this step runs some tenths of a percent
+    # off the vco bench that the model is fitted to.
     fitting.join()
     model = fitted[0] and settled_model(fitted[0], band, failures)
     start_state = {"v_c1": fit["vmid"], "v_c2": fit["vmid"], "phase_error_s": 0.0}
@@ -516,7 +528,10 @@ def main(argv):
         for name in ("v_c1", "v_c2"):
             start_state[name] = fit["vmid"] + model["state"][name] - model["lock_voltage"]
         start_state["phase_error_s"] = model["state"]["phase_error_s"]
+        params = model["params"]
         report({"model_offset_ps": start_state["phase_error_s"] * 1e12,
+                "model_event_charge_fc": np.interp(model["lock_voltage"], params.event_vctrl,
+                                                   params.event_charge_c) * 1e15,
                 "model_c1_to_c2_mv": (start_state["v_c1"] - start_state["v_c2"]) * 1e3})
     quiet_ref = reference_for(start_state["phase_error_s"], start_state["v_c2"])
     quiet_stop = quiet_ref + (QUIET_LEAD + QUIET_CYCLES) * T_REF + 2e-9
@@ -527,7 +542,13 @@ def main(argv):
 
     quiet = quiet_figures(env, results["quiet"][0], opened["divider_delay"])
     quiet_errors = quiet.pop("errors")
+    in_lock = quiet.pop("in_lock")
     report(quiet)
+    if abs(quiet["quiet_drift_ps_per_cycle"]) > QUIET_MAX_DRIFT * 1e12:
+        failures.append("quiet run drifts %.2f ps a cycle, more than %.1f, so spur, period deviation and power "
+                        "are withheld" % (quiet["quiet_drift_ps_per_cycle"], QUIET_MAX_DRIFT * 1e12))
+    else:
+        report(in_lock)
     # An offset that is not shown locked leaves lock_sign and model_agreement
     # without a figure, so both rows fail, while the quiet run's own figures
     # still stand.

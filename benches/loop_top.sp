@@ -28,10 +28,12 @@ vref_rest refsource ref_third pulse(0 {vdd} {ref_delay + third_cycle * 20n + fir
 rref refsource ref 50
 
 * RESET AND PUMP HOLD
-* The operating point can leave the PFD with up asserted, so the pump is held
-* until the divider is released, as the start-up sequencer does.
+* The closed runs keep the pump running from the operating point. Released
+* from a hold, its replica amplifier rang for over 40 ns (tt), and the first
+* event put some -5 fC on vctrl, which the loop took ten cycles to work off.
+* The operating point leaves both PFD outputs high, and they reset within 1 ns.
 vrst rst_n 0 pwl(0 0 {release} 0 {release + 100p} {vdd})
-vhold hold 0 pwl(0 {vdd} {release} {vdd} {release + 100p} {held * vdd})
+vhold hold 0 {held * vdd}
 
 * CONTROL CODES
 vn0 n0 0 {vdd * bit(ratio, 0)}

@@ -531,13 +531,17 @@ def measure_ring(env, params):
 
 # PARAMETERS
 
-def measure_params(env=None, line=True):
+def measure_params(env=None, line=True, curves=None):
     """Loop parameters from the block decks at the corner of the run."""
-    return measure_all(env, line)[0]
+    return measure_all(env, line, curves)[0]
 
 
-def measure_all(env=None, line=True):
-    """Loop parameters and the figures of the fits that do not enter them."""
+def measure_all(env=None, line=True, curves=None):
+    """Loop parameters and the figures of the fits that do not enter them.
+
+    Band curves already measured at this corner, given as curves, take the
+    place of the ring's own runs.
+    """
     env = env or environment()
     env["dir"].mkdir(parents=True, exist_ok=True)
     pump = measure_pump(env)
@@ -552,7 +556,10 @@ def measure_all(env=None, line=True):
         preset_r_switch=pump["preset_r_switch"], vtile_nominal=env["vtile"], leak_a=charge["leak_a"],
         event_vctrl=charge["event_vctrl"], event_charge_c=charge["event_charge_c"], event_code=charge["event_code"],
         source="block decks at %s" % env["corner"])
-    curves, needed, mid = measure_ring(env, params)
+    if curves is None:
+        curves, needed, mid = measure_ring(env, params)
+    else:
+        needed, mid = sorted(curves), {}
     params = dataclasses.replace(params, band_curves=curves, line=measure_line(env) if line else None)
     params.check()
     extra = dict(pfd, **divider)
