@@ -32,8 +32,14 @@ SEARCH_BANDS = list(range(6))
 CONTROL_POINTS = [0.6, 0.9, 1.2]
 CONTROL_MID = 0.9
 
-# The lines only load ph0 in these runs, so they sit at mid-range codes.
-LINE_CODES = {"len": 2, "fine": 128, "thr": 2, "trim": 16}
+# The lines load ph0 and draw their power in these runs, and sit at static
+# codes near their lock at 1.25 ns with the threshold out. At tt and
+# ss_1v71_125c the codes are the lock of the line deck's lock case, which has
+# threshold code 2 in and so sits some 4% long. At ff_1v89_m40c, not run there
+# yet, the line is taken one length longer than at tt, as the previous line
+# locked in the detector bench.
+LINE_LOCK = {"tt": (1, 137), "ss_1v71_125c": (0, 113), "ff_1v89_m40c": (2, 137)}
+LINE_THRESHOLD = 2
 
 DECK_TOP = ROOT / "benches" / "loop_top.sp"
 DECK_SETTLING = ROOT / "benches" / "loop_settling.sp"
@@ -225,7 +231,14 @@ def settling_figures(waves, vdd):
 
 # IN-LOCK RUNS
 
-def top_values(band, ref_delay, stop, vctrl_start, c1_start, steps=(), held=0):
+def line_values(corner):
+    if corner not in LINE_LOCK:
+        raise BenchError("no line codes for corner %s" % corner)
+    length, fine = LINE_LOCK[corner]
+    return {"len_a": length, "fine_a": fine, "len_b": length, "fine_b": fine, "thr": LINE_THRESHOLD}
+
+
+def top_values(band, ref_delay, stop, vctrl_start, c1_start, lines, steps=(), held=0):
     """Deck values of the whole transistor deck, with up to three reference steps given as (cycle, seconds)."""
     if len(steps) > len(STEP_NAMES):
         raise BenchError("the deck takes at most %d reference steps" % len(STEP_NAMES))
@@ -233,7 +246,7 @@ def top_values(band, ref_delay, stop, vctrl_start, c1_start, steps=(), held=0):
               "ref_delay": ref_delay, "release": TOP_RELEASE,
               "held": held, "vctrl_start": vctrl_start, "c1_start": c1_start,
               "max_step": 1 / (RATIO * F_REF) / STEPS, "stop": stop}
-    values.update(LINE_CODES)
+    values.update(lines)
 
     # Unused steps are zero, one cycle apart, so every source has pulses.
     cycle = 0
@@ -416,6 +429,7 @@ def main(argv):
     work.mkdir(parents=True, exist_ok=True)
     vdd = env["vdd"]
     fosc = RATIO * F_REF
+    lines = line_values(env["corner"])
     failures = []
     for needed in (COSIM_LIBRARY, VCO_MODEL, DECK_TOP, DECK_SETTLING, DECK_RING):
         if not needed.exists():
@@ -467,7 +481,7 @@ def main(argv):
     # the step (about 0.4% from 50 to 100 steps a cycle).
     open_ref = TOP_RELEASE + 25e-9
     stop = TOP_RELEASE + OPEN_LOOP_TIME
-    deck = top_deck("open_loop", top_values(band, open_ref, stop, vpreset, vpreset, held=1))
+    deck = top_deck("open_loop", top_values(band, open_ref, stop, vpreset, vpreset, lines, held=1))
     waves, open_loop_cpu = finish(start(deck), stop)
     opened = open_loop_figures(waves, vdd, open_ref)
 
@@ -512,7 +526,7 @@ def main(argv):
     # model's settled state to within its ripple, so it need not wait for the fit.
     sign_ref = reference_for(SIGN_START_ERROR, fit["vmid"])
     sign_stop = sign_ref + SIGN_CYCLES * T_REF + 1.5e-9
-    deck = top_deck("sign", top_values(band, sign_ref, sign_stop, fit["vmid"], fit["vmid"], steps=SIGN_STEPS))
+    deck = top_deck("sign", top_values(band, sign_ref, sign_stop, fit["vmid"], fit["vmid"], lines, steps=SIGN_STEPS))
     runs = [("sign", start(deck), sign_stop)]
 
     # QUIET RUN
@@ -535,7 +549,7 @@ def main(argv):
                 "model_c1_to_c2_mv": (start_state["v_c1"] - start_state["v_c2"]) * 1e3})
     quiet_ref = reference_for(start_state["phase_error_s"], start_state["v_c2"])
     quiet_stop = quiet_ref + (QUIET_LEAD + QUIET_CYCLES) * T_REF + 2e-9
-    deck = top_deck("quiet", top_values(band, quiet_ref, quiet_stop, start_state["v_c2"], start_state["v_c1"]))
+    deck = top_deck("quiet", top_values(band, quiet_ref, quiet_stop, start_state["v_c2"], start_state["v_c1"], lines))
     runs.append(("quiet", start(deck), quiet_stop))
     results = {name: finish(run, stop) for name, run, stop in runs}
     report({"sign_cpu_minutes": results["sign"][1] / 60, "quiet_cpu_minutes": results["quiet"][1] / 60})
@@ -607,7 +621,7 @@ def full_run(env, band, fit, reference_for, top_deck):
     vdd = env["vdd"]
     ref_delay = reference_for(SETTLING_PHASE_ERROR, fit["vmid"])
     stop = FULL_TIME
-    deck = top_deck("full", top_values(band, ref_delay, stop, fit["vmid"], fit["vmid"]))
+    deck = top_deck("full", top_values(band, ref_delay, stop, fit["vmid"], fit["vmid"], line_values(env["corner"])))
     waves, seconds = finish(start(deck), stop)
     ref = edges(waves, "v(ref_clk)", vdd)
     errors = measure.phase_errors(ref, edges(waves, "v(fb_clk)", vdd))

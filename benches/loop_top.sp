@@ -1,5 +1,5 @@
 * WALE closed loop, whole transistor deck with the lock detector co-simulated
-.param ratio=16 band=2 icp=4 len=2 fine=128 thr=2 trim=16 vpreset=0 preset=0 stretch=0
+.param ratio=16 band=2 icp=4 len_a=1 fine_a=128 len_b=1 fine_b=128 thr=2 vpreset=0 preset=0 stretch=0
 .param ref_delay=25n release=5n held=0
 .param first_cycle=3 first_step=0 second_cycle=6 second_step=0 third_cycle=9 third_step=0
 .param vctrl_start=0.9 c1_start=0.9 max_step=12.5p stop=100n
@@ -55,32 +55,50 @@ vvpreset2 vpreset2 0 {vdd * bit(vpreset, 2)}
 vvpreset3 vpreset3 0 {vdd * bit(vpreset, 3)}
 vstretch_en stretch_en 0 {vdd * stretch}
 vclk_en clk_en 0 {vdd}
-vlen0 len0 0 {vdd * bit(len, 0)}
-vlen1 len1 0 {vdd * bit(len, 1)}
-vlen2 len2 0 {vdd * bit(len, 2)}
-vlen3 len3 0 {vdd * bit(len, 3)}
-vfine0 fine0 0 {vdd * bit(fine, 0)}
-vfine1 fine1 0 {vdd * bit(fine, 1)}
-vfine2 fine2 0 {vdd * bit(fine, 2)}
-vfine3 fine3 0 {vdd * bit(fine, 3)}
-vfine4 fine4 0 {vdd * bit(fine, 4)}
-vfine5 fine5 0 {vdd * bit(fine, 5)}
-vfine6 fine6 0 {vdd * bit(fine, 6)}
-vfine7 fine7 0 {vdd * bit(fine, 7)}
+* LINES
+* Both lines sit near their lock with the threshold out and the picker's
+* detection on. clear stays low, so seen_a and seen_b latch any late reading.
+vdetect_a detect_a 0 {vdd}
+vdetect_b detect_b 0 {vdd}
+vclear_a clear_a 0 0
+vclear_b clear_b 0 0
+vlen_a0 len_a0 0 {vdd * bit(len_a, 0)}
+vlen_a1 len_a1 0 {vdd * bit(len_a, 1)}
+vlen_a2 len_a2 0 {vdd * bit(len_a, 2)}
+vlen_a3 len_a3 0 {vdd * bit(len_a, 3)}
+vlen_b0 len_b0 0 {vdd * bit(len_b, 0)}
+vlen_b1 len_b1 0 {vdd * bit(len_b, 1)}
+vlen_b2 len_b2 0 {vdd * bit(len_b, 2)}
+vlen_b3 len_b3 0 {vdd * bit(len_b, 3)}
+vfine_a0 fine_a0 0 {vdd * bit(fine_a, 0)}
+vfine_a1 fine_a1 0 {vdd * bit(fine_a, 1)}
+vfine_a2 fine_a2 0 {vdd * bit(fine_a, 2)}
+vfine_a3 fine_a3 0 {vdd * bit(fine_a, 3)}
+vfine_a4 fine_a4 0 {vdd * bit(fine_a, 4)}
+vfine_a5 fine_a5 0 {vdd * bit(fine_a, 5)}
+vfine_a6 fine_a6 0 {vdd * bit(fine_a, 6)}
+vfine_a7 fine_a7 0 {vdd * bit(fine_a, 7)}
+vfine_b0 fine_b0 0 {vdd * bit(fine_b, 0)}
+vfine_b1 fine_b1 0 {vdd * bit(fine_b, 1)}
+vfine_b2 fine_b2 0 {vdd * bit(fine_b, 2)}
+vfine_b3 fine_b3 0 {vdd * bit(fine_b, 3)}
+vfine_b4 fine_b4 0 {vdd * bit(fine_b, 4)}
+vfine_b5 fine_b5 0 {vdd * bit(fine_b, 5)}
+vfine_b6 fine_b6 0 {vdd * bit(fine_b, 6)}
+vfine_b7 fine_b7 0 {vdd * bit(fine_b, 7)}
 vthr0 thr0 0 {vdd * bit(thr, 0)}
 vthr1 thr1 0 {vdd * bit(thr, 1)}
 vthr2 thr2 0 {vdd * bit(thr, 2)}
-vtrim0 trim0 0 {vdd * bit(trim, 0)}
-vtrim1 trim1 0 {vdd * bit(trim, 1)}
-vtrim2 trim2 0 {vdd * bit(trim, 2)}
-vtrim3 trim3 0 {vdd * bit(trim, 3)}
-vtrim4 trim4 0 {vdd * bit(trim, 4)}
+vthr_on_a thr_on_a 0 0
+vthr_on_b thr_on_b 0 0
 
 * DEVICE
-xtop ref clk_tile ref_clk fb_clk wide late_ref late_det stretch
+xtop ref clk_tile ref_clk fb_clk wide seen_a seen_b stretch
 + n0 n1 n2 n3 n4 band0 band1 band2 band3 icp0 icp1 icp2 hold preset vpreset0 vpreset1 vpreset2 vpreset3
-+ rst_n stretch_en clk_en len0 len1 len2 len3 fine0 fine1 fine2 fine3 fine4 fine5 fine6 fine7
-+ thr0 thr1 thr2 trim0 trim1 trim2 trim3 trim4 vdda 0 vtile wale_top
++ rst_n stretch_en clk_en detect_a detect_b clear_a clear_b
++ len_a0 len_a1 len_a2 len_a3 fine_a0 fine_a1 fine_a2 fine_a3 fine_a4 fine_a5 fine_a6 fine_a7
++ len_b0 len_b1 len_b2 len_b3 fine_b0 fine_b1 fine_b2 fine_b3 fine_b4 fine_b5 fine_b6 fine_b7
++ thr0 thr1 thr2 thr_on_a thr_on_b vdda 0 vtile wale_top
 
 * TILE LOAD
 xload clk_tile 0 0 vbuf vbuf tile_clock sky130_fd_sc_hd__clkbuf_16

@@ -50,8 +50,10 @@ def test_transistor_decks_take_every_value(tmp_path):
     import loop
 
     env = {"header": "/corner/header.spice", "netlist": "/corner/cells.spice", "dir": tmp_path}
-    values = loop.top_values(3, 25e-9, 300e-9, 0.91, 0.9, steps=[(3, -400e-12), (6, 400e-12), (9, -400e-12)])
+    values = loop.top_values(3, 25e-9, 300e-9, 0.91, 0.9, loop.line_values("ss_1v71_125c"),
+                             steps=[(3, -400e-12), (6, 400e-12), (9, -400e-12)])
     deck = loop.deck_in(loop.DECK_TOP, tmp_path / "top", values, env).read_text()
+    assert "len_a=0 fine_a=113 len_b=0 fine_b=113 thr=2 " in deck
     assert ".include /corner/header.spice" in deck
     assert "first_cycle=3 first_step=-4e-10 second_cycle=6 second_step=4e-10 third_cycle=9 third_step=-4e-10" in deck
     assert "band=3 " in deck
@@ -66,15 +68,18 @@ def test_transistor_deck_pads_and_checks_the_steps():
     sys.path.insert(0, str(ROOT / "benches"))
     import loop
 
-    values = loop.top_values(2, 25e-9, 100e-9, 0.9, 0.9)
+    lines = loop.line_values("tt")
+    values = loop.top_values(2, 25e-9, 100e-9, 0.9, 0.9, lines)
     assert [values[name + "_cycle"] for name in loop.STEP_NAMES] == [1, 2, 3]
     assert all(values[name + "_step"] == 0 for name in loop.STEP_NAMES)
-    values = loop.top_values(2, 25e-9, 100e-9, 0.9, 0.9, steps=[(6, -400e-12)])
+    values = loop.top_values(2, 25e-9, 100e-9, 0.9, 0.9, lines, steps=[(6, -400e-12)])
     assert (values["first_cycle"], values["first_step"], values["second_cycle"]) == (6, -400e-12, 7)
     for bad in ([(3, 1e-12), (3, 1e-12)], [(4, 1e-12), (2, 1e-12)], [(0, 1e-12)], [(2.5, 1e-12)],
                 [(1, 0.0), (2, 0.0), (3, 0.0), (4, 0.0)]):
         with pytest.raises(loop.BenchError):
-            loop.top_values(2, 25e-9, 100e-9, 0.9, 0.9, steps=bad)
+            loop.top_values(2, 25e-9, 100e-9, 0.9, 0.9, lines, steps=bad)
+    with pytest.raises(loop.BenchError):
+        loop.line_values("ss_1v60_125c")
 
 
 def first_order_loop(start_error, steps, cycles, removed, up=1.0, down=1.0):
