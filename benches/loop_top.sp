@@ -55,6 +55,7 @@ vvpreset2 vpreset2 0 {vdd * bit(vpreset, 2)}
 vvpreset3 vpreset3 0 {vdd * bit(vpreset, 3)}
 vstretch_en stretch_en 0 {vdd * stretch}
 vclk_en clk_en 0 {vdd}
+
 * LINES
 * Both lines sit near their lock with the threshold out and the picker's
 * detection on. clear stays low, so seen_a and seen_b latch any late reading.
