@@ -7,7 +7,7 @@ The quiet run of the loop bench at tt (build/loop_tt_before, today's top, 75 ste
 ## Causes
 
 - The pump's net charge per PFD event at zero phase error is about -1.1 fC at tt, from the switching of the steering switches and not from current mismatch. The model took only the mismatch of the two currents over the reset delay, which gives about 0.002 fC.
-- Released from its hold, the pump's replica amplifier rang for over 40 ns, and the first event after the release put about -5 fC on vctrl. The loop took some ten cycles to work off the resulting 40 ps. This was seen in a 50 ns copy of the quiet deck of build/loop_tt_after with the pump's inner nodes saved, where dump sat 58 mV below vctrl at the first event. With the hold low from the operating point, dump stayed within 5 mV of vctrl.
+- Released from its hold, the pump's replica amplifier rang for over 40 ns, and the first event after the release put about -5 fC on vctrl. The loop took some ten cycles to work off the resulting 40 ps. This was seen in a 50 ns copy of the quiet deck of build/loop_tt_after with the pump's inner nodes saved, where dump sat 58 mV below vctrl at the first event. With the hold low from the operating point, dump stayed within 10 mV of vctrl.
 
 ## Fixes
 
