@@ -19,6 +19,7 @@ sys.path.insert(0, str(ROOT / "benches"))
 
 from model import measure  # noqa: E402
 from model.deck import DeckError, fill_deck  # noqa: E402
+from model.waves import WaveformError, read_waves  # noqa: E402
 import vco  # noqa: E402
 
 F_REF = 50e6
@@ -31,8 +32,14 @@ SEARCH_BANDS = list(range(6))
 CONTROL_POINTS = [0.6, 0.9, 1.2]
 CONTROL_MID = 0.9
 
-# The lines only load ph0 in these runs, so they sit at mid-range codes.
-LINE_CODES = {"len": 2, "fine": 128, "thr": 2, "trim": 16}
+# The lines load ph0 and draw their power in these runs, and sit at static
+# codes near their lock at 1.25 ns with the threshold out. At tt and
+# ss_1v71_125c the codes are the lock of the line deck's lock case, which has
+# threshold code 2 in and so sits some 4% long. At ff_1v89_m40c, not run there
+# yet, the line is taken one length longer than at tt, as the previous line
+# locked in the detector bench.
+LINE_LOCK = {"tt": (1, 137), "ss_1v71_125c": (0, 113), "ff_1v89_m40c": (2, 137)}
+LINE_THRESHOLD = 2
 
 DECK_TOP = ROOT / "benches" / "loop_top.sp"
 DECK_SETTLING = ROOT / "benches" / "loop_settling.sp"
@@ -51,7 +58,7 @@ TOP_RELEASE = 5e-9
 STEPS = 75                         # a ring cycle, ring warm-up, open-loop and in-lock runs
 SETTLING_MAX_STEP = 100e-12        # the behavioural ring bounds its step to its own edges
 SETTLING_PHASE_ERROR = 2e-9
-SETTLING_TIME = 2.5e-6
+SETTLING_TIME = 2.2e-6             # the row's 2 us and the final cycles
 SETTLED_TOLERANCE = 50e-12
 FINAL_CYCLES = 10
 OPEN_LOOP_TIME = 45e-9             # from release
@@ -64,6 +71,7 @@ SIGN_CYCLES = 12
 SIGN_MIN_CYCLES = 5
 QUIET_LEAD = 2
 QUIET_CYCLES = 8
+QUIET_MAX_DRIFT = 0.5e-12          # a cycle, beyond which the quiet run is not in lock
 FULL_TIME = 1.5e-6
 
 # The loop removes half the error or more each cycle, so one step gives no
@@ -130,23 +138,12 @@ def finish(run, stop):
     text = deck.with_suffix(".log").read_text(errors="replace")
     if process.returncode != 0 or FAILED_RUN.search(text):
         raise BenchError("ngspice failed on %s, see %s" % (deck, deck.with_suffix(".log")))
-    waves = read_waves(deck.parent / "waves.dat")
+    try:
+        waves = read_waves(deck.parent / "waves.dat")
+    except WaveformError as error:
+        raise BenchError(str(error)) from None
     measure.record_complete(waves["time"], stop)
     return waves, usage.ru_utime + usage.ru_stime
-
-
-def read_waves(path):
-    if not path.exists():
-        raise BenchError("%s is missing" % path)
-    with open(path) as handle:
-        names = handle.readline().split()
-    try:
-        data = np.loadtxt(path, skiprows=1, ndmin=2)
-    except ValueError as error:
-        raise BenchError("garbled waveform file %s (%s)" % (path, error)) from None
-    if data.shape[1] != len(names) or data.shape[0] < 2:
-        raise BenchError("garbled waveform file %s" % path)
-    return {name: data[:, k] for k, name in enumerate(names)}
 
 
 def edges(waves, name, vdd):
@@ -234,7 +231,14 @@ def settling_figures(waves, vdd):
 
 # IN-LOCK RUNS
 
-def top_values(band, ref_delay, stop, vctrl_start, c1_start, steps=(), held=0):
+def line_values(corner):
+    if corner not in LINE_LOCK:
+        raise BenchError("no line codes for corner %s" % corner)
+    length, fine = LINE_LOCK[corner]
+    return {"len_a": length, "fine_a": fine, "len_b": length, "fine_b": fine, "thr": LINE_THRESHOLD}
+
+
+def top_values(band, ref_delay, stop, vctrl_start, c1_start, lines, steps=(), held=0):
     """Deck values of the whole transistor deck, with up to three reference steps given as (cycle, seconds)."""
     if len(steps) > len(STEP_NAMES):
         raise BenchError("the deck takes at most %d reference steps" % len(STEP_NAMES))
@@ -242,7 +246,7 @@ def top_values(band, ref_delay, stop, vctrl_start, c1_start, steps=(), held=0):
               "ref_delay": ref_delay, "release": TOP_RELEASE,
               "held": held, "vctrl_start": vctrl_start, "c1_start": c1_start,
               "max_step": 1 / (RATIO * F_REF) / STEPS, "stop": stop}
-    values.update(LINE_CODES)
+    values.update(lines)
 
     # Unused steps are zero, one cycle apart, so every source has pulses.
     cycle = 0
@@ -308,7 +312,11 @@ def cycle_edges(waves, vdd, first, cycles):
 
 
 def quiet_figures(env, waves, divider_delay):
-    """Spur, period deviation, power and offset over the measured cycles of the quiet run."""
+    """Spur, period deviation, power, drift and charge over the measured cycles of the quiet run.
+
+    The spur, period deviation and power come apart from the rest, under
+    "in_lock", as they stand only for a run shown in lock.
+    """
     vdd = env["vdd"]
     t = waves["time"]
     ref = cycle_edges(waves, vdd, QUIET_LEAD, QUIET_CYCLES)
@@ -322,12 +330,23 @@ def quiet_figures(env, waves, divider_delay):
         raise BenchError("%d clk_tile edges in the measured cycles, %d needed" % (len(tile), RATIO * QUIET_CYCLES + 1))
 
     errors = measure.phase_errors(ref, edges(waves, "v(fb_clk)", vdd))
+    charge = measure.cycle_charge(t, waves["v(xtop.xlpf.c1top)"], waves["v(xtop.vctrl)"], ref[:-1], C1, C2)
+    half_rate, rest = measure.half_rate_split(tile)
+
+    # The spur is quoted to 1 dB, since the simulator's numerical floor moves
+    # it by a few dB at this level.
     return {
-        "spur_dbc": measure.spur_dbc(tile, F_REF),
-        "period_pp_ps": measure.period_pp_ps(tile),
+        "in_lock": {
+            "spur_dbc": round(measure.spur_dbc(tile, F_REF)),
+            "period_pp_ps": measure.period_pp_ps(tile),
+            "power_mw": (measure.power_mw(t, waves["i(vdda)"], vdd, t0, t1)
+                         + measure.power_mw(t, waves["i(vtile)"], env["vtile"], t0, t1)),
+        },
+        "period_half_rate_pp_ps": half_rate,
+        "period_pp_without_half_rate_ps": rest,
         "period_ns": float(np.mean(measure.periods(tile)) * 1e9),
-        "power_mw": (measure.power_mw(t, waves["i(vdda)"], vdd, t0, t1)
-                     + measure.power_mw(t, waves["i(vtile)"], env["vtile"], t0, t1)),
+        "quiet_drift_ps_per_cycle": measure.phase_drift(errors) * 1e12,
+        "quiet_charge_fc": float(np.mean(charge)) * 1e15,
         "quiet_count_errors": measure.count_errors(ref, edges(waves, "v(xtop.ph0)", vdd), RATIO, lead=divider_delay),
         "errors": errors,
     }
@@ -354,15 +373,19 @@ def sign_figures(waves, vdd, offset, divider_delay):
 # quiet run's start and the phase step to compare with. Without it the quiet
 # run starts from the open-loop preset and model_agreement has no figure.
 
-def fitted_model(failures):
+def fitted_model(failures, table):
     try:
         from model import blocks, loop_model
     except ImportError as error:
         failures.append("no loop model (%s), so model_agreement has no figure" % error)
         print(failures[-1], file=sys.stderr)
         return None
+
+    # The vco bench's curves of this run serve the model, as the loop keeps to its band.
+    curves = {band: (list(CONTROL_POINTS), [float(f) * 1e6 for f in row])
+              for band, row in zip(SEARCH_BANDS, table) if np.all(np.isfinite(row))}
     try:
-        params = blocks.measure_params(line=False)
+        params = blocks.measure_params(line=False, curves=curves)
     except Exception as error:  # noqa: BLE001, any failure of the fit is reported and the runs go on
         failures.append("loop model fit failed (%r), so model_agreement has no figure" % error)
         print(failures[-1], file=sys.stderr)
@@ -406,6 +429,7 @@ def main(argv):
     work.mkdir(parents=True, exist_ok=True)
     vdd = env["vdd"]
     fosc = RATIO * F_REF
+    lines = line_values(env["corner"])
     failures = []
     for needed in (COSIM_LIBRARY, VCO_MODEL, DECK_TOP, DECK_SETTLING, DECK_RING):
         if not needed.exists():
@@ -427,7 +451,7 @@ def main(argv):
     # beside it the bench keeps to two ngspice processes. Its CPU time is what
     # the children took beyond the runs reaped here.
     fitted = []
-    fitting = threading.Thread(target=lambda: fitted.append(fitted_model(failures)), daemon=True)
+    fitting = threading.Thread(target=lambda: fitted.append(fitted_model(failures, table)), daemon=True)
     fitting.start()
 
     # RING WARM-UP
@@ -457,7 +481,7 @@ def main(argv):
     # the step (about 0.4% from 50 to 100 steps a cycle).
     open_ref = TOP_RELEASE + 25e-9
     stop = TOP_RELEASE + OPEN_LOOP_TIME
-    deck = top_deck("open_loop", top_values(band, open_ref, stop, vpreset, vpreset, held=1))
+    deck = top_deck("open_loop", top_values(band, open_ref, stop, vpreset, vpreset, lines, held=1))
     waves, open_loop_cpu = finish(start(deck), stop)
     opened = open_loop_figures(waves, vdd, open_ref)
 
@@ -502,13 +526,15 @@ def main(argv):
     # model's settled state to within its ripple, so it need not wait for the fit.
     sign_ref = reference_for(SIGN_START_ERROR, fit["vmid"])
     sign_stop = sign_ref + SIGN_CYCLES * T_REF + 1.5e-9
-    deck = top_deck("sign", top_values(band, sign_ref, sign_stop, fit["vmid"], fit["vmid"], steps=SIGN_STEPS))
+    deck = top_deck("sign", top_values(band, sign_ref, sign_stop, fit["vmid"], fit["vmid"], lines, steps=SIGN_STEPS))
     runs = [("sign", start(deck), sign_stop)]
 
     # QUIET RUN
-    # It takes the model's filter state about its lock voltage, placed at the
-    # open-loop preset, because the ring in the top at this step runs some
-    # tenths of a percent off the vco bench that the model is fitted to.
+    # It starts at the phase offset that the model settles to, which the pump's
+    # charge per event in phase sets (some 30 ps at tt), and takes the model's
+    # filter state about its lock voltage, placed at the open-loop preset,
+    # because the ring in the top at this step runs some tenths of a percent
+    # off the vco bench that the model is fitted to.
     fitting.join()
     model = fitted[0] and settled_model(fitted[0], band, failures)
     start_state = {"v_c1": fit["vmid"], "v_c2": fit["vmid"], "phase_error_s": 0.0}
@@ -516,18 +542,27 @@ def main(argv):
         for name in ("v_c1", "v_c2"):
             start_state[name] = fit["vmid"] + model["state"][name] - model["lock_voltage"]
         start_state["phase_error_s"] = model["state"]["phase_error_s"]
+        params = model["params"]
         report({"model_offset_ps": start_state["phase_error_s"] * 1e12,
+                "model_event_charge_fc": np.interp(model["lock_voltage"], params.event_vctrl,
+                                                   params.event_charge_c) * 1e15,
                 "model_c1_to_c2_mv": (start_state["v_c1"] - start_state["v_c2"]) * 1e3})
     quiet_ref = reference_for(start_state["phase_error_s"], start_state["v_c2"])
     quiet_stop = quiet_ref + (QUIET_LEAD + QUIET_CYCLES) * T_REF + 2e-9
-    deck = top_deck("quiet", top_values(band, quiet_ref, quiet_stop, start_state["v_c2"], start_state["v_c1"]))
+    deck = top_deck("quiet", top_values(band, quiet_ref, quiet_stop, start_state["v_c2"], start_state["v_c1"], lines))
     runs.append(("quiet", start(deck), quiet_stop))
     results = {name: finish(run, stop) for name, run, stop in runs}
     report({"sign_cpu_minutes": results["sign"][1] / 60, "quiet_cpu_minutes": results["quiet"][1] / 60})
 
     quiet = quiet_figures(env, results["quiet"][0], opened["divider_delay"])
     quiet_errors = quiet.pop("errors")
+    in_lock = quiet.pop("in_lock")
     report(quiet)
+    if abs(quiet["quiet_drift_ps_per_cycle"]) > QUIET_MAX_DRIFT * 1e12:
+        failures.append("quiet run drifts %.2f ps a cycle, more than %.1f, so spur, period deviation and power "
+                        "are withheld" % (quiet["quiet_drift_ps_per_cycle"], QUIET_MAX_DRIFT * 1e12))
+    else:
+        report(in_lock)
     # An offset that is not shown locked leaves lock_sign and model_agreement
     # without a figure, so both rows fail, while the quiet run's own figures
     # still stand.
@@ -586,7 +621,7 @@ def full_run(env, band, fit, reference_for, top_deck):
     vdd = env["vdd"]
     ref_delay = reference_for(SETTLING_PHASE_ERROR, fit["vmid"])
     stop = FULL_TIME
-    deck = top_deck("full", top_values(band, ref_delay, stop, fit["vmid"], fit["vmid"]))
+    deck = top_deck("full", top_values(band, ref_delay, stop, fit["vmid"], fit["vmid"], line_values(env["corner"])))
     waves, seconds = finish(start(deck), stop)
     ref = edges(waves, "v(ref_clk)", vdd)
     errors = measure.phase_errors(ref, edges(waves, "v(fb_clk)", vdd))
