@@ -33,12 +33,10 @@ CONTROL_POINTS = [0.6, 0.9, 1.2]
 CONTROL_MID = 0.9
 
 # The lines load ph0 and draw their power in these runs, and sit at static
-# codes near their lock at 1.25 ns with the threshold out. At tt and
-# ss_1v71_125c the codes are the lock of the line deck's lock case, which has
-# threshold code 2 in and so sits some 4% long. At ff_1v89_m40c, not run there
-# yet, the line is taken one length longer than at tt, as the previous line
-# locked in the detector bench.
-LINE_LOCK = {"tt": (1, 137), "ss_1v71_125c": (0, 113), "ff_1v89_m40c": (2, 137)}
+# codes near their lock at 1.25 ns with the threshold out. The codes are the
+# lock of the line deck's lock case at each corner, which has threshold code 2
+# in and so sits some 4% long.
+LINE_LOCK = {"tt": (1, 137), "ss_1v71_125c": (0, 113), "ff_1v89_m40c": (2, 144)}
 LINE_THRESHOLD = 2
 
 DECK_TOP = ROOT / "benches" / "loop_top.sp"
