@@ -2,10 +2,8 @@
 import os
 import pathlib
 import re
-import shutil
 import subprocess
 import sys
-import time as clock
 
 import numpy as np
 
@@ -14,25 +12,52 @@ sys.path.insert(0, str(ROOT))
 
 from model import trip  # noqa: E402
 from model.deck import DeckError, fill_deck  # noqa: E402
+from model.waves import WaveformError, read_waves, wave  # noqa: E402
 
 DECK = ROOT / "benches" / "detector.sp"
-CONTROLLER = ROOT / "build" / "detector_cosim" / "detector_control.so"
-SETTING_LOW = 2             # threshold code of the 2.5% setting
-SETTING_HIGH = 4            # threshold code of the 5% setting
-STEP_PCT = 1.25             # droop per threshold code
-DROOP_UNIT_PCT = 0.05       # the controller's droop step
-TABLE_DROOP_PCT = 5.0       # droop of the table's third segment, as in the controller
-TAPS = (2, 4, 6, 8, 10, 12, 16, 20, 24)    # line node of each length
-MIDDLE = 127                # fine code of the table's second segment, as in the controller
-LOCK_BELOW = 12             # the first lock's window is centred this many codes below the table's estimate
-CHECK_MARGIN = 0.1          # share of the period by which the table may run short at a length
-RAMP_UNIT = 64              # ramp_code counts 64ths of a droop step per fine code
-LONGEST_BOUND = 8.5e-9      # above the longest delay at every corner, for the table's first hold
-STEPS_PER_CYCLE = 50
-SLOW_PERIOD = 2e-9          # below this period a code step gets one more launch to settle
-CYCLES = 320                # upper bound on the cycles of one run
+LIBRARY = ROOT / "build" / "detector_cosim" / "wale_detector_cosim.so"
 
-FAILED_RUN = re.compile(r"^(Error|ERROR)|simulation aborted|Timestep too small", re.M)
+# TIMING, IN PH0 PERIODS
+STEPS_PER_CYCLE = 50
+CLOCK_START = 2.0
+PHASE = 0.6                 # reference edges after a rising edge of ph0, as in the deck
+FIRST_EDGES = (0.25, 0.5, 0.75)
+TURN_EDGES = (0.0, 0.5, 4.5, 4.75, 5.0, 5.25, 5.5, 5.75)
+TURN = 6.0
+DECIDED = 5.45              # codes of a turn's decision are read here
+READ_GUARD = 0.05           # a decision is read this long before the next edge
+SETTLE = 1.0                # launches this soon after a code or droop change are left out
+HOLD = 3.0                  # a ramp holds its start this long
+POLL = 4.0
+
+# LINE
+FINE_BASE = 617             # a fine code adds 1/617 of the delay at code 0, as the DLL assumes
+FINE_LOW, FINE_HIGH = 16, 239
+LENGTHS = 9
+LONGEST_CODES = (8, 255)
+SHORTEST_CODES = (0, 0)
+
+# LOCK
+THRESHOLD_LOW = 2           # code of the 2.5% setting
+THRESHOLD_HIGH = 4          # code of the 5% setting
+STEP_PCT = 1.25
+SENSITIVITY = 1.3           # supply sensitivity assumed for the first estimate
+SHARE_RATIO = 2.2           # share of code 4 over code 2, for the relock estimate
+LAG = 100e-12               # delay past one period at which the sense amplifier turns late
+START_BELOW = 0             # fine codes below the estimate at which a lock starts
+SENSITIVITY_DROOP_PCT = 3.0
+MAX_TURNS = 12
+
+# RAMPS
+RAMP_RATE = 0.05            # droop a period, in percent
+RAMP_BELOW = 0.35           # a later ramp starts this far below the trips found
+RAMP_REACH = 3.0            # a ramp gives up this far above its start
+LARGE_DROOP_PCT = 30.0
+LARGE_DROOP_LAUNCHES = 3
+
+LINES = ("a", "b")
+FAILED_RUN = re.compile(r"^(Error|ERROR)\b|simulation aborted|Timestep too small|doAnalyses: TRAN: .*failed", re.M)
+WAVES = ("ph0", "vtile", "launch_a", "launch_b", "dl_out_a", "dl_out_b", "late_a", "late_b", "thr_on_a", "thr_on_b")
 
 
 class BenchError(RuntimeError):
@@ -56,435 +81,541 @@ def environment():
     }
 
 
-# WAVEFORMS
+# CODES
 
-def read_waves(path):
-    if not path.exists():
-        raise BenchError("%s is missing" % path)
-    with open(path) as handle:
-        names = handle.readline().split()
-    try:
-        data = np.loadtxt(path, skiprows=1, ndmin=2)
-    except ValueError as error:
-        raise BenchError("garbled waveform file %s (%s)" % (path, error)) from None
-    if data.shape[1] != len(names) or data.shape[0] < 2:
-        raise BenchError("garbled waveform file %s" % path)
-    return {name: data[:, k] for k, name in enumerate(names)}
+def code_delay(code, ratio):
+    """Relative delay of a (length, fine) code, in the DLL's model of the line."""
+    length, fine = code
+    return ratio ** length * (FINE_BASE + fine)
 
 
-def wave(waves, name):
-    for key in (name, "v(%s)" % name):
-        if key in waves:
-            return waves[key]
-    raise BenchError("no %s in the waveform file" % name)
+def code_for(delay, code, measured, ratio):
+    """Code whose delay is the given one, from a delay measured at another code.
 
-
-class Record:
-    """The waveforms of a run with its clock edges and the controller's outputs at each launch."""
-
-    def __init__(self, env, waves):
-        self.env = env
-        self.waves = waves
-        self.time = wave(waves, "time")
-        tclk = env["tclk"]
-        edges = trip.crossings(self.time, wave(waves, "clk"), env["vdd"] / 2)
-        self.rises = edges[0][edges[1] > 0]
-        self.rises = self.rises[self.rises - tclk / 4 > self.time[0]]
-        if self.rises.size < 4:
-            raise BenchError("fewer than four clock edges in the record")
-        # Codes change on the falling edge, so they are read a quarter period
-        # ahead of each rising edge, where they hold for that launch.
-        self.at = self.rises - tclk / 4
-
-    def bus(self, name, width, level=None):
-        level = self.env["vdd"] / 2 if level is None else level
-        return trip.bus_values(self.time, [wave(self.waves, "%s%d" % (name, k)) for k in range(width)], level, self.at)
-
-    def flag(self, name):
-        return np.interp(self.at, self.time, wave(self.waves, name)) > 0.5
-
-    def segments(self, first=0):
-        found = {}
-        for value, start, stop in trip.runs(self.bus("segment", 3, 0.5)):
-            if start >= first:
-                found.setdefault(value, []).append((start, stop))
-        return found
-
-
-# TAP TABLE
-
-def tap_delays(record, line, launches, stop):
-    """Delay to every tap for two launches, by launch direction, with taps not passed before stop left out."""
-    level = record.env["vtile"] / 2
-    delays = np.full((len(TAPS), 2), np.nan)
-    for row, node in enumerate(TAPS):
-        crossing = trip.crossings(record.time, wave(record.waves, "x%s.line%d" % (line, node)), level)
-        # A far tap of a late segment may not have seen the launch when the
-        # table's record ends, and such a tap is left out as well.
-        edges = np.count_nonzero(crossing[0] > record.rises[0])
-        reached = [launch for launch in launches if launch < edges]
-        for launch, delay in zip(reached, trip.launch_delays(record.rises, crossing, reached)):
-            if record.rises[launch] + delay < stop:
-                delays[row, launch % 2] = delay
-    return delays
-
-
-def output_delays(record, line, launches, tap, near=False):
-    """Delay to the line's output for two launches, by launch direction, each taken after the launch passed tap.
-
-    With near, the tap is reached within a period, so its first edge after
-    each launch's clock edge is the launch's own, which holds however long the
-    record is.
+    Within a length the delay goes as 617 + fine. Where the fine code falls
+    outside the DLL's hop limits, the length moves by one at the given ratio.
     """
-    level = record.env["vtile"] / 2
-    crossing = trip.crossings(record.time, wave(record.waves, "x%s.line%d" % (line, tap)), level)
-    if near:
-        passed = []
-        for launch in launches:
-            following = crossing[0][crossing[0] > record.rises[launch]]
-            if following.size == 0:
-                raise BenchError("the %s line's tap has no edge after launch %d" % (line, launch))
-            passed.append(following[0])
-        passed = np.asarray(passed)
-    else:
-        passed = record.rises[list(launches)] + trip.launch_delays(record.rises, crossing, launches)
-    out = trip.crossings(record.time, wave(record.waves, line + "_out"), record.env["vdd"] / 2)
-    delays = np.empty(2)
-    for launch, delay in zip(launches, trip.launch_delays(record.rises, out, launches, after=passed)):
-        delays[launch % 2] = delay
-    return delays
+    if delay <= 0 or measured <= 0 or ratio <= 1:
+        raise BenchError("code estimate from a delay of %.4g s at a ratio of %.4g" % (measured, ratio))
+    length = code[0]
+    fine = (FINE_BASE + code[1]) * delay / measured - FINE_BASE
+    while fine > FINE_HIGH and length < LENGTHS - 1:
+        length, fine = length + 1, (FINE_BASE + fine) / ratio - FINE_BASE
+    while fine < FINE_LOW and length > 0:
+        length, fine = length - 1, (FINE_BASE + fine) * ratio - FINE_BASE
+    if not 0 <= fine <= 255:
+        raise BenchError("no code reaches %.4g ns" % (delay * 1e9))
+    return length, int(round(fine))
 
 
-def read_table(env, record):
-    """Delay of every length at fine 0, 127 and 255, the delay that each threshold code adds, and
-    the line's supply sensitivity, from the table at the start of the run.
-
-    A segment's launches are its first two, read before the codes change again.
-    The output stage adds the same delay after every tap, so its share is taken
-    from the longest code and, at the 5% droop, scaled with the line. The
-    threshold loads add a delay that hardly depends on the fine code, so it is
-    kept in seconds.
-    """
-    segments = record.segments()
-    numbers = (1, 2, 3, 4, 5)
-    for number in numbers:
-        if number not in segments or segments[number][0][1] - segments[number][0][0] < 2:
-            raise BenchError("the table has no segment %d of three or more launches" % number)
-    skip = record.env["slow"]
-    launches = {number: (segments[number][0][0] + skip, segments[number][0][0] + skip + 1) for number in numbers}
-    ends = {number: record.rises[segments[number][0][1]] for number in numbers}
-
-    delays, longest, shortest = {}, [], []
-    for line in ("ref", "det"):
-        taps = {number: tap_delays(record, line, launches[number], ends[number]) for number in (1, 2, 3, 4)}
-        output = output_delays(record, line, launches[1], TAPS[-1])
-        if np.any(np.isnan(taps[1])) or np.any(record.rises[list(launches[1])] + np.sort(output) > ends[1]):
-            raise BenchError("the longest code did not reach the %s output within the table's hold" % line)
-        longest.append(np.min(output))
-        offset = output - taps[1][-1]
-        delays[line, 1] = np.max(taps[1] + offset, axis=1)
-        delays[line, 2] = np.max(taps[2] + offset, axis=1)
-        delays[line, 4] = np.max(taps[4] + offset, axis=1)
-        delays[line, "taps1"], delays[line, "taps3"], delays[line, "offset"] = taps[1], taps[3], offset
-        shortest.append(np.max(output_delays(record, line, launches[5], TAPS[0])))
-        delays[line, 5] = shortest[-1]
-
-    scale = delays["det", "taps3"] / delays["det", "taps1"]
-    for line in ("ref", "det"):
-        delays[line, 3] = np.max(delays[line, "taps3"] + delays[line, "offset"] * scale, axis=1)
-
-    # At length 0 the tap sits in the slow first segment, which the selected
-    # output loads more than the taps' estimate holds (88 ps at ss_1v71_125c),
-    # so that length is shifted to the delay measured there.
-    shift = np.zeros(len(TAPS))
-    shift[0] = delays["ref", 5] - delays["ref", 4][0]
-    top = delays["ref", 1] + shift
-    lines = delays["ref", 1] / delays["det", 1]
-    middle = delays["det", 2] * lines + shift
-    slowing = delays["det", 3] / delays["det", 1]
-    # The threshold's share is taken between tap delays, before the shift.
-    added = {0: np.zeros(len(TAPS)), SETTING_LOW: delays["ref", 2] - (middle - shift),
-             SETTING_HIGH: delays["ref", 3] / slowing - (top - shift)}
-    # The sense amplifier decides a little after its clock edge, when its own
-    # buffered clock clk_d has risen, so the line locks that much past a period.
-    buffered = trip.crossings(record.time, wave(record.waves, "xref_pd.clk_d"), env["vdd"] / 2)
-    rises = buffered[0][buffered[1] > 0]
-    lag = [rises[rises > edge][0] - edge for edge in record.rises[:8] if np.any(rises > edge)]
-    if len(lag) < 4:
-        raise BenchError("the sense amplifier's buffered clock has too few edges in the table")
-    return {"points": (delays["ref", 4] + shift, middle, top), "added": added, "lag": float(np.median(lag)),
-            "shortest_ref": delays["ref", 5],
-            "sensitivity": (slowing - 1) / (TABLE_DROOP_PCT / 100),
-            "longest": min(longest), "shortest": max(shortest)}
+def tap_ratio(longest, shortest):
+    """Delay ratio of neighbouring lengths, taken as even, from the longest and shortest codes."""
+    if not 0 < shortest < longest:
+        raise BenchError("shortest %.4g s and longest %.4g s give no tap ratio" % (shortest, longest))
+    span = longest / shortest * FINE_BASE / (FINE_BASE + LONGEST_CODES[1])
+    return span ** (1.0 / LONGEST_CODES[0])
 
 
-def expected_lock(table, code, tclk):
-    """Length and fine code of the lowest code at or above one period with threshold code, at the
-    length that locks without threshold, or the next shorter one when the fine code runs out below."""
-    # The sense amplifier decides after its clock edge. Its buffered clock rose
-    # 119 ps after ph0 at ss_1v71_125c, and the lock came 106 ps past one period
-    # at 1.25 ns but 167 ps past it at 2.5 ns, where the table's delays ran
-    # short as well, so the target takes half of that rise and the search
-    # covers the rest.
-    target = tclk + table["lag"] / 2
-    bottom, middle, top = table["points"]
-    added = table["added"][code]
-    reach = np.flatnonzero(np.isfinite(top) & (top >= target))
-    if reach.size == 0:
-        raise BenchError("no length reaches one period at the top fine code")
-
-    def code_at(length):
-        delays = (bottom[length], middle[length], top[length], added[length])
-        if not np.all(np.isfinite(delays)):
-            raise BenchError("the table lacks a delay at length %d" % length)
-        return trip.fine_code(((0, bottom[length]), (MIDDLE, middle[length]), (255, top[length])),
-                              target - added[length])
-
-    length = int(reach[0])
-    fine = code_at(length)
-    if fine is None:
-        raise BenchError("threshold code %d leaves length %d short of one period" % (code, length))
-    if fine < 2 and length > 0:
-        lower = code_at(length - 1)
-        if lower is not None:
-            return length - 1, lower
-    return length, fine
+def moves(codes, ratio):
+    """Direction of each step in a line's list of codes: +1 longer, -1 shorter, 0 unchanged."""
+    delays = [code_delay(code, ratio) for code in codes]
+    return [int(np.sign(after - before)) for before, after in zip(delays, delays[1:])]
 
 
-def shorter_needs_check(table, length, tclk):
-    """Whether the top code of the next shorter length could read late, given how short the table may run."""
-    if length == 0:
-        return False
-    top = table["points"][2][length - 1]
-    return not (np.isfinite(top) and top + CHECK_MARGIN * tclk < tclk + table["lag"])
+def landed(steps):
+    """Whether a line's steps have turned round once, which a bang-bang loop does at its lock point."""
+    taken = [step for step in steps if step]
+    return any(first != second for first, second in zip(taken, taken[1:]))
 
 
-def shorter_scale(table, length):
-    """Fine step at length over the step at the next shorter length, in 64ths."""
-    bottom, top = table["points"][0], table["points"][2]
-    steps = (top[length] - bottom[length], top[length - 1] - bottom[length - 1])
-    if not np.all(np.isfinite(steps)) or min(steps) <= 0:
-        raise BenchError("the table gives no fine step at length %d or the one below" % length)
-    return int(round(RAMP_UNIT * steps[0] / steps[1]))
+def bits(name, value, width):
+    if not 0 <= value < 2 ** width:
+        raise BenchError("%s = %d does not fit %d bits" % (name, value, width))
+    return [(value >> position) & 1 for position in range(width)]
 
 
-def ramp_code(table, length, tclk):
-    """Trip per fine code of drop from the first lock, in 64ths of the controller's droop step.
-
-    A drop of one fine code takes one step of delay off the line, and the
-    droop that puts it back is that share over the supply sensitivity.
-    """
-    bottom, top = table["points"][0][length], table["points"][2][length]
-    sensitivity = table["sensitivity"][length]
-    if not (np.isfinite(bottom) and np.isfinite(top) and np.isfinite(sensitivity)) or sensitivity <= 0:
-        raise BenchError("the table gives no fine step or sensitivity at length %d" % length)
-    share_pct = 100 * (top - bottom) / 255 / (tclk + table["lag"])
-    return int(round(RAMP_UNIT * share_pct / sensitivity / DROOP_UNIT_PCT))
-
-
-def setup_values(env, table):
-    tclk = env["tclk"]
-    values, expected = {}, {}
-    for code, name in ((0, "lock"), (SETTING_LOW, "thr2"), (SETTING_HIGH, "thr4")):
-        length, fine = expected_lock(table, code, tclk)
-        expected[code] = (length, fine)
-        values[name + "_len"] = length
-        values[name + "_fine"] = fine
-        if not code:
-            # The table's estimate ran 1 to 30 codes above the lock found in
-            # most runs so far, so the window is centred below it.
-            values[name + "_fine"] = max(fine - LOCK_BELOW, 0)
-        elif length == expected[0][0]:
-            # A relock at the length of the first lock is set as a drop from it.
-            values[name + "_relative"] = 1
-            values[name + "_fine"] = max(expected[0][1] - fine, 0)
-        else:
-            values[name + "_relative"] = 0
-    length = expected[0][0]
-    values["check_shorter"] = int(shorter_needs_check(table, length, tclk))
-    values["ramp_code"] = ramp_code(table, length, tclk)
-    values["shorter_scale"], values["shorter_ramp"] = 0, 0
-    if values["check_shorter"]:
-        values["shorter_scale"] = shorter_scale(table, length)
-        values["shorter_ramp"] = ramp_code(table, length - 1, tclk)
-    print("sense_lag_ps = %.1f" % (table["lag"] * 1e12))
-    for code in (0, SETTING_LOW, SETTING_HIGH):
-        print("expected_length_thr%d = %d" % (code, expected[code][0]))
-        print("expected_fine_thr%d = %d" % (code, expected[code][1]))
-    print("check_shorter = %d" % values["check_shorter"])
-    print("ramp_code = %d" % values["ramp_code"])
-    print("shorter_scale = %d" % values["shorter_scale"])
-    values["go"] = 1
-    values["droop30"] = 1 if env["corner"].startswith("ss") else 0
-    return values
-
-
-# RUN
-
-def alter_commands(values, vdd):
-    """Commands that set the controller's setup sources to the values' bits."""
-    widths = {"lock_len": 4, "lock_fine": 8, "thr2_len": 4, "thr2_fine": 8, "thr4_len": 4, "thr4_fine": 8,
-              "ramp_code": 8, "check_shorter": 1, "shorter_scale": 8, "shorter_ramp": 8, "go": 1, "droop30": 1, "thr2_relative": 1,
-              "thr4_relative": 1}
+def load_commands(codes, vdd):
     commands = []
-    for name, width in widths.items():
-        value = int(values[name])
-        if not 0 <= value < 2 ** width:
-            raise BenchError("%s = %d does not fit %d bits" % (name, value, width))
-        for position in range(width):
-            source = "vset_" + (name if width == 1 else "%s%d" % (name, position))
-            if value >> position & 1:
-                commands.append("alter %s dc = %.6g" % (source, vdd))
+    for line in LINES:
+        length, fine = codes[line]
+        for position, bit in enumerate(bits("length", length, 4)):
+            commands.append("alter vload_len_%s%d dc = %g" % (line, position, bit * vdd))
+        for position, bit in enumerate(bits("fine", fine, 8)):
+            commands.append("alter vload_fine_%s%d dc = %g" % (line, position, bit * vdd))
     return commands
 
 
-def run(env, deck, work):
-    """Run the deck to the end of its table, set the searches from it and resume to the end."""
-    ready = work / "table.ready"
-    ready.unlink(missing_ok=True)
-    log = deck.with_suffix(".log")
-    with open(log, "w") as handle:
-        process = subprocess.Popen(["ngspice", "-i", deck.name], cwd=work, stdin=subprocess.PIPE,
-                                   stdout=handle, stderr=subprocess.STDOUT, text=True)
-        status = usage = None
-        table = None
+def parse_values(lines, names):
+    """Values of 'name = value' lines printed by ngspice, in the order of names."""
+    found = {}
+    for line in lines:
+        match = re.match(r"^\s*(\S+)\s*=\s*(\S+)\s*$", line)
+        if match:
+            try:
+                found[match.group(1)] = float(match.group(2))
+            except ValueError:
+                raise BenchError("garbled value in ngspice's answer: %s" % line.strip()) from None
+    missing = [name for name in names if name not in found]
+    if missing:
+        raise BenchError("ngspice did not print " + ", ".join(missing))
+    return [found[name] for name in names]
+
+
+# SIMULATOR
+
+class Simulator:
+    """An interactive ngspice run that the bench stops, alters and resumes."""
+
+    def __init__(self, deck, log):
+        self.log = open(log, "w")
+        self.process = subprocess.Popen(["ngspice", "-i", deck.name], cwd=deck.parent, stdin=subprocess.PIPE,
+                                        stdout=subprocess.PIPE, stderr=subprocess.STDOUT, text=True, bufsize=1)
+        self.running = False
+        self.marks = 0
+        self.time = 0.0
+
+    def command(self, lines):
+        self.marks += 1
+        mark = "bench-mark-%d" % self.marks
         try:
-            while not ready.exists():
-                pid, status, usage = os.wait4(process.pid, os.WNOHANG)
-                if pid:
-                    raise BenchError("ngspice stopped before the table was complete, see %s" % log)
-                clock.sleep(0.2)
-            table = read_table(env, Record(env, read_waves(work / "table.dat")))
-            commands = alter_commands(setup_values(env, table), env["vdd"])
-            commands += ["delete all", "stop when v(done) > 0.5", "resume", "wrdata waves.dat all", "quit"]
-            process.stdin.write("\n".join(commands) + "\n")
-            process.stdin.close()
-        except (BenchError, trip.TripError, BrokenPipeError):
-            if usage is None or not pid:
-                process.kill()
-                os.wait4(process.pid, 0)
-            raise
-        _, status, usage = os.wait4(process.pid, 0)
-    text = log.read_text(errors="replace")
-    if os.waitstatus_to_exitcode(status) != 0 or FAILED_RUN.search(text):
-        raise BenchError("ngspice failed on %s, see %s" % (deck, log))
-    return table, usage.ru_utime + usage.ru_stime
+            self.process.stdin.write("\n".join(lines) + "\necho %s\n" % mark)
+            self.process.stdin.flush()
+        except BrokenPipeError:
+            raise BenchError("ngspice stopped, see %s" % self.log.name) from None
+        answer = []
+        for line in self.process.stdout:
+            self.log.write(line)
+            if line.strip() == mark:
+                break
+            answer.append(line)
+        else:
+            raise BenchError("ngspice stopped, see %s" % self.log.name)
+        text = "".join(answer)
+        if FAILED_RUN.search(text):
+            raise BenchError("ngspice failed, see %s" % self.log.name)
+        return answer
+
+    def advance(self, until):
+        self.command(["delete all", "stop when time > %.6e" % until, "resume" if self.running else "run"])
+        self.running = True
+        reached, = parse_values(self.command(["print time[length(time)-1]"]), ["time[length(time)-1]"])
+        if reached < until:
+            raise BenchError("the run ended at %.4g s, short of %.4g s" % (reached, until))
+        self.time = reached
+
+    def alter(self, values):
+        self.command(["alter %s dc = %.9g" % (source, value) for source, value in values.items()])
+
+    def last(self, nodes):
+        names = ["v(%s)[length(time)-1]" % node for node in nodes]
+        return parse_values(self.command(["print " + " ".join(names)]), names)
+
+    def dump(self, path, nodes):
+        self.command(["set wr_singlescale", "set wr_vecnames", "option numdgt=12",
+                      "wrdata %s %s" % (path, " ".join("v(%s)" % node for node in nodes))])
+        try:
+            return read_waves(path)
+        except WaveformError as error:
+            raise BenchError(str(error)) from None
+
+    def finish(self):
+        try:
+            self.process.stdin.write("quit\n")
+            self.process.stdin.close()
+        except BrokenPipeError:
+            pass
+        for line in self.process.stdout:
+            self.log.write(line)
+        _, status, usage = os.wait4(self.process.pid, 0)
+        self.log.close()
+        if os.waitstatus_to_exitcode(status) != 0:
+            raise BenchError("ngspice exited with status %d, see %s" % (os.waitstatus_to_exitcode(status), self.log.name))
+        return usage.ru_utime + usage.ru_stime
+
+    def kill(self):
+        if self.process.poll() is None:
+            self.process.kill()
+            self.process.wait()
+        self.log.close()
 
 
-# FIGURES
+# RECORD
 
-def figures(env, record):
-    tclk = env["tclk"]
-    level = env["vdd"] / 2
-    ready = record.flag("ready")
-    if not np.any(ready):
-        raise BenchError("the record shows no end of the table")
-    first = int(np.flatnonzero(ready)[-1]) + 1
-    if not record.flag("done")[-1] and not np.interp(record.time[-1], record.time, wave(record.waves, "done")) > 0.5:
-        raise BenchError("the controller did not finish")
-    if np.interp(record.time[-1], record.time, wave(record.waves, "fail")) > 0.5:
-        raise BenchError("the controller failed: a search ran out of codes or a ramp found no trip")
+class Record:
+    """The dumped waveforms with ph0's rising edges and each line's launches and readings."""
 
-    length = record.bus("len", 4)
-    fine = record.bus("fine", 8)
-    thr = record.bus("thr", 3)
-    trim = record.bus("trim", 5)
-    main = np.arange(record.rises.size) >= first
-    relocked = np.flatnonzero(main & (thr == SETTING_LOW))
-    if relocked.size == 0:
-        raise BenchError("the record shows no threshold set after the table")
-    locked = np.flatnonzero(main & (thr == 0) & (np.arange(record.rises.size) < relocked[0]))
-    if locked.size == 0:
-        raise BenchError("the record shows no lock before the threshold")
-    results = {"length": length[locked[-1]], "fine_lock": fine[locked[-1]], "trim": trim[relocked[0]]}
+    def __init__(self, waves, env):
+        self.env = env
+        self.time = wave(waves, "time")
+        self.waves = waves
+        half = env["vdd"] / 2
+        times, directions = trip.crossings(self.time, wave(waves, "ph0"), half)
+        self.rises = times[directions > 0]
+        if self.rises.size < 4:
+            raise BenchError("fewer than four edges of ph0 in the record")
+        self.reads = {}
+        self.launches = {}
+        self.outputs = {}
+        for line in LINES:
+            self.launches[line] = trip.crossings(self.time, wave(waves, "launch_" + line), half)
+            self.outputs[line] = trip.crossings(self.time, wave(waves, "dl_out_" + line), half)
+            self.reads[line] = trip.edge_reads(self.time, wave(waves, "late_" + line), self.rises, half,
+                                               READ_GUARD * env["tclk"])
 
-    segments = record.segments(first)
-    tile = 100 * (1 - np.interp(record.rises + 0.3 * tclk, record.time, wave(record.waves, "vtile")) / env["vtile"])
-    late = np.interp(record.rises - 1e-12, record.time, wave(record.waves, "det_late")) > level
-    trips = {SETTING_LOW: [], SETTING_HIGH: []}
-    for number in range(1, 7):
-        if number not in segments:
-            raise BenchError("the run has no ramp %d" % number)
-        start, stop = segments[number][-1]
-        code = SETTING_LOW if number <= 3 else SETTING_HIGH
-        if number in (2, 5):
-            results["fine_thr%d" % code] = fine[start]
-            results["length_thr%d" % code] = length[start]
-        if stop - start < 3:
-            raise BenchError("ramp %d has no launch read" % number)
-        # Launch j is read just before edge j + 2, and the first two launches
-        # of a ramp share its first level.
-        value = trip.launch_trip(tile[start:stop - 1], late[start + 2:stop + 1], first=2)
-        trips[code].append(value)
-        print("trip_thr%d_fine%d_pct = %.3f" % (code, fine[start], value))
-    results["trip_pct"] = trip.worst_trip(trips[SETTING_LOW], SETTING_LOW * STEP_PCT)
-    results["trip5_pct"] = trip.worst_trip(trips[SETTING_HIGH], SETTING_HIGH * STEP_PCT)
+    def droop(self, at):
+        return 100 * (1 - np.interp(at, self.time, wave(self.waves, "vtile")) / self.env["vtile"])
 
-    if env["corner"].startswith("ss"):
-        if 7 not in segments:
-            raise BenchError("the 30% droop was not run")
-        start, stop = segments[7][-1]
-        if stop - start < 3 or start + 3 >= record.rises.size:
-            raise BenchError("the 30% droop has fewer than two launches read")
-        if np.min(tile[start:start + 2]) < 29:
-            raise BenchError("the large droop reached %.1f%%, not 30%%" % np.min(tile[start:start + 2]))
-        results["droop30_late"] = int(np.all(late[start + 2:start + 4]))
+    def level(self, name, at):
+        return np.interp(at, self.time, wave(self.waves, name)) > self.env["vdd"] / 2
 
-    # The shortest code once more at the end of the run.
-    again = np.flatnonzero(main & (length == 0) & (fine == 0) & (thr == 0))
-    if again.size < 3 or again[-1] != record.rises.size - 1:
-        raise BenchError("the run does not end at the shortest code")
-    begin = int(again[-1])
-    while begin - 1 in again:
-        begin -= 1
-    skip = env["slow"]
-    if begin + skip + 1 >= record.rises.size:
-        raise BenchError("the shortest code at the end has fewer than two launches")
-    results["shortest_again"] = np.max(output_delays(record, "ref", (begin + skip, begin + skip + 1), TAPS[0],
-                                                     near=True))
+    def launches_between(self, line, start, stop):
+        """Clock edge indices of the line's launches in a span whose two readings lie in the record."""
+        edges, _ = trip.launch_edges(self.rises, self.launches[line])
+        when = self.rises[edges]
+        keep = (when >= start) & (when < stop) & (edges + 2 < self.reads[line].size)
+        return edges[keep]
+
+    def delays(self, line, start, stop):
+        """Delays of the line's launches whose clock edges lie in a span, as (edge time, delay) pairs."""
+        edges, directions = trip.launch_edges(self.rises, self.launches[line])
+        chosen = np.flatnonzero((self.rises[edges] >= start) & (self.rises[edges] < stop))
+        if chosen.size == 0:
+            return np.empty(0), np.empty(0)
+        delays = trip.output_delays(self.rises, self.launches[line], self.outputs[line],
+                                    first=int(chosen[0]), count=int(chosen.size))
+        return self.rises[edges[chosen]], delays
+
+
+# BENCH
+
+class Bench:
+    def __init__(self, env, simulator, work):
+        self.env = env
+        self.sim = simulator
+        self.work = work
+        self.tclk = env["tclk"]
+        self.vdd = env["vdd"]
+        self.codes = {}
+        self.code_times = []
+        self.threshold = 0
+
+    def at(self, periods):
+        return periods * self.tclk
+
+    def reference_edges(self, until):
+        edges = [self.at(first) for first in FIRST_EDGES]
+        start = self.at(CLOCK_START + PHASE - 0.5)
+        count = int((until - start) / self.at(TURN)) + 1
+        for turn in range(count):
+            edges += [start + self.at(TURN * turn + offset) for offset in TURN_EDGES]
+        return np.asarray(edges)
+
+    def next_edge(self, after):
+        edges = self.reference_edges(after + self.at(TURN))
+        return float(edges[edges > after][0])
+
+    def next_turn(self, after):
+        start = self.at(CLOCK_START + PHASE - 0.5)
+        turns = np.ceil((after - start) / self.at(TURN))
+        return start + self.at(TURN) * max(turns, 0)
+
+    def record(self):
+        return Record(self.sim.dump(self.work / "waves.dat", WAVES), self.env)
+
+    def set_droop(self, level, rate=0.0, start=0.0):
+        self.sim.alter({"vdroop": level, "vrate": rate, "vramp": start * 1e9})
+
+    def set_threshold(self, code):
+        self.sim.alter({"vthreshold%d" % position: bit * self.vdd for position, bit in enumerate(bits("thr", code, 3))})
+        self.threshold = code
+
+    def read_codes(self):
+        nodes = ["%s_%s%d" % (name, line, position) for line in LINES for name, width in (("len", 4), ("fine", 8))
+                 for position in range(width)]
+        values = dict(zip(nodes, self.sim.last(nodes)))
+        codes = {}
+        for line in LINES:
+            length = sum(int(values["len_%s%d" % (line, k)] > self.vdd / 2) << k for k in range(4))
+            fine = sum(int(values["fine_%s%d" % (line, k)] > self.vdd / 2) << k for k in range(8))
+            codes[line] = (length, fine)
+        return codes
+
+    def load(self, codes):
+        edge = self.next_edge(self.sim.time + self.at(0.02))
+        self.sim.command(load_commands(codes, self.vdd))
+        self.sim.alter({"vload": self.vdd})
+        self.sim.advance(edge + self.at(0.04))
+        self.sim.alter({"vload": 0.0})
+        self.codes = dict(codes)
+        self.code_times.append((edge, dict(codes)))
+
+    # EXTREMES
+
+    def start(self):
+        self.sim.advance(self.at(FIRST_EDGES[0] + 0.05))
+        self.sim.alter({"vreset": self.vdd})
+        self.load({"a": LONGEST_CODES, "b": SHORTEST_CODES})
+        start = self.at(CLOCK_START)
+        stop = start + self.at(4.0)
+        while True:
+            self.advance_to_edge(stop)
+            record = self.record()
+            counts = [np.count_nonzero(record.outputs[line][0] > start) for line in LINES]
+            if min(counts) >= 2:
+                break
+            if stop > start + self.at(30):
+                raise BenchError("the lines gave %d and %d output edges in 30 periods" % tuple(counts))
+            stop = self.sim.time + self.at(1.0)
+        longest = trip.counted_delays(record.rises, record.launches["a"], record.outputs["a"], start, 2)
+        shortest = trip.counted_delays(record.rises, record.launches["b"], record.outputs["b"], start, 2)
+        return float(np.min(longest)), float(np.max(shortest))
+
+    def advance_to_edge(self, after):
+        """Run to just before the first reference edge after a time, where a load can be set up."""
+        self.sim.advance(self.next_edge(after) - self.at(0.05))
+
+    # ESTIMATE
+
+    def measure(self, codes, droop=0.0):
+        """Each line's delay at its codes, the longer of one launch of each edge."""
+        self.load(codes)
+        self.set_droop(droop)
+        begin = self.sim.time + self.at(SETTLE)
+        self.advance_to_edge(begin + self.at(4.0) + 2 * self.tclk)
+        record = self.record()
+        delays = {}
+        for line in LINES:
+            _, found = record.delays(line, begin, begin + self.at(4.0))
+            if found.size < 2:
+                raise BenchError("line %s gave %d delays at %s" % (line, found.size, codes[line]))
+            delays[line] = float(np.max(found))
+        self.set_droop(0.0)
+        return delays
+
+    def estimate(self):
+        """Start codes of each line, from its delays at two codes, and its supply sensitivity.
+
+        The threshold's share is taken as designed for the first lock. The
+        sensitivity comes from a droop of SENSITIVITY_DROOP_PCT at the second
+        pair of codes.
+        """
+        share = THRESHOLD_LOW * STEP_PCT / 100 * SENSITIVITY
+        target = (self.tclk + LAG) / (1 + share)
+        guess = code_for(target, SHORTEST_CODES, self.shortest, self.ratio)
+        first = self.measure({"a": guess, "b": guess})
+        second = {line: code_for(target, guess, first[line], self.ratio) for line in LINES}
+        measured = self.measure(second)
+        drooped = self.measure(second, SENSITIVITY_DROOP_PCT)
+        start, sensitivity = {}, {}
+        for line in LINES:
+            code = second[line]
+            if code[0] == guess[0] and abs(code[1] - guess[1]) >= 8 and measured[line] != first[line]:
+                slope = (measured[line] - first[line]) / (code[1] - guess[1])
+                fine = int(round(code[1] + (target - measured[line]) / slope))
+                code = (code[0], fine) if FINE_LOW <= fine <= FINE_HIGH else code_for(target, code, measured[line], self.ratio)
+            else:
+                code = code_for(target, code, measured[line], self.ratio)
+            start[line] = (code[0], max(code[1] - START_BELOW, 0))
+            sensitivity[line] = (drooped[line] / measured[line] - 1) / (SENSITIVITY_DROOP_PCT / 100)
+            print("guess_delay_%s_ns = %.4f" % (line, first[line] * 1e9))
+            print("start_delay_%s_ns = %.4f" % (line, measured[line] * 1e9))
+            print("sensitivity_%s = %.3f" % (line, sensitivity[line]))
+        return start, sensitivity
+
+    # LOCK
+
+    def lock(self, start, threshold):
+        """Both lines under the DLL's turns from their start codes, until each has turned round once.
+
+        A postponed window leaves the turn with the same line, so a change of
+        either line's codes is taken at the end of every turn.
+        """
+        self.set_threshold(threshold)
+        self.load(start)
+        first = self.next_turn(self.sim.time + self.at(0.3))
+        self.sim.advance(first - self.at(0.2))
+        self.sim.alter({"vtrack": self.vdd})
+        history = {line: [start[line]] for line in LINES}
+        for turn in range(MAX_TURNS):
+            begin = first + self.at(TURN * turn)
+            self.sim.advance(begin + self.at(DECIDED))
+            codes = self.read_codes()
+            for line in LINES:
+                if codes[line] != history[line][-1]:
+                    history[line].append(codes[line])
+            self.code_times.append((begin + self.at(TURN_EDGES[4]), dict(codes)))
+            if all(landed(moves(history[line], self.ratio)) for line in LINES):
+                self.sim.alter({"vtrack": 0.0})
+                self.codes = codes
+                return codes, history, (first, begin + self.at(TURN))
+        raise BenchError("the DLL did not land both lines within %d turns (%s)" % (MAX_TURNS, history))
+
+    def share(self, record, span, line):
+        """Delay the threshold adds to a line, as a share of the delay without it, over a lock.
+
+        A launch counts with the threshold in when thr_on is high from a period
+        before its clock edge to its output, and without it when thr_on is low
+        over that time. Each delay is scaled to fine code 0 at length 0 by the
+        DLL's model at the codes in force.
+        """
+        edges, delays = record.delays(line, span[0], span[1])
+        on, off = [], []
+        for edge, delay in zip(edges, delays):
+            codes = [codes for when, codes in self.code_times if when < edge - self.at(SETTLE)]
+            moved = [when for when, _ in self.code_times if edge - self.at(SETTLE) <= when < edge + delay]
+            if not codes or moved:
+                continue
+            times = np.linspace(edge - self.tclk, edge + delay, 8)
+            state = record.level("thr_on_" + line, times)
+            scaled = delay / code_delay(codes[-1][line], self.ratio)
+            if np.all(state):
+                on.append(scaled)
+            elif not np.any(state):
+                off.append(scaled)
+        if len(on) < 2 or len(off) < 2:
+            raise BenchError("line %s has %d launches with the threshold and %d without" % (line, len(on), len(off)))
+        return float(np.mean(on) / np.mean(off) - 1)
+
+    # RAMPS
+
+    def ramp(self, start_pct):
+        """Droop of each line's first launch read late as vtile falls from start_pct."""
+        begin = self.sim.time
+        self.set_droop(start_pct, RAMP_RATE, begin + self.at(HOLD))
+        stop = begin + self.at(HOLD)
+        while True:
+            stop += self.at(POLL)
+            self.sim.advance(stop)
+            record = self.record()
+            readings = {line: self.ramp_readings(record, line, begin) for line in LINES}
+            if all(np.any(reads) for _, reads in readings.values()):
+                break
+            if RAMP_RATE * (stop - begin) / self.tclk > RAMP_REACH + HOLD * RAMP_RATE:
+                raise BenchError("no late reading within %.1f points of the ramp's start at %.2f%%"
+                                 % (RAMP_REACH, start_pct))
+        self.set_droop(0.0)
+        return {line: trip.launch_trip(levels, reads, first=2) for line, (levels, reads) in readings.items()}
+
+    def ramp_readings(self, record, line, begin):
+        edges = record.launches_between(line, begin + self.at(SETTLE), self.sim.time)
+        if edges.size == 0:
+            return np.empty(0), np.zeros(0, dtype=bool)
+        levels = record.droop(record.rises[edges] + self.at(0.5))
+        return levels, trip.launch_reads(record.reads[line], edges)
+
+    def ramps(self, lock, first_start, threshold):
+        trips = {}
+        start = first_start
+        for offset in (0, 1, -1):
+            codes = {line: (lock[line][0], int(np.clip(lock[line][1] + offset, 0, 255))) for line in LINES}
+            if offset:
+                self.load(codes)
+            found = self.ramp(start)
+            for line in LINES:
+                trips[line, codes[line][1]] = found[line]
+                print("trip_thr%d_%s_fine%d_pct = %.3f" % (threshold, line, codes[line][1], found[line]))
+            start = min(found.values()) - RAMP_BELOW
+        self.load(lock)
+        return trips
+
+    def large_droop(self):
+        """Launches of both lines that read early under a held 30% droop."""
+        begin = self.sim.time
+        self.set_droop(LARGE_DROOP_PCT)
+        self.sim.advance(begin + self.at(SETTLE + 2 * LARGE_DROOP_LAUNCHES + 3))
+        record = self.record()
+        early = 0
+        for line in LINES:
+            edges = record.launches_between(line, begin + self.at(SETTLE), self.sim.time)[:LARGE_DROOP_LAUNCHES]
+            if edges.size < LARGE_DROOP_LAUNCHES:
+                raise BenchError("line %s has %d launches read under the large droop" % (line, edges.size))
+            if np.min(record.droop(record.rises[edges] + self.at(0.5))) < LARGE_DROOP_PCT - 1:
+                raise BenchError("the large droop did not reach %.0f%%" % LARGE_DROOP_PCT)
+            early += int(np.count_nonzero(~trip.launch_reads(record.reads[line], edges)))
+        self.set_droop(0.0)
+        self.sim.advance(self.sim.time + self.at(HOLD))
+        return early
+
+
+def run(env, deck, work):
+    simulator = Simulator(deck, work / "detector.log")
+    bench = Bench(env, simulator, work)
+    results = {}
+    try:
+        longest, shortest = bench.start()
+        bench.shortest = shortest
+        results["longest_ns"] = longest * 1e9
+        results["shortest_ns"] = shortest * 1e9
+        ratio = tap_ratio(longest, shortest)
+        bench.ratio = ratio
+        start, sensitivity = bench.estimate()
+
+        lock2, history2, span2 = bench.lock(start, THRESHOLD_LOW)
+        record = bench.record()
+        shares = {line: bench.share(record, span2, line) for line in LINES}
+        first_start = min(100 * shares[line] / sensitivity[line] for line in LINES) - RAMP_BELOW
+        trips2 = bench.ramps(lock2, first_start, THRESHOLD_LOW)
+        if env["corner"].startswith("ss") and abs(env["tclk"] - 1.25e-9) < 1e-12:
+            results["droop30_early"] = bench.large_droop()
+
+        start4 = {}
+        for line in LINES:
+            relative = (1 + shares[line]) / (1 + SHARE_RATIO * shares[line])
+            length, fine = code_for(relative, lock2[line], 1.0, ratio)
+            start4[line] = (length, max(fine - START_BELOW, 0))
+        lock4, history4, _ = bench.lock(start4, THRESHOLD_HIGH)
+        high_start = 2 * min(trips2.values()) - 1.0
+        trips4 = bench.ramps(lock4, high_start, THRESHOLD_HIGH)
+    except (BenchError, trip.TripError, WaveformError):
+        # The record up to the failure is kept for reading.
+        try:
+            simulator.dump(work / "waves.dat", WAVES + ("seen_a", "seen_b", "clear_a", "clear_b", "reference"))
+        except BenchError:
+            pass
+        simulator.kill()
+        raise
+    cpu = simulator.finish()
+
+    for line in LINES:
+        for threshold, lock in ((THRESHOLD_LOW, lock2), (THRESHOLD_HIGH, lock4)):
+            print("lock_thr%d_%s_len = %d" % (threshold, line, lock[line][0]))
+            print("lock_thr%d_%s_fine = %d" % (threshold, line, lock[line][1]))
+        print("share_thr2_%s_pct = %.3f" % (line, 100 * shares[line]))
+        print("decisions_thr2_%s = %d" % (line, len(history2[line]) - 1))
+        print("decisions_thr4_%s = %d" % (line, len(history4[line]) - 1))
+    results["trip_pct"] = trip.worst_trip(list(trips2.values()), THRESHOLD_LOW * STEP_PCT)
+    results["trip5_pct"] = trip.worst_trip(list(trips4.values()), THRESHOLD_HIGH * STEP_PCT)
+    results["cycles"] = (simulator.time - env["tclk"] * CLOCK_START) / env["tclk"]
+    results["cpu_s"] = cpu
     return results
 
 
 def main():
     env = environment()
-    if not CONTROLLER.exists():
-        raise BenchError("%s is missing, run make detector-cosim" % CONTROLLER)
+    if not LIBRARY.exists():
+        raise BenchError("%s is missing, run make detector-cosim" % LIBRARY)
     work = env["dir"] / "detector"
     work.mkdir(parents=True, exist_ok=True)
-    shutil.copy(CONTROLLER, work / CONTROLLER.name)
     tclk = env["tclk"]
-    env["slow"] = 1 if tclk < SLOW_PERIOD else 0
-    hold = int(LONGEST_BOUND // tclk) + 3 + env["slow"]
-    if hold > 15:
-        raise BenchError("the table's hold of %d cycles does not fit the controller" % hold)
-    values = {"tclk": tclk, "stop": 1e-9 + CYCLES * tclk, "max_step": tclk / STEPS_PER_CYCLE, "hold": hold,
-              "slow": env["slow"]}
+    values = {"tclk": tclk, "stop": 1000 * tclk, "max_step": tclk / STEPS_PER_CYCLE,
+              "clock_start": CLOCK_START * tclk, "phase": PHASE}
     tokens = {"$SIGNOFF_HEADER": env["header"], "$SIGNOFF_NETLIST": env["netlist"],
-              "$CONTROLLER": str(work / CONTROLLER.name)}
+              "$DETECTOR_LIBRARY": str(LIBRARY)}
     deck = fill_deck(DECK, work / DECK.name, values, tokens)
-    table, cpu = run(env, deck, work)
-    record = Record(env, read_waves(work / "waves.dat"))
-    results = figures(env, record)
-    drift = results["shortest_again"] - table["shortest_ref"]
-
-    for name in ("length", "fine_lock", "trim", "length_thr2", "fine_thr2", "length_thr4", "fine_thr4"):
-        print("%s = %d" % (name, results[name]))
-    if "droop30_late" in results:
-        print("droop30_late = %d" % results["droop30_late"])
-    print("shortest_ns = %.4f" % (table["shortest"] * 1e9))
-    print("longest_ns = %.4f" % (table["longest"] * 1e9))
+    results = run(env, deck, work)
+    print("shortest_ns = %.4f" % results["shortest_ns"])
+    print("longest_ns = %.4f" % results["longest_ns"])
     print("trip_pct = %.4f" % results["trip_pct"])
     print("trip5_pct = %.4f" % results["trip5_pct"])
-    # Printed only. At thirty steps a period a nominal run at ff_1v89_m40c
-    # with 2.5 ns read 25 ps more at the end than in the table.
-    print("sample_drift_ps = %.2f" % (drift * 1e12))
-    print("cycles = %d" % record.rises.size)
-    print("cpu_s = %.1f" % cpu)
+    if "droop30_early" in results:
+        print("droop30_early = %d" % results["droop30_early"])
+    print("cycles = %d" % round(results["cycles"]))
+    print("cpu_s = %.1f" % results["cpu_s"])
 
 
 if __name__ == "__main__":
     try:
         main()
-    except (BenchError, DeckError, trip.TripError) as error:
+    except (BenchError, DeckError, trip.TripError, WaveformError) as error:
         print("detector bench failed: %s" % error, file=sys.stderr)
         sys.exit(1)

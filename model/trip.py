@@ -7,7 +7,7 @@ class TripError(ValueError):
 
 # INPUT CHECKS
 
-def _vector(values, name):
+def _vector(values, name, size=2):
     if values is None:
         raise TripError(f"{name} is missing")
     if isinstance(values, (str, bytes)) or np.iscomplexobj(values):
@@ -16,8 +16,8 @@ def _vector(values, name):
         array = np.asarray(values, dtype=float)
     except (TypeError, ValueError) as error:
         raise TripError(f"{name} is not numeric ({error})") from None
-    if array.ndim != 1 or array.size < 2:
-        raise TripError(f"{name} must be a vector of two or more points, not shape {array.shape}")
+    if array.ndim != 1 or array.size < size:
+        raise TripError(f"{name} must be a vector of {size} or more points, not shape {array.shape}")
     if not np.all(np.isfinite(array)):
         raise TripError(f"{name} holds NaN or infinite values")
     return array
@@ -32,7 +32,19 @@ def _positive(value, name):
     return value
 
 
-# EDGES AND LINE DELAY
+def _edges(edges, name):
+    if edges is None or len(edges) != 2:
+        raise TripError(f"{name} must be a pair of times and directions")
+    times = _vector(edges[0], f"{name} times", size=0)
+    directions = np.asarray(edges[1])
+    if directions.shape != times.shape or not np.all(np.isin(directions, (-1, 1))):
+        raise TripError(f"{name} needs one direction of +1 or -1 for each time")
+    if np.any(np.diff(times) <= 0):
+        raise TripError(f"{name} times are not increasing")
+    return times, directions
+
+
+# EDGES
 
 def crossings(time, wave, level):
     """Times at which wave crosses level, interpolated, and their directions (+1 rising, -1 falling)."""
@@ -49,190 +61,107 @@ def crossings(time, wave, level):
     return times, np.where(above[index + 1], 1, -1)
 
 
-def first_delays(clock_rises, out, before):
-    """Shorter delay of the first two launches, each from its clock edge to its line output edge.
+def launch_edges(clock_rises, launch):
+    """Index of the clock edge behind each launch transition, with the transition's direction.
 
-    Edges keep their order along a line, so the k-th output edge after the
-    first clock edge belongs to the k-th launch whatever the delay.
+    A launch follows its clock edge by less than a period, so it belongs to
+    the last clock edge before it. Transitions before the first edge are left
+    out, and a glitch of two transitions behind one edge (a flop leaving an
+    undefined state) counts as no launch.
     """
-    clock_rises = np.asarray(clock_rises, dtype=float)
-    out_times = np.asarray(out[0], dtype=float)
-    if clock_rises.size < 2:
-        raise TripError("fewer than two clock edges")
-    arrivals = out_times[out_times > clock_rises[0]][:2]
-    if arrivals.size < 2 or arrivals[1] > before:
-        raise TripError("the first two launches did not reach the output before the codes changed")
-    return float(np.min(arrivals - clock_rises[:2]))
+    clock_rises = _vector(clock_rises, "clock edges", size=1)
+    times, directions = _edges(launch, "launch")
+    index = np.searchsorted(clock_rises, times) - 1
+    keep = index >= 0
+    index, directions = index[keep], directions[keep]
+    edges, first, count = np.unique(index, return_index=True, return_counts=True)
+    odd = count % 2 == 1
+    return edges[odd], directions[(first + count - 1)[odd]]
 
 
-def window_delay(clock_rises, launch, out, start, stop, longest):
-    """Longest delay from a clock edge to the line output edge it launched, for output edges in a window.
+# DELAY
 
-    Each output edge is matched with the last launch edge of the same
-    direction no more than longest before it, which is exact for delays
-    shorter than two periods.
+def output_delays(clock_rises, launch, out, first=0, count=None):
+    """Delay from each launch's clock edge to the output edge of the same direction that follows it.
+
+    The launches taken are those from index first on, count of them. Each
+    is matched with the first output edge of its direction after its clock
+    edge, which holds while the delay stays under two launches of that
+    direction (four periods).
     """
-    clock_rises = np.asarray(clock_rises, dtype=float)
-    launch_times, launch_directions = (np.asarray(part) for part in launch)
-    out_times, out_directions = (np.asarray(part) for part in out)
+    clock_rises = _vector(clock_rises, "clock edges", size=1)
+    edges, directions = launch_edges(clock_rises, launch)
+    out_times, out_directions = _edges(out, "output")
+    stop = edges.size if count is None else first + count
+    if first < 0 or stop > edges.size or stop <= first:
+        raise TripError(f"launches {first} to {stop - 1} asked for, {edges.size} found")
     delays = []
-    for when, direction in zip(out_times, out_directions):
-        if not start <= when <= stop:
-            continue
-        earlier = np.flatnonzero((launch_times < when) & (launch_directions == direction))
-        if earlier.size == 0 or when - launch_times[earlier[-1]] > longest:
-            continue
-        edges = np.flatnonzero(clock_rises < launch_times[earlier[-1]])
-        if edges.size == 0:
-            continue
-        delays.append(when - clock_rises[edges[-1]])
-    if not delays:
-        raise TripError(f"no output edge between {start:.4g} and {stop:.4g} s matches a launch")
-    return float(max(delays))
-
-
-# TRIP POINT
-
-def trip_pct(time, vtile, late, nominal, level, start=0.0, lag=0.0):
-    """Droop of vtile, in percent of nominal, at which late first asserts after start.
-
-    The edge that the sense amplifier reads late was launched one clock period
-    before late rises, so the bench passes that period as lag and the droop is
-    read at the rise of late minus lag.
-    """
-    time = _vector(time, "time")
-    vtile = _vector(vtile, "vtile")
-    late = _vector(late, "late")
-    if not (time.size == vtile.size == late.size):
-        raise TripError(f"time, vtile and late have {time.size}, {vtile.size} and {late.size} points")
-    if np.any(np.diff(time) <= 0):
-        raise TripError("time is not strictly increasing")
-    nominal = _positive(nominal, "nominal")
-    level = _positive(level, "level")
-    if lag is None or np.ndim(lag) != 0 or not np.isfinite(float(lag)) or float(lag) < 0:
-        raise TripError("lag must be a number of zero or more")
-    if start is None or np.ndim(start) != 0 or not time[0] <= float(start) < time[-1]:
-        raise TripError(f"start {start} lies outside the record")
-
-    inside = time >= start
-    first = int(np.argmax(inside))
-    if late[first] >= level:
-        raise TripError("late is already asserted where the ramp starts")
-    high = np.flatnonzero(late[first:] >= level)
-    if high.size == 0:
-        raise TripError("late never asserts during the ramp")
-    index = first + int(high[0])
-    fraction = (level - late[index - 1]) / (late[index] - late[index - 1])
-    crossing = time[index - 1] + fraction * (time[index] - time[index - 1])
-    launch = crossing - float(lag)
-    if launch < time[0]:
-        raise TripError("the launch of the edge read late lies before the record")
-    return 100.0 * (1.0 - float(np.interp(launch, time, vtile)) / nominal)
-
-
-def worst_trip(trips, setting):
-    """The trip point farthest from the threshold setting, both in percent."""
-    if trips is None or isinstance(trips, (str, bytes)):
-        raise TripError("trips is missing or not a list of numbers")
-    try:
-        values = np.asarray(list(trips), dtype=float)
-    except (TypeError, ValueError) as error:
-        raise TripError(f"trips is not numeric ({error})") from None
-    if values.ndim != 1 or values.size == 0 or not np.all(np.isfinite(values)):
-        raise TripError("trips must hold one or more finite numbers")
-    setting = _positive(setting, "setting")
-    return float(values[int(np.argmax(np.abs(values - setting)))])
-
-
-# DIGITAL OUTPUTS OF THE CONTROLLER
-
-def bus_values(time, bits, level, at):
-    """Integer value of a bus at each time in at, from its bit waveforms given least significant first."""
-    time = _vector(time, "time")
-    at = np.atleast_1d(np.asarray(at, dtype=float))
-    if at.ndim != 1 or not np.all(np.isfinite(at)) or np.any(at < time[0]) or np.any(at > time[-1]):
-        raise TripError("bus sample times lie outside the record")
-    level = _positive(level, "level")
-    if bits is None or isinstance(bits, (str, bytes)) or len(bits) == 0:
-        raise TripError("the bus has no bits")
-    value = np.zeros(at.size, dtype=int)
-    for position, wave in enumerate(bits):
-        wave = _vector(wave, f"bit {position}")
-        if wave.size != time.size:
-            raise TripError(f"bit {position} has {wave.size} points but time has {time.size}")
-        value += (np.interp(at, time, wave) > level).astype(int) << position
-    return value
-
-
-def runs(values):
-    """Runs of equal non-zero values as (value, first index, last index), in order."""
-    values = np.asarray(values)
-    if values.ndim != 1:
-        raise TripError("runs need a vector")
-    found = []
-    start = 0
-    for index in range(1, values.size + 1):
-        if index == values.size or values[index] != values[start]:
-            if values[start] != 0:
-                found.append((int(values[start]), start, index - 1))
-            start = index
-    return found
-
-
-# TAP TABLE
-
-def launch_delays(clock_rises, node, launches, after=None):
-    """Delay from each listed launch's clock edge to the node's edge that the launch made.
-
-    A line node toggles once for each launch and in order, so its k-th edge
-    after the first clock edge belongs to launch k. With after, the edge taken
-    is instead the first edge of the node past after[k], which serves for an
-    output whose tap select can add an edge of its own when the length changes.
-    """
-    clock_rises = np.asarray(clock_rises, dtype=float)
-    node_times = np.asarray(node[0], dtype=float)
-    delays = []
-    for number, launch in enumerate(launches):
-        if not 0 <= launch < clock_rises.size:
-            raise TripError(f"launch {launch} has no clock edge")
-        if after is None:
-            edges = node_times[node_times > clock_rises[0]]
-            if launch >= edges.size:
-                raise TripError(f"the node has no edge for launch {launch}")
-            delays.append(edges[launch] - clock_rises[launch])
-        else:
-            edges = node_times[node_times > after[number]]
-            if edges.size == 0:
-                raise TripError(f"the node has no edge after launch {launch} passed the tap")
-            delays.append(edges[0] - clock_rises[launch])
+    for edge, direction in zip(edges[first:stop], directions[first:stop]):
+        start = clock_rises[edge]
+        following = out_times[(out_times > start) & (out_directions == direction)]
+        if following.size == 0:
+            raise TripError(f"no output edge follows the launch at {start:.4g} s")
+        delays.append(following[0] - start)
     return np.asarray(delays)
 
 
-def fine_code(points, target, top=255):
-    """Lowest fine code whose delay reaches target, on straight lines through (code, delay) points.
+def counted_delays(clock_rises, launch, out, start, count):
+    """Delay of each of the first count launches after start, paired with the output edges by count.
 
-    None when even the top code falls short of target. Below the first point
-    the first line is extended, and codes below zero are returned as zero.
+    For a line that was still when start was reached, the k-th output edge
+    after start belongs to the k-th launch, however long the line is.
     """
-    if points is None or len(points) < 2:
-        raise TripError("two or more (code, delay) points are needed")
-    codes = np.asarray([point[0] for point in points], dtype=float)
-    delays = np.asarray([point[1] for point in points], dtype=float)
-    for value in list(delays) + [target]:
-        _positive(value, "delay")
-    if np.any(np.diff(codes) <= 0) or np.any(np.diff(delays) <= 0):
-        raise TripError("the fine code does not add delay at every point")
-    last = len(codes) - 1
-    slope = (delays[last] - delays[last - 1]) / (codes[last] - codes[last - 1])
-    if delays[last] + slope * (top - codes[last]) < target:
-        return None
-    piece = int(np.clip(np.searchsorted(delays, target) - 1, 0, last - 1))
-    slope = (delays[piece + 1] - delays[piece]) / (codes[piece + 1] - codes[piece])
-    code = int(np.ceil(codes[piece] + (target - delays[piece]) / slope - 1e-9))
-    return min(max(code, 0), top)
+    clock_rises = _vector(clock_rises, "clock edges", size=1)
+    edges, directions = launch_edges(clock_rises, launch)
+    out_times, out_directions = _edges(out, "output")
+    after = clock_rises[edges] > start
+    edges, directions = edges[after][:count], directions[after][:count]
+    later = out_times > start
+    out_times, out_directions = out_times[later][:count], out_directions[later][:count]
+    if edges.size < count or out_times.size < count:
+        raise TripError(f"{count} launches and output edges after {start:.4g} s asked for, "
+                        f"{edges.size} and {out_times.size} found")
+    if np.any(directions != out_directions):
+        raise TripError("an output edge does not match the direction of its launch")
+    return out_times - clock_rises[edges]
 
 
-# TRIP FROM LAUNCH READINGS
+# READINGS
+
+def edge_reads(time, late, clock_rises, level, guard):
+    """The sense amplifier's decision on each clock edge, true where late.
+
+    The decision on edge k is held to edge k + 1 and is read guard seconds
+    before it, since near the trip it can come most of a period after its
+    own edge. The last edge has no reading.
+    """
+    time = _vector(time, "time")
+    late = _vector(late, "late")
+    clock_rises = _vector(clock_rises, "clock edges")
+    if time.size != late.size:
+        raise TripError(f"time has {time.size} points but late has {late.size}")
+    level = _positive(level, "level")
+    guard = _positive(guard, "guard")
+    at = clock_rises[1:] - guard
+    if np.any(np.diff(clock_rises) <= guard) or at[0] < time[0] or at[-1] > time[-1]:
+        raise TripError("the readings lie outside the record or overlap their clock edges")
+    return np.interp(at, time, late) > level
+
+
+def launch_reads(reads, edges):
+    """Whether each launch reads late: either of the readings one and two clock edges after it."""
+    reads = np.asarray(reads)
+    if reads.ndim != 1 or reads.dtype != bool:
+        raise TripError("reads must be a vector of true or false")
+    edges = np.asarray(edges)
+    if edges.ndim != 1 or edges.size == 0 or not np.issubdtype(edges.dtype, np.integer):
+        raise TripError("edges must be a vector of clock edge indices")
+    if np.any(edges < 0) or np.any(edges + 2 >= reads.size):
+        raise TripError("a launch has no second reading in the record")
+    return reads[edges + 1] | reads[edges + 2]
+
+
+# TRIP POINT
 
 def launch_trip(levels, reads, first=1):
     """Droop of the first launch read late, from the droop of each launch and its reading in order.
@@ -253,3 +182,17 @@ def launch_trip(levels, reads, first=1):
     if late.size == 0:
         raise TripError("no launch of the ramp reads late")
     return float(levels[late[0]])
+
+
+def worst_trip(trips, setting):
+    """The trip point farthest from the threshold setting, both in percent."""
+    if trips is None or isinstance(trips, (str, bytes)):
+        raise TripError("trips is missing or not a list of numbers")
+    try:
+        values = np.asarray(list(trips), dtype=float)
+    except (TypeError, ValueError) as error:
+        raise TripError(f"trips is not numeric ({error})") from None
+    if values.ndim != 1 or values.size == 0 or not np.all(np.isfinite(values)):
+        raise TripError("trips must hold one or more finite numbers")
+    setting = _positive(setting, "setting")
+    return float(values[int(np.argmax(np.abs(values - setting)))])
