@@ -20,14 +20,15 @@ LIBRARY = ROOT / "build" / "detector_cosim" / "wale_detector_cosim.so"
 # TIMING, IN PH0 PERIODS
 STEPS_PER_CYCLE = 50
 CLOCK_START = 2.0
-PHASE = 0.6                 # reference edges after a rising edge of ph0, as in the deck
+PHASE = 0.7                 # reference edges after a rising edge of ph0, as in the deck
+EDGE_TIME = 60e-12          # ph0's rise and fall, as in the deck
 FIRST_EDGES = (0.25, 0.5, 0.75)
 TURN_EDGES = (0.0, 0.5, 4.5, 4.75, 5.0, 5.25, 5.5, 5.75)
 TURN = 6.0
 DECIDED = 5.45              # codes of a turn's decision are read here
 READ_GUARD = 0.05           # a decision is read this long before the next edge
 SETTLE = 1.0                # launches this soon after a code or droop change are left out
-HOLD = 3.0                  # a ramp holds its start this long
+RECOVER = 2.0               # after the large droop
 POLL = 4.0
 
 # LINE
@@ -44,20 +45,22 @@ STEP_PCT = 1.25
 SENSITIVITY = 1.3           # supply sensitivity assumed for the first estimate
 SHARE_RATIO = 2.2           # share of code 4 over code 2, for the relock estimate
 LAG = 100e-12               # delay past one period at which the sense amplifier turns late
-START_BELOW = 0             # fine codes below the estimate at which a lock starts
-SENSITIVITY_DROOP_PCT = 3.0
-MAX_TURNS = 12
+START_BELOW = 3             # fine codes below the estimate at which a lock starts
+SENSITIVITY_DROOP_PCT = 4.0
+SEARCH_GAP = 2.0            # first step of the search past a reading, in fine codes
+MAX_TURNS = 24
 
 # RAMPS
 RAMP_RATE = 0.05            # droop a period, in percent
-RAMP_BELOW = 0.35           # a later ramp starts this far below the trips found
+RAMP_BELOW = 0.3            # a ramp starts this far below the trip expected
 RAMP_REACH = 3.0            # a ramp gives up this far above its start
 LARGE_DROOP_PCT = 30.0
 LARGE_DROOP_LAUNCHES = 3
 
 LINES = ("a", "b")
 FAILED_RUN = re.compile(r"^(Error|ERROR)\b|simulation aborted|Timestep too small|doAnalyses: TRAN: .*failed", re.M)
-WAVES = ("ph0", "vtile", "launch_a", "launch_b", "dl_out_a", "dl_out_b", "late_a", "late_b", "thr_on_a", "thr_on_b")
+WAVES = ("ph0", "vtile", "launch_a", "launch_b", "dl_out_a", "dl_out_b", "late_a", "late_b", "thr_on_a", "thr_on_b",
+         "seen_a", "seen_b")
 
 
 class BenchError(RuntimeError):
@@ -204,14 +207,14 @@ class Simulator:
         self.time = reached
 
     def alter(self, values):
-        self.command(["alter %s dc = %.9g" % (source, value) for source, value in values.items()])
+        self.command(["alter %s dc = %.12g" % (source, value) for source, value in values.items()])
 
     def last(self, nodes):
         names = ["v(%s)[length(time)-1]" % node for node in nodes]
         return parse_values(self.command(["print " + " ".join(names)]), names)
 
     def dump(self, path, nodes):
-        self.command(["set wr_singlescale", "set wr_vecnames", "option numdgt=12",
+        self.command(["set wr_singlescale", "set wr_vecnames", "set numdgt=12",
                       "wrdata %s %s" % (path, " ".join("v(%s)" % node for node in nodes))])
         try:
             return read_waves(path)
@@ -302,6 +305,18 @@ class Bench:
     def at(self, periods):
         return periods * self.tclk
 
+    def advance(self, until):
+        """Run to a time, moved on past any edge of ph0 near it.
+
+        An altered source at a stop just after a corner of ph0's pulse
+        stalled the time step, so stops keep 0.02 periods clear of the edges.
+        """
+        phase = (until - self.at(CLOCK_START)) / self.tclk * 2 % 1
+        edge = EDGE_TIME / self.tclk * 2
+        if until > self.at(CLOCK_START) and (phase < edge + 0.04 or phase > 1 - 0.04):
+            until += self.tclk / 2 * ((edge + 0.04 - phase) % 1)
+        self.sim.advance(until)
+
     def reference_edges(self, until):
         edges = [self.at(first) for first in FIRST_EDGES]
         start = self.at(CLOCK_START + PHASE - 0.5)
@@ -322,8 +337,10 @@ class Bench:
     def record(self):
         return Record(self.sim.dump(self.work / "waves.dat", WAVES), self.env)
 
-    def set_droop(self, level, rate=0.0, start=0.0):
-        self.sim.alter({"vdroop": level, "vrate": rate, "vramp": start * 1e9})
+    def set_droop(self, level, rate=0.0):
+        """Droop level from now, in percent, rising at a rate in percent a period."""
+        ramp, = self.sim.last(["ramp"])
+        self.sim.alter({"vdroop": level - ramp, "vrate": rate})
 
     def set_threshold(self, code):
         self.sim.alter({"vthreshold%d" % position: bit * self.vdd for position, bit in enumerate(bits("thr", code, 3))})
@@ -344,15 +361,15 @@ class Bench:
         edge = self.next_edge(self.sim.time + self.at(0.02))
         self.sim.command(load_commands(codes, self.vdd))
         self.sim.alter({"vload": self.vdd})
-        self.sim.advance(edge + self.at(0.04))
+        self.advance(edge + self.at(0.04))
         self.sim.alter({"vload": 0.0})
         self.codes = dict(codes)
-        self.code_times.append((edge, dict(codes)))
+        self.code_times.append((edge, dict(codes), "load"))
 
     # EXTREMES
 
     def start(self):
-        self.sim.advance(self.at(FIRST_EDGES[0] + 0.05))
+        self.advance(self.at(FIRST_EDGES[0] + 0.05))
         self.sim.alter({"vreset": self.vdd})
         self.load({"a": LONGEST_CODES, "b": SHORTEST_CODES})
         start = self.at(CLOCK_START)
@@ -372,7 +389,7 @@ class Bench:
 
     def advance_to_edge(self, after):
         """Run to just before the first reference edge after a time, where a load can be set up."""
-        self.sim.advance(self.next_edge(after) - self.at(0.05))
+        self.advance(self.next_edge(after) - self.at(0.05))
 
     # ESTIMATE
 
@@ -393,11 +410,11 @@ class Bench:
         return delays
 
     def estimate(self):
-        """Start codes of each line, from its delays at two codes, and its supply sensitivity.
+        """Start codes of each line for the first lock, from its delays at two codes.
 
-        The threshold's share is taken as designed for the first lock. The
-        sensitivity comes from a droop of SENSITIVITY_DROOP_PCT at the second
-        pair of codes.
+        The threshold's share is taken as designed here, and the lock corrects
+        it from the first windows. The supply sensitivity comes from a droop of
+        SENSITIVITY_DROOP_PCT at the second pair of codes.
         """
         share = THRESHOLD_LOW * STEP_PCT / 100 * SENSITIVITY
         target = (self.tclk + LAG) / (1 + share)
@@ -406,67 +423,157 @@ class Bench:
         second = {line: code_for(target, guess, first[line], self.ratio) for line in LINES}
         measured = self.measure(second)
         drooped = self.measure(second, SENSITIVITY_DROOP_PCT)
-        start, sensitivity = {}, {}
+        start, self.sensitivity, self.slope = {}, {}, {}
         for line in LINES:
             code = second[line]
             if code[0] == guess[0] and abs(code[1] - guess[1]) >= 8 and measured[line] != first[line]:
-                slope = (measured[line] - first[line]) / (code[1] - guess[1])
-                fine = int(round(code[1] + (target - measured[line]) / slope))
-                code = (code[0], fine) if FINE_LOW <= fine <= FINE_HIGH else code_for(target, code, measured[line], self.ratio)
-            else:
-                code = code_for(target, code, measured[line], self.ratio)
-            start[line] = (code[0], max(code[1] - START_BELOW, 0))
-            sensitivity[line] = (drooped[line] / measured[line] - 1) / (SENSITIVITY_DROOP_PCT / 100)
+                self.slope[line] = (code[0], (measured[line] - first[line]) / (code[1] - guess[1]))
+            start[line] = self.aim(line, code, measured[line], target)
+            self.sensitivity[line] = (drooped[line] / measured[line] - 1) / (SENSITIVITY_DROOP_PCT / 100)
             print("guess_delay_%s_ns = %.4f" % (line, first[line] * 1e9))
             print("start_delay_%s_ns = %.4f" % (line, measured[line] * 1e9))
-            print("sensitivity_%s = %.3f" % (line, sensitivity[line]))
-        return start, sensitivity
+            print("sensitivity_%s = %.3f" % (line, self.sensitivity[line]))
+        return start
+
+    def aim(self, line, code, delay, target):
+        """Code of a line for a target delay, from its delay at a code.
+
+        The fine step measured at the start serves at its own length, and the
+        DLL's model of the line elsewhere.
+        """
+        if line in self.slope and self.slope[line][0] == code[0] and self.slope[line][1] > 0:
+            fine = int(round(code[1] + (target - delay) / self.slope[line][1]))
+            if FINE_LOW <= fine <= FINE_HIGH:
+                return code[0], fine
+        return code_for(target, code, delay, self.ratio)
 
     # LOCK
 
-    def lock(self, start, threshold):
+    def lock(self, start, threshold, target):
         """Both lines under the DLL's turns from their start codes, until each has turned round once.
 
-        A postponed window leaves the turn with the same line, so a change of
-        either line's codes is taken at the end of every turn.
+        Each window's delay and reading bound the delay at which that line
+        turns late. While the DLL's next code lies more than a code from the
+        middle of those bounds, the bench loads the middle instead, as
+        calibration would, at the edge of the decision, so the same line reads
+        again in the next turn. Once both lines are left to the DLL, the
+        landing codes are the DLL's own. A postponed window leaves the turn
+        with the same line, so either line's codes are taken at every turn.
         """
         self.set_threshold(threshold)
         self.load(start)
         first = self.next_turn(self.sim.time + self.at(0.3))
-        self.sim.advance(first - self.at(0.2))
+        self.advance(first - self.at(0.2))
         self.sim.alter({"vtrack": self.vdd})
         history = {line: [start[line]] for line in LINES}
+        bounds = {line: [0.0, np.inf] for line in LINES}
+        gap = {line: SEARCH_GAP for line in LINES}
+        searching = set(LINES)
         for turn in range(MAX_TURNS):
             begin = first + self.at(TURN * turn)
-            self.sim.advance(begin + self.at(DECIDED))
+            if searching:
+                self.advance(begin + self.at(TURN_EDGES[4] - 0.03))
+                record = self.record()
+                line = self.window_line(record, begin)
+                if line in searching:
+                    code = history[line][-1]
+                    delay, late = self.window(record, line, begin)
+                    print("window_thr%d_%s_len%d_fine%d_ns = %.4f" % ((threshold, line) + code + (delay * 1e9,)))
+                    if late:
+                        bounds[line][1] = min(bounds[line][1], delay)
+                    else:
+                        bounds[line][0] = max(bounds[line][0], delay)
+                    low, high = bounds[line]
+                    step = delay / (FINE_BASE + code[1])
+                    if np.isfinite(high) and low > 0:
+                        aimed = (low + high) / 2
+                    elif late:
+                        aimed = min(high - gap[line] * step, target[line])
+                    else:
+                        aimed = max(low + gap[line] * step, target[line])
+                    gap[line] *= 2
+                    code_aimed = self.aim(line, code, delay, aimed)
+                    following = self.next_code(code, late)
+                    if abs(code_delay(code_aimed, self.ratio) / code_delay(following, self.ratio) - 1) > 1.5 / FINE_BASE:
+                        codes = {name: history[name][-1] for name in LINES}
+                        codes[line] = code_aimed
+                        self.load(codes)
+                        history[line] = [code_aimed]
+                    else:
+                        searching.discard(line)
+            self.advance(begin + self.at(DECIDED))
             codes = self.read_codes()
             for line in LINES:
                 if codes[line] != history[line][-1]:
                     history[line].append(codes[line])
-            self.code_times.append((begin + self.at(TURN_EDGES[4]), dict(codes)))
-            if all(landed(moves(history[line], self.ratio)) for line in LINES):
+            self.code_times.append((begin + self.at(TURN_EDGES[4]), dict(codes), "turn"))
+            if not searching and all(landed(moves(history[line], self.ratio)) for line in LINES):
                 self.sim.alter({"vtrack": 0.0})
                 self.codes = codes
                 return codes, history, (first, begin + self.at(TURN))
         raise BenchError("the DLL did not land both lines within %d turns (%s)" % (MAX_TURNS, history))
+
+    def window_line(self, record, begin):
+        """The line whose threshold is in during a turn, or None where the window was postponed."""
+        inside = [line for line in LINES if record.level("thr_on_" + line, np.array([begin + self.at(0.3)]))[0]]
+        return inside[0] if len(inside) == 1 else None
+
+    def window(self, record, line, begin):
+        """Longer delay of a line's launches in its window, and the DLL's reading, seen at the end of the gather."""
+        _, delays = record.delays(line, begin + self.at(TURN_EDGES[1]), begin + self.at(TURN_EDGES[2] - 0.5))
+        if delays.size < 2:
+            raise BenchError("line %s has %d launches in its window at %.4g s" % (line, delays.size, begin))
+        late = record.level("seen_" + line, np.array([begin + self.at(TURN_EDGES[2] - 0.02)]))[0]
+        return float(np.max(delays)), bool(late)
+
+    @staticmethod
+    def next_code(code, late):
+        """The DLL's next code within a length, one fine code down when late and up when early."""
+        return code[0], int(np.clip(code[1] + (-1 if late else 1), 0, 255))
+
+    def windows(self, record, line, since):
+        """The line's windows since a time: start, codes, and the longer delay of its launches there."""
+        found = []
+        times, directions = trip.crossings(record.time, wave(record.waves, "v(thr_on_%s)" % line), self.vdd / 2)
+        for begin in times[(directions > 0) & (times > since)]:
+            if begin + self.at(TURN_EDGES[4]) > self.sim.time:
+                continue
+            _, delays = record.delays(line, begin + self.at(0.5), begin + self.at(4.0))
+            codes = [codes for when, codes, _ in self.code_times if when < begin]
+            if delays.size and codes:
+                found.append((begin, codes[-1][line], float(np.max(delays))))
+        return found
+
+    def decision_point(self, record, line, span):
+        """Delay at which the line turned late in the windows of a lock, between its last early and late reads."""
+        early, late = [], []
+        for begin, code, delay in self.windows(record, line, span[0]):
+            after = [(codes[line], kind) for when, codes, kind in self.code_times if when > begin]
+            if not after or after[0][1] == "load" or after[0][0] == code:
+                continue
+            shorter = code_delay(after[0][0], self.ratio) < code_delay(code, self.ratio)
+            (late if shorter else early).append(delay)
+        if not early or not late:
+            raise BenchError("line %s has no early and late window to place its decision (%s; %s)"
+                             % (line, self.windows(record, line, span[0]), self.code_times))
+        return (max(early) + min(late)) / 2
 
     def share(self, record, span, line):
         """Delay the threshold adds to a line, as a share of the delay without it, over a lock.
 
         A launch counts with the threshold in when thr_on is high from a period
         before its clock edge to its output, and without it when thr_on is low
-        over that time. Each delay is scaled to fine code 0 at length 0 by the
-        DLL's model at the codes in force.
+        over that time. Each delay is scaled by the DLL's model of the line at
+        the codes in force.
         """
-        edges, delays = record.delays(line, span[0], span[1])
+        edges, delays = record.delays(line, span[0], min(span[1], record.time[-1] - self.at(3.0)))
         on, off = [], []
         for edge, delay in zip(edges, delays):
-            codes = [codes for when, codes in self.code_times if when < edge - self.at(SETTLE)]
-            moved = [when for when, _ in self.code_times if edge - self.at(SETTLE) <= when < edge + delay]
+            codes = [codes for when, codes, _ in self.code_times if when < edge - self.at(SETTLE)]
+            moved = [when for when, _, _ in self.code_times if edge - self.at(SETTLE) <= when < edge + delay]
             if not codes or moved:
                 continue
-            times = np.linspace(edge - self.tclk, edge + delay, 8)
-            state = record.level("thr_on_" + line, times)
+            state = record.level("thr_on_" + line, np.linspace(edge - self.tclk, edge + delay, 8))
             scaled = delay / code_delay(codes[-1][line], self.ratio)
             if np.all(state):
                 on.append(scaled)
@@ -481,16 +588,16 @@ class Bench:
     def ramp(self, start_pct):
         """Droop of each line's first launch read late as vtile falls from start_pct."""
         begin = self.sim.time
-        self.set_droop(start_pct, RAMP_RATE, begin + self.at(HOLD))
-        stop = begin + self.at(HOLD)
+        self.set_droop(start_pct, RAMP_RATE)
+        stop = begin
         while True:
             stop += self.at(POLL)
-            self.sim.advance(stop)
+            self.advance(stop)
             record = self.record()
             readings = {line: self.ramp_readings(record, line, begin) for line in LINES}
             if all(np.any(reads) for _, reads in readings.values()):
                 break
-            if RAMP_RATE * (stop - begin) / self.tclk > RAMP_REACH + HOLD * RAMP_RATE:
+            if RAMP_RATE * (stop - begin) / self.tclk > RAMP_REACH:
                 raise BenchError("no late reading within %.1f points of the ramp's start at %.2f%%"
                                  % (RAMP_REACH, start_pct))
         self.set_droop(0.0)
@@ -504,17 +611,24 @@ class Bench:
         return levels, trip.launch_reads(record.reads[line], edges)
 
     def ramps(self, lock, first_start, threshold):
+        """Trips of both lines at their lock and one fine code either side, each ramp started just below.
+
+        One fine code moves a line's trip by about 1/617 of its delay over its
+        supply sensitivity, which places the ramps either side of the first.
+        """
         trips = {}
-        start = first_start
+        base = self.ramp(first_start)
         for offset in (0, 1, -1):
             codes = {line: (lock[line][0], int(np.clip(lock[line][1] + offset, 0, 255))) for line in LINES}
             if offset:
                 self.load(codes)
-            found = self.ramp(start)
+                shift = {line: 100 / FINE_BASE / self.sensitivity[line] for line in LINES}
+                found = self.ramp(min(base[line] - offset * shift[line] for line in LINES) - RAMP_BELOW)
+            else:
+                found = base
             for line in LINES:
                 trips[line, codes[line][1]] = found[line]
                 print("trip_thr%d_%s_fine%d_pct = %.3f" % (threshold, line, codes[line][1], found[line]))
-            start = min(found.values()) - RAMP_BELOW
         self.load(lock)
         return trips
 
@@ -522,7 +636,7 @@ class Bench:
         """Launches of both lines that read early under a held 30% droop."""
         begin = self.sim.time
         self.set_droop(LARGE_DROOP_PCT)
-        self.sim.advance(begin + self.at(SETTLE + 2 * LARGE_DROOP_LAUNCHES + 3))
+        self.advance(begin + self.at(SETTLE + 2 * LARGE_DROOP_LAUNCHES + 3))
         record = self.record()
         early = 0
         for line in LINES:
@@ -533,43 +647,46 @@ class Bench:
                 raise BenchError("the large droop did not reach %.0f%%" % LARGE_DROOP_PCT)
             early += int(np.count_nonzero(~trip.launch_reads(record.reads[line], edges)))
         self.set_droop(0.0)
-        self.sim.advance(self.sim.time + self.at(HOLD))
+        self.advance(self.sim.time + self.at(RECOVER))
         return early
 
 
 def run(env, deck, work):
     simulator = Simulator(deck, work / "detector.log")
     bench = Bench(env, simulator, work)
-    results = {}
+    results, locks, shares, histories = {}, {}, {}, {}
     try:
         longest, shortest = bench.start()
         bench.shortest = shortest
+        bench.ratio = tap_ratio(longest, shortest)
         results["longest_ns"] = longest * 1e9
         results["shortest_ns"] = shortest * 1e9
-        ratio = tap_ratio(longest, shortest)
-        bench.ratio = ratio
-        start, sensitivity = bench.estimate()
+        start = bench.estimate()
 
-        lock2, history2, span2 = bench.lock(start, THRESHOLD_LOW)
+        # THRESHOLD AT 2.5%
+        target = {line: env["tclk"] + LAG for line in LINES}
+        locks[2], histories[2], span = bench.lock(start, THRESHOLD_LOW, target)
         record = bench.record()
-        shares = {line: bench.share(record, span2, line) for line in LINES}
-        first_start = min(100 * shares[line] / sensitivity[line] for line in LINES) - RAMP_BELOW
-        trips2 = bench.ramps(lock2, first_start, THRESHOLD_LOW)
+        shares[2] = {line: bench.share(record, span, line) for line in LINES}
+        decided = {line: bench.decision_point(record, line, span) for line in LINES}
+        first = min(100 * shares[2][line] / bench.sensitivity[line] for line in LINES) - RAMP_BELOW
+        trips2 = bench.ramps(locks[2], first, THRESHOLD_LOW)
         if env["corner"].startswith("ss") and abs(env["tclk"] - 1.25e-9) < 1e-12:
             results["droop30_early"] = bench.large_droop()
 
-        start4 = {}
+        # THRESHOLD AT 5%
+        start = {}
         for line in LINES:
-            relative = (1 + shares[line]) / (1 + SHARE_RATIO * shares[line])
-            length, fine = code_for(relative, lock2[line], 1.0, ratio)
-            start4[line] = (length, max(fine - START_BELOW, 0))
-        lock4, history4, _ = bench.lock(start4, THRESHOLD_HIGH)
-        high_start = 2 * min(trips2.values()) - 1.0
-        trips4 = bench.ramps(lock4, high_start, THRESHOLD_HIGH)
+            relative = (1 + shares[2][line]) / (1 + SHARE_RATIO * shares[2][line])
+            start[line] = bench.aim(line, locks[2][line], decided[line], decided[line] * relative)
+        locks[4], histories[4], span = bench.lock(start, THRESHOLD_HIGH, decided)
+        shares[4] = {line: bench.share(bench.record(), span, line) for line in LINES}
+        first = min(100 * shares[4][line] / bench.sensitivity[line] for line in LINES) - RAMP_BELOW
+        trips4 = bench.ramps(locks[4], first, THRESHOLD_HIGH)
     except (BenchError, trip.TripError, WaveformError):
         # The record up to the failure is kept for reading.
         try:
-            simulator.dump(work / "waves.dat", WAVES + ("seen_a", "seen_b", "clear_a", "clear_b", "reference"))
+            simulator.dump(work / "waves.dat", WAVES + ("clear_a", "clear_b", "reference"))
         except BenchError:
             pass
         simulator.kill()
@@ -577,12 +694,12 @@ def run(env, deck, work):
     cpu = simulator.finish()
 
     for line in LINES:
-        for threshold, lock in ((THRESHOLD_LOW, lock2), (THRESHOLD_HIGH, lock4)):
-            print("lock_thr%d_%s_len = %d" % (threshold, line, lock[line][0]))
-            print("lock_thr%d_%s_fine = %d" % (threshold, line, lock[line][1]))
-        print("share_thr2_%s_pct = %.3f" % (line, 100 * shares[line]))
-        print("decisions_thr2_%s = %d" % (line, len(history2[line]) - 1))
-        print("decisions_thr4_%s = %d" % (line, len(history4[line]) - 1))
+        print("decision_%s_ns = %.4f" % (line, decided[line] * 1e9))
+        for threshold in (THRESHOLD_LOW, THRESHOLD_HIGH):
+            print("lock_thr%d_%s_len = %d" % (threshold, line, locks[threshold][line][0]))
+            print("lock_thr%d_%s_fine = %d" % (threshold, line, locks[threshold][line][1]))
+            print("share_thr%d_%s_pct = %.3f" % (threshold, line, 100 * shares[threshold][line]))
+            print("decisions_thr%d_%s = %d" % (threshold, line, len(histories[threshold][line]) - 1))
     results["trip_pct"] = trip.worst_trip(list(trips2.values()), THRESHOLD_LOW * STEP_PCT)
     results["trip5_pct"] = trip.worst_trip(list(trips4.values()), THRESHOLD_HIGH * STEP_PCT)
     results["cycles"] = (simulator.time - env["tclk"] * CLOCK_START) / env["tclk"]

@@ -1,19 +1,25 @@
 * Detector lines A and B with their sense amplifiers, under the DLLs co-simulated from the product's RTL
-.param tclk=1.25n stop=300n max_step=25p clock_start=2.5n phase=0.6
+.param tclk=1.25n stop=300n max_step=25p clock_start=2.5n phase=0.7
 .param turn_start={clock_start+(phase-0.5)*tclk} high={tclk/8}
 
 .include $SIGNOFF_HEADER
 .include $SIGNOFF_NETLIST
 
 * SUPPLIES
-* The bench sets the droop of vtile at each stop: a level in percent, a rate in
-* percent a ph0 cycle, and the time in ns from which the rate runs. vtile
-* reaches the lines through the grid resistance into the tile's decoupling.
+* The droop of vtile in percent is a level, which the bench sets at each stop,
+* plus an integrator that runs at the rate the bench sets, in percent a ph0
+* cycle. A step of the level is smoothed over about 10 ps. vtile reaches the
+* lines through the grid resistance into the tile's decoupling.
 vdda vdda 0 {vdd}
 vdroop droop 0 0
 vrate rate 0 0
-vramp ramp_start 0 0
-btile tile_source 0 v = {vtile} * (1 - 0.01 * (v(droop) + v(rate) * max(time * 1e9 - v(ramp_start), 0) / {tclk * 1e9}))
+gramp 0 ramp rate 0 {1e-12/tclk}
+cramp ramp 0 1p
+rramp ramp 0 1e12
+bdroop droop_set 0 v = v(droop) + v(ramp)
+rdroop droop_set droop_smooth 1k
+cdroop droop_smooth 0 10f
+btile tile_source 0 v = {vtile} * (1 - 0.01 * v(droop_smooth))
 rtile tile_source vtile 0.5
 ctile vtile 0 20p
 
@@ -171,17 +177,19 @@ rfine_b7 fine_drive_b7 fine_b7 1k
 .model bridge_out dac_bridge(out_low=0 out_high={vdd} out_undef={vdd/2} t_rise=50p t_fall=50p)
 
 * ESTIMATED WIRE LOADS
-cwire_late_a late_a 0 6f      $ 30 um to the picker
-cwire_late_b late_b 0 6f      $ 30 um to the picker
-cwire_seen_a seen_a 0 10f     $ 50 um to the logic's synchronizer
-cwire_seen_b seen_b 0 10f     $ 50 um to the logic's synchronizer
+* As in wale_top. The sense amplifiers carry their own wire to the logic.
+cwire_ph0 ph0 0 20f               $ 100 um to divider, lines and picker
+cwire_late_a late_a 0 6f          $ 30 um to the picker
+cwire_late_b late_b 0 6f          $ 30 um to the picker
+cwire_state_a state_a 0 4f        $ 20 um line A to line B
+cwire_state_b state_bar_b 0 4f    $ 20 um line B to line A
 
 .options method=trap bypass=1 xtrtol=7 klu
 .tran {max_step} {stop} 0 {max_step}
 
 .control
 set num_threads=1
-save v(ph0) v(vtile) v(reference) v(dl_out_a) v(dl_out_b) v(launch_a) v(launch_b) v(late_a) v(late_b)
+save v(ph0) v(vtile) v(ramp) v(reference) v(dl_out_a) v(dl_out_b) v(launch_a) v(launch_b) v(late_a) v(late_b)
 + v(seen_a) v(seen_b) v(clear_a) v(clear_b) v(thr_on_a) v(thr_on_b) v(dll_lock)
 + v(len_a0) v(len_a1) v(len_a2) v(len_a3) v(fine_a0) v(fine_a1) v(fine_a2) v(fine_a3)
 + v(fine_a4) v(fine_a5) v(fine_a6) v(fine_a7) v(len_b0) v(len_b1) v(len_b2) v(len_b3)

@@ -138,3 +138,9 @@ def test_record_without_a_wave_fails():
     del waves["v(late_b)"]
     with pytest.raises(detector.WaveformError):
         detector.Record(waves, env)
+
+
+def test_next_code_steps_one_fine_code():
+    assert detector.Bench.next_code((3, 100), True) == (3, 99)
+    assert detector.Bench.next_code((3, 100), False) == (3, 101)
+    assert detector.Bench.next_code((3, 0), True) == (3, 0)
