@@ -48,12 +48,15 @@ LAG = 100e-12               # delay past one period at which the sense amplifier
 START_BELOW = 3             # fine codes below the estimate at which a lock starts
 SENSITIVITY_DROOP_PCT = 4.0
 SEARCH_GAP = 2.0            # first step of the search past a reading, in fine codes
-MAX_TURNS = 24
+RUN_LIMIT = 3               # DLL steps one way that restart a line's search
+MAX_TURNS = 30
 
 # RAMPS
 RAMP_RATE = 0.05            # droop a period, in percent
 RAMP_BELOW = 0.3            # a ramp starts this far below the trip expected
 RAMP_REACH = 3.0            # a ramp gives up this far above its start
+RETRY_DROP_PCT = 0.5
+CLEAR = 2.0                 # periods at no droop before a ramp
 LARGE_DROOP_PCT = 30.0
 LARGE_DROOP_LAUNCHES = 3
 
@@ -494,7 +497,8 @@ class Bench:
                     gap[line] *= 2
                     code_aimed = self.aim(line, code, delay, aimed)
                     following = self.next_code(code, late)
-                    if abs(code_delay(code_aimed, self.ratio) / code_delay(following, self.ratio) - 1) > 1.5 / FINE_BASE:
+                    near = abs(code_delay(code_aimed, self.ratio) / code_delay(following, self.ratio) - 1) <= 1.5 / FINE_BASE
+                    if not (near and np.isfinite(high) and low > 0):
                         codes = {name: history[name][-1] for name in LINES}
                         codes[line] = code_aimed
                         self.load(codes)
@@ -506,6 +510,14 @@ class Bench:
             for line in LINES:
                 if codes[line] != history[line][-1]:
                     history[line].append(codes[line])
+                steps = [step for step in moves(history[line], self.ratio) if step]
+                if line not in searching and len(steps) >= RUN_LIMIT and len(set(steps[-RUN_LIMIT:])) == 1:
+                    # The DLL keeps stepping one way, so a reading that bounded
+                    # the search was off: search again from where it stands.
+                    searching.add(line)
+                    bounds[line] = [0.0, np.inf]
+                    gap[line] = SEARCH_GAP
+                    history[line] = [codes[line]]
             self.code_times.append((begin + self.at(TURN_EDGES[4]), dict(codes), "turn"))
             if not searching and all(landed(moves(history[line], self.ratio)) for line in LINES):
                 self.sim.alter({"vtrack": 0.0})
@@ -585,8 +597,15 @@ class Bench:
 
     # RAMPS
 
-    def ramp(self, start_pct):
-        """Droop of each line's first launch read late as vtile falls from start_pct."""
+    def ramp(self, start_pct, retries=1):
+        """Droop of each line's first launch read late as vtile falls from start_pct.
+
+        A reading near the trip can stay late for a few launches after the
+        droop falls back, so each ramp starts after launches at no droop. A
+        ramp whose first launches read late is run again from lower down.
+        """
+        self.set_droop(0.0)
+        self.advance(self.sim.time + self.at(CLEAR))
         begin = self.sim.time
         self.set_droop(start_pct, RAMP_RATE)
         stop = begin
@@ -595,6 +614,8 @@ class Bench:
             self.advance(stop)
             record = self.record()
             readings = {line: self.ramp_readings(record, line, begin) for line in LINES}
+            if any(np.any(reads[:2]) for _, reads in readings.values()) and retries:
+                return self.ramp(start_pct - RETRY_DROP_PCT, retries - 1)
             if all(np.any(reads) for _, reads in readings.values()):
                 break
             if RAMP_RATE * (stop - begin) / self.tclk > RAMP_REACH:
