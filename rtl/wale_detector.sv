@@ -32,11 +32,17 @@ module wale_detector #(
 
   localparam int STEP_BITS = $clog2(READ_INTERVAL);
 
+  // A turn must hold the window's six cycles and leave the other line three
+  // cycles of reading for the next turn's check.
+  if (READ_INTERVAL < 10) begin : interval_check
+    $error("READ_INTERVAL of %0d is below 10", READ_INTERVAL);
+  end
+
   localparam logic [STEP_BITS-1:0] STEP_OPEN   = STEP_BITS'(0);
   localparam logic [STEP_BITS-1:0] STEP_LATE   = STEP_BITS'(1);  // late candidate computed
   localparam logic [STEP_BITS-1:0] STEP_EARLY  = STEP_BITS'(2);  // early candidate computed
-  localparam logic [STEP_BITS-1:0] STEP_DECIDE = STEP_BITS'(3);
-  localparam logic [STEP_BITS-1:0] STEP_SETTLE = STEP_BITS'(4);
+  localparam logic [STEP_BITS-1:0] STEP_DECIDE = STEP_BITS'(4);
+  localparam logic [STEP_BITS-1:0] STEP_SETTLE = STEP_BITS'(5);
   localparam logic [STEP_BITS-1:0] STEP_LAST   = STEP_BITS'(READ_INTERVAL - 1);
 
   localparam logic [3:0]        POSTPONE_LAST = 4'd8;
@@ -71,7 +77,7 @@ module wale_detector #(
   logic             open;
   logic             taken;
   logic [3:0]       postponed;
-  logic [1:0]       change_mask;   // cycles left of a code change
+  logic [1:0]       change_mask;   // codes changed at the last edge, by line
   logic             window_next;
   logic             window_line;
   logic             running;
@@ -102,7 +108,7 @@ module wale_detector #(
 
   phase_t           phase;
   logic             line;          // line being searched
-  logic [1:0]       read_step;
+  logic [2:0]       read_step;
   logic             read_done;
   logic             read_late;
   logic             seen_early;
@@ -143,7 +149,9 @@ module wale_detector #(
 
   // TURNS
   // A window whose decision was taken hands the turn to the other line. One
-  // that was postponed is tried again by the same line.
+  // that was postponed is tried again by the same line. Postponement goes by
+  // the other line's seen, not by the picker's stretch flag, which stays low
+  // while stretch_en is off.
   assign running    = track && !busy;
   assign next_turn  = taken ? !turn : turn;
   assign next_other = !next_turn;
@@ -157,7 +165,7 @@ module wale_detector #(
 
   // STEP CANDIDATES
   // The shorter code is worked out in cycle 1 of the window and the longer
-  // one in cycle 2, through one multiplier, so the decision in cycle 3 is a
+  // one in cycle 2, through one multiplier, so the decision in cycle 4 is a
   // plain choice. Near either end of the fine range the line moves one tap
   // and the code is matched as (617 + f) times the tap ratio, less 617.
   assign window_len      = len[turn];
@@ -181,9 +189,11 @@ module wale_detector #(
   end
 
   // SEARCH READS
-  // A read is four cycles: codes applied with clear high, one cycle of
-  // launches gathered, two synchronizer flops.
-  assign read_done    = read_step == 2'd3;
+  // A read is five cycles: codes applied with clear high, two cycles of
+  // launches gathered, two synchronizer flops. Two cycles of gathering keep
+  // a whole reference cycle of launches ahead of the first flop even where
+  // the last decisions of a cycle come after its closing edge.
+  assign read_done    = read_step == 3'd4;
   assign read_late    = seen_sync[line];
   assign search_next  = read_late ? search_found : search_found | search_bit;
   assign search_valid = (search_early || !read_late) && search_next != 8'hff;
@@ -238,7 +248,7 @@ module wale_detector #(
       detect     <= '0;
       step       <= STEP_SETTLE;
       open       <= 1'b0;
-      change_mask <= 2'd1;
+      change_mask <= '1;
       since_flip <= {2{FLIP_LAST}};
       busy       <= 1'b0;
       phase      <= P_IDLE;
@@ -259,10 +269,10 @@ module wale_detector #(
       seen_early  <= 1'b0;
       line_failed <= '0;
     end else if (busy) begin
-      read_step     <= read_step + 2'd1;
+      read_step     <= read_done ? 3'd0 : read_step + 3'd1;
       clear[line]   <= 1'b0;
-      detect[!line] <= track && valid[!line] && change_mask == '0;
-      if (change_mask != '0) change_mask <= change_mask - 2'd1;
+      detect[!line] <= track && valid[!line] && !change_mask[!line];
+      change_mask   <= '0;
 
       case (phase)
         // LENGTH SCAN
@@ -336,18 +346,19 @@ module wale_detector #(
               fine[line] <= '0;
             end
           end
-          valid[line]  <= 1'b1;
-          thr_on[line] <= 1'b0;
-          clear[line]  <= 1'b1;
-          detect       <= '0;
-          change_mask  <= 2'd1;
-          read_step    <= '0;
+          valid[line]       <= 1'b1;
+          thr_on[line]      <= 1'b0;
+          clear[line]       <= 1'b1;
+          detect[line]      <= 1'b0;
+          change_mask[line] <= 1'b1;
+          read_step         <= '0;
           if (line == 1'b0) begin
             len[1]     <= '0;
             fine[1]    <= FINE_MID;
             valid[1]   <= 1'b0;
             thr_on[1]  <= 1'b1;
             clear[1]   <= 1'b1;
+            detect[1]  <= 1'b0;
             line       <= 1'b1;
             seen_early <= 1'b0;
             phase      <= P_SCAN;
@@ -374,8 +385,8 @@ module wale_detector #(
       change_mask <= '0;
     end else begin
       step <= step == STEP_LAST ? '0 : step + STEP_BITS'(1);
-      if (change_mask != '0) change_mask <= change_mask - 2'd1;
-      detect <= valid & {2{change_mask == '0}} & ~(window_next ? (window_line ? 2'b10 : 2'b01) : 2'b00);
+      change_mask <= '0;
+      detect      <= valid & ~change_mask & ~(window_next ? (window_line ? 2'b10 : 2'b01) : 2'b00);
 
       case (step)
         // TURN START

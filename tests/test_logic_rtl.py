@@ -7,29 +7,34 @@ import pytest
 
 ROOT = pathlib.Path(__file__).resolve().parents[1]
 BENCH = ROOT / "tests" / "logic_unit_tb.sv"
-SOURCES = [ROOT / "rtl" / f"wale_{name}.sv" for name in
-           ("reset_sync", "sync", "fb_counter", "watchdog", "lock", "ratio_handshake",
-            "dll", "calibration", "regs", "logic")]
+SOURCES = sorted(path for path in (ROOT / "rtl").glob("wale_*.sv") if not path.stem.endswith("_cosim"))
 
 
-def simulate(tmp_path, **parameters):
-    """Run the directed bench and return its printed lines."""
+def simulate(tmp_path, top="logic_unit_tb", **parameters):
+    """Run a directed bench and return its printed lines."""
     if shutil.which("iverilog") is None or shutil.which("vvp") is None:
         pytest.fail("Icarus Verilog is not on PATH")
-    defines = [f"-Plogic_unit_tb.{name}={value}" for name, value in parameters.items()]
-    subprocess.run(["iverilog", "-g2012", *defines, "-o", "bench.vvp", str(BENCH), *map(str, SOURCES)],
+    defines = [f"-P{top}.{name}={value}" for name, value in parameters.items()]
+    subprocess.run(["iverilog", "-g2012", "-s", top, *defines, "-o", "bench.vvp", str(BENCH), *map(str, SOURCES)],
                    cwd=tmp_path, check=True, capture_output=True, text=True)
     run = subprocess.run(["vvp", "-n", "bench.vvp"], cwd=tmp_path, check=True,
                          capture_output=True, text=True, timeout=600)
     return run.stdout.splitlines()
 
 
-@pytest.mark.parametrize("top, extra", [("wale_logic", []), ("wale_lock_cosim", ["lock_cosim"])])
-def test_verilator_lint_clean(top, extra):
+# The detector is linted at the product's read interval and at the shortest
+# one a bench may take.
+@pytest.mark.parametrize("top, extra, parameters", [
+    ("wale_logic", [], []),
+    ("wale_logic", [], ["-GREAD_INTERVAL=10"]),
+    ("wale_detector", [], ["-GREAD_INTERVAL=10"]),
+    ("wale_lock_cosim", ["lock_cosim"], []),
+])
+def test_verilator_lint_clean(top, extra, parameters):
     if shutil.which("verilator") is None:
         pytest.fail("verilator is not on PATH")
     files = [*SOURCES, *(ROOT / "rtl" / f"wale_{name}.sv" for name in extra)]
-    run = subprocess.run(["verilator", "--lint-only", "-Wall", "--top-module", top, *map(str, files)],
+    run = subprocess.run(["verilator", "--lint-only", "-Wall", *parameters, "--top-module", top, *map(str, files)],
                          capture_output=True, text=True)
     assert run.returncode == 0, run.stderr
 
@@ -40,17 +45,47 @@ def failures(lines):
     return counts[0], [line for line in lines if line.startswith("FAIL")]
 
 
-def test_full_sequence_with_recal(tmp_path):
-    count, failed = failures(simulate(tmp_path, FB_PHASE=3.0))
+# Start-up search, the window's cycles, turns, the postponement limit, a
+# window dropped on the other line's reading, a load and a held step.
+@pytest.mark.parametrize("interval", [10, 16])
+def test_detector_windows(tmp_path, interval):
+    lines = simulate(tmp_path, top="detector_unit_tb", READ_INTERVAL=interval)
+    count, failed = failures(lines)
     assert count == 0, failed
+    windows = [line.split()[1:] for line in lines if line.startswith("window ")]
+    assert len(windows) == 1 and len(windows[0]) == interval
+    assert windows[0][:7] == ["10111", "10001", "10001", "10001", "10001", "00111", "01001"]
+
+
+def write_timing(lines):
+    """Cycles from a ratio write to the load, the dispatch and the divider."""
+    rows = [re.fullmatch(r"ratio write timing: load (-?\d+) dispatch (-?\d+) divider (-?\d+)", line) for line in lines]
+    rows = [row for row in rows if row]
+    assert len(rows) == 1, "bench ended without the ratio write timing"
+    return tuple(int(value) for value in rows[0].groups())
+
+
+# The code work takes the eight cycles from the one after the write edge,
+# and the load and the dispatch share its last one, so the new codes are
+# first seen one cycle after the dispatch strobe.
+def test_full_sequence_with_recal(tmp_path):
+    lines = simulate(tmp_path, FB_PHASE=3.0)
+    count, failed = failures(lines)
+    assert count == 0, failed
+    load, dispatch, divider = write_timing(lines)
+    assert (load, dispatch) == (8, 7)
+    assert divider >= load
 
 
 # Feedback edges early, near the falling reference edge, just after it and
 # just before the next rising edge.
 @pytest.mark.parametrize("phase", [0.2, 9.9, 10.3, 19.9])
 def test_writes_at_feedback_phase(tmp_path, phase):
-    count, failed = failures(simulate(tmp_path, FB_PHASE=phase, RECAL=0))
+    lines = simulate(tmp_path, FB_PHASE=phase, RECAL=0)
+    count, failed = failures(lines)
     assert count == 0, failed
+    load, dispatch, _ = write_timing(lines)
+    assert load == dispatch + 1
 
 
 def test_ratios_no_band_reaches(tmp_path):
