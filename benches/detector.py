@@ -23,9 +23,10 @@ CLOCK_START = 2.0
 PHASE = 0.7                 # reference edges after a rising edge of ph0, as in the deck
 EDGE_TIME = 60e-12          # ph0's rise and fall, as in the deck
 FIRST_EDGES = (0.25, 0.5, 0.75)
-TURN_EDGES = (0.0, 0.5, 4.5, 4.75, 5.0, 5.25, 5.5, 5.75)
+TURN_EDGES = (0.0, 0.5, 0.625, 4.5, 4.75, 5.25, 5.4, 5.55, 5.7, 5.85)
+GATHER_END, DECISION = 3, 5   # edges that end the gathering and take the decision
 TURN = 6.0
-DECIDED = 5.45              # codes of a turn's decision are read here
+DECIDED = 5.32              # codes of a turn's decision are read here
 READ_GUARD = 0.05           # a decision is read this long before the next edge
 SETTLE = 1.0                # launches this soon after a code or droop change are left out
 RECOVER = 2.0               # after the large droop
@@ -475,7 +476,7 @@ class Bench:
         for turn in range(MAX_TURNS):
             begin = first + self.at(TURN * turn)
             if searching:
-                self.advance(begin + self.at(TURN_EDGES[4] - 0.03))
+                self.advance(begin + self.at(TURN_EDGES[DECISION] - 0.03))
                 record = self.record()
                 line = self.window_line(record, begin)
                 if line in searching:
@@ -518,7 +519,7 @@ class Bench:
                     bounds[line] = [0.0, np.inf]
                     gap[line] = SEARCH_GAP
                     history[line] = [codes[line]]
-            self.code_times.append((begin + self.at(TURN_EDGES[4]), dict(codes), "turn"))
+            self.code_times.append((begin + self.at(TURN_EDGES[DECISION]), dict(codes), "turn"))
             if not searching and all(landed(moves(history[line], self.ratio)) for line in LINES):
                 self.sim.alter({"vtrack": 0.0})
                 self.codes = codes
@@ -532,10 +533,10 @@ class Bench:
 
     def window(self, record, line, begin):
         """Longer delay of a line's launches in its window, and the DLL's reading, seen at the end of the gather."""
-        _, delays = record.delays(line, begin + self.at(TURN_EDGES[1]), begin + self.at(TURN_EDGES[2] - 0.5))
+        _, delays = record.delays(line, begin + self.at(TURN_EDGES[1]), begin + self.at(TURN_EDGES[GATHER_END] - 0.5))
         if delays.size < 2:
             raise BenchError("line %s has %d launches in its window at %.4g s" % (line, delays.size, begin))
-        late = record.level("seen_" + line, np.array([begin + self.at(TURN_EDGES[2] - 0.02)]))[0]
+        late = record.level("seen_" + line, np.array([begin + self.at(TURN_EDGES[GATHER_END] - 0.02)]))[0]
         return float(np.max(delays)), bool(late)
 
     @staticmethod
@@ -548,7 +549,7 @@ class Bench:
         found = []
         times, directions = trip.crossings(record.time, wave(record.waves, "v(thr_on_%s)" % line), self.vdd / 2)
         for begin in times[(directions > 0) & (times > since)]:
-            if begin + self.at(TURN_EDGES[4]) > self.sim.time:
+            if begin + self.at(TURN_EDGES[DECISION]) > self.sim.time:
                 continue
             _, delays = record.delays(line, begin + self.at(0.5), begin + self.at(4.0))
             codes = [codes for when, codes, _ in self.code_times if when < begin]

@@ -1,6 +1,6 @@
 * Detector lines A and B with their sense amplifiers, under the DLLs co-simulated from the product's RTL
 .param tclk=1.25n stop=300n max_step=25p clock_start=2.5n phase=0.7
-.param turn_start={clock_start+(phase-0.5)*tclk} high={tclk/8}
+.param turn_start={clock_start+(phase-0.5)*tclk} high={tclk/16}
 
 .include $SIGNOFF_HEADER
 .include $SIGNOFF_NETLIST
@@ -31,23 +31,27 @@ rclock clock_source ph0 50
 
 * REFERENCE CLOCK
 * Three quick edges release the reset and load the first codes before ph0
-* starts. A turn of eight reference cycles then lasts six ph0 cycles: the cycle
-* in which seen gathers spans four, which hold two launches of each line, one
-* of each edge, and the others are short, since nothing analog waits on them.
-* The gathering cycle starts a share phase of a period after a rising edge of
-* ph0, late enough for the sense amplifier to have decided on the edge before.
+* starts. A turn of ten reference cycles then lasts six ph0 cycles: the two
+* cycles in which seen gathers span four, which hold two launches of each line,
+* one of each edge, the decision cycle lets the last of them reach the output
+* before the bench reads it, and the others are short, since nothing analog
+* waits on them. The gathering starts a share phase of a period after a rising
+* edge of ph0, late enough for the sense amplifier to have decided on the edge
+* before.
 vreference reference 0 pwl(0 0
 + {0.25*tclk} 0 {0.25*tclk+20p} {vdd} {0.25*tclk+high} {vdd} {0.25*tclk+high+20p} 0
 + {0.5*tclk} 0 {0.5*tclk+20p} {vdd} {0.5*tclk+high} {vdd} {0.5*tclk+high+20p} 0
 + {0.75*tclk} 0 {0.75*tclk+20p} {vdd} {0.75*tclk+high} {vdd} {0.75*tclk+high+20p} 0
 + {turn_start} 0 {turn_start+20p} {vdd} {turn_start+high} {vdd} {turn_start+high+20p} 0
 + {turn_start+0.5*tclk} 0 {turn_start+0.5*tclk+20p} {vdd} {turn_start+0.5*tclk+high} {vdd} {turn_start+0.5*tclk+high+20p} 0
++ {turn_start+0.625*tclk} 0 {turn_start+0.625*tclk+20p} {vdd} {turn_start+0.625*tclk+high} {vdd} {turn_start+0.625*tclk+high+20p} 0
 + {turn_start+4.5*tclk} 0 {turn_start+4.5*tclk+20p} {vdd} {turn_start+4.5*tclk+high} {vdd} {turn_start+4.5*tclk+high+20p} 0
 + {turn_start+4.75*tclk} 0 {turn_start+4.75*tclk+20p} {vdd} {turn_start+4.75*tclk+high} {vdd} {turn_start+4.75*tclk+high+20p} 0
-+ {turn_start+5*tclk} 0 {turn_start+5*tclk+20p} {vdd} {turn_start+5*tclk+high} {vdd} {turn_start+5*tclk+high+20p} 0
 + {turn_start+5.25*tclk} 0 {turn_start+5.25*tclk+20p} {vdd} {turn_start+5.25*tclk+high} {vdd} {turn_start+5.25*tclk+high+20p} 0
-+ {turn_start+5.5*tclk} 0 {turn_start+5.5*tclk+20p} {vdd} {turn_start+5.5*tclk+high} {vdd} {turn_start+5.5*tclk+high+20p} 0
-+ {turn_start+5.75*tclk} 0 {turn_start+5.75*tclk+20p} {vdd} {turn_start+5.75*tclk+high} {vdd} {turn_start+5.75*tclk+high+20p} 0
++ {turn_start+5.4*tclk} 0 {turn_start+5.4*tclk+20p} {vdd} {turn_start+5.4*tclk+high} {vdd} {turn_start+5.4*tclk+high+20p} 0
++ {turn_start+5.55*tclk} 0 {turn_start+5.55*tclk+20p} {vdd} {turn_start+5.55*tclk+high} {vdd} {turn_start+5.55*tclk+high+20p} 0
++ {turn_start+5.7*tclk} 0 {turn_start+5.7*tclk+20p} {vdd} {turn_start+5.7*tclk+high} {vdd} {turn_start+5.7*tclk+high+20p} 0
++ {turn_start+5.85*tclk} 0 {turn_start+5.85*tclk+20p} {vdd} {turn_start+5.85*tclk+high} {vdd} {turn_start+5.85*tclk+high+20p} 0
 + {turn_start+6*tclk} 0) r={turn_start}
 
 * LINES AND SENSE AMPLIFIERS

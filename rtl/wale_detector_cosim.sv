@@ -2,7 +2,7 @@
 `timescale 1ns / 1ps
 
 module wale_detector_cosim #(
-  parameter int READ_INTERVAL = 8
+  parameter int READ_INTERVAL = 10
 ) (
   input  logic [29:0] in,   // {load_fine_b, load_len_b, load_fine_a, load_len_a, load, track, seen_b, seen_a, rst_n, ref_clk}
   output logic [30:0] out   // {dll_lock, detect_b, detect_a, clear_b, clear_a, thr_on_b, thr_on_a, fine_b, len_b, fine_a, len_a}
