@@ -50,6 +50,7 @@ START_BELOW = 3             # fine codes below the estimate at which a lock star
 SENSITIVITY_DROOP_PCT = 4.0
 SEARCH_GAP = 2.0            # first step of the search past a reading, in fine codes
 RUN_LIMIT = 3               # DLL steps one way that restart a line's search
+SEARCH_LIMIT = 5            # windows a search reads before the line is left to the DLL
 MAX_TURNS = 30
 
 # RAMPS
@@ -387,8 +388,8 @@ class Bench:
             if stop > start + self.at(30):
                 raise BenchError("the lines gave %d and %d output edges in 30 periods" % tuple(counts))
             stop = self.sim.time + self.at(1.0)
-        longest = trip.counted_delays(record.rises, record.launches["a"], record.outputs["a"], start, 2)
-        shortest = trip.counted_delays(record.rises, record.launches["b"], record.outputs["b"], start, 2)
+        longest = trip.counted_delays(record.rises, record.launches["a"], record.outputs["a"], start, 2, self.tclk)
+        shortest = trip.counted_delays(record.rises, record.launches["b"], record.outputs["b"], start, 2, self.tclk)
         return float(np.min(longest)), float(np.max(shortest))
 
     def advance_to_edge(self, after):
@@ -473,6 +474,7 @@ class Bench:
         bounds = {line: [0.0, np.inf] for line in LINES}
         gap = {line: SEARCH_GAP for line in LINES}
         searching = set(LINES)
+        windows_read = {line: 0 for line in LINES}
         for turn in range(MAX_TURNS):
             begin = first + self.at(TURN * turn)
             if searching:
@@ -487,6 +489,11 @@ class Bench:
                         bounds[line][1] = min(bounds[line][1], delay)
                     else:
                         bounds[line][0] = max(bounds[line][0], delay)
+                    if bounds[line][0] >= bounds[line][1]:
+                        # Readings near the decision point disagree, so only
+                        # the latest is kept.
+                        bounds[line] = [0.0, delay] if late else [delay, np.inf]
+                    windows_read[line] += 1
                     low, high = bounds[line]
                     step = delay / (FINE_BASE + code[1])
                     if np.isfinite(high) and low > 0:
@@ -499,7 +506,7 @@ class Bench:
                     code_aimed = self.aim(line, code, delay, aimed)
                     following = self.next_code(code, late)
                     near = abs(code_delay(code_aimed, self.ratio) / code_delay(following, self.ratio) - 1) <= 1.5 / FINE_BASE
-                    if not (near and np.isfinite(high) and low > 0):
+                    if not (near and np.isfinite(high) and low > 0) and windows_read[line] < SEARCH_LIMIT:
                         codes = {name: history[name][-1] for name in LINES}
                         codes[line] = code_aimed
                         self.load(codes)
@@ -516,6 +523,7 @@ class Bench:
                     # The DLL keeps stepping one way, so a reading that bounded
                     # the search was off: search again from where it stands.
                     searching.add(line)
+                    windows_read[line] = 0
                     bounds[line] = [0.0, np.inf]
                     gap[line] = SEARCH_GAP
                     history[line] = [codes[line]]

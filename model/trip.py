@@ -105,15 +105,23 @@ def output_delays(clock_rises, launch, out, first=0, count=None):
     return np.asarray(delays)
 
 
-def counted_delays(clock_rises, launch, out, start, count):
+def counted_delays(clock_rises, launch, out, start, count, glitch=0.0):
     """Delay of each of the first count launches after start, paired with the output edges by count.
 
     For a line that was still when start was reached, the k-th output edge
-    after start belongs to the k-th launch, however long the line is.
+    after start belongs to the k-th launch, however long the line is. A pulse
+    at the output narrower than glitch, from a launch flop leaving an
+    undefined state, counts as no edge.
     """
     clock_rises = _vector(clock_rises, "clock edges", size=1)
     edges, directions = launch_edges(clock_rises, launch)
     out_times, out_directions = _edges(out, "output")
+    narrow = np.flatnonzero(np.diff(out_times) < glitch)
+    drop = np.zeros(out_times.size, dtype=bool)
+    for index in narrow:
+        if not drop[index]:
+            drop[index] = drop[index + 1] = True
+    out_times, out_directions = out_times[~drop], out_directions[~drop]
     after = clock_rises[edges] > start
     edges, directions = edges[after][:count], directions[after][:count]
     later = out_times > start

@@ -210,3 +210,13 @@ def test_worst_trip_in_both_orders():
 def test_garbled_trips_fail(trips):
     with pytest.raises(TripError):
         worst_trip(trips, 2.5)
+
+
+def test_counted_delays_skip_a_narrow_output_pulse():
+    time, rises, launch, out = line(5.6)
+    times = np.concatenate([[0.8e-9, 0.9e-9], out[0]])
+    directions = np.concatenate([[1, -1], out[1]])
+    assert counted_delays(rises, launch, (times, directions), 0.5e-9, 2, glitch=1.25e-9) * 1e9 == pytest.approx(
+        [5.6, 5.6], abs=2e-3)
+    # Without the filter the pulse is taken for the first two launches.
+    assert counted_delays(rises, launch, (times, directions), 0.5e-9, 2)[0] < 0
