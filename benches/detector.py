@@ -19,7 +19,7 @@ LIBRARY = ROOT / "build" / "detector_cosim" / "wale_detector_cosim.so"
 
 # TIMING, IN PH0 PERIODS
 STEPS_PER_CYCLE = 50
-CLOCK_START = 2.0
+QUIET = 10e-9               # before ph0 starts, longer than the longest line settles after a load
 PHASE = 0.7                 # reference edges after a rising edge of ph0, as in the deck
 EDGE_TIME = 60e-12          # ph0's rise and fall, as in the deck
 FIRST_EDGES = (0.25, 0.5, 0.75)
@@ -90,6 +90,11 @@ def environment():
 
 
 # CODES
+
+def clock_start(tclk):
+    """Periods before ph0's first rising edge."""
+    return float(max(2, np.ceil(QUIET / tclk)))
+
 
 def code_delay(code, ratio):
     """Relative delay of a (length, fine) code, in the DLL's model of the line."""
@@ -303,6 +308,7 @@ class Bench:
         self.work = work
         self.tclk = env["tclk"]
         self.vdd = env["vdd"]
+        self.clock_start = clock_start(self.tclk)
         self.codes = {}
         self.code_times = []
         self.threshold = 0
@@ -316,15 +322,15 @@ class Bench:
         An altered source at a stop just after a corner of ph0's pulse
         stalled the time step, so stops keep 0.02 periods clear of the edges.
         """
-        phase = (until - self.at(CLOCK_START)) / self.tclk * 2 % 1
+        phase = (until - self.at(self.clock_start)) / self.tclk * 2 % 1
         edge = EDGE_TIME / self.tclk * 2
-        if until > self.at(CLOCK_START) and (phase < edge + 0.04 or phase > 1 - 0.04):
+        if until > self.at(self.clock_start) and (phase < edge + 0.04 or phase > 1 - 0.04):
             until += self.tclk / 2 * ((edge + 0.04 - phase) % 1)
         self.sim.advance(until)
 
     def reference_edges(self, until):
         edges = [self.at(first) for first in FIRST_EDGES]
-        start = self.at(CLOCK_START + PHASE - 0.5)
+        start = self.at(self.clock_start + PHASE - 0.5)
         count = int((until - start) / self.at(TURN)) + 1
         for turn in range(count):
             edges += [start + self.at(TURN * turn + offset) for offset in TURN_EDGES]
@@ -335,7 +341,7 @@ class Bench:
         return float(edges[edges > after][0])
 
     def next_turn(self, after):
-        start = self.at(CLOCK_START + PHASE - 0.5)
+        start = self.at(self.clock_start + PHASE - 0.5)
         turns = np.ceil((after - start) / self.at(TURN))
         return start + self.at(TURN) * max(turns, 0)
 
@@ -377,7 +383,7 @@ class Bench:
         self.advance(self.at(FIRST_EDGES[0] + 0.05))
         self.sim.alter({"vreset": self.vdd})
         self.load({"a": LONGEST_CODES, "b": SHORTEST_CODES})
-        start = self.at(CLOCK_START)
+        start = self.at(self.clock_start)
         stop = start + self.at(4.0)
         while True:
             self.advance_to_edge(stop)
@@ -732,7 +738,7 @@ def run(env, deck, work):
             print("decisions_thr%d_%s = %d" % (threshold, line, len(histories[threshold][line]) - 1))
     results["trip_pct"] = trip.worst_trip(list(trips2.values()), THRESHOLD_LOW * STEP_PCT)
     results["trip5_pct"] = trip.worst_trip(list(trips4.values()), THRESHOLD_HIGH * STEP_PCT)
-    results["cycles"] = (simulator.time - env["tclk"] * CLOCK_START) / env["tclk"]
+    results["cycles"] = (simulator.time - env["tclk"] * bench.clock_start) / env["tclk"]
     results["cpu_s"] = cpu
     return results
 
@@ -745,7 +751,7 @@ def main():
     work.mkdir(parents=True, exist_ok=True)
     tclk = env["tclk"]
     values = {"tclk": tclk, "stop": 1000 * tclk, "max_step": tclk / STEPS_PER_CYCLE,
-              "clock_start": CLOCK_START * tclk, "phase": PHASE}
+              "clock_start": clock_start(tclk) * tclk, "phase": PHASE}
     tokens = {"$SIGNOFF_HEADER": env["header"], "$SIGNOFF_NETLIST": env["netlist"],
               "$DETECTOR_LIBRARY": str(LIBRARY)}
     deck = fill_deck(DECK, work / DECK.name, values, tokens)

@@ -24,7 +24,7 @@ rtile tile_source vtile 0.5
 ctile vtile 0 20p
 
 * PH0 THROUGH 50 OHM
-* ph0 starts once the codes of the first measurement are loaded, so the first
+* ph0 starts once the first codes are loaded and the lines have settled, so the first
 * output edge of each line belongs to its first launch.
 vclock clock_source 0 pulse(0 {vdd} {clock_start} 60p 60p {tclk/2-60p} {tclk})
 rclock clock_source ph0 50
