@@ -275,9 +275,10 @@ were checked against the project before they were accepted.
      - Redesigned wale_dline. ``detector`` bench, rows line_shortest and
        line_longest, met in all 36 runs of one clean-clone CI run (0.78 to
        0.80 / 1.08 to 1.16 / 0.56 to 0.58 ns shortest at tt / ss / ff). With
-       those runs CI took 116 of its 120 minutes (LM3). The ``detector`` bench
-       is back in signoff with this change, and the rows' figures come from
-       its runs.
+       those runs CI took 116 of its 120 minutes (LM3). The redesigned line of LM2 gives
+       0.887 / 1.155 / 0.685 ns shortest and 6.21 / 8.97 / 4.51 ns longest
+       in its own deck at tt / ss / ff, and the ``detector_deck`` bench stays
+       out of signoff for its run time (LM3).
    * - FL7
      - blocking
      - Threshold loads beyond the selected tap switched nothing, and the
@@ -289,8 +290,8 @@ were checked against the project before they were accepted.
        to 2.86% and 4.56 to 5.21% nominally. In the 36 runs of one
        clean-clone CI run, 23 trims sat at an end of the range and 10 trips
        at the 2.5% setting lay above 3.5% (worst 4.51%). The self-locked
-       lines of LM2 and the threshold of CH9 replace the trim and the loads,
-       with figures from this change's runs.
+       lines of LM2 and the threshold of CH9 replace the trim and the loads
+       (see those rows).
    * - FL8
      - major
      - A fine step of 1.05% of the delay dithered the trip point by about one
@@ -349,8 +350,8 @@ were checked against the project before they were accepted.
      - Equal loads on every phase, wire included.
      - Dummy loads on ph1 to ph9 in wale_vco, ``picker`` bench row
        stretch_step. The first redesigned wale_dline loaded ph0 more than the
-       dummies. Each line now takes ph0 through its own buffer (LM6), with
-       figures from this change's runs.
+       dummies. Each line now takes ph0 through its own buffer (LM6),
+       and ph1 to ph9 carry ph0's wire estimate in wale_top.
    * - FL15
      - major
      - CI installed no system package, the requirements asked for numpy 1.26
@@ -440,9 +441,8 @@ After the logic, the model and the block benches landed, the closed loop, the
 picker and ring with mismatch, the detector, the logic and the documents were
 read again, with runs of their own where a figure was in doubt and a fresh
 clone with an empty HOME. Each finding was checked against the runs and files
-before it was accepted. None eases a requirement. Rows marked "this change"
-are built by the change that brings this table, and their figures come from
-its runs.
+before it was accepted. None eases a requirement. Each row names the run that
+carries its figure, and a row not met stands in ``signoff/pending``.
 
 .. list-table::
    :header-rows: 1
@@ -474,9 +474,12 @@ its runs.
      - Each line locks itself with its own threshold switched in and detects
        with it switched out, so its mismatch cancels at its own trip. The
        trim goes, and the two lines take turns to relock (CH7).
-     - ``detector`` bench rows detector_trip and detector_trip_5pct, six
-       samples at three corners and both periods. This change, figures from
-       its runs.
+     - ``detector_deck`` bench, not run by signoff for its run time (LM3). At
+       tt, nominal, the trip is 1.72% with 1.25 ns and 2.84% with 2.5 ns, and
+       4.29 and 5.57% at the 5% setting (build/detector2_tt,
+       build/detector3_tt25). The line deck's lock-and-ramp case gives 2.01 to
+       2.36% over five mismatch samples at tt (build/dline_mc_tt). The rows
+       stand in ``signoff/pending``.
    * - LM3
      - blocking
      - The detector bench took 4 to 9 CPU minutes a run under CI's load, so
@@ -484,8 +487,9 @@ its runs.
      - No trim and no relock. Both lines are locked side by side by the
        product's DLL with a short read interval, then ramped at the lock and
        one code either side. The bench returns to signoff as ``detector``.
-     - ``detector`` bench in ``signoff run``, its CPU a run in the README.
-       This change, figures from its runs.
+     - Not met. A run takes 675 to 830 CPU s at tt, so the bench stays
+       registered as ``detector_deck`` and its rows stand in
+       ``signoff/pending`` (bench-detector-runtime).
    * - LM4
      - major
      - With ph0 divided by two, the 30% droop at ss with 1.25 ns (2.6 to
@@ -493,16 +497,19 @@ its runs.
        reads early (DR2).
      - Launch from ph0 divided by four and take late from either reading of
        a launch, so a delay from T to 4T reads late.
-     - ``detector`` bench, 30% droop at ss with 1.25 ns. This change, figures
-       from its runs. The latency it adds is counted by the droop bench, not
-       built yet.
+     - Launch built. The project's row detector_droop30 has no figure yet,
+       because the bench's ss run stops in the 5% relock (detector-corners). A
+       two-line deck at ss with vtile at 1.197 V showed full-swing outputs and
+       each launch at ph0 divided by four. Latency: droop bench, not built yet.
    * - LM5
      - major
      - The detector bench locked the lines with its own controller, so no run
        showed the product's rule landing on the codes that the rows judge.
      - The bench co-simulates the DLL from the RTL that the flow takes
        (``rtl/wale_detector.sv``) with a short read interval.
-     - ``detector`` bench. This change, figures from its runs.
+     - ``detector_deck`` bench with ``rtl/wale_detector.sv`` through d_cosim
+       (READ_INTERVAL 10). Both lines land at tt. At ss and ff they do not land
+       within 30 turns (detector-corners in ``signoff/pending``).
    * - LM6
      - major
      - clk_tile periods alternate 1247.3 and 1252.3 ps at tt, 5.0 of the
@@ -510,8 +517,10 @@ its runs.
        because the lines' divide-by-two flops load ph0 directly.
      - Each line launches from its own ph0 buffer inside wale_dline, with a
        matching dummy on the other phases.
-     - ``loop`` bench quiet run, period deviation with its half-rate share
-       printed. This change, figures from its runs.
+     - ``loop`` bench quiet run at tt on the self-locked lines
+       (build/loop_tt_merged): a half-rate share of 0.04 ps in 1.08 ps of
+       period deviation, against 4.97 of 6.12 ps before. The figures are read
+       from the run's waveforms, since the drift gate (LM7) withheld them.
    * - LM7
      - major
      - The quiet run is not in lock. Its phase error falls from 49 to 27 ps
@@ -521,16 +530,18 @@ its runs.
      - The model takes the pump's net charge per event at zero error from the
        block decks, the quiet run starts at that offset, and a run drifting
        more than 0.5 ps a cycle withholds its figures.
-     - ``loop`` bench quiet run with its drift figure, and model_agreement.
-       This change, figures from its runs.
+     - ``loop`` bench at tt (build/loop_tt_merged): model offset 27.6 ps
+       against 31.0 ps in the quiet run, step_error 3.2%. The quiet run still
+       drifts by -0.96 ps a cycle because the ring's off band plates float
+       (LM10), so spur, period deviation and power are withheld and stand in
+       ``signoff/pending``.
    * - LM8
      - minor
      - Saving eleven more nodes moves the phase error by up to 3.8 ps and the
        spur by 4 dB (-65.3 to -69.8 dBc), while the README quoted the spur to
        0.1 dB.
      - Spur quoted to 1 dB, and the numerical floor stated once.
-     - README and datasheet, spur from the ``loop`` bench quiet run of this
-       change. Reading at the next review.
+     - README and datasheet quote the spur to 1 dB. Reading at the next review.
    * - LM9
      - minor
      - The PFD's reset pulse is 302 ps in the loop at tt (383 to 400 ps at ss)
@@ -564,8 +575,8 @@ its runs.
        clk_en stays high, so the tile runs on an unlocked clock.
      - A write to a ratio whose calibration failed is refused with err set,
        and the old ratio is kept.
-     - Logic bench case failed_ratio_write. This change, figures from its
-       runs.
+     - Logic bench case failed_ratio_refused, passing at tt (build/logic_tt),
+       and a directed test in the RTL unit bench.
    * - LM13
      - major
      - A DROOP write while calibration is at ratio 12 leaves ratios 8 to 11
@@ -574,15 +585,17 @@ its runs.
      - The threshold is latched at the start of calibration, and a later
        write is handled as a threshold change with a relock of both lines.
      - Logic bench cases droop_write_in_calibration and
-       threshold_write_in_lock. This change, figures from its runs.
+       threshold_write_in_lock, passing at tt (build/logic_tt), and a directed
+       test in the RTL unit bench.
    * - LM14
      - major
      - The watchdog's output, in the fb_clk domain, reaches the ref_clk flops
        of clk_en and the STATUS read with no synchronizer.
      - The hold, lol and the clearing of lock are asserted at once, and only
        their release is synchronized to ref_clk (CH11).
-     - Logic bench case reference_stop. This change, figures from its runs.
-       The flow's constraints will name the crossing (flow, not built yet).
+     - Logic bench case reference_stop, passing at tt (build/logic_tt), and the
+       RTL unit bench's watchdog test with ref_clk stopped. The flow's
+       constraints will name the crossing (flow, not built yet).
    * - LM15
      - minor
      - The documents named a run folder build/lead, opened this table by
@@ -592,7 +605,8 @@ its runs.
      - Folders named for what they hold, run names on every figure, one
        failure a note with its cause and fix, and the provenance in one
        README paragraph.
-     - This change. Reading at the next review.
+     - Notes cut to one failure each, build/lead renamed, the provenance in one
+       README paragraph. Reading at the next review.
    * - LM16
      - major
      - CI took 81 to 85 minutes without the detector's 36 runs and 116 with
@@ -602,8 +616,9 @@ its runs.
      - The plan's CPU table, with CI within 60 minutes and every row judged,
        the detector included. The loop bench is cut to 40 CPU minutes a
        corner.
-     - CI's wall time and each bench's CPU in the README. This change,
-       figures from its runs.
+     - Not met. The loop bench takes 41.9 CPU minutes at tt
+       (build/loop_tt_merged) and the detector bench stays out of signoff
+       (LM3). CI's wall time and each bench's CPU are in the README.
 
 Second review of the changed plan
 ---------------------------------
@@ -631,8 +646,9 @@ and take turns.
        or stretch runs with no droop.
      - A window reads two consecutive launches, one of each edge, and reads
        late if either is late, the rule of detection.
-     - ``detector`` bench with the product's DLL, trip at both edges. This
-       change, figures from its runs.
+     - Built: a window gathers seen over two reference cycles, which hold
+       launches of both edges. ``detector_deck`` bench at tt with the product's
+       DLL, not judged by signoff (LM3).
    * - CH7
      - major
      - One line launched at ph0 divided by four waits 0 to 2 cycles for a
@@ -643,17 +659,20 @@ and take turns.
        taking turns to relock, so one always detects and the wait is 0 to 1
        cycle. A line in its window is masked at the picker's request input,
        and the first synchronizer flop takes the decision on a later phase.
-     - Logic bench case droop_in_read_window and the picker bench with the
-       masked request input. This change, figures from its runs. Latency at
-       three corners: droop bench, not built yet.
+     - Logic bench case droop_in_window, passing at tt (build/logic_tt). Picker
+       bench with the masked request and the first flop on ph7: 1.53 to 1.69
+       cycles of picker latency at clk_pick, nominal at three corners
+       (build/picker_*_duty). Latency from the crossing: droop bench, not built
+       yet.
    * - CH8
      - blocking
      - A held step of vtile from 1.89 to 1.80 V makes every launch read late.
        Windows postponed while a late reading lasts never come, the DLL
        freezes and clk_tile stays stretched (DR5).
      - A window is postponed at most eight times in a row, then taken.
-     - Logic bench case held_supply_step, stretch released within 40 us.
-       This change, figures from its runs.
+     - Logic bench case supply_step at tt (build/logic_tt): at most 135
+       reference cycles without a decision, stretch released 22.5 us after the
+       step.
    * - CH9
      - major
      - Threshold loads add a fixed delay at a given length, so their share
@@ -662,8 +681,10 @@ and take turns.
      - The threshold is a drive reduction in each segment up to the tap,
        switched by thr_on, whose share stays within 0.1 point over the fine
        range, and the trip budget carries that term.
-     - ``detector`` bench ramps with the lock at fine codes near both ends.
-       This change, figures from its runs.
+     - Not met. The threshold is a header in each stage's pull-up switched by
+       thr_on, but the line deck gives a code-2 spread of 0.16 to 0.31 points
+       over the fine range at three corners (dline-targets in
+       ``signoff/pending``).
    * - CH10
      - major
      - The CPU table counted the loop at 30 CPU minutes a corner against 61.5
@@ -672,15 +693,17 @@ and take turns.
      - The read interval is an RTL parameter (READ_INTERVAL) that the bench
        shortens. The loop is counted at 40 CPU minutes with its cuts named,
        and its corners start first.
-     - Each bench's CPU and CI's wall time in the README. This change,
-       figures from its runs.
+     - READ_INTERVAL built, at least 10 cycles. The loop bench takes 41.9 CPU
+       minutes at tt and the detector bench 675 to 830 CPU s a run, out of
+       signoff (LM3). Each bench's CPU and CI's wall time are in the README.
    * - CH11
      - major
      - With the reference stopped, a ref_clk synchronizer on the watchdog is
        never clocked, so lock stays high and lol low (DR6).
      - The watchdog asserts the hold, lol and the clearing of lock at once,
        and only the release is synchronized.
-     - Logic bench case reference_stop. This change, figures from its runs.
+     - Logic bench case reference_stop at tt (build/logic_tt), and the RTL unit
+       bench asserts lol and the pump hold with ref_clk stopped.
 
 The same reading found the stretch-step budget thin. Three sigma of 0.35
 points plus 0.4 points of systematic error is 1.44 points at the median of 80
