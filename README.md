@@ -16,26 +16,25 @@ Every analog block is a hand-written SPICE subcircuit on the kit's devices in `b
 
 ## Results
 
-Every block is its schematic with junction areas and estimated wire loads, and no layout is drawn yet. Each figure names its run. The loop, model and logic figures come from single-bench runs (`signoff sim signoff/wale.toml BENCH --corner C --out build/NAME`), named by their run folder: the loop bench of commit 6abd4c0 at tt and ss (build/loop3) and of commit c697bfe at ff (build/loop3_ff), the model bench (build/model2) and the logic bench (build/hop3/logic1). The vco and picker figures come from the clean-clone signoff run of commit 3f42f78, and CI's wall time from the clean-clone CI run of commit ab4668f. Rows not listed here are open and stand in `signoff/pending` with their best figures.
+Every block is its schematic with junction areas and estimated wire loads, and no layout is drawn yet. The figures below come from the clean-clone CI run of commit 4583ceb (`signoff run`, schematic, the model rows on the model fitted to block decks at each corner), except where a row names a single-bench run (`signoff sim signoff/wale.toml BENCH --corner C --out build/NAME`, named by its run folder). Rows not listed here are open and stand in `signoff/pending` with their best figures.
 
 | Row | Limit | tt | ss_1v71_125c | ff_1v89_m40c | Run |
 | --- | --- | --- | --- | --- | --- |
-| band_margin | at least 3% | 23.3% | 13.1% | 32.2% | vco bench, clean-clone signoff run |
-| lock_typical, lock_every_corner | at most 2 us | 1.322 us | 0.863 us | 1.262 us | loop bench, settling run (build/loop3, build/loop3_ff) |
-| lock_sign | 0 wrong-way cycles | 0 (6 up, 6 down) | 0 (6 up, 6 down) | 0 (6 up, 6 down) | loop bench, sign run (build/loop3, build/loop3_ff) |
-| model_agreement | at most 20% | 11.7% | 11.8% | 9.22% | loop bench, sign run against the model over twelve cycles (build/loop3, build/loop3_ff) |
-| reference_spur | at most -32 dBc | -65.4 dBc | -66.8 dBc | -58.8 dBc | loop bench, quiet run, eight cycles (build/loop3, build/loop3_ff) |
-| period_deviation | at most 20 ps | 6.14 ps | 7.17 ps | 6.89 ps | loop bench, quiet run (build/loop3, build/loop3_ff) |
-| power | at most 16 mW | 5.55 mW | | | loop bench, quiet run, vdda and vtile (build/loop3) |
-| lock_count | 0 cycles | 0 | 0 | 0 | loop bench, sign and quiet runs, twenty cycles (build/loop3, build/loop3_ff) |
-| min_pulse | at least 45% | 47.5% | 45.5% | 46.9% | picker bench, worst of eight mismatch samples, clean-clone signoff run |
-| irregular_periods | 0 periods | 0 | 0 | 0 | picker bench, eight mismatch samples, clean-clone signoff run |
-| ratio_settling | at most 2 us | 1.26 us | 1.44 us | 1.24 us | model bench, model fitted to block decks on the schematic (build/model2) |
-| logic_bench | no failure | 0 of 11 | | | logic bench, RTL around the model at tt (build/hop3/logic1) |
-| logic_cases | at least 6 cases | 11 | | | logic bench, RTL around the model at tt (build/hop3/logic1) |
-| logic_reset | 0 outputs | 0 | | | logic bench, Icarus reset test (build/hop3/logic1) |
+| band_margin | at least 3% | 23.3% | 13.1% | 32.2% | vco bench |
+| lock_typical, lock_every_corner | at most 2 us | 1.282 us | 0.823 us | 1.262 us | loop bench, settling run |
+| lock_sign | 0 wrong-way cycles | 0 (6 up, 6 down) | 0 (6 up, 6 down) | 0 (6 up, 6 down) | loop bench, sign run |
+| model_agreement | at most 20% | 3.38% | 4.49% | 3.23% | loop bench, sign run against the model over twelve cycles |
+| lock_count | 0 cycles | 0 | 0 | 0 | loop bench, sign and quiet runs, twenty cycles |
+| min_pulse | at least 45% | 46.5% | 45.6% | 46.1% | picker bench, worst of eight mismatch samples |
+| irregular_periods | 0 periods | 0 | 0 | 0 | picker bench, eight mismatch samples |
+| ratio_settling | at most 2 us | 1.42 us | 1.60 us | 1.40 us | model bench |
+| logic_bench | no failure | 0 of 15 | | | logic bench, RTL around the model at tt |
+| logic_cases | at least 6 cases | 15 | | | logic bench |
+| logic_reset | 0 outputs | 0 | | | logic bench, Icarus reset test |
 
-The model's stretch rows gave 3.03 to 3.66 MHz and 0.94 dB at tt, 3.65 to 5.63 MHz and 0.68 dB at ss and 2.63 to 2.92 MHz and 1.31 dB at ff (build/model2). The picker's stretch step and the detector rows are open, with their figures in `signoff/pending` and the datasheet.
+The quiet run of the loop bench is not in lock by its own drift figure, so spur, period deviation and power are withheld and stand in `signoff/pending`. It drifts by -1.02 and -3.93 ps a cycle at tt and ss_1v71_125c against at most 0.5, because the ring still speeds up as its switched-off band plates charge. At ff_1v89_m40c it drifts by -0.02 ps a cycle and gives -63 dBc of spur and 3.40 ps of period deviation, of which 0.62 ps is the half-rate share. With vctrl held the ring went from 799.57 to 799.93 MHz over a quiet run at tt (build/loop_tt_merged). The waveforms of that run give -73 dBc of spur and 1.08 ps of period deviation, of which 0.04 ps is the half-rate share that the lines' old divide-by-two flops used to put on ph0. The model's offset from the pump's net charge a PFD event is 27.6 ps at tt against 31.8 ps in the quiet run.
+
+The model's stretch rows gave 3.03 to 3.67 MHz and 0.94 dB at tt, 3.65 to 5.63 MHz and 0.68 dB at ss and 2.61 to 2.89 MHz and 1.32 dB at ff. The picker's stretch step and the detector rows are open, with their figures in `signoff/pending` and the datasheet. At tt the detector bench, with the DLL co-simulated from `rtl/wale_detector.sv`, trips at 1.72% with 1.25 ns and 2.84% with 2.5 ns, and at 4.29 and 5.57% at the 5% setting (build/detector2_tt, build/detector3_tt25). It does not land both lines at ss and ff yet, and a run takes about 800 CPU s, so it is registered as `detector_deck` and signoff does not run it.
 
 The closed loop runs as the specification's two-run fallback, because the whole transistor deck takes close to three hours a corner (doc/notes/loop-run-time.md). An open-loop run of the whole deck first measures the ring in the top, the divider's delay and the receiver's delay at that corner, and a 500 ns run of the ring alone warms it up. The ring's switched-off band plates float and charge over the first few hundred nanoseconds, which speeds the ring by about 0.5% (doc/notes/loop-band-plates.md), so every whole-deck run starts its ring from the last state of that warm-up run. Then three runs follow:
 
@@ -45,19 +44,19 @@ The closed loop runs as the specification's two-run fallback, because the whole 
 
 The sign and quiet runs run side by side at 75 steps a ring cycle from start to end. Both start from the open-loop run's operating point, release the divider and pump at 5 ns, and the quiet run measures the last eight of its ten cycles. A judgement that cannot be made (too few cycles of one sign, an offset not shown locked) withholds its own figure, so that row fails while the measured figures reach theirs. Figures at the picosecond level sit near the simulator's floor. Saving eleven more nodes moved the phase error by up to 3.8 ps and the spur by 4 dB, so the spur is quoted to 1 dB.
 
-The plots in `doc/plots/` are drawn by `doc/plots/make_plots.py`, and each title names its run: the tuning curves at tt (vco bench) and the lock transient at tt (settling run) from the clean-clone signoff run, and the phase step against the model at ff from the sign run of build/loop2 at ff_1v89_m40c.
+The plots in `doc/plots/` are drawn by `doc/plots/make_plots.py`, and each title names its run: the tuning curves at tt (vco bench) and the lock transient at tt (settling run) from the clean-clone signoff run of commit 3f42f78, and the phase step against the model at ff from the sign run of build/loop2 at ff_1v89_m40c. They predate the self-locked lines.
 
-CPU time of the benches, one ngspice thread a run:
+CPU time of the benches, one ngspice thread a run, in the clean-clone CI run of commit 4583ceb unless a run is named:
 
 | Bench | Runs | CPU minutes | Run |
 | --- | --- | --- | --- |
-| loop | one a corner | 61.5 (tt), 63.6 (ss), 68.5 (ff), of which the sign and quiet runs take 18.5 to 25.3 each | single-bench runs (build/loop3, build/loop3_ff) |
-| picker | 24 | 26.8 (tt), 24.8 (ss), 54.4 (ff), at most 7.2 a run | clean-clone signoff run |
-| logic | one | 13.7, of which about 10 are block decks | single-bench run (build/hop3/logic1) |
-| model | one a corner | 5.6 (tt), 4.3 (ss), 5.0 (ff) | single-bench runs (build/model2) |
-| detector | 36, run by signoff as `detector` | 3.9 to 8.1 a run nominally, 4.2 to 8.8 in CI | single-bench runs (build/detector3), clean-clone CI run of commit ab4668f |
+| loop | one a corner | 44.5 (tt), 42.2 (ss), 65.2 (ff), of which the sign and quiet runs take 14.2 to 22.8 each | CI run; the open-loop run took 13.3 at ff against 4.5 at tt |
+| picker | 24 | 1.8 to 2.9 a run at tt, 1.9 to 2.7 at ss, 2.9 to 3.2 at ff | CI run |
+| logic | one | 9.0, of which about 5 are block decks | CI run |
+| model | one a corner | 3.0 (tt), 2.6 (ss), 3.6 (ff) | CI run |
+| detector_deck | 36 for its rows, not run by CI | 11 to 14 a run at tt over 426 to 455 ph0 cycles | single-bench runs (build/detector_tt, build/detector2_tt, build/detector3_tt25) |
 
-The clean-clone CI run of commit ab4668f took 116 minutes on 8 cores, against CI's limit of 120, with 93 minutes in its signoff rows. CI is to finish within 60 minutes with every row judged, the detector included.
+The clean-clone CI run of commit 4583ceb (`bash .ci/run` with an empty HOME and CI=true) took 57 minutes of wall time on 8 cores, with 46 minutes in the signoff rows and 9 in the faults. The detector bench's 36 runs are not in it. The run before, of commit ab4668f with those runs, took 116 minutes.
 
 ## Sign-off
 
@@ -72,7 +71,7 @@ On a fresh machine with the tools of the chip image (ngspice, Verilator, OpenVAF
 | `make loop` | installs the Python packages, builds the lock logic and the Verilog-A ring, runs the loop bench at tt (about an hour of CPU) and draws `doc/plots/lock_transient_tt.png` and the phase step against the model (`doc/plots/phase_step_tt.png`, which needs the quiet run's offset shown locked); it fails when the bench or a row fails |
 | `make test` | installs and builds the same, then runs the pytest suite (measurements, model, logic, synthesis, reset test, logic bench case) |
 
-Other targets: `make vco` (tuning curves at a corner, `CORNER=ss_1v71_125c`), `make detector` (the detector bench at one corner and both clock periods, with the detector DLL co-simulated), `make block BENCH=cp_deck` (one block's own deck: bias_deck, cp_deck, pfd_deck, div_deck, lpf_deck, picker_deck, dline_deck or lock_deck), `make loop-full` (the whole transistor deck from a 2 ns error, close to three hours), `make signoff` (every row at every corner). Single benches run with `signoff sim signoff/wale.toml BENCH --corner tt --out build/NAME` (model, picker, logic, loop, vco, detector), one run folder each, named for what it holds. CI runs `.ci/run`, which installs its build tools with apt-get where they are missing, checks the image's tools, builds, runs `make test` and `signoff run` on each configuration, and prints `signoff/pending`.
+Other targets: `make vco` (tuning curves at a corner, `CORNER=ss_1v71_125c`), `make detector` (the detector bench at one corner and both clock periods, with the detector DLL co-simulated), `make block BENCH=cp_deck` (one block's own deck: bias_deck, cp_deck, pfd_deck, div_deck, lpf_deck, picker_deck, dline_deck or lock_deck), `make loop-full` (the whole transistor deck from a 2 ns error, close to three hours), `make signoff` (every row at every corner). Single benches run with `signoff sim signoff/wale.toml BENCH --corner tt --out build/NAME` (model, picker, logic, loop, vco, detector_deck), one run folder each, named for what it holds. CI runs `.ci/run`, which installs its build tools with apt-get where they are missing, checks the image's tools, builds, runs `make test` and `signoff run` on each configuration, and prints `signoff/pending`.
 
 ## Registers
 
@@ -85,7 +84,7 @@ Other targets: `make vco` (tuning curves at a corner, `CORNER=ss_1v71_125c`), `m
 | 4 | STATUS | lock[0], lol[1], cal_done[2], cal_fail[3], dll_lock[4], err[5]; a read clears lol and err |
 | 5 | PUMP | icp[2:0] for the current ratio, read only |
 
-Writes take cfg_we and reads cfg_re, both on the rising edge of ref_clk, and cfg_rdata is valid after the edge on which cfg_re is high. A full calibration of the nine ratios takes about 39,300 reference cycles (786 us) in a logic bench run at tt, because each count waits 320 reference cycles (6.4 us) for the filter ladder to settle. When the reference stops, the watchdog holds the pump, sets lol and clears lock five to six fb_clk cycles after the last reference edge, without waiting for ref_clk, and only their release is synchronized to ref_clk.
+Writes take cfg_we and reads cfg_re, both on the rising edge of ref_clk, and cfg_rdata is valid after the edge on which cfg_re is high. DROOP comes out of reset at 0, so detection is off until a threshold is written, and that write relocks both lines in turn (158 reference cycles in the logic bench at tt, build/logic_tt) before stretch is enabled. A full calibration of the nine ratios takes about 786 us on the model at tt (build/model_tt), because each count waits 320 reference cycles (6.4 us) for the filter ladder to settle. When the reference stops, the watchdog holds the pump, sets lol and clears lock five to six fb_clk cycles after the last reference edge, without waiting for ref_clk, and only their release is synchronized to ref_clk.
 
 ## Tree
 

@@ -41,7 +41,7 @@ Each line is launched from its own buffered copy of ph0. The launch flops of the
 - A window is postponed while the other line reads late, so a droop does not drag the DLL, but at most eight times in a row, so a held supply step is still tracked.
 - Near either end of the fine range the DLL moves to the next length at the fine code that keeps the delay, and stretch requests are masked in that cycle. A ratio write loads the new ratio's stored codes, corrected by the drift of the ratio being left.
 
-A line's lock point and its trip point are read by the same devices, so its mismatch, edge asymmetry and sense-amplifier offset cancel, and no trim is needed. The threshold of code k slows each segment up to the tap by k times 1.25% times the line's supply sensitivity, through a reduction of the segment's drive, so that its share stays within 0.1 point over the fine range. The fine step is designed for at most 0.18% of the delay, which keeps the DLL's dither within 0.2 points of trip.
+A line's lock point and its trip point are read by the same devices, so its mismatch, edge asymmetry and sense-amplifier offset cancel, and no trim is needed. The threshold of code k slows each segment up to the tap by k times 1.25% times the line's supply sensitivity, through headers that cut each stage's pull-up drive, so that its share is designed to stay within 0.1 point over the fine range. The fine step is designed for at most 0.18% of the delay, which keeps the DLL's dither within 0.2 points of trip. Neither target is met yet. The line deck gives a share spread of 0.16 to 0.31 points for code 2 and fine steps up to 0.65% at the carries into 64 and 128, and codes 3, 5, 6 and 7 do not scale with k (dline-targets in `signoff/pending`).
 
 ## Phase picker
 
@@ -63,29 +63,30 @@ The stretch request is (late_a and detect_a) or (late_b and detect_b), gated by 
 
 ## Results
 
-Every figure is on the schematic with estimated wire loads, or on the model fitted to the block decks at the same corner, and names its run. The loop figures come from single-bench runs of the loop bench (`signoff sim`) in build/loop3 at tt and ss and build/loop3_ff at ff, the model figures from build/model2 and the logic figures from build/hop3/logic1. The vco and picker figures come from the clean-clone signoff run of commit 3f42f78. The closed loop is the specification's two-run fallback (see the README).
+Every figure is on the schematic with estimated wire loads, or on the model fitted to the block decks at the same corner, and names its run. Unless a row names a single-bench run (`signoff sim`, by its run folder), the figures come from the clean-clone CI run of commit 4583ceb. The closed loop is the specification's two-run fallback (see the README).
 
 | Figure | Limit | tt | ss_1v71_125c | ff_1v89_m40c | Run |
 | --- | --- | --- | --- | --- | --- |
-| Band margin, every ratio | at least 3% | 23.3% | 13.1% | 32.2% | vco bench, schematic, clean-clone signoff run |
-| Lock time from a 2 ns error | at most 2 us | 1.322 us | 0.863 us | 1.262 us | loop bench, settling run (behavioural ring and divider), build/loop3, build/loop3_ff |
-| Reference spur at 800 MHz | at most -32 dBc | -65.4 dBc | -66.8 dBc | -58.8 dBc | loop bench, quiet run, schematic, build/loop3, build/loop3_ff |
-| Period deviation, peak to peak | at most 20 ps | 6.14 ps | 7.17 ps | 6.89 ps | loop bench, quiet run, schematic, build/loop3, build/loop3_ff |
-| Power at 800 MHz, vdda and vtile | at most 16 mW | 5.55 mW | 5.09 mW | 6.01 mW | loop bench, quiet run, schematic, build/loop3, build/loop3_ff |
-| Count errors in lock | 0 | 0 | 0 | 0 | loop bench, sign and quiet runs, schematic, build/loop3, build/loop3_ff |
-| Wrong-way cycles in the sign run (up, down judged) | 0, at least five of each | 0 (6, 6) | 0 (6, 6) | 0 (6, 6) | loop bench, sign run, schematic, build/loop3, build/loop3_ff |
-| Model against transistors on phase steps | at most 20% | 11.7% | 11.8% | 9.22% | loop bench, sign run against the model, build/loop3, build/loop3_ff |
-| Shortest pulse, eight mismatch samples | at least 45% | 47.5% | 45.5% | 46.9% | picker bench, schematic, clean-clone signoff run |
-| Irregular periods, eight mismatch samples | 0 | 0 | 0 | 0 | picker bench, schematic, clean-clone signoff run |
-| Synchronizer settle after ph0, worst sample | within 0.3 T (375 ps) | 234 ps | 305 ps | 186 ps | picker bench, schematic, clean-clone signoff run |
-| Picker latency at clk_pick, worst sample | | 1.81 cycles | 1.89 cycles | 1.75 cycles | picker bench, schematic, clean-clone signoff run |
-| Ratio settling to 0.1%, worst write | at most 2 us | 1.26 us | 1.44 us | 1.24 us | model bench, build/model2 |
-| Loop bandwidth over ratios (stretch row) | 2.8 to 4.2 MHz | 3.03 to 3.66 MHz | 3.65 to 5.63 MHz | 2.63 to 2.92 MHz | model bench, build/model2 |
-| Peaking (stretch row) | at most 1 dB | 0.94 dB | 0.68 dB | 1.31 dB | model bench, build/model2 |
-| Logic bench cases, failures | at least 6, none | 11, 0 | | | logic bench, RTL around the model at tt (build/hop3/logic1) |
-| Outputs unknown after reset | 0 | 0 | | | logic bench, Icarus, build/hop3/logic1 |
+| Band margin, every ratio | at least 3% | 23.3% | 13.1% | 32.2% | vco bench, schematic |
+| Lock time from a 2 ns error | at most 2 us | 1.282 us | 0.823 us | 1.262 us | loop bench, settling run (behavioural ring and divider) |
+| Count errors in lock | 0 | 0 | 0 | 0 | loop bench, sign and quiet runs, schematic |
+| Wrong-way cycles in the sign run (up, down judged) | 0, at least five of each | 0 (6, 6) | 0 (6, 6) | 0 (6, 6) | loop bench, sign run, schematic |
+| Model against transistors on phase steps | at most 20% | 3.38% | 4.49% | 3.23% | loop bench, sign run against the model |
+| Quiet-run drift of the phase error | at most 0.5 ps a cycle | -1.02 ps | -3.93 ps | -0.02 ps | loop bench, quiet run, schematic |
+| Reference spur at 800 MHz | at most -32 dBc | withheld | withheld | -63 dBc | loop bench, quiet run, schematic |
+| Period deviation, peak to peak (half-rate share) | at most 20 ps | withheld | withheld | 3.40 ps (0.62 ps) | loop bench, quiet run, schematic |
+| Power at 800 MHz, vdda and vtile | at most 16 mW | withheld | | 6.09 mW | loop bench, quiet run, schematic |
+| Shortest pulse, eight mismatch samples | at least 45% | 46.5% | 45.6% | 46.1% | picker bench, schematic |
+| Irregular periods, eight mismatch samples | 0 | 0 | 0 | 0 | picker bench, schematic |
+| Picker latency at clk_pick, nominal | | 1.60 cycles | 1.69 cycles | 1.53 cycles | picker bench, schematic, build/picker_tt_duty, picker_ss_duty, picker_ff_duty |
+| Second synchronizer flop settled after ph0, nominal | within 0.3 T (375 ps) | 221 ps | 288 ps | 172 ps | the same runs |
+| Ratio settling to 0.1%, worst write | at most 2 us | 1.42 us | 1.60 us | 1.40 us | model bench |
+| Loop bandwidth over ratios (stretch row) | 2.8 to 4.2 MHz | 3.03 to 3.67 MHz | 3.65 to 5.63 MHz | 2.61 to 2.89 MHz | model bench |
+| Peaking (stretch row) | at most 1 dB | 0.94 dB | 0.68 dB | 1.32 dB | model bench |
+| Logic bench cases, failures | at least 6, none | 15, 0 | | | logic bench, RTL around the model at tt |
+| Outputs unknown after reset | 0 | 0 | | | logic bench, Icarus |
 
-Power is a row at tt only. The calibration of all nine ratios takes about 786 us at tt, because each count waits 6.4 us for the filter ladder, and a cold start about 788 us at tt, 1062 us at ss and 784 us at ff (model bench estimates that follow the logic's sequencer with the bias wait and the DLL scan, build/model2).
+Power is a row at tt only. A quiet run that drifts by more than 0.5 ps a cycle is not in lock, and its spur, period deviation and power are withheld. At tt and ss the ring still speeds up as its switched-off band plates charge, which sets the drift. At tt the waveforms of a single-bench run (build/loop_tt_merged) give -73 dBc and 1.08 ps, of which 0.04 ps is the half-rate share. The calibration of all nine ratios takes about 786 us on the model at tt (build/model_tt), because each count waits 6.4 us for the filter ladder.
 
 ## Open rows
 
@@ -93,14 +94,15 @@ These rows are not met yet, or not yet run by signoff, and stand in `signoff/pen
 
 | Row | Limit | Best figure | Run |
 | --- | --- | --- | --- |
-| stretch_step | at most 1.5 points, every corner with mismatch | 0.39 to 0.57 points nominally, 1.21 to 3.19 points over 24 mismatch samples | picker bench, schematic, clean-clone signoff run |
-| detector_trip | 1.5 to 3.5% at the 2.5% setting, every corner with mismatch | 2.16 to 2.86% nominally at three corners and both periods; 1.91 to 4.51% over the six samples, 10 of 36 runs above 3.5%, 23 with the trim at an end of its range | detector bench, schematic, nominal runs build/detector3 and the 36 runs of the clean-clone CI run of commit ab4668f |
-| line_shortest | at most 1.25 ns | 0.557 to 0.583 / 0.776 to 0.803 / 1.080 to 1.160 ns (ff / tt / ss), met in every run, not run by signoff since | the same runs |
-| line_longest | at least 2.5 ns | 3.605 to 3.672 / 5.080 to 5.159 / 7.246 to 7.622 ns (ff / tt / ss), met in every run, not run by signoff since | the same runs |
-| detector_trip_5pct (stretch) | 4 to 6% | 4.56 to 5.21% nominally; 4.11 to 7.11% over the six samples | the same runs |
+| stretch_step | at most 1.5 points, every corner with mismatch | 0.38 / 0.43 / 0.38 points nominally (tt / ss / ff), 1.33 to 3.32 points over 24 mismatch samples | picker bench, schematic, nominal build/picker_*_duty, samples from the CI run |
+| detector_trip | 1.5 to 3.5% at the 2.5% setting, every corner with mismatch | 1.72% with 1.25 ns and 2.84% with 2.5 ns at tt, nominal; 2.01 to 2.36% over five samples of the line deck's lock-and-ramp case at tt; the DLL does not land both lines at ss and ff yet | detector bench, build/detector2_tt, build/detector3_tt25; line deck, build/dline_mc_tt |
+| line_shortest | at most 1.25 ns | 0.887 / 1.155 / 0.685 ns (tt / ss / ff), nominal | line deck |
+| line_longest | at least 2.5 ns | 6.21 / 8.97 / 4.51 ns (tt / ss / ff), nominal | line deck |
+| detector_trip_5pct (stretch) | 4 to 6% | 4.29% with 1.25 ns and 5.57% with 2.5 ns at tt, nominal | detector bench, the same runs |
+| reference_spur, period_deviation, power | as above | withheld at tt (and ss), quiet run not in lock | loop bench, CI run |
 | random_jitter | at most 15 ps rms | not built | jitter estimate, with the drawn ring |
 | flow_drc, flow_antenna, flow_setup, flow_hold | no violation, no negative slack | not built | stock OpenROAD flow |
-| peaking, loop_bandwidth (stretch) | at most 1 dB, 2.8 to 4.2 MHz | 1.31 dB at ff, 5.63 MHz at ss | model bench, build/model2 |
+| peaking, loop_bandwidth (stretch) | at most 1 dB, 2.8 to 4.2 MHz | 1.32 dB at ff, 5.63 MHz at ss | model bench, CI run |
 
 ## Blocks
 
