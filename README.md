@@ -34,7 +34,7 @@ Every block is its schematic with junction areas and estimated wire loads, and n
 
 The quiet run of the loop bench is not in lock by its own drift figure, so spur, period deviation and power are withheld and stand in `signoff/pending`. It drifts by -1.02 and -3.93 ps a cycle at tt and ss_1v71_125c against at most 0.5, because the ring still speeds up as its switched-off band plates charge. At ff_1v89_m40c it drifts by -0.02 ps a cycle and gives -63 dBc of spur and 3.40 ps of period deviation, of which 0.62 ps is the half-rate share. With vctrl held the ring went from 799.57 to 799.93 MHz over a quiet run at tt (build/loop_tt_merged). The waveforms of that run give -73 dBc of spur and 1.08 ps of period deviation, of which 0.04 ps is the half-rate share that the lines' old divide-by-two flops used to put on ph0. The model's offset from the pump's net charge a PFD event is 27.6 ps at tt against 31.8 ps in the quiet run.
 
-The model's stretch rows gave 3.03 to 3.67 MHz and 0.94 dB at tt, 3.65 to 5.63 MHz and 0.68 dB at ss and 2.61 to 2.89 MHz and 1.32 dB at ff. The picker's stretch step and the detector rows are open, with their figures in `signoff/pending` and the datasheet. At tt the detector bench, with the DLL co-simulated from `rtl/wale_detector.sv`, trips at 1.72% with 1.25 ns and 2.84% with 2.5 ns, and at 4.29 and 5.57% at the 5% setting (build/detector2_tt, build/detector3_tt25). It does not land both lines at ss and ff yet, and a run takes about 800 CPU s, so it is registered as `detector_deck` and signoff does not run it.
+The model's stretch rows gave 3.03 to 3.67 MHz and 0.94 dB at tt, 3.65 to 5.63 MHz and 0.68 dB at ss and 2.61 to 2.89 MHz and 1.32 dB at ff. The picker's stretch step and the detector rows are open, with their figures in `signoff/pending` and the datasheet. At tt the detector bench, with the DLL co-simulated from `rtl/wale_detector.sv`, trips at 1.72% with 1.25 ns and 2.84% with 2.5 ns, and at 4.29 and 5.57% at the 5% setting (build/detector2_tt, build/detector3_tt25). It does not land both lines at ss and ff yet, and a run takes about 800 CPU s, so it is registered as `detector_deck` and no row reads it until those defects are fixed. Its rows, and the project's own row detector_droop30 (no launch read early under a held 30% droop at ss with 1.25 ns), stand in `signoff/pending`.
 
 The closed loop runs as the specification's two-run fallback, because the whole transistor deck takes close to three hours a corner (doc/notes/loop-run-time.md). An open-loop run of the whole deck first measures the ring in the top, the divider's delay and the receiver's delay at that corner, and a 500 ns run of the ring alone warms it up. The ring's switched-off band plates float and charge over the first few hundred nanoseconds, which speeds the ring by about 0.5% (doc/notes/loop-band-plates.md), so every whole-deck run starts its ring from the last state of that warm-up run. Then three runs follow:
 

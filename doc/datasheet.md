@@ -98,6 +98,7 @@ These rows are not met yet, or not yet run by signoff, and stand in `signoff/pen
 | detector_trip | 1.5 to 3.5% at the 2.5% setting, every corner with mismatch | 1.72% with 1.25 ns and 2.84% with 2.5 ns at tt, nominal; 2.01 to 2.36% over five samples of the line deck's lock-and-ramp case at tt; the DLL does not land both lines at ss and ff yet | detector bench, build/detector2_tt, build/detector3_tt25; line deck, build/dline_mc_tt |
 | line_shortest | at most 1.25 ns | 0.887 / 1.155 / 0.685 ns (tt / ss / ff), nominal | line deck |
 | line_longest | at least 2.5 ns | 6.21 / 8.97 / 4.51 ns (tt / ss / ff), nominal | line deck |
+| detector_droop30 (the project's own row) | 0 launches read early under a held 30% droop, ss_1v71_125c, 1.25 ns | no figure yet: the bench's ss run stops in the 5% relock before the hold | detector bench |
 | detector_trip_5pct (stretch) | 4 to 6% | 4.29% with 1.25 ns and 5.57% with 2.5 ns at tt, nominal | detector bench, the same runs |
 | reference_spur, period_deviation, power | as above | withheld at tt (and ss), quiet run not in lock | loop bench, CI run |
 | random_jitter | at most 15 ps rms | not built | jitter estimate, with the drawn ring |
