@@ -41,7 +41,6 @@ LINE_THRESHOLD = 2
 
 DECK_TOP = ROOT / "benches" / "loop_top.sp"
 DECK_SETTLING = ROOT / "benches" / "loop_settling.sp"
-DECK_RING = ROOT / "benches" / "loop_ring.sp"
 COSIM_LIBRARY = ROOT / "build" / "cosim" / "wale_lock_cosim.so"
 VCO_MODEL = ROOT / "build" / "va" / "wale_vco_behav.osdi"
 KIT_CELLS = pathlib.Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice"
@@ -53,7 +52,7 @@ C2 = 0.8e-12
 # RUNS
 RELEASE = 5e-9
 TOP_RELEASE = 5e-9
-STEPS = 75                         # a ring cycle, ring warm-up, open-loop and in-lock runs
+STEPS = 75                         # a ring cycle, open-loop and in-lock runs
 SETTLING_MAX_STEP = 100e-12        # the behavioural ring bounds its step to its own edges
 SETTLING_PHASE_ERROR = 2e-9
 SETTLING_TIME = 2.2e-6             # the row's 2 us and the final cycles
@@ -61,8 +60,6 @@ SETTLED_TOLERANCE = 50e-12
 FINAL_CYCLES = 10
 OPEN_LOOP_TIME = 45e-9             # from release
 OPEN_LOOP_WINDOW = 10e-9
-RING_WARMUP = 500e-9
-RING_WINDOW = 50e-9
 SIGN_START_ERROR = -300e-12        # reference 300 ps late
 SIGN_STEP = 400e-12
 SIGN_CYCLES = 12
@@ -257,38 +254,6 @@ def top_values(band, ref_delay, stop, vctrl_start, c1_start, lines, steps=(), he
     return values
 
 
-def ring_values(band, vctrl):
-    return {"band": band, "vctrl": vctrl, "max_step": 1 / (RATIO * F_REF) / STEPS, "stop": RING_WARMUP}
-
-
-def ring_start(waves, vdd, target):
-    """Writes the ring's state near its end as .ic lines for the whole deck, and returns its last frequency and drift."""
-    names = ["xvco.tap%d" % k for k in range(10)]
-    names += ["xvco.%s%d" % (side, k) for side in ("top", "bottom") for k in range(5)]
-    names += ["xvco.plate%d_%d" % (k, bit) for k in range(10) for bit in range(4)]
-    missing = [name for name in names if name not in waves]
-    if missing:
-        raise BenchError("ring warm-up run has no %s" % ", ".join(missing))
-    t = waves["time"]
-    osc = measure.crossings(t, waves["ph0"], vdd / 2, "rise")
-    last = measure.frequency_in(osc, t[-1] - RING_WINDOW, t[-1])
-    before = measure.frequency_in(osc, t[-1] - 2 * RING_WINDOW, t[-1] - RING_WINDOW)
-    if not np.isfinite(last) or not np.isfinite(before):
-        raise BenchError("ring warm-up run shows no steady ring")
-
-    # The state is taken in the middle of ph0's last low half-cycle. The last
-    # time point can catch ph0 mid-edge, and at ff_1v89_m40c such a start left
-    # the whole deck with no operating point (gmin and source stepping failed).
-    falls = measure.crossings(t, waves["ph0"], vdd / 2, "fall")
-    low = falls[falls < osc[-1]]
-    if low.size == 0:
-        raise BenchError("ring warm-up run shows no steady ring")
-    k = int(np.argmin(np.abs(t - (low[-1] + osc[-1]) / 2)))
-    lines = [".ic v(xtop.%s)=%.6f" % (name, waves[name][k]) for name in names]
-    target.write_text("* state of the ring warm-up run at %.4g ns\n" % (t[k] * 1e9) + "\n".join(lines) + "\n")
-    return last, (last - before) / before
-
-
 def operating_point(log, target, held):
     """Writes the whole deck's first solution, less the nodes held by .ic, as .nodeset lines."""
     text = log.read_text(errors="replace")
@@ -429,7 +394,7 @@ def main(argv):
     fosc = RATIO * F_REF
     lines = line_values(env["corner"])
     failures = []
-    for needed in (COSIM_LIBRARY, VCO_MODEL, DECK_TOP, DECK_SETTLING, DECK_RING):
+    for needed in (COSIM_LIBRARY, VCO_MODEL, DECK_TOP, DECK_SETTLING):
         if not needed.exists():
             raise BenchError("%s is missing, run make build" % needed)
 
@@ -452,25 +417,12 @@ def main(argv):
     fitting = threading.Thread(target=lambda: fitted.append(fitted_model(failures, table)), daemon=True)
     fitting.start()
 
-    # RING WARM-UP
-    # Every run of the whole deck starts its ring from this run's last state,
-    # so the band plates are near their settled charge from the start.
-    deck = deck_in(DECK_RING, work / "ring", ring_values(band, vpreset), env)
-    kit_cell("sky130_fd_sc_hd__inv_2", deck.parent / "inv_2.spice")
-    kit_cell("sky130_fd_sc_hd__inv_4", deck.parent / "inv_4.spice")
-    waves, ring_cpu = finish(start(deck), RING_WARMUP)
-    ring_state = deck.parent / "ring_start.spice"
-    frequency, drift = ring_start(waves, vdd, ring_state)
-    report({"ring_warmup_mhz": frequency / 1e6, "ring_warmup_drift_ppm": drift * 1e6,
-            "ring_warmup_cpu_minutes": ring_cpu / 60})
-
     start_point = work / "operating_point.spice"
     start_point.write_text("* no operating point yet\n")
 
     def top_deck(name, values):
         deck = deck_in(DECK_TOP, work / name, values, env)
         kit_cell("sky130_fd_sc_hd__clkbuf_16", deck.parent / "clkbuf_16.spice")
-        shutil.copy(ring_state, deck.parent / ring_state.name)
         shutil.copy(start_point, deck.parent / start_point.name)
         return deck
 
@@ -486,7 +438,7 @@ def main(argv):
     # The deck's operating point takes over 900 gmin-stepping iterations, some
     # 70 s of CPU. The closed runs start from the same one, so they are seeded
     # with this run's solution and reach it in about 50 iterations.
-    held = set(re.findall(r"v\((\S+?)\)=", ring_state.read_text())) | {"xtop.vctrl", "xtop.xlpf.c1top"}
+    held = {"xtop.vctrl", "xtop.xlpf.c1top", "xtop.xvco.tap0", "xtop.xvco.tap5"}
     operating_point(deck.with_suffix(".log"), start_point, held)
     fit = fit_vco(table, band, vpreset, opened["frequency"])
     fit["divider_delay"] = opened["divider_delay"]
@@ -603,7 +555,7 @@ def main(argv):
             for cycle, (first, second) in enumerate(zip(measured, predicted)):
                 handle.write("%d,%.2f,%.2f\n" % (cycle, first * 1e12, second * 1e12))
 
-    runs_cpu = vco_cpu + ring_cpu + open_loop_cpu + settling_cpu + results["sign"][1] + results["quiet"][1]
+    runs_cpu = vco_cpu + open_loop_cpu + settling_cpu + results["sign"][1] + results["quiet"][1]
     report({"model_cpu_minutes": (child_cpu_seconds() - runs_cpu) / 60,
             "bench_cpu_minutes": (time.process_time() + child_cpu_seconds()) / 60})
     # A judgement that could not be made withholds its figure, and signoff

@@ -116,12 +116,10 @@ adac [d_lol d_lock] [lol lock] bridge_out
 .model bridge_out dac_bridge(out_low=0 out_high={vdd} out_undef={vdd / 2} t_rise=10p t_fall=10p)
 
 * START
-* The ring starts from the last state of its own warm-up run (taps, tails and
-* band plates). The floating plates of the bands that are off charge up over
-* microseconds through their switches' junctions, and from the operating
-* point the ring speeds up by about 0.5% over the first 300 ns.
+* The ring starts from a split pair of taps near its trip point, as in the vco
+* bench, because a start far from it leaves uneven phase steps for many cycles.
 .ic v(xtop.vctrl)={vctrl_start} v(xtop.xlpf.c1top)={c1_start}
-.include ring_start.spice
+.ic v(xtop.xvco.tap0)={vdd / 2 - 0.1} v(xtop.xvco.tap5)={vdd / 2 + 0.1}
 
 * The closed runs seed their operating point with the open-loop run's, which
 * spares them the long gmin stepping of this deck.

@@ -60,8 +60,6 @@ def test_transistor_decks_take_every_value(tmp_path):
     assert "$SIGNOFF" not in deck and "$ROOT" not in deck and "$COSIM" not in deck
     with pytest.raises(DeckError):
         loop.deck_in(loop.DECK_SETTLING, tmp_path / "settling", values, env)
-    ring = loop.deck_in(loop.DECK_RING, tmp_path / "ring", loop.ring_values(3, 0.9), env).read_text()
-    assert ".param band=3 vctrl=0.9 " in ring
 
 
 def test_transistor_deck_pads_and_checks_the_steps():
@@ -110,50 +108,6 @@ def test_sign_stimulus_judges_five_cycles_of_each_sign(removed):
     wrong, late, early = sign_check(errors, charge, loop.SIGN_MIN_ERROR)
     assert early >= loop.SIGN_MIN_CYCLES
     assert wrong == early
-
-
-def ring_waves(frequency=800e6, stop=500e-9, drop=()):
-    t = np.linspace(0, stop, 200001)
-    waves = {"time": t, "ph0": 0.9 + 0.9 * np.sin(2 * np.pi * frequency * t)}
-    names = ["xvco.tap%d" % k for k in range(10)]
-    names += ["xvco.%s%d" % (side, k) for side in ("top", "bottom") for k in range(5)]
-    names += ["xvco.plate%d_%d" % (k, bit) for k in range(10) for bit in range(4)]
-    for k, name in enumerate(names):
-        if name not in drop:
-            waves[name] = np.full(t.size, 0.01 * k)
-    return waves
-
-
-def test_ring_start_sets_every_ring_node(tmp_path):
-    sys.path.insert(0, str(ROOT / "benches"))
-    import loop
-
-    target = tmp_path / "ring_start.spice"
-    waves = ring_waves()
-    waves["xvco.tap7"] = waves["ph0"].copy()
-    frequency, drift = loop.ring_start(waves, 1.8, target)
-    assert frequency == pytest.approx(800e6, rel=1e-3)
-    assert abs(drift) < 1e-3
-    lines = target.read_text().splitlines()
-    assert len([line for line in lines if line.startswith(".ic ")]) == 60
-    assert ".ic v(xtop.xvco.plate9_3)=0.590000" in lines
-    assert ".ic v(xtop.xvco.tap1)=0.010000" in lines
-
-    # Taken in the middle of ph0's last low half-cycle, where the sine is at its foot
-    tap7 = [line for line in lines if "tap7" in line][0]
-    assert abs(float(tap7.split("=")[1])) < 1e-3
-
-
-def test_ring_start_refuses_a_missing_node_or_a_dead_ring(tmp_path):
-    sys.path.insert(0, str(ROOT / "benches"))
-    import loop
-
-    with pytest.raises(loop.BenchError):
-        loop.ring_start(ring_waves(drop=("xvco.plate4_2",)), 1.8, tmp_path / "ring_start.spice")
-    waves = ring_waves()
-    waves["ph0"] = np.where(waves["time"] < 420e-9, waves["ph0"], 0.0)
-    with pytest.raises((loop.BenchError, loop.measure.MeasurementError)):
-        loop.ring_start(waves, 1.8, tmp_path / "ring_start.spice")
 
 
 def open_loop_log(nodes):
