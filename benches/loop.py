@@ -52,7 +52,7 @@ C2 = 0.8e-12
 # RUNS
 RELEASE = 5e-9
 TOP_RELEASE = 5e-9
-STEPS = 75                         # a ring cycle, open-loop and in-lock runs
+STEPS = 50                         # a ring cycle, open-loop and in-lock runs
 SETTLING_MAX_STEP = 100e-12        # the behavioural ring bounds its step to its own edges
 SETTLING_PHASE_ERROR = 2e-9
 SETTLING_TIME = 2.2e-6             # the row's 2 us and the final cycles
@@ -438,7 +438,8 @@ def main(argv):
     # The deck's operating point takes over 900 gmin-stepping iterations, some
     # 70 s of CPU. The closed runs start from the same one, so they are seeded
     # with this run's solution and reach it in about 50 iterations.
-    held = {"xtop.vctrl", "xtop.xlpf.c1top", "xtop.xvco.tap0", "xtop.xvco.tap5"}
+    held = {"xtop.vctrl", "xtop.xlpf.c1top", "xtop.xvco.tap0", "xtop.xvco.tap5",
+            "xtop.xline_a.launch_int", "xtop.xline_b.launch_int"}
     operating_point(deck.with_suffix(".log"), start_point, held)
     fit = fit_vco(table, band, vpreset, opened["frequency"])
     fit["divider_delay"] = opened["divider_delay"]
@@ -466,8 +467,11 @@ def main(argv):
     settling = start(deck)
     waves, settling_cpu = finish(settling, SETTLING_TIME)
     report({"settling_cpu_minutes": settling_cpu / 60})
+    settled_error = None
     try:
-        report(settling_figures(waves, vdd))
+        settling = settling_figures(waves, vdd)
+        report(settling)
+        settled_error = settling["settling_final_error_ps"] * 1e-12
     except measure.MeasurementError as error:
         failures.append("settling run: %s" % error)
 
@@ -480,11 +484,13 @@ def main(argv):
     runs = [("sign", start(deck), sign_stop)]
 
     # QUIET RUN
-    # It starts at the phase offset that the model settles to, which the pump's
-    # charge per event in phase sets (some 30 ps at tt), and takes the model's
-    # filter state about its lock voltage, placed at the open-loop preset,
-    # because the ring in the top at this step runs some tenths of a percent
-    # off the vco bench that the model is fitted to.
+    # It takes the model's filter state about its lock voltage, placed at the
+    # open-loop preset, because the ring in the top at this step runs some
+    # tenths of a percent off the vco bench that the model is fitted to. It
+    # starts at the phase offset that the settling run ends on, where the
+    # transistor PFD and pump settle. The model's offset from the pump's charge
+    # per event was 5.8 ps short of the quiet run's at tt, and the loop took
+    # longer than the lead to work off the difference (0.47 ps a cycle of drift).
     fitting.join()
     model = fitted[0] and settled_model(fitted[0], band, failures)
     start_state = {"v_c1": fit["vmid"], "v_c2": fit["vmid"], "phase_error_s": 0.0}
@@ -497,6 +503,9 @@ def main(argv):
                 "model_event_charge_fc": np.interp(model["lock_voltage"], params.event_vctrl,
                                                    params.event_charge_c) * 1e15,
                 "model_c1_to_c2_mv": (start_state["v_c1"] - start_state["v_c2"]) * 1e3})
+    if settled_error is not None:
+        start_state["phase_error_s"] = settled_error
+    report({"quiet_start_error_ps": start_state["phase_error_s"] * 1e12})
     quiet_ref = reference_for(start_state["phase_error_s"], start_state["v_c2"])
     quiet_stop = quiet_ref + (QUIET_LEAD + QUIET_CYCLES) * T_REF + 2e-9
     deck = top_deck("quiet", top_values(band, quiet_ref, quiet_stop, start_state["v_c2"], start_state["v_c1"], lines))

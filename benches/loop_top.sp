@@ -121,6 +121,12 @@ adac [d_lol d_lock] [lol lock] bridge_out
 .ic v(xtop.vctrl)={vctrl_start} v(xtop.xlpf.c1top)={c1_start}
 .ic v(xtop.xvco.tap0)={vdd / 2 - 0.1} v(xtop.xvco.tap5)={vdd / 2 + 0.1}
 
+* Each line's launch node is dynamic while ph0 is low, so the operating point
+* leaves it loosely defined. At ff_1v89_m40c both gmin steppings failed
+* and source stepping took over three CPU minutes, against under one with the
+* node set low.
+.ic v(xtop.xline_a.launch_int)=0 v(xtop.xline_b.launch_int)=0
+
 * The closed runs seed their operating point with the open-loop run's, which
 * spares them the long gmin stepping of this deck.
 .include operating_point.spice

@@ -2,22 +2,18 @@
 
 ## Seen
 
-In the clean-clone signoff run the quiet run's phase error strayed 54.4 ps (tt) and 81.6 ps (ss_1v71_125c) from its mean over the eight measured cycles, against the 50 ps that the sign check needs. At tt the ring ran at 797.6 MHz from 40 to 60 ns and at 800.2 MHz from 110 ns on, with vctrl within 1 mV throughout.
+The quiet run of the loop bench drifted by -1.02 and -3.93 ps a cycle at tt and ss_1v71_125c in the clean-clone CI run of commit 4583ceb, against at most 0.5, although every run of the whole deck started its ring from a 500 ns warm-up. A run of wale_vco and wale_bias alone at tt (band 2, vctrl 0.893 V, 75 steps a cycle, build/scratch/none_tt) went from 799.9 MHz over its first 25 ns window to 803.1 MHz at 600 ns, and was still speeding up by 2 kHz a nanosecond at the end.
 
 ## Cause
 
-A run of wale_vco and wale_bias alone at tt (band 2, 300 ns) held every bias node to 0.1 mV, while the plates of the three bands that are off rose from 0.24 to 0.40 V and the ring went from 797.3 to 801.5 MHz.
-
-- An off band's plate floats between its MIM capacitor and the drain of its off switch, and the operating point leaves it near 0 V.
-- The tap's swing carries the plate about 0.35 V below ground, where the drain junction is forward biased, so the plate is pumped up a little every cycle. Only the switch's leakage pulls it down.
-- As the plate rises, the junction capacitance falls and the ring speeds up, by about 0.5% over the first 300 ns.
-
-The slow ring pulled vctrl up over the first cycles, and the extra charge on C1 drained only through the filter zero, so the phase error ran down through the window.
+An off band's plate floats between its MIM capacitor and the drain of its off switch, and the operating point leaves it near 0 V. The tap's swing carried the plate down to -0.57 V, so the drain junction conducted on every cycle and the plate charged up, with only the switch's leakage to pull it back. As the plate rose the junction capacitance fell and the ring sped up, over microseconds.
 
 ## Fix
 
-A warm-up run of the ring alone (`benches/loop_ring.sp`) runs 500 ns at the in-lock step, and its last state of the taps, tails and all forty plates is set by `.ic` in every run of the whole deck. Continued from that state, the ring alone moved 0.04% over 220 ns at tt. Plates held by a weak device (FL12, LM10) are the fix in the design, with the drawn ring.
+A minimum pfet across each MIM, with its gate on the band bit, ties an off plate to its tap and is off while the band is on. The plate then swings within the rails and no junction conducts. The ring warm-up run is gone, and the whole deck starts its ring from a split pair of taps again.
+
+A pfet from the plate to vdda (l = 10 um) held the plate at AC ground and took the ring to 511 MHz (build/scratch/pup_l10_tt), and across the MIM at l = 1 um its channel took it to 653 MHz (build/scratch/ptap_l1_tt), so the device is of minimum size.
 
 ## Result
 
-The quiet run's phase error stayed within 12.5 ps (tt), 16.1 ps (ss_1v71_125c) and 6.4 ps (ff_1v89_m40c) of its mean (build/loop2).
+At band 2 the ring alone held 762.51 to 762.56 MHz from 25 to 300 ns, with the off plates between 0.21 and 1.82 V (build/scratch/ptap_l015_tt). The holders slow the ring by 4.7% at band 2 and by 11% at the top of band 0, where all forty are on, and the vco bench gives band margins of 25.0, 12.8 and 33.7% at tt, ss_1v71_125c and ff_1v89_m40c (build/vco_tt_hold, vco_ss_hold, vco_ff_hold), against 23.3, 13.1 and 32.2 before. The loop bench's quiet run at tt then drifted by 0.47 ps a cycle (build/loop_tt_hold).
