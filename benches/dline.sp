@@ -82,12 +82,13 @@ set num_threads=1
 * 1 shortest with code 4 in, 2 longest, 3 to 38 the fine codes around each
 * carry at len 2 and len 6, 39 to 58 the threshold cases at len 0 and len 4
 * (fine 16 and 240, each with no threshold, code 2 in, code 4 in, and droops
-* of 2.5% and 5% with no threshold).
-compose lens values 0 0 8 2 2 2 2 2 2 2 2 2 2 2 2 2 2 2 2 2 2 6 6 6 6 6 6 6 6 6 6 6 6 6 6 6 6 6 6 0 0 0 0 0 0 0 0 0 0 4 4 4 4 4 4 4 4 4 4
-compose fines values 0 0 255 0 1 2 3 4 7 8 15 16 31 32 63 64 95 96 127 128 255 0 1 2 3 4 7 8 15 16 31 32 63 64 95 96 127 128 255 16 16 16 16 16 240 240 240 240 240 16 16 16 16 16 240 240 240 240 240
-compose thrs values 0 4 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 2 4 0 0 0 2 4 0 0 0 2 4 0 0 0 2 4 0 0
-compose ons values 0 1 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 1 1 0 0 0 1 1 0 0 0 1 1 0 0 0 1 1 0 0
-compose supplys values 1 1 1 1 1 1 1 1 1 1 1 1 1 1 1 1 1 1 1 1 1 1 1 1 1 1 1 1 1 1 1 1 1 1 1 1 1 1 1 1 1 1 0.975 0.95 1 1 1 0.975 0.95 1 1 1 0.975 0.95 1 1 1 0.975 0.95
+* of 2.5% and 5% with no threshold), 59 to 94 the fine codes around each carry
+* at len 0 and len 8.
+compose lens values 0 0 8 2 2 2 2 2 2 2 2 2 2 2 2 2 2 2 2 2 2 6 6 6 6 6 6 6 6 6 6 6 6 6 6 6 6 6 6 0 0 0 0 0 0 0 0 0 0 4 4 4 4 4 4 4 4 4 4 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 8 8 8 8 8 8 8 8 8 8 8 8 8 8 8 8 8 8
+compose fines values 0 0 255 0 1 2 3 4 7 8 15 16 31 32 63 64 95 96 127 128 255 0 1 2 3 4 7 8 15 16 31 32 63 64 95 96 127 128 255 16 16 16 16 16 240 240 240 240 240 16 16 16 16 16 240 240 240 240 240 0 1 2 3 4 7 8 15 16 31 32 63 64 95 96 127 128 255 0 1 2 3 4 7 8 15 16 31 32 63 64 95 96 127 128 255
+compose thrs values 0 4 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 2 4 0 0 0 2 4 0 0 0 2 4 0 0 0 2 4 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0
+compose ons values 0 1 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 1 1 0 0 0 1 1 0 0 0 1 1 0 0 0 1 1 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0
+compose supplys values 1 1 1 1 1 1 1 1 1 1 1 1 1 1 1 1 1 1 1 1 1 1 1 1 1 1 1 1 1 1 1 1 1 1 1 1 1 1 1 1 1 1 0.975 0.95 1 1 1 0.975 0.95 1 1 1 0.975 0.95 1 1 1 0.975 0.95 1 1 1 1 1 1 1 1 1 1 1 1 1 1 1 1 1 1 1 1 1 1 1 1 1 1 1 1 1 1 1 1 1 1 1 1
 let rises = vector(length(lens)) * 0
 let falls = vector(length(lens)) * 0
 let case = 0
@@ -140,10 +141,16 @@ echo "longest_ns = $&longest_ns"
 * Steps into codes 1, 2, 3, 4, 8, 16, 32, 64, 96 and 128, each as a share of
 * the delay below it, and the span from code 0 to 255, for each edge.
 compose step_index values 1 2 3 4 6 8 10 12 14 16
-foreach length 2 6
+foreach length 0 2 6 8
   let first = 3
   if $length eq 6
     let first = 21
+  end
+  if $length eq 0
+    let first = 59
+  end
+  if $length eq 8
+    let first = 77
   end
   let rise_steps = vector(length(step_index))
   let fall_steps = vector(length(step_index))
