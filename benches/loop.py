@@ -36,7 +36,7 @@ CONTROL_MID = 0.9
 # codes near their lock at 1.25 ns with the threshold out. The codes are the
 # lock of the line deck's lock case at each corner, which has threshold code 2
 # in and so sits some 4% long.
-LINE_LOCK = {"tt": (1, 137), "ss_1v71_125c": (0, 113), "ff_1v89_m40c": (2, 144)}
+LINE_LOCK = {"tt": (1, 100), "ss_1v71_125c": (0, 128), "ff_1v89_m40c": (2, 74)}
 LINE_THRESHOLD = 2
 
 DECK_TOP = ROOT / "benches" / "loop_top.sp"

@@ -53,7 +53,7 @@ def test_transistor_decks_take_every_value(tmp_path):
     values = loop.top_values(3, 25e-9, 300e-9, 0.91, 0.9, loop.line_values("ss_1v71_125c"),
                              steps=[(3, -400e-12), (6, 400e-12), (9, -400e-12)])
     deck = loop.deck_in(loop.DECK_TOP, tmp_path / "top", values, env).read_text()
-    assert "len_a=0 fine_a=113 len_b=0 fine_b=113 thr=2 " in deck
+    assert "len_a=0 fine_a=128 len_b=0 fine_b=128 thr=2 " in deck
     assert ".include /corner/header.spice" in deck
     assert "first_cycle=3 first_step=-4e-10 second_cycle=6 second_step=4e-10 third_cycle=9 third_step=-4e-10" in deck
     assert "band=3 " in deck
