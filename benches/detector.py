@@ -19,53 +19,75 @@ LIBRARY = ROOT / "build" / "detector_cosim" / "wale_detector_cosim.so"
 
 # TIMING, IN PH0 PERIODS
 STEPS_PER_CYCLE = 50
-QUIET = 10e-9               # before ph0 starts, longer than the longest line settles after a load
-PHASE = 0.7                 # reference edges after a rising edge of ph0, as in the deck
-EDGE_TIME = 60e-12          # ph0's rise and fall, as in the deck
+CLOCK_START = 2.0           # first rising edge of ph0
 FIRST_EDGES = (0.25, 0.5, 0.75)
-TURN_EDGES = (0.0, 0.5, 0.625, 4.5, 4.75, 5.25, 5.4, 5.55, 5.7, 5.85)
-GATHER_END, DECISION = 3, 5   # edges that end the gathering and take the decision
-TURN = 6.0
-DECIDED = 5.32              # codes of a turn's decision are read here
+REFERENCE_HIGH = 0.04
+EDGE_TIME = 60e-12          # ph0's rise and fall, as in the deck
+
+# A turn of ten reference cycles lasts five periods and starts 0.25 periods
+# before a rising edge of ph0. The line in its window launches on that edge
+# and two periods later, with its threshold in for the whole flight, and reads
+# each launch one period later. Near its decision point the sense amplifier
+# decided up to 0.65 periods after its edge at tt, so cycles 1 and 2 gather
+# from 1.6 to 4.15, and the codes change at 4.4, early in the line's next
+# flight, whose readings no gathering takes. A reading is held until the next
+# decision is made, so clear falls only once the readings before a gathering
+# are replaced: the line's earlier launch read at 0.25, the other line's launch
+# just after its own window read at 0.25, and the window's last reading, held
+# to 4.25 and beyond, before cycle 6.
+TURN = 5.0
+TURN_LEAD = 0.25
+TURN_EDGES = (0.0, 1.6, 2.0, 4.15, 4.25, 4.4, 4.65, 4.75, 4.85, 4.92)
+GATHER_END, DECISION = 3, 5
+CODES_READ = 0.12           # codes are read this long after the decision edge
 READ_GUARD = 0.05           # a decision is read this long before the next edge
-SETTLE = 1.0                # launches this soon after a code or droop change are left out
-RECOVER = 2.0               # after the large droop
-POLL = 4.0
+DECIDED = 0.66              # and counts as made this long after its own edge
+CODE_SETTLE = 0.25          # a launch this soon after a code or droop change is left out
+LOAD_SETTLE = 0.6           # or after a load: a launch 0.43 periods after one from the longest code came 80 ps late
+STEADY = 0.1                # droop in percent below which a launch counts as at no droop
+POLL = 2.0
 
 # LINE
 FINE_BASE = 617             # a fine code adds 1/617 of the delay at code 0, as the DLL assumes
 FINE_LOW, FINE_HIGH = 16, 239
 LENGTHS = 9
+RATIO_NOMINAL = 1.23        # the DLL's tap ratio before a search
 LONGEST_CODES = (8, 255)
 SHORTEST_CODES = (0, 0)
+EDGES = (1, -1)
 
 # LOCK
 THRESHOLD_LOW = 2           # code of the 2.5% setting
 THRESHOLD_HIGH = 4          # code of the 5% setting
 STEP_PCT = 1.25
-SENSITIVITY = 1.3           # supply sensitivity assumed for the first estimate
-SHARE_RATIO = 2.2           # share of code 4 over code 2, for the relock estimate
-LAG = 100e-12               # delay past one period at which the sense amplifier turns late
-START_BELOW = 3             # fine codes below the estimate at which a lock starts
-SENSITIVITY_DROOP_PCT = 4.0
-SEARCH_GAP = 2.0            # first step of the search past a reading, in fine codes
-RUN_LIMIT = 3               # DLL steps one way that restart a line's search
-SEARCH_LIMIT = 5            # windows a search reads before the line is left to the DLL
-MAX_TURNS = 30
+SHARE_PRIOR = 0.04          # threshold share of code 2 before a window has measured it
+SHARE_RATIO = 2.2           # share of code 4 over code 2, before a window has measured it
+# The sense amplifier turns late when the output comes later than a period
+# plus its own clock delay, by about these amounts for a rising and a falling
+# output. Only the start codes rest on them: every reading bounds the
+# decision delay of its edge from then on.
+DECISION_OFFSET = {1: -5e-12, -1: 30e-12}
+BOUND_GAP = 1.5             # fine codes past a one-sided bound of the decision delay
+MOVE_LIMIT = 2              # fine codes between the DLL's code and a new estimate that reload it
+RUN_LIMIT = 3               # DLL steps one way that reload a line from a new estimate
+MAX_TURNS = 24
 
 # RAMPS
-RAMP_RATE = 0.05            # droop a period, in percent
-RAMP_BELOW = 0.3            # a ramp starts this far below the trip expected
-RAMP_REACH = 3.0            # a ramp gives up this far above its start
-RETRY_DROP_PCT = 0.5
-CLEAR = 2.0                 # periods at no droop before a ramp
+SLOW_RATE = 0.05            # droop a period, in percent, which takes a launch of each edge every 0.2 points
+NEAR = 0.3                  # points below the trip expected where a ramp starts
+NEAR_PAIRED = 0.15          # or below a trip expected from the trip at lock
+PROBE = 0.85                # share of the lowest trip expected at which the sensitivity is measured
+SENSITIVITY_HIGH = 2.6      # the highest supply sensitivity, before a ramp has measured it
+RAMP_REACH = 8.0            # a ramp gives up this far above its start
+RETRY_DROP = 0.3
+EARLY_FIRST = 2             # launches of the slow ramp that must read early
 LARGE_DROOP_PCT = 30.0
 LARGE_DROOP_LAUNCHES = 3
 
 LINES = ("a", "b")
 FAILED_RUN = re.compile(r"^(Error|ERROR)\b|simulation aborted|Timestep too small|doAnalyses: TRAN: .*failed", re.M)
 WAVES = ("ph0", "vtile", "launch_a", "launch_b", "dl_out_a", "dl_out_b", "late_a", "late_b", "thr_on_a", "thr_on_b",
-         "seen_a", "seen_b")
+         "seen_a", "seen_b", "clear_a", "clear_b", "xsense_a.clk_d", "xsense_b.clk_d")
 
 
 class BenchError(RuntimeError):
@@ -91,26 +113,25 @@ def environment():
 
 # CODES
 
-def clock_start(tclk):
-    """Periods before ph0's first rising edge."""
-    return float(max(2, np.ceil(QUIET / tclk)))
-
-
 def code_delay(code, ratio):
     """Relative delay of a (length, fine) code, in the DLL's model of the line."""
     length, fine = code
     return ratio ** length * (FINE_BASE + fine)
 
 
-def code_for(delay, code, measured, ratio):
+def code_for(delay, code, measured, ratio, base=FINE_BASE):
     """Code whose delay is the given one, from a delay measured at another code.
 
-    Within a length the delay goes as 617 + fine. Where the fine code falls
-    outside the DLL's hop limits, the length moves by one at the given ratio.
+    Within a length the delay goes as base + fine, 617 in the DLL's model.
+    Where the fine code falls outside the DLL's hop limits, the length moves
+    by one at the given ratio, in the DLL's model.
     """
     if delay <= 0 or measured <= 0 or ratio <= 1:
         raise BenchError("code estimate from a delay of %.4g s at a ratio of %.4g" % (measured, ratio))
     length = code[0]
+    fine = (base + code[1]) * delay / measured - base
+    if FINE_LOW <= fine <= FINE_HIGH:
+        return length, int(round(fine))
     fine = (FINE_BASE + code[1]) * delay / measured - FINE_BASE
     while fine > FINE_HIGH and length < LENGTHS - 1:
         length, fine = length + 1, (FINE_BASE + fine) / ratio - FINE_BASE
@@ -119,6 +140,30 @@ def code_for(delay, code, measured, ratio):
     if not 0 <= fine <= 255:
         raise BenchError("no code reaches %.4g ns" % (delay * 1e9))
     return length, int(round(fine))
+
+
+def scaled(delay, code, other, ratio):
+    """Delay at another code, from a delay at a code, in the DLL's model of the line."""
+    return delay * code_delay(other, ratio) / code_delay(code, ratio)
+
+
+def fine_base(references):
+    """The base b of a delay that goes as b + fine within a length, from (code, delay) pairs of one edge.
+
+    Pairs at one length 10 or more fine codes apart give b = (f2 d1 - f1 d2)
+    / (d2 - d1). The mean is returned, or None where no pair gives one.
+    """
+    found = []
+    for index, ((length, fine), delay) in enumerate(references):
+        for (other_length, other_fine), other_delay in references[index + 1:]:
+            if other_length == length and abs(other_fine - fine) >= 10 and other_delay != delay:
+                found.append((other_fine * delay - fine * other_delay) / (other_delay - delay))
+    return float(np.mean(found)) if found else None
+
+
+def code_distance(code, other, ratio):
+    """Fine codes from one code to another, through the DLL's model of the line."""
+    return (code_delay(other, ratio) / code_delay(code, ratio) - 1) * (FINE_BASE + code[1])
 
 
 def tap_ratio(longest, shortest):
@@ -139,6 +184,26 @@ def landed(steps):
     """Whether a line's steps have turned round once, which a bang-bang loop does at its lock point."""
     taken = [step for step in steps if step]
     return any(first != second for first, second in zip(taken, taken[1:]))
+
+
+def decision_estimate(low, high, prior, gap):
+    """Decision delay of an edge: the prior, kept a gap inside its bounds, or the middle of bounds closer than two gaps."""
+    if low >= high:
+        return (low + high) / 2
+    margin = min(gap, (high - low) / 2) if np.isfinite(high - low) else gap
+    return float(np.clip(prior, low + margin, high - margin))
+
+
+def reference_events(tclk, stop):
+    """Reference edges of a run as d_source lines: three before ph0 starts, then turns to the stop."""
+    edges = [first * tclk for first in FIRST_EDGES]
+    start = (CLOCK_START + 1 - TURN_LEAD) * tclk
+    for turn in range(int((stop - start) / (TURN * tclk)) + 1):
+        edges += [start + (TURN * turn + offset) * tclk for offset in TURN_EDGES]
+    lines = ["0 0s"]
+    for edge in edges:
+        lines += ["%.6e 1s" % edge, "%.6e 0s" % (edge + REFERENCE_HIGH * tclk)]
+    return "\n".join(lines) + "\n"
 
 
 def bits(name, value, width):
@@ -233,7 +298,7 @@ class Simulator:
 
     def finish(self):
         try:
-            self.process.stdin.write("quit\n")
+            self.process.stdin.write("rusage all\nquit\n")
             self.process.stdin.close()
         except BrokenPipeError:
             pass
@@ -274,6 +339,10 @@ class Record:
             self.outputs[line] = trip.crossings(self.time, wave(waves, "dl_out_" + line), half)
             self.reads[line] = trip.edge_reads(self.time, wave(waves, "late_" + line), self.rises, half,
                                                READ_GUARD * env["tclk"])
+            if self.time[-1] - self.rises[-1] >= DECIDED * env["tclk"]:
+                # The decision on the last edge is in once the record runs past its latest time.
+                late = self.level("late_" + line, np.array([self.time[-1]]))
+                self.reads[line] = np.append(self.reads[line], late)
 
     def droop(self, at):
         return 100 * (1 - np.interp(at, self.time, wave(self.waves, "vtile")) / self.env["vtile"])
@@ -281,22 +350,42 @@ class Record:
     def level(self, name, at):
         return np.interp(at, self.time, wave(self.waves, name)) > self.env["vdd"] / 2
 
-    def launches_between(self, line, start, stop):
-        """Clock edge indices of the line's launches in a span whose two readings lie in the record."""
-        edges, _ = trip.launch_edges(self.rises, self.launches[line])
-        when = self.rises[edges]
-        keep = (when >= start) & (when < stop) & (edges + 2 < self.reads[line].size)
-        return edges[keep]
+    def clock_delay(self, line):
+        """Delay from ph0's rising edge to the sense amplifier's own clock, the median of the record."""
+        times, directions = trip.crossings(self.time, wave(self.waves, "xsense_%s.clk_d" % line), self.env["vdd"] / 2)
+        rises = times[directions > 0]
+        index = np.searchsorted(self.rises, rises) - 1
+        keep = index >= 0
+        if np.count_nonzero(keep) < 2:
+            raise BenchError("the sense amplifier of line %s shows no clock" % line)
+        return float(np.median(rises[keep] - self.rises[index[keep]]))
 
-    def delays(self, line, start, stop):
-        """Delays of the line's launches whose clock edges lie in a span, as (edge time, delay) pairs."""
+    def table(self, line, since):
+        """The line's launches whose clock edge comes after since and whose output and first reading are in.
+
+        Each row is (clock edge time, direction, delay, first reading, either
+        reading or None where the second is not in yet). A launch is paired
+        with the first output edge of its direction after its clock edge.
+        """
         edges, directions = trip.launch_edges(self.rises, self.launches[line])
-        chosen = np.flatnonzero((self.rises[edges] >= start) & (self.rises[edges] < stop))
-        if chosen.size == 0:
-            return np.empty(0), np.empty(0)
-        delays = trip.output_delays(self.rises, self.launches[line], self.outputs[line],
-                                    first=int(chosen[0]), count=int(chosen.size))
-        return self.rises[edges[chosen]], delays
+        out_times, out_directions = self.outputs[line]
+        rows = []
+        for edge, direction in zip(edges, directions):
+            start = self.rises[edge]
+            if start <= since or edge + 1 >= self.reads[line].size:
+                continue
+            following = out_times[(out_times > start) & (out_directions == direction)]
+            if following.size == 0:
+                continue
+            first = bool(self.reads[line][edge + 1])
+            if first:
+                either = True
+            elif edge + 2 < self.reads[line].size:
+                either = bool(self.reads[line][edge + 2])
+            else:
+                either = None
+            rows.append((float(start), int(direction), float(following[0] - start), first, either))
+        return rows
 
 
 # BENCH
@@ -308,13 +397,41 @@ class Bench:
         self.work = work
         self.tclk = env["tclk"]
         self.vdd = env["vdd"]
-        self.clock_start = clock_start(self.tclk)
-        self.codes = {}
-        self.code_times = []
+        self.ratio = RATIO_NOMINAL
         self.threshold = 0
+        self.changes = []               # (time, lines, settle) of code, threshold and droop steps
+        self.code_log = []              # (time, codes) from each change of codes on
+        self.learned = {line: 0.0 for line in LINES}
+        self.low = {line: {edge: -np.inf for edge in EDGES} for line in LINES}
+        self.high = {line: {edge: np.inf for edge in EDGES} for line in LINES}
+        self.out_reference = {line: {} for line in LINES}    # edge: (code, delay), threshold out, no droop
+        self.in_reference = {line: {} for line in LINES}     # (threshold, edge): (code, delay)
+        self.window_launches = {line: [] for line in LINES}
+        self.out_history = {line: {edge: [] for edge in EDGES} for line in LINES}
+        self.clock = {}
+        self.sensitivity = {}
 
     def at(self, periods):
         return periods * self.tclk
+
+    # REFERENCE EDGES
+
+    def turn_start(self, turn):
+        return self.at(CLOCK_START + 1 - TURN_LEAD + TURN * turn)
+
+    def next_turn(self, after):
+        turn = int(np.ceil((after - self.turn_start(0)) / self.at(TURN)))
+        return self.turn_start(max(turn, 0))
+
+    def next_edge(self, after):
+        edges = [self.at(first) for first in FIRST_EDGES]
+        turn = max(int((after - self.turn_start(0)) / self.at(TURN)), 0)
+        for index in (turn, turn + 1):
+            edges += [self.turn_start(index) + self.at(offset) for offset in TURN_EDGES]
+        edges = np.asarray(edges)
+        return float(edges[edges > after][0])
+
+    # RUN CONTROL
 
     def advance(self, until):
         """Run to a time, moved on past any edge of ph0 near it.
@@ -322,40 +439,35 @@ class Bench:
         An altered source at a stop just after a corner of ph0's pulse
         stalled the time step, so stops keep 0.02 periods clear of the edges.
         """
-        phase = (until - self.at(self.clock_start)) / self.tclk * 2 % 1
+        start = self.at(CLOCK_START)
+        phase = (until - start) / self.tclk * 2 % 1
         edge = EDGE_TIME / self.tclk * 2
-        if until > self.at(self.clock_start) and (phase < edge + 0.04 or phase > 1 - 0.04):
+        if until > start and (phase < edge + 0.04 or phase > 1 - 0.04):
             until += self.tclk / 2 * ((edge + 0.04 - phase) % 1)
         self.sim.advance(until)
 
-    def reference_edges(self, until):
-        edges = [self.at(first) for first in FIRST_EDGES]
-        start = self.at(self.clock_start + PHASE - 0.5)
-        count = int((until - start) / self.at(TURN)) + 1
-        for turn in range(count):
-            edges += [start + self.at(TURN * turn + offset) for offset in TURN_EDGES]
-        return np.asarray(edges)
-
-    def next_edge(self, after):
-        edges = self.reference_edges(after + self.at(TURN))
-        return float(edges[edges > after][0])
-
-    def next_turn(self, after):
-        start = self.at(self.clock_start + PHASE - 0.5)
-        turns = np.ceil((after - start) / self.at(TURN))
-        return start + self.at(TURN) * max(turns, 0)
-
     def record(self):
-        return Record(self.sim.dump(self.work / "waves.dat", WAVES), self.env)
+        record = Record(self.sim.dump(self.work / "waves.dat", WAVES), self.env)
+        self.learn(record)
+        return record
 
     def set_droop(self, level, rate=0.0):
         """Droop level from now, in percent, rising at a rate in percent a period."""
         ramp, = self.sim.last(["ramp"])
         self.sim.alter({"vdroop": level - ramp, "vrate": rate})
+        self.changes.append((self.sim.time, LINES, self.at(CODE_SETTLE)))
+
+    def set_rate(self, rate):
+        self.sim.alter({"vrate": rate})
+
+    def droop_now(self):
+        vtile, = self.sim.last(["vtile"])
+        return 100 * (1 - vtile / self.env["vtile"])
 
     def set_threshold(self, code):
         self.sim.alter({"vthreshold%d" % position: bit * self.vdd for position, bit in enumerate(bits("thr", code, 3))})
         self.threshold = code
+        self.changes.append((self.sim.time, LINES, self.at(CODE_SETTLE)))
 
     def read_codes(self):
         nodes = ["%s_%s%d" % (name, line, position) for line in LINES for name, width in (("len", 4), ("fine", 8))
@@ -368,361 +480,459 @@ class Bench:
             codes[line] = (length, fine)
         return codes
 
-    def load(self, codes):
-        edge = self.next_edge(self.sim.time + self.at(0.02))
+    def load(self, codes, edge=None):
+        """Both lines' codes through the DLL's load port, at the given reference edge or the next one."""
+        if edge is None:
+            edge = self.next_edge(self.sim.time + self.at(0.02))
+        elif edge <= self.sim.time:
+            raise BenchError("a load at %.4g s asked for at %.4g s" % (edge, self.sim.time))
         self.sim.command(load_commands(codes, self.vdd))
         self.sim.alter({"vload": self.vdd})
         self.advance(edge + self.at(0.04))
         self.sim.alter({"vload": 0.0})
-        self.codes = dict(codes)
-        self.code_times.append((edge, dict(codes), "load"))
+        self.log_codes(edge, codes, LINES, LOAD_SETTLE)
+        return edge
 
-    # EXTREMES
+    def preload(self, codes):
+        """Codes for both lines at the next reference edge, with the load held high while the DLL is not tracking.
+
+        A load repeated on every edge keeps the codes and the DLL's outputs
+        as without tracking, and needs no stop of its own.
+        """
+        edge = self.next_edge(self.sim.time + self.at(0.02))
+        self.sim.command(load_commands(codes, self.vdd))
+        self.sim.alter({"vload": self.vdd})
+        self.log_codes(edge, codes, LINES, LOAD_SETTLE)
+        return edge
+
+    def log_codes(self, when, codes, lines, settle=CODE_SETTLE):
+        previous = dict(self.code_log[-1][1]) if self.code_log else {}
+        previous.update({line: codes[line] for line in lines})
+        self.code_log.append((when, previous))
+        self.changes.append((when, tuple(lines), self.at(settle)))
+
+    def codes_at(self, when):
+        """The codes in force at a time, or None before the first load."""
+        found = None
+        for time, codes in self.code_log:
+            if time > when:
+                break
+            found = codes
+        return found
+
+    # LEARNING FROM LAUNCHES
+
+    def learn(self, record):
+        """Bounds of each edge's decision delay, and reference delays, from the launches not read before.
+
+        A launch teaches only where its codes, threshold enable and droop held
+        from a quarter period before its clock edge to its output. Its first
+        reading bounds the decision delay of its edge: late above it, early
+        below. Launches at the extreme codes and far from a period are left
+        out, since their outputs pair with earlier launches and their readings
+        alias.
+        """
+        for line in LINES:
+            for start, direction, delay, first, _ in record.table(line, self.learned[line]):
+                self.learned[line] = start
+                span = (start - self.at(CODE_SETTLE), start + delay + self.at(0.05))
+                codes = self.codes_at(span[0])
+                if codes is None or codes[line] in (LONGEST_CODES, SHORTEST_CODES):
+                    continue
+                if any(start - settle < time <= span[1] and line in lines for time, lines, settle in self.changes):
+                    continue
+                if not 0.7 * self.tclk < delay < 1.6 * self.tclk:
+                    continue
+                # Bounds serve the lock, which reads at no droop
+                state = record.level("thr_on_" + line, np.linspace(start, start + delay, 8))
+                steady = np.max(np.abs(record.droop(np.array(span)))) <= STEADY
+                if steady and not np.any(state):
+                    self.bound(line, direction, delay, first)
+                    self.out_reference[line][direction] = (codes[line], delay)
+                    if codes[line] not in [code for code, _ in self.out_history[line][direction]]:
+                        self.out_history[line][direction].append((codes[line], delay))
+                elif steady and np.all(state):
+                    self.in_reference[line][self.threshold, direction] = (codes[line], delay)
+                    self.window_launches[line].append((start, direction, delay, first))
+
+    def bound(self, line, direction, delay, late):
+        if late:
+            self.high[line][direction] = min(self.high[line][direction], delay)
+        else:
+            self.low[line][direction] = max(self.low[line][direction], delay)
+
+    def learn_window(self, line, begin, late):
+        """Bounds of the decision delays from a window, as the DLL read it.
+
+        A window read early bounds both edges from below. One read late bounds
+        from above only the edge whose own reading was late: a decision that
+        came after the DLL's gathering ended reads late to the sense amplifier
+        and early to the DLL, which this keeps apart.
+        """
+        for start, direction, delay, first in self.window_launches[line]:
+            if begin < start < begin + self.at(TURN_EDGES[GATHER_END]) and (first or not late):
+                self.bound(line, direction, delay, late)
+        self.window_launches[line] = []
+
+    def decision(self, line, direction):
+        """Delay past which the line's launches of one edge read late, from its bounds and the prior."""
+        prior = self.tclk + self.clock[line] + DECISION_OFFSET[direction]
+        gap = BOUND_GAP * self.tclk / (FINE_BASE + 128)
+        return decision_estimate(self.low[line][direction], self.high[line][direction], prior, gap)
+
+    def share(self, line, threshold, direction):
+        """Share of the threshold in a line's delay at one edge, measured where a window has been read."""
+        inside = self.in_reference[line].get((threshold, direction))
+        outside = self.out_reference[line].get(direction)
+        if inside is None or outside is None:
+            return None
+        return inside[1] / scaled(outside[1], outside[0], inside[0], self.ratio) - 1
+
+    def share_guess(self, line, threshold, direction):
+        measured = self.share(line, threshold, direction)
+        if measured is not None:
+            return measured
+        low = self.share(line, THRESHOLD_LOW, direction)
+        base = low if low is not None else SHARE_PRIOR
+        return base * threshold / THRESHOLD_LOW * (SHARE_RATIO / 2 if threshold > THRESHOLD_LOW else 1)
+
+    def lock_code(self, line, threshold):
+        """Code at which the line's window turns late, the lowest of its two edges."""
+        best = None
+        for direction in EDGES:
+            inside = self.in_reference[line].get((threshold, direction))
+            outside = self.out_reference[line].get(direction)
+            if outside is None:
+                outside = self.out_reference[LINES[1 - LINES.index(line)]].get(direction)
+            if inside is not None:
+                code, delay = inside
+            elif outside is not None:
+                code, delay = outside[0], outside[1] * (1 + self.share_guess(line, threshold, direction))
+            else:
+                continue
+            found = code_for(self.decision(line, direction), code, delay, self.ratio, self.base(line, direction))
+            if best is None or code_delay(found, self.ratio) < code_delay(best, self.ratio):
+                best = found
+        if best is None:
+            raise BenchError("line %s has no delay to estimate its lock from" % line)
+        return best
+
+    def base(self, line, direction):
+        """Base of the line's fine code at one edge, measured from its delays at no droop where it can be.
+
+        The fine step at lock was smaller than the DLL's 1/617 at tt, which
+        put a lock estimated 34 codes away 2.5 codes off.
+        """
+        for name in (line, LINES[1 - LINES.index(line)]):
+            found = fine_base(self.out_history[name][direction])
+            if found is not None and found > 0:
+                return found
+        return FINE_BASE
+
+    def expected_trip(self, line, code, sensitivity=None):
+        """Droop in percent at which the line at a code, threshold out, turns late."""
+        found = np.inf
+        for direction, (reference, delay) in self.out_reference[line].items():
+            start = scaled(delay, reference, code, self.ratio)
+            slope = sensitivity or self.sensitivity.get((line, direction), SENSITIVITY_HIGH)
+            found = min(found, 100 * (self.decision(line, direction) / start - 1) / slope)
+        if not np.isfinite(found):
+            raise BenchError("line %s has no delay to expect its trip from" % line)
+        return found
+
+    # EXTREMES AND START
 
     def start(self):
+        """Longest delay on line A and shortest on line B, with B moved near its lock meanwhile."""
         self.advance(self.at(FIRST_EDGES[0] + 0.05))
         self.sim.alter({"vreset": self.vdd})
         self.load({"a": LONGEST_CODES, "b": SHORTEST_CODES})
-        start = self.at(self.clock_start)
-        stop = start + self.at(4.0)
-        while True:
-            self.advance_to_edge(stop)
+        begin = self.at(CLOCK_START)
+        longest = shortest = None
+        stop = begin + self.at(3.5)
+        guess = None
+        while longest is None or any(self.out_reference["b"].get(direction, (None,))[0] != guess for direction in EDGES):
+            if stop > begin + self.at(30):
+                raise BenchError("the start took more than 30 periods (longest %s, shortest %s, references %s)"
+                                 % (longest, shortest, self.out_reference["b"]))
+            self.advance(stop)
             record = self.record()
-            counts = [np.count_nonzero(record.outputs[line][0] > start) for line in LINES]
-            if min(counts) >= 2:
-                break
-            if stop > start + self.at(30):
-                raise BenchError("the lines gave %d and %d output edges in 30 periods" % tuple(counts))
+            if not self.clock:
+                self.clock = {line: record.clock_delay(line) for line in LINES}
+                edges, _ = trip.launch_edges(record.rises, record.launches["a"])
+                self.launch_phase = float(record.rises[edges[0]] / self.tclk)
+            counts = {line: np.count_nonzero(record.outputs[line][0] > begin) for line in LINES}
+            if shortest is None and counts["b"] >= 2:
+                shortest = float(np.max(trip.counted_delays(record.rises, record.launches["b"], record.outputs["b"],
+                                                            begin, 2, self.tclk)))
+                decided = min(self.decision("b", direction) for direction in EDGES)
+                guess = code_for(decided / (1 + SHARE_PRIOR), SHORTEST_CODES, shortest, self.ratio)
+                self.load({"a": LONGEST_CODES, "b": guess})
+            if longest is None and counts["a"] >= 2:
+                longest = float(np.min(trip.counted_delays(record.rises, record.launches["a"], record.outputs["a"],
+                                                           begin, 2, self.tclk)))
             stop = self.sim.time + self.at(1.0)
-        longest = trip.counted_delays(record.rises, record.launches["a"], record.outputs["a"], start, 2, self.tclk)
-        shortest = trip.counted_delays(record.rises, record.launches["b"], record.outputs["b"], start, 2, self.tclk)
-        return float(np.min(longest)), float(np.max(shortest))
-
-    def advance_to_edge(self, after):
-        """Run to just before the first reference edge after a time, where a load can be set up."""
-        self.advance(self.next_edge(after) - self.at(0.05))
-
-    # ESTIMATE
-
-    def measure(self, codes, droop=0.0):
-        """Each line's delay at its codes, the longer of one launch of each edge."""
-        self.load(codes)
-        self.set_droop(droop)
-        begin = self.sim.time + self.at(SETTLE)
-        self.advance_to_edge(begin + self.at(4.0) + 2 * self.tclk)
-        record = self.record()
-        delays = {}
-        for line in LINES:
-            _, found = record.delays(line, begin, begin + self.at(4.0))
-            if found.size < 2:
-                raise BenchError("line %s gave %d delays at %s" % (line, found.size, codes[line]))
-            delays[line] = float(np.max(found))
-        self.set_droop(0.0)
-        return delays
-
-    def estimate(self):
-        """Start codes of each line for the first lock, from its delays at two codes.
-
-        The threshold's share is taken as designed here, and the lock corrects
-        it from the first windows. The supply sensitivity comes from a droop of
-        SENSITIVITY_DROOP_PCT at the second pair of codes.
-        """
-        share = THRESHOLD_LOW * STEP_PCT / 100 * SENSITIVITY
-        target = (self.tclk + LAG) / (1 + share)
-        guess = code_for(target, SHORTEST_CODES, self.shortest, self.ratio)
-        first = self.measure({"a": guess, "b": guess})
-        second = {line: code_for(target, guess, first[line], self.ratio) for line in LINES}
-        measured = self.measure(second)
-        drooped = self.measure(second, SENSITIVITY_DROOP_PCT)
-        start, self.sensitivity, self.slope = {}, {}, {}
-        for line in LINES:
-            code = second[line]
-            if code[0] == guess[0] and abs(code[1] - guess[1]) >= 8 and measured[line] != first[line]:
-                self.slope[line] = (code[0], (measured[line] - first[line]) / (code[1] - guess[1]))
-            start[line] = self.aim(line, code, measured[line], target)
-            self.sensitivity[line] = (drooped[line] / measured[line] - 1) / (SENSITIVITY_DROOP_PCT / 100)
-            print("guess_delay_%s_ns = %.4f" % (line, first[line] * 1e9))
-            print("start_delay_%s_ns = %.4f" % (line, measured[line] * 1e9))
-            print("sensitivity_%s = %.3f" % (line, self.sensitivity[line]))
-        return start
-
-    def aim(self, line, code, delay, target):
-        """Code of a line for a target delay, from its delay at a code.
-
-        The fine step measured at the start serves at its own length, and the
-        DLL's model of the line elsewhere.
-        """
-        if line in self.slope and self.slope[line][0] == code[0] and self.slope[line][1] > 0:
-            fine = int(round(code[1] + (target - delay) / self.slope[line][1]))
-            if FINE_LOW <= fine <= FINE_HIGH:
-                return code[0], fine
-        return code_for(target, code, delay, self.ratio)
+        self.ratio = tap_ratio(longest, shortest)
+        return longest, shortest
 
     # LOCK
 
-    def lock(self, start, threshold, target):
-        """Both lines under the DLL's turns from their start codes, until each has turned round once.
+    def lock(self, threshold):
+        """Both lines under the DLL's turns, from estimated codes, until each has turned round once.
 
-        Each window's delay and reading bound the delay at which that line
-        turns late. While the DLL's next code lies more than a code from the
-        middle of those bounds, the bench loads the middle instead, as
-        calibration would, at the edge of the decision, so the same line reads
-        again in the next turn. Once both lines are left to the DLL, the
-        landing codes are the DLL's own. A postponed window leaves the turn
-        with the same line, so either line's codes are taken at every turn.
+        Once both lines have been read in a window, and again when a line's
+        steps keep one way, the bench reloads a line whose estimate lies
+        MOVE_LIMIT codes or more from its code, as calibration would. The
+        landing codes are the DLL's own. The bench stops once a turn, before
+        the decision edge, and reads the codes of the turns before; where the
+        window's reading would land both lines, it stops after the edge too.
         """
         self.set_threshold(threshold)
-        self.load(start)
-        first = self.next_turn(self.sim.time + self.at(0.3))
-        self.advance(first - self.at(0.2))
-        self.sim.alter({"vtrack": self.vdd})
+        start = {line: self.lock_code(line, threshold) for line in LINES}
         history = {line: [start[line]] for line in LINES}
-        bounds = {line: [0.0, np.inf] for line in LINES}
-        gap = {line: SEARCH_GAP for line in LINES}
-        searching = set(LINES)
-        windows_read = {line: 0 for line in LINES}
-        for turn in range(MAX_TURNS):
-            begin = first + self.at(TURN * turn)
-            if searching:
-                self.advance(begin + self.at(TURN_EDGES[DECISION] - 0.03))
-                record = self.record()
-                line = self.window_line(record, begin)
-                if line in searching:
-                    code = history[line][-1]
-                    delay, late = self.window(record, line, begin)
-                    print("window_thr%d_%s_len%d_fine%d_ns = %.4f" % ((threshold, line) + code + (delay * 1e9,)))
-                    if late:
-                        bounds[line][1] = min(bounds[line][1], delay)
-                    else:
-                        bounds[line][0] = max(bounds[line][0], delay)
-                    if bounds[line][0] >= bounds[line][1]:
-                        # Readings near the decision point disagree, so only
-                        # the latest is kept.
-                        bounds[line] = [0.0, delay] if late else [delay, np.inf]
-                    windows_read[line] += 1
-                    low, high = bounds[line]
-                    step = delay / (FINE_BASE + code[1])
-                    if np.isfinite(high) and low > 0:
-                        aimed = (low + high) / 2
-                    elif late:
-                        aimed = min(high - gap[line] * step, target[line])
-                    else:
-                        aimed = max(low + gap[line] * step, target[line])
-                    gap[line] *= 2
-                    code_aimed = self.aim(line, code, delay, aimed)
-                    following = self.next_code(code, late)
-                    near = abs(code_delay(code_aimed, self.ratio) / code_delay(following, self.ratio) - 1) <= 1.5 / FINE_BASE
-                    if not (near and np.isfinite(high) and low > 0) and windows_read[line] < SEARCH_LIMIT:
-                        codes = {name: history[name][-1] for name in LINES}
-                        codes[line] = code_aimed
-                        self.load(codes)
-                        history[line] = [code_aimed]
-                    else:
-                        searching.discard(line)
-            self.advance(begin + self.at(DECIDED))
-            codes = self.read_codes()
-            for line in LINES:
-                if codes[line] != history[line][-1]:
-                    history[line].append(codes[line])
-                steps = [step for step in moves(history[line], self.ratio) if step]
-                if line not in searching and len(steps) >= RUN_LIMIT and len(set(steps[-RUN_LIMIT:])) == 1:
-                    # The DLL keeps stepping one way, so a reading that bounded
-                    # the search was off: search again from where it stands.
-                    searching.add(line)
-                    windows_read[line] = 0
-                    bounds[line] = [0.0, np.inf]
-                    gap[line] = SEARCH_GAP
-                    history[line] = [codes[line]]
-            self.code_times.append((begin + self.at(TURN_EDGES[DECISION]), dict(codes), "turn"))
-            if not searching and all(landed(moves(history[line], self.ratio)) for line in LINES):
-                self.sim.alter({"vtrack": 0.0})
-                self.codes = codes
-                return codes, history, (first, begin + self.at(TURN))
+        first = self.track(self.sim.time, start)
+        read = set()
+        checked = False
+        loads = turns = 0
+        while turns < MAX_TURNS:
+            begin = first + self.at(TURN * turns)
+            turns += 1
+            decision_edge = begin + self.at(TURN_EDGES[DECISION])
+            self.advance(decision_edge - self.at(0.03))
+            self.update_history(history, begin - self.at(TURN - TURN_EDGES[DECISION]))
+            record = self.record()
+            line = self.window_line(record, begin)
+            if line is None:
+                continue
+            gathered = np.array([begin + self.at(TURN_EDGES[GATHER_END] - 0.02)])
+            late = record.level("seen_" + line, gathered)[0]
+            other = LINES[1 - LINES.index(line)]
+            print("window_thr%d_%s_len%d_fine%d = %d" % ((threshold, line) + history[line][-1] + (late,)))
+            self.learn_window(line, begin, late)
+            read.add(line)
+            if read == set(LINES):
+                first_check, checked = not checked, True
+                reload = {}
+                for name in LINES:
+                    estimate = self.lock_code(name, threshold)
+                    steps = [step for step in moves(history[name], self.ratio) if step]
+                    running = len(steps) >= RUN_LIMIT and len(set(steps[-RUN_LIMIT:])) == 1
+                    far = abs(code_distance(history[name][-1], estimate, self.ratio)) >= MOVE_LIMIT
+                    if (far and first_check) or (running and estimate != history[name][-1]):
+                        reload[name] = estimate
+                if reload:
+                    # The DLL restarts with line A in a turn in which A launches
+                    # just after the threshold goes in.
+                    self.sim.alter({"vtrack": 0.0})
+                    codes = {name: reload.get(name, history[name][-1]) for name in LINES}
+                    history = {name: [codes[name]] for name in LINES}
+                    first = self.track(self.sim.time - self.at(0.05), codes)
+                    turns = 0
+                    read = set()
+                    checked = False
+                    loads += 1
+                    continue
+            length, fine = history[line][-1]
+            if record.level("seen_" + other, gathered)[0] or not FINE_LOW < fine < FINE_HIGH:
+                continue
+            expected = {name: list(codes) for name, codes in history.items()}
+            expected[line].append((length, fine - 1 if late else fine + 1))
+            if all(landed(moves(expected[name], self.ratio)) for name in LINES):
+                self.advance(decision_edge + self.at(CODES_READ))
+                self.update_history(history, decision_edge)
+                if all(landed(moves(history[name], self.ratio)) for name in LINES):
+                    self.sim.alter({"vtrack": 0.0})
+                    return {name: history[name][-1] for name in LINES}, loads
         raise BenchError("the DLL did not land both lines within %d turns (%s)" % (MAX_TURNS, history))
+
+    def update_history(self, history, decided):
+        """Each line's list of codes, with the DLL's codes now where they changed at the decision edge given."""
+        codes = self.read_codes()
+        changed = [name for name in LINES if codes[name] != history[name][-1]]
+        for name in changed:
+            history[name].append(codes[name])
+        if changed:
+            self.log_codes(decided, codes, changed)
+
+    def track(self, after, codes=None):
+        """Track from the first turn after a time in which line A launches TURN_LEAD into the turn.
+
+        A turn of five periods hands the next one to line B, which then
+        launches at the same place, so every window reads two launches made
+        with the threshold in. A line that takes two turns in a row, after a
+        load or a postponement, launches a period later in the second. Codes
+        given are loaded at the decision edge of the turn before.
+        """
+        begin = self.next_turn(after + self.at(TURN - TURN_EDGES[DECISION] + 0.05))
+        if round(begin / self.tclk + TURN_LEAD - self.launch_phase) % 2:
+            begin += self.at(TURN)
+        if codes is not None:
+            self.load(codes, begin - self.at(TURN - TURN_EDGES[DECISION]))
+        # Between the last edge of the turn before and the first of this one
+        self.advance(begin - self.at((TURN - TURN_EDGES[-1]) / 2))
+        self.sim.alter({"vtrack": self.vdd})
+        return begin
 
     def window_line(self, record, begin):
         """The line whose threshold is in during a turn, or None where the window was postponed."""
-        inside = [line for line in LINES if record.level("thr_on_" + line, np.array([begin + self.at(0.3)]))[0]]
+        inside = [line for line in LINES if record.level("thr_on_" + line, np.array([begin + self.at(0.5)]))[0]]
         return inside[0] if len(inside) == 1 else None
-
-    def window(self, record, line, begin):
-        """Longer delay of a line's launches in its window, and the DLL's reading, seen at the end of the gather."""
-        _, delays = record.delays(line, begin + self.at(TURN_EDGES[1]), begin + self.at(TURN_EDGES[GATHER_END] - 0.5))
-        if delays.size < 2:
-            raise BenchError("line %s has %d launches in its window at %.4g s" % (line, delays.size, begin))
-        late = record.level("seen_" + line, np.array([begin + self.at(TURN_EDGES[GATHER_END] - 0.02)]))[0]
-        return float(np.max(delays)), bool(late)
-
-    @staticmethod
-    def next_code(code, late):
-        """The DLL's next code within a length, one fine code down when late and up when early."""
-        return code[0], int(np.clip(code[1] + (-1 if late else 1), 0, 255))
-
-    def windows(self, record, line, since):
-        """The line's windows since a time: start, codes, and the longer delay of its launches there."""
-        found = []
-        times, directions = trip.crossings(record.time, wave(record.waves, "v(thr_on_%s)" % line), self.vdd / 2)
-        for begin in times[(directions > 0) & (times > since)]:
-            if begin + self.at(TURN_EDGES[DECISION]) > self.sim.time:
-                continue
-            _, delays = record.delays(line, begin + self.at(0.5), begin + self.at(4.0))
-            codes = [codes for when, codes, _ in self.code_times if when < begin]
-            if delays.size and codes:
-                found.append((begin, codes[-1][line], float(np.max(delays))))
-        return found
-
-    def decision_point(self, record, line, span):
-        """Delay at which the line turned late in the windows of a lock, between its last early and late reads."""
-        early, late = [], []
-        for begin, code, delay in self.windows(record, line, span[0]):
-            after = [(codes[line], kind) for when, codes, kind in self.code_times if when > begin]
-            if not after or after[0][1] == "load" or after[0][0] == code:
-                continue
-            shorter = code_delay(after[0][0], self.ratio) < code_delay(code, self.ratio)
-            (late if shorter else early).append(delay)
-        if not early or not late:
-            raise BenchError("line %s has no early and late window to place its decision (%s; %s)"
-                             % (line, self.windows(record, line, span[0]), self.code_times))
-        return (max(early) + min(late)) / 2
-
-    def share(self, record, span, line):
-        """Delay the threshold adds to a line, as a share of the delay without it, over a lock.
-
-        A launch counts with the threshold in when thr_on is high from a period
-        before its clock edge to its output, and without it when thr_on is low
-        over that time. Each delay is scaled by the DLL's model of the line at
-        the codes in force.
-        """
-        edges, delays = record.delays(line, span[0], min(span[1], record.time[-1] - self.at(3.0)))
-        on, off = [], []
-        for edge, delay in zip(edges, delays):
-            codes = [codes for when, codes, _ in self.code_times if when < edge - self.at(SETTLE)]
-            moved = [when for when, _, _ in self.code_times if edge - self.at(SETTLE) <= when < edge + delay]
-            if not codes or moved:
-                continue
-            state = record.level("thr_on_" + line, np.linspace(edge - self.tclk, edge + delay, 8))
-            scaled = delay / code_delay(codes[-1][line], self.ratio)
-            if np.all(state):
-                on.append(scaled)
-            elif not np.any(state):
-                off.append(scaled)
-        if len(on) < 2 or len(off) < 2:
-            raise BenchError("line %s has %d launches with the threshold and %d without" % (line, len(on), len(off)))
-        return float(np.mean(on) / np.mean(off) - 1)
 
     # RAMPS
 
-    def ramp(self, start_pct, retries=1):
-        """Droop of each line's first launch read late as vtile falls from start_pct.
+    def ramp(self, codes, probe, expected=None):
+        """Droop of each line's first launch read late as vtile falls, threshold out, at the given codes.
 
-        A reading near the trip can stay late for a few launches after the
-        droop falls back, so each ramp starts after launches at no droop. A
-        ramp whose first launches read late is run again from lower down.
+        Where asked, the droop is first held below the trips expected for two
+        launches of each line, which measure each edge's supply sensitivity
+        near the trip. The ramp then starts NEAR points below the lowest trip
+        expected and rises at SLOW_RATE. A line's trip counts only after
+        EARLY_FIRST launches of the ramp read early. Where one reads late
+        before that, the ramp starts again lower down. Once one line has
+        tripped, the droop steps up to NEAR points below the other's trip where
+        that lies further on.
         """
-        self.set_droop(0.0)
-        self.advance(self.sim.time + self.at(CLEAR))
-        begin = self.sim.time
-        self.set_droop(start_pct, RAMP_RATE)
-        stop = begin
-        while True:
-            stop += self.at(POLL)
-            self.advance(stop)
-            record = self.record()
-            readings = {line: self.ramp_readings(record, line, begin) for line in LINES}
-            if any(np.any(reads[:2]) for _, reads in readings.values()) and retries:
-                return self.ramp(start_pct - RETRY_DROP_PCT, retries - 1)
-            if all(np.any(reads) for _, reads in readings.values()):
-                break
-            if RAMP_RATE * (stop - begin) / self.tclk > RAMP_REACH:
-                raise BenchError("no late reading within %.1f points of the ramp's start at %.2f%%"
-                                 % (RAMP_REACH, start_pct))
-        self.set_droop(0.0)
-        return {line: trip.launch_trip(levels, reads, first=2) for line, (levels, reads) in readings.items()}
+        begin = self.preload(codes)
+        if probe:
+            level = PROBE * min(self.expected_trip(line, codes[line], SENSITIVITY_HIGH) for line in LINES)
+            self.set_droop(level)
+            begin = max(self.sim.time, begin)
+            launches = {}
+            while min(len(found) for found in launches.values()) < 2 if launches else True:
+                self.advance(self.sim.time + self.at(POLL))
+                record = self.record()
+                launches = {line: self.ramp_launches(record, line, begin) for line in LINES}
+            for line in LINES:
+                self.update_sensitivity(line, codes[line], launches[line])
+        if expected is None:
+            level = min(self.expected_trip(line, codes[line]) for line in LINES) - NEAR
+        else:
+            level = min(expected.values()) - NEAR_PAIRED
+        level = max(0.0, level)
+        for _ in range(3):
+            found = self.ramp_from(codes, level, begin)
+            if isinstance(found, dict):
+                return found
+            level = max(0.0, found - RETRY_DROP)
+        raise BenchError("the ramps at %s read late at their start three times" % codes)
 
-    def ramp_readings(self, record, line, begin):
-        edges = record.launches_between(line, begin + self.at(SETTLE), self.sim.time)
-        if edges.size == 0:
-            return np.empty(0), np.zeros(0, dtype=bool)
-        levels = record.droop(record.rises[edges] + self.at(0.5))
-        return levels, trip.launch_reads(record.reads[line], edges)
-
-    def ramps(self, lock, first_start, threshold):
-        """Trips of both lines at their lock and one fine code either side, each ramp started just below.
-
-        One fine code moves a line's trip by about 1/617 of its delay over its
-        supply sensitivity, which places the ramps either side of the first.
-        """
+    def ramp_from(self, codes, level, changed):
+        self.set_droop(level, SLOW_RATE)
+        begin = max(self.sim.time, changed)
+        since = {line: begin for line in LINES}
         trips = {}
-        base = self.ramp(first_start)
-        for offset in (0, 1, -1):
-            codes = {line: (lock[line][0], int(np.clip(lock[line][1] + offset, 0, 255))) for line in LINES}
+        wait = POLL
+        while True:
+            self.advance(self.sim.time + self.at(wait))
+            record = self.record()
+            now = self.droop_now()
+            for line in LINES:
+                if line in trips:
+                    continue
+                launches = self.ramp_launches(record, line, since[line])
+                reads = np.array([either for _, _, _, _, either in launches], dtype=bool)
+                late = np.flatnonzero(reads)
+                if late.size and late[0] < EARLY_FIRST:
+                    return launches[late[0]][2]
+                if late.size:
+                    trips[line] = launches[late[0]][2]
+            if len(trips) == len(LINES):
+                return trips
+            if now > level + RAMP_REACH:
+                raise BenchError("no late reading within %.1f points of the ramp's start at %.2f%%" % (RAMP_REACH, level))
+            rest = [line for line in LINES if line not in trips]
+            ahead = min(self.expected_trip(line, codes[line]) for line in rest)
+            if trips and ahead - NEAR > now + 3 * SLOW_RATE * POLL:
+                self.set_droop(ahead - NEAR, SLOW_RATE)
+                since = {line: self.sim.time for line in LINES}
+                now = ahead - NEAR
+            # A slow ramp is next read about when the nearest trip comes.
+            wait = float(np.clip((ahead - now) / SLOW_RATE, POLL, 3 * POLL))
+
+    def ramp_launches(self, record, line, begin):
+        """The line's launches of a ramp with both readings in: (clock edge, direction, droop, delay, late)."""
+        found = []
+        for start, direction, delay, _, either in record.table(line, begin + self.at(CODE_SETTLE)):
+            if either is None:
+                break
+            droop = float(record.droop(np.array([start + self.at(0.5)]))[0])
+            found.append((start, direction, droop, delay, either))
+        return found
+
+    def slope(self, line):
+        """The line's supply sensitivity, the larger of its edges'."""
+        return max(self.sensitivity.get((line, direction), 0.0) for direction in EDGES) or SENSITIVITY_HIGH
+
+    def update_sensitivity(self, line, code, launches):
+        """Supply sensitivity of each edge of the line from its latest launch against its delay at no droop."""
+        for _, direction, droop, delay, _ in launches[-2:]:
+            if droop >= 0.5 and direction in self.out_reference[line]:
+                reference, base = self.out_reference[line][direction]
+                self.sensitivity[line, direction] = (delay / scaled(base, reference, code, self.ratio) - 1) / (droop / 100)
+
+    def ramps(self, lock, threshold):
+        """Trips of both lines at their lock and one fine code either side, paired on three ramps."""
+        trips = {}
+        for offset in (0, -1, 1):
+            codes = {"a": (lock["a"][0], int(np.clip(lock["a"][1] + offset, 0, 255))),
+                     "b": (lock["b"][0], int(np.clip(lock["b"][1] - offset, 0, 255)))}
+            expected = None
             if offset:
-                self.load(codes)
-                shift = {line: 100 / FINE_BASE / self.sensitivity[line] for line in LINES}
-                found = self.ramp(min(base[line] - offset * shift[line] for line in LINES) - RAMP_BELOW)
-            else:
-                found = base
+                # One fine code moves a line's trip by about 1/(617 + fine) of
+                # its delay over its sensitivity, from the trip at lock.
+                expected = {line: trips[line, lock[line][1]] + 100 * (code_delay(lock[line], self.ratio)
+                            / code_delay(codes[line], self.ratio) - 1) / self.slope(line) for line in LINES}
+            found = self.ramp(codes, offset == 0, expected)
             for line in LINES:
                 trips[line, codes[line][1]] = found[line]
                 print("trip_thr%d_%s_fine%d_pct = %.3f" % (threshold, line, codes[line][1], found[line]))
-        self.load(lock)
+        self.preload(lock)
+        self.set_droop(0.0)
         return trips
 
     def large_droop(self):
         """Launches of both lines that read early under a held 30% droop."""
-        begin = self.sim.time
         self.set_droop(LARGE_DROOP_PCT)
-        self.advance(begin + self.at(SETTLE + 2 * LARGE_DROOP_LAUNCHES + 3))
+        begin = max(self.sim.time, self.code_log[-1][0])
+        self.advance(begin + self.at(2 * LARGE_DROOP_LAUNCHES + 5))
         record = self.record()
         early = 0
         for line in LINES:
-            edges = record.launches_between(line, begin + self.at(SETTLE), self.sim.time)[:LARGE_DROOP_LAUNCHES]
-            if edges.size < LARGE_DROOP_LAUNCHES:
-                raise BenchError("line %s has %d launches read under the large droop" % (line, edges.size))
-            if np.min(record.droop(record.rises[edges] + self.at(0.5))) < LARGE_DROOP_PCT - 1:
+            launches = self.ramp_launches(record, line, begin)[:LARGE_DROOP_LAUNCHES]
+            if len(launches) < LARGE_DROOP_LAUNCHES:
+                raise BenchError("line %s has %d launches read under the large droop" % (line, len(launches)))
+            if min(droop for _, _, droop, _, _ in launches) < LARGE_DROOP_PCT - 1:
                 raise BenchError("the large droop did not reach %.0f%%" % LARGE_DROOP_PCT)
-            early += int(np.count_nonzero(~trip.launch_reads(record.reads[line], edges)))
+            early += sum(1 for _, _, _, _, late in launches if not late)
         self.set_droop(0.0)
-        self.advance(self.sim.time + self.at(RECOVER))
         return early
 
 
 def run(env, deck, work):
     simulator = Simulator(deck, work / "detector.log")
     bench = Bench(env, simulator, work)
-    results, locks, shares, histories = {}, {}, {}, {}
+    results, locks, shares, loads = {}, {}, {}, {}
     try:
         longest, shortest = bench.start()
-        bench.shortest = shortest
-        bench.ratio = tap_ratio(longest, shortest)
         results["longest_ns"] = longest * 1e9
         results["shortest_ns"] = shortest * 1e9
-        start = bench.estimate()
+        results["start_cycles"] = simulator.time / env["tclk"] - CLOCK_START
 
         # THRESHOLD AT 2.5%
-        target = {line: env["tclk"] + LAG for line in LINES}
-        locks[2], histories[2], span = bench.lock(start, THRESHOLD_LOW, target)
-        record = bench.record()
-        shares[2] = {line: bench.share(record, span, line) for line in LINES}
-        decided = {line: bench.decision_point(record, line, span) for line in LINES}
-        first = min(100 * shares[2][line] / bench.sensitivity[line] for line in LINES) - RAMP_BELOW
-        trips2 = bench.ramps(locks[2], first, THRESHOLD_LOW)
+        locks[2], loads[2] = bench.lock(THRESHOLD_LOW)
+        shares[2] = {line: [bench.share(line, THRESHOLD_LOW, direction) for direction in EDGES] for line in LINES}
+        trips2 = bench.ramps(locks[2], THRESHOLD_LOW)
         if env["corner"].startswith("ss") and abs(env["tclk"] - 1.25e-9) < 1e-12:
             results["droop30_early"] = bench.large_droop()
 
         # THRESHOLD AT 5%
-        start = {}
-        for line in LINES:
-            relative = (1 + shares[2][line]) / (1 + SHARE_RATIO * shares[2][line])
-            start[line] = bench.aim(line, locks[2][line], decided[line], decided[line] * relative)
-        locks[4], histories[4], span = bench.lock(start, THRESHOLD_HIGH, decided)
-        shares[4] = {line: bench.share(bench.record(), span, line) for line in LINES}
-        first = min(100 * shares[4][line] / bench.sensitivity[line] for line in LINES) - RAMP_BELOW
-        trips4 = bench.ramps(locks[4], first, THRESHOLD_HIGH)
+        locks[4], loads[4] = bench.lock(THRESHOLD_HIGH)
+        shares[4] = {line: [bench.share(line, THRESHOLD_HIGH, direction) for direction in EDGES] for line in LINES}
+        trips4 = bench.ramps(locks[4], THRESHOLD_HIGH)
     except (BenchError, trip.TripError, WaveformError):
         # The record up to the failure is kept for reading.
         try:
-            simulator.dump(work / "waves.dat", WAVES + ("clear_a", "clear_b", "reference"))
+            simulator.dump(work / "waves.dat", WAVES)
         except BenchError:
             pass
         simulator.kill()
@@ -730,15 +940,21 @@ def run(env, deck, work):
     cpu = simulator.finish()
 
     for line in LINES:
-        print("decision_%s_ns = %.4f" % (line, decided[line] * 1e9))
+        for direction, name in zip(EDGES, ("rise", "fall")):
+            print("decision_%s_%s_ns = %.4f" % (line, name, bench.decision(line, direction) * 1e9))
         for threshold in (THRESHOLD_LOW, THRESHOLD_HIGH):
             print("lock_thr%d_%s_len = %d" % (threshold, line, locks[threshold][line][0]))
             print("lock_thr%d_%s_fine = %d" % (threshold, line, locks[threshold][line][1]))
-            print("share_thr%d_%s_pct = %.3f" % (threshold, line, 100 * shares[threshold][line]))
-            print("decisions_thr%d_%s = %d" % (threshold, line, len(histories[threshold][line]) - 1))
+            for direction, share in zip(("rise", "fall"), shares[threshold][line]):
+                if share is not None:
+                    print("share_thr%d_%s_%s_pct = %.3f" % (threshold, line, direction, 100 * share))
+        for direction, name in zip(EDGES, ("rise", "fall")):
+            print("sensitivity_%s_%s = %.3f" % (line, name, bench.sensitivity.get((line, direction), np.nan)))
+    for threshold in (THRESHOLD_LOW, THRESHOLD_HIGH):
+        print("reloads_thr%d = %d" % (threshold, loads[threshold]))
     results["trip_pct"] = trip.worst_trip(list(trips2.values()), THRESHOLD_LOW * STEP_PCT)
     results["trip5_pct"] = trip.worst_trip(list(trips4.values()), THRESHOLD_HIGH * STEP_PCT)
-    results["cycles"] = (simulator.time - env["tclk"] * bench.clock_start) / env["tclk"]
+    results["cycles"] = simulator.time / env["tclk"] - CLOCK_START
     results["cpu_s"] = cpu
     return results
 
@@ -750,10 +966,12 @@ def main():
     work = env["dir"] / "detector"
     work.mkdir(parents=True, exist_ok=True)
     tclk = env["tclk"]
-    values = {"tclk": tclk, "stop": 1000 * tclk, "max_step": tclk / STEPS_PER_CYCLE,
-              "clock_start": clock_start(tclk) * tclk, "phase": PHASE}
+    stop = 1000 * tclk
+    reference = work / "reference.txt"
+    reference.write_text(reference_events(tclk, stop))
+    values = {"tclk": tclk, "stop": stop, "max_step": tclk / STEPS_PER_CYCLE, "clock_start": CLOCK_START * tclk}
     tokens = {"$SIGNOFF_HEADER": env["header"], "$SIGNOFF_NETLIST": env["netlist"],
-              "$DETECTOR_LIBRARY": str(LIBRARY)}
+              "$DETECTOR_LIBRARY": str(LIBRARY), "$DETECTOR_REFERENCE": str(reference)}
     deck = fill_deck(DECK, work / DECK.name, values, tokens)
     results = run(env, deck, work)
     print("shortest_ns = %.4f" % results["shortest_ns"])
@@ -762,6 +980,7 @@ def main():
     print("trip5_pct = %.4f" % results["trip5_pct"])
     if "droop30_early" in results:
         print("droop30_early = %d" % results["droop30_early"])
+    print("start_cycles = %.1f" % results["start_cycles"])
     print("cycles = %d" % round(results["cycles"]))
     print("cpu_s = %.1f" % results["cpu_s"])
 

@@ -1,6 +1,5 @@
 * Detector lines A and B with their sense amplifiers, under the DLLs co-simulated from the product's RTL
-.param tclk=1.25n stop=300n max_step=25p clock_start=2.5n phase=0.7
-.param turn_start={clock_start+(phase-0.5)*tclk} high={tclk/16}
+.param tclk=1.25n stop=300n max_step=25p clock_start=2.5n
 
 .include $SIGNOFF_HEADER
 .include $SIGNOFF_NETLIST
@@ -24,35 +23,19 @@ rtile tile_source vtile 0.5
 ctile vtile 0 20p
 
 * PH0 THROUGH 50 OHM
-* ph0 starts once the first codes are loaded and the lines have settled, so the first
-* output edge of each line belongs to its first launch.
+* A code change moves no node of a settled line, so ph0 starts two periods
+* after the first load.
 vclock clock_source 0 pulse(0 {vdd} {clock_start} 60p 60p {tclk/2-60p} {tclk})
 rclock clock_source ph0 50
 
 * REFERENCE CLOCK
-* Three quick edges release the reset and load the first codes before ph0
-* starts. A turn of ten reference cycles then lasts six ph0 cycles: the two
-* cycles in which seen gathers span four, which hold two launches of each line,
-* one of each edge, the decision cycle lets the last of them reach the output
-* before the bench reads it, and the others are short, since nothing analog
-* waits on them. The gathering starts a share phase of a period after a rising
-* edge of ph0, late enough for the sense amplifier to have decided on the edge
-* before.
-vreference reference 0 pwl(0 0
-+ {0.25*tclk} 0 {0.25*tclk+20p} {vdd} {0.25*tclk+high} {vdd} {0.25*tclk+high+20p} 0
-+ {0.5*tclk} 0 {0.5*tclk+20p} {vdd} {0.5*tclk+high} {vdd} {0.5*tclk+high+20p} 0
-+ {0.75*tclk} 0 {0.75*tclk+20p} {vdd} {0.75*tclk+high} {vdd} {0.75*tclk+high+20p} 0
-+ {turn_start} 0 {turn_start+20p} {vdd} {turn_start+high} {vdd} {turn_start+high+20p} 0
-+ {turn_start+0.5*tclk} 0 {turn_start+0.5*tclk+20p} {vdd} {turn_start+0.5*tclk+high} {vdd} {turn_start+0.5*tclk+high+20p} 0
-+ {turn_start+0.625*tclk} 0 {turn_start+0.625*tclk+20p} {vdd} {turn_start+0.625*tclk+high} {vdd} {turn_start+0.625*tclk+high+20p} 0
-+ {turn_start+4.5*tclk} 0 {turn_start+4.5*tclk+20p} {vdd} {turn_start+4.5*tclk+high} {vdd} {turn_start+4.5*tclk+high+20p} 0
-+ {turn_start+4.75*tclk} 0 {turn_start+4.75*tclk+20p} {vdd} {turn_start+4.75*tclk+high} {vdd} {turn_start+4.75*tclk+high+20p} 0
-+ {turn_start+5.25*tclk} 0 {turn_start+5.25*tclk+20p} {vdd} {turn_start+5.25*tclk+high} {vdd} {turn_start+5.25*tclk+high+20p} 0
-+ {turn_start+5.4*tclk} 0 {turn_start+5.4*tclk+20p} {vdd} {turn_start+5.4*tclk+high} {vdd} {turn_start+5.4*tclk+high+20p} 0
-+ {turn_start+5.55*tclk} 0 {turn_start+5.55*tclk+20p} {vdd} {turn_start+5.55*tclk+high} {vdd} {turn_start+5.55*tclk+high+20p} 0
-+ {turn_start+5.7*tclk} 0 {turn_start+5.7*tclk+20p} {vdd} {turn_start+5.7*tclk+high} {vdd} {turn_start+5.7*tclk+high+20p} 0
-+ {turn_start+5.85*tclk} 0 {turn_start+5.85*tclk+20p} {vdd} {turn_start+5.85*tclk+high} {vdd} {turn_start+5.85*tclk+high+20p} 0
-+ {turn_start+6*tclk} 0) r={turn_start}
+* A digital source reads the edges that the bench writes for the run: three
+* before ph0 starts, to release the reset and load the first codes, then turns
+* of ten reference cycles in five ph0 cycles. The DLL takes nothing analog from
+* the reference, and its edges as a voltage source put breakpoints into the
+* lines' flight, which moved their delays by up to 5 ps from launch to launch.
+areference [d_reference] reference_edges
+.model reference_edges d_source(input_file="$DETECTOR_REFERENCE")
 
 * LINES AND SENSE AMPLIFIERS
 * Connected as in wale_top, the two launch flops forming a Johnson counter.
@@ -62,6 +45,12 @@ xline_b ph0 state_a dl_out_b launch_b state_b state_bar_b len_b0 len_b1 len_b2 l
 + fine_b0 fine_b1 fine_b2 fine_b3 fine_b4 fine_b5 fine_b6 fine_b7 thr0 thr1 thr2 thr_on_b vtile vdda 0 wale_dline
 xsense_a dl_out_a launch_a ph0 late_a seen_a clear_a vdda 0 wale_sapd
 xsense_b dl_out_b launch_b ph0 late_b seen_b clear_b vdda 0 wale_sapd
+
+* The launch flops' output node floats while ph0 is low, and the operating
+* point left it near mid-rail, with every line node after it. Held low for the
+* operating point, each line starts settled, and the first output edge of each
+* line belongs to its first launch.
+.ic v(xline_a.launch_int)=0 v(xline_b.launch_int)=0
 
 * PICKER REQUEST GATE INPUTS, as its request NAND
 XMPpick_a pick_a late_a vdda vdda sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26
@@ -123,12 +112,12 @@ rthr2 threshold2 thr2 1k
 ainputs [load_fine_b7 load_fine_b6 load_fine_b5 load_fine_b4 load_fine_b3 load_fine_b2 load_fine_b1
 + load_fine_b0 load_len_b3 load_len_b2 load_len_b1 load_len_b0 load_fine_a7 load_fine_a6 load_fine_a5
 + load_fine_a4 load_fine_a3 load_fine_a2 load_fine_a1 load_fine_a0 load_len_a3 load_len_a2 load_len_a1
-+ load_len_a0 load track seen_b seen_a reset reference]
++ load_len_a0 load track seen_b seen_a reset]
 + [d_load_fine_b7 d_load_fine_b6 d_load_fine_b5 d_load_fine_b4 d_load_fine_b3 d_load_fine_b2
 + d_load_fine_b1 d_load_fine_b0 d_load_len_b3 d_load_len_b2 d_load_len_b1 d_load_len_b0 d_load_fine_a7
 + d_load_fine_a6 d_load_fine_a5 d_load_fine_a4 d_load_fine_a3 d_load_fine_a2 d_load_fine_a1
 + d_load_fine_a0 d_load_len_a3 d_load_len_a2 d_load_len_a1 d_load_len_a0 d_load d_track d_seen_b
-+ d_seen_a d_reset d_reference] bridge_in
++ d_seen_a d_reset] bridge_in
 adetector [d_load_fine_b7 d_load_fine_b6 d_load_fine_b5 d_load_fine_b4 d_load_fine_b3 d_load_fine_b2
 + d_load_fine_b1 d_load_fine_b0 d_load_len_b3 d_load_len_b2 d_load_len_b1 d_load_len_b0 d_load_fine_a7
 + d_load_fine_a6 d_load_fine_a5 d_load_fine_a4 d_load_fine_a3 d_load_fine_a2 d_load_fine_a1
@@ -193,7 +182,7 @@ cwire_state_b state_bar_b 0 4f    $ 20 um line B to line A
 
 .control
 set num_threads=1
-save v(ph0) v(vtile) v(ramp) v(reference) v(dl_out_a) v(dl_out_b) v(launch_a) v(launch_b) v(late_a) v(late_b)
+save v(ph0) v(vtile) v(ramp) v(xsense_a.clk_d) v(xsense_b.clk_d) v(dl_out_a) v(dl_out_b) v(launch_a) v(launch_b) v(late_a) v(late_b)
 + v(seen_a) v(seen_b) v(clear_a) v(clear_b) v(thr_on_a) v(thr_on_b) v(dll_lock)
 + v(len_a0) v(len_a1) v(len_a2) v(len_a3) v(fine_a0) v(fine_a1) v(fine_a2) v(fine_a3)
 + v(fine_a4) v(fine_a5) v(fine_a6) v(fine_a7) v(len_b0) v(len_b1) v(len_b2) v(len_b3)

@@ -88,13 +88,70 @@ def test_parse_values_missing_or_garbled_fails(answer):
         detector.parse_values(answer, ["v(x)"])
 
 
+# DECISION ESTIMATE
+
+def test_decision_estimate_keeps_the_prior_inside_its_bounds():
+    gap = 2e-12
+    assert detector.decision_estimate(-np.inf, np.inf, 1.34e-9, gap) == 1.34e-9
+    # An early reading above the prior moves it to a gap past the bound, a late one below it likewise.
+    assert detector.decision_estimate(1.35e-9, np.inf, 1.34e-9, gap) == pytest.approx(1.352e-9)
+    assert detector.decision_estimate(-np.inf, 1.33e-9, 1.34e-9, gap) == pytest.approx(1.328e-9)
+    # Bounds wide apart leave the prior, bounds closer than two gaps give their middle.
+    assert detector.decision_estimate(1.30e-9, 1.40e-9, 1.34e-9, gap) == pytest.approx(1.34e-9)
+    assert detector.decision_estimate(1.335e-9, 1.338e-9, 1.30e-9, gap) == pytest.approx(1.3365e-9)
+    # Bounds that cross, from readings near the decision, give their middle.
+    assert detector.decision_estimate(1.338e-9, 1.336e-9, 1.30e-9, gap) == pytest.approx(1.337e-9)
+
+
+def test_code_distance_and_scaling_in_both_directions():
+    assert detector.code_distance((3, 100), (3, 110), RATIO) == pytest.approx(10.0)
+    assert detector.code_distance((3, 110), (3, 100), RATIO) == pytest.approx(-10.0)
+    assert detector.code_distance((2, 239), (3, 70), RATIO) == pytest.approx((1.25 * 687 / 856 - 1) * 856)
+    # Length 3 at fine 70 is 1.25 * 687 / 856 of length 2 at fine 239.
+    assert detector.scaled(1e-9, (2, 239), (3, 70), RATIO) == pytest.approx(1e-9 * 1.25 * 687 / 856)
+
+
+def test_fine_base_from_delays_at_one_length():
+    # A delay going as 680 + fine at length 1, both orders, and pairs too close or at two lengths left out.
+    pairs = [((1, 100), 780e-12), ((1, 140), 820e-12), ((2, 100), 1e-9), ((1, 105), 785e-12)]
+    assert detector.fine_base(pairs) == pytest.approx(680.0)
+    assert detector.fine_base(list(reversed(pairs))) == pytest.approx(680.0)
+    assert detector.fine_base([((1, 100), 780e-12), ((1, 105), 785e-12), ((2, 140), 820e-12)]) is None
+    assert detector.fine_base([]) is None
+
+
+def test_code_for_with_a_measured_base():
+    # 1.05 times the delay at fine 100 with a base of 680 is 780 * 1.05 - 680 = 139, and 617 gives 135.85.
+    assert detector.code_for(1.05e-9, (1, 100), 1.0e-9, RATIO, 680.0) == (1, 139)
+    assert detector.code_for(1.05e-9, (1, 100), 1.0e-9, RATIO) == (1, 136)
+
+
+# REFERENCE EDGES
+
+def test_reference_events_start_and_turns():
+    lines = detector.reference_events(1e-9, 30e-9).splitlines()
+    rises = [float(line.split()[0]) * 1e9 for line in lines if line.endswith("1s")]
+    falls = [float(line.split()[0]) * 1e9 for line in lines if line.endswith("0s")][1:]
+    assert rises[:3] == pytest.approx([0.25, 0.5, 0.75])
+    # The first turn starts a quarter period before the second rising edge of ph0, at 2.75 ns.
+    assert rises[3:13] == pytest.approx([2.75 + offset for offset in detector.TURN_EDGES])
+    assert rises[13] == pytest.approx(2.75 + detector.TURN)
+    assert len(rises) % 10 == 3 and rises[-10] < 30 <= rises[-10] + detector.TURN
+    assert falls == pytest.approx([rise + detector.REFERENCE_HIGH for rise in rises])
+    assert np.all(np.diff(sorted(rises + falls)) > 0)
+
+
 # RECORD
 
-def record_waves(delay_ns, late_from_ns, stop_ns=30.0, step_ns=0.005, period_ns=1.25):
+ENV = {"vdd": 1.8, "vtile": 1.8, "tclk": 1.25e-9}
+
+
+def record_waves(delay_ns, late_from_ns, stop_ns=30.0, step_ns=0.005, period_ns=1.25, clock_delay_ns=0.09):
     """ph0, a line launched every two periods with its output and late, and a ramp of vtile."""
     time = np.arange(0.0, stop_ns, step_ns) * 1e-9
     ns = time * 1e9
     ph0 = 1.8 * (((ns - 1.0) % period_ns) < period_ns / 2) * (ns >= 1.0)
+    clock = 1.8 * (((ns - 1.0 - clock_delay_ns) % period_ns) < period_ns / 2) * (ns >= 1.0 + clock_delay_ns)
     launches = np.arange(1.0, stop_ns, 2 * period_ns)
 
     def toggled(offset):
@@ -110,37 +167,47 @@ def record_waves(delay_ns, late_from_ns, stop_ns=30.0, step_ns=0.005, period_ns=
         waves["v(dl_out_%s)" % line] = toggled(delay_ns)
         waves["v(late_%s)" % line] = late
         waves["v(thr_on_%s)" % line] = np.zeros_like(ns)
+        waves["v(xsense_%s.clk_d)" % line] = clock
     return waves
 
 
-def test_record_gives_delays_and_droop():
-    env = {"vdd": 1.8, "vtile": 1.8, "tclk": 1.25e-9}
-    record = detector.Record(record_waves(1.2, 100.0), env)
-    edges, delays = record.delays("a", 5e-9, 15e-9)
-    assert delays * 1e9 == pytest.approx(np.full(delays.size, 1.2), abs=5e-3)
-    assert edges.size == 4
+def test_record_table_gives_delays_and_directions():
+    record = detector.Record(record_waves(1.2, 100.0), ENV)
+    rows = record.table("a", 5e-9)
+    assert len(rows) >= 6
+    starts = np.array([row[0] for row in rows]) * 1e9
+    # Launches on every other edge from 1 ns, the first after 5 ns at 6 ns, alternating edges.
+    assert starts[:3] == pytest.approx([6.0, 8.5, 11.0], abs=0.01)
+    assert [row[1] for row in rows[:2]] in ([1, -1], [-1, 1])
+    assert np.array([row[2] for row in rows]) * 1e9 == pytest.approx(np.full(len(rows), 1.2), abs=5e-3)
+    assert not any(row[3] for row in rows) and not any(row[4] for row in rows[:-1])
     assert record.droop(np.array([10e-9])) == pytest.approx([0.5])
 
 
-def test_record_reads_late_launches():
-    env = {"vdd": 1.8, "vtile": 1.8, "tclk": 1.25e-9}
-    # late holds from 16.2 ns, the decision on the edge at 16.0 ns, read before 17.25 ns.
-    record = detector.Record(record_waves(1.2, 16.2), env)
-    edges = record.launches_between("a", 5e-9, 25e-9)
-    reads = detector.trip.launch_reads(record.reads["a"], edges)
-    first = record.rises[edges][np.flatnonzero(reads)[0]]
-    assert first * 1e9 == pytest.approx(13.5, abs=0.01)
+def test_record_table_reads_late_launches_before_the_next_edge():
+    # Launches lie on 1, 3.5, 6 ... ns. late rises at 16.2 ns, on the decision
+    # on the edge at 16.0 ns, which is the second reading of the launch at 13.5
+    # ns, and stays high for the first reading of the launch at 16.0 ns.
+    record = detector.Record(record_waves(1.2, 16.2), ENV)
+    rows = {round(row[0] * 1e9, 2): row for row in record.table("a", 0.0)}
+    assert rows[13.5][4] and not rows[13.5][3]
+    assert rows[16.0][3] and rows[16.0][4]
+    assert not rows[11.0][3] and not rows[11.0][4]
+    # A decision 0.9 periods after its edge still counts for that edge.
+    record = detector.Record(record_waves(1.2, 14.75 + 0.9 * 1.25), ENV)
+    rows = {round(row[0] * 1e9, 2): row for row in record.table("a", 0.0)}
+    assert rows[13.5][3] and not rows[11.0][4]
+
+
+def test_record_clock_delay():
+    record = detector.Record(record_waves(1.2, 100.0, clock_delay_ns=0.09), ENV)
+    assert record.clock_delay("a") * 1e9 == pytest.approx(0.09, abs=0.006)
+    record = detector.Record(record_waves(1.2, 100.0, clock_delay_ns=0.18), ENV)
+    assert record.clock_delay("b") * 1e9 == pytest.approx(0.18, abs=0.006)
 
 
 def test_record_without_a_wave_fails():
-    env = {"vdd": 1.8, "vtile": 1.8, "tclk": 1.25e-9}
     waves = record_waves(1.2, 100.0)
     del waves["v(late_b)"]
     with pytest.raises(detector.WaveformError):
-        detector.Record(waves, env)
-
-
-def test_next_code_steps_one_fine_code():
-    assert detector.Bench.next_code((3, 100), True) == (3, 99)
-    assert detector.Bench.next_code((3, 100), False) == (3, 101)
-    assert detector.Bench.next_code((3, 0), True) == (3, 0)
+        detector.Record(waves, ENV)
