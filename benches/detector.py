@@ -74,8 +74,8 @@ MAX_TURNS = 24
 
 # RAMPS
 SLOW_RATE = 0.05            # droop a period, in percent, which takes a launch of each edge every 0.2 points
-NEAR = 0.3                  # points below the trip expected where a ramp starts
-NEAR_PAIRED = 0.15          # or below a trip expected from the trip at lock
+NEAR = 0.35                 # points below the trip expected where a ramp starts
+NEAR_PAIRED = 0.25          # or below a trip expected from the trip at lock
 PROBE = 0.85                # share of the lowest trip expected at which the sensitivity is measured
 SENSITIVITY_HIGH = 2.6      # the highest supply sensitivity, before a ramp has measured it
 RAMP_REACH = 8.0            # a ramp gives up this far above its start
@@ -360,22 +360,27 @@ class Record:
             raise BenchError("the sense amplifier of line %s shows no clock" % line)
         return float(np.median(rises[keep] - self.rises[index[keep]]))
 
-    def table(self, line, since):
+    def table(self, line, since, read=True):
         """The line's launches whose clock edge comes after since and whose output and first reading are in.
 
         Each row is (clock edge time, direction, delay, first reading, either
         reading or None where the second is not in yet). A launch is paired
         with the first output edge of its direction after its clock edge.
+        With read false the rows hold every launch whose output is in, and no
+        readings.
         """
         edges, directions = trip.launch_edges(self.rises, self.launches[line])
         out_times, out_directions = self.outputs[line]
         rows = []
         for edge, direction in zip(edges, directions):
             start = self.rises[edge]
-            if start <= since or edge + 1 >= self.reads[line].size:
+            if start <= since or (read and edge + 1 >= self.reads[line].size):
                 continue
             following = out_times[(out_times > start) & (out_directions == direction)]
             if following.size == 0:
+                continue
+            if not read:
+                rows.append((float(start), int(direction), float(following[0] - start), None, None))
                 continue
             first = bool(self.reads[line][edge + 1])
             if first:
@@ -801,7 +806,10 @@ class Bench:
             while min(len(found) for found in launches.values()) < 2 if launches else True:
                 self.advance(self.sim.time + self.at(POLL))
                 record = self.record()
-                launches = {line: self.ramp_launches(record, line, begin) for line in LINES}
+                # The delays alone serve here, before the launches are read.
+                launches = {line: [(start, direction, level, delay, False) for start, direction, delay, _, _
+                                   in record.table(line, begin + self.at(CODE_SETTLE), read=False)]
+                            for line in LINES}
             for line in LINES:
                 self.update_sensitivity(line, codes[line], launches[line])
         if expected is None:
