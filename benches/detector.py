@@ -69,7 +69,7 @@ SHARE_RATIO = 2.2           # share of code 4 over code 2, before a window has m
 DECISION_OFFSET = {1: -5e-12, -1: 30e-12}
 BOUND_GAP = 1.5             # fine codes past a one-sided bound of the decision delay
 MOVE_LIMIT = 2              # fine codes between the DLL's code and a new estimate that reload it
-RUN_LIMIT = 3               # DLL steps one way that reload a line from a new estimate
+RUN_LIMIT = 3               # DLL steps one way after which an estimate further than that reloads a line
 MAX_TURNS = 24
 
 # RAMPS
@@ -722,8 +722,8 @@ class Bench:
                     estimate = self.lock_code(name, threshold)
                     steps = [step for step in moves(history[name], self.ratio) if step]
                     running = len(steps) >= RUN_LIMIT and len(set(steps[-RUN_LIMIT:])) == 1
-                    far = abs(code_distance(history[name][-1], estimate, self.ratio)) >= MOVE_LIMIT
-                    if (far and first_check) or (running and estimate != history[name][-1]):
+                    distance = abs(code_distance(history[name][-1], estimate, self.ratio))
+                    if (distance >= MOVE_LIMIT and first_check) or (running and distance > MOVE_LIMIT):
                         reload[name] = estimate
                 if reload:
                     # The DLL restarts with line A in a turn in which A launches

@@ -199,6 +199,17 @@ def test_record_table_reads_late_launches_before_the_next_edge():
     assert rows[13.5][3] and not rows[11.0][4]
 
 
+def test_record_table_without_readings_takes_launches_whose_output_is_in():
+    # The record stops at 10.2 ns: the launch at 8.5 ns has its output in at 9.7 ns, but
+    # its first reading, the decision on the edge at 9.75 ns, is not made yet.
+    waves = {name: values[:int(10.2 / 0.005)] for name, values in record_waves(1.2, 100.0).items()}
+    record = detector.Record(waves, ENV)
+    starts = [round(row[0] * 1e9, 2) for row in record.table("a", 0.0, read=False)]
+    assert starts == [1.0, 3.5, 6.0, 8.5]
+    assert all(row[3] is None for row in record.table("a", 0.0, read=False))
+    assert [round(row[0] * 1e9, 2) for row in record.table("a", 0.0)] == [1.0, 3.5, 6.0]
+
+
 def test_record_clock_delay():
     record = detector.Record(record_waves(1.2, 100.0, clock_delay_ns=0.09), ENV)
     assert record.clock_delay("a") * 1e9 == pytest.approx(0.09, abs=0.006)

@@ -10,4 +10,4 @@ A turn of six periods kept each line at the same place in its turns, so one line
 
 ## Fix
 
-A turn now lasts five periods and starts a quarter period before a rising edge of ph0. With an odd turn, lines A and B in turn launch on that edge and two periods later, with the threshold in over the whole flight. The bench starts tracking in a turn in which line A launches there, and after a reload it starts again the same way. The gathering opens only once the readings made before it are replaced, so no launch made before the threshold went in is read. Both lines then tripped within 0.1 points of each other at tt.
+A turn now lasts five periods and starts a quarter period before a rising edge of ph0. With an odd turn, lines A and B in turn launch on that edge and two periods later, with the threshold in over the whole flight. The bench starts tracking in a turn in which line A launches there, and after a reload it starts again the same way. The gathering opens only once the readings made before it are replaced, so no launch made before the threshold went in is read. At tt with tclk 1.25 ns the two lines' readings now overlap, 2.15 to 2.46% on line A and 2.20 to 2.31% on line B (build/det_tt_125).
