@@ -73,14 +73,15 @@ RUN_LIMIT = 3               # DLL steps one way after which an estimate further 
 MAX_TURNS = 24
 
 # RAMPS
-SLOW_RATE = 0.05            # droop a period, in percent, which takes a launch of each edge every 0.2 points
+RAMP_RATE = 0.05            # droop a period, in percent, which takes a launch of each edge every 0.2 points
 NEAR = 0.35                 # points below the trip expected where a ramp starts
 NEAR_PAIRED = 0.25          # or below a trip expected from the trip at lock
 PROBE = 0.85                # share of the lowest trip expected at which the sensitivity is measured
+EXTRAPOLATION = 0.1         # share of the distance from the probe to the trip taken off the ramp's start
 SENSITIVITY_HIGH = 2.6      # the highest supply sensitivity, before a ramp has measured it
 RAMP_REACH = 8.0            # a ramp gives up this far above its start
-RETRY_DROP = 0.3
-EARLY_FIRST = 2             # launches of the slow ramp that must read early
+RETRY_DROP = 0.5
+EARLY_FIRST = 2             # launches of a ramp that must read early
 LARGE_DROOP_PCT = 30.0
 LARGE_DROOP_LAUNCHES = 3
 
@@ -462,9 +463,6 @@ class Bench:
         self.sim.alter({"vdroop": level - ramp, "vrate": rate})
         self.changes.append((self.sim.time, LINES, self.at(CODE_SETTLE)))
 
-    def set_rate(self, rate):
-        self.sim.alter({"vrate": rate})
-
     def droop_now(self):
         vtile, = self.sim.last(["vtile"])
         return 100 * (1 - vtile / self.env["vtile"])
@@ -791,13 +789,14 @@ class Bench:
         Where asked, the droop is first held below the trips expected for two
         launches of each line, which measure each edge's supply sensitivity
         near the trip. The ramp then starts NEAR points below the lowest trip
-        expected and rises at SLOW_RATE. A line's trip counts only after
+        expected and rises at RAMP_RATE. A line's trip counts only after
         EARLY_FIRST launches of the ramp read early. Where one reads late
         before that, the ramp starts again lower down. Once one line has
         tripped, the droop steps up to NEAR points below the other's trip where
         that lies further on.
         """
         begin = self.preload(codes)
+        reach = 0.0
         if probe:
             level = PROBE * min(self.expected_trip(line, codes[line], SENSITIVITY_HIGH) for line in LINES)
             self.set_droop(level)
@@ -812,20 +811,24 @@ class Bench:
                             for line in LINES}
             for line in LINES:
                 self.update_sensitivity(line, codes[line], launches[line])
+            reach = level
         if expected is None:
-            level = min(self.expected_trip(line, codes[line]) for line in LINES) - NEAR
+            # The sensitivity rises with the droop, so a trip expected far
+            # above the probe comes early.
+            lowest = min(self.expected_trip(line, codes[line]) for line in LINES)
+            level = lowest - NEAR - EXTRAPOLATION * max(lowest - reach, 0.0)
         else:
             level = min(expected.values()) - NEAR_PAIRED
         level = max(0.0, level)
-        for _ in range(3):
+        for attempt in range(3):
             found = self.ramp_from(codes, level, begin)
             if isinstance(found, dict):
                 return found
-            level = max(0.0, found - RETRY_DROP)
+            level = max(0.0, found - RETRY_DROP * (attempt + 1))
         raise BenchError("the ramps at %s read late at their start three times" % codes)
 
     def ramp_from(self, codes, level, changed):
-        self.set_droop(level, SLOW_RATE)
+        self.set_droop(level, RAMP_RATE)
         begin = max(self.sim.time, changed)
         since = {line: begin for line in LINES}
         trips = {}
@@ -850,12 +853,12 @@ class Bench:
                 raise BenchError("no late reading within %.1f points of the ramp's start at %.2f%%" % (RAMP_REACH, level))
             rest = [line for line in LINES if line not in trips]
             ahead = min(self.expected_trip(line, codes[line]) for line in rest)
-            if trips and ahead - NEAR > now + 3 * SLOW_RATE * POLL:
-                self.set_droop(ahead - NEAR, SLOW_RATE)
+            if trips and ahead - NEAR > now + 3 * RAMP_RATE * POLL:
+                self.set_droop(ahead - NEAR, RAMP_RATE)
                 since = {line: self.sim.time for line in LINES}
                 now = ahead - NEAR
-            # A slow ramp is next read about when the nearest trip comes.
-            wait = float(np.clip((ahead - now) / SLOW_RATE, POLL, 3 * POLL))
+            # The ramp is next read about when the nearest trip comes
+            wait = float(np.clip((ahead - now) / RAMP_RATE, POLL, 3 * POLL))
 
     def ramp_launches(self, record, line, begin):
         """The line's launches of a ramp with both readings in: (clock edge, direction, droop, delay, late)."""
