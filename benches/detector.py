@@ -278,7 +278,8 @@ class Simulator:
         self.command(["delete all", "stop when time > %.6e" % until, "resume" if self.running else "run"])
         self.running = True
         reached, = parse_values(self.command(["print time[length(time)-1]"]), ["time[length(time)-1]"])
-        if reached < until:
+        # The time is printed to 13 digits, which can round it below the stop.
+        if reached < until * (1 - 1e-9):
             raise BenchError("the run ended at %.4g s, short of %.4g s" % (reached, until))
         self.time = reached
 
