@@ -275,11 +275,11 @@ class Simulator:
         return answer
 
     def advance(self, until):
-        self.command(["delete all", "stop when time > %.6e" % until, "resume" if self.running else "run"])
+        self.command(["delete all", "stop when time > %.12e" % until, "resume" if self.running else "run"])
         self.running = True
         reached, = parse_values(self.command(["print time[length(time)-1]"]), ["time[length(time)-1]"])
         # The time is printed to 13 digits, which can round it below the stop.
-        if reached < until * (1 - 1e-9):
+        if reached < until * (1 - 1e-11):
             raise BenchError("the run ended at %.4g s, short of %.4g s" % (reached, until))
         self.time = reached
 
