@@ -816,23 +816,28 @@ class Bench:
         if expected is None:
             # The sensitivity rises with the droop, so a trip expected far
             # above the probe comes early.
-            lowest = min(self.expected_trip(line, codes[line]) for line in LINES)
-            level = lowest - NEAR - EXTRAPOLATION * max(lowest - reach, 0.0)
+            expected = {line: self.expected_trip(line, codes[line]) for line in LINES}
+            margin = NEAR + EXTRAPOLATION * max(min(expected.values()) - reach, 0.0)
         else:
-            level = min(expected.values()) - NEAR_PAIRED
-        level = max(0.0, level)
+            margin = NEAR_PAIRED
+        level = max(0.0, min(expected.values()) - margin)
+        trips = {}
         for attempt in range(3):
-            found = self.ramp_from(codes, level, begin)
-            if isinstance(found, dict):
-                return found
+            found = self.ramp_from(codes, level, begin, expected, trips)
+            if len(trips) == len(LINES):
+                return trips
             level = max(0.0, found - RETRY_DROP * (attempt + 1))
         raise BenchError("the ramps at %s read late at their start three times" % codes)
 
-    def ramp_from(self, codes, level, changed):
+    def ramp_from(self, codes, level, changed, expected, trips):
+        """One ramp from a level, which adds the trips it finds to those given.
+
+        It returns where all are found, or with the droop of a launch read late
+        too soon after the start.
+        """
         self.set_droop(level, RAMP_RATE)
         begin = max(self.sim.time, changed)
         since = {line: begin for line in LINES}
-        trips = {}
         wait = POLL
         while True:
             self.advance(self.sim.time + self.at(wait))
@@ -849,11 +854,10 @@ class Bench:
                 if late.size:
                     trips[line] = launches[late[0]][2]
             if len(trips) == len(LINES):
-                return trips
+                return None
             if now > level + RAMP_REACH:
                 raise BenchError("no late reading within %.1f points of the ramp's start at %.2f%%" % (RAMP_REACH, level))
-            rest = [line for line in LINES if line not in trips]
-            ahead = min(self.expected_trip(line, codes[line]) for line in rest)
+            ahead = min(expected[line] for line in LINES if line not in trips)
             if trips and ahead - NEAR > now + 3 * RAMP_RATE * POLL:
                 self.set_droop(ahead - NEAR, RAMP_RATE)
                 since = {line: self.sim.time for line in LINES}
