@@ -684,9 +684,10 @@ class Bench:
     def lock(self, threshold):
         """Both lines under the DLL's turns, from estimated codes, until each has turned round once.
 
-        Once both lines have been read in a window, and again when a line's
-        steps keep one way, the bench reloads a line whose estimate lies
-        MOVE_LIMIT codes or more from its code, as calibration would. The
+        Once both lines have been read in a window, the bench reloads a line
+        whose estimate lies MOVE_LIMIT codes or more from its code, as
+        calibration would, and later one whose steps keep one way and whose
+        estimate lies further than that. The
         landing codes are the DLL's own. The bench stops once a turn, before
         the decision edge, and reads the codes of the turns before; where the
         window's reading would land both lines, it stops after the edge too.
