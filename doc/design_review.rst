@@ -275,10 +275,11 @@ were checked against the project before they were accepted.
      - Redesigned wale_dline. ``detector`` bench, rows line_shortest and
        line_longest, met in all 36 runs of one clean-clone CI run (0.78 to
        0.80 / 1.08 to 1.16 / 0.56 to 0.58 ns shortest at tt / ss / ff). With
-       those runs CI took 116 of its 120 minutes (LM3). The redesigned line of LM2 gives
-       0.887 / 1.155 / 0.685 ns shortest and 6.21 / 8.97 / 4.51 ns longest
-       in its own deck at tt / ss / ff, and the ``detector_deck`` bench stays
-       out of signoff for its run time (LM3).
+       those runs CI took 116 of its 120 minutes (LM3). The line of LM2 with
+       its unit fine DAC gives 0.854 / 1.116 / 0.666 ns shortest and 7.45 /
+       10.78 / 5.42 ns longest in the ``detector_deck`` bench at tt / ss / ff
+       with 1.25 ns (build/det_*_125_units), which stays out of signoff for
+       its run time (LM3).
    * - FL7
      - blocking
      - Threshold loads beyond the selected tap switched nothing, and the
@@ -297,9 +298,12 @@ were checked against the project before they were accepted.
      - A fine step of 1.05% of the delay dithered the trip point by about one
        point.
      - A fine DAC with a step of at most 0.18% (CH2).
-     - ``detector`` bench takes the worst trip over the locked fine code and
-       one step either side. The fine step is 0.165% at tt and 0.265% at the
-       top-bit carry at ss (``signoff/pending``).
+     - The ``detector_deck`` bench takes the worst trip over the locked fine
+       code and one step either side. The fine DAC is now built of unit
+       devices and steps forward on both launches at lengths 0, 2, 6 and 8 at
+       three corners, but its largest step is 0.29 / 0.22 / 0.44% at tt / ss
+       / ff in the line deck, nominal (build/line_*_p8;
+       dline-targets in ``signoff/pending``).
    * - FL9
      - major
      - wale_div's ratio latches closed 10 to 11.4 ns after the fb edge, when
@@ -334,8 +338,11 @@ were checked against the project before they were accepted.
      - The band MIMs weigh 1 : 1.83 : 3.45 : 6.59 with their perimeter, and an
        off plate floats.
      - Bands of 1, 2, 4 and 8 unit cells, off plates held by a weak device.
-     - Not built yet. It belongs with the drawn ring, checked by the vco
-       bench's band steps and LVS.
+     - Off plates held: a minimum pfet across each band MIM, on when its
+       band is off, keeps the plate at its tap (vco bench band margin 25.0 /
+       12.8 / 33.7% at tt / ss / ff, single-bench runs). The bands of equal unit
+       cells belong with the drawn ring, checked by the vco bench's band
+       steps and LVS.
    * - FL13
      - major
      - The pump's dump buffer had about 4 uA against 27 to 60 uA steered, so a
@@ -408,8 +415,8 @@ Review of the changed plan
      - 8-bit fine DAC in wale_dline and the DLL in the logic, logic bench case
        supply_step, which hops from length 2 to length 1 and back. A hop
        keeps the delay through the tap ratio of the pair crossed, measured at
-       calibration. Open: the fine step at the carry at ss
-       (``signoff/pending``).
+       calibration. Open: the fine step, up to 0.44% at ff (FL8,
+       ``signoff/pending``).
    * - CH3
      - blocking
      - A lock time defined as settled within a few ps cannot meet 2 us
@@ -474,12 +481,13 @@ carries its figure, and a row not met stands in ``signoff/pending``.
      - Each line locks itself with its own threshold switched in and detects
        with it switched out, so its mismatch cancels at its own trip. The
        trim goes, and the two lines take turns to relock (CH7).
-     - ``detector_deck`` bench, not run by signoff for its run time (LM3). At
-       tt, nominal, the trip is 1.72% with 1.25 ns and 2.84% with 2.5 ns, and
-       4.29 and 5.57% at the 5% setting (build/detector2_tt,
-       build/detector3_tt25). The line deck's lock-and-ramp case gives 2.01 to
-       2.36% over five mismatch samples at tt (build/dline_mc_tt). The rows
-       stand in ``signoff/pending``.
+     - ``detector_deck`` bench, not run by signoff for its run time (LM3).
+       Nominal, the worst reading at the 2.5% setting is 2.14 / 2.64 / 2.13%
+       with 1.25 ns and 2.39 / 2.17 / 3.38% with 2.5 ns at tt / ss / ff, and
+       4.24 to 5.87% at the 5% setting (build/det_*_units,
+       build/det_ff_250_retry). Two mismatch samples a corner at 1.25 ns
+       give 2.00 to 2.79% (build/det_*_125_mc). The rows stand in
+       ``signoff/pending``.
    * - LM3
      - blocking
      - The detector bench took 4 to 9 CPU minutes a run under CI's load, so
@@ -487,9 +495,10 @@ carries its figure, and a row not met stands in ``signoff/pending``.
      - No trim and no relock. Both lines are locked side by side by the
        product's DLL with a short read interval, then ramped at the lock and
        one code either side. The bench returns to signoff as ``detector``.
-     - Not met. A run takes 675 to 830 CPU s at tt, so the bench stays
-       registered as ``detector_deck`` and its rows stand in
-       ``signoff/pending`` (bench-detector-runtime).
+     - Not met. A run takes 345 to 396 CPU s with 1.25 ns and 499 to 700 with
+       2.5 ns over 155 to 219 ph0 cycles (build/det_*_units), against 800
+       before, so the bench stays registered as ``detector_deck`` and its
+       rows stand in ``signoff/pending`` (bench-detector-runtime).
    * - LM4
      - major
      - With ph0 divided by two, the 30% droop at ss with 1.25 ns (2.6 to
@@ -497,10 +506,11 @@ carries its figure, and a row not met stands in ``signoff/pending``.
        reads early (DR2).
      - Launch from ph0 divided by four and take late from either reading of
        a launch, so a delay from T to 4T reads late.
-     - Launch built. The project's row detector_droop30 has no figure yet,
-       because the bench's ss run stops in the 5% relock (detector-corners). A
-       two-line deck at ss with vtile at 1.197 V showed full-swing outputs and
-       each launch at ph0 divided by four. Latency: droop bench, not built yet.
+     - Launch built. ``detector_deck`` bench at ss with 1.25 ns: no launch of
+       either line read early under a held 30% droop, nominal and in two
+       mismatch samples (build/det_ss_125_units, det_ss_125_mc). The row
+       detector_droop30 is not judged by signoff until the bench returns
+       (LM3). Latency: droop bench, not built yet.
    * - LM5
      - major
      - The detector bench locked the lines with its own controller, so no run
@@ -508,8 +518,10 @@ carries its figure, and a row not met stands in ``signoff/pending``.
      - The bench co-simulates the DLL from the RTL that the flow takes
        (``rtl/wale_detector.sv``) with a short read interval.
      - ``detector_deck`` bench with ``rtl/wale_detector.sv`` through d_cosim
-       (READ_INTERVAL 10). Both lines land at tt. At ss and ff they do not land
-       within 30 turns (detector-corners in ``signoff/pending``).
+       (READ_INTERVAL 10). Both lines land at three corners and both periods
+       on the DLL's own codes, after the bench took ref_clk from digital
+       events, kept each gather clear of older readings and started the lines
+       from a defined state (doc/notes/detector-*.md).
    * - LM6
      - major
      - clk_tile periods alternate 1247.3 and 1252.3 ps at tt, 5.0 of the
@@ -517,10 +529,10 @@ carries its figure, and a row not met stands in ``signoff/pending``.
        because the lines' divide-by-two flops load ph0 directly.
      - Each line launches from its own ph0 buffer inside wale_dline, with a
        matching dummy on the other phases.
-     - ``loop`` bench quiet run at tt on the self-locked lines
-       (build/loop_tt_merged): a half-rate share of 0.04 ps in 1.08 ps of
-       period deviation, against 4.97 of 6.12 ps before. The figures are read
-       from the run's waveforms, since the drift gate (LM7) withheld them.
+     - ``loop`` bench quiet run on the self-locked lines at 50 steps a ring
+       cycle (build/loop_*_final): a half-rate share of 0.14 ps in 3.89 ps of
+       period deviation at tt and 2.25 in 7.59 ps at ff, against 4.97 of
+       6.12 ps before.
    * - LM7
      - major
      - The quiet run is not in lock. Its phase error falls from 49 to 27 ps
@@ -530,10 +542,11 @@ carries its figure, and a row not met stands in ``signoff/pending``.
      - The model takes the pump's net charge per event at zero error from the
        block decks, the quiet run starts at that offset, and a run drifting
        more than 0.5 ps a cycle withholds its figures.
-     - ``loop`` bench at tt (build/loop_tt_merged): model offset 27.6 ps
-       against 31.0 ps in the quiet run, step_error 3.2%. The quiet run still
-       drifts by -0.96 ps a cycle because the ring's off band plates float
-       (LM10), so spur, period deviation and power are withheld and stand in
+     - ``loop`` bench with the band plates held (LM10), each quiet run
+       started at the settling run's final phase error (build/loop_*_final):
+       drift -0.07 / +0.52 / +0.40 ps a cycle at tt / ss / ff, step_error
+       3.5 / 5.8 / 2.8%. At ss the run starts at 30.1 ps and settles at
+       34.6 ps, so its spur and period deviation are withheld and stand in
        ``signoff/pending``.
    * - LM8
      - minor
@@ -556,7 +569,10 @@ carries its figure, and a row not met stands in ``signoff/pending``.
      - FL12 is not built. Off band plates float and pump through a junction,
        and the loop bench's 500 ns ring warm-up still drifts 143 ppm.
      - As FL12, before the ring is drawn, and the warm-up goes.
-     - Drawn ring, not built yet. VCO bench band steps and LVS.
+     - Off plates held by a minimum pfet each, and the warm-up is gone. The
+       ring alone holds 762.51 to 762.56 MHz from 25 ns on at tt, where it
+       sped up by 0.4% over 600 ns before. Unit-cell bands: drawn ring, not
+       built yet (VCO bench band steps and LVS).
    * - LM11
      - blocking
      - The logic synthesizes to 9,403 cells and 978 flops. OpenROAD's repair
@@ -616,9 +632,10 @@ carries its figure, and a row not met stands in ``signoff/pending``.
      - The plan's CPU table, with CI within 60 minutes and every row judged,
        the detector included. The loop bench is cut to 40 CPU minutes a
        corner.
-     - Not met. The loop bench takes 41.9 CPU minutes at tt
-       (build/loop_tt_merged) and the detector bench stays out of signoff
-       (LM3). CI's wall time and each bench's CPU are in the README.
+     - Not met. The loop bench takes 44.7 / 41.6 / 77.1 CPU minutes at tt /
+       ss / ff (build/loop_*_final, 50 steps a ring cycle) and the detector
+       bench stays out of signoff (LM3). CI's wall time and each bench's CPU
+       are in the README.
 
 Second review of the changed plan
 ---------------------------------
@@ -647,8 +664,9 @@ and take turns.
      - A window reads two consecutive launches, one of each edge, and reads
        late if either is late, the rule of detection.
      - Built: a window gathers seen over two reference cycles, which hold
-       launches of both edges. ``detector_deck`` bench at tt with the product's
-       DLL, not judged by signoff (LM3).
+       launches of both edges. ``detector_deck`` bench with the product's DLL
+       at three corners, not judged by signoff (LM3). A turn of five ph0
+       cycles reads each line's two launches with its threshold in.
    * - CH7
      - major
      - One line launched at ph0 divided by four waits 0 to 2 cycles for a
@@ -682,7 +700,7 @@ and take turns.
        switched by thr_on, whose share stays within 0.1 point over the fine
        range, and the trip budget carries that term.
      - Not met. The threshold is a header in each stage's pull-up switched by
-       thr_on, but the line deck gives a code-2 spread of 0.16 to 0.31 points
+       thr_on, but the line deck gives a code-2 spread of 0.16 to 0.57 points
        over the fine range at three corners (dline-targets in
        ``signoff/pending``).
    * - CH10
@@ -693,9 +711,10 @@ and take turns.
      - The read interval is an RTL parameter (READ_INTERVAL) that the bench
        shortens. The loop is counted at 40 CPU minutes with its cuts named,
        and its corners start first.
-     - READ_INTERVAL built, at least 10 cycles. The loop bench takes 41.9 CPU
-       minutes at tt and the detector bench 675 to 830 CPU s a run, out of
-       signoff (LM3). Each bench's CPU and CI's wall time are in the README.
+     - READ_INTERVAL built, at least 10 cycles. The loop bench takes 44.7 /
+       41.6 / 77.1 CPU minutes at tt / ss / ff and the detector bench 345 to
+       700 CPU s a run, out of signoff (LM3). Each bench's CPU and CI's wall
+       time are in the README.
    * - CH11
      - major
      - With the reference stopped, a ref_clk synchronizer on the watchdog is

@@ -32,17 +32,17 @@ Every block is its schematic with junction areas and estimated wire loads, and n
 | logic_cases | at least 6 cases | 15 | | | logic bench |
 | logic_reset | 0 outputs | 0 | | | logic bench, Icarus reset test |
 
-The quiet run of the loop bench is not in lock by its own drift figure, so spur, period deviation and power are withheld and stand in `signoff/pending`. It drifts by -1.02 and -3.93 ps a cycle at tt and ss_1v71_125c against at most 0.5, because the ring still speeds up as its switched-off band plates charge. At ff_1v89_m40c it drifts by -0.02 ps a cycle and gives -63 dBc of spur and 3.40 ps of period deviation, of which 0.62 ps is the half-rate share. With vctrl held the ring went from 799.57 to 799.93 MHz over a quiet run at tt (build/loop_tt_merged). The waveforms of that run give -73 dBc of spur and 1.08 ps of period deviation, of which 0.04 ps is the half-rate share that the lines' old divide-by-two flops used to put on ph0. The model's offset from the pump's net charge a PFD event is 27.6 ps at tt against 31.8 ps in the quiet run.
+The quiet run of the loop bench is in lock by its own drift figure at tt and ff_1v89_m40c (-0.07 and +0.40 ps a cycle against at most 0.5) and gives -51 and -58 dBc of spur, 3.89 and 7.59 ps of period deviation (of which 0.14 and 2.25 ps is the half-rate share) and 5.53 mW of power at tt. At ss_1v71_125c it drifts by +0.52 ps a cycle, since it starts at the settling run's offset of 30.1 ps and settles at 34.6 ps, so spur and period deviation are withheld there and stand in `signoff/pending`. These figures come from single-bench runs of the loop bench (build/loop_tt_final, loop_ss_final, loop_ff_final, schematic). Each switched-off band plate of the ring is now held at its tap by a minimum pfet, so the ring no longer speeds up over a run (doc/notes/loop-band-plates.md).
 
-The model's stretch rows gave 3.03 to 3.67 MHz and 0.94 dB at tt, 3.65 to 5.63 MHz and 0.68 dB at ss and 2.61 to 2.89 MHz and 1.32 dB at ff. The picker's stretch step and the detector rows are open, with their figures in `signoff/pending` and the datasheet. At tt the detector bench, with the DLL co-simulated from `rtl/wale_detector.sv`, trips at 1.72% with 1.25 ns and 2.84% with 2.5 ns, and at 4.29 and 5.57% at the 5% setting (build/detector2_tt, build/detector3_tt25). It does not land both lines at ss and ff yet, and a run takes about 800 CPU s, so it is registered as `detector_deck` and no row reads it until those defects are fixed. Its rows, and the project's own row detector_droop30 (no launch read early under a held 30% droop at ss with 1.25 ns), stand in `signoff/pending`.
+The model's stretch rows gave 3.03 to 3.67 MHz and 0.94 dB at tt, 3.65 to 5.63 MHz and 0.68 dB at ss and 2.61 to 2.89 MHz and 1.32 dB at ff. The picker's stretch step and the detector rows are open, with their figures in `signoff/pending` and the datasheet. The detector bench, with the DLL co-simulated from `rtl/wale_detector.sv`, lands both lines on the DLL's own codes at three corners and both periods. Nominal, the worst reading at the 2.5% setting is 2.14 / 2.64 / 2.13% with 1.25 ns and 2.39 / 2.17 / 3.38% with 2.5 ns at tt / ss_1v71_125c / ff_1v89_m40c, and 4.24 to 5.87% at the 5% setting. Two mismatch samples a corner at 1.25 ns give 2.00 to 2.79%, and no launch reads early under a held 30% droop at ss with 1.25 ns (build/det_*_units, det_ff_250_retry, det_*_125_mc, schematic). A run takes 345 to 700 CPU s over 155 to 219 ph0 cycles against the plan's two minutes, so the bench stays registered as `detector_deck`, no row reads it, and its rows stand in `signoff/pending` (bench-detector-runtime).
 
-The closed loop runs as the specification's two-run fallback, because the whole transistor deck takes close to three hours a corner (doc/notes/loop-run-time.md). An open-loop run of the whole deck first measures the ring in the top, the divider's delay and the receiver's delay at that corner, and a 500 ns run of the ring alone warms it up. The ring's switched-off band plates float and charge over the first few hundred nanoseconds, which speeds the ring by about 0.5% (doc/notes/loop-band-plates.md), so every whole-deck run starts its ring from the last state of that warm-up run. Then three runs follow:
+The closed loop runs as the specification's two-run fallback, because the whole transistor deck takes close to three hours a corner (doc/notes/loop-run-time.md). An open-loop run of the whole deck first measures the ring in the top, the divider's delay and the receiver's delay at that corner. Then three runs follow:
 
 - The settling run has the transistor reference buffer, PFD, pump, filter and bias around a Verilog-A ring and an XSPICE divider fitted at that corner, with the lock logic co-simulated. It starts from the ladder tap nearest the settled voltage with a 2 ns phase error, and the lock time is when lock stays high and the phase error stays within 50 ps of its final value.
 - The sign run of the whole transistor deck starts 300 ps late and steps the reference by -400, +400 and -400 ps at cycles 3, 6 and 9. It judges the count and the sign of the correction over twelve reference cycles and needs at least five of each sign. It is also compared cycle by cycle with the model's response to the same steps over all twelve cycles.
-- The quiet run of the whole transistor deck starts from the model's settled state, phase offset included, and gives the spur, the period deviation and the power over eight reference cycles with every edge. The offset comes from the pump's net charge per event at zero error, which the model takes from the block decks, because switching imbalance, not current mismatch, sets it. A quiet run whose phase error still drifts by more than 0.5 ps a cycle is not in lock, and its figures are withheld. Its phase error must also stay within 50 ps of its mean for the sign check to use that mean as the offset.
+- The quiet run of the whole transistor deck starts from the settled filter state at the settling run's final phase error, and gives the spur, the period deviation and the power over eight reference cycles with every edge. The model predicts that offset from the pump's net charge per event at zero error, taken from the block decks, because switching imbalance, not current mismatch, sets it (27.6 ps at tt against 31.6 ps in the quiet run, build/loop_tt_final). A quiet run whose phase error still drifts by more than 0.5 ps a cycle is not in lock, and its figures are withheld. Its phase error must also stay within 50 ps of its mean for the sign check to use that mean as the offset.
 
-The sign and quiet runs run side by side at 75 steps a ring cycle from start to end. Both start from the open-loop run's operating point, release the divider and pump at 5 ns, and the quiet run measures the last eight of its ten cycles. A judgement that cannot be made (too few cycles of one sign, an offset not shown locked) withholds its own figure, so that row fails while the measured figures reach theirs. Figures at the picosecond level sit near the simulator's floor. Saving eleven more nodes moved the phase error by up to 3.8 ps and the spur by 4 dB, so the spur is quoted to 1 dB.
+The sign and quiet runs run side by side at 50 steps a ring cycle from start to end (side by side at tt, 75 steps gave -76 dBc and 1.12 ps where 50 gave -52 dBc and 4.09 ps, build/loop_tt_hold and loop_tt_s50, with every row met either way). Both start from the open-loop run's operating point, release the divider and pump at 5 ns, and the quiet run measures the last eight of its ten cycles. A judgement that cannot be made (too few cycles of one sign, an offset not shown locked) withholds its own figure, so that row fails while the measured figures reach theirs. Figures at the picosecond level sit near the simulator's floor. Saving eleven more nodes moved the phase error by up to 3.8 ps and the spur by 4 dB, so the spur is quoted to 1 dB.
 
 The plots in `doc/plots/` are drawn by `doc/plots/make_plots.py`, and each title names its run: the tuning curves at tt (vco bench) and the lock transient at tt (settling run) from the clean-clone signoff run of commit 3f42f78, and the phase step against the model at ff from the sign run of build/loop2 at ff_1v89_m40c. They predate the self-locked lines.
 

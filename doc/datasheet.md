@@ -41,7 +41,7 @@ Each line is launched from its own buffered copy of ph0. The launch flops of the
 - A window is postponed while the other line reads late, so a droop does not drag the DLL, but at most eight times in a row, so a held supply step is still tracked.
 - Near either end of the fine range the DLL moves to the next length at the fine code that keeps the delay, and stretch requests are masked in that cycle. A ratio write loads the new ratio's stored codes, corrected by the drift of the ratio being left.
 
-A line's lock point and its trip point are read by the same devices, so its mismatch, edge asymmetry and sense-amplifier offset cancel, and no trim is needed. The threshold of code k slows each segment up to the tap by k times 1.25% times the line's supply sensitivity, through headers that cut each stage's pull-up drive, so that its share is designed to stay within 0.1 point over the fine range. The fine step is designed for at most 0.18% of the delay, which keeps the DLL's dither within 0.2 points of trip. Neither target is met yet. The line deck gives a share spread of 0.16 to 0.31 points for code 2 and fine steps up to 0.65% at the carries into 64 and 128, and codes 3, 5, 6 and 7 do not scale with k (dline-targets in `signoff/pending`).
+A line's lock point and its trip point are read by the same devices, so its mismatch, edge asymmetry and sense-amplifier offset cancel, and no trim is needed. The threshold of code k slows each segment up to the tap by k times 1.25% times the line's supply sensitivity, through headers that cut each stage's pull-up drive, so that its share is designed to stay within 0.1 point over the fine range. The fine step is designed for at most 0.18% of the delay, which keeps the DLL's dither within 0.2 points of trip. Neither target is met yet. The fine DAC is built of unit devices and steps forward on both launches at every corner, but its largest step is 0.29 / 0.22 / 0.44% of the delay at tt / ss / ff, the code-2 share spreads 0.16 to 0.57 points over the fine range, and codes 3, 5, 6 and 7 do not scale with k (line deck, nominal, build/line_*_p8; dline-targets in `signoff/pending`).
 
 ## Phase picker
 
@@ -95,12 +95,12 @@ These rows are not met yet, or not yet run by signoff, and stand in `signoff/pen
 | Row | Limit | Best figure | Run |
 | --- | --- | --- | --- |
 | stretch_step | at most 1.5 points, every corner with mismatch | 0.38 / 0.43 / 0.38 points nominally (tt / ss / ff), 1.33 to 3.32 points over 24 mismatch samples | picker bench, schematic, nominal build/picker_*_duty, samples from the CI run |
-| detector_trip | 1.5 to 3.5% at the 2.5% setting, every corner with mismatch | 1.72% with 1.25 ns and 2.84% with 2.5 ns at tt, nominal; 2.01 to 2.36% over five samples of the line deck's lock-and-ramp case at tt; the DLL does not land both lines at ss and ff yet | detector bench, build/detector2_tt, build/detector3_tt25; line deck, build/dline_mc_tt |
-| line_shortest | at most 1.25 ns | 0.887 / 1.155 / 0.685 ns (tt / ss / ff), nominal | line deck |
-| line_longest | at least 2.5 ns | 6.21 / 8.97 / 4.51 ns (tt / ss / ff), nominal | line deck |
-| detector_droop30 (the project's own row) | 0 launches read early under a held 30% droop, ss_1v71_125c, 1.25 ns | no figure yet: the bench's ss run stops in the 5% relock before the hold | detector bench |
-| detector_trip_5pct (stretch) | 4 to 6% | 4.29% with 1.25 ns and 5.57% with 2.5 ns at tt, nominal | detector bench, the same runs |
-| reference_spur, period_deviation, power | as above | withheld at tt (and ss), quiet run not in lock | loop bench, CI run |
+| detector_trip | 1.5 to 3.5% at the 2.5% setting, every corner with mismatch | 2.14 / 2.64 / 2.13% with 1.25 ns and 2.39 / 2.17 / 3.38% with 2.5 ns (tt / ss / ff), nominal; 2.00 to 2.79% over two mismatch samples a corner at 1.25 ns | detector_deck bench, schematic, build/det_*_units, det_ff_250_retry, det_*_125_mc; not run by signoff (a run takes 345 to 700 CPU s) |
+| line_shortest | at most 1.25 ns | 0.854 / 1.116 / 0.666 ns (tt / ss / ff), nominal | the same runs |
+| line_longest | at least 2.5 ns | 7.45 / 10.78 / 5.42 ns (tt / ss / ff), nominal | the same runs |
+| detector_droop30 (the project's own row) | 0 launches read early under a held 30% droop, ss_1v71_125c, 1.25 ns | 0, nominal and in two mismatch samples | the same runs |
+| detector_trip_5pct (stretch) | 4 to 6% | 4.50 / 5.42 / 4.24% with 1.25 ns and 5.32 / 4.41 / 5.87% with 2.5 ns, nominal | the same runs |
+| reference_spur, period_deviation | as above | withheld at ss, where the quiet run drifts by +0.52 ps a cycle | loop bench, build/loop_ss_final |
 | random_jitter | at most 15 ps rms | not built | jitter estimate, with the drawn ring |
 | flow_drc, flow_antenna, flow_setup, flow_hold | no violation, no negative slack | not built | stock OpenROAD flow |
 | peaking, loop_bandwidth (stretch) | at most 1 dB, 2.8 to 4.2 MHz | 1.32 dB at ff, 5.63 MHz at ss | model bench, CI run |
@@ -114,10 +114,10 @@ These rows are not met yet, or not yet run by signoff, and stand in `signoff/pen
 | wale_pfd | Precharged edge flops, NAND and inverter reset path, lock-window flop |
 | wale_cp | Current steering into vctrl or a dump node held by a class-AB buffer, replica amplifier, 3-bit code, hold |
 | wale_lpf | R, C1, C2, an eleven-tap ladder and its 4-bit tap select and preset gate |
-| wale_vco | V-to-I, five starved differential stages with NMOS latches, 4-bit MIM bands, ten cross-coupled phase buffers |
+| wale_vco | V-to-I, five starved differential stages with NMOS latches, 4-bit MIM bands whose switched-off plates are held at their tap by a pfet, ten cross-coupled phase buffers |
 | wale_div | 5-bit TSPC counter loaded at terminal count, ratio latches open only after the rising edge of fb_clk |
 | wale_picker | Ten select stages on their own phases with keepers on every dynamic node, NAND-NAND combiner, stretch request from both lines masked by detect_a and detect_b, request synchronizer, clock gate |
-| wale_dline | Its own ph0 buffer, launch flop on vtile (the flops of lines A and B form a Johnson counter), line on vtile with a one-level nine-tap select and 8-bit fine loads, threshold as a drive reduction in every segment up to the selected tap switched by thr_on, level shifters |
+| wale_dline | Its own ph0 buffer, launch flop on vtile (the flops of lines A and B form a Johnson counter), line on vtile with a one-level nine-tap select and 8-bit fine loads of unit devices, threshold as a drive reduction in every segment up to the selected tap switched by thr_on, level shifters |
 | wale_sapd | Launch-state latch, XOR, StrongARM latch and SR latch, and a seen flag held until clear |
 | wale_outbuf | Two inverters into the tile's clkbuf_16 |
 | wale_top | The blocks above with two lines and two sense amplifiers, and dummy loads on ph1 to ph9 that match ph0's fan-out beyond the picker |

@@ -11,6 +11,6 @@ The reference spur of the first in-lock runs was fitted over the last four refer
 
 ## Fix
 
-- The quiet run of the whole transistor deck starts from the model's settled filter state and offset, and spur, period deviation and power are taken over its last eight reference cycles, with every clk_tile edge from the first edge after the window's first reference edge (129 edges at N = 16).
+- The quiet run of the whole transistor deck starts from the settled filter state at the settling run's final phase error, and spur, period deviation and power are taken over its last eight reference cycles, with every clk_tile edge from the first edge after the window's first reference edge (129 edges at N = 16).
 - `spur_dbc` keeps the last edge and allows a record to fall a hundredth of a period short of whole periods.
 - Known-answer tests check the spur on exactly four and eight cycles at two phases, a record 2 ps short, a displaced last edge, and period deviation set by the first or the last period. A test compares the fit with the sideband of an FFT of a sampled clock of the same four and eight cycles, to within 0.5 dB.
