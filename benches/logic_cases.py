@@ -53,7 +53,7 @@ MAX_PHASE_GAP = 0.25
 
 # STATED SCENARIOS
 # Kvco at 800 MHz from the vco bench (README results, schematic, relative per volt)
-CORNER_KVCO = {"tt": 0.593, "ss_1v71_125c": 0.379, "ff_1v89_m40c": 0.797}
+CORNER_KVCO = {"tt": 0.588, "ss_1v71_125c": 0.365, "ff_1v89_m40c": 0.791}
 DESIGN_GAIN = 42e-6 * 0.6           # pump current times relative Kvco of the loop design (A/V)
 GAIN_TOLERANCE = 0.08
 ALIGNED_BAND = 8                     # first trial of the band search

@@ -16,25 +16,28 @@ Every analog block is a hand-written SPICE subcircuit on the kit's devices in `b
 
 ## Results
 
-Every block is its schematic with junction areas and estimated wire loads, and no layout is drawn yet. The figures below come from the clean-clone CI run of commit 4583ceb (`signoff run`, schematic, the model rows on the model fitted to block decks at each corner), except where a row names a single-bench run (`signoff sim signoff/wale.toml BENCH --corner C --out build/NAME`, named by its run folder). Rows not listed here are open and stand in `signoff/pending` with their best figures.
+Every block is its schematic with junction areas and estimated wire loads, and no layout is drawn yet. The figures below come from the clean-clone CI run of commit 6281826 (`signoff run`, schematic, the model rows on the model fitted to block decks at each corner), except where a row names a single-bench run (`signoff sim signoff/wale.toml BENCH --corner C --out build/NAME`, named by its run folder). Rows not listed here are open and stand in `signoff/pending` with their best figures.
 
 | Row | Limit | tt | ss_1v71_125c | ff_1v89_m40c | Run |
 | --- | --- | --- | --- | --- | --- |
-| band_margin | at least 3% | 23.3% | 13.1% | 32.2% | vco bench |
-| lock_typical, lock_every_corner | at most 2 us | 1.282 us | 0.823 us | 1.262 us | loop bench, settling run |
+| band_margin | at least 3% | 25.0% | 12.8% | 33.7% | vco bench |
+| lock_typical, lock_every_corner | at most 2 us | 1.002 us | 1.463 us | 1.242 us | loop bench, settling run |
 | lock_sign | 0 wrong-way cycles | 0 (6 up, 6 down) | 0 (6 up, 6 down) | 0 (6 up, 6 down) | loop bench, sign run |
-| model_agreement | at most 20% | 3.38% | 4.49% | 3.23% | loop bench, sign run against the model over twelve cycles |
+| model_agreement | at most 20% | 3.51% | 5.77% | 2.82% | loop bench, sign run against the model over twelve cycles |
 | lock_count | 0 cycles | 0 | 0 | 0 | loop bench, sign and quiet runs, twenty cycles |
-| min_pulse | at least 45% | 46.5% | 45.6% | 46.1% | picker bench, worst of eight mismatch samples |
+| min_pulse | at least 45% | 46.9% | 46.3% | 45.3% | picker bench, worst of eight mismatch samples |
 | irregular_periods | 0 periods | 0 | 0 | 0 | picker bench, eight mismatch samples |
-| ratio_settling | at most 2 us | 1.42 us | 1.60 us | 1.40 us | model bench |
-| logic_bench | no failure | 0 of 15 | | | logic bench, RTL around the model at tt |
+| ratio_settling | at most 2 us | 1.36 us | 1.58 us | 1.34 us | model bench |
+| reference_spur | at most -32 dBc | -51 dBc | withheld | -58 dBc | loop bench, quiet run |
+| period_deviation | at most 20 ps | 3.89 ps | withheld | 7.59 ps | loop bench, quiet run |
+| power | at most 16 mW | 5.53 mW | | | loop bench, quiet run |
+| logic_bench | no failure | 1 of 15 (gain_at_corners, open) | | | logic bench, RTL around the model at tt |
 | logic_cases | at least 6 cases | 15 | | | logic bench |
 | logic_reset | 0 outputs | 0 | | | logic bench, Icarus reset test |
 
-The quiet run of the loop bench is in lock by its own drift figure at tt and ff_1v89_m40c (-0.07 and +0.40 ps a cycle against at most 0.5) and gives -51 and -58 dBc of spur, 3.89 and 7.59 ps of period deviation (of which 0.14 and 2.25 ps is the half-rate share) and 5.53 mW of power at tt. At ss_1v71_125c it drifts by +0.52 ps a cycle, since it starts at the settling run's offset of 30.1 ps and settles at 34.6 ps, so spur and period deviation are withheld there and stand in `signoff/pending`. These figures come from single-bench runs of the loop bench (build/loop_tt_final, loop_ss_final, loop_ff_final, schematic). Each switched-off band plate of the ring is now held at its tap by a minimum pfet, so the ring no longer speeds up over a run (doc/notes/loop-band-plates.md).
+The quiet run of the loop bench is in lock by its own drift figure at tt and ff_1v89_m40c (-0.07 and +0.40 ps a cycle against at most 0.5) and gives -51 and -58 dBc of spur, 3.89 and 7.59 ps of period deviation (of which 0.14 and 2.25 ps is the half-rate share) and 5.53 mW of power at tt. At ss_1v71_125c it drifts by +0.52 ps a cycle, since it starts at the settling run's offset of 30.1 ps and settles at 34.6 ps, so spur and period deviation are withheld there and stand in `signoff/pending`. The CI run reproduced the single-bench runs of the loop bench (build/loop_tt_final, loop_ss_final, loop_ff_final, schematic) to the printed digit. Each switched-off band plate of the ring is now held at its tap by a minimum pfet, so the ring no longer speeds up over a run (doc/notes/loop-band-plates.md).
 
-The model's stretch rows gave 3.03 to 3.67 MHz and 0.94 dB at tt, 3.65 to 5.63 MHz and 0.68 dB at ss and 2.61 to 2.89 MHz and 1.32 dB at ff. The picker's stretch step and the detector rows are open, with their figures in `signoff/pending` and the datasheet. The detector bench, with the DLL co-simulated from `rtl/wale_detector.sv`, lands both lines on the DLL's own codes at three corners and both periods. Nominal, the worst reading at the 2.5% setting is 2.14 / 2.64 / 2.13% with 1.25 ns and 2.39 / 2.17 / 3.38% with 2.5 ns at tt / ss_1v71_125c / ff_1v89_m40c, and 4.24 to 5.87% at the 5% setting. Two mismatch samples a corner at 1.25 ns give 2.00 to 2.79%, and no launch reads early under a held 30% droop at ss with 1.25 ns (build/det_*_units, det_ff_250_retry, det_*_125_mc, schematic). A run takes 345 to 700 CPU s over 155 to 219 ph0 cycles against the plan's two minutes, so the bench stays registered as `detector_deck`, no row reads it, and its rows stand in `signoff/pending` (bench-detector-runtime).
+The model's stretch rows gave 3.11 to 3.60 MHz and 0.92 dB at tt, 3.71 to 5.33 MHz and 0.67 dB at ss and 2.56 to 2.86 MHz and 1.34 dB at ff. The picker's stretch step and the detector rows are open, with their figures in `signoff/pending` and the datasheet. The detector bench, with the DLL co-simulated from `rtl/wale_detector.sv`, lands both lines on the DLL's own codes at three corners and both periods. Nominal, the worst reading at the 2.5% setting is 2.14 / 2.64 / 2.13% with 1.25 ns and 2.39 / 2.17 / 3.38% with 2.5 ns at tt / ss_1v71_125c / ff_1v89_m40c, and 4.24 to 5.87% at the 5% setting. Two mismatch samples a corner at 1.25 ns give 2.00 to 2.79%, and no launch reads early under a held 30% droop at ss with 1.25 ns (build/det_*_units, det_ff_250_retry, det_*_125_mc, schematic). A run takes 345 to 700 CPU s over 155 to 219 ph0 cycles against the plan's two minutes, so the bench stays registered as `detector_deck`, no row reads it, and its rows stand in `signoff/pending` (bench-detector-runtime).
 
 The closed loop runs as the specification's two-run fallback, because the whole transistor deck takes close to three hours a corner (doc/notes/loop-run-time.md). An open-loop run of the whole deck first measures the ring in the top, the divider's delay and the receiver's delay at that corner. Then three runs follow:
 
@@ -46,17 +49,17 @@ The sign and quiet runs run side by side at 50 steps a ring cycle from start to 
 
 The plots in `doc/plots/` are drawn by `doc/plots/make_plots.py`, and each title names its run: the tuning curves at tt (vco bench) and the lock transient at tt (settling run) from the clean-clone signoff run of commit 3f42f78, and the phase step against the model at ff from the sign run of build/loop2 at ff_1v89_m40c. They predate the self-locked lines.
 
-CPU time of the benches, one ngspice thread a run, in the clean-clone CI run of commit 4583ceb unless a run is named:
+CPU time of the benches, one ngspice thread a run, in the clean-clone CI run of commit 6281826 unless a run is named:
 
 | Bench | Runs | CPU minutes | Run |
 | --- | --- | --- | --- |
-| loop | one a corner | 44.5 (tt), 42.2 (ss), 65.2 (ff), of which the sign and quiet runs take 14.2 to 22.8 each | CI run; the open-loop run took 13.3 at ff against 4.5 at tt |
-| picker | 24 | 1.8 to 2.9 a run at tt, 1.9 to 2.7 at ss, 2.9 to 3.2 at ff | CI run |
-| logic | one | 9.0, of which about 5 are block decks | CI run |
-| model | one a corner | 3.0 (tt), 2.6 (ss), 3.6 (ff) | CI run |
-| detector_deck | 36 for its rows, not run by CI | 11 to 14 a run at tt over 426 to 455 ph0 cycles | single-bench runs (build/detector_tt, build/detector2_tt, build/detector3_tt25) |
+| loop | one a corner | 44.0 (tt), 38.3 (ss), 68.9 (ff), of which the sign and quiet runs take 12.5 to 28.3 each | CI run; the whole deck takes 6.9 Newton iterations a time point at ff against 4.7 at tt |
+| picker | 24 | 3.2 to 3.6 a run at tt, 3.1 to 3.4 at ss, 3.7 to 4.1 at ff | CI run |
+| logic | one | 11.1, of which about 5 are block decks | CI run |
+| model | one a corner | 3.9 (tt), 3.5 (ss), 4.5 (ff) | CI run |
+| detector_deck | 36 for its rows, not run by CI | 345 to 396 CPU s a run with 1.25 ns and 499 to 700 with 2.5 ns, over 155 to 219 ph0 cycles | single-bench runs (build/det_*_units, det_ff_250_retry) on a machine running six to eight other simulations |
 
-The clean-clone CI run of commit 4583ceb (`bash .ci/run` with an empty HOME and CI=true) took 57 minutes of wall time on 8 cores, with 46 minutes in the signoff rows and 9 in the faults. The detector bench's 36 runs are not in it. The run before, of commit ab4668f with those runs, took 116 minutes.
+The clean-clone CI run of commit 6281826 (`bash .ci/run` with an empty HOME and CI=true) took 58 minutes of wall time on 8 cores, with 46 minutes in the signoff rows and 10 in the faults. The detector bench's 36 runs are not in it. A run of commit ab4668f with those runs took 116 minutes.
 
 ## Sign-off
 
