@@ -571,8 +571,11 @@ carries its figure, and a row not met stands in ``signoff/pending``.
      - As FL12, before the ring is drawn, and the warm-up goes.
      - Off plates held by a minimum pfet each, and the warm-up is gone. The
        ring alone holds 762.51 to 762.56 MHz from 25 ns on at tt, where it
-       sped up by 0.4% over 600 ns before. Unit-cell bands: drawn ring, not
-       built yet (VCO bench band steps and LVS).
+       sped up by 0.4% over 600 ns before. The holders slow the ring by 4.7%
+       in band 2 at tt, and the logic bench's gain_at_corners case now misses
+       at ss with N = 16, 0.828 of the design gain (build/logic_tt_heldplates),
+       until the pump gains a fourth current bit. Unit-cell bands: drawn ring,
+       not built yet (VCO bench band steps and LVS).
    * - LM11
      - blocking
      - The logic synthesizes to 9,403 cells and 978 flops. OpenROAD's repair

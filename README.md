@@ -37,7 +37,7 @@ Every block is its schematic with junction areas and estimated wire loads, and n
 
 The quiet run of the loop bench is in lock by its own drift figure at tt and ff_1v89_m40c (-0.07 and +0.40 ps a cycle against at most 0.5) and gives -51 and -58 dBc of spur, 3.89 and 7.59 ps of period deviation (of which 0.14 and 2.25 ps is the half-rate share) and 5.53 mW of power at tt. At ss_1v71_125c it drifts by +0.52 ps a cycle, since it starts at the settling run's offset of 30.1 ps and settles at 34.6 ps, so spur and period deviation are withheld there and stand in `signoff/pending`. The CI run reproduced the single-bench runs of the loop bench (build/loop_tt_final, loop_ss_final, loop_ff_final, schematic) to the printed digit. Each switched-off band plate of the ring is now held at its tap by a minimum pfet, so the ring no longer speeds up over a run (doc/notes/loop-band-plates.md).
 
-The model's stretch rows gave 3.11 to 3.60 MHz and 0.92 dB at tt, 3.71 to 5.33 MHz and 0.67 dB at ss and 2.56 to 2.86 MHz and 1.34 dB at ff. The picker's stretch step and the detector rows are open, with their figures in `signoff/pending` and the datasheet. The detector bench, with the DLL co-simulated from `rtl/wale_detector.sv`, lands both lines on the DLL's own codes at three corners and both periods. Nominal, the worst reading at the 2.5% setting is 2.14 / 2.64 / 2.13% with 1.25 ns and 2.39 / 2.17 / 3.38% with 2.5 ns at tt / ss_1v71_125c / ff_1v89_m40c, and 4.24 to 5.87% at the 5% setting. Two mismatch samples a corner at 1.25 ns give 2.00 to 2.79%, and no launch reads early under a held 30% droop at ss with 1.25 ns (build/det_*_units, det_ff_250_retry, det_*_125_mc, schematic). A run takes 345 to 700 CPU s over 155 to 219 ph0 cycles against the plan's two minutes, so the bench stays registered as `detector_deck`, no row reads it, and its rows stand in `signoff/pending` (bench-detector-runtime).
+The model's stretch rows gave 3.11 to 3.60 MHz and 0.92 dB at tt, 3.71 to 5.33 MHz and 0.67 dB at ss and 2.56 to 2.86 MHz and 1.34 dB at ff. The logic bench's gain_at_corners case misses at ss with N = 16, where the largest pump code gives 0.828 of the design gain since the band plates are held (build/logic_tt_heldplates), so logic_bench is open until the pump gains a fourth current bit. The picker's stretch step and the detector rows are open, with their figures in `signoff/pending` and the datasheet. The detector bench, with the DLL co-simulated from `rtl/wale_detector.sv`, lands both lines on the DLL's own codes at three corners and both periods. Nominal, the worst reading at the 2.5% setting is 2.14 / 2.64 / 2.13% with 1.25 ns and 2.39 / 2.17 / 3.38% with 2.5 ns at tt / ss_1v71_125c / ff_1v89_m40c, and 4.24 to 5.87% at the 5% setting. Two mismatch samples a corner at 1.25 ns give 2.00 to 2.79%, and no launch reads early under a held 30% droop at ss with 1.25 ns (build/det_*_units, det_ff_250_retry, det_*_125_mc, schematic). A run takes 345 to 700 CPU s over 155 to 219 ph0 cycles against the plan's two minutes, so the bench stays registered as `detector_deck`, no row reads it, and its rows stand in `signoff/pending` (bench-detector-runtime).
 
 The closed loop runs as the specification's two-run fallback, because the whole transistor deck takes close to three hours a corner (doc/notes/loop-run-time.md). An open-loop run of the whole deck first measures the ring in the top, the divider's delay and the receiver's delay at that corner. Then three runs follow:
 
@@ -63,7 +63,7 @@ The clean-clone CI run of commit 6281826 (`bash .ci/run` with an empty HOME and 
 
 ## Sign-off
 
-The project's sign-off is the `signoff` command, which is installed on the machine and judges every row of `signoff/wale.toml` against `signoff/wale.limits.toml`. Only a run whose last line reads SIGNOFF PASS is signed off. A run that ends in SIGNOFF OPEN has failures that are all listed in `signoff/pending`, which CI prints. Three faults are planted by signoff in copies of the project (`tests/faults/`): read-data flops without their reset, caught by the logic bench's Icarus reset test, a lock detector that declares lock one quiet cycle early, caught by the logic bench's cases, and a pump reference diode of 40 units instead of 7, caught by the model's settling row.
+The project's sign-off is the `signoff` command, which is installed on the machine and judges every row of `signoff/wale.toml` against `signoff/wale.limits.toml`. Only a run whose last line reads SIGNOFF PASS is signed off. A run that ends in SIGNOFF OPEN has failures that are all listed in `signoff/pending`, which CI prints. Three faults are planted by signoff in copies of the project (`tests/faults/`): read-data flops without their reset, caught by the logic bench's Icarus reset test, a lock detector that declares lock one quiet cycle early, aimed at the logic bench's cases (not judged while the gain_at_corners case misses, so it stands in `signoff/pending`), and a pump reference diode of 40 units instead of 7, caught by the model's settling row.
 
 ## Use
 
