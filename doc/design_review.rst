@@ -637,8 +637,9 @@ carries its figure, and a row not met stands in ``signoff/pending``.
        corner.
      - Not met. The loop bench takes 44.7 / 41.6 / 77.1 CPU minutes at tt /
        ss / ff (build/loop_*_final, 50 steps a ring cycle) and the detector
-       bench stays out of signoff (LM3). CI's wall time and each bench's CPU
-       are in the README.
+       bench stays out of signoff (LM3). The clean-clone CI run of commit
+       6281826 took 58 minutes of wall time without the detector's runs. CI's
+       wall time and each bench's CPU are in the README.
 
 Second review of the changed plan
 ---------------------------------
