@@ -28,8 +28,8 @@ Every block is its schematic with junction areas and estimated wire loads, and n
 | min_pulse | at least 45% | 46.9% | 46.3% | 45.3% | picker bench, worst of eight mismatch samples |
 | irregular_periods | 0 periods | 0 | 0 | 0 | picker bench, eight mismatch samples |
 | ratio_settling | at most 2 us | 1.36 us | 1.58 us | 1.34 us | model bench |
-| reference_spur | at most -32 dBc | -51 dBc | withheld | -58 dBc | loop bench, quiet run |
-| period_deviation | at most 20 ps | 3.89 ps | withheld | 7.59 ps | loop bench, quiet run |
+| reference_spur | at most -32 dBc | -51 dBc | withheld (open) | -58 dBc | loop bench, quiet run |
+| period_deviation | at most 20 ps | 3.89 ps | withheld (open) | 7.59 ps | loop bench, quiet run |
 | power | at most 16 mW | 5.53 mW | | | loop bench, quiet run |
 | logic_bench | no failure | 1 of 15 (gain_at_corners, open) | | | logic bench, RTL around the model at tt |
 | logic_cases | at least 6 cases | 15 | | | logic bench |
