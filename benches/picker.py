@@ -35,7 +35,10 @@ WINDOW_PERIODS = 4
 SEARCH_TRIES = 4
 
 # RUN
-STEPS_PER_CYCLE = 100
+# Time points a cycle. The picker's and output buffer's edges do not slow down
+# with the ring, so 400 MHz keeps a finer share of its cycle. At 75 points its
+# periods scattered by 0.2 points, against 0.1 at 100 and 0.03 at 300.
+STEPS_PER_CYCLE = {800.0: 75, 400.0: 100}
 RING_START_NS = 6.0
 EDGE = 100e-12
 # Events of the run deck in nominal periods after the ring start. At 800 MHz the
@@ -135,43 +138,54 @@ def run_ngspice(deck, log):
 
 # RING SEARCH
 
-def ring_frequency(work, band, vctrl, target, slowest, vdd):
-    """Frequency of phase 0 after the ring has settled, for one band and vctrl.
+def ring_frequencies(work, settings, target, slowest, vdd, steps):
+    """Frequency of phase 0 after the ring has settled, at two (band, vctrl) settings.
 
-    The time step is the run's, because the simulated ring frequency moves with it.
+    Both settings run in one ngspice process to save a start-up. The time step
+    is the run's, because the simulated ring frequency moves with it.
     """
+    (band, vctrl), (second_band, second_vctrl) = settings
     stop = SETTLE_NS * 1e-9 + WINDOW_PERIODS / slowest
-    deck = fill_deck(SEARCH_DECK, work / ("search_band%02d_%.0fmv.sp" % (band, vctrl * 1e3)), {
+    name = "search_band%02d_%.0fmv_band%02d_%.0fmv.sp" % (band, vctrl * 1e3, second_band, second_vctrl * 1e3)
+    deck = fill_deck(SEARCH_DECK, work / name, {
         **band_values(band),
+        **{"second_" + key: value for key, value in band_values(second_band).items()},
         "vctrl": "%.5f" % vctrl,
+        "second_vctrl": "%.5f" % second_vctrl,
         "stop": "%.4gn" % (stop * 1e9),
-        "tstep": "%.4gp" % (1e12 / target / STEPS_PER_CYCLE),
+        "tstep": "%.4gp" % (1e12 / target / steps),
     })
+    for table in ("ring_first.txt", "ring_second.txt"):
+        (deck.parent / table).unlink(missing_ok=True)
     run_ngspice(deck, deck.with_suffix(".log"))
-    waves = read_waves(deck.parent / "ring.txt")
-    edges = crossings(waves["time"], waves["v(ph0)"], vdd / 2, "rise")
-    edges = edges[edges >= SETTLE_NS * 1e-9]
-    if edges.size < 3:
-        raise BenchError("ring in band %d gives %d edges at %.3f V" % (band, edges.size, vctrl))
-    return (edges.size - 1) / (edges[-1] - edges[0])
+    frequencies = []
+    for (setting_band, setting_vctrl), table in zip(settings, ("ring_first.txt", "ring_second.txt")):
+        waves = read_waves(deck.parent / table)
+        edges = crossings(waves["time"], waves["v(ph0)"], vdd / 2, "rise")
+        edges = edges[edges >= SETTLE_NS * 1e-9]
+        if edges.size < 3:
+            raise BenchError("ring in band %d gives %d edges at %.3f V" % (setting_band, edges.size, setting_vctrl))
+        frequencies.append((edges.size - 1) / (edges[-1] - edges[0]))
+    return frequencies
 
 
-def search(work, target, vdd, probes):
+def search(work, target, vdd, probes, steps):
     """Band and control voltage that put the ring on target.
 
     The band comes from 1/f, which is close to linear in the band code, at two
     probe bands. Two points in that band then give vctrl by interpolation.
     """
-    for band in PROBE_BANDS:
-        if band not in probes:
-            probes[band] = ring_frequency(work, band, PROBE_VCTRL, target, 0.5 * target, vdd)
+    if not all(band in probes for band in PROBE_BANDS):
+        settings = [(band, PROBE_VCTRL) for band in PROBE_BANDS]
+        probes.update(zip(PROBE_BANDS, ring_frequencies(work, settings, target, 0.5 * target, vdd, steps)))
     (first, fast), (second, slow) = sorted(probes.items())
     slope = (1 / slow - 1 / fast) / (second - first)
     band = int(np.clip(round(first + (1 / target - 1 / fast) / slope), 0, 15))
     tried = set()
     for _ in range(SEARCH_TRIES):
         tried.add(band)
-        low, high = (ring_frequency(work, band, vctrl, target, 0.7 * target, vdd) for vctrl in BRACKET)
+        low, high = ring_frequencies(work, [(band, vctrl) for vctrl in BRACKET], target, 0.7 * target, vdd,
+                                     steps)
         if high <= low:
             raise BenchError("ring frequency in band %d does not rise with vctrl" % band)
         vctrl = BRACKET[0] + (target - low) / (high - low) * (BRACKET[1] - BRACKET[0])
@@ -186,14 +200,14 @@ def search(work, target, vdd, probes):
 
 # ONE FREQUENCY
 
-def run_frequency(work, target, band, vctrl, vdd, tag, line, events):
+def run_frequency(work, target, band, vctrl, vdd, tag, line, events, steps):
     period = 1 / target
     deck = fill_deck(RUN_DECK, work / ("run_%s.sp" % tag), {
         **band_values(band),
         "vctrl": "%.5f" % vctrl,
         "tclk": "%.6gp" % (period * 1e12),
         "swap": "%d" % (line == "b"),
-        "steps": "%d" % STEPS_PER_CYCLE,
+        "steps": "%d" % steps,
         "ring_start": "%gn" % RING_START_NS,
         **{name: "%g" % value for name, value in events.items()},
     })
@@ -270,14 +284,14 @@ def main():
     probes = {}
     settings = {}
     for target in TARGETS_MHZ:
-        settings[target] = search(work, target * 1e6, vdd, probes)
+        settings[target] = search(work, target * 1e6, vdd, probes, STEPS_PER_CYCLE[target])
 
     # RUNS
     results = {}
     for target in TARGETS_MHZ:
         band, vctrl = settings[target]
         results[target] = run_frequency(work, target * 1e6, band, vctrl, vdd, "%d" % target, RUNS[target]["line"],
-                                        RUNS[target]["events"])
+                                        RUNS[target]["events"], STEPS_PER_CYCLE[target])
 
     # FIGURES
     for target in TARGETS_MHZ:

@@ -59,25 +59,38 @@ Cph0_route ph0 0 20f
 * Each control comes from a kit cell, as from the logic or the sense amplifier.
 * With swap at 0 the request comes on line A and line B reads early. With swap
 * at 1 it comes on line B, and line A, masked by detect_a, reads late two
-* cycles in every four as in its read window.
-Vreset reset_source 0 pwl(0 0 {reset_release} 0 {reset_release+edge} {vdd})
-Vgate gate_source 0 pwl(0 0 {gate_open} 0 {gate_open+edge} {vdd} {gate_close} {vdd} {gate_close+edge} 0)
+* cycles in every four as in its read window. The timed controls are B-source
+* ramps rather than PWL sources, because each PWL corner is a breakpoint that
+* costs the run about four extra time points. A B-source pwl carries its last
+* slope on past its last point, so each one ends on a flat segment.
+Breset reset_source 0 V = pwl(time, 0, 0, {reset_release}, 0, {reset_release+edge}, {vdd}, 1, {vdd})
+Bgate gate_source 0 V = pwl(time, 0, 0, {gate_open}, 0, {gate_open+edge}, {vdd}, {gate_close}, {vdd}, {gate_close+edge}, 0, 1, 0)
 Venable enable_source 0 {vdd}
 Vswap swap_source 0 {swap*vdd}
 Vdetect_a detect_a_source 0 {(1-swap)*vdd}
 Vdetect_b detect_b_source 0 {vdd}
-Vmasked masked_source 0 pulse(0 {vdd} {masked} {edge} {edge} {2*tclk-edge} {4*tclk})
-Vrequest request_source 0 pwl(0 0 {request} 0 {request+edge} {vdd} {request_end} {vdd} {request_end+edge} 0
-+ {pulses+0.0*tclk} 0 {pulses+0.0*tclk+edge} {vdd} {pulses+0.35*tclk} {vdd} {pulses+0.35*tclk+edge} 0
-+ {pulses+0.7*tclk} 0 {pulses+0.7*tclk+edge} {vdd} {pulses+1.05*tclk} {vdd} {pulses+1.05*tclk+edge} 0
-+ {pulses+1.4*tclk} 0 {pulses+1.4*tclk+edge} {vdd} {pulses+1.75*tclk} {vdd} {pulses+1.75*tclk+edge} 0
-+ {pulses+2.1*tclk} 0 {pulses+2.1*tclk+edge} {vdd} {pulses+2.45*tclk} {vdd} {pulses+2.45*tclk+edge} 0
-+ {pulses+2.8*tclk} 0 {pulses+2.8*tclk+edge} {vdd} {pulses+3.15*tclk} {vdd} {pulses+3.15*tclk+edge} 0
-+ {pulses+3.5*tclk} 0 {pulses+3.5*tclk+edge} {vdd} {pulses+3.85*tclk} {vdd} {pulses+3.85*tclk+edge} 0
-+ {pulses+4.2*tclk} 0 {pulses+4.2*tclk+edge} {vdd} {pulses+4.55*tclk} {vdd} {pulses+4.55*tclk+edge} 0
-+ {pulses+4.9*tclk} 0 {pulses+4.9*tclk+edge} {vdd} {pulses+5.25*tclk} {vdd} {pulses+5.25*tclk+edge} 0
-+ {pulses+5.6*tclk} 0 {pulses+5.6*tclk+edge} {vdd} {pulses+5.95*tclk} {vdd} {pulses+5.95*tclk+edge} 0
-+ {pulses+6.3*tclk} 0 {pulses+6.3*tclk+edge} {vdd} {pulses+6.65*tclk} {vdd} {pulses+6.65*tclk+edge} 0)
+Bmasked masked_source 0 V = pwl(time, 0, 0,
++ {masked+0*tclk}, 0, {masked+0*tclk+edge}, {vdd}, {masked+2*tclk}, {vdd}, {masked+2*tclk+edge}, 0,
++ {masked+4*tclk}, 0, {masked+4*tclk+edge}, {vdd}, {masked+6*tclk}, {vdd}, {masked+6*tclk+edge}, 0,
++ {masked+8*tclk}, 0, {masked+8*tclk+edge}, {vdd}, {masked+10*tclk}, {vdd}, {masked+10*tclk+edge}, 0,
++ {masked+12*tclk}, 0, {masked+12*tclk+edge}, {vdd}, {masked+14*tclk}, {vdd}, {masked+14*tclk+edge}, 0,
++ {masked+16*tclk}, 0, {masked+16*tclk+edge}, {vdd}, {masked+18*tclk}, {vdd}, {masked+18*tclk+edge}, 0,
++ {masked+20*tclk}, 0, {masked+20*tclk+edge}, {vdd}, {masked+22*tclk}, {vdd}, {masked+22*tclk+edge}, 0,
++ {masked+24*tclk}, 0, {masked+24*tclk+edge}, {vdd}, {masked+26*tclk}, {vdd}, {masked+26*tclk+edge}, 0,
++ {masked+28*tclk}, 0, {masked+28*tclk+edge}, {vdd}, {masked+30*tclk}, {vdd}, {masked+30*tclk+edge}, 0,
++ 1, 0)
+Brequest request_source 0 V = pwl(time, 0, 0, {request}, 0, {request+edge}, {vdd}, {request_end}, {vdd}, {request_end+edge}, 0,
++ {pulses+0*tclk}, 0, {pulses+0*tclk+edge}, {vdd}, {pulses+0.35*tclk}, {vdd}, {pulses+0.35*tclk+edge}, 0,
++ {pulses+0.7*tclk}, 0, {pulses+0.7*tclk+edge}, {vdd}, {pulses+1.05*tclk}, {vdd}, {pulses+1.05*tclk+edge}, 0,
++ {pulses+1.4*tclk}, 0, {pulses+1.4*tclk+edge}, {vdd}, {pulses+1.75*tclk}, {vdd}, {pulses+1.75*tclk+edge}, 0,
++ {pulses+2.1*tclk}, 0, {pulses+2.1*tclk+edge}, {vdd}, {pulses+2.45*tclk}, {vdd}, {pulses+2.45*tclk+edge}, 0,
++ {pulses+2.8*tclk}, 0, {pulses+2.8*tclk+edge}, {vdd}, {pulses+3.15*tclk}, {vdd}, {pulses+3.15*tclk+edge}, 0,
++ {pulses+3.5*tclk}, 0, {pulses+3.5*tclk+edge}, {vdd}, {pulses+3.85*tclk}, {vdd}, {pulses+3.85*tclk+edge}, 0,
++ {pulses+4.2*tclk}, 0, {pulses+4.2*tclk+edge}, {vdd}, {pulses+4.55*tclk}, {vdd}, {pulses+4.55*tclk+edge}, 0,
++ {pulses+4.9*tclk}, 0, {pulses+4.9*tclk+edge}, {vdd}, {pulses+5.25*tclk}, {vdd}, {pulses+5.25*tclk+edge}, 0,
++ {pulses+5.6*tclk}, 0, {pulses+5.6*tclk+edge}, {vdd}, {pulses+5.95*tclk}, {vdd}, {pulses+5.95*tclk+edge}, 0,
++ {pulses+6.3*tclk}, 0, {pulses+6.3*tclk+edge}, {vdd}, {pulses+6.65*tclk}, {vdd}, {pulses+6.65*tclk+edge}, 0,
++ 1, 0)
 Rreset reset_source reset_in 50
 Rgate gate_source gate_in 50
 Renable enable_source enable_in 50

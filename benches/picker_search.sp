@@ -1,13 +1,20 @@
-WALE ring frequency at one band and control voltage, for the picker bench
+WALE ring frequency at two band and control settings, for the picker bench
 .include signoff_header.spice
 .include signoff_netlist.spice
 
 .param band0=0 band1=0 band2=0 band3=0
 .param vctrl=0.9
+.param second_band0=0 second_band1=0 second_band2=0 second_band3=0
+.param second_vctrl=0.9
 .param stop=10n
 .param tstep=20p
 .csparam tstop={stop}
 .csparam tmax={tstep}
+.csparam second_band0={second_band0*vdd}
+.csparam second_band1={second_band1*vdd}
+.csparam second_band2={second_band2*vdd}
+.csparam second_band3={second_band3*vdd}
+.csparam second_vctrl={second_vctrl}
 
 * SUPPLIES
 Vdda vdda 0 {vdd}
@@ -69,6 +76,14 @@ set num_threads=1
 set wr_singlescale
 set wr_vecnames
 tran $&tmax $&tstop 0 $&tmax
-wrdata ring.txt v(ph0)
+wrdata ring_first.txt v(ph0)
+destroy all
+alter vband0 dc=$&second_band0
+alter vband1 dc=$&second_band1
+alter vband2 dc=$&second_band2
+alter vband3 dc=$&second_band3
+alter vcontrol dc=$&second_vctrl
+tran $&tmax $&tstop 0 $&tmax
+wrdata ring_second.txt v(ph0)
 .endc
 .end

@@ -4,6 +4,7 @@
 import os
 import pathlib
 import re
+import resource
 import subprocess
 import sys
 
@@ -20,6 +21,15 @@ CONTROL_POINTS = [0.4, 0.6, 0.8, 0.9, 1.0, 1.2, 1.4]
 CONTROL_LOW = 0.4
 CONTROL_HIGH = 1.4
 CONTROL_MID = 0.9
+# The band margin reads every band at the ends of the control range only, and
+# the middle points run only in the bands that could hold 800 MHz nearest to
+# mid control. 1.2 V comes ahead of 1.4 V so that 1.4 V settles from the same
+# step as in the whole curve, since a 1 V step read 0.06% lower. Read off the
+# edge points, the control voltage for 800 MHz came within 0.025 V of the whole
+# curve's at tt, so a band more than twice that behind the nearest is left out.
+EDGE_POINTS = [0.4, 1.2, 1.4]
+MIDDLE_POINTS = [0.4, 0.6, 0.8, 0.9, 1.0]
+MIDDLE_MARGIN = 0.05
 KVCO_SPAN = 0.1             # either side of mid
 POWER_TARGET_MHZ = 800.0
 
@@ -138,7 +148,13 @@ def rising_edges(time, wave, level):
     return time[index] + fraction * (time[index + 1] - time[index])
 
 
-def tuning(bands, vctrls, workdir, header, netlist):
+def tuning(bands, vctrls, workdir, header, netlist, name="tuning", steps_ps=None):
+    """Frequency table of the bands at the control voltages, in MHz.
+
+    Without steps_ps the first band runs at FIRST_MAX_STEP_PS and each later
+    band at a step taken from the band before it. steps_ps gives each band's
+    largest step instead.
+    """
     workdir = pathlib.Path(workdir)
     workdir.mkdir(parents=True, exist_ok=True)
     vdd = supply_voltage(header)
@@ -146,29 +162,35 @@ def tuning(bands, vctrls, workdir, header, netlist):
     ascending = [float(vctrls[k]) for k in order]
     source, stop = control_waveform(ascending)
     lines = common_netlist("wale_vco tuning curves", header, netlist, vdd)
-    lines += [source, "", ".control", "set num_threads=1", "let maxstep = %gp" % FIRST_MAX_STEP_PS]
+    lines += [source, "", ".control", "set num_threads=1"]
+    if steps_ps is None:
+        lines.append("let maxstep = %gp" % FIRST_MAX_STEP_PS)
 
     # The next band is slower than this one, so a step size taken from this
     # band's last (fastest) window keeps at least 50 steps a cycle.
     last_start = windows(ascending)[-1][0] * 1e-9
+    prefix = "" if name == "tuning" else name + "_"
     for band in bands:
         for bit, value in enumerate(band_bits(band)):
             lines.append("alter vband%d dc=%g" % (bit, value * vdd))
+        if steps_ps is not None:
+            lines.append("let maxstep = %.6gp" % steps_ps[band])
         lines.append("tran 1p %gn 0 $&maxstep" % stop)
-        lines.append("wrdata band%02d.txt v(ph0)" % band)
-        lines.append("meas tran edge_first when v(ph0)=%g rise=1 td=%g" % (vdd / 2, last_start))
-        lines.append("meas tran edge_second when v(ph0)=%g rise=2 td=%g" % (vdd / 2, last_start))
-        lines.append("let maxstep = (edge_second - edge_first) / %d" % STEPS_PER_CYCLE)
+        lines.append("wrdata %sband%02d.txt v(ph0)" % (prefix, band))
+        if steps_ps is None:
+            lines.append("meas tran edge_first when v(ph0)=%g rise=1 td=%g" % (vdd / 2, last_start))
+            lines.append("meas tran edge_second when v(ph0)=%g rise=2 td=%g" % (vdd / 2, last_start))
+            lines.append("let maxstep = (edge_second - edge_first) / %d" % STEPS_PER_CYCLE)
         lines.append("destroy all")
     lines += [".endc", ".end", ""]
-    deck = workdir / "tuning.sp"
+    deck = workdir / ("%s.sp" % name)
     deck.write_text("\n".join(lines))
-    run_ngspice(deck, workdir / "tuning.log")
+    run_ngspice(deck, workdir / ("%s.log" % name))
 
     table = np.full((len(bands), len(vctrls)), np.nan)
     spans = windows(ascending)
     for row, band in enumerate(bands):
-        data = np.loadtxt(workdir / ("band%02d.txt" % band))
+        data = np.loadtxt(workdir / ("%sband%02d.txt" % (prefix, band)))
         edges = rising_edges(data[:, 0], data[:, 1], vdd / 2)
         for position, column in enumerate(order):
             start, end = spans[position]
@@ -220,28 +242,74 @@ def ring_power(band, vctrl, workdir, header, netlist):
     return power * 1e3, 1e-6 / period, 100 * np.max(np.abs(steps - 0.1)), steps
 
 
+def chained_steps(bands, vctrls, workdir, vdd):
+    """Largest step of each band as tuning chains it, from the band before it, in ps."""
+    last_start = windows(sorted(vctrls))[-1][0] * 1e-9
+    steps = {}
+    previous = None
+    for band in bands:
+        if previous is None:
+            steps[band] = FIRST_MAX_STEP_PS
+        else:
+            data = np.loadtxt(pathlib.Path(workdir) / ("band%02d.txt" % previous))
+            edges = rising_edges(data[:, 0], data[:, 1], vdd / 2)
+            edges = edges[edges >= last_start]
+            if edges.size < 2:
+                raise BenchError("band %d has no cycle in its last window" % previous)
+            steps[band] = (edges[1] - edges[0]) / STEPS_PER_CYCLE * 1e12
+        previous = band
+    return steps
+
+
+def middle_bands(edges, target):
+    """Bands that hold target within MIDDLE_MARGIN of the nearest to mid control, read off the edge points."""
+    distance = {}
+    for band, curve in zip(BANDS, edges):
+        if curve[0] <= target <= curve[-1]:
+            distance[band] = abs(np.interp(target, curve, EDGE_POINTS) - CONTROL_MID)
+    if not distance:
+        return []
+    nearest = min(distance.values())
+    return sorted(band for band, value in distance.items() if value <= nearest + MIDDLE_MARGIN)
+
+
 def main():
     header = os.environ["SIGNOFF_HEADER"]
     netlist = os.environ["SIGNOFF_NETLIST"]
     work = pathlib.Path(os.environ["SIGNOFF_DIR"])
     work.mkdir(parents=True, exist_ok=True)
+    vdd = supply_voltage(header)
 
     # TUNING CURVES
-    table = tuning(list(BANDS), CONTROL_POINTS, work, header, netlist)
+    edges = tuning(list(BANDS), EDGE_POINTS, work, header, netlist)
+    if not np.all(np.isfinite(edges)):
+        raise BenchError("tuning table has no frequency at some band edge")
+    chosen = middle_bands(edges, POWER_TARGET_MHZ)
+    if not chosen:
+        raise BenchError("no band holds %.0f MHz inside the control range" % POWER_TARGET_MHZ)
+    chain = chained_steps(list(BANDS), EDGE_POINTS, work, vdd)
+    middle = tuning(chosen, MIDDLE_POINTS, work, header, netlist, name="middle", steps_ps=chain)
+    if not np.all(np.isfinite(middle)):
+        raise BenchError("tuning table has no frequency at some middle point")
+    table = np.full((len(BANDS), len(CONTROL_POINTS)), np.nan)
+    for column, vctrl in enumerate(CONTROL_POINTS):
+        if vctrl in EDGE_POINTS:
+            table[:, column] = edges[:, EDGE_POINTS.index(vctrl)]
+        elif vctrl in MIDDLE_POINTS:
+            for row, band in enumerate(chosen):
+                table[band, column] = middle[row, MIDDLE_POINTS.index(vctrl)]
     with open(work / "tuning.csv", "w") as handle:
         handle.write("band,vctrl,mhz\n")
         for band in BANDS:
             for column, vctrl in enumerate(CONTROL_POINTS):
-                handle.write("%d,%g,%.3f\n" % (band, vctrl, table[band, column]))
-    inside = [k for k, v in enumerate(CONTROL_POINTS) if CONTROL_LOW <= v <= CONTROL_HIGH]
-    if not np.all(np.isfinite(table[:, inside])):
-        raise BenchError("tuning table has no frequency at some point inside the control range")
+                if np.isfinite(table[band, column]):
+                    handle.write("%d,%g,%.3f\n" % (band, vctrl, table[band, column]))
 
     # FIGURES
     points = np.asarray(CONTROL_POINTS)
-    print("band_margin_pct = %.3f" % band_margin(table, points, RATIOS, REF_MHZ, CONTROL_LOW, CONTROL_HIGH))
-    print("band0_top_mhz = %.2f" % np.interp(CONTROL_HIGH, points, table[0]))
-    print("band15_bottom_mhz = %.2f" % np.interp(CONTROL_LOW, points, table[15]))
+    print("band_margin_pct = %.3f" % band_margin(edges, EDGE_POINTS, RATIOS, REF_MHZ, CONTROL_LOW, CONTROL_HIGH))
+    print("band0_top_mhz = %.2f" % np.interp(CONTROL_HIGH, EDGE_POINTS, edges[0]))
+    print("band15_bottom_mhz = %.2f" % np.interp(CONTROL_LOW, EDGE_POINTS, edges[15]))
     band, settled = choose_band(POWER_TARGET_MHZ, table, points, CONTROL_MID)
     curve = table[band]
     slope = (np.interp(CONTROL_MID + KVCO_SPAN, points, curve) - np.interp(CONTROL_MID - KVCO_SPAN, points, curve)) / (2 * KVCO_SPAN)
@@ -250,10 +318,12 @@ def main():
     print("kvco_rel_per_v = %.3f" % (slope / np.interp(CONTROL_MID, points, curve)))
 
     # POWER AND PHASES AT 800 MHZ
-    power, freq, spacing_error, steps = ring_power(band, settled, work, header, netlist)
+    power, freq, spacing_error, _ = ring_power(band, settled, work, header, netlist)
     print("ring_power_mw = %.3f" % power)
     print("power_run_mhz = %.2f" % freq)
     print("phase_step_error_pct = %.3f" % spacing_error)
+    usage = resource.getrusage(resource.RUSAGE_CHILDREN)
+    print("cpu_minutes = %.2f" % ((usage.ru_utime + usage.ru_stime) / 60))
     return 0
 
 

@@ -1,7 +1,12 @@
+import pathlib
+import re
+import sys
+
 import numpy as np
 import pytest
 
 from model.measure import MeasurementError
+from model.waves import WaveformError
 from model.picker import (
     capture_edges,
     classify,
@@ -266,3 +271,74 @@ def test_quiet_synchronizer_fails():
     t, ph0 = ring_phase0(10e-9)
     with pytest.raises(MeasurementError):
         settle_times(t, ph0, np.full(t.size, VDD), VDD)
+
+
+# RING SEARCH OF THE BENCH
+
+def bench():
+    sys.path.insert(0, str(pathlib.Path(__file__).resolve().parents[1] / "benches"))
+    import picker as bench_script
+    return bench_script
+
+
+def fake_search(frequencies):
+    """Stand-in for ngspice on the search deck, writing phase 0 at the given frequencies."""
+    def run(deck, log):
+        stop = float(re.search(r"^\.param stop=([0-9.]+)n", deck.read_text(), re.M).group(1)) * 1e-9
+        for frequency, name in zip(frequencies, ("ring_first.txt", "ring_second.txt")):
+            if frequency is None:
+                continue
+            t = np.arange(0.0, stop, 2e-12)
+            v = np.where((t * frequency) % 1.0 < 0.5, VDD, 0.0)
+            with open(deck.parent / name, "w") as handle:
+                handle.write(" time v(ph0)\n")
+                for row in zip(t, v):
+                    handle.write(" %.12e %.6e\n" % row)
+    return run
+
+
+def test_search_reads_both_settings_in_order(tmp_path, monkeypatch):
+    script = bench()
+    monkeypatch.setattr(script, "run_ngspice", fake_search([700e6, 900e6]))
+    low, high = script.ring_frequencies(tmp_path, [(1, 0.75), (1, 1.05)], 800e6, 560e6, VDD, 75)
+    assert low == pytest.approx(700e6, rel=1e-3)
+    assert high == pytest.approx(900e6, rel=1e-3)
+    monkeypatch.setattr(script, "run_ngspice", fake_search([900e6, 700e6]))
+    assert script.ring_frequencies(tmp_path, [(1, 1.05), (1, 0.75)], 800e6, 560e6, VDD, 75) == \
+        pytest.approx([900e6, 700e6], rel=1e-3)
+
+
+def test_search_setting_written_to_the_deck(tmp_path, monkeypatch):
+    script = bench()
+    monkeypatch.setattr(script, "run_ngspice", fake_search([500e6, 800e6]))
+    script.ring_frequencies(tmp_path, [(8, 0.9), (0, 0.9)], 800e6, 400e6, VDD, 75)
+    text = next(tmp_path.glob("search_*.sp")).read_text()
+    assert re.search(r"^\.param band0=0 band1=0 band2=0 band3=1", text, re.M)
+    assert re.search(r"^\.param second_band0=0 second_band1=0 second_band2=0 second_band3=0", text, re.M)
+    assert re.search(r"^\.param tstep=16\.67p", text, re.M)
+
+
+def test_search_missing_second_table_fails(tmp_path, monkeypatch):
+    script = bench()
+    monkeypatch.setattr(script, "run_ngspice", fake_search([700e6, None]))
+    with pytest.raises(WaveformError):
+        script.ring_frequencies(tmp_path, [(1, 0.75), (1, 1.05)], 800e6, 560e6, VDD, 75)
+
+
+def test_search_stopped_ring_fails(tmp_path, monkeypatch):
+    script = bench()
+    monkeypatch.setattr(script, "run_ngspice", fake_search([700e6, 1e6]))
+    with pytest.raises(script.BenchError):
+        script.ring_frequencies(tmp_path, [(1, 0.75), (1, 1.05)], 800e6, 560e6, VDD, 75)
+
+
+def test_run_deck_controls_end_flat():
+    # A B-source pwl goes on along its last slope, so each must end level, at one second
+    deck = (pathlib.Path(__file__).resolve().parents[1] / "benches" / "picker_run.sp").read_text()
+    sources = re.findall(r"^B\w+ \w+ 0 V = pwl\(time,(.*?)\)\s*$", deck.replace("\n+", ""), re.M)
+    assert len(sources) == 4
+    for source in sources:
+        values = [item.strip() for item in source.split(",")]
+        assert len(values) % 2 == 0
+        assert values[-2] == "1"
+        assert values[-1] == values[-3]
