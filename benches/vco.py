@@ -41,6 +41,18 @@ STEPS_PER_CYCLE = 50
 FIRST_MAX_STEP_PS = 12.0
 SOURCE_OHMS = 1e3
 IB_CP_LOAD = "XMPCP ib_cp ib_cp vdda vdda sky130_fd_pr__pfet_01v8_lvt w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58"
+# The clock inputs of the divider, both delay lines and both sense amplifiers
+# on ph0 in wale_top, with their route, which the dummies on ph1 to ph9 inside
+# wale_vco match. They draw from vddl so that the ring's power stays its own.
+PH0_FAN_OUT = [
+    "XMDIVP div_clock ph0 vddl vddl sky130_fd_pr__pfet_01v8 w=1.26 l=0.15 ad=0.3654 as=0.3654 pd=3.1 ps=3.1",
+    "XMDIVN div_clock ph0 vssa vssa sky130_fd_pr__nfet_01v8 w=0.63 l=0.15 ad=0.1827 as=0.1827 pd=1.84 ps=1.84",
+    "XMLINEP line_clock ph0 vddl vddl sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 m=4 ad=0.2436 as=0.2436 pd=2.26 ps=2.26",
+    "XMLINEN line_clock ph0 vssa vssa sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 m=4 ad=0.1218 as=0.1218 pd=1.42 ps=1.42",
+    "CDIV_CLOCK div_clock vssa 6f",
+    "CLINE_CLOCK line_clock vssa 16f",
+    "CPH0_ROUTE ph0 vssa 20f",
+]
 
 KIT_CELLS = pathlib.Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice"
 
@@ -202,6 +214,8 @@ def ring_power(band, vctrl, workdir, header, netlist):
     workdir = pathlib.Path(workdir)
     vdd = supply_voltage(header)
     lines = common_netlist("wale_vco power and phases", header, netlist, vdd)
+    first = lines.index("* DIVIDER AND DELAY LINE INPUTS ON PH0")
+    lines[first:first + 4] = ["* PH0 FAN-OUT IN WALE_TOP"] + PH0_FAN_OUT
     lines.append("VCTRL control 0 %g" % vctrl)
     for bit, value in enumerate(band_bits(band)):
         lines[lines.index("VBAND%d bandsource%d 0 0" % (bit, bit))] = "VBAND%d bandsource%d 0 %g" % (bit, bit, value * vdd)

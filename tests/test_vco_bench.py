@@ -108,3 +108,21 @@ def test_tuning_deck_with_given_steps(tmp_path, monkeypatch):
     assert "let maxstep = 21.5p" in text and "let maxstep = 23.25p" in text
     assert "meas tran" not in text
     assert "wrdata middle_band04.txt" in text
+
+
+def test_power_deck_loads_ph0_as_the_top(tmp_path, monkeypatch):
+    header = tmp_path / "header.spice"
+    header.write_text(".param vdd=1.8\n")
+
+    def stop(deck, log):
+        raise RuntimeError("deck written")
+
+    monkeypatch.setattr(vco, "run_ngspice", stop)
+    monkeypatch.delenv("SIGNOFF_VDD", raising=False)
+    with pytest.raises(RuntimeError):
+        vco.ring_power(1, 0.9, tmp_path, header, tmp_path / "cells.spice")
+    text = (tmp_path / "power.sp").read_text()
+    assert "XEXTRA" not in text
+    assert text.count("ph0 vddl vddl") == 2 and "CPH0_ROUTE ph0 vssa 20f" in text
+    tuning = written_deck(tmp_path, monkeypatch)
+    assert tuning.count("sky130_fd_sc_hd__inv_4") == 3 and "CPH0_ROUTE" not in tuning
