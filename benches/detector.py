@@ -39,6 +39,10 @@ TURN = 5.0
 TURN_LEAD = 0.25
 TURN_EDGES = (0.0, 1.6, 2.0, 4.15, 4.25, 4.4, 4.65, 4.75, 4.85, 4.92)
 GATHER_END, DECISION = 3, 5
+# Five grids of turns, each a period after the last, give a turn in which line
+# A launches TURN_LEAD into it every two periods, where one grid gives it every
+# ten. The bench picks the grid at the start of each track.
+GRIDS = 5
 CODES_READ = 0.12           # codes are read this long after the decision edge
 READ_GUARD = 0.05           # a decision is read this long before the next edge
 DECIDED = 0.66              # and counts as made this long after its own edge
@@ -74,13 +78,13 @@ MAX_TURNS = 24
 
 # RAMPS
 RAMP_RATE = 0.05            # droop a period, in percent, which takes a launch of each edge every 0.2 points
-NEAR = 0.35                 # points below the trip expected where a ramp starts
-NEAR_PAIRED = 0.25          # or below a trip expected from the trip at lock
-PROBE = 0.85                # share of the lowest trip expected at which the sensitivity is measured
+NEAR = 0.3                  # points below the trip expected where a ramp starts
+SENSITIVITY_PRIOR = 1.6     # supply sensitivity that places the first probe, before one is measured
 EXTRAPOLATION = 0.1         # share of the distance from the probe to the trip taken off the ramp's start
 SENSITIVITY_HIGH = 2.6      # the highest supply sensitivity, before a ramp has measured it
+EARLY_SPAN = 0.2            # points below a known trip bound where a paired ramp starts, two launches of each line
 RAMP_REACH = 8.0            # a ramp gives up this far above its start
-RETRY_DROP = 0.5
+RETRY_DROP = 0.4
 EARLY_FIRST = 2             # launches of a ramp that must read early
 LARGE_DROOP_PCT = 30.0
 LARGE_DROOP_LAUNCHES = 3
@@ -187,6 +191,27 @@ def landed(steps):
     return any(first != second for first, second in zip(taken, taken[1:]))
 
 
+def ramp_trip(launches, early_first):
+    """Trip of a line's ramp from its launches in order, as (droop of the first late launch, lower bound).
+
+    Each launch is (droop, direction, late). The trip counts only after
+    early_first launches read early, and (None, droop) is returned where one
+    reads late before that. The lower bound is the lower of the two edges'
+    last early droops, since the first late launch bounds the earlier trip of
+    the two edges from above only. (None, None) means no late launch yet.
+    """
+    last_early = {}
+    for index, (droop, direction, late) in enumerate(launches):
+        if not late:
+            last_early[direction] = droop
+            continue
+        if index < early_first:
+            return None, droop
+        lower = min(last_early.get(edge, -np.inf) for edge in EDGES)
+        return droop, lower
+    return None, None
+
+
 def decision_estimate(low, high, prior, gap):
     """Decision delay of an edge: the prior, kept a gap inside its bounds, or the middle of bounds closer than two gaps."""
     if low >= high:
@@ -195,10 +220,10 @@ def decision_estimate(low, high, prior, gap):
     return float(np.clip(prior, low + margin, high - margin))
 
 
-def reference_events(tclk, stop):
-    """Reference edges of a run as d_source lines: three before ph0 starts, then turns to the stop."""
+def reference_events(tclk, stop, grid=0):
+    """Reference edges of one grid as d_source lines: three before ph0 starts, then turns to the stop."""
     edges = [first * tclk for first in FIRST_EDGES]
-    start = (CLOCK_START + 1 - TURN_LEAD) * tclk
+    start = (CLOCK_START + 1 - TURN_LEAD + grid) * tclk
     for turn in range(int((stop - start) / (TURN * tclk)) + 1):
         edges += [start + (TURN * turn + offset) * tclk for offset in TURN_EDGES]
     lines = ["0 0s"]
@@ -312,6 +337,11 @@ class Simulator:
             raise BenchError("ngspice exited with status %d, see %s" % (os.waitstatus_to_exitcode(status), self.log.name))
         return usage.ru_utime + usage.ru_stime
 
+    def cpu(self):
+        """CPU seconds that ngspice has used so far."""
+        fields = pathlib.Path("/proc/%d/stat" % self.process.pid).read_text().rsplit(")", 1)[1].split()
+        return (int(fields[11]) + int(fields[12])) / os.sysconf("SC_CLK_TCK")
+
     def kill(self):
         if self.process.poll() is None:
             self.process.kill()
@@ -417,22 +447,24 @@ class Bench:
         self.out_history = {line: {edge: [] for edge in EDGES} for line in LINES}
         self.clock = {}
         self.sensitivity = {}
+        self.grid = 0
+        self.lower = {}                 # (line, code): lower bound of the trip of the line's last ramp there
 
     def at(self, periods):
         return periods * self.tclk
 
     # REFERENCE EDGES
 
-    def turn_start(self, turn):
-        return self.at(CLOCK_START + 1 - TURN_LEAD + TURN * turn)
+    def turn_start(self, turn, grid=None):
+        return self.at(CLOCK_START + 1 - TURN_LEAD + (self.grid if grid is None else grid) + TURN * turn)
 
-    def next_turn(self, after):
-        turn = int(np.ceil((after - self.turn_start(0)) / self.at(TURN)))
-        return self.turn_start(max(turn, 0))
+    def next_turn(self, after, grid=None):
+        turn = int(np.ceil((after - self.turn_start(0, grid)) / self.at(TURN)))
+        return self.turn_start(max(turn, 0), grid)
 
     def next_edge(self, after):
         edges = [self.at(first) for first in FIRST_EDGES]
-        turn = max(int((after - self.turn_start(0)) / self.at(TURN)), 0)
+        turn = max(int(np.floor((after - self.turn_start(0)) / self.at(TURN))), 0)
         for index in (turn, turn + 1):
             edges += [self.turn_start(index) + self.at(offset) for offset in TURN_EDGES]
         edges = np.asarray(edges)
@@ -768,9 +800,19 @@ class Bench:
         load or a postponement, launches a period later in the second. Codes
         given are loaded at the decision edge of the turn before.
         """
-        begin = self.next_turn(after + self.at(TURN - TURN_EDGES[DECISION] + 0.05))
-        if round(begin / self.tclk + TURN_LEAD - self.launch_phase) % 2:
-            begin += self.at(TURN)
+        earliest = max(after + self.at(TURN - TURN_EDGES[DECISION] + 0.05),
+                       self.sim.time + self.at(TURN - TURN_EDGES[DECISION] + 0.1))
+        starts = []
+        for grid in range(GRIDS):
+            begin = self.next_turn(earliest, grid)
+            if round(begin / self.tclk + TURN_LEAD - self.launch_phase) % 2:
+                begin += self.at(TURN)
+            starts.append((begin, grid))
+        begin, grid = min(starts)
+        if grid != self.grid:
+            # Track is low, so an edge cut short by the change does nothing.
+            self.sim.alter({"vgrid%d" % self.grid: 0.0, "vgrid%d" % grid: self.vdd})
+            self.grid = grid
         if codes is not None:
             self.load(codes, begin - self.at(TURN - TURN_EDGES[DECISION]))
         # Between the last edge of the turn before and the first of this one
@@ -788,19 +830,23 @@ class Bench:
     def ramp(self, codes, probe, expected=None):
         """Droop of each line's first launch read late as vtile falls, threshold out, at the given codes.
 
-        Where asked, the droop is first held below the trips expected for two
+        Where asked, the droop is first held near the trips expected for two
         launches of each line, which measure each edge's supply sensitivity
-        near the trip. The ramp then starts NEAR points below the lowest trip
-        expected and rises at RAMP_RATE. A line's trip counts only after
-        EARLY_FIRST launches of the ramp read early. Where one reads late
-        before that, the ramp starts again lower down. Once one line has
-        tripped, the droop steps up to NEAR points below the other's trip where
-        that lies further on.
+        there. The ramp then starts NEAR points below the lowest trip expected,
+        or EARLY_SPAN points below the lowest of the lower bounds given, and
+        rises at RAMP_RATE. A line's trip counts only after EARLY_FIRST
+        launches of the ramp read early. Where one reads late before that, the
+        ramp starts again lower down. Once one line has tripped, the droop
+        steps up to NEAR points below the other's trip where that lies further
+        on.
         """
         begin = self.preload(codes)
         reach = 0.0
         if probe:
-            level = PROBE * min(self.expected_trip(line, codes[line], SENSITIVITY_HIGH) for line in LINES)
+            # The probe sits at the trip expected, since the sensitivity rises
+            # with the droop. Its delays serve even above the trip.
+            level = min(self.expected_trip(line, codes[line], None if self.sensitivity else SENSITIVITY_PRIOR)
+                        for line in LINES)
             self.set_droop(level)
             begin = max(self.sim.time, begin)
             launches = {}
@@ -820,8 +866,10 @@ class Bench:
             expected = {line: self.expected_trip(line, codes[line]) for line in LINES}
             margin = NEAR + EXTRAPOLATION * max(min(expected.values()) - reach, 0.0)
         else:
-            margin = NEAR_PAIRED
-        level = max(0.0, min(expected.values()) - margin)
+            margin = EARLY_SPAN
+        # The droop rises from now, so the start is set back by the wait for the codes.
+        lead = RAMP_RATE * max(begin - self.sim.time, 0.0) / self.tclk
+        level = max(0.0, min(expected.values()) - margin - lead)
         trips = {}
         for attempt in range(3):
             found = self.ramp_from(codes, level, begin, expected, trips)
@@ -848,12 +896,14 @@ class Bench:
                 if line in trips:
                     continue
                 launches = self.ramp_launches(record, line, since[line])
-                reads = np.array([either for _, _, _, _, either in launches], dtype=bool)
-                late = np.flatnonzero(reads)
-                if late.size and late[0] < EARLY_FIRST:
-                    return launches[late[0]][2]
-                if late.size:
-                    trips[line] = launches[late[0]][2]
+                found, lower = ramp_trip([(droop, direction, late) for _, direction, droop, _, late in launches],
+                                         EARLY_FIRST)
+                if found is None and lower is not None:
+                    return lower
+                if found is not None:
+                    trips[line] = found
+                    # An edge read only late since the start bounds nothing.
+                    self.lower[line, codes[line]] = max(lower, found - 4 * RAMP_RATE * 2)
             if len(trips) == len(LINES):
                 return None
             if now > level + RAMP_REACH:
@@ -863,8 +913,9 @@ class Bench:
                 self.set_droop(ahead - NEAR, RAMP_RATE)
                 since = {line: self.sim.time for line in LINES}
                 now = ahead - NEAR
-            # The ramp is next read about when the nearest trip comes
-            wait = float(np.clip((ahead - now) / RAMP_RATE, POLL, 3 * POLL))
+            # The ramp is next read about when the nearest trip comes, and
+            # then each period, since a late reading ends it.
+            wait = float(np.clip((ahead - now) / RAMP_RATE, 1.0, 3 * POLL))
 
     def ramp_launches(self, record, line, begin):
         """The line's launches of a ramp with both readings in: (clock edge, direction, droop, delay, late)."""
@@ -888,21 +939,26 @@ class Bench:
                 self.sensitivity[line, direction] = (delay / scaled(base, reference, code, self.ratio) - 1) / (droop / 100)
 
     def ramps(self, lock, threshold):
-        """Trips of both lines at their lock and one fine code either side, paired on three ramps."""
+        """Trips of both lines at their lock and one fine code either side, paired on three ramps.
+
+        Both lines take the same offset from their lock on a ramp, so that
+        their trips come close together.
+        """
         trips = {}
         for offset in (0, -1, 1):
-            codes = {"a": (lock["a"][0], int(np.clip(lock["a"][1] + offset, 0, 255))),
-                     "b": (lock["b"][0], int(np.clip(lock["b"][1] - offset, 0, 255)))}
+            codes = {line: (lock[line][0], int(np.clip(lock[line][1] + offset, 0, 255))) for line in LINES}
             expected = None
             if offset:
                 # One fine code moves a line's trip by about 1/(617 + fine) of
-                # its delay over its sensitivity, from the trip at lock.
-                expected = {line: trips[line, lock[line][1]] + 100 * (code_delay(lock[line], self.ratio)
+                # its delay over its sensitivity, from the trip's lower bound at lock.
+                expected = {line: self.lower[line, lock[line]] + 100 * (code_delay(lock[line], self.ratio)
                             / code_delay(codes[line], self.ratio) - 1) / self.slope(line) for line in LINES}
             found = self.ramp(codes, offset == 0, expected)
             for line in LINES:
                 trips[line, codes[line][1]] = found[line]
                 print("trip_thr%d_%s_fine%d_pct = %.3f" % (threshold, line, codes[line][1], found[line]))
+                print("trip_thr%d_%s_fine%d_above_pct = %.3f" % (threshold, line, codes[line][1],
+                                                                 self.lower[line, codes[line]]))
         self.preload(lock)
         self.set_droop(0.0)
         return trips
@@ -929,23 +985,35 @@ def run(env, deck, work):
     simulator = Simulator(deck, work / "detector.log")
     bench = Bench(env, simulator, work)
     results, locks, shares, loads = {}, {}, {}, {}
+    phases = []
+
+    def phase(name):
+        phases.append((name, simulator.time / env["tclk"] - CLOCK_START, simulator.cpu()))
+
     try:
+        phase("load")
         longest, shortest = bench.start()
+        phase("start")
         results["longest_ns"] = longest * 1e9
         results["shortest_ns"] = shortest * 1e9
         results["start_cycles"] = simulator.time / env["tclk"] - CLOCK_START
 
         # THRESHOLD AT 2.5%
         locks[2], loads[2] = bench.lock(THRESHOLD_LOW)
+        phase("lock2")
         shares[2] = {line: [bench.share(line, THRESHOLD_LOW, direction) for direction in EDGES] for line in LINES}
         trips2 = bench.ramps(locks[2], THRESHOLD_LOW)
+        phase("ramps2")
         if env["corner"].startswith("ss") and abs(env["tclk"] - 1.25e-9) < 1e-12:
             results["droop30_early"] = bench.large_droop()
+            phase("droop30")
 
         # THRESHOLD AT 5%
         locks[4], loads[4] = bench.lock(THRESHOLD_HIGH)
+        phase("lock4")
         shares[4] = {line: [bench.share(line, THRESHOLD_HIGH, direction) for direction in EDGES] for line in LINES}
         trips4 = bench.ramps(locks[4], THRESHOLD_HIGH)
+        phase("ramps4")
     except (BenchError, trip.TripError, WaveformError):
         # The record up to the failure is kept for reading.
         try:
@@ -955,6 +1023,10 @@ def run(env, deck, work):
         simulator.kill()
         raise
     cpu = simulator.finish()
+    for (_, cycles, used), (name, after, spent) in zip(phases, phases[1:]):
+        print("phase_%s_cycles = %.1f" % (name, after - cycles))
+        print("phase_%s_cpu_s = %.1f" % (name, spent - used))
+    print("phase_load_cpu_s = %.1f" % phases[0][2])
 
     for line in LINES:
         for direction, name in zip(EDGES, ("rise", "fall")):
@@ -984,11 +1056,11 @@ def main():
     work.mkdir(parents=True, exist_ok=True)
     tclk = env["tclk"]
     stop = 1000 * tclk
-    reference = work / "reference.txt"
-    reference.write_text(reference_events(tclk, stop))
+    for grid in range(GRIDS):
+        (work / ("reference%d.txt" % grid)).write_text(reference_events(tclk, stop, grid))
     values = {"tclk": tclk, "stop": stop, "max_step": tclk / STEPS_PER_CYCLE, "clock_start": CLOCK_START * tclk}
     tokens = {"$SIGNOFF_HEADER": env["header"], "$SIGNOFF_NETLIST": env["netlist"],
-              "$DETECTOR_LIBRARY": str(LIBRARY), "$DETECTOR_REFERENCE": str(reference)}
+              "$DETECTOR_LIBRARY": str(LIBRARY), "$DETECTOR_WORK": str(work)}
     deck = fill_deck(DECK, work / DECK.name, values, tokens)
     results = run(env, deck, work)
     print("shortest_ns = %.4f" % results["shortest_ns"])

@@ -29,13 +29,37 @@ vclock clock_source 0 pulse(0 {vdd} {clock_start} 60p 60p {tclk/2-60p} {tclk})
 rclock clock_source ph0 50
 
 * REFERENCE CLOCK
-* A digital source reads the edges that the bench writes for the run: three
+* Digital sources read the edges that the bench writes for the run: three
 * before ph0 starts, to release the reset and load the first codes, then turns
-* of ten reference cycles in five ph0 cycles. The DLL takes nothing analog from
-* the reference, and its edges as a voltage source put breakpoints into the
-* lines' flight, which moved their delays by up to 5 ps from launch to launch.
-areference [d_reference] reference_edges
-.model reference_edges d_source(input_file="$DETECTOR_REFERENCE")
+* of ten reference cycles in five ph0 cycles. Each of the five grids starts its
+* turns a ph0 cycle after the one before, and the bench selects one. The DLL
+* takes nothing analog from the reference, and its edges as a voltage source
+* put breakpoints into the lines' flight, which moved their delays by up to
+* 5 ps from launch to launch.
+vgrid0 grid0 0 {vdd}
+vgrid1 grid1 0 0
+vgrid2 grid2 0 0
+vgrid3 grid3 0 0
+vgrid4 grid4 0 0
+areference0 [d_edges0] reference_edges0
+areference1 [d_edges1] reference_edges1
+areference2 [d_edges2] reference_edges2
+areference3 [d_edges3] reference_edges3
+areference4 [d_edges4] reference_edges4
+agrids [grid0 grid1 grid2 grid3 grid4] [d_grid0 d_grid1 d_grid2 d_grid3 d_grid4] bridge_in
+aselect0 [d_edges0 d_grid0] d_selected0 grid_select
+aselect1 [d_edges1 d_grid1] d_selected1 grid_select
+aselect2 [d_edges2 d_grid2] d_selected2 grid_select
+aselect3 [d_edges3 d_grid3] d_selected3 grid_select
+aselect4 [d_edges4 d_grid4] d_selected4 grid_select
+areference [d_selected0 d_selected1 d_selected2 d_selected3 d_selected4] d_reference grid_merge
+.model reference_edges0 d_source(input_file="$DETECTOR_WORK/reference0.txt")
+.model reference_edges1 d_source(input_file="$DETECTOR_WORK/reference1.txt")
+.model reference_edges2 d_source(input_file="$DETECTOR_WORK/reference2.txt")
+.model reference_edges3 d_source(input_file="$DETECTOR_WORK/reference3.txt")
+.model reference_edges4 d_source(input_file="$DETECTOR_WORK/reference4.txt")
+.model grid_select d_and(rise_delay=1p fall_delay=1p)
+.model grid_merge d_or(rise_delay=1p fall_delay=1p)
 
 * LINES AND SENSE AMPLIFIERS
 * Connected as in wale_top, the two launch flops forming a Johnson counter.

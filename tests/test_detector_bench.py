@@ -141,6 +141,36 @@ def test_reference_events_start_and_turns():
     assert np.all(np.diff(sorted(rises + falls)) > 0)
 
 
+def test_reference_grids_start_a_period_apart():
+    first = [float(line.split()[0]) for line in detector.reference_events(1e-9, 30e-9, 0).splitlines()]
+    third = [float(line.split()[0]) for line in detector.reference_events(1e-9, 30e-9, 2).splitlines()]
+    assert third[:7] == pytest.approx(first[:7])
+    # Grid 2 starts its turns two periods after grid 0, at 4.75 ns.
+    assert third[7] == pytest.approx(4.75e-9)
+    assert third[7:27] == pytest.approx([time + 2e-9 for time in first[7:27]])
+
+
+# RAMP TRIPS
+
+def test_ramp_trip_takes_the_first_late_launch_and_the_older_edge_bound():
+    launches = [(2.0, 1, False), (2.1, -1, False), (2.2, 1, False), (2.3, -1, True), (2.4, 1, True)]
+    assert detector.ramp_trip(launches, 2) == pytest.approx((2.3, 2.1))
+    swapped = [(2.0, -1, False), (2.1, 1, False), (2.2, -1, False), (2.3, 1, True)]
+    assert detector.ramp_trip(swapped, 2) == pytest.approx((2.3, 2.1))
+
+
+def test_ramp_trip_restarts_on_an_early_late_reading():
+    assert detector.ramp_trip([(2.0, 1, False), (2.1, -1, True)], 2) == (None, 2.1)
+    assert detector.ramp_trip([(2.0, 1, True)], 2) == (None, 2.0)
+
+
+def test_ramp_trip_without_a_late_launch_or_an_edge_read_early():
+    assert detector.ramp_trip([(2.0, 1, False), (2.1, -1, False)], 2) == (None, None)
+    assert detector.ramp_trip([], 2) == (None, None)
+    found, lower = detector.ramp_trip([(2.0, 1, False), (2.1, 1, False), (2.2, 1, True)], 2)
+    assert found == pytest.approx(2.2) and lower == -np.inf
+
+
 # RECORD
 
 ENV = {"vdd": 1.8, "vtile": 1.8, "tclk": 1.25e-9}
