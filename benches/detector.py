@@ -850,8 +850,11 @@ class Bench:
             self.set_droop(level)
             begin = max(self.sim.time, begin)
             launches = {}
+            # Two launches of each line take about five periods.
+            wait = 2 * POLL
             while min(len(found) for found in launches.values()) < 2 if launches else True:
-                self.advance(self.sim.time + self.at(POLL))
+                self.advance(self.sim.time + self.at(wait))
+                wait = 0.5
                 record = self.record()
                 # The delays alone serve here, before the launches are read.
                 launches = {line: [(start, direction, level, delay, False) for start, direction, delay, _, _
