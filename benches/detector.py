@@ -72,7 +72,8 @@ SHARE_RATIO = 2.2           # share of code 4 over code 2, before a window has m
 # decision delay of its edge from then on.
 DECISION_OFFSET = {1: -5e-12, -1: 30e-12}
 BOUND_GAP = 1.5             # fine codes past a one-sided bound of the decision delay
-MOVE_LIMIT = 2              # fine codes between the DLL's code and a new estimate that reload it
+FIRST_MOVE_LIMIT = 1        # fine codes between the DLL's code and the estimate after both lines' first windows that reload it
+MOVE_LIMIT = 2              # and between them later, once the DLL keeps stepping one way
 RUN_LIMIT = 3               # DLL steps one way after which an estimate further than that reloads a line
 MAX_TURNS = 24
 
@@ -717,10 +718,10 @@ class Bench:
         """Both lines under the DLL's turns, from estimated codes, until each has turned round once.
 
         Once both lines have been read in a window, the bench reloads a line
-        whose estimate lies MOVE_LIMIT codes or more from its code, as
+        whose estimate lies FIRST_MOVE_LIMIT codes or more from its code, as
         calibration would, and later one whose steps keep one way and whose
-        estimate lies further than that. The
-        landing codes are the DLL's own. The bench stops once a turn, before
+        estimate lies further than MOVE_LIMIT. The reload keeps the order of
+        turns, so it costs no window. The landing codes are the DLL's own. The bench stops once a turn, before
         the decision edge, and reads the codes of the turns before; where the
         window's reading would land both lines, it stops after the edge too.
         """
@@ -755,7 +756,7 @@ class Bench:
                     steps = [step for step in moves(history[name], self.ratio) if step]
                     running = len(steps) >= RUN_LIMIT and len(set(steps[-RUN_LIMIT:])) == 1
                     distance = abs(code_distance(history[name][-1], estimate, self.ratio))
-                    if (distance >= MOVE_LIMIT and first_check) or (running and distance > MOVE_LIMIT):
+                    if (distance >= FIRST_MOVE_LIMIT and first_check) or (running and distance > MOVE_LIMIT):
                         reload[name] = estimate
                 if reload:
                     # The DLL restarts with line A in a turn in which A launches
@@ -801,7 +802,7 @@ class Bench:
         given are loaded at the decision edge of the turn before.
         """
         earliest = max(after + self.at(TURN - TURN_EDGES[DECISION] + 0.05),
-                       self.sim.time + self.at(TURN - TURN_EDGES[DECISION] + 0.1))
+                       self.sim.time + self.at(TURN - TURN_EDGES[DECISION] + 0.02))
         starts = []
         for grid in range(GRIDS):
             begin = self.next_turn(earliest, grid)
