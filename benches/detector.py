@@ -83,7 +83,7 @@ NEAR = 0.3                  # points below the trip expected where a ramp starts
 SENSITIVITY_PRIOR = 1.6     # supply sensitivity that places the first probe, before one is measured
 EXTRAPOLATION = 0.1         # share of the distance from the probe to the trip taken off the ramp's start
 SENSITIVITY_HIGH = 2.6      # the highest supply sensitivity, before a ramp has measured it
-EARLY_SPAN = 0.2            # points below a known trip bound where a paired ramp starts, two launches of each line
+EARLY_SPAN = 0.1            # points below a known trip bound where the second launch of a paired ramp's lines comes
 RAMP_REACH = 8.0            # a ramp gives up this far above its start
 RETRY_DROP = 0.4
 EARLY_FIRST = 2             # launches of a ramp that must read early
@@ -821,6 +821,11 @@ class Bench:
         self.sim.alter({"vtrack": self.vdd})
         return begin
 
+    def next_launch(self, line, after):
+        """Clock edge of the line's first launch after a time."""
+        phase = self.launch_phase + LINES.index(line)
+        return self.at(phase + 2 * np.ceil((after / self.tclk - phase) / 2 - 1e-9))
+
     def window_line(self, record, begin):
         """The line whose threshold is in during a turn, or None where the window was postponed."""
         inside = [line for line in LINES if record.level("thr_on_" + line, np.array([begin + self.at(0.5)]))[0]]
@@ -834,8 +839,8 @@ class Bench:
         Where asked, the droop is first held near the trips expected for two
         launches of each line, which measure each edge's supply sensitivity
         there. The ramp then starts NEAR points below the lowest trip expected,
-        or EARLY_SPAN points below the lowest of the lower bounds given, and
-        rises at RAMP_RATE. A line's trip counts only after EARLY_FIRST
+        or where each line's second launch comes EARLY_SPAN points below the
+        lower bound given for it, and rises at RAMP_RATE. A line's trip counts only after EARLY_FIRST
         launches of the ramp read early. Where one reads late before that, the
         ramp starts again lower down. Once one line has tripped, the droop
         steps up to NEAR points below the other's trip where that lies further
@@ -869,11 +874,15 @@ class Bench:
             # above the probe comes early.
             expected = {line: self.expected_trip(line, codes[line]) for line in LINES}
             margin = NEAR + EXTRAPOLATION * max(min(expected.values()) - reach, 0.0)
+            # The droop rises from now, so the start is set back by the wait for the codes.
+            lead = RAMP_RATE * max(begin - self.sim.time, 0.0) / self.tclk
+            level = max(0.0, min(expected.values()) - margin - lead)
         else:
-            margin = EARLY_SPAN
-        # The droop rises from now, so the start is set back by the wait for the codes.
-        lead = RAMP_RATE * max(begin - self.sim.time, 0.0) / self.tclk
-        level = max(0.0, min(expected.values()) - margin - lead)
+            # Each line's second launch at the new codes, halfway through its
+            # flight, stays EARLY_SPAN below the bound.
+            settled = max(begin, self.sim.time) + self.at(CODE_SETTLE)
+            level = max(0.0, min(expected[line] - EARLY_SPAN - RAMP_RATE * (self.next_launch(line, settled)
+                                 + self.at(2.5) - self.sim.time) / self.tclk for line in LINES))
         trips = {}
         for attempt in range(3):
             found = self.ramp_from(codes, level, begin, expected, trips)
@@ -953,10 +962,12 @@ class Bench:
             codes = {line: (lock[line][0], int(np.clip(lock[line][1] + offset, 0, 255))) for line in LINES}
             expected = None
             if offset:
-                # One fine code moves a line's trip by about 1/(617 + fine) of
-                # its delay over its sensitivity, from the trip's lower bound at lock.
-                expected = {line: self.lower[line, lock[line]] + 100 * (code_delay(lock[line], self.ratio)
-                            / code_delay(codes[line], self.ratio) - 1) / self.slope(line) for line in LINES}
+                # A longer code moves a line's trip down by about 1/(617 + fine)
+                # of its delay over its sensitivity, from the trip's lower bound
+                # at lock. A shorter one is taken to leave it, since the fine
+                # step at ff moved a trip by less than that.
+                expected = {line: self.lower[line, lock[line]] + min(0.0, 100 * (code_delay(lock[line], self.ratio)
+                            / code_delay(codes[line], self.ratio) - 1) / self.slope(line)) for line in LINES}
             found = self.ramp(codes, offset == 0, expected)
             for line in LINES:
                 trips[line, codes[line][1]] = found[line]

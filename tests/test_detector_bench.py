@@ -150,6 +150,16 @@ def test_reference_grids_start_a_period_apart():
     assert third[7:27] == pytest.approx([time + 2e-9 for time in first[7:27]])
 
 
+def test_next_launch_alternates_between_the_lines():
+    bench = detector.Bench.__new__(detector.Bench)
+    bench.tclk, bench.launch_phase = 1e-9, 2.03
+    # Line A launches on the edges 2.03 + 2k periods, line B on those between.
+    assert bench.next_launch("a", 5.0e-9) == pytest.approx(6.03e-9)
+    assert bench.next_launch("b", 5.0e-9) == pytest.approx(5.03e-9)
+    assert bench.next_launch("b", 5.03e-9) == pytest.approx(5.03e-9)
+    assert bench.next_launch("a", 6.1e-9) == pytest.approx(8.03e-9)
+
+
 # RAMP TRIPS
 
 def test_ramp_trip_takes_the_first_late_launch_and_the_older_edge_bound():
