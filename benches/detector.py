@@ -719,8 +719,8 @@ class Bench:
 
         Once both lines have been read in a window, the bench reloads a line
         whose estimate lies FIRST_MOVE_LIMIT codes or more from its code, as
-        calibration would, and later one whose steps keep one way and whose
-        estimate lies further than MOVE_LIMIT. The reload keeps the order of
+        calibration would, once a lock, and later one whose steps keep one way
+        and whose estimate lies further than MOVE_LIMIT. The reload keeps the order of
         turns, so it costs no window. The landing codes are the DLL's own. The bench stops once a turn, before
         the decision edge, and reads the codes of the turns before; where the
         window's reading would land both lines, it stops after the edge too.
@@ -731,10 +731,11 @@ class Bench:
         first = self.track(self.sim.time, start)
         read = set()
         checked = False
-        loads = turns = 0
-        while turns < MAX_TURNS:
+        loads = turns = taken = 0
+        while taken < MAX_TURNS:
             begin = first + self.at(TURN * turns)
             turns += 1
+            taken += 1
             decision_edge = begin + self.at(TURN_EDGES[DECISION])
             self.advance(decision_edge - self.at(0.03))
             self.update_history(history, begin - self.at(TURN - TURN_EDGES[DECISION]))
@@ -767,7 +768,6 @@ class Bench:
                     first = self.track(self.sim.time - self.at(0.05), codes)
                     turns = 0
                     read = set()
-                    checked = False
                     loads += 1
                     continue
             length, fine = history[line][-1]
