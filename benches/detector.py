@@ -720,10 +720,11 @@ class Bench:
         Once both lines have been read in a window, the bench reloads a line
         whose estimate lies FIRST_MOVE_LIMIT codes or more from its code, as
         calibration would, once a lock, and later one whose steps keep one way
-        and whose estimate lies further than MOVE_LIMIT. The reload keeps the order of
-        turns, so it costs no window. The landing codes are the DLL's own. The bench stops once a turn, before
-        the decision edge, and reads the codes of the turns before; where the
-        window's reading would land both lines, it stops after the edge too.
+        and whose estimate lies further than MOVE_LIMIT. The reload keeps the
+        order of turns, so it costs no window. The landing codes are the DLL's
+        own. The bench stops once a turn, before the decision edge, and reads
+        the codes of the turns before; where the window's reading would land
+        both lines, it stops after the edge too.
         """
         self.set_threshold(threshold)
         start = {line: self.lock_code(line, threshold) for line in LINES}
@@ -840,9 +841,9 @@ class Bench:
         launches of each line, which measure each edge's supply sensitivity
         there. The ramp then starts NEAR points below the lowest trip expected,
         or where each line's second launch comes EARLY_SPAN points below the
-        lower bound given for it, and rises at RAMP_RATE. A line's trip counts only after EARLY_FIRST
-        launches of the ramp read early. Where one reads late before that, the
-        ramp starts again lower down. Once one line has tripped, the droop
+        lower bound given for it, and rises at RAMP_RATE. A line's trip counts
+        only after EARLY_FIRST launches of the ramp read early. Where one reads
+        late before that, the ramp starts again lower down. Once one line has tripped, the droop
         steps up to NEAR points below the other's trip where that lies further
         on.
         """
@@ -915,8 +916,9 @@ class Bench:
                     return lower
                 if found is not None:
                     trips[line] = found
-                    # An edge read only late since the start bounds nothing.
-                    self.lower[line, codes[line]] = max(lower, found - 4 * RAMP_RATE * 2)
+                    # An edge with no early launch on the ramp is taken two of
+                    # its launches back.
+                    self.lower[line, codes[line]] = max(lower, found - 8 * RAMP_RATE)
             if len(trips) == len(LINES):
                 return None
             if now > level + RAMP_REACH:
@@ -1006,7 +1008,7 @@ def run(env, deck, work):
         phases.append((name, simulator.time / env["tclk"] - CLOCK_START, simulator.cpu()))
 
     try:
-        phase("load")
+        phase("setup")
         longest, shortest = bench.start()
         phase("start")
         results["longest_ns"] = longest * 1e9
@@ -1041,7 +1043,7 @@ def run(env, deck, work):
     for (_, cycles, used), (name, after, spent) in zip(phases, phases[1:]):
         print("phase_%s_cycles = %.1f" % (name, after - cycles))
         print("phase_%s_cpu_s = %.1f" % (name, spent - used))
-    print("phase_load_cpu_s = %.1f" % phases[0][2])
+    print("phase_setup_cpu_s = %.1f" % phases[0][2])
 
     for line in LINES:
         for direction, name in zip(EDGES, ("rise", "fall")):
