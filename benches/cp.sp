@@ -8,7 +8,7 @@ vconsumer vddc 0 {vdd}
 * FORCED-OUTPUT PUMP
 xbiasforced ibcpforced ibvcoforced vdda 0 wale_bias
 XMVCOFORCED ibvcoforced ibvcoforced vddc vddc sky130_fd_pr__pfet_01v8 w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
-xcpforced upforced upbforced dnforced dnbforced ibcpforced forced icp0forced icp1forced icp2forced holdforced vdda 0 wale_cp
+xcpforced upforced upbforced dnforced dnbforced ibcpforced forced icp0forced icp1forced icp2forced icp3forced holdforced vdda 0 wale_cp
 vforce forced 0 0.9
 
 * FORCED-PUMP DRIVES
@@ -28,13 +28,14 @@ rdnbforced dnbforcedsource dnbforced 50
 vicp0forced icp0forced 0 0
 vicp1forced icp1forced 0 0
 vicp2forced icp2forced 0 {vdd}
+vicp3forced icp3forced 0 0
 vholdforced holdforced 0 0
 
 * PUMP INTO LOOP FILTER
 xbiasfilter ibcpfilter ibvcofilter vddfilter 0 wale_bias
 XMVCOFILTER ibvcofilter ibvcofilter vddc vddc sky130_fd_pr__pfet_01v8 w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
 vicp2filter icp2filter 0 {vdd}
-xcpfilter upfilter upbfilter dnfilter dnbfilter ibcpfilter pumpout 0 0 icp2filter holdfilter vddfilter 0 wale_cp
+xcpfilter upfilter upbfilter dnfilter dnbfilter ibcpfilter pumpout 0 0 icp2filter 0 holdfilter vddfilter 0 wale_cp
 vpumpout pumpout vctrl 0
 xlpf vctrl preset 0 vddfilter vddfilter 0 vddfilter 0 wale_lpf
 * preset to the 1.0 V tap (code 6) through the first 2 ns
@@ -52,12 +53,12 @@ vdnbfilter dnbfiltersource 0 {vdd}
 rdnbfilter dnbfiltersource dnbfilter 50
 vholdfilter holdfilter 0 pwl(0 0 230n 0 230.1n {vdd})
 
-* ONE-SIDED PULSE PUMP AT CODE 7
+* ONE-SIDED PULSE PUMP AT CODE 15
 * A 1 ns pulse each way for reference, then a 20 ns up pulse at 60 ns and a 20 ns dn pulse at 150 ns, each followed by 1 ns pulses of both polarities.
 vsupplyside vddside 0 {vdd}
 xbiasside ibcpside ibvcoside vddside 0 wale_bias
 XMVCOSIDE ibvcoside ibvcoside vddc vddc sky130_fd_pr__pfet_01v8 w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
-xcpside upside upbside dnside dnbside ibcpside forceside vddside vddside vddside 0 vddside 0 wale_cp
+xcpside upside upbside dnside dnbside ibcpside forceside vddside vddside vddside vddside 0 vddside 0 wale_cp
 vforceside forceside 0 0.9
 vupside upsidesource 0 pwl(0 0 20n 0 20.05n {vdd} 21n {vdd} 21.05n 0 60n 0 60.05n {vdd} 80n {vdd} 80.05n 0
 + 92n 0 92.05n {vdd} 93n {vdd} 93.05n 0 172n 0 172.05n {vdd} 173n {vdd} 173.05n 0)
@@ -84,16 +85,19 @@ let supply = 0
 let worst_mismatch_pct = 0
 op
 let supply = v(vdda)
-foreach code 0 1 2 3 4 5 6 7
-  let msb = floor($code / 4)
-  let middle = floor(($code - 4 * msb) / 2)
-  let lsb = $code - 4 * msb - 2 * middle
-  let level0 = supply * lsb
-  let level1 = supply * middle
-  let level2 = supply * msb
+foreach code 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15
+  let bit3 = floor($code / 8)
+  let bit2 = floor(($code - 8 * bit3) / 4)
+  let bit1 = floor(($code - 8 * bit3 - 4 * bit2) / 2)
+  let bit0 = $code - 8 * bit3 - 4 * bit2 - 2 * bit1
+  let level0 = supply * bit0
+  let level1 = supply * bit1
+  let level2 = supply * bit2
+  let level3 = supply * bit3
   alter vicp0forced dc = $&level0
   alter vicp1forced dc = $&level1
   alter vicp2forced dc = $&level2
+  alter vicp3forced dc = $&level3
   foreach level 0.4 0.65 0.9 1.15 1.4
     alter vforce dc = $level
     alter vupforcedlevel dc = $&supply
@@ -125,6 +129,7 @@ echo "cp_mismatch_worst_pct = $&worst_mismatch_pct"
 alter vicp0forced dc = 0
 alter vicp1forced dc = 0
 alter vicp2forced dc = $&supply
+alter vicp3forced dc = 0
 alter vforce dc = 0.9
 
 * TRANSIENT

@@ -62,6 +62,7 @@ def main():
     print("failures = %d" % sum(not passed for _, passed, _ in rows))
     print("reset_unknown_outputs = %d" % unknown)
     print("cpu_minutes = %.2f" % (cpu_seconds() / 60))
+    print("wall_minutes = %.2f" % ((time.time() - started) / 60))
 
 
 if __name__ == "__main__":

@@ -1030,7 +1030,7 @@ async def record_gain(item, corner, ratios=(16, 8)):
         if item.outputs()["n"] != ratio:
             await item.write_ratio(ratio)
             item.expect(await item.wait_lock(RELOCK_CYCLES) is not None, "no lock at N = %d" % ratio)
-        code = (await item.read(PUMP)) & 0x7
+        code = (await item.read(PUMP)) & 0xF
         out = item.outputs()
         item.expect(code == out["icp"], "PUMP reads icp %d, the output is %d" % (code, out["icp"]))
         gain = pump_current(item.params, code) * relative_kvco(item.params, item.loop.ring, out["band"], ratio * item.params.fref)

@@ -20,7 +20,7 @@ module logic_reset_tb;
   logic [7:0] cfg_rdata;
   logic [4:0] n;
   logic [3:0] band;
-  logic [2:0] icp;
+  logic [3:0] icp;
   logic       hold;
   logic       preset;
   logic [3:0] vpreset;

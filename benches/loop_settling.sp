@@ -27,12 +27,13 @@ vvpreset3 vpreset3 0 {vdd * bit(vpreset, 3)}
 vicp0 icp0 0 {vdd * bit(icp, 0)}
 vicp1 icp1 0 {vdd * bit(icp, 1)}
 vicp2 icp2 0 {vdd * bit(icp, 2)}
+vicp3 icp3 0 {vdd * bit(icp, 3)}
 
 * TRANSISTOR BLOCKS
 xbias ib_cp ib_vco vdda 0 wale_bias
 xrefbuf ref ref_clk vdda 0 wale_refbuf
 xpfd ref_clk fb_clk up upb dn dnb wide vdda 0 wale_pfd
-xcp up upb dn dnb ib_cp vctrl icp0 icp1 icp2 hold vdda 0 wale_cp
+xcp up upb dn dnb ib_cp vctrl icp0 icp1 icp2 icp3 hold vdda 0 wale_cp
 xlpf vctrl preset vpreset0 vpreset1 vpreset2 vpreset3 vdda 0 wale_lpf
 xmvi ib_vco ib_vco vdda vdda sky130_fd_pr__pfet_01v8 w=8 l=0.3 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ V-to-I diode of wale_vco
 cvctrl vctrl 0 15f

@@ -48,6 +48,7 @@ vband3 band3 0 {vdd * bit(band, 3)}
 vicp0 icp0 0 {vdd * bit(icp, 0)}
 vicp1 icp1 0 {vdd * bit(icp, 1)}
 vicp2 icp2 0 {vdd * bit(icp, 2)}
+vicp3 icp3 0 {vdd * bit(icp, 3)}
 vpreset preset 0 {vdd * preset}
 vvpreset0 vpreset0 0 {vdd * bit(vpreset, 0)}
 vvpreset1 vpreset1 0 {vdd * bit(vpreset, 1)}
@@ -95,7 +96,7 @@ vthr_on_b thr_on_b 0 0
 
 * DEVICE
 xtop ref clk_tile ref_clk fb_clk wide seen_a seen_b stretch
-+ n0 n1 n2 n3 n4 band0 band1 band2 band3 icp0 icp1 icp2 hold preset vpreset0 vpreset1 vpreset2 vpreset3
++ n0 n1 n2 n3 n4 band0 band1 band2 band3 icp0 icp1 icp2 icp3 hold preset vpreset0 vpreset1 vpreset2 vpreset3
 + rst_n stretch_en clk_en detect_a detect_b clear_a clear_b
 + len_a0 len_a1 len_a2 len_a3 fine_a0 fine_a1 fine_a2 fine_a3 fine_a4 fine_a5 fine_a6 fine_a7
 + len_b0 len_b1 len_b2 len_b3 fine_b0 fine_b1 fine_b2 fine_b3 fine_b4 fine_b5 fine_b6 fine_b7

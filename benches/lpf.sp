@@ -29,7 +29,7 @@ xlpf vctrl preset vpreset0 vpreset1 vpreset2 vpreset3 vdda 0 wale_lpf
 * The pump is held, so only its output switches, replica filter and dump buffer gates see vctrl.
 xbias ibcp ibvco vddpump 0 wale_bias
 XMVCO ibvco ibvco vddpump vddpump sky130_fd_pr__pfet_01v8 w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
-xcp 0 vddpump 0 vddpump ibcp vctrl 0 0 vddpump vddpump vddpump 0 wale_cp
+xcp 0 vddpump 0 vddpump ibcp vctrl 0 0 vddpump 0 vddpump vddpump 0 wale_cp
 XMLOAD 0 vctrl 0 0 sky130_fd_pr__nfet_01v8 w=10 l=0.5 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ V-to-I input gate
 
 .ic v(vctrl)={vstart} v(xlpf.c1top)={vstart}

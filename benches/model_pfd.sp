@@ -48,7 +48,7 @@ xpfd ref_clk fb_clk up upb dn dnb wide vdda 0 wale_pfd
 * Code 4 into vctrl held by a source, whose current is the pump's.
 xbias ibcp ibvco vdda 0 wale_bias
 XMVTO ibvco ibvco vdda vdda sky130_fd_pr__pfet_01v8 w=8 l=0.3 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ V-to-I diode of wale_vco
-xcp up upb dn dnb ibcp vctrl 0 0 vdda 0 vdda 0 wale_cp
+xcp up upb dn dnb ibcp vctrl 0 0 vdda 0 0 vdda 0 wale_cp
 vctrl vctrl 0 {vctrl}
 cwide wide 0 5f
 

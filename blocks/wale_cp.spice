@@ -1,10 +1,12 @@
-.subckt wale_cp up upb dn dnb ib vctrl icp0 icp1 icp2 hold vdda vssa
+.subckt wale_cp up upb dn dnb ib vctrl icp0 icp1 icp2 icp3 hold vdda vssa
 
 * CODE AND HOLD INVERTERS
 XMINV0P icp0b icp0 vdda vdda sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ 2x the nfet, static code input
 XMINV0N icp0b icp0 vssa vssa sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum, static code input
 XMINV1P icp1b icp1 vdda vdda sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ 2x the nfet, static code input
 XMINV1N icp1b icp1 vssa vssa sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum, static code input
+XMINV3P icp3b icp3 vdda vdda sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ 2x the nfet, static code input
+XMINV3N icp3b icp3 vssa vssa sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum, static code input
 XMINVHP holdb hold vdda vdda sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ 2x the nfet, static hold input
 XMINVHN holdb hold vssa vssa sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum, static hold input
 
@@ -13,20 +15,23 @@ XMINVHN holdb hold vssa vssa sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=
 XMDH diodehold vssa vdda vdda sky130_fd_pr__pfet_01v8 w=1.25 l=0.15 m=7 ad=0.3625 as=0.3625 pd=3.08 ps=3.08 $ unit switch, always on to match legs
 XMDC diodecode vssa diodehold vdda sky130_fd_pr__pfet_01v8 w=1.25 l=0.15 m=7 ad=0.3625 as=0.3625 pd=3.08 ps=3.08 $ unit switch, always on to match legs
 XMD ib ib diodecode vdda sky130_fd_pr__pfet_01v8 w=1.25 l=1 m=7 ad=0.3625 as=0.3625 pd=3.08 ps=3.08 $ 7 units take the 10 uA from wale_bias
-XMEH extrahold vssa vdda vdda sky130_fd_pr__pfet_01v8 w=1.25 l=0.15 m=4 ad=0.3625 as=0.3625 pd=3.08 ps=3.08 $ unit switch, always on to match legs
-XMEC extracode icp2 extrahold vdda sky130_fd_pr__pfet_01v8 w=1.25 l=0.15 m=4 ad=0.3625 as=0.3625 pd=3.08 ps=3.08 $ unit switch, off while icp2 is high
-XME ib ib extracode vdda sky130_fd_pr__pfet_01v8 w=1.25 l=1 m=4 ad=0.3625 as=0.3625 pd=3.08 ps=3.08 $ 4 units, icp2 removes them to scale every leg by 11/7
+XMEH extrahold vssa vdda vdda sky130_fd_pr__pfet_01v8 w=1.25 l=0.15 m=6 ad=0.3625 as=0.3625 pd=3.08 ps=3.08 $ unit switch, always on to match legs
+XMEC extracode icp2 extrahold vdda sky130_fd_pr__pfet_01v8 w=1.25 l=0.15 m=6 ad=0.3625 as=0.3625 pd=3.08 ps=3.08 $ unit switch, off while icp2 is high
+XME ib ib extracode vdda sky130_fd_pr__pfet_01v8 w=1.25 l=1 m=6 ad=0.3625 as=0.3625 pd=3.08 ps=3.08 $ 6 units, icp2 removes them to scale every leg by 13/7
 
 * UP SOURCE LEGS
 XMUHB upholdb hold vdda vdda sky130_fd_pr__pfet_01v8 w=1.25 l=0.15 m=30 ad=0.3625 as=0.3625 pd=3.08 ps=3.08 $ unit switch, hold turns the leg off
 XMUCB upcodeb vssa upholdb vdda sky130_fd_pr__pfet_01v8 w=1.25 l=0.15 m=30 ad=0.3625 as=0.3625 pd=3.08 ps=3.08 $ unit switch, always on to match legs
 XMUB upsource ib upcodeb vdda sky130_fd_pr__pfet_01v8 w=1.25 l=1 m=30 ad=0.3625 as=0.3625 pd=3.08 ps=3.08 $ 30 units, about 41 uA at code 4
-XMUH0 uphold0 hold vdda vdda sky130_fd_pr__pfet_01v8 w=1.25 l=0.15 m=4 ad=0.3625 as=0.3625 pd=3.08 ps=3.08 $ unit switch, hold turns the leg off
-XMUC0 upcode0 icp0b uphold0 vdda sky130_fd_pr__pfet_01v8 w=1.25 l=0.15 m=4 ad=0.3625 as=0.3625 pd=3.08 ps=3.08 $ unit switch, on while icp0 is high
-XMU0 upsource ib upcode0 vdda sky130_fd_pr__pfet_01v8 w=1.25 l=1 m=4 ad=0.3625 as=0.3625 pd=3.08 ps=3.08 $ 4 units for icp0
-XMUH1 uphold1 hold vdda vdda sky130_fd_pr__pfet_01v8 w=1.25 l=0.15 m=8 ad=0.3625 as=0.3625 pd=3.08 ps=3.08 $ unit switch, hold turns the leg off
-XMUC1 upcode1 icp1b uphold1 vdda sky130_fd_pr__pfet_01v8 w=1.25 l=0.15 m=8 ad=0.3625 as=0.3625 pd=3.08 ps=3.08 $ unit switch, on while icp1 is high
-XMU1 upsource ib upcode1 vdda sky130_fd_pr__pfet_01v8 w=1.25 l=1 m=8 ad=0.3625 as=0.3625 pd=3.08 ps=3.08 $ 8 units for icp1
+XMUH0 uphold0 hold vdda vdda sky130_fd_pr__pfet_01v8 w=1.25 l=0.15 m=3 ad=0.3625 as=0.3625 pd=3.08 ps=3.08 $ unit switch, hold turns the leg off
+XMUC0 upcode0 icp0b uphold0 vdda sky130_fd_pr__pfet_01v8 w=1.25 l=0.15 m=3 ad=0.3625 as=0.3625 pd=3.08 ps=3.08 $ unit switch, on while icp0 is high
+XMU0 upsource ib upcode0 vdda sky130_fd_pr__pfet_01v8 w=1.25 l=1 m=3 ad=0.3625 as=0.3625 pd=3.08 ps=3.08 $ 3 units for icp0, a tenth of the base leg
+XMUH1 uphold1 hold vdda vdda sky130_fd_pr__pfet_01v8 w=1.25 l=0.15 m=6 ad=0.3625 as=0.3625 pd=3.08 ps=3.08 $ unit switch, hold turns the leg off
+XMUC1 upcode1 icp1b uphold1 vdda sky130_fd_pr__pfet_01v8 w=1.25 l=0.15 m=6 ad=0.3625 as=0.3625 pd=3.08 ps=3.08 $ unit switch, on while icp1 is high
+XMU1 upsource ib upcode1 vdda sky130_fd_pr__pfet_01v8 w=1.25 l=1 m=6 ad=0.3625 as=0.3625 pd=3.08 ps=3.08 $ 6 units for icp1
+XMUH3 uphold3 hold vdda vdda sky130_fd_pr__pfet_01v8 w=1.25 l=0.15 m=12 ad=0.3625 as=0.3625 pd=3.08 ps=3.08 $ unit switch, hold turns the leg off
+XMUC3 upcode3 icp3b uphold3 vdda sky130_fd_pr__pfet_01v8 w=1.25 l=0.15 m=12 ad=0.3625 as=0.3625 pd=3.08 ps=3.08 $ unit switch, on while icp3 is high
+XMU3 upsource ib upcode3 vdda sky130_fd_pr__pfet_01v8 w=1.25 l=1 m=12 ad=0.3625 as=0.3625 pd=3.08 ps=3.08 $ 12 units for icp3, top code near 70 uA
 
 * UP STEERING
 XMUON vctrl upb upsource vdda sky130_fd_pr__pfet_01v8 w=1 l=0.15 m=5 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ 5 units against 1 in the replica
@@ -40,12 +45,15 @@ XMDOFF dump dnb downsink vssa sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 m=5 ad=0.145 
 XMNB downsink downgate downcodeb vssa sky130_fd_pr__nfet_01v8 w=0.5 l=1 m=30 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ 30 units, about 41 uA at code 4
 XMNCB downcodeb vdda downholdb vssa sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 m=30 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ unit switch, always on to match legs
 XMNHB downholdb holdb vssa vssa sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 m=30 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ unit switch, hold turns the leg off
-XMN0 downsink downgate downcode0 vssa sky130_fd_pr__nfet_01v8 w=0.5 l=1 m=4 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ 4 units for icp0
-XMNC0 downcode0 icp0 downhold0 vssa sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 m=4 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ unit switch, on while icp0 is high
-XMNH0 downhold0 holdb vssa vssa sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 m=4 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ unit switch, hold turns the leg off
-XMN1 downsink downgate downcode1 vssa sky130_fd_pr__nfet_01v8 w=0.5 l=1 m=8 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ 8 units for icp1
-XMNC1 downcode1 icp1 downhold1 vssa sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 m=8 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ unit switch, on while icp1 is high
-XMNH1 downhold1 holdb vssa vssa sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 m=8 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ unit switch, hold turns the leg off
+XMN0 downsink downgate downcode0 vssa sky130_fd_pr__nfet_01v8 w=0.5 l=1 m=3 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ 3 units for icp0, a tenth of the base leg
+XMNC0 downcode0 icp0 downhold0 vssa sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 m=3 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ unit switch, on while icp0 is high
+XMNH0 downhold0 holdb vssa vssa sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 m=3 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ unit switch, hold turns the leg off
+XMN1 downsink downgate downcode1 vssa sky130_fd_pr__nfet_01v8 w=0.5 l=1 m=6 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ 6 units for icp1
+XMNC1 downcode1 icp1 downhold1 vssa sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 m=6 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ unit switch, on while icp1 is high
+XMNH1 downhold1 holdb vssa vssa sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 m=6 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ unit switch, hold turns the leg off
+XMN3 downsink downgate downcode3 vssa sky130_fd_pr__nfet_01v8 w=0.5 l=1 m=12 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ 12 units for icp3, top code near 70 uA
+XMNC3 downcode3 icp3 downhold3 vssa sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 m=12 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ unit switch, on while icp3 is high
+XMNH3 downhold3 holdb vssa vssa sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 m=12 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ unit switch, hold turns the leg off
 
 * REPLICA BRANCH
 XMRUH replicauphold vssa vdda vdda sky130_fd_pr__pfet_01v8 w=1.25 l=0.15 m=6 ad=0.3625 as=0.3625 pd=3.08 ps=3.08 $ unit switch, always on to match legs

@@ -1,5 +1,5 @@
 .subckt wale_top ref clk_tile ref_clk fb_clk wide seen_a seen_b stretch
-+ n0 n1 n2 n3 n4 band0 band1 band2 band3 icp0 icp1 icp2 hold preset vpreset0 vpreset1 vpreset2 vpreset3
++ n0 n1 n2 n3 n4 band0 band1 band2 band3 icp0 icp1 icp2 icp3 hold preset vpreset0 vpreset1 vpreset2 vpreset3
 + rst_n stretch_en clk_en detect_a detect_b clear_a clear_b
 + len_a0 len_a1 len_a2 len_a3 fine_a0 fine_a1 fine_a2 fine_a3 fine_a4 fine_a5 fine_a6 fine_a7
 + len_b0 len_b1 len_b2 len_b3 fine_b0 fine_b1 fine_b2 fine_b3 fine_b4 fine_b5 fine_b6 fine_b7
@@ -13,7 +13,7 @@ xrefbuf ref ref_clk vdda vssa wale_refbuf
 xpfd ref_clk fb_clk up upb dn dnb wide vdda vssa wale_pfd
 
 * CHARGE PUMP AND FILTER
-xcp up upb dn dnb ib_cp vctrl icp0 icp1 icp2 hold vdda vssa wale_cp
+xcp up upb dn dnb ib_cp vctrl icp0 icp1 icp2 icp3 hold vdda vssa wale_cp
 xlpf vctrl preset vpreset0 vpreset1 vpreset2 vpreset3 vdda vssa wale_lpf
 
 * OSCILLATOR AND FEEDBACK

@@ -1,3 +1,4 @@
+import concurrent.futures
 import dataclasses
 import os
 import pathlib
@@ -182,9 +183,10 @@ def measure_pump(env):
     for name, sign in (("pump_up.txt", 1), ("pump_down.txt", -1)):
         data = read_waves(work / name)[0]
         current = sign * data["i(vforce)"]
-        if current.size != 8 * sweep.size:
-            raise BlockError("%s holds %d points, not %d" % (name, current.size, 8 * sweep.size))
-        current = current.reshape(8, sweep.size)
+        codes = loop_model.PUMP_CODES
+        if current.size != codes * sweep.size:
+            raise BlockError("%s holds %d points, not %d" % (name, current.size, codes * sweep.size))
+        current = current.reshape(codes, sweep.size)
         tables.append([[float(x) for x in row] for row in current])
     up, down = tables
     if np.min(up) <= 0 or np.min(down) <= 0:
@@ -556,6 +558,18 @@ def measure_all(env=None, line=True, curves=None):
     """
     env = env or environment()
     env["dir"].mkdir(parents=True, exist_ok=True)
+
+    # The line deck needs nothing from the others and is the longest, so it runs beside them.
+    with concurrent.futures.ThreadPoolExecutor(max_workers=1) as pool:
+        line_job = pool.submit(measure_line, env) if line else None
+        params, extra = _measure_loop_blocks(env, curves)
+        if line_job is not None:
+            params = dataclasses.replace(params, line=line_job.result())
+    params.check()
+    return params, extra
+
+
+def _measure_loop_blocks(env, curves):
     pump = measure_pump(env)
     pfd = measure_pfd(env)
     charge = measure_event_charge(env, pump)
@@ -572,8 +586,7 @@ def measure_all(env=None, line=True, curves=None):
         curves, needed, mid = measure_ring(env, params)
     else:
         needed, mid = sorted(curves), {}
-    params = dataclasses.replace(params, band_curves=curves, line=measure_line(env) if line else None)
-    params.check()
+    params = dataclasses.replace(params, band_curves=curves, line=None)
     extra = dict(pfd, **divider)
     extra["curve_bands"] = needed
     extra["mid_mhz"] = {band: f / 1e6 for band, f in mid.items()}

@@ -124,6 +124,8 @@ class Params:
                     raise ModelError("%s[%d] must hold %d currents of at least 0" % (name, code, len(points)))
         if len(self.icp_up) != len(self.icp_dn):
             raise ModelError("icp_up and icp_dn hold different numbers of codes")
+        if len(self.icp_up) != PUMP_CODES:
+            raise ModelError("the pump tables hold %d codes, the pump has %d" % (len(self.icp_up), PUMP_CODES))
         _array(self.preset_taps, "preset_taps", 1)
         if self.line is not None:
             check_line(self.line)
@@ -636,7 +638,7 @@ def plan_params():
     fref = 50e6
     vctrl = [0.4, 0.65, 0.9, 1.15, 1.4]
     curves = {band: (vctrl, [1.0e9 * 0.93 ** band * (1 + 0.6 * (v - 0.9)) for v in vctrl]) for band in range(16)}
-    icp = [[nominal_icp(code)] for code in range(8)]
+    icp = [[nominal_icp(code)] for code in range(PUMP_CODES)]
     taps = [min(0.4 + 0.1 * code, 1.4) for code in range(16)]
     launch = {
         "tap_s": [0.75e-9 * 1.23 ** k for k in range(9)],
@@ -662,8 +664,8 @@ def plan_params():
 # CALIBRATION
 
 def nominal_icp(code):
-    """The plan's pump current for a code, 42 uA at code 4 in 12% steps."""
-    return 42e-6 * 1.12 ** (code - 4)
+    """The plan's pump current for a code, 42 uA at code 4 and the rest in proportion to their units."""
+    return 42e-6 * pump_units(code) / pump_units(4)
 
 
 # The logic's gain calibration counts fb edges over 1024 reference cycles at
@@ -671,20 +673,26 @@ def nominal_icp(code):
 # current times that spread lands nearest the spread aimed at for code 4. It
 # sees Kvco alone, so a pump that is off in every code keeps its code.
 GAIN_SPREAD = 126
+PUMP_CODES = 16
 
 
 def pump_units(code):
     """Pump current of a code in base-leg units, as the logic holds them."""
-    return (30 + 4 * (code % 2) + 8 * (code // 2 % 2)) * (11 if code // 4 % 2 else 7)
+    return (30 + 3 * (code % 2) + 6 * (code // 2 % 2) + 12 * (code // 8 % 2)) * (13 if code // 4 % 2 else 7)
+
+
+# icp2 scales every leg and icp3 is the largest leg, so by rising current icp2
+# ranks above icp3.
+RISING_CODES = sorted(range(PUMP_CODES), key=pump_units)
 
 
 def gain_code(spread):
     """Current code for a count spread, with each boundary halfway between neighbouring products."""
-    code = 0
-    for below in range(7):
-        if spread < 2 * GAIN_SPREAD * pump_units(4) // (pump_units(below) + pump_units(below + 1)):
-            code += 1
-    return code
+    rank = 0
+    for below, above in zip(RISING_CODES, RISING_CODES[1:]):
+        if spread < 2 * GAIN_SPREAD * pump_units(4) // (pump_units(below) + pump_units(above)):
+            rank += 1
+    return RISING_CODES[rank]
 
 
 def gain_miss(code, spread):
@@ -695,7 +703,7 @@ def gain_short(code, spread):
     """The top code still short of the target, or the bottom code above it."""
     product = pump_units(code) * spread
     target = GAIN_SPREAD * pump_units(4)
-    return code == 7 and product < target or code == 0 and product > target
+    return code == RISING_CODES[-1] and product < target or code == RISING_CODES[0] and product > target
 
 
 def fb_count(ring, params, band, n, vctrl, cycles):
@@ -767,11 +775,17 @@ def gain_spread(params, n, band, ring=None, wait_cycles=PRESET_WAIT_CYCLES, stat
     return max(high - low, 0), state
 
 
+def _pump_code(params, code):
+    if code >= len(params.icp_up):
+        raise ModelError("calibration chose pump code %d, the pump tables hold %d codes" % (code, len(params.icp_up)))
+    return code
+
+
 def choose_icp(params, n, band, ring=None, wait_cycles=PRESET_WAIT_CYCLES):
     """Current code from the gain counted in one band, and the relative Kvco that the count gives."""
     spread, _ = gain_spread(params, n, band, ring, wait_cycles)
     kvco = spread * n * params.fref / KVCO_CYCLES / (2 * KVCO_SPAN_V)
-    return min(gain_code(spread), len(params.icp_up) - 1), kvco
+    return _pump_code(params, gain_code(spread)), kvco
 
 
 def gain_calibration(params, n, ring=None, wait_cycles=PRESET_WAIT_CYCLES):
@@ -784,7 +798,7 @@ def gain_calibration(params, n, ring=None, wait_cycles=PRESET_WAIT_CYCLES):
     ring = ring or Ring(params)
     best, found, error_lower, error_upper = band_trials(params, n, ring)
     spread, state = gain_spread(params, n, best, ring, wait_cycles)
-    code = min(gain_code(spread), len(params.icp_up) - 1)
+    code = _pump_code(params, gain_code(spread))
     result = {"band": best, "icp": code, "spread": spread, "retried": False}
     if best == found:
         other, valid = found + 1, error_upper is not None and error_upper <= BAND_MARGIN
@@ -793,7 +807,7 @@ def gain_calibration(params, n, ring=None, wait_cycles=PRESET_WAIT_CYCLES):
     if gain_short(code, spread) and valid and other in ring.curves:
         result["retried"] = True
         other_spread, _ = gain_spread(params, n, other, ring, wait_cycles, state)
-        other_code = min(gain_code(other_spread), len(params.icp_up) - 1)
+        other_code = _pump_code(params, gain_code(other_spread))
         if gain_miss(code, spread) > gain_miss(other_code, other_spread):
             result.update(band=other, icp=other_code, spread=other_spread)
     return result

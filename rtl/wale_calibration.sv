@@ -20,12 +20,12 @@ module wale_calibration (
   output logic             preset,
   output logic [3:0]       vpreset,
   output logic             hold,
-  output logic [11:0]      word,          // {n, band, icp}
+  output logic [12:0]      word,          // {n, band, icp}
   output logic             update,
   output logic             restart,       // lock search starts
   output logic             acquire,       // detector searches both lines
   output logic [8:0][3:0]  band_table,    // indexed by ratio - 8
-  output logic [8:0][2:0]  icp_table,
+  output logic [8:0][3:0]  icp_table,
   output logic [8:0][3:0]  len_table_a,
   output logic [8:0][7:0]  fine_table_a,
   output logic [8:0][3:0]  len_table_b,
@@ -58,7 +58,7 @@ module wale_calibration (
   localparam logic [3:0] TAP_MID      = 4'd5;       // 0.9 V
   localparam logic [3:0] TAP_HIGH     = 4'd6;       // 1.0 V
   localparam logic [3:0] TAP_LOW      = 4'd4;       // 0.8 V
-  localparam logic [2:0] ICP_START    = 3'd4;
+  localparam logic [3:0] ICP_START    = 4'd4;
   localparam logic [7:0] FINE_MID     = 8'd128;
 
   // PUMP GAIN TARGET
@@ -69,35 +69,45 @@ module wale_calibration (
   // window in which bandwidth and peaking hold. Code 4 gives 40.9 uA, so its
   // target spread is 0.6 x 0.2 x 1024 x 42 / 40.9 = 126.
   localparam int GAIN_SPREAD = 126;
-  localparam int GAIN_TARGET = GAIN_SPREAD * 330;   // code 4 is 330 units
+  localparam int GAIN_TARGET = GAIN_SPREAD * 390;   // code 4 is 390 units
 
-  // Pump current in base-leg units: 30, plus 4 for icp0 and 8 for icp1, all
-  // times 11/7 with icp2.
+  // Pump current in base-leg units: 30, plus 3 for icp0, 6 for icp1 and 12
+  // for icp3, all times 13/7 with icp2.
   function automatic int pump_units(input int code);
-    pump_units = (30 + 4 * (code % 2) + 8 * ((code / 2) % 2)) * ((code / 4) % 2 == 1 ? 11 : 7);
+    pump_units = (30 + 3 * (code % 2) + 6 * ((code / 2) % 2) + 12 * ((code / 8) % 2))
+               * ((code / 4) % 2 == 1 ? 13 : 7);
+  endfunction
+
+  // Codes by rising current. icp2 scales every leg and icp3 is the largest
+  // leg, so icp2 ranks above icp3.
+  function automatic logic [3:0] rising_code(input logic [3:0] rank);
+    rising_code = {rank[2], rank[3], rank[1:0]};
   endfunction
 
   // The code is the one whose current times the spread lands nearest the
   // target, so every boundary sits halfway between two neighbouring products.
-  function automatic logic [2:0] gain_code(input logic [11:0] spread);
-    gain_code = 3'd0;
-    for (int b = 0; b < 7; b++)
-      if (int'(spread) < 2 * GAIN_SPREAD * pump_units(4) / (pump_units(b) + pump_units(b + 1)))
-        gain_code = gain_code + 3'd1;
+  function automatic logic [3:0] gain_code(input logic [11:0] spread);
+    int rank;
+    rank = 0;
+    for (int b = 0; b < 15; b++)
+      if (int'(spread) < 2 * GAIN_SPREAD * pump_units(4)
+                         / (pump_units(int'(rising_code(4'(b)))) + pump_units(int'(rising_code(4'(b + 1))))))
+        rank = rank + 1;
+    gain_code = rising_code(4'(rank));
   endfunction
 
   // Distance of a code's current times the spread from the target.
-  function automatic logic [20:0] gain_miss(input logic [2:0] code, input logic [11:0] spread);
+  function automatic logic [21:0] gain_miss(input logic [3:0] code, input logic [11:0] spread);
     int product;
     product = pump_units(int'(code)) * int'(spread);
-    gain_miss = 21'(product > GAIN_TARGET ? product - GAIN_TARGET : GAIN_TARGET - product);
+    gain_miss = 22'(product > GAIN_TARGET ? product - GAIN_TARGET : GAIN_TARGET - product);
   endfunction
 
   // The top code short of the target, or the bottom code above it.
-  function automatic logic gain_short(input logic [2:0] code, input logic [11:0] spread);
+  function automatic logic gain_short(input logic [3:0] code, input logic [11:0] spread);
     int product;
     product = pump_units(int'(code)) * int'(spread);
-    gain_short = (code == 3'd7 && product < GAIN_TARGET) || (code == 3'd0 && product > GAIN_TARGET);
+    gain_short = (code == 4'd15 && product < GAIN_TARGET) || (code == 4'd0 && product > GAIN_TARGET);
   endfunction
 
   typedef enum logic [3:0] {
@@ -124,22 +134,22 @@ module wale_calibration (
   logic [11:0] error_lower;
   logic [11:0] error_upper;
   logic [11:0] count_high;
-  logic [2:0]  icp_code;
+  logic [3:0]  icp_code;
   logic        settle_long;
 
   logic [11:0] spread;
-  logic [2:0]  spread_code;
-  logic [20:0] spread_miss;
+  logic [3:0]  spread_code;
+  logic [21:0] spread_miss;
   logic        other_valid;
   logic [3:0]  other_band;
   logic        gain_retry;
   logic [3:0]  first_band;
-  logic [2:0]  first_code;
-  logic [20:0] first_miss;
+  logic [3:0]  first_code;
+  logic [21:0] first_miss;
 
   logic        good_valid;
   logic [3:0]  good_band;
-  logic [2:0]  good_icp;
+  logic [3:0]  good_icp;
   logic [3:0]  good_len_a;
   logic [7:0]  good_fine_a;
   logic [3:0]  good_len_b;

@@ -16,7 +16,7 @@ module wale_logic #(
   output logic [7:0] cfg_rdata,
   output logic [4:0] n,
   output logic [3:0] band,
-  output logic [2:0] icp,
+  output logic [3:0] icp,
   output logic       hold,
   output logic       preset,
   output logic [3:0] vpreset,
@@ -71,12 +71,12 @@ module wale_logic #(
   logic                 cal_done;
   logic                 cal_fail;
   logic                 seq_hold;
-  logic [11:0]          seq_word;
+  logic [12:0]          seq_word;
   logic                 seq_update;
   logic                 seq_restart;
   logic                 seq_acquire;
   logic [8:0][3:0]      band_table;
-  logic [8:0][2:0]      icp_table;
+  logic [8:0][3:0]      icp_table;
   logic [8:0][3:0]      len_table_a;
   logic [8:0][7:0]      fine_table_a;
   logic [8:0][3:0]      len_table_b;
@@ -95,7 +95,7 @@ module wale_logic #(
   logic                 lol_clear;
   logic [3:0]           band_live;
 
-  logic [11:0]          word;
+  logic [12:0]          word;
   logic                 word_update;
   logic                 word_wait;
   logic                 link_idle;

@@ -2,20 +2,20 @@
 module wale_ratio_handshake #(
   parameter logic [4:0] RESET_N    = 5'd16,
   parameter logic [3:0] RESET_BAND = 4'd8,
-  parameter logic [2:0] RESET_ICP  = 3'd4
+  parameter logic [3:0] RESET_ICP  = 4'd4
 ) (
   input  logic        ref_clk,
   input  logic        ref_rst_n,
   input  logic        fb_clk,
   input  logic        fb_rst_n,
-  input  logic [11:0] word,       // {n, band, icp}, latest value
+  input  logic [12:0] word,       // {n, band, icp}, latest value
   input  logic        update,     // send word once the link is free
   input  logic        wait_word,  // keep an update waiting
   output logic        idle,       // nothing waiting and the last word acknowledged
   output logic        free,       // last word acknowledged
   output logic [4:0]  n,          // fb_clk domain
   output logic [3:0]  band,       // fb_clk domain
-  output logic [2:0]  icp         // fb_clk domain
+  output logic [3:0]  icp         // fb_clk domain
 );
 
   logic        pending;
@@ -24,7 +24,7 @@ module wale_ratio_handshake #(
   logic        acknowledge;
   logic        acknowledge_sync;
   logic        request_sync;
-  logic [11:0] held;
+  logic [12:0] held;
 
   // REFERENCE SIDE
   // A word written while a transfer is out, or while wait_word is high,

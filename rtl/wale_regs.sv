@@ -16,7 +16,7 @@ module wale_regs #(
   input  logic       dll_lock,
   input  logic       calibrating,
   input  logic [3:0] band_live,
-  input  logic [2:0] icp_live,
+  input  logic [3:0] icp_live,
   input  logic [8:0] failed,         // calibration failed, by ratio - 8
   output logic [4:0] ratio,
   output logic       ratio_change,   // new ratio this cycle
@@ -100,7 +100,7 @@ module wale_regs #(
         CTRL:    cfg_rdata <= {6'b000000, band_override, calibrating};
         BAND:    cfg_rdata <= {4'b0000, band_live};
         STATUS:  cfg_rdata <= {2'b00, err, dll_lock, cal_fail, cal_done, lol, lock};
-        PUMP:    cfg_rdata <= {5'b00000, icp_live};
+        PUMP:    cfg_rdata <= {4'b0000, icp_live};
         default: cfg_rdata <= '0;
       endcase
 

@@ -23,7 +23,7 @@ module logic_unit_tb;
   logic       stretch = 1'b0;
   logic [4:0] n;
   logic [3:0] band;
-  logic [2:0] icp;
+  logic [3:0] icp;
   logic       hold;
   logic       preset;
   logic [3:0] vpreset;
@@ -190,7 +190,7 @@ module logic_unit_tb;
   bit ratio_leaving = 1'b0;
   int ratio_words = 0;
   always @(negedge ref_clk) begin
-    ratio_leaving = !dut.calibrating && dut.link.dispatch && dut.word[11:7] != dut.link.held[11:7];
+    ratio_leaving = !dut.calibrating && dut.link.dispatch && dut.word[12:8] != dut.link.held[12:8];
     if (ratio_leaving) ratio_words++;
   end
 
@@ -333,10 +333,10 @@ module logic_unit_tb;
       for (int b = 0; b < 16; b++)
         if ((ring_mhz(4'(b), 0.9) - 50.0 * r) ** 2 < (ring_mhz(dut.band_table[r - 8], 0.9) - 50.0 * r) ** 2 - 1.0)
           fail($sformatf("ratio %0d: band %0d is nearer than %0d", r, b, dut.band_table[r - 8]));
-      if (dut.icp_table[r - 8] != 3'd4) fail($sformatf("ratio %0d: pump code %0d", r, dut.icp_table[r - 8]));
+      if (dut.icp_table[r - 8] != 4'd4) fail($sformatf("ratio %0d: pump code %0d", r, dut.icp_table[r - 8]));
     end
     read_reg(3'd5, data);
-    if (data != {5'd0, dut.icp_table[8]}) fail($sformatf("start: PUMP reads %0d", data));
+    if (data != {4'd0, dut.icp_table[8]}) fail($sformatf("start: PUMP reads %0d", data));
 
     // THRESHOLD WRITTEN DURING CALIBRATION
     if (thr != 3'd4) fail($sformatf("threshold after calibration: %0d", thr));
@@ -406,7 +406,7 @@ module logic_unit_tb;
         load_cycle = k;
         check_codes(16, 0.005, "codes at dispatch, load");
       end
-      if (dispatch_cycle < 0 && dut.link.dispatch && dut.word[11:7] == 5'd16) dispatch_cycle = k;
+      if (dispatch_cycle < 0 && dut.link.dispatch && dut.word[12:8] == 5'd16) dispatch_cycle = k;
       if (divider_cycle < 0 && n == 5'd16) divider_cycle = k;
       if (load_cycle < 0 && !detect_a && !detect_b) fail($sformatf("codes at dispatch: neither line detects in cycle %0d", k));
       if (load_cycle >= 0 && k - load_cycle < 2 && (detect_a || detect_b))

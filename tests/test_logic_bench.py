@@ -17,6 +17,32 @@ def test_invalid_ratio_case_passes(tmp_path, monkeypatch):
     assert rows == [("invalid_ratio", True, "")]
 
 
+def test_cases_split_over_two_workers():
+    names = logic_runner.case_names()
+    assert names[0] == "reset_and_calibration" and len(names) == len(set(names)) == 15
+    first, second = logic_runner.worker_cases(names)
+    assert second == ["reset_and_calibration", "recal_while_running", "gain_at_corners"]
+    assert first == [name for name in names if name not in ("recal_while_running", "gain_at_corners")]
+    assert sorted(set(first + second)) == sorted(names)
+    with pytest.raises(logic_runner.RunnerError):
+        logic_runner.worker_cases([name for name in names if name != "gain_at_corners"])
+
+
+def test_worker_rows_merge_in_file_order():
+    names = ["reset_and_calibration", "invalid_ratio", "recal_while_running", "gain_at_corners"]
+    first = [("reset_and_calibration", True, ""), ("invalid_ratio", False, "err low")]
+    second = [("reset_and_calibration", True, ""), ("recal_while_running", True, ""),
+              ("gain_at_corners", False, "gain 0.828")]
+    assert logic_runner.merge_rows(names, first, second) == [
+        ("reset_and_calibration", True, ""), ("invalid_ratio", False, "err low"),
+        ("recal_while_running", True, ""), ("gain_at_corners", False, "gain 0.828")]
+    # A failed opening calibration in the second worker is a failure of its own.
+    second[0] = ("reset_and_calibration", False, "no lock")
+    rows = logic_runner.merge_rows(names, first, second)
+    assert rows[0] == ("reset_and_calibration", True, "")
+    assert rows[-1] == ("reset_and_calibration (second worker)", False, "no lock") and len(rows) == 5
+
+
 def test_results_read_failures(tmp_path):
     results = tmp_path / "results.xml"
     results.write_text('<testsuites><testsuite name="logic_cases">'

@@ -97,13 +97,15 @@ def test_ratios_no_band_reaches(tmp_path):
 
 
 # Code 4 (40.9 uA) is the nearest to the 42 uA target at 0.6/V. At 0.76/V the
-# current must come down two steps of about 12%, and at 0.4/V it runs out at
-# the top code.
-@pytest.mark.parametrize("gain, code", [(0.76, "2"), (0.4, "7")])
-def test_pump_code_follows_ring_gain(tmp_path, gain, code):
+# current must come down to code 9 (315 of 390 units), and at 0.3/V it runs
+# out at the top code. At 0.4/V the bands' offsets from N fref spread the
+# counts across the boundary between codes 13 and 14 (585 and 624 units),
+# which are next to each other by current.
+@pytest.mark.parametrize("gain, codes", [(0.76, {"9"}), (0.4, {"13", "14"}), (0.3, {"15"})])
+def test_pump_code_follows_ring_gain(tmp_path, gain, codes):
     lines = simulate(tmp_path, GAIN=gain, CAL_ONLY=1)
     count, failed = failures(lines)
     assert count == 0, failed
     rows = [line.split() for line in lines if line.startswith("ratio ")]
     assert len(rows) == 9
-    assert {row[row.index("icp") + 1] for row in rows} == {code}
+    assert {row[row.index("icp") + 1] for row in rows} <= codes

@@ -307,7 +307,7 @@ def test_garbled_parameter_file_fails():
     lambda data: data.update(event_vctrl=[0.6, 0.9], event_charge_c=[-1e-15]),
     lambda data: data.update(event_vctrl=[0.9, 0.6], event_charge_c=[-1e-15, -1.2e-15]),
     lambda data: data.update(event_vctrl=[0.9], event_charge_c=None),
-    lambda data: data.update(event_vctrl=[0.9], event_charge_c=[-1e-15], event_code=9),
+    lambda data: data.update(event_vctrl=[0.9], event_charge_c=[-1e-15], event_code=16),
 ])
 def test_missing_or_wrong_parameter_fails(change):
     data = json.loads(lm.plan_params().to_json())
@@ -455,7 +455,7 @@ def test_phase_step_takes_a_list_of_steps():
 
 
 def test_design_loop_is_near_the_planned_bandwidth():
-    bandwidth, peaking = lm.closed_loop(lm.plan_params(), 16, 3)
+    bandwidth, peaking = lm.closed_loop(lm.plan_params(), 16, 4)
     assert 2.8e6 < bandwidth < 4.2e6
     assert peaking < 1.0
 
@@ -474,14 +474,19 @@ def test_wrong_sign_is_caught():
 # GAIN CALIBRATION
 
 def test_gain_code_follows_the_logic_boundaries():
-    # Units 210, 238, 266, 294, 330, 374, 418, 462 put the boundaries at
-    # 2 x 126 x 330 / (sum of neighbours), rounded down: 185, 165, 148, 133,
-    # 118, 105 and 94 counts.
-    assert [lm.pump_units(code) for code in range(8)] == [210, 238, 266, 294, 330, 374, 418, 462]
-    for boundary, code in zip([185, 165, 148, 133, 118, 105, 94], range(7)):
-        assert lm.gain_code(boundary) == code
-        assert lm.gain_code(boundary - 1) == code + 1
-    assert lm.gain_code(0) == 7 and lm.gain_code(4095) == 0
+    # Codes 0, 1, 2, 3, 8, 9, 10, 11, 4, 5, 6, 7, 12, 13, 14, 15 by rising
+    # units put the boundaries at 2 x 126 x 390 / (sum of neighbours), rounded
+    # down.
+    units = [210, 231, 252, 273, 390, 429, 468, 507, 294, 315, 336, 357, 546, 585, 624, 663]
+    assert [lm.pump_units(code) for code in range(16)] == units
+    rising = [0, 1, 2, 3, 8, 9, 10, 11, 4, 5, 6, 7, 12, 13, 14, 15]
+    assert lm.RISING_CODES == rising
+    boundaries = [222, 203, 187, 173, 161, 150, 141, 131, 120, 109, 100, 93, 86, 81, 76]
+    for boundary, below, above in zip(boundaries, rising, rising[1:]):
+        assert lm.gain_code(boundary) == below
+        assert lm.gain_code(boundary - 1) == above
+    assert lm.gain_code(0) == 15 and lm.gain_code(4095) == 0
+    assert lm.gain_code(126) == 4
 
 
 def test_sequencer_counts_match_the_logic():
@@ -500,12 +505,12 @@ def test_sequencer_counts_match_the_logic():
 def test_gain_calibration_counts_kvco_and_not_the_pump():
     # Band 3 runs at 804.36 MHz at 0.9 V, so the counts at 0.8 and 1.0 V over
     # 1024 cycles at N = 16 are 968 and 1092 at 0.6/V (code 4) and 980 and
-    # 1078 at 0.48/V (code 6).
+    # 1078 at 0.48/V (code 7, 507 x 98 against 126 x 390).
     params = lm.plan_params()
     assert lm.choose_icp(params, 16, 3)[0] == 4
     slow = {band: (v, [f[2] * (1 + 0.48 * (x - 0.9)) for x in v]) for band, (v, f) in params.band_curves.items()}
     code, kvco = lm.choose_icp(dataclasses.replace(params, band_curves=slow), 16, 3, wait_cycles=None)
-    assert code == 6
+    assert code == 7
     assert kvco == pytest.approx(98 * 800e6 / 1024 / 0.2)
 
     # The logic holds the pump and counts the ring alone, so a pump at half
@@ -517,20 +522,21 @@ def test_gain_calibration_counts_kvco_and_not_the_pump():
 
 def test_second_band_where_the_code_runs_out():
     # At 0.3/V and N = 16 the trials find band 2 (count 138) and keep band 3
-    # (count 128). Band 3 spreads 1060 - 998 = 62 counts, so code 7 gives
-    # 462 x 62 = 28644 units against 126 x 330 = 41580, short of the target.
+    # (count 128). Band 3 spreads 1060 - 998 = 62 counts, so code 15 gives
+    # 663 x 62 = 41106 units against 126 x 390 = 49140, short of the target.
     # Band 2 (864.9 MHz) spreads 1140 - 1073 = 67, which lands nearer, so the
-    # logic keeps band 2 with code 7.
+    # logic keeps band 2 with code 15.
     params = lm.plan_params()
     low_gain = {band: (v, [f[2] * (1 + 0.3 * (x - 0.9)) for x in v]) for band, (v, f) in params.band_curves.items()}
     params = dataclasses.replace(params, band_curves=low_gain)
     assert lm.band_trials(params, 16) == (3, 2, 10, 0)
     assert lm.gain_spread(params, 16, 3, wait_cycles=None)[0] == 62
     assert lm.gain_spread(params, 16, 2, wait_cycles=None)[0] == 67
-    assert lm.gain_short(7, 62) and not lm.gain_short(6, 62) and not lm.gain_short(7, 91)
+    assert lm.gain_short(15, 62) and not lm.gain_short(14, 62) and not lm.gain_short(15, 75)
+    assert lm.gain_short(0, 235) and not lm.gain_short(0, 234) and not lm.gain_short(1, 235)
     result = lm.gain_calibration(params, 16)
-    assert result == {"band": 2, "icp": 7, "spread": 67, "retried": True}
-    assert lm.calibrate(params, 16) == (2, 7)
+    assert result == {"band": 2, "icp": 15, "spread": 67, "retried": True}
+    assert lm.calibrate(params, 16) == (2, 15)
 
     # At the design gain the code does not run out and no second band is counted.
     assert lm.gain_calibration(lm.plan_params(), 16) == {"band": 3, "icp": 4, "spread": 124, "retried": False}
@@ -706,7 +712,7 @@ def in_phase_deck(charges, error=1e-12, settle=0.0):
 
 
 def pump_table():
-    return {"icp_vctrl": [0.2, 1.6], "icp_up": [[40e-6, 40e-6]] * 8, "icp_dn": [[50e-6, 50e-6]] * 8}
+    return {"icp_vctrl": [0.2, 1.6], "icp_up": [[40e-6, 40e-6]] * 16, "icp_dn": [[50e-6, 50e-6]] * 16}
 
 
 @pytest.mark.parametrize("error", [2e-12, -2e-12])

@@ -16,7 +16,7 @@ Every analog block is a transistor subcircuit with junction areas and estimated 
 | stretch | output | Stretch in progress |
 | n[4:0] | input | Divide ratio, 8 to 16 |
 | band[3:0] | input | Capacitor band, 0 fastest |
-| icp[2:0] | input | Pump current code, 26.2 to 57.2 uA in steps of about 12% (code 4 40.9 uA) |
+| icp[3:0] | input | Pump current code, 22.2 to 69.4 uA over sixteen codes in steps of 6 to 10% (code 4 40.9 uA), rising in the order 0 to 3, 8 to 11, 4 to 7, 12 to 15 |
 | hold | input | Both pump sources off |
 | preset, vpreset[3:0] | input | Connect the filter to a ladder tap, 0.4 + 0.1 k V for code k up to 10, 1.4 V above |
 | rst_n | input | Reset of the divider and picker |
@@ -53,7 +53,7 @@ The stretch request is (late_a and detect_a) or (late_b and detect_b), gated by 
 
 | Quantity | Value | Source |
 | --- | --- | --- |
-| Icp | 26.2 to 57.2 uA over eight codes, up and down within 0.19% from 0.4 to 1.4 V at tt (0.68% at ss) | schematic, benches/cp.sp |
+| Icp | 22.2 to 69.4 uA over sixteen codes at tt, up and down within 0.30% from 0.4 to 1.4 V at tt and 1.52% at ss (top code at 1.4 V, where its up current is 6% below its value at 0.9 V) | schematic, cp deck, build/cp_tt and cp_ss_1v71_125c |
 | R, C1, C2 | 12 kohm, 40 pF, 0.8 pF (kit xhigh_po and MIM); fitted 12.0 kohm, 40.5 pF, 0.836 pF at tt | schematic, model bench fit |
 | Preset ladder | taps within 0.22 mV, vctrl within 1 mV of a tap 2.5 to 5.1 us after the switch closes | schematic, benches/lpf.sp, three corners |
 | Kvco | 0.602 per volt relative at 800 MHz, tt | schematic, loop bench open-loop run of the CI run of commit 6281826 |
