@@ -53,7 +53,7 @@ The stretch request is (late_a and detect_a) or (late_b and detect_b), gated by 
 
 | Quantity | Value | Source |
 | --- | --- | --- |
-| Icp | 22.2 to 69.4 uA over sixteen codes at tt, up and down within 0.30% from 0.4 to 1.4 V at tt and 1.52% at ss (top code at 1.4 V, where its up current is 6% below its value at 0.9 V) | schematic, cp deck, build/cp_tt and cp_ss_1v71_125c |
+| Icp | 22.2 to 69.4 uA over sixteen codes at tt, up and down within 0.30% from 0.4 to 1.4 V at tt, 0.27% at ff and 1.52% at ss (top code at 1.4 V, where its up current is 6% below its value at 0.9 V) | schematic, cp deck, build/cp_tt, cp_ss_1v71_125c and cp_ff_1v89_m40c |
 | R, C1, C2 | 12 kohm, 40 pF, 0.8 pF (kit xhigh_po and MIM); fitted 12.0 kohm, 40.5 pF, 0.836 pF at tt | schematic, model bench fit |
 | Preset ladder | taps within 0.22 mV, vctrl within 1 mV of a tap 2.5 to 5.1 us after the switch closes | schematic, benches/lpf.sp, three corners |
 | Kvco | 0.602 per volt relative at 800 MHz, tt | schematic, loop bench open-loop run of the CI run of commit 6281826 |
