@@ -64,7 +64,7 @@ SIGN_START_ERROR = -300e-12        # reference 300 ps late
 SIGN_STEP = 400e-12
 SIGN_CYCLES = 12
 SIGN_MIN_CYCLES = 5
-QUIET_LEAD = 2
+QUIET_LEAD = 3
 QUIET_CYCLES = 8
 QUIET_MAX_DRIFT = 0.5e-12          # a cycle, beyond which the quiet run is not in lock
 FULL_TIME = 1.5e-6
@@ -79,6 +79,12 @@ SIGN_STEPS = [(3, -SIGN_STEP), (6, SIGN_STEP), (9, -SIGN_STEP)]
 # the net charge is zero.
 SIGN_MIN_ERROR = 20e-12
 STEP_NAMES = ("first", "second", "third")
+
+# The top's outputs and the tile load are seeded with the inner nodes. Left
+# out, they started at zero and the operating point at ff_1v89_m40c took some
+# 1150 gmin-stepping iterations against 7 with them. Nets driven by a source
+# stay out, as KLU takes no .nodeset on them.
+DEVICE_NETS = {"ref_clk", "fb_clk", "clk_tile", "tile_clock", "wide", "seen_a", "seen_b", "stretch"}
 
 FAILED_RUN = re.compile(r"^(Error|ERROR)|simulation aborted|Timestep too small", re.M)
 
@@ -261,7 +267,8 @@ def operating_point(log, target, held):
         raise BenchError("%s has no initial transient solution" % log)
     table = text.split("Initial Transient Solution", 1)[1].split("No. of Data Rows", 1)[0]
     lines = [".nodeset v(%s)=%s" % (name, value)
-             for name, value in re.findall(r"^(xtop\.[^\s#]+)\s+(\S+)$", table, re.M) if name not in held]
+             for name, value in re.findall(r"^([^\s#]+)\s+(\S+)$", table, re.M)
+             if (name.startswith(("xtop.", "xload.")) or name in DEVICE_NETS) and name not in held]
     if len(lines) < 100:
         raise BenchError("%s gives only %d node voltages" % (log, len(lines)))
     target.write_text("* operating point of the open-loop run\n" + "\n".join(lines) + "\n")
@@ -410,9 +417,9 @@ def main(argv):
     report({"band": band, "vctrl_bench": vpreset, "vco_cpu_minutes": vco_cpu / 60})
 
     # LOOP MODEL, BESIDE THE TRANSISTOR RUNS
-    # The fit runs its block decks one at a time, so with one transistor run
-    # beside it the bench keeps to two ngspice processes. Its CPU time is what
-    # the children took beyond the runs reaped here.
+    # The fit runs its block decks one at a time, so with at most two
+    # transistor runs beside it the bench keeps to three ngspice processes. Its
+    # CPU time is what the children took beyond the runs reaped here.
     fitted = []
     fitting = threading.Thread(target=lambda: fitted.append(fitted_model(failures, table)), daemon=True)
     fitting.start()
@@ -459,12 +466,20 @@ def main(argv):
     if options.full:
         return full_run(env, band, fit, reference_for, top_deck)
 
-    # SETTLING RUN FROM THE LADDER TAP
+    # SETTLING AND SIGN RUNS, SIDE BY SIDE
+    # The sign run starts from the open-loop preset on both capacitors, which
+    # is the model's settled state to within its ripple, so it needs neither
+    # the settling run nor the fit.
     taps = ladder_taps(vdd)
     code = int(np.argmin(np.abs(np.asarray(taps) - fit["vmid"])))
     deck = deck_in(DECK_SETTLING, work / "settling", settling_values(env, fit, code, taps[code], work / "settling"), env)
     report({"settling_preset_code": code, "settling_preset_v": taps[code]})
     settling = start(deck)
+    sign_ref = reference_for(SIGN_START_ERROR, fit["vmid"])
+    sign_stop = sign_ref + SIGN_CYCLES * T_REF + 1.5e-9
+    deck = top_deck("sign", top_values(band, sign_ref, sign_stop, fit["vmid"], fit["vmid"], lines, steps=SIGN_STEPS))
+    runs = [("sign", start(deck), sign_stop)]
+
     waves, settling_cpu = finish(settling, SETTLING_TIME)
     report({"settling_cpu_minutes": settling_cpu / 60})
     settled_error = None
@@ -474,14 +489,6 @@ def main(argv):
         settled_error = settling["settling_final_error_ps"] * 1e-12
     except measure.MeasurementError as error:
         failures.append("settling run: %s" % error)
-
-    # SIGN RUN
-    # It starts from the open-loop preset on both capacitors, which is the
-    # model's settled state to within its ripple, so it need not wait for the fit.
-    sign_ref = reference_for(SIGN_START_ERROR, fit["vmid"])
-    sign_stop = sign_ref + SIGN_CYCLES * T_REF + 1.5e-9
-    deck = top_deck("sign", top_values(band, sign_ref, sign_stop, fit["vmid"], fit["vmid"], lines, steps=SIGN_STEPS))
-    runs = [("sign", start(deck), sign_stop)]
 
     # QUIET RUN
     # It takes the model's filter state about its lock voltage, placed at the
