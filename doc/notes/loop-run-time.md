@@ -2,19 +2,20 @@
 
 ## Seen
 
-The loop bench took 44.5, 42.2 and 65.2 CPU minutes at tt, ss_1v71_125c and ff_1v89_m40c in the clean-clone CI run of commit 4583ceb, against 40. At ff its open-loop run took 13.3 minutes against 4.5 at tt. Run again at ff (build/loop_ff_base), the open-loop run took 16.5 minutes, of which about 12 went on its operating point: dynamic and true gmin stepping both failed, and source stepping ran twice.
+The loop bench took 44.0, 38.3 and 68.9 CPU minutes at tt, ss_1v71_125c and ff_1v89_m40c in the clean-clone CI run of commit 6281826, against 40, and 46 minutes of wall time at ff, the longest path of CI. The sign and quiet runs of the whole deck took 28.3 and 26.1 of the CPU minutes at ff.
 
 ## Cause
 
-- The open-loop run had no seed, and it started the ring from the warm-up run's last state and both lines' launch nodes, which are dynamic while ph0 is low, from wherever the operating point left them. With the ring from a split pair of taps instead, the operating point at ff still failed both gmin steppings and took over three minutes.
-- The whole deck needs more Newton iterations a time point at ff than at tt. Over the first 45 ns of the quiet run it took 6.9 a point at ff against 4.7 at tt, with some 6% of the points rejected at both, and 378 CPU seconds against 185 (build/scratch/rus_ff, rus_tt).
+- Over the first 50 ns of the quiet run at ff the deck takes 6.8 Newton iterations a time point against 4.7 at tt, and device evaluation takes 84% of the run (build/scratch/diag/base). With both lines' clocks tied low in a scratch copy of the top the count fell to 5.4, so the edges running down the two lines at ff cost the most. No node that rings or hovers was found (doc/attempts/loop-cpu-1.md).
+- The sign run waited for the settling run, which it does not need.
+- The closed runs' operating point at ff fell back to gmin stepping (doc/notes/loop-seed-outputs.md).
 
 ## Fix
 
-- The launch nodes start low by `.ic`, and the open-loop run at ff then reaches its operating point by dynamic gmin stepping in under a minute (build/scratch/open_ff).
-- The ring warm-up is gone with the band plate holders.
-- The whole deck runs at 50 steps a ring cycle instead of 75. Side by side at tt (build/loop_tt_s75 at 75, build/loop_tt_s50 at 50) every row held. The spur went from -76 to -52 dBc, the period deviation from 1.12 to 4.09 ps, the step error from 2.78 to 3.12%, and the power stayed at 5.45 mW.
+- The sign run starts as soon as the open-loop run ends, beside the settling run, and the quiet run starts when the settling run ends.
+- The seed of the closed runs' operating point takes the top's outputs and the tile load.
+- Device bypass halved the run time but moved the ring by 9%, so it was not taken.
 
 ## Result
 
-The bench took 52.1 CPU minutes at tt at 75 steps and 43.5 at 50. With the three corners run side by side with other benches, it took 44.7, 41.6 and 77.1 minutes at tt, ss_1v71_125c and ff_1v89_m40c (build/loop_tt_final, loop_ss_final, loop_ff_final), where the open-loop run at ff took 6.3 minutes and the sign and quiet runs 33.8 and 29.5. It still misses its budget of 40 at every corner.
+On commit 542f69f, one corner at a time beside other benches, the bench took 35.4, 32.9 and 65.5 CPU minutes at tt, ss_1v71_125c and ff_1v89_m40c (build/loop_tt_lead3, loop_ss_lead3, loop_ff_lead3), in 20, 19 and 37 minutes of wall time. The sign and quiet runs took 27.0 and 25.0 CPU minutes at ff, the quiet run with its third lead cycle. The bench now keeps to its budget of 40 at tt and ss_1v71_125c and still misses it at ff, whose run remains the longest path of CI.
