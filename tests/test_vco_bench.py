@@ -82,7 +82,8 @@ def test_chained_steps_without_a_cycle_fails(tmp_path):
 
 # DECKS
 
-def written_deck(tmp_path, monkeypatch, **options):
+def deck_text(tmp_path, monkeypatch, run, name):
+    """Writes a deck through run() with ngspice stopped, and returns its text."""
     header = tmp_path / "header.spice"
     header.write_text(".param vdd=1.8\n")
 
@@ -92,8 +93,14 @@ def written_deck(tmp_path, monkeypatch, **options):
     monkeypatch.setattr(vco, "run_ngspice", stop)
     monkeypatch.delenv("SIGNOFF_VDD", raising=False)
     with pytest.raises(RuntimeError):
-        vco.tuning([3, 4], [0.6, 0.9, 1.2], tmp_path, header, tmp_path / "cells.spice", **options)
-    return (tmp_path / ("%s.sp" % options.get("name", "tuning"))).read_text()
+        run(header, tmp_path / "cells.spice")
+    return (tmp_path / ("%s.sp" % name)).read_text()
+
+
+def written_deck(tmp_path, monkeypatch, **options):
+    def run(header, cells):
+        vco.tuning([3, 4], [0.6, 0.9, 1.2], tmp_path, header, cells, **options)
+    return deck_text(tmp_path, monkeypatch, run, options.get("name", "tuning"))
 
 
 def test_tuning_deck_chains_its_steps(tmp_path, monkeypatch):
@@ -111,17 +118,8 @@ def test_tuning_deck_with_given_steps(tmp_path, monkeypatch):
 
 
 def test_power_deck_loads_ph0_as_the_top(tmp_path, monkeypatch):
-    header = tmp_path / "header.spice"
-    header.write_text(".param vdd=1.8\n")
-
-    def stop(deck, log):
-        raise RuntimeError("deck written")
-
-    monkeypatch.setattr(vco, "run_ngspice", stop)
-    monkeypatch.delenv("SIGNOFF_VDD", raising=False)
-    with pytest.raises(RuntimeError):
-        vco.ring_power(1, 0.9, tmp_path, header, tmp_path / "cells.spice")
-    text = (tmp_path / "power.sp").read_text()
+    text = deck_text(tmp_path, monkeypatch,
+                     lambda header, cells: vco.ring_power(1, 0.9, tmp_path, header, cells), "power")
     assert "XEXTRA" not in text
     assert text.count("ph0 vddl vddl") == 2 and "CPH0_ROUTE ph0 vssa 20f" in text
     tuning = written_deck(tmp_path, monkeypatch)
