@@ -21,7 +21,7 @@ loop: deps build
 
 # Detector bench, nominal, at one corner and both clock periods
 detector: deps detector-cosim
-	signoff sim signoff/wale.toml detector --corner $(CORNER) --at tclk_ns=1.25,2.5 --samples 0 -j 2 --out build/detector_$(CORNER)
+	signoff sim signoff/wale.toml detector_deck --corner $(CORNER) --at tclk_ns=1.25,2.5 --samples 0 -j 2 --out build/detector_$(CORNER)
 
 # The whole transistor deck from a 2 ns error. It takes close to three hours a
 # corner, past the loop bench's time-out, so it runs outside signoff on the
