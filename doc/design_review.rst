@@ -105,11 +105,14 @@ no circuit run.
        within 0.70 to 1.43 of nominal, with up to 1.15 dB peaking.
      - Icp about 42 uA in a 3-bit code of 12% steps, Kvco counted over 1024
        cycles.
-     - Model bench rows loop_bandwidth and peaking at three corners, and logic
-       bench case gain_at_corners, passing at 0.942 to 1.047 of the design
-       gain, because the calibration tries the next band where the pump code
-       runs out. Open: 5.63 MHz at ss and 1.31 dB at ff, and a fourth pump
-       code bit is planned (``signoff/pending``).
+     - Logic bench case gain_at_corners, passing at 0.955 to 1.029 of the
+       design gain at the tt, ss and ff Kvco with N = 8 and 16, since the
+       pump has a fourth code bit (sixteen codes, 22.2 to 69.4 uA at tt,
+       build/logic_tt_icp3). Model bench stretch rows loop_bandwidth and
+       peaking at three corners: open at 4.41 to 5.11 MHz at ss and 1.30 dB
+       at ff (build/model_ss_icp3, model_ff_icp3), because the calibration
+       counts Kvco only and the pump and filter resistor move with the corner
+       (loop-gain-corners in ``signoff/pending``).
    * - DR10
      - major
      - 200 steps a cycle over 1.5 us of the whole loop is about 48 minutes a
@@ -481,13 +484,14 @@ carries its figure, and a row not met stands in ``signoff/pending``.
      - Each line locks itself with its own threshold switched in and detects
        with it switched out, so its mismatch cancels at its own trip. The
        trim goes, and the two lines take turns to relock (CH7).
-     - ``detector_deck`` bench, not run by signoff for its run time (LM3).
-       Nominal, the worst reading at the 2.5% setting is 2.14 / 2.64 / 2.13%
-       with 1.25 ns and 2.39 / 2.17 / 3.38% with 2.5 ns at tt / ss / ff, and
-       4.24 to 5.87% at the 5% setting (build/det_*_units,
-       build/det_ff_250_retry). Two mismatch samples a corner at 1.25 ns
-       give 2.00 to 2.79% (build/det_*_125_mc). The rows stand in
-       ``signoff/pending``.
+     - ``detector`` bench, registered in the clean-clone CI run of commit
+       5592068, which made the rows' 36 runs: 35 gave trips of 1.86 to 3.58% at
+       the 2.5% setting, two of them above 3.5% (tt sample 2 and ff sample 4,
+       both with 2.5 ns; line B of the tt sample had a threshold share of 4.72%
+       on its rising edge, dline-targets), against 1.91 to 4.51% and ten runs
+       above 3.5% before, and 4.07 to 6.25% at the 5% setting. The bench is
+       ``detector_deck`` again until a stopped run is understood (LM4), and the
+       rows stand in ``signoff/pending``.
    * - LM3
      - blocking
      - The detector bench took 4 to 9 CPU minutes a run under CI's load, so
@@ -495,10 +499,12 @@ carries its figure, and a row not met stands in ``signoff/pending``.
      - No trim and no relock. Both lines are locked side by side by the
        product's DLL with a short read interval, then ramped at the lock and
        one code either side. The bench returns to signoff as ``detector``.
-     - Not met. A run takes 345 to 396 CPU s with 1.25 ns and 499 to 700 with
-       2.5 ns over 155 to 219 ph0 cycles (build/det_*_units), against 800
-       before, so the bench stays registered as ``detector_deck`` and its
-       rows stand in ``signoff/pending`` (bench-detector-runtime).
+     - Not met. In the clean-clone CI run of commit 5592068 the bench's 36 runs
+       took 152 to 308 CPU s each over 159 to 271 ph0 cycles, and CI took
+       43 minutes of wall time with them against 30 without (commit
+       00ef6e5). Single runs beside other work took 251 to 617 s. A run needs
+       about 140 cycles at least and costs about 1.6 CPU s a cycle at 50 points
+       a period; three attempts are in doc/attempts/detector-runtime-*.md.
    * - LM4
      - major
      - With ph0 divided by two, the 30% droop at ss with 1.25 ns (2.6 to
@@ -506,11 +512,12 @@ carries its figure, and a row not met stands in ``signoff/pending``.
        reads early (DR2).
      - Launch from ph0 divided by four and take late from either reading of
        a launch, so a delay from T to 4T reads late.
-     - Launch built. ``detector_deck`` bench at ss with 1.25 ns: no launch of
-       either line read early under a held 30% droop, nominal and in two
-       mismatch samples (build/det_ss_125_units, det_ss_125_mc). The row
-       detector_droop30 is not judged by signoff until the bench returns
-       (LM3). Latency: droop bench, not built yet.
+     - Launch built. In the clean-clone CI run of commit 5592068 the row's
+       nominal run at ss with 1.25 ns read no launch early under a held 30%
+       droop, and so did mismatch samples 1 to 4, but sample 6 read one launch
+       early and sample 5 stopped with one launch of line B inside the bench's
+       window where three are needed. Not yet looked into; the row stands in
+       ``signoff/pending``. Latency: droop bench, not built yet.
    * - LM5
      - major
      - The detector bench locked the lines with its own controller, so no run
@@ -530,9 +537,9 @@ carries its figure, and a row not met stands in ``signoff/pending``.
      - Each line launches from its own ph0 buffer inside wale_dline, with a
        matching dummy on the other phases.
      - ``loop`` bench quiet run on the self-locked lines at 50 steps a ring
-       cycle (build/loop_*_final): a half-rate share of 0.14 ps in 3.89 ps of
-       period deviation at tt and 2.25 in 7.59 ps at ff, against 4.97 of
-       6.12 ps before.
+       cycle (the clean-clone CI run of commit 5592068): a half-rate share of
+       0.30 ps in 3.68 ps of period deviation at tt and 2.17 in 8.09 ps at ff,
+       against 4.97 of 6.12 ps before.
    * - LM7
      - major
      - The quiet run is not in lock. Its phase error falls from 49 to 27 ps
@@ -542,12 +549,12 @@ carries its figure, and a row not met stands in ``signoff/pending``.
      - The model takes the pump's net charge per event at zero error from the
        block decks, the quiet run starts at that offset, and a run drifting
        more than 0.5 ps a cycle withholds its figures.
-     - ``loop`` bench with the band plates held (LM10), each quiet run
-       started at the settling run's final phase error (build/loop_*_final):
-       drift -0.07 / +0.52 / +0.40 ps a cycle at tt / ss / ff, step_error
-       3.5 / 5.8 / 2.8%. At ss the run starts at 30.1 ps and settles at
-       34.6 ps, so its spur and period deviation are withheld and stand in
-       ``signoff/pending``.
+     - ``loop`` bench with the band plates held (LM10), each quiet run started
+       at the settling run's final phase error with three lead cycles (the
+       clean-clone CI run of commit 5592068): drift +0.04 / +0.34 / +0.20 ps a
+       cycle at tt / ss / ff, so all three are in lock, with -49 / -75 / -57
+       dBc of spur and 3.68 / 0.75 / 8.09 ps of period deviation; step_error
+       3.1 / 5.7 / 2.5%.
    * - LM8
      - minor
      - Saving eleven more nodes moves the phase error by up to 3.8 ps and the
@@ -570,12 +577,12 @@ carries its figure, and a row not met stands in ``signoff/pending``.
        and the loop bench's 500 ns ring warm-up still drifts 143 ppm.
      - As FL12, before the ring is drawn, and the warm-up goes.
      - Off plates held by a minimum pfet each, and the warm-up is gone. The
-       ring alone holds 762.51 to 762.56 MHz from 25 ns on at tt, where it
-       sped up by 0.4% over 600 ns before. The holders slow the ring by 4.7%
-       in band 2 at tt, and the logic bench's gain_at_corners case now misses
-       at ss with N = 16, 0.828 of the design gain (build/logic_tt_heldplates),
-       until the pump gains a fourth current bit. Unit-cell bands: drawn ring,
-       not built yet (VCO bench band steps and LVS).
+       ring alone holds 762.51 to 762.56 MHz from 25 ns on at tt, where it sped
+       up by 0.4% over 600 ns before. The holders slow the ring by 4.7% in band
+       2 at tt and lowered the ss Kvco, so the pump gained a fourth current
+       bit, and the logic bench's gain_at_corners case passes at 0.955 to 1.029
+       of the design gain. Unit-cell bands: drawn ring, not built yet (VCO
+       bench band steps and LVS).
    * - LM11
      - blocking
      - The logic synthesizes to 9,403 cells and 978 flops. OpenROAD's repair
@@ -635,11 +642,14 @@ carries its figure, and a row not met stands in ``signoff/pending``.
      - The plan's CPU table, with CI within 60 minutes and every row judged,
        the detector included. The loop bench is cut to 40 CPU minutes a
        corner.
-     - Not met. The loop bench takes 44.7 / 41.6 / 77.1 CPU minutes at tt /
-       ss / ff (build/loop_*_final, 50 steps a ring cycle) and the detector
-       bench stays out of signoff (LM3). The clean-clone CI run of commit
-       6281826 took 58 minutes of wall time without the detector's runs. CI's
-       wall time and each bench's CPU are in the README.
+     - The loop bench takes 25.1 / 22.1 / 36.9 CPU minutes at tt / ss / ff in
+       the clean-clone CI run of commit 5592068, and 35.4 / 32.9 / 65.5 in
+       single runs beside other work (build/loop_*_lead3): CPU times here move
+       by up to a factor of two with the host's load, so ff is not shown within
+       40 on a loaded machine (loop-cpu). The clean-clone CI run of commit
+       00ef6e5, whose configuration is the one committed, took 30 minutes of
+       wall time; with the detector's 36 runs (commit 5592068) CI took 43 minutes.
+       CI's wall time and each bench's CPU are in the README.
 
 Second review of the changed plan
 ---------------------------------
@@ -715,10 +725,10 @@ and take turns.
      - The read interval is an RTL parameter (READ_INTERVAL) that the bench
        shortens. The loop is counted at 40 CPU minutes with its cuts named,
        and its corners start first.
-     - READ_INTERVAL built, at least 10 cycles. The loop bench takes 44.7 /
-       41.6 / 77.1 CPU minutes at tt / ss / ff and the detector bench 345 to
-       700 CPU s a run, out of signoff (LM3). Each bench's CPU and CI's wall
-       time are in the README.
+     - READ_INTERVAL built, at least 10 cycles. In the clean-clone CI run of
+       commit 5592068 the loop bench took 25.1 / 22.1 / 36.9 CPU minutes at tt
+       / ss / ff and the detector bench 152 to 308 CPU s a run. Each bench's
+       CPU and CI's wall time are in the README.
    * - CH11
      - major
      - With the reference stopped, a ref_clk synchronizer on the watchdog is

@@ -56,14 +56,14 @@ The stretch request is (late_a and detect_a) or (late_b and detect_b), gated by 
 | Icp | 22.2 to 69.4 uA over sixteen codes at tt, up and down within 0.30% from 0.4 to 1.4 V at tt, 0.27% at ff and 1.52% at ss (top code at 1.4 V, where its up current is 6% below its value at 0.9 V) | schematic, cp deck, build/cp_tt, cp_ss_1v71_125c and cp_ff_1v89_m40c |
 | R, C1, C2 | 12 kohm, 40 pF, 0.8 pF (kit xhigh_po and MIM); fitted 12.0 kohm, 40.5 pF, 0.836 pF at tt | schematic, model bench fit |
 | Preset ladder | taps within 0.22 mV, vctrl within 1 mV of a tap 2.5 to 5.1 us after the switch closes | schematic, benches/lpf.sp, three corners |
-| Kvco | 0.602 per volt relative at 800 MHz, tt | schematic, loop bench open-loop run of the CI run of commit 6281826 |
+| Kvco | 0.602 per volt relative at 800 MHz, tt | schematic, loop bench open-loop run of the CI run of commit 5592068 |
 | PFD reset delay | 330 / 421 / 263 ps (tt / ss / ff) | schematic, model bench |
 | Lock window | wide set at ±0.78 / ±1.05 / ±0.45 ns of phase error (tt / ss / ff) | schematic, model bench |
 | Divider delay from ph0 | 386 / 499 / 308 ps (tt / ss / ff) | schematic, model bench |
 
 ## Results
 
-Every figure is on the schematic with estimated wire loads, or on the model fitted to the block decks at the same corner, and names its run. Unless a row names a single-bench run (`signoff sim`, by its run folder), the figures come from the clean-clone CI run of commit 6281826. The closed loop is the specification's two-run fallback (see the README).
+Every figure is on the schematic with estimated wire loads, or on the model fitted to the block decks at the same corner, and names its run. Unless a row names a single-bench run (`signoff sim`, by its run folder), the figures come from the clean-clone CI run of commit 5592068, which gave the same figures as that of commit 00ef6e5 in every row that both judged. The closed loop is the specification's two-run fallback (see the README).
 
 | Figure | Limit | tt | ss_1v71_125c | ff_1v89_m40c | Run |
 | --- | --- | --- | --- | --- | --- |
@@ -71,22 +71,22 @@ Every figure is on the schematic with estimated wire loads, or on the model fitt
 | Lock time from a 2 ns error | at most 2 us | 1.002 us | 1.463 us | 1.242 us | loop bench, settling run (behavioural ring and divider) |
 | Count errors in lock | 0 | 0 | 0 | 0 | loop bench, sign and quiet runs, schematic |
 | Wrong-way cycles in the sign run (up, down judged) | 0, at least five of each | 0 (6, 6) | 0 (6, 6) | 0 (6, 6) | loop bench, sign run, schematic |
-| Model against transistors on phase steps | at most 20% | 3.51% | 5.77% | 2.82% | loop bench, sign run against the model |
-| Quiet-run drift of the phase error | at most 0.5 ps a cycle | -0.07 ps | +0.52 ps | +0.40 ps | loop bench, quiet run, schematic |
-| Reference spur at 800 MHz | at most -32 dBc | -51 dBc | withheld | -58 dBc | loop bench, quiet run, schematic |
-| Period deviation, peak to peak (half-rate share) | at most 20 ps | 3.89 ps (0.14 ps) | withheld | 7.59 ps (2.25 ps) | loop bench, quiet run, schematic |
-| Power at 800 MHz, vdda and vtile | at most 16 mW | 5.53 mW | | 6.15 mW (single-bench run, build/loop_ff_final) | loop bench, quiet run, schematic |
-| Shortest pulse, eight mismatch samples | at least 45% | 46.9% | 46.3% | 45.3% | picker bench, schematic |
+| Model against transistors on phase steps | at most 20% | 3.10% | 5.68% | 2.52% | loop bench, sign run against the model |
+| Quiet-run drift of the phase error | at most 0.5 ps a cycle | +0.04 ps | +0.34 ps | +0.20 ps | loop bench, quiet run, schematic |
+| Reference spur at 800 MHz | at most -32 dBc | -49 dBc | -75 dBc | -57 dBc | loop bench, quiet run, schematic |
+| Period deviation, peak to peak (half-rate share) | at most 20 ps | 3.68 ps (0.30 ps) | 0.75 ps (0.11 ps) | 8.09 ps (2.17 ps) | loop bench, quiet run, schematic |
+| Power at 800 MHz, vdda and vtile | at most 16 mW | 5.53 mW | 5.08 mW | 6.15 mW | loop bench, quiet run, schematic |
+| Shortest pulse, eight mismatch samples | at least 45% | 46.9% | 46.3% | 45.2% | picker bench, schematic |
 | Irregular periods, eight mismatch samples | 0 | 0 | 0 | 0 | picker bench, schematic |
 | Picker latency at clk_pick, nominal | | 1.60 cycles | 1.69 cycles | 1.53 cycles | picker bench, schematic, build/picker_tt_duty, picker_ss_duty, picker_ff_duty |
 | Second synchronizer flop settled after ph0, nominal | within 0.3 T (375 ps) | 221 ps | 288 ps | 172 ps | the same runs |
-| Ratio settling to 0.1%, worst write | at most 2 us | 1.36 us | 1.58 us | 1.34 us | model bench |
-| Loop bandwidth over ratios (stretch row) | 2.8 to 4.2 MHz | 3.11 to 3.60 MHz | 3.71 to 5.33 MHz | 2.56 to 2.86 MHz | model bench |
-| Peaking (stretch row) | at most 1 dB | 0.92 dB | 0.67 dB | 1.34 dB | model bench |
-| Logic bench cases, failures | at least 6, none | 15, 1 (gain_at_corners) | | | logic bench, RTL around the model at tt |
+| Ratio settling to 0.1%, worst write | at most 2 us | 1.36 us | 1.38 us | 1.34 us | model bench |
+| Loop bandwidth over ratios (stretch row) | 2.8 to 4.2 MHz | 3.11 to 3.60 MHz | 4.41 to 5.11 MHz | 2.67 to 2.81 MHz | model bench |
+| Peaking (stretch row) | at most 1 dB | 0.92 dB | 0.61 dB | 1.30 dB | model bench |
+| Logic bench cases, failures | at least 6, none | 15, none | | | logic bench, RTL around the model at tt |
 | Outputs unknown after reset | 0 | 0 | | | logic bench, Icarus |
 
-Power is a row at tt only. A quiet run that drifts by more than 0.5 ps a cycle is not in lock, and its spur, period deviation and power are withheld. At ss the quiet run starts at the settling run's offset of 30.1 ps and settles at 34.6 ps, so it still drifts at the end of its window. The logic bench's gain_at_corners case misses at ss with N = 16, where the largest pump code gives 0.828 of the design gain (build/logic_tt_heldplates). The calibration of all nine ratios takes about 786 us on the model at tt (build/model_tt), because each count waits 6.4 us for the filter ladder.
+Power is a row at tt only. A quiet run that drifts by more than 0.5 ps a cycle is not in lock, and its spur, period deviation and power are withheld. Each quiet run starts at the settling run's final phase error and has three lead cycles before its eight measured ones. With the fourth pump bit the logic bench's gain_at_corners case holds 0.955 to 1.029 of the design gain at the three corners' Kvco. The calibration of all nine ratios takes about 786 us on the model at tt (build/model_tt), because each count waits 6.4 us for the filter ladder.
 
 ## Open rows
 
@@ -94,17 +94,15 @@ These rows are not met yet, or not yet run by signoff, and stand in `signoff/pen
 
 | Row | Limit | Best figure | Run |
 | --- | --- | --- | --- |
-| stretch_step | at most 1.5 points, every corner with mismatch | 1.49 to 4.58 points over 24 mismatch samples; 0.38 / 0.43 / 0.38 points nominally (tt / ss / ff) before the band plates were held | picker bench, schematic, samples from the CI run, nominal build/picker_*_duty |
-| detector_trip | 1.5 to 3.5% at the 2.5% setting, every corner with mismatch | 2.14 / 2.64 / 2.13% with 1.25 ns and 2.39 / 2.17 / 3.38% with 2.5 ns (tt / ss / ff), nominal; 2.00 to 2.79% over two mismatch samples a corner at 1.25 ns | detector_deck bench, schematic, build/det_*_units, det_ff_250_retry, det_*_125_mc; not run by signoff (a run takes 345 to 700 CPU s) |
-| line_shortest | at most 1.25 ns | 0.854 / 1.116 / 0.666 ns (tt / ss / ff), nominal | the same runs |
-| line_longest | at least 2.5 ns | 7.45 / 10.78 / 5.42 ns (tt / ss / ff), nominal | the same runs |
-| detector_droop30 (the project's own row) | 0 launches read early under a held 30% droop, ss_1v71_125c, 1.25 ns | 0, nominal and in two mismatch samples | the same runs |
-| detector_trip_5pct (stretch) | 4 to 6% | 4.50 / 5.42 / 4.24% with 1.25 ns and 5.32 / 4.41 / 5.87% with 2.5 ns, nominal | the same runs |
-| reference_spur, period_deviation | as above | withheld at ss, where the quiet run drifts by +0.52 ps a cycle | loop bench, build/loop_ss_final |
+| stretch_step | at most 1.5 points, every corner with mismatch | 1.49 to 4.58 / 1.87 to 4.20 / 1.88 to 4.04 points over eight mismatch samples (tt / ss / ff); 0.60 points at tt and 1.12 at ff nominally | picker bench, schematic, samples from the CI run, nominal build/picker_tt_final, picker_ff_final |
+| detector_trip | 1.5 to 3.5% at the 2.5% setting, every corner with mismatch | 35 of 36 runs: 2.01 to 2.20 / 2.66 to 2.85 / 1.94 to 2.14% with 1.25 ns and 2.28 to 3.58 / 1.86 to 2.13 / 3.15 to 3.51% with 2.5 ns (tt / ss / ff); two runs above 3.5% | detector bench, schematic, clean-clone CI run of commit 5592068, which registered it; `detector_deck` since |
+| line_shortest | at most 1.25 ns | 0.832 to 0.896 / 1.085 to 1.178 / 0.649 to 0.698 ns (tt / ss / ff) over 35 runs | the same run |
+| line_longest | at least 2.5 ns | 7.31 to 7.49 / 10.55 to 10.81 / 5.33 to 5.45 ns (tt / ss / ff) over 35 runs | the same run |
+| detector_droop30 (the project's own row) | 0 launches read early under a held 30% droop, ss_1v71_125c, 1.25 ns | 0 in the row's nominal run; one early launch in mismatch sample 6, and sample 5 stopped with too few launches of line B | the same run |
+| detector_trip_5pct (stretch) | 4 to 6% | 4.07 to 6.25% over 35 runs | the same run |
 | random_jitter | at most 15 ps rms | not built | jitter estimate, with the drawn ring |
 | flow_drc, flow_antenna, flow_setup, flow_hold | no violation, no negative slack | not built | stock OpenROAD flow |
-| peaking, loop_bandwidth (stretch) | at most 1 dB, 2.8 to 4.2 MHz | 1.34 dB at ff, 5.33 MHz at ss | model bench, CI run |
-| logic_bench | no failure | gain_at_corners: 0.828 of the design gain at ss with N = 16, against 8% | logic bench, build/logic_tt_heldplates |
+| peaking, loop_bandwidth (stretch) | at most 1 dB, 2.8 to 4.2 MHz | 1.30 dB at ff, 5.11 MHz at ss | model bench, CI run |
 
 ## Blocks
 
@@ -113,7 +111,7 @@ These rows are not met yet, or not yet run by signoff, and stand in `signoff/pen
 | wale_bias | Constant-gm reference with start-up, xhigh_po resistor, 10 uA and 20 uA sinks |
 | wale_refbuf | Inverter pair |
 | wale_pfd | Precharged edge flops, NAND and inverter reset path, lock-window flop |
-| wale_cp | Current steering into vctrl or a dump node held by a class-AB buffer, replica amplifier, 3-bit code, hold |
+| wale_cp | Current steering into vctrl or a dump node held by a class-AB buffer, replica amplifier, 4-bit current code, hold |
 | wale_lpf | R, C1, C2, an eleven-tap ladder and its 4-bit tap select and preset gate |
 | wale_vco | V-to-I, five starved differential stages with NMOS latches, 4-bit MIM bands whose switched-off plates are held at their tap by a pfet, ten cross-coupled phase buffers |
 | wale_div | 5-bit TSPC counter loaded at terminal count, ratio latches open only after the rising edge of fb_clk |
