@@ -515,9 +515,10 @@ carries its figure, and a row not met stands in ``signoff/pending``.
      - Launch built. In the clean-clone CI run of commit 5592068 the row's
        nominal run at ss with 1.25 ns read no launch early under a held 30%
        droop, and so did mismatch samples 1 to 4, but sample 6 read one launch
-       early and sample 5 stopped with one launch of line B inside the bench's
-       window where three are needed. Not yet looked into; the row stands in
-       ``signoff/pending``. Latency: droop bench, not built yet.
+       early and sample 5 stopped: line B's output stopped switching after one
+       edge under the held droop, while four more launches went in
+       (build/det_ss_125_droop_diag). The row stands in ``signoff/pending``.
+       Latency: droop bench, not built yet.
    * - LM5
      - major
      - The detector bench locked the lines with its own controller, so no run

@@ -39,7 +39,7 @@ The quiet run of the loop bench is in lock by its own drift figure at all three 
 
 The pump has a fourth current-code bit, so the calibration holds the loop gain at 0.955 to 1.029 of the design in the logic bench's gain_at_corners case at the three corners' Kvco, and the logic bench passes its fifteen cases. The model's stretch rows gave 3.11 to 3.60 MHz and 0.92 dB at tt, 4.41 to 5.11 MHz and 0.61 dB at ss and 2.67 to 2.81 MHz and 1.30 dB at ff, because the calibration counts Kvco alone while the pump and the filter resistor move with the corner.
 
-The picker's stretch step (1.49 to 4.58 points over 24 mismatch samples) and the detector rows are open, with their figures in `signoff/pending` and the datasheet. The detector bench, with the DLL co-simulated from `rtl/wale_detector.sv`, was registered as `detector` in commit 5592068, and that CI run made the rows' 36 runs. Of these, 35 gave figures: trips of 1.86 to 3.58% at the 2.5% setting, with two runs above 3.5% (tt sample 2 and ff sample 4, both with 2.5 ns), shortest delays of 0.65 to 1.18 ns and longest of 5.33 to 10.81 ns. The run at ss sample 5 with 1.25 ns stopped with too few launches of line B under the held 30% droop, and sample 6 there read one launch early. The bench is therefore registered as `detector_deck` again, no row reads it, and its rows stand in `signoff/pending`.
+The picker's stretch step (1.49 to 4.58 points over 24 mismatch samples) and the detector rows are open, with their figures in `signoff/pending` and the datasheet. The detector bench, with the DLL co-simulated from `rtl/wale_detector.sv`, was registered as `detector` in commit 5592068, and that CI run made the rows' 36 runs. Of these, 35 gave figures: trips of 1.86 to 3.58% at the 2.5% setting, with two runs above 3.5% (tt sample 2 and ff sample 4, both with 2.5 ns), shortest delays of 0.65 to 1.18 ns and longest of 5.33 to 10.81 ns. The run at ss sample 5 with 1.25 ns stopped, because line B's output stopped switching after one edge under the held 30% droop, and sample 6 there read one launch early. The bench is therefore registered as `detector_deck` again, no row reads it, and its rows stand in `signoff/pending`.
 
 The closed loop runs as the specification's two-run fallback, because the whole transistor deck takes close to three hours a corner (doc/notes/loop-run-time.md). An open-loop run of the whole deck first measures the ring in the top, the divider's delay and the receiver's delay at that corner. Then three runs follow:
 
