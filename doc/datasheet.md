@@ -98,7 +98,7 @@ These rows are not met yet, or not yet run by signoff, and stand in `signoff/pen
 | detector_trip | 1.5 to 3.5% at the 2.5% setting, every corner with mismatch | 35 of 36 runs: 2.01 to 2.20 / 2.66 to 2.85 / 1.94 to 2.14% with 1.25 ns and 2.28 to 3.58 / 1.86 to 2.13 / 3.15 to 3.51% with 2.5 ns (tt / ss / ff); two runs above 3.5% | detector bench, schematic, clean-clone CI run of commit 5592068, which registered it; `detector_deck` since |
 | line_shortest | at most 1.25 ns | 0.832 to 0.896 / 1.085 to 1.178 / 0.649 to 0.698 ns (tt / ss / ff) over 35 runs | the same run |
 | line_longest | at least 2.5 ns | 7.31 to 7.49 / 10.55 to 10.81 / 5.33 to 5.45 ns (tt / ss / ff) over 35 runs | the same run |
-| detector_droop30 (the project's own row) | 0 launches read early under a held 30% droop, ss_1v71_125c, 1.25 ns | 0 in the row's nominal run; one early launch in mismatch sample 6, and sample 5 stopped with too few launches of line B | the same run |
+| detector_droop30 (the project's own row) | 0 launches read early under a held 30% droop, ss_1v71_125c, 1.25 ns | 0 in the row's nominal run; one early launch in mismatch sample 6, and sample 5 stopped when line B's output stopped switching under the droop | the same run |
 | detector_trip_5pct (stretch) | 4 to 6% | 4.07 to 6.25% over 35 runs | the same run |
 | random_jitter | at most 15 ps rms | not built | jitter estimate, with the drawn ring |
 | flow_drc, flow_antenna, flow_setup, flow_hold | no violation, no negative slack | not built | stock OpenROAD flow |
