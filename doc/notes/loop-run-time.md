@@ -18,4 +18,4 @@ The loop bench took 44.0, 38.3 and 68.9 CPU minutes at tt, ss_1v71_125c and ff_1
 
 ## Result
 
-On commit 542f69f, one corner at a time beside other benches, the bench took 35.4, 32.9 and 65.5 CPU minutes at tt, ss_1v71_125c and ff_1v89_m40c (build/loop_tt_lead3, loop_ss_lead3, loop_ff_lead3), in 20, 19 and 37 minutes of wall time. The sign and quiet runs took 27.0 and 25.0 CPU minutes at ff, the quiet run with its third lead cycle. The bench now keeps to its budget of 40 at tt and ss_1v71_125c and still misses it at ff, whose run remains the longest path of CI.
+On commit 542f69f, one corner at a time beside other benches, the bench took 35.4, 32.9 and 65.5 CPU minutes at tt, ss_1v71_125c and ff_1v89_m40c (build/loop_tt_lead3, loop_ss_lead3, loop_ff_lead3), in 20, 19 and 37 minutes of wall time. The sign and quiet runs took 27.0 and 25.0 CPU minutes at ff, the quiet run with its third lead cycle. In the clean-clone CI run of commit 00ef6e5 the same bench took 24.3, 21.4 and 35.6 CPU minutes, and 22.8 minutes of wall time at ff. CPU time here moves by up to a factor of two with the host's load, so ff is within 40 only on a quiet machine, and its run is still the longest path of CI.
