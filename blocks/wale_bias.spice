@@ -8,9 +8,12 @@ XMP2 pgate pgate vdda vdda sky130_fd_pr__pfet_01v8 w=8 l=1 ad=2.32 as=2.32 pd=16
 XR1 degen vssa vssa sky130_fd_pr__res_xhigh_po w=1 l=4.4 $ about 9 kohm sets 10 uA
 
 * START-UP
+* The kick sinks pgate to ground, so the pfet mirror drives nbias up. Joining
+* pgate to nbias instead would make the core one diode stack, which at -40 C
+* carries too little current to release the kick.
 XMS1 start vssa vdda vdda sky130_fd_pr__pfet_01v8 w=0.42 l=8 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ weak pull-up, L=20 fails the ss model check
-XMS2 start nbias vssa vssa sky130_fd_pr__nfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ strong enough to override the pull-up
-XMS3 pgate start nbias vssa sky130_fd_pr__nfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ small, only kicks nbias at start-up
+XMS2 start nbias vssa vssa sky130_fd_pr__nfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ copy of MN1, so it sinks the core current, several times the pull-up's
+XMS3 pgate start vssa vssa sky130_fd_pr__nfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ kick, off once start falls
 
 * OUTPUT SINKS
 XMO1 ib_cp nbias vssa vssa sky130_fd_pr__nfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ 1x, 10 uA
