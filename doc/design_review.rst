@@ -744,3 +744,21 @@ points plus 0.4 points of systematic error is 1.44 points at the median of 80
 draws and about 1.6 at the 90th percentile. The budget is now 0.3 points of
 random sigma and 0.25 of systematic error, with a static trim on each phase
 where sizing within the power budget cannot reach it.
+
+Later findings
+--------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 10 34 26 24
+
+   * - ID
+     - Severity
+     - Failing case
+     - Fix
+     - Test or run
+   * - LF1
+     - blocking
+     - At -40 C wale_bias stayed at 3 to 14% of its current after power-up.
+     - Kick sinks pgate, not joining it to nbias.
+     - Row bias_start, signoff/wale_crossings.toml.

@@ -66,7 +66,7 @@ CPU times on this machine move by up to a factor of two with the load on its hos
 
 ## Sign-off
 
-The project's sign-off is the `signoff` command, which is installed on the machine and judges every row of `signoff/wale.toml` against `signoff/wale.limits.toml`. Only a run whose last line reads SIGNOFF PASS is signed off. A run that ends in SIGNOFF OPEN has failures that are all listed in `signoff/pending`, which CI prints. Three faults are planted by signoff in copies of the project (`tests/faults/`): read-data flops without their reset, caught by the logic bench's Icarus reset test, a lock detector that declares lock one quiet cycle early, caught by the logic bench's cases, and a pump reference diode of 40 units instead of 7, caught by the model's settling row.
+The project's sign-off is the `signoff` command, which is installed on the machine and judges every row of `signoff/wale.toml` against `signoff/wale.limits.toml`, and the project's own rows at the crossings of the specification's ranges in `signoff/wale_crossings.toml` (so far the bias start-up from a supply ramp, bias_start, at 135 points of process, passives, temperature, supply and ramp time). Only a run whose last line reads SIGNOFF PASS is signed off. A run that ends in SIGNOFF OPEN has failures that are all listed in `signoff/pending`, which CI prints. Three faults are planted by signoff in copies of the project (`tests/faults/`): read-data flops without their reset, caught by the logic bench's Icarus reset test, a lock detector that declares lock one quiet cycle early, caught by the logic bench's cases, and a pump reference diode of 40 units instead of 7, caught by the model's settling row.
 
 ## Use
 

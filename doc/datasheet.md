@@ -86,6 +86,8 @@ Every figure is on the schematic with estimated wire loads, or on the model fitt
 | Logic bench cases, failures | at least 6, none | 15, none | | | logic bench, RTL around the model at tt |
 | Outputs unknown after reset | 0 | 0 | | | logic bench, Icarus |
 
+The bias reference reaches its working point after any supply ramp from 0 V in the project's row bias_start (`signoff run signoff/wale_crossings.toml` on commit 9149e9e, schematic). Over tt, ss and ff with both passive pairings, -40 to 125 C, 1.71 to 1.89 V and ramps of 1 ns to 100 us, the settled currents lie within 1.7e-5% of the operating point in all 135 runs. ib_cp spans 5.9 to 18.1 uA and ib_vco 12.9 to 38.2 uA over those runs, and the core draws 23 to 71 uW.
+
 Power is a row at tt only. A quiet run that drifts by more than 0.5 ps a cycle is not in lock, and its spur, period deviation and power are withheld. Each quiet run starts at the settling run's final phase error and has three lead cycles before its eight measured ones. With the fourth pump bit the logic bench's gain_at_corners case holds 0.955 to 1.029 of the design gain at the three corners' Kvco. The calibration of all nine ratios takes about 786 us on the model at tt (build/model_tt), because each count waits 6.4 us for the filter ladder.
 
 ## Open rows
@@ -108,7 +110,7 @@ These rows are not met yet, or not yet run by signoff, and stand in `signoff/pen
 
 | Cell | Contents |
 | --- | --- |
-| wale_bias | Constant-gm reference with start-up, xhigh_po resistor, 10 uA and 20 uA sinks |
+| wale_bias | Constant-gm reference with xhigh_po resistor and a start-up kick that sinks the pfet mirror's gate, 10 uA and 20 uA sinks (9.65 and 20.8 uA at tt) |
 | wale_refbuf | Inverter pair |
 | wale_pfd | Precharged edge flops, NAND and inverter reset path, lock-window flop |
 | wale_cp | Current steering into vctrl or a dump node held by a class-AB buffer, replica amplifier, 4-bit current code, hold |
