@@ -759,6 +759,6 @@ Later findings
      - Test or run
    * - LF1
      - blocking
-     - At -40 C wale_bias stayed at 3 to 14% of its current after power-up.
+     - At -40 C wale_bias settled 61 to 98% below its working current after power-up.
      - Kick sinks pgate, not joining it to nbias.
      - Row bias_start, signoff/wale_crossings.toml.
