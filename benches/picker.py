@@ -138,16 +138,16 @@ def run_ngspice(deck, log):
 
 # RING SEARCH
 
-def ring_frequencies(work, settings, target, slowest, vdd, steps):
+def ring_frequencies(work, settings, target, slowest, vdd, steps, template=SEARCH_DECK, settle_ns=SETTLE_NS):
     """Frequency of phase 0 after the ring has settled, at two (band, vctrl) settings.
 
     Both settings run in one ngspice process to save a start-up. The time step
     is the run's, because the simulated ring frequency moves with it.
     """
     (band, vctrl), (second_band, second_vctrl) = settings
-    stop = SETTLE_NS * 1e-9 + WINDOW_PERIODS / slowest
+    stop = settle_ns * 1e-9 + WINDOW_PERIODS / slowest
     name = "search_band%02d_%.0fmv_band%02d_%.0fmv.sp" % (band, vctrl * 1e3, second_band, second_vctrl * 1e3)
-    deck = fill_deck(SEARCH_DECK, work / name, {
+    deck = fill_deck(template, work / name, {
         **band_values(band),
         **{"second_" + key: value for key, value in band_values(second_band).items()},
         "vctrl": "%.5f" % vctrl,
@@ -162,14 +162,14 @@ def ring_frequencies(work, settings, target, slowest, vdd, steps):
     for (setting_band, setting_vctrl), table in zip(settings, ("ring_first.txt", "ring_second.txt")):
         waves = read_waves(deck.parent / table)
         edges = crossings(waves["time"], waves["v(ph0)"], vdd / 2, "rise")
-        edges = edges[edges >= SETTLE_NS * 1e-9]
+        edges = edges[edges >= settle_ns * 1e-9]
         if edges.size < 3:
             raise BenchError("ring in band %d gives %d edges at %.3f V" % (setting_band, edges.size, setting_vctrl))
         frequencies.append((edges.size - 1) / (edges[-1] - edges[0]))
     return frequencies
 
 
-def search(work, target, vdd, probes, steps):
+def search(work, target, vdd, probes, steps, template=SEARCH_DECK):
     """Band and control voltage that put the ring on target.
 
     The band comes from 1/f, which is close to linear in the band code, at two
@@ -177,7 +177,8 @@ def search(work, target, vdd, probes, steps):
     """
     if not all(band in probes for band in PROBE_BANDS):
         settings = [(band, PROBE_VCTRL) for band in PROBE_BANDS]
-        probes.update(zip(PROBE_BANDS, ring_frequencies(work, settings, target, 0.5 * target, vdd, steps)))
+        probes.update(zip(PROBE_BANDS, ring_frequencies(work, settings, target, 0.5 * target, vdd, steps,
+                                                        template)))
     (first, fast), (second, slow) = sorted(probes.items())
     slope = (1 / slow - 1 / fast) / (second - first)
     band = int(np.clip(round(first + (1 / target - 1 / fast) / slope), 0, 15))
@@ -185,7 +186,7 @@ def search(work, target, vdd, probes, steps):
     for _ in range(SEARCH_TRIES):
         tried.add(band)
         low, high = ring_frequencies(work, [(band, vctrl) for vctrl in BRACKET], target, 0.7 * target, vdd,
-                                     steps)
+                                     steps, template)
         if high <= low:
             raise BenchError("ring frequency in band %d does not rise with vctrl" % band)
         vctrl = BRACKET[0] + (target - low) / (high - low) * (BRACKET[1] - BRACKET[0])

@@ -1,6 +1,6 @@
 import numpy as np
 
-from model.measure import MeasurementError, _increasing, _positive, _same_length, _vector, crossings
+from model.measure import MeasurementError, _count, _increasing, _positive, _same_length, _scalar, _vector, crossings
 
 STEP = 0.1                 # one phase step, as a share of the nominal period
 CLASS_WINDOW = 0.05        # half a step either side of nominal or stretched
@@ -140,6 +140,46 @@ def stretch_error_pts(rises, classes, nominal):
     if not stretched:
         raise MeasurementError("no stretched period in the record")
     return float(max(abs(ratio - 1 - STEP) for ratio in stretched) * 100)
+
+
+def turn_step_errors(rises, nominal, after, turns):
+    """Distance of each period of the first stretch run after a time from one step, in points.
+
+    The run is taken as whole turns from its first period that is longer than
+    nominal by half a step, whatever the later periods read as, so a period
+    that falls back towards nominal at the end of a turn still counts.
+    """
+    rises = _increasing(rises, "rising edges", 2)
+    nominal = _positive(nominal, "nominal period")
+    after = _scalar(after, "start of the search")
+    count = _count(turns, "turns") * TURN
+    ratios = np.diff(rises) / nominal
+    longer = np.flatnonzero((rises[:-1] >= after) & (ratios > 1 + STEP / 2))
+    if longer.size == 0:
+        raise MeasurementError(f"no stretched period after {after:.6g} s")
+    first = int(longer[0])
+    if first + count > ratios.size:
+        raise MeasurementError(f"the record ends {first + count - ratios.size} periods into the run")
+    return (ratios[first:first + count] - 1 - STEP) * 100
+
+
+def phase_delays(t, earlier, later, vdd, start):
+    """Mean time from each rise of one phase after start to the next rise of another."""
+    t, earlier = _wave(t, earlier, "earlier phase")
+    later = _vector(later, "later phase", 2)
+    vdd = _positive(vdd, "vdd")
+    start = _scalar(start, "start")
+    first = crossings(t, earlier, vdd / 2, "rise")
+    second = crossings(t, later, vdd / 2, "rise")
+    first = first[first >= start]
+    delays = []
+    for edge in first:
+        following = second[second > edge]
+        if following.size:
+            delays.append(following[0] - edge)
+    if len(delays) < 2:
+        raise MeasurementError(f"{len(delays)} phase pairs after {start:.6g} s, at least 2 needed")
+    return float(np.mean(delays))
 
 
 def latency_cycles(rises, classes, requests, nominal):

@@ -11,12 +11,14 @@ from model.picker import (
     capture_edges,
     classify,
     figures,
+    phase_delays,
     phase_tenths,
     pulses,
     runts,
     settle_times,
     stretch_error_pts,
     turn_errors,
+    turn_step_errors,
     unrequested_runs,
     worst_latency_cycles,
 )
@@ -271,6 +273,95 @@ def test_quiet_synchronizer_fails():
     t, ph0 = ring_phase0(10e-9)
     with pytest.raises(MeasurementError):
         settle_times(t, ph0, np.full(t.size, VDD), VDD)
+
+
+# TURNS THROUGH THE TOP
+
+def test_turn_steps_known_answer():
+    ratios = [1.0] * 3 + [1.148] + [1.096] * 8 + [1.045] + [1.0] * 3
+    errors = turn_step_errors(edges_from_ratios(ratios), T, 0.0, 1)
+    assert errors.size == 10
+    assert errors[0] == pytest.approx(4.8)
+    assert errors[-1] == pytest.approx(-5.5)
+    assert np.allclose(errors[1:-1], -0.4)
+
+
+def test_turn_steps_keep_a_period_that_reads_nominal():
+    # The last step of a turn at 1.045 reads as nominal in the picker bench's classes
+    ratios = [1.0] * 2 + [1.1] * 9 + [1.045] + [1.0] * 2
+    rises = edges_from_ratios(ratios)
+    assert stretch_error_pts(rises, classify(rises, T, []), T) == pytest.approx(0.0, abs=1e-9)
+    assert np.max(np.abs(turn_step_errors(rises, T, 0.0, 1))) == pytest.approx(5.5)
+
+
+def test_turn_steps_start_after_the_given_time():
+    ratios = [1.0, 1.13] + [1.1] * 9 + [1.0] * 3 + [1.1] * 10 + [1.0] * 2
+    rises = edges_from_ratios(ratios)
+    assert turn_step_errors(rises, T, 0.0, 1)[0] == pytest.approx(3.0)
+    assert np.allclose(turn_step_errors(rises, T, rises[12], 1), 0.0)
+
+
+def test_turn_steps_of_two_turns():
+    ratios = [1.0] + [1.1] * 19 + [1.07] + [1.0] * 2
+    errors = turn_step_errors(edges_from_ratios(ratios), T, 0.0, 2)
+    assert errors.size == 20
+    assert errors[-1] == pytest.approx(-3.0)
+
+
+def test_turn_steps_record_too_short_fails():
+    rises = edges_from_ratios([1.0] + [1.1] * 8)
+    with pytest.raises(MeasurementError):
+        turn_step_errors(rises, T, 0.0, 1)
+
+
+def test_turn_steps_without_stretch_fail():
+    with pytest.raises(MeasurementError):
+        turn_step_errors(edges_from_ratios([1.0] * 12), T, 0.0, 1)
+
+
+@pytest.mark.parametrize("bad", [None, [1e-9], [2e-9, 1e-9, 3e-9], [0.0, np.nan, 2e-9]])
+def test_turn_steps_garbled_edges_fail(bad):
+    with pytest.raises(MeasurementError):
+        turn_step_errors(bad, T, 0.0, 1)
+
+
+@pytest.mark.parametrize("turns", [0, 1.5, None, True])
+def test_turn_steps_bad_turn_count_fails(turns):
+    with pytest.raises(MeasurementError):
+        turn_step_errors(edges_from_ratios([1.1] * 12), T, 0.0, turns)
+
+
+def two_phases(lag, t_stop=10 * T):
+    rises = np.arange(T / 4, t_stop - T, T)
+    t, first = clock_wave(rises, [T / 2] * len(rises), t_stop)
+    _, second = clock_wave(rises + lag, [T / 2] * len(rises), t_stop)
+    return t, first, second
+
+
+def test_phase_delay_known_answer():
+    t, first, second = two_phases(0.174e-9)
+    assert phase_delays(t, first, second, VDD, 0.0) == pytest.approx(0.174e-9, rel=1e-3)
+
+
+def test_phase_delay_order_matters():
+    # The delay from the later phase round to the earlier one is the rest of the period
+    t, first, second = two_phases(0.0766e-9)
+    assert phase_delays(t, first, second, VDD, 0.0) == pytest.approx(0.0766e-9, rel=1e-3)
+    assert phase_delays(t, second, first, VDD, 0.0) == pytest.approx(T - 0.0766e-9, rel=1e-3)
+
+
+def test_phase_delay_needs_edges_after_start():
+    t, first, second = two_phases(0.1e-9)
+    with pytest.raises(MeasurementError):
+        phase_delays(t, first, second, VDD, t[-1] - T)
+
+
+def test_phase_delay_garbled_input_fails():
+    t, first, second = two_phases(0.1e-9)
+    with pytest.raises(MeasurementError):
+        phase_delays(t, first, second[:-1], VDD, 0.0)
+    with pytest.raises(MeasurementError):
+        phase_delays(t, first, None, VDD, 0.0)
 
 
 # RING SEARCH OF THE BENCH
