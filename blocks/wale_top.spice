@@ -41,20 +41,7 @@ xoutbuf clk_pick clk_tile vdda vssa wale_outbuf
 * Estimates for the routes between blocks, 0.2 fF/um of metal 2 over the lengths
 * the floorplan sketch gives. They go when the top is drawn and extracted.
 cw_vctrl vctrl vssa 15f    $ 75 um from filter to V-to-I
-cw_ph0 ph0 vssa 20f        $ 100 um to divider, lines and picker
-* PHASE ROUTES, each as long as ph0's
-* ph1 to ph9 are routed beside ph0 past the divider and the lines, so every
-* phase buffer drives the same wire as well as the same gates (the dummies in
-* wale_vco).
-cw_ph1 ph1 vssa 20f
-cw_ph2 ph2 vssa 20f
-cw_ph3 ph3 vssa 20f
-cw_ph4 ph4 vssa 20f
-cw_ph5 ph5 vssa 20f
-cw_ph6 ph6 vssa 20f
-cw_ph7 ph7 vssa 20f
-cw_ph8 ph8 vssa 20f
-cw_ph9 ph9 vssa 20f
+cw_ph0 ph0 vssa 20f        $ 100 um to divider, lines and picker; ph1 to ph9 carry the same route inside wale_vco
 cw_fb fb_clk vssa 10f      $ 50 um divider to PFD
 cw_ref ref_clk vssa 10f    $ 50 um receiver to PFD
 cw_up up vssa 4f           $ 20 um PFD to pump

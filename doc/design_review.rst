@@ -762,3 +762,8 @@ Later findings
      - At -40 C wale_bias settled 61 to 98% below its working current after power-up.
      - Kick sinks pgate, not joining it to nbias.
      - Row bias_start, signoff/wale_crossings.toml.
+   * - LF2
+     - blocking
+     - wale_top loaded ph1 to ph9 with two route estimates, so turns missed the step by 5.4 to 6.1 points.
+     - One estimate a phase.
+     - Row top_stretch_step, signoff/wale_top.toml.

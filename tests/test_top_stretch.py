@@ -40,6 +40,28 @@ def test_kept_blocks_and_their_loads():
     assert lines[5:] == ["cw_ph0 ph0 vssa 20f", "cw_ph1 ph1 vssa 20f"]
 
 
+def phase_wire_loads(path):
+    """Capacitance to vssa on each phase net of a block file, in fF."""
+    loads = {}
+    for line in path.read_text().splitlines():
+        tokens = line.split("$", 1)[0].split()
+        if len(tokens) == 4 and tokens[0].lower().startswith("c") and tokens[2] == "vssa" \
+                and tokens[1] in ["ph%d" % phase for phase in range(10)]:
+            assert tokens[3].endswith("f"), line
+            loads[tokens[1]] = loads.get(tokens[1], 0.0) + float(tokens[3][:-1])
+    return loads
+
+
+def test_every_phase_carries_the_same_wire_estimate():
+    # The route estimates of wale_top and the ring's own wire and dummy routes together
+    total = {"ph%d" % phase: 0.0 for phase in range(10)}
+    for block in ("wale_top", "wale_vco"):
+        for net, value in phase_wire_loads(ROOT / "blocks" / ("%s.spice" % block)).items():
+            total[net] += value
+    assert total["ph0"] > 0
+    assert all(value == pytest.approx(total["ph0"]) for value in total.values()), total
+
+
 def test_unknown_block_fails():
     with pytest.raises(top_stretch.BenchError):
         top_stretch.top_part(TOP.replace("xline_a", "xspare"))
