@@ -67,6 +67,8 @@ Every phase leaves the ring with the same load, so the ten steps of a turn are e
 
 Every figure is on the schematic with estimated wire loads, or on the model fitted to the block decks at the same corner, and names its run. Unless a row names a single-bench run (`signoff sim`, by its run folder), the figures come from the clean-clone CI run of commit 5592068, which gave the same figures as that of commit 00ef6e5 in every row that both judged. The closed loop is the specification's two-run fallback (see the README).
 
+That run's top loaded ph1 to ph9 with a second 20 fF route estimate each. With one estimate a phase, the loop bench at tt (`signoff sim`, build/loop_tt_phase_routes, schematic) gives 5.06 mW, 3.81 ps of period deviation, -49 dBc, a lock time of 1.002 us and 3.15% against the model, and every loop row is met.
+
 | Figure | Limit | tt | ss_1v71_125c | ff_1v89_m40c | Run |
 | --- | --- | --- | --- | --- | --- |
 | Band margin, every ratio | at least 3% | 25.0% | 12.8% | 33.7% | vco bench, schematic |
