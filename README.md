@@ -1,6 +1,6 @@
 # WALE
 
-WALE is a clock generator for the per-tile clocks of a many-tile accelerator, on SKY130 at 1.8 V. A ring PLL makes 400 to 800 MHz (N = 8 to 16) from a 50 MHz reference. Two delay lines on the tile supply detect a droop. Each line is locked to the clock period with its own threshold switched in and detects with it switched out, and the two take turns to relock, so one of them always detects. A glitch-free picker then stretches the tile clock by stepping through the ring's ten phases. Feedback is taken from phase 0 ahead of the picker, so a stretch never reaches the loop.
+WALE is a clock generator for the per-tile clocks of a many-tile accelerator, on SKY130 at 1.8 V. A ring PLL makes 400 to 800 MHz (N = 8 to 16) from a 50 MHz reference at the three corners that the sign-off judges. Two delay lines on the tile supply detect a droop. Each line is locked to the clock period with its own threshold switched in and detects with it switched out, and the two take turns to relock, so one of them always detects. A glitch-free picker then stretches the tile clock by stepping through the ring's ten phases. Feedback is taken from phase 0 ahead of the picker, so a stretch never reaches the loop.
 
 ```
  ref ──refbuf──► PFD ──up/dn──► CP ──► LPF ──vctrl──► V-to-I ──► ring (5 diff stages, 4-bit MIM bands)
@@ -86,7 +86,7 @@ Other targets: `make vco` (tuning curves at a corner, `CORNER=ss_1v71_125c`), `m
 | --- | --- | --- |
 | 0 | RATIO | n[4:0], 8 to 16. Other values, and a ratio whose calibration failed, are refused, the old ratio kept and STATUS.err set |
 | 1 | DROOP | thr[2:0] (1.25% a step, 0 off), stretch_en[3]. A write during calibration takes effect after it, and a threshold change relocks both lines in turn |
-| 2 | CTRL | recal[0] (reads as calibration running), band_override[1] |
+| 2 | CTRL | recal[0] (reads as calibration running), band_override[1]. The stored bands hold only near the die temperature at which they were calibrated, and a calibration at one end of -40 to 125 C does not hold at the other. The logic never recalibrates by itself, so recal must be set once the die temperature has moved far from that of the last calibration |
 | 3 | BAND | band[3:0] for the current ratio, read and override |
 | 4 | STATUS | lock[0], lol[1], cal_done[2], cal_fail[3], dll_lock[4], err[5]; a read clears lol and err |
 | 5 | PUMP | icp[3:0] for the current ratio, read only; sixteen codes from 22.2 to 69.4 uA at tt, rising in the order 0 to 3, 8 to 11, 4 to 7, 12 to 15 |

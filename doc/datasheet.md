@@ -1,6 +1,6 @@
 # WALE datasheet
 
-WALE is an integer-N charge-pump PLL with a five-stage differential ring, for the per-tile clocks of a many-tile accelerator on SKY130 at 1.8 V. It multiplies a 50 MHz reference by N = 8 to 16 into 400 to 800 MHz. The ring's ten phases feed a glitch-free picker that drives the tile clock. Two delay lines on the tile supply watch for a droop. Each is locked to one clock period by a digital DLL with its own threshold switched in, and detects with the threshold switched out. When the tile supply droops past the threshold, a line asks the picker to stretch the clock by one phase step (10% of the period) each cycle, until the picker is back at phase 0. Feedback is taken from phase 0 ahead of the picker.
+WALE is an integer-N charge-pump PLL with a five-stage differential ring, for the per-tile clocks of a many-tile accelerator on SKY130 at 1.8 V. It multiplies a 50 MHz reference by N = 8 to 16 into 400 to 800 MHz at the three corners of the results table. At the crossings of the process, supply and temperature ranges its bands do not reach every ratio yet (see Open rows). The ring's ten phases feed a glitch-free picker that drives the tile clock. Two delay lines on the tile supply watch for a droop. Each is locked to one clock period by a digital DLL with its own threshold switched in, and detects with the threshold switched out. When the tile supply droops past the threshold, a line asks the picker to stretch the clock by one phase step (10% of the period) each cycle, until the picker is back at phase 0. Feedback is taken from phase 0 ahead of the picker.
 
 Every analog block is a transistor subcircuit with junction areas and estimated wire loads. The logic is SystemVerilog, and its lock and loss-of-lock part is co-simulated in the closed loop. No layout has been drawn, so no figure below comes from an extracted layout. Each figure names its run and says whether it comes from the schematic or the model.
 
@@ -69,9 +69,11 @@ Every figure is on the schematic with estimated wire loads, or on the model fitt
 
 That run's top loaded ph1 to ph9 with a second 20 fF route estimate each. With one estimate a phase, the loop bench at tt (`signoff sim`, build/loop_tt_phase_routes, schematic) gives 5.06 mW, 3.81 ps of period deviation, -49 dBc, a lock time of 1.002 us and 3.15% against the model, and every loop row is met.
 
+A band's edges are its frequencies at vctrl 0.4 and 1.4 V, and a ratio's margin is its distance to the nearer edge as a share of its frequency. The band margin row takes, for each ratio, the band with the widest margin. The calibration picks its band by count and can place a ratio in a neighbouring band with less margin, and the vco bench does not give that band's margin.
+
 | Figure | Limit | tt | ss_1v71_125c | ff_1v89_m40c | Run |
 | --- | --- | --- | --- | --- | --- |
-| Band margin, every ratio | at least 3% | 25.0% | 12.8% | 33.7% | vco bench, schematic |
+| Band margin, every ratio, in the band with the widest margin for that ratio | at least 3% | 25.0% | 12.8% | 33.7% | vco bench, schematic |
 | Lock time from a 2 ns error | at most 2 us | 1.002 us | 1.463 us | 1.242 us | loop bench, settling run (behavioural ring and divider) |
 | Count errors in lock | 0 | 0 | 0 | 0 | loop bench, sign and quiet runs, schematic |
 | Wrong-way cycles in the sign run (up, down judged) | 0, at least five of each | 0 (6, 6) | 0 (6, 6) | 0 (6, 6) | loop bench, sign run, schematic |
@@ -107,6 +109,7 @@ These rows are not met yet, or not yet run by signoff, and stand in `signoff/pen
 | line_longest | at least 2.5 ns | 7.31 to 7.49 / 10.55 to 10.81 / 5.33 to 5.45 ns (tt / ss / ff) over 35 runs | the same run |
 | detector_droop30 (the project's own row) | 0 launches read early under a held 30% droop, ss_1v71_125c, 1.25 ns | 0 in the row's nominal run; one early launch in mismatch sample 6, and sample 5 stopped when line B's output stopped switching under the droop | the same run |
 | detector_trip_5pct (stretch) | 4 to 6% | 4.07 to 6.25% over 35 runs | the same run |
+| Range at the crossings (band margin, every ratio) | at least 3% at every crossing of the process, supply and temperature ranges | fails now, in words only, because the vco bench has not been run at the crossings in this configuration. At slow and cold corners (ss, 1.71 V, -40 C) the fastest band at 1.4 V stays below the upper ratios, so they are out of reach. At fast and hot corners (ff, 125 C, 1.71 and 1.89 V) the slowest band at 0.4 V stays above N = 8 and 9, and at ss with low passives (1.71 V, 125 C) above N = 8, so the lowest ratios are out of reach | not run |
 | random_jitter | at most 15 ps rms | not built | jitter estimate, with the drawn ring |
 | flow_drc, flow_antenna, flow_setup, flow_hold | no violation, no negative slack | not built | stock OpenROAD flow |
 | peaking, loop_bandwidth (stretch) | at most 1 dB, 2.8 to 4.2 MHz | 1.30 dB at ff, 5.11 MHz at ss | model bench, CI run |
