@@ -145,21 +145,19 @@ def main():
         **{name: "%g" % value for name, value in EVENTS.items()},
     })
     picker_bench.run_ngspice(deck, deck.with_suffix(".log"))
-    values = analyze(read_waves(work / "waves.txt"), vdd)
-
-    print("band = %d" % band)
-    print("vctrl = %.4f" % vctrl)
-    for name, value in values.items():
-        print("%s = %.4g" % (name, value))
-    usage = resource.getrusage(resource.RUSAGE_CHILDREN)
-    print("cpu_minutes = %.2f" % ((usage.ru_utime + usage.ru_stime) / 60))
+    figures = {"band": band, "vctrl": vctrl, **analyze(read_waves(work / "waves.txt"), vdd)}
+    children = resource.getrusage(resource.RUSAGE_CHILDREN)
+    figures["cpu_minutes"] = (children.ru_utime + children.ru_stime) / 60
+    print("\n".join("%s = %.4g" % item for item in figures.items()))
     return 0
 
 
+FAILURES = (BenchError, picker_bench.BenchError, MeasurementError, WaveformError, OSError, ValueError, KeyError)
+
 if __name__ == "__main__":
     try:
-        sys.exit(main())
-    except (BenchError, picker_bench.BenchError, MeasurementError, WaveformError, OSError, ValueError,
-            KeyError) as error:
+        status = main()
+    except FAILURES as error:
         print("top stretch bench failed: %s" % error, file=sys.stderr)
-        sys.exit(1)
+        status = 1
+    sys.exit(status)

@@ -60,7 +60,7 @@ CPU time of the benches, one ngspice thread a run, in the clean-clone CI run of 
 | vco | one a corner | 1.9 (tt), 1.7 (ss), 2.6 (ff) | middle control points only in the bands near 800 MHz |
 | logic | one | 6.5, the cases in two workers | |
 | model | one a corner | 2.1 to 2.8 | |
-| top_stretch | one a corner | 4.3 to 6.8 a run beside other work (build/top_stretch_*_settled) | a search on the top's own deck, a secant step read 20 ns after the ring starts, and 34 cycles at 75 points a cycle |
+| top_stretch | one a corner | 3.5 at tt alone (build/top_stretch_tt_final), 4.3 to 6.8 beside other work (build/top_stretch_*_settled) | a search on the top's own deck, a secant step read 20 ns after the ring starts, and 34 cycles at 75 points a cycle |
 | detector | 36 | 2.5 to 5.1 a run (152 to 308 CPU s over 159 to 271 ph0 cycles) | registered in this run only; `detector_deck` now |
 
 CPU times on this machine move by up to a factor of two with the load on its host: single-bench runs beside other work took 35.4 / 32.9 / 65.5 CPU minutes for the loop bench (build/loop_*_lead3). The clean-clone CI run of commit 00ef6e5 (`bash .ci/run` with an empty HOME and CI=true), whose configuration is the one committed, took 30 minutes of wall time on 8 cores, with 23 minutes in the signoff rows and 5 in the faults, and ended SIGNOFF OPEN. That of commit 5592068, with the detector's 36 runs, took 43 minutes (36 in the signoff rows) and ended SIGNOFF FAIL, because the stopped detector run left three rows without a figure, so the next commit took the bench out of the rows again.
