@@ -24,7 +24,7 @@ TARGET = 800e6               # N = 16 from the 50 MHz reference
 STEPS_PER_CYCLE = 75         # as the picker bench at 800 MHz
 TURNS = 2
 # The search reads the ring 3 ns after its start, but the ring in the top goes
-# on speeding up for about 15 ns (by 1.6% at ff_1v89_m40c), so a secant step
+# on speeding up for about 15 ns (by 1.8% at ff_1v89_m40c), so a secant step
 # read after it has settled sets the final control voltage.
 REFINE_V = 0.02
 REFINE_SETTLE_NS = 20.0
