@@ -142,6 +142,17 @@ def stretch_error_pts(rises, classes, nominal):
     return float(max(abs(ratio - 1 - STEP) for ratio in stretched) * 100)
 
 
+def first_stretch(rises, nominal, after):
+    """Index of the first period after a time that is longer than nominal by half a step."""
+    rises = _increasing(rises, "rising edges", 2)
+    nominal = _positive(nominal, "nominal period")
+    after = _scalar(after, "start of the search")
+    longer = np.flatnonzero((rises[:-1] >= after) & (np.diff(rises) / nominal > 1 + STEP / 2))
+    if longer.size == 0:
+        raise MeasurementError(f"no stretched period after {after:.6g} s")
+    return int(longer[0])
+
+
 def turn_step_errors(rises, nominal, after, turns):
     """Distance of each period of the first stretch run after a time from one step, in points.
 
@@ -149,15 +160,9 @@ def turn_step_errors(rises, nominal, after, turns):
     nominal by half a step, whatever the later periods read as, so a period
     that falls back towards nominal at the end of a turn still counts.
     """
-    rises = _increasing(rises, "rising edges", 2)
-    nominal = _positive(nominal, "nominal period")
-    after = _scalar(after, "start of the search")
     count = _count(turns, "turns") * TURN
+    first = first_stretch(rises, nominal, after)
     ratios = np.diff(rises) / nominal
-    longer = np.flatnonzero((rises[:-1] >= after) & (ratios > 1 + STEP / 2))
-    if longer.size == 0:
-        raise MeasurementError(f"no stretched period after {after:.6g} s")
-    first = int(longer[0])
     if first + count > ratios.size:
         raise MeasurementError(f"the record ends {first + count - ratios.size} periods into the run")
     return (ratios[first:first + count] - 1 - STEP) * 100

@@ -17,6 +17,7 @@ from model.picker import (
     runts,
     settle_times,
     stretch_error_pts,
+    first_stretch,
     turn_errors,
     turn_step_errors,
     unrequested_runs,
@@ -299,6 +300,12 @@ def test_turn_steps_start_after_the_given_time():
     rises = edges_from_ratios(ratios)
     assert turn_step_errors(rises, T, 0.0, 1)[0] == pytest.approx(3.0)
     assert np.allclose(turn_step_errors(rises, T, rises[12], 1), 0.0)
+
+
+def test_first_stretch_index():
+    rises = edges_from_ratios([1.0, 1.04, 1.0, 1.06, 1.1, 1.0])
+    assert first_stretch(rises, T, 0.0) == 3
+    assert first_stretch(rises, T, rises[4]) == 4
 
 
 def test_turn_steps_of_two_turns():

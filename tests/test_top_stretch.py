@@ -18,6 +18,7 @@ xpicker ph0 ph1 late_a clk_pick
 + rst_n vdda vssa wale_picker
 xoutbuf clk_pick clk_tile vdda vssa wale_outbuf
 xcp up dn ib_cp vctrl vdda vssa wale_cp
+xlpf vctrl preset vdda vssa wale_lpf
 xline_a ph0 dl_a vtile vdda vssa wale_dline
 * LOADS
 cw_ph0 ph0 vssa 20f        $ route
@@ -27,8 +28,11 @@ cw_up up vssa 4f
 """
 
 
+KEPT = ("xbias", "xvco", "xdiv", "xpicker", "xoutbuf")
+
+
 def test_kept_blocks_and_their_loads():
-    part = top_stretch.top_part(TOP)
+    part = top_stretch.top_part(TOP, KEPT)
     lines = [line for line in part.splitlines() if not line.startswith("*")]
     assert lines[:5] == [
         "xbias ib_cp ib_vco vdda vssa wale_bias",
@@ -38,6 +42,24 @@ def test_kept_blocks_and_their_loads():
         "xoutbuf clk_pick clk_tile vdda vssa wale_outbuf",
     ]
     assert lines[5:] == ["cw_ph0 ph0 vssa 20f", "cw_ph1 ph1 vssa 20f"]
+
+
+def test_pump_brings_its_wire_loads():
+    part = top_stretch.top_part(TOP, KEPT + ("xcp",))
+    assert "xcp up dn ib_cp vctrl vdda vssa wale_cp" in part.splitlines()
+    assert "cw_up up vssa 4f" in part.splitlines()
+    assert "wale_lpf" not in part
+
+
+def test_run_and_search_differ_by_the_filter_alone():
+    assert set(top_stretch.RUN_BLOCKS) - set(top_stretch.SEARCH_BLOCKS) == {"xlpf"}
+    assert set(top_stretch.SEARCH_BLOCKS) < set(top_stretch.RUN_BLOCKS)
+
+
+def test_shipped_top_gives_both_parts():
+    text = top_stretch.TOP.read_text()
+    assert "wale_lpf" in top_stretch.top_part(text, top_stretch.RUN_BLOCKS)
+    assert "wale_lpf" not in top_stretch.top_part(text, top_stretch.SEARCH_BLOCKS)
 
 
 def phase_wire_loads(path):
@@ -64,20 +86,20 @@ def test_every_phase_carries_the_same_wire_estimate():
 
 def test_unknown_block_fails():
     with pytest.raises(top_stretch.BenchError):
-        top_stretch.top_part(TOP.replace("xline_a", "xspare"))
+        top_stretch.top_part(TOP.replace("xline_a", "xspare"), KEPT)
 
 
 def test_missing_block_fails():
     text = TOP.replace("xdiv ph0 fb_clk n0 rst_n vdda vssa wale_div\n", "")
     with pytest.raises(top_stretch.BenchError):
-        top_stretch.top_part(text)
+        top_stretch.top_part(text, KEPT)
 
 
 def test_other_element_fails():
     with pytest.raises(top_stretch.BenchError):
-        top_stretch.top_part(TOP.replace("cw_up up vssa 4f", "rw_up up vssa 40"))
+        top_stretch.top_part(TOP.replace("cw_up up vssa 4f", "rw_up up vssa 40"), KEPT)
 
 
 def test_missing_subcircuit_fails():
     with pytest.raises(top_stretch.BenchError):
-        top_stretch.top_part(TOP.replace("wale_top", "wale_other"))
+        top_stretch.top_part(TOP.replace("wale_top", "wale_other"), KEPT)

@@ -60,14 +60,14 @@ CPU time of the benches, one ngspice thread a run, in the clean-clone CI run of 
 | vco | one a corner | 1.9 (tt), 1.7 (ss), 2.6 (ff) | middle control points only in the bands near 800 MHz |
 | logic | one | 6.5, the cases in two workers | |
 | model | one a corner | 2.1 to 2.8 | |
-| top_stretch | one a corner | 3.5 at tt alone (build/top_stretch_tt_final), 4.3 to 6.8 beside other work (build/top_stretch_*_settled) | a search on the top's own deck, a secant step read 20 ns after the ring starts, and 34 cycles at 75 points a cycle |
+| top_stretch | one a corner | 5.5 at tt alone (build/top_stretch_tt_filter_alone), 5.5 to 7.0 side by side (build/top_stretch_*_filter_held) | a search on the top's own deck, a secant step read 20 ns after the ring starts, and 34 cycles at 75 points a cycle |
 | detector | 36 | 2.5 to 5.1 a run (152 to 308 CPU s over 159 to 271 ph0 cycles) | registered in this run only; `detector_deck` now |
 
 CPU times on this machine move by up to a factor of two with the load on its host: single-bench runs beside other work took 35.4 / 32.9 / 65.5 CPU minutes for the loop bench (build/loop_*_lead3). The clean-clone CI run of commit 00ef6e5 (`bash .ci/run` with an empty HOME and CI=true), whose configuration is the one committed, took 30 minutes of wall time on 8 cores, with 23 minutes in the signoff rows and 5 in the faults, and ended SIGNOFF OPEN. That of commit 5592068, with the detector's 36 runs, took 43 minutes (36 in the signoff rows) and ended SIGNOFF FAIL, because the stopped detector run left three rows without a figure, so the next commit took the bench out of the rows again.
 
 ## Sign-off
 
-The project's sign-off is the `signoff` command, which is installed on the machine and judges every row of `signoff/wale.toml` against `signoff/wale.limits.toml`, and the project's own rows at the crossings of the specification's ranges in `signoff/wale_crossings.toml` (so far the bias start-up from a supply ramp, bias_start, at 135 points of process, passives, temperature, supply and ramp time). The project's row top_stretch_step in `signoff/wale_top.toml` runs a stretch of two turns through wale_top's own ring, divider, picker, output buffer and wire loads at the three corners. Only a run whose last line reads SIGNOFF PASS is signed off. A run that ends in SIGNOFF OPEN has failures that are all listed in `signoff/pending`, which CI prints. Three faults are planted by signoff in copies of the project (`tests/faults/`): read-data flops without their reset, caught by the logic bench's Icarus reset test, a lock detector that declares lock one quiet cycle early, caught by the logic bench's cases, and a pump reference diode of 40 units instead of 7, caught by the model's settling row.
+The project's sign-off is the `signoff` command, which is installed on the machine and judges every row of `signoff/wale.toml` against `signoff/wale.limits.toml`, and the project's own rows at the crossings of the specification's ranges in `signoff/wale_crossings.toml` (so far the bias start-up from a supply ramp, bias_start, at 135 points of process, passives, temperature, supply and ramp time). The project's row top_stretch_step in `signoff/wale_top.toml` runs a stretch of two turns through wale_top's own ring, divider, picker, output buffer and wire loads, with the top's filter holding vctrl and the pump held, at the three corners. Only a run whose last line reads SIGNOFF PASS is signed off. A run that ends in SIGNOFF OPEN has failures that are all listed in `signoff/pending`, which CI prints. Three faults are planted by signoff in copies of the project (`tests/faults/`): read-data flops without their reset, caught by the logic bench's Icarus reset test, a lock detector that declares lock one quiet cycle early, caught by the logic bench's cases, and a pump reference diode of 40 units instead of 7, caught by the model's settling row.
 
 ## Use
 

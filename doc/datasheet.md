@@ -84,7 +84,7 @@ A band's edges are its frequencies at vctrl 0.4 and 1.4 V, and a ratio's margin 
 | Power at 800 MHz, vdda and vtile | at most 16 mW | 5.53 mW | 5.08 mW | 6.15 mW | loop bench, quiet run, schematic |
 | Shortest pulse, eight mismatch samples | at least 45% | 46.9% | 46.3% | 45.2% | picker bench, schematic |
 | Irregular periods, eight mismatch samples | 0 | 0 | 0 | 0 | picker bench, schematic |
-| Stretch step through wale_top, two turns at 800 MHz, nominal (the project's row top_stretch_step) | at most 1.5 points | 0.60 points | 0.31 points | 1.13 points | top_stretch bench, schematic, build/top_stretch_tt_settled, top_stretch_ss_1v71_125c_settled, top_stretch_ff_1v89_m40c_settled |
+| Stretch step through wale_top, two turns at 800 MHz, nominal (the project's row top_stretch_step) | at most 1.5 points | 0.60 points | 0.31 points | 1.13 points | top_stretch bench, schematic, build/top_stretch_tt_filter_held, top_stretch_ss_1v71_125c_filter_held, top_stretch_ff_1v89_m40c_filter_held |
 | Picker latency at clk_pick, nominal | | 1.60 cycles | 1.69 cycles | 1.53 cycles | picker bench, schematic, build/picker_tt_duty, picker_ss_duty, picker_ff_duty |
 | Second synchronizer flop settled after ph0, nominal | within 0.3 T (375 ps) | 221 ps | 288 ps | 172 ps | the same runs |
 | Ratio settling to 0.1%, worst write | at most 2 us | 1.36 us | 1.38 us | 1.34 us | model bench |
@@ -103,7 +103,7 @@ These rows are not met yet, or not yet run by signoff, and stand in `signoff/pen
 
 | Row | Limit | Best figure | Run |
 | --- | --- | --- | --- |
-| stretch_step | at most 1.5 points, every corner with mismatch | 1.49 to 4.58 / 1.87 to 4.20 / 1.88 to 4.04 points over eight mismatch samples (tt / ss / ff); nominally 0.60 / 0.31 / 1.13 points through wale_top | picker bench, schematic, samples from the CI run; nominal figures from the top_stretch bench (row top_stretch_step), build/top_stretch_tt_settled, top_stretch_ss_1v71_125c_settled, top_stretch_ff_1v89_m40c_settled |
+| stretch_step | at most 1.5 points, every corner with mismatch | 1.49 to 4.58 / 1.87 to 4.20 / 1.88 to 4.04 points over eight mismatch samples (tt / ss / ff); nominally 0.60 / 0.31 / 1.13 points through wale_top | picker bench, schematic, samples from the CI run; nominal figures from the top_stretch bench (row top_stretch_step), build/top_stretch_tt_filter_held, top_stretch_ss_1v71_125c_filter_held, top_stretch_ff_1v89_m40c_filter_held |
 | detector_trip | 1.5 to 3.5% at the 2.5% setting, every corner with mismatch | 35 of 36 runs: 2.01 to 2.20 / 2.66 to 2.85 / 1.94 to 2.14% with 1.25 ns and 2.28 to 3.58 / 1.86 to 2.13 / 3.15 to 3.51% with 2.5 ns (tt / ss / ff); two runs above 3.5% | detector bench, schematic, clean-clone CI run of commit 5592068, which registered it; `detector_deck` since |
 | line_shortest | at most 1.25 ns | 0.832 to 0.896 / 1.085 to 1.178 / 0.649 to 0.698 ns (tt / ss / ff) over 35 runs | the same run |
 | line_longest | at least 2.5 ns | 7.31 to 7.49 / 10.55 to 10.81 / 5.33 to 5.45 ns (tt / ss / ff) over 35 runs | the same run |

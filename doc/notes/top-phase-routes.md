@@ -14,4 +14,4 @@ cw_ph1 to cw_ph9 are removed from wale_top. The ring block keeps the route estim
 
 ## Run
 
-`signoff sim signoff/wale_top.toml top_stretch`, schematic. Before the fix, 5.77 points at tt (build/top_stretch_tt_double_load_settled), and with the bench's first search, which left the ring between 0.2% below and 1.8% above 800 MHz, 6.10 points at ss_1v71_125c and 5.39 at ff_1v89_m40c (build/top_stretch_*_double_load). After it, 0.60 / 0.31 / 1.13 points at tt / ss_1v71_125c / ff_1v89_m40c (build/top_stretch_*_settled).
+`signoff sim signoff/wale_top.toml top_stretch`, schematic. Before the fix, 5.77 points at tt (build/top_stretch_tt_double_load_settled), and with the bench's first search, which left the ring between 0.2% below and 1.8% above 800 MHz, 6.10 points at ss_1v71_125c and 5.39 at ff_1v89_m40c (build/top_stretch_*_double_load). After it, 0.60 / 0.31 / 1.13 points at tt / ss_1v71_125c / ff_1v89_m40c, both with vctrl held by a source through 1 kohm (build/top_stretch_*_settled) and with the top's filter holding it and the pump held (build/top_stretch_*_filter_held).
