@@ -16,26 +16,27 @@ Every analog block is a hand-written SPICE subcircuit on the kit's devices in `b
 
 ## Results
 
-Every block is its schematic with junction areas and estimated wire loads, and no layout is drawn yet. The figures below come from the clean-clone CI run of commit 5592068 (`signoff run`, schematic, the model rows on the model fitted to block decks at each corner), which gave the same figures as that of commit 00ef6e5 in every row that both judged. Rows not listed here are open and stand in `signoff/pending` with their best figures.
+Every block is its schematic with junction areas and estimated wire loads, and no layout is drawn yet. The figures below come from the clean-clone CI run of commit ff02189 (`signoff run`, schematic, the model rows on the model fitted to block decks at each corner), the first with one route estimate on each phase. Rows not listed here are open and stand in `signoff/pending` with their best figures.
 
 | Row | Limit | tt | ss_1v71_125c | ff_1v89_m40c | Run |
 | --- | --- | --- | --- | --- | --- |
 | band_margin | at least 3% | 25.0% | 12.8% | 33.7% | vco bench |
 | lock_typical, lock_every_corner | at most 2 us | 1.002 us | 1.463 us | 1.242 us | loop bench, settling run |
 | lock_sign | 0 wrong-way cycles | 0 (6 up, 6 down) | 0 (6 up, 6 down) | 0 (6 up, 6 down) | loop bench, sign run |
-| model_agreement | at most 20% | 3.10% | 5.68% | 2.52% | loop bench, sign run against the model over twelve cycles |
+| model_agreement | at most 20% | 3.15% | 5.65% | 2.97% | loop bench, sign run against the model over twelve cycles |
 | lock_count | 0 cycles | 0 | 0 | 0 | loop bench, sign and quiet runs, twenty cycles |
-| reference_spur | at most -32 dBc | -49 dBc | -75 dBc | -57 dBc | loop bench, quiet run |
-| period_deviation | at most 20 ps | 3.68 ps | 0.75 ps | 8.09 ps | loop bench, quiet run |
-| power | at most 16 mW | 5.53 mW | | | loop bench, quiet run |
+| reference_spur | at most -32 dBc | -49 dBc | -77 dBc | -59 dBc | loop bench, quiet run |
+| period_deviation | at most 20 ps | 3.81 ps | 0.84 ps | 8.89 ps | loop bench, quiet run |
+| power | at most 16 mW | 5.06 mW | | | loop bench, quiet run |
 | min_pulse | at least 45% | 46.9% | 46.3% | 45.2% | picker bench, worst of eight mismatch samples |
 | irregular_periods | 0 periods | 0 | 0 | 0 | picker bench, eight mismatch samples |
 | ratio_settling | at most 2 us | 1.36 us | 1.38 us | 1.34 us | model bench |
 | logic_bench | no failure | 0 of 15 | | | logic bench, RTL around the model at tt |
 | logic_cases | at least 6 cases | 15 | | | logic bench |
 | logic_reset | 0 outputs | 0 | | | logic bench, Icarus reset test |
+| top_stretch_step (signoff/wale_top.toml) | at most 1.5 points | 0.60 points | 0.31 points | 1.13 points | top_stretch bench, nominal devices, single-bench runs build/top_stretch_*_filter_held |
 
-The quiet run of the loop bench is in lock by its own drift figure at all three corners: +0.04, +0.34 and +0.20 ps a cycle at tt, ss_1v71_125c and ff_1v89_m40c against at most 0.5. The half-rate share of the period deviation is 0.30, 0.11 and 2.17 ps. The sign run now starts beside the settling run, and the quiet run follows the settling run with three lead cycles, which brought the ss run into lock (doc/attempts/loop-quiet-drift-2.md).
+The quiet run of the loop bench is in lock by its own drift figure at all three corners: -0.02, +0.33 and +0.45 ps a cycle at tt, ss_1v71_125c and ff_1v89_m40c against at most 0.5. The half-rate share of the period deviation is 0.38, 0.10 and 1.67 ps. The sign run now starts beside the settling run, and the quiet run follows the settling run with three lead cycles, which brought the ss run into lock (doc/attempts/loop-quiet-drift-2.md).
 
 The pump has a fourth current-code bit, so the calibration holds the loop gain at 0.955 to 1.029 of the design in the logic bench's gain_at_corners case at the three corners' Kvco, and the logic bench passes its fifteen cases. The model's stretch rows gave 3.11 to 3.60 MHz and 0.92 dB at tt, 4.41 to 5.11 MHz and 0.61 dB at ss and 2.67 to 2.81 MHz and 1.30 dB at ff, because the calibration counts Kvco alone while the pump and the filter resistor move with the corner.
 
@@ -63,7 +64,7 @@ CPU time of the benches, one ngspice thread a run, in the clean-clone CI run of 
 | top_stretch | one a corner | 5.5 at tt alone (build/top_stretch_tt_filter_alone), 5.5 to 7.0 side by side (build/top_stretch_*_filter_held) | a search on the top's own deck, a secant step read 20 ns after the ring starts, and 34 cycles at 75 points a cycle |
 | detector | 36 | 2.5 to 5.1 a run (152 to 308 CPU s over 159 to 271 ph0 cycles) | registered in this run only; `detector_deck` now |
 
-CPU times on this machine move by up to a factor of two with the load on its host: single-bench runs beside other work took 35.4 / 32.9 / 65.5 CPU minutes for the loop bench (build/loop_*_lead3). The clean-clone CI run of commit 00ef6e5 (`bash .ci/run` with an empty HOME and CI=true), whose configuration is the one committed, took 30 minutes of wall time on 8 cores, with 23 minutes in the signoff rows and 5 in the faults, and ended SIGNOFF OPEN. That of commit 5592068, with the detector's 36 runs, took 43 minutes (36 in the signoff rows) and ended SIGNOFF FAIL, because the stopped detector run left three rows without a figure, so the next commit took the bench out of the rows again.
+CPU times on this machine move by up to a factor of two with the load on its host: single-bench runs beside other work took 35.4 / 32.9 / 65.5 CPU minutes for the loop bench (build/loop_*_lead3). The clean-clone CI run of commit 00ef6e5 (`bash .ci/run` with an empty HOME and CI=true), whose configuration is the one committed, took 30 minutes of wall time on 8 cores, with 23 minutes in the signoff rows and 5 in the faults, and ended SIGNOFF OPEN. That of commit 5592068, with the detector's 36 runs, took 43 minutes (36 in the signoff rows) and ended SIGNOFF FAIL, because the stopped detector run left three rows without a figure, so the next commit took the bench out of the rows again. That of commit ff02189 took 71 minutes and ended SIGNOFF OPEN, with every bench at about twice the CPU time above (loop 53.5 / 47.9 / 71.3 CPU minutes, 2944 s in the signoff rows, 764 s in the faults and 337 s in signoff/wale_top.toml), while single runs of the same loop bench earlier that day took half as long.
 
 ## Sign-off
 

@@ -58,16 +58,14 @@ Every phase leaves the ring with the same load, so the ten steps of a turn are e
 | Icp | 22.2 to 69.4 uA over sixteen codes at tt, up and down within 0.30% from 0.4 to 1.4 V at tt, 0.27% at ff and 1.52% at ss (top code at 1.4 V, where its up current is 6% below its value at 0.9 V) | schematic, cp deck, build/cp_tt, cp_ss_1v71_125c and cp_ff_1v89_m40c |
 | R, C1, C2 | 12 kohm, 40 pF, 0.8 pF (kit xhigh_po and MIM); fitted 12.0 kohm, 40.5 pF, 0.836 pF at tt | schematic, model bench fit |
 | Preset ladder | taps within 0.22 mV, vctrl within 1 mV of a tap 2.5 to 5.1 us after the switch closes | schematic, benches/lpf.sp, three corners |
-| Kvco | 0.602 per volt relative at 800 MHz, tt | schematic, loop bench open-loop run of the CI run of commit 5592068 |
+| Kvco | 0.602 per volt relative at 800 MHz, tt | schematic, loop bench open-loop run of the CI run of commit ff02189 |
 | PFD reset delay | 330 / 421 / 263 ps (tt / ss / ff) | schematic, model bench |
 | Lock window | wide set at ±0.78 / ±1.05 / ±0.45 ns of phase error (tt / ss / ff) | schematic, model bench |
 | Divider delay from ph0 | 386 / 499 / 308 ps (tt / ss / ff) | schematic, model bench |
 
 ## Results
 
-Every figure is on the schematic with estimated wire loads, or on the model fitted to the block decks at the same corner, and names its run. Unless a row names a single-bench run (`signoff sim`, by its run folder), the figures come from the clean-clone CI run of commit 5592068, which gave the same figures as that of commit 00ef6e5 in every row that both judged. The closed loop is the specification's two-run fallback (see the README).
-
-That run's top loaded ph1 to ph9 with a second 20 fF route estimate each. With one estimate a phase, the loop bench at tt (`signoff sim`, build/loop_tt_phase_routes, schematic) gives 5.06 mW, 3.81 ps of period deviation, -49 dBc, a lock time of 1.002 us and 3.15% against the model, and every loop row is met.
+Every figure is on the schematic with estimated wire loads, or on the model fitted to the block decks at the same corner, and names its run. Unless a row names a single-bench run (`signoff sim`, by its run folder), the figures come from the clean-clone CI run of commit ff02189. The closed loop is the specification's two-run fallback (see the README).
 
 A band's edges are its frequencies at vctrl 0.4 and 1.4 V, and a ratio's margin is its distance to the nearer edge as a share of its frequency. The band margin row takes, for each ratio, the band with the widest margin. The calibration picks its band by count and can place a ratio in a neighbouring band with less margin, and the vco bench does not give that band's margin.
 
@@ -77,11 +75,11 @@ A band's edges are its frequencies at vctrl 0.4 and 1.4 V, and a ratio's margin 
 | Lock time from a 2 ns error | at most 2 us | 1.002 us | 1.463 us | 1.242 us | loop bench, settling run (behavioural ring and divider) |
 | Count errors in lock | 0 | 0 | 0 | 0 | loop bench, sign and quiet runs, schematic |
 | Wrong-way cycles in the sign run (up, down judged) | 0, at least five of each | 0 (6, 6) | 0 (6, 6) | 0 (6, 6) | loop bench, sign run, schematic |
-| Model against transistors on phase steps | at most 20% | 3.10% | 5.68% | 2.52% | loop bench, sign run against the model |
-| Quiet-run drift of the phase error | at most 0.5 ps a cycle | +0.04 ps | +0.34 ps | +0.20 ps | loop bench, quiet run, schematic |
-| Reference spur at 800 MHz | at most -32 dBc | -49 dBc | -75 dBc | -57 dBc | loop bench, quiet run, schematic |
-| Period deviation, peak to peak (half-rate share) | at most 20 ps | 3.68 ps (0.30 ps) | 0.75 ps (0.11 ps) | 8.09 ps (2.17 ps) | loop bench, quiet run, schematic |
-| Power at 800 MHz, vdda and vtile | at most 16 mW | 5.53 mW | 5.08 mW | 6.15 mW | loop bench, quiet run, schematic |
+| Model against transistors on phase steps | at most 20% | 3.15% | 5.65% | 2.97% | loop bench, sign run against the model |
+| Quiet-run drift of the phase error | at most 0.5 ps a cycle | -0.02 ps | +0.33 ps | +0.45 ps | loop bench, quiet run, schematic |
+| Reference spur at 800 MHz | at most -32 dBc | -49 dBc | -77 dBc | -59 dBc | loop bench, quiet run, schematic |
+| Period deviation, peak to peak (half-rate share) | at most 20 ps | 3.81 ps (0.38 ps) | 0.84 ps (0.10 ps) | 8.89 ps (1.67 ps) | loop bench, quiet run, schematic |
+| Power at 800 MHz, vdda and vtile | at most 16 mW | 5.06 mW | 5.08 mW | 6.15 mW | loop bench, quiet run, schematic |
 | Shortest pulse, eight mismatch samples | at least 45% | 46.9% | 46.3% | 45.2% | picker bench, schematic |
 | Irregular periods, eight mismatch samples | 0 | 0 | 0 | 0 | picker bench, schematic |
 | Stretch step through wale_top, two turns at 800 MHz, nominal (the project's row top_stretch_step) | at most 1.5 points | 0.60 points | 0.31 points | 1.13 points | top_stretch bench, schematic, build/top_stretch_tt_filter_held, top_stretch_ss_1v71_125c_filter_held, top_stretch_ff_1v89_m40c_filter_held |
