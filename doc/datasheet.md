@@ -79,7 +79,7 @@ A band's edges are its frequencies at vctrl 0.4 and 1.4 V, and a ratio's margin 
 | Quiet-run drift of the phase error | at most 0.5 ps a cycle | -0.02 ps | +0.33 ps | +0.45 ps | loop bench, quiet run, schematic |
 | Reference spur at 800 MHz | at most -32 dBc | -49 dBc | -77 dBc | -59 dBc | loop bench, quiet run, schematic |
 | Period deviation, peak to peak (half-rate share) | at most 20 ps | 3.81 ps (0.38 ps) | 0.84 ps (0.10 ps) | 8.89 ps (1.67 ps) | loop bench, quiet run, schematic |
-| Power at 800 MHz, vdda and vtile | at most 16 mW | 5.06 mW | 5.08 mW | 6.15 mW | loop bench, quiet run, schematic |
+| Power at 800 MHz, vdda and vtile | at most 16 mW | 5.06 mW | 4.70 mW | 5.60 mW | loop bench, quiet run, schematic; ss and ff (no row) from the clean-clone CI run of commit de64c8b, whose loop deck is that of ff02189 |
 | Shortest pulse, eight mismatch samples | at least 45% | 46.9% | 46.3% | 45.2% | picker bench, schematic |
 | Irregular periods, eight mismatch samples | 0 | 0 | 0 | 0 | picker bench, schematic |
 | Stretch step through wale_top, two turns at 800 MHz, nominal (the project's row top_stretch_step) | at most 1.5 points | 0.60 points | 0.31 points | 1.13 points | top_stretch bench, schematic, build/top_stretch_tt_filter_held, top_stretch_ss_1v71_125c_filter_held, top_stretch_ff_1v89_m40c_filter_held |
